@@ -1,0 +1,64 @@
+# ==============================================================================
+# Makefile  Build, test and sign-off targets for mikstrobeclock
+# ==============================================================================
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD     := build
+VENV      := $(BUILD)/venv
+PYTHON    := $(VENV)/bin/python
+CONFIG    := signoff/mikstrobeclock.toml
+
+CELLS     := refbuf bbpd div2 div678 dco_core dac bias outbuf decap
+NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+RTL       := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: all setup netlists rtl test lock signoff clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Leaf cells from xschem
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/xschem $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+rtl: $(BUILD)/rtl/logic.vvp
+
+$(BUILD)/rtl/logic.vvp: $(RTL)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Tests, main job and sign-off
+# ------------------------------------------------------------------------------
+test: setup netlists rtl
+	bash tests/run
+
+lock: setup netlists rtl
+	signoff sim $(CONFIG) loop --corner typical
+
+signoff: setup netlists rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,85 @@
+// ==============================================================================
+// loop_logic.sv  Loop logic wrapped for ngspice d_cosim
+// ==============================================================================
+`timescale 1ns/1ps
+
+// Pin order on the d_cosim instance (ivlng gives a port's MSB to its first pin)
+//   inputs   rst_n early ref_clk
+//   outputs  lock loss gear3..gear0 nsel1 nsel0 band4..band0 binary4..binary0
+//            unary30..unary0 code9..code0
+//
+// The outputs are split into two ports because the Icarus shim carries each
+// port in one 32-bit word, and a port wider than 32 bits hangs the run. The
+// high port comes first, so the pins follow the 59-bit vector in order.
+
+module loop_logic #(
+    parameter int BAND_PRESET       = 16,
+    parameter int NSEL_PRESET       = 2,
+    parameter int INTEGRATOR_PRESET = 512 * 16384,
+    parameter int KP_ACQ            = 1400342,
+    parameter int KP_TRACK          = 3361,
+    parameter int KI_TRACK          = 26,
+    parameter int DWELL             = 8,
+    parameter int LOCK_WINDOW       = 64,
+    parameter int LOSS_RUN          = 96
+) (
+    input  logic [2:0]  pins_in,
+    output logic [26:0] pins_out_high,
+    output logic [31:0] pins_out_low
+);
+
+    logic [9:0]  code;
+    logic [30:0] unary;
+    logic [4:0]  binary;
+    logic [4:0]  band;
+    logic [1:0]  nsel;
+    logic        lock;
+    logic        loss;
+    logic [3:0]  gear;
+
+    mikstrobeclock_logic #(
+        .GAIN_WIDTH (22),
+        .BAND_RESET (5'(BAND_PRESET)),
+        .NSEL_RESET (2'(NSEL_PRESET)),
+        .CODE_RESET (10'(INTEGRATOR_PRESET >> 14))
+    ) core (
+        .ref_clk           (pins_in[0]),
+        .rst_n             (pins_in[2]),
+        .early             (pins_in[1]),
+        .band_preset       (5'(BAND_PRESET)),
+        .nsel_preset       (2'(NSEL_PRESET)),
+        .integrator_preset (24'(INTEGRATOR_PRESET)),
+        .kp_acq            (22'(KP_ACQ)),
+        .kp_track          (22'(KP_TRACK)),
+        .ki_track          (22'(KI_TRACK)),
+        .dwell             (8'(DWELL)),
+        .lock_window       (9'(LOCK_WINDOW)),
+        .loss_run          (9'(LOSS_RUN)),
+        .code              (code),
+        .unary             (unary),
+        .binary            (binary),
+        .band              (band),
+        .nsel              (nsel),
+        .lock              (lock),
+        .loss              (loss),
+        .gear              (gear),
+        .tracking          ()
+    );
+
+    // Cycle trace for the bench: the decision sampled at each rising edge, and
+    // the state 1 ns after it
+    int trace;
+    initial trace = $fopen("logic_trace.txt", "w");
+
+    always @(posedge pins_in[0]) begin : trace_cycle
+        logic sampled;
+        sampled = pins_in[1];
+        #1;
+        $fdisplay(trace, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, pins_in[2], sampled,
+                  gear, core.kp, core.ki, core.filter.integrator, code, lock, loss);
+        $fflush(trace);
+    end
+
+    assign {pins_out_high, pins_out_low} = {lock, loss, gear, nsel, band, binary, unary, code};
+
+endmodule

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# dco.py  DCO range, band overlap and divider clock bench
+# ==============================================================================
+
+import csv
+import sys
+import pathlib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from mikstrobeclock.dcosweep import BANDS, CODE_TOP, DCO_CELLS, parse_sweep, sweep_deck
+from mikstrobeclock.dcotable import range_figures
+from mikstrobeclock.simulation import Corner, cell_library, run_ngspice
+
+EDGES = [(0, 0), (0, CODE_TOP), (BANDS - 1, 0), (BANDS - 1, CODE_TOP)]
+
+
+def main():
+    corner = Corner()
+    library = cell_library(corner, DCO_CELLS)
+    settings = [(band, code) for band in range(BANDS) for code in (0, CODE_TOP)]
+    deck = sweep_deck(corner, library, settings, duty_settings=EDGES)
+    log = run_ngspice(corner.folder, "dco", deck)
+    frequency, duty, swing = parse_sweep(log, settings, EDGES)
+
+    # table for the datasheet plot
+    with open(corner.folder / "dco_table.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "code", "f_mhz"])
+        for (band, code), value in sorted(frequency.items()):
+            writer.writerow([band, code, "%.3f" % (value / 1e6)])
+
+    f_low, f_high, overlap = range_figures(frequency, BANDS)
+    print("f_low_mhz = %.2f" % (f_low / 1e6))
+    print("f_high_mhz = %.2f" % (f_high / 1e6))
+    print("overlap_min_pct = %.2f" % overlap)
+    for setting in EDGES:
+        print("divclk_duty_pct = %.2f" % duty[setting])
+        print("divclk_swing_pct = %.2f" % swing[setting])
+
+
+if __name__ == "__main__":
+    main()

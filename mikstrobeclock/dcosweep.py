@@ -1,0 +1,140 @@
+# ==============================================================================
+# dcosweep.py  DCO band and code sweeps in one ngspice run
+# ==============================================================================
+
+import math
+import re
+
+from .simulation import SimulationError
+
+BANDS = 32
+CODE_TOP = 1023
+DCO_CELLS = ("bias", "dac", "dco_core", "outbuf", "div2")
+OUTPUT_LOAD = "100f"
+
+
+def switch_levels(code):
+    """Levels of the DAC's switch lines for a code: unary30..unary0, binary4..binary0."""
+    if not 0 <= code <= CODE_TOP or int(code) != code:
+        raise ValueError("code %r outside 0..%d" % (code, CODE_TOP))
+    high = code >> 5
+    unary = [1 if high > index else 0 for index in range(31)]
+    binary = [(code >> bit) & 1 for bit in range(5)]
+    return unary, binary
+
+
+def band_levels(band):
+    if not 0 <= band < BANDS or int(band) != band:
+        raise ValueError("band %r outside 0..%d" % (band, BANDS - 1))
+    return [(band >> bit) & 1 for bit in range(5)]
+
+
+def ring_preset(vring):
+    """Node voltages of a travelling wave, so the ring runs from the first step."""
+    return {"p%d" % k: vring * 0.5 * (1 + math.cos(math.radians(45 * k))) for k in range(8)}
+
+
+def port_list():
+    unary = " ".join("u%d" % i for i in range(30, -1, -1))
+    binary = " ".join("b%d" % i for i in range(4, -1, -1))
+    bands = " ".join("band%d" % i for i in range(4, -1, -1))
+    return bands, unary, binary
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def sweep_deck(corner, library, settings, stop_ns=20.0, start_ns=8.0, step_ps=12.5,
+               cycles=5, duty_settings=(), vring_guess=1.0):
+    """One deck stepping (band, code) settings; prints f_<band>_<code> in Hz."""
+    vdd = corner.vdd
+    bands, unary, binary = port_list()
+    lines = ["* DCO sweep at %s" % corner.name,
+             ".include %s" % corner.header,
+             library,
+             ".include %s" % _path("spice/dco.spice"),
+             ".options method=trap",
+             "vdda vdda 0 %g" % vdd,
+             "vddd vddd 0 %g" % vdd,
+             "ven en 0 %g" % vdd]
+    for name in bands.split() + unary.split() + binary.split():
+        lines.append("v%s %s 0 0" % (name, name))
+    lines += ["xdco vdda vddd 0 en %s" % bands,
+              "+ %s" % unary,
+              "+ %s" % binary,
+              "+ clk0 clk90 clk180 clk270 divclk dco",
+              "xdiv2 divclk div2_p div2_n vddd 0 div2",
+              "* divider clock load: div678's clock input stands as 8 fF",
+              "cw_div2_p div2_p 0 8f"]
+    for clock in ("clk0", "clk90", "clk180", "clk270"):
+        lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
+    preset = ring_preset(vring_guess)
+    lines.append(".ic " + " ".join("v(xdco.%s)=%.4f" % (node, value) for node, value in preset.items()))
+
+    control = [".control", "save v(clk0) v(divclk)"]
+    state = {}
+    level_of = lambda bit: vdd if bit else 0.0
+    for band, code in settings:
+        wanted = {}
+        for bit, value in enumerate(band_levels(band)):
+            wanted["vband%d" % bit] = level_of(value)
+        unary_bits, binary_bits = switch_levels(code)
+        for index, value in enumerate(unary_bits):
+            wanted["vu%d" % index] = level_of(value)
+        for bit, value in enumerate(binary_bits):
+            wanted["vb%d" % bit] = level_of(value)
+        for source, value in wanted.items():
+            if state.get(source, 0.0) != value:
+                control.append("alter %s dc=%g" % (source, value))
+        state = wanted
+        tag = "%d_%d" % (band, code)
+        control += ["tran %gp %gn" % (step_ps, stop_ns),
+                    "meas tran ta_%s when v(clk0)=%g rise=1 td=%gn" % (tag, vdd / 2, start_ns),
+                    "meas tran tb_%s when v(clk0)=%g rise=%d td=%gn" % (tag, vdd / 2, cycles + 1, start_ns),
+                    "let f_%s = %d/(tb_%s - ta_%s)" % (tag, cycles, tag, tag),
+                    "print f_%s" % tag]
+        if (band, code) in duty_settings:
+            control += [
+                "meas tran dr_%s when v(divclk)=%g rise=1 td=%gn" % (tag, vdd / 2, start_ns),
+                "meas tran df_%s when v(divclk)=%g fall=1 td=%gn" % (tag, vdd / 2, start_ns),
+                "meas tran dn_%s when v(divclk)=%g rise=2 td=%gn" % (tag, vdd / 2, start_ns),
+                "meas tran dmax_%s max v(divclk) from=%gn to=%gn" % (tag, start_ns, stop_ns),
+                "meas tran dmin_%s min v(divclk) from=%gn to=%gn" % (tag, start_ns, stop_ns),
+                "let duty_%s = 100*(((df_%s - dr_%s) > 0) ? (df_%s - dr_%s) : (df_%s - dr_%s + dn_%s - dr_%s))/(dn_%s - dr_%s)"
+                % ((tag,) * 11),
+                "let swing_%s = 100*(dmax_%s - dmin_%s)/%g" % (tag, tag, tag, vdd),
+                "print duty_%s" % tag,
+                "print swing_%s" % tag]
+        control.append("destroy all")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def parse_sweep(log, settings, duty_settings=()):
+    """Frequencies in Hz keyed by (band, code), and duty and swing in % where asked."""
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        values[match.group(1)] = match.group(2)
+    frequency, duty, swing = {}, {}, {}
+    for band, code in settings:
+        frequency[(band, code)] = _number(values, "f_%d_%d" % (band, code))
+        if frequency[(band, code)] <= 0:
+            raise SimulationError("non-positive frequency at band %d code %d" % (band, code))
+    for band, code in duty_settings:
+        duty[(band, code)] = _number(values, "duty_%d_%d" % (band, code))
+        swing[(band, code)] = _number(values, "swing_%d_%d" % (band, code))
+    return frequency, duty, swing
+
+
+def _number(values, name):
+    if name not in values:
+        raise SimulationError("the sweep printed no %s" % name)
+    try:
+        return float(values[name])
+    except ValueError:
+        raise SimulationError("garbled value %s = %s" % (name, values[name]))
+
+
+def _path(relative):
+    from .simulation import ROOT
+    return ROOT / relative

@@ -1,0 +1,113 @@
+# ==============================================================================
+# plots.py  Lock transient figure
+# ==============================================================================
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+UNITS = {"s": ("time (us)", 1e6), "cycles": ("time (reference cycles)", 1.0)}
+
+
+def _series(values, what: str, length: int | None = None) -> np.ndarray:
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{what} is not numeric: {error}") from None
+    if array.ndim != 1 or array.size < 2 or (length is not None and array.size != length):
+        raise ValueError(f"{what} must hold {length or 'at least 2'} values, got shape {array.shape}")
+    if not np.isfinite(array).all():
+        raise ValueError(f"{what} holds NaN or infinite values")
+    return array
+
+
+def plot_lock_transient(path: str | Path, time, code, *, unit: str = "s", integrator=None,
+                        decisions=None, phase_error=None, gear_shifts=(), lock_time=None,
+                        decision_window: int = 16, title: str = "Lock transient") -> Path:
+    """Draw the loop's lock transient as a 900 x 600 pixel PNG and return its path.
+
+    time is in seconds (unit "s", drawn in us) or in reference cycles (unit
+    "cycles"), and gear_shifts and lock_time are in the same unit. code and
+    integrator are in DAC LSB, phase_error is in seconds and decisions are
+    the detector outputs, one a reference cycle. A lock_time of None is
+    shown as no lock.
+    """
+    if unit not in UNITS:
+        raise ValueError(f"unit must be one of {tuple(UNITS)}, got {unit!r}")
+    label, scale = UNITS[unit]
+    time = _series(time, "time")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not decrease")
+    code = _series(code, "code", time.size)
+    if integrator is not None:
+        integrator = _series(integrator, "integrator", time.size)
+    if decisions is not None:
+        decisions = _series(decisions, "decisions", time.size)
+    if phase_error is not None:
+        phase_error = _series(phase_error, "phase error", time.size)
+    shifts = np.atleast_1d(np.asarray(gear_shifts, dtype=float))
+    if not np.isfinite(shifts).all():
+        raise ValueError("gear shift times hold NaN or infinite values")
+    if lock_time is not None:
+        lock_time = float(lock_time)
+        if not np.isfinite(lock_time):
+            raise ValueError(f"lock time is not finite: {lock_time!r}")
+    if decision_window < 1:
+        raise ValueError("decision window must be at least 1")
+
+    # Layout
+    panels = 1 + (phase_error is not None) + (decisions is not None)
+    figure = Figure(figsize=(9, 6), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(panels, 1, sharex=True, squeeze=False)[:, 0]
+    x = time * scale
+
+    # DAC code and integrator
+    top = axes[0]
+    top.step(x, code, where="post", color="tab:blue", linewidth=1.2, label="DAC code")
+    if integrator is not None:
+        top.plot(x, integrator, color="tab:orange", linewidth=0.8, label="integrator")
+    top.set_ylabel("code (LSB)")
+
+    # Phase error and decisions
+    row = 1
+    if phase_error is not None:
+        axes[row].plot(x, phase_error * 1e12, color="tab:purple", linewidth=1.0)
+        axes[row].axhline(0, color="black", linewidth=0.5)
+        axes[row].set_ylabel("phase error (ps)")
+        row += 1
+    if decisions is not None:
+        axes[row].step(x, decisions, where="post", color="0.7", linewidth=0.6, label="decision")
+        if decisions.size >= decision_window:
+            kernel = np.ones(decision_window) / decision_window
+            mean = np.convolve(decisions, kernel, mode="valid")
+            axes[row].plot(x[decision_window - 1:], mean, color="tab:green", linewidth=1.2,
+                           label=f"mean of {decision_window}")
+        axes[row].set_ylabel("early decision")
+        axes[row].legend(loc="upper right", fontsize="small")
+
+    # Gear shifts and lock
+    for axis in axes:
+        for index, shift in enumerate(shifts):
+            axis.axvline(shift * scale, color="0.4", linestyle="--", linewidth=0.8,
+                         label="gear shift" if axis is top and index == 0 else None)
+        if lock_time is not None:
+            axis.axvline(lock_time * scale, color="tab:red", linewidth=1.2,
+                         label="lock" if axis is top else None)
+        axis.grid(True, linewidth=0.3)
+    if lock_time is None:
+        top.text(0.99, 0.04, "no lock", transform=top.transAxes, ha="right", color="tab:red")
+
+    top.legend(loc="upper right", fontsize="small")
+    top.set_title(title)
+    axes[-1].set_xlabel(label)
+    figure.align_ylabels(axes)
+    figure.tight_layout()
+
+    path = Path(path)
+    figure.savefig(path, format="png", dpi=100)
+    return path

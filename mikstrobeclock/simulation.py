@@ -1,0 +1,114 @@
+# ==============================================================================
+# simulation.py  Corner environment, netlist assembly and ngspice runs
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODELS = ROOT / "benches" / "models"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+class Corner:
+    """The corner a sign-off command runs at, read from its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+        self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        self.name = environ.get("SIGNOFF_CORNER", "unnamed")
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ.get("SIGNOFF_TEMP", "27"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError("missing %s" % path)
+
+
+# ------------------------------------------------------------------------------
+# Netlist assembly
+# ------------------------------------------------------------------------------
+def split_subcircuits(text):
+    """Map each top-level .subckt name to its full text."""
+    blocks = {}
+    current = None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if current is not None:
+                raise SimulationError("nested .subckt in %s" % current)
+            current = words[1]
+            lines = [line]
+        elif keyword == ".ends":
+            if current is None:
+                raise SimulationError(".ends without .subckt")
+            lines.append(line)
+            blocks[current] = "\n".join(lines) + "\n"
+            current = None
+        elif current is not None:
+            lines.append(line)
+    if current is not None:
+        raise SimulationError("unterminated .subckt %s" % current)
+    return blocks
+
+
+def cell_library(corner, cells, behavioural=()):
+    """Text of the cells, taking behavioural models for the names given."""
+    transistor = split_subcircuits(corner.netlist.read_text())
+    parts = []
+    for cell in cells:
+        if cell in behavioural:
+            model = MODELS / ("%s.spice" % cell)
+            if not model.is_file():
+                raise SimulationError("no behavioural model for %s" % cell)
+            parts.append(model.read_text())
+        elif cell in transistor:
+            parts.append(transistor[cell])
+        else:
+            raise SimulationError("cell %s is not in %s" % (cell, corner.netlist))
+    return "\n".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def run_ngspice(folder, name, deck, timeout=None):
+    """Run one deck in batch mode in its own folder and return the log text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / ("%s.sp" % name)
+    log_path = folder / ("%s.log" % name)
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError("ngspice exited %d on %s" % (result.returncode, deck_path))
+    fatal = re.search(r"^(Error|.*fatal|.*no such|.*could not find).*$", text, re.MULTILINE | re.IGNORECASE)
+    if fatal:
+        raise SimulationError("ngspice on %s: %s" % (deck_path, fatal.group(0).strip()))
+    return text

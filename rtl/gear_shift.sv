@@ -1,0 +1,66 @@
+// ==============================================================================
+// gear_shift.sv  Loop gain gears from acquisition to tracking
+// ==============================================================================
+`timescale 1ns/1ps
+
+module gear_shift #(
+    parameter int GAIN_WIDTH = 22
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  load,
+    input  logic                  restart,
+    input  logic [GAIN_WIDTH-1:0] kp_acq,
+    input  logic [GAIN_WIDTH-1:0] kp_track,
+    input  logic [GAIN_WIDTH-1:0] ki_track,
+    input  logic [7:0]            dwell,
+    output logic [GAIN_WIDTH-1:0] kp,
+    output logic [GAIN_WIDTH-1:0] ki,
+    output logic [3:0]            gear,
+    output logic                  tracking
+);
+
+    // Halving stops at gear 14 so that the tracking gear still fits in 4 bits.
+    localparam logic [3:0] LAST_HALVING = 4'd14;
+
+    logic [7:0]            dwell_count;
+    logic [GAIN_WIDTH-1:0] kp_halved;
+    logic                  dwell_end;
+    logic                  halve;
+
+    assign kp_halved = kp >> 1;
+    assign dwell_end = dwell_count == dwell - 8'd1;
+    assign halve     = kp_halved > kp_track && gear < LAST_HALVING;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kp          <= '0;
+            ki          <= '0;
+            gear        <= '0;
+            tracking    <= 1'b0;
+            dwell_count <= '0;
+        end else if (load || restart) begin
+            kp          <= kp_acq;
+            ki          <= kp_acq >> 4;
+            gear        <= '0;
+            tracking    <= 1'b0;
+            dwell_count <= '0;
+        end else if (!tracking) begin
+            if (dwell_end) begin
+                dwell_count <= '0;
+                gear        <= gear + 4'd1;
+                if (halve) begin
+                    kp <= kp_halved;
+                    ki <= kp_halved >> 4;
+                end else begin
+                    kp       <= kp_track;
+                    ki       <= ki_track;
+                    tracking <= 1'b1;
+                end
+            end else begin
+                dwell_count <= dwell_count + 8'd1;
+            end
+        end
+    end
+
+endmodule

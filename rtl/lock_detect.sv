@@ -1,0 +1,86 @@
+// ==============================================================================
+// lock_detect.sv  Lock and loss-of-lock from early/late decisions
+// ==============================================================================
+`timescale 1ns/1ps
+
+module lock_detect (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       clear,
+    input  logic       early,
+    input  logic       tracking,
+    input  logic [8:0] lock_window,
+    input  logic [8:0] loss_run,
+    output logic       lock,
+    output logic       loss,
+    output logic       loss_event
+);
+
+    logic              last_early;
+    logic [8:0]        run_length;
+    logic [8:0]        run_next;
+    logic [8:0]        window_count;
+    logic signed [9:0] balance;
+    logic signed [9:0] balance_next;
+    logic [9:0]        imbalance;
+    logic              window_end;
+    logic              balanced;
+
+    // Equal-decision run
+    always_comb begin
+        if (early != last_early)
+            run_next = 9'd1;
+        else if (run_length == '1)
+            run_next = run_length;
+        else
+            run_next = run_length + 9'd1;
+    end
+
+    assign loss_event = tracking && run_next >= loss_run;
+
+    // Balance over one window, limit lock_window/8
+    assign balance_next = early ? balance - 10'sd1 : balance + 10'sd1;
+    assign imbalance    = balance_next < 0 ? 10'(-balance_next) : 10'(balance_next);
+    assign window_end   = window_count == lock_window - 9'd1;
+    assign balanced     = imbalance <= {4'd0, lock_window[8:3]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_early   <= 1'b0;
+            run_length   <= '0;
+            window_count <= '0;
+            balance      <= '0;
+            lock         <= 1'b0;
+            loss         <= 1'b0;
+        end else if (clear) begin
+            last_early   <= 1'b0;
+            run_length   <= '0;
+            window_count <= '0;
+            balance      <= '0;
+            lock         <= 1'b0;
+            loss         <= 1'b0;
+        end else begin
+            last_early <= early;
+            run_length <= run_next;
+
+            if (loss_event) begin
+                lock <= 1'b0;
+                loss <= 1'b1;
+            end
+
+            if (!tracking || lock || loss_event) begin
+                window_count <= '0;
+                balance      <= '0;
+            end else if (window_end) begin
+                window_count <= '0;
+                balance      <= '0;
+                if (balanced)
+                    lock <= 1'b1;
+            end else begin
+                window_count <= window_count + 9'd1;
+                balance      <= balance_next;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,487 @@
+// ==============================================================================
+// tb_logic.sv  Loop logic testbench for Icarus
+// ==============================================================================
+`timescale 1ns/1ps
+
+module tb_logic;
+
+    // ==========================================================================
+    // Plan values
+    // ==========================================================================
+    localparam int  UNIT          = 16384;
+    localparam real GAIN_PER_FREQ = 1.17e-4;
+    localparam int  KP_ACQ        = 1400342;
+    localparam int  KP_TRACK      = 3361;
+    localparam int  KI_TRACK      = 26;
+    localparam int  PLAN_STEPS    = 9;
+
+    // ==========================================================================
+    // Device under test
+    // ==========================================================================
+    logic        ref_clk = 1'b0;
+    logic        rst_n   = 1'b1;
+    logic        early   = 1'b0;
+
+    logic [4:0]  band_preset;
+    logic [1:0]  nsel_preset;
+    logic [23:0] integrator_preset;
+    logic [21:0] kp_acq;
+    logic [21:0] kp_track;
+    logic [21:0] ki_track;
+    logic [7:0]  dwell;
+    logic [8:0]  lock_window;
+    logic [8:0]  loss_run;
+
+    logic [9:0]  code;
+    logic [30:0] unary;
+    logic [4:0]  binary;
+    logic [4:0]  band;
+    logic [1:0]  nsel;
+    logic        lock;
+    logic        loss;
+    logic [3:0]  gear;
+    logic        tracking;
+
+    mikstrobeclock_logic dut (
+        .ref_clk           (ref_clk),
+        .rst_n             (rst_n),
+        .early             (early),
+        .band_preset       (band_preset),
+        .nsel_preset       (nsel_preset),
+        .integrator_preset (integrator_preset),
+        .kp_acq            (kp_acq),
+        .kp_track          (kp_track),
+        .ki_track          (ki_track),
+        .dwell             (dwell),
+        .lock_window       (lock_window),
+        .loss_run          (loss_run),
+        .code              (code),
+        .unary             (unary),
+        .binary            (binary),
+        .band              (band),
+        .nsel              (nsel),
+        .lock              (lock),
+        .loss              (loss),
+        .gear              (gear),
+        .tracking          (tracking)
+    );
+
+    always #10 ref_clk = ~ref_clk;
+
+    int cycle_count = 0;
+    always @(posedge ref_clk) cycle_count++;
+
+    wire [23:0] integrator = dut.filter.integrator;
+    wire [21:0] kp         = dut.kp;
+    wire [21:0] ki         = dut.ki;
+
+    // ==========================================================================
+    // Checking
+    // ==========================================================================
+    int  checks        = 0;
+    int  failures      = 0;
+    int  unknown_count = 0;
+    int  decode_errors = 0;
+    bit  monitor_on    = 0;
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL  %s", what);
+        end
+    endtask
+
+    function automatic logic [30:0] thermometer(input logic [4:0] msbs);
+        for (int i = 0; i < 31; i++)
+            thermometer[i] = msbs > 5'(i);
+    endfunction
+
+    // Outputs and DAC lines on every cycle
+    // The XOR reduction finds X and Z because $isunknown in Icarus 13 reports
+    // every operand wider than 32 bits as unknown.
+    always @(negedge ref_clk) begin
+        if (monitor_on) begin
+            if ((^{code, unary, binary, band, nsel, lock, loss, gear, tracking}) === 1'bx)
+                unknown_count++;
+            if (unary !== thermometer(code[9:5]) || binary !== code[4:0])
+                decode_errors++;
+        end
+    end
+
+    function automatic real lsb(input longint units);
+        return real'(units) / UNIT;
+    endfunction
+
+    // ==========================================================================
+    // Stimulus
+    // ==========================================================================
+    task automatic use_defaults();
+        band_preset       = 5'd16;
+        nsel_preset       = 2'd2;
+        integrator_preset = 24'(512 * UNIT);
+        kp_acq            = 22'(KP_ACQ);
+        kp_track          = 22'(KP_TRACK);
+        ki_track          = 22'(KI_TRACK);
+        dwell             = 8'd16;
+        lock_window       = 9'd64;
+        loss_run          = 9'd96;
+    endtask
+
+    // Returns one cycle before the first decision edge
+    task automatic apply_reset();
+        @(negedge ref_clk);
+        #3 rst_n = 1'b0;
+        #1;
+        check(code === 10'd512 && unary === 31'h0000FFFF && binary === 5'd0
+              && band === 5'd16 && nsel === 2'd2 && lock === 1'b0 && loss === 1'b0
+              && gear === 4'd0 && tracking === 1'b0,
+              "asynchronous reset values");
+        repeat (2) @(posedge ref_clk);
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        #1;
+        monitor_on = 1;
+        check(integrator === integrator_preset, "integrator preset loaded");
+        check(band === band_preset && nsel === nsel_preset, "band and nsel presets loaded");
+        check(code === ((integrator_preset > 24'hFFC000) ? 10'd1023 : integrator_preset[23:14]),
+              "code follows the preset during load");
+    endtask
+
+    // One decision, sampled on the next rising edge
+    task automatic decide(input logic value);
+        early = value;
+        @(posedge ref_clk);
+        #1;
+    endtask
+
+    task automatic decide_run(input logic value, input int count);
+        repeat (count) decide(value);
+    endtask
+
+    task automatic decide_alternating(input int count);
+        for (int i = 0; i < count; i++)
+            decide(!early);
+    endtask
+
+    // ==========================================================================
+    // Cases
+    // ==========================================================================
+    task automatic case_first_decision();
+        $display("\n-- first decision and loop delay");
+        use_defaults();
+        kp_acq = 22'(16 * UNIT);
+        dwell  = 8'd255;
+        apply_reset();
+        check(code === 10'd512, "code 512 before the first decision");
+
+        decide(1'b0);
+        check(integrator === 24'(513 * UNIT) && code === 10'd529,
+              $sformatf("late decision gives code 529 on the sampling edge (got %0d)", code));
+
+        decide(1'b1);
+        check(integrator === 24'(512 * UNIT) && code === 10'd496,
+              $sformatf("early decision gives code 496 on the sampling edge (got %0d)", code));
+    endtask
+
+    task automatic case_integrator_step(input int ki_units, input int cycles);
+        logic [23:0] start;
+        bit          exact;
+
+        $display("\n-- integrator step with Ki = %0d units", ki_units);
+        use_defaults();
+        kp_acq   = '0;
+        kp_track = '0;
+        ki_track = 22'(ki_units);
+        dwell    = 8'd1;
+        loss_run = 9'd511;
+        apply_reset();
+        decide(1'b0);
+        check(tracking === 1'b1 && ki === 22'(ki_units), "tracking gear after one dwell of 1");
+
+        start = integrator;
+        exact = 1;
+        for (int n = 1; n <= cycles; n++) begin
+            decide(1'b0);
+            if (integrator !== start + 24'(n * ki_units))
+                exact = 0;
+        end
+        $display("   %0d late decisions: %0d units (%.10f LSB), expected %0d units (%.10f LSB)",
+                 cycles, integrator - start, lsb(integrator - start),
+                 cycles * ki_units, lsb(cycles * ki_units));
+        check(exact, $sformatf("every late decision adds exactly %0d units", ki_units));
+
+        start = integrator;
+        for (int n = 1; n <= cycles / 2; n++) begin
+            decide(1'b1);
+            if (integrator !== start - 24'(n * ki_units))
+                exact = 0;
+        end
+        check(exact, $sformatf("every early decision removes exactly %0d units", ki_units));
+    endtask
+
+    task automatic case_sigma_delta_average(input int value_units);
+        longint sum;
+        int     floor_code;
+        int     expected_units;
+        real    average;
+        real    expected;
+        bit     two_level;
+
+        use_defaults();
+        kp_acq            = '0;
+        kp_track          = '0;
+        ki_track          = '0;
+        integrator_preset = 24'(value_units);
+        apply_reset();
+
+        expected_units = (value_units > 1023 * UNIT) ? 1023 * UNIT : value_units;
+        expected       = lsb(expected_units);
+        floor_code     = expected_units / UNIT;
+        sum            = 0;
+        two_level      = 1;
+        for (int n = 0; n < 1024; n++) begin
+            decide(!early);
+            sum += code;
+            if (code != floor_code && code != floor_code + 1)
+                two_level = 0;
+        end
+        average = real'(sum) / 1024.0;
+        $display("   preset %12.6f  average over 1024 cycles %12.6f  error %9.6f",
+                 lsb(value_units), average, average - expected);
+        check(average - expected <= 1.0 / 1024 && expected - average <= 1.0 / 1024,
+              $sformatf("average code for %.6f within 1/1024", lsb(value_units)));
+        check(two_level, $sformatf("code for %.6f stays on its two nearest codes", lsb(value_units)));
+    endtask
+
+    task automatic case_saturation();
+        logic [9:0] previous;
+        bit         monotonic;
+
+        $display("\n-- saturation at both DAC ends");
+        use_defaults();
+        kp_acq            = 22'(64 * UNIT);
+        dwell             = 8'd255;
+        integrator_preset = 24'(3 * UNIT);
+        apply_reset();
+        previous  = code;
+        monotonic = 1;
+        for (int n = 0; n < 40; n++) begin
+            decide(1'b1);
+            if (code > previous)
+                monotonic = 0;
+            previous = code;
+        end
+        check(monotonic, "code never rises under early decisions at the bottom");
+        check(integrator === 24'd0 && code === 10'd0,
+              $sformatf("integrator and code held at 0 (got %0d units, code %0d)", integrator, code));
+        decide(1'b0);
+        check(integrator === 24'(4 * UNIT) && code === 10'd68,
+              $sformatf("first late decision from 0 gives code 68 (got %0d)", code));
+
+        integrator_preset = 24'(1020 * UNIT);
+        apply_reset();
+        previous  = code;
+        monotonic = 1;
+        for (int n = 0; n < 40; n++) begin
+            decide(1'b0);
+            if (code < previous)
+                monotonic = 0;
+            previous = code;
+        end
+        check(monotonic, "code never falls under late decisions at the top");
+        check(integrator === 24'hFFFFFF && code === 10'd1023,
+              $sformatf("integrator held at 1023+16383/16384 and code at 1023 (got %h, %0d)",
+                        integrator, code));
+        decide(1'b1);
+        check(code === 10'd955 || code === 10'd956,
+              $sformatf("first early decision from the top gives code 955 or 956 (got %0d)", code));
+    endtask
+
+    task automatic case_gear_schedule(input int dwell_cycles, input bit print_table);
+        longint expected_kp;
+        longint expected_ki;
+        int     steps;
+        int     cycle;
+        int     halvings;
+        logic [3:0] last_gear;
+
+        $display("\n-- gear schedule, dwell %0d", dwell_cycles);
+        use_defaults();
+        dwell = 8'(dwell_cycles);
+        apply_reset();
+
+        expected_kp = KP_ACQ;
+        expected_ki = KP_ACQ / 16;
+        steps       = 0;
+        halvings    = 0;
+        cycle       = 0;
+        last_gear   = gear;
+        if (print_table) begin
+            $display("   step  gear  cycle   Kp units    Kp LSB   Kp K/f   Ki units    Ki LSB  Kp/Ki");
+            $display("   %4d  %4d  %5d  %9d  %8.4f  %7.3e  %8d  %8.5f  %5.1f",
+                     steps, gear, cycle, kp, lsb(kp), lsb(kp) * GAIN_PER_FREQ,
+                     ki, lsb(ki), real'(kp) / real'(ki));
+        end
+        check(kp === 22'(expected_kp) && ki === 22'(expected_ki), "acquisition gains");
+
+        while (!tracking && cycle < 20 * dwell_cycles) begin
+            check(lock === 1'b0, "no lock while shifting");
+            decide_alternating(1);
+            cycle++;
+            if (gear !== last_gear) begin
+                steps++;
+                if ((expected_kp >> 1) > KP_TRACK && steps < 15) begin
+                    expected_kp = expected_kp >> 1;
+                    expected_ki = expected_kp >> 4;
+                    halvings++;
+                end else begin
+                    expected_kp = KP_TRACK;
+                    expected_ki = KI_TRACK;
+                end
+                if (print_table)
+                    $display("   %4d  %4d  %5d  %9d  %8.4f  %7.3e  %8d  %8.5f  %5.1f",
+                             steps, gear, cycle, kp, lsb(kp), lsb(kp) * GAIN_PER_FREQ,
+                             ki, lsb(ki), real'(kp) / real'(ki));
+                check(gear === 4'(steps), $sformatf("gear index %0d", steps));
+                check(cycle == steps * dwell_cycles, $sformatf("step %0d after %0d cycles", steps, cycle));
+                check(kp === 22'(expected_kp) && ki === 22'(expected_ki),
+                      $sformatf("gains at step %0d", steps));
+                check(tracking === (expected_kp == KP_TRACK), $sformatf("tracking flag at step %0d", steps));
+                last_gear = gear;
+            end
+        end
+        $display("   %0d halvings and one final step, %0d steps in %0d cycles", halvings, steps, cycle);
+        check(steps == PLAN_STEPS && cycle == PLAN_STEPS * dwell_cycles,
+              $sformatf("plan gains shift in %0d steps of %0d cycles", PLAN_STEPS, dwell_cycles));
+
+        decide_alternating(3 * dwell_cycles);
+        check(gear === 4'(PLAN_STEPS) && tracking === 1'b1 && kp === 22'(KP_TRACK)
+              && ki === 22'(KI_TRACK), "tracking gear is held");
+    endtask
+
+    // Window of 64 decisions whose d (+1 late, -1 early) sums to an even value
+    task automatic decide_window(input int sum);
+        int extra;
+        extra = sum < 0 ? -sum : sum;
+        for (int i = 0; i < (64 - extra) / 2; i++) begin
+            decide(1'b0);
+            decide(1'b1);
+        end
+        decide_run(sum < 0 ? 1'b1 : 1'b0, extra);
+    endtask
+
+    task automatic wait_for_tracking(output int cycles);
+        cycles = 0;
+        while (!tracking && cycles < 1000) begin
+            decide_alternating(1);
+            cycles++;
+        end
+    endtask
+
+    task automatic case_lock_and_loss();
+        int cycles;
+        int tracking_cycle;
+
+        $display("\n-- lock and loss, dwell 8, window 64, loss run 96");
+        use_defaults();
+        dwell = 8'd8;
+        apply_reset();
+        wait_for_tracking(cycles);
+        check(cycles == 72, $sformatf("tracking after 72 cycles (got %0d)", cycles));
+        check(lock === 1'b0, "no lock at the last shift step");
+
+        tracking_cycle = cycle_count;
+        decide_window(10);
+        check(lock === 1'b0, "window with sum +10 does not lock");
+        decide_window(-10);
+        check(lock === 1'b0, "window with sum -10 does not lock");
+        for (int i = 0; i < 28; i++) begin
+            decide(1'b0);
+            decide(1'b1);
+        end
+        decide_run(1'b1, 7);
+        check(lock === 1'b0, "no lock before the window ends");
+        decide(1'b1);
+        check(lock === 1'b1, "window with sum -8 locks on its last decision");
+        $display("   lock %0d cycles after the last shift step", cycle_count - tracking_cycle);
+
+        decide_run(1'b1, 32);
+        decide_alternating(4);
+        decide_run(1'b0, 95);
+        check(lock === 1'b1 && loss === 1'b0, "runs of 32 and 95 keep lock");
+
+        decide_alternating(4);
+        decide_run(!early, 95);
+        check(loss === 1'b0, "no loss after 95 equal decisions");
+        decide(early);
+        check(loss === 1'b1 && lock === 1'b0, "loss and lock dropped on the 96th equal decision");
+        check(gear === 4'd0 && tracking === 1'b0 && kp === 22'(KP_ACQ),
+              "loss restarts the acquisition gear");
+
+        wait_for_tracking(cycles);
+        check(cycles == 72, $sformatf("relock shift takes 72 cycles (got %0d)", cycles));
+        decide_window(0);
+        check(lock === 1'b1 && loss === 1'b1, "relock asserts lock and keeps loss");
+        decide_alternating(200);
+        check(lock === 1'b1 && loss === 1'b1, "loss stays set until reset");
+
+        apply_reset();
+        check(loss === 1'b0 && lock === 1'b0, "reset clears loss");
+    endtask
+
+    task automatic case_loss_before_lock();
+        $display("\n-- loss armed from the last shift step");
+        use_defaults();
+        apply_reset();
+        decide_run(1'b0, 144);
+        check(tracking === 1'b1 && loss === 1'b0, "long run during the shift raises no loss");
+        decide(1'b0);
+        check(loss === 1'b1 && tracking === 1'b0, "run still going when tracking starts gives loss");
+
+        use_defaults();
+        dwell = 8'd8;
+        apply_reset();
+        decide_alternating(72);
+        check(tracking === 1'b1, "tracking reached");
+        decide_run(!early, 95);
+        check(loss === 1'b0, "95 equal decisions in tracking before lock");
+        decide(early);
+        check(loss === 1'b1, "96 equal decisions in tracking before lock give loss");
+    endtask
+
+    // ==========================================================================
+    // Sequence
+    // ==========================================================================
+    initial begin
+        use_defaults();
+
+        case_first_decision();
+        case_integrator_step(1, 300);
+        case_integrator_step(KI_TRACK, 400);
+
+        $display("\n-- sigma-delta average");
+        case_sigma_delta_average(511 * UNIT + UNIT / 4);
+        case_sigma_delta_average(511 * UNIT);
+        case_sigma_delta_average(UNIT / 2);
+        case_sigma_delta_average(1022 * UNIT + 3 * UNIT / 4);
+        case_sigma_delta_average(300 * UNIT + 4915);
+        case_sigma_delta_average(100 * UNIT + 5);
+        case_sigma_delta_average(1023 * UNIT + UNIT / 2);
+
+        case_saturation();
+        case_gear_schedule(16, 1);
+        case_gear_schedule(8, 0);
+        case_lock_and_loss();
+        case_loss_before_lock();
+
+        $display("\n-- outputs on every cycle after the first reset");
+        check(unknown_count == 0, $sformatf("no X or Z on any output (%0d cycles with X/Z)", unknown_count));
+        check(decode_errors == 0, $sformatf("unary and binary match code (%0d mismatches)", decode_errors));
+
+        $display("\ntb_logic: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,128 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+bias.sch  Beta multiplier bias with CTAT term and start-up
+============================================================} -600 -700 0 0 0.4 0.4 {}
+C {ipin.sym} -900 -400 0 0 {name=p1 lab=en}
+C {opin.sym} -900 -340 0 0 {name=p2 lab=vbp}
+C {iopin.sym} -900 -280 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -900 -220 0 0 {name=p4 lab=vss}
+T {Beta multiplier core} -400 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=M3 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 -270 0 1 {name=l1 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} -380 -330 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {LVT PMOS: regular |Vt| near 1 V leaves M2 no headroom at ss 1.71 V -40 C} -340 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M4 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -270 0 1 {name=l5 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 20 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {Unit device, the DAC mirrors copy W=8 L=1} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -130 0 1 {name=l9 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -420 -100 0 0 {name=l10 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -380 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=1 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l13 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} -20 -100 0 0 {name=l14 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 20 -70 0 1 {name=l15 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 20 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {K = 4} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 20 100 0 0 {name=R1 W=1 L=14 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 20 70 0 1 {name=l17 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 100 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {About 28 kOhm, sets the PTAT share} 80 80 0 0 0.2 0.2 {}
+T {CTAT term (Vgs/R3 summed into M4)} 500 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP5 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 -270 0 1 {name=l20 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 480 -300 0 0 {name=l21 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 520 -330 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -300 0 1 {name=l23 sig_type=std_logic lab=vdd}
+T {Quarter of the core current into M5} 560 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M5 L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -130 0 1 {name=l24 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 480 -100 0 0 {name=l25 sig_type=std_logic lab=na}
+C {lab_pin.sym} 520 -70 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -100 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {Wide, near weak inversion for a steep Vgs(T)} 560 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M6 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l28 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 880 -100 0 0 {name=l29 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 920 -70 0 1 {name=l30 sig_type=std_logic lab=na}
+C {lab_pin.sym} 920 -100 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {Follower holds Vgs(M5) across R3} 960 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 100 0 0 {name=R3 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 920 70 0 1 {name=l32 sig_type=std_logic lab=na}
+C {lab_pin.sym} 920 130 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 100 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {About 98 kOhm, positive TC makes Vgs/R3 fall with temperature} 980 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -340 0 0 {name=CC model=cap_mim_m3_1 W=40 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -370 0 1 {name=l35 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1100 -310 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {Dominant pole of the M5-M6 loop, which rings at 2.7 MHz without it} 1160 -360 0 0 0.2 0.2 {}
+T {Start-up} 1400 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MS1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -270 0 1 {name=l37 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1380 -300 0 0 {name=l38 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1420 -330 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -300 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {Weak pull-up} 1460 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MS2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 1 {name=l41 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1380 -100 0 0 {name=l42 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1420 -70 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -100 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {Releases MS3 once vgn is up} 1460 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 1 {name=l45 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 1780 -100 0 0 {name=l46 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1820 -70 0 1 {name=l47 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1820 -100 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {Injects current while nx is high} 1860 -120 0 0 0.2 0.2 {}
+T {Enable} 2300 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -300 0 0 {name=MI1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -270 0 1 {name=l49 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2280 -300 0 0 {name=l50 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2320 -330 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -300 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=MI2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -130 0 1 {name=l53 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2280 -100 0 0 {name=l54 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2320 -70 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -100 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -300 0 0 {name=ME1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -270 0 1 {name=l57 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 2680 -300 0 0 {name=l58 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2720 -330 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 -300 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {Off: vpg and vbp to vdd} 2760 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -100 0 0 {name=ME2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -130 0 1 {name=l61 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 2680 -100 0 0 {name=l62 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2720 -70 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 -100 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {Off: start-up held low} 2760 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -100 0 0 {name=ME3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -130 0 1 {name=l65 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 3080 -100 0 0 {name=l66 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3120 -70 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 -100 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {Off: M6 held off} 3160 -120 0 0 0.2 0.2 {}
+T {Output filter} 3600 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 3600 -280 0 0 {name=RF W=0.35 L=10 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 -310 0 1 {name=l69 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 3600 -250 0 1 {name=l70 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3580 -280 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {About 68 kOhm, corner near 80 kHz with the DAC gate load} 3660 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -60 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -90 0 1 {name=l72 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3600 -30 0 1 {name=l73 sig_type=std_logic lab=vdd}
+T {MIM to vdd, 1.8 pF} 3660 -80 0 0 0.2 0.2 {}

@@ -1,0 +1,661 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vring}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=band4}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=band3}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=band2}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=band1}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=band0}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=p0}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=p1}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=p2}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=p3}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=p4}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=p5}
+C {iopin.sym} -400 480 0 0 {name=p13 lab=p6}
+C {iopin.sym} -400 520 0 0 {name=p14 lab=p7}
+C {iopin.sym} -400 560 0 0 {name=p15 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vring}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=p5}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=p0}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 90 0 0 {name=l5 lab=p5}
+C {lab_pin.sym} 20 150 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} -20 120 0 0 {name=l7 lab=p0}
+C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M3 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=vring}
+C {lab_pin.sym} 220 30 0 0 {name=l10 lab=p6}
+C {lab_pin.sym} 180 0 0 0 {name=l11 lab=p1}
+C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M4 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 90 0 0 {name=l13 lab=p6}
+C {lab_pin.sym} 220 150 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 180 120 0 0 {name=l15 lab=p1}
+C {lab_pin.sym} 220 120 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M5 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=vring}
+C {lab_pin.sym} 420 30 0 0 {name=l18 lab=p7}
+C {lab_pin.sym} 380 0 0 0 {name=l19 lab=p2}
+C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=M6 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 90 0 0 {name=l21 lab=p7}
+C {lab_pin.sym} 420 150 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 380 120 0 0 {name=l23 lab=p2}
+C {lab_pin.sym} 420 120 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M7 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=vring}
+C {lab_pin.sym} 620 30 0 0 {name=l26 lab=p0}
+C {lab_pin.sym} 580 0 0 0 {name=l27 lab=p3}
+C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=M8 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 90 0 0 {name=l29 lab=p0}
+C {lab_pin.sym} 620 150 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 580 120 0 0 {name=l31 lab=p3}
+C {lab_pin.sym} 620 120 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M9 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l33 lab=vring}
+C {lab_pin.sym} 820 30 0 0 {name=l34 lab=p1}
+C {lab_pin.sym} 780 0 0 0 {name=l35 lab=p4}
+C {lab_pin.sym} 820 0 0 0 {name=l36 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=M10 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 90 0 0 {name=l37 lab=p1}
+C {lab_pin.sym} 820 150 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 780 120 0 0 {name=l39 lab=p4}
+C {lab_pin.sym} 820 120 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M11 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l41 lab=vring}
+C {lab_pin.sym} 1020 30 0 0 {name=l42 lab=p2}
+C {lab_pin.sym} 980 0 0 0 {name=l43 lab=p5}
+C {lab_pin.sym} 1020 0 0 0 {name=l44 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 120 0 0 {name=M12 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 90 0 0 {name=l45 lab=p2}
+C {lab_pin.sym} 1020 150 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 980 120 0 0 {name=l47 lab=p5}
+C {lab_pin.sym} 1020 120 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M13 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l49 lab=vring}
+C {lab_pin.sym} 1220 30 0 0 {name=l50 lab=p3}
+C {lab_pin.sym} 1180 0 0 0 {name=l51 lab=p6}
+C {lab_pin.sym} 1220 0 0 0 {name=l52 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=M14 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 90 0 0 {name=l53 lab=p3}
+C {lab_pin.sym} 1220 150 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1180 120 0 0 {name=l55 lab=p6}
+C {lab_pin.sym} 1220 120 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M15 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l57 lab=vring}
+C {lab_pin.sym} 1420 30 0 0 {name=l58 lab=p4}
+C {lab_pin.sym} 1380 0 0 0 {name=l59 lab=p7}
+C {lab_pin.sym} 1420 0 0 0 {name=l60 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=M16 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 90 0 0 {name=l61 lab=p4}
+C {lab_pin.sym} 1420 150 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 1380 120 0 0 {name=l63 lab=p7}
+C {lab_pin.sym} 1420 120 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M17 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=vring}
+C {lab_pin.sym} 1620 30 0 0 {name=l66 lab=p4}
+C {lab_pin.sym} 1580 0 0 0 {name=l67 lab=p0}
+C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=M18 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 90 0 0 {name=l69 lab=p4}
+C {lab_pin.sym} 1620 150 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 1580 120 0 0 {name=l71 lab=p0}
+C {lab_pin.sym} 1620 120 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M19 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l73 lab=vring}
+C {lab_pin.sym} 1820 30 0 0 {name=l74 lab=p5}
+C {lab_pin.sym} 1780 0 0 0 {name=l75 lab=p1}
+C {lab_pin.sym} 1820 0 0 0 {name=l76 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 120 0 0 {name=M20 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 90 0 0 {name=l77 lab=p5}
+C {lab_pin.sym} 1820 150 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1780 120 0 0 {name=l79 lab=p1}
+C {lab_pin.sym} 1820 120 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M21 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l81 lab=vring}
+C {lab_pin.sym} 2020 30 0 0 {name=l82 lab=p6}
+C {lab_pin.sym} 1980 0 0 0 {name=l83 lab=p2}
+C {lab_pin.sym} 2020 0 0 0 {name=l84 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 120 0 0 {name=M22 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 90 0 0 {name=l85 lab=p6}
+C {lab_pin.sym} 2020 150 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 1980 120 0 0 {name=l87 lab=p2}
+C {lab_pin.sym} 2020 120 0 0 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=M23 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l89 lab=vring}
+C {lab_pin.sym} 2220 30 0 0 {name=l90 lab=p7}
+C {lab_pin.sym} 2180 0 0 0 {name=l91 lab=p3}
+C {lab_pin.sym} 2220 0 0 0 {name=l92 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 120 0 0 {name=M24 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 90 0 0 {name=l93 lab=p7}
+C {lab_pin.sym} 2220 150 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 2180 120 0 0 {name=l95 lab=p3}
+C {lab_pin.sym} 2220 120 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M25 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l97 lab=vring}
+C {lab_pin.sym} 2420 30 0 0 {name=l98 lab=p0}
+C {lab_pin.sym} 2380 0 0 0 {name=l99 lab=p4}
+C {lab_pin.sym} 2420 0 0 0 {name=l100 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 120 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 90 0 0 {name=l101 lab=p0}
+C {lab_pin.sym} 2420 150 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 2380 120 0 0 {name=l103 lab=p4}
+C {lab_pin.sym} 2420 120 0 0 {name=l104 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 0 0 0 {name=M27 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 0 {name=l105 lab=vring}
+C {lab_pin.sym} 2620 30 0 0 {name=l106 lab=p1}
+C {lab_pin.sym} 2580 0 0 0 {name=l107 lab=p5}
+C {lab_pin.sym} 2620 0 0 0 {name=l108 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 120 0 0 {name=M28 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 90 0 0 {name=l109 lab=p1}
+C {lab_pin.sym} 2620 150 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 2580 120 0 0 {name=l111 lab=p5}
+C {lab_pin.sym} 2620 120 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M29 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l113 lab=vring}
+C {lab_pin.sym} 2820 30 0 0 {name=l114 lab=p2}
+C {lab_pin.sym} 2780 0 0 0 {name=l115 lab=p6}
+C {lab_pin.sym} 2820 0 0 0 {name=l116 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 120 0 0 {name=M30 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 90 0 0 {name=l117 lab=p2}
+C {lab_pin.sym} 2820 150 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 2780 120 0 0 {name=l119 lab=p6}
+C {lab_pin.sym} 2820 120 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M31 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l121 lab=vring}
+C {lab_pin.sym} 3020 30 0 0 {name=l122 lab=p3}
+C {lab_pin.sym} 2980 0 0 0 {name=l123 lab=p7}
+C {lab_pin.sym} 3020 0 0 0 {name=l124 lab=vring}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 120 0 0 {name=M32 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 90 0 0 {name=l125 lab=p3}
+C {lab_pin.sym} 3020 150 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 2980 120 0 0 {name=l127 lab=p7}
+C {lab_pin.sym} 3020 120 0 0 {name=l128 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C1 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 470 0 0 {name=l129 lab=p0}
+C {lab_pin.sym} 0 530 0 0 {name=l130 lab=plate0_0}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 160 500 0 0 {name=R1 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 470 0 0 {name=l131 lab=p0}
+C {lab_pin.sym} 160 530 0 0 {name=l132 lab=plate0_0}
+C {lab_pin.sym} 140 500 0 0 {name=l133 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 80 630 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 600 0 0 {name=l134 lab=plate0_0}
+C {lab_pin.sym} 100 660 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 60 630 0 0 {name=l136 lab=band0}
+C {lab_pin.sym} 100 630 0 0 {name=l137 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=C2 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 470 0 0 {name=l138 lab=p0}
+C {lab_pin.sym} 200 530 0 0 {name=l139 lab=plate0_1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 360 500 0 0 {name=R2 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 470 0 0 {name=l140 lab=p0}
+C {lab_pin.sym} 360 530 0 0 {name=l141 lab=plate0_1}
+C {lab_pin.sym} 340 500 0 0 {name=l142 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 630 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 600 0 0 {name=l143 lab=plate0_1}
+C {lab_pin.sym} 300 660 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 260 630 0 0 {name=l145 lab=band1}
+C {lab_pin.sym} 300 630 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 500 0 0 {name=C3 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 470 0 0 {name=l147 lab=p0}
+C {lab_pin.sym} 400 530 0 0 {name=l148 lab=plate0_2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 500 0 0 {name=R3 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 470 0 0 {name=l149 lab=p0}
+C {lab_pin.sym} 560 530 0 0 {name=l150 lab=plate0_2}
+C {lab_pin.sym} 540 500 0 0 {name=l151 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 630 0 0 {name=M35 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 600 0 0 {name=l152 lab=plate0_2}
+C {lab_pin.sym} 500 660 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 460 630 0 0 {name=l154 lab=band2}
+C {lab_pin.sym} 500 630 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 500 0 0 {name=C4 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 470 0 0 {name=l156 lab=p0}
+C {lab_pin.sym} 600 530 0 0 {name=l157 lab=plate0_3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 760 500 0 0 {name=R4 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 470 0 0 {name=l158 lab=p0}
+C {lab_pin.sym} 760 530 0 0 {name=l159 lab=plate0_3}
+C {lab_pin.sym} 740 500 0 0 {name=l160 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 630 0 0 {name=M36 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 600 0 0 {name=l161 lab=plate0_3}
+C {lab_pin.sym} 700 660 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 660 630 0 0 {name=l163 lab=band3}
+C {lab_pin.sym} 700 630 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 0 0 {name=C5 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 800 470 0 0 {name=l165 lab=p0}
+C {lab_pin.sym} 800 530 0 0 {name=l166 lab=plate0_4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 500 0 0 {name=R5 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 960 470 0 0 {name=l167 lab=p0}
+C {lab_pin.sym} 960 530 0 0 {name=l168 lab=plate0_4}
+C {lab_pin.sym} 940 500 0 0 {name=l169 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 630 0 0 {name=M37 L=0.15 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 600 0 0 {name=l170 lab=plate0_4}
+C {lab_pin.sym} 900 660 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 860 630 0 0 {name=l172 lab=band4}
+C {lab_pin.sym} 900 630 0 0 {name=l173 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 500 0 0 {name=C6 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=l174 lab=p1}
+C {lab_pin.sym} 1000 530 0 0 {name=l175 lab=plate1_0}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1160 500 0 0 {name=R6 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1160 470 0 0 {name=l176 lab=p1}
+C {lab_pin.sym} 1160 530 0 0 {name=l177 lab=plate1_0}
+C {lab_pin.sym} 1140 500 0 0 {name=l178 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 630 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 600 0 0 {name=l179 lab=plate1_0}
+C {lab_pin.sym} 1100 660 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 1060 630 0 0 {name=l181 lab=band0}
+C {lab_pin.sym} 1100 630 0 0 {name=l182 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=C7 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 0 {name=l183 lab=p1}
+C {lab_pin.sym} 1200 530 0 0 {name=l184 lab=plate1_1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1360 500 0 0 {name=R7 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1360 470 0 0 {name=l185 lab=p1}
+C {lab_pin.sym} 1360 530 0 0 {name=l186 lab=plate1_1}
+C {lab_pin.sym} 1340 500 0 0 {name=l187 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 630 0 0 {name=M39 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 600 0 0 {name=l188 lab=plate1_1}
+C {lab_pin.sym} 1300 660 0 0 {name=l189 lab=vss}
+C {lab_pin.sym} 1260 630 0 0 {name=l190 lab=band1}
+C {lab_pin.sym} 1300 630 0 0 {name=l191 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=C8 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1400 470 0 0 {name=l192 lab=p1}
+C {lab_pin.sym} 1400 530 0 0 {name=l193 lab=plate1_2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1560 500 0 0 {name=R8 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 470 0 0 {name=l194 lab=p1}
+C {lab_pin.sym} 1560 530 0 0 {name=l195 lab=plate1_2}
+C {lab_pin.sym} 1540 500 0 0 {name=l196 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 630 0 0 {name=M40 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 600 0 0 {name=l197 lab=plate1_2}
+C {lab_pin.sym} 1500 660 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 1460 630 0 0 {name=l199 lab=band2}
+C {lab_pin.sym} 1500 630 0 0 {name=l200 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=C9 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1600 470 0 0 {name=l201 lab=p1}
+C {lab_pin.sym} 1600 530 0 0 {name=l202 lab=plate1_3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1760 500 0 0 {name=R9 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1760 470 0 0 {name=l203 lab=p1}
+C {lab_pin.sym} 1760 530 0 0 {name=l204 lab=plate1_3}
+C {lab_pin.sym} 1740 500 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 630 0 0 {name=M41 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 600 0 0 {name=l206 lab=plate1_3}
+C {lab_pin.sym} 1700 660 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 1660 630 0 0 {name=l208 lab=band3}
+C {lab_pin.sym} 1700 630 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C10 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 470 0 0 {name=l210 lab=p1}
+C {lab_pin.sym} 1800 530 0 0 {name=l211 lab=plate1_4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 500 0 0 {name=R10 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1960 470 0 0 {name=l212 lab=p1}
+C {lab_pin.sym} 1960 530 0 0 {name=l213 lab=plate1_4}
+C {lab_pin.sym} 1940 500 0 0 {name=l214 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 630 0 0 {name=M42 L=0.15 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 600 0 0 {name=l215 lab=plate1_4}
+C {lab_pin.sym} 1900 660 0 0 {name=l216 lab=vss}
+C {lab_pin.sym} 1860 630 0 0 {name=l217 lab=band4}
+C {lab_pin.sym} 1900 630 0 0 {name=l218 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=C11 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2000 470 0 0 {name=l219 lab=p2}
+C {lab_pin.sym} 2000 530 0 0 {name=l220 lab=plate2_0}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 500 0 0 {name=R11 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 470 0 0 {name=l221 lab=p2}
+C {lab_pin.sym} 2160 530 0 0 {name=l222 lab=plate2_0}
+C {lab_pin.sym} 2140 500 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 630 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 600 0 0 {name=l224 lab=plate2_0}
+C {lab_pin.sym} 2100 660 0 0 {name=l225 lab=vss}
+C {lab_pin.sym} 2060 630 0 0 {name=l226 lab=band0}
+C {lab_pin.sym} 2100 630 0 0 {name=l227 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 500 0 0 {name=C12 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2200 470 0 0 {name=l228 lab=p2}
+C {lab_pin.sym} 2200 530 0 0 {name=l229 lab=plate2_1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2360 500 0 0 {name=R12 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 470 0 0 {name=l230 lab=p2}
+C {lab_pin.sym} 2360 530 0 0 {name=l231 lab=plate2_1}
+C {lab_pin.sym} 2340 500 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 630 0 0 {name=M44 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 600 0 0 {name=l233 lab=plate2_1}
+C {lab_pin.sym} 2300 660 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 2260 630 0 0 {name=l235 lab=band1}
+C {lab_pin.sym} 2300 630 0 0 {name=l236 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 500 0 0 {name=C13 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2400 470 0 0 {name=l237 lab=p2}
+C {lab_pin.sym} 2400 530 0 0 {name=l238 lab=plate2_2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2560 500 0 0 {name=R13 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2560 470 0 0 {name=l239 lab=p2}
+C {lab_pin.sym} 2560 530 0 0 {name=l240 lab=plate2_2}
+C {lab_pin.sym} 2540 500 0 0 {name=l241 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 630 0 0 {name=M45 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 600 0 0 {name=l242 lab=plate2_2}
+C {lab_pin.sym} 2500 660 0 0 {name=l243 lab=vss}
+C {lab_pin.sym} 2460 630 0 0 {name=l244 lab=band2}
+C {lab_pin.sym} 2500 630 0 0 {name=l245 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=C14 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2600 470 0 0 {name=l246 lab=p2}
+C {lab_pin.sym} 2600 530 0 0 {name=l247 lab=plate2_3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2760 500 0 0 {name=R14 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2760 470 0 0 {name=l248 lab=p2}
+C {lab_pin.sym} 2760 530 0 0 {name=l249 lab=plate2_3}
+C {lab_pin.sym} 2740 500 0 0 {name=l250 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 630 0 0 {name=M46 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 600 0 0 {name=l251 lab=plate2_3}
+C {lab_pin.sym} 2700 660 0 0 {name=l252 lab=vss}
+C {lab_pin.sym} 2660 630 0 0 {name=l253 lab=band3}
+C {lab_pin.sym} 2700 630 0 0 {name=l254 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 500 0 0 {name=C15 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2800 470 0 0 {name=l255 lab=p2}
+C {lab_pin.sym} 2800 530 0 0 {name=l256 lab=plate2_4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2960 500 0 0 {name=R15 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2960 470 0 0 {name=l257 lab=p2}
+C {lab_pin.sym} 2960 530 0 0 {name=l258 lab=plate2_4}
+C {lab_pin.sym} 2940 500 0 0 {name=l259 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 630 0 0 {name=M47 L=0.15 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 600 0 0 {name=l260 lab=plate2_4}
+C {lab_pin.sym} 2900 660 0 0 {name=l261 lab=vss}
+C {lab_pin.sym} 2860 630 0 0 {name=l262 lab=band4}
+C {lab_pin.sym} 2900 630 0 0 {name=l263 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 500 0 0 {name=C16 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3000 470 0 0 {name=l264 lab=p3}
+C {lab_pin.sym} 3000 530 0 0 {name=l265 lab=plate3_0}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3160 500 0 0 {name=R16 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3160 470 0 0 {name=l266 lab=p3}
+C {lab_pin.sym} 3160 530 0 0 {name=l267 lab=plate3_0}
+C {lab_pin.sym} 3140 500 0 0 {name=l268 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 630 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 600 0 0 {name=l269 lab=plate3_0}
+C {lab_pin.sym} 3100 660 0 0 {name=l270 lab=vss}
+C {lab_pin.sym} 3060 630 0 0 {name=l271 lab=band0}
+C {lab_pin.sym} 3100 630 0 0 {name=l272 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 500 0 0 {name=C17 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3200 470 0 0 {name=l273 lab=p3}
+C {lab_pin.sym} 3200 530 0 0 {name=l274 lab=plate3_1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3360 500 0 0 {name=R17 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3360 470 0 0 {name=l275 lab=p3}
+C {lab_pin.sym} 3360 530 0 0 {name=l276 lab=plate3_1}
+C {lab_pin.sym} 3340 500 0 0 {name=l277 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 630 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3300 600 0 0 {name=l278 lab=plate3_1}
+C {lab_pin.sym} 3300 660 0 0 {name=l279 lab=vss}
+C {lab_pin.sym} 3260 630 0 0 {name=l280 lab=band1}
+C {lab_pin.sym} 3300 630 0 0 {name=l281 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 500 0 0 {name=C18 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3400 470 0 0 {name=l282 lab=p3}
+C {lab_pin.sym} 3400 530 0 0 {name=l283 lab=plate3_2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3560 500 0 0 {name=R18 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3560 470 0 0 {name=l284 lab=p3}
+C {lab_pin.sym} 3560 530 0 0 {name=l285 lab=plate3_2}
+C {lab_pin.sym} 3540 500 0 0 {name=l286 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 630 0 0 {name=M50 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3500 600 0 0 {name=l287 lab=plate3_2}
+C {lab_pin.sym} 3500 660 0 0 {name=l288 lab=vss}
+C {lab_pin.sym} 3460 630 0 0 {name=l289 lab=band2}
+C {lab_pin.sym} 3500 630 0 0 {name=l290 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 500 0 0 {name=C19 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3600 470 0 0 {name=l291 lab=p3}
+C {lab_pin.sym} 3600 530 0 0 {name=l292 lab=plate3_3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3760 500 0 0 {name=R19 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3760 470 0 0 {name=l293 lab=p3}
+C {lab_pin.sym} 3760 530 0 0 {name=l294 lab=plate3_3}
+C {lab_pin.sym} 3740 500 0 0 {name=l295 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 630 0 0 {name=M51 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3700 600 0 0 {name=l296 lab=plate3_3}
+C {lab_pin.sym} 3700 660 0 0 {name=l297 lab=vss}
+C {lab_pin.sym} 3660 630 0 0 {name=l298 lab=band3}
+C {lab_pin.sym} 3700 630 0 0 {name=l299 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 500 0 0 {name=C20 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3800 470 0 0 {name=l300 lab=p3}
+C {lab_pin.sym} 3800 530 0 0 {name=l301 lab=plate3_4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3960 500 0 0 {name=R20 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3960 470 0 0 {name=l302 lab=p3}
+C {lab_pin.sym} 3960 530 0 0 {name=l303 lab=plate3_4}
+C {lab_pin.sym} 3940 500 0 0 {name=l304 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 630 0 0 {name=M52 L=0.15 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 600 0 0 {name=l305 lab=plate3_4}
+C {lab_pin.sym} 3900 660 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 3860 630 0 0 {name=l307 lab=band4}
+C {lab_pin.sym} 3900 630 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 500 0 0 {name=C21 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4000 470 0 0 {name=l309 lab=p4}
+C {lab_pin.sym} 4000 530 0 0 {name=l310 lab=plate4_0}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4160 500 0 0 {name=R21 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4160 470 0 0 {name=l311 lab=p4}
+C {lab_pin.sym} 4160 530 0 0 {name=l312 lab=plate4_0}
+C {lab_pin.sym} 4140 500 0 0 {name=l313 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 630 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4100 600 0 0 {name=l314 lab=plate4_0}
+C {lab_pin.sym} 4100 660 0 0 {name=l315 lab=vss}
+C {lab_pin.sym} 4060 630 0 0 {name=l316 lab=band0}
+C {lab_pin.sym} 4100 630 0 0 {name=l317 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 500 0 0 {name=C22 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4200 470 0 0 {name=l318 lab=p4}
+C {lab_pin.sym} 4200 530 0 0 {name=l319 lab=plate4_1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4360 500 0 0 {name=R22 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4360 470 0 0 {name=l320 lab=p4}
+C {lab_pin.sym} 4360 530 0 0 {name=l321 lab=plate4_1}
+C {lab_pin.sym} 4340 500 0 0 {name=l322 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4280 630 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4300 600 0 0 {name=l323 lab=plate4_1}
+C {lab_pin.sym} 4300 660 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 4260 630 0 0 {name=l325 lab=band1}
+C {lab_pin.sym} 4300 630 0 0 {name=l326 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 500 0 0 {name=C23 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4400 470 0 0 {name=l327 lab=p4}
+C {lab_pin.sym} 4400 530 0 0 {name=l328 lab=plate4_2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4560 500 0 0 {name=R23 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4560 470 0 0 {name=l329 lab=p4}
+C {lab_pin.sym} 4560 530 0 0 {name=l330 lab=plate4_2}
+C {lab_pin.sym} 4540 500 0 0 {name=l331 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4480 630 0 0 {name=M55 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4500 600 0 0 {name=l332 lab=plate4_2}
+C {lab_pin.sym} 4500 660 0 0 {name=l333 lab=vss}
+C {lab_pin.sym} 4460 630 0 0 {name=l334 lab=band2}
+C {lab_pin.sym} 4500 630 0 0 {name=l335 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 500 0 0 {name=C24 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4600 470 0 0 {name=l336 lab=p4}
+C {lab_pin.sym} 4600 530 0 0 {name=l337 lab=plate4_3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4760 500 0 0 {name=R24 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4760 470 0 0 {name=l338 lab=p4}
+C {lab_pin.sym} 4760 530 0 0 {name=l339 lab=plate4_3}
+C {lab_pin.sym} 4740 500 0 0 {name=l340 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4680 630 0 0 {name=M56 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4700 600 0 0 {name=l341 lab=plate4_3}
+C {lab_pin.sym} 4700 660 0 0 {name=l342 lab=vss}
+C {lab_pin.sym} 4660 630 0 0 {name=l343 lab=band3}
+C {lab_pin.sym} 4700 630 0 0 {name=l344 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 500 0 0 {name=C25 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4800 470 0 0 {name=l345 lab=p4}
+C {lab_pin.sym} 4800 530 0 0 {name=l346 lab=plate4_4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4960 500 0 0 {name=R25 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4960 470 0 0 {name=l347 lab=p4}
+C {lab_pin.sym} 4960 530 0 0 {name=l348 lab=plate4_4}
+C {lab_pin.sym} 4940 500 0 0 {name=l349 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4880 630 0 0 {name=M57 L=0.15 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4900 600 0 0 {name=l350 lab=plate4_4}
+C {lab_pin.sym} 4900 660 0 0 {name=l351 lab=vss}
+C {lab_pin.sym} 4860 630 0 0 {name=l352 lab=band4}
+C {lab_pin.sym} 4900 630 0 0 {name=l353 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 500 0 0 {name=C26 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5000 470 0 0 {name=l354 lab=p5}
+C {lab_pin.sym} 5000 530 0 0 {name=l355 lab=plate5_0}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5160 500 0 0 {name=R26 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5160 470 0 0 {name=l356 lab=p5}
+C {lab_pin.sym} 5160 530 0 0 {name=l357 lab=plate5_0}
+C {lab_pin.sym} 5140 500 0 0 {name=l358 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 630 0 0 {name=M58 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5100 600 0 0 {name=l359 lab=plate5_0}
+C {lab_pin.sym} 5100 660 0 0 {name=l360 lab=vss}
+C {lab_pin.sym} 5060 630 0 0 {name=l361 lab=band0}
+C {lab_pin.sym} 5100 630 0 0 {name=l362 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 500 0 0 {name=C27 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5200 470 0 0 {name=l363 lab=p5}
+C {lab_pin.sym} 5200 530 0 0 {name=l364 lab=plate5_1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5360 500 0 0 {name=R27 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5360 470 0 0 {name=l365 lab=p5}
+C {lab_pin.sym} 5360 530 0 0 {name=l366 lab=plate5_1}
+C {lab_pin.sym} 5340 500 0 0 {name=l367 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5280 630 0 0 {name=M59 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5300 600 0 0 {name=l368 lab=plate5_1}
+C {lab_pin.sym} 5300 660 0 0 {name=l369 lab=vss}
+C {lab_pin.sym} 5260 630 0 0 {name=l370 lab=band1}
+C {lab_pin.sym} 5300 630 0 0 {name=l371 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 500 0 0 {name=C28 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5400 470 0 0 {name=l372 lab=p5}
+C {lab_pin.sym} 5400 530 0 0 {name=l373 lab=plate5_2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5560 500 0 0 {name=R28 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5560 470 0 0 {name=l374 lab=p5}
+C {lab_pin.sym} 5560 530 0 0 {name=l375 lab=plate5_2}
+C {lab_pin.sym} 5540 500 0 0 {name=l376 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5480 630 0 0 {name=M60 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5500 600 0 0 {name=l377 lab=plate5_2}
+C {lab_pin.sym} 5500 660 0 0 {name=l378 lab=vss}
+C {lab_pin.sym} 5460 630 0 0 {name=l379 lab=band2}
+C {lab_pin.sym} 5500 630 0 0 {name=l380 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 500 0 0 {name=C29 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5600 470 0 0 {name=l381 lab=p5}
+C {lab_pin.sym} 5600 530 0 0 {name=l382 lab=plate5_3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5760 500 0 0 {name=R29 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5760 470 0 0 {name=l383 lab=p5}
+C {lab_pin.sym} 5760 530 0 0 {name=l384 lab=plate5_3}
+C {lab_pin.sym} 5740 500 0 0 {name=l385 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5680 630 0 0 {name=M61 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5700 600 0 0 {name=l386 lab=plate5_3}
+C {lab_pin.sym} 5700 660 0 0 {name=l387 lab=vss}
+C {lab_pin.sym} 5660 630 0 0 {name=l388 lab=band3}
+C {lab_pin.sym} 5700 630 0 0 {name=l389 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 500 0 0 {name=C30 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5800 470 0 0 {name=l390 lab=p5}
+C {lab_pin.sym} 5800 530 0 0 {name=l391 lab=plate5_4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5960 500 0 0 {name=R30 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5960 470 0 0 {name=l392 lab=p5}
+C {lab_pin.sym} 5960 530 0 0 {name=l393 lab=plate5_4}
+C {lab_pin.sym} 5940 500 0 0 {name=l394 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5880 630 0 0 {name=M62 L=0.15 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5900 600 0 0 {name=l395 lab=plate5_4}
+C {lab_pin.sym} 5900 660 0 0 {name=l396 lab=vss}
+C {lab_pin.sym} 5860 630 0 0 {name=l397 lab=band4}
+C {lab_pin.sym} 5900 630 0 0 {name=l398 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 500 0 0 {name=C31 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6000 470 0 0 {name=l399 lab=p6}
+C {lab_pin.sym} 6000 530 0 0 {name=l400 lab=plate6_0}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6160 500 0 0 {name=R31 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 6160 470 0 0 {name=l401 lab=p6}
+C {lab_pin.sym} 6160 530 0 0 {name=l402 lab=plate6_0}
+C {lab_pin.sym} 6140 500 0 0 {name=l403 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6080 630 0 0 {name=M63 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6100 600 0 0 {name=l404 lab=plate6_0}
+C {lab_pin.sym} 6100 660 0 0 {name=l405 lab=vss}
+C {lab_pin.sym} 6060 630 0 0 {name=l406 lab=band0}
+C {lab_pin.sym} 6100 630 0 0 {name=l407 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 500 0 0 {name=C32 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6200 470 0 0 {name=l408 lab=p6}
+C {lab_pin.sym} 6200 530 0 0 {name=l409 lab=plate6_1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6360 500 0 0 {name=R32 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 6360 470 0 0 {name=l410 lab=p6}
+C {lab_pin.sym} 6360 530 0 0 {name=l411 lab=plate6_1}
+C {lab_pin.sym} 6340 500 0 0 {name=l412 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6280 630 0 0 {name=M64 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6300 600 0 0 {name=l413 lab=plate6_1}
+C {lab_pin.sym} 6300 660 0 0 {name=l414 lab=vss}
+C {lab_pin.sym} 6260 630 0 0 {name=l415 lab=band1}
+C {lab_pin.sym} 6300 630 0 0 {name=l416 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 500 0 0 {name=C33 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6400 470 0 0 {name=l417 lab=p6}
+C {lab_pin.sym} 6400 530 0 0 {name=l418 lab=plate6_2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6560 500 0 0 {name=R33 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 6560 470 0 0 {name=l419 lab=p6}
+C {lab_pin.sym} 6560 530 0 0 {name=l420 lab=plate6_2}
+C {lab_pin.sym} 6540 500 0 0 {name=l421 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6480 630 0 0 {name=M65 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6500 600 0 0 {name=l422 lab=plate6_2}
+C {lab_pin.sym} 6500 660 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} 6460 630 0 0 {name=l424 lab=band2}
+C {lab_pin.sym} 6500 630 0 0 {name=l425 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 500 0 0 {name=C34 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6600 470 0 0 {name=l426 lab=p6}
+C {lab_pin.sym} 6600 530 0 0 {name=l427 lab=plate6_3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6760 500 0 0 {name=R34 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 6760 470 0 0 {name=l428 lab=p6}
+C {lab_pin.sym} 6760 530 0 0 {name=l429 lab=plate6_3}
+C {lab_pin.sym} 6740 500 0 0 {name=l430 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6680 630 0 0 {name=M66 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6700 600 0 0 {name=l431 lab=plate6_3}
+C {lab_pin.sym} 6700 660 0 0 {name=l432 lab=vss}
+C {lab_pin.sym} 6660 630 0 0 {name=l433 lab=band3}
+C {lab_pin.sym} 6700 630 0 0 {name=l434 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6800 500 0 0 {name=C35 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6800 470 0 0 {name=l435 lab=p6}
+C {lab_pin.sym} 6800 530 0 0 {name=l436 lab=plate6_4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6960 500 0 0 {name=R35 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 6960 470 0 0 {name=l437 lab=p6}
+C {lab_pin.sym} 6960 530 0 0 {name=l438 lab=plate6_4}
+C {lab_pin.sym} 6940 500 0 0 {name=l439 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6880 630 0 0 {name=M67 L=0.15 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6900 600 0 0 {name=l440 lab=plate6_4}
+C {lab_pin.sym} 6900 660 0 0 {name=l441 lab=vss}
+C {lab_pin.sym} 6860 630 0 0 {name=l442 lab=band4}
+C {lab_pin.sym} 6900 630 0 0 {name=l443 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 500 0 0 {name=C36 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 7000 470 0 0 {name=l444 lab=p7}
+C {lab_pin.sym} 7000 530 0 0 {name=l445 lab=plate7_0}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7160 500 0 0 {name=R36 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 7160 470 0 0 {name=l446 lab=p7}
+C {lab_pin.sym} 7160 530 0 0 {name=l447 lab=plate7_0}
+C {lab_pin.sym} 7140 500 0 0 {name=l448 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7080 630 0 0 {name=M68 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7100 600 0 0 {name=l449 lab=plate7_0}
+C {lab_pin.sym} 7100 660 0 0 {name=l450 lab=vss}
+C {lab_pin.sym} 7060 630 0 0 {name=l451 lab=band0}
+C {lab_pin.sym} 7100 630 0 0 {name=l452 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 500 0 0 {name=C37 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 7200 470 0 0 {name=l453 lab=p7}
+C {lab_pin.sym} 7200 530 0 0 {name=l454 lab=plate7_1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7360 500 0 0 {name=R37 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 7360 470 0 0 {name=l455 lab=p7}
+C {lab_pin.sym} 7360 530 0 0 {name=l456 lab=plate7_1}
+C {lab_pin.sym} 7340 500 0 0 {name=l457 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7280 630 0 0 {name=M69 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7300 600 0 0 {name=l458 lab=plate7_1}
+C {lab_pin.sym} 7300 660 0 0 {name=l459 lab=vss}
+C {lab_pin.sym} 7260 630 0 0 {name=l460 lab=band1}
+C {lab_pin.sym} 7300 630 0 0 {name=l461 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7400 500 0 0 {name=C38 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 7400 470 0 0 {name=l462 lab=p7}
+C {lab_pin.sym} 7400 530 0 0 {name=l463 lab=plate7_2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7560 500 0 0 {name=R38 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 7560 470 0 0 {name=l464 lab=p7}
+C {lab_pin.sym} 7560 530 0 0 {name=l465 lab=plate7_2}
+C {lab_pin.sym} 7540 500 0 0 {name=l466 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7480 630 0 0 {name=M70 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7500 600 0 0 {name=l467 lab=plate7_2}
+C {lab_pin.sym} 7500 660 0 0 {name=l468 lab=vss}
+C {lab_pin.sym} 7460 630 0 0 {name=l469 lab=band2}
+C {lab_pin.sym} 7500 630 0 0 {name=l470 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7600 500 0 0 {name=C39 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 7600 470 0 0 {name=l471 lab=p7}
+C {lab_pin.sym} 7600 530 0 0 {name=l472 lab=plate7_3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7760 500 0 0 {name=R39 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 7760 470 0 0 {name=l473 lab=p7}
+C {lab_pin.sym} 7760 530 0 0 {name=l474 lab=plate7_3}
+C {lab_pin.sym} 7740 500 0 0 {name=l475 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7680 630 0 0 {name=M71 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7700 600 0 0 {name=l476 lab=plate7_3}
+C {lab_pin.sym} 7700 660 0 0 {name=l477 lab=vss}
+C {lab_pin.sym} 7660 630 0 0 {name=l478 lab=band3}
+C {lab_pin.sym} 7700 630 0 0 {name=l479 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7800 500 0 0 {name=C40 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 7800 470 0 0 {name=l480 lab=p7}
+C {lab_pin.sym} 7800 530 0 0 {name=l481 lab=plate7_4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7960 500 0 0 {name=R40 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 7960 470 0 0 {name=l482 lab=p7}
+C {lab_pin.sym} 7960 530 0 0 {name=l483 lab=plate7_4}
+C {lab_pin.sym} 7940 500 0 0 {name=l484 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7880 630 0 0 {name=M72 L=0.15 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7900 600 0 0 {name=l485 lab=plate7_4}
+C {lab_pin.sym} 7900 660 0 0 {name=l486 lab=vss}
+C {lab_pin.sym} 7860 630 0 0 {name=l487 lab=band4}
+C {lab_pin.sym} 7900 630 0 0 {name=l488 lab=vss}
