@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from mikstrobeclock import jitter, plots, waveform
-from mikstrobeclock.dcosweep import DCO_CELLS, parse_sweep, ring_preset, sweep_deck
+from mikstrobeclock.dcosweep import DCO_CELLS, OPTIONS, parse_sweep, ring_preset, sweep_deck
 from mikstrobeclock.dcotable import code_for
 from mikstrobeclock.logictrace import lock_outcome, read_trace
 from mikstrobeclock.simulation import Corner, SimulationError, cell_library, run_ngspice
@@ -30,10 +30,10 @@ NSEL = 2                      # divide by 8 after div2
 PHASE_ERROR_NS = 0.5          # reference edge after the divider edge
 ACQUISITION_GAIN = 0.01       # Kp K / f
 TRACKING_GAIN = 2.4e-5        # Kp K / f
-DWELL = 8
+DWELL = 16
 FRACTION_BITS = 14
 MEASURE_CYCLES = 32
-RUN_CYCLES = 200
+RUN_CYCLES = 250
 STEP_PS = 10.0
 RESET_RELEASE_NS = 1.0
 RING_PRESET_V = 1.0
@@ -122,7 +122,7 @@ def loop_deck(corner, library, reference_delay_ns, stop_ns, logic_path, reset_re
              library,
              ".include %s" % (ROOT / "spice" / "dco.spice"),
              ".include %s" % (ROOT / "spice" / "pll.spice"),
-             ".options method=trap",
+             OPTIONS,
              "",
              "* supplies through 1 ohm into the decoupling",
              "vsup_a sup_a 0 %g" % vdd, "rsup_a sup_a vdda 1",
@@ -282,7 +282,9 @@ def main():
                               integrator=trace["integrator"], decisions=trace["early"],
                               phase_error=np.interp(trace["time_ns"] * 1e-9, reference, errors),
                               gear_shifts=shifts, lock_time=None if rise is None else rise,
-                              title="Lock transient, %s corner, transistors" % corner.name)
+                              title="Lock transient, %s corner, %s" % (
+                                  corner.name, "behavioural " + ", ".join(sorted(behavioural))
+                                  if behavioural else "transistors"))
 
 
 if __name__ == "__main__":

@@ -12,6 +12,10 @@ CODE_TOP = 1023
 DCO_CELLS = ("bias", "dac", "dco_core", "outbuf", "div2")
 OUTPUT_LOAD = "100f"
 
+# Device bypass and a looser voltage tolerance cut the run time by a third;
+# the measurement tests in doc/notes/loop-numerics.md bound the error they add.
+OPTIONS = ".options method=trap bypass=1 reltol=2e-3 vntol=1e-4 abstol=1e-10"
+
 
 def switch_levels(code):
     """Levels of the DAC's switch lines for a code: unary30..unary0, binary4..binary0."""
@@ -53,7 +57,7 @@ def sweep_deck(corner, library, settings, stop_ns=20.0, start_ns=8.0, step_ps=12
              ".include %s" % corner.header,
              library,
              ".include %s" % _path("spice/dco.spice"),
-             ".options method=trap",
+             OPTIONS,
              "vdda vdda 0 %g" % vdd,
              "vddd vddd 0 %g" % vdd,
              "ven en 0 %g" % vdd]

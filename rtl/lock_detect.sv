@@ -38,11 +38,11 @@ module lock_detect (
 
     assign loss_event = tracking && run_next >= loss_run;
 
-    // Balance over one window, limit lock_window/8
+    // Balance over one window, limit lock_window/4 (at least 24 of 64 each way)
     assign balance_next = early ? balance - 10'sd1 : balance + 10'sd1;
     assign imbalance    = balance_next < 0 ? 10'(-balance_next) : 10'(balance_next);
     assign window_end   = window_count == lock_window - 9'd1;
-    assign balanced     = imbalance <= {4'd0, lock_window[8:3]};
+    assign balanced     = imbalance <= {3'd0, lock_window[8:2]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

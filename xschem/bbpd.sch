@@ -16,22 +16,22 @@ C {iopin.sym} -1300 0 0 0 {name=p6 lab=vss}
 T {StrongARM latch, precharged while clk is low} -600 -250 0 0 0.3 0.3 {}
 T {NAND SR latch holds the decision during precharge} 850 -250 0 0 0.3 0.3 {}
 T {Retiming flop, early changes on the falling edge of clk} 1850 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 300 0 0 {name=Mdpp L=0.41 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -900 300 0 0 {name=Mdpp L=0.42 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 270 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -920 300 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -880 330 0 1 {name=l3 sig_type=std_logic lab=sense_reset}
 C {lab_pin.sym} -880 300 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -900 500 0 0 {name=Mdpn L=0.41 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -900 500 0 0 {name=Mdpn L=0.42 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 470 0 1 {name=l5 sig_type=std_logic lab=sense_reset}
 C {lab_pin.sym} -920 500 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -880 530 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -880 500 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Mdnp L=0.41 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Mdnp L=0.42 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 330 0 1 {name=l11 sig_type=std_logic lab=sense_set}
 C {lab_pin.sym} 920 300 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=Mdnn L=0.41 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=Mdnn L=0.42 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l13 sig_type=std_logic lab=sense_set}
 C {lab_pin.sym} 880 500 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 530 0 1 {name=l15 sig_type=std_logic lab=vss}

@@ -39,7 +39,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 20 100 0 0 {name=R1 W=1 L=14 model=res_xhigh_p
 C {lab_pin.sym} 20 70 0 1 {name=l17 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 100 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {About 28 kOhm, sets the PTAT share} 80 80 0 0 0.2 0.2 {}
+T {About 30 kOhm, sets the PTAT share} 80 80 0 0 0.2 0.2 {}
 T {CTAT term (Vgs/R3 summed into M4)} 500 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP5 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l20 sig_type=std_logic lab=nb}
@@ -75,12 +75,12 @@ C {lab_pin.sym} 1380 -300 0 0 {name=l38 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1420 -330 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -300 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {Weak pull-up} 1460 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MS2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MS2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 1 {name=l41 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 1380 -100 0 0 {name=l42 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 -70 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -100 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {Releases MS3 once vgn is up} 1460 -120 0 0 0.2 0.2 {}
+T {Weak, so MS3 lets go only once M1 carries real current} 1460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l45 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 1780 -100 0 0 {name=l46 sig_type=std_logic lab=nx}
@@ -121,7 +121,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 3600 -280 0 0 {name=RF W=0.35 L=10 model=res_x
 C {lab_pin.sym} 3600 -310 0 1 {name=l69 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 3600 -250 0 1 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3580 -280 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {About 68 kOhm, corner near 80 kHz with the DAC gate load} 3660 -300 0 0 0.2 0.2 {}
+T {About 74 kOhm, corner near 100 kHz with the DAC gate load} 3660 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -60 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -90 0 1 {name=l72 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3600 -30 0 1 {name=l73 sig_type=std_logic lab=vdd}

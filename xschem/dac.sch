@@ -55,28 +55,28 @@ C {lab_pin.sym} -580 -330 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {200 bias units, 2 mA at typical} -540 -320 0 0 0.2 0.2 {}
 T {Switched-source rail} -200 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=MSPAN L=1 W=80 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=MSPAN L=1 W=240 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -270 0 1 {name=l5 sig_type=std_logic lab=nspan}
 C {lab_pin.sym} -220 -300 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -180 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {Span trim: the DAC span scales with this W} -140 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MSPANN L=1 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Span trim: the DAC span scales with this W (240 gives 14.6 % of the base current)} -140 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MSPANN L=1 W=120 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l9 sig_type=std_logic lab=nspan}
 C {lab_pin.sym} -220 -100 0 0 {name=l10 sig_type=std_logic lab=nspan}
 C {lab_pin.sym} -180 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MRAILN L=1 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MRAILN L=1 W=120 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l13 sig_type=std_logic lab=vbsw}
 C {lab_pin.sym} 180 -100 0 0 {name=l14 sig_type=std_logic lab=nspan}
 C {lab_pin.sym} 220 -70 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MRAIL L=0.5 W=0.42 nf=1 mult=320 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MRAIL L=0.5 W=0.42 nf=1 mult=960 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 1 {name=l17 sig_type=std_logic lab=vbsw}
 C {lab_pin.sym} 180 -300 0 0 {name=l18 sig_type=std_logic lab=vbsw}
 C {lab_pin.sym} 220 -330 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {Ten unary units of the LSB cell. Gate charge of the switched sources lands here, not on vbp} 260 -320 0 0 0.2 0.2 {}
+T {960 LSB cells at 300 uA. Gate charge of the switched sources lands here, not on vbp, and the large current keeps the shift small} 260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CRAIL model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 1 {name=l21 sig_type=std_logic lab=vbsw}
 C {lab_pin.sym} 600 -270 0 1 {name=l22 sig_type=std_logic lab=vdd}

@@ -162,6 +162,7 @@ let decision = vector(6)
 let held = vector(6)
 let delay = vector(6)
 let skew_error = vector(6)
+let glitch = vector(6)
 let k = 0
 while k < 6
   let t_sample = 21n + k * 20n
@@ -169,16 +170,21 @@ while k < 6
   let edge_index = k + 1
   let cross_index = 2 * k + 1
   let t_from = 11.5n + k * 20n
+  let t_high_start = 2.2n + k * 20n
+  let t_high_end = 11.8n + k * 20n
   meas tran value_end find v(early) at=$&t_sample > /dev/null
   meas tran value_hold find v(early) at=$&t_hold > /dev/null
   meas tran t_rise when v(clk)=$half rise=$&edge_index > /dev/null
   meas tran t_fall when v(clk)=$half fall=$&edge_index > /dev/null
   meas tran t_cross when v(inp)=v(inn) cross=$&cross_index > /dev/null
   meas tran t_early when v(early)=$half td=$&t_from cross=1 > /dev/null
+  meas tran early_top max v(early) from=$&t_high_start to=$&t_high_end > /dev/null
+  meas tran early_bottom min v(early) from=$&t_high_start to=$&t_high_end > /dev/null
   let decision[k] = value_end gt $half
   let held[k] = value_hold gt $half
   let delay[k] = t_early - t_fall
   let skew_error[k] = abs(t_cross - t_rise - target[k])
+  let glitch[k] = (early_top - early_bottom) gt $low
   let k = k + 1
 end
 let early_m100 = decision[0]
@@ -194,7 +200,7 @@ set early_p10 = "$&early_p10"
 set early_m2 = "$&early_m2"
 set early_p2 = "$&early_p2"
 let polarity_errors = 6 * mean(abs(decision - expected))
-let retime_errors = 5 * mean(abs(held[1,5] - decision[0,4]))
+let retime_errors = 5 * mean(abs(held[1,5] - decision[0,4])) + 6 * mean(glitch)
 let rise_delays = vector(3)
 let fall_delays = vector(3)
 let rise_delays[0] = delay[0]
@@ -229,16 +235,16 @@ alterparam dv = 1m
 set prior_0 = 100p
 set prior_1 = -100p
 foreach previous 100p -100p
-  set lower = -60p
-  set upper = 60p
+  set lower = -40p
+  set upper = 40p
   alterparam skew0 = $previous
-  repeat 14
+  repeat 12
     let middle = ($lower + $upper) / 2
     set middle = "$&middle"
     alterparam skew1 = $middle
     reset
-    tran 1p 23.5n 0 5p
-    meas tran value_q find v(xdut.q) at=23.4n > /dev/null
+    tran 1p 31.9n 0 5p
+    meas tran value_q find v(xdut.q) at=31.8n > /dev/null
     if value_q gt $half
       set lower = $middle
     else
@@ -264,11 +270,14 @@ alterparam skew0 = 100p
 alterparam skew1 = $offset_after_0
 reset
 tran 1p 34n 0 5p
-meas tran value_aligned find v(early) at=32.3n > /dev/null
+meas tran value_aligned_q find v(xdut.q) at=31.95n > /dev/null
+meas tran value_aligned find v(early) at=33n > /dev/null
 meas tran t_aligned_rise when v(clk)=$half rise=2 > /dev/null
 meas tran t_aligned_q when v(xdut.q)=$half td=22n cross=1 > /dev/null
 let aligned_resolve_ps = (t_aligned_q - t_aligned_rise) * 1e12
-let aligned_valid = (value_aligned lt $low) or (value_aligned gt $high)
+let q_valid = (value_aligned_q lt $low) or (value_aligned_q gt $high)
+let early_valid = (value_aligned lt $low) or (value_aligned gt $high)
+let aligned_valid = q_valid and early_valid
 set early_aligned_v = "$&value_aligned"
 set aligned_resolve_ps = "$&aligned_resolve_ps"
 set aligned_valid = "$&aligned_valid"

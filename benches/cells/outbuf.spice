@@ -6,8 +6,8 @@
 
 vsupply vdd 0 {vdd}
 
-* Ring node stand-in: trapezoid through 1 kohm into 50 fF, so the node edges
-* are 200 to 250 ps like the ring. The 50 fF is a node capacitance estimate.
+* Ring node stand-in: trapezoid through 1 kohm into 50 fF, giving 10-90 % node
+* edges near 170 ps. The 50 fF is an estimate of the ring node capacitance.
 
 * ---- vring 0.6 V, 800 MHz ----------------------------------------------------
 vp_v06_f800  src_p_v06_f800 0 pulse(0 0.6 0       150p 150p 0.4750n 1.2500n)

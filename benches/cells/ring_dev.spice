@@ -3,16 +3,16 @@
 * ring_dev.spice  dco_core frequency against ring current
 * ==============================================================================
 
-.param iring=2m
-.param band=0
-.param cload=10f
+.param iring = 1.5m
+.param band  = 0
+.param cload = 10f
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Ring core
 * ------------------------------------------------------------------------------
 Xring vring band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 0 dco_core
 
-* Bench stimulus: ideal ring current standing in for the DAC
+* bench stimulus, ideal current in place of the DAC
 Iring 0 vring dc {iring}
 
 Vband4 band4 0 dc {1.8*(floor(band/16)-2*floor(band/32))}
@@ -21,7 +21,7 @@ Vband2 band2 0 dc {1.8*(floor(band/4)-2*floor(band/8))}
 Vband1 band1 0 dc {1.8*(floor(band/2)-2*floor(band/4))}
 Vband0 band0 0 dc {1.8*(band-2*floor(band/2))}
 
-* Output buffer input and wire load estimate, per node
+* output buffer gate (6 fF) and wire (4 fF) load estimate
 Cload0 p0 0 {cload}
 Cload1 p1 0 {cload}
 Cload2 p2 0 {cload}
@@ -31,33 +31,44 @@ Cload5 p5 0 {cload}
 Cload6 p6 0 {cload}
 Cload7 p7 0 {cload}
 
-.ic v(vring)=1.0 v(p0)=1 v(p1)=1 v(p2)=1 v(p3)=1 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
+* ------------------------------------------------------------------------------
+* Start state
+* ------------------------------------------------------------------------------
+* Bank plates start at their node voltage, because their bias resistors settle
+* over tens of nanoseconds.
+.ic v(vring)=1.1
++ v(p0)=1.1 v(p1)=1.1 v(p2)=1.1 v(p3)=1.1 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
++ v(xring.plate0_0)=1.1 v(xring.plate0_1)=1.1 v(xring.plate0_2)=1.1 v(xring.plate0_3)=1.1 v(xring.plate0_4)=1.1
++ v(xring.plate1_0)=1.1 v(xring.plate1_1)=1.1 v(xring.plate1_2)=1.1 v(xring.plate1_3)=1.1 v(xring.plate1_4)=1.1
++ v(xring.plate2_0)=1.1 v(xring.plate2_1)=1.1 v(xring.plate2_2)=1.1 v(xring.plate2_3)=1.1 v(xring.plate2_4)=1.1
++ v(xring.plate3_0)=1.1 v(xring.plate3_1)=1.1 v(xring.plate3_2)=1.1 v(xring.plate3_3)=1.1 v(xring.plate3_4)=1.1
++ v(xring.plate4_0)=0 v(xring.plate4_1)=0 v(xring.plate4_2)=0 v(xring.plate4_3)=0 v(xring.plate4_4)=0
++ v(xring.plate5_0)=0 v(xring.plate5_1)=0 v(xring.plate5_2)=0 v(xring.plate5_3)=0 v(xring.plate5_4)=0
++ v(xring.plate6_0)=0 v(xring.plate6_1)=0 v(xring.plate6_2)=0 v(xring.plate6_3)=0 v(xring.plate6_4)=0
++ v(xring.plate7_0)=0 v(xring.plate7_1)=0 v(xring.plate7_2)=0 v(xring.plate7_3)=0 v(xring.plate7_4)=0
 
+* ------------------------------------------------------------------------------
+* Sweep
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
 option method=trap
-let currents = vector(4)
-compose currents values 0.5m 1m 2m 3m
-let bands = vector(2)
-compose bands values 0 31
-let ib = 0
-while ib < length(bands)
-  let ii = 0
-  while ii < length(currents)
-    alterparam iring = $&currents[$&ii]
-    alterparam band = $&bands[$&ib]
-    reset
-    tran 10p 40n 0 10p uic
-    let vd = v(p0) - v(p4)
-    meas tran ta when vd=0 rise=1 td=25n
-    meas tran tb when vd=0 rise=6 td=25n
-    meas tran vr avg v(vring) from=25n to=40n
-    let f = 5/(tb - ta)/1e6
-    echo band $&bands[$&ib] iring_ma $&currents[$&ii] "f_mhz" $&f vring $&vr
-    destroy all
-    let ii = ii + 1
+foreach temperature TEMPS
+  foreach code BANDS
+    foreach current CURRENTS
+      alterparam iring = $current
+      alterparam band = $code
+      reset
+      option temp=$temperature
+      tran 4p 30n 0 4p uic
+      let vdiff = v(p0) - v(p4)
+      meas tran tfirst when vdiff=0 rise=1 td=10n
+      meas tran tlast when vdiff=0 rise=4 td=10n
+      meas tran vring_avg avg v(vring) from=10n to=30n
+      let f_mhz = 3/(tlast - tfirst)/1e6
+      echo "point temp $temperature band $code iring $current f_mhz $&f_mhz vring $&vring_avg"
+    end
   end
-  let ib = ib + 1
 end
 .endc
 .end

@@ -393,18 +393,18 @@ module tb_logic;
         check(lock === 1'b0, "no lock at the last shift step");
 
         tracking_cycle = cycle_count;
-        decide_window(10);
-        check(lock === 1'b0, "window with sum +10 does not lock");
-        decide_window(-10);
-        check(lock === 1'b0, "window with sum -10 does not lock");
-        for (int i = 0; i < 28; i++) begin
+        decide_window(18);
+        check(lock === 1'b0, "window with sum +18 does not lock");
+        decide_window(-18);
+        check(lock === 1'b0, "window with sum -18 does not lock");
+        for (int i = 0; i < 24; i++) begin
             decide(1'b0);
             decide(1'b1);
         end
-        decide_run(1'b1, 7);
+        decide_run(1'b1, 15);
         check(lock === 1'b0, "no lock before the window ends");
         decide(1'b1);
-        check(lock === 1'b1, "window with sum -8 locks on its last decision");
+        check(lock === 1'b1, "window with sum -16 locks on its last decision");
         $display("   lock %0d cycles after the last shift step", cycle_count - tracking_cycle);
 
         decide_run(1'b1, 32);

@@ -98,11 +98,15 @@ lowers Kp by a factor of 0.61 instead of 0.5.
 Lock is judged only in the tracking gear. From the cycle after the last gear
 step, decisions are summed as d over consecutive windows of `lock_window`
 cycles. A window is balanced when the magnitude of its sum is at most
-lock_window/8 (8 for 64, which is at least 28 decisions of each kind). `lock`
+lock_window/4 (16 for 64, which is at least 24 decisions of each kind). `lock`
 is asserted on the edge that samples the last decision of the first balanced
 window and stays asserted until a loss event. With the default window the
 earliest lock is 64 cycles after the last step, 138 cycles after rst_n rises
-at a dwell of 8.
+at a dwell of 8 and 210 at the default dwell of 16. A limit of lock_window/8
+was tried first. After the shift the integrator can sit up to about half a
+tracking Kp from the right code, so the first window often summed to 10 and
+lock waited for the next one (behavioural loop at the typical corner, dwell
+16: first window -10, lock past cycle 250).
 
 The detector counts runs of equal decisions at all times. A loss event occurs
 on the edge that samples the `loss_run`-th equal decision while `tracking` is

@@ -1,0 +1,79 @@
+# mikstrobeclock
+
+mikstrobeclock is a 600 to 800 MHz quadrature clock for the DRAM interface of a
+memory controller, on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It is a
+bang-bang digital PLL that multiplies a 50 MHz reference by N = 12, 14 or 16
+and gives four phases (clk0, clk90, clk180, clk270), each driving 100 fF. The
+loop acquires in a high-gain gear and shifts in steps to a tracking gear whose
+gains are set from the measured DCO gain, so that the tracking dynamics are
+the same at every corner.
+
+## 1. Block diagram
+
+The reference is squared by the receiver and sampled against the divided
+clock by a sense-amplifier phase detector. Its early/late bit drives the
+proportional-integral filter in the 50 MHz logic, whose sigma-delta output sets
+a current DAC that feeds a four-stage pseudo-differential ring. A 5-bit bank of
+MIM capacitors on every ring node selects the band.
+
+```
+ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sigma-delta,
+                                     ^               thermometer register, lock detect
+                                     |                  | band[4:0]   | unary[30:0], binary[4:0]
+                               div_p / div_n            v             v
+                                     |             dco_core <-vring-- dac <-vbp-- bias
+                              div678 <-- div2 <-- outbuf (p1,p5)  | p0..p7
+                                ^ nsel[1:0]         outbuf x4 --> clk0, clk90, clk180, clk270
+```
+
+| Cell | Function |
+|---|---|
+| refbuf | Receiver for the 50 Ω driven reference |
+| bbpd | StrongARM latch, SR latch and retiming flop on the falling reference edge |
+| div2 | TSPC divide-by-2 |
+| div678 | Synchronous 6/7/8 counter, retimed by its own clock |
+| dco_core | Four stages of two main and two cross-coupled inverters, 5-bit MIM bank on each node |
+| dac | Base current and a 10-bit current DAC (31 unary and 5 binary elements) into vring |
+| bias | Beta multiplier with start-up, temperature-compensating term and output filter |
+| outbuf | Level-restoring differential stage and inverter chain |
+| decap | MOS and MIM decoupling |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+The project needs the machine's EDA tools on PATH (ngspice with its Icarus
+bridge ivlng, xschem, Icarus Verilog, Verilator, Yosys) and SKY130A under
+`PDK_ROOT`. Sign-off uses the `signoff` command, which the project does not
+contain. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
+SIGNOFF OPEN means that every failing item is on the pending list
+`signoff/pending`.
+
+The main job, the closed loop on transistors at the typical corner, sets up
+the Python environment, netlists the cells from xschem and compiles the logic
+before it runs. It prints its figures and writes the lock transient to
+`build/signoff/mikstrobeclock.sim.loop/spec/loop/typical/lock_transient.png`:
+
+    make lock
+
+The tests (measurement code, logic testbench, lint and synthesis) run with
+
+    make test
+
+and continuous integration runs `.ci/run`, which calls `make test` and then
+`signoff run` on every configuration in `signoff/`.
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf cells, one schematic each |
+| spice | Hand-written levels above the cells, with wire-load estimates |
+| rtl | Synthesisable SystemVerilog of the loop logic |
+| benches | Sign-off benches, cell testbenches, d_cosim wrapper and behavioural models |
+| mikstrobeclock | Python measurement code (waveforms, jitter, DCO tables, logic trace, plots) |
+| tests | Unit tests, logic testbench and test cases |
+| signoff | Sign-off configuration, locked limits and the pending list |
+| doc | Design review table, datasheet notes and design notes |
