@@ -11,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from mikstrobeclock.dcosweep import BANDS, CODE_TOP, DCO_CELLS, parse_sweep, sweep_deck
 from mikstrobeclock.dcotable import range_figures
+from mikstrobeclock.plots import plot_tuning
 from mikstrobeclock.simulation import Corner, cell_library, run_ngspice
 
 EDGES = [(0, 0), (0, CODE_TOP), (BANDS - 1, 0), (BANDS - 1, CODE_TOP)]
@@ -30,6 +31,9 @@ def main():
         writer.writerow(["band", "code", "f_mhz"])
         for (band, code), value in sorted(frequency.items()):
             writer.writerow([band, code, "%.3f" % (value / 1e6)])
+
+    plot_tuning(corner.folder / "dco_tuning.png", frequency,
+                title="DCO tuning, %s corner, schematic" % corner.name)
 
     f_low, f_high, overlap = range_figures(frequency, BANDS)
     print("f_low_mhz = %.2f" % (f_low / 1e6))

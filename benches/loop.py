@@ -15,9 +15,10 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from mikstrobeclock import jitter, plots, waveform
-from mikstrobeclock.dcosweep import DCO_CELLS, OPTIONS, parse_sweep, ring_preset, sweep_deck
+from mikstrobeclock.dcosweep import DCO_CELLS, OPTIONS, STEP_PS, parse_sweep, ring_preset, sweep_deck
 from mikstrobeclock.dcotable import code_for
 from mikstrobeclock.logictrace import lock_outcome, read_trace
+from mikstrobeclock.loopfigures import mean_power, phase_errors
 from mikstrobeclock.simulation import Corner, SimulationError, cell_library, run_ngspice
 
 # ------------------------------------------------------------------------------
@@ -33,8 +34,7 @@ TRACKING_GAIN = 2.4e-5        # Kp K / f
 DWELL = 16
 FRACTION_BITS = 14
 MEASURE_CYCLES = 32
-RUN_CYCLES = 250
-STEP_PS = 10.0
+RUN_CYCLES = 340              # longest run; it stops 33 cycles after the lock flag
 RESET_RELEASE_NS = 1.0
 RING_PRESET_V = 1.0
 OUTPUT_LOAD = "100f"
@@ -44,7 +44,7 @@ OUTPUT_LOAD = "100f"
 # DCO measurement at this corner
 # ------------------------------------------------------------------------------
 def measure(corner, library, settings, name):
-    deck = sweep_deck(corner, library, settings, step_ps=STEP_PS)
+    deck = sweep_deck(corner, library, settings)
     log = run_ngspice(corner.folder / "dco", name, deck)
     return parse_sweep(log, settings)[0]
 
@@ -91,6 +91,7 @@ def compile_logic(folder, presets):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-o", str(folder / "logic.vvp"), "-s", "loop_logic"]
     command += ["-Ploop_logic.%s=%d" % (name, value) for name, value in presets.items()]
+    command.append('-Ploop_logic.TRACE_FILE="logic_trace.txt"')
     command += [str(ROOT / "benches" / "cosim" / "loop_logic.sv")] + sources
     folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command, capture_output=True, text=True)
@@ -111,7 +112,7 @@ def gains(frequency, gain_hz):
 # ------------------------------------------------------------------------------
 # Loop deck
 # ------------------------------------------------------------------------------
-def loop_deck(corner, library, reference_delay_ns, stop_ns, logic_path, reset_release_ns):
+def loop_deck(corner, library, reference_delay_ns, stop_ns, logic_path, reset_release_ns, after_lock_ns=None):
     vdd = corner.vdd
     bands = " ".join("band%d" % i for i in range(4, -1, -1))
     unary = " ".join("u%d" % i for i in range(30, -1, -1))
@@ -155,9 +156,21 @@ def loop_deck(corner, library, reference_delay_ns, stop_ns, logic_path, reset_re
     preset = ring_preset(RING_PRESET_V)
     lines.append(".ic " + " ".join("v(xpll.xdco.%s)=%.4f" % (n, v) for n, v in preset.items()))
     lines += [".control",
-              "save v(clk0) v(ref_clk) v(div_p) i(vsup_a) i(vsup_d)",
-              "tran %gp %gn" % (STEP_PS, stop_ns),
-              "set numdgt=15",
+              "save v(clk0) v(ref_clk) v(div_p) v(lock) i(vsup_a) i(vsup_d)"]
+    if after_lock_ns is None:
+        lines.append("tran 10p %gn 0 %gp" % (stop_ns, STEP_PS))
+    else:
+        # stop a fixed time after the lock flag rises, or at stop_ns
+        lines += ["stop when v(lock) > %g" % (vdd / 2),
+                  "tran 10p %gn 0 %gp" % (stop_ns, STEP_PS),
+                  "let now = time[length(time) - 1]",
+                  "if now < %g" % ((stop_ns - 1) * 1e-9),
+                  "  let finish = now + %g" % (after_lock_ns * 1e-9),
+                  "  delete all",
+                  "  stop when time > $&finish",
+                  "  resume",
+                  "end"]
+    lines += ["set numdgt=15",
               "wrdata waves.txt v(clk0) v(ref_clk) v(div_p) i(vsup_a) i(vsup_d)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -174,32 +187,6 @@ def read_waves(path):
 def rising(waves, name, level):
     trace = waves[name]
     return jitter.zero_crossings(trace.time, trace.value, level, "rising")
-
-
-def phase_errors(reference_edges, divider_edges):
-    """Reference edge minus the nearest divider edge, one value a reference edge."""
-    if len(divider_edges) == 0:
-        raise ValueError("no divider edges")
-    index = np.searchsorted(divider_edges, reference_edges)
-    before = divider_edges[np.clip(index - 1, 0, len(divider_edges) - 1)]
-    after = divider_edges[np.clip(index, 0, len(divider_edges) - 1)]
-    nearest = np.where(np.abs(reference_edges - before) <= np.abs(after - reference_edges), before, after)
-    return reference_edges - nearest
-
-
-def mean_power(waves, start, stop, vdd):
-    """Mean power from both supplies over a window, trapezoid in time."""
-    total = 0.0
-    for name in ("supply_a", "supply_d"):
-        trace = waves[name]
-        inside = (trace.time >= start) & (trace.time <= stop)
-        if inside.sum() < 10:
-            raise ValueError("too few samples of %s in the power window" % name)
-        total += np.trapezoid(trace.value[inside], trace.time[inside]) / (trace.time[inside][-1] - trace.time[inside][0])
-    power = -total * vdd
-    if not power > 0:
-        raise ValueError("supplies deliver no power (%g W)" % power)
-    return power
 
 
 # ------------------------------------------------------------------------------
@@ -246,7 +233,8 @@ def main():
     # closed loop
     logic = compile_logic(folder / "closed", presets)
     stop = delay + RUN_CYCLES * period_ns
-    deck = loop_deck(corner, library, delay, stop, logic.name, RESET_RELEASE_NS)
+    deck = loop_deck(corner, library, delay, stop, logic.name, RESET_RELEASE_NS,
+                     after_lock_ns=(MEASURE_CYCLES + 1) * period_ns)
     run_ngspice(folder / "closed", "closed", deck)
     trace = read_trace(folder / "closed" / "logic_trace.txt")
     waves = read_waves(folder / "closed" / "waves.txt")

@@ -84,3 +84,75 @@ covers it. Where that test belongs to a part not built yet, the table says so.
        the lock flag.
      - loop bench at every corner, which prints the cycle at which the flag
        rose.
+
+2. Cases from the second review
+-------------------------------
+
+A second reading of the plan gave three more cases. Each is listed with what
+was run for it and where it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Locked in tracking, a 0.3 % DCO step slips 60 ps a cycle. The decision
+       flips every 167 cycles, so a loss rule of 256 equal decisions never
+       fires, and the lock flag stays up while the clock slips.
+     - serious
+     - Loss on 96 equal decisions (register ``loss_run``). Normal tracking
+       runs stay near 32.
+     - RTL test: a run of 95 keeps lock, 96 flags loss. The 0.3 % step case
+       belongs to the logic bench, which is not built yet.
+   * - R2-2
+     - An even loop of eight inverters has a latched DC state. With weak
+       cross-coupled inverters the ring never starts, and a bench that presets
+       the nodes would not show it.
+     - serious
+     - Cross-coupled inverters at 0.6 of the main ones. At 0.4 the ring stayed
+       latched at the typical corner, which confirmed the case.
+     - ``ringstart`` bench from the latched state with no kick, at band 31
+       and the lowest current and at band 0 and the highest, at every corner
+       (rows ``ring_start_low`` and ``ring_start_high``).
+   * - R2-3
+     - A DAC that decodes its five MSBs without a clock sees skewed binary
+       bits, so a 511 to 512 step can pass through code 0 or 1023 for the
+       skew time, about 12 ps of period jitter.
+     - serious
+     - The thermometer decoding is done in the logic, and all 31 unary and 5
+       binary switch lines leave one register bank on the same edge. Skew
+       between the lines can then only move one unary element, 32 LSB, about
+       0.4 ps for 100 ps of skew.
+     - Not built yet: the period-jitter run with the loop dithering across a
+       unary boundary and routed skew on the lines.
+
+3. Changes to the plan from the first build
+-------------------------------------------
+
+The first transistor build changed a few parts of the plan. Each change is
+given with the run that prompted it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Change
+     - Reason
+     - Run
+   * - DAC ports are the 31 unary and 5 binary switch lines
+     - Case R2-3, and a decoder in the cell would add about 200 transistors to
+       every loop run.
+     - RTL test of the register bank against the code.
+   * - Lock run with a dwell of 16, and a balanced window of at most 16 of 64
+     - With a dwell of 8 the integrator ends the shift up to half a tracking Kp
+       off, and lock came after cycle 260.
+     - Behavioural loop runs at the typical corner (``doc/notes/loop-dwell.md``).
+   * - Band switch between the ring node and the MIM unit
+     - With the switch on the ground side, an off unit's floating plate swung
+       to -0.6 V and the switch conducted.
+     - ``ring_dev`` cell runs (``doc/notes/dco_core-bank-plate.md``).

@@ -111,3 +111,36 @@ def plot_lock_transient(path: str | Path, time, code, *, unit: str = "s", integr
     path = Path(path)
     figure.savefig(path, format="png", dpi=100)
     return path
+
+
+def plot_tuning(path: str | Path, table: dict, *, title: str = "DCO tuning") -> Path:
+    """Draw each band's frequency at codes 0 and 1023 as one line, 900 x 600 pixels.
+
+    table maps (band, code) to frequency in Hz.
+    """
+    if not table:
+        raise ValueError("empty DCO table")
+    bands = sorted({band for band, _ in table})
+    figure = Figure(figsize=(9, 6))
+    FigureCanvasAgg(figure)
+    axis = figure.add_subplot(1, 1, 1)
+    colours = [f"C{index % 10}" for index in range(len(bands))]
+    for band, colour in zip(bands, colours):
+        codes = sorted(code for b, code in table if b == band)
+        if len(codes) < 2:
+            raise ValueError(f"band {band} has fewer than two codes")
+        values = _series([table[(band, code)] / 1e6 for code in codes], f"band {band}")
+        axis.plot(codes, values, color=colour, linewidth=1.0)
+        axis.annotate(str(band), (codes[-1], values[-1]), fontsize=6, xytext=(3, 0),
+                      textcoords="offset points", va="center")
+    axis.axhspan(600, 800, color="0.9", zorder=0, label="600 to 800 MHz")
+    axis.set_xlabel("DAC code")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_xlim(0, 1150)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper left", fontsize="small")
+    axis.set_title(title)
+    figure.tight_layout()
+    path = Path(path)
+    figure.savefig(path, format="png", dpi=100)
+    return path

@@ -201,3 +201,18 @@ def test_plot_rejects_bad_input(tmp_path):
     with pytest.raises(ValueError, match="time must not decrease"):
         plot_lock_transient(tmp_path / "d.png", time[::-1], code)
     assert not list(tmp_path.iterdir())
+
+
+def test_tuning_plot_writes_png(tmp_path):
+    from mikstrobeclock.plots import plot_tuning
+
+    table = {}
+    for band in range(4):
+        table[(band, 0)] = 700e6 * 0.95 ** band
+        table[(band, 1023)] = 790e6 * 0.95 ** band
+    path = plot_tuning(tmp_path / "tuning.png", table)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(ValueError):
+        plot_tuning(tmp_path / "bad.png", {(0, 0): 700e6})
+    with pytest.raises(ValueError):
+        plot_tuning(tmp_path / "empty.png", {})

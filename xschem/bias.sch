@@ -35,11 +35,11 @@ C {lab_pin.sym} -20 -100 0 0 {name=l14 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 -70 0 1 {name=l15 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 20 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {K = 4} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 20 100 0 0 {name=R1 W=1 L=14 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 20 100 0 0 {name=R1 W=2.85 L=14.7 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 70 0 1 {name=l17 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 100 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {About 30 kOhm, sets the PTAT share} 80 80 0 0 0.2 0.2 {}
+T {About 10.6 kOhm, sets the PTAT share. Wide and long rather than W=1 L=5: the short body's voltage coefficient let the operating point land on a false solution} 80 80 0 0 0.2 0.2 {}
 T {CTAT term (Vgs/R3 summed into M4)} 500 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP5 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l20 sig_type=std_logic lab=nb}
@@ -59,11 +59,11 @@ C {lab_pin.sym} 880 -100 0 0 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 920 -70 0 1 {name=l30 sig_type=std_logic lab=na}
 C {lab_pin.sym} 920 -100 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {Follower holds Vgs(M5) across R3} 960 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 920 100 0 0 {name=R3 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 920 100 0 0 {name=R3 W=1 L=1300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 920 70 0 1 {name=l32 sig_type=std_logic lab=na}
 C {lab_pin.sym} 920 130 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 100 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {About 98 kOhm, positive TC makes Vgs/R3 fall with temperature} 980 80 0 0 0.2 0.2 {}
+T {About 430 kOhm, positive TC makes Vgs/R3 fall with temperature. Sized for +36 % current from -40 to 125 C} 980 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -340 0 0 {name=CC model=cap_mim_m3_1 W=40 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -370 0 1 {name=l35 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1100 -310 0 1 {name=l36 sig_type=std_logic lab=vss}

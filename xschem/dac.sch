@@ -48,19 +48,19 @@ C {iopin.sym} -1200 1080 0 0 {name=p38 lab=vring}
 C {iopin.sym} -1200 1120 0 0 {name=p39 lab=vdd}
 C {iopin.sym} -1200 1160 0 0 {name=p40 lab=vss}
 T {Base current} -600 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -300 0 0 {name=MBASE L=1 W=8 nf=1 mult=200 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -300 0 0 {name=MBASE L=1 W=8 nf=1 mult=134 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -270 0 1 {name=l1 sig_type=std_logic lab=vring}
 C {lab_pin.sym} -620 -300 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -580 -330 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {200 bias units, 2 mA at typical} -540 -320 0 0 0.2 0.2 {}
+T {134 bias units, 1.15 mA at typical} -540 -320 0 0 0.2 0.2 {}
 T {Switched-source rail} -200 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=MSPAN L=1 W=240 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=MSPAN L=1 W=205 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -270 0 1 {name=l5 sig_type=std_logic lab=nspan}
 C {lab_pin.sym} -220 -300 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -180 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {Span trim: the DAC span scales with this W (240 gives 14.6 % of the base current)} -140 -320 0 0 0.2 0.2 {}
+T {Span trim: the DAC span scales with this W (205 gives 21 % of the base current, 12 % of frequency)} -140 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MSPANN L=1 W=120 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l9 sig_type=std_logic lab=nspan}
 C {lab_pin.sym} -220 -100 0 0 {name=l10 sig_type=std_logic lab=nspan}

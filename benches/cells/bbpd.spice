@@ -5,8 +5,8 @@
 
 * divider edge skews at the ports, one a reference cycle
 .param shift=0 skew0=0 skew1=0 skew2=0 skew3=0 skew4=0 skew5=0
-* differential input of the static resolution test
-.param dv=1m
+* static resolution test: differential input and its common mode
+.param dv=1m common={vdd/2}
 
 * ------------------------------------------------------------------------------
 * Supply and reference clock
@@ -82,12 +82,13 @@ cw_early early vss 20f
 * ------------------------------------------------------------------------------
 * Static resolution test
 * ------------------------------------------------------------------------------
-* A second detector, with its own clock, sees a fixed differential input of dv
-* about mid-supply.
+* A second detector, with its own clock, sees a fixed differential input of dv.
+* Its common mode is set to the trip point of the input inverters, found by a
+* DC sweep, because away from it both inverter outputs sit at one rail.
 vclk_static clk_static_source 0 pulse(0 {vdd} 1.96n 80p 80p 9.92n 20n)
 rclk_static clk_static_source clk_static 50
-vstatic_p static_p_source 0 {vdd/2+dv/2}
-vstatic_n static_n_source 0 {vdd/2-dv/2}
+vstatic_p static_p_source 0 {common+dv/2}
+vstatic_n static_n_source 0 {common-dv/2}
 rstatic_p static_p_source static_p 50
 rstatic_n static_n_source static_n 50
 xstatic clk_static static_p static_n early_static vdd vss bbpd
@@ -101,6 +102,14 @@ set num_threads=1
 * ==============================================================================
 * The divider stand-in delays inp and inn against clk. One cycle with no
 * skew gives that delay, and every later run shifts the sources by it.
+dc vstatic_p 0.3 1.5 0.5m
+let trip_level = v(vdd)[0] / 2
+meas dc trip when v(xstatic.sense_reset)=$&trip_level fall=1 > /dev/null
+let common = trip
+set common = "$&common"
+alterparam common = $common
+reset
+
 tran 1p 24n 0 5p
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let low = 0.2 * half
@@ -200,7 +209,8 @@ set early_p10 = "$&early_p10"
 set early_m2 = "$&early_m2"
 set early_p2 = "$&early_p2"
 let polarity_errors = 6 * mean(abs(decision - expected))
-let retime_errors = 5 * mean(abs(held[1,5] - decision[0,4])) + 6 * mean(glitch)
+* The first cycle starts from the operating point, so it is left out.
+let retime_errors = 5 * mean(abs(held[1,5] - decision[0,4])) + 5 * mean(glitch[1,5])
 let rise_delays = vector(3)
 let fall_delays = vector(3)
 let rise_delays[0] = delay[0]
@@ -273,8 +283,9 @@ tran 1p 34n 0 5p
 meas tran value_aligned_q find v(xdut.q) at=31.95n > /dev/null
 meas tran value_aligned find v(early) at=33n > /dev/null
 meas tran t_aligned_rise when v(clk)=$half rise=2 > /dev/null
-meas tran t_aligned_q when v(xdut.q)=$half td=22n cross=1 > /dev/null
-let aligned_resolve_ps = (t_aligned_q - t_aligned_rise) * 1e12
+let split = abs(v(xdut.setb) - v(xdut.resetb))
+meas tran t_aligned_split when split=$high td=22n cross=1 > /dev/null
+let aligned_resolve_ps = (t_aligned_split - t_aligned_rise) * 1e12
 let q_valid = (value_aligned_q lt $low) or (value_aligned_q gt $high)
 let early_valid = (value_aligned lt $low) or (value_aligned gt $high)
 let aligned_valid = q_valid and early_valid
@@ -304,6 +315,7 @@ echo "early_1mv_neg = $early_1mv_neg"
 echo "early_aligned_v = $early_aligned_v"
 echo "aligned_resolve_ps = $aligned_resolve_ps"
 echo "aligned_valid = $aligned_valid"
+echo "static_common_v = $common"
 echo "path_skew_ps = $path_skew_ps"
 echo "skew_error_ps = $skew_error_ps"
 echo "inp_edge_ps = $inp_edge_ps"

@@ -23,9 +23,9 @@ xmirror out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 mult=1 m=1
 vmeas_out out out_load 0
 rload out_load vss 20k
 
-* gate load of the DAC (base and span mirrors, 210 units) into a ring stand-in
-xdac ring vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 mult=210 m=210
-rring ring vss 500
+* gate load of the DAC (base and span mirrors, 160 units) into a ring stand-in
+xdac ring vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 mult=160 m=160
+rring ring vss 1k
 
 .control
 set num_threads=1

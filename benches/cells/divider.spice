@@ -20,10 +20,11 @@ Vgen gen 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rsrc   gen    clk    50
 Xdiv2  clk    clk2p  clk2n  vdd  0  div2
 Xdiv678 clk2p nsel1  nsel0  outp outn vdd  0  div678
-* Wire and dummy load estimates
+* Clock wire estimate, and a dummy equal to the div678 clock input plus wire
 Cwire  clk2p  0  3f
 Cdummy clk2n  0  13f
-* Phase detector inputs (10 fF each) and logic wiring (20 fF)
+
+* Detector inputs (10 fF each), logic and wire estimate (20 fF)
 Cpdp   outp   0  10f
 Cpdn   outn   0  10f
 Clogic outp   0  20f
@@ -58,7 +59,6 @@ Xc22 gen sup22 0     out22 outn22 sup22 chain
 .control
 set num_threads=1
 
-let okrun = 1
 foreach fclk 800e6 1.3e9 600e6
   alterparam fclk = $fclk
   reset
@@ -69,7 +69,7 @@ foreach fclk 800e6 1.3e9 600e6
   let vth = v(sup21)[0]/2
   let okrun = 1
 
-  * Ratio from five rising output edges a chain
+  * Ratio from five rising output edges of each chain
   foreach sel 0 1 2
     let nexp = 12 + 2*$sel
     foreach state 1 2
@@ -105,16 +105,24 @@ foreach fclk 800e6 1.3e9 600e6
   end
 
   * Delay from the clock pin to outp, through both stages
+  let tclk   = 0
+  let tdiv2  = 0
+  let tout   = 0
+  let tend   = 0
+  let tdiv2f = 0
+  let tdiv2r = 0
   meas tran tclk when v(xc21.clk)=$&vth rise=1 > /dev/null
   meas tran tdiv2 when v(xc21.clk2p)=$&vth rise=20 > /dev/null
   meas tran tout when v(out21)=$&vth rise=4 > /dev/null
   meas tran tend when v(out21)=$&vth rise=7 > /dev/null
   let first  = tdiv2 - tclk
   let second = tout - tdiv2
+  let delay  = first - tper*floor(first/tper) + second - 2*tper*floor(second/(2*tper))
+
+  * div2 duty
   meas tran tdiv2f when v(xc21.clk2p)=$&vth fall=1 td=$&tdiv2 > /dev/null
   meas tran tdiv2r when v(xc21.clk2p)=$&vth rise=21 > /dev/null
   let duty2 = 100*(tdiv2f-tdiv2)/(tdiv2r-tdiv2)
-  let delay  = first - tper*floor(first/tper) + second - 2*tper*floor(second/(2*tper))
 
   if $fclk eq 800e6
     let pwr = -i(vsup21)*v(sup21)

@@ -76,7 +76,7 @@ xbuf_v13_f600 inp_v13_f600 inn_v13_f600 out_v13_f600 vdd_v13_f600 0 outbuf
 cload_v13_f600 out_v13_f600 0 100f
 
 .control
-tran 2p 12n
+tran 2p 14.5n
 
 let half = 0.5*v(vdd)[0]
 let low  = 0.2*v(vdd)[0]
@@ -195,6 +195,44 @@ meas tran qn integ in from=6.8750n to=7.4850n
 let cin_inp_ff_v13 = 1e15*qp/1.3 - 50
 let cin_inn_ff_v13 = 1e15*qn/1.3 - 50
 print cin_inp_ff_v13 cin_inn_ff_v13
+
+* every duty and edge under one name, each value judged
+let outbuf_duty_pct = duty_pct_v06_f800
+print outbuf_duty_pct
+let outbuf_edge_ps = rise_ps_v06_f800
+print outbuf_edge_ps
+let outbuf_edge_ps = fall_ps_v06_f800
+print outbuf_edge_ps
+let outbuf_duty_pct = duty_pct_v06_f600
+print outbuf_duty_pct
+let outbuf_edge_ps = rise_ps_v06_f600
+print outbuf_edge_ps
+let outbuf_edge_ps = fall_ps_v06_f600
+print outbuf_edge_ps
+let outbuf_duty_pct = duty_pct_v09_f800
+print outbuf_duty_pct
+let outbuf_edge_ps = rise_ps_v09_f800
+print outbuf_edge_ps
+let outbuf_edge_ps = fall_ps_v09_f800
+print outbuf_edge_ps
+let outbuf_duty_pct = duty_pct_v09_f600
+print outbuf_duty_pct
+let outbuf_edge_ps = rise_ps_v09_f600
+print outbuf_edge_ps
+let outbuf_edge_ps = fall_ps_v09_f600
+print outbuf_edge_ps
+let outbuf_duty_pct = duty_pct_v13_f800
+print outbuf_duty_pct
+let outbuf_edge_ps = rise_ps_v13_f800
+print outbuf_edge_ps
+let outbuf_edge_ps = fall_ps_v13_f800
+print outbuf_edge_ps
+let outbuf_duty_pct = duty_pct_v13_f600
+print outbuf_duty_pct
+let outbuf_edge_ps = rise_ps_v13_f600
+print outbuf_edge_ps
+let outbuf_edge_ps = fall_ps_v13_f600
+print outbuf_edge_ps
 .endc
 
 .end

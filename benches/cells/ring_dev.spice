@@ -21,7 +21,7 @@ Vband2 band2 0 dc {1.8*(floor(band/4)-2*floor(band/8))}
 Vband1 band1 0 dc {1.8*(floor(band/2)-2*floor(band/4))}
 Vband0 band0 0 dc {1.8*(band-2*floor(band/2))}
 
-* output buffer gate (6 fF) and wire (4 fF) load estimate
+* two outbuf input gates (6 fF) and wire (4 fF), load estimate
 Cload0 p0 0 {cload}
 Cload1 p1 0 {cload}
 Cload2 p2 0 {cload}
@@ -32,20 +32,10 @@ Cload6 p6 0 {cload}
 Cload7 p7 0 {cload}
 
 * ------------------------------------------------------------------------------
-* Start state
+* Start state, a differential kick
 * ------------------------------------------------------------------------------
-* Bank plates start at their node voltage, because their bias resistors settle
-* over tens of nanoseconds.
 .ic v(vring)=1.1
 + v(p0)=1.1 v(p1)=1.1 v(p2)=1.1 v(p3)=1.1 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
-+ v(xring.plate0_0)=1.1 v(xring.plate0_1)=1.1 v(xring.plate0_2)=1.1 v(xring.plate0_3)=1.1 v(xring.plate0_4)=1.1
-+ v(xring.plate1_0)=1.1 v(xring.plate1_1)=1.1 v(xring.plate1_2)=1.1 v(xring.plate1_3)=1.1 v(xring.plate1_4)=1.1
-+ v(xring.plate2_0)=1.1 v(xring.plate2_1)=1.1 v(xring.plate2_2)=1.1 v(xring.plate2_3)=1.1 v(xring.plate2_4)=1.1
-+ v(xring.plate3_0)=1.1 v(xring.plate3_1)=1.1 v(xring.plate3_2)=1.1 v(xring.plate3_3)=1.1 v(xring.plate3_4)=1.1
-+ v(xring.plate4_0)=0 v(xring.plate4_1)=0 v(xring.plate4_2)=0 v(xring.plate4_3)=0 v(xring.plate4_4)=0
-+ v(xring.plate5_0)=0 v(xring.plate5_1)=0 v(xring.plate5_2)=0 v(xring.plate5_3)=0 v(xring.plate5_4)=0
-+ v(xring.plate6_0)=0 v(xring.plate6_1)=0 v(xring.plate6_2)=0 v(xring.plate6_3)=0 v(xring.plate6_4)=0
-+ v(xring.plate7_0)=0 v(xring.plate7_1)=0 v(xring.plate7_2)=0 v(xring.plate7_3)=0 v(xring.plate7_4)=0
 
 * ------------------------------------------------------------------------------
 * Sweep
@@ -53,9 +43,9 @@ Cload7 p7 0 {cload}
 .control
 set num_threads=1
 option method=trap
-foreach temperature TEMPS
-  foreach code BANDS
-    foreach current CURRENTS
+foreach temperature -40 27 125
+  foreach code 0 31
+    foreach current 1.0m 1.4m 1.8m
       alterparam iring = $current
       alterparam band = $code
       reset

@@ -78,42 +78,49 @@ set num_threads=1
 option method=trap
 
 * lowest current, slowest band
-tran 4p 40n 0 4p uic
+tran 4p 60n 0 4p uic
 let vdiff = v(p0) - v(p4)
-meas tran swing_max max vdiff from=30n to=40n
-meas tran swing_min min vdiff from=30n to=40n
-meas tran tfirst when vdiff=0 rise=1 td=25n
-meas tran tlast when vdiff=0 rise=4 td=25n
+meas tran tbreak when vdiff=0.5 cross=1
+meas tran swing_max max vdiff from=50n to=60n
+meas tran swing_min min vdiff from=50n to=60n
+meas tran tfirst when vdiff=0 rise=1 td=45n
+meas tran tlast when vdiff=0 rise=3 td=45n
 let ring_start_low = 0
 let ring_low_f_mhz = 0
 if (swing_max - swing_min) > 0.8
   let ring_start_low = 1
-  let ring_low_f_mhz = 3/(tlast - tfirst)/1e6
+  let ring_low_f_mhz = 2/(tlast - tfirst)/1e6
 end
 set start_low = "$&ring_start_low"
 set f_low = "$&ring_low_f_mhz"
+let tbreak_ns = tbreak*1e9
+set break_low = "$&tbreak_ns"
 
 * highest current, fastest band
 alterparam iring = 2.0m
 alterparam band = 0
 alterparam vstart = 1.5
 reset
-tran 4p 40n 0 4p uic
+tran 4p 60n 0 4p uic
 let vdiff = v(p0) - v(p4)
-meas tran swing_max max vdiff from=30n to=40n
-meas tran swing_min min vdiff from=30n to=40n
-meas tran tfirst when vdiff=0 rise=1 td=25n
-meas tran tlast when vdiff=0 rise=4 td=25n
+meas tran tbreak when vdiff=0.5 cross=1
+meas tran swing_max max vdiff from=50n to=60n
+meas tran swing_min min vdiff from=50n to=60n
+meas tran tfirst when vdiff=0 rise=1 td=45n
+meas tran tlast when vdiff=0 rise=3 td=45n
 let ring_start_high = 0
 let ring_high_f_mhz = 0
 if (swing_max - swing_min) > 0.8
   let ring_start_high = 1
-  let ring_high_f_mhz = 3/(tlast - tfirst)/1e6
+  let ring_high_f_mhz = 2/(tlast - tfirst)/1e6
 end
 
 echo "ring_start_low = $start_low"
 echo "ring_low_f_mhz = $f_low"
+echo "ring_low_break_ns = $break_low"
 echo "ring_start_high = $&ring_start_high"
 echo "ring_high_f_mhz = $&ring_high_f_mhz"
+let tbreak_ns = tbreak*1e9
+echo "ring_high_break_ns = $&tbreak_ns"
 .endc
 .end

@@ -21,7 +21,8 @@ module loop_logic #(
     parameter int KI_TRACK          = 26,
     parameter int DWELL             = 8,
     parameter int LOCK_WINDOW       = 64,
-    parameter int LOSS_RUN          = 96
+    parameter int LOSS_RUN          = 96,
+    parameter     TRACE_FILE        = ""
 ) (
     input  logic [2:0]  pins_in,
     output logic [26:0] pins_out_high,
@@ -69,15 +70,15 @@ module loop_logic #(
     // Cycle trace for the bench: the decision sampled at each rising edge, and
     // the state 1 ns after it
     int trace;
-    initial trace = $fopen("logic_trace.txt", "w");
+    initial trace = TRACE_FILE == "" ? 0 : $fopen(TRACE_FILE, "w");
 
     always @(posedge pins_in[0]) begin : trace_cycle
         logic sampled;
         sampled = pins_in[1];
         #1;
-        $fdisplay(trace, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, pins_in[2], sampled,
+        if (trace != 0) $fdisplay(trace, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, pins_in[2], sampled,
                   gear, core.kp, core.ki, core.filter.integrator, code, lock, loss);
-        $fflush(trace);
+        if (trace != 0) $fflush(trace);
     end
 
     assign {pins_out_high, pins_out_low} = {lock, loss, gear, nsel, band, binary, unary, code};

@@ -31,6 +31,8 @@ fi
 if command -v verilator > /dev/null; then
     verilator --lint-only -Wall --top-module mikstrobeclock_logic rtl/*.sv \
         || fail "verilator lint"
+else
+    fail "verilator is missing, so the lint did not run"
 fi
 
 if command -v yosys > /dev/null; then
@@ -40,6 +42,8 @@ if command -v yosys > /dev/null; then
     if grep -q 'Latch inferred' "$out/yosys.log"; then
         fail "latch inferred"
     fi
+else
+    fail "yosys is missing, so synthesis did not run"
 fi
 
 # ------------------------------------------------------------------------------

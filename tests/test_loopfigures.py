@@ -1,0 +1,83 @@
+# ==============================================================================
+# test_loopfigures.py  Phase error and supply power of the lock run
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from mikstrobeclock.dcosweep import band_levels, switch_levels
+from mikstrobeclock.loopfigures import mean_power, phase_errors
+from mikstrobeclock.waveform import Trace
+
+
+def test_phase_error_sign_and_size():
+    divider = np.arange(10) * 20e-9
+    reference = divider[2:5] + np.array([0.5e-9, -0.3e-9, 1.2e-9])
+    errors = phase_errors(reference, divider)
+    assert errors == pytest.approx([0.5e-9, -0.3e-9, 1.2e-9], abs=1e-15)
+
+
+def test_phase_error_picks_the_nearest_edge_on_either_side():
+    divider = np.array([0.0, 20e-9, 40e-9])
+    assert phase_errors([29e-9], divider)[0] == pytest.approx(9e-9, abs=1e-15)
+    assert phase_errors([31e-9], divider)[0] == pytest.approx(-9e-9, abs=1e-15)
+
+
+def test_phase_error_bad_input():
+    with pytest.raises(ValueError):
+        phase_errors([1e-9], [])
+    with pytest.raises(ValueError):
+        phase_errors([np.nan], [0.0, 20e-9])
+    with pytest.raises(ValueError):
+        phase_errors([1e-9], [20e-9, 0.0])
+
+
+def supplies(current_a, current_d, stop=100e-9, points=1001):
+    time = np.linspace(0, stop, points)
+    return {"supply_a": Trace(time, np.full(points, -current_a)),
+            "supply_d": Trace(time, np.full(points, -current_d))}
+
+
+def test_power_of_known_currents():
+    waves = supplies(2e-3, 5e-3)
+    assert mean_power(waves, 10e-9, 90e-9, 1.8) == pytest.approx(1.8 * 7e-3, rel=1e-9)
+
+
+def test_power_takes_the_window_only():
+    waves = supplies(2e-3, 5e-3)
+    value = waves["supply_d"].value.copy()
+    value[waves["supply_d"].time > 50e-9] *= 3
+    waves["supply_d"] = Trace(waves["supply_d"].time, value)
+    assert mean_power(waves, 0, 40e-9, 1.8) == pytest.approx(1.8 * 7e-3, rel=1e-9)
+    assert mean_power(waves, 60e-9, 100e-9, 1.8) == pytest.approx(1.8 * 17e-3, rel=1e-9)
+
+
+def test_power_bad_input():
+    waves = supplies(2e-3, 5e-3)
+    with pytest.raises(ValueError):
+        mean_power(waves, 50e-9, 50e-9, 1.8)
+    with pytest.raises(ValueError):
+        mean_power(waves, 200e-9, 300e-9, 1.8)
+    with pytest.raises(ValueError):
+        mean_power(supplies(-2e-3, -5e-3), 10e-9, 90e-9, 1.8)
+    with pytest.raises(KeyError):
+        mean_power({"supply_a": waves["supply_a"]}, 10e-9, 90e-9, 1.8)
+
+
+def test_switch_levels_thermometer_and_binary():
+    unary, binary = switch_levels(512 + 5)
+    assert sum(unary) == 16 and unary[15] == 1 and unary[16] == 0
+    assert binary == [1, 0, 1, 0, 0]
+    unary, binary = switch_levels(1023)
+    assert sum(unary) == 31 and binary == [1] * 5
+    assert switch_levels(0) == ([0] * 31, [0] * 5)
+    for code in (-1, 1024, 3.5):
+        with pytest.raises(ValueError):
+            switch_levels(code)
+
+
+def test_band_levels_order():
+    assert band_levels(1) == [1, 0, 0, 0, 0]
+    assert band_levels(16) == [0, 0, 0, 0, 1]
+    with pytest.raises(ValueError):
+        band_levels(32)

@@ -1,0 +1,44 @@
+# Run time of the transistor loop
+
+The lock run simulates about 250 reference cycles (5 us) of the whole PLL,
+about 420 transistors, with the logic in d_cosim. The first build ran at about
+1.2 s of CPU per simulated ns, which would have taken 100 minutes a corner.
+The figures below were measured on the DCO level (spice/dco.spice with div2)
+or on the whole loop deck at the typical corner, one ngspice thread.
+
+## Cost of the kit's devices
+
+| Device | CPU per device and Newton iteration |
+|---|---|
+| nfet_01v8, pfet_01v8, any W, nf or mult | 2 to 5 us |
+| cap_mim_m3_1 | 0.06 us |
+| res_xhigh_po_0p35, L = 40 | 27 us |
+
+A first ring core had 40 poly resistors to bias the band bank's plates. They
+cost more than the 72 transistors of the core, and were dropped when the
+switches moved to the node side (doc/notes/dco_core-bank-plate.md).
+
+## Step and tolerances
+
+XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the number of
+time points. The option xtrtol=7 keeps it. Numerical period jitter of a
+free-running DCO at a fixed code (60 ns, 30 periods of clk0):
+
+| Options | Max step | Time points | CPU (s) | Period jitter pp (ps) |
+|---|---|---|---|---|
+| defaults, trtol cut to 1 | 10 ps | 7559 | 72 | 0.28 |
+| reltol 2e-3, vntol 1e-4, abstol 1e-10 | 10 ps | 6095 | 54 | 0.29 |
+| the same and bypass=1 | 10 ps | 6154 | 47 | 3.93 |
+| reltol 1e-3 and bypass=1 | 10 ps | 7577 | 63 | 2.40 |
+| reltol 2e-3, vntol 1e-4, abstol 1e-10, xtrtol 7 | 20 ps | 3009 | 29 | 0.48 |
+| the same | 25 ps | 2586 | 24 | 0.47 |
+| gear, reltol 2e-3 | 20 ps | 9234 | 77 | 0.51 |
+
+Device bypass adds 2.4 to 3.9 ps of numerical jitter and stays off. The
+benches use trap, xtrtol=7, the looser tolerances and a 25 ps maximum step.
+Changing options with stop and resume inside one run had no effect.
+
+## Result
+
+The whole loop runs at about 0.58 s of CPU per simulated ns, so a lock run is
+about 50 minutes a corner. The run stops 33 cycles after the lock flag rises.
