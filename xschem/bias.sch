@@ -63,7 +63,7 @@ C {sky130_fd_pr/res_high_po.sym} 920 100 0 0 {name=R3 W=1 L=1300 model=res_high_
 C {lab_pin.sym} 920 70 0 1 {name=l32 sig_type=std_logic lab=na}
 C {lab_pin.sym} 920 130 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 100 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {About 430 kOhm, positive TC makes Vgs/R3 fall with temperature. Sized for +36 % current from -40 to 125 C} 980 80 0 0 0.2 0.2 {}
+T {About 420 kOhm, positive TC makes Vgs/R3 fall with temperature. Sized for +36 % current from -40 to 125 C} 980 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -340 0 0 {name=CC model=cap_mim_m3_1 W=40 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -370 0 1 {name=l35 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1100 -310 0 1 {name=l36 sig_type=std_logic lab=vss}
@@ -117,12 +117,12 @@ C {lab_pin.sym} 3120 -70 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -100 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {Off: M6 held off} 3160 -120 0 0 0.2 0.2 {}
 T {Output filter} 3600 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3600 -280 0 0 {name=RF W=0.35 L=10 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 3600 -280 0 0 {name=RF W=0.35 L=2 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 -310 0 1 {name=l69 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 3600 -250 0 1 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3580 -280 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {About 74 kOhm, corner near 100 kHz with the DAC gate load} 3660 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -60 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {About 12 kOhm, corner near 170 kHz with CF and the DAC gate load} 3660 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -60 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 C {lab_pin.sym} 3600 -90 0 1 {name=l72 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3600 -30 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {MIM to vdd, 1.8 pF} 3660 -80 0 0 0.2 0.2 {}
+T {MIM to vdd, 18 pF, holds vbp against the base mirror's Miller kick from vring} 3660 -80 0 0 0.2 0.2 {}

@@ -76,18 +76,19 @@ C {lab_pin.sym} 220 -270 0 1 {name=l17 sig_type=std_logic lab=vbsw}
 C {lab_pin.sym} 180 -300 0 0 {name=l18 sig_type=std_logic lab=vbsw}
 C {lab_pin.sym} 220 -330 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {960 LSB cells at 300 uA. Gate charge of the switched sources lands here, not on vbp, and the large current keeps the shift small} 260 -320 0 0 0.2 0.2 {}
+T {960 LSB cells at about 230 uA. Gate charge of the switched sources lands here, not on vbp, and the large current keeps the shift small} 260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CRAIL model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 1 {name=l21 sig_type=std_logic lab=vbsw}
 C {lab_pin.sym} 600 -270 0 1 {name=l22 sig_type=std_logic lab=vdd}
 T {5 pF} 660 -320 0 0 0.2 0.2 {}
 T {Unary elements, 32 LSB cells each. The driver swings the source gate between vdd and vbsw} -600 100 0 0 0.3 0.3 {}
+T {Driver NMOS W=1.5 so that the source gate settles to vbsw quickly. With W=0.42 the slow turn-on cost about 11 LSB of average current under dithering} -600 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 200 0 0 {name=MPU0 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 230 0 1 {name=l23 sig_type=std_logic lab=gU0}
 C {lab_pin.sym} -620 200 0 0 {name=l24 sig_type=std_logic lab=unary0}
 C {lab_pin.sym} -580 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 200 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -600 400 0 0 {name=MNU0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 400 0 0 {name=MNU0 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 370 0 1 {name=l27 sig_type=std_logic lab=gU0}
 C {lab_pin.sym} -620 400 0 0 {name=l28 sig_type=std_logic lab=unary0}
 C {lab_pin.sym} -580 430 0 1 {name=l29 sig_type=std_logic lab=vbsw}
@@ -102,7 +103,7 @@ C {lab_pin.sym} -340 230 0 1 {name=l35 sig_type=std_logic lab=gU1}
 C {lab_pin.sym} -380 200 0 0 {name=l36 sig_type=std_logic lab=unary1}
 C {lab_pin.sym} -340 170 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -340 200 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -360 400 0 0 {name=MNU1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -360 400 0 0 {name=MNU1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -340 370 0 1 {name=l39 sig_type=std_logic lab=gU1}
 C {lab_pin.sym} -380 400 0 0 {name=l40 sig_type=std_logic lab=unary1}
 C {lab_pin.sym} -340 430 0 1 {name=l41 sig_type=std_logic lab=vbsw}
@@ -117,7 +118,7 @@ C {lab_pin.sym} -100 230 0 1 {name=l47 sig_type=std_logic lab=gU2}
 C {lab_pin.sym} -140 200 0 0 {name=l48 sig_type=std_logic lab=unary2}
 C {lab_pin.sym} -100 170 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 200 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -120 400 0 0 {name=MNU2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -120 400 0 0 {name=MNU2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -100 370 0 1 {name=l51 sig_type=std_logic lab=gU2}
 C {lab_pin.sym} -140 400 0 0 {name=l52 sig_type=std_logic lab=unary2}
 C {lab_pin.sym} -100 430 0 1 {name=l53 sig_type=std_logic lab=vbsw}
@@ -132,7 +133,7 @@ C {lab_pin.sym} 140 230 0 1 {name=l59 sig_type=std_logic lab=gU3}
 C {lab_pin.sym} 100 200 0 0 {name=l60 sig_type=std_logic lab=unary3}
 C {lab_pin.sym} 140 170 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 200 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 120 400 0 0 {name=MNU3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 400 0 0 {name=MNU3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 370 0 1 {name=l63 sig_type=std_logic lab=gU3}
 C {lab_pin.sym} 100 400 0 0 {name=l64 sig_type=std_logic lab=unary3}
 C {lab_pin.sym} 140 430 0 1 {name=l65 sig_type=std_logic lab=vbsw}
@@ -147,7 +148,7 @@ C {lab_pin.sym} 380 230 0 1 {name=l71 sig_type=std_logic lab=gU4}
 C {lab_pin.sym} 340 200 0 0 {name=l72 sig_type=std_logic lab=unary4}
 C {lab_pin.sym} 380 170 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 200 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=MNU4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=MNU4 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 370 0 1 {name=l75 sig_type=std_logic lab=gU4}
 C {lab_pin.sym} 340 400 0 0 {name=l76 sig_type=std_logic lab=unary4}
 C {lab_pin.sym} 380 430 0 1 {name=l77 sig_type=std_logic lab=vbsw}
@@ -162,7 +163,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l83 sig_type=std_logic lab=gU5}
 C {lab_pin.sym} 580 200 0 0 {name=l84 sig_type=std_logic lab=unary5}
 C {lab_pin.sym} 620 170 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 200 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNU5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNU5 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l87 sig_type=std_logic lab=gU5}
 C {lab_pin.sym} 580 400 0 0 {name=l88 sig_type=std_logic lab=unary5}
 C {lab_pin.sym} 620 430 0 1 {name=l89 sig_type=std_logic lab=vbsw}
@@ -177,7 +178,7 @@ C {lab_pin.sym} 860 230 0 1 {name=l95 sig_type=std_logic lab=gU6}
 C {lab_pin.sym} 820 200 0 0 {name=l96 sig_type=std_logic lab=unary6}
 C {lab_pin.sym} 860 170 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 200 0 1 {name=l98 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MNU6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MNU6 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 370 0 1 {name=l99 sig_type=std_logic lab=gU6}
 C {lab_pin.sym} 820 400 0 0 {name=l100 sig_type=std_logic lab=unary6}
 C {lab_pin.sym} 860 430 0 1 {name=l101 sig_type=std_logic lab=vbsw}
@@ -192,7 +193,7 @@ C {lab_pin.sym} 1100 230 0 1 {name=l107 sig_type=std_logic lab=gU7}
 C {lab_pin.sym} 1060 200 0 0 {name=l108 sig_type=std_logic lab=unary7}
 C {lab_pin.sym} 1100 170 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 200 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=MNU7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=MNU7 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 1 {name=l111 sig_type=std_logic lab=gU7}
 C {lab_pin.sym} 1060 400 0 0 {name=l112 sig_type=std_logic lab=unary7}
 C {lab_pin.sym} 1100 430 0 1 {name=l113 sig_type=std_logic lab=vbsw}
@@ -207,7 +208,7 @@ C {lab_pin.sym} 1340 230 0 1 {name=l119 sig_type=std_logic lab=gU8}
 C {lab_pin.sym} 1300 200 0 0 {name=l120 sig_type=std_logic lab=unary8}
 C {lab_pin.sym} 1340 170 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1340 200 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 400 0 0 {name=MNU8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 400 0 0 {name=MNU8 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 370 0 1 {name=l123 sig_type=std_logic lab=gU8}
 C {lab_pin.sym} 1300 400 0 0 {name=l124 sig_type=std_logic lab=unary8}
 C {lab_pin.sym} 1340 430 0 1 {name=l125 sig_type=std_logic lab=vbsw}
@@ -222,7 +223,7 @@ C {lab_pin.sym} 1580 230 0 1 {name=l131 sig_type=std_logic lab=gU9}
 C {lab_pin.sym} 1540 200 0 0 {name=l132 sig_type=std_logic lab=unary9}
 C {lab_pin.sym} 1580 170 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 200 0 1 {name=l134 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=MNU9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=MNU9 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 370 0 1 {name=l135 sig_type=std_logic lab=gU9}
 C {lab_pin.sym} 1540 400 0 0 {name=l136 sig_type=std_logic lab=unary9}
 C {lab_pin.sym} 1580 430 0 1 {name=l137 sig_type=std_logic lab=vbsw}
@@ -237,7 +238,7 @@ C {lab_pin.sym} 1820 230 0 1 {name=l143 sig_type=std_logic lab=gU10}
 C {lab_pin.sym} 1780 200 0 0 {name=l144 sig_type=std_logic lab=unary10}
 C {lab_pin.sym} 1820 170 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 200 0 1 {name=l146 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MNU10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MNU10 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l147 sig_type=std_logic lab=gU10}
 C {lab_pin.sym} 1780 400 0 0 {name=l148 sig_type=std_logic lab=unary10}
 C {lab_pin.sym} 1820 430 0 1 {name=l149 sig_type=std_logic lab=vbsw}
@@ -252,7 +253,7 @@ C {lab_pin.sym} 2060 230 0 1 {name=l155 sig_type=std_logic lab=gU11}
 C {lab_pin.sym} 2020 200 0 0 {name=l156 sig_type=std_logic lab=unary11}
 C {lab_pin.sym} 2060 170 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2060 200 0 1 {name=l158 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 400 0 0 {name=MNU11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 400 0 0 {name=MNU11 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2060 370 0 1 {name=l159 sig_type=std_logic lab=gU11}
 C {lab_pin.sym} 2020 400 0 0 {name=l160 sig_type=std_logic lab=unary11}
 C {lab_pin.sym} 2060 430 0 1 {name=l161 sig_type=std_logic lab=vbsw}
@@ -267,7 +268,7 @@ C {lab_pin.sym} 2300 230 0 1 {name=l167 sig_type=std_logic lab=gU12}
 C {lab_pin.sym} 2260 200 0 0 {name=l168 sig_type=std_logic lab=unary12}
 C {lab_pin.sym} 2300 170 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2300 200 0 1 {name=l170 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 400 0 0 {name=MNU12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 400 0 0 {name=MNU12 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 370 0 1 {name=l171 sig_type=std_logic lab=gU12}
 C {lab_pin.sym} 2260 400 0 0 {name=l172 sig_type=std_logic lab=unary12}
 C {lab_pin.sym} 2300 430 0 1 {name=l173 sig_type=std_logic lab=vbsw}
@@ -282,7 +283,7 @@ C {lab_pin.sym} 2540 230 0 1 {name=l179 sig_type=std_logic lab=gU13}
 C {lab_pin.sym} 2500 200 0 0 {name=l180 sig_type=std_logic lab=unary13}
 C {lab_pin.sym} 2540 170 0 1 {name=l181 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 200 0 1 {name=l182 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 400 0 0 {name=MNU13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 400 0 0 {name=MNU13 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 370 0 1 {name=l183 sig_type=std_logic lab=gU13}
 C {lab_pin.sym} 2500 400 0 0 {name=l184 sig_type=std_logic lab=unary13}
 C {lab_pin.sym} 2540 430 0 1 {name=l185 sig_type=std_logic lab=vbsw}
@@ -297,7 +298,7 @@ C {lab_pin.sym} 2780 230 0 1 {name=l191 sig_type=std_logic lab=gU14}
 C {lab_pin.sym} 2740 200 0 0 {name=l192 sig_type=std_logic lab=unary14}
 C {lab_pin.sym} 2780 170 0 1 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 200 0 1 {name=l194 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 400 0 0 {name=MNU14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 400 0 0 {name=MNU14 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 370 0 1 {name=l195 sig_type=std_logic lab=gU14}
 C {lab_pin.sym} 2740 400 0 0 {name=l196 sig_type=std_logic lab=unary14}
 C {lab_pin.sym} 2780 430 0 1 {name=l197 sig_type=std_logic lab=vbsw}
@@ -312,7 +313,7 @@ C {lab_pin.sym} 3020 230 0 1 {name=l203 sig_type=std_logic lab=gU15}
 C {lab_pin.sym} 2980 200 0 0 {name=l204 sig_type=std_logic lab=unary15}
 C {lab_pin.sym} 3020 170 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 200 0 1 {name=l206 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=MNU15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=MNU15 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 1 {name=l207 sig_type=std_logic lab=gU15}
 C {lab_pin.sym} 2980 400 0 0 {name=l208 sig_type=std_logic lab=unary15}
 C {lab_pin.sym} 3020 430 0 1 {name=l209 sig_type=std_logic lab=vbsw}
@@ -327,7 +328,7 @@ C {lab_pin.sym} 3260 230 0 1 {name=l215 sig_type=std_logic lab=gU16}
 C {lab_pin.sym} 3220 200 0 0 {name=l216 sig_type=std_logic lab=unary16}
 C {lab_pin.sym} 3260 170 0 1 {name=l217 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3260 200 0 1 {name=l218 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 400 0 0 {name=MNU16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 400 0 0 {name=MNU16 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3260 370 0 1 {name=l219 sig_type=std_logic lab=gU16}
 C {lab_pin.sym} 3220 400 0 0 {name=l220 sig_type=std_logic lab=unary16}
 C {lab_pin.sym} 3260 430 0 1 {name=l221 sig_type=std_logic lab=vbsw}
@@ -342,7 +343,7 @@ C {lab_pin.sym} 3500 230 0 1 {name=l227 sig_type=std_logic lab=gU17}
 C {lab_pin.sym} 3460 200 0 0 {name=l228 sig_type=std_logic lab=unary17}
 C {lab_pin.sym} 3500 170 0 1 {name=l229 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3500 200 0 1 {name=l230 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 400 0 0 {name=MNU17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 400 0 0 {name=MNU17 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3500 370 0 1 {name=l231 sig_type=std_logic lab=gU17}
 C {lab_pin.sym} 3460 400 0 0 {name=l232 sig_type=std_logic lab=unary17}
 C {lab_pin.sym} 3500 430 0 1 {name=l233 sig_type=std_logic lab=vbsw}
@@ -357,7 +358,7 @@ C {lab_pin.sym} 3740 230 0 1 {name=l239 sig_type=std_logic lab=gU18}
 C {lab_pin.sym} 3700 200 0 0 {name=l240 sig_type=std_logic lab=unary18}
 C {lab_pin.sym} 3740 170 0 1 {name=l241 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3740 200 0 1 {name=l242 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3720 400 0 0 {name=MNU18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 400 0 0 {name=MNU18 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3740 370 0 1 {name=l243 sig_type=std_logic lab=gU18}
 C {lab_pin.sym} 3700 400 0 0 {name=l244 sig_type=std_logic lab=unary18}
 C {lab_pin.sym} 3740 430 0 1 {name=l245 sig_type=std_logic lab=vbsw}
@@ -372,7 +373,7 @@ C {lab_pin.sym} 3980 230 0 1 {name=l251 sig_type=std_logic lab=gU19}
 C {lab_pin.sym} 3940 200 0 0 {name=l252 sig_type=std_logic lab=unary19}
 C {lab_pin.sym} 3980 170 0 1 {name=l253 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 200 0 1 {name=l254 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3960 400 0 0 {name=MNU19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 400 0 0 {name=MNU19 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 370 0 1 {name=l255 sig_type=std_logic lab=gU19}
 C {lab_pin.sym} 3940 400 0 0 {name=l256 sig_type=std_logic lab=unary19}
 C {lab_pin.sym} 3980 430 0 1 {name=l257 sig_type=std_logic lab=vbsw}
@@ -387,7 +388,7 @@ C {lab_pin.sym} 4220 230 0 1 {name=l263 sig_type=std_logic lab=gU20}
 C {lab_pin.sym} 4180 200 0 0 {name=l264 sig_type=std_logic lab=unary20}
 C {lab_pin.sym} 4220 170 0 1 {name=l265 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4220 200 0 1 {name=l266 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 400 0 0 {name=MNU20 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 400 0 0 {name=MNU20 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 370 0 1 {name=l267 sig_type=std_logic lab=gU20}
 C {lab_pin.sym} 4180 400 0 0 {name=l268 sig_type=std_logic lab=unary20}
 C {lab_pin.sym} 4220 430 0 1 {name=l269 sig_type=std_logic lab=vbsw}
@@ -402,7 +403,7 @@ C {lab_pin.sym} 4460 230 0 1 {name=l275 sig_type=std_logic lab=gU21}
 C {lab_pin.sym} 4420 200 0 0 {name=l276 sig_type=std_logic lab=unary21}
 C {lab_pin.sym} 4460 170 0 1 {name=l277 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4460 200 0 1 {name=l278 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4440 400 0 0 {name=MNU21 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4440 400 0 0 {name=MNU21 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4460 370 0 1 {name=l279 sig_type=std_logic lab=gU21}
 C {lab_pin.sym} 4420 400 0 0 {name=l280 sig_type=std_logic lab=unary21}
 C {lab_pin.sym} 4460 430 0 1 {name=l281 sig_type=std_logic lab=vbsw}
@@ -417,7 +418,7 @@ C {lab_pin.sym} 4700 230 0 1 {name=l287 sig_type=std_logic lab=gU22}
 C {lab_pin.sym} 4660 200 0 0 {name=l288 sig_type=std_logic lab=unary22}
 C {lab_pin.sym} 4700 170 0 1 {name=l289 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4700 200 0 1 {name=l290 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4680 400 0 0 {name=MNU22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4680 400 0 0 {name=MNU22 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4700 370 0 1 {name=l291 sig_type=std_logic lab=gU22}
 C {lab_pin.sym} 4660 400 0 0 {name=l292 sig_type=std_logic lab=unary22}
 C {lab_pin.sym} 4700 430 0 1 {name=l293 sig_type=std_logic lab=vbsw}
@@ -432,7 +433,7 @@ C {lab_pin.sym} 4940 230 0 1 {name=l299 sig_type=std_logic lab=gU23}
 C {lab_pin.sym} 4900 200 0 0 {name=l300 sig_type=std_logic lab=unary23}
 C {lab_pin.sym} 4940 170 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4940 200 0 1 {name=l302 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4920 400 0 0 {name=MNU23 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4920 400 0 0 {name=MNU23 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4940 370 0 1 {name=l303 sig_type=std_logic lab=gU23}
 C {lab_pin.sym} 4900 400 0 0 {name=l304 sig_type=std_logic lab=unary23}
 C {lab_pin.sym} 4940 430 0 1 {name=l305 sig_type=std_logic lab=vbsw}
@@ -447,7 +448,7 @@ C {lab_pin.sym} 5180 230 0 1 {name=l311 sig_type=std_logic lab=gU24}
 C {lab_pin.sym} 5140 200 0 0 {name=l312 sig_type=std_logic lab=unary24}
 C {lab_pin.sym} 5180 170 0 1 {name=l313 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5180 200 0 1 {name=l314 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 5160 400 0 0 {name=MNU24 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5160 400 0 0 {name=MNU24 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5180 370 0 1 {name=l315 sig_type=std_logic lab=gU24}
 C {lab_pin.sym} 5140 400 0 0 {name=l316 sig_type=std_logic lab=unary24}
 C {lab_pin.sym} 5180 430 0 1 {name=l317 sig_type=std_logic lab=vbsw}
@@ -462,7 +463,7 @@ C {lab_pin.sym} 5420 230 0 1 {name=l323 sig_type=std_logic lab=gU25}
 C {lab_pin.sym} 5380 200 0 0 {name=l324 sig_type=std_logic lab=unary25}
 C {lab_pin.sym} 5420 170 0 1 {name=l325 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5420 200 0 1 {name=l326 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 400 0 0 {name=MNU25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 400 0 0 {name=MNU25 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5420 370 0 1 {name=l327 sig_type=std_logic lab=gU25}
 C {lab_pin.sym} 5380 400 0 0 {name=l328 sig_type=std_logic lab=unary25}
 C {lab_pin.sym} 5420 430 0 1 {name=l329 sig_type=std_logic lab=vbsw}
@@ -477,7 +478,7 @@ C {lab_pin.sym} 5660 230 0 1 {name=l335 sig_type=std_logic lab=gU26}
 C {lab_pin.sym} 5620 200 0 0 {name=l336 sig_type=std_logic lab=unary26}
 C {lab_pin.sym} 5660 170 0 1 {name=l337 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5660 200 0 1 {name=l338 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 5640 400 0 0 {name=MNU26 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5640 400 0 0 {name=MNU26 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5660 370 0 1 {name=l339 sig_type=std_logic lab=gU26}
 C {lab_pin.sym} 5620 400 0 0 {name=l340 sig_type=std_logic lab=unary26}
 C {lab_pin.sym} 5660 430 0 1 {name=l341 sig_type=std_logic lab=vbsw}
@@ -492,7 +493,7 @@ C {lab_pin.sym} 5900 230 0 1 {name=l347 sig_type=std_logic lab=gU27}
 C {lab_pin.sym} 5860 200 0 0 {name=l348 sig_type=std_logic lab=unary27}
 C {lab_pin.sym} 5900 170 0 1 {name=l349 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5900 200 0 1 {name=l350 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 5880 400 0 0 {name=MNU27 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5880 400 0 0 {name=MNU27 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5900 370 0 1 {name=l351 sig_type=std_logic lab=gU27}
 C {lab_pin.sym} 5860 400 0 0 {name=l352 sig_type=std_logic lab=unary27}
 C {lab_pin.sym} 5900 430 0 1 {name=l353 sig_type=std_logic lab=vbsw}
@@ -507,7 +508,7 @@ C {lab_pin.sym} 6140 230 0 1 {name=l359 sig_type=std_logic lab=gU28}
 C {lab_pin.sym} 6100 200 0 0 {name=l360 sig_type=std_logic lab=unary28}
 C {lab_pin.sym} 6140 170 0 1 {name=l361 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6140 200 0 1 {name=l362 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6120 400 0 0 {name=MNU28 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6120 400 0 0 {name=MNU28 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6140 370 0 1 {name=l363 sig_type=std_logic lab=gU28}
 C {lab_pin.sym} 6100 400 0 0 {name=l364 sig_type=std_logic lab=unary28}
 C {lab_pin.sym} 6140 430 0 1 {name=l365 sig_type=std_logic lab=vbsw}
@@ -522,7 +523,7 @@ C {lab_pin.sym} 6380 230 0 1 {name=l371 sig_type=std_logic lab=gU29}
 C {lab_pin.sym} 6340 200 0 0 {name=l372 sig_type=std_logic lab=unary29}
 C {lab_pin.sym} 6380 170 0 1 {name=l373 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6380 200 0 1 {name=l374 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6360 400 0 0 {name=MNU29 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6360 400 0 0 {name=MNU29 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6380 370 0 1 {name=l375 sig_type=std_logic lab=gU29}
 C {lab_pin.sym} 6340 400 0 0 {name=l376 sig_type=std_logic lab=unary29}
 C {lab_pin.sym} 6380 430 0 1 {name=l377 sig_type=std_logic lab=vbsw}
@@ -537,7 +538,7 @@ C {lab_pin.sym} 6620 230 0 1 {name=l383 sig_type=std_logic lab=gU30}
 C {lab_pin.sym} 6580 200 0 0 {name=l384 sig_type=std_logic lab=unary30}
 C {lab_pin.sym} 6620 170 0 1 {name=l385 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6620 200 0 1 {name=l386 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6600 400 0 0 {name=MNU30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6600 400 0 0 {name=MNU30 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 370 0 1 {name=l387 sig_type=std_logic lab=gU30}
 C {lab_pin.sym} 6580 400 0 0 {name=l388 sig_type=std_logic lab=unary30}
 C {lab_pin.sym} 6620 430 0 1 {name=l389 sig_type=std_logic lab=vbsw}
@@ -553,7 +554,7 @@ C {lab_pin.sym} 6860 230 0 1 {name=l395 sig_type=std_logic lab=gB4}
 C {lab_pin.sym} 6820 200 0 0 {name=l396 sig_type=std_logic lab=binary4}
 C {lab_pin.sym} 6860 170 0 1 {name=l397 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6860 200 0 1 {name=l398 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6840 400 0 0 {name=MNB4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6840 400 0 0 {name=MNB4 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6860 370 0 1 {name=l399 sig_type=std_logic lab=gB4}
 C {lab_pin.sym} 6820 400 0 0 {name=l400 sig_type=std_logic lab=binary4}
 C {lab_pin.sym} 6860 430 0 1 {name=l401 sig_type=std_logic lab=vbsw}
@@ -568,7 +569,7 @@ C {lab_pin.sym} 7100 230 0 1 {name=l407 sig_type=std_logic lab=gB3}
 C {lab_pin.sym} 7060 200 0 0 {name=l408 sig_type=std_logic lab=binary3}
 C {lab_pin.sym} 7100 170 0 1 {name=l409 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7100 200 0 1 {name=l410 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 7080 400 0 0 {name=MNB3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7080 400 0 0 {name=MNB3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7100 370 0 1 {name=l411 sig_type=std_logic lab=gB3}
 C {lab_pin.sym} 7060 400 0 0 {name=l412 sig_type=std_logic lab=binary3}
 C {lab_pin.sym} 7100 430 0 1 {name=l413 sig_type=std_logic lab=vbsw}
@@ -583,7 +584,7 @@ C {lab_pin.sym} 7340 230 0 1 {name=l419 sig_type=std_logic lab=gB2}
 C {lab_pin.sym} 7300 200 0 0 {name=l420 sig_type=std_logic lab=binary2}
 C {lab_pin.sym} 7340 170 0 1 {name=l421 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7340 200 0 1 {name=l422 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 7320 400 0 0 {name=MNB2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7320 400 0 0 {name=MNB2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7340 370 0 1 {name=l423 sig_type=std_logic lab=gB2}
 C {lab_pin.sym} 7300 400 0 0 {name=l424 sig_type=std_logic lab=binary2}
 C {lab_pin.sym} 7340 430 0 1 {name=l425 sig_type=std_logic lab=vbsw}
@@ -598,7 +599,7 @@ C {lab_pin.sym} 7580 230 0 1 {name=l431 sig_type=std_logic lab=gB1}
 C {lab_pin.sym} 7540 200 0 0 {name=l432 sig_type=std_logic lab=binary1}
 C {lab_pin.sym} 7580 170 0 1 {name=l433 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7580 200 0 1 {name=l434 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 7560 400 0 0 {name=MNB1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7560 400 0 0 {name=MNB1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7580 370 0 1 {name=l435 sig_type=std_logic lab=gB1}
 C {lab_pin.sym} 7540 400 0 0 {name=l436 sig_type=std_logic lab=binary1}
 C {lab_pin.sym} 7580 430 0 1 {name=l437 sig_type=std_logic lab=vbsw}
@@ -613,7 +614,7 @@ C {lab_pin.sym} 7820 230 0 1 {name=l443 sig_type=std_logic lab=gB0}
 C {lab_pin.sym} 7780 200 0 0 {name=l444 sig_type=std_logic lab=binary0}
 C {lab_pin.sym} 7820 170 0 1 {name=l445 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7820 200 0 1 {name=l446 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 7800 400 0 0 {name=MNB0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7800 400 0 0 {name=MNB0 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 370 0 1 {name=l447 sig_type=std_logic lab=gB0}
 C {lab_pin.sym} 7780 400 0 0 {name=l448 sig_type=std_logic lab=binary0}
 C {lab_pin.sym} 7820 430 0 1 {name=l449 sig_type=std_logic lab=vbsw}

@@ -4,11 +4,12 @@
 
 The bias is a beta multiplier (M1 to M4, K = 4, R1 of res_xhigh_po) whose
 current rises with temperature, summed with a Vgs/R current that falls with
-temperature. The follower M6 holds Vgs(M5) across R3 (res_high_po) and its
+temperature. The core carries the larger share, so the sum rises by 36 % from
+-40 to 125 C and holds the ring frequency at fixed codes. The follower M6 holds Vgs(M5) across R3 (res_high_po) and its
 drain current goes straight into the core diode M4, so vbp carries the sum.
 MP5 biases M5 with a quarter of the core current. The output vbp is taken from
 M4 through RF (res_xhigh_po, about 74 kOhm) with CF (1.8 pF MIM) to vdd. With
-the gate load of the DAC the filter corner is near 100 kHz, well inside the
+the gate load of the DAC the filter corner is near 130 kHz, well inside the
 loop bandwidth. The PMOS devices are pfet_01v8_lvt because the regular
 device's |Vt| of about 1 V leaves no headroom for M2 and M6 at 1.71 V and
 -40 C.
@@ -36,11 +37,11 @@ The cell has 15 transistors, three kit resistors and two MIM capacitors.
 | M3, M4        | pfet_01v8_lvt | W = 8, L = 1 (the unit)   |
 | M1            | nfet_01v8     | W = 4, L = 1              |
 | M2            | nfet_01v8     | W = 4, L = 1, mult = 4    |
-| R1            | res_xhigh_po  | W = 1, L = 14 (30 kOhm)   |
+| R1            | res_xhigh_po  | W = 2.85, L = 14.7 (10.6 kOhm) |
 | MP5           | pfet_01v8_lvt | W = 2, L = 1              |
 | M5            | nfet_01v8     | W = 16, L = 1             |
 | M6            | nfet_01v8     | W = 2, L = 1              |
-| R3            | res_high_po   | W = 1, L = 300 (98 kOhm)  |
+| R3            | res_high_po   | W = 1, L = 1300 (420 kOhm)|
 | CC            | cap_mim_m3_1  | 40 x 25 um (2 pF)         |
 | MS1           | pfet_01v8     | W = 0.42, L = 20          |
 | MS2           | nfet_01v8     | W = 0.42, L = 1           |
@@ -51,25 +52,28 @@ The cell has 15 transistors, three kit resistors and two MIM capacitors.
 
 ## 4. Results
 
-The bench copies vbp into one unit mirror and loads vbp with the gates of
-210 units, as the DAC does. Start-up is from a 1 us supply ramp with en
-following the supply. bias_start is 1 when the current at 10 us is within 2 %
-of the operating point. The crossings are ss at -40 C and 1.71 V, and ff at
-125 C and 1.71 V.
+The bench copies vbp into one unit mirror, whose drain sits near 0.2 V, and
+loads vbp with the gates of 160 units, as the DAC does. Start-up is from a
+1 us supply ramp with en following the supply. bias_start is 1 when the
+current at 10 us is within 2 % of the operating point. The crossings are ss
+at -40 C and 1.71 V, and ff at 125 C and 1.71 V.
 
 | Corner            | Current (uA) | -40 C (uA) | 125 C (uA) | Start | 95 % settling (us) | vbp (V) |
 |-------------------|-------------:|-----------:|-----------:|-------|-------------------:|--------:|
-| typical           | 10.65        | 10.99      | 10.16      | 1     | 5.3                | 1.13    |
-| slow              | 8.80         | 9.55       | 8.80       | 1     | 6.1                | 1.12    |
-| fast              | 12.95        | 12.95      | 12.09      | 1     | 4.5                | 1.19    |
-| ss, -40 C         | 9.55         |            |            | 1     | 7.2                | 0.88    |
-| ff, 125 C, 1.71 V | 11.80        |            |            | 1     | 4.5                | 1.24    |
+| typical           | 10.18        | 9.19       | 11.80      | 1     | 4.0                | 1.14    |
+| slow              | 9.76         | 7.62       | 9.76       | 1     | 4.5                | 1.11    |
+| fast              | 11.34        | 11.34      | 14.73      | 1     | 3.5                | 1.20    |
+| ss, -40 C         | 7.62         |            |            | 1     | 5.0                | 0.90    |
+| ff, 125 C, 1.71 V | 14.23        |            |            | 1     | 3.5                | 1.22    |
 
-The current falls by 7 to 8 % from -40 to 125 C. The share of the two terms
-is set by R1 and R3. It was chosen before the ring's frequency against
-temperature at fixed current was known, and must be set again from it to hold
-the ring within 1.25:1 over temperature.
+The unit in the bench rises by 28 % from -40 to 125 C at its 1.6 V
+drain-source voltage. The DAC sources run near 0.5 V, where the rise is 36 %
+(see the note on the temperature slope), and that is the figure the ring
+sees. Earlier sizes, whose current fell by 7 to 8 %, are recorded in the same
+note.
 
-With en low, vbp is within 0.7 mV of vdd. The unit mirror carries 1.5 nA or
-less at the three corners and 43 nA at ff, 125 C, 1.71 V. The supply current with en low is 9 nA at typical but 9.4 uA at ff,
-125 C, almost all of it leakage of the 210 LVT units of the DAC.
+With en low, vbp is within 0.05 mV of vdd at the three corners and 0.7 mV at
+ff, 125 C, 1.71 V. The unit mirror then carries 1.5 nA or less at the three
+corners and 43 nA at ff, 125 C, 1.71 V. The supply current with en low is
+7 nA at typical, 0.25 uA at slow and 7.2 uA at ff, 125 C, 1.71 V, almost all
+of it leakage of the DAC's LVT units.
