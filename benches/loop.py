@@ -243,27 +243,31 @@ def main():
     errors = phase_errors(reference, divider)
 
     rise, held = lock_outcome(trace, MEASURE_CYCLES)
+    released = int(np.argmax(trace["rst_n"] > 0.5))
     print("dco_band = %d" % band)
     print("dco_code = %.2f" % code)
     print("dco_gain_khz = %.3f" % (gain / 1e3))
     print("start_phase_error_ps = %.1f" % (errors[1] * 1e12))
     print("locked = %d" % (1 if held else 0))
-    if rise is None:
-        print("lock_cycle = -1")
-    else:
-        print("lock_cycle = %d" % rise)
+    print("lock_cycle = %d" % (-1 if rise is None else rise))
+    print("loss_seen = %d" % (1 if (trace["loss"][released:] > 0.5).any() else 0))
+    print("final_code = %.3f" % trace["integrator"][-1])
+
+    # window: the 32 cycles after the lock flag, or the run's last 32 cycles
     if held:
-        released = int(np.argmax(trace["rst_n"] > 0.5))
         start = (trace["time_ns"][released + rise] - 1.0) * 1e-9
-        stop_window = start + MEASURE_CYCLES * period_ns * 1e-9
-        edges = rising(waves, "clk0", vdd / 2)
-        edges = edges[(edges >= start) & (edges <= stop_window)]
+    else:
+        start = (trace["time_ns"][-1] - 1.0) * 1e-9 - MEASURE_CYCLES * period_ns * 1e-9
+        print("no lock, so power is taken over the run's last %d cycles" % MEASURE_CYCLES, file=sys.stderr)
+    stop_window = start + MEASURE_CYCLES * period_ns * 1e-9
+    edges = rising(waves, "clk0", vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop_window)]
+    print("power_mw = %.3f" % (mean_power(waves, start, stop_window, vdd) * 1e3))
+    print("clock_mhz = %.3f" % (jitter.frequency(edges) / 1e6))
+    if held:
         print("period_jitter_pp_ps = %.3f" % (jitter.period_jitter_pp(edges) * 1e12))
-        print("power_mw = %.3f" % (mean_power(waves, start, stop_window, vdd) * 1e3))
-        print("clock_mhz = %.3f" % (jitter.frequency(edges) / 1e6))
 
     # lock transient plot
-    released = int(np.argmax(trace["rst_n"] > 0.5))
     cycles = np.arange(len(trace["time_ns"])) - released
     shifts = cycles[1:][np.diff(trace["gear"]) != 0]
     plots.plot_lock_transient(corner.folder / "lock_transient.png", cycles, trace["code"], unit="cycles",

@@ -40,7 +40,28 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives every binding row of the specification with the figure that
+the sign-off run printed. All figures come from `signoff run
+signoff/mikstrobeclock.toml` on 2026-12-20 on the schematic netlists (no layout
+yet). A row whose bench is not built is open and is listed in `signoff/pending`.
+
+| Row | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, band 31 at code 0 | at most 600 MHz | 298.9 MHz | 251.8 MHz | 391.2 MHz | dco bench, schematic |
+| Highest frequency, band 0 at code 1023 | at least 800 MHz | 1029.3 MHz | 869.4 MHz | 1269.7 MHz | dco bench, schematic |
+| Least overlap of adjacent bands | at least 1.5 % | 5.30 % | 5.51 % | 5.13 % | dco bench, schematic |
+LOOP_ROWS
+| Integrated random jitter at 800 MHz | at most 12 ps rms | open | | | model bench not built |
+| Jitter-transfer bandwidth and peaking | 0.5 to 2 MHz, 2 dB | open | | | model bench not built |
+| Lock time from a 90 degree error | at most 15 us | open | | | model bench not built |
+| Quadrature spacing error, 30 samples | at most 4 degrees | open | | | ring bench not built |
+| Model against transistors | within 20 % | open | | | model not built |
+| Logic bench, reset test, flow | no failure, no negative slack | open | | | logic and flow benches not built |
+
+The DCO covers 600 to 800 MHz at every corner. Its tuning curves at the typical
+corner are in `doc/plots/dco_tuning_typical.png`, and the lock transient of the
+transistor loop in `doc/plots/lock_transient_typical.png`.
+
 
 ## 3. Use
 

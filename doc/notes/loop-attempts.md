@@ -26,3 +26,33 @@ the new frequency and a creep of 0.15 % after it.
 
 Fix: the DAC and bias are reworked so that the element sources' gates stay on
 a quiet rail and a code step settles within a few ns.
+
+## Attempt 2: retuned DAC and bias, 18 pF on vbp
+
+DAC base current cut to 134 units and span to about 20 % of current, bias
+current rising 36 % from -40 to 125 C, and the bias output filter at 12 kOhm
+with 18 pF (doc/notes/bias-vbp-kick.md). Dwell 16, balanced window at most 16
+of 64. Run as part of a whole sign-off run of the working tree at all three
+corners.
+
+The acquisition was now symmetric about the preset: at typical the integrator
+swung between 547 and 575 around the preset 569.4 during the first 17 cycles,
+and the runs of equal decisions were 4 to 5 long. Through the shift the
+integrator walked down steadily (typical 569.4 to 561.4 by cycle 146, slow
+611.1 to 601.8, fast 584.2 to 578.4), and once in the tracking gear every
+corner showed long runs of early decisions (typical 42 in a row by cycle 182,
+slow more than 60). The DCO therefore kept speeding up by a few LSB a
+microsecond well after the start, which the tracking integrator (Ki of 26
+units, 0.0016 LSB a cycle) cannot follow. The run was stopped at cycle 182
+(typical), 203 (slow) and 162 (fast); no lock flag had risen.
+
+The drift is the same mechanism as in attempt 1 at a smaller size: each code
+step kicks vbp through the base mirror's gate-drain capacitance, and vbp
+relaxes over about a microsecond. A zero-gain run with 72 pF on vbp was flat
+to 0.01 % over 300 ns, but that capacitor made the bias miss its 10 us start
+in the bias bench (5.1 of 10.2 uA). Next step: take the kick away at its cause
+rather than filter it, for example a cascode on the DAC's base source (its
+headroom at the slow corner is about 0.4 V), a separate low-impedance gate
+line for the base mirror, or a current-steering DAC whose load on vring does
+not step; then repeat the zero-gain 1 us run at every corner before the next
+lock run.
