@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import math
 import pathlib
 import subprocess
 import sys
@@ -180,8 +179,7 @@ def loop_deck(corner, library, reference_delay_ns, stop_ns, logic_path, reset_re
 # Waveform analysis
 # ------------------------------------------------------------------------------
 def read_waves(path):
-    waves = waveform.read_wrdata(path, ["clk0", "ref_clk", "div_p", "supply_a", "supply_d"])
-    return waves
+    return waveform.read_wrdata(path, ["clk0", "ref_clk", "div_p", "supply_a", "supply_d"])
 
 
 def rising(waves, name, level):

@@ -156,3 +156,10 @@ given with the run that prompted it.
      - With the switch on the ground side, an off unit's floating plate swung
        to -0.6 V and the switch conducted.
      - ``ring_dev`` cell runs (``doc/notes/dco_core-bank-plate.md``).
+   * - Bias output filter of 12 kOhm with 18 pF, in place of 74 kOhm with 1.8 pF
+     - Each DAC code step kicks vbp through the base mirror's gate-drain
+       capacitance, and the old filter let the DCO creep for about a
+       microsecond after it. The change cuts the creep to a quarter. It is not
+       yet enough for the tracking gear, so the loop does not lock yet.
+     - Zero-gain runs of the loop deck (``doc/notes/bias-vbp-kick.md``) and
+       lock runs (``doc/notes/loop-attempts.md``).

@@ -59,8 +59,16 @@ LOOP_ROWS
 | Logic bench, reset test, flow | no failure, no negative slack | open | | | logic and flow benches not built |
 
 The DCO covers 600 to 800 MHz at every corner. Its tuning curves at the typical
-corner are in `doc/plots/dco_tuning_typical.png`, and the lock transient of the
-transistor loop in `doc/plots/lock_transient_typical.png`.
+corner (`doc/plots/dco_tuning_typical.png`) and the lock transient of the
+transistor loop (`doc/plots/lock_transient_typical.png`) were drawn by the dco
+and loop benches in that run.
+
+The loop locks at cycle 209 with every block replaced by its behavioural model
+(loop bench with `--behavioural`, typical corner, model). On transistors it
+does not lock yet at any corner. Each DAC code step disturbs the bias line,
+which relaxes over about a microsecond, so the DCO keeps drifting after the
+acquisition faster than the tracking gear can follow. The runs and the next
+step are in `doc/notes/loop-attempts.md`.
 
 
 ## 3. Use

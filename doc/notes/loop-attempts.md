@@ -56,3 +56,13 @@ headroom at the slow corner is about 0.4 V), a separate low-impedance gate
 line for the base mirror, or a current-steering DAC whose load on vring does
 not step; then repeat the zero-gain 1 us run at every corner before the next
 lock run.
+
+## Attempt 3, partial: 72 pF on vbp
+
+The same run at typical with the bias filter capacitor at 72 pF (which fails
+the bias bench's 10 us start, so it was only an experiment) was stopped at
+cycle 107 for want of time, in gear 6. Up to there the decisions stayed
+balanced through the shift (runs of 3 to 7) and the integrator sat between
+562.5 and 565.6 from cycle 40 on, where attempt 2 had walked down by 8 LSB. A
+stiff vbp therefore looks like the right direction, provided the bias can still
+start in time.
