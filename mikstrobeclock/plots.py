@@ -1,5 +1,5 @@
 # ==============================================================================
-# plots.py  Lock transient figure
+# plots.py  Lock transient and DCO tuning figures
 # ==============================================================================
 
 from __future__ import annotations
