@@ -51,16 +51,14 @@ def measure(corner, library, settings, name):
 def find_operating_point(corner, library):
     """Band nearest 800 MHz at mid-code, then the code and gain from codes 256 and 768."""
     low, high = 0, 31
-    probes = {}
     while low < high:
         middle = (low + high) // 2
-        probes[middle] = measure(corner, library, [(middle, 512)], "band%d" % middle)[(middle, 512)]
-        if probes[middle] > TARGET_HZ:
+        if measure(corner, library, [(middle, 512)], "band%d" % middle)[(middle, 512)] > TARGET_HZ:
             low = middle + 1
         else:
             high = middle
     band = low
-    for attempt in range(3):
+    for _ in range(3):
         table = measure(corner, library, [(band, 256), (band, 768)], "gain%d" % band)
         try:
             code, gain = code_for(TARGET_HZ, 256, table[(band, 256)], 768, table[(band, 768)])
