@@ -5,7 +5,7 @@
 import math
 import re
 
-from .simulation import SimulationError
+from .simulation import ROOT, SimulationError
 
 BANDS = 32
 CODE_TOP = 1023
@@ -59,7 +59,7 @@ def sweep_deck(corner, library, settings, stop_ns=22.0, start_ns=7.0, step_ps=ST
     lines = ["* DCO sweep at %s" % corner.name,
              ".include %s" % corner.header,
              library,
-             ".include %s" % _path("spice/dco.spice"),
+             ".include %s" % (ROOT / "spice" / "dco.spice"),
              OPTIONS,
              "vdda vdda 0 %g" % vdd,
              "vddd vddd 0 %g" % vdd,
@@ -139,8 +139,3 @@ def _number(values, name):
         return float(values[name])
     except ValueError:
         raise SimulationError("garbled value %s = %s" % (name, values[name]))
-
-
-def _path(relative):
-    from .simulation import ROOT
-    return ROOT / relative
