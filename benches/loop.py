@@ -33,7 +33,7 @@ TRACKING_GAIN = 2.4e-5        # Kp K / f
 DWELL = 16
 FRACTION_BITS = 14
 MEASURE_CYCLES = 32
-RUN_CYCLES = 340              # longest run; it stops 33 cycles after the lock flag
+RUN_CYCLES = 340              # longest run; it stops 33 cycles after the lock flag or a loss
 RESET_RELEASE_NS = 1.0
 RING_PRESET_V = 1.0
 OUTPUT_LOAD = "100f"
@@ -153,12 +153,14 @@ def loop_deck(corner, library, reference_delay_ns, stop_ns, logic_path, reset_re
     preset = ring_preset(RING_PRESET_V)
     lines.append(".ic " + " ".join("v(xpll.xdco.%s)=%.4f" % (n, v) for n, v in preset.items()))
     lines += [".control",
-              "save v(clk0) v(ref_clk) v(div_p) v(lock) i(vsup_a) i(vsup_d)"]
+              "save v(clk0) v(ref_clk) v(div_p) v(lock) v(loss) i(vsup_a) i(vsup_d)"]
     if after_lock_ns is None:
         lines.append("tran 10p %gn 0 %gp" % (stop_ns, STEP_PS))
     else:
-        # stop a fixed time after the lock flag rises, or at stop_ns
+        # Stop a fixed time after the lock flag or a loss event, or at stop_ns.
+        # A loss already makes the run's locked figure 0.
         lines += ["stop when v(lock) > %g" % (vdd / 2),
+                  "stop when v(loss) > %g" % (vdd / 2),
                   "tran 10p %gn 0 %gp" % (stop_ns, STEP_PS),
                   "let now = time[length(time) - 1]",
                   "if now < %g" % ((stop_ns - 1) * 1e-9),

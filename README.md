@@ -41,16 +41,23 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 ## 2. Results
 
 The table gives every binding row of the specification with the figure that
-the sign-off run printed. All figures come from `signoff run
-signoff/mikstrobeclock.toml` on 2026-12-20 on the schematic netlists (no layout
-yet). A row whose bench is not built is open and is listed in `signoff/pending`.
+the sign-off run printed. The figures come from `signoff run
+signoff/mikstrobeclock.toml` on a clean clone on 2026-12-20, on the schematic
+netlists (no layout yet). A row whose bench is not built is open and is listed
+in `signoff/pending`. In that run the lock runs hit the bench's time limit,
+which has since been raised; the loop rows therefore come from the lock runs
+described below and in `doc/notes/loop-attempts.md` (attempt 2, no lock flag
+by cycle 182 at typical, 203 at slow and 162 at fast, when they were stopped),
+and power on transistors is not measured yet.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 31 at code 0 | at most 600 MHz | 298.9 MHz | 251.8 MHz | 391.2 MHz | dco bench, schematic |
 | Highest frequency, band 0 at code 1023 | at least 800 MHz | 1029.3 MHz | 869.4 MHz | 1269.7 MHz | dco bench, schematic |
 | Least overlap of adjacent bands | at least 1.5 % | 5.30 % | 5.51 % | 5.13 % | dco bench, schematic |
-LOOP_ROWS
+| Loop reaches and holds lock on transistors | locked = 1 | no lock | no lock | no lock | loop bench, schematic (see below) |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | not measured | not measured | not measured | needs lock |
+| Power at 800 MHz | at most 35 mW at typical | not measured yet | | | loop bench, schematic (see below) |
 | Integrated random jitter at 800 MHz | at most 12 ps rms | open | | | model bench not built |
 | Jitter-transfer bandwidth and peaking | 0.5 to 2 MHz, 2 dB | open | | | model bench not built |
 | Lock time from a 90 degree error | at most 15 us | open | | | model bench not built |
@@ -59,9 +66,8 @@ LOOP_ROWS
 | Logic bench, reset test, flow | no failure, no negative slack | open | | | logic and flow benches not built |
 
 The DCO covers 600 to 800 MHz at every corner. Its tuning curves at the typical
-corner (`doc/plots/dco_tuning_typical.png`) and the lock transient of the
-transistor loop (`doc/plots/lock_transient_typical.png`) were drawn by the dco
-and loop benches in that run.
+corner (`doc/plots/dco_tuning_typical.png`) were drawn by the dco bench in that
+run.
 
 The loop locks at cycle 209 with every block replaced by its behavioural model
 (loop bench with `--behavioural`, typical corner, model). On transistors it

@@ -42,3 +42,12 @@ Changing options with stop and resume inside one run had no effect.
 
 The whole loop runs at about 0.58 s of CPU per simulated ns, so a lock run is
 about 50 minutes a corner. The run stops 33 cycles after the lock flag rises.
+
+## Sign-off time limit
+
+The first sign-off run on a clean clone gave the lock runs 60 minutes. With the
+other benches sharing the machine for the first 20 minutes, the runs reached
+only cycles 203 to 221 of 340 by then and were stopped, so the run printed no
+loop figures. The loop bench now has 110 minutes, and its deck stops 33 cycles
+after a loss event as well as after the lock flag, because a loss already
+decides that the run is not locked.
