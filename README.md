@@ -45,10 +45,10 @@ the sign-off run printed. The figures come from `signoff run
 signoff/mikstrobeclock.toml` on a clean clone on 2026-12-20, on the schematic
 netlists (no layout yet). A row whose bench is not built is open and is listed
 in `signoff/pending`. In that run the lock runs hit the bench's time limit,
-which has since been raised; the loop rows therefore come from the lock runs
-described below and in `doc/notes/loop-attempts.md` (attempt 2, no lock flag
-by cycle 182 at typical, 203 at slow and 162 at fast, when they were stopped),
-and power on transistors is not measured yet.
+which has since been raised. The loop rows therefore come from the lock runs
+in `doc/notes/loop-attempts.md` (attempt 2, no lock flag by cycle 182 at
+typical, 203 at slow and 162 at fast, when the runs were stopped), and power
+on transistors is not measured yet.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -75,7 +75,6 @@ does not lock yet at any corner. Each DAC code step disturbs the bias line,
 which relaxes over about a microsecond, so the DCO keeps drifting after the
 acquisition faster than the tracking gear can follow. The runs and the next
 step are in `doc/notes/loop-attempts.md`.
-
 
 ## 3. Use
 
