@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from mikstrobeclock import jitter, plots, waveform
-from mikstrobeclock.dcosweep import DCO_CELLS, OPTIONS, STEP_PS, parse_sweep, ring_preset, sweep_deck
+from mikstrobeclock.dcosweep import DCO_CELLS, OPTIONS, OUTPUT_LOAD, STEP_PS, parse_sweep, ring_preset, sweep_deck
 from mikstrobeclock.dcotable import code_for
 from mikstrobeclock.logictrace import lock_outcome, read_trace
 from mikstrobeclock.loopfigures import mean_power, phase_errors
@@ -36,7 +36,6 @@ MEASURE_CYCLES = 32
 RUN_CYCLES = 340              # longest run; it stops 33 cycles after the lock flag or a loss
 RESET_RELEASE_NS = 1.0
 RING_PRESET_V = 1.0
-OUTPUT_LOAD = "100f"
 
 
 # ------------------------------------------------------------------------------
