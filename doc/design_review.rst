@@ -8,7 +8,8 @@ Design review
 1. Findings on the plan
 -----------------------
 
-The plan was worked through by hand and with small cycle-by-cycle loop
+The plan was read against the specification, its budgets were recomputed,
+and concrete cases were worked through it with small cycle-by-cycle loop
 calculations before any circuit existed. Each finding below gives the failing
 case, its severity, the fix taken into the plan, and the test or run that
 covers it. Where that test belongs to a part not built yet, the table says so.

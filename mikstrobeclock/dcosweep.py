@@ -11,12 +11,14 @@ BANDS = 32
 CODE_TOP = 1023
 DCO_CELLS = ("bias", "dac", "dco_core", "outbuf", "div2")
 OUTPUT_LOAD = "100f"
+VRING_GUESS = 1.2
 
 # Looser tolerances than the defaults, and trtol kept at 7 where XSPICE bridges
 # would cut it to 1, halve the run time and leave about 0.5 ps of numerical
 # period jitter at a 25 ps step. Device bypass would save more but adds about
-# 2.5 ps, so it stays off.
-OPTIONS = ".options method=trap xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-10"
+# 2.5 ps, so it stays off. KLU cuts the whole loop's CPU time by 1.7 and moves
+# no clock edge by more than 0.32 ps in 100 ns.
+OPTIONS = ".options klu method=trap xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-10"
 STEP_PS = 25.0
 
 
@@ -51,9 +53,14 @@ def port_list():
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def sweep_deck(corner, library, settings, stop_ns=22.0, start_ns=7.0, step_ps=STEP_PS,
-               cycles=3, duty_settings=(), vring_guess=1.0):
-    """One deck stepping (band, code) settings; prints f_<band>_<code> in Hz."""
+def sweep_deck(corner, library, settings, stop_ns=30.0, start_ns=7.0, step_ps=STEP_PS,
+               cycles=3, duty_settings=(), vring_guess=VRING_GUESS):
+    """One deck stepping (band, code) settings; prints f_<band>_<code> in Hz and vr_<band>_<code> in V.
+
+    vring and the ring nodes start near their running state (vring_guess),
+    because a ring held still in the operating point sits about 0.17 V low
+    and its start would step vring.
+    """
     vdd = corner.vdd
     bands, unary, binary = port_list()
     lines = ["* DCO sweep at %s" % corner.name,
@@ -76,9 +83,10 @@ def sweep_deck(corner, library, settings, stop_ns=22.0, start_ns=7.0, step_ps=ST
     for clock in ("clk0", "clk90", "clk180", "clk270"):
         lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
     preset = ring_preset(vring_guess)
+    preset["vring"] = vring_guess
     lines.append(".ic " + " ".join("v(xdco.%s)=%.4f" % (node, value) for node, value in preset.items()))
 
-    control = [".control", "save v(clk0) v(divclk)"]
+    control = [".control", "save v(clk0) v(divclk) v(xdco.vring)"]
     state = {}
     level_of = lambda bit: vdd if bit else 0.0
     for band, code in settings:
@@ -95,14 +103,17 @@ def sweep_deck(corner, library, settings, stop_ns=22.0, start_ns=7.0, step_ps=ST
                 control.append("alter %s dc=%g" % (source, value))
         state = wanted
         tag = "%d_%d" % (band, code)
+        # Counting starts at the second crossing after td: ngspice's meas can
+        # misplace a crossing that falls between td and the next time point.
         control += ["tran 10p %gn 0 %gp" % (stop_ns, step_ps),
-                    "meas tran ta_%s when v(clk0)=%g rise=1 td=%gn" % (tag, vdd / 2, start_ns),
-                    "meas tran tb_%s when v(clk0)=%g rise=%d td=%gn" % (tag, vdd / 2, cycles + 1, start_ns),
+                    "meas tran ta_%s when v(clk0)=%g rise=2 td=%gn" % (tag, vdd / 2, start_ns),
+                    "meas tran tb_%s when v(clk0)=%g rise=%d td=%gn" % (tag, vdd / 2, cycles + 2, start_ns),
+                    "meas tran vr_%s avg v(xdco.vring) from=%gn to=%gn" % (tag, start_ns, stop_ns),
                     "let f_%s = %d/(tb_%s - ta_%s)" % (tag, cycles, tag, tag),
                     "print f_%s" % tag]
         if (band, code) in duty_settings:
             control += [
-                "meas tran dr_%s when v(divclk)=%g rise=1 td=%gn" % (tag, vdd / 2, start_ns),
+                "meas tran dr_%s when v(divclk)=%g rise=2 td=%gn" % (tag, vdd / 2, start_ns),
                 "meas tran df_%s when v(divclk)=%g fall=1 td=$&dr_%s" % (tag, vdd / 2, tag),
                 "meas tran dn_%s when v(divclk)=%g rise=1 td=$&df_%s" % (tag, vdd / 2, tag),
                 "meas tran dmax_%s max v(divclk) from=%gn to=%gn" % (tag, start_ns, stop_ns),
@@ -130,6 +141,19 @@ def parse_sweep(log, settings, duty_settings=()):
         duty[(band, code)] = _number(values, "duty_%d_%d" % (band, code))
         swing[(band, code)] = _number(values, "swing_%d_%d" % (band, code))
     return frequency, duty, swing
+
+
+def parse_vring(log, settings):
+    """Mean vring in V keyed by (band, code) over each setting's window."""
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE):
+        values[match.group(1)] = match.group(2)
+    levels = {}
+    for band, code in settings:
+        levels[(band, code)] = _number(values, "vr_%d_%d" % (band, code))
+        if not 0 < levels[(band, code)] < 2.5:
+            raise SimulationError("vring of %g V at band %d code %d" % (levels[(band, code)], band, code))
+    return levels
 
 
 def _number(values, name):

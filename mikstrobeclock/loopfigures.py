@@ -44,3 +44,71 @@ def mean_power(waves, start, stop, vdd, supplies=("supply_a", "supply_d")):
     if not power > 0:
         raise ValueError("supplies deliver no power (%g W)" % power)
     return power
+
+
+def divider_counts(divider_edges, clock_edges):
+    """Clock edges between each pair of consecutive divider edges."""
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if divider_edges.size < 2 or clock_edges.size == 0:
+        raise ValueError("too few divider or clock edges to count")
+    if np.any(np.diff(divider_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise ValueError("edges out of order")
+    counts = np.searchsorted(clock_edges, divider_edges[1:]) - np.searchsorted(clock_edges, divider_edges[:-1])
+    return counts
+
+
+def correction_signs(trace, reference_edges, divider_edges, expected_early, skip=2, resolvable=5e-12):
+    """Whether a run started off lock on one side corrects towards lock.
+
+    After the first skip cycles from reset release, every measured phase error
+    larger than resolvable must have the side that was set up (positive, the
+    divider first, when expected_early), every decision must say so, and the
+    integrator must move the way that reduces the error (down when early).
+    """
+    running = np.asarray(trace["rst_n"]) > 0.5
+    if not running.any():
+        raise ValueError("reset never released")
+    first = int(np.argmax(running)) + skip
+    decisions = np.asarray(trace["early"])[first:]
+    integrator = np.asarray(trace["integrator"])[first:]
+    if decisions.size < 3:
+        raise ValueError("too few cycles after reset release to judge the correction")
+    released_at = np.asarray(trace["time_ns"])[first] * 1e-9
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    errors = phase_errors(reference_edges[reference_edges >= released_at], divider_edges)
+    errors = errors[np.abs(errors) > resolvable]
+    if errors.size == 0:
+        raise ValueError("no resolvable phase error to judge the correction")
+    side = 1 if expected_early else -1
+    errors_ok = bool(np.all(np.sign(errors) == side))
+    decisions_ok = bool(np.all(decisions == (1 if expected_early else 0)))
+    moved = integrator[-1] - integrator[0]
+    integrator_ok = bool(moved * side < 0)
+    return errors_ok and decisions_ok and integrator_ok
+
+
+def window_frequencies(edges, start, width, count):
+    """Mean frequency in each of count windows of width seconds from start.
+
+    Each window's frequency is the inverse slope of a least-squares line
+    through its edge times against edge number, so a disturbance that moves
+    the first or last edge of a window by a picosecond does not read as a
+    change of frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("need rising edges in order")
+    if not (width > 0 and count >= 1):
+        raise ValueError("empty windows")
+    if edges[-1] < start + count * width - 2 * np.median(np.diff(edges)):
+        raise ValueError("the edges end before the last window")
+    result = []
+    for index in range(count):
+        low = start + index * width
+        inside = edges[(edges >= low) & (edges < low + width)]
+        if inside.size < 3:
+            raise ValueError("fewer than three edges in window %d" % index)
+        period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+        result.append(1.0 / period)
+    return np.array(result)

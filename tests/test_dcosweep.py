@@ -4,7 +4,7 @@
 
 import pytest
 
-from mikstrobeclock.dcosweep import parse_sweep
+from mikstrobeclock.dcosweep import parse_sweep, parse_vring
 from mikstrobeclock.simulation import SimulationError
 
 LOG = """Circuit: * DCO sweep at typical
@@ -35,3 +35,14 @@ def test_garbled_or_negative_value_fails():
         parse_sweep(LOG.replace("5.523000e+08", "5.52x"), [(31, 0)])
     with pytest.raises(SimulationError):
         parse_sweep(LOG.replace("5.523000e+08", "-5.5e+08"), [(31, 0)])
+
+
+def test_vring_levels_by_setting():
+    log = LOG + "vr_0_1023           =  1.26800e+00 from=  7.00000e-09 to=  2.20000e-08\n"
+    assert parse_vring(log, [(0, 1023)]) == {(0, 1023): 1.268}
+    with pytest.raises(SimulationError):
+        parse_vring(log, [(31, 0)])
+    with pytest.raises(SimulationError):
+        parse_vring(log.replace("1.26800e+00", "-1.2"), [(0, 1023)])
+    with pytest.raises(SimulationError):
+        parse_vring(log.replace("1.26800e+00", "1.2x"), [(0, 1023)])

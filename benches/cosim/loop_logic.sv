@@ -22,6 +22,10 @@ module loop_logic #(
     parameter int DWELL             = 8,
     parameter int LOCK_WINDOW       = 64,
     parameter int LOSS_RUN          = 96,
+    // Pins whose analog bridge is inverted, so that each line sits at its
+    // reset level in the operating point, before d_cosim's first event
+    parameter logic [26:0] INVERT_HIGH  = '0,
+    parameter logic [31:0] INVERT_LOW   = '0,
     parameter     TRACE_FILE        = ""
 ) (
     input  logic [2:0]  pins_in,
@@ -81,6 +85,7 @@ module loop_logic #(
         if (trace != 0) $fflush(trace);
     end
 
-    assign {pins_out_high, pins_out_low} = {lock, loss, gear, nsel, band, binary, unary, code};
+    assign {pins_out_high, pins_out_low} = {lock, loss, gear, nsel, band, binary, unary, code}
+                                         ^ {INVERT_HIGH, INVERT_LOW};
 
 endmodule

@@ -1,0 +1,321 @@
+# ==============================================================================
+# loopdeck.py  Whole-loop decks, logic presets and the DCO operating point
+# ==============================================================================
+
+import math
+import subprocess
+
+from .dcosweep import (DCO_CELLS, OPTIONS, OUTPUT_LOAD, STEP_PS, parse_sweep, parse_vring, ring_preset,
+                       sweep_deck, switch_levels)
+from .dcotable import CODE_TOP, code_for
+from .simulation import ROOT, SimulationError, run_ngspice
+
+REFERENCE_HZ = 50e6
+FRACTION_BITS = 14
+RESET_RELEASE_NS = 1.0
+
+# Pins of the d_cosim instance, most significant first
+OUTPUT_PINS = (["lock", "loss"] + ["gear%d" % i for i in range(3, -1, -1)]
+               + ["nsel1", "nsel0"] + ["band%d" % i for i in range(4, -1, -1)]
+               + ["b%d" % i for i in range(4, -1, -1)] + ["u%d" % i for i in range(30, -1, -1)]
+               + ["code%d" % i for i in range(9, -1, -1)])
+LOW_PINS = 32
+
+
+# ------------------------------------------------------------------------------
+# DCO operating point in two sweep runs
+# ------------------------------------------------------------------------------
+SCAN_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+SCAN_CODE = 512
+GAIN_CODES = (256, 768)
+
+
+def nearest_band(scan, target):
+    """Band whose frequency at the scan code is nearest the target.
+
+    The bank adds capacitance in equal steps, so 1/f is close to linear in
+    the band and is interpolated between the scanned bands. Band 0 is the
+    fastest.
+    """
+    bands = sorted(scan)
+    if len(bands) < 2:
+        raise ValueError("need at least two scanned bands")
+    periods = [1.0 / scan[band] for band in bands]
+    if any(later <= earlier for earlier, later in zip(periods, periods[1:])):
+        raise ValueError("scanned frequencies do not fall with the band")
+    wanted = 1.0 / target
+    best = None
+    for band in range(bands[0], bands[-1] + 1):
+        index = max(i for i, b in enumerate(bands) if b <= band)
+        index = min(index, len(bands) - 2)
+        low, high = bands[index], bands[index + 1]
+        period = periods[index] + (periods[index + 1] - periods[index]) * (band - low) / (high - low)
+        distance = abs(period - wanted)
+        if best is None or distance < best[0]:
+            best = (distance, band)
+    return best[1]
+
+
+def pick_setting(table, levels, bands, target):
+    """(band, code, gain, vring) of the band that puts the target nearest mid-code."""
+    best = None
+    low, high = GAIN_CODES
+    for band in bands:
+        try:
+            code, gain = code_for(target, low, table[(band, low)], high, table[(band, high)])
+        except ValueError:
+            continue
+        share = (code - low) / (high - low)
+        vring = levels[(band, low)] + share * (levels[(band, high)] - levels[(band, low)])
+        distance = abs(code - CODE_TOP / 2)
+        if best is None or distance < best[0]:
+            best = (distance, (band, code, gain, vring))
+    if best is None or not 128 <= best[1][1] <= 896:
+        raise SimulationError("no band puts %.0f MHz between codes 128 and 896" % (target / 1e6))
+    return best[1]
+
+
+def find_operating_point(corner, library, target, folder):
+    """Band, code, gain in Hz/LSB and running vring for the target, from two sweep runs."""
+    scan = [(band, SCAN_CODE) for band in SCAN_BANDS]
+    log = run_ngspice(folder, "scan", sweep_deck(corner, library, scan))
+    frequency = parse_sweep(log, scan)[0]
+    band = nearest_band({b: frequency[(b, c)] for b, c in scan}, target)
+
+    bands = [b for b in (band - 1, band, band + 1) if 0 <= b <= 31]
+    settings = [(b, code) for b in bands for code in GAIN_CODES]
+    log = run_ngspice(folder, "gain", sweep_deck(corner, library, settings))
+    table = parse_sweep(log, settings)[0]
+    levels = parse_vring(log, settings)
+    return pick_setting(table, levels, bands, target) + (table,)
+
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+def reset_levels(band, nsel, code):
+    """Level of every output pin while the logic holds its presets, in OUTPUT_PINS order."""
+    unary, binary = switch_levels(code)
+    levels = {"lock": 0, "loss": 0}
+    levels.update({"gear%d" % i: 0 for i in range(4)})
+    levels.update({"nsel%d" % i: (nsel >> i) & 1 for i in range(2)})
+    levels.update({"band%d" % i: (band >> i) & 1 for i in range(5)})
+    levels.update({"b%d" % i: binary[i] for i in range(5)})
+    levels.update({"u%d" % i: unary[i] for i in range(31)})
+    levels.update({"code%d" % i: (code >> i) & 1 for i in range(10)})
+    return [levels[pin] for pin in OUTPUT_PINS]
+
+
+def invert_masks(levels):
+    """The wrapper's INVERT_HIGH and INVERT_LOW words for the pins that are high at reset."""
+    word = 0
+    for bit in levels:
+        word = (word << 1) | int(bit)
+    return word >> LOW_PINS, word & ((1 << LOW_PINS) - 1)
+
+
+def gains(acquisition, tracking, frequency, gain_hz):
+    """Kp for acquisition, Kp and Ki for tracking, in units of 2^-14 LSB, from Kp K / f."""
+    scale = 1 << FRACTION_BITS
+    kp_acq = acquisition * frequency / gain_hz
+    kp_track = tracking * frequency / gain_hz
+    return (int(round(kp_acq * scale)), int(round(kp_track * scale)),
+            max(1, int(round(kp_track * scale / 128))))
+
+
+def compile_logic(folder, presets):
+    """Compile the RTL and its d_cosim wrapper with this run's presets."""
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-o", str(folder / "logic.vvp"), "-s", "loop_logic"]
+    command += ["-Ploop_logic.%s=%d" % (name, value) for name, value in presets.items()]
+    command.append('-Ploop_logic.TRACE_FILE="logic_trace.txt"')
+    command += [str(ROOT / "benches" / "cosim" / "loop_logic.sv")] + sources
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed: %s" % result.stderr.strip())
+    return folder / "logic.vvp"
+
+
+def logic_presets(band, nsel, integrator, kp_acq, kp_track, ki_track, dwell, lock_window, loss_run):
+    """Parameters of the wrapper, with the bridge inversion for the reset levels."""
+    code = min(CODE_TOP, int(math.floor(integrator / (1 << FRACTION_BITS))))
+    high, low = invert_masks(reset_levels(band, nsel, code))
+    return dict(BAND_PRESET=band, NSEL_PRESET=nsel, INTEGRATOR_PRESET=integrator, KP_ACQ=kp_acq,
+                KP_TRACK=kp_track, KI_TRACK=ki_track, DWELL=dwell, LOCK_WINDOW=lock_window,
+                LOSS_RUN=loss_run, INVERT_HIGH=high, INVERT_LOW=low)
+
+
+def logic_lines(vdd, logic_path, presets):
+    """The d_cosim instance and its bridges.
+
+    d_cosim drives nothing before its first event, so its outputs read 0 in
+    the operating point. Pins that are high at reset leave the wrapper
+    inverted and pass an inverting bridge, so every line sits at its reset
+    level from the operating point on.
+    """
+    inverted = reset_levels_from_masks(presets["INVERT_HIGH"], presets["INVERT_LOW"])
+    plain = [pin for pin, flip in zip(OUTPUT_PINS, inverted) if not flip]
+    flipped = [pin for pin, flip in zip(OUTPUT_PINS, inverted) if flip]
+    lines = ["* logic: the RTL in Icarus",
+             "* one threshold, because a band between two would pass X, which Icarus takes as an edge",
+             ".model to_digital adc_bridge(in_low=%g in_high=%g rise_delay=1p fall_delay=1p)"
+             % (0.5 * vdd, 0.5 * vdd),
+             ".model to_analog dac_bridge(out_low=0 out_high=%g out_undef=%g t_rise=50p t_fall=50p)"
+             % (vdd, vdd / 2),
+             ".model to_analog_inverted dac_bridge(out_low=%g out_high=0 out_undef=%g t_rise=50p t_fall=50p)"
+             % (vdd, vdd / 2),
+             ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"%s\"]" % logic_path,
+             "vrst rst 0 pwl(0 0 %gn 0 %gn %g)" % (RESET_RELEASE_NS, RESET_RELEASE_NS + 0.1, vdd),
+             "alogic_in [rst early ref_clk] [rst_d early_d ref_clk_d] to_digital",
+             "alogic [rst_d early_d ref_clk_d] [%s] logic" % " ".join(p + "_d" for p in OUTPUT_PINS)]
+    for name, pins in (("to_analog", plain), ("to_analog_inverted", flipped)):
+        if pins:
+            lines.append("a%s [%s] [%s] %s" % (name, " ".join(p + "_d" for p in pins), " ".join(pins), name))
+    return lines
+
+
+def reset_levels_from_masks(high, low):
+    word = (high << LOW_PINS) | low
+    count = len(OUTPUT_PINS)
+    return [(word >> (count - 1 - index)) & 1 for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def supply_and_reference(vdd, reference_delay_ns):
+    half_period = 0.5e9 / REFERENCE_HZ
+    return ["* supplies through 1 ohm into the decoupling",
+            "vsup_a sup_a 0 %g" % vdd, "rsup_a sup_a vdda 1",
+            "vsup_d sup_d 0 %g" % vdd, "rsup_d sup_d vddd 1",
+            "",
+            "* reference: 0 to vdd square wave, 1 ns edges, 50 ohm source",
+            "vref ref_source 0 pulse(0 %g %gn 1n 1n %gn %gn)" % (vdd, reference_delay_ns,
+                                                             half_period - 1, 2 * half_period),
+            "rref ref_source ref_in 50"]
+
+
+def transient_lines(stop_ns, after_event_ns, vdd, saves, written):
+    """Run to stop_ns, or to after_event_ns past the lock flag or a loss."""
+    lines = [".control", "save " + " ".join(saves)]
+    if after_event_ns is None:
+        lines.append("tran 10p %gn 0 %gp" % (stop_ns, STEP_PS))
+    else:
+        # A loss already makes the run's locked figure 0.
+        lines += ["stop when v(lock) > %g" % (vdd / 2),
+                  "stop when v(loss) > %g" % (vdd / 2),
+                  "tran 10p %gn 0 %gp" % (stop_ns, STEP_PS),
+                  "let now = time[length(time) - 1]",
+                  "if now < %g" % ((stop_ns - 1) * 1e-9),
+                  "  let finish = now + %g" % (after_event_ns * 1e-9),
+                  "  delete all",
+                  "  stop when time > $&finish",
+                  "  resume",
+                  "end"]
+    lines += ["set numdgt=15",
+              "wrdata waves.txt " + " ".join(written),
+              ".endc", ".end"]
+    return lines
+
+
+LOOP_SAVES = ["v(clk0)", "v(ref_clk)", "v(div_p)", "v(lock)", "v(loss)", "i(vsup_a)", "i(vsup_d)",
+              "v(xpll.xdco.vring)", "v(xpll.xdco.vbp)", "v(vdda)"]
+LOOP_WAVES = ("clk0", "ref_clk", "div_p", "supply_a", "supply_d", "vring", "vbp", "vdda")
+SETTLING_WAVES = ("ref_clk", "div_p", "supply_d")
+
+
+def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, stop_ns, after_event_ns=None):
+    """The whole transistor loop with the RTL, the ring and vring starting in their running state."""
+    vdd = corner.vdd
+    bands = " ".join("band%d" % i for i in range(4, -1, -1))
+    unary = " ".join("u%d" % i for i in range(30, -1, -1))
+    binary = " ".join("b%d" % i for i in range(4, -1, -1))
+    lines = ["* loop at %s" % corner.name,
+             ".include %s" % corner.header,
+             library,
+             ".include %s" % (ROOT / "spice" / "dco.spice"),
+             ".include %s" % (ROOT / "spice" / "pll.spice"),
+             OPTIONS,
+             ""]
+    lines += supply_and_reference(vdd, reference_delay_ns)
+    lines += ["",
+              "xpll ref_in vdda vddd 0 vddd nsel1 nsel0 %s" % bands,
+              "+ %s" % unary,
+              "+ %s" % binary,
+              "+ ref_clk early div_p div_n clk0 clk90 clk180 clk270 pll"]
+    for clock in ("clk0", "clk90", "clk180", "clk270"):
+        lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
+    lines.append("")
+    lines += logic_lines(vdd, logic_path, presets)
+    preset = ring_preset(vring)
+    preset["vring"] = vring
+    lines.append(".ic " + " ".join("v(xpll.xdco.%s)=%.4f" % (n, v) for n, v in preset.items()))
+    lines += transient_lines(stop_ns, after_event_ns, vdd, LOOP_SAVES,
+                             ["v(clk0)", "v(ref_clk)", "v(div_p)", "i(vsup_a)", "i(vsup_d)",
+                              "v(xpll.xdco.vring)", "v(xpll.xdco.vbp)", "v(vdda)"])
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_model(vdd, f_low, f_high, code_low, code_high, tau_ns):
+    """Behavioural DCO and dividers for the settling run, fitted to the corner's sweep.
+
+    The code is read from the 36 switch lines, the frequency follows the
+    straight line through the two measured codes of the preset band with a
+    first-order lag for vring, and the divider phase is its integral over N.
+    """
+    threshold = vdd / 2
+    terms = ["32*(v(u%d)>%g)" % (i, threshold) for i in range(31)]
+    terms += ["%d*(v(b%d)>%g)" % (1 << i, i, threshold) for i in range(5)]
+    gain = (f_high - f_low) / (code_high - code_low)
+    lines = ["* behavioural DCO and dividers: code from the lines, f = f(%d) + K (code - %d), lag %g ns"
+             % (code_low, code_low, tau_ns),
+             "bcode code 0 v = " + " + ".join(terms[:8]),
+             "+ + " + " + ".join(terms[8:16]),
+             "+ + " + " + ".join(terms[16:24]),
+             "+ + " + " + ".join(terms[24:]),
+             "* frequency in GHz",
+             "bfrequency frequency 0 v = %.9e + %.9e*(v(code) - %d)" % (f_low * 1e-9, gain * 1e-9, code_low),
+             "rlag frequency frequency_lag 1k",
+             "clag frequency_lag 0 %gp" % tau_ns,
+             "* divider ratio 2 (6 + nsel)",
+             "bratio ratio 0 v = 2*(6 + 2*(v(nsel1)>%g) + (v(nsel0)>%g))" % (threshold, threshold),
+             "* divider phase in cycles on 1 nF",
+             "bphase 0 phase i = v(frequency_lag)/v(ratio)",
+             "cphase phase 0 1n",
+             "bdiv_p div_p_source 0 v = %g*0.5*(1 + tanh(40*sin(6.283185307*v(phase))))" % vdd,
+             "bdiv_n div_n_source 0 v = %g*0.5*(1 - tanh(40*sin(6.283185307*v(phase))))" % vdd,
+             "rdiv_p div_p_source div_p 200",
+             "rdiv_n div_n_source div_n 200"]
+    return lines
+
+
+def settling_deck(corner, library, logic_path, presets, reference_delay_ns, model, stop_ns, after_event_ns):
+    """Receiver and detector on transistors, the RTL, and the behavioural oscillator and dividers."""
+    vdd = corner.vdd
+    lines = ["* settling run at %s" % corner.name,
+             ".include %s" % corner.header,
+             library,
+             OPTIONS,
+             ""]
+    lines += supply_and_reference(vdd, reference_delay_ns)
+    lines += ["",
+              "xref ref_in ref_clk vddd 0 refbuf",
+              "xpd ref_clk div_p div_n early vddd 0 bbpd",
+              "xdecap_d vddd 0 decap",
+              "* wire loads as in the PLL level (estimates)",
+              "cw_ref_clk ref_clk 0 15f",
+              "cw_div_p div_p 0 8f",
+              "cw_div_n div_n 0 8f",
+              "cw_early early 0 15f",
+              "* vdda is unused without the DCO",
+              "rvdda vdda 0 1k",
+              ""]
+    lines += model
+    lines.append("")
+    lines += logic_lines(vdd, logic_path, presets)
+    lines.append(".ic v(phase)=0")
+    lines += transient_lines(stop_ns, after_event_ns, vdd,
+                             ["v(ref_clk)", "v(div_p)", "v(lock)", "v(loss)", "i(vsup_d)", "i(vsup_a)"],
+                             ["v(ref_clk)", "v(div_p)", "i(vsup_d)"])
+    return "\n".join(lines) + "\n"

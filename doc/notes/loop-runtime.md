@@ -51,3 +51,13 @@ only cycles 203 to 221 of 340 by then and were stopped, so the run printed no
 loop figures. The loop bench now has 110 minutes, and its deck stops 33 cycles
 after a loss event as well as after the lock flag, because a loss already
 decides that the run is not locked.
+
+## KLU
+
+The whole loop deck at the typical corner (band 3, code 600, zero gains,
+100 ns, one thread) took 97.2 s of CPU with ngspice's default sparse solver
+and 57.0 s with `.options klu`. Both gave 84 rising edges of clk0 at
+847.410 and 847.409 MHz, period jitter of 1.30 and 1.26 ps peak to peak over
+the same edges (the first 6 ns of start-up left out), vring at 1.2311 V at
+the end in both, and no edge differed by more than 0.32 ps. Every transient
+deck now uses KLU. It is never used for `.noise`, which it breaks.
