@@ -43,8 +43,7 @@ duty taken from `rise=1` and `rise=2` spans two periods. At a 25 ps step the
 two windows together span about 30 ps, so near 1 GHz about one setting in 30
 is hit. The frequency points use the same form on clk0 (`ta_`, `rise=1
 td=7n`), so in the first window a frequency can be wrong by the same 70 ps
-over three periods (about 2 % at 1 GHz) without any sign in the log. In the typical run above no other crossing came
-out ahead of its bound.
+over three periods (about 2 % at 1 GHz) without any sign in the log.
 
 ## 3. Duty over several cycles
 
@@ -71,11 +70,33 @@ the duty of each cycle (schematic, outbuf unchanged).
 
 The crossings read directly from the saved divclk waveform at typical, band 0,
 code 1023 (rise 7.0045 ns, fall 7.4974 ns, rise 7.9757 ns) give 50.75 % for
-the first cycle as well. The true duty is 48.7 to 51.4 % over all twelve
-cases, so the restorer's rise and fall delays do part with frequency, by
-about 1.7 points from band 31 to band 0 at typical, but stay inside the row.
+the first cycle as well. With a 5 ps step and reltol = 1e-4 the same setting
+gives 50.87 to 50.90 % over four cycles (1033.3 MHz), so the bench's looser
+tolerances are not behind the figure either. The true duty is 48.7 to 51.4 %
+over all twelve cases, so the restorer's rise and fall delays do part with
+frequency, by about 1.7 points from band 31 to band 0 at typical, but stay
+inside the row.
 
-## 4. Attempts
+## 4. Bench figures
+
+The table gives the dco bench at each corner with the cell unchanged (runs
+`signoff sim signoff/mikstrobeclock.toml dco --corner NAME`, schematic). At
+slow and fast the bench's duties equal the first cycle in section 3. In the
+typical and fast logs no crossing other than `dr_0_1023` came out ahead of
+its bound (the slow log was not kept).
+
+| Corner | f_low (MHz) | f_high (MHz) | Overlap (%) | Divider clock duty (%) | Row |
+|---|---|---|---|---|---|
+| typical | 298.93 | 1029.3 | 5.30 | 49.02 to 54.12 | missed |
+| slow | 251.79 | 869.4 | 5.51 | 48.72 to 51.42 | met |
+| fast | 391.2 | 1269.7 | 5.13 | 49.18 to 50.38 | met |
+
+The outbuf bench gives 49.63 to 50.42 % and at most 56.9 ps at typical,
+50.16 to 51.46 % and at most 72.0 ps at slow, and 49.52 to 50.05 % and at most
+47.3 ps at fast (runs `signoff sim signoff/mikstrobeclock.toml outbuf`,
+schematic), so the outbuf rows are met.
+
+## 5. Attempts
 
 No change was made to `xschem/outbuf.sch`. Any resize moves divclk against
 the 7 ns bound and so would clear the row at this setting, but only by moving
