@@ -5,6 +5,14 @@
 
 * divider edge skews at the ports, one a reference cycle
 .param shift=0 skew0=0 skew1=0 skew2=0 skew3=0 skew4=0 skew5=0
+* divider source edge centres, edge length and corner rounding
+.param fall0={2n+skew0+shift}   rise0={12n+skew0+shift}
+.param fall1={22n+skew1+shift}  rise1={32n+skew1+shift}
+.param fall2={42n+skew2+shift}  rise2={52n+skew2+shift}
+.param fall3={62n+skew3+shift}  rise3={72n+skew3+shift}
+.param fall4={82n+skew4+shift}  rise4={92n+skew4+shift}
+.param fall5={102n+skew5+shift} rise5={112n+skew5+shift}
+.param edge=80p corner=2p
 * static resolution test: differential input and its common mode
 .param dv=1m common={vdd/2}
 
@@ -26,34 +34,29 @@ vmeas_clk clk_drive clk 0
 * Each input is driven by an inverter standing in for the divider's last
 * stage, fed by a 50 ohm source with 80 ps edges. The source inverts the
 * divider, so the crossing of inp and inn is the divider edge.
-vdivider_p source_p 0 pwl(
-+ 0 {vdd}
-+ {2n+skew0+shift-40p}   {vdd} {2n+skew0+shift+40p}   0
-+ {12n+skew0+shift-40p}  0     {12n+skew0+shift+40p}  {vdd}
-+ {22n+skew1+shift-40p}  {vdd} {22n+skew1+shift+40p}  0
-+ {32n+skew1+shift-40p}  0     {32n+skew1+shift+40p}  {vdd}
-+ {42n+skew2+shift-40p}  {vdd} {42n+skew2+shift+40p}  0
-+ {52n+skew2+shift-40p}  0     {52n+skew2+shift+40p}  {vdd}
-+ {62n+skew3+shift-40p}  {vdd} {62n+skew3+shift+40p}  0
-+ {72n+skew3+shift-40p}  0     {72n+skew3+shift+40p}  {vdd}
-+ {82n+skew4+shift-40p}  {vdd} {82n+skew4+shift+40p}  0
-+ {92n+skew4+shift-40p}  0     {92n+skew4+shift+40p}  {vdd}
-+ {102n+skew5+shift-40p} {vdd} {102n+skew5+shift+40p} 0
-+ {112n+skew5+shift-40p} 0     {112n+skew5+shift+40p} {vdd} )
-vdivider_n source_n 0 pwl(
-+ 0 0
-+ {2n+skew0+shift-40p}   0     {2n+skew0+shift+40p}   {vdd}
-+ {12n+skew0+shift-40p}  {vdd} {12n+skew0+shift+40p}  0
-+ {22n+skew1+shift-40p}  0     {22n+skew1+shift+40p}  {vdd}
-+ {32n+skew1+shift-40p}  {vdd} {32n+skew1+shift+40p}  0
-+ {42n+skew2+shift-40p}  0     {42n+skew2+shift+40p}  {vdd}
-+ {52n+skew2+shift-40p}  {vdd} {52n+skew2+shift+40p}  0
-+ {62n+skew3+shift-40p}  0     {62n+skew3+shift+40p}  {vdd}
-+ {72n+skew3+shift-40p}  {vdd} {72n+skew3+shift+40p}  0
-+ {82n+skew4+shift-40p}  0     {82n+skew4+shift+40p}  {vdd}
-+ {92n+skew4+shift-40p}  {vdd} {92n+skew4+shift+40p}  0
-+ {102n+skew5+shift-40p} 0     {102n+skew5+shift+40p} {vdd}
-+ {112n+skew5+shift-40p} {vdd} {112n+skew5+shift+40p} 0 )
+*
+* The edges are linear ramps with corners rounded over 2 ps, not a PWL,
+* because every PWL corner is a breakpoint. The offset search moves the edges
+* in binary fractions of 80 ps, which brings corners onto the 5 ps step grid,
+* and a time point that rounding leaves about 1e-21 s short of a corner forces
+* a step too small to converge.
+.func softplus(x) {uramp(x) + ln(1 + exp(-abs(x)))}
+.func ramp(t, centre) {corner / edge * (softplus((t - centre + edge / 2) / corner)
++ - softplus((t - centre - edge / 2) / corner))}
+bdivider_p source_p 0 v = {vdd} * (1
++ + ramp(time, {rise0}) - ramp(time, {fall0})
++ + ramp(time, {rise1}) - ramp(time, {fall1})
++ + ramp(time, {rise2}) - ramp(time, {fall2})
++ + ramp(time, {rise3}) - ramp(time, {fall3})
++ + ramp(time, {rise4}) - ramp(time, {fall4})
++ + ramp(time, {rise5}) - ramp(time, {fall5}) )
+bdivider_n source_n 0 v = -{vdd} * (0
++ + ramp(time, {rise0}) - ramp(time, {fall0})
++ + ramp(time, {rise1}) - ramp(time, {fall1})
++ + ramp(time, {rise2}) - ramp(time, {fall2})
++ + ramp(time, {rise3}) - ramp(time, {fall3})
++ + ramp(time, {rise4}) - ramp(time, {fall4})
++ + ramp(time, {rise5}) - ramp(time, {fall5}) )
 rdivider_p source_p gate_p 50
 rdivider_n source_n gate_n 50
 
@@ -169,7 +172,7 @@ let target[5] = 2p
 let expected = target lt 0
 let decision = vector(6)
 let held = vector(6)
-let delay = vector(6)
+let delay = 0 * vector(6)
 let skew_error = vector(6)
 let glitch = vector(6)
 let k = 0
@@ -186,12 +189,17 @@ while k < 6
   meas tran t_rise when v(clk)=$half rise=$&edge_index > /dev/null
   meas tran t_fall when v(clk)=$half fall=$&edge_index > /dev/null
   meas tran t_cross when v(inp)=v(inn) cross=$&cross_index > /dev/null
-  meas tran t_early when v(early)=$half td=$&t_from cross=1 > /dev/null
   meas tran early_top max v(early) from=$&t_high_start to=$&t_high_end > /dev/null
   meas tran early_bottom min v(early) from=$&t_high_start to=$&t_high_end > /dev/null
   let decision[k] = value_end gt $half
   let held[k] = value_hold gt $half
-  let delay[k] = t_early - t_fall
+  * A cycle that repeats the last decision has no early edge to time, and its
+  * delay is left at 0. A wrong decision can do this, so it must not void the run.
+  let changed = decision[k] ne held[k]
+  if changed
+    meas tran t_early when v(early)=$half td=$&t_from cross=1 > /dev/null
+    let delay[k] = t_early - t_fall
+  end
   let skew_error[k] = abs(t_cross - t_rise - target[k])
   let glitch[k] = (early_top - early_bottom) gt $low
   let k = k + 1
