@@ -26,6 +26,12 @@ WINDOW_START_NS = 50.0
 WINDOW_NS = 100.0
 WINDOWS = 9
 
+# At the loop's own tolerances the ring's simulated frequency wanders by about
+# 0.15 LSB from one 100 ns window to the next, which is numerical; a tenth of
+# the relative tolerance and a 10 ps step bring it below 0.03 LSB.
+TIGHT_OPTIONS = ".options klu method=trap xtrtol=7 reltol=2e-4 vntol=1e-5 abstol=1e-11"
+TIGHT_STEP_PS = 10.0
+
 
 def main():
     corner = Corner()
@@ -38,7 +44,8 @@ def main():
     code = int(round(code))
     presets = logic_presets(band, NSEL, code << FRACTION_BITS, 0, 0, 0, 8, 64, 96)
     logic = compile_logic(folder, presets)
-    deck = loop_deck(corner, cell_library(corner, CELLS), logic.name, presets, 10.0, vring, STOP_NS)
+    deck = loop_deck(corner, cell_library(corner, CELLS), logic.name, presets, 10.0, vring, STOP_NS,
+                     options=TIGHT_OPTIONS, step_ps=TIGHT_STEP_PS)
     run_ngspice(folder, "startup", deck)
     waves = waveform.read_wrdata(folder / "waves.txt", list(LOOP_WAVES))
 

@@ -196,16 +196,16 @@ def supply_and_reference(vdd, reference_delay_ns):
             "rref ref_source ref_in 50"]
 
 
-def transient_lines(stop_ns, after_event_ns, vdd, saves, written):
+def transient_lines(stop_ns, after_event_ns, vdd, saves, written, step_ps=STEP_PS):
     """Run to stop_ns, or to after_event_ns past the lock flag or a loss."""
     lines = [".control", "save " + " ".join(saves)]
     if after_event_ns is None:
-        lines.append("tran 10p %gn 0 %gp" % (stop_ns, STEP_PS))
+        lines.append("tran 10p %gn 0 %gp" % (stop_ns, step_ps))
     else:
         # A loss already makes the run's locked figure 0.
         lines += ["stop when v(lock) > %g" % (vdd / 2),
                   "stop when v(loss) > %g" % (vdd / 2),
-                  "tran 10p %gn 0 %gp" % (stop_ns, STEP_PS),
+                  "tran 10p %gn 0 %gp" % (stop_ns, step_ps),
                   "let now = time[length(time) - 1]",
                   "if now < %g" % ((stop_ns - 1) * 1e-9),
                   "  let finish = now + %g" % (after_event_ns * 1e-9),
@@ -225,7 +225,8 @@ LOOP_WAVES = ("clk0", "ref_clk", "div_p", "supply_a", "supply_d", "vring", "vbp"
 SETTLING_WAVES = ("ref_clk", "div_p", "supply_d")
 
 
-def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, stop_ns, after_event_ns=None):
+def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, stop_ns, after_event_ns=None,
+              options=OPTIONS, step_ps=STEP_PS):
     """The whole transistor loop with the RTL, the ring and vring starting in their running state."""
     vdd = corner.vdd
     bands = " ".join("band%d" % i for i in range(4, -1, -1))
@@ -236,7 +237,7 @@ def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, s
              library,
              ".include %s" % (ROOT / "spice" / "dco.spice"),
              ".include %s" % (ROOT / "spice" / "pll.spice"),
-             OPTIONS,
+             options,
              ""]
     lines += supply_and_reference(vdd, reference_delay_ns)
     lines += ["",
@@ -253,7 +254,7 @@ def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, s
     lines.append(".ic " + " ".join("v(xpll.xdco.%s)=%.4f" % (n, v) for n, v in preset.items()))
     lines += transient_lines(stop_ns, after_event_ns, vdd, LOOP_SAVES,
                              ["v(clk0)", "v(ref_clk)", "v(div_p)", "i(vsup_a)", "i(vsup_d)",
-                              "v(xpll.xdco.vring)", "v(xpll.xdco.vbp)", "v(vdda)"])
+                              "v(xpll.xdco.vring)", "v(xpll.xdco.vbp)", "v(vdda)"], step_ps)
     return "\n".join(lines) + "\n"
 
 
