@@ -164,3 +164,90 @@ given with the run that prompted it.
        yet enough for the tracking gear, so the loop does not lock yet.
      - Zero-gain runs of the loop deck (``doc/notes/bias-vbp-kick.md``) and
        lock runs (``doc/notes/loop-attempts.md``).
+
+4. Findings on the first transistor loop
+----------------------------------------
+
+The first transistor loop did not lock at any corner. Its netlists, benches
+and lock notes were read, and two short ngspice runs at the typical corner
+and a set of runs of the DCO level alone were made. Each finding below gives
+the failing case, its severity, the fix, and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - The loop deck's operating point had every logic-driven line at 0 V
+       (d_cosim drives nothing before its first event) and the ring held
+       with vring near 1.06 V against 1.23 V running. Both steps reached vbp
+       through the DAC base source, and the DCO crept by about 8 LSB with a
+       time constant near 0.8 us, 3.5 times faster at cycle 150 than the
+       tracking integrator can follow.
+     - serious (bench)
+     - Pins that are high at reset leave the d_cosim wrapper inverted and
+       pass an inverting bridge, so every line sits at its reset level in
+       the operating point. vring is held at its running level from the DCO
+       sweep, with the ring nodes on a travelling wave.
+     - ``startup`` bench at every corner: a 1 us zero-gain loop run, clk0 in
+       100 ns windows from 50 ns flat within 0.2 LSB (row
+       ``startup_drift``). ``doc/notes/loop-start-state.md``.
+   * - DR-10
+     - The gate-switched DAC elements took 17 to 20 fC of gate charge at
+       each turn-on that no turn-off returned. Toggled every 20 ns, the DCO
+       ran 3.4 to 4.8 LSB below the static mean of the two codes, and the
+       dithered transfer folded back across carries of 16 and 32.
+     - serious
+     - A current-steering DAC: always-on sources on a quiet gate line, each
+       steered between vring and a dump node that a follower holds at
+       vring's level, and a 20 pF MIM capacitor on vring. The plan went to a
+       separate review first (section 5).
+     - ``dactoggle`` bench at carries of 32, 16, 8, 4 and 1 cells at every
+       corner (row ``dac_dither``), and the DCO level dithering across a
+       unary carry (row ``dco_dither_jitter``).
+   * - DR-11
+     - The DAC's LSB cells (W/L 0.42/0.5 at 0.93 V of gate drive) ran in
+       weak inversion, about 12 % sigma a cell, so a unary carry had a sigma
+       near 0.95 LSB and four or five of 31 carries a die were negative.
+     - serious
+     - Sources in strong inversion from one LSB cell of W/L 1.5/10, about
+       1.3 % sigma a cell and 0.1 LSB a carry.
+     - ``dac`` bench with 30 fixed-seed mismatch samples, worst DNL above
+       -0.5 LSB in every sample (row ``dac_mismatch_dnl``).
+   * - DR-12
+     - The bbpd bench stopped with a time step too small at every corner,
+       which voided the run, so three rows had no value. The cause was not
+       the static run named in the error but the divider stimulus: PWL
+       corners on a 2.5 ps grid met the simulator's step grid.
+     - moderate (bench)
+     - The divider edges come from behavioural sources with rounded corners
+       that set no breakpoints, and the polarity run times only the cycles
+       whose decision changes.
+     - ``bbpd`` bench: every row has a figure at every corner.
+       ``doc/notes/bbpd-bench-timestep.md``.
+   * - DR-13
+     - The first landing's CI took 85 of its 120 minutes, and the lock run
+       cost about 50 minutes a corner.
+     - serious (process)
+     - The full lock run at the typical corner only, bounded by 200 cycles,
+       with KLU (1.7 times faster), two DCO sweep runs, an acquisition gain
+       of 0.25 % and a dwell of 14 cycles. At slow and fast the
+       specification's two-run form: a settling run with the oscillator and
+       dividers behavioural, fitted to that corner's sweep, and short runs on
+       transistors alone started at the settled code.
+     - CI time in the closing record of each landing;
+       ``doc/notes/loop-runtime.md``.
+   * - DR-14
+     - ``divider_clock_duty`` read 54.12 % at band 0, code 1023 at typical.
+     - moderate
+     - Not the level restorer: ngspice's ``meas when`` misplaces a crossing
+       that falls between its ``td`` and the next time point. The sweep now
+       counts from the second crossing after ``td``. The duty over later
+       cycles is 50.75 %.
+     - ``dco`` bench row ``divider_clock_duty``.
+       ``doc/notes/outbuf-duty-top-band.md``.

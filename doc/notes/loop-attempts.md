@@ -66,3 +66,27 @@ balanced through the shift (runs of 3 to 7) and the integrator sat between
 562.5 and 565.6 from cycle 40 on, where attempt 2 had walked down by 8 LSB. A
 stiff vbp therefore looks like the right direction, provided the bias can still
 start in time.
+
+## Attempt 4: the start state repaired, first DAC
+
+The loop deck now starts from the preset state (loop-start-state.md), uses
+KLU, an acquisition gain Kp K / f of 0.25 %, a dwell of 14 and a lock window
+of 64, and stops at 200 cycles. The first DAC was still in place. Run as
+`signoff sim signoff/mikstrobeclock.toml loop --corner typical` (schematic):
+band 4, preset code 563.23, K = 91.4 kHz/LSB.
+
+The acquisition took the 0.5 ns start out within 11 cycles, and the phase
+error (reference against divider at half supply) settled at about +48 ps,
+which is the detector's own skew in that frame, and stayed flat from cycle 75
+to 200. The creep of attempts 1 and 2 was gone. The decisions however stayed
+biased towards early (about 70 % over most 16-cycle stretches in tracking,
+runs of up to 13), with the integrator walking down from 561.35 to 560.98,
+so no 64-cycle window was balanced and no lock flag rose by cycle 200. Power
+over the last 32 cycles was 6.93 mW.
+
+The same settings with the behavioural oscillator and dividers, fitted to the
+same corner's sweep, locked at cycle 163 at typical, slow and fast. The
+difference is the DCO: at the loop's tolerances the simulated ring frequency
+wanders by about 0.15 LSB from one 100 ns window to the next
+(loop-start-state.md), which is close to the tracking Kp of 0.21 LSB, and the
+first DAC's dithered transfer is not monotonic.
