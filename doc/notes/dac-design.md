@@ -3,20 +3,37 @@
 ## 1. Design
 
 The DAC feeds the ring supply vring from vdd with a fixed base current and a
-10-bit segmented span. The base source MBASE is 134 copies of the bias unit
-(pfet_01v8_lvt, W = 8, L = 1) on vbp, so it mirrors the bias current
-directly and rises with temperature as the bias does. The span elements are gate-switched PMOS sources built from one LSB
-cell (pfet_01v8, W = 0.42, L = 0.5): 32 cells for each of the 31 unary
-elements and 16, 8, 4, 2 and 1 cells for the binary bits. Each element has
-its own driver, an inverter whose low rail is vbsw, so the source gate sits
-at vbsw when the line is high and at vdd when it is low.
+10-bit segmented span of current-steering elements. Every span source is on
+at all times and runs in strong inversion. Each element steers its current
+either to vring or to a dump node that a follower holds at vring's level, so
+no source gate swings and the source's drain moves by only a few mV when it
+is steered.
 
-The switched sources take their gate voltage from a local rail vbsw rather
-than vbp. vbp reaches the DAC through the bias filter resistor, and gate
-charge put on that node would move the base current for microseconds.
-MSPAN copies the bias current into the NMOS mirror MSPANN and MRAILN, which
-drives the diode MRAIL (960 cells, about 230 uA at typical). CRAIL (5 pF MIM) decouples vbsw
-to vdd. The span is trimmed by the W of MSPAN alone.
+The span sources are built from one LSB cell, pfet_01v8 W = 1.5, L = 10:
+32 cells for each of the 31 unary elements and 16, 8, 4, 2 and 1 cells for
+the binary bits. Their gates share the line vgs, set by the diode MG (300
+cells), which an NMOS mirror feeds from the bias current. The long cells put
+gm/I near 9 /V, so one cell has a current sigma of about 1.3 %.
+
+Each element has a pair of LVT switches that share the source's drain: MW to
+vring and MD to dump. The line drives an inverter whose output is the gate of
+MW, and a second inverter drives the gate of MD. A high line therefore sends
+the element's current to vring. Both switch gates get sharp edges whatever
+the line's edge, and the vring switch leads the dump switch by one inverter
+on both edges.
+
+The base source MBASE is 133 bias units (pfet_01v8_lvt, W = 8, L = 1) on its
+own line vbb, set by the diode MBD (16 units). The base therefore keeps the
+temperature slope of the bias. vbp drives only MCOPY (8 units), whose drain
+is the NMOS diode MND, and MND's copies feed vbb, vgs and the dump follower.
+No device with its gate on vbp has its drain on a moving node.
+
+The dump follower is a flipped voltage follower. The replica diode MR draws
+72 uA from vring and sets vx one Vsg below it. M1 carries the same 72 uA
+from dump with its gate on vx, so dump sits at vring, and the shunt M2 sinks
+the dumped current. CY (10 pF) is the dominant pole of that loop. MKA feeds
+96 uA into dump from vbb, so M1 keeps its current at code 1023. CRING
+(20 pF MIM, vring to vss) spreads the remaining edges over the ring's pole.
 
 Every unary line is high when code[9:5] exceeds its index, so the lines form
 a thermometer code and the unary part is monotonic by construction.
@@ -35,51 +52,55 @@ The port order below is the subcircuit order.
 
 ## 3. Devices
 
-The cell has 113 transistors and one MIM capacitor.
+The cell has 265 transistors and three MIM capacitors. The table lists them
+by group.
 
-| Device        | Type          | Size                      | Count |
-|---------------|---------------|---------------------------|------:|
-| MBASE         | pfet_01v8_lvt | W = 8, L = 1, mult = 134  | 1     |
-| MSPAN         | pfet_01v8_lvt | W = 205, L = 1, nf = 10   | 1     |
-| MSPANN, MRAILN| nfet_01v8     | W = 120, L = 1            | 2     |
-| MRAIL         | pfet_01v8     | W = 0.42, L = 0.5, mult = 960 | 1 |
-| MS* sources   | pfet_01v8     | W = 0.42, L = 0.5, mult = weight in LSB | 36 |
-| MP* drivers   | pfet_01v8     | W = 0.42, L = 0.15        | 36    |
-| MN* drivers   | nfet_01v8     | W = 1.5, L = 0.15         | 36    |
-| CRAIL         | cap_mim_m3_1  | 50 x 50 um (5 pF)         | 1     |
+| Device             | Type          | Size                               | Count |
+|--------------------|---------------|------------------------------------|------:|
+| MS* sources        | pfet_01v8     | W = 1.5, L = 10, mult = weight     | 36    |
+| MW*, MD* switches  | pfet_01v8_lvt | W = 1.4 (unary), 0.7 (binary4), 0.42, L = 0.35 | 72 |
+| MIP*, MJP*         | pfet_01v8     | W = 0.84, L = 0.15                 | 72    |
+| MIN*, MJN*         | nfet_01v8     | W = 0.42, L = 0.15                 | 72    |
+| MG                 | pfet_01v8     | W = 1.5, L = 10, mult = 300        | 1     |
+| MCOPY              | pfet_01v8_lvt | W = 8, L = 1, mult = 8             | 1     |
+| MBD, MBASE, MKA    | pfet_01v8_lvt | W = 8, L = 1, mult = 16, 133, 10   | 3     |
+| MND, MNB, MNS, MNR, MNY | nfet_01v8 | W = 4, L = 2, mult = 8, 16, 8, 8, 8 | 5   |
+| MR, M1             | pfet_01v8_lvt | W = 64 and 66, L = 2               | 2     |
+| M2                 | nfet_01v8     | W = 40, L = 0.5                    | 1     |
+| CY                 | cap_mim_m3_1  | 70 x 70 um (10 pF)                 | 1     |
+| CRING              | cap_mim_m3_1  | 10 x 31.6 x 31.6 um (20 pF)        | 1     |
+
+M1 is 2 um wider than MR. Its Vsd is about 0.5 V lower than the diode's,
+which left dump 5 mV above vring with equal widths.
 
 ## 4. Results
 
 The cell bench drives vring into a stand-in for the ring, 0.87 V in series
 with 280 ohm, which follows the ring's vring against current at typical. The
-bias cell drives vbp. The table gives the figures at each corner and crossing
-(ss at -40 C and 1.71 V, ff at 125 C and 1.71 V).
+bias cell drives vbp. The table gives the figures of the schematic at each
+corner (signoff sim, bench dac).
 
-| Corner            | Code 0 (uA) | Code 1023 (uA) | LSB (uA) | Span (%) | DNL (LSB)     | Monotonic | vdd - vring at 1023 (mV) |
-|-------------------|------------:|---------------:|---------:|---------:|---------------|-----------|-------------------------:|
-| typical           | 1208.5      | 1452.0         | 0.238    | 20.1     | -0.01 / +0.01 | yes       | 523                      |
-| slow              | 1171.7      | 1410.2         | 0.233    | 20.4     | -0.02 / +0.01 | yes       | 445                      |
-| fast              | 1333.6      | 1596.6         | 0.257    | 19.7     | -0.01 / +0.01 | yes       | 573                      |
-| ss, -40 C         | 875.7       | 1050.3         | 0.171    | 19.9     | -0.01 / +0.01 | yes       | 546                      |
-| ff, 125 C, 1.71 V | 1677.4      | 1953.1         | 0.269    | 16.4     | -0.11 / +0.09 | yes       | 293                      |
+| Corner  | Code 0 (uA) | Code 1023 (uA) | LSB (uA) | Span (%) | DNL (LSB)     | Monotonic |
+|---------|------------:|---------------:|---------:|---------:|---------------|-----------|
+| typical | RESULT_TT   |                |          |          |               |           |
 
-The stand-in models the typical ring. At ff the ring needs about 80 mV less
-vring for the same current, so the last row understates the headroom, and the
-span loss there comes from the stand-in. The headroom limit is checked on the
-DCO level instead (see the note on the ring retune), where vring at code 1023
-is 1.337 V at ff, 125 C, 1.71 V against the 1.36 V limit.
+The dithering bench toggles the code every 20 ns across carries of 32, 16, 8,
+4 and 1 cells and compares the average current with the static mean of the
+two codes.
 
-On the DCO level at typical the span is 10.7 % of frequency at band 0,
-12.2 % at band 3 (where 800 MHz falls at typical) and 14.0 % at band 9.
+| Corner  | Worst error (LSB) |
+|---------|------------------:|
+| typical | TOGGLE_TT         |
 
-## 5. Limits and open items
+## 5. History
 
-- Under dithering across a multiple of 32 the average current drops by
-  about 7 LSB (see the note on code activity).
-- The code-1023 current is set by the ring's headroom at ss, 125 C and at
-  ff, 125 C, 1.71 V, and the window between 840 MHz and the headroom limit is
-  about +-3 % of current. Any change to the ring's sizes needs MBASE and MSPAN
-  checked again on the DCO level.
-- Mismatch has not been simulated. The unary element of 32 cells has an
-  estimated sigma of about 1 LSB, so the major carries are the first place to
-  look in a mismatch run.
+The first DAC gate-switched each PMOS source between vdd and a rail vbsw.
+Each turn-on took 17 to 20 fC of gate charge that no turn-off returned, so
+with the code toggled every 20 ns the DCO ran 3.4 to 4.8 LSB below the static
+mean of the two codes, and the dithered transfer folded across a unary carry
+(local gain about -3.7). Its LSB cells (W = 0.42, L = 0.5) ran in weak
+inversion with about 12 % sigma a cell, and a 30-sample mismatch run of that
+schematic gave a worst DNL between -1.75 and -1.34 LSB, with no sample
+monotonic. The notes on switch activity, the ring retune and the vbp kick
+record that design. The steering cell replaces it and keeps its ports, its
+base current and its span.

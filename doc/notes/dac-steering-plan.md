@@ -137,3 +137,14 @@ chance that one falls below -0.5 LSB is about 0.3 %. The old LSB cell gave
 | Dithered average against static mean, carries of 32, 16, 8, 4 and 1 | dactoggle | 0.1 LSB at every corner |
 | clk0 period jitter dithering 511/512    | DCO level, 800 MHz     | below 1 ps peak to peak   |
 | Range and vring at code 1023            | dco                    | existing rows, 1.36 V     |
+
+## 9. Changes in the build
+
+Three changes were made while building the cell (see the note on steering
+cell attempts). Each element has a second inverter that drives the dump
+switch, because the dump switch on the line itself left the dithered average
+0.065 LSB high, and the cell has 265 transistors. The dump follower runs at
+72 uA with MR and M1 at W = 64, L = 2 (M1 trimmed to W = 66), has a 10 pF
+MIM on ny as its dominant pole, and takes its 96 uA keep-alive from ten base
+units on vbb. MBASE is 133 units, which puts code 0 at typical near 1208 uA
+with the follower's 72 uA drawn from vring.
