@@ -103,7 +103,7 @@ vring_knee ring_knee vss 0.87
 * One LSB is 1.8e-4 of the current and the row must resolve 0.1 LSB, about
 * 2e-5. reltol is cut to 1e-5 and abstol to 1 pA, and the step is held at
 * 100 ps or less. Toggling between two equal codes on these settings reads
-* 0.011 LSB off the static value, which is the resolution of the figure.
+* about 0.01 LSB off the static value, which is the resolution of the figure.
 .options reltol=1e-5 abstol=1e-12 vntol=1e-8 method=trap
 
 .control
@@ -111,15 +111,20 @@ set num_threads=1
 * ==============================================================================
 * LSB from the end codes
 * ==============================================================================
+* A value carried from one analysis to the next passes through a string of
+* seven digits, 1 nA at this current. Each current is therefore kept as whole
+* uA and the remainder, which keeps 0.1 pA.
 alter @vcode[pulse] = [ 0 0 10n 100p 100p 19.9n 40n ]
 op
-let current = i(vmeas_ring)
-set current_0 = "$&current"
+let coarse = floor(i(vmeas_ring) * 1e6)
+let fine = i(vmeas_ring) * 1e6 - coarse
+set coarse_0 = "$&coarse"
+set fine_0 = "$&fine"
 alter @vcode[pulse] = [ 1023 1023 10n 100p 100p 19.9n 40n ]
 op
-let current = i(vmeas_ring)
-set current_1023 = "$&current"
-let lsb = ($current_1023 - $current_0) / 1023
+let coarse = floor(i(vmeas_ring) * 1e6)
+let fine = i(vmeas_ring) * 1e6 - coarse
+let lsb = ((coarse - $coarse_0) + (fine - $fine_0)) * 1e-6 / 1023
 set lsb = "$&lsb"
 
 * ==============================================================================
@@ -134,15 +139,21 @@ foreach low 511 527 519 515 512
   set high = "$&high"
   alter @vcode[pulse] = [ $high $high 10n 100p 100p 19.9n 40n ]
   op
-  let current = i(vmeas_ring)
-  set static_high = "$&current"
+  let coarse = floor(i(vmeas_ring) * 1e6)
+  let fine = i(vmeas_ring) * 1e6 - coarse
+  set coarse_high = "$&coarse"
+  set fine_high = "$&fine"
   alter @vcode[pulse] = [ $low $high 10n 100p 100p 19.9n 40n ]
   op
-  let current = i(vmeas_ring)
-  set static_low = "$&current"
+  let coarse = floor(i(vmeas_ring) * 1e6)
+  let fine = i(vmeas_ring) * 1e6 - coarse
+  set coarse_low = "$&coarse"
+  set fine_low = "$&fine"
   tran 10p 820n 0 100p
-  meas tran dithered avg i(vmeas_ring) from=620n to=820n
-  let error = (dithered - ($static_low + $static_high) / 2) / $lsb
+  meas tran average avg i(vmeas_ring) from=620n to=820n
+  let mean_coarse = ($coarse_low + $coarse_high) / 2
+  let mean_fine = ($fine_low + $fine_high) / 2
+  let error = ((average * 1e6 - mean_coarse) - mean_fine) * 1e-6 / $lsb
   echo "carry_$low error (LSB) $&error"
   let magnitude = abs(error)
   if magnitude > $worst

@@ -33,7 +33,7 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 | div2 | TSPC divide-by-2 |
 | div678 | Synchronous 6/7/8 counter, retimed by its own clock |
 | dco_core | Four stages of two main and two cross-coupled inverters, 5-bit MIM bank on each node |
-| dac | Base current and a 10-bit current DAC (31 unary and 5 binary elements) into vring |
+| dac | Base current and a 10-bit current-steering DAC (31 unary and 5 binary elements) into vring |
 | bias | Beta multiplier with start-up, temperature-compensating term and output filter |
 | outbuf | Level-restoring differential stage and inverter chain |
 | decap | MOS and MIM decoupling |

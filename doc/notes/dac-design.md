@@ -33,7 +33,8 @@ The dump follower is a flipped voltage follower. The replica diode MR draws
 from dump with its gate on vx, so dump sits at vring, and the shunt M2 sinks
 the dumped current. CY (10 pF) is the dominant pole of that loop. MKA feeds
 96 uA into dump from vbb, so M1 keeps its current at code 1023. CRING
-(20 pF MIM, vring to vss) spreads the remaining edges over the ring's pole.
+(5 pF MIM, vring to vss) spreads the remaining edges over a 1.4 ns pole with
+the ring.
 
 Every unary line is high when code[9:5] exceeds its index, so the lines form
 a thermometer code and the unary part is monotonic by construction.
@@ -68,7 +69,7 @@ by group.
 | MR, M1             | pfet_01v8_lvt | W = 64 and 66, L = 2               | 2     |
 | M2                 | nfet_01v8     | W = 40, L = 0.5                    | 1     |
 | CY                 | cap_mim_m3_1  | 70 x 70 um (10 pF)                 | 1     |
-| CRING              | cap_mim_m3_1  | 10 x 31.6 x 31.6 um (20 pF)        | 1     |
+| CRING              | cap_mim_m3_1  | 10 x 15.8 x 15.8 um (5 pF)         | 1     |
 
 M1 is 2 um wider than MR. Its Vsd is about 0.5 V lower than the diode's,
 which left dump 5 mV above vring with equal widths.
@@ -77,22 +78,58 @@ which left dump 5 mV above vring with equal widths.
 
 The cell bench drives vring into a stand-in for the ring, 0.87 V in series
 with 280 ohm, which follows the ring's vring against current at typical. The
-bias cell drives vbp. The table gives the figures of the schematic at each
-corner (signoff sim, bench dac).
+bias cell drives vbp. The table gives the schematic's figures at each corner
+(bench dac).
 
-| Corner  | Code 0 (uA) | Code 1023 (uA) | LSB (uA) | Span (%) | DNL (LSB)     | Monotonic |
-|---------|------------:|---------------:|---------:|---------:|---------------|-----------|
-| typical | RESULT_TT   |                |          |          |               |           |
+| Corner  | Code 0 (uA) | Code 1023 (uA) | LSB (uA) | Span (%) | DNL (LSB)       | Monotonic | vdd - vring at 1023 (mV) |
+|---------|------------:|---------------:|---------:|---------:|-----------------|-----------|-------------------------:|
+| typical | 1207.8      | 1451.5         | 0.2382   | 20.18    | -0.006 / +0.003 | yes       | 524                      |
+| slow    | 1160.8      | 1395.5         | 0.2294   | 20.22    | -0.018 / +0.009 | yes       | 449                      |
+| fast    | 1352.3      | 1620.6         | 0.2623   | 19.85    | -0.004 / +0.002 | yes       | 566                      |
 
-The dithering bench toggles the code every 20 ns across carries of 32, 16, 8,
-4 and 1 cells and compares the average current with the static mean of the
-two codes.
+In 30 mismatch samples at typical the worst DNL of each sample lies between
+-0.265 and -0.070 LSB (sigma 0.061 LSB), and the largest between +0.031 and
++0.283 LSB. Every sample is monotonic. The old cell gave -1.75 to -1.34 LSB
+on the same run.
 
-| Corner  | Worst error (LSB) |
-|---------|------------------:|
-| typical | TOGGLE_TT         |
+On the DCO level (bias, DAC, ring and buffers, schematic) the corners that
+set the range and the headroom give the figures below, at band 0 and code
+1023 and at band 31 and code 0.
 
-## 5. History
+| Condition          | Band 0, code 1023 (MHz) | vring (V) | Limit (V) | Band 31, code 0 (MHz) |
+|--------------------|------------------------:|----------:|----------:|----------------------:|
+| ss, 125 C, 1.71 V  | 856.0                   | 1.312     | 1.36      | 250.4                 |
+| ff, 125 C, 1.71 V  | 1061.8                  | 1.337     | 1.36      | 401.7                 |
+
+The dithering bench (dactoggle) toggles the code every 20 ns across carries
+of 32, 16, 8, 4 and 1 cells and compares the average current with the static
+mean of the two codes. Its resolution is about 0.01 LSB, and the figures
+below were read in steps of 0.004 LSB (signoff sim, schematic).
+
+| Corner  | 511/512 | 527/528 | 519/520 | 515/516 | 512/513 | Worst (LSB) |
+|---------|--------:|--------:|--------:|--------:|--------:|------------:|
+| typical | -0.017  | +0.004  | +0.029  | +0.021  | +0.013  | 0.029       |
+| slow    | -0.061  | -0.031  | +0.009  | +0.026  | +0.026  | 0.061       |
+| fast    | +0.023  | +0.015  | +0.023  | +0.023  | +0.019  | 0.023       |
+
+## 5. Limits and open items
+
+- A step of vring moves the base source's drain, and its gate-drain
+  capacitance (about 0.3 pF) kicks vbb, which recovers through MBD in about
+  3 ns. The current error integrates to about 0.75 ns of delay on each code
+  step. vgs carries about 100 pF of gate and moves by well under 0.1 %.
+- The base and the span now reach vbp's current through an NMOS mirror and a
+  second PMOS diode, whose noise the bias filter does not see. The noise
+  budget of the loop model should take the DAC's current noise from this
+  cell again.
+- The sources take about 15000 um2 and CY about 4900 um2.
+- At ss, 125 C and ff, 125 C, 1.71 V the sources are at the edge of
+  saturation at code 1023, and the local gain there is a few percent below
+  the mean. The DCO-level figures above include it.
+- The cell has 265 transistors against 113 before, so the transistor loop
+  grows by about 150 devices.
+
+## 6. History
 
 The first DAC gate-switched each PMOS source between vdd and a rail vbsw.
 Each turn-on took 17 to 20 fC of gate charge that no turn-off returned, so

@@ -41,3 +41,13 @@ line's edge time. A second inverter per element now drives the dump switch,
 so both switch gates switch from sharp edges one inverter apart. With it the
 error read 0.004 LSB, within the bench's resolution of 0.011 LSB. It costs
 72 transistors, and the cell went from the planned 193 to 265.
+
+## 4. Vring capacitor of 20 pF
+
+With 20 pF on vring (5.6 ns with the ring) the DCO sweep read 780.6 MHz at
+band 0, code 1023, at ss, 125 C, 1.71 V, and vring 1.284 V, against
+856.0 MHz and 1.312 V with 5 pF. Each setting of the sweep starts from an
+operating point with the ring nodes preset and measures from 7 ns on, and at
+5.6 ns vring had not yet settled. The 20 pF run of the dithering bench read
+0.029, 0.061 and 0.023 LSB at typical, slow and fast (signoff sim, schematic).
+CRING is now 5 pF (1.4 ns).

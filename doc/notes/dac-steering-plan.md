@@ -147,4 +147,5 @@ switch, because the dump switch on the line itself left the dithered average
 72 uA with MR and M1 at W = 64, L = 2 (M1 trimmed to W = 66), has a 10 pF
 MIM on ny as its dominant pole, and takes its 96 uA keep-alive from ten base
 units on vbb. MBASE is 133 units, which puts code 0 at typical near 1208 uA
-with the follower's 72 uA drawn from vring.
+with the follower's 72 uA drawn from vring. CRING is 5 pF, not 20 pF, so that
+vring settles within the DCO sweep's 7 ns window.
