@@ -103,7 +103,7 @@ vring_knee ring_knee vss 0.87
 * One LSB is 1.8e-4 of the current and the row must resolve 0.1 LSB, about
 * 2e-5. reltol is cut to 1e-5 and abstol to 1 pA, and the step is held at
 * 100 ps or less. Toggling between two equal codes on these settings reads
-* about 0.01 LSB off the static value, which is the resolution of the figure.
+* about 0.002 LSB off the static value, which is the resolution of the figure.
 .options reltol=1e-5 abstol=1e-12 vntol=1e-8 method=trap
 
 .control

@@ -122,6 +122,11 @@ below were read in steps of 0.004 LSB (signoff sim, schematic).
   second PMOS diode, whose noise the bias filter does not see. The noise
   budget of the loop model should take the DAC's current noise from this
   cell again.
+- In the 30 mismatch samples the code-0 current has a sigma of 73 uA (6 %),
+  against 45 uA for the old cell, whose base sat on vbp. The copy MCOPY
+  (8 units) and the diode MBD (16 units) add about 2.5 % between them. The
+  range at ss, 125 C is 2 % in frequency above 840 MHz, so the range rows
+  should be checked under mismatch, and larger copies considered.
 - The sources take about 15000 um2 and CY about 4900 um2.
 - At ss, 125 C and ff, 125 C, 1.71 V the sources are at the edge of
   saturation at code 1023, and the local gain there is a few percent below
