@@ -39,6 +39,7 @@ MEASURE_CYCLES = 32
 RUN_CYCLES = 200              # bound of the full run; it stops 33 cycles after the lock flag or a loss
 SETTLING_CYCLES = 400         # bound of the behavioural settling run
 SHORT_CYCLES = 10             # transistor cycles started in lock
+OFFSET_CYCLES = 6             # zero-gain run that finds the code for the target on transistors
 SHORT_ERROR_PS = 150.0        # start error of the short runs, each sign, well past the detector's own skew
 VRING_LAG_NS = 6.0            # vring pole of the ring and its capacitance, for the behavioural oscillator
 PERIOD_NS = 1e9 / REFERENCE_HZ
@@ -128,6 +129,21 @@ def settling_run(corner, folder, presets, table, band):
     return trace, rise, held
 
 
+def code_offset(corner, folder, library, band, integrator, vring, gain):
+    """LSB by which the whole transistor loop at this code runs above the target."""
+    presets = logic_presets(band, NSEL, integrator, 0, 0, 0, 8, LOCK_WINDOW, LOSS_RUN)
+    logic = compile_logic(folder, presets)
+    run_ngspice(folder, "offset", loop_deck(corner, library, logic.name, presets, 10.0, vring,
+                                            10.0 + OFFSET_CYCLES * PERIOD_NS))
+    waves = read_waves(folder / "waves.txt", LOOP_WAVES)
+    divider = rising(waves, "div_p", corner.vdd / 2)
+    divider = divider[divider > 10e-9 + PERIOD_NS * 1e-9]
+    if len(divider) < 3:
+        raise SimulationError("offset run gave %d divider edges" % len(divider))
+    clock = DIVIDE * (len(divider) - 1) / (divider[-1] - divider[0])
+    return (clock - TARGET_HZ) / gain
+
+
 def short_run(corner, folder, library, presets, vring, error_ps):
     def build(logic_name, deck_presets, delay, stop, after=None):
         return loop_deck(corner, library, logic_name, deck_presets, delay, vring, stop, after)
@@ -194,6 +210,13 @@ def main():
     print("settle_locked = %d" % (1 if held else 0))
     print("settle_lock_cycle = %d" % (-1 if rise is None else rise))
     print("settle_final_code = %.3f" % trace["integrator"][-1])
+
+    # The whole transistor loop runs a few LSB away from the sweep that the
+    # behavioural oscillator was fitted to, so a zero-gain run at the settled
+    # code measures that offset and the short runs start at the corrected code.
+    offset = code_offset(corner, folder / "offset", library, band, settled, vring, gain)
+    settled = int(round(settled - offset * (1 << FRACTION_BITS)))
+    print("short_code_offset_lsb = %.3f" % offset)
 
     # short transistor runs in the tracking gear, one each side of lock
     tracking = logic_presets(band, NSEL, settled, kp_track, kp_track, ki_track, 1, LOCK_WINDOW, LOSS_RUN)

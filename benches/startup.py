@@ -27,10 +27,10 @@ WINDOW_NS = 100.0
 WINDOWS = 9
 
 # At the loop's own tolerances the ring's simulated frequency wanders by about
-# 0.15 LSB from one 100 ns window to the next, which is numerical; a tenth of
-# the relative tolerance and a 10 ps step bring it below 0.03 LSB.
-TIGHT_OPTIONS = ".options klu method=trap xtrtol=7 reltol=2e-4 vntol=1e-5 abstol=1e-11"
-TIGHT_STEP_PS = 10.0
+# 0.15 LSB from one 100 ns window to the next, which is numerical. A quarter of
+# the relative tolerance removes it on the DCO level at 1.8 times the CPU time.
+TIGHT_OPTIONS = ".options klu method=trap xtrtol=7 reltol=5e-4 vntol=1e-4 abstol=1e-10"
+TIGHT_STEP_PS = 25.0
 
 
 def main():

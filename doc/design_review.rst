@@ -251,3 +251,76 @@ the failing case, its severity, the fix, and the run or test that covers it.
        cycles is 50.75 %.
      - ``dco`` bench row ``divider_clock_duty``.
        ``doc/notes/outbuf-duty-top-band.md``.
+
+5. Review of the current-steering DAC plan
+------------------------------------------
+
+The plan of the current-steering DAC (``doc/notes/dac-steering-plan.md``)
+went to a reviewer who had no part in it and read only the specification and
+the plan. The reviewer worked the cases through short ngspice runs of single
+devices and small circuits with the kit's models at the five corners and
+crossings, and reported six findings. The table gives each with the fix in
+the built cell (``doc/notes/dac-steering-attempts.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DAC-1
+     - The dump follower has no dominant pole. Loaded with its switches and
+       the off elements' common nodes, a 1 nA step at code 0 grew into a
+       1.2 V limit cycle.
+     - serious
+     - A 10 pF MIM capacitor on the follower's gate node as the dominant
+       pole, and the follower current raised from 9 to 72 uA. An 8 uA step
+       into dump settles within about 20 ns.
+     - ``dactoggle`` bench at every corner, which reads the dithered average
+       with the follower in the loop.
+   * - DAC-2
+     - The dump level sat 4 to 33 mV above vring and moved with code,
+       because the replica and the follower work at different
+       drain-source voltages and the 8/4 replica left its mirror in triode
+       at the cold crossing.
+     - serious
+     - Replica and follower at W/L 64/2 and 66/2, so dump sits within about
+       1 mV of vring at code 511 at typical and slow.
+     - ``dactoggle`` bench; the offset's share was measured at 0.0077 LSB a
+       mV.
+   * - DAC-3
+     - With the dump switch driven from the line and the vring switch from
+       one inverter, the element stays on 30 to 62 ps longer than the line,
+       and the 511/512 carry read 0.047 to 0.098 LSB above the static mean
+       with the dump at vring, over 0.1 LSB with the dump offset.
+     - serious
+     - Each switch gate has its own inverter, so both switch from sharp
+       edges one inverter apart. The carry read 0.004 LSB with the dump at
+       vring.
+     - ``dactoggle`` bench, row ``dac_dither_error``.
+   * - DAC-4
+     - In the kit's device subcircuits ``mult`` scales only the mismatch
+       term, so weights written with ``mult`` alone carry one unit's current.
+     - moderate
+     - The kit's xschem symbols write both ``mult`` and ``m``; every weighted
+       device in the netlist carries both.
+     - ``dac`` bench transfer (LSB 0.238 uA at typical) and its 30 mismatch
+       samples.
+   * - DAC-5
+     - The source gate line holds about 113 pF and settles in about 3.7 us
+       from a cold start, which the plan did not state.
+     - minor
+     - Recorded for the start-up sequencer, which is not built yet. The loop
+       decks start from the running state.
+     - Not built yet (sequencer and the model's cold start).
+   * - DAC-6
+     - The plan's mismatch yield was 0.3 %; the worked figure is 0.09 % at
+       typical and 1.4 % at -40 C.
+     - minor
+     - The figure is corrected in the design note. The mismatch run is made
+       at typical, as the sign-off configuration draws samples there.
+     - ``dac`` bench row ``dac_dnl_mismatch`` (30 samples at typical). The
+       cold mismatch run is not made.

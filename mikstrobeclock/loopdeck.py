@@ -82,9 +82,14 @@ def find_operating_point(corner, library, target, folder):
     frequency = parse_sweep(log, scan)[0]
     band = nearest_band({b: frequency[(b, c)] for b, c in scan}, target)
 
+    # The second run starts vring at the level the scan found near that band,
+    # because a start far from it leaves a tail in the DAC's gate lines.
+    scanned = parse_vring(log, scan)
+    nearest = min(SCAN_BANDS, key=lambda b: abs(b - band))
     bands = [b for b in (band - 1, band, band + 1) if 0 <= b <= 31]
     settings = [(b, code) for b in bands for code in GAIN_CODES]
-    log = run_ngspice(folder, "gain", sweep_deck(corner, library, settings))
+    log = run_ngspice(folder, "gain", sweep_deck(corner, library, settings,
+                                                 vring_guess=scanned[(nearest, SCAN_CODE)]))
     table = parse_sweep(log, settings)[0]
     levels = parse_vring(log, settings)
     return pick_setting(table, levels, bands, target) + (table,)
