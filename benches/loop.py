@@ -32,8 +32,8 @@ DIVIDE = 16
 PHASE_ERROR_NS = 0.5          # reference edge after the divider edge
 ACQUISITION_GAIN = 2.5e-3     # Kp K / f, 50 ps of phase a cycle against the 0.5 ns start
 TRACKING_GAIN = 2.4e-5        # Kp K / f
-DWELL = 14                    # gear length; 8 leaves the integrator behind after a 0.5 ns start
-LOCK_WINDOW = 64
+DWELL = 16                    # gear length; 8 leaves the integrator behind after a 0.5 ns start
+LOCK_WINDOW = 32              # balanced-decision window of the lock flag, at most 8 of 32 one way
 LOSS_RUN = 96
 MEASURE_CYCLES = 32
 RUN_CYCLES = 200              # bound of the full run; it stops 33 cycles after the lock flag or a loss
@@ -65,7 +65,7 @@ def aligned_delay(corner, folder, build_deck, presets, error_ns, names=LOOP_WAVE
     first_delay = 10.0
     still = dict(presets, KP_ACQ=0, KP_TRACK=0, KI_TRACK=0)
     logic = compile_logic(folder, still)
-    run_ngspice(folder, "open", build_deck(logic.name, still, first_delay, 6 * PERIOD_NS))
+    run_ngspice(folder, "open", build_deck(logic.name, still, first_delay, first_delay + 4 * PERIOD_NS))
     waves = read_waves(folder / "waves.txt", names)
     reference = rising(waves, "ref_clk", corner.vdd / 2)
     divider = rising(waves, "div_p", corner.vdd / 2)

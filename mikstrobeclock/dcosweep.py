@@ -53,8 +53,8 @@ def port_list():
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def sweep_deck(corner, library, settings, stop_ns=30.0, start_ns=7.0, step_ps=STEP_PS,
-               cycles=3, duty_settings=(), vring_guess=VRING_GUESS):
+def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=STEP_PS,
+               cycles=2, duty_settings=(), vring_guess=VRING_GUESS):
     """One deck stepping (band, code) settings; prints f_<band>_<code> in Hz and vr_<band>_<code> in V.
 
     vring and the ring nodes start near their running state (vring_guess),
