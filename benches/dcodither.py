@@ -32,7 +32,8 @@ def driver(name, node, level_low, level_high, vdd, start_ns):
     if level_low == level_high:
         return ["v%s %s_source 0 %g" % (name, node, vdd if level_low else 0.0),
                 "r%s %s_source %s 1k" % (name, node, node)]
-    first, second = (0.0, vdd) if level_low else (vdd, 0.0)
+    first = vdd if level_low else 0.0
+    second = vdd if level_high else 0.0
     # the pulse feeds two inverters in series, so the line follows the pulse
     return ["v%s %s_pulse 0 pulse(%g %g %gn 100p 100p %gn %gn)"
             % (name, node, first, second, start_ns, TOGGLE_NS - 0.1, 2 * TOGGLE_NS),
@@ -94,7 +95,7 @@ def main():
     library = cell_library(corner, DCO_CELLS)
     deck, start_ns, stop_ns = dither_deck(corner, library)
     run_ngspice(corner.folder, "dcodither", deck)
-    trace = read_wrdata(corner.folder / "clk0.txt")["v(clk0)"]
+    trace = read_wrdata(corner.folder / "clk0.txt", names=["clk0"])["clk0"]
     edges = zero_crossings(trace.time, trace.value, corner.vdd / 2, "rising")
 
     # windows: static code, then dithering, each from the first whole period
