@@ -94,22 +94,27 @@ on the same run.
 
 On the DCO level (bias, DAC, ring and buffers, schematic) the corners that
 set the range and the headroom give the figures below, at band 0 and code
-1023 and at band 31 and code 0.
+1023 and at band 31 and code 0. The typical row is from the dco bench, where
+the least band overlap is 4.81 %; the others are plain runs of the same
+sweep deck.
 
 | Condition          | Band 0, code 1023 (MHz) | vring (V) | Limit (V) | Band 31, code 0 (MHz) |
 |--------------------|------------------------:|----------:|----------:|----------------------:|
+| tt, 27 C, 1.80 V   | 1026.6                  |           | 1.45      | 299.4                 |
 | ss, 125 C, 1.71 V  | 856.0                   | 1.312     | 1.36      | 250.4                 |
 | ff, 125 C, 1.71 V  | 1061.8                  | 1.337     | 1.36      | 401.7                 |
 
 The dithering bench (dactoggle) toggles the code every 20 ns across carries
 of 32, 16, 8, 4 and 1 cells and compares the average current with the static
-mean of the two codes. Its resolution is about 0.01 LSB, and the figures
-below were read in steps of 0.004 LSB (signoff sim, schematic).
+mean of the two codes. Toggling between two equal codes reads 0.002 LSB.
+The fast row was read with an earlier version of the deck that rounded each
+current to 1 nA (steps of 0.004 LSB), the others at full resolution
+(signoff sim, schematic).
 
 | Corner  | 511/512 | 527/528 | 519/520 | 515/516 | 512/513 | Worst (LSB) |
 |---------|--------:|--------:|--------:|--------:|--------:|------------:|
-| typical | -0.017  | +0.004  | +0.029  | +0.021  | +0.013  | 0.029       |
-| slow    | -0.061  | -0.031  | +0.009  | +0.026  | +0.026  | 0.061       |
+| typical | -0.005  | +0.009  | +0.016  | +0.020  | +0.011  | 0.020       |
+| slow    | -0.064  | -0.018  | +0.002  | +0.011  | +0.006  | 0.064       |
 | fast    | +0.023  | +0.015  | +0.023  | +0.023  | +0.019  | 0.023       |
 
 ## 5. Limits and open items
