@@ -95,7 +95,8 @@ on the same run.
 On the DCO level (bias, DAC, ring and buffers, schematic) the corners that
 set the range and the headroom give the figures below, at band 0 and code
 1023 and at band 31 and code 0. The typical row is from the dco bench, where
-the least band overlap is 4.81 %; the others are plain runs of the same
+the least band overlap is 4.81 %, and the ss row agrees with the dco bench at
+slow (856.01 MHz, overlap 4.58 %). The ff row is a plain run of the same
 sweep deck.
 
 | Condition          | Band 0, code 1023 (MHz) | vring (V) | Limit (V) | Band 31, code 0 (MHz) |
@@ -117,6 +118,11 @@ current to 1 nA (steps of 0.004 LSB), the others at full resolution
 | slow    | -0.064  | -0.018  | +0.002  | +0.011  | +0.006  | 0.064       |
 | fast    | +0.023  | +0.015  | +0.023  | +0.023  | +0.019  | 0.023       |
 
+With the code toggled between 511 and 512 every 20 ns at band 4 (797.8 MHz,
+typical), clk0's period jitter is 0.239 ps peak to peak, against 0.031 ps
+with the code held (bench dcodither, schematic, noiseless, so deterministic
+jitter only). Most of it is the 0.16 ps period step of one LSB.
+
 ## 5. Limits and open items
 
 - A step of vring moves the base source's drain, and its gate-drain
@@ -137,7 +143,8 @@ current to 1 nA (steps of 0.004 LSB), the others at full resolution
   saturation at code 1023, and the local gain there is a few percent below
   the mean. The DCO-level figures above include it.
 - The cell has 265 transistors against 113 before, so the transistor loop
-  grows by about 150 devices.
+  grows by about 150 devices. The DCO sweep at slow took 14.5 minutes and
+  at fast more than 20, so the dco bench now has 40 minutes.
 
 ## 6. History
 
