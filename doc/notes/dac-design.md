@@ -94,23 +94,32 @@ on the same run.
 
 On the DCO level (bias, DAC, ring and buffers, schematic) the corners that
 set the range and the headroom give the figures below, at band 0 and code
-1023 and at band 31 and code 0.
+1023 and at band 31 and code 0. The typical row is from the dco bench, where
+the least band overlap is 4.81 %, and the ss row agrees with the dco bench at
+slow (856.01 MHz, overlap 4.58 %). The ff row is a plain run of the same
+sweep deck.
 
 | Condition          | Band 0, code 1023 (MHz) | vring (V) | Limit (V) | Band 31, code 0 (MHz) |
 |--------------------|------------------------:|----------:|----------:|----------------------:|
+| tt, 27 C, 1.80 V   | 1026.6                  |           | 1.45      | 299.4                 |
 | ss, 125 C, 1.71 V  | 856.0                   | 1.312     | 1.36      | 250.4                 |
 | ff, 125 C, 1.71 V  | 1061.8                  | 1.337     | 1.36      | 401.7                 |
 
 The dithering bench (dactoggle) toggles the code every 20 ns across carries
 of 32, 16, 8, 4 and 1 cells and compares the average current with the static
-mean of the two codes. Its resolution is about 0.01 LSB, and the figures
-below were read in steps of 0.004 LSB (signoff sim, schematic).
+mean of the two codes. Toggling between two equal codes reads 0.002 LSB
+(signoff sim, schematic).
 
 | Corner  | 511/512 | 527/528 | 519/520 | 515/516 | 512/513 | Worst (LSB) |
 |---------|--------:|--------:|--------:|--------:|--------:|------------:|
-| typical | -0.017  | +0.004  | +0.029  | +0.021  | +0.013  | 0.029       |
-| slow    | -0.061  | -0.031  | +0.009  | +0.026  | +0.026  | 0.061       |
-| fast    | +0.023  | +0.015  | +0.023  | +0.023  | +0.019  | 0.023       |
+| typical | -0.005  | +0.009  | +0.016  | +0.020  | +0.011  | 0.020       |
+| slow    | -0.064  | -0.018  | +0.002  | +0.011  | +0.006  | 0.064       |
+| fast    | +0.026  | +0.027  | +0.030  | +0.028  | +0.014  | 0.030       |
+
+With the code toggled between 511 and 512 every 20 ns at band 4 (797.8 MHz,
+typical), clk0's period jitter is 0.239 ps peak to peak, against 0.031 ps
+with the code held (bench dcodither, schematic, noiseless, so deterministic
+jitter only). Most of it is the 0.16 ps period step of one LSB.
 
 ## 5. Limits and open items
 
@@ -132,7 +141,8 @@ below were read in steps of 0.004 LSB (signoff sim, schematic).
   saturation at code 1023, and the local gain there is a few percent below
   the mean. The DCO-level figures above include it.
 - The cell has 265 transistors against 113 before, so the transistor loop
-  grows by about 150 devices.
+  grows by about 150 devices. The DCO sweep at slow took 14.5 minutes and
+  at fast more than 20, so the dco bench now has 40 minutes.
 
 ## 6. History
 
