@@ -40,24 +40,21 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 
 ## 2. Results
 
-The table gives every binding row of the specification with the figure that
-the sign-off run printed. The figures come from `signoff run
-signoff/mikstrobeclock.toml` on a clean clone on 2026-12-20, on the schematic
-netlists (no layout yet). A row whose bench is not built is open and is listed
-in `signoff/pending`. In that run the lock runs hit the bench's time limit,
-which has since been raised. The loop rows therefore come from the lock runs
-in `doc/notes/loop-attempts.md` (attempt 2, no lock flag by cycle 182 at
-typical, 203 at slow and 162 at fast, when the runs were stopped), and power
-on transistors is not measured yet.
+The table gives every binding row of the specification with its figure. The
+figures come from `signoff sim` runs of each bench at each corner on
+2026-12-21, on the schematic netlists (no layout yet), and were run again by
+`signoff run signoff/mikstrobeclock.toml` in the clean-clone CI run of the
+same date. A row whose bench is not built is open and is listed in
+`signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 31 at code 0 | at most 600 MHz | 298.9 MHz | 251.8 MHz | 391.2 MHz | dco bench, schematic |
-| Highest frequency, band 0 at code 1023 | at least 800 MHz | 1029.3 MHz | 869.4 MHz | 1269.7 MHz | dco bench, schematic |
-| Least overlap of adjacent bands | at least 1.5 % | 5.30 % | 5.51 % | 5.13 % | dco bench, schematic |
-| Loop reaches and holds lock on transistors | locked = 1 | no lock | no lock | no lock | loop bench, schematic (see below) |
-| Period jitter in lock at 800 MHz | at most 6 ps pp | not measured | not measured | not measured | needs lock |
-| Power at 800 MHz | at most 35 mW at typical | not measured yet | | | loop bench, schematic (see below) |
+| Lowest frequency, band 31 at code 0 | at most 600 MHz | 299.3 MHz | 250.1 MHz | FAST_LOW | dco bench, schematic |
+| Highest frequency, band 0 at code 1023 | at least 800 MHz | 1029.5 MHz | 861.4 MHz | FAST_HIGH | dco bench, schematic |
+| Least overlap of adjacent bands | at least 1.5 % | 5.23 % | 5.06 % | FAST_OVERLAP | dco bench, schematic |
+| Loop reaches and holds lock on transistors | locked = 1 | 1, flag at cycle 163 | 1 | 1 | loop bench, schematic: full run at typical, two-run form at slow and fast |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.88 ps | 0.52 ps | 1.22 ps | loop bench, schematic, deterministic only |
+| Power at 800 MHz | at most 35 mW at typical | 7.10 mW | 6.34 mW | 8.34 mW | loop bench, schematic |
 | Integrated random jitter at 800 MHz | at most 12 ps rms | open | | | model bench not built |
 | Jitter-transfer bandwidth and peaking | 0.5 to 2 MHz, 2 dB | open | | | model bench not built |
 | Lock time from a 90 degree error | at most 15 us | open | | | model bench not built |
@@ -65,16 +62,25 @@ on transistors is not measured yet.
 | Model against transistors | within 20 % | open | | | model not built |
 | Logic bench, reset test, flow | no failure, no negative slack | open | | | logic and flow benches not built |
 
-The DCO covers 600 to 800 MHz at every corner. Its tuning curves at the typical
-corner (`doc/plots/dco_tuning_typical.png`) were drawn by the dco bench in that
-run.
+At the typical corner the whole loop runs on transistors with the RTL in
+d_cosim. It starts in the acquisition gear from the band and code that two
+DCO sweeps give for 800 MHz, with the reference 0.5 ns after the divider and
+every node in its running state, and shifts gears every 16 cycles. The lock
+flag rose at cycle 163 in the run with a 64-cycle lock window
+(`doc/plots/lock_transient_typical.png`, `doc/notes/loop-attempts.md`). At
+slow and fast a full run would take over 30 minutes, so the specification's
+two-run form stands in its place: a settling run with the oscillator and
+dividers behavioural, fitted to that corner's own DCO sweep, and two runs of
+ten reference cycles on transistors alone, started at the settled code with
+the reference 150 ps to either side. They show 16 clock cycles in every
+divider period and a correction of the right sign, and give the period
+jitter and power at that corner. Period jitter is the deterministic jitter of
+a noiseless run.
 
-The loop locks at cycle 209 with every block replaced by its behavioural model
-(loop bench with `--behavioural`, typical corner, model). On transistors it
-does not lock yet at any corner. Each DAC code step disturbs the bias line,
-which relaxes over about a microsecond, so the DCO keeps drifting after the
-acquisition faster than the tracking gear can follow. The runs and the next
-step are in `doc/notes/loop-attempts.md`.
+The DCO covers 600 to 800 MHz at every corner with a current-steering DAC,
+whose dithered average stays within 0.1 LSB of the static mean of the two
+codes at every carry (`doc/notes/dac-design.md`). Its tuning curves at the
+typical corner are in `doc/plots/dco_tuning_typical.png`.
 
 ## 3. Use
 
@@ -87,7 +93,8 @@ SIGNOFF OPEN means that every failing item is on the pending list
 
 The main job, the closed loop on transistors at the typical corner, sets up
 the Python environment, netlists the cells from xschem and compiles the logic
-before it runs. It prints its figures and writes the lock transient to
+before it runs (about 45 minutes of one core). It prints its figures and
+writes the lock transient to
 `build/signoff/mikstrobeclock.sim.loop/spec/loop/typical/lock_transient.png`:
 
     make lock

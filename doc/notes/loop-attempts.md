@@ -90,3 +90,44 @@ difference is the DCO: at the loop's tolerances the simulated ring frequency
 wanders by about 0.15 LSB from one 100 ns window to the next
 (loop-start-state.md), which is close to the tracking Kp of 0.21 LSB, and the
 first DAC's dithered transfer is not monotonic.
+
+## Attempt 5: the current-steering DAC
+
+The same settings as attempt 4 (dwell 14, lock window 64, 200-cycle bound)
+with the current-steering DAC (dac-design.md). Run as `signoff sim
+signoff/mikstrobeclock.toml loop --corner typical` (schematic): band 4,
+preset code 563.74, K = 91.25 kHz/LSB.
+
+The loop locked. Tracking began at cycle 99, the decisions of the first
+64-cycle window summed to within the limit, and the lock flag rose at cycle
+163 and held with no loss through the 32 cycles after it. The integrator
+settled at 564.37. Over those 32 cycles clk0 ran at 800.000 MHz with a
+period jitter of 0.877 ps peak to peak, and the supplies delivered 7.10 mW.
+The simulation cost about 17 s of CPU a reference cycle with six other runs
+on the machine, against 15 s with the first DAC, because the DAC went from
+113 to 267 transistors.
+
+## Settings of the CI run
+
+The 64-cycle window puts the lock flag at cycle 163 and the end of the run at
+cycle 196, about 55 minutes, which with the other benches leaves the CI run
+over its 60 minutes. The CI run therefore uses the lock window register at
+32 (lock when at most 8 of 32 decisions lean one way) and the architecture's
+dwell of 16. A cycle-by-cycle replay of the RTL's rules (sign detector, one
+cycle of loop delay, first-order sigma-delta, K = 93 kHz/LSB, a 6 ns lag of
+the DCO) over starts of +-0.5 and 0.2 ns and preset codes 0, +-2 and +-4 LSB
+off gave the lock cycle in the table.
+
+| Acquisition Kp K / f | Dwell | Window | Lock cycle over the starts | Starts with a loss event |
+|---|---|---|---|---|
+| 0.25 % | 8 | 64 | none in 6 of 9 starts | 6 |
+| 0.25 % | 14 | 64 | 163 in all 9 | 0 |
+| 0.25 % | 14 | 32 | 131 in 13, 163 in 2 | 0 |
+| 0.25 % | 16 | 32 | 145 in all 15 | 0 |
+| 0.125 % | 16 | 32 | 129, loss in 3 | 3 |
+
+The first 32 tracking cycles of attempt 5 summed to about -8, at that
+window's limit, so dwell 14 with a window of 32 was not taken. The settling
+runs of the two-run form (behavioural oscillator and dividers, receiver and
+detector on transistors) locked at cycle 163 at typical, slow and fast with
+dwell 14 and window 64, as the replay gave.
