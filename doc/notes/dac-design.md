@@ -96,14 +96,16 @@ On the DCO level (bias, DAC, ring and buffers, schematic) the corners that
 set the range and the headroom give the figures below, at band 0 and code
 1023 and at band 31 and code 0. The typical row is from the dco bench, where
 the least band overlap is 4.81 %, and the ss row agrees with the dco bench at
-slow (856.01 MHz, overlap 4.58 %). The ff row is a plain run of the same
-sweep deck.
+slow (856.01 MHz, overlap 4.58 %). The ff, -40 C row is the dco bench at
+fast (overlap 4.76 %), and the ff, 125 C row a plain run of the same sweep
+deck.
 
 | Condition          | Band 0, code 1023 (MHz) | vring (V) | Limit (V) | Band 31, code 0 (MHz) |
 |--------------------|------------------------:|----------:|----------:|----------------------:|
 | tt, 27 C, 1.80 V   | 1026.6                  |           | 1.45      | 299.4                 |
 | ss, 125 C, 1.71 V  | 856.0                   | 1.312     | 1.36      | 250.4                 |
 | ff, 125 C, 1.71 V  | 1061.8                  | 1.337     | 1.36      | 401.7                 |
+| ff, -40 C, 1.89 V  | 1281.1                  |           | 1.54      | 395.9                 |
 
 The dithering bench (dactoggle) toggles the code every 20 ns across carries
 of 32, 16, 8, 4 and 1 cells and compares the average current with the static
