@@ -39,8 +39,31 @@ bench, schematic): vring, vbp and vdda were flat within 10 uV, 0.2 uV and
 about 160 uV. The window frequencies still spread by 0.32 LSB, with no trend.
 A rerun of the same deck to 460 ns at a tenth of the relative tolerance
 (2e-4) and a 10 ps step spread by 0.025 LSB over 50 ns windows, against
-0.24 LSB at the loop's tolerances, so the spread is numerical. The startup
-bench therefore runs at the tighter tolerances. The tight run also put the
+0.24 LSB at the loop's tolerances, so the spread is numerical. The tight run also put the
 ring 0.25 % faster (802.21 against 800.18 MHz), which is the simulator's
 frequency error at the loop's tolerances and is the same in the sweep and the
 loop deck, so the loop does not see it.
+
+## 4. Attempts on the row
+
+The row (`startup_drift`, spread of the nine window frequencies at most
+0.2 LSB) is still missed. The attempts are listed below.
+
+| Attempt | DAC | Tolerances | Run | Spread |
+|---|---|---|---|---|
+| 1 | first | reltol 2e-3, 25 ps | startup bench, typical, 1 us | 0.32 LSB, no trend |
+| 2 | first | reltol 2e-4, 10 ps | the same deck cut to 460 ns, 50 ns windows | 0.025 LSB |
+| 3 | steering | reltol 5e-4, 25 ps | startup bench, typical, 1 us | 0.46 LSB |
+
+On the DCO level alone a relative tolerance of 5e-4 at a 25 ps step had
+removed the wander (a 400 ns run of band 4 at code 563 gave a clean line
+through its 50 ns windows, where 2e-3 left 0.07 LSB about it), at 1.8 times
+the CPU time, so the bench was set to 5e-4. In the whole loop it is not
+enough. In attempt 3 the first window (50 to 150 ns) read 0.40 LSB below the
+second and the later windows spread by 0.35 LSB, while vring moved by at most
+18 uV and vbp by less than 0.1 uV from window to window. Whether the first
+window's step is a settling of the steering DAC's internal lines after the
+start or numerical has not been separated. The tolerances of attempt 2 cost
+about 45 minutes of CPU for 460 ns of the whole loop, which the CI run cannot
+carry at three corners, so the bench stays at 5e-4 and the row is pending
+with its figure.
