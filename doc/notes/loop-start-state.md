@@ -63,7 +63,8 @@ enough. In attempt 3 the first window (50 to 150 ns) read 0.40 LSB below the
 second and the later windows spread by 0.35 LSB, while vring moved by at most
 18 uV and vbp by less than 0.1 uV from window to window. Whether the first
 window's step is a settling of the steering DAC's internal lines after the
-start or numerical has not been separated. The tolerances of attempt 2 cost
-about 45 minutes of CPU for 460 ns of the whole loop, which the CI run cannot
-carry at three corners, so the bench stays at 5e-4 and the row is pending
-with its figure.
+start or numerical has not been separated. The tolerances of attempt 2 took 13 minutes
+for 460 ns of the whole loop with the first DAC, so a 1 us run with the
+steering DAC would take about 40 minutes a corner (an estimate). Beside the
+full lock run at typical that would take the CI run over its 60 minutes, so
+the bench stays at 5e-4 and the row is pending with its figure.
