@@ -8,7 +8,7 @@ import pathlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from mikstrobeclock.dcosweep import DCO_CELLS, OUTPUT_LOAD, band_levels, port_list, ring_preset, switch_levels
+from mikstrobeclock.dcosweep import DCO_CELLS, VRING_GUESS, band_levels, dco_level, switch_levels
 from mikstrobeclock.jitter import frequency, period_jitter_pp, zero_crossings
 from mikstrobeclock.simulation import Corner, SimulationError, cell_library, run_ngspice, ROOT
 from mikstrobeclock.waveform import read_wrdata
@@ -50,7 +50,6 @@ def driver(name, node, level_low, level_high, vdd, start_ns):
 
 def dither_deck(corner, library):
     vdd = corner.vdd
-    bands, unary, binary = port_list()
     start_ns = SETTLE_NS + STATIC_NS
     stop_ns = start_ns + DITHER_NS
     low_unary, low_binary = switch_levels(CODES[0])
@@ -70,17 +69,7 @@ def dither_deck(corner, library):
         lines += driver("u%d" % index, "u%d" % index, low_unary[index], high_unary[index], vdd, start_ns)
     for bit in range(5):
         lines += driver("b%d" % bit, "b%d" % bit, low_binary[bit], high_binary[bit], vdd, start_ns)
-    lines += ["xdco vdda vddd 0 en %s" % bands,
-              "+ %s" % unary,
-              "+ %s" % binary,
-              "+ clk0 clk90 clk180 clk270 divclk dco",
-              "xdiv2 divclk div2_p div2_n vddd 0 div2",
-              "* divider clock load: div678's clock input stands as 10 fF",
-              "cw_div2_p div2_p 0 10f"]
-    for clock in ("clk0", "clk90", "clk180", "clk270"):
-        lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
-    preset = ring_preset(1.2)
-    lines.append(".ic " + " ".join("v(xdco.%s)=%.4f" % (node, value) for node, value in preset.items()))
+    lines += dco_level(VRING_GUESS)
     control = [".control",
                "save v(clk0)",
                "tran 10p %gn 0 %gp" % (stop_ns, STEP_PS),

@@ -53,6 +53,24 @@ def port_list():
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+def dco_level(vring_guess):
+    """The DCO level with div2 and the clock loads, vring and the ring starting at vring_guess."""
+    bands, unary, binary = port_list()
+    lines = ["xdco vdda vddd 0 en %s" % bands,
+             "+ %s" % unary,
+             "+ %s" % binary,
+             "+ clk0 clk90 clk180 clk270 divclk dco",
+             "xdiv2 divclk div2_p div2_n vddd 0 div2",
+             "* divider clock load: div678's clock input stands as 10 fF",
+             "cw_div2_p div2_p 0 10f"]
+    for clock in ("clk0", "clk90", "clk180", "clk270"):
+        lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
+    preset = ring_preset(vring_guess)
+    preset["vring"] = vring_guess
+    lines.append(".ic " + " ".join("v(xdco.%s)=%.4f" % (node, value) for node, value in preset.items()))
+    return lines
+
+
 def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=STEP_PS,
                cycles=2, duty_settings=(), vring_guess=VRING_GUESS):
     """One deck stepping (band, code) settings; prints f_<band>_<code> in Hz and vr_<band>_<code> in V.
@@ -73,18 +91,7 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
              "ven en 0 %g" % vdd]
     for name in bands.split() + unary.split() + binary.split():
         lines.append("v%s %s 0 0" % (name, name))
-    lines += ["xdco vdda vddd 0 en %s" % bands,
-              "+ %s" % unary,
-              "+ %s" % binary,
-              "+ clk0 clk90 clk180 clk270 divclk dco",
-              "xdiv2 divclk div2_p div2_n vddd 0 div2",
-              "* divider clock load: div678's clock input stands as 10 fF",
-              "cw_div2_p div2_p 0 10f"]
-    for clock in ("clk0", "clk90", "clk180", "clk270"):
-        lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
-    preset = ring_preset(vring_guess)
-    preset["vring"] = vring_guess
-    lines.append(".ic " + " ".join("v(xdco.%s)=%.4f" % (node, value) for node, value in preset.items()))
+    lines += dco_level(vring_guess)
 
     control = [".control", "save v(clk0) v(divclk) v(xdco.vring)"]
     state = {}
