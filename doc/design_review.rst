@@ -236,10 +236,11 @@ the failing case, its severity, the fix, and the run or test that covers it.
      - serious (process)
      - The full lock run at the typical corner only, bounded by 200 cycles,
        with KLU (1.7 times faster), two DCO sweep runs, an acquisition gain
-       of 0.25 % and a dwell of 14 cycles. At slow and fast the
-       specification's two-run form: a settling run with the oscillator and
-       dividers behavioural, fitted to that corner's sweep, and short runs on
-       transistors alone started at the settled code.
+       of 0.25 %, a dwell of 16 cycles and a lock window of 32. At slow and
+       fast the specification's two-run form: a settling run with the
+       oscillator and dividers behavioural, fitted to that corner's sweep,
+       and two runs of ten cycles on transistors alone started at the
+       settled code.
      - CI time in the closing record of each landing;
        ``doc/notes/loop-runtime.md``.
    * - DR-14

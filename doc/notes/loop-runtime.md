@@ -61,3 +61,23 @@ and 57.0 s with `.options klu`. Both gave 84 rising edges of clk0 at
 the same edges (the first 6 ns of start-up left out), vring at 1.2311 V at
 the end in both, and no edge differed by more than 0.32 ps. Every transient
 deck now uses KLU. It is never used for `.noise`, which it breaks.
+
+## The lock run in CI
+
+The choices below bring the full run at the typical corner under the CI
+run's 60 minutes. Each was measured on the schematic at the typical corner.
+
+| Choice | Effect |
+|---|---|
+| KLU | 1.7 times less CPU, clock edges within 0.32 ps |
+| DCO operating point from two sweep runs (six bands at code 512, then three bands at codes 256 and 768) | about 4 minutes, where the band search took up to nine runs |
+| acquisition Kp K / f of 0.25 % for the 0.5 ns start | seven gears to tracking where 1 % needs nine |
+| dwell 16, lock window 32 | lock flag near cycle 145 where dwell 14 and window 64 gave 163 (loop-attempts.md) |
+| stop 33 cycles after the lock flag or a loss, at most 200 cycles | a run of about 180 cycles |
+
+With the current-steering DAC (about 575 transistors in the loop) a
+reference cycle costs about 16 s of CPU on an idle machine and 17 s with
+seven other runs beside it, so the run takes about 50 minutes with its sweeps.
+At slow and fast the two-run form takes about 15 minutes: the settling run
+with the behavioural oscillator costs about 3 minutes for 200 cycles, and the
+transistor runs 10 cycles each.
