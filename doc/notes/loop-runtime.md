@@ -78,6 +78,7 @@ run's 60 minutes. Each was measured on the schematic at the typical corner.
 With the current-steering DAC (about 575 transistors in the loop) a
 reference cycle costs about 16 s of CPU on an idle machine and 17 s with
 seven other runs beside it, so the run takes about 50 minutes with its sweeps.
-At slow and fast the two-run form takes about 15 minutes: the settling run
-with the behavioural oscillator costs about 3 minutes for 200 cycles, and the
-transistor runs 10 cycles each.
+At slow and fast the two-run form takes about 17 minutes: the two sweep runs,
+about 2 minutes for the settling run with the behavioural oscillator, about
+2 minutes for the zero-gain run that finds the code offset, and about 4.5
+minutes for each short transistor run with its alignment run.
