@@ -1,0 +1,49 @@
+# Lock at slow and fast: the two-run form
+
+## 1. Design
+
+A full lock run on transistors takes about 50 minutes, so at the slow and
+fast corners the loop bench uses the specification's two-run form in its
+place. Both runs start from the same operating point as the full run: the
+band and code that the corner's own DCO sweeps give for 800 MHz.
+
+- The settling run keeps the receiver and the detector on transistors and
+  the RTL in d_cosim, and replaces the bias, DAC, ring, buffers and dividers
+  by a behavioural oscillator. The oscillator reads the code from the 36
+  switch lines, runs at the frequency of the straight line through the
+  sweep's two points of the preset band (codes 256 and 768), follows code
+  steps with a 6 ns lag, and integrates its phase over the divider ratio that
+  the nsel lines set. It starts in the acquisition gear with the reference
+  0.5 ns after the divider, as the full run does, and gives the lock flag and
+  the settled code.
+- A zero-gain run of the whole transistor loop at the settled code measures
+  how far the transistors sit from the sweep the oscillator was fitted to,
+  and the settled code is corrected by that amount.
+- Two runs of ten reference cycles on transistors alone start at that code in
+  the tracking gear, with the reference 150 ps after and before the divider.
+  Each must show 16 clock cycles in every divider period, decisions on the
+  side of the measured phase error, and the integrator moving to reduce it.
+  Their period jitter and power are the corner's figures.
+
+`locked` is 1 at such a corner only if the settling run locks and holds and
+both short runs pass.
+
+## 2. Failures met
+
+| Case | Cause | Fix |
+|---|---|---|
+| Short runs at +-20 ps: decisions late while the divider led by 20 to 50 ps (typical) | In the frame of half-supply crossings the detector's decision point sits about 45 ps after the divider edge (the reference clock's threshold at the StrongARM and the divider's crossing point), so 20 ps was on the wrong side | Start errors of +-150 ps |
+| Short runs at slow: the phase error grew by 31 ps a cycle and crossed zero, so the sign check failed | The sweep started vring at 1.2 V where it runs near 1.28 V at slow, and the step left a tail in the DAC's gate lines during the 7 to 30 ns window, so the sweep read the code for 800 MHz 15 LSB off (678 against 663) | The gain sweep starts vring at the scan's level near the chosen band, and a zero-gain run corrects the settled code (1.67 LSB at slow, -4.70 LSB at fast after the change) |
+| First divider period counted 10 clock cycles | The count included the divider's first edge, before the ring had run a whole divider period | Counting starts at the first reference edge |
+
+## 3. Results
+
+Runs of `benches/loop.py --form two-run` with the corner's environment
+(schematic, dwell 14, lock window 64):
+
+| Corner | Band, code | Settling lock cycle | Offset (LSB) | Divider count | Correction sign | Period jitter (ps pp) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| slow | 1, 663.44 | 163 | 1.67 | 16 | right | 0.52 | 6.34 |
+| fast | 9, 492.65 | 163 | -4.70 | 16 | right | 1.22 | 8.34 |
+
+The sign-off run repeats them with the CI settings (dwell 16, window 32).
