@@ -165,7 +165,13 @@ def main():
     parser.add_argument("--form", choices=("auto", "full", "two-run"), default="auto",
                         help="full transistor run or the two-run form (auto: full at %s)"
                         % ", ".join(FULL_RUN_CORNERS))
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated cells to replace by their models in benches/models, for diagnosis")
     args = parser.parse_args()
+    behavioural = {name for name in args.behavioural.split(",") if name}
+    unknown = behavioural - set(CELLS)
+    if unknown:
+        raise SystemExit("unknown cells: %s" % ", ".join(sorted(unknown)))
 
     corner = Corner()
     vdd = corner.vdd
@@ -173,12 +179,13 @@ def main():
     form = args.form if args.form != "auto" else ("full" if corner.name in FULL_RUN_CORNERS else "two-run")
 
     # DCO at this corner
-    band, code, gain, vring, table = find_operating_point(corner, cell_library(corner, DCO_CELLS), TARGET_HZ,
-                                                          folder / "dco")
+    band, code, gain, vring, table = find_operating_point(corner, cell_library(corner, DCO_CELLS, behavioural),
+                                                          TARGET_HZ, folder / "dco")
     kp_acq, kp_track, ki_track = gains(ACQUISITION_GAIN, TRACKING_GAIN, TARGET_HZ, gain)
     integrator = int(round(code * (1 << FRACTION_BITS)))
     presets = logic_presets(band, NSEL, integrator, kp_acq, kp_track, ki_track, DWELL, LOCK_WINDOW, LOSS_RUN)
-    library = cell_library(corner, CELLS)
+    library = cell_library(corner, CELLS, behavioural)
+    what = "behavioural " + ", ".join(sorted(behavioural)) if behavioural else "transistors"
     print("dco_band = %d" % band)
     print("dco_code = %.2f" % code)
     print("dco_gain_khz = %.3f" % (gain / 1e3))
@@ -199,7 +206,7 @@ def main():
             print("period_jitter_pp_ps = %.3f" % (period_pp * 1e12))
         else:
             print("no lock: power taken over the run's last %d cycles" % MEASURE_CYCLES, file=sys.stderr)
-        plot(corner, trace, waves, rise, released, "transistors")
+        plot(corner, trace, waves, rise, released, what)
         return
 
     # settling run with the behavioural oscillator and dividers
