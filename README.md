@@ -41,19 +41,18 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 ## 2. Results
 
 The table gives every binding row of the specification with its figure. The
-figures come from `signoff sim` runs of each bench at each corner on
-2026-12-21, on the schematic netlists (no layout yet), and were run again by
-`signoff run signoff/mikstrobeclock.toml` in the clean-clone CI run of the
-same date. A row whose bench is not built is open and is listed in
-`signoff/pending`.
+figures come from `signoff run signoff/mikstrobeclock.toml` in a clean-clone
+run of `.ci/run` with an empty HOME on 2026-12-21 (commit c872d4a, 55.6
+minutes on 8 cores), on the schematic netlists (no layout yet). A row whose
+bench is not built is open and is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 31 at code 0 | at most 600 MHz | 299.3 MHz | 250.1 MHz | FAST_LOW | dco bench, schematic |
-| Highest frequency, band 0 at code 1023 | at least 800 MHz | 1029.5 MHz | 861.4 MHz | FAST_HIGH | dco bench, schematic |
-| Least overlap of adjacent bands | at least 1.5 % | 5.23 % | 5.06 % | FAST_OVERLAP | dco bench, schematic |
-| Loop reaches and holds lock on transistors | locked = 1 | 1, flag at cycle 163 | 1 | 1 | loop bench, schematic: full run at typical, two-run form at slow and fast |
-| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.88 ps | 0.52 ps | 1.22 ps | loop bench, schematic, deterministic only |
+| Lowest frequency, band 31 at code 0 | at most 600 MHz | 299.3 MHz | 250.1 MHz | 395.9 MHz | dco bench, schematic |
+| Highest frequency, band 0 at code 1023 | at least 800 MHz | 1029.4 MHz | 860.8 MHz | 1281.4 MHz | dco bench, schematic |
+| Least overlap of adjacent bands | at least 1.5 % | 5.21 % | 5.02 % | 5.12 % | dco bench, schematic |
+| Loop reaches and holds lock on transistors | locked = 1 | 1, flag at cycle 145 | 1 | 1 | loop bench, schematic: full run at typical, two-run form at slow and fast |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.89 ps | 0.68 ps | 1.33 ps | loop bench, schematic, deterministic only |
 | Power at 800 MHz | at most 35 mW at typical | 7.10 mW | 6.34 mW | 8.34 mW | loop bench, schematic |
 | Integrated random jitter at 800 MHz | at most 12 ps rms | open | | | model bench not built |
 | Jitter-transfer bandwidth and peaking | 0.5 to 2 MHz, 2 dB | open | | | model bench not built |
@@ -65,22 +64,31 @@ same date. A row whose bench is not built is open and is listed in
 At the typical corner the whole loop runs on transistors with the RTL in
 d_cosim. It starts in the acquisition gear from the band and code that two
 DCO sweeps give for 800 MHz, with the reference 0.5 ns after the divider and
-every node in its running state, and shifts gears every 16 cycles. The lock
-flag rose at cycle 163 in the run with a 64-cycle lock window
-(`doc/plots/lock_transient_typical.png`, `doc/notes/loop-attempts.md`). At
+every node in its running state, shifts gears every 16 cycles, and takes
+lock when at most 8 of 32 decisions lean one way. The lock flag rose at cycle
+145 and held with no loss (`doc/plots/lock_transient_typical.png`, drawn by
+that run, and `doc/notes/loop-attempts.md`). At
 slow and fast a full run would take over 30 minutes, so the specification's
 two-run form stands in its place: a settling run with the oscillator and
 dividers behavioural, fitted to that corner's own DCO sweep, and two runs of
 ten reference cycles on transistors alone, started at the settled code with
 the reference 150 ps to either side. They show 16 clock cycles in every
 divider period and a correction of the right sign, and give the period
-jitter and power at that corner. Period jitter is the deterministic jitter of
-a noiseless run.
+jitter and power at that corner (`doc/notes/loop-two-run.md`). In that run
+the settling runs locked at cycle 177 (slow) and 145 (fast). Period jitter is
+the deterministic jitter of a noiseless run.
 
 The DCO covers 600 to 800 MHz at every corner with a current-steering DAC,
 whose dithered average stays within 0.1 LSB of the static mean of the two
-codes at every carry (`doc/notes/dac-design.md`). Its tuning curves at the
-typical corner are in `doc/plots/dco_tuning_typical.png`.
+codes at every carry (at most 0.064 LSB, at slow) and whose worst DNL in 30
+mismatch samples is -0.26 LSB (`doc/notes/dac-design.md`). Its tuning curves
+at the typical corner, drawn by the same run, are in
+`doc/plots/dco_tuning_typical.png`.
+
+The project rows that the run missed are on the pending list with their
+figures: the zero-gain startup run's frequency spread (0.35 to 0.49 LSB
+against 0.2, `doc/notes/loop-start-state.md`) and the detector's offset and
+polarity at slow and fast (8.99 ps at slow, `doc/notes/bbpd-aperture.md`).
 
 ## 3. Use
 

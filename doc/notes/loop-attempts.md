@@ -131,3 +131,13 @@ window's limit, so dwell 14 with a window of 32 was not taken. The settling
 runs of the two-run form (behavioural oscillator and dividers, receiver and
 detector on transistors) locked at cycle 163 at typical, slow and fast with
 dwell 14 and window 64, as the replay gave.
+
+## Attempt 6: the CI settings
+
+Dwell 16 and lock window 32, otherwise as attempt 5, in the clean-clone run
+of `.ci/run` (commit c872d4a, schematic): band 4, preset code 564.03,
+K = 91.70 kHz/LSB. Tracking began at cycle 113 and the lock flag rose at
+cycle 145, the end of the first 32-cycle window, and held with no loss. Over
+the next 32 cycles clk0 ran at 799.997 MHz with 0.887 ps of period jitter
+peak to peak, and the supplies delivered 7.10 mW. The closed run took about
+45 minutes beside the other benches.

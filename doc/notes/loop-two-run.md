@@ -46,4 +46,10 @@ Runs of `benches/loop.py --form two-run` with the corner's environment
 | slow | 1, 663.44 | 163 | 1.67 | 16 | right | 0.52 | 6.34 |
 | fast | 9, 492.65 | 163 | -4.70 | 16 | right | 1.22 | 8.34 |
 
-The sign-off run repeats them with the CI settings (dwell 16, window 32).
+The clean-clone run of `.ci/run` (commit c872d4a) repeated them with the CI
+settings (dwell 16, window 32):
+
+| Corner | Band, code | Settling lock cycle | Offset (LSB) | Divider count | Correction sign | Period jitter (ps pp) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| slow | 1, 664.74 | 177 | 2.78 | 16 | right | 0.68 | 6.34 |
+| fast | 9, 494.55 | 145 | -2.43 | 16 | right | 1.33 | 8.34 |
