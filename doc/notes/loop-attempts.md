@@ -140,4 +140,4 @@ K = 91.70 kHz/LSB. Tracking began at cycle 113 and the lock flag rose at
 cycle 145, the end of the first 32-cycle window, and held with no loss. Over
 the next 32 cycles clk0 ran at 799.997 MHz with 0.887 ps of period jitter
 peak to peak, and the supplies delivered 7.10 mW. The closed run took about
-45 minutes beside the other benches.
+48 minutes beside the other benches.
