@@ -196,7 +196,10 @@ the failing case, its severity, the fix, and the run or test that covers it.
        sweep, with the ring nodes on a travelling wave.
      - ``startup`` bench at every corner: a 1 us zero-gain loop run, clk0 in
        100 ns windows from 50 ns flat within 0.2 LSB (row
-       ``startup_drift``). ``doc/notes/loop-start-state.md``.
+       ``startup_drift``). vring and vbp hold within 18 uV, but the row is
+       missed (0.35 to 0.49 LSB) and pending, because the simulated ring
+       frequency still wanders at the bench's tolerance.
+       ``doc/notes/loop-start-state.md``.
    * - DR-10
      - The gate-switched DAC elements took 17 to 20 fC of gate charge at
        each turn-on that no turn-off returned. Toggled every 20 ns, the DCO
@@ -205,10 +208,10 @@ the failing case, its severity, the fix, and the run or test that covers it.
      - serious
      - A current-steering DAC: always-on sources on a quiet gate line, each
        steered between vring and a dump node that a follower holds at
-       vring's level, and a 20 pF MIM capacitor on vring. The plan went to a
+       vring's level, and a 5 pF MIM capacitor on vring. The plan went to a
        separate review first (section 5).
      - ``dactoggle`` bench at carries of 32, 16, 8, 4 and 1 cells at every
-       corner (row ``dac_dither``), and the DCO level dithering across a
+       corner (row ``dac_dither_error``), and the DCO level dithering across a
        unary carry (row ``dco_dither_jitter``).
    * - DR-11
      - The DAC's LSB cells (W/L 0.42/0.5 at 0.93 V of gate drive) ran in
@@ -218,7 +221,7 @@ the failing case, its severity, the fix, and the run or test that covers it.
      - Sources in strong inversion from one LSB cell of W/L 1.5/10, about
        1.3 % sigma a cell and 0.1 LSB a carry.
      - ``dac`` bench with 30 fixed-seed mismatch samples, worst DNL above
-       -0.5 LSB in every sample (row ``dac_mismatch_dnl``).
+       -0.5 LSB in every sample (row ``dac_dnl_mismatch``).
    * - DR-12
      - The bbpd bench stopped with a time step too small at every corner,
        which voided the run, so three rows had no value. The cause was not
@@ -241,7 +244,7 @@ the failing case, its severity, the fix, and the run or test that covers it.
        oscillator and dividers behavioural, fitted to that corner's sweep,
        and two runs of ten cycles on transistors alone started at the
        settled code.
-     - CI time in the closing record of each landing;
+     - The clean-clone run of ``.ci/run`` took 55.6 minutes on 8 cores;
        ``doc/notes/loop-runtime.md``.
    * - DR-14
      - ``divider_clock_duty`` read 54.12 % at band 0, code 1023 at typical.
