@@ -15,8 +15,9 @@ import numpy as np
 from mikstrobeclock import jitter, plots, waveform
 from mikstrobeclock.dcosweep import DCO_CELLS
 from mikstrobeclock.logictrace import lock_outcome, read_trace
-from mikstrobeclock.loopdeck import (FRACTION_BITS, LOOP_WAVES, REFERENCE_HZ, SETTLING_WAVES, compile_logic, find_operating_point,
-                                     gains, logic_presets, loop_deck, oscillator_model, settling_deck)
+from mikstrobeclock.loopdeck import (FRACTION_BITS, GAIN_CODES, LOOP_WAVES, REFERENCE_HZ, SETTLING_WAVES,
+                                     compile_logic, find_operating_point, gains, logic_presets, loop_deck,
+                                     oscillator_model, settling_deck)
 from mikstrobeclock.loopfigures import correction_signs, divider_counts, mean_power, phase_errors
 from mikstrobeclock.simulation import Corner, SimulationError, cell_library, run_ngspice
 
@@ -113,7 +114,7 @@ def full_run(corner, folder, library, presets, vring):
 # ------------------------------------------------------------------------------
 def settling_run(corner, folder, presets, table, band):
     library = cell_library(corner, SETTLING_CELLS)
-    low, high = 256, 768
+    low, high = GAIN_CODES
     model = oscillator_model(corner.vdd, table[(band, low)], table[(band, high)], low, high, VRING_LAG_NS)
 
     def build(logic_name, deck_presets, delay, stop, after=None):
@@ -140,8 +141,7 @@ def code_offset(corner, folder, library, band, integrator, vring, gain):
     divider = divider[divider > 10e-9 + PERIOD_NS * 1e-9]
     if len(divider) < 3:
         raise SimulationError("offset run gave %d divider edges" % len(divider))
-    clock = DIVIDE * (len(divider) - 1) / (divider[-1] - divider[0])
-    return (clock - TARGET_HZ) / gain
+    return (DIVIDE * jitter.frequency(divider) - TARGET_HZ) / gain
 
 
 def short_run(corner, folder, library, presets, vring, error_ps):

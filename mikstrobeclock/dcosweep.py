@@ -43,6 +43,13 @@ def ring_preset(vring):
     return {"p%d" % k: vring * 0.5 * (1 + math.cos(math.radians(45 * k))) for k in range(8)}
 
 
+def start_state(instance, vring):
+    """The .ic line that holds vring and the ring of a dco instance at their running state."""
+    preset = ring_preset(vring)
+    preset["vring"] = vring
+    return ".ic " + " ".join("v(%s.%s)=%.4f" % (instance, node, value) for node, value in preset.items())
+
+
 def port_list():
     unary = " ".join("u%d" % i for i in range(30, -1, -1))
     binary = " ".join("b%d" % i for i in range(4, -1, -1))
@@ -65,9 +72,7 @@ def dco_level(vring_guess):
              "cw_div2_p div2_p 0 10f"]
     for clock in ("clk0", "clk90", "clk180", "clk270"):
         lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
-    preset = ring_preset(vring_guess)
-    preset["vring"] = vring_guess
-    lines.append(".ic " + " ".join("v(xdco.%s)=%.4f" % (node, value) for node, value in preset.items()))
+    lines.append(start_state("xdco", vring_guess))
     return lines
 
 

@@ -5,7 +5,7 @@
 import math
 import subprocess
 
-from .dcosweep import (DCO_CELLS, OPTIONS, OUTPUT_LOAD, STEP_PS, parse_sweep, parse_vring, ring_preset,
+from .dcosweep import (OPTIONS, OUTPUT_LOAD, STEP_PS, parse_sweep, parse_vring, port_list, start_state,
                        sweep_deck, switch_levels)
 from .dcotable import CODE_TOP, code_for
 from .simulation import ROOT, SimulationError, run_ngspice
@@ -224,8 +224,8 @@ def transient_lines(stop_ns, after_event_ns, vdd, saves, written, step_ps=STEP_P
     return lines
 
 
-LOOP_SAVES = ["v(clk0)", "v(ref_clk)", "v(div_p)", "v(lock)", "v(loss)", "i(vsup_a)", "i(vsup_d)",
-              "v(xpll.xdco.vring)", "v(xpll.xdco.vbp)", "v(vdda)"]
+LOOP_VECTORS = ["v(clk0)", "v(ref_clk)", "v(div_p)", "i(vsup_a)", "i(vsup_d)",
+                "v(xpll.xdco.vring)", "v(xpll.xdco.vbp)", "v(vdda)"]
 LOOP_WAVES = ("clk0", "ref_clk", "div_p", "supply_a", "supply_d", "vring", "vbp", "vdda")
 SETTLING_WAVES = ("ref_clk", "div_p", "supply_d")
 
@@ -234,9 +234,7 @@ def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, s
               options=OPTIONS, step_ps=STEP_PS):
     """The whole transistor loop with the RTL, the ring and vring starting in their running state."""
     vdd = corner.vdd
-    bands = " ".join("band%d" % i for i in range(4, -1, -1))
-    unary = " ".join("u%d" % i for i in range(30, -1, -1))
-    binary = " ".join("b%d" % i for i in range(4, -1, -1))
+    bands, unary, binary = port_list()
     lines = ["* loop at %s" % corner.name,
              ".include %s" % corner.header,
              library,
@@ -254,12 +252,9 @@ def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, s
         lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
     lines.append("")
     lines += logic_lines(vdd, logic_path, presets)
-    preset = ring_preset(vring)
-    preset["vring"] = vring
-    lines.append(".ic " + " ".join("v(xpll.xdco.%s)=%.4f" % (n, v) for n, v in preset.items()))
-    lines += transient_lines(stop_ns, after_event_ns, vdd, LOOP_SAVES,
-                             ["v(clk0)", "v(ref_clk)", "v(div_p)", "i(vsup_a)", "i(vsup_d)",
-                              "v(xpll.xdco.vring)", "v(xpll.xdco.vbp)", "v(vdda)"], step_ps)
+    lines.append(start_state("xpll.xdco", vring))
+    lines += transient_lines(stop_ns, after_event_ns, vdd, LOOP_VECTORS[:3] + ["v(lock)", "v(loss)"]
+                             + LOOP_VECTORS[3:], LOOP_VECTORS, step_ps)
     return "\n".join(lines) + "\n"
 
 
