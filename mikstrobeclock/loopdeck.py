@@ -172,8 +172,8 @@ def logic_lines(vdd, logic_path, presets):
              % (vdd, vdd / 2),
              ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"%s\"]" % logic_path,
              "vrst rst 0 pwl(0 0 %gn 0 %gn %g)" % (RESET_RELEASE_NS, RESET_RELEASE_NS + 0.1, vdd),
-             "alogic_in [rst early ref_clk] [rst_d early_d ref_clk_d] to_digital",
-             "alogic [rst_d early_d ref_clk_d] [%s] logic" % " ".join(p + "_d" for p in OUTPUT_PINS)]
+             "alogic_in [rst early ref_clk div_p] [rst_d early_d ref_clk_d div_d] to_digital",
+             "alogic [rst_d early_d ref_clk_d div_d] [%s] logic" % " ".join(p + "_d" for p in OUTPUT_PINS)]
     for name, pins in (("to_analog", plain), ("to_analog_inverted", flipped)):
         if pins:
             lines.append("a%s [%s] [%s] %s" % (name, " ".join(p + "_d" for p in pins), " ".join(pins), name))

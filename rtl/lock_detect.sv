@@ -9,6 +9,7 @@ module lock_detect (
     input  logic       clear,
     input  logic       early,
     input  logic       tracking,
+    input  logic       count_error,
     input  logic [8:0] lock_window,
     input  logic [8:0] loss_run,
     output logic       lock,
@@ -36,7 +37,8 @@ module lock_detect (
             run_next = run_length + 9'd1;
     end
 
-    assign loss_event = tracking && run_next >= loss_run;
+    // Loss on a run of equal decisions, or on a frequency counter error
+    assign loss_event = tracking && (run_next >= loss_run || count_error);
 
     // Balance over one window, limit lock_window/4 (at least 24 of 64 each way)
     assign balance_next = early ? balance - 10'sd1 : balance + 10'sd1;

@@ -4,122 +4,290 @@
 `timescale 1ns/1ps
 
 module mikstrobeclock_logic #(
-    parameter int         GAIN_WIDTH = 22,
-    // Reset state, so that the DCO runs at a known setting before the presets load
-    parameter logic [4:0] BAND_RESET = 5'd16,
-    parameter logic [1:0] NSEL_RESET = 2'd2,
-    parameter logic [9:0] CODE_RESET = 10'd512
+    parameter int          GAIN_WIDTH        = 22,
+    // Register reset values; the product starts calibrating by itself
+    parameter logic        OVERRIDE_RESET    = 1'b0,
+    parameter logic [1:0]  NSEL_RESET        = 2'd2,
+    parameter logic [4:0]  BAND_RESET        = 5'd16,
+    parameter logic [23:0] CODE_RESET        = {10'd512, 14'd0},
+    parameter logic [21:0] KP_ACQ_RESET      = 22'd1400342,
+    parameter logic [21:0] KP_TRACK_RESET    = 22'd3361,
+    parameter logic [21:0] KI_TRACK_RESET    = 22'd26,
+    parameter logic [23:0] TRACK_GAIN_RESET  = 24'd25770,
+    parameter logic [23:0] ACQ_GAIN_RESET    = 24'd10737418,
+    parameter logic [7:0]  DWELL_RESET       = 8'd16,
+    parameter logic [8:0]  LOCK_WINDOW_RESET = 9'd64,
+    parameter logic [8:0]  LOSS_RUN_RESET    = 9'd256,
+    parameter logic [15:0] SETTLE_RESET      = 16'd512
 ) (
-    input  logic                  ref_clk,
-    input  logic                  rst_n,
-    input  logic                  early,
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        div_clk,
 
-    input  logic [4:0]            band_preset,
-    input  logic [1:0]            nsel_preset,
-    input  logic [23:0]           integrator_preset,
-    input  logic [GAIN_WIDTH-1:0] kp_acq,
-    input  logic [GAIN_WIDTH-1:0] kp_track,
-    input  logic [GAIN_WIDTH-1:0] ki_track,
-    input  logic [7:0]            dwell,
-    input  logic [8:0]            lock_window,
-    input  logic [8:0]            loss_run,
+    input  logic [4:0]  reg_address,
+    input  logic        reg_write,
+    input  logic [23:0] reg_write_data,
+    output logic [23:0] reg_read_data,
 
-    output logic [9:0]            code,
-    output logic [30:0]           unary,
-    output logic [4:0]            binary,
-    output logic [4:0]            band,
-    output logic [1:0]            nsel,
-    output logic                  lock,
-    output logic                  loss,
-    output logic [3:0]            gear,
-    output logic                  tracking
+    output logic [9:0]  code,
+    output logic [30:0] unary,
+    output logic [4:0]  binary,
+    output logic [4:0]  band,
+    output logic [1:0]  nsel,
+    output logic        lock,
+    output logic        loss,
+    output logic [3:0]  gear,
+    output logic        tracking,
+    output logic        cal_failed
 );
 
+    localparam logic [2:0]  CAL          = 3'd2;
+    localparam logic [2:0]  PRESET       = 3'd3;
+    localparam logic [2:0]  RUN          = 3'd4;
+    localparam logic [2:0]  FAILED       = 3'd5;
+    localparam logic [23:0] MID_CODE     = {10'd512, 14'd0};
+    localparam logic [13:0] WINDOW_EDGES = 14'd256;
 
-    logic [1:0]            release_sync;
+    logic                  override;
+    logic                  restart;
+    logic [4:0]            band_override;
+    logic [23:0]           code_override;
+    logic [GAIN_WIDTH-1:0] kp_acq_override;
+    logic [GAIN_WIDTH-1:0] kp_track_override;
+    logic [GAIN_WIDTH-1:0] ki_track_override;
+    logic [23:0]           track_gain;
+    logic [23:0]           acquisition_gain;
+    logic [7:0]            dwell;
+    logic [8:0]            lock_window;
+    logic [8:0]            loss_run;
+    logic [15:0]           settle_cycles;
+
+    logic [2:0]            state;
     logic                  load;
+    logic                  clear;
+    logic                  search_start;
+    logic                  cal_start;
     logic                  loss_event;
-    logic [GAIN_WIDTH-1:0] kp;
-    logic [GAIN_WIDTH-1:0] ki;
-    logic [23:0]           level;
+    logic                  count_error;
+    logic                  loss_flag;
+    logic                  loss_seen;
 
-    // Reset release
-    // Presets are loaded on the two clock edges after rst_n rises, and the
-    // first decision is taken on the third.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            release_sync <= 2'b00;
-        else
-            release_sync <= {release_sync[0], 1'b1};
-    end
+    logic                  search_done;
+    logic                  search_count_start;
+    logic [4:0]            search_band;
 
-    assign load = !release_sync[1];
+    logic                  cal_done;
+    logic                  cal_count_start;
+    logic                  cal_result_failed;
+    logic [9:0]            cal_code;
+    logic [23:0]           measured_gain;
+    logic [GAIN_WIDTH-1:0] cal_kp_acq;
+    logic [GAIN_WIDTH-1:0] cal_kp_track;
+    logic [GAIN_WIDTH-1:0] cal_ki_track;
+    logic [23:0]           cal_preset;
 
-    // Band and divider
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            band <= BAND_RESET;
-            nsel <= NSEL_RESET;
-        end else if (load) begin
-            band <= band_preset;
-            nsel <= nsel_preset;
-        end
-    end
+    logic                  count_start;
+    logic                  track_count_start;
+    logic                  count_busy;
+    logic                  count_done;
+    logic [13:0]           window_count;
+    logic [13:0]           last_count;
+    logic [23:0]           slope_sum;
 
-    gear_shift #(
-        .GAIN_WIDTH (GAIN_WIDTH)
-    ) gears (
-        .clk      (ref_clk),
-        .rst_n    (rst_n),
-        .load     (load),
-        .restart  (loss_event),
-        .kp_acq   (kp_acq),
-        .kp_track (kp_track),
-        .ki_track (ki_track),
-        .dwell    (dwell),
-        .kp       (kp),
-        .ki       (ki),
-        .gear     (gear),
-        .tracking (tracking)
+    logic [GAIN_WIDTH-1:0] kp_acq;
+    logic [GAIN_WIDTH-1:0] kp_track;
+    logic [GAIN_WIDTH-1:0] ki_track;
+    logic [23:0]           integrator_preset;
+
+    // ------------------------------------------------------------------------
+    // Registers and sequence
+    // ------------------------------------------------------------------------
+    regs #(
+        .GAIN_WIDTH        (GAIN_WIDTH),
+        .OVERRIDE_RESET    (OVERRIDE_RESET),
+        .NSEL_RESET        (NSEL_RESET),
+        .BAND_RESET        (BAND_RESET),
+        .CODE_RESET        (CODE_RESET),
+        .KP_ACQ_RESET      (KP_ACQ_RESET),
+        .KP_TRACK_RESET    (KP_TRACK_RESET),
+        .KI_TRACK_RESET    (KI_TRACK_RESET),
+        .TRACK_GAIN_RESET  (TRACK_GAIN_RESET),
+        .ACQ_GAIN_RESET    (ACQ_GAIN_RESET),
+        .DWELL_RESET       (DWELL_RESET),
+        .LOCK_WINDOW_RESET (LOCK_WINDOW_RESET),
+        .LOSS_RUN_RESET    (LOSS_RUN_RESET),
+        .SETTLE_RESET      (SETTLE_RESET)
+    ) registers (
+        .clk               (ref_clk),
+        .rst_n             (rst_n),
+        .address           (reg_address),
+        .write             (reg_write),
+        .write_data        (reg_write_data),
+        .read_data         (reg_read_data),
+        .override          (override),
+        .nsel              (nsel),
+        .restart           (restart),
+        .band_override     (band_override),
+        .code_override     (code_override),
+        .kp_acq_override   (kp_acq_override),
+        .kp_track_override (kp_track_override),
+        .ki_track_override (ki_track_override),
+        .track_gain        (track_gain),
+        .acquisition_gain  (acquisition_gain),
+        .dwell             (dwell),
+        .lock_window       (lock_window),
+        .loss_run          (loss_run),
+        .settle_cycles     (settle_cycles),
+        .lock              (lock),
+        .loss_event        (loss_event),
+        .loss_seen         (loss_seen),
+        .cal_failed        (cal_failed),
+        .tracking          (tracking),
+        .state             (state),
+        .gear              (gear),
+        .band              (band),
+        .measured_gain     (measured_gain),
+        .kp_acq            (cal_kp_acq),
+        .kp_track          (cal_kp_track),
+        .ki_track          (cal_ki_track),
+        .integrator_preset (cal_preset),
+        .window_count      (last_count)
     );
 
-    pi_filter #(
+    sequencer control (
+        .clk           (ref_clk),
+        .rst_n         (rst_n),
+        .override      (override),
+        .restart       (restart),
+        .settle_cycles (settle_cycles),
+        .search_done   (search_done),
+        .cal_done      (cal_done),
+        .cal_failed    (cal_result_failed),
+        .loss_event    (loss_event),
+        .state         (state),
+        .load          (load),
+        .clear         (clear),
+        .search_start  (search_start),
+        .cal_start     (cal_start)
+    );
+
+    // The loss output holds from a loss event until STATUS is written,
+    // through the relock that the event starts.
+    assign cal_failed = state == FAILED;
+    assign loss       = loss_flag || loss_seen;
+
+    // ------------------------------------------------------------------------
+    // Frequency counter, band search and gain calibration
+    // ------------------------------------------------------------------------
+    // Outside the search and the calibration the counter runs back-to-back
+    // windows of 256 cycles for the loss rule.
+    assign track_count_start = state == RUN && !count_busy;
+    assign count_start       = search_count_start || cal_count_start || track_count_start;
+
+    freq_counter counter (
+        .div_clk     (div_clk),
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .start       (count_start),
+        .log2_cycles (state == CAL ? 4'd11 : 4'd8),
+        .busy        (count_busy),
+        .done        (count_done),
+        .count       (window_count),
+        .slope_sum   (slope_sum)
+    );
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            last_count <= '0;
+        else if (count_done)
+            last_count <= window_count;
+    end
+
+    assign count_error = state == RUN && count_done
+                      && (window_count > WINDOW_EDGES + 14'd1 || window_count < WINDOW_EDGES - 14'd1);
+
+    band_search search (
+        .clk         (ref_clk),
+        .rst_n       (rst_n),
+        .clear       (clear),
+        .start       (search_start),
+        .count_done  (count_done),
+        .count       (window_count),
+        .count_start (search_count_start),
+        .done        (search_done),
+        .band        (search_band)
+    );
+
+    gain_cal #(
+        .GAIN_WIDTH (GAIN_WIDTH)
+    ) calibration (
+        .clk               (ref_clk),
+        .rst_n             (rst_n),
+        .clear             (clear),
+        .start             (cal_start),
+        .track_gain        (track_gain),
+        .acquisition_gain  (acquisition_gain),
+        .count_done        (count_done),
+        .slope_sum         (slope_sum),
+        .count_start       (cal_count_start),
+        .code              (cal_code),
+        .done              (cal_done),
+        .failed            (cal_result_failed),
+        .measured_gain     (measured_gain),
+        .kp_acq            (cal_kp_acq),
+        .kp_track          (cal_kp_track),
+        .ki_track          (cal_ki_track),
+        .integrator_preset (cal_preset)
+    );
+
+    // ------------------------------------------------------------------------
+    // Settings held while the loop is open
+    // ------------------------------------------------------------------------
+    assign band = override ? band_override : search_band;
+
+    always_comb begin
+        if (override)
+            integrator_preset = code_override;
+        else if (state == CAL)
+            integrator_preset = {cal_code, 14'd0};
+        else if (state == PRESET || state == RUN)
+            integrator_preset = cal_preset;
+        else
+            integrator_preset = MID_CODE;
+    end
+
+    assign kp_acq   = override ? kp_acq_override   : cal_kp_acq;
+    assign kp_track = override ? kp_track_override : cal_kp_track;
+    assign ki_track = override ? ki_track_override : cal_ki_track;
+
+    // ------------------------------------------------------------------------
+    // Loop
+    // ------------------------------------------------------------------------
+    loop_core #(
         .GAIN_WIDTH (GAIN_WIDTH),
-        .CODE_RESET (CODE_RESET)
-    ) filter (
+        .CODE_RESET (CODE_RESET[23:14])
+    ) loop (
         .clk               (ref_clk),
         .rst_n             (rst_n),
         .load              (load),
         .early             (early),
+        .count_error       (count_error),
         .integrator_preset (integrator_preset),
-        .kp                (kp),
-        .ki                (ki),
-        .level             (level)
-    );
-
-    sigma_delta #(
-        .CODE_RESET (CODE_RESET)
-    ) modulator (
-        .clk    (ref_clk),
-        .rst_n  (rst_n),
-        .clear  (load),
-        .level  (level),
-        .code   (code),
-        .unary  (unary),
-        .binary (binary)
-    );
-
-    lock_detect detector (
-        .clk         (ref_clk),
-        .rst_n       (rst_n),
-        .clear       (load),
-        .early       (early),
-        .tracking    (tracking),
-        .lock_window (lock_window),
-        .loss_run    (loss_run),
-        .lock        (lock),
-        .loss        (loss),
-        .loss_event  (loss_event)
+        .kp_acq            (kp_acq),
+        .kp_track          (kp_track),
+        .ki_track          (ki_track),
+        .dwell             (dwell),
+        .lock_window       (lock_window),
+        .loss_run          (loss_run),
+        .code              (code),
+        .unary             (unary),
+        .binary            (binary),
+        .lock              (lock),
+        .loss              (loss_flag),
+        .loss_event        (loss_event),
+        .gear              (gear),
+        .tracking          (tracking)
     );
 
 endmodule

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 // Pin order on the d_cosim instance (ivlng gives a port's MSB to its first pin)
-//   inputs   rst_n early ref_clk
+//   inputs   rst_n early ref_clk div
 //   outputs  lock loss gear3..gear0 nsel1 nsel0 band4..band0 binary4..binary0
 //            unary30..unary0 code9..code0
 //
@@ -28,7 +28,7 @@ module loop_logic #(
     parameter logic [31:0] INVERT_LOW   = '0,
     parameter     TRACE_FILE        = ""
 ) (
-    input  logic [2:0]  pins_in,
+    input  logic [3:0]  pins_in,
     output logic [26:0] pins_out_high,
     output logic [31:0] pins_out_low
 );
@@ -42,33 +42,40 @@ module loop_logic #(
     logic        loss;
     logic [3:0]  gear;
 
+    // The registers come out of reset in override, so the loop starts from
+    // the bench's presets at once instead of searching and calibrating.
     mikstrobeclock_logic #(
-        .GAIN_WIDTH (22),
-        .BAND_RESET (5'(BAND_PRESET)),
-        .NSEL_RESET (2'(NSEL_PRESET)),
-        .CODE_RESET (10'(INTEGRATOR_PRESET >> 14))
+        .GAIN_WIDTH        (22),
+        .OVERRIDE_RESET    (1'b1),
+        .NSEL_RESET        (2'(NSEL_PRESET)),
+        .BAND_RESET        (5'(BAND_PRESET)),
+        .CODE_RESET        (24'(INTEGRATOR_PRESET)),
+        .KP_ACQ_RESET      (22'(KP_ACQ)),
+        .KP_TRACK_RESET    (22'(KP_TRACK)),
+        .KI_TRACK_RESET    (22'(KI_TRACK)),
+        .DWELL_RESET       (8'(DWELL)),
+        .LOCK_WINDOW_RESET (9'(LOCK_WINDOW)),
+        .LOSS_RUN_RESET    (9'(LOSS_RUN)),
+        .SETTLE_RESET      (16'd0)
     ) core (
-        .ref_clk           (pins_in[0]),
-        .rst_n             (pins_in[2]),
-        .early             (pins_in[1]),
-        .band_preset       (5'(BAND_PRESET)),
-        .nsel_preset       (2'(NSEL_PRESET)),
-        .integrator_preset (24'(INTEGRATOR_PRESET)),
-        .kp_acq            (22'(KP_ACQ)),
-        .kp_track          (22'(KP_TRACK)),
-        .ki_track          (22'(KI_TRACK)),
-        .dwell             (8'(DWELL)),
-        .lock_window       (9'(LOCK_WINDOW)),
-        .loss_run          (9'(LOSS_RUN)),
-        .code              (code),
-        .unary             (unary),
-        .binary            (binary),
-        .band              (band),
-        .nsel              (nsel),
-        .lock              (lock),
-        .loss              (loss),
-        .gear              (gear),
-        .tracking          ()
+        .ref_clk        (pins_in[1]),
+        .rst_n          (pins_in[3]),
+        .early          (pins_in[2]),
+        .div_clk        (pins_in[0]),
+        .reg_address    (5'd0),
+        .reg_write      (1'b0),
+        .reg_write_data (24'd0),
+        .reg_read_data  (),
+        .code           (code),
+        .unary          (unary),
+        .binary         (binary),
+        .band           (band),
+        .nsel           (nsel),
+        .lock           (lock),
+        .loss           (loss),
+        .gear           (gear),
+        .tracking       (),
+        .cal_failed     ()
     );
 
     // Cycle trace for the bench: the decision sampled at each rising edge, and
@@ -76,12 +83,12 @@ module loop_logic #(
     int trace;
     initial trace = TRACE_FILE == "" ? 0 : $fopen(TRACE_FILE, "w");
 
-    always @(posedge pins_in[0]) begin : trace_cycle
+    always @(posedge pins_in[1]) begin : trace_cycle
         logic sampled;
-        sampled = pins_in[1];
+        sampled = pins_in[2];
         #1;
-        if (trace != 0) $fdisplay(trace, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, pins_in[2], sampled,
-                  gear, core.kp, core.ki, core.filter.integrator, code, lock, loss);
+        if (trace != 0) $fdisplay(trace, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, pins_in[3], sampled,
+                  gear, core.loop.kp, core.loop.ki, core.loop.filter.integrator, code, lock, loss);
         if (trace != 0) $fflush(trace);
     end
 

@@ -11,6 +11,12 @@ aclock 0 ref_clk refclock
 .model refclock d_osc cntl_array=[-1 1] freq_array=[50Meg 50Meg]
 + rise_delay=10p fall_delay=10p
 
+* divider clock at the reference rate, so the loss rule's counter sees 256
+* edges in every window
+adivider 0 div divclock
+.model divclock d_osc cntl_array=[-1 1] freq_array=[50Meg 50Meg]
++ init_phase=90 rise_delay=10p fall_delay=10p
+
 * early alternates, changing on the falling reference edge
 ainvert ref_clk ref_clk_b inverter
 atoggle high ref_clk_b null null early early_b toggle
@@ -27,9 +33,9 @@ aconst2 [high_src] [high] supply_in
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
-* Pin order: inputs MSB first (rst_n early ref_clk), outputs MSB first
+* Pin order: inputs MSB first (rst_n early ref_clk div), outputs MSB first
 * (lock loss gear3..0 nsel1..0 band4..0 binary4..0 unary30..0 code9..0).
-alogic [rst_n early ref_clk]
+alogic [rst_n early ref_clk div]
 + [lock loss gear3 gear2 gear1 gear0 nsel1 nsel0
 +  band4 band3 band2 band1 band0 binary4 binary3 binary2 binary1 binary0
 +  unary30 unary29 unary28 unary27 unary26 unary25 unary24 unary23 unary22

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run.sh  Loop logic RTL test, lint and d_cosim smoke run
+# run.sh  Logic lint, synthesis and d_cosim smoke run
 # ==============================================================================
 set -uo pipefail
 
@@ -13,17 +13,6 @@ fail() {
     echo "run.sh: $*" >&2
     status=1
 }
-
-# ------------------------------------------------------------------------------
-# Testbench
-# ------------------------------------------------------------------------------
-if iverilog -g2012 -Wall -o "$out/tb_logic.vvp" rtl/*.sv tests/rtl/tb_logic.sv; then
-    vvp -n "$out/tb_logic.vvp" | tee "$out/tb_logic.log"
-    grep -q '^tb_logic: [0-9]* checks, 0 failures$' "$out/tb_logic.log" \
-        || fail "testbench reported failures or did not finish"
-else
-    fail "testbench does not compile"
-fi
 
 # ------------------------------------------------------------------------------
 # Lint and synthesis

@@ -1,9 +1,9 @@
 // ==============================================================================
-// tb_logic.sv  Loop logic testbench for Icarus
+// unit_test.sv  Loop logic unit tests for Icarus
 // ==============================================================================
 `timescale 1ns/1ps
 
-module tb_logic;
+module unit_test;
 
     // ==========================================================================
     // Plan values
@@ -42,28 +42,33 @@ module tb_logic;
     logic [3:0]  gear;
     logic        tracking;
 
-    mikstrobeclock_logic dut (
-        .ref_clk           (ref_clk),
-        .rst_n             (rst_n),
-        .early             (early),
-        .band_preset       (band_preset),
-        .nsel_preset       (nsel_preset),
-        .integrator_preset (integrator_preset),
-        .kp_acq            (kp_acq),
-        .kp_track          (kp_track),
-        .ki_track          (ki_track),
-        .dwell             (dwell),
-        .lock_window       (lock_window),
-        .loss_run          (loss_run),
-        .code              (code),
-        .unary             (unary),
-        .binary            (binary),
-        .band              (band),
-        .nsel              (nsel),
-        .lock              (lock),
-        .loss              (loss),
-        .gear              (gear),
-        .tracking          (tracking)
+    logic [4:0]  reg_address    = '0;
+    logic        reg_write      = 1'b0;
+    logic [23:0] reg_write_data = '0;
+
+    // Override from reset, with a settle time in which the presets are written
+    mikstrobeclock_logic #(
+        .OVERRIDE_RESET (1'b1),
+        .SETTLE_RESET   (16'd16)
+    ) dut (
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_n),
+        .early          (early),
+        .div_clk        (ref_clk),
+        .reg_address    (reg_address),
+        .reg_write      (reg_write),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (),
+        .code           (code),
+        .unary          (unary),
+        .binary         (binary),
+        .band           (band),
+        .nsel           (nsel),
+        .lock           (lock),
+        .loss           (loss),
+        .gear           (gear),
+        .tracking       (tracking),
+        .cal_failed     ()
     );
 
     always #10 ref_clk = ~ref_clk;
@@ -71,9 +76,9 @@ module tb_logic;
     int cycle_count = 0;
     always @(posedge ref_clk) cycle_count++;
 
-    wire [23:0] integrator = dut.filter.integrator;
-    wire [21:0] kp         = dut.kp;
-    wire [21:0] ki         = dut.ki;
+    wire [23:0] integrator = dut.loop.filter.integrator;
+    wire [21:0] kp         = dut.loop.kp;
+    wire [21:0] ki         = dut.loop.ki;
 
     // ==========================================================================
     // Checking
@@ -128,6 +133,14 @@ module tb_logic;
         loss_run          = 9'd96;
     endtask
 
+    task automatic write_register(input logic [4:0] address, input logic [23:0] value);
+        reg_address    = address;
+        reg_write_data = value;
+        reg_write      = 1'b1;
+        @(negedge ref_clk);
+        reg_write      = 1'b0;
+    endtask
+
     // Returns one cycle before the first decision edge
     task automatic apply_reset();
         @(negedge ref_clk);
@@ -140,8 +153,19 @@ module tb_logic;
         repeat (2) @(posedge ref_clk);
         @(negedge ref_clk);
         rst_n = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #1;
+        @(negedge ref_clk);
+        write_register(5'd1, 24'(band_preset));
+        write_register(5'd2, integrator_preset);
+        write_register(5'd3, 24'(kp_acq));
+        write_register(5'd4, 24'(kp_track));
+        write_register(5'd5, 24'(ki_track));
+        write_register(5'd8, 24'(dwell));
+        write_register(5'd9, 24'(lock_window));
+        write_register(5'd10, 24'(loss_run));
+        do begin
+            @(posedge ref_clk);
+            #1;
+        end while (dut.control.state != 3'd4);
         monitor_on = 1;
         check(integrator === integrator_preset, "integrator preset loaded");
         check(band === band_preset && nsel === nsel_preset, "band and nsel presets loaded");
@@ -421,7 +445,7 @@ module tb_logic;
               "loss restarts the acquisition gear");
 
         wait_for_tracking(cycles);
-        check(cycles == 72, $sformatf("relock shift takes 72 cycles (got %0d)", cycles));
+        check(cycles == 73, $sformatf("relock takes one preset reload cycle and the 72-cycle shift (got %0d)", cycles));
         decide_window(0);
         check(lock === 1'b1 && loss === 1'b1, "relock asserts lock and keeps loss");
         decide_alternating(200);
@@ -480,7 +504,7 @@ module tb_logic;
         check(unknown_count == 0, $sformatf("no X or Z on any output (%0d cycles with X/Z)", unknown_count));
         check(decode_errors == 0, $sformatf("unary and binary match code (%0d mismatches)", decode_errors));
 
-        $display("\ntb_logic: %0d checks, %0d failures", checks, failures);
+        $display("\nunit_test: %0d checks, %0d failures", checks, failures);
         $finish;
     end
 

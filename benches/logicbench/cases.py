@@ -1,0 +1,375 @@
+# ==============================================================================
+# cases.py  Logic bench cases closed around the loop model
+# ==============================================================================
+
+import json
+import os
+import pathlib
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ClockCycles, Edge, First, RisingEdge, Timer
+
+from driver import (ACQ_GAIN, BAND, CAL_KI_TRACK, CAL_KP_ACQ, CAL_KP_TRACK, CAL_PRESET, CODE, CONTROL, COUNT,
+                    DWELL, KI_TRACK, KP_ACQ, KP_TRACK, LOCK_WINDOW, LOSS_COUNT, LOSS_RUN, MEASURED_K, SETTLE,
+                    STATE_FAILED, STATE_RUN, STATUS, TRACK_GAIN, LoopDriver, divide_ratio, read_register, reset,
+                    status_fields, write_register)
+from mikstrobeclock.model import DcoTable, LoopLogic, Plant
+
+TABLE = DcoTable.from_csv(os.environ["LOGIC_TABLE"])
+REPORT = pathlib.Path(os.environ["LOGIC_REPORT"])
+
+REFERENCE_PS = 20000
+TRACK_GAIN_TARGET = 2.4e-5
+GAIN_TOLERANCE = 0.02
+K_TOLERANCE = 0.01
+FRACTION = 2 ** 14
+SLOPE_UNIT = 2 ** 29
+
+# The loop's design value of the rms jitter at the detector, until the model
+# bench gives each corner's own estimate.
+DETECTOR_JITTER_PS = 4.0
+
+# A cold start takes about 7,000 reference cycles: 512 settle, 7 band windows
+# of 272, 2 gain windows of 2,064, the shift and the lock window.
+START_CYCLES = 12000
+BAND_RESOLUTION_CODES = 40
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+class Check:
+    def __init__(self, name):
+        self.name = name
+        self.figures = {}
+        self.failures = []
+
+    def expect(self, condition, what):
+        if not condition:
+            self.failures.append(what)
+
+    def record(self, **figures):
+        self.figures.update(figures)
+
+    def finish(self):
+        with open(REPORT, "a") as handle:
+            handle.write(json.dumps({"case": self.name, "failures": self.failures, "figures": self.figures}) + "\n")
+        assert not self.failures, "; ".join(self.failures)
+
+
+def target_code(table, band, target):
+    """Code at which a band reaches target, by bisection; None outside 0..1023."""
+    low, high = 0.0, 1023.0
+    if not table.frequency(band, low) <= target <= table.frequency(band, high):
+        return None
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if table.frequency(band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def best_band(table, target):
+    distances = {}
+    for band in range(table.bands):
+        code = target_code(table, band, target)
+        if code is not None:
+            distances[band] = abs(code - 512)
+    if not distances:
+        return None, distances
+    return min(distances, key=distances.get), distances
+
+
+async def bring_up(dut, table, nsel=2, period_ps=REFERENCE_PS, jitter_ps=DETECTOR_JITTER_PS, seed=1,
+                   decisions=None):
+    plant = Plant(table, divide_ratio(nsel), period_ps * 1e-12, jitter=jitter_ps * 1e-12, seed=seed,
+                  phase=0.25, band=16, code=512)
+    driver = LoopDriver(dut, plant, period_ps, decisions)
+    driver.start()
+    await reset(dut)
+    if nsel != 2:
+        await write_register(dut, CONTROL, nsel << 1)
+    return plant, driver
+
+
+async def wait_lock_or_failure(dut, cycles):
+    """Cycles until lock or calibration failure, or None at the bound."""
+    if int(dut.lock.value) or int(dut.cal_failed.value):
+        return 0
+    start = cocotb.utils.get_sim_time("ns")
+    result = await First(RisingEdge(dut.lock), RisingEdge(dut.cal_failed), ClockCycles(dut.ref_clk, cycles))
+    if int(dut.lock.value) or int(dut.cal_failed.value):
+        return None if result is None else int((cocotb.utils.get_sim_time("ns") - start) / 20)
+    return None
+
+
+async def calibration_figures(dut, table, nsel, period_ps, check):
+    """Measured and true DCO gain, and Kp K / f, for the band the logic chose."""
+    divide = divide_ratio(nsel)
+    target = divide / (period_ps * 1e-12)
+    band = int(dut.band.value)
+    true_gain = table.secant_gain(band)
+    measured = await read_register(dut, MEASURED_K) * target / SLOPE_UNIT
+    kp_track = await read_register(dut, CAL_KP_TRACK)
+    tracking_gain = kp_track / FRACTION * true_gain / target
+    chosen = target_code(table, band, target)
+    best, distances = best_band(table, target)
+    check.record(band=band, best_band=best, measured_gain_hz=measured, true_gain_hz=true_gain,
+                 gain_error_pct=100 * (measured / true_gain - 1), kp_track=kp_track,
+                 kp_k_over_f=tracking_gain, target_code=chosen)
+    check.expect(abs(measured / true_gain - 1) <= K_TOLERANCE,
+                 "measured K %.4g Hz against %.4g Hz" % (measured, true_gain))
+    check.expect(abs(tracking_gain / TRACK_GAIN_TARGET - 1) <= GAIN_TOLERANCE,
+                 "Kp K / f %.4g against %.4g" % (tracking_gain, TRACK_GAIN_TARGET))
+    check.expect(best is not None and band in distances
+                 and distances[band] <= distances[best] + BAND_RESOLUTION_CODES,
+                 "band %d (target code %s) where band %s puts the target nearer mid-code" % (band, chosen, best))
+
+
+async def cold_start(dut, check, table=TABLE, nsel=2, period_ps=REFERENCE_PS, seed=1):
+    plant, driver = await bring_up(dut, table, nsel, period_ps, seed=seed)
+    cycles = await wait_lock_or_failure(dut, START_CYCLES)
+    check.record(lock_cycles=cycles)
+    check.expect(cycles is not None and int(dut.lock.value) == 1, "no lock within %d cycles" % START_CYCLES)
+    check.expect(int(dut.cal_failed.value) == 0, "calibration failed")
+    check.expect(await read_register(dut, LOSS_COUNT) == 0, "loss event before the lock flag")
+    await calibration_figures(dut, table, nsel, period_ps, check)
+    return plant, driver
+
+
+# ------------------------------------------------------------------------------
+# Cold start at each rate
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def cold_start_n12(dut):
+    check = Check("cold_start_n12")
+    await cold_start(dut, check, nsel=0, seed=12)
+    check.finish()
+
+
+@cocotb.test()
+async def cold_start_n14(dut):
+    check = Check("cold_start_n14")
+    await cold_start(dut, check, nsel=1, seed=14)
+    check.finish()
+
+
+@cocotb.test()
+async def cold_start_n16(dut):
+    check = Check("cold_start_n16")
+    await cold_start(dut, check, nsel=2, seed=16)
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
+# DCO gain of slow-like and fast-like tables
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def gain_scaled_0p6(dut):
+    check = Check("gain_scaled_0p6")
+    await cold_start(dut, check, table=TABLE.scaled(0.6), seed=6)
+    check.finish()
+
+
+@cocotb.test()
+async def gain_scaled_1p5(dut):
+    check = Check("gain_scaled_1p5")
+    await cold_start(dut, check, table=TABLE.scaled(1.5), seed=15)
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
+# References out of range
+# ------------------------------------------------------------------------------
+async def out_of_range(dut, check, nsel, target):
+    divide = divide_ratio(nsel)
+    period_ps = int(round(divide / target * 1e12))
+    await bring_up(dut, TABLE, nsel, period_ps, seed=nsel + 40)
+    cycles = await wait_lock_or_failure(dut, START_CYCLES)
+    check.record(target_hz=divide / (period_ps * 1e-12), cycles=cycles)
+    check.expect(int(dut.cal_failed.value) == 1, "no calibration failure within %d cycles" % START_CYCLES)
+    codes = set()
+    for _ in range(200):
+        await RisingEdge(dut.ref_clk)
+        codes.add(int(dut.code.value))
+        check.expect(int(dut.lock.value) == 0, "lock flag with the reference out of range")
+    status = status_fields(await read_register(dut, STATUS))
+    check.record(held_codes=sorted(codes), status=status)
+    check.expect(len(codes) == 1, "DAC not held after the failure: codes %s" % sorted(codes)[:8])
+    check.expect(status["cal_failed"] == 1 and status["state"] == STATE_FAILED and status["lock"] == 0,
+                 "status %s" % status)
+
+
+@cocotb.test()
+async def reference_below_range(dut):
+    check = Check("reference_below_range")
+    lowest = min(TABLE.frequency(band, 0) for band in range(TABLE.bands))
+    await out_of_range(dut, check, 0, 0.9 * lowest)
+    check.finish()
+
+
+@cocotb.test()
+async def reference_above_range(dut):
+    check = Check("reference_above_range")
+    highest = max(TABLE.frequency(band, 1023) for band in range(TABLE.bands))
+    await out_of_range(dut, check, 2, 1.1 * highest)
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
+# Target on a band edge
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def band_edge(dut):
+    check = Check("band_edge")
+    edge_band = 20
+    target = TABLE.frequency(edge_band, 1023)
+    period_ps = int(round(16 / target * 1e12))
+    check.record(edge_band=edge_band, target_hz=16 / (period_ps * 1e-12))
+    await cold_start(dut, check, nsel=2, period_ps=period_ps, seed=20)
+    check.expect(int(dut.band.value) != edge_band, "kept band %d with the target at its top code" % edge_band)
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
+# Loss and relock
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def frequency_step_while_locked(dut):
+    check = Check("frequency_step_while_locked")
+    plant, driver = await cold_start(dut, check, seed=3)
+    await ClockCycles(dut.ref_clk, 1000)
+    check.expect(int(dut.lock.value) == 1 and int(dut.tracking.value) == 1, "not locked in tracking before the step")
+    plant.table = plant.table.stepped(1.003)
+    await First(RisingEdge(dut.loss), ClockCycles(dut.ref_clk, 4000))
+    check.expect(int(dut.loss.value) == 1, "0.3 % step not flagged as a loss within 4000 cycles")
+    await ClockCycles(dut.ref_clk, 2)
+    check.expect(int(dut.lock.value) == 0, "lock flag still high after the loss")
+    cycles = await wait_lock_or_failure(dut, START_CYCLES)
+    check.record(relock_cycles=cycles, loss_count=await read_register(dut, LOSS_COUNT))
+    check.expect(cycles is not None and int(dut.lock.value) == 1, "no relock after the step")
+    check.finish()
+
+
+@cocotb.test()
+async def rate_change_while_locked(dut):
+    check = Check("rate_change_while_locked")
+    await cold_start(dut, check, nsel=2, seed=5)
+    await ClockCycles(dut.ref_clk, 200)
+    await write_register(dut, CONTROL, 1 << 1)
+    await ClockCycles(dut.ref_clk, 2)
+    check.expect(int(dut.lock.value) == 0, "lock flag kept through the change of N")
+    check.expect(int(dut.nsel.value) == 1, "nsel did not follow the register")
+    cycles = await wait_lock_or_failure(dut, START_CYCLES)
+    check.record(relock_cycles=cycles)
+    check.expect(cycles is not None and int(dut.lock.value) == 1, "no lock at N = 14")
+    await calibration_figures(dut, TABLE, 1, REFERENCE_PS, check)
+    check.finish()
+
+
+@cocotb.test()
+async def tracking_without_false_loss(dut):
+    check = Check("tracking_without_false_loss")
+    await cold_start(dut, check, seed=7)
+    lost = []
+
+    async def watch():
+        await Edge(dut.loss)
+        lost.append(1)
+
+    watcher = cocotb.start_soon(watch())
+    await ClockCycles(dut.ref_clk, 20000)
+    watcher.cancel()
+    check.record(tracking_cycles=20000, loss_count=await read_register(dut, LOSS_COUNT))
+    check.expect(not lost and int(dut.lock.value) == 1, "loss or lock drop in 20,000 tracking cycles")
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
+# Registers
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def registers(dut):
+    check = Check("registers")
+    await bring_up(dut, TABLE)
+    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 256,
+                SETTLE: 512, TRACK_GAIN: 25770, ACQ_GAIN: 10737418}
+    for address, value in defaults.items():
+        got = await read_register(dut, address)
+        check.expect(got == value, "register %d reads %d after reset, not %d" % (address, got, value))
+
+    written = {BAND: 7, CODE: 300 * FRACTION + FRACTION // 2, KP_ACQ: 0, KP_TRACK: 0, KI_TRACK: 0,
+               TRACK_GAIN: 0x5A5A5, ACQ_GAIN: 0xA5A5A5, DWELL: 0x5A, LOCK_WINDOW: 0x1A5, LOSS_RUN: 0x15A,
+               SETTLE: 0xA5A5}
+    for address, value in written.items():
+        await write_register(dut, address, value)
+    for address, value in written.items():
+        got = await read_register(dut, address)
+        check.expect(got == value, "register %d reads %d after writing %d" % (address, got, value))
+    for address in (STATUS, MEASURED_K, CAL_KP_TRACK, CAL_KP_ACQ, CAL_KI_TRACK, CAL_PRESET, LOSS_COUNT, COUNT):
+        before = await read_register(dut, address)
+        if address != STATUS:
+            await write_register(dut, address, 0x123456)
+            check.expect(await read_register(dut, address) == before, "read-only register %d took a write" % address)
+
+    # override with zero gains holds the band and the preset level
+    await write_register(dut, CONTROL, 1 | (2 << 1) | (1 << 3))
+    await ClockCycles(dut.ref_clk, 40)
+    codes = []
+    for _ in range(64):
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, unit="ns")
+        codes.append(int(dut.code.value))
+    status = status_fields(await read_register(dut, STATUS))
+    check.record(override_codes=sorted(set(codes)), status=status, mean_code=float(np.mean(codes)))
+    check.expect(int(dut.band.value) == 7, "band override not on the band lines")
+    check.expect(set(codes) <= {300, 301} and abs(np.mean(codes) - 300.5) < 0.05,
+                 "code override 300.5 gives codes %s" % sorted(set(codes)))
+    check.expect(status["state"] == STATE_RUN and status["band"] == 7 and status["nsel"] == 2
+                 and status["cal_failed"] == 0, "status %s" % status)
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
+# Model filter against the RTL
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def filter_bit_true(dut):
+    check = Check("filter_bit_true")
+    generator = np.random.default_rng(2024)
+    decisions = generator.integers(0, 2, 4000)
+    decisions[1200:1300] = 1
+    preset = 512 * FRACTION + 4321
+    gains = dict(kp_acq=1400342, kp_track=3361, ki_track=26, dwell=8, lock_window=64, loss_run=256)
+    plant, driver = await bring_up(dut, TABLE, decisions=decisions)
+    await write_register(dut, CODE, preset)
+    await write_register(dut, DWELL, gains["dwell"])
+    await write_register(dut, SETTLE, 0)
+    await write_register(dut, CONTROL, 1 | (2 << 1) | (1 << 3))
+    while int(dut.control.state.value) != STATE_RUN:
+        await RisingEdge(dut.ref_clk)
+    start = len(driver.history)
+    await ClockCycles(dut.ref_clk, 600)
+
+    # The model starts from the last load edge and takes the decisions that
+    # the RTL sampled.
+    history = driver.history
+    first = max(index for index in range(start) if history[index][1] == 1)
+    logic = LoopLogic(integrator_preset=preset, **gains)
+    mismatches = 0
+    compared = 0
+    for cycle, load, early, band, code in history[first:]:
+        if load:
+            logic.load()
+        else:
+            logic.step(early)
+        compared += 1
+        if logic.code != code:
+            mismatches += 1
+    check.record(compared=compared, mismatches=mismatches)
+    check.expect(compared >= 500, "only %d cycles compared" % compared)
+    check.expect(mismatches == 0, "%d of %d codes differ between the model and the RTL" % (mismatches, compared))
+    check.finish()
