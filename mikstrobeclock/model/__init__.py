@@ -1,0 +1,11 @@
+# ==============================================================================
+# __init__.py  Cycle-by-cycle model of the sampled loop
+# ==============================================================================
+
+from .dco import DcoTable
+from .logic import GearShift, LockDetect, LoopLogic, PiFilter, SigmaDelta, UNIT, units
+from .loop import SampledLoop, plan_gains
+from .plant import Plant
+
+__all__ = ["DcoTable", "GearShift", "LockDetect", "LoopLogic", "PiFilter", "Plant",
+           "SampledLoop", "SigmaDelta", "UNIT", "plan_gains", "units"]

@@ -1,0 +1,257 @@
+# ==============================================================================
+# logic.py  Bit-true loop filter, gears, sigma-delta and lock
+# ==============================================================================
+
+# Q10.14 code domain, register widths and limits as in the RTL
+GAIN_WIDTH       = 22
+FRACTION_BITS    = 14
+UNIT             = 1 << FRACTION_BITS
+RESIDUE_MASK     = UNIT - 1
+CODE_RESET       = 512
+INTEGRATOR_MAX   = 0xFFFFFF
+LEVEL_MAX        = 0xFFC000
+LAST_HALVING     = 14
+RUN_MAX          = 0x1FF
+BAND_RESET       = 16
+NSEL_RESET       = 2
+LOAD_EDGES       = 2
+
+
+def units(lsb):
+    """Q10.14 register value nearest to a number of code LSBs."""
+    return int(round(lsb * UNIT))
+
+
+def _field(value, bits, name):
+    if value != int(value) or not 0 <= value < 1 << bits:
+        raise ValueError("%s = %r does not fit in %d bits" % (name, value, bits))
+    return int(value)
+
+
+def step_clamped(value, gain, down, ceiling):
+    wide = max(value - gain, 0) if down else value + gain
+    return min(wide, ceiling)
+
+
+# ------------------------------------------------------------------------------
+# Modules
+# ------------------------------------------------------------------------------
+
+class GearShift:
+    def __init__(self, kp_acq, kp_track, ki_track, dwell):
+        self.kp_acq = _field(kp_acq, GAIN_WIDTH, "kp_acq")
+        self.kp_track = _field(kp_track, GAIN_WIDTH, "kp_track")
+        self.ki_track = _field(ki_track, GAIN_WIDTH, "ki_track")
+        self.dwell = _field(dwell, 8, "dwell")
+        self.reset()
+
+    def reset(self):
+        self.kp = 0
+        self.ki = 0
+        self.gear = 0
+        self.tracking = False
+        self.dwell_count = 0
+
+    def clock(self, load, restart):
+        if load or restart:
+            self.kp = self.kp_acq
+            self.ki = self.kp_acq >> 4
+            self.gear = 0
+            self.tracking = False
+            self.dwell_count = 0
+            return
+        if self.tracking:
+            return
+        if self.dwell_count != (self.dwell - 1) & 0xFF:
+            self.dwell_count = (self.dwell_count + 1) & 0xFF
+            return
+
+        halved = self.kp >> 1
+        halve = halved > self.kp_track and self.gear < LAST_HALVING
+        self.dwell_count = 0
+        self.gear = (self.gear + 1) & 0xF
+        if halve:
+            self.kp = halved
+            self.ki = halved >> 4
+        else:
+            self.kp = self.kp_track
+            self.ki = self.ki_track
+            self.tracking = True
+
+
+class PiFilter:
+    def __init__(self, integrator_preset, code_reset=CODE_RESET):
+        self.integrator_preset = _field(integrator_preset, 24, "integrator_preset")
+        self.code_reset = _field(code_reset, 10, "code_reset")
+        self.reset()
+
+    def reset(self):
+        self.integrator = self.code_reset << FRACTION_BITS
+
+    def integrator_next(self, early, ki):
+        return step_clamped(self.integrator, ki, early, INTEGRATOR_MAX)
+
+    def level(self, load, early, kp, ki):
+        if load:
+            return min(self.integrator_preset, LEVEL_MAX)
+        return step_clamped(self.integrator_next(early, ki), kp, early, LEVEL_MAX)
+
+    def clock(self, load, early, ki):
+        self.integrator = self.integrator_preset if load else self.integrator_next(early, ki)
+
+
+class SigmaDelta:
+    def __init__(self, code_reset=CODE_RESET):
+        self.code_reset = _field(code_reset, 10, "code_reset")
+        self.reset()
+
+    def reset(self):
+        self.code = self.code_reset
+        self.residue = 0
+
+    def clock(self, clear, level):
+        total = level + (0 if clear else self.residue)
+        self.code = total >> FRACTION_BITS
+        self.residue = 0 if clear else total & RESIDUE_MASK
+
+    @property
+    def unary(self):
+        return (1 << (self.code >> 5)) - 1
+
+    @property
+    def binary(self):
+        return self.code & 0x1F
+
+
+class LockDetect:
+    def __init__(self, lock_window, loss_run):
+        self.lock_window = _field(lock_window, 9, "lock_window")
+        self.loss_run = _field(loss_run, 9, "loss_run")
+        self.reset()
+
+    def reset(self):
+        self.last_early = False
+        self.run_length = 0
+        self.window_count = 0
+        self.balance = 0
+        self.lock = False
+        self.loss = False
+
+    def run_next(self, early):
+        if early != self.last_early:
+            return 1
+        return min(self.run_length + 1, RUN_MAX)
+
+    def loss_event(self, early, tracking):
+        return bool(tracking and self.run_next(early) >= self.loss_run)
+
+    def clock(self, clear, early, tracking):
+        if clear:
+            self.reset()
+            return
+        loss_event = self.loss_event(early, tracking)
+
+        # Balance over one window
+        balance_next = self.balance - 1 if early else self.balance + 1
+        imbalance = abs(balance_next) & 0x3FF
+        window_end = self.window_count == (self.lock_window - 1) & RUN_MAX
+        balanced = imbalance <= self.lock_window >> 2
+
+        self.run_length = self.run_next(early)
+        self.last_early = early
+
+        if loss_event:
+            self.lock = False
+            self.loss = True
+
+        if not tracking or self.lock or loss_event:
+            self.window_count = 0
+            self.balance = 0
+        elif window_end:
+            self.window_count = 0
+            self.balance = 0
+            if balanced:
+                self.lock = True
+        else:
+            self.window_count += 1
+            self.balance = balance_next
+
+
+# ------------------------------------------------------------------------------
+# Logic top
+# ------------------------------------------------------------------------------
+
+class LoopLogic:
+    """The loop logic top, one rising ref_clk edge per load() or step().
+
+    Each module class changes its registers only in clock(). The integrator
+    and level are in Q10.14 code units, as in the RTL.
+    """
+
+    def __init__(self, kp_acq, kp_track, ki_track, dwell, lock_window, loss_run,
+                 integrator_preset, band_preset=BAND_RESET, nsel_preset=NSEL_RESET,
+                 code_reset=CODE_RESET):
+        self.band_preset = _field(band_preset, 5, "band_preset")
+        self.nsel_preset = _field(nsel_preset, 2, "nsel_preset")
+        self.gears = GearShift(kp_acq, kp_track, ki_track, dwell)
+        self.filter = PiFilter(integrator_preset, code_reset)
+        self.modulator = SigmaDelta(code_reset)
+        self.detector = LockDetect(lock_window, loss_run)
+        self.reset()
+
+    def reset(self):
+        """Asynchronous reset."""
+        self.gears.reset()
+        self.filter.reset()
+        self.modulator.reset()
+        self.detector.reset()
+        self.band = BAND_RESET
+        self.nsel = NSEL_RESET
+        self.level = self.filter.integrator
+        self.loss_event = False
+
+    def load(self):
+        """One preset load edge, as on each of the two edges after reset release."""
+        return self._clock(True, False)
+
+    def step(self, early):
+        """One decision edge; returns the new code."""
+        return self._clock(False, bool(early))
+
+    def _clock(self, load, early):
+        kp, ki, tracking = self.gears.kp, self.gears.ki, self.gears.tracking
+
+        # Edge inputs
+        self.loss_event = self.detector.loss_event(early, tracking)
+        self.level = self.filter.level(load, early, kp, ki)
+
+        # Registers
+        self.filter.clock(load, early, ki)
+        self.modulator.clock(load, self.level)
+        self.detector.clock(load, early, tracking)
+        self.gears.clock(load, self.loss_event)
+        if load:
+            self.band = self.band_preset
+            self.nsel = self.nsel_preset
+        return self.code
+
+    # --------------------------------------------------------------------------
+    # Outputs
+    # --------------------------------------------------------------------------
+
+    code = property(lambda self: self.modulator.code)
+    unary = property(lambda self: self.modulator.unary)
+    binary = property(lambda self: self.modulator.binary)
+    integrator = property(lambda self: self.filter.integrator)
+    kp = property(lambda self: self.gears.kp)
+    ki = property(lambda self: self.gears.ki)
+    gear = property(lambda self: self.gears.gear)
+    tracking = property(lambda self: self.gears.tracking)
+    lock = property(lambda self: self.detector.lock)
+    loss = property(lambda self: self.detector.loss)
+
+    def state(self):
+        """Every output register and the edge's level and loss_event, as integers."""
+        names = ("code", "unary", "binary", "band", "nsel", "integrator", "level", "kp", "ki",
+                 "gear", "tracking", "lock", "loss", "loss_event")
+        return {name: int(getattr(self, name)) for name in names}

@@ -1,0 +1,71 @@
+# ==============================================================================
+# loop.py  Sampled loop closed around the plant
+# ==============================================================================
+
+import numpy as np
+
+from .logic import LOAD_EDGES, UNIT, units
+
+ACQUISITION_STEP = 0.01
+TRACKING_STEP    = 2.4e-5
+TRACKING_RATIO   = 128
+
+LOGIC_RECORDS = ("code", "integrator", "gear", "tracking", "lock", "loss", "loss_event")
+RECORDS       = ("time", "phase_error", "early") + LOGIC_RECORDS
+
+
+def plan_gains(gain, frequency):
+    """kp_acq, kp_track and ki_track in Q10.14 units for a DCO gain in Hz/LSB at frequency."""
+    if not gain > 0 or not frequency > 0:
+        raise ValueError("gain and frequency must be positive")
+    kp_acq = units(ACQUISITION_STEP * frequency / gain)
+    kp_track = units(TRACKING_STEP * frequency / gain)
+    return kp_acq, kp_track, int(round(kp_track / TRACKING_RATIO))
+
+
+class SampledLoop:
+    """LoopLogic closed around a Plant, one reference cycle per step.
+
+    At reference edge n the detector decides d(n) and the logic takes d(n-1),
+    which the detector retimed on the falling edge between. The new code holds
+    for the next reference period. The loop starts from reset release unless
+    release is false, in which case the logic goes on from its present state.
+    """
+
+    def __init__(self, logic, plant, release=True):
+        self.logic = logic
+        self.plant = plant
+        self.retimed = 0
+        self.load_edges = 0
+        if release:
+            self.release()
+
+    def release(self):
+        """Reset the logic, so that the next two edges load the presets."""
+        self.logic.reset()
+        self.plant.set_setting(self.logic.band, self.logic.code)
+        self.load_edges = LOAD_EDGES
+
+    def step(self):
+        early = self.plant.decide()
+        error = self.plant.phase_error()
+
+        if self.load_edges:
+            self.logic.load()
+            self.load_edges -= 1
+        else:
+            self.logic.step(self.retimed)
+        self.retimed = early
+
+        record = {name: getattr(self.logic, name) for name in LOGIC_RECORDS}
+        record.update(time=self.plant.now, phase_error=error, early=early)
+        self.plant.set_setting(self.logic.band, self.logic.code)
+        self.plant.advance(self.plant.reference_period)
+        return record
+
+    def run(self, cycles):
+        """Arrays over the cycles, each value taken at its reference edge, integrator in LSB."""
+        records = [self.step() for _ in range(cycles)]
+        result = {name: np.array([record[name] for record in records]) for name in RECORDS}
+        result["integrator"] = result["integrator"] / UNIT
+        return result

@@ -1,0 +1,111 @@
+// ==============================================================================
+// tb_model_compare.sv  Logic registers per cycle for the model's check
+// ==============================================================================
+`timescale 1ns/1ps
+
+module tb_model_compare;
+
+    localparam int DECISIONS_MAX = 4096;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n   = 1'b0;
+    logic        early   = 1'b0;
+
+    int          band_preset       = 16;
+    int          nsel_preset       = 2;
+    int          integrator_preset = 512 * 16384;
+    int          kp_acq            = 0;
+    int          kp_track          = 0;
+    int          ki_track          = 0;
+    int          dwell             = 16;
+    int          lock_window       = 64;
+    int          loss_run          = 96;
+    int          count             = 0;
+    string       decision_file;
+
+    logic        decisions [DECISIONS_MAX];
+
+    logic [9:0]  code;
+    logic [30:0] unary;
+    logic [4:0]  binary;
+    logic [4:0]  band;
+    logic [1:0]  nsel;
+    logic        lock;
+    logic        loss;
+    logic [3:0]  gear;
+    logic        tracking;
+
+    mikstrobeclock_logic dut (
+        .ref_clk           (ref_clk),
+        .rst_n             (rst_n),
+        .early             (early),
+        .band_preset       (5'(band_preset)),
+        .nsel_preset       (2'(nsel_preset)),
+        .integrator_preset (24'(integrator_preset)),
+        .kp_acq            (22'(kp_acq)),
+        .kp_track          (22'(kp_track)),
+        .ki_track          (22'(ki_track)),
+        .dwell             (8'(dwell)),
+        .lock_window       (9'(lock_window)),
+        .loss_run          (9'(loss_run)),
+        .code              (code),
+        .unary             (unary),
+        .binary            (binary),
+        .band              (band),
+        .nsel              (nsel),
+        .lock              (lock),
+        .loss              (loss),
+        .gear              (gear),
+        .tracking          (tracking)
+    );
+
+    always #10 ref_clk = ~ref_clk;
+
+    // One row per rising edge after reset release. Level and loss_event are
+    // combinational, so they are taken just before the edge that uses them.
+    logic [23:0] edge_level;
+    logic        edge_loss_event;
+
+    task automatic clock_edge(input logic decision);
+        @(negedge ref_clk);
+        early = decision;
+        #1;
+        edge_level      = dut.filter.level;
+        edge_loss_event = dut.loss_event;
+        @(posedge ref_clk);
+        #1;
+        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d",
+                 code, unary, binary, band, nsel, dut.filter.integrator, edge_level, dut.kp, dut.ki,
+                 gear, tracking, lock, loss, edge_loss_event,
+                 dut.modulator.residue, dut.gears.dwell_count, dut.detector.last_early,
+                 dut.detector.run_length, dut.detector.window_count, dut.detector.balance);
+    endtask
+
+    initial begin
+        void'($value$plusargs("band_preset=%d", band_preset));
+        void'($value$plusargs("nsel_preset=%d", nsel_preset));
+        void'($value$plusargs("integrator_preset=%d", integrator_preset));
+        void'($value$plusargs("kp_acq=%d", kp_acq));
+        void'($value$plusargs("kp_track=%d", kp_track));
+        void'($value$plusargs("ki_track=%d", ki_track));
+        void'($value$plusargs("dwell=%d", dwell));
+        void'($value$plusargs("lock_window=%d", lock_window));
+        void'($value$plusargs("loss_run=%d", loss_run));
+        void'($value$plusargs("count=%d", count));
+        if (!$value$plusargs("decisions=%s", decision_file) || count > DECISIONS_MAX) begin
+            $display("tb_model_compare: needs +decisions=FILE and +count=N up to %0d", DECISIONS_MAX);
+            $finish;
+        end
+        $readmemb(decision_file, decisions, 0, count - 1);
+
+        // Reset release, then the two load edges
+        repeat (2) @(posedge ref_clk);
+        #5 rst_n = 1'b1;
+        repeat (2) clock_edge(1'b0);
+
+        for (int n = 0; n < count; n++)
+            clock_edge(decisions[n]);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,364 @@
+# ==============================================================================
+# test_model_logic.py  Bit-true loop logic and the closed sampled loop
+# ==============================================================================
+
+import pathlib
+import random
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from mikstrobeclock.model import UNIT, DcoTable, LoopLogic, Plant, SampledLoop, plan_gains, units
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Gains of the plan at K/f = 1.17e-4 per LSB
+KP_ACQ   = 1400342
+KP_TRACK = 3361
+KI_TRACK = 26
+
+
+def released(**settings):
+    """Logic after reset release and its two load edges."""
+    values = dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=16, lock_window=64,
+                  loss_run=96, integrator_preset=units(512))
+    values.update(settings)
+    logic = LoopLogic(**values)
+    logic.load()
+    logic.load()
+    return logic
+
+
+def alternate(logic, count):
+    for n in range(count):
+        logic.step(n % 2)
+
+
+# ------------------------------------------------------------------------------
+# Filter and sigma-delta
+# ------------------------------------------------------------------------------
+
+def test_first_decisions_after_load():
+    logic = released(kp_acq=16 * UNIT, dwell=255)
+    assert (logic.code, logic.integrator, logic.kp, logic.ki) == (512, 512 * UNIT, 16 * UNIT, UNIT)
+    assert logic.step(0) == 529 and logic.integrator == 513 * UNIT
+    assert logic.step(1) == 496 and logic.integrator == 512 * UNIT
+
+
+def test_one_lsb_kp_carries_the_sixteenth_steps():
+    # Ki = 1/16 LSB, so the residue sums 1, 3, 6, 10, 15, 21 sixteenths and carries on the sixth
+    logic = released(kp_acq=UNIT, dwell=255)
+    assert [logic.step(0) for _ in range(6)] == [513, 513, 513, 513, 513, 514]
+    assert logic.integrator == units(512 + 6 / 16)
+    assert logic.modulator.residue == units(5 / 16)
+
+
+def test_load_takes_the_presets():
+    logic = LoopLogic(KP_ACQ, KP_TRACK, KI_TRACK, 16, 64, 96, units(300.25), band_preset=9, nsel_preset=0)
+    assert (logic.code, logic.band, logic.nsel, logic.kp) == (512, 16, 2, 0)
+    logic.load()
+    assert (logic.code, logic.band, logic.nsel) == (300, 9, 0)
+    assert (logic.integrator, logic.kp, logic.ki, logic.gear) == (units(300.25), KP_ACQ, KP_ACQ >> 4, 0)
+
+
+def test_load_clears_the_residue():
+    logic = released(kp_acq=0, kp_track=0, ki_track=0, integrator_preset=units(300.875))
+    logic.step(0)
+    assert logic.modulator.residue == units(0.875)
+    logic.load()
+    assert (logic.code, logic.modulator.residue) == (300, 0)
+
+
+def test_load_limits_the_level_but_not_the_integrator():
+    logic = released(integrator_preset=0xFFFFFF)
+    assert (logic.code, logic.integrator, logic.level) == (1023, 0xFFFFFF, 0xFFC000)
+
+
+def test_saturation_at_the_bottom():
+    logic = released(kp_acq=64 * UNIT, dwell=255, integrator_preset=3 * UNIT)
+    codes = [logic.step(1) for _ in range(40)]
+    assert codes == sorted(codes, reverse=True)
+    assert (logic.integrator, logic.code) == (0, 0)
+    assert logic.step(0) == 68 and logic.integrator == 4 * UNIT
+
+
+def test_saturation_at_the_top():
+    logic = released(kp_acq=64 * UNIT, dwell=255, integrator_preset=1020 * UNIT)
+    codes = [logic.step(0) for _ in range(40)]
+    assert codes == sorted(codes)
+    assert (logic.integrator, logic.code) == (0xFFFFFF, 1023)
+    assert logic.step(1) == 955 and logic.integrator == 0xFFFFFF - 4 * UNIT
+
+
+@pytest.mark.parametrize("lsb", [511.25, 300 + 4915 / UNIT, 0.5, 1022.75, 1023.5])
+def test_sigma_delta_average(lsb):
+    logic = released(kp_acq=0, kp_track=0, ki_track=0, integrator_preset=units(lsb))
+    codes = []
+    for n in range(1024):
+        codes.append(logic.step(n % 2))
+    expected = min(lsb, 1023.0)
+    assert np.mean(codes) == pytest.approx(expected, abs=1 / 1024)
+    assert set(codes) <= {int(expected), int(expected) + 1}
+
+
+def test_thermometer_and_binary_lines():
+    logic = released(integrator_preset=units(555))
+    assert (logic.unary, logic.binary) == ((1 << 17) - 1, 11)
+    assert LoopLogic(0, 0, 0, 1, 64, 96, 0).unary == 0xFFFF
+
+
+# ------------------------------------------------------------------------------
+# Gears
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kp_track, halvings", [(1 << 16, 3), ((1 << 16) - 1, 4)])
+def test_gear_sequence_with_dwell_2(kp_track, halvings):
+    logic = released(kp_acq=1 << 20, kp_track=kp_track, ki_track=5, dwell=2)
+    seen = [(logic.gear, logic.kp, logic.ki, logic.tracking)]
+    for _ in range(2 * (halvings + 1)):
+        logic.step(0)
+        seen.append((logic.gear, logic.kp, logic.ki, logic.tracking))
+
+    expected = [(0, 1 << 20, 1 << 16, False)]
+    for gear in range(1, halvings + 1):
+        expected += [expected[-1], (gear, 1 << (20 - gear), 1 << (16 - gear), False)]
+    expected += [expected[-1], (halvings + 1, kp_track, 5, True)]
+    assert seen == expected
+
+
+def test_halving_stops_at_gear_14():
+    logic = released(kp_acq=1 << 21, kp_track=1, ki_track=1, dwell=1)
+    for _ in range(14):
+        logic.step(0)
+    assert (logic.gear, logic.kp, logic.ki, logic.tracking) == (14, 1 << 7, 1 << 3, False)
+    logic.step(0)
+    assert (logic.gear, logic.kp, logic.ki, logic.tracking) == (15, 1, 1, True)
+
+
+def test_plan_gains_shift_in_nine_steps():
+    assert plan_gains(1.17e-4, 1.0) == (KP_ACQ, KP_TRACK, KI_TRACK)
+    logic = released()
+    cycles = 0
+    while not logic.tracking:
+        logic.step(cycles % 2)
+        cycles += 1
+    assert (cycles, logic.gear, logic.kp, logic.ki) == (144, 9, KP_TRACK, KI_TRACK)
+
+
+# ------------------------------------------------------------------------------
+# Lock and loss
+# ------------------------------------------------------------------------------
+
+def window(logic, total):
+    """64 decisions summing to total (+1 late, -1 early)."""
+    for _ in range((64 - abs(total)) // 2):
+        logic.step(0)
+        logic.step(1)
+    for _ in range(abs(total)):
+        logic.step(1 if total < 0 else 0)
+
+
+def tracking_logic():
+    logic = released(dwell=8)
+    alternate(logic, 72)
+    assert logic.tracking and not logic.lock
+    return logic
+
+
+@pytest.mark.parametrize("first, second", [(18, -18), (-18, 18)])
+def test_lock_takes_a_quarter_window_of_imbalance(first, second):
+    logic = tracking_logic()
+    window(logic, first)
+    window(logic, second)
+    assert not logic.lock
+    window(logic, 16 if first < 0 else -16)
+    assert logic.lock
+
+
+def test_lock_rises_on_the_last_decision_of_the_window():
+    logic = tracking_logic()
+    for _ in range(24):
+        logic.step(0)
+        logic.step(1)
+    for _ in range(15):
+        logic.step(1)
+    assert not logic.lock
+    logic.step(1)
+    assert logic.lock
+
+
+def test_loss_on_the_run_of_loss_run_equal_decisions():
+    logic = tracking_logic()
+    window(logic, 0)
+    assert logic.lock
+
+    alternate(logic, 4)
+    for _ in range(95):
+        logic.step(0)
+    assert logic.lock and not logic.loss and not logic.loss_event
+    logic.step(0)
+    assert logic.loss_event and logic.loss and not logic.lock
+    assert (logic.gear, logic.tracking, logic.kp) == (0, False, KP_ACQ)
+    logic.step(1)
+    assert logic.loss and not logic.loss_event
+
+    # Loss holds through a relock until the next load
+    alternate(logic, 71)
+    window(logic, 0)
+    assert logic.lock and logic.loss
+    logic.load()
+    assert not logic.lock and not logic.loss
+
+
+def test_no_loss_while_shifting_but_a_run_that_outlasts_it():
+    logic = released()
+    for _ in range(144):
+        logic.step(0)
+    assert logic.tracking and not logic.loss
+    logic.step(0)
+    assert logic.loss and not logic.tracking
+
+
+def test_register_fields_are_checked():
+    for settings in [dict(kp_acq=1 << 22), dict(dwell=256), dict(lock_window=-1), dict(loss_run=512),
+                     dict(integrator_preset=1 << 24), dict(band_preset=32), dict(kp_track=1.5)]:
+        with pytest.raises(ValueError):
+            released(**settings)
+
+
+# ------------------------------------------------------------------------------
+# RTL against the model
+# ------------------------------------------------------------------------------
+
+COLUMNS = ("code", "unary", "binary", "band", "nsel", "integrator", "level", "kp", "ki", "gear", "tracking",
+           "lock", "loss", "loss_event", "residue", "dwell_count", "last_early", "run_length", "window_count",
+           "balance")
+
+
+def registers(logic):
+    """Outputs and the internal registers, named as in the RTL."""
+    state = logic.state()
+    state.update(residue=logic.modulator.residue, dwell_count=logic.gears.dwell_count)
+    state.update({name: int(getattr(logic.detector, name))
+                  for name in ("last_early", "run_length", "window_count", "balance")})
+    return state
+
+
+def runs(seed, count, longest):
+    """Decisions in runs of random length, to reach saturation, lock and loss."""
+    generator = random.Random(seed)
+    decisions, value = [], 0
+    while len(decisions) < count:
+        decisions += [value] * generator.choice([1, 1, 1, 2, 3, generator.randint(1, longest)])
+        value ^= 1
+    return decisions[:count]
+
+
+@pytest.mark.parametrize("settings, decisions", [
+    (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=4, lock_window=16, loss_run=40,
+          integrator_preset=units(511.3), band_preset=7, nsel_preset=1), runs(1, 1500, 60)),
+    (dict(kp_acq=(1 << 22) - 1, kp_track=1 << 18, ki_track=1 << 15, dwell=1, lock_window=8, loss_run=12,
+          integrator_preset=0xFFFFFF, band_preset=0, nsel_preset=0), runs(2, 1500, 30)),
+    (dict(kp_acq=5 * UNIT + 77, kp_track=UNIT, ki_track=UNIT // 128, dwell=0, lock_window=0, loss_run=511,
+          integrator_preset=units(3.9), band_preset=31, nsel_preset=3),
+     runs(3, 1000, 40) + [1] * 600 + runs(5, 400, 40)),
+    (dict(kp_acq=3 * UNIT, kp_track=UNIT // 4, ki_track=UNIT // 512, dwell=3, lock_window=5, loss_run=7,
+          integrator_preset=units(700.01), band_preset=12, nsel_preset=2), runs(4, 1500, 9)),
+])
+def test_model_matches_rtl(tmp_path, settings, decisions):
+    if shutil.which("iverilog") is None:
+        pytest.skip("iverilog is not installed")
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    bench = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(bench), *sources,
+                    str(ROOT / "tests/rtl/tb_model_compare.sv")], check=True)
+    memory = tmp_path / "decisions.mem"
+    memory.write_text("".join("%d\n" % d for d in decisions))
+    arguments = ["+%s=%d" % item for item in settings.items()]
+    arguments += ["+decisions=%s" % memory, "+count=%d" % len(decisions)]
+    output = subprocess.run(["vvp", "-n", str(bench), *arguments], check=True, capture_output=True,
+                            text=True, timeout=60).stdout
+    rtl = [[int(field) for field in line.split()] for line in output.splitlines() if line[:1].isdigit()]
+    assert len(rtl) == len(decisions) + 2
+
+    logic = LoopLogic(**settings)
+    model = []
+    for edge in range(len(rtl)):
+        if edge < 2:
+            logic.load()
+        else:
+            logic.step(decisions[edge - 2])
+        state = registers(logic)
+        model.append([state[name] for name in COLUMNS])
+    for edge, (rtl_row, model_row) in enumerate(zip(rtl, model)):
+        assert dict(zip(COLUMNS, model_row)) == dict(zip(COLUMNS, rtl_row)), "edge %d" % edge
+
+    # The run must have reached the rules it is meant to check
+    columns = np.array(model).T
+    history = dict(zip(COLUMNS, columns))
+    assert history["tracking"].any() and history["loss_event"].any()
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def ladder(middle):
+    """32 bands 4 % apart with a 12 % DAC span, band 16 at middle for code 512."""
+    points = {}
+    for band in range(32):
+        centre = middle * 1.04 ** (16 - band)
+        points[band] = [(code, centre * (1 + 0.12 * (code - 512) / 1023)) for code in (0, 256, 512, 768, 1023)]
+    return DcoTable(points)
+
+
+@pytest.mark.parametrize("offset, phase", [(0.01, 0.0), (-0.01, 0.0), (0.01, 0.02), (-0.01, 0.98)])
+def test_loop_settles_on_the_target_code(offset, phase):
+    table = ladder(800e6 * (1 + offset))
+    kp_acq, kp_track, ki_track = plan_gains(table.secant_gain(16), 800e6)
+    logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 64, 96, units(512))
+    result = SampledLoop(logic, Plant(table, 16, 20e-9, phase=phase)).run(500)
+
+    # The fast DCO runs early and is pulled down, and the slow one the other way
+    assert result["early"][1] == (1 if offset > 0 else 0)
+    assert np.sign(result["phase_error"][1]) == -np.sign(offset)
+    step = kp_acq + (kp_acq >> 4)
+    assert result["code"][2] == (units(512) - step if offset > 0 else units(512) + step) // UNIT
+    assert result["time"][:3] == pytest.approx([0, 20e-9, 40e-9])
+
+    target = table.code_for(16, 800e6)
+    assert abs(target - 512) > 80
+    assert np.mean(result["integrator"][-200:]) == pytest.approx(target, abs=0.05)
+    assert np.mean(result["code"][-200:]) == pytest.approx(target, abs=0.05)
+    assert np.abs(result["phase_error"][-200:]).max() < 5e-12
+    assert result["gear"][-1] == 9 and result["lock"][-1] and not result["loss"].any()
+
+
+@pytest.mark.parametrize("offset, phase", [(0.01, 0.25), (-0.01, 0.75), (0.01, 0.75), (-0.01, 0.25)])
+def test_loop_locks_from_a_quarter_cycle(offset, phase):
+    table = ladder(800e6 * (1 + offset))
+    kp_acq, kp_track, ki_track = plan_gains(table.secant_gain(16), 800e6)
+    logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 64, 96, units(512))
+    result = SampledLoop(logic, Plant(table, 16, 20e-9, phase=phase)).run(750)
+    assert abs(result["phase_error"][0]) == pytest.approx(5e-9, rel=0.02)
+    assert result["lock"][-100:].all()
+    assert np.mean(result["integrator"][-100:]) == pytest.approx(table.code_for(16, 800e6), abs=0.05)
+
+
+@pytest.mark.parametrize("ratio, losses", [(1.00002, 0), (0.99998, 0), (1.0005, 1), (0.9995, 1)])
+def test_loop_follows_a_small_frequency_step(ratio, losses):
+    table = ladder(808e6)
+    kp_acq, kp_track, ki_track = plan_gains(table.secant_gain(16), 800e6)
+    logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 64, 96, units(table.code_for(16, 800e6)))
+    plant = Plant(table, 16, 20e-9, jitter=2e-12, seed=5)
+    loop = SampledLoop(logic, plant)
+    loop.run(300)
+    assert logic.lock
+
+    plant.step_frequency(ratio)
+    result = loop.run(1500)
+    assert result["loss_event"].sum() == losses
+    assert result["lock"][-300:].all()
+    assert np.mean(result["integrator"][-300:]) == pytest.approx(plant.table.code_for(16, 800e6), abs=0.05)
