@@ -10,6 +10,7 @@ module gear_shift #(
     input  logic                  rst_n,
     input  logic                  load,
     input  logic                  restart,
+    input  logic                  early,
     input  logic [GAIN_WIDTH-1:0] kp_acq,
     input  logic [GAIN_WIDTH-1:0] kp_track,
     input  logic [GAIN_WIDTH-1:0] ki_track,
@@ -24,6 +25,9 @@ module gear_shift #(
     localparam logic [3:0] LAST_HALVING = 4'd14;
 
     logic [7:0]            dwell_count;
+    logic                  capturing;
+    logic                  decided;
+    logic                  last_early;
     logic [GAIN_WIDTH-1:0] kp_halved;
     logic                  dwell_end;
     logic                  halve;
@@ -32,6 +36,12 @@ module gear_shift #(
     assign dwell_end = dwell_count == dwell - 8'd1;
     assign halve     = kp_halved > kp_track && gear < LAST_HALVING;
 
+    // Phase capture
+    // After a load the integrator is held until the decisions first change
+    // sign. A phase error pulled in with the integrator running would charge
+    // it by about a sixteenth of the error in frequency, left for the later
+    // gears to unwind through cycle slips; the calibrated preset already puts
+    // the frequency within a few LSB.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             kp          <= '0;
@@ -39,12 +49,25 @@ module gear_shift #(
             gear        <= '0;
             tracking    <= 1'b0;
             dwell_count <= '0;
+            capturing   <= 1'b0;
+            decided     <= 1'b0;
+            last_early  <= 1'b0;
         end else if (load || restart) begin
             kp          <= kp_acq;
-            ki          <= kp_acq >> 4;
+            ki          <= '0;
             gear        <= '0;
             tracking    <= 1'b0;
             dwell_count <= '0;
+            capturing   <= 1'b1;
+            decided     <= 1'b0;
+            last_early  <= 1'b0;
+        end else if (capturing) begin
+            decided    <= 1'b1;
+            last_early <= early;
+            if (decided && early != last_early) begin
+                capturing <= 1'b0;
+                ki        <= kp >> 4;
+            end
         end else if (!tracking) begin
             if (dwell_end) begin
                 dwell_count <= '0;

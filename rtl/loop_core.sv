@@ -40,6 +40,7 @@ module loop_core #(
         .rst_n    (rst_n),
         .load     (load),
         .restart  (loss_event),
+        .early    (early),
         .kp_acq   (kp_acq),
         .kp_track (kp_track),
         .ki_track (ki_track),

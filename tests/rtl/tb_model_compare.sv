@@ -11,8 +11,6 @@ module tb_model_compare;
     logic        rst_n   = 1'b0;
     logic        early   = 1'b0;
 
-    int          band_preset       = 16;
-    int          nsel_preset       = 2;
     int          integrator_preset = 512 * 16384;
     int          kp_acq            = 0;
     int          kp_track          = 0;
@@ -28,19 +26,26 @@ module tb_model_compare;
     logic [9:0]  code;
     logic [30:0] unary;
     logic [4:0]  binary;
-    logic [4:0]  band;
-    logic [1:0]  nsel;
     logic        lock;
     logic        loss;
+    logic        loss_event;
     logic [3:0]  gear;
     logic        tracking;
+    logic [1:0]  release_sync;
 
-    mikstrobeclock_logic dut (
-        .ref_clk           (ref_clk),
+    // Presets load on the two edges after reset release, as in the top
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+
+    loop_core dut (
+        .clk               (ref_clk),
         .rst_n             (rst_n),
+        .load              (!release_sync[1]),
         .early             (early),
-        .band_preset       (5'(band_preset)),
-        .nsel_preset       (2'(nsel_preset)),
+        .count_error       (1'b0),
         .integrator_preset (24'(integrator_preset)),
         .kp_acq            (22'(kp_acq)),
         .kp_track          (22'(kp_track)),
@@ -51,10 +56,9 @@ module tb_model_compare;
         .code              (code),
         .unary             (unary),
         .binary            (binary),
-        .band              (band),
-        .nsel              (nsel),
         .lock              (lock),
         .loss              (loss),
+        .loss_event        (loss_event),
         .gear              (gear),
         .tracking          (tracking)
     );
@@ -74,16 +78,14 @@ module tb_model_compare;
         edge_loss_event = dut.loss_event;
         @(posedge ref_clk);
         #1;
-        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d",
-                 code, unary, binary, band, nsel, dut.filter.integrator, edge_level, dut.kp, dut.ki,
+        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d",
+                 code, unary, binary, dut.filter.integrator, edge_level, dut.kp, dut.ki,
                  gear, tracking, lock, loss, edge_loss_event,
                  dut.modulator.residue, dut.gears.dwell_count, dut.detector.last_early,
                  dut.detector.run_length, dut.detector.window_count, dut.detector.balance);
     endtask
 
     initial begin
-        void'($value$plusargs("band_preset=%d", band_preset));
-        void'($value$plusargs("nsel_preset=%d", nsel_preset));
         void'($value$plusargs("integrator_preset=%d", integrator_preset));
         void'($value$plusargs("kp_acq=%d", kp_acq));
         void'($value$plusargs("kp_track=%d", kp_track));
