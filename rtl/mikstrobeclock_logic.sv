@@ -17,7 +17,7 @@ module mikstrobeclock_logic #(
     parameter logic [23:0] ACQ_GAIN_RESET    = 24'd10737418,
     parameter logic [7:0]  DWELL_RESET       = 8'd16,
     parameter logic [8:0]  LOCK_WINDOW_RESET = 9'd64,
-    parameter logic [8:0]  LOSS_RUN_RESET    = 9'd256,
+    parameter logic [8:0]  LOSS_RUN_RESET    = 9'd96,
     parameter logic [15:0] SETTLE_RESET      = 16'd512
 ) (
     input  logic        ref_clk,

@@ -88,6 +88,8 @@ async def bring_up(dut, table, nsel=2, period_ps=REFERENCE_PS, jitter_ps=DETECTO
     plant = Plant(table, divide_ratio(nsel), period_ps * 1e-12, jitter=jitter_ps * 1e-12, seed=seed,
                   phase=0.25, band=16, code=512)
     driver = LoopDriver(dut, plant, period_ps, decisions)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
     driver.start()
     await reset(dut)
     if nsel != 2:
@@ -95,14 +97,13 @@ async def bring_up(dut, table, nsel=2, period_ps=REFERENCE_PS, jitter_ps=DETECTO
     return plant, driver
 
 
-async def wait_lock_or_failure(dut, cycles):
-    """Cycles until lock or calibration failure, or None at the bound."""
+async def wait_lock_or_failure(dut, driver, cycles):
+    """Reference cycles until lock or calibration failure, or None at the bound."""
+    start = driver.cycle
+    if not (int(dut.lock.value) or int(dut.cal_failed.value)):
+        await First(RisingEdge(dut.lock), RisingEdge(dut.cal_failed), ClockCycles(dut.ref_clk, cycles))
     if int(dut.lock.value) or int(dut.cal_failed.value):
-        return 0
-    start = cocotb.utils.get_sim_time("ns")
-    result = await First(RisingEdge(dut.lock), RisingEdge(dut.cal_failed), ClockCycles(dut.ref_clk, cycles))
-    if int(dut.lock.value) or int(dut.cal_failed.value):
-        return None if result is None else int((cocotb.utils.get_sim_time("ns") - start) / 20)
+        return driver.cycle - start
     return None
 
 
@@ -131,7 +132,7 @@ async def calibration_figures(dut, table, nsel, period_ps, check):
 
 async def cold_start(dut, check, table=TABLE, nsel=2, period_ps=REFERENCE_PS, seed=1):
     plant, driver = await bring_up(dut, table, nsel, period_ps, seed=seed)
-    cycles = await wait_lock_or_failure(dut, START_CYCLES)
+    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
     check.record(lock_cycles=cycles)
     check.expect(cycles is not None and int(dut.lock.value) == 1, "no lock within %d cycles" % START_CYCLES)
     check.expect(int(dut.cal_failed.value) == 0, "calibration failed")
@@ -187,10 +188,11 @@ async def gain_scaled_1p5(dut):
 async def out_of_range(dut, check, nsel, target):
     divide = divide_ratio(nsel)
     period_ps = int(round(divide / target * 1e12))
-    await bring_up(dut, TABLE, nsel, period_ps, seed=nsel + 40)
-    cycles = await wait_lock_or_failure(dut, START_CYCLES)
+    plant, driver = await bring_up(dut, TABLE, nsel, period_ps, seed=nsel + 40)
+    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
     check.record(target_hz=divide / (period_ps * 1e-12), cycles=cycles)
     check.expect(int(dut.cal_failed.value) == 1, "no calibration failure within %d cycles" % START_CYCLES)
+    await ClockCycles(dut.ref_clk, 2)
     codes = set()
     for _ in range(200):
         await RisingEdge(dut.ref_clk)
@@ -248,7 +250,7 @@ async def frequency_step_while_locked(dut):
     check.expect(int(dut.loss.value) == 1, "0.3 % step not flagged as a loss within 4000 cycles")
     await ClockCycles(dut.ref_clk, 2)
     check.expect(int(dut.lock.value) == 0, "lock flag still high after the loss")
-    cycles = await wait_lock_or_failure(dut, START_CYCLES)
+    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
     check.record(relock_cycles=cycles, loss_count=await read_register(dut, LOSS_COUNT))
     check.expect(cycles is not None and int(dut.lock.value) == 1, "no relock after the step")
     check.finish()
@@ -257,13 +259,13 @@ async def frequency_step_while_locked(dut):
 @cocotb.test()
 async def rate_change_while_locked(dut):
     check = Check("rate_change_while_locked")
-    await cold_start(dut, check, nsel=2, seed=5)
+    plant, driver = await cold_start(dut, check, nsel=2, seed=5)
     await ClockCycles(dut.ref_clk, 200)
     await write_register(dut, CONTROL, 1 << 1)
     await ClockCycles(dut.ref_clk, 2)
     check.expect(int(dut.lock.value) == 0, "lock flag kept through the change of N")
     check.expect(int(dut.nsel.value) == 1, "nsel did not follow the register")
-    cycles = await wait_lock_or_failure(dut, START_CYCLES)
+    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
     check.record(relock_cycles=cycles)
     check.expect(cycles is not None and int(dut.lock.value) == 1, "no lock at N = 14")
     await calibration_figures(dut, TABLE, 1, REFERENCE_PS, check)
@@ -295,7 +297,7 @@ async def tracking_without_false_loss(dut):
 async def registers(dut):
     check = Check("registers")
     await bring_up(dut, TABLE)
-    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 256,
+    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 96,
                 SETTLE: 512, TRACK_GAIN: 25770, ACQ_GAIN: 10737418}
     for address, value in defaults.items():
         got = await read_register(dut, address)
@@ -316,6 +318,7 @@ async def registers(dut):
             check.expect(await read_register(dut, address) == before, "read-only register %d took a write" % address)
 
     # override with zero gains holds the band and the preset level
+    await write_register(dut, SETTLE, 0)
     await write_register(dut, CONTROL, 1 | (2 << 1) | (1 << 3))
     await ClockCycles(dut.ref_clk, 40)
     codes = []

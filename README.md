@@ -90,7 +90,60 @@ figures: the zero-gain startup run's frequency spread (0.35 to 0.49 LSB
 against 0.2, `doc/notes/loop-start-state.md`) and the detector's offset and
 polarity at slow and fast (8.99 ps at slow, `doc/notes/bbpd-aperture.md`).
 
-## 3. Use
+## 3. Logic
+
+The logic runs on ref_clk. After reset it waits `SETTLE` cycles for the
+bias, finds the band by successive approximation with the DAC at mid-code,
+counts the divider over 2048 reference cycles at codes 256 and 768 to
+measure the DCO gain, and sets the loop gains, so that Kp K / f is the
+register value at every corner and rate, and the integrator, to the code
+that the two counts put the target at. The loop then closes in the
+acquisition gear. The integrator is held until the decisions first change
+sign, the gears shift every `DWELL` cycles down to the tracking gains, and
+the lock flag rises on a balanced window of `LOCK_WINDOW` decisions. A run of
+`LOSS_RUN` equal decisions, or a 256-cycle counter window two edges off,
+is a loss and starts the band search again. A reference that no band reaches
+ends in the calibration-failed state with the DAC held at mid-code and
+`cal_failed` set. Writing a new N to CONTROL restarts the sequence. A cold
+start takes about 7,000 reference cycles (140 us), and the loop itself
+locks within about 400 cycles of the calibrated start. The reasons and
+numbers behind each part are in `doc/notes/logic-plan.md`.
+
+The register port has a 5-bit address and 24-bit data. A write takes effect
+on the rising ref_clk edge with `reg_write` high, and reads are
+combinational. The table lists the registers.
+
+| Address | Name | Access | Reset | Content |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0x4 | [0] override, [2:1] nsel (N = 12, 14, 16), [3] restart (write 1, reads 0) |
+| 1 | BAND | rw | 16 | band in override |
+| 2 | CODE | rw | 512.0 | integrator preset in override, 10 integer and 14 fraction bits |
+| 3 | KP_ACQ | rw | 1,400,342 | acquisition Kp in override, units of 2^-14 LSB |
+| 4 | KP_TRACK | rw | 3,361 | tracking Kp in override |
+| 5 | KI_TRACK | rw | 26 | tracking Ki in override |
+| 6 | TRACK_GAIN | rw | 25,770 | tracking Kp K / f, units of 2^-30 (2.4e-5) |
+| 7 | ACQ_GAIN | rw | 10,737,418 | acquisition Kp K / f, units of 2^-30 (1 %) |
+| 8 | DWELL | rw | 16 | reference cycles per gear |
+| 9 | LOCK_WINDOW | rw | 64 | decisions per lock window |
+| 10 | LOSS_RUN | rw | 96 | equal decisions that make a loss |
+| 11 | SETTLE | rw | 512 | bias settle cycles after reset |
+| 12 | STATUS | ro, a write clears the loss history | | [0] lock, [1] loss seen, [2] cal_failed, [3] tracking, [6:4] state, [11:8] gear, [16:12] band, [18:17] nsel |
+| 13 | MEASURED_K | ro | | measured gain, 2^29 K / f |
+| 14 | CAL_KP_TRACK | ro | | calibrated tracking Kp |
+| 15 | CAL_KP_ACQ | ro | | calibrated acquisition Kp |
+| 16 | CAL_KI_TRACK | ro | | calibrated tracking Ki |
+| 17 | CAL_PRESET | ro | | calibrated integrator preset |
+| 18 | LOSS_COUNT | ro | | loss events since the last write of STATUS, up to 255 |
+| 19 | COUNT | ro | | divider edges in the last counter window |
+
+The states in STATUS are 0 settle, 1 band search, 2 gain calibration,
+3 preset, 4 loop running and 5 calibration failed. With the override bit
+set, the band, preset and gains come from the registers and the search and
+calibration are skipped. The transistor loop runs start this way, with a
+settle time of zero, because calibration takes more than a hundred
+microseconds of simulated time.
+
+## 4. Use
 
 The project needs the machine's EDA tools on PATH (ngspice with its Icarus
 bridge ivlng, xschem, Icarus Verilog, Verilator, Yosys) and SKY130A under
@@ -114,7 +167,7 @@ The tests (measurement code, logic testbench, lint and synthesis) run with
 and continuous integration runs `.ci/run`, which calls `make test` and then
 `signoff run` on every configuration in `signoff/`.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
