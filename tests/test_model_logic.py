@@ -36,13 +36,24 @@ def alternate(logic, count):
         logic.step(n % 2)
 
 
+def end_capture(logic, first=0):
+    """One decision of each sign, which ends the phase capture."""
+    codes = [logic.step(first), logic.step(1 - first)]
+    assert not logic.capturing
+    return codes
+
+
 # ------------------------------------------------------------------------------
 # Filter and sigma-delta
 # ------------------------------------------------------------------------------
 
 def test_first_decisions_after_load():
     logic = released(kp_acq=16 * UNIT, dwell=255)
-    assert (logic.code, logic.integrator, logic.kp, logic.ki) == (512, 512 * UNIT, 16 * UNIT, UNIT)
+    assert (logic.code, logic.integrator, logic.kp, logic.ki, logic.capturing) == \
+        (512, 512 * UNIT, 16 * UNIT, 0, True)
+    assert logic.step(0) == 528 and logic.integrator == 512 * UNIT
+    assert logic.step(1) == 496 and logic.integrator == 512 * UNIT
+    assert (logic.ki, logic.capturing) == (UNIT, False)
     assert logic.step(0) == 529 and logic.integrator == 513 * UNIT
     assert logic.step(1) == 496 and logic.integrator == 512 * UNIT
 
@@ -50,6 +61,7 @@ def test_first_decisions_after_load():
 def test_one_lsb_kp_carries_the_sixteenth_steps():
     # Ki = 1/16 LSB, so the residue sums 1, 3, 6, 10, 15, 21 sixteenths and carries on the sixth
     logic = released(kp_acq=UNIT, dwell=255)
+    assert end_capture(logic) == [513, 511] and logic.modulator.residue == 0
     assert [logic.step(0) for _ in range(6)] == [513, 513, 513, 513, 513, 514]
     assert logic.integrator == units(512 + 6 / 16)
     assert logic.modulator.residue == units(5 / 16)
@@ -60,7 +72,8 @@ def test_load_takes_the_presets():
     assert (logic.code, logic.band, logic.nsel, logic.kp) == (512, 16, 2, 0)
     logic.load()
     assert (logic.code, logic.band, logic.nsel) == (300, 9, 0)
-    assert (logic.integrator, logic.kp, logic.ki, logic.gear) == (units(300.25), KP_ACQ, KP_ACQ >> 4, 0)
+    assert (logic.integrator, logic.kp, logic.ki, logic.gear, logic.capturing) == \
+        (units(300.25), KP_ACQ, 0, 0, True)
 
 
 def test_load_clears_the_residue():
@@ -78,6 +91,7 @@ def test_load_limits_the_level_but_not_the_integrator():
 
 def test_saturation_at_the_bottom():
     logic = released(kp_acq=64 * UNIT, dwell=255, integrator_preset=3 * UNIT)
+    assert end_capture(logic) == [67, 0] and logic.integrator == 3 * UNIT
     codes = [logic.step(1) for _ in range(40)]
     assert codes == sorted(codes, reverse=True)
     assert (logic.integrator, logic.code) == (0, 0)
@@ -86,6 +100,7 @@ def test_saturation_at_the_bottom():
 
 def test_saturation_at_the_top():
     logic = released(kp_acq=64 * UNIT, dwell=255, integrator_preset=1020 * UNIT)
+    assert end_capture(logic, first=1) == [956, 1023] and logic.integrator == 1020 * UNIT
     codes = [logic.step(0) for _ in range(40)]
     assert codes == sorted(codes)
     assert (logic.integrator, logic.code) == (0xFFFFFF, 1023)
@@ -117,11 +132,11 @@ def test_thermometer_and_binary_lines():
 def test_gear_sequence_with_dwell_2(kp_track, halvings):
     logic = released(kp_acq=1 << 20, kp_track=kp_track, ki_track=5, dwell=2)
     seen = [(logic.gear, logic.kp, logic.ki, logic.tracking)]
-    for _ in range(2 * (halvings + 1)):
-        logic.step(0)
+    for early in [0, 1] + [0] * (2 * (halvings + 1)):
+        logic.step(early)
         seen.append((logic.gear, logic.kp, logic.ki, logic.tracking))
 
-    expected = [(0, 1 << 20, 1 << 16, False)]
+    expected = [(0, 1 << 20, 0, False)] * 2 + [(0, 1 << 20, 1 << 16, False)]
     for gear in range(1, halvings + 1):
         expected += [expected[-1], (gear, 1 << (20 - gear), 1 << (16 - gear), False)]
     expected += [expected[-1], (halvings + 1, kp_track, 5, True)]
@@ -130,6 +145,8 @@ def test_gear_sequence_with_dwell_2(kp_track, halvings):
 
 def test_halving_stops_at_gear_14():
     logic = released(kp_acq=1 << 21, kp_track=1, ki_track=1, dwell=1)
+    end_capture(logic)
+    assert (logic.gear, logic.kp, logic.ki) == (0, 1 << 21, 1 << 17)
     for _ in range(14):
         logic.step(0)
     assert (logic.gear, logic.kp, logic.ki, logic.tracking) == (14, 1 << 7, 1 << 3, False)
@@ -140,11 +157,41 @@ def test_halving_stops_at_gear_14():
 def test_plan_gains_shift_in_nine_steps():
     assert plan_gains(1.17e-4, 1.0) == (KP_ACQ, KP_TRACK, KI_TRACK)
     logic = released()
-    cycles = 0
+    cycles, captured = 0, None
     while not logic.tracking:
         logic.step(cycles % 2)
         cycles += 1
-    assert (cycles, logic.gear, logic.kp, logic.ki) == (144, 9, KP_TRACK, KI_TRACK)
+        if captured is None and not logic.capturing:
+            captured = cycles
+    assert (captured, cycles - captured, logic.gear, logic.kp, logic.ki) == (2, 144, 9, KP_TRACK, KI_TRACK)
+
+
+@pytest.mark.parametrize("first, held_code, end_code, after, integrator", [
+    (1, 496, 528, [(529, 0, 1), (530, 0, 2), (531, 0, 3), (532, 1, 0)], 516),
+    (0, 528, 496, [(495, 0, 1), (494, 0, 2), (493, 0, 3), (492, 1, 0)], 508),
+])
+def test_capture_holds_the_integrator_until_the_first_sign_change(first, held_code, end_code, after, integrator):
+    logic = released(kp_acq=16 * UNIT, dwell=4)
+
+    # The first decision only arms the sign-change detector, even when it
+    # differs from the cleared last decision
+    for _ in range(20):
+        assert logic.step(first) == held_code
+        assert (logic.integrator, logic.ki, logic.gear, logic.gears.dwell_count, logic.capturing) == \
+            (512 * UNIT, 0, 0, 0, True)
+
+    # Ki is set on the edge of the change and acts from the next one
+    assert logic.step(1 - first) == end_code
+    assert (logic.integrator, logic.kp, logic.ki, logic.gear, logic.capturing) == \
+        (512 * UNIT, 16 * UNIT, UNIT, 0, False)
+
+    # The dwell counts from the end of the capture
+    seen = []
+    for _ in range(4):
+        logic.step(1 - first)
+        seen.append((logic.code, logic.gear, logic.gears.dwell_count))
+    assert seen == after
+    assert (logic.integrator, logic.kp, logic.ki) == (integrator * UNIT, 8 * UNIT, UNIT // 2)
 
 
 # ------------------------------------------------------------------------------
@@ -162,7 +209,10 @@ def window(logic, total):
 
 def tracking_logic():
     logic = released(dwell=8)
-    alternate(logic, 72)
+    end_capture(logic)
+    alternate(logic, 71)
+    assert not logic.tracking
+    logic.step(1)
     assert logic.tracking and not logic.lock
     return logic
 
@@ -200,12 +250,15 @@ def test_loss_on_the_run_of_loss_run_equal_decisions():
     assert logic.lock and not logic.loss and not logic.loss_event
     logic.step(0)
     assert logic.loss_event and logic.loss and not logic.lock
-    assert (logic.gear, logic.tracking, logic.kp) == (0, False, KP_ACQ)
+    assert (logic.gear, logic.tracking, logic.kp, logic.ki, logic.capturing) == (0, False, KP_ACQ, 0, True)
     logic.step(1)
-    assert logic.loss and not logic.loss_event
+    assert logic.loss and not logic.loss_event and logic.capturing
 
     # Loss holds through a relock until the next load
-    alternate(logic, 71)
+    logic.step(0)
+    assert not logic.capturing and logic.ki == KP_ACQ >> 4
+    alternate(logic, 72)
+    assert logic.tracking and not logic.lock
     window(logic, 0)
     assert logic.lock and logic.loss
     logic.load()
@@ -214,9 +267,10 @@ def test_loss_on_the_run_of_loss_run_equal_decisions():
 
 def test_no_loss_while_shifting_but_a_run_that_outlasts_it():
     logic = released()
-    for _ in range(144):
+    logic.step(1)
+    for _ in range(145):
         logic.step(0)
-    assert logic.tracking and not logic.loss
+    assert logic.tracking and not logic.loss and logic.detector.run_length == 145
     logic.step(0)
     assert logic.loss and not logic.tracking
 
@@ -233,16 +287,20 @@ def test_register_fields_are_checked():
 # ------------------------------------------------------------------------------
 
 COLUMNS = ("code", "unary", "binary", "integrator", "level", "kp", "ki", "gear", "tracking",
-           "lock", "loss", "loss_event", "residue", "dwell_count", "last_early", "run_length", "window_count",
-           "balance")
+           "lock", "loss", "loss_event", "modulator.residue", "gears.dwell_count", "gears.capturing",
+           "gears.decided", "gears.last_early", "detector.last_early", "detector.run_length",
+           "detector.window_count", "detector.balance")
+
+INTERNAL = {"modulator": ("residue",), "gears": ("dwell_count", "capturing", "decided", "last_early"),
+            "detector": ("last_early", "run_length", "window_count", "balance")}
 
 
 def registers(logic):
-    """Outputs and the internal registers, named as in the RTL."""
+    """Outputs and the internal registers, named by RTL instance and register."""
     state = logic.state()
-    state.update(residue=logic.modulator.residue, dwell_count=logic.gears.dwell_count)
-    state.update({name: int(getattr(logic.detector, name))
-                  for name in ("last_early", "run_length", "window_count", "balance")})
+    for instance, names in INTERNAL.items():
+        state.update({"%s.%s" % (instance, name): int(getattr(getattr(logic, instance), name))
+                      for name in names})
     return state
 
 
@@ -299,6 +357,7 @@ def test_model_matches_rtl(tmp_path, settings, decisions):
     columns = np.array(model).T
     history = dict(zip(COLUMNS, columns))
     assert history["tracking"].any() and history["loss_event"].any()
+    assert np.count_nonzero(np.diff(history["gears.capturing"]) < 0) >= 2
 
 
 # ------------------------------------------------------------------------------
@@ -314,7 +373,10 @@ def ladder(middle):
     return DcoTable(points)
 
 
-@pytest.mark.parametrize("offset, phase", [(0.01, 0.0), (-0.01, 0.0), (0.01, 0.02), (-0.01, 0.98)])
+# The offsets are half the acquisition Kp step, which is 1 % of the frequency.
+# At a whole step the proportional path alone matches the frequency, the phase
+# stops moving and the capture does not end.
+@pytest.mark.parametrize("offset, phase", [(0.005, 0.0), (-0.005, 0.0), (0.005, 0.02), (-0.005, 0.98)])
 def test_loop_settles_on_the_target_code(offset, phase):
     table = ladder(800e6 * (1 + offset))
     kp_acq, kp_track, ki_track = plan_gains(table.secant_gain(16), 800e6)
@@ -324,19 +386,26 @@ def test_loop_settles_on_the_target_code(offset, phase):
     # The fast DCO runs early and is pulled down, and the slow one the other way
     assert result["early"][1] == (1 if offset > 0 else 0)
     assert np.sign(result["phase_error"][1]) == -np.sign(offset)
-    step = kp_acq + (kp_acq >> 4)
-    assert result["code"][2] == (units(512) - step if offset > 0 else units(512) + step) // UNIT
+    assert result["code"][2] == (units(512) - kp_acq if offset > 0 else units(512) + kp_acq) // UNIT
     assert result["time"][:3] == pytest.approx([0, 20e-9, 40e-9])
 
+    # Integrator held through the capture, gear schedule from its end
+    capturing = result["capturing"]
+    captured = 2 + int(np.argmin(capturing[2:]))
+    assert capturing[:captured].all() and captured < 20
+    assert (result["integrator"][:captured + 1] == 512).all()
+    assert abs(result["integrator"][captured + 1] - 512) == (kp_acq >> 4) / UNIT
+    assert np.argmax(result["tracking"]) == captured + 144
+
     target = table.code_for(16, 800e6)
-    assert abs(target - 512) > 80
+    assert abs(target - 512) > 40
     assert np.mean(result["integrator"][-200:]) == pytest.approx(target, abs=0.05)
     assert np.mean(result["code"][-200:]) == pytest.approx(target, abs=0.05)
     assert np.abs(result["phase_error"][-200:]).max() < 5e-12
     assert result["gear"][-1] == 9 and result["lock"][-1] and not result["loss"].any()
 
 
-@pytest.mark.parametrize("offset, phase", [(0.01, 0.25), (-0.01, 0.75), (0.01, 0.75), (-0.01, 0.25)])
+@pytest.mark.parametrize("offset, phase", [(0.005, 0.25), (-0.005, 0.75), (0.005, 0.75), (-0.005, 0.25)])
 def test_loop_locks_from_a_quarter_cycle(offset, phase):
     table = ladder(800e6 * (1 + offset))
     kp_acq, kp_track, ki_track = plan_gains(table.secant_gain(16), 800e6)

@@ -79,6 +79,7 @@ module unit_test;
     wire [23:0] integrator = dut.loop.filter.integrator;
     wire [21:0] kp         = dut.loop.kp;
     wire [21:0] ki         = dut.loop.ki;
+    wire        capturing  = dut.loop.gears.capturing;
 
     // ==========================================================================
     // Checking
@@ -198,15 +199,64 @@ module unit_test;
         kp_acq = 22'(16 * UNIT);
         dwell  = 8'd255;
         apply_reset();
-        check(code === 10'd512, "code 512 before the first decision");
+        check(code === 10'd512 && ki === '0 && capturing === 1'b1,
+              "code 512 and Ki held before the first decision");
+
+        decide(1'b0);
+        check(integrator === 24'(512 * UNIT) && code === 10'd528,
+              $sformatf("late decision gives code 528 on the sampling edge (got %0d)", code));
+
+        decide(1'b1);
+        check(integrator === 24'(512 * UNIT) && code === 10'd496 && ki === 22'(UNIT),
+              $sformatf("early decision gives code 496 and ends the capture (got %0d)", code));
 
         decide(1'b0);
         check(integrator === 24'(513 * UNIT) && code === 10'd529,
-              $sformatf("late decision gives code 529 on the sampling edge (got %0d)", code));
+              $sformatf("late decision after the capture gives code 529 (got %0d)", code));
 
         decide(1'b1);
         check(integrator === 24'(512 * UNIT) && code === 10'd496,
-              $sformatf("early decision gives code 496 on the sampling edge (got %0d)", code));
+              $sformatf("early decision after the capture gives code 496 (got %0d)", code));
+    endtask
+
+    task automatic case_capture(input logic first);
+        logic [9:0]  held_code;
+        logic [9:0]  end_code;
+        logic [23:0] moved;
+        bit          held;
+        string       order;
+
+        order = first ? "early" : "late";
+        $display("\n-- phase capture, first run %s", order);
+        use_defaults();
+        kp_acq = 22'(16 * UNIT);
+        dwell  = 8'd4;
+        apply_reset();
+        held_code = first ? 10'd496 : 10'd528;
+        end_code  = first ? 10'd528 : 10'd496;
+
+        held = 1;
+        for (int n = 0; n < 20; n++) begin
+            decide(first);
+            if (integrator !== 24'(512 * UNIT) || ki !== '0 || gear !== 4'd0 || code !== held_code
+                || capturing !== 1'b1)
+                held = 0;
+        end
+        check(held, $sformatf("Ki 0, integrator still and code %0d through a run of 20", held_code));
+
+        decide(!first);
+        check(capturing === 1'b0 && kp === 22'(16 * UNIT) && ki === 22'(UNIT) && code === end_code
+              && integrator === 24'(512 * UNIT),
+              $sformatf("first sign change ends the capture with Ki = Kp/16 (code %0d)", code));
+
+        decide_run(!first, 3);
+        moved = first ? 24'(515 * UNIT) : 24'(509 * UNIT);
+        check(gear === 4'd0 && ki === 22'(UNIT) && integrator === moved,
+              $sformatf("integrator moves one LSB per decision after the capture (got %0d units)", integrator));
+        decide(!first);
+        moved = first ? 24'(516 * UNIT) : 24'(508 * UNIT);
+        check(gear === 4'd1 && kp === 22'(8 * UNIT) && ki === 22'(UNIT / 2) && integrator === moved,
+              "gear 1 one dwell of 4 after the capture");
     endtask
 
     task automatic case_integrator_step(input int ki_units, input int cycles);
@@ -221,6 +271,10 @@ module unit_test;
         dwell    = 8'd1;
         loss_run = 9'd511;
         apply_reset();
+        decide(1'b1);
+        decide(1'b0);
+        check(capturing === 1'b0 && tracking === 1'b0 && integrator === 24'(512 * UNIT),
+              "capture ends on the first sign change");
         decide(1'b0);
         check(tracking === 1'b1 && ki === 22'(ki_units), "tracking gear after one dwell of 1");
 
@@ -289,6 +343,10 @@ module unit_test;
         dwell             = 8'd255;
         integrator_preset = 24'(3 * UNIT);
         apply_reset();
+        decide(1'b0);
+        decide(1'b1);
+        check(integrator === 24'(3 * UNIT) && ki === 22'(4 * UNIT) && code === 10'd0,
+              $sformatf("capture ends with the integrator at 3 LSB and code 0 (got %0d)", code));
         previous  = code;
         monotonic = 1;
         for (int n = 0; n < 40; n++) begin
@@ -306,6 +364,10 @@ module unit_test;
 
         integrator_preset = 24'(1020 * UNIT);
         apply_reset();
+        decide(1'b1);
+        decide(1'b0);
+        check(integrator === 24'(1020 * UNIT) && ki === 22'(4 * UNIT) && code === 10'd1023,
+              $sformatf("capture ends with the integrator at 1020 LSB and code 1023 (got %0d)", code));
         previous  = code;
         monotonic = 1;
         for (int n = 0; n < 40; n++) begin
@@ -335,7 +397,11 @@ module unit_test;
         use_defaults();
         dwell = 8'(dwell_cycles);
         apply_reset();
+        check(kp === 22'(KP_ACQ) && ki === '0, "acquisition Kp with Ki held for the capture");
+        decide_alternating(2);
+        check(capturing === 1'b0 && gear === 4'd0, "capture ends after one decision of each sign");
 
+        // Cycles count from the end of the capture
         expected_kp = KP_ACQ;
         expected_ki = KP_ACQ / 16;
         steps       = 0;
@@ -412,8 +478,10 @@ module unit_test;
         use_defaults();
         dwell = 8'd8;
         apply_reset();
+        decide_alternating(2);
+        check(capturing === 1'b0, "capture ends after one decision of each sign");
         wait_for_tracking(cycles);
-        check(cycles == 72, $sformatf("tracking after 72 cycles (got %0d)", cycles));
+        check(cycles == 72, $sformatf("tracking 72 cycles after the capture (got %0d)", cycles));
         check(lock === 1'b0, "no lock at the last shift step");
 
         tracking_cycle = cycle_count;
@@ -441,11 +509,12 @@ module unit_test;
         check(loss === 1'b0, "no loss after 95 equal decisions");
         decide(early);
         check(loss === 1'b1 && lock === 1'b0, "loss and lock dropped on the 96th equal decision");
-        check(gear === 4'd0 && tracking === 1'b0 && kp === 22'(KP_ACQ),
-              "loss restarts the acquisition gear");
+        check(gear === 4'd0 && tracking === 1'b0 && kp === 22'(KP_ACQ) && ki === '0 && capturing === 1'b1,
+              "loss restarts the acquisition gear and the capture");
 
         wait_for_tracking(cycles);
-        check(cycles == 73, $sformatf("relock takes one preset reload cycle and the 72-cycle shift (got %0d)", cycles));
+        check(cycles == 75,
+              $sformatf("relock takes a reload cycle, a two-cycle capture and the 72-cycle shift (got %0d)", cycles));
         decide_window(0);
         check(lock === 1'b1 && loss === 1'b1, "relock asserts lock and keeps loss");
         decide_alternating(200);
@@ -459,7 +528,8 @@ module unit_test;
         $display("\n-- loss armed from the last shift step");
         use_defaults();
         apply_reset();
-        decide_run(1'b0, 144);
+        decide(1'b1);
+        decide_run(1'b0, 145);
         check(tracking === 1'b1 && loss === 1'b0, "long run during the shift raises no loss");
         decide(1'b0);
         check(loss === 1'b1 && tracking === 1'b0, "run still going when tracking starts gives loss");
@@ -467,8 +537,8 @@ module unit_test;
         use_defaults();
         dwell = 8'd8;
         apply_reset();
-        decide_alternating(72);
-        check(tracking === 1'b1, "tracking reached");
+        decide_alternating(74);
+        check(tracking === 1'b1, "tracking reached two capture cycles and 72 shift cycles after release");
         decide_run(!early, 95);
         check(loss === 1'b0, "95 equal decisions in tracking before lock");
         decide(early);
@@ -482,6 +552,8 @@ module unit_test;
         use_defaults();
 
         case_first_decision();
+        case_capture(1'b1);
+        case_capture(1'b0);
         case_integrator_step(1, 300);
         case_integrator_step(KI_TRACK, 400);
 

@@ -51,15 +51,31 @@ class GearShift:
         self.gear = 0
         self.tracking = False
         self.dwell_count = 0
+        self.capturing = False
+        self.decided = False
+        self.last_early = False
 
-    def clock(self, load, restart):
+    def clock(self, load, restart, early):
         if load or restart:
             self.kp = self.kp_acq
-            self.ki = self.kp_acq >> 4
+            self.ki = 0
             self.gear = 0
             self.tracking = False
             self.dwell_count = 0
+            self.capturing = True
+            self.decided = False
+            self.last_early = False
             return
+
+        # Phase capture, integrator held until the first sign change
+        if self.capturing:
+            if self.decided and early != self.last_early:
+                self.capturing = False
+                self.ki = self.kp >> 4
+            self.decided = True
+            self.last_early = early
+            return
+
         if self.tracking:
             return
         if self.dwell_count != (self.dwell - 1) & 0xFF:
@@ -229,7 +245,7 @@ class LoopLogic:
         self.filter.clock(load, early, ki)
         self.modulator.clock(load, self.level)
         self.detector.clock(load, early, tracking)
-        self.gears.clock(load, self.loss_event)
+        self.gears.clock(load, self.loss_event, early)
         if load:
             self.band = self.band_preset
             self.nsel = self.nsel_preset
@@ -247,6 +263,7 @@ class LoopLogic:
     ki = property(lambda self: self.gears.ki)
     gear = property(lambda self: self.gears.gear)
     tracking = property(lambda self: self.gears.tracking)
+    capturing = property(lambda self: self.gears.capturing)
     lock = property(lambda self: self.detector.lock)
     loss = property(lambda self: self.detector.loss)
 

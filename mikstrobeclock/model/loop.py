@@ -10,7 +10,7 @@ ACQUISITION_STEP = 0.01
 TRACKING_STEP    = 2.4e-5
 TRACKING_RATIO   = 128
 
-LOGIC_RECORDS = ("code", "integrator", "gear", "tracking", "lock", "loss", "loss_event")
+LOGIC_RECORDS = ("code", "integrator", "capturing", "gear", "tracking", "lock", "loss", "loss_event")
 RECORDS       = ("time", "phase_error", "early") + LOGIC_RECORDS
 
 

@@ -78,11 +78,12 @@ module tb_model_compare;
         edge_loss_event = dut.loss_event;
         @(posedge ref_clk);
         #1;
-        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d",
+        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                  code, unary, binary, dut.filter.integrator, edge_level, dut.kp, dut.ki,
                  gear, tracking, lock, loss, edge_loss_event,
-                 dut.modulator.residue, dut.gears.dwell_count, dut.detector.last_early,
-                 dut.detector.run_length, dut.detector.window_count, dut.detector.balance);
+                 dut.modulator.residue, dut.gears.dwell_count, dut.gears.capturing, dut.gears.decided,
+                 dut.gears.last_early, dut.detector.last_early, dut.detector.run_length,
+                 dut.detector.window_count, dut.detector.balance);
     endtask
 
     initial begin
