@@ -11,7 +11,7 @@ module freq_counter #(
     input  logic        rst_n,
     input  logic        start,
     input  logic [3:0]  log2_cycles,
-    output logic        busy,
+    input  logic        repeat_window,
     output logic        done,
     output logic [13:0] count,
     output logic [23:0] slope_sum
@@ -79,37 +79,51 @@ module freq_counter #(
     // the second half of the window and subtracts it over the first, which is
     // (W/2)^2 times the divider edges per reference cycle. Its quantisation
     // error averages over the window instead of falling on its two ends.
+    // With repeat high the next window starts on the read that ends this one,
+    // so the counts of successive windows add up to the edges over all of
+    // them.
+    logic        busy;
     logic [11:0] cycle;
     logic [11:0] last_cycle;
     logic [11:0] half_cycle;
+    logic [13:0] running_count;
+    logic [23:0] running_sum;
     logic [13:0] count_next;
+    logic [23:0] sum_next;
 
     assign last_cycle = 12'((32'd1 << log2_cycles) - 32'd1);
     assign half_cycle = 12'((32'd1 << log2_cycles) >> 1);
-    assign count_next = count + 14'(edges);
+    assign count_next = running_count + 14'(edges);
+    assign sum_next   = (cycle >= half_cycle) ? running_sum + 24'(count_next) : running_sum - 24'(count_next);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            busy      <= 1'b0;
-            done      <= 1'b0;
-            cycle     <= '0;
-            count     <= '0;
-            slope_sum <= '0;
+            busy          <= 1'b0;
+            done          <= 1'b0;
+            cycle         <= '0;
+            running_count <= '0;
+            running_sum   <= '0;
+            count         <= '0;
+            slope_sum     <= '0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                busy      <= 1'b1;
-                cycle     <= '0;
-                count     <= '0;
-                slope_sum <= '0;
+                busy          <= 1'b1;
+                cycle         <= '0;
+                running_count <= '0;
+                running_sum   <= '0;
             end else if (busy) begin
-                count     <= count_next;
-                slope_sum <= (cycle >= half_cycle) ? slope_sum + 24'(count_next)
-                                                   : slope_sum - 24'(count_next);
-                cycle     <= cycle + 12'd1;
+                running_count <= count_next;
+                running_sum   <= sum_next;
+                cycle         <= cycle + 12'd1;
                 if (cycle == last_cycle) begin
-                    busy <= 1'b0;
-                    done <= 1'b1;
+                    done          <= 1'b1;
+                    count         <= count_next;
+                    slope_sum     <= sum_next;
+                    busy          <= repeat_window;
+                    cycle         <= '0;
+                    running_count <= '0;
+                    running_sum   <= '0;
                 end
             end
         end

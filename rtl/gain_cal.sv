@@ -13,11 +13,13 @@ module gain_cal #(
     input  logic [23:0]           track_gain,
     input  logic [23:0]           acquisition_gain,
     input  logic                  count_done,
+    input  logic [13:0]           count,
     input  logic [23:0]           slope_sum,
     output logic                  count_start,
     output logic [9:0]            code,
     output logic                  done,
     output logic                  failed,
+    output logic                  alternate,
     output logic [23:0]           measured_gain,
     output logic [GAIN_WIDTH-1:0] kp_acq,
     output logic [GAIN_WIDTH-1:0] kp_track,
@@ -32,8 +34,12 @@ module gain_cal #(
     //   Kp            = G 2^13 / measured_gain                (2^-14 LSB)
     //   preset        = 256 + 512 (2^20 - slope_sum(256)) / measured_gain
     // The target is reachable when the preset lies within codes 0 to 1023.
+    // When either window counts within 8 edges of 2048, the divider hardly
+    // moves against the reference, the slope sum can be off by 2/W, and the
+    // pair is measured again at codes 128 and 640.
     localparam logic [23:0] AT_TARGET     = 24'd1 << 20;
-    localparam logic [23:0] CODE_LOW      = {10'd256, 14'd0};
+    localparam logic [13:0] WINDOW_EDGES  = 14'd2048;
+    localparam logic [13:0] NEAR_EDGES    = 14'd8;
     localparam logic [23:0] LEVEL_MAX     = 24'hFFC000;
     localparam logic [4:0]  SETTLE_CYCLES = 5'd16;
     localparam logic [GAIN_WIDTH-1:0] GAIN_MAX = '1;
@@ -50,6 +56,8 @@ module gain_cal #(
     logic [24:0] offset;
     logic [23:0] offset_size;
     logic        offset_down;
+    logic [23:0] code_base;
+    logic        near_reference;
 
     logic        divide_start;
     logic [47:0] numerator;
@@ -57,7 +65,9 @@ module gain_cal #(
     logic [23:0] quotient;
     logic        divide_overflow;
 
-    assign code        = high_code ? 10'd768 : 10'd256;
+    assign code           = (alternate ? 10'd128 : 10'd256) + (high_code ? 10'd512 : 10'd0);
+    assign code_base      = {(alternate ? 10'd128 : 10'd256), 14'd0};
+    assign near_reference = (count > WINDOW_EDGES - NEAR_EDGES) && (count < WINDOW_EDGES + NEAR_EDGES);
     assign difference  = {1'b0, slope_sum} - {1'b0, sum_low};
     assign offset      = {1'b0, AT_TARGET} - {1'b0, sum_low};
     assign offset_down = offset[24];
@@ -90,6 +100,7 @@ module gain_cal #(
         if (!rst_n) begin
             step              <= IDLE;
             high_code         <= 1'b0;
+            alternate         <= 1'b0;
             settle_count      <= '0;
             sum_low           <= '0;
             count_start       <= 1'b0;
@@ -114,6 +125,7 @@ module gain_cal #(
             case (step)
                 IDLE: if (start) begin
                     high_code    <= 1'b0;
+                    alternate    <= 1'b0;
                     settle_count <= '0;
                     failed       <= 1'b0;
                     step         <= SETTLE;
@@ -127,10 +139,14 @@ module gain_cal #(
                     end
                 end
 
-                // Gain measurement at codes 256 and 768
+                // Gain measurement at codes 256 and 768, or 128 and 640
                 COUNT: if (count_done) begin
                     settle_count <= '0;
-                    if (!high_code) begin
+                    if (!alternate && near_reference) begin
+                        alternate <= 1'b1;
+                        high_code <= 1'b0;
+                        step      <= SETTLE;
+                    end else if (!high_code) begin
                         sum_low   <= slope_sum;
                         high_code <= 1'b1;
                         step      <= SETTLE;
@@ -168,12 +184,12 @@ module gain_cal #(
                     step <= FINISH;
                     if (divide_overflow)
                         failed <= 1'b1;
-                    else if (offset_down && quotient > CODE_LOW)
+                    else if (offset_down && quotient > code_base)
                         failed <= 1'b1;
-                    else if (!offset_down && quotient > LEVEL_MAX - CODE_LOW)
+                    else if (!offset_down && quotient > LEVEL_MAX - code_base)
                         failed <= 1'b1;
                     else
-                        integrator_preset <= offset_down ? CODE_LOW - quotient : CODE_LOW + quotient;
+                        integrator_preset <= offset_down ? code_base - quotient : code_base + quotient;
                 end
 
                 FINISH: begin

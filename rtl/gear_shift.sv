@@ -26,6 +26,7 @@ module gear_shift #(
 
     logic [7:0]            dwell_count;
     logic                  capturing;
+    logic [7:0]            capture_count;
     logic                  decided;
     logic                  last_early;
     logic [GAIN_WIDTH-1:0] kp_halved;
@@ -41,7 +42,8 @@ module gear_shift #(
     // sign. A phase error pulled in with the integrator running would charge
     // it by about a sixteenth of the error in frequency, left for the later
     // gears to unwind through cycle slips; the calibrated preset already puts
-    // the frequency within a few LSB.
+    // the frequency within a few LSB. The capture ends after 256 decisions in
+    // any case, because a frequency error equal to Kp parks the phase.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             kp          <= '0;
@@ -49,7 +51,8 @@ module gear_shift #(
             gear        <= '0;
             tracking    <= 1'b0;
             dwell_count <= '0;
-            capturing   <= 1'b0;
+            capturing     <= 1'b0;
+            capture_count <= '0;
             decided     <= 1'b0;
             last_early  <= 1'b0;
         end else if (load || restart) begin
@@ -58,13 +61,15 @@ module gear_shift #(
             gear        <= '0;
             tracking    <= 1'b0;
             dwell_count <= '0;
-            capturing   <= 1'b1;
+            capturing     <= 1'b1;
+            capture_count <= '0;
             decided     <= 1'b0;
             last_early  <= 1'b0;
         end else if (capturing) begin
-            decided    <= 1'b1;
-            last_early <= early;
-            if (decided && early != last_early) begin
+            decided       <= 1'b1;
+            last_early    <= early;
+            capture_count <= capture_count + 8'd1;
+            if ((decided && early != last_early) || capture_count == 8'd255) begin
                 capturing <= 1'b0;
                 ki        <= kp >> 4;
             end

@@ -11,15 +11,15 @@ module lock_detect (
     input  logic       tracking,
     input  logic       count_error,
     input  logic [8:0] lock_window,
-    input  logic [8:0] loss_run,
+    input  logic [12:0] loss_run,
     output logic       lock,
     output logic       loss,
     output logic       loss_event
 );
 
     logic              last_early;
-    logic [8:0]        run_length;
-    logic [8:0]        run_next;
+    logic [12:0]       run_length;
+    logic [12:0]       run_next;
     logic [8:0]        window_count;
     logic signed [9:0] balance;
     logic signed [9:0] balance_next;
@@ -30,11 +30,11 @@ module lock_detect (
     // Equal-decision run
     always_comb begin
         if (early != last_early)
-            run_next = 9'd1;
+            run_next = 13'd1;
         else if (run_length == '1)
             run_next = run_length;
         else
-            run_next = run_length + 9'd1;
+            run_next = run_length + 13'd1;
     end
 
     // Loss on a run of equal decisions, or on a frequency counter error

@@ -18,7 +18,7 @@ module loop_core #(
     input  logic [GAIN_WIDTH-1:0] ki_track,
     input  logic [7:0]            dwell,
     input  logic [8:0]            lock_window,
-    input  logic [8:0]            loss_run,
+    input  logic [12:0]           loss_run,
     output logic [9:0]            code,
     output logic [30:0]           unary,
     output logic [4:0]            binary,

@@ -17,7 +17,7 @@ module mikstrobeclock_logic #(
     parameter logic [23:0] ACQ_GAIN_RESET    = 24'd10737418,
     parameter logic [7:0]  DWELL_RESET       = 8'd16,
     parameter logic [8:0]  LOCK_WINDOW_RESET = 9'd64,
-    parameter logic [8:0]  LOSS_RUN_RESET    = 9'd96,
+    parameter logic [12:0] LOSS_RUN_RESET    = 13'd6000,
     parameter logic [15:0] SETTLE_RESET      = 16'd512
 ) (
     input  logic        ref_clk,
@@ -47,9 +47,10 @@ module mikstrobeclock_logic #(
     localparam logic [2:0]  RUN          = 3'd4;
     localparam logic [2:0]  FAILED       = 3'd5;
     localparam logic [23:0] MID_CODE     = {10'd512, 14'd0};
-    localparam logic [13:0] WINDOW_EDGES = 14'd256;
 
     logic                  override;
+    logic                  override_active;
+    logic                  cal_alternate;
     logic                  restart;
     logic [4:0]            band_override;
     logic [23:0]           code_override;
@@ -60,7 +61,7 @@ module mikstrobeclock_logic #(
     logic [23:0]           acquisition_gain;
     logic [7:0]            dwell;
     logic [8:0]            lock_window;
-    logic [8:0]            loss_run;
+    logic [12:0]           loss_run;
     logic [15:0]           settle_cycles;
 
     logic [2:0]            state;
@@ -89,7 +90,6 @@ module mikstrobeclock_logic #(
 
     logic                  count_start;
     logic                  track_count_start;
-    logic                  count_busy;
     logic                  count_done;
     logic [13:0]           window_count;
     logic [13:0]           last_count;
@@ -143,6 +143,7 @@ module mikstrobeclock_logic #(
         .loss_event        (loss_event),
         .loss_seen         (loss_seen),
         .cal_failed        (cal_failed),
+        .cal_alternate     (cal_alternate),
         .tracking          (tracking),
         .state             (state),
         .gear              (gear),
@@ -155,7 +156,9 @@ module mikstrobeclock_logic #(
         .window_count      (last_count)
     );
 
-    sequencer control (
+    sequencer #(
+        .OVERRIDE_RESET (OVERRIDE_RESET)
+    ) control (
         .clk           (ref_clk),
         .rst_n         (rst_n),
         .override      (override),
@@ -166,6 +169,7 @@ module mikstrobeclock_logic #(
         .cal_failed    (cal_result_failed),
         .loss_event    (loss_event),
         .state         (state),
+        .override_active (override_active),
         .load          (load),
         .clear         (clear),
         .search_start  (search_start),
@@ -180,21 +184,46 @@ module mikstrobeclock_logic #(
     // ------------------------------------------------------------------------
     // Frequency counter, band search and gain calibration
     // ------------------------------------------------------------------------
-    // Outside the search and the calibration the counter runs back-to-back
-    // windows of 256 cycles for the loss rule.
-    assign track_count_start = state == RUN && !count_busy;
+    // In tracking the counter runs back-to-back windows of 256 cycles from the
+    // first tracking edge, and slip adds up each window's count less 256. In
+    // lock the phase stays within a divider period, so slip stays within one
+    // edge of zero however long the loop tracks; a slip of two edges is a
+    // loss. A frequency step too small to move one window by two edges (0.3 %
+    // moves it 0.77) still slips a period every few hundred cycles.
+    logic                  tracking_last;
+    logic                  tracking_start;
+    logic signed [3:0]     slip;
+    logic signed [15:0]    slip_next;
+
+    assign tracking_start    = state == RUN && tracking && !tracking_last;
+    assign track_count_start = tracking_start;
     assign count_start       = search_count_start || cal_count_start || track_count_start;
+    assign slip_next         = 16'(signed'({2'b00, window_count})) - 16'sd256 + 16'(slip);
+    assign count_error       = state == RUN && tracking && count_done && (slip_next >= 2 || slip_next <= -2);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tracking_last <= 1'b0;
+            slip          <= '0;
+        end else begin
+            tracking_last <= state == RUN && tracking;
+            if (load || tracking_start)
+                slip <= '0;
+            else if (count_done && state == RUN && tracking)
+                slip <= (slip_next >= 2) ? 4'sd2 : (slip_next <= -2) ? -4'sd2 : 4'(slip_next);
+        end
+    end
 
     freq_counter counter (
-        .div_clk     (div_clk),
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .start       (count_start),
-        .log2_cycles (state == CAL ? 4'd11 : 4'd8),
-        .busy        (count_busy),
-        .done        (count_done),
-        .count       (window_count),
-        .slope_sum   (slope_sum)
+        .div_clk       (div_clk),
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .start         (count_start),
+        .log2_cycles   (state == CAL ? 4'd11 : 4'd8),
+        .repeat_window (state == RUN),
+        .done          (count_done),
+        .count         (window_count),
+        .slope_sum     (slope_sum)
     );
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -203,9 +232,6 @@ module mikstrobeclock_logic #(
         else if (count_done)
             last_count <= window_count;
     end
-
-    assign count_error = state == RUN && count_done
-                      && (window_count > WINDOW_EDGES + 14'd1 || window_count < WINDOW_EDGES - 14'd1);
 
     band_search search (
         .clk         (ref_clk),
@@ -229,11 +255,13 @@ module mikstrobeclock_logic #(
         .track_gain        (track_gain),
         .acquisition_gain  (acquisition_gain),
         .count_done        (count_done),
+        .count             (window_count),
         .slope_sum         (slope_sum),
         .count_start       (cal_count_start),
         .code              (cal_code),
         .done              (cal_done),
         .failed            (cal_result_failed),
+        .alternate         (cal_alternate),
         .measured_gain     (measured_gain),
         .kp_acq            (cal_kp_acq),
         .kp_track          (cal_kp_track),
@@ -244,10 +272,10 @@ module mikstrobeclock_logic #(
     // ------------------------------------------------------------------------
     // Settings held while the loop is open
     // ------------------------------------------------------------------------
-    assign band = override ? band_override : search_band;
+    assign band = override_active ? band_override : search_band;
 
     always_comb begin
-        if (override)
+        if (override_active)
             integrator_preset = code_override;
         else if (state == CAL)
             integrator_preset = {cal_code, 14'd0};
@@ -257,9 +285,9 @@ module mikstrobeclock_logic #(
             integrator_preset = MID_CODE;
     end
 
-    assign kp_acq   = override ? kp_acq_override   : cal_kp_acq;
-    assign kp_track = override ? kp_track_override : cal_kp_track;
-    assign ki_track = override ? ki_track_override : cal_ki_track;
+    assign kp_acq   = override_active ? kp_acq_override   : cal_kp_acq;
+    assign kp_track = override_active ? kp_track_override : cal_kp_track;
+    assign ki_track = override_active ? ki_track_override : cal_ki_track;
 
     // ------------------------------------------------------------------------
     // Loop

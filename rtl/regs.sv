@@ -16,7 +16,7 @@ module regs #(
     parameter logic [23:0] ACQ_GAIN_RESET     = 24'd10737418,
     parameter logic [7:0]  DWELL_RESET        = 8'd16,
     parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd64,
-    parameter logic [8:0]  LOSS_RUN_RESET     = 9'd96,
+    parameter logic [12:0] LOSS_RUN_RESET     = 13'd6000,
     parameter logic [15:0] SETTLE_RESET       = 16'd512
 ) (
     input  logic                  clk,
@@ -39,13 +39,14 @@ module regs #(
     output logic [23:0]           acquisition_gain,
     output logic [7:0]            dwell,
     output logic [8:0]            lock_window,
-    output logic [8:0]            loss_run,
+    output logic [12:0]           loss_run,
     output logic [15:0]           settle_cycles,
 
     input  logic                  lock,
     input  logic                  loss_event,
     output logic                  loss_seen,
     input  logic                  cal_failed,
+    input  logic                  cal_alternate,
     input  logic                  tracking,
     input  logic [2:0]            state,
     input  logic [3:0]            gear,
@@ -84,7 +85,9 @@ module regs #(
 
     // Writes
     // A write of CONTROL restarts the sequence when it asks for a restart or
-    // changes N.
+    // changes N. N has three values, so nsel 3 is ignored. DWELL, LOCK_WINDOW
+    // and LOSS_RUN keep a floor, because a zero would stall the gears or make
+    // every tracking cycle a loss.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             override          <= OVERRIDE_RESET;
@@ -107,8 +110,9 @@ module regs #(
                 case (address)
                     CONTROL: begin
                         override <= write_data[0];
-                        nsel     <= write_data[2:1];
-                        restart  <= write_data[3] || write_data[2:1] != nsel;
+                        if (write_data[2:1] != 2'd3)
+                            nsel <= write_data[2:1];
+                        restart  <= write_data[3] || (write_data[2:1] != nsel && write_data[2:1] != 2'd3);
                     end
                     BAND:        band_override     <= write_data[4:0];
                     CODE:        code_override     <= write_data;
@@ -117,9 +121,9 @@ module regs #(
                     KI_TRACK:    ki_track_override <= write_data[GAIN_WIDTH-1:0];
                     TRACK_GAIN:  track_gain        <= write_data;
                     ACQ_GAIN:    acquisition_gain  <= write_data;
-                    DWELL:       dwell             <= write_data[7:0];
-                    LOCK_WINDOW: lock_window       <= write_data[8:0];
-                    LOSS_RUN:    loss_run          <= write_data[8:0];
+                    DWELL:       dwell             <= (write_data[7:0] < 8'd1) ? 8'd1 : write_data[7:0];
+                    LOCK_WINDOW: lock_window       <= (write_data[8:0] < 9'd8) ? 9'd8 : write_data[8:0];
+                    LOSS_RUN:    loss_run          <= (write_data[12:0] < 13'd16) ? 13'd16 : write_data[12:0];
                     SETTLE:      settle_cycles     <= write_data[15:0];
                     default: ;
                 endcase
@@ -154,9 +158,9 @@ module regs #(
             ACQ_GAIN:     read_data = acquisition_gain;
             DWELL:        read_data = {16'd0, dwell};
             LOCK_WINDOW:  read_data = {15'd0, lock_window};
-            LOSS_RUN:     read_data = {15'd0, loss_run};
+            LOSS_RUN:     read_data = {11'd0, loss_run};
             SETTLE:       read_data = {8'd0, settle_cycles};
-            STATUS:       read_data = {5'd0, nsel, band, gear, 1'b0, state, tracking, cal_failed, loss_seen, lock};
+            STATUS:       read_data = {5'd0, nsel, band, gear, cal_alternate, state, tracking, cal_failed, loss_seen, lock};
             MEASURED_K:   read_data = measured_gain;
             CAL_KP_TRACK: read_data = 24'(kp_track);
             CAL_KP_ACQ:   read_data = 24'(kp_acq);

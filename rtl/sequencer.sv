@@ -3,7 +3,9 @@
 // ==============================================================================
 `timescale 1ns/1ps
 
-module sequencer (
+module sequencer #(
+    parameter logic OVERRIDE_RESET = 1'b0
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        override,
@@ -14,6 +16,7 @@ module sequencer (
     input  logic        cal_failed,
     input  logic        loss_event,
     output logic [2:0]  state,
+    output logic        override_active,
     output logic        load,
     output logic        clear,
     output logic        search_start,
@@ -47,6 +50,15 @@ module sequencer (
     assign relock      = (restart && state != SETTLE) || (state == RUN && loss_event);
     assign clear       = relock;
     assign first_state = override ? PRESET : SEARCH;
+
+    // The override bit takes effect at a restart, or while the bias settles,
+    // so that the band and gains never change under a running loop.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            override_active <= OVERRIDE_RESET;
+        else if (state == SETTLE || relock)
+            override_active <= override;
+    end
 
     // Sequence
     always_ff @(posedge clk or negedge rst_n) begin

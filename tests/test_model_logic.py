@@ -276,7 +276,7 @@ def test_no_loss_while_shifting_but_a_run_that_outlasts_it():
 
 
 def test_register_fields_are_checked():
-    for settings in [dict(kp_acq=1 << 22), dict(dwell=256), dict(lock_window=-1), dict(loss_run=512),
+    for settings in [dict(kp_acq=1 << 22), dict(dwell=256), dict(lock_window=-1), dict(loss_run=8192),
                      dict(integrator_preset=1 << 24), dict(band_preset=32), dict(kp_track=1.5)]:
         with pytest.raises(ValueError):
             released(**settings)

@@ -55,7 +55,7 @@ module loop_logic #(
         .KI_TRACK_RESET    (22'(KI_TRACK)),
         .DWELL_RESET       (8'(DWELL)),
         .LOCK_WINDOW_RESET (9'(LOCK_WINDOW)),
-        .LOSS_RUN_RESET    (9'(LOSS_RUN)),
+        .LOSS_RUN_RESET    (13'(LOSS_RUN)),
         .SETTLE_RESET      (16'd0)
     ) core (
         .ref_clk        (pins_in[1]),

@@ -83,14 +83,19 @@ def best_band(table, target):
     return min(distances, key=distances.get), distances
 
 
+RUNNING = []
+
+
 async def bring_up(dut, table, nsel=2, period_ps=REFERENCE_PS, jitter_ps=DETECTOR_JITTER_PS, seed=1,
                    decisions=None):
+    while RUNNING:
+        RUNNING.pop().cancel()
     plant = Plant(table, divide_ratio(nsel), period_ps * 1e-12, jitter=jitter_ps * 1e-12, seed=seed,
                   phase=0.25, band=16, code=512)
     driver = LoopDriver(dut, plant, period_ps, decisions)
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
-    driver.start()
+    RUNNING.append(driver.start())
     await reset(dut)
     if nsel != 2:
         await write_register(dut, CONTROL, nsel << 1)
@@ -112,13 +117,14 @@ async def calibration_figures(dut, table, nsel, period_ps, check):
     divide = divide_ratio(nsel)
     target = divide / (period_ps * 1e-12)
     band = int(dut.band.value)
-    true_gain = table.secant_gain(band)
+    alternate = (await read_register(dut, STATUS) >> 7) & 1
+    true_gain = table.secant_gain(band, 128, 640) if alternate else table.secant_gain(band)
     measured = await read_register(dut, MEASURED_K) * target / SLOPE_UNIT
     kp_track = await read_register(dut, CAL_KP_TRACK)
     tracking_gain = kp_track / FRACTION * true_gain / target
     chosen = target_code(table, band, target)
     best, distances = best_band(table, target)
-    check.record(band=band, best_band=best, measured_gain_hz=measured, true_gain_hz=true_gain,
+    check.record(band=band, best_band=best, alternate_codes=alternate, measured_gain_hz=measured, true_gain_hz=true_gain,
                  gain_error_pct=100 * (measured / true_gain - 1), kp_track=kp_track,
                  kp_k_over_f=tracking_gain, target_code=chosen)
     check.expect(abs(measured / true_gain - 1) <= K_TOLERANCE,
@@ -237,6 +243,47 @@ async def band_edge(dut):
 
 
 # ------------------------------------------------------------------------------
+# Range ends, 0.5 % inside and outside
+# ------------------------------------------------------------------------------
+def range_end_period(table, nsel, end, margin):
+    """Reference period in ps that puts the target margin beyond (+) or inside (-) a range end."""
+    if end == "top":
+        target = table.frequency(0, 1023) * (1 + margin)
+    else:
+        target = table.frequency(table.bands - 1, 0) * (1 - margin)
+    return int(round(divide_ratio(nsel) / target * 1e12))
+
+
+@cocotb.test()
+async def range_ends_inside(dut):
+    check = Check("range_ends_inside")
+    for name, table, nsel, end in (("slow_top", TABLE.scaled(0.6), 2, "top"),
+                                   ("fast_bottom", TABLE.scaled(1.5), 0, "bottom")):
+        period_ps = range_end_period(table, nsel, end, -0.005)
+        plant, driver = await bring_up(dut, table, nsel, period_ps, seed=50 + nsel)
+        cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
+        check.record(**{name + "_cycles": cycles, name + "_band": int(dut.band.value),
+                        name + "_failed": int(dut.cal_failed.value)})
+        check.expect(cycles is not None and int(dut.lock.value) == 1,
+                     "%s: no lock 0.5 %% inside the range" % name)
+    check.finish()
+
+
+@cocotb.test()
+async def range_ends_outside(dut):
+    check = Check("range_ends_outside")
+    for name, table, nsel, end in (("slow_bottom", TABLE.scaled(0.6), 0, "bottom"),
+                                   ("fast_top", TABLE.scaled(1.5), 2, "top")):
+        period_ps = range_end_period(table, nsel, end, 0.005)
+        plant, driver = await bring_up(dut, table, nsel, period_ps, seed=60 + nsel)
+        cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
+        check.record(**{name + "_cycles": cycles, name + "_failed": int(dut.cal_failed.value)})
+        check.expect(int(dut.cal_failed.value) == 1 and int(dut.lock.value) == 0,
+                     "%s: no calibration failure 0.5 %% outside the range" % name)
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
 # Loss and relock
 # ------------------------------------------------------------------------------
 @cocotb.test()
@@ -248,7 +295,8 @@ async def frequency_step_while_locked(dut):
     plant.table = plant.table.stepped(1.003)
     await First(RisingEdge(dut.loss), ClockCycles(dut.ref_clk, 4000))
     check.expect(int(dut.loss.value) == 1, "0.3 % step not flagged as a loss within 4000 cycles")
-    await ClockCycles(dut.ref_clk, 2)
+    await ClockCycles(dut.ref_clk, 3)
+    await Timer(1, unit="ns")
     check.expect(int(dut.lock.value) == 0, "lock flag still high after the loss")
     cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
     check.record(relock_cycles=cycles, loss_count=await read_register(dut, LOSS_COUNT))
@@ -262,7 +310,8 @@ async def rate_change_while_locked(dut):
     plant, driver = await cold_start(dut, check, nsel=2, seed=5)
     await ClockCycles(dut.ref_clk, 200)
     await write_register(dut, CONTROL, 1 << 1)
-    await ClockCycles(dut.ref_clk, 2)
+    await ClockCycles(dut.ref_clk, 3)
+    await Timer(1, unit="ns")
     check.expect(int(dut.lock.value) == 0, "lock flag kept through the change of N")
     check.expect(int(dut.nsel.value) == 1, "nsel did not follow the register")
     cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
@@ -297,7 +346,7 @@ async def tracking_without_false_loss(dut):
 async def registers(dut):
     check = Check("registers")
     await bring_up(dut, TABLE)
-    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 96,
+    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 6000,
                 SETTLE: 512, TRACK_GAIN: 25770, ACQ_GAIN: 10737418}
     for address, value in defaults.items():
         got = await read_register(dut, address)
@@ -311,6 +360,14 @@ async def registers(dut):
     for address, value in written.items():
         got = await read_register(dut, address)
         check.expect(got == value, "register %d reads %d after writing %d" % (address, got, value))
+    floors = {DWELL: (0, 1), LOCK_WINDOW: (3, 8), LOSS_RUN: (5, 16)}
+    for address, (value, floor) in floors.items():
+        await write_register(dut, address, value)
+        got = await read_register(dut, address)
+        check.expect(got == floor, "register %d reads %d after writing %d, not its floor %d" % (address, got, value, floor))
+        await write_register(dut, address, written[address])
+    await write_register(dut, CONTROL, 3 << 1)
+    check.expect(await read_register(dut, CONTROL) == 2 << 1, "nsel 3 taken")
     for address in (STATUS, MEASURED_K, CAL_KP_TRACK, CAL_KP_ACQ, CAL_KI_TRACK, CAL_PRESET, LOSS_COUNT, COUNT):
         before = await read_register(dut, address)
         if address != STATUS:

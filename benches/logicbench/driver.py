@@ -59,6 +59,7 @@ class LoopDriver:
         self.history = []
         self.running = True
         self.div_level = 0
+        self.early_level = 0
 
     def start(self):
         self.dut.ref_clk.value = 0
@@ -82,7 +83,7 @@ class LoopDriver:
     async def _run(self):
         half = self.period_ps // 2
         while self.running:
-            sampled = (int(self.dut.control.load.value), int(self.dut.early.value))
+            sampled = (int(self.dut.control.load.value), self.early_level)
             self.dut.ref_clk.value = 1
             if self.decisions is None:
                 decision = int(self.plant.decide())
@@ -99,6 +100,7 @@ class LoopDriver:
             await self._drive(half - CODE_DELAY_PS)
             self.dut.ref_clk.value = 0
             self.dut.early.value = decision
+            self.early_level = decision
             await self._drive(self.period_ps - half)
             self.cycle += 1
 

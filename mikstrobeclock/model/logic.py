@@ -11,7 +11,9 @@ CODE_RESET       = 512
 INTEGRATOR_MAX   = 0xFFFFFF
 LEVEL_MAX        = 0xFFC000
 LAST_HALVING     = 14
-RUN_MAX          = 0x1FF
+RUN_MAX          = 0x1FFF
+WINDOW_MAX       = 0x1FF
+CAPTURE_LAST     = 255
 BAND_RESET       = 16
 NSEL_RESET       = 2
 LOAD_EDGES       = 2
@@ -52,6 +54,7 @@ class GearShift:
         self.tracking = False
         self.dwell_count = 0
         self.capturing = False
+        self.capture_count = 0
         self.decided = False
         self.last_early = False
 
@@ -63,17 +66,19 @@ class GearShift:
             self.tracking = False
             self.dwell_count = 0
             self.capturing = True
+            self.capture_count = 0
             self.decided = False
             self.last_early = False
             return
 
-        # Phase capture, integrator held until the first sign change
+        # Phase capture, integrator held until the first sign change or 256 decisions
         if self.capturing:
-            if self.decided and early != self.last_early:
+            if (self.decided and early != self.last_early) or self.capture_count == CAPTURE_LAST:
                 self.capturing = False
                 self.ki = self.kp >> 4
             self.decided = True
             self.last_early = early
+            self.capture_count = (self.capture_count + 1) & 0xFF
             return
 
         if self.tracking:
@@ -142,7 +147,7 @@ class SigmaDelta:
 class LockDetect:
     def __init__(self, lock_window, loss_run):
         self.lock_window = _field(lock_window, 9, "lock_window")
-        self.loss_run = _field(loss_run, 9, "loss_run")
+        self.loss_run = _field(loss_run, 13, "loss_run")
         self.reset()
 
     def reset(self):
@@ -170,7 +175,7 @@ class LockDetect:
         # Balance over one window
         balance_next = self.balance - 1 if early else self.balance + 1
         imbalance = abs(balance_next) & 0x3FF
-        window_end = self.window_count == (self.lock_window - 1) & RUN_MAX
+        window_end = self.window_count == (self.lock_window - 1) & WINDOW_MAX
         balanced = imbalance <= self.lock_window >> 2
 
         self.run_length = self.run_next(early)

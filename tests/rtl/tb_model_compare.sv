@@ -52,7 +52,7 @@ module tb_model_compare;
         .ki_track          (22'(ki_track)),
         .dwell             (8'(dwell)),
         .lock_window       (9'(lock_window)),
-        .loss_run          (9'(loss_run)),
+        .loss_run          (13'(loss_run)),
         .code              (code),
         .unary             (unary),
         .binary            (binary),

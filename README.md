@@ -100,9 +100,10 @@ register value at every corner and rate, and the integrator, to the code
 that the two counts put the target at. The loop then closes in the
 acquisition gear. The integrator is held until the decisions first change
 sign, the gears shift every `DWELL` cycles down to the tracking gains, and
-the lock flag rises on a balanced window of `LOCK_WINDOW` decisions. A run of
-`LOSS_RUN` equal decisions, or a 256-cycle counter window two edges off,
-is a loss and starts the band search again. A reference that no band reaches
+the lock flag rises on a balanced window of `LOCK_WINDOW` decisions. A slip
+of two divider edges against the reference in tracking, counted over
+back-to-back 256-cycle windows, or a run of `LOSS_RUN` equal decisions, is
+a loss and starts the band search again. A reference that no band reaches
 ends in the calibration-failed state with the DAC held at mid-code and
 `cal_failed` set. Writing a new N to CONTROL restarts the sequence. A cold
 start takes about 7,000 reference cycles (140 us), and the loop itself
@@ -115,7 +116,7 @@ combinational. The table lists the registers.
 
 | Address | Name | Access | Reset | Content |
 |---|---|---|---|---|
-| 0 | CONTROL | rw | 0x4 | [0] override, [2:1] nsel (N = 12, 14, 16), [3] restart (write 1, reads 0) |
+| 0 | CONTROL | rw | 0x4 | [0] override, [2:1] nsel (N = 12, 14, 16; 3 is ignored), [3] restart (write 1, reads 0) |
 | 1 | BAND | rw | 16 | band in override |
 | 2 | CODE | rw | 512.0 | integrator preset in override, 10 integer and 14 fraction bits |
 | 3 | KP_ACQ | rw | 1,400,342 | acquisition Kp in override, units of 2^-14 LSB |
@@ -123,11 +124,11 @@ combinational. The table lists the registers.
 | 5 | KI_TRACK | rw | 26 | tracking Ki in override |
 | 6 | TRACK_GAIN | rw | 25,770 | tracking Kp K / f, units of 2^-30 (2.4e-5) |
 | 7 | ACQ_GAIN | rw | 10,737,418 | acquisition Kp K / f, units of 2^-30 (1 %) |
-| 8 | DWELL | rw | 16 | reference cycles per gear |
-| 9 | LOCK_WINDOW | rw | 64 | decisions per lock window |
-| 10 | LOSS_RUN | rw | 96 | equal decisions that make a loss |
+| 8 | DWELL | rw | 16 | reference cycles per gear, at least 1 |
+| 9 | LOCK_WINDOW | rw | 64 | decisions per lock window, at least 8 |
+| 10 | LOSS_RUN | rw | 6,000 | equal decisions that make a loss, at least 16 |
 | 11 | SETTLE | rw | 512 | bias settle cycles after reset |
-| 12 | STATUS | ro, a write clears the loss history | | [0] lock, [1] loss seen, [2] cal_failed, [3] tracking, [6:4] state, [11:8] gear, [16:12] band, [18:17] nsel |
+| 12 | STATUS | ro, a write clears the loss history | | [0] lock, [1] loss seen, [2] cal_failed, [3] tracking, [6:4] state, [7] gain measured at codes 128 and 640, [11:8] gear, [16:12] band, [18:17] nsel |
 | 13 | MEASURED_K | ro | | measured gain, 2^29 K / f |
 | 14 | CAL_KP_TRACK | ro | | calibrated tracking Kp |
 | 15 | CAL_KP_ACQ | ro | | calibrated acquisition Kp |
@@ -138,8 +139,9 @@ combinational. The table lists the registers.
 
 The states in STATUS are 0 settle, 1 band search, 2 gain calibration,
 3 preset, 4 loop running and 5 calibration failed. With the override bit
-set, the band, preset and gains come from the registers and the search and
-calibration are skipped. The transistor loop runs start this way, with a
+set, the band, preset and gains come from the registers, the search and
+calibration are skipped, and a restart or a loss reloads the presets. The
+override bit takes effect at the next restart. The transistor loop runs start this way, with a
 settle time of zero, because calibration takes more than a hundred
 microseconds of simulated time.
 

@@ -20,12 +20,16 @@ corner's DCO table of the schematic.
 
 The filter, sigma-delta and lock detector are held in load outside RUN, so
 the DAC code is exactly the one given. A write of CONTROL that changes N or
-sets the restart bit restarts at SEARCH (at PRESET with the override bit), and
-a restart during SETTLE waits for its end. A loss event in RUN restarts at
-SEARCH. With the override bit the band, preset and gains come from the
-registers and SEARCH and CAL are skipped; the transistor loop runs start this
-way with a settle time of zero, so the presets load on the two edges after
-reset release and the first decision is taken on the third.
+sets the restart bit restarts at SEARCH, and a loss event in RUN does the
+same. A restart during SETTLE takes effect at its end, which goes to SEARCH
+anyway. With the override bit the band, preset and gains come from the
+registers, SEARCH and CAL are skipped, and both a restart and a loss go to
+PRESET. The override bit takes effect only at a restart or during SETTLE, so
+the band and gains never change under a running loop. The register reset
+values are parameters of the top: the transistor loop runs instantiate it
+with the override set, the bench's band, preset and gains, and a settle
+time of zero, so the presets load on the two edges after reset release and
+the first decision is taken on the third.
 
 ## 2. Frequency counter
 
@@ -46,8 +50,14 @@ A window of W = 2^k reference cycles gives two figures:
 The slope sum averages the read quantisation over the whole window instead
 of taking it at the two ends, so its error is about 13 counts rms against
 2^20 when the divider and the reference beat quickly. When the divider runs
-within about 1/W of the reference rate the phase between them hardly moves
-in the window, and the error can reach about 2/W in s, as for a plain count.
+within a few edges per window of the reference rate, the phase between them
+hardly moves in the window and the error reaches 1.9/W in s, twice the worst
+of a plain count (a brute-force search over rates and phases gives 1.89/W
+within one edge, 0.49/W at two edges off, 0.21/W at four and 0.09/W at
+eight). The gain calibration avoids that case (section 4).
+
+In RUN the windows run back to back, each starting on the read that ends
+the one before, so their counts add up to the edges over the whole run.
 
 ## 3. Band search
 
@@ -56,8 +66,8 @@ Successive approximation on band[4:0] (band 0 fastest) with the DAC at code
 stays set when the count is at least 256. The result b is the highest band
 whose mid-code frequency is at or above the target. b is then counted again,
 and its neighbour on the other side of the target (b+1 if b counted at least
-256, else b-1) is counted, and the band whose count is nearer 256 is kept
-(DR-5). Seven windows, 1,904 cycles. A count of 1 in 256 is 0.39 % of
+256, else b-1, with no neighbour beyond band 0 or 31) is counted, and the
+band whose count is nearer 256 is kept, b on a tie (DR-5). Seven windows, 1,904 cycles. A count of 1 in 256 is 0.39 % of
 frequency, about 33 codes at the typical gain, against band steps of 2.2 to
 6.5 %.
 
@@ -73,6 +83,15 @@ Kp K / f in units of 2^-30 (25,770 for 2.4e-5, 10,737,418 for 1 %):
     Kp_acq        = G_acq 2^13 / measured_gain
     preset        = 256 + 512 (2^20 - A256) / measured_gain   (code, 14 fraction bits)
 
+The preset is formed from the magnitude of 2^20 - A256 and its sign, and
+must lie within 0 and 1023.0.
+
+When either window counts within 8 edges of 2048, the target lies within
+about 56 codes of that code (at the slow-like gain) and the slope sum could
+be off by 2/W, up to 2.7 % of the gain. The pair is then measured again at
+codes 128 and 640, which are at least 72 codes from the target, and the
+preset takes 128 as its base. STATUS bit 7 shows which pair was used.
+
 One 48-by-24-bit restoring divider serves the three divisions, one quotient
 bit a cycle. The target is unreachable, and the state is FAILED, when
 measured_gain is not positive, Kp_track overflows its 22 bits, or the
@@ -83,9 +102,13 @@ At the typical gain, measured_gain is about 63,000 and Kp_track about 3,360.
 ## 5. Loop start: phase capture
 
 After each load the gear logic holds Ki at zero and does not count the dwell
-until the decisions first change sign. Only then does Ki become Kp/16 and
-the shift schedule of the plan begin (dwell 16, Kp and Ki halving together,
-last step Kp_track and Ki = Kp/128).
+until the decisions first change sign, or for 256 decisions at most. Only
+then does Ki become Kp/16 and the shift schedule of the plan begin (dwell
+16, Kp and Ki halving together while the halved Kp stays above Kp_track,
+so from 1 % the eighth halving leaves Kp at 2,735 units and the last step
+sets Kp_track, 3,361, and Ki = Kp/128). The bound is needed because a
+frequency error equal to the acquisition Kp parks the phase, so the sign
+never changes.
 
 Reason: the phase at the end of calibration is arbitrary, up to half a
 divider period. Pulling a phase error of e cycles in with Ki = Kp/16 charges
@@ -100,36 +123,26 @@ it.
 ## 6. Lock and loss
 
 Lock is taken when, in tracking, a window of `LOCK_WINDOW` decisions (64)
-is balanced within a quarter. Loss is an equal-decision run of `LOSS_RUN`
-(96, from the second review's 0.3 % step case) or, in RUN, a 256-cycle
-counter window off 256 by two edges or more. A loss event restarts at
-SEARCH; the `loss` output and the sticky STATUS bit stay set until STATUS
-is written, and LOSS_COUNT counts events.
+is balanced within a quarter.
+
+Loss is a slip of the divider against the reference. From the first
+tracking edge the counter runs back-to-back 256-cycle windows and adds up
+each window's count less 256. In lock the phase stays within a divider
+period, so the sum stays within one edge of zero however long the loop
+tracks, and a sum of two edges is a loss. A 0.3 % step moves one window
+by only 0.77 edge, but slips a whole period every 333 cycles, so the sum
+reaches two within about 670 cycles. A run of `LOSS_RUN` equal decisions
+(6,000) is kept as a backstop for a detector that stops deciding; steps
+that the loop absorbs without a slip give runs of up to about 4,300, and
+normal tracking with 5.65 ps rms at the detector gives runs of 96 and more
+about once a millisecond. Both rules act in the tracking gear only.
+
+A loss event restarts at SEARCH. The `loss` output and the STATUS bit stay
+set until STATUS is written, and LOSS_COUNT counts events.
 
 ## 7. Registers
 
-24-bit data, 5-bit address, written on the ref_clk edge with `reg_write`,
-read combinationally.
-
-| Address | Name | Access | Reset | Content |
-|---|---|---|---|---|
-| 0 | CONTROL | rw | 0x4 | [0] override, [2:1] nsel (N = 12, 14, 16), [3] restart (write 1, reads 0) |
-| 1 | BAND | rw | 16 | band in override |
-| 2 | CODE | rw | 512.0 | integrator preset in override (10.14) |
-| 3 | KP_ACQ | rw | 1,400,342 | acquisition Kp in override |
-| 4 | KP_TRACK | rw | 3,361 | tracking Kp in override |
-| 5 | KI_TRACK | rw | 26 | tracking Ki in override |
-| 6 | TRACK_GAIN | rw | 25,770 | tracking Kp K / f, units of 2^-30 |
-| 7 | ACQ_GAIN | rw | 10,737,418 | acquisition Kp K / f, units of 2^-30 |
-| 8 | DWELL | rw | 16 | cycles per gear |
-| 9 | LOCK_WINDOW | rw | 64 | decisions per lock window |
-| 10 | LOSS_RUN | rw | 96 | equal decisions for loss |
-| 11 | SETTLE | rw | 512 | bias settle cycles after reset |
-| 12 | STATUS | ro, write clears loss | | [0] lock, [1] loss seen, [2] cal_failed, [3] tracking, [6:4] state, [11:8] gear, [16:12] band, [18:17] nsel |
-| 13 | MEASURED_K | ro | | A768 - A256 |
-| 14 | CAL_KP_TRACK | ro | | calibrated tracking Kp |
-| 15 | CAL_KP_ACQ | ro | | calibrated acquisition Kp |
-| 16 | CAL_KI_TRACK | ro | | calibrated tracking Ki |
-| 17 | CAL_PRESET | ro | | calibrated integrator preset |
-| 18 | LOSS_COUNT | ro, write of STATUS clears | | loss events, saturating at 255 |
-| 19 | COUNT | ro | | edges in the last counter window |
+The register table is in the README (section 3). Data are 24 bits wide at a
+5-bit address. DWELL, LOCK_WINDOW and LOSS_RUN keep floors of 1, 8 and 16,
+because a zero would stall the gears or make every tracking cycle a loss,
+and a CONTROL write with nsel 3 leaves N unchanged.
