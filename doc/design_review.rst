@@ -30,8 +30,10 @@ covers it. Where that test belongs to a part not built yet, the table says so.
      - serious
      - Kp and Ki halve together (Ki = Kp/16), and the last step sets
        Ki = Kp/128.
-     - RTL test of the gear schedule (``tests/rtl``); loop bench lock run.
-       The model's lock-time row over seeded starts is not built yet.
+     - Unit test of the gear schedule and every cold start of the ``logic``
+       bench, which fails on any loss event before the lock flag; loop bench
+       lock run. The model's lock-time row over seeded starts is not built
+       yet.
    * - DR-2
      - With 8 fractional bits the tracking Ki came to 0.55 to 0.83 LSB, so it
        rounded to 0 or 1.
@@ -45,8 +47,9 @@ covers it. Where that test belongs to a part not built yet, the table says so.
      - serious
      - Loss needs a long run of equal decisions (see section 2, case 1) or a
        two-edge counter error.
-     - RTL test of the loss rule. The model's long tracking run and the
-       logic-bench step case are not built yet.
+     - ``logic`` bench: 20,000 tracking cycles with 4 ps rms at the detector
+       and no loss, and a 0.3 % step flagged and relocked. The model's long
+       tracking run at each corner is not built yet.
    * - DR-4
      - The ring swings 0 to vring, so an inverter on 1.8 V never turns its
        PMOS off and the divider gets no valid low.
@@ -61,8 +64,9 @@ covers it. Where that test belongs to a part not built yet, the table says so.
      - serious
      - Compare the final band with its neighbour, and judge reachability from
        the gain calibration's counts.
-     - Not built yet (band search and gain calibration come with the logic
-       bench).
+     - ``logic`` bench: slow-like and fast-like tables with the reference
+       0.5 % inside each end (locks) and 0.5 % outside (fails), a target on
+       a band edge, and references beyond both ends.
    * - DR-6
      - A beta-multiplier current falls at cold, so at ss, 1.71 V and -40 C the
        top band reached only 470 to 600 MHz.
@@ -107,9 +111,9 @@ was run for it and where it now stands.
        fires, and the lock flag stays up while the clock slips.
      - serious
      - Loss on 96 equal decisions (register ``loss_run``). Normal tracking
-       runs stay near 32.
-     - RTL test: a run of 95 keeps lock, 96 flags loss. The 0.3 % step case
-       belongs to the logic bench, which is not built yet.
+       runs stay near 32. Replaced after the logic review (LOGIC-1) by a
+       slip count.
+     - Unit test of the run rule; ``logic`` bench step case.
    * - R2-2
      - An even loop of eight inverters has a latched DC state. With weak
        cross-coupled inverters the ring never starts, and a bench that presets
@@ -317,9 +321,10 @@ the built cell (``doc/notes/dac-steering-attempts.md``).
      - The source gate line holds about 113 pF and settles in about 3.7 us
        from a cold start, which the plan did not state.
      - minor
-     - Recorded for the start-up sequencer, which is not built yet. The loop
-       decks start from the running state.
-     - Not built yet (sequencer and the model's cold start).
+     - The sequencer waits ``SETTLE`` cycles after reset, 512 (10.2 us) by
+       default. The loop decks start from the running state.
+     - Register reset value, checked by the ``logic`` bench's register
+       case. The model's cold start from the bias is not built.
    * - DAC-6
      - The plan's mismatch yield was 0.3 %; the worked figure is 0.09 % at
        typical and 1.4 % at -40 C.
@@ -328,3 +333,81 @@ the built cell (``doc/notes/dac-steering-attempts.md``).
        at typical, as the sign-off configuration draws samples there.
      - ``dac`` bench row ``dac_dnl_mismatch`` (30 samples at typical). The
        cold mismatch run is not made.
+
+6. Review of the calibrating logic
+----------------------------------
+
+The plan of the calibrating logic (``doc/notes/logic-plan.md``) went to a
+reviewer who read only the specification, the architecture and that plan,
+and worked cases through it with small cycle-by-cycle loop calculations of
+its own. One change came before the review, from model runs of the first
+RTL. The table gives each finding, its fix, and the case that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LOGIC-0
+     - After calibration the phase is arbitrary. Pulling up to half a cycle
+       in with Ki = Kp/16 charged the integrator by up to 3 % of frequency;
+       in model runs over 20 start phases at 800 MHz, eight ended in a
+       slipping false lock and four in a loss event.
+     - serious
+     - The integrator is held until the decisions first change sign, and
+       the shift schedule starts then. The same 20 starts locked at cycles
+       214 to 372 with no loss.
+     - Unit test and model tests of the capture; every cold start of the
+       ``logic`` bench.
+   * - LOGIC-1
+     - With 5 to 5.65 ps rms at the detector, runs of 96 equal decisions
+       come about once a millisecond in normal tracking, and each restarted
+       the search. A 0.3 % step moves a 256-cycle count by only 0.77 edge,
+       so the counter rule of the plan never saw it.
+     - serious
+     - Loss on a slip of two edges, summed over back-to-back 256-cycle
+       windows from the first tracking edge. The equal-run rule stays as a
+       backstop of 6,000.
+     - ``logic`` bench: 20,000 tracking cycles with no loss, and the 0.3 %
+       step flagged and relocked.
+   * - LOGIC-2
+     - A frequency error equal to the acquisition Kp parks the phase, so the
+       capture never ends (17 of 40 starts in the reviewer's runs, and
+       every start at exactly 1 % in the model's).
+     - moderate
+     - The capture ends after 256 decisions at most. Both loss rules act in
+       the tracking gear only.
+     - Model against RTL comparison with a run of 600 equal decisions.
+   * - LOGIC-3
+     - The plan did not say how the transistor runs set the override before
+       the first decision, nor where a loss goes in override.
+     - moderate
+     - Register reset values are parameters of the top, which the d_cosim
+       wrapper sets. A loss or restart in override reloads the presets. The
+       override bit takes effect only at a restart.
+     - ``tests/rtl`` d_cosim smoke run and the loop bench; ``logic`` bench
+       register case.
+   * - LOGIC-4
+     - With the divider within a few edges per window of the reference, the
+       slope sum's error reaches 1.99/W, so the measured gain could be off
+       by 1.6 % at typical gain and 2.7 % at slow-like gain.
+     - minor
+     - A window within 8 edges of 2048 sends the calibration to codes 128
+       and 640, at least 72 codes from the target, where the error is below
+       0.1/W.
+     - ``logic`` bench: measured K within 1 % in every case, and a target
+       at code 256 of a slow-like table, which takes the second pair.
+   * - LOGIC-5
+     - Unspecified: the preset's sign, the band search's neighbour at the
+       ends and ties, nsel = 3, zero DWELL, LOCK_WINDOW and LOSS_RUN, a
+       restart during the settle time, the override changed in RUN.
+     - minor
+     - Each is now stated in the plan: magnitude and sign with overflow as
+       a failure, no neighbour beyond bands 0 and 31 and the first band on
+       a tie, nsel = 3 ignored, floors of 1, 8 and 16, a restart during the
+       settle time taken at its end.
+     - ``logic`` bench register case (floors, nsel = 3); out-of-range cases.

@@ -188,6 +188,18 @@ async def gain_scaled_1p5(dut):
     check.finish()
 
 
+@cocotb.test()
+async def gain_pair_near_reference(dut):
+    check = Check("gain_pair_near_reference")
+    table = TABLE.scaled(0.6)
+    target = table.frequency(4, 256)
+    period_ps = int(round(16 / target * 1e12))
+    check.record(target_hz=16 / (period_ps * 1e-12))
+    await cold_start(dut, check, table=table, period_ps=period_ps, seed=4)
+    check.expect(check.figures.get("alternate_codes") == 1, "gain not measured again at codes 128 and 640")
+    check.finish()
+
+
 # ------------------------------------------------------------------------------
 # References out of range
 # ------------------------------------------------------------------------------

@@ -149,7 +149,8 @@ microseconds of simulated time.
 
 The project needs the machine's EDA tools on PATH (ngspice with its Icarus
 bridge ivlng, xschem, Icarus Verilog, Verilator, Yosys) and SKY130A under
-`PDK_ROOT`. Sign-off uses the `signoff` command, which the project does not
+`PDK_ROOT`, and takes numpy, scipy, matplotlib, pytest and cocotb from PyPI
+into its own environment. Sign-off uses the `signoff` command, which the project does not
 contain. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
 SIGNOFF OPEN means that every failing item is on the pending list
 `signoff/pending`.
@@ -162,7 +163,8 @@ writes the lock transient to
 
     make lock
 
-The tests (measurement code, logic testbench, lint and synthesis) run with
+The tests (measurement code, the model against the RTL, lint, synthesis and
+a d_cosim smoke run) run with
 
     make test
 
@@ -175,9 +177,9 @@ and continuous integration runs `.ci/run`, which calls `make test` and then
 |---|---|
 | xschem | Leaf cells, one schematic each |
 | spice | Hand-written levels above the cells, with wire-load estimates |
-| rtl | Synthesisable SystemVerilog of the loop logic |
-| benches | Sign-off benches, cell testbenches, d_cosim wrapper and behavioural models |
-| mikstrobeclock | Python measurement code (waveforms, jitter, DCO tables, logic trace, plots) |
-| tests | Unit tests, logic testbench and test cases |
+| rtl | Synthesisable SystemVerilog of the logic |
+| benches | Sign-off benches, cell testbenches, the logic bench (cocotb cases, unit and reset tests), d_cosim wrapper and behavioural models |
+| mikstrobeclock | Python measurement code (waveforms, jitter, DCO tables, logic trace, plots) and the sampled loop model |
+| tests | Unit tests, test cases with their generators, and planted faults |
 | signoff | Sign-off configuration, locked limits and the pending list |
 | doc | Design review table, datasheet notes and design notes |

@@ -2,13 +2,15 @@
 
 ## 1. Design
 
-The loop logic turns the detector's early/late bit into the DAC code on the
-rising edge of ref_clk (50 MHz). The top module `mikstrobeclock_logic` holds a
-proportional-integral filter (`pi_filter`), the gear schedule that steps its
-gains from acquisition to tracking (`gear_shift`), a first-order sigma-delta
-modulator that also registers the DAC switch lines (`sigma_delta`) and the
-lock detector (`lock_detect`). Band and divider selection are registers loaded
-from presets at reset, to be driven later by the band search and sequencer.
+The loop core (`loop_core`) turns the detector's early/late bit into the DAC
+code on the rising edge of ref_clk (50 MHz). It holds a proportional-integral
+filter (`pi_filter`), the gear schedule that steps its gains from acquisition
+to tracking (`gear_shift`), a first-order sigma-delta modulator that also
+registers the DAC switch lines (`sigma_delta`) and the lock detector
+(`lock_detect`). The top `mikstrobeclock_logic` wraps it with the frequency
+counter, band search, gain calibration, sequencer and registers, which are
+described in `logic-plan.md`; the top holds the core in load, with the
+preset and gains it chooses, outside the loop-running state.
 
 A decision sampled on a rising edge sets the code that leaves the flops on the
 same edge, so the loop delay is one reference cycle. The 31 unary lines, the 5
@@ -18,34 +20,24 @@ observation.
 
 ## 2. Ports
 
-The top module has the following ports. Gains are in units of 2^-14 LSB.
+The loop core has the following ports. Gains are in units of 2^-14 LSB. The
+top's ports and registers are in the README.
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
-| ref_clk | in | 1 | Reference clock, rising edge |
+| clk | in | 1 | ref_clk, rising edge |
 | rst_n | in | 1 | Asynchronous reset, active low |
+| load | in | 1 | Load the preset and restart the gears on this edge |
 | early | in | 1 | 1 when the divider edge led the reference (code goes down) |
-| band_preset | in | 5 | Band loaded at reset |
-| nsel_preset | in | 2 | Divider select loaded at reset (0, 1, 2 for /6, /7, /8) |
-| integrator_preset | in | 24 | Integrator loaded at reset, Q10.14 |
-| kp_acq | in | 22 | Acquisition Kp |
-| kp_track | in | 22 | Tracking Kp |
-| ki_track | in | 22 | Tracking Ki |
-| dwell | in | 8 | Reference cycles per gear (0 gives 256) |
-| lock_window | in | 9 | Lock window in cycles (0 gives 512) |
-| loss_run | in | 9 | Equal decisions that signal loss, 1 to 511 |
-| code | out | 10 | DAC code |
-| unary | out | 31 | unary[i] = code[9:5] > i |
-| binary | out | 5 | code[4:0] |
-| band | out | 5 | Band bank select |
-| nsel | out | 2 | Divider select |
-| lock | out | 1 | Lock flag |
-| loss | out | 1 | Sticky loss flag |
-| gear | out | 4 | Gear index, 0 in acquisition |
-| tracking | out | 1 | Set from the last gear step |
-
-The presets are sampled while the logic loads after reset and are otherwise
-ignored. `GAIN_WIDTH` (default 22) sets the gain width and must not exceed 24.
+| count_error | in | 1 | Slip of two divider edges, from the top |
+| integrator_preset | in | 24 | Integrator loaded on a load edge, Q10.14 |
+| kp_acq, kp_track, ki_track | in | 22 | Gains |
+| dwell | in | 8 | Reference cycles per gear |
+| lock_window | in | 9 | Lock window in cycles |
+| loss_run | in | 13 | Equal decisions that signal loss |
+| code, unary, binary | out | 10, 31, 5 | DAC code and switch lines |
+| lock, loss, loss_event | out | 1 | Lock flag, loss flag (until the next load) and loss pulse |
+| gear, tracking | out | 4, 1 | Gear index and tracking flag |
 
 ## 3. Filter and sigma-delta
 
@@ -64,18 +56,22 @@ level and averages to it exactly for any level from 0 to 1023.0.
 
 ## 4. Gear schedule
 
-The filter starts in gear 0 with Kp = kp_acq and Ki = kp_acq/16. At the end of
-every dwell, if half the present Kp is still above kp_track, Kp is halved and
-Ki is set to the new Kp/16. Otherwise Kp becomes kp_track, Ki becomes ki_track
-and `tracking` is set. The integrator is kept across every step. Halving stops
-at gear 14 so that the tracking gear index fits in 4 bits. Shifts use a right
-shift, so each halving truncates.
+After a load the filter is in gear 0 with Kp = kp_acq and Ki = 0, and the
+dwell counter stands still, until the decisions first change sign or 256
+decisions have passed (phase capture, `logic-plan.md` section 5). Ki then
+becomes Kp/16. At the end of every dwell, if half the present Kp is still
+above kp_track, Kp is halved and Ki is set to the new Kp/16. Otherwise Kp
+becomes kp_track, Ki becomes ki_track and `tracking` is set. The integrator
+is kept across every step. Halving stops at gear 14 so that the tracking
+gear index fits in 4 bits. Shifts use a right shift, so each halving
+truncates.
 
 The plan's gains at K/f = 1.17e-4 (Kp K/f of 1 % and 2.4e-5) are kp_acq =
 1400342, kp_track = 3361 and ki_track = 3361/128 = 26. Their ratio is 417, so
 the rule gives 8 halvings and one final step, 9 steps in all. The shift takes
-144 cycles at a dwell of 16 and 72 cycles at a dwell of 8. The testbench
-prints the schedule below (dwell 16).
+144 cycles from the end of the capture at a dwell of 16 and 72 at a dwell of
+8. The unit testbench prints the schedule below (dwell 16, cycles counted
+from the end of the capture, Ki in gear 0 once the capture has ended).
 
 | Gear | Cycle | Kp units | Kp LSB | Kp K/f | Ki units | Ki LSB | Kp/Ki |
 |---:|---:|---:|---:|---:|---:|---:|---:|
@@ -100,42 +96,35 @@ step, decisions are summed as d over consecutive windows of `lock_window`
 cycles. A window is balanced when the magnitude of its sum is at most
 lock_window/4 (16 for 64, which is at least 24 decisions of each kind). `lock`
 is asserted on the edge that samples the last decision of the first balanced
-window and stays asserted until a loss event. With the default window the
-earliest lock is 64 cycles after the last step, 138 cycles after rst_n rises
-at a dwell of 8 and 210 at the default dwell of 16. A limit of lock_window/8
-was tried first. After the shift the integrator can sit up to about half a
-tracking Kp from the right code, so the first window often summed to 10 and
-lock waited for the next one (behavioural loop at the typical corner, dwell
-16: first window -10, lock past cycle 250).
+window and stays asserted until a loss event or a load. A limit of
+lock_window/8 was tried first. After the shift the integrator can sit up to
+about half a tracking Kp from the right code, so the first window often
+summed to 10 and lock waited for the next one (behavioural loop at the
+typical corner, dwell 16: first window -10, lock past cycle 250).
 
-The detector counts runs of equal decisions at all times. A loss event occurs
-on the edge that samples the `loss_run`-th equal decision while `tracking` is
-set, whether or not `lock` is asserted. A run that begins during the shift and
-is still going when tracking starts therefore counts from its start. The
-default of 96 lies above the runs of about 32 equal decisions met in normal
-tracking and below the run of about 167 that a 0.3 % frequency step gives,
-which a limit of 256 would miss.
-
-On a loss event `lock` drops and `loss` is set on the same edge. The gear
-schedule restarts at gear 0 with the integrator kept, and lock can be asserted
-again after the new shift and a balanced window. `loss` stays set until reset,
-so `lock` and `loss` can both read 1 after a relock.
+A loss event occurs in the tracking gear on the edge that samples the
+`loss_run`-th equal decision, or on `count_error`, whether or not `lock` is
+asserted. A run that begins during the shift and is still going when
+tracking starts therefore counts from its start. On a loss event `lock`
+drops, `loss` is set and the gears restart on the same edge; the top then
+reloads the core (override) or starts the band search again.
 
 ## 6. Reset and load
 
 `rst_n` resets every flop at once. The outputs then read code 512 (unary lines
-0 to 15 on, binary 0), band 16, nsel 2, gear 0 and lock, loss and tracking 0.
-The release is synchronised by two flops. The presets are loaded on the first
-two rising edges after `rst_n` rises, during which the code is the preset's
-integer part, and the first decision is sampled on the third edge. The clock
-must therefore run during the release.
+0 to 15 on, binary 0), gear 0 and lock, loss and tracking 0. The top
+synchronises the release with two flops and holds `load` on the first two
+rising edges after `rst_n` rises; with the override set and a settle time
+of zero, the first decision is sampled on the third edge. The clock must
+therefore run during the release.
 
 ## 7. d_cosim wrapper
 
 `benches/cosim/loop_logic.sv` wraps the top for ngspice d_cosim with Icarus
-(`simulation="ivlng"`). The presets are parameters, so a bench can set them
-with `iverilog -P`. The table gives the parameters and their defaults, which
-are integers in the units of section 2.
+(`simulation="ivlng"`). It instantiates the top with the override set from
+reset, a settle time of zero and the bench's presets as register reset
+values, so a bench can set them with `iverilog -P`. The table gives the
+parameters and their defaults.
 
 | Parameter | Default | Meaning |
 |---|---:|---|
@@ -150,19 +139,20 @@ are integers in the units of section 2.
 | LOSS_RUN | 96 | equal decisions |
 
 The Icarus shim gives the first pin of a port to its most significant bit and
-takes ports in declaration order. The wrapper has one 3-bit input port and an
+takes ports in declaration order. The wrapper has one 4-bit input port and an
 output vector split into two ports of 27 and 32 bits (see
 rtl-cosim-port-width.md), so the instance pins run as follows.
 
 | Pins | Signals in pin order |
 |---|---|
-| inputs | rst_n early ref_clk |
+| inputs | rst_n early ref_clk div |
 | outputs 0 to 17 | lock loss gear3 gear2 gear1 gear0 nsel1 nsel0 band4 ... band0 binary4 ... binary0 |
 | outputs 18 to 48 | unary30 ... unary0 |
 | outputs 49 to 58 | code9 ... code0 |
 
-The model line names the compiled file exactly, with its suffix and relative to
-the directory ngspice runs in:
+The divider input takes div_p, so the slip rule counts the real divider in
+the transistor runs. The model line names the compiled file exactly, with
+its suffix and relative to the directory ngspice runs in:
 
     .model loop_logic d_cosim simulation="ivlng" sim_args=["build/rtl/loop_logic.vvp"]
 
@@ -171,26 +161,12 @@ The file is made with
 
 ## 8. Verification
 
-`tests/rtl/run.sh` compiles and runs `tests/rtl/tb_logic.sv` with Icarus,
-lints the RTL with Verilator, synthesises it with Yosys (read_slang) and runs
-`tests/rtl/cosim_smoke.spice` under ngspice. It exits non-zero if any stage
-fails. The testbench checks are listed below with the result of the last run.
-
-| Case | Check | Result |
-|---|---|---|
-| Loop delay | late then early decision from 512.0 with Kp 16 and Ki 1 LSB gives codes 529 and 496 on the sampling edges | pass |
-| Fraction width | Ki of 1 unit moves the integrator by exactly 1 unit (2^-14 LSB) per decision over 300 decisions | pass |
-| Tracking Ki | Ki of 26 units accumulates 10400 units (0.634766 LSB) over 400 decisions, exact every cycle | pass |
-| Sigma-delta | 1024-cycle average within 1/1024 of 511.25, 511.0, 0.5, 1022.75, 300.2998, 100.0003 and 1023.5 (clamped to 1023.0), code on the two nearest values | pass |
-| Saturation | integrator held at 0 and at 1023 + 16383/16384 under 40 equal decisions, code never wraps | pass |
-| Gears | 9 steps at cycles 16k (dwell 16) and 8k (dwell 8), gains as in section 4, tracking held | pass |
-| Lock | windows summing to +10 and -10 do not lock, -8 locks on its last decision, 192 cycles after the shift | pass |
-| Loss | runs of 32 and 95 keep lock, the 96th equal decision drops lock and sets loss, gears restart, relock keeps loss, reset clears it | pass |
-| Loss before lock | a run of 96 in tracking before lock gives loss, a run during the shift does not until tracking starts | pass |
-| Outputs | no X or Z on any output and unary/binary equal to the decoded code on every cycle after reset | pass |
-
-The last run made 416 checks with no failures. The d_cosim smoke run (50 MHz
-clock, `early` alternating on the falling edge, reset released at 95 ns) read
-code 533, 509, 512, 512 and 512 at 0.5, 1, 2, 3 and 3.99 us, with the same
-values from the unary and binary pins, gear 5 at 1 us, gear 9 and lock at
-3.99 us, band 16 and nsel 2.
+The unit testbench `benches/logicbench/unit_test.sv` runs in the `logic`
+bench, and its failures count there. It drives the top with the override
+from reset, writes the presets during a 16-cycle settle time, and checks
+the loop delay, the fraction width, the tracking Ki, the sigma-delta
+average, saturation, the capture, the gear schedule, the lock window and
+the loss rules, and that no output is unknown and the switch lines match the
+code on every cycle. `tests/rtl/run.sh` lints the RTL with Verilator,
+synthesises it with Yosys (read_slang) and runs `tests/rtl/cosim_smoke.spice`
+under ngspice; it exits non-zero if any stage fails.
