@@ -33,6 +33,7 @@ DETECTOR_JITTER_PS = 4.0
 # A cold start takes about 7,000 reference cycles: 512 settle, 7 band windows
 # of 272, 2 gain windows of 2,064, the shift and the lock window.
 START_CYCLES = 12000
+HOLD_CYCLES = 1500
 BAND_RESOLUTION_CODES = 40
 
 
@@ -144,6 +145,10 @@ async def cold_start(dut, check, table=TABLE, nsel=2, period_ps=REFERENCE_PS, se
     check.expect(int(dut.cal_failed.value) == 0, "calibration failed")
     check.expect(await read_register(dut, LOSS_COUNT) == 0, "loss event before the lock flag")
     await calibration_figures(dut, table, nsel, period_ps, check)
+    await ClockCycles(dut.ref_clk, HOLD_CYCLES)
+    await Timer(1, unit="ns")
+    check.expect(int(dut.lock.value) == 1 and await read_register(dut, LOSS_COUNT) == 0,
+                 "lock not held for %d cycles" % HOLD_CYCLES)
     return plant, driver
 
 
