@@ -226,7 +226,10 @@ def main():
     print("short_code_offset_lsb = %.3f" % offset)
 
     # short transistor runs in the tracking gear, one each side of lock
+    # The short runs stand for cycles in lock, where the integrator runs from
+    # the first decision, so the phase capture is skipped.
     tracking = logic_presets(band, NSEL, settled, kp_track, kp_track, ki_track, 1, LOCK_WINDOW, LOSS_RUN)
+    tracking["SKIP_CAPTURE"] = 1
     counts_ok, signs_ok = True, True
     worst_pp, powers = 0.0, []
     for error in (SHORT_ERROR_PS, -SHORT_ERROR_PS):

@@ -11,6 +11,7 @@ module gear_shift #(
     input  logic                  load,
     input  logic                  restart,
     input  logic                  early,
+    input  logic                  capture,
     input  logic [GAIN_WIDTH-1:0] kp_acq,
     input  logic [GAIN_WIDTH-1:0] kp_track,
     input  logic [GAIN_WIDTH-1:0] ki_track,
@@ -46,25 +47,25 @@ module gear_shift #(
     // any case, because a frequency error equal to Kp parks the phase.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            kp          <= '0;
-            ki          <= '0;
-            gear        <= '0;
-            tracking    <= 1'b0;
-            dwell_count <= '0;
+            kp            <= '0;
+            ki            <= '0;
+            gear          <= '0;
+            tracking      <= 1'b0;
+            dwell_count   <= '0;
             capturing     <= 1'b0;
             capture_count <= '0;
-            decided     <= 1'b0;
-            last_early  <= 1'b0;
+            decided       <= 1'b0;
+            last_early    <= 1'b0;
         end else if (load || restart) begin
-            kp          <= kp_acq;
-            ki          <= '0;
-            gear        <= '0;
-            tracking    <= 1'b0;
-            dwell_count <= '0;
-            capturing     <= 1'b1;
+            kp            <= kp_acq;
+            ki            <= capture ? '0 : kp_acq >> 4;
+            gear          <= '0;
+            tracking      <= 1'b0;
+            dwell_count   <= '0;
+            capturing     <= capture;
             capture_count <= '0;
-            decided     <= 1'b0;
-            last_early  <= 1'b0;
+            decided       <= 1'b0;
+            last_early    <= 1'b0;
         end else if (capturing) begin
             decided       <= 1'b1;
             last_early    <= early;

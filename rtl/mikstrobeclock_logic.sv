@@ -7,6 +7,7 @@ module mikstrobeclock_logic #(
     parameter int          GAIN_WIDTH        = 22,
     // Register reset values; the product starts calibrating by itself
     parameter logic        OVERRIDE_RESET    = 1'b0,
+    parameter logic        SKIP_CAPTURE_RESET = 1'b0,
     parameter logic [1:0]  NSEL_RESET        = 2'd2,
     parameter logic [4:0]  BAND_RESET        = 5'd16,
     parameter logic [23:0] CODE_RESET        = {10'd512, 14'd0},
@@ -49,6 +50,7 @@ module mikstrobeclock_logic #(
     localparam logic [23:0] MID_CODE     = {10'd512, 14'd0};
 
     logic                  override;
+    logic                  skip_capture;
     logic                  override_active;
     logic                  cal_alternate;
     logic                  restart;
@@ -106,6 +108,7 @@ module mikstrobeclock_logic #(
     regs #(
         .GAIN_WIDTH        (GAIN_WIDTH),
         .OVERRIDE_RESET    (OVERRIDE_RESET),
+        .SKIP_CAPTURE_RESET (SKIP_CAPTURE_RESET),
         .NSEL_RESET        (NSEL_RESET),
         .BAND_RESET        (BAND_RESET),
         .CODE_RESET        (CODE_RESET),
@@ -126,6 +129,7 @@ module mikstrobeclock_logic #(
         .write_data        (reg_write_data),
         .read_data         (reg_read_data),
         .override          (override),
+        .skip_capture      (skip_capture),
         .nsel              (nsel),
         .restart           (restart),
         .band_override     (band_override),
@@ -300,6 +304,7 @@ module mikstrobeclock_logic #(
         .rst_n             (rst_n),
         .load              (load),
         .early             (early),
+        .capture           (!skip_capture),
         .count_error       (count_error),
         .integrator_preset (integrator_preset),
         .kp_acq            (kp_acq),

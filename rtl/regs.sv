@@ -6,6 +6,7 @@
 module regs #(
     parameter int          GAIN_WIDTH         = 22,
     parameter logic        OVERRIDE_RESET     = 1'b0,
+    parameter logic        SKIP_CAPTURE_RESET = 1'b0,
     parameter logic [1:0]  NSEL_RESET         = 2'd2,
     parameter logic [4:0]  BAND_RESET         = 5'd16,
     parameter logic [23:0] CODE_RESET         = {10'd512, 14'd0},
@@ -28,6 +29,7 @@ module regs #(
     output logic [23:0]           read_data,
 
     output logic                  override,
+    output logic                  skip_capture,
     output logic [1:0]            nsel,
     output logic                  restart,
     output logic [4:0]            band_override,
@@ -91,6 +93,7 @@ module regs #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             override          <= OVERRIDE_RESET;
+            skip_capture      <= SKIP_CAPTURE_RESET;
             nsel              <= NSEL_RESET;
             restart           <= 1'b0;
             band_override     <= BAND_RESET;
@@ -109,7 +112,8 @@ module regs #(
             if (write) begin
                 case (address)
                     CONTROL: begin
-                        override <= write_data[0];
+                        override     <= write_data[0];
+                        skip_capture <= write_data[4];
                         if (write_data[2:1] != 2'd3)
                             nsel <= write_data[2:1];
                         restart  <= write_data[3] || (write_data[2:1] != nsel && write_data[2:1] != 2'd3);
@@ -148,7 +152,7 @@ module regs #(
     // Reads
     always_comb begin
         case (address)
-            CONTROL:      read_data = {20'd0, 1'b0, nsel, override};
+            CONTROL:      read_data = {19'd0, skip_capture, 1'b0, nsel, override};
             BAND:         read_data = {19'd0, band_override};
             CODE:         read_data = code_override;
             KP_ACQ:       read_data = 24'(kp_acq_override);

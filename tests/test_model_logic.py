@@ -431,3 +431,12 @@ def test_loop_follows_a_small_frequency_step(ratio, losses):
     assert result["loss_event"].sum() == losses
     assert result["lock"][-300:].all()
     assert np.mean(result["integrator"][-300:]) == pytest.approx(plant.table.code_for(16, 800e6), abs=0.05)
+
+
+def test_capture_skipped_runs_the_integrator_from_the_first_decision():
+    logic = released(kp_acq=16 * UNIT, dwell=4, capture=False)
+    assert (logic.ki, logic.capturing) == (UNIT, False)
+    assert logic.step(0) == 529
+    assert logic.integrator == 513 * UNIT
+    assert logic.step(1) == 496
+    assert logic.integrator == 512 * UNIT

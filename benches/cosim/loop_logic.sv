@@ -22,6 +22,9 @@ module loop_logic #(
     parameter int DWELL             = 8,
     parameter int LOCK_WINDOW       = 64,
     parameter int LOSS_RUN          = 96,
+    // 1 for runs that start in lock, where the integrator runs from the
+    // first decision
+    parameter int SKIP_CAPTURE      = 0,
     // Pins whose analog bridge is inverted, so that each line sits at its
     // reset level in the operating point, before d_cosim's first event
     parameter logic [26:0] INVERT_HIGH  = '0,
@@ -47,6 +50,7 @@ module loop_logic #(
     mikstrobeclock_logic #(
         .GAIN_WIDTH        (22),
         .OVERRIDE_RESET    (1'b1),
+        .SKIP_CAPTURE_RESET (1'(SKIP_CAPTURE)),
         .NSEL_RESET        (2'(NSEL_PRESET)),
         .BAND_RESET        (5'(BAND_PRESET)),
         .CODE_RESET        (24'(INTEGRATOR_PRESET)),

@@ -142,6 +142,8 @@ module unit_test;
         reg_write      = 1'b0;
     endtask
 
+    bit skip_capture = 0;
+
     // Returns one cycle before the first decision edge
     task automatic apply_reset();
         @(negedge ref_clk);
@@ -163,6 +165,8 @@ module unit_test;
         write_register(5'd8, 24'(dwell));
         write_register(5'd9, 24'(lock_window));
         write_register(5'd10, 24'(loss_run));
+        if (skip_capture)
+            write_register(5'd0, 24'h15);
         do begin
             @(posedge ref_clk);
             #1;
@@ -217,6 +221,15 @@ module unit_test;
         decide(1'b1);
         check(integrator === 24'(512 * UNIT) && code === 10'd496,
               $sformatf("early decision after the capture gives code 496 (got %0d)", code));
+
+        // CONTROL bit 4 skips the capture, so Ki acts from the first decision
+        skip_capture = 1;
+        apply_reset();
+        skip_capture = 0;
+        check(ki === 22'(UNIT) && capturing === 1'b0, "capture skipped: Ki set at the load");
+        decide(1'b0);
+        check(integrator === 24'(513 * UNIT) && code === 10'd529,
+              $sformatf("capture skipped: first late decision gives code 529 (got %0d)", code));
     endtask
 
     task automatic case_capture(input logic first);

@@ -40,7 +40,8 @@ def step_clamped(value, gain, down, ceiling):
 # ------------------------------------------------------------------------------
 
 class GearShift:
-    def __init__(self, kp_acq, kp_track, ki_track, dwell):
+    def __init__(self, kp_acq, kp_track, ki_track, dwell, capture=True):
+        self.capture = bool(capture)
         self.kp_acq = _field(kp_acq, GAIN_WIDTH, "kp_acq")
         self.kp_track = _field(kp_track, GAIN_WIDTH, "kp_track")
         self.ki_track = _field(ki_track, GAIN_WIDTH, "ki_track")
@@ -61,11 +62,11 @@ class GearShift:
     def clock(self, load, restart, early):
         if load or restart:
             self.kp = self.kp_acq
-            self.ki = 0
+            self.ki = 0 if self.capture else self.kp_acq >> 4
             self.gear = 0
             self.tracking = False
             self.dwell_count = 0
-            self.capturing = True
+            self.capturing = self.capture
             self.capture_count = 0
             self.decided = False
             self.last_early = False
@@ -211,10 +212,10 @@ class LoopLogic:
 
     def __init__(self, kp_acq, kp_track, ki_track, dwell, lock_window, loss_run,
                  integrator_preset, band_preset=BAND_RESET, nsel_preset=NSEL_RESET,
-                 code_reset=CODE_RESET):
+                 code_reset=CODE_RESET, capture=True):
         self.band_preset = _field(band_preset, 5, "band_preset")
         self.nsel_preset = _field(nsel_preset, 2, "nsel_preset")
-        self.gears = GearShift(kp_acq, kp_track, ki_track, dwell)
+        self.gears = GearShift(kp_acq, kp_track, ki_track, dwell, capture)
         self.filter = PiFilter(integrator_preset, code_reset)
         self.modulator = SigmaDelta(code_reset)
         self.detector = LockDetect(lock_window, loss_run)

@@ -45,6 +45,7 @@ module tb_model_compare;
         .rst_n             (rst_n),
         .load              (!release_sync[1]),
         .early             (early),
+        .capture           (1'b1),
         .count_error       (1'b0),
         .integrator_preset (24'(integrator_preset)),
         .kp_acq            (22'(kp_acq)),

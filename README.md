@@ -116,7 +116,7 @@ combinational. The table lists the registers.
 
 | Address | Name | Access | Reset | Content |
 |---|---|---|---|---|
-| 0 | CONTROL | rw | 0x4 | [0] override, [2:1] nsel (N = 12, 14, 16; 3 is ignored), [3] restart (write 1, reads 0) |
+| 0 | CONTROL | rw | 0x4 | [0] override, [2:1] nsel (N = 12, 14, 16; 3 is ignored), [3] restart (write 1, reads 0), [4] skip the phase capture |
 | 1 | BAND | rw | 16 | band in override |
 | 2 | CODE | rw | 512.0 | integrator preset in override, 10 integer and 14 fraction bits |
 | 3 | KP_ACQ | rw | 1,400,342 | acquisition Kp in override, units of 2^-14 LSB |

@@ -108,7 +108,8 @@ then does Ki become Kp/16 and the shift schedule of the plan begin (dwell
 so from 1 % the eighth halving leaves Kp at 2,735 units and the last step
 sets Kp_track, 3,361, and Ki = Kp/128). The bound is needed because a
 frequency error equal to the acquisition Kp parks the phase, so the sign
-never changes.
+never changes. CONTROL bit 4 skips the capture, for a start that is already
+in phase; the transistor runs of ten cycles started in lock use it.
 
 Reason: the phase at the end of calibration is arbitrary, up to half a
 divider period. Pulling a phase error of e cycles in with Ki = Kp/16 charges
