@@ -3,9 +3,11 @@
 # logic.py  Logic bench: model cases, unit tests and reset test
 # ==============================================================================
 
+import concurrent.futures
 import json
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -17,6 +19,9 @@ from mikstrobeclock.logicresults import ResultError, case_names, read_results, r
 BENCH = ROOT / "benches" / "logicbench"
 TABLE = ROOT / "tests" / "cases" / "dco_table_typical.csv"
 TOP = "mikstrobeclock_logic"
+
+# The cases run as three Icarus simulations at once, about a minute each.
+GROUPS = 3
 
 
 def rtl_sources():
@@ -41,26 +46,42 @@ def icarus(folder, name, testbench):
     return run.stdout
 
 
-def cocotb_cases(folder):
+def run_group(folder, names):
+    """One Icarus simulation of some of the cases, in a folder of its own."""
     from cocotb_tools.runner import get_runner
 
-    report = folder / "cases.jsonl"
-    report.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ns", "1ps"),
+    build = folder / "sim_build"
+    runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
                  build_args=["-Wall"], always=True, log_file=folder / "build.log")
-    environment = {"LOGIC_TABLE": str(TABLE), "LOGIC_REPORT": str(report),
+    environment = {"LOGIC_TABLE": str(TABLE), "LOGIC_REPORT": str(folder / "cases.jsonl"),
                    "PYTHONPATH": os.pathsep.join([str(BENCH), str(ROOT)])}
-    results = runner.test(test_module="cases", hdl_toplevel=TOP, test_dir=BENCH, build_dir=folder / "sim_build",
+    results = runner.test(test_module="cases", hdl_toplevel=TOP, test_dir=BENCH, build_dir=build,
                           results_xml=str(folder / "results.xml"), extra_env=environment, seed=1,
-                          log_file=folder / "cases.log")
-    verdicts = read_results(results, case_names(BENCH / "cases.py"))
-    figures = {}
-    if report.is_file():
-        for line in report.read_text().splitlines():
-            entry = json.loads(line)
-            figures[entry["case"]] = entry
-    return verdicts, figures
+                          testcase=names, log_file=folder / "cases.log")
+    return str(results)
+
+
+def cocotb_cases(folder):
+    """Verdicts and figures of every case, run as GROUPS simulations at once."""
+    names = case_names(BENCH / "cases.py")
+    groups = [names[index::GROUPS] for index in range(GROUPS)]
+    folders = [folder / ("cases%d" % index) for index in range(GROUPS)]
+    for group_folder in folders:
+        shutil.rmtree(group_folder, ignore_errors=True)
+        group_folder.mkdir(parents=True)
+    with concurrent.futures.ProcessPoolExecutor(GROUPS) as pool:
+        results = list(pool.map(run_group, folders, groups))
+
+    verdicts, figures = {}, {}
+    for group, group_folder, result in zip(groups, folders, results):
+        verdicts.update(read_results(result, group))
+        report = group_folder / "cases.jsonl"
+        if report.is_file():
+            for line in report.read_text().splitlines():
+                entry = json.loads(line)
+                figures[entry["case"]] = entry
+    return {name: verdicts[name] for name in names}, figures
 
 
 def main():
