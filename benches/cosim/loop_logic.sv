@@ -48,19 +48,19 @@ module loop_logic #(
     // The registers come out of reset in override, so the loop starts from
     // the bench's presets at once instead of searching and calibrating.
     mikstrobeclock_logic #(
-        .GAIN_WIDTH        (22),
-        .OVERRIDE_RESET    (1'b1),
+        .GAIN_WIDTH         (22),
+        .OVERRIDE_RESET     (1'b1),
         .SKIP_CAPTURE_RESET (1'(SKIP_CAPTURE)),
-        .NSEL_RESET        (2'(NSEL_PRESET)),
-        .BAND_RESET        (5'(BAND_PRESET)),
-        .CODE_RESET        (24'(INTEGRATOR_PRESET)),
-        .KP_ACQ_RESET      (22'(KP_ACQ)),
-        .KP_TRACK_RESET    (22'(KP_TRACK)),
-        .KI_TRACK_RESET    (22'(KI_TRACK)),
-        .DWELL_RESET       (8'(DWELL)),
-        .LOCK_WINDOW_RESET (9'(LOCK_WINDOW)),
-        .LOSS_RUN_RESET    (13'(LOSS_RUN)),
-        .SETTLE_RESET      (16'd0)
+        .NSEL_RESET         (2'(NSEL_PRESET)),
+        .BAND_RESET         (5'(BAND_PRESET)),
+        .CODE_RESET         (24'(INTEGRATOR_PRESET)),
+        .KP_ACQ_RESET       (22'(KP_ACQ)),
+        .KP_TRACK_RESET     (22'(KP_TRACK)),
+        .KI_TRACK_RESET     (22'(KI_TRACK)),
+        .DWELL_RESET        (8'(DWELL)),
+        .LOCK_WINDOW_RESET  (9'(LOCK_WINDOW)),
+        .LOSS_RUN_RESET     (13'(LOSS_RUN)),
+        .SETTLE_RESET       (16'd0)
     ) core (
         .ref_clk        (pins_in[1]),
         .rst_n          (pins_in[3]),
