@@ -200,8 +200,8 @@ the failing case, its severity, the fix, and the run or test that covers it.
        sweep, with the ring nodes on a travelling wave.
      - ``startup`` bench at every corner: a 1 us zero-gain loop run, clk0 in
        100 ns windows from 50 ns flat within 0.2 LSB (row
-       ``startup_drift``). vring and vbp hold within 19 uV, but the row is
-       missed (0.35 to 0.49 LSB) and pending, because the simulated ring
+       ``startup_drift``). vring and vbp hold within 24 uV, but the row is
+       missed (0.29 to 0.49 LSB over two runs) and pending, because the simulated ring
        frequency still wanders at the bench's tolerance.
        ``doc/notes/loop-start-state.md``.
    * - DR-10

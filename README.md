@@ -42,7 +42,7 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 
 The table gives every binding row of the specification with its figure. The
 figures come from `signoff run signoff/mikstrobeclock.toml` in a clean-clone
-run of `.ci/run` with an empty HOME on 2026-12-21 (commit c872d4a, 55.6
+run of `.ci/run` with an empty HOME on 2026-12-21 (commit 1e289ad, 59.6
 minutes on 8 cores), on the schematic netlists (no layout yet). A row whose
 bench is not built is open and is listed in `signoff/pending`.
 
@@ -51,22 +51,25 @@ bench is not built is open and is listed in `signoff/pending`.
 | Lowest frequency, band 31 at code 0 | at most 600 MHz | 299.3 MHz | 250.1 MHz | 395.9 MHz | dco bench, schematic |
 | Highest frequency, band 0 at code 1023 | at least 800 MHz | 1029.4 MHz | 860.8 MHz | 1281.4 MHz | dco bench, schematic |
 | Least overlap of adjacent bands | at least 1.5 % | 5.21 % | 5.02 % | 5.12 % | dco bench, schematic |
-| Loop reaches and holds lock on transistors | locked = 1 | 1, flag at cycle 145 | 1 | 1 | loop bench, schematic: full run at typical, two-run form at slow and fast |
-| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.89 ps | 0.68 ps | 1.33 ps | loop bench, schematic, deterministic only |
+| Loop reaches and holds lock on transistors | locked = 1 | 1, flag at cycle 157 | 1 | 1 | loop bench, schematic: full run at typical, two-run form at slow and fast |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.86 ps | 0.70 ps | 1.38 ps | loop bench, schematic, deterministic only |
 | Power at 800 MHz | at most 35 mW at typical | 7.10 mW | 6.34 mW | 8.34 mW | loop bench, schematic |
 | Integrated random jitter at 800 MHz | at most 12 ps rms | open | | | model bench not built |
 | Jitter-transfer bandwidth and peaking | 0.5 to 2 MHz, 2 dB | open | | | model bench not built |
 | Lock time from a 90 degree error | at most 15 us | open | | | model bench not built |
 | Quadrature spacing error, 30 samples | at most 4 degrees | open | | | ring bench not built |
 | Model against transistors | within 20 % | open | | | model not built |
-| Logic bench, reset test, flow | no failure, no negative slack | open | | | logic and flow benches not built |
+| Logic bench | no failed case, at least 6 cases | 0 of 17 failed | | | logic bench, RTL in Icarus around the model (no corners) |
+| Logic reset test | no unknown output bit | 0 | | | logic bench, Icarus |
+| Flow | no violation, no negative slack | open | | | flow bench not built |
 
 At the typical corner the whole loop runs on transistors with the RTL in
 d_cosim. It starts in the acquisition gear from the band and code that two
 DCO sweeps give for 800 MHz, with the reference 0.5 ns after the divider and
-every node in its running state, shifts gears every 16 cycles, and takes
-lock when at most 8 of 32 decisions lean one way. The lock flag rose at cycle
-145 and held with no loss (`doc/plots/lock_transient_typical.png`, drawn by
+every node in its running state, holds the integrator until the decisions
+first change sign, shifts gears every 16 cycles, and takes lock when at most
+8 of 32 decisions lean one way. The lock flag rose at cycle 157 and held
+with no loss (`doc/plots/lock_transient_typical.png`, drawn by
 that run, and `doc/notes/loop-attempts.md`). At
 slow and fast a full run would take over 30 minutes, so the specification's
 two-run form stands in its place: a settling run with the oscillator and
@@ -75,7 +78,7 @@ ten reference cycles on transistors alone, started at the settled code with
 the reference 150 ps to either side. They show 16 clock cycles in every
 divider period and a correction of the right sign, and give the period
 jitter and power at that corner (`doc/notes/loop-two-run.md`). In that run
-the settling runs locked at cycle 177 (slow) and 145 (fast). Period jitter is
+the settling runs locked at cycle 158 (slow) and 157 (fast). Period jitter is
 the deterministic jitter of a noiseless run.
 
 The DCO covers 600 to 800 MHz at every corner with a current-steering DAC,
@@ -86,9 +89,20 @@ at the typical corner, drawn by the same run, are in
 `doc/plots/dco_tuning_typical.png`.
 
 The project rows that the run missed are on the pending list with their
-figures: the zero-gain startup run's frequency spread (0.35 to 0.49 LSB
+figures: the zero-gain startup run's frequency spread (0.29 to 0.44 LSB
 against 0.2, `doc/notes/loop-start-state.md`) and the detector's offset and
 polarity at slow and fast (8.99 ps at slow, `doc/notes/bbpd-aperture.md`).
+
+The logic bench closes the RTL around the sampled loop model with the
+typical corner's DCO table and 4 ps rms of detector jitter. In the same run
+all 17 cases passed (the cocotb cases and the unit testbench): cold starts
+at N = 12, 14 and 16 locked 6,970 to 6,989 cycles after reset with the
+measured DCO gain within 0.02 % and Kp K / f within 0.01 % of 2.4e-5, the
+0.6 and 1.5 gain tables and a target at code 256 likewise, references beyond
+both ends of the range ended in calibration-failed with the DAC held, a
+0.3 % frequency step was flagged and relocked, a change of N relocked at the
+new rate, and 20,000 tracking cycles passed with no loss. The reset test
+found no unknown output bit.
 
 ## 3. Logic
 

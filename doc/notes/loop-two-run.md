@@ -35,6 +35,7 @@ both short runs pass.
 | Short runs at +-20 ps: decisions late while the divider led by 20 to 50 ps (typical) | In the frame of half-supply crossings the detector's decision point sits about 45 ps after the divider edge (the reference clock's threshold at the StrongARM and the divider's crossing point), so 20 ps was on the wrong side | Start errors of +-150 ps |
 | Short runs at slow: the phase error grew by 31 ps a cycle and crossed zero, so the sign check failed | The sweep started vring at 1.2 V where it runs near 1.28 V at slow, and the step left a tail in the DAC's gate lines during the 7 to 30 ns window, so the sweep read the code for 800 MHz 15 LSB off (678 against 663) | The gain sweep starts vring at the scan's level near the chosen band, and a zero-gain run corrects the settled code (1.67 LSB at slow, -4.70 LSB at fast after the change) |
 | First divider period counted 10 clock cycles | The count included the divider's first edge, before the ring had run a whole divider period | Counting starts at the first reference edge |
+| Correction sign 0 at slow and fast once the logic had its phase capture (`signoff sim ... loop`, settling runs locked at cycles 158 and 157) | After a load the logic holds the integrator until the decisions change sign, and ten cycles 150 ps to one side never change sign, so the integrator did not move | The short runs stand for cycles in lock and set CONTROL bit 4 (skip the capture) through the wrapper's reset value; the next runs gave the right sign at both corners |
 
 ## 3. Results
 
@@ -53,3 +54,12 @@ settings (dwell 16, window 32):
 |---|---|---|---|---|---|---|---|
 | slow | 1, 664.74 | 177 | 2.78 | 16 | right | 0.68 | 6.34 |
 | fast | 9, 494.55 | 145 | -2.43 | 16 | right | 1.33 | 8.34 |
+
+With the calibrating logic (phase capture, slip rule) the same runs
+(`signoff sim signoff/mikstrobeclock.toml loop --corner slow` and `fast`,
+before the clean-clone run) gave:
+
+| Corner | Band, code | Settling lock cycle | Offset (LSB) | Divider count | Correction sign | Period jitter (ps pp) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| slow | 1, 664.74 | 158 | 2.54 | 16 | right | 0.70 | 6.34 |
+| fast | 9, 494.55 | 157 | -2.43 | 16 | right | 1.38 | 8.34 |
