@@ -94,7 +94,6 @@ module mikstrobeclock_logic #(
     logic                  track_count_start;
     logic                  count_done;
     logic [13:0]           window_count;
-    logic [13:0]           last_count;
     logic [23:0]           slope_sum;
 
     logic [GAIN_WIDTH-1:0] kp_acq;
@@ -157,7 +156,7 @@ module mikstrobeclock_logic #(
         .kp_track           (cal_kp_track),
         .ki_track           (cal_ki_track),
         .integrator_preset  (cal_preset),
-        .window_count       (last_count)
+        .window_count       (window_count)
     );
 
     sequencer #(
@@ -229,13 +228,6 @@ module mikstrobeclock_logic #(
         .count         (window_count),
         .slope_sum     (slope_sum)
     );
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            last_count <= '0;
-        else if (count_done)
-            last_count <= window_count;
-    end
 
     band_search search (
         .clk         (ref_clk),

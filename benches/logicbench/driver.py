@@ -57,8 +57,6 @@ class LoopDriver:
         self.cycle = 0
         # (cycle, load and early before the edge, band and code after it)
         self.history = []
-        self.running = True
-        self.div_level = 0
         self.early_level = 0
 
     def start(self):
@@ -67,7 +65,7 @@ class LoopDriver:
         self.dut.early.value = 0
         return cocotb.start_soon(self._run())
 
-    async def _drive(self, duration_ps, pending=None):
+    async def _drive(self, duration_ps):
         """Advance the plant by duration_ps, driving the divider edges inside."""
         elapsed = 0
         for time, level in self.plant.advance(duration_ps * PICOSECOND):
@@ -76,13 +74,13 @@ class LoopDriver:
                 await Timer(at - elapsed, unit="ps")
                 elapsed = at
             self.dut.div_clk.value = level
-            self.div_level = level
         if duration_ps > elapsed:
             await Timer(duration_ps - elapsed, unit="ps")
 
     async def _run(self):
         half = self.period_ps // 2
-        while self.running:
+        # Runs until its task is cancelled, by the next bring-up or the end of the case
+        while True:
             sampled = (int(self.dut.control.load.value), self.early_level)
             self.dut.ref_clk.value = 1
             if self.decisions is None:
