@@ -18,8 +18,10 @@ from mikstrobeclock.logictrace import lock_outcome, read_trace
 from mikstrobeclock.loopdeck import (FRACTION_BITS, GAIN_CODES, LOOP_WAVES, REFERENCE_HZ, SETTLING_WAVES,
                                      compile_logic, find_operating_point, gains, logic_presets, loop_deck,
                                      oscillator_model, settling_deck)
-from mikstrobeclock.loopfigures import correction_signs, divider_counts, mean_power, phase_errors
-from mikstrobeclock.simulation import Corner, SimulationError, cell_library, run_ngspice
+from mikstrobeclock.loopfigures import (correction_signs, divider_counts, mean_power, phase_errors,
+                                       step_response_error)
+from mikstrobeclock.model import DcoTable, LoopLogic, Plant, SampledLoop
+from mikstrobeclock.simulation import Corner, SimulationError, cell_library, in_parallel, run_ngspice
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -33,7 +35,7 @@ DIVIDE = 16
 PHASE_ERROR_NS = 0.5          # reference edge after the divider edge
 ACQUISITION_GAIN = 2.5e-3     # Kp K / f, 50 ps of phase a cycle against the 0.5 ns start
 TRACKING_GAIN = 2.4e-5        # Kp K / f
-DWELL = 16                    # gear length; 8 leaves the integrator behind after a 0.5 ns start
+DWELL = 12                    # gear length; 8 leaves the integrator behind after a 0.5 ns start, 16 costs 28 cycles
 LOCK_WINDOW = 32              # balanced-decision window of the lock flag, at most 8 of 32 one way
 LOSS_RUN = 96
 MEASURE_CYCLES = 32
@@ -41,9 +43,11 @@ RUN_CYCLES = 200              # bound of the full run; it stops 33 cycles after 
 SETTLING_CYCLES = 400         # bound of the behavioural settling run
 SHORT_CYCLES = 10             # transistor cycles started in lock
 OFFSET_CYCLES = 6             # zero-gain run that finds the code for the target on transistors
+STEP_CYCLES = 24             # transistor step run of the two-run form, acquisition gear from the 0.5 ns start
 SHORT_ERROR_PS = 150.0        # start error of the short runs, each sign, well past the detector's own skew
 VRING_LAG_NS = 6.0            # vring pole of the ring and its capacitance, for the behavioural oscillator
 PERIOD_NS = 1e9 / REFERENCE_HZ
+BANDS = 32
 
 
 # ------------------------------------------------------------------------------
@@ -144,17 +148,57 @@ def code_offset(corner, folder, library, band, integrator, vring, gain):
     return (DIVIDE * jitter.frequency(divider) - TARGET_HZ) / gain
 
 
-def short_run(corner, folder, library, presets, vring, error_ps):
+def short_run(corner, folder, library, presets, vring, error_ps, cycles=SHORT_CYCLES):
     def build(logic_name, deck_presets, delay, stop, after=None):
         return loop_deck(corner, library, logic_name, deck_presets, delay, vring, stop, after)
 
     delay = aligned_delay(corner, folder / "open", build, presets, error_ps * 1e-3)
     logic = compile_logic(folder, presets)
-    cycles = SHORT_CYCLES + 3
-    run_ngspice(folder, "short", build(logic.name, presets, delay, delay + cycles * PERIOD_NS))
+    run_ngspice(folder, "short", build(logic.name, presets, delay, delay + (cycles + 3) * PERIOD_NS))
     trace = read_trace(folder / "logic_trace.txt")
     waves = read_waves(folder / "waves.txt", LOOP_WAVES)
     return trace, waves
+
+
+# ------------------------------------------------------------------------------
+# Model from the same start
+# ------------------------------------------------------------------------------
+def edge_errors(trace, waves, vdd):
+    """Phase error at each reference edge from reset release, reference minus divider."""
+    reference = rising(waves, "ref_clk", vdd / 2)
+    divider = rising(waves, "div_p", vdd / 2)
+    errors = phase_errors(reference, divider)
+    released = int(np.argmax(trace["rst_n"] > 0.5))
+    times = trace["time_ns"][released:] * 1e-9
+    nearest = np.abs(reference[None, :] - times[:, None]).argmin(axis=1)
+    if np.any(np.abs(reference[nearest] - times) > 0.25 * PERIOD_NS * 1e-9):
+        raise SimulationError("a logic cycle has no reference edge near it")
+    return errors[nearest]
+
+
+def model_errors(table, band, presets, start_error, cycles):
+    """Phase errors of the loop model run from the transistor run's start.
+
+    The model takes the band's line between the sweep's two gain codes and
+    the run's own presets, and starts with the transistor run's first phase
+    error. Every band of its table holds that line, because the logic shows
+    its reset band only until the presets load.
+    """
+    points = [(code, table[(band, code)]) for code in GAIN_CODES]
+    dco = DcoTable({other: points for other in range(BANDS)})
+    logic = LoopLogic(presets["KP_ACQ"], presets["KP_TRACK"], presets["KI_TRACK"], presets["DWELL"],
+                      presets["LOCK_WINDOW"], presets["LOSS_RUN"], presets["INTEGRATOR_PRESET"],
+                      band_preset=band, nsel_preset=NSEL, capture=not presets.get("SKIP_CAPTURE", 0))
+    plant = Plant(dco, DIVIDE, PERIOD_NS * 1e-9, band=band)
+    loop = SampledLoop(logic, plant)
+    plant.phase = (start_error * plant.frequency / DIVIDE) % 1.0
+    return -loop.run(cycles)["phase_error"]
+
+
+def model_agreement(trace, waves, vdd, table, band, presets, settled_cycles):
+    transistor = edge_errors(trace, waves, vdd)
+    model = model_errors(table, band, presets, transistor[0], len(transistor))
+    return step_response_error(transistor, model, settled_cycles), transistor, model
 
 
 # ------------------------------------------------------------------------------
@@ -206,17 +250,29 @@ def main():
             print("period_jitter_pp_ps = %.3f" % (period_pp * 1e12))
         else:
             print("no lock: power taken over the run's last %d cycles" % MEASURE_CYCLES, file=sys.stderr)
-        plot(corner, trace, waves, rise, released, what)
+        error_pct, _, model = model_agreement(trace, waves, vdd, table, band, presets, MEASURE_CYCLES)
+        print("model against the full run from the same start, each about its mean over the last %d cycles: "
+              "model_error_pct" % MEASURE_CYCLES, file=sys.stderr)
+        print("model_error_pct = %.2f" % error_pct)
+        plot(corner, trace, waves, rise, released, what, model)
         return
 
-    # settling run with the behavioural oscillator and dividers
-    trace, rise, held = settling_run(corner, folder, presets, table, band)
+    # settling run with the behavioural oscillator and dividers, and beside it
+    # the transistor step run that the model is held against
+    (trace, rise, held), (step_trace, step_waves) = in_parallel([
+        lambda: settling_run(corner, folder, presets, table, band),
+        lambda: short_run(corner, folder / "step", library, presets, vring, PHASE_ERROR_NS * 1e3, STEP_CYCLES)])
     settled = int(round(trace["integrator"][-1] * (1 << FRACTION_BITS)))
     print("settling run (behavioural oscillator and dividers, receiver and detector on transistors): "
           "settle_locked, settle_lock_cycle", file=sys.stderr)
     print("settle_locked = %d" % (1 if held else 0))
     print("settle_lock_cycle = %d" % (-1 if rise is None else rise))
     print("settle_final_code = %.3f" % trace["integrator"][-1])
+
+    error_pct, _, _ = model_agreement(step_trace, step_waves, vdd, table, band, presets, 0)
+    print("model against a %d-cycle transistor run from the %.1f ns start in the acquisition gear: "
+          "model_error_pct" % (STEP_CYCLES, PHASE_ERROR_NS), file=sys.stderr)
+    print("model_error_pct = %.2f" % error_pct)
 
     # The whole transistor loop runs a few LSB away from the sweep that the
     # behavioural oscillator was fitted to, so a zero-gain run at the settled
@@ -232,9 +288,12 @@ def main():
     tracking["SKIP_CAPTURE"] = 1
     counts_ok, signs_ok = True, True
     worst_pp, powers = 0.0, []
-    for error in (SHORT_ERROR_PS, -SHORT_ERROR_PS):
-        name = "short_%s" % ("late" if error > 0 else "early")
-        short_trace, waves = short_run(corner, folder / name, library, tracking, vring, error)
+    errors = (SHORT_ERROR_PS, -SHORT_ERROR_PS)
+    runs = in_parallel([
+        lambda error=error: short_run(corner, folder / ("short_%s" % ("late" if error > 0 else "early")),
+                                      library, tracking, vring, error)
+        for error in errors])
+    for error, (short_trace, waves) in zip(errors, runs):
         reference = rising(waves, "ref_clk", vdd / 2)
         divider = rising(waves, "div_p", vdd / 2)
         clock_edges = rising(waves, "clk0", vdd / 2)
@@ -256,15 +315,16 @@ def main():
     print("power_mw = %.3f" % (max(powers) * 1e3))
 
 
-def plot(corner, trace, waves, rise, released, what):
+def plot(corner, trace, waves, rise, released, what, model):
     reference = rising(waves, "ref_clk", corner.vdd / 2)
     divider = rising(waves, "div_p", corner.vdd / 2)
     errors = phase_errors(reference, divider)
     cycles = np.arange(len(trace["time_ns"])) - released
     shifts = cycles[1:][np.diff(trace["gear"]) != 0]
+    phase = np.interp(trace["time_ns"] * 1e-9, reference, errors)
     plots.plot_lock_transient(corner.folder / "lock_transient.png", cycles, trace["code"], unit="cycles",
-                              integrator=trace["integrator"], decisions=trace["early"],
-                              phase_error=np.interp(trace["time_ns"] * 1e-9, reference, errors),
+                              integrator=trace["integrator"], decisions=trace["early"], phase_error=phase,
+                              model_phase_error=np.concatenate([phase[:released], model]),
                               gear_shifts=shifts, lock_time=rise,
                               title="Lock transient, %s corner, %s" % (corner.name, what))
 

@@ -8,7 +8,7 @@ import subprocess
 from .dcosweep import (OPTIONS, OUTPUT_LOAD, STEP_PS, parse_sweep, parse_vring, port_list, start_state,
                        sweep_deck, switch_levels)
 from .dcotable import CODE_TOP, code_for
-from .simulation import ROOT, SimulationError, run_ngspice
+from .simulation import ROOT, SimulationError, in_parallel, run_ngspice
 
 REFERENCE_HZ = 50e6
 FRACTION_BITS = 14
@@ -76,23 +76,47 @@ def pick_setting(table, levels, bands, target):
 
 
 def find_operating_point(corner, library, target, folder):
-    """Band, code, gain in Hz/LSB and running vring for the target, from two sweep runs."""
-    scan = [(band, SCAN_CODE) for band in SCAN_BANDS]
-    log = run_ngspice(folder, "scan", sweep_deck(corner, library, scan))
-    frequency = parse_sweep(log, scan)[0]
-    band = nearest_band({b: frequency[(b, c)] for b, c in scan}, target)
+    """Band, code, gain in Hz/LSB and running vring for the target, from two rounds of sweeps."""
+    return find_operating_points(corner, library, [target], folder)[target]
 
-    # The second run starts vring at the level the scan found near that band,
+
+def find_operating_points(corner, library, targets, folder):
+    """For each target, band, code, gain, vring and the sweep table, from two rounds of sweeps.
+
+    Each round runs its sweeps side by side: the scan as two band groups,
+    then one process for each target's band and its neighbours at the gain
+    codes.
+    """
+    groups = [SCAN_BANDS[:len(SCAN_BANDS) // 2], SCAN_BANDS[len(SCAN_BANDS) // 2:]]
+    logs = in_parallel([
+        lambda index=index, group=group: run_ngspice(folder, "scan%d" % index,
+                                                     sweep_deck(corner, library, [(b, SCAN_CODE) for b in group]))
+        for index, group in enumerate(groups)])
+    frequency, scanned = {}, {}
+    for group, log in zip(groups, logs):
+        scan = [(band, SCAN_CODE) for band in group]
+        frequency.update(parse_sweep(log, scan)[0])
+        scanned.update(parse_vring(log, scan))
+    scan = {b: frequency[(b, SCAN_CODE)] for b in SCAN_BANDS}
+
+    # The second round starts vring at the level the scan found near the band,
     # because a start far from it leaves a tail in the DAC's gate lines.
-    scanned = parse_vring(log, scan)
-    nearest = min(SCAN_BANDS, key=lambda b: abs(b - band))
-    bands = [b for b in (band - 1, band, band + 1) if 0 <= b <= 31]
-    settings = [(b, code) for b in bands for code in GAIN_CODES]
-    log = run_ngspice(folder, "gain", sweep_deck(corner, library, settings,
-                                                 vring_guess=scanned[(nearest, SCAN_CODE)]))
-    table = parse_sweep(log, settings)[0]
-    levels = parse_vring(log, settings)
-    return pick_setting(table, levels, bands, target) + (table,)
+    plans = []
+    for index, target in enumerate(targets):
+        band = nearest_band(scan, target)
+        nearest = min(SCAN_BANDS, key=lambda b: abs(b - band))
+        bands = [b for b in (band - 1, band, band + 1) if 0 <= b <= 31]
+        settings = [(b, code) for b in bands for code in GAIN_CODES]
+        plans.append((target, bands, settings, scanned[(nearest, SCAN_CODE)], "gain%d" % index))
+    logs = in_parallel([
+        lambda plan=plan: run_ngspice(folder, plan[4], sweep_deck(corner, library, plan[2], vring_guess=plan[3]))
+        for plan in plans])
+    points = {}
+    for (target, bands, settings, _, _), log in zip(plans, logs):
+        table = parse_sweep(log, settings)[0]
+        levels = parse_vring(log, settings)
+        points[target] = pick_setting(table, levels, bands, target) + (table,)
+    return points
 
 
 # ------------------------------------------------------------------------------

@@ -112,3 +112,30 @@ def window_frequencies(edges, start, width, count):
         period = np.polyfit(np.arange(inside.size), inside, 1)[0]
         result.append(1.0 / period)
     return np.array(result)
+
+
+def step_response_error(transistor, model, settled_cycles=0):
+    """Model error on a phase-step response, percent of the step.
+
+    Both sequences hold the phase error at each reference edge from the same
+    start. The figure is the rms difference between them over every edge, as
+    a percentage of the transistor run's starting error. Where the run has
+    settled, settled_cycles takes each sequence about its own mean over its
+    last settled_cycles edges first, so that a static phase offset of the
+    detector, which the model leaves out, does not count as a difference.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape or transistor.size < 2:
+        raise ValueError("need two phase-error sequences of one length")
+    if not (np.isfinite(transistor).all() and np.isfinite(model).all()):
+        raise ValueError("phase errors must be finite")
+    if not 0 <= settled_cycles < transistor.size:
+        raise ValueError("settled window of %r edges in a run of %d" % (settled_cycles, transistor.size))
+    if settled_cycles:
+        transistor = transistor - transistor[-settled_cycles:].mean()
+        model = model - model[-settled_cycles:].mean()
+    step = abs(transistor[0])
+    if step == 0:
+        raise ValueError("the transistor run starts with no phase error")
+    return 100.0 * float(np.sqrt(np.mean((model - transistor) ** 2))) / step

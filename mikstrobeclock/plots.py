@@ -26,15 +26,16 @@ def _series(values, what: str, length: int | None = None) -> np.ndarray:
 
 
 def plot_lock_transient(path: str | Path, time, code, *, unit: str = "s", integrator=None,
-                        decisions=None, phase_error=None, gear_shifts=(), lock_time=None,
-                        decision_window: int = 16, title: str = "Lock transient") -> Path:
+                        decisions=None, phase_error=None, model_phase_error=None, gear_shifts=(),
+                        lock_time=None, decision_window: int = 16, title: str = "Lock transient") -> Path:
     """Draw the loop's lock transient as a 900 x 600 pixel PNG and return its path.
 
     time is in seconds (unit "s", drawn in us) or in reference cycles (unit
     "cycles"), and gear_shifts and lock_time are in the same unit. code and
     integrator are in DAC LSB, phase_error is in seconds and decisions are
-    the detector outputs, one a reference cycle. A lock_time of None is
-    shown as no lock.
+    the detector outputs, one a reference cycle. model_phase_error, in
+    seconds, is drawn over phase_error. A lock_time of None is shown as no
+    lock.
     """
     if unit not in UNITS:
         raise ValueError(f"unit must be one of {tuple(UNITS)}, got {unit!r}")
@@ -49,6 +50,10 @@ def plot_lock_transient(path: str | Path, time, code, *, unit: str = "s", integr
         decisions = _series(decisions, "decisions", time.size)
     if phase_error is not None:
         phase_error = _series(phase_error, "phase error", time.size)
+    if model_phase_error is not None:
+        if phase_error is None:
+            raise ValueError("a model phase error needs the phase error it is drawn over")
+        model_phase_error = _series(model_phase_error, "model phase error", time.size)
     shifts = np.atleast_1d(np.asarray(gear_shifts, dtype=float))
     if not np.isfinite(shifts).all():
         raise ValueError("gear shift times hold NaN or infinite values")
@@ -76,7 +81,11 @@ def plot_lock_transient(path: str | Path, time, code, *, unit: str = "s", integr
     # Phase error and decisions
     row = 1
     if phase_error is not None:
-        axes[row].plot(x, phase_error * 1e12, color="tab:purple", linewidth=1.0)
+        axes[row].plot(x, phase_error * 1e12, color="tab:purple", linewidth=1.0, label="transistors")
+        if model_phase_error is not None:
+            axes[row].plot(x, model_phase_error * 1e12, color="tab:cyan", linewidth=1.0, linestyle="--",
+                           label="model")
+            axes[row].legend(loc="upper right", fontsize="small")
         axes[row].axhline(0, color="black", linewidth=0.5)
         axes[row].set_ylabel("phase error (ps)")
         row += 1

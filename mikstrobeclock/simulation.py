@@ -2,6 +2,7 @@
 # simulation.py  Corner environment, netlist assembly and ngspice runs
 # ==============================================================================
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -112,3 +113,19 @@ def run_ngspice(folder, name, deck, timeout=None):
     if fatal:
         raise SimulationError("ngspice on %s: %s" % (deck_path, fatal.group(0).strip()))
     return text
+
+
+def in_parallel(calls):
+    """Results of the calls, each run in its own thread, in the order given.
+
+    Each call is expected to spend its time in an ngspice process, so the
+    threads give one process a call. The first exception raised is raised
+    here once every call has ended.
+    """
+    calls = list(calls)
+    if not calls:
+        return []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mikstrobeclock.dcosweep import band_levels, switch_levels
-from mikstrobeclock.loopfigures import mean_power, phase_errors
+from mikstrobeclock.loopfigures import mean_power, phase_errors, step_response_error
 from mikstrobeclock.waveform import Trace
 
 
@@ -81,3 +81,49 @@ def test_band_levels_order():
     assert band_levels(16) == [0, 0, 0, 0, 1]
     with pytest.raises(ValueError):
         band_levels(32)
+
+
+# ------------------------------------------------------------------------------
+# Model error on the step response
+# ------------------------------------------------------------------------------
+def ramp(start=500e-12, slope=50e-12, cycles=40):
+    return np.maximum(start - slope * np.arange(cycles), 0.0)
+
+
+def test_step_error_of_equal_responses_is_zero():
+    assert step_response_error(ramp(), ramp()) == 0.0
+
+
+def test_step_error_known_value():
+    # a model 25 ps high at every edge against a 500 ps step gives 5 %
+    assert step_response_error(ramp(), ramp() + 25e-12) == pytest.approx(5.0)
+
+
+def test_step_error_is_relative_to_the_transistor_step():
+    small = ramp(start=250e-12)
+    forward = step_response_error(ramp(), small)
+    assert forward == pytest.approx(100 * np.sqrt(np.mean((small - ramp()) ** 2)) / 500e-12)
+    assert step_response_error(small, ramp()) == pytest.approx(2 * forward)
+
+
+def test_settled_window_removes_static_offsets():
+    offset = ramp() + 47e-12
+    assert step_response_error(offset, ramp(), settled_cycles=8) == pytest.approx(0.0, abs=1e-9)
+    assert step_response_error(offset, ramp()) == pytest.approx(100 * 47 / 547, rel=1e-6)
+
+
+def test_step_error_sign_of_step_does_not_matter():
+    assert step_response_error(-ramp(), -ramp() - 25e-12) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("transistor, model, settled", [
+    (ramp(), ramp()[:-1], 0),
+    (ramp()[:1], ramp()[:1], 0),
+    (np.zeros(10), np.zeros(10), 0),
+    (ramp(), np.full(40, np.nan), 0),
+    (ramp(), ramp(), 40),
+    (ramp(), ramp(), -1),
+])
+def test_step_error_bad_input(transistor, model, settled):
+    with pytest.raises(ValueError):
+        step_response_error(transistor, model, settled)

@@ -180,6 +180,7 @@ def test_plot_writes_png(tmp_path):
     time, code, integrator, phase_error, decisions = lock_run()
     path = plot_lock_transient(tmp_path / "lock.png", time, code, integrator=integrator,
                                decisions=decisions, phase_error=phase_error,
+                               model_phase_error=phase_error * 1.1,
                                gear_shifts=[2e-6, 2.32e-6, 2.64e-6], lock_time=5.2e-6)
     assert png_size(path) == (900, 600)
 
@@ -200,6 +201,11 @@ def test_plot_rejects_bad_input(tmp_path):
         plot_lock_transient(tmp_path / "c.png", time, code, unit="ns")
     with pytest.raises(ValueError, match="time must not decrease"):
         plot_lock_transient(tmp_path / "d.png", time[::-1], code)
+    with pytest.raises(ValueError, match="model phase error"):
+        plot_lock_transient(tmp_path / "e.png", time, code, model_phase_error=phase_error)
+    with pytest.raises(ValueError, match="model phase error"):
+        plot_lock_transient(tmp_path / "f.png", time, code, phase_error=phase_error,
+                            model_phase_error=phase_error[:-1])
     assert not list(tmp_path.iterdir())
 
 

@@ -1,0 +1,37 @@
+# ==============================================================================
+# test_simulation.py  Tests of the run helpers
+# ==============================================================================
+
+import threading
+
+import pytest
+
+from mikstrobeclock.simulation import in_parallel
+
+
+def test_results_keep_the_order_given():
+    assert in_parallel([lambda value=value: value * 2 for value in (3, 1, 2)]) == [6, 2, 4]
+
+
+def test_calls_run_at_once():
+    barrier = threading.Barrier(3, timeout=10)
+    assert in_parallel([barrier.wait for _ in range(3)]) is not None
+
+
+def test_failure_is_raised_after_every_call_ends():
+    finished = []
+
+    def fail():
+        raise RuntimeError("run failed")
+
+    def finish():
+        finished.append(True)
+        return 1
+
+    with pytest.raises(RuntimeError, match="run failed"):
+        in_parallel([fail, finish])
+    assert finished == [True]
+
+
+def test_no_calls():
+    assert in_parallel([]) == []
