@@ -191,6 +191,10 @@ def model_errors(table, band, presets, start_error, cycles):
                       band_preset=band, nsel_preset=NSEL, capture=not presets.get("SKIP_CAPTURE", 0))
     plant = Plant(dco, DIVIDE, PERIOD_NS * 1e-9, band=band)
     loop = SampledLoop(logic, plant)
+
+    # The DAC lines sit at the preset code from the start, and the start's
+    # time error turns into divider phase at that code's frequency.
+    plant.set_setting(band, presets["INTEGRATOR_PRESET"] >> FRACTION_BITS)
     plant.phase = (start_error * plant.frequency / DIVIDE) % 1.0
     return -loop.run(cycles)["phase_error"]
 
