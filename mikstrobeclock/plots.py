@@ -1,5 +1,5 @@
 # ==============================================================================
-# plots.py  Lock transient and DCO tuning figures
+# plots.py  Lock transient, DCO tuning and phase noise figures
 # ==============================================================================
 
 from __future__ import annotations
@@ -139,6 +139,48 @@ def plot_tuning(path: str | Path, table: dict, *, title: str = "DCO tuning") -> 
     axis.set_xlim(0, 1150)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper left", fontsize="small")
+    axis.set_title(title)
+    figure.tight_layout()
+    path = Path(path)
+    figure.savefig(path, format="png", dpi=100)
+    return path
+
+
+def plot_phase_noise(path: str | Path, offset, total, sources: dict, *, remainder=None,
+                     title: str = "Phase noise at 800 MHz") -> Path:
+    """Draw the output phase noise and each source's share as a 640 x 420 pixel PNG.
+
+    offset is in Hz and every curve in dBc/Hz on the same offsets. NaN
+    points, such as a remainder that falls below zero, are left out.
+    """
+    offset = _series(offset, "offset")
+    if np.any(offset <= 0) or np.any(np.diff(offset) <= 0):
+        raise ValueError("offsets must be positive and rising")
+    total = _series(total, "total", offset.size)
+    curves = {}
+    for name, values in sources.items():
+        curves[name] = _series(values, f"source {name}", offset.size)
+    if remainder is not None:
+        remainder = np.asarray(remainder, dtype=float)
+        if remainder.shape != offset.shape or np.isinf(remainder).any():
+            raise ValueError(f"remainder must hold {offset.size} values, NaN where absent")
+
+    figure = Figure(figsize=(6.4, 4.2), dpi=100)
+    FigureCanvasAgg(figure)
+    axis = figure.add_subplot(1, 1, 1)
+    axis.semilogx(offset, total, color="black", linewidth=1.6, label="total (model run)")
+    for index, (name, values) in enumerate(curves.items()):
+        axis.semilogx(offset, values, color=f"C{index % 10}", linewidth=1.0, label=name)
+    if remainder is not None:
+        axis.semilogx(offset, remainder, color="0.5", linestyle="--", linewidth=1.0,
+                      label="remainder (quantisation)")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_xlim(offset[0], offset[-1])
+    floor = np.floor(min(np.nanmin(total), *(np.nanmin(values) for values in curves.values())) / 10) * 10
+    axis.set_ylim(max(floor, np.nanmax(total) - 80), np.ceil(np.nanmax(total) / 10) * 10 + 5)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="lower left", fontsize="x-small", ncol=2)
     axis.set_title(title)
     figure.tight_layout()
     path = Path(path)

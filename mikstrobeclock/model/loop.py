@@ -60,7 +60,7 @@ class SampledLoop:
         record = {name: getattr(self.logic, name) for name in LOGIC_RECORDS}
         record.update(time=self.plant.now, phase_error=error, early=early)
         self.plant.set_setting(self.logic.band, self.logic.code)
-        self.plant.advance(self.plant.reference_period)
+        self.plant.advance_cycle()
         return record
 
     def run(self, cycles):

@@ -8,6 +8,15 @@ import numpy as np
 from scipy.optimize import brentq
 
 
+def _sequence(values, what):
+    if values is None:
+        return None
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise ValueError("%s must be a finite one-dimensional sequence" % what)
+    return array
+
+
 class Plant:
     """DCO, divide-by-N and bang-bang detector, advanced between reference edges.
 
@@ -15,10 +24,15 @@ class Plant:
     divider output rises where the phase crosses an integer and falls where it
     crosses a half-integer. Times are in seconds and relative to "now", which
     is a reference rising edge whenever the loop calls decide().
+
+    drift is the DCO phase in radians that noise adds in each reference
+    cycle, taken in turn by advance_cycle(), and offsets is the timing noise
+    in seconds at each decision, positive for a late reference edge. Both
+    are optional, and running past the end of either raises.
     """
 
     def __init__(self, table, divide, reference_period, jitter=0.0, seed=0, phase=0.0,
-                 band=16, code=512.0, lag=0.0):
+                 band=16, code=512.0, lag=0.0, drift=None, offsets=None):
         if not divide > 0 or not reference_period > 0:
             raise ValueError("divide and reference period must be positive")
         if jitter < 0 or lag < 0:
@@ -31,6 +45,10 @@ class Plant:
         self.random = np.random.default_rng(seed)
         self.phase = phase - math.floor(phase)
         self.now = 0.0
+        self.drift = _sequence(drift, "drift")
+        self.offsets = _sequence(offsets, "offsets")
+        self.cycles = 0
+        self.decisions = 0
         self.set_setting(band, code)
         self._frequency = self.target
 
@@ -38,16 +56,33 @@ class Plant:
     # Setting and frequency
     # --------------------------------------------------------------------------
 
+    @property
+    def table(self):
+        return self._table
+
+    @table.setter
+    def table(self, table):
+        self._table = table
+        self._lookups = {}
+
+    def _lookup(self, band, code):
+        # Table lookups cost most of a loop step, and the settings repeat
+        key = (band, code)
+        frequency = self._lookups.get(key)
+        if frequency is None:
+            frequency = self._lookups[key] = self._table.frequency(band, code)
+        return frequency
+
     def set_setting(self, band, code):
         # Range check
-        self.table.frequency(band, code)
+        self._lookup(band, code)
         self.band = int(band)
         self.code = float(code)
 
     @property
     def target(self):
         """Frequency that the present setting settles to."""
-        return self.table.frequency(self.band, self.code)
+        return self._lookup(self.band, self.code)
 
     @property
     def frequency(self):
@@ -103,6 +138,21 @@ class Plant:
         self.now += duration
         return edges
 
+    def advance_cycle(self):
+        """One reference period, then the cycle's noise drift as a step in phase.
+
+        The step lands at the next reference edge, before the detector samples,
+        so the edges returned do not move with it.
+        """
+        edges = self.advance(self.reference_period)
+        if self.drift is not None:
+            if self.cycles >= self.drift.size:
+                raise ValueError("drift holds %d cycles, the run needs more" % self.drift.size)
+            moved = self.phase + self.drift[self.cycles] / (2 * math.pi * self.divide)
+            self.phase = moved - math.floor(moved)
+        self.cycles += 1
+        return edges
+
     # --------------------------------------------------------------------------
     # Detector
     # --------------------------------------------------------------------------
@@ -114,6 +164,11 @@ class Plant:
     def decide(self):
         """Early (1) when the divider output is high at the jittered sampling instant."""
         offset = self.jitter * self.random.standard_normal() if self.jitter > 0 else 0.0
+        if self.offsets is not None:
+            if self.decisions >= self.offsets.size:
+                raise ValueError("offsets hold %d decisions, the run needs more" % self.offsets.size)
+            offset += self.offsets[self.decisions]
+        self.decisions += 1
         sampled = self.phase + offset * self.frequency / self.divide
         return 1 if sampled - math.floor(sampled) < 0.5 else 0
 
