@@ -13,7 +13,7 @@ from mikstrobeclock.model import DcoTable, Plant, SampledLoop
 from mikstrobeclock.model import figures
 from mikstrobeclock.model.figures import (LoopNotLocked, bandwidth_and_peaking, calibrated_logic, jitter_transfer,
                                           linear_bandwidth, linear_transfer, lock_cycles, lock_time, model_figures,
-                                          preset, random_jitter, slips, tracking_run)
+                                          preset, random_jitter, slips, start_phase, tracking_run)
 from mikstrobeclock.model.noisy import noise_inputs, summed
 from mikstrobeclock.plots import plot_phase_noise
 
@@ -49,17 +49,17 @@ def test_preset_fails_out_of_range(table):
 
 def test_calibrated_gains_hold_the_fractional_step(table):
     logic, band, code, gain = calibrated_logic(table, 16)
-    assert logic.gears.kp_track / 16384 * gain / 800e6 == pytest.approx(2.4e-5, rel=1e-3)
-    assert logic.gears.kp_acq / 16384 * gain / 800e6 == pytest.approx(0.01, rel=1e-6)
+    assert logic.gears.kp_track / 16384 * gain / 800e6 == pytest.approx(2.4e-5, rel=1e-3, abs=0)
+    assert logic.gears.kp_acq / 16384 * gain / 800e6 == pytest.approx(0.01, rel=1e-6, abs=0)
     assert logic.gears.ki_track == round(logic.gears.kp_track / 128)
 
 
 def test_linear_loop_at_4_ps_has_the_planned_bandwidth():
-    assert linear_bandwidth(2.4e-5, 4e-12) == pytest.approx(1.0e6, rel=0.02)
+    assert linear_bandwidth(2.4e-5, 4e-12) == pytest.approx(1.0e6, rel=0.02, abs=0)
     grid = np.logspace(4, math.log10(25e6), 2000)
     gain_db = 20 * np.log10(np.abs(linear_transfer(grid, 2.4e-5, 2.4e-5 / 128, 4e-12)))
     bandwidth, peaking = bandwidth_and_peaking(grid, gain_db)
-    assert bandwidth == pytest.approx(1.0e6, rel=0.05)
+    assert bandwidth == pytest.approx(1.0e6, rel=0.05, abs=0)
     assert 0 < peaking < 1.2
     assert abs(linear_transfer(np.array([1e3]), 2.4e-5, 2.4e-5 / 128, 4e-12)[0] - 1) < 0.01
 
@@ -68,7 +68,7 @@ def test_bandwidth_of_a_first_order_response():
     frequency = np.logspace(4, 7, 61)
     gain_db = -10 * np.log10(1 + (frequency / 1e6) ** 2)
     bandwidth, peaking = bandwidth_and_peaking(frequency, gain_db)
-    assert bandwidth == pytest.approx(1e6, rel=0.01)
+    assert bandwidth == pytest.approx(1e6, rel=0.01, abs=0)
     assert peaking == pytest.approx(0, abs=1e-3)
 
 
@@ -77,7 +77,7 @@ def test_bandwidth_is_interpolated_at_the_first_fall(order):
     frequency = np.array([1e5, 2e5, 3e5, 4e5, 5e5])
     gain_db = np.array([0.0, 1.5, 0.5, -2.0, -4.0])
     bandwidth, peaking = bandwidth_and_peaking(frequency[order], gain_db[order])
-    assert bandwidth == pytest.approx(4e5 * math.sqrt(1.25), rel=1e-9)
+    assert bandwidth == pytest.approx(4e5 * math.sqrt(1.25), rel=1e-9, abs=0)
     assert peaking == 1.5
 
 
@@ -113,9 +113,9 @@ def test_jitter_transfer_with_forced_sigma(table, sigma):
     # Gaussian detector jitter alone, where the linearised loop is the known answer
     result = jitter_transfer(table, [], [], 16, seed=2, cycles=1 << 14, settle=1024, groups=2, jitter=sigma,
                              tones_hz=(50e3, 120e3, 250e3, 400e3, 650e3, 1e6, 1.6e6, 2.5e6, 4e6))
-    assert result["sigma"] == pytest.approx(sigma, rel=0.15)
-    assert result["bandwidth"] == pytest.approx(result["sampled_bandwidth"], rel=0.2)
-    assert result["bandwidth"] == pytest.approx(result["linear_bandwidth"], rel=0.2)
+    assert result["sigma"] == pytest.approx(sigma, rel=0.15, abs=0)
+    assert result["bandwidth"] == pytest.approx(result["sampled_bandwidth"], rel=0.2, abs=0)
+    assert result["bandwidth"] == pytest.approx(result["linear_bandwidth"], rel=0.2, abs=0)
     assert 0.4e6 < result["bandwidth"] < 2e6
     assert result["peaking_db"] < 2
 
@@ -124,7 +124,7 @@ def test_random_jitter_split_and_remainder(table):
     result = random_jitter(table, assumed_noise.sources(0.2e-12), assumed_noise.edges(), 16, seed=3,
                            cycles=1 << 14, settle=1024, segment=1 << 13)
     total = sum(result["parts"].values()) + result["remainder"]
-    assert total == pytest.approx(result["density"], rel=1e-9)
+    assert total == pytest.approx(result["density"], rel=1e-9, abs=0)
     assert set(result["contributions"]) == {"ring_white", "ring_flicker", "dac", "bias", "reference", "detector",
                                             "divider"}
     assert max(result["contributions"].values()) < result["rj"] < 12e-12
@@ -134,7 +134,7 @@ def test_random_jitter_split_and_remainder(table):
     level = assumed_noise.ring_white_density(1e-12)
     white = assumed_noise.sources(1e-12)[:1]
     assert figures.folded_jitter(white, 800e6) == pytest.approx(
-        math.sqrt(level / 25e6) / (2 * math.pi * 800e6), rel=0.01)
+        math.sqrt(level / 25e6) / (2 * math.pi * 800e6), rel=0.01, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -147,10 +147,13 @@ def test_lock_cycles_match_a_direct_run(table, late):
     assert held and 200 < cycles < 500
 
     logic, band, code, _ = calibrated_logic(table, 16)
-    plant = Plant(table, 16, PERIOD, band=band, code=code, phase=0.75 if late else 0.25)
+    plant = Plant(table, 16, PERIOD, band=band, code=code, phase=start_phase(late))
     result = SampledLoop(logic, plant).run(cycles + 1)
-    # The first edge still has the reset band, so the error in time is read one edge later
-    assert result["phase_error"][1] == pytest.approx(5e-9 if late else -5e-9, rel=0.01)
+
+    # A late reference finds the divider early. The first edge still has the
+    # reset band, so the error in time is read one edge later.
+    assert result["phase_error"][1] == pytest.approx(-5e-9 if late else 5e-9, rel=0.01, abs=0)
+    assert result["early"][0] == (1 if late else 0)
     assert not result["lock"][:cycles].any() and result["lock"][cycles]
 
 
@@ -165,7 +168,7 @@ def test_lock_time_takes_the_worst_run(monkeypatch, values):
     answers = iter(values)
     monkeypatch.setattr(figures, "lock_cycles", lambda *arguments: next(answers))
     result = lock_time(None, [], [], seeds=1, rates=(16,))
-    assert result["worst"] == pytest.approx(500 * PERIOD)
+    assert result["worst"] == pytest.approx(500 * PERIOD, rel=1e-9, abs=0)
     assert not result["failures"]
 
 
@@ -186,7 +189,7 @@ def test_model_figures_short_run(table, tmp_path):
     assert 0 < result["rj_ps"] < 12
     assert sorted(result["jtf"]) == [12, 14, 16]
     for divide, transfer in result["jtf"].items():
-        assert transfer["bw_mhz"] == pytest.approx(transfer["sampled_bw_mhz"], rel=0.3)
+        assert transfer["bw_mhz"] == pytest.approx(transfer["sampled_bw_mhz"], rel=0.3, abs=0)
         assert transfer["band"] == {12: 10, 14: 7, 16: 4}[divide]
     assert len(result["lock_runs"]) == 6 and not result["lock_failures"]
     assert result["lock_time_us"] == pytest.approx(max(run["cycles"] for run in result["lock_runs"]) * 0.02)

@@ -10,8 +10,8 @@ import pytest
 from mikstrobeclock.model import DcoTable, Plant
 from mikstrobeclock.model import noisy
 from mikstrobeclock.model.noise import EdgeNoise, FrequencyNoise
-from mikstrobeclock.model.noisy import (cycle_density, density, edge_offsets, free_timing_density, noise_inputs,
-                                        phase_steps)
+from mikstrobeclock.model.noisy import (cycle_density, density, edge_density, edge_offsets, free_timing_density,
+                                        noise_inputs, phase_steps)
 
 PERIOD    = 20e-9
 CARRIER   = 800e6
@@ -49,7 +49,7 @@ def within(ratios, tolerance=TOLERANCE):
 def test_white_noise_gives_its_period_jitter_over_a_reference_cycle():
     # 16 DCO periods of 1 ps each add as a random walk
     steps = phase_steps(white(1e-12), PERIOD, 1 << 15, seed=3)
-    assert np.std(steps / (2 * math.pi * CARRIER)) == pytest.approx(4e-12, rel=0.02)
+    assert np.std(steps / (2 * math.pi * CARRIER)) == pytest.approx(4e-12, rel=0.02, abs=0)
     assert abs(np.mean(steps)) < 1e-3 * np.std(steps)
 
 
@@ -57,7 +57,7 @@ def test_cycle_density_of_white_noise_is_flat_to_half_the_rate():
     # The sinc^2 of the cycle average and the folded images sum to one
     frequency = np.linspace(1e3, 25e6, 40)
     level = white().density[0]
-    assert cycle_density(white(), PERIOD, frequency) == pytest.approx(np.full(40, level), rel=1e-5)
+    assert cycle_density(white(), PERIOD, frequency) == pytest.approx(np.full(40, level), rel=1e-5, abs=0)
 
 
 BANDS = [(1e4, 1e5), (1e5, 1e6), (1e6, 2e6)]
@@ -115,7 +115,7 @@ def test_free_timing_density_of_the_split():
 
     # Well below half the rate it is the source's own phase noise in time
     assert free_timing_density(source, CARRIER, PERIOD, np.array([1e5]))[0] == pytest.approx(
-        source.phase_density(1e5)[0] / (2 * math.pi * CARRIER) ** 2, rel=1e-3)
+        source.phase_density(1e5)[0] / (2 * math.pi * CARRIER) ** 2, rel=1e-3, abs=0)
 
 
 def test_sequences_are_seeded_per_source():
@@ -133,7 +133,7 @@ def test_sequences_are_seeded_per_source():
 def test_sources_are_scaled_to_the_carrier():
     drift, _ = noise_inputs([white()], [], 600e6, PERIOD, 1 << 12, 4)
     same, _ = noise_inputs([white()], [], CARRIER, PERIOD, 1 << 12, 4)
-    assert drift["ring_white"] == pytest.approx(0.75 * same["ring_white"], rel=1e-12)
+    assert drift["ring_white"] == pytest.approx(0.75 * same["ring_white"], rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -142,18 +142,22 @@ def test_sources_are_scaled_to_the_carrier():
 
 def test_edge_offsets_are_white_with_their_sigma():
     offsets = edge_offsets(EdgeNoise("detector", 300e-15), 1 << 14, seed=2)
-    assert np.std(offsets) == pytest.approx(300e-15, rel=0.03)
+    assert np.std(offsets) == pytest.approx(300e-15, rel=0.03, abs=0)
     other = edge_offsets(EdgeNoise("reference", 300e-15), 1 << 14, seed=2)
     assert abs(np.corrcoef(offsets, other)[0, 1]) < 0.05
     assert np.all(edge_offsets(EdgeNoise("divider", 0.0), 16, seed=2) == 0)
+
+    frequency, power = density(offsets, PERIOD, 1 << 10)
+    expected = np.full(frequency.size, edge_density(EdgeNoise("detector", 300e-15), PERIOD))
+    assert within(band_ratios(frequency, power, expected, [(1e5, 12.5e6), (12.5e6, 25e6)]))
 
 
 def test_density_of_a_white_sequence():
     sigma = 2e-12
     values = sigma * np.random.default_rng(1).standard_normal(1 << 15)
     frequency, power = density(values, PERIOD, 1 << 10)
-    assert frequency[-1] == pytest.approx(25e6)
-    assert np.mean(power[1:-1]) == pytest.approx(2 * sigma ** 2 * PERIOD, rel=0.03)
+    assert frequency[-1] == pytest.approx(25e6, rel=1e-12)
+    assert np.mean(power[1:-1]) == pytest.approx(2 * sigma ** 2 * PERIOD, rel=0.03, abs=0)
 
 
 def test_bad_inputs_fail():
@@ -189,7 +193,7 @@ def test_drift_moves_the_divider_ahead():
     for _ in range(3):
         plant.advance_cycle()
     assert plant.phase == pytest.approx(0.03, abs=1e-9)
-    assert plant.phase_error() == pytest.approx(-0.03 * PERIOD, rel=1e-6)
+    assert plant.phase_error() == pytest.approx(-0.03 * PERIOD, rel=1e-6, abs=0)
     assert plant.decide() == 1
     with pytest.raises(ValueError):
         plant.advance_cycle()
@@ -199,7 +203,7 @@ def test_drift_moves_the_divider_ahead():
 def test_offset_moves_the_sampling_instant(offset, early):
     # Divider 2 ps late; a reference later than that sees it early
     plant = Plant(flat(), 16, PERIOD, phase=1 - 2e-12 * 800e6 / 16, offsets=[offset])
-    assert plant.phase_error() == pytest.approx(2e-12, rel=1e-6)
+    assert plant.phase_error() == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert plant.decide() == early
     with pytest.raises(ValueError):
         plant.decide()

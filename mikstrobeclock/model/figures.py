@@ -10,7 +10,7 @@ from ..jitter import integrated_jitter, jitter_density
 from .dco import CODE_MIDDLE
 from .logic import UNIT, LoopLogic, units
 from .loop import SampledLoop, plan_gains
-from .noisy import density, free_timing_density, log_bins, noise_inputs, stream, summed
+from .noisy import density, edge_density, free_timing_density, log_bins, noise_inputs, stream, summed
 from .plant import Plant
 
 REFERENCE_PERIOD = 20e-9
@@ -187,7 +187,7 @@ def random_jitter(table, sources, edges, divide=16, seed=1, cycles=RJ_CYCLES, se
         free = free_timing_density(source, carrier, REFERENCE_PERIOD, grid)
         parts[source.name] = free * np.abs(1 - transfer) ** 2
     for edge in edges:
-        parts[edge.name] = np.full(grid.size, 2 * edge.sigma_s ** 2 * REFERENCE_PERIOD) * np.abs(transfer) ** 2
+        parts[edge.name] = edge_density(edge, REFERENCE_PERIOD) * np.abs(transfer) ** 2
     remainder = power[1:] - sum(parts.values())
 
     contributions = {name: integrated_jitter(grid, part, BAND_LOW, BAND_HIGH, method="linear")
@@ -272,6 +272,11 @@ def jitter_transfer(table, sources, edges, divide, seed=1, cycles=JTF_CYCLES, se
 # Lock time
 # ------------------------------------------------------------------------------
 
+def start_phase(late):
+    """Divider phase at the first edge, with the reference a quarter of its period late or early."""
+    return QUARTER if late else 1 - QUARTER
+
+
 def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hold=LOCK_HOLD):
     """Reference cycles from reset release to the lock flag, and whether the lock then holds.
 
@@ -286,7 +291,7 @@ def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hol
     logic, band, code, _ = calibrated_logic(table, divide)
     length = _next_power_of_two(bound + hold)
     drift, offsets = noise_inputs(sources, edges, divide / REFERENCE_PERIOD, REFERENCE_PERIOD, length, seed)
-    plant = Plant(table, divide, REFERENCE_PERIOD, band=band, code=code, phase=1 - QUARTER if late else QUARTER,
+    plant = Plant(table, divide, REFERENCE_PERIOD, band=band, code=code, phase=start_phase(late),
                   drift=summed(drift, length), offsets=summed(offsets, length))
     loop = SampledLoop(logic, plant)
     for cycle in range(int(bound)):

@@ -99,6 +99,11 @@ def edge_offsets(edge, cycles, seed):
     return edge.sigma_s * stream(seed, edge.name).standard_normal(int(cycles))
 
 
+def edge_density(edge, reference_period):
+    """One-sided density of an edge source's white timing noise, s^2/Hz."""
+    return 2 * edge.sigma_s ** 2 * _period(reference_period)
+
+
 def noise_inputs(sources, edges, carrier, reference_period, cycles, seed):
     """Drift and offsets of every source at one carrier, each keyed by source name."""
     names = [item.name for item in list(sources) + list(edges)]
