@@ -151,7 +151,7 @@ def tracking_run(table, divide, cycles, settle=SETTLE, drift=None, offsets=None,
     sigma = math.sqrt(np.var(seen) + jitter ** 2)
     held = int(np.count_nonzero(result["lock"][window] & result["tracking"][window]
                                 & ~result["loss_event"][window]))
-    slipped = slips(result["phase_error"][settle - 1:settle + cycles])
+    slipped = slips(result["phase_error"][max(settle - 1, 0):settle + cycles])
     if held != cycles or slipped:
         raise LoopNotLocked("N = %d: lock held in %d of %d cycles after %d, %d cycle slips, detector sigma %.3g ps"
                             % (divide, held, cycles, settle, slipped, sigma * 1e12))
