@@ -13,7 +13,7 @@ from mikstrobeclock.model import DcoTable, Plant, SampledLoop
 from mikstrobeclock.model import figures
 from mikstrobeclock.model.figures import (LoopNotLocked, bandwidth_and_peaking, calibrated_logic, jitter_transfer,
                                           linear_bandwidth, linear_transfer, lock_cycles, lock_time, model_figures,
-                                          preset, random_jitter, slips, start_phase, tracking_run)
+                                          preset, random_jitter, rate_table, slips, start_phase, tracking_run)
 from mikstrobeclock.model.noisy import noise_inputs, summed
 from mikstrobeclock.plots import plot_phase_noise
 
@@ -209,3 +209,13 @@ def test_plot_rejects_mismatched_curves(tmp_path):
         plot_phase_noise(tmp_path / "bad.png", offset, np.full(10, -100.0), {"ring": np.full(10, np.nan)})
     with pytest.raises(ValueError):
         plot_phase_noise(tmp_path / "bad.png", offset[::-1], np.full(10, -100.0), {})
+
+
+def test_rate_tables_by_divide(table):
+    slow = table
+    fast = slow.stepped(1.01)
+    assert rate_table({12: slow, 16: fast}, 16) is fast
+    assert rate_table({12: slow, 16: fast}, 12) is slow
+    assert rate_table(slow, 14) is slow
+    with pytest.raises(ValueError):
+        rate_table({12: slow}, 16)

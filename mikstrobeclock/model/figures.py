@@ -70,6 +70,15 @@ def preset(table, frequency):
     return band, code
 
 
+def rate_table(table, divide):
+    """The DCO table of one rate: one table serves every rate, or a mapping by divide gives each its own."""
+    if isinstance(table, dict):
+        if divide not in table:
+            raise ValueError("no DCO table for N = %r" % divide)
+        return table[divide]
+    return table
+
+
 def calibrated_logic(table, divide):
     """Loop logic with the calibrated gains and presets for one rate, and the DCO gain K."""
     if divide not in NSEL:
@@ -140,6 +149,7 @@ def tracking_run(table, divide, cycles, settle=SETTLE, drift=None, offsets=None,
     tracking throughout with no cycle slip, or LoopNotLocked is raised. The
     model has no edge counter, so a slip does not drop its lock flag.
     """
+    table = rate_table(table, divide)
     logic, band, code, gain = calibrated_logic(table, divide)
     plant = Plant(table, divide, REFERENCE_PERIOD, jitter=jitter, seed=seed, band=band, code=code,
                   drift=drift, offsets=offsets)
@@ -288,6 +298,7 @@ def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hol
     for count, what in ((bound, "bound"), (hold, "hold")):
         if isinstance(count, bool) or count != int(count) or count < 1:
             raise ValueError("%s must be a positive count, got %r" % (what, count))
+    table = rate_table(table, divide)
     logic, band, code, _ = calibrated_logic(table, divide)
     length = _next_power_of_two(bound + hold)
     drift, offsets = noise_inputs(sources, edges, divide / REFERENCE_PERIOD, REFERENCE_PERIOD, length, seed)
