@@ -353,11 +353,6 @@ def model_figures(table, sources, edges, seed=1, lock_seeds=LOCK_SEEDS, rj_cycle
                 for divide in RATES}
     lock = lock_time(table, sources, edges, lock_seeds, RATES, lock_bound)
 
-    centres, total = log_bins(noise["frequency"], noise["density"], BAND_LOW, BAND_HIGH)
-    parts = {name: log_bins(noise["frequency"], part, BAND_LOW, BAND_HIGH)[1]
-             for name, part in noise["parts"].items()}
-    remainder = log_bins(noise["frequency"], noise["remainder"], BAND_LOW, BAND_HIGH)[1]
-    carrier = noise["carrier"]
     return {
         "rj_ps": noise["rj"] * 1e12,
         "rj_folded_ps": noise["folded"] * 1e12,
@@ -373,7 +368,17 @@ def model_figures(table, sources, edges, seed=1, lock_seeds=LOCK_SEEDS, rj_cycle
         "lock_time_us": lock["worst"] * 1e6,
         "lock_failures": lock["failures"],
         "lock_runs": lock["runs"],
-        "phase_noise": {"offset_hz": centres, "carrier_hz": carrier, "total_dbc": _dbc(total, carrier),
-                        "sources_dbc": {name: _dbc(part, carrier) for name, part in parts.items()},
-                        "remainder_dbc": np.where(remainder > 0, _dbc(np.abs(remainder), carrier), np.nan)},
+        "phase_noise": phase_noise_curves(noise),
     }
+
+
+def phase_noise_curves(noise):
+    """Output phase noise of a random-jitter run and each source's share, dBc/Hz in log bins."""
+    centres, total = log_bins(noise["frequency"], noise["density"], BAND_LOW, BAND_HIGH)
+    parts = {name: log_bins(noise["frequency"], part, BAND_LOW, BAND_HIGH)[1]
+             for name, part in noise["parts"].items()}
+    remainder = log_bins(noise["frequency"], noise["remainder"], BAND_LOW, BAND_HIGH)[1]
+    carrier = noise["carrier"]
+    return {"offset_hz": centres, "carrier_hz": carrier, "total_dbc": _dbc(total, carrier),
+            "sources_dbc": {name: _dbc(part, carrier) for name, part in parts.items()},
+            "remainder_dbc": np.where(remainder > 0, _dbc(np.abs(remainder), carrier), np.nan)}

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py  Loop model from the corner's block runs
+# ==============================================================================
+
+import concurrent.futures
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mikstrobeclock import plots
+from mikstrobeclock.dcosweep import DCO_CELLS
+from mikstrobeclock.loopdeck import GAIN_CODES, REFERENCE_HZ, find_operating_points
+from mikstrobeclock.loopnoise import measure_current_noise, measure_dac_transfer, measure_edge_noise
+from mikstrobeclock.model.figures import (RATES, LoopNotLocked, jitter_transfer, lock_time, phase_noise_curves,
+                                          random_jitter)
+from mikstrobeclock.modeltable import band_table, shaped_line
+from mikstrobeclock.ringnoise import measure_ring_noise
+from mikstrobeclock.simulation import Corner, cell_library, in_parallel
+
+SEED = 1
+RJ_DIVIDE = 16
+EDGE_CELLS = ("refbuf", "bbpd", "outbuf", "div2", "div678")
+ESTIMATE = "estimate from simulated sensitivities and device noise"
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+def block_runs(corner, folder):
+    """The corner's operating points for the three rates, DAC transfer and noise sources."""
+    dco_library = cell_library(corner, DCO_CELLS)
+    current_library = cell_library(corner, ("bias", "dac"))
+    targets = {divide: divide * REFERENCE_HZ for divide in RATES}
+    points = find_operating_points(corner, dco_library, list(targets.values()), folder / "dco")
+    band, code, gain, vring, _ = points[targets[RJ_DIVIDE]]
+    setting = int(round(code))
+
+    transfer, ring, current, edges = in_parallel([
+        lambda: measure_dac_transfer(corner, current_library, folder / "transfer", vring),
+        lambda: measure_ring_noise(corner, dco_library, folder / "ring", band, setting),
+        lambda: measure_current_noise(corner, current_library, folder / "current", setting, vring, gain),
+        lambda: measure_edge_noise(corner, cell_library(corner, EDGE_CELLS), folder / "edges",
+                                   targets[RJ_DIVIDE])])
+
+    tables = {}
+    for divide, target in targets.items():
+        rate_band, _, _, _, table = points[target]
+        low, high = GAIN_CODES
+        line = shaped_line(table[(rate_band, low)], table[(rate_band, high)], transfer, low, high)
+        tables[divide] = band_table(line)
+    return points, targets, tables, list(ring) + list(current), list(edges)
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+def model_runs(tables, sources, edges):
+    """Random jitter, jitter transfer at each rate and lock time, side by side.
+
+    Each part that loses lock in tracking comes back as its LoopNotLocked.
+    """
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2 + len(RATES)) as pool:
+        noise = pool.submit(random_jitter, tables, sources, edges, RJ_DIVIDE, SEED)
+        transfer = {divide: pool.submit(jitter_transfer, tables, sources, edges, divide, SEED)
+                    for divide in RATES}
+        lock = pool.submit(lock_time, tables, sources, edges)
+
+        def outcome(future):
+            try:
+                return future.result()
+            except LoopNotLocked as error:
+                return error
+
+        return outcome(noise), {divide: outcome(part) for divide, part in transfer.items()}, outcome(lock)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    corner = Corner()
+    folder = corner.folder / "model"
+    points, targets, tables, sources, edges = block_runs(corner, folder)
+
+    print("DCO at each rate from the sweeps (band, code, gain), schematic", file=sys.stderr)
+    for divide in RATES:
+        band, code, gain, _, _ = points[targets[divide]]
+        print("dco_band_n%d = %d" % (divide, band))
+        print("dco_code_n%d = %.2f" % (divide, code))
+        print("dco_gain_khz_n%d = %.3f" % (divide, gain / 1e3))
+    print("noise sources at 800 MHz, %s: free-running phase noise at 1 MHz in dBc/Hz, edge jitter in fs"
+          % ESTIMATE, file=sys.stderr)
+    for source in sources:
+        density = source.phase_density(1e6)[0]
+        print("pn_1mhz_dbc_%s = %.2f" % (source.name, 10 * math.log10(density / 2)))
+    for edge in edges:
+        print("edge_jitter_fs_%s = %.2f" % (edge.name, edge.sigma_s * 1e15))
+
+    noise, transfer, lock = model_runs(tables, sources, edges)
+    failed = False
+
+    print("model, random jitter at 800 MHz, 10 kHz to 25 MHz, %s: rj_ps" % ESTIMATE, file=sys.stderr)
+    if isinstance(noise, LoopNotLocked):
+        print("random-jitter run lost lock: %s" % noise, file=sys.stderr)
+        failed = True
+    else:
+        print("rj_ps = %.3f" % (noise["rj"] * 1e12))
+        print("rj_sigma_ps = %.3f" % (noise["sigma"] * 1e12))
+        for name, value in noise["contributions"].items():
+            print("rj_part_ps_%s = %.3f" % (name, value * 1e12))
+        curves = phase_noise_curves(noise)
+        plots.plot_phase_noise(corner.folder / "phase_noise.png", curves["offset_hz"], curves["total_dbc"],
+                               curves["sources_dbc"], remainder=curves["remainder_dbc"],
+                               title="Phase noise at 800 MHz by source, %s corner, model (estimate)"
+                               % corner.name)
+
+    print("model, jitter transfer after gain calibration with the corner's noise, N = %s: jtf_bw_mhz, "
+          "jtf_peaking_db" % ", ".join(str(divide) for divide in RATES), file=sys.stderr)
+    for divide in RATES:
+        result = transfer[divide]
+        if isinstance(result, LoopNotLocked):
+            print("jitter-transfer run at N = %d lost lock: %s" % (divide, result), file=sys.stderr)
+            failed = True
+            continue
+        print("jtf_bw_mhz = %.4f" % (result["bandwidth"] / 1e6))
+        print("jtf_peaking_db = %.3f" % result["peaking_db"])
+        print("jtf_sigma_ps_n%d = %.3f" % (divide, result["sigma"] * 1e12))
+
+    print("model, lock time from the preset band and calibrated code with a 90 degree reference error, "
+          "worst of %d runs: lock_time_us" % (len(lock["runs"]) if isinstance(lock, dict) else 0),
+          file=sys.stderr)
+    if isinstance(lock, LoopNotLocked):
+        print("lock runs failed: %s" % lock, file=sys.stderr)
+        failed = True
+    else:
+        for run in lock["failures"]:
+            print("lock run failed: %s" % run, file=sys.stderr)
+        print("lock_failures = %d" % len(lock["failures"]))
+        if math.isfinite(lock["worst"]):
+            print("lock_time_us = %.3f" % (lock["worst"] * 1e6))
+        else:
+            failed = True
+    if failed:
+        print("figures above that a model run could not give are left out, so their rows fail", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
