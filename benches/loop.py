@@ -28,14 +28,13 @@ from mikstrobeclock.simulation import Corner, SimulationError, cell_library, in_
 # ------------------------------------------------------------------------------
 CELLS = ("refbuf", "bbpd", "div2", "div678", "dco_core", "dac", "bias", "outbuf", "decap")
 SETTLING_CELLS = ("refbuf", "bbpd", "decap")
-FULL_RUN_CORNERS = ("typical",)
 TARGET_HZ = 800e6
 NSEL = 2                      # divide by 8 after div2
 DIVIDE = 16
 PHASE_ERROR_NS = 0.5          # reference edge after the divider edge
 ACQUISITION_GAIN = 2.5e-3     # Kp K / f, 50 ps of phase a cycle against the 0.5 ns start
 TRACKING_GAIN = 2.4e-5        # Kp K / f
-DWELL = 12                    # gear length; 8 leaves the integrator behind after a 0.5 ns start, 16 costs 28 cycles
+DWELL = 16                    # gear length; 8 leaves the integrator behind after a 0.5 ns start
 LOCK_WINDOW = 32              # balanced-decision window of the lock flag, at most 8 of 32 one way
 LOSS_RUN = 96
 MEASURE_CYCLES = 32
@@ -70,7 +69,7 @@ def aligned_delay(corner, folder, build_deck, presets, error_ns, names=LOOP_WAVE
     first_delay = 10.0
     still = dict(presets, KP_ACQ=0, KP_TRACK=0, KI_TRACK=0)
     logic = compile_logic(folder, still)
-    run_ngspice(folder, "open", build_deck(logic.name, still, first_delay, first_delay + 4 * PERIOD_NS))
+    run_ngspice(folder, "open", build_deck(logic.name, still, first_delay, first_delay + 2 * PERIOD_NS + 8.0))
     waves = read_waves(folder / "waves.txt", names)
     reference = rising(waves, "ref_clk", corner.vdd / 2)
     divider = rising(waves, "div_p", corner.vdd / 2)
@@ -210,9 +209,8 @@ def model_agreement(trace, waves, vdd, table, band, presets, settled_cycles):
 # ------------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--form", choices=("auto", "full", "two-run"), default="auto",
-                        help="full transistor run or the two-run form (auto: full at %s)"
-                        % ", ".join(FULL_RUN_CORNERS))
+    parser.add_argument("--form", choices=("full", "two-run"), default="two-run",
+                        help="the full transistor run (about 50 minutes) or the two-run form")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells to replace by their models in benches/models, for diagnosis")
     args = parser.parse_args()
@@ -224,7 +222,7 @@ def main():
     corner = Corner()
     vdd = corner.vdd
     folder = corner.folder / "loop"
-    form = args.form if args.form != "auto" else ("full" if corner.name in FULL_RUN_CORNERS else "two-run")
+    form = args.form
 
     # DCO at this corner
     band, code, gain, vring, table = find_operating_point(corner, cell_library(corner, DCO_CELLS, behavioural),

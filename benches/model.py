@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from mikstrobeclock import plots
 from mikstrobeclock.dcosweep import DCO_CELLS
 from mikstrobeclock.loopdeck import GAIN_CODES, REFERENCE_HZ, find_operating_points
-from mikstrobeclock.loopnoise import measure_current_noise, measure_dac_transfer, measure_edge_noise
+from mikstrobeclock.loopnoise import (CURRENT_CELLS, EDGE_CELLS, measure_current_noise, measure_dac_transfer,
+                                      measure_edge_noise)
 from mikstrobeclock.model.figures import (RATES, LoopNotLocked, jitter_transfer, lock_time, phase_noise_curves,
                                           random_jitter)
 from mikstrobeclock.modeltable import band_table, shaped_line
@@ -23,7 +24,7 @@ from mikstrobeclock.simulation import Corner, cell_library, in_parallel
 
 SEED = 1
 RJ_DIVIDE = 16
-EDGE_CELLS = ("refbuf", "bbpd", "outbuf", "div2", "div678")
+NSEL = {12: 0, 14: 1, 16: 2}
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 
 
@@ -33,7 +34,7 @@ ESTIMATE = "estimate from simulated sensitivities and device noise"
 def block_runs(corner, folder):
     """The corner's operating points for the three rates, DAC transfer and noise sources."""
     dco_library = cell_library(corner, DCO_CELLS)
-    current_library = cell_library(corner, ("bias", "dac"))
+    current_library = cell_library(corner, CURRENT_CELLS)
     targets = {divide: divide * REFERENCE_HZ for divide in RATES}
     points = find_operating_points(corner, dco_library, list(targets.values()), folder / "dco")
     band, code, gain, vring, _ = points[targets[RJ_DIVIDE]]
@@ -42,9 +43,10 @@ def block_runs(corner, folder):
     transfer, ring, current, edges = in_parallel([
         lambda: measure_dac_transfer(corner, current_library, folder / "transfer", vring),
         lambda: measure_ring_noise(corner, dco_library, folder / "ring", band, setting),
-        lambda: measure_current_noise(corner, current_library, folder / "current", setting, vring, gain),
-        lambda: measure_edge_noise(corner, cell_library(corner, EDGE_CELLS), folder / "edges",
-                                   targets[RJ_DIVIDE])])
+        lambda: measure_current_noise(corner, current_library, folder / "current", setting, vring, gain,
+                                      targets[RJ_DIVIDE]),
+        lambda: measure_edge_noise(corner, cell_library(corner, EDGE_CELLS), folder / "edges", band, vring,
+                                   NSEL[RJ_DIVIDE])])
 
     tables = {}
     for divide, target in targets.items():
