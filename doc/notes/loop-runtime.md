@@ -82,3 +82,33 @@ At slow and fast the two-run form takes about 17 minutes: the two sweep runs,
 about 2 minutes for the settling run with the behavioural oscillator, about
 2 minutes for the zero-gain run that finds the code offset, and about 4.5
 minutes for each short transistor run with its alignment run.
+
+## Two-run form at every corner
+
+The full run at the typical corner took 53 minutes of the clean-clone CI run
+on commit 1e289ad (the closed run alone, 17 s of CPU a reference cycle beside
+seven other runs), and the CI run reached 59.6 minutes. The specification lets
+the two-run form stand wherever a full run takes over 30 minutes a corner, and
+the model and ring benches add their own time, so sign-off now takes the
+two-run form at every corner. The full run is the bench `lockfull`, which no
+row reads, so `signoff run` leaves it out. `make lock-full` runs it at the
+typical corner and writes its figures and lock transient under
+`runs/lock-full/`.
+
+Three smaller savings stay in the bench.
+
+| Change | Effect |
+|---|---|
+| The scan runs as two band groups and the gain sweep as one process for each band (or each rate in the model bench) | 2.1 of 3.4 minutes of sweeps saved at typical, with the same settings and figures |
+| The zero-gain alignment run stops 8 ns after the third reference edge | 90 ns of simulated time becomes 58 ns |
+| In the two-run form the settling run and the transistor step run, and then the two short runs, run side by side | about 23 minutes a corner with the machine loaded, against 17 minutes for the form without the step run |
+
+A shorter dwell was tried to shorten the full run. A replay of the model from
+the run's own start (typical sweep, no detector noise, 6 ns DCO lag) put the
+lock flag at cycles 124 to 130 with a dwell of 12 and 152 to 159 with 16 over
+preset codes up to 3 LSB off, with a miss of the first lock window (32 more
+cycles) at the largest offsets. On transistors at the typical corner the dwell
+of 12 reached tracking at cycle 97 but missed the first window (8 of 32
+decisions early after a run of 13 late ones, the integrator still behind), so
+the flag could not rise before cycle 161, later than the 157 of a dwell of 16.
+The run was stopped there and the dwell stays at 16.
