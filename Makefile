@@ -9,12 +9,13 @@ BUILD     := build
 VENV      := $(BUILD)/venv
 PYTHON    := $(VENV)/bin/python
 CONFIG    := signoff/mikstrobeclock.toml
+CROSSINGS := runs/crossings.toml
 
 CELLS     := refbuf bbpd div2 div678 dco_core dac bias outbuf decap
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL       := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlists rtl test lock signoff clean
+.PHONY: all setup netlists rtl test lock signoff crossings clean
 
 all: netlists rtl
 
@@ -59,6 +60,22 @@ lock: setup netlists rtl
 
 signoff: setup netlists rtl
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Block benches at the range crossings (outside CI)
+# ------------------------------------------------------------------------------
+CROSSING_BENCHES := dco ringstart bias dac outbuf refbuf decap divider bbpd
+CROSSING_RUN     := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out $(BUILD)/signoff-crossings
+
+# The summary is written even when a row misses, and the target then fails
+# with the status of the run.
+crossings: netlists
+	@commit=$$(git describe --always --dirty); start=$$(date +%s); \
+	$(CROSSING_RUN); status=$$?; \
+	$(PYTHON) -m mikstrobeclock.specsummary $(CROSSINGS) $(BUILD)/signoff-crossings/spec/values.csv \
+	  runs/crossings/summary.md --command "make crossings ($(CROSSING_RUN))" --commit "$$commit" \
+	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --minutes $$(( ($$(date +%s) - start + 30) / 60 )) || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
