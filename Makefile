@@ -65,15 +65,21 @@ signoff: setup netlists rtl
 # Block benches at the range crossings (outside CI)
 # ------------------------------------------------------------------------------
 CROSSING_BENCHES := dco ringstart bias dac outbuf refbuf decap divider bbpd
-CROSSING_RUN     := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out $(BUILD)/signoff-crossings
+CROSSING_OUT     := $(BUILD)/signoff-crossings
+CROSSING_RUN     := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out $(CROSSING_OUT)
 
-# The summary is written even when a row misses, and the target then fails
-# with the status of the run.
+# The values are kept and summarised even when a row misses, and the target
+# then fails with the status of the run.
 crossings: netlists
 	@commit=$$(git describe --always --dirty); start=$$(date +%s); \
 	$(CROSSING_RUN); status=$$?; \
-	$(PYTHON) -m mikstrobeclock.specsummary $(CROSSINGS) $(BUILD)/signoff-crossings/spec/values.csv \
-	  runs/crossings/summary.md --command "make crossings ($(CROSSING_RUN))" --commit "$$commit" \
+	mkdir -p runs/crossings; \
+	cp $(CROSSING_OUT)/spec/values.csv $(CROSSING_OUT)/spec/table.md runs/crossings/ || exit 1; \
+	for table in $(CROSSING_OUT)/spec/dco/*/dco_table.csv; do \
+	  cp $$table runs/crossings/dco_table_$$(basename $$(dirname $$table)).csv || exit 1; \
+	done; \
+	$(PYTHON) -m mikstrobeclock.specsummary $(CROSSINGS) runs/crossings/values.csv runs/crossings/summary.md \
+	  --command "make crossings ($(CROSSING_RUN))" --commit "$$commit" \
 	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --minutes $$(( ($$(date +%s) - start + 30) / 60 )) || exit 1; \
 	exit $$status
 

@@ -57,8 +57,8 @@ TABLE = """| dco | f_high_mhz | cold | 799.5 | at least 800 MHz | miss |
 | dco | f_high_mhz | hot | 812.25 | at least 800 MHz | pass |
 | dco | f_low_mhz | cold | 590 | at most 600 MHz | pass |
 | dco | f_low_mhz | hot | 600.4 | at most 600 MHz | miss |
-| outbuf | outbuf_duty_pct | cold | 52.5 (worst of 2) | 47 to 53 % | pass |
-| outbuf | outbuf_duty_pct | hot | 46.9 (worst of 2) | 47 to 53 % | miss |
+| outbuf | outbuf_duty_pct | cold | 52.5 | 47 to 53 % | pass |
+| outbuf | outbuf_duty_pct | hot | 46.9 | 47 to 53 % | miss |
 | bbpd | polarity_errors | hot | 0 | at most 0 | pass |
 """
 
