@@ -1,0 +1,157 @@
+# Ring noise from its impulse sensitivity function
+
+## 1. Method
+
+The ring's share of the random jitter is the frequency noise of the
+free-running DCO, which `measure_ring_noise(corner, library, folder, band,
+code)` in `mikstrobeclock/ringnoise.py` estimates from the ring's impulse
+sensitivity function (ISF) and the noise of its own transistors. ngspice has
+no periodic noise analysis and its devices are silent in a transient, so
+every figure in this note is an estimate from simulated sensitivities and
+device noise. The function returns two sources for the loop model, each a
+one-sided frequency-noise density in Hz^2/Hz at 1 kHz to 100 MHz offset from
+the carrier it measured: ring_white (thermal noise) and ring_flicker.
+
+The ISF comes from two transients of the DCO level (bias, DAC, dco_core,
+eight outbuf copies and the div2 load, started in the running state), run
+at once. Each puts 32 kicks (triangle current pulses of 10 fC, 20 ps wide)
+into p0 from 8 ns on, 3 + 1.2/32 cycles apart, so that their phases step
+through 1.2 cycles, and then two kicks into vring half a cycle apart. The
+kicks alternate in sign, and the second run takes each kick with the
+opposite sign. The difference of the two runs' edge times on all four
+clocks is then twice the first-order phase shift with the even-order part
+cancelled, and neither run strays more than 0.05 rad from the unkicked
+ring. After a kick the phase settles with the pole of vring, so each
+window from one cycle after a kick to the next kick is fitted with a
+settled phase and a tail that falls by one ratio a cycle, the same for all
+windows. The step of the settled phase over twice the charge is h in rad/C.
+The kicks are placed for 800 MHz and cover the cycle for a carrier from
+0.25 % below to 2 % above it (`carrier_hz` moves them), and a setting
+outside that range raises an error.
+
+The noise comes from one ngspice run without KLU, on dco_core alone. Bench
+voltage sources hold p0 to p7 and vring at the voltages of the first run at
+32 equal instants of its last cycle, and a current-controlled voltage
+source reads the current in the source that holds p0. At each bias point
+`.noise` gives the contribution of every transistor with its drain or
+source on p0
+(two main and two cross-coupled devices and five bank switches): the
+flicker part at each decade from 1 kHz to 100 MHz, and the whole and
+flicker parts at the carrier, whose difference is the white part.
+
+## 2. Combination
+
+A device between p0 and a node s (vss, vring or a bank plate) moves the
+phase by g = h_p0 - h_s for each coulomb it carries, with h_s = 0 for vss
+and the plates. Each device's current is taken as a stationary noise whose
+amplitude follows the cycle, so with the means taken over the 32 bias
+points the one-sided densities are
+
+```
+S_phi(f)  = S_f(f) / f^2                                     rad^2/Hz
+S_f,white = 8 sum_dev mean(g^2 S_white) / (2 pi)^2          Hz^2/Hz
+S_f,flick = 8 sum_dev mean(g sqrt(S_flicker(f)))^2 / (2 pi)^2
+L(f)      = S_phi(f) / 2
+```
+
+The module's docstring derives them. The white part is the mean of g^2
+S_white because a periodic gain folds white noise from every harmonic of
+the carrier to the offset, and Parseval's sum over the harmonics is that
+mean. Flicker reaches the offset only through the mean of g sqrt(S_flicker),
+so devices noisy where g is small add little. The estimate rests on the
+assumptions below.
+
+- No device has both ends on ring nodes, so the nodes are uncorrelated, and
+  the eight nodes are shifted copies of p0, which gives the factor 8.
+- A PMOS takes its charge from vring, which is fed by a current source and
+  carries 5 pF, so its g is h_p0 less h_vring. h_vring is flat over the
+  cycle within 1 %, and its mean is used.
+- A bank switch's noise reaches p0 through its MIM unit, and the current in
+  p0's source is taken with h_p0. The switches give under 5 % of the white
+  part and no flicker.
+- The white part at the carrier stands for every harmonic.
+
+## 3. Checks
+
+The figures come from `python -m mikstrobeclock.ringnoise BAND CODE
+[--charge FC]`, which prints them, run with the corner's environment
+(`SIGNOFF_HEADER`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`) and a netlist of the
+schematic cells. The spacing and p4 checks ran the same measurement with
+that one setting changed, and the p4 and noise symmetry checks ran before
+the vring kicks were cut from four to two, which leaves h_p0 as it was. The
+table gives the checks and what they found.
+
+| Check | Corner | Result |
+|---|---|---|
+| Kick charge doubled to 20 fC | typical, slow, fast | L(1 MHz) moves by 0.12, 0.05 and 0.05 dB, h_vring by 0.1 % at most |
+| Kicks 6 + 1.2/32 cycles apart | typical, slow, fast | L(1 MHz) 0.34 dB lower, 0.10 dB higher and 0.20 dB lower, ring_white within 2 %, ring_flicker at 1 MHz 9 % lower, 2 % higher and 6 % lower, h_p0 rms and mean within 2 % |
+| Kicks into p4 in place of p0 | typical | h_p4 half a cycle on matches h_p0 within 0.06 rad/pC rms (0.21 at most), rms 2.07 and mean 1.23 rad/pC for both |
+| Noise of p4 and p2 against p0 shifted by 16 and 8 bias points | typical | Equal within 0.1 % (white and flicker) |
+| h_vring / 2 pi against the DCO gain over the DAC's LSB current | typical, slow, fast | 370, 320 and 351 kHz/uA against 385, 342 and 365 kHz/uA |
+| Mean of h_p0 / 2 pi | typical | 197 kHz/uA, 0.53 of vring's, because a current into p0 reaches vring only while p0 is high |
+| Single kick of +-10 fC at one phase, runs of 25 ns | typical, fast | The settled shift, taken from the edges just before the kick, agrees within 1 % at 12 and 15 ps steps |
+
+The tolerances were set by these runs. At the DCO sweep's settings
+(reltol 2e-3, 25 ps steps) a kick's shift wandered by 0.2 ps between runs.
+At reltol 1e-3 the 25 ps step still left the shift 6 % off at typical and
+drifting by 0.1 ps a cycle at fast, so the kick runs take 15 ps steps. An
+earlier form measured kicks of one sign against an unkicked run, and
+its h_vring came out at 1.97 rad/pC with 10 fC and 2.26 rad/pC with 20 fC.
+The pair of opposite runs, with the other settings above, gives the
+doubling figures in the table.
+
+## 4. Results
+
+The table gives the figures at the 800 MHz setting of each corner (schematic
+netlists, 10 fC kicks).
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Band, code | 4, 564 | 1, 665 | 9, 495 |
+| Carrier (MHz) | 801.90 | 801.70 | 801.47 |
+| h_p0 rms, mean, peak (rad/pC) | 2.07, 1.24, 4.23 | 1.98, 1.06, 3.95 | 1.89, 1.18, 3.66 |
+| h_vring (rad/pC) | 2.32 | 2.01 | 2.20 |
+| Tail ratio a cycle | 0.50 | 0.62 | 0.40 |
+| ring_white S_f (Hz^2/Hz) | 16.0 | 22.7 | 10.5 |
+| ring_flicker S_f at 1 MHz (Hz^2/Hz) | 44.9 | 57.5 | 40.9 |
+| Flicker corner (MHz) | 3.4 | 3.0 | 5.1 |
+| L(1 MHz), white (dBc/Hz) | -111.0 | -109.5 | -112.8 |
+| L(1 MHz), flicker (dBc/Hz) | -106.5 | -105.4 | -106.9 |
+| L(1 MHz), total (dBc/Hz) | -105.2 | -104.0 | -105.9 |
+| Period jitter, white part (fs rms) | 125 | 148 | 101 |
+| Period jitter from 10 kHz (fs rms) | 221 | 255 | 202 |
+
+The flicker density falls as f^-0.84 at every corner. The main NMOS of the
+node gives 79 to 83 % of it and the cross-coupled NMOS 15 to 19 %, because
+the PMOS devices sit on vring and their g is small where they are noisy. The white
+part is spread over all four devices, the cross-coupled NMOS giving the
+largest share (44 % at typical). The white period jitter is
+sqrt(S_f,white / (2 f0^3)). The other figure integrates Galton and Weltin-Wu,
+Section V, eq. 36 with N = 1 over the continuous phase from 10 kHz to
+100 f0, flicker included.
+
+Two hand estimates compare with the result. The stationary form of
+Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+Oscillators", eight nodes times h_p0 rms squared times the cycle's mean
+white current over 2 (2 pi f)^2, gives -105.6, -105.4 and -106.7 dBc/Hz at 1 MHz. It is 4 to 6
+dB above the white figure because it ignores that the devices are noisy
+where h is small and that the PMOS charge leaves vring. The ring formula of
+Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators",
+(8 / 3 eta) (kT / P) (V_DD / V_char) (f0 / f)^2 with eta = 1,
+V_DD / V_char = 2 and P = vring times the ring current (1.65, 1.68 and
+1.76 mW, from the loop bench's vring and the DAC note's current at the
+code), gives -110.7, -109.5 and -112.0 dBc/Hz, within 0.8 dB of the white
+figure.
+
+## 5. Run time
+
+The two kick runs take 95 to 140 s of CPU each and the noise run a few
+seconds, with two ngspice processes at most. The table gives the wall times
+of the runs above on this machine, which other jobs were loading to 5 to 9
+of its 8 cores.
+
+| Corner | 10 fC | 20 fC |
+|---|---|---|
+| typical | 1 min 48 s | 2 min 11 s |
+| slow | 1 min 38 s | 2 min 5 s |
+| fast | 2 min 15 s | 2 min 20 s |
