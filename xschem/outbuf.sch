@@ -33,13 +33,14 @@ C {lab_pin.sym} 620 180 0 0 {name=l11 sig_type=std_logic lab=restore}
 C {lab_pin.sym} 620 150 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {W=4 at minimum L for quadrature matching
 (L=0.3 lowers gm and doubled the spread)} 650 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=M4 L=0.6 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=M4 L=0.45 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 320 0 0 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 280 350 0 0 {name=l14 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 320 380 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 350 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {mirror diode, L=0.6 for matching} 350 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=M5 L=0.6 W=2.85 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror diode, L=0.45 for matching
+(L=0.6 lifts the duty at ff 125 C, vring 0.6 V)} 350 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=M5 L=0.45 W=2.85 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 320 0 0 {name=l17 sig_type=std_logic lab=restore}
 C {lab_pin.sym} 580 350 0 0 {name=l18 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 620 380 0 0 {name=l19 sig_type=std_logic lab=vss}

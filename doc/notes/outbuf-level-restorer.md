@@ -16,25 +16,27 @@ The table gives the device sizes (L and W in um).
 
 | Device | Type | W | L | nf | Role |
 |---|---|---|---|---|---|
-| M1 | pfet_01v8 | 2 | 0.3 | 1 | tail, gate at vss |
-| M2, M3 | pfet_01v8 | 2 | 0.15 | 1 | input pair (inp, inn) |
-| M4 | nfet_01v8 | 1 | 0.3 | 1 | mirror diode |
-| M5 | nfet_01v8 | 0.85 | 0.3 | 1 | mirror output, 0.85:1 centres the duty |
-| M6 | pfet_01v8 | 0.42 | 0.5 | 1 | keeper into the mirror diode |
+| M1 | pfet_01v8 | 6 | 0.3 | 1 | tail, gate at vss |
+| M2, M3 | pfet_01v8 | 4 | 0.15 | 1 | input pair (inp, inn) |
+| M4 | nfet_01v8 | 3 | 0.45 | 1 | mirror diode |
+| M5 | nfet_01v8 | 2.85 | 0.45 | 1 | mirror output, 0.95:1 centres the duty |
+| M6 | pfet_01v8 | 1.26 | 0.5 | 1 | keeper into the mirror diode |
 | M7, M8 | pfet / nfet | 4 / 2.3 | 0.15 | 1 | first inverter, NMOS width trims the duty |
 | M9, M10 | pfet / nfet | 20 / 7.5 | 0.15 | 4 / 3 | output inverter for 100 fF |
 
-The output is in phase with inp. The ring node stand-in in the testbench is a
-trapezoid with 150 ps edges through 1 kohm into 50 fF, which gives 10-90 %
-node edges of about 170 ps.
+The tail, pair, mirror and keeper are sized for the quadrature spacing
+under mismatch, as the ring quadrature note records. The output is in phase
+with inp. The ring node stand-in in the testbench is a trapezoid with 150 ps
+edges through 1 kohm into 50 fF, which gives 10-90 % node edges of about
+170 ps.
 
 ## 2. Connection rule
 
-The load on inn is about 1 fF larger than on inp, because the drain of M3
+The load on inn is 1 to 2 fF larger than on inp, because the drain of M3
 swings the full supply and its gate-drain capacitance sees the Miller
 effect. Every ring node must therefore drive exactly one inp and one inn. The
 copies on (p_k, p_k+4) and (p_k+4, p_k) do this for all eight nodes, so each
-node carries the same load (about 4.5 to 5 fF from the two copies).
+node carries the same load (about 9 to 10 fF from the two copies).
 
 ## 3. Results
 
@@ -45,18 +47,20 @@ those six cases at each corner. Power is for one copy at vring = 0.9 V and
 
 | Corner | Duty (%) | Rise 20-80 % (ps) | Fall 20-80 % (ps) | Delay (ps) | Power (uW) | inp load (fF) | inn load (fF) |
 |---|---|---|---|---|---|---|---|
-| typical | 49.6 to 50.4 | 56.9 | 54.0 | 283 to 290 | 566 | 1.8 to 2.0 | 2.5 to 3.0 |
-| slow | 50.2 to 51.5 | 70.7 | 72.0 | 343 to 350 | 504 | 1.9 to 2.1 | 2.4 to 2.9 |
-| fast | 49.5 to 50.0 | 47.3 | 43.6 | 228 to 236 | 650 | 1.8 to 1.9 | 2.5 to 3.0 |
-| ss, 1.71 V, -40 C | 49.8 to 51.5 | 67.8 | 56.9 | 360 to 378 | 473 | 1.6 to 1.8 | 2.1 to 3.0 |
-| ff, 1.71 V, 125 C | 49.8 to 51.0 | 63.0 | 61.2 | 272 to 285 | 554 | 2.0 to 2.2 | 2.6 to 2.9 |
+| typical | 49.3 to 50.0 | 55.2 | 53.1 | 227 to 236 | 785 | 3.7 to 4.0 | 5.0 to 5.9 |
+| slow | 49.4 to 50.1 | 68.3 | 70.1 | 279 to 292 | 675 | 3.9 to 4.3 | 5.0 to 5.9 |
+| fast | 49.3 to 49.9 | 46.0 | 43.1 | 182 to 191 | 950 | 3.7 to 3.8 | 5.1 to 5.7 |
+| ss, 1.71 V, -40 C | 49.4 to 51.0 | 66.5 | 56.1 | 283 to 296 | 607 | 3.3 to 3.6 | 4.4 to 6.2 |
+| ff, 1.71 V, 125 C | 50.0 to 50.8 | 59.9 | 59.3 | 219 to 231 | 773 | 4.1 to 4.5 | 5.3 to 5.6 |
 
 The delay runs from the crossing of inp and inn to the output at half supply.
 The input load is the charge drawn over one input edge, less the stand-in
-node capacitance, divided by the swing. With a 10 fF load (the div2 clock)
-the duty is 49.4 to 51.2 % at typical, slow and fast. With 300 ps source
-edges instead of 150 ps it is 49.1 to 50.8 % at typical, ss -40 C and
-ff 125 C.
+node capacitance, divided by the swing. The figures at typical, slow and
+fast come from `signoff sim signoff/mikstrobeclock.toml outbuf --corner C`,
+and those at the two crossings from the same deck with the temperature and
+supply changed. The sizes of section 4 drew 560 uW at typical. The checks
+with a 10 fF load and with 300 ps source edges were made on those sizes and
+have not been repeated.
 
 ## 4. Failures and attempts
 
@@ -85,3 +89,9 @@ ff 125 C.
 5. With kit junction areas the 20-80 % fall at slow reached 78 to 80 ps
    against the 80 ps limit (output NMOS 6 um). M10 was widened to 7.5 um and
    M9 to 20 um, and M8 to 2.3 um to recentre the duty.
+6. Under the kit's mismatch the four buffers set most of the quadrature
+   error, 5.31 degrees in the worst of 30 samples against the 4 degree
+   limit. The tail was widened to 6 um for speed at `restore`, the pair to
+   4 um, the mirror to 3 and 2.85 um at L = 0.45 and the keeper to 1.26 um,
+   which gave 2.4 to 2.5 degrees. The attempts are in the ring quadrature
+   note.
