@@ -120,5 +120,12 @@ figures must be repeated with the DAC and bias cells and, after layout,
 with the extracted ring, which runs at 0.45 to 0.8 of the schematic. The
 band-0 margin at the slow corner (about 5 % in frequency at the vring
 limit) is the first figure that extraction will eat, and the ring or the
-vring limit will need another look then. Quadrature error under mismatch,
-band overlap across all 32 bands and ring noise have not been simulated.
+vring limit will need another look then. Ring noise has not been simulated.
+
+The output buffers were later resized for quadrature matching, and each
+node now carries about 9.7 fF of buffer input in place of the 10 fF
+estimate's 6 fF. The dco bench with the DAC and bias then put band 0 at
+code 1023 at 831 MHz at the slow corner, 3.9 % above 800 MHz. The ring's
+own share of the quadrature error under mismatch is small (about 0.5
+degrees of spacing deviation against 0.9 from the buffers), as the ring
+quadrature note records.
