@@ -80,6 +80,10 @@ option method=trap
 * lowest current, slowest band
 tran 4p 60n 0 4p uic
 let vdiff = v(p0) - v(p4)
+* A ring that stays latched fails these measures, so each starts defined
+let tbreak = 0
+let tfirst = 0
+let tlast = 0
 meas tran tbreak when vdiff=0.5 cross=1
 meas tran swing_max max vdiff from=50n to=60n
 meas tran swing_min min vdiff from=50n to=60n
@@ -103,6 +107,10 @@ alterparam vstart = 1.5
 reset
 tran 4p 60n 0 4p uic
 let vdiff = v(p0) - v(p4)
+* A ring that stays latched fails these measures, so each starts defined
+let tbreak = 0
+let tfirst = 0
+let tlast = 0
 meas tran tbreak when vdiff=0.5 cross=1
 meas tran swing_max max vdiff from=50n to=60n
 meas tran swing_min min vdiff from=50n to=60n
