@@ -57,7 +57,9 @@ covers it. Where that test belongs to a part not built yet, the table says so.
      - Every output buffer starts with a level-restoring differential stage on
        vddd, and the divider is clocked from one such copy.
      - dco bench rows ``divider_clock_duty`` and ``divider_clock_swing`` at
-       bands 0 and 31, codes 0 and 1023. The crossings are not run yet.
+       bands 0 and 31, codes 0 and 1023, at every corner and at the four
+       crossings (``make crossings``, ``runs/crossings/summary.md``: duty
+       48.6 to 52.0 %, swing at least 102.7 %).
    * - DR-5
      - Slow corner, 800 MHz. The band search never counted band 0, so a
        reachable reference ended in calibration-failed.
@@ -73,8 +75,13 @@ covers it. Where that test belongs to a part not built yet, the table says so.
      - serious
      - A temperature-compensating term in the bias, and a bank sized for a
        tuning ratio of 3.0 with a 12 % DAC span.
-     - dco bench range rows at every corner, bias bench over temperature. The
-       rows at the crossings are not built yet.
+     - dco bench range rows at every corner, bias bench over temperature, and
+       the dco bench at the crossings (``make crossings`` on commit fb6ce08,
+       ``runs/crossings/summary.md``). At ss, 1.71 V and -40 C the bias gave
+       0.78 of its 125 C current and the DCO reached 223.5 to 891.1 MHz with
+       5.30 % least overlap, so no range is lost at the cold crossing. The
+       least overlap over the crossings was 2.83 % (ff transistors with high
+       resistors and capacitors).
    * - DR-7
      - With Kp K held in hertz, the 600 MHz rate reached a bandwidth of 1.9 to
        2.9 MHz.
@@ -249,7 +256,8 @@ the failing case, its severity, the fix, and the run or test that covers it.
        and two runs of ten cycles on transistors alone started at the
        settled code.
      - The clean-clone run of ``.ci/run`` took 55.6 minutes on 8 cores;
-       ``doc/notes/loop-runtime.md``.
+       ``doc/notes/loop-runtime.md``. Later the two-run form took over at
+       the typical corner too (section 7, CI-1).
    * - DR-14
      - ``divider_clock_duty`` read 54.12 % at band 0, code 1023 at typical.
      - moderate
@@ -411,3 +419,66 @@ RTL. The table gives each finding, its fix, and the case that covers it.
        a tie, nsel = 3 ignored, floors of 1, 8 and 16, a restart during the
        settle time taken at its end.
      - ``logic`` bench register case (floors, nsel = 3); out-of-range cases.
+
+7. Findings of the model and ring benches
+-----------------------------------------
+
+The model bench, the ring bench and the crossing runs were built after the
+plan's review, and each found a fault in the circuits that the earlier
+benches could not show. The table gives each with its fix and the run that
+covers it. These changes stay within the blocks and ports of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MODEL-1
+     - With the noise sources measured on the typical schematic, the model
+       lost lock in the tracking gear at 800 MHz. The ring's whole current is
+       a copy of the bias cell's reference through the DAC's base chain, and
+       the flicker noise of the beta multiplier and the chain reached the
+       DCO at about 100 times the ring's own noise (8.6e5 against 4.5e3
+       Hz^2/Hz at 10 kHz). A higher tracking gain could not meet the
+       random-jitter and bandwidth rows together.
+     - serious
+     - Filters near 400 Hz on the bias output vbp (about 20 MOhm with a MOS
+       capacitor) and on the base source's gate line, with a bypass that
+       shorts the bias filter while the bias starts.
+     - ``model`` bench at every corner, rows ``rj_integrated``,
+       ``jtf_bandwidth``, ``jtf_peaking`` and ``lock_time``; the fault
+       ``bias_filter``. ``doc/notes/loop-tracking-noise.md`` and
+       ``doc/notes/dco-current-noise.md``.
+   * - RING-1
+     - The worst of 30 mismatch samples at typical put the four phases
+       5.31 degrees from quadrature against the 4 degree limit, with 7 of 30
+       samples over it. The output buffers' level restorers (input pair at
+       W/L 2/0.15, mirror at 1/0.3) carried most of it.
+     - serious
+     - Restorer tail, pair and mirror widened and the mirror lengthened to
+       0.45 um. The ring itself is unchanged.
+     - ``ring`` bench with 30 fixed-seed samples (row ``quadrature``) and
+       without mismatch at every corner (row ``quadrature_systematic``).
+       ``doc/notes/ring-quadrature.md``.
+   * - MODEL-2
+     - The loop bench's model started the phase error from the frequency of
+       the logic's reset code rather than the preset code, 1.5 % off, which
+       raised the slow corner's model error from 15.8 to 19.0 %.
+     - moderate (bench)
+     - The model's DCO is set to the preset code before its start phase is
+       taken.
+     - ``loop`` bench row ``model_agreement``.
+       ``doc/notes/model-agreement.md``.
+   * - CI-1
+     - With the model and ring benches added, the full lock run at typical
+       (53 minutes in the last CI run) left no room in the CI run's 60
+       minutes.
+     - serious (process)
+     - The specification's two-run form at every corner, with a transistor
+       step run for the model comparison. The full run is the bench
+       ``lockfull``, recorded by ``make lock-full``.
+     - ``loop`` bench at every corner; ``doc/notes/loop-runtime.md``.
