@@ -32,8 +32,8 @@ covers it. Where that test belongs to a part not built yet, the table says so.
        Ki = Kp/128.
      - Unit test of the gear schedule and every cold start of the ``logic``
        bench, which fails on any loss event before the lock flag; loop bench
-       lock run. The model's lock-time row over seeded starts is not built
-       yet.
+       lock run. The ``model`` bench's lock time over three rates, 20 seeds
+       and both signs of a 90 degree start (row ``lock_time``).
    * - DR-2
      - With 8 fractional bits the tracking Ki came to 0.55 to 0.83 LSB, so it
        rounded to 0 or 1.
@@ -48,8 +48,10 @@ covers it. Where that test belongs to a part not built yet, the table says so.
      - Loss needs a long run of equal decisions (see section 2, case 1) or a
        two-edge counter error.
      - ``logic`` bench: 20,000 tracking cycles with 4 ps rms at the detector
-       and no loss, and a 0.3 % step flagged and relocked. The model's long
-       tracking run at each corner is not built yet.
+       and no loss, and a 0.3 % step flagged and relocked. The ``model``
+       bench's tracking runs at every corner (65,536 cycles for the random
+       jitter, and ten runs of 65,536 for the jitter transfer at each rate),
+       each of which fails on a lost lock or a slip.
    * - DR-4
      - The ring swings 0 to vring, so an inverter on 1.8 V never turns its
        PMOS off and the divider gets no valid low.
@@ -87,8 +89,11 @@ covers it. Where that test belongs to a part not built yet, the table says so.
        2.9 MHz.
      - serious
      - Calibrate to a constant Kp K / f of 2.4e-5.
-     - Loop bench gains are set from Kp K / f. The model's bandwidth rows are
-       not built yet.
+     - Loop bench gains are set from Kp K / f, and the ``model`` bench prints
+       the bandwidth and peaking at N = 12, 14 and 16 at every corner after
+       gain calibration with that corner's noise (rows ``jtf_bandwidth`` and
+       ``jtf_peaking``). The tracking value was later raised to 2.8e-5
+       (section 7, MODEL-3).
    * - DR-8
      - A 125-cycle lock run ended before the 64-cycle lock window could close.
      - serious
@@ -473,6 +478,21 @@ covers it. These changes stay within the blocks and ports of the plan.
        taken.
      - ``loop`` bench row ``model_agreement``.
        ``doc/notes/model-agreement.md``.
+   * - MODEL-3
+     - With the quiet bias the model held lock, but the detector's sigma came
+       to 5.0 to 6.9 ps (the ring's flicker noise) rather than the plan's
+       4 ps. At a tracking Kp K / f of 2.4e-5 the bandwidth fell to 0.51 MHz
+       at slow against the 0.5 MHz floor, and lock from the 90 degree start
+       took up to 16.26 us against 15 us, because 64-cycle lock windows were
+       missed. At 3.6e-5 the bandwidth rose to 2.3 MHz: sigma falls as the
+       gain rises, so the bandwidth is steep in the gain.
+     - serious
+     - Tracking Kp K / f of 2.8e-5 (register ``TRACK_GAIN`` reset 30,065).
+       Model runs with each corner's measured sources gave 0.86 to 1.35 MHz,
+       at most 0.6 dB of peaking and 12.4 us.
+     - ``model`` bench rows ``jtf_bandwidth``, ``jtf_peaking`` and
+       ``lock_time`` at every corner and rate.
+       ``doc/notes/loop-tracking-noise.md``.
    * - CI-1
      - With the model and ring benches added, the full lock run at typical
        (53 minutes in the last CI run) left no room in the CI run's 60

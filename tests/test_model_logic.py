@@ -16,8 +16,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Gains of the plan at K/f = 1.17e-4 per LSB
 KP_ACQ   = 1400342
-KP_TRACK = 3361
-KI_TRACK = 26
+KP_TRACK = 3921
+KI_TRACK = 30
 
 
 def released(**settings):

@@ -7,7 +7,7 @@ import numpy as np
 from .logic import LOAD_EDGES, UNIT, units
 
 ACQUISITION_STEP = 0.01
-TRACKING_STEP    = 2.4e-5
+TRACKING_STEP    = 2.8e-5
 TRACKING_RATIO   = 128
 
 LOGIC_RECORDS = ("code", "integrator", "capturing", "gear", "tracking", "lock", "loss", "loss_event")
@@ -20,7 +20,7 @@ def plan_gains(gain, frequency):
         raise ValueError("gain and frequency must be positive")
     kp_acq = units(ACQUISITION_STEP * frequency / gain)
     kp_track = units(TRACKING_STEP * frequency / gain)
-    return kp_acq, kp_track, int(round(kp_track / TRACKING_RATIO))
+    return kp_acq, kp_track, kp_track // TRACKING_RATIO
 
 
 class SampledLoop:
