@@ -55,3 +55,31 @@ A higher tracking gain cannot meet the random-jitter and bandwidth rows
 together, so the fix is in the circuit: both the bias output vbp and the base
 source's gate line vbb need a corner near or below 1 kHz, with the resistors'
 own noise kept below the sources they remove.
+
+## 4. Fix and the tracking gain
+
+The bias output vbp and the DAC base source's gate line now have filters
+with corners near 400 Hz (`doc/notes/dco-current-noise.md`). With the
+sources measured on those cells the model bench held lock at every corner
+and gave 4.4 to 6.0 ps of random jitter, but its other rows moved to their
+limits, because the detector's sigma (5.0 to 6.9 ps, set by the ring's own
+flicker noise) is larger than the 4 ps that the plan's tracking gain was
+chosen for. The table gives the model runs that chose the new gain, each
+with that corner's measured sources (lock time at N = 16 at typical and
+N = 12 at slow and fast, bandwidth at the rates given).
+
+| Tracking Kp K / f | Lock window | Corner | Bandwidth (MHz) | Lock time, worst of 40 (us) |
+|---|---|---|---|---|
+| 2.4e-5 | 64 | typical, slow, fast (model bench, all rates) | 0.62 to 0.64, 0.51 to 0.55, 0.74 to 0.76 | 16.26 at every corner |
+| 2.4e-5 | 32 | typical | | 14.98 |
+| 3.6e-5 | 64 | typical | 2.26 (N = 16), 2.35 (N = 12) | 12.42 |
+| 3.0e-5 | 64 | typical | 1.35 (N = 16), 1.22 (N = 12) | 12.42 |
+| 2.8e-5 | 64 | typical | 0.98 (N = 16) | 12.42 |
+| 2.8e-5 | 64 | slow | 0.92 (N = 16), 0.86 (N = 12) | 12.42 |
+| 2.8e-5 | 64 | fast | 1.32 (N = 16), 1.28 (N = 12) | 12.42 |
+
+The lock time is set by how many 64-cycle windows the slowly wandering
+phase fails before one is balanced, so the shorter window helps little and
+the larger gain much. The bandwidth is steep in the gain, because a larger
+gain also lowers the detector's sigma. The register `TRACK_GAIN` now resets
+to 2.8e-5 (30,065), which puts the bandwidth near 1 MHz at typical.
