@@ -66,7 +66,7 @@ def model_runs(tables, sources, edges):
     Each part that loses lock in tracking comes back as its LoopNotLocked.
     """
     with concurrent.futures.ProcessPoolExecutor(max_workers=2 + len(RATES)) as pool:
-        noise = pool.submit(random_jitter, tables, sources, edges, RJ_DIVIDE, SEED)
+        noise = pool.submit(random_jitter, tables, sources, edges, RJ_DIVIDE, SEED, strict=False)
         transfer = {divide: pool.submit(jitter_transfer, tables, sources, edges, divide, SEED)
                     for divide in RATES}
         lock = pool.submit(lock_time, tables, sources, edges)
@@ -110,7 +110,10 @@ def main():
         print("random-jitter run lost lock: %s" % noise, file=sys.stderr)
         failed = True
     else:
+        if not noise["locked"]:
+            print("the random-jitter run lost lock, and rj_ps is that run's integrated jitter", file=sys.stderr)
         print("rj_ps = %.3f" % (noise["rj"] * 1e12))
+        print("rj_locked = %d" % noise["locked"])
         print("rj_sigma_ps = %.3f" % (noise["sigma"] * 1e12))
         for name, value in noise["contributions"].items():
             print("rj_part_ps_%s = %.3f" % (name, value * 1e12))

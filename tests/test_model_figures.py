@@ -14,6 +14,7 @@ from mikstrobeclock.model import figures
 from mikstrobeclock.model.figures import (LoopNotLocked, bandwidth_and_peaking, calibrated_logic, jitter_transfer,
                                           linear_bandwidth, linear_transfer, lock_cycles, lock_time, model_figures,
                                           preset, random_jitter, rate_table, slips, start_phase, tracking_run)
+from mikstrobeclock.model.noise import FrequencyNoise
 from mikstrobeclock.model.noisy import noise_inputs, summed
 from mikstrobeclock.plots import plot_phase_noise
 
@@ -219,3 +220,11 @@ def test_rate_tables_by_divide(table):
     assert rate_table(slow, 14) is slow
     with pytest.raises(ValueError):
         rate_table({12: slow}, 16)
+
+
+def test_random_jitter_of_a_lost_lock_is_given_when_asked(table):
+    noisy = [FrequencyNoise("dac", 800e6, (1e3, 1e8), (1e8, 1e3))]
+    with pytest.raises(LoopNotLocked):
+        random_jitter(table, noisy, [], 16, 1, cycles=1 << 13, settle=512)
+    lost = random_jitter(table, noisy, [], 16, 1, cycles=1 << 13, settle=512, strict=False)
+    assert not lost["locked"] and lost["rj"] > 12e-12

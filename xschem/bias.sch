@@ -117,12 +117,48 @@ C {lab_pin.sym} 3120 -70 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -100 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {Off: M6 held off} 3160 -120 0 0 0.2 0.2 {}
 T {Output filter} 3600 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3600 -280 0 0 {name=RF W=0.35 L=2 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 3600 -280 0 0 {name=RF W=0.35 L=2700 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 -310 0 1 {name=l69 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 3600 -250 0 1 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3580 -280 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {About 12 kOhm, corner near 170 kHz with CF and the DAC gate load} 3660 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -60 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
-C {lab_pin.sym} 3600 -90 0 1 {name=l72 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 3600 -30 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {MIM to vdd, 18 pF, holds vbp against the base mirror's Miller kick from vring} 3660 -80 0 0 0.2 0.2 {}
+T {About 20 MOhm (17 to 23 over the corners), corner 340 to 470 Hz with CF. Long and narrow because nothing flows in it, and its own noise reaches the ring only through the replica path and behind the DAC's gate filters} 3660 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -60 0 0 {name=CF L=10 W=10 nf=1 mult=37 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 -60 0 0 {name=l73 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3620 -90 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3620 -60 0 1 {name=l75 sig_type=std_logic lab=vdd}
+T {MOS capacitor to vdd, 20 pF. Its gate sits one Vsg of the unit below vdd, so it stays inverted at every corner, at 2.6 times the density of MIM} 3660 -80 0 0 0.2 0.2 {}
+T {Filter bypass at start} 4200 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -300 0 0 {name=MFAST L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 -270 0 1 {name=l76 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4180 -300 0 0 {name=l77 sig_type=std_logic lab=release}
+C {lab_pin.sym} 4220 -330 0 1 {name=l78 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 4220 -300 0 1 {name=l79 sig_type=std_logic lab=vpg}
+T {Shorts RF until release rises, so vbp follows vpg at start and at shut-off instead of in milliseconds. Its well is on vpg, so its junctions at vbp sit at zero bias and leak nothing into RF} 4260 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -300 0 0 {name=MTIME L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 -270 0 1 {name=l80 sig_type=std_logic lab=release}
+C {lab_pin.sym} 4580 -300 0 0 {name=l81 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 4620 -330 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4620 -300 0 1 {name=l83 sig_type=std_logic lab=vdd}
+T {About 20 nA from the core, so MFAST opens 10 to 28 us after en, once the core has settled} 4660 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -60 0 0 {name=CTIME model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4600 -90 0 1 {name=l84 sig_type=std_logic lab=release}
+C {lab_pin.sym} 4600 -30 0 1 {name=l85 sig_type=std_logic lab=vss}
+T {0.45 pF, sets the release time with MTIME} 4660 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -100 0 0 {name=MARM L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -130 0 1 {name=l86 sig_type=std_logic lab=release}
+C {lab_pin.sym} 4980 -100 0 0 {name=l87 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5020 -70 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5020 -100 0 1 {name=l89 sig_type=std_logic lab=vss}
+T {Off: release low, bypass on} 5060 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -300 0 0 {name=MCLAMP1 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -270 0 1 {name=l90 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5380 -300 0 0 {name=l91 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5420 -330 0 1 {name=l92 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 5420 -300 0 1 {name=l93 sig_type=std_logic lab=vpg}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -100 0 0 {name=MCLAMP2 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -70 0 1 {name=l94 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 5380 -100 0 0 {name=l95 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 5420 -130 0 1 {name=l96 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5420 -100 0 1 {name=l97 sig_type=std_logic lab=vpg}
+T {Clamps across RF, off in operation, wells on vpg as MFAST. Without them the DC solution can land vbp at kilovolts, where the xhigh_po model's voltage term turns its resistance negative} 5460 -320 0 0 0.2 0.2 {}

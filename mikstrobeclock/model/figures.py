@@ -141,12 +141,13 @@ def bandwidth_and_peaking(frequency, gain_db):
 # Tracking runs
 # ------------------------------------------------------------------------------
 
-def tracking_run(table, divide, cycles, settle=SETTLE, drift=None, offsets=None, jitter=0.0, seed=0):
+def tracking_run(table, divide, cycles, settle=SETTLE, drift=None, offsets=None, jitter=0.0, seed=0, strict=True):
     """Run from the calibrated start and return the window of cycles after settle.
 
     The output is the divider's timing at each reference edge, late positive,
     and the detector sees it less the offsets. The window must be locked and
-    tracking throughout with no cycle slip, or LoopNotLocked is raised. The
+    tracking throughout with no cycle slip, or LoopNotLocked is raised,
+    unless strict is false, which returns the run with locked false. The
     model has no edge counter, so a slip does not drop its lock flag.
     """
     table = rate_table(table, divide)
@@ -162,29 +163,33 @@ def tracking_run(table, divide, cycles, settle=SETTLE, drift=None, offsets=None,
     held = int(np.count_nonzero(result["lock"][window] & result["tracking"][window]
                                 & ~result["loss_event"][window]))
     slipped = slips(result["phase_error"][max(settle - 1, 0):settle + cycles])
-    if held != cycles or slipped:
+    locked = held == cycles and not slipped
+    if not locked and strict:
         raise LoopNotLocked("N = %d: lock held in %d of %d cycles after %d, %d cycle slips, detector sigma %.3g ps"
                             % (divide, held, cycles, settle, slipped, sigma * 1e12))
 
     frequency = divide / REFERENCE_PERIOD
-    return {"output": output, "sigma": sigma, "band": band, "code": code,
+    return {"output": output, "sigma": sigma, "band": band, "code": code, "locked": locked,
             "gain_p": logic.gears.kp_track / UNIT * gain / frequency,
             "gain_i": logic.gears.ki_track / UNIT * gain / frequency}
 
 
-def random_jitter(table, sources, edges, divide=16, seed=1, cycles=RJ_CYCLES, settle=SETTLE, segment=None):
+def random_jitter(table, sources, edges, divide=16, seed=1, cycles=RJ_CYCLES, settle=SETTLE, segment=None,
+                  strict=True):
     """Output jitter density, random jitter from 10 kHz to 25 MHz, and the split by source.
 
     The split is linear: each DCO source through |1 - H|^2 and each edge
     source through |H|^2, with H the linearised loop at the run's detector
     sigma. The remainder is the run's density less the sum of the split.
     Welch segments of SEGMENT cycles, or the whole run when it is shorter,
-    must resolve 10 kHz.
+    must resolve 10 kHz. With strict false a run that loses lock gives its
+    figures too, with locked false.
     """
     carrier = divide / REFERENCE_PERIOD
     length = _next_power_of_two(settle + cycles)
     drift, offsets = noise_inputs(sources, edges, carrier, REFERENCE_PERIOD, length, seed)
-    run = tracking_run(table, divide, cycles, settle, summed(drift, length), summed(offsets, length))
+    run = tracking_run(table, divide, cycles, settle, summed(drift, length), summed(offsets, length),
+                       strict=strict)
 
     frequency, power = density(run["output"], REFERENCE_PERIOD, segment or min(SEGMENT, cycles))
     rj = integrated_jitter(frequency, power, BAND_LOW, BAND_HIGH, method="linear")
@@ -204,7 +209,7 @@ def random_jitter(table, sources, edges, divide=16, seed=1, cycles=RJ_CYCLES, se
                      for name, part in parts.items()}
     return {"rj": rj, "sigma": run["sigma"], "frequency": grid, "density": power[1:], "parts": parts,
             "remainder": remainder, "contributions": contributions, "carrier": carrier,
-            "folded": folded_jitter(sources, carrier)}
+            "folded": folded_jitter(sources, carrier), "locked": run["locked"]}
 
 
 def folded_jitter(sources, carrier, period=REFERENCE_PERIOD):

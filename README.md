@@ -40,69 +40,93 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 
 ## 2. Results
 
-The table gives every binding row of the specification with its figure. The
-figures come from `signoff run signoff/mikstrobeclock.toml` in a clean-clone
-run of `.ci/run` with an empty HOME on 2026-12-21 (commit 1e289ad, 59.6
-minutes on 8 cores), on the schematic netlists (no layout yet). A row whose
-bench is not built is open and is listed in `signoff/pending`.
+The table gives every binding row of the specification with its figure, on
+the schematic netlists (no layout yet). The loop and model figures come from
+`signoff sim signoff/mikstrobeclock.toml loop` and `model` runs at each
+corner on the commit that took the quiet bias and DAC (2026-12-21), the ring
+figures from the ring bench's runs with the final output buffer
+(`doc/notes/ring-quadrature.md`), and the DCO range from the dco bench with
+that buffer. The last clean-clone CI run is named in the closing line of this
+section. A row whose bench is not built is open and is listed in
+`signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 31 at code 0 | at most 600 MHz | 299.3 MHz | 250.1 MHz | 395.9 MHz | dco bench, schematic |
-| Highest frequency, band 0 at code 1023 | at least 800 MHz | 1029.4 MHz | 860.8 MHz | 1281.4 MHz | dco bench, schematic |
-| Least overlap of adjacent bands | at least 1.5 % | 5.21 % | 5.02 % | 5.12 % | dco bench, schematic |
-| Loop reaches and holds lock on transistors | locked = 1 | 1, flag at cycle 157 | 1 | 1 | loop bench, schematic: full run at typical, two-run form at slow and fast |
-| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.86 ps | 0.70 ps | 1.38 ps | loop bench, schematic, deterministic only |
-| Power at 800 MHz | at most 35 mW at typical | 7.10 mW | 6.34 mW | 8.34 mW | loop bench, schematic |
-| Integrated random jitter at 800 MHz | at most 12 ps rms | open | | | model bench not built |
-| Jitter-transfer bandwidth and peaking | 0.5 to 2 MHz, 2 dB | open | | | model bench not built |
-| Lock time from a 90 degree error | at most 15 us | open | | | model bench not built |
-| Quadrature spacing error, 30 samples | at most 4 degrees | open | | | ring bench not built |
-| Model against transistors | within 20 % | open | | | model not built |
+| Lowest frequency, band 31 at code 0 | at most 600 MHz | 295.3 MHz | 247.0 MHz | 390.1 MHz | dco bench, schematic |
+| Highest frequency, band 0 at code 1023 | at least 800 MHz | 989.6 MHz | 831.2 MHz | 1227.0 MHz | dco bench, schematic |
+| Least overlap of adjacent bands | at least 1.5 % | 5.47 % | 5.26 % | 5.40 % | dco bench, schematic |
+| Loop reaches and holds lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, schematic, two-run form |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.76 ps | | | loop bench, schematic, deterministic only |
+| Power at 800 MHz | at most 35 mW at typical | 8.74 mW | | | loop bench, schematic |
+| Integrated random jitter at 800 MHz | at most 12 ps rms | 4.14 ps | 4.58 ps | 3.54 ps | model bench, estimate |
+| Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.97, 1.00, 0.98 MHz | 0.85, 0.85, 0.89 MHz | 1.28, 1.30, 1.30 MHz | model bench |
+| Jitter-transfer peaking, worst rate | at most 2 dB | 0.57 dB | 0.42 dB | 0.64 dB | model bench |
+| Lock time from a 90 degree error, worst of 120 runs | at most 15 us | 12.42 us | 12.42 us | 12.42 us | model bench |
+| Quadrature spacing error, worst of 30 samples | at most 4 degrees | 2.46 degrees | | | ring bench, schematic |
+| Model against transistors | within 20 % | 9.02 % | 21.69 % (open) | 16.60 % | loop bench, step run |
 | Logic bench | no failed case, at least 6 cases | 0 of 17 failed | | | logic bench, RTL in Icarus around the model (no corners) |
 | Logic reset test | no unknown output bit | 0 | | | logic bench, Icarus |
 | Flow | no violation, no negative slack | open | | | flow bench not built |
 
-At the typical corner the whole loop runs on transistors with the RTL in
-d_cosim. It starts in the acquisition gear from the band and code that two
-DCO sweeps give for 800 MHz, with the reference 0.5 ns after the divider and
-every node in its running state, holds the integrator until the decisions
-first change sign, shifts gears every 16 cycles, and takes lock when at most
-8 of 32 decisions lean one way. The lock flag rose at cycle 157 and held
-with no loss (`doc/plots/lock_transient_typical.png`, drawn by
-that run, and `doc/notes/loop-attempts.md`). At
-slow and fast a full run would take over 30 minutes, so the specification's
-two-run form stands in its place: a settling run with the oscillator and
-dividers behavioural, fitted to that corner's own DCO sweep, and two runs of
-ten reference cycles on transistors alone, started at the settled code with
-the reference 150 ps to either side. They show 16 clock cycles in every
+The loop bench takes the specification's two-run form at every corner,
+because a full transistor run takes about 50 minutes. A settling run with the
+oscillator and dividers behavioural, fitted to that corner's own DCO sweep,
+starts in the acquisition gear from the band and code that two DCO sweeps
+give for 800 MHz, with the reference 0.5 ns after the divider, holds the
+integrator until the decisions first change sign, shifts gears every 16
+cycles and takes lock when at most 8 of 32 decisions lean one way. Two runs
+of ten reference cycles on transistors alone, started at the settled code
+with the reference 150 ps to either side, show 16 clock cycles in every
 divider period and a correction of the right sign, and give the period
-jitter and power at that corner (`doc/notes/loop-two-run.md`). In that run
-the settling runs locked at cycle 158 (slow) and 157 (fast). Period jitter is
-the deterministic jitter of a noiseless run.
+jitter and power. A third transistor run of 24 cycles from the 0.5 ns start
+in the acquisition gear is compared with the model. The full transistor run
+is the bench `lockfull`, which `make lock-full` records under
+`runs/lock-full/`. Its last run was made before the output buffer, bias and
+DAC changes of this section (clean-clone CI on commit 1e289ad: lock flag at
+cycle 157, 0.86 ps pp, 7.10 mW), and it has not yet been made on the present
+circuits. Period jitter is the deterministic jitter of a noiseless run.
 
-The DCO covers 600 to 800 MHz at every corner with a current-steering DAC,
-whose dithered average stays within 0.1 LSB of the static mean of the two
-codes at every carry (at most 0.064 LSB, at slow) and whose worst DNL in 30
-mismatch samples is -0.26 LSB (`doc/notes/dac-design.md`). Its tuning curves
-at the typical corner, drawn by the same run, are in
-`doc/plots/dco_tuning_typical.png`.
+The model bench measures its own inputs at each corner: the DCO sweeps for
+the three rates, the DAC's transfer at every code, the ring's impulse
+sensitivity function from 32 charge kicks and its device noise from `.noise`
+at 32 bias points of the cycle (`doc/notes/ring-noise.md`), the bias and DAC
+current noise through the measured df/dI, and the receiver, detector and
+divider noise as noise voltage over slew (`doc/notes/loop-noise-sources.md`).
+The sampled model then runs with seeded noise sequences after gain
+calibration. Every random-jitter figure is an estimate from simulated
+sensitivities and device noise. The ring's own flicker noise is the largest
+share (3.6 of 4.1 ps at typical), followed by the DAC's devices. The phase
+noise by source is drawn in `doc/plots/phase_noise_typical.png`.
 
-The project rows that the run missed are on the pending list with their
-figures: the zero-gain startup run's frequency spread (0.29 to 0.44 LSB
-against 0.2, `doc/notes/loop-start-state.md`) and the detector's offset and
-polarity at slow and fast (8.99 ps at slow, `doc/notes/bbpd-aperture.md`).
+The model error on the step response (`model_error_pct`) is the rms
+difference between the model's and the transistors' phase error at each
+reference edge from the same start, as a percentage of the transistor run's
+starting error. Where a run reaches lock, each sequence is first taken about
+its own mean over the last 32 cycles, because the model leaves out the
+detector's static phase offset. At slow it misses the 20 % limit
+(`doc/notes/model-agreement.md`).
+
+The output buffers' level restorers were resized for matching, which brought
+the worst quadrature error of 30 mismatch samples from 5.31 to 2.46 degrees;
+without mismatch it is under 0.05 degrees at every corner. The bias output
+and the DAC base source's gate line got filters near a few hundred hertz,
+because the bias and DAC current noise had been about 100 times the ring's
+and the model lost lock (`doc/notes/loop-tracking-noise.md`,
+`doc/notes/dco-current-noise.md`). The tracking Kp K / f is 2.8e-5.
+
+The project rows that the runs missed are on the pending list with their
+figures: the zero-gain startup run's frequency spread, the detector's offset
+and polarity at slow and fast and at the crossings (`make crossings`,
+`runs/crossings/summary.md`), and the bias-filter fault, which the random
+jitter row no longer catches.
 
 The logic bench closes the RTL around the sampled loop model with the
-typical corner's DCO table and 4 ps rms of detector jitter. In the same run
-all 17 cases passed (the cocotb cases and the unit testbench): cold starts
-at N = 12, 14 and 16 locked 6,970 to 6,989 cycles after reset with the
-measured DCO gain within 0.02 % and Kp K / f within 0.01 % of 2.4e-5, the
-0.6 and 1.5 gain tables and a target at code 256 likewise, references beyond
-both ends of the range ended in calibration-failed with the DAC held, a
-0.3 % frequency step was flagged and relocked, a change of N relocked at the
-new rate, and 20,000 tracking cycles passed with no loss. The reset test
-found no unknown output bit.
+typical corner's DCO table and 4 ps rms of detector jitter. Its 17 cases
+passed (`signoff sim ... logic` with the tracking gain of 2.8e-5): cold
+starts at N = 12, 14 and 16, gain tables of 0.6 and 1.5 times typical,
+references beyond both ends of the range ending in calibration-failed, a
+0.3 % frequency step flagged and relocked, a change of N, and 20,000
+tracking cycles with no loss. The reset test found no unknown output bit.
 
 ## 3. Logic
 

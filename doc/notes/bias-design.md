@@ -8,15 +8,24 @@ temperature. The core carries the larger share, so the sum rises by 36 % from
 -40 to 125 C and holds the ring frequency at fixed codes. The follower M6 holds Vgs(M5) across R3 (res_high_po) and its
 drain current goes straight into the core diode M4, so vbp carries the sum.
 MP5 biases M5 with a quarter of the core current. The output vbp is taken from
-M4 through RF (res_xhigh_po, about 74 kOhm) with CF (1.8 pF MIM) to vdd. With
-the gate load of the DAC the filter corner is near 130 kHz, well inside the
-loop bandwidth. The PMOS devices are pfet_01v8_lvt because the regular
+M4 through RF (res_xhigh_po, about 20 MOhm) with CF (a 20 pF LVT PMOS gate) to
+vdd, a corner of 340 to 470 Hz over the corners, so the core's noise reaches
+the DAC only below it. The PMOS devices are pfet_01v8_lvt because the regular
 device's |Vt| of about 1 V leaves no headroom for M2 and M6 at 1.71 V and
 -40 C.
 
+At start-up MFAST shorts RF, so vbp follows the core. MTIME charges the node
+release with about 20 nA from the core into CTIME, and MFAST opens 10 to 28 us
+after en rises, once the core has settled. The clamps MCLAMP1 and MCLAMP2 are
+off in operation and keep the DC solution away from a false point at
+kilovolts. MFAST and the clamps have their well on vpg, so no junction
+leakage flows through RF. The note on DCO current noise gives the reasons and
+figures.
+
 The start-up holds MS3 on while vgn is low and injects current from vpg into
-vgn. MS2 releases it once M1 carries current. With en low, ME1 pulls vpg and
-so vbp to vdd, and ME2 and ME3 hold the start-up and the follower off.
+vgn. MS2 releases it once M1 carries current. With en low, ME1 pulls vpg to
+vdd, ME2 and ME3 hold the start-up and the follower off, and MARM pulls
+release low, so MFAST takes vbp to vdd with vpg.
 
 ## 2. Ports
 
@@ -30,7 +39,8 @@ The port order below is the subcircuit order.
 
 ## 3. Devices
 
-The cell has 15 transistors, three kit resistors and two MIM capacitors.
+The cell has 20 transistors, a MOS capacitor, three kit resistors and two MIM
+capacitors.
 
 | Device        | Type          | Size                      |
 |---------------|---------------|---------------------------|
@@ -47,8 +57,13 @@ The cell has 15 transistors, three kit resistors and two MIM capacitors.
 | MS2           | nfet_01v8     | W = 0.42, L = 1           |
 | MS3           | nfet_01v8     | W = 1, L = 0.5            |
 | MI1, MI2, ME1 to ME3 | pfet_01v8, nfet_01v8 | minimum length |
-| RF            | res_xhigh_po  | W = 0.35, L = 10 (74 kOhm)|
-| CF            | cap_mim_m3_1  | 30 x 30 um (1.8 pF)       |
+| RF            | res_xhigh_po  | W = 0.35, L = 2700 (19.9 MOhm) |
+| CF            | pfet_01v8_lvt | W = 10, L = 10, mult = 37 (20 pF) |
+| MFAST         | pfet_01v8_lvt | W = 1, L = 0.35, well on vpg |
+| MTIME         | pfet_01v8_lvt | W = 0.42, L = 20          |
+| CTIME         | cap_mim_m3_1  | 15 x 15 um (0.45 pF)      |
+| MARM          | nfet_01v8     | W = 0.42, L = 0.15        |
+| MCLAMP1, MCLAMP2 | pfet_01v8  | W = 0.42, L = 4, well on vpg |
 
 ## 4. Results
 

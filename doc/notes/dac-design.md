@@ -23,10 +23,23 @@ the line's edge, and the vring switch leads the dump switch by one inverter
 on both edges.
 
 The base source MBASE is 133 bias units (pfet_01v8_lvt, W = 8, L = 1) on its
-own line vbb, set by the diode MBD (16 units). The base therefore keeps the
-temperature slope of the bias. vbp drives only MCOPY (8 units), whose drain
-is the NMOS diode MND, and MND's copies feed vbb, vgs and the dump follower.
-No device with its gate on vbp has its drain on a moving node.
+own gate line vbase, which RB and CB filter from the line vbb of the diode
+MBD (16 units). The base therefore keeps the temperature slope of the bias.
+vbp drives only MCOPY (8 units), whose drain is the NMOS diode MND, and MND's
+copies feed vbb, vgs and the dump follower. No device with its gate on vbp
+has its drain on a moving node.
+
+The span sources' gates sit on vspan, which RS filters from MG's line vgs
+into the sources' own 79 pF of gate. With RF and CF in the bias cell, the
+three gate lines have first-order corners between 97 and 470 Hz at the three
+corners, so the noise of the bias and of the mirror chain reaches the ring
+only below them. At start-up MFASTB and MFASTS short RB and RS until the node
+release, charged with about 20 nA from the base line, opens them 11 to 34 us
+after the bias starts. MIDLE and MIDLEP pull release low whenever vbp carries
+no current, so the filters also follow the bias at shut-off and restart. The
+clamps MCLAMP1 to MCLAMP4 are off in operation and keep the DC solution away
+from a false point at kilovolts. The note on DCO current noise gives the
+reasons and figures.
 
 The dump follower is a flipped voltage follower. The replica diode MR draws
 72 uA from vring and sets vx one Vsg below it. M1 carries the same 72 uA
@@ -53,8 +66,8 @@ The port order below is the subcircuit order.
 
 ## 3. Devices
 
-The cell has 265 transistors and three MIM capacitors. The table lists them
-by group.
+The cell has 277 transistors, a MOS capacitor, two kit resistors and three
+MIM capacitors. The table lists them by group.
 
 | Device             | Type          | Size                               | Count |
 |--------------------|---------------|------------------------------------|------:|
@@ -70,6 +83,16 @@ by group.
 | M2                 | nfet_01v8     | W = 40, L = 0.5                    | 1     |
 | CY                 | cap_mim_m3_1  | 70 x 70 um (10 pF)                 | 1     |
 | CRING              | cap_mim_m3_1  | 10 x 15.8 x 15.8 um (5 pF)         | 1     |
+| RB                 | res_xhigh_po  | W = 0.35, L = 1360 (10.0 MOhm)     | 1     |
+| CB                 | pfet_01v8_lvt | W = 10, L = 10, mult = 250 (135 pF) | 1    |
+| RS                 | res_xhigh_po  | W = 0.35, L = 910 (6.7 MOhm)       | 1     |
+| MFASTB             | pfet_01v8_lvt | W = 8, L = 0.35, well on vbb       | 1     |
+| MFASTS             | nfet_01v8     | W = 1, L = 0.15                    | 1     |
+| MTIME              | pfet_01v8_lvt | W = 0.42, L = 20                   | 1     |
+| CTIME              | cap_mim_m3_1  | 16 x 16 um (0.5 pF)                | 1     |
+| MIDLE, MIDLEP      | nfet_01v8, pfet_01v8 | W = 4, L = 2 and W = 0.42, L = 8 | 2 |
+| MARM, MINVP, MINVN | nfet_01v8, pfet_01v8 | W = 0.42, L = 0.15, 1, 1    | 3     |
+| MCLAMP1 to MCLAMP4 | pfet_01v8     | W = 0.42, L = 4, wells on vbb and vgs | 4  |
 
 M1 is 2 um wider than MR. Its Vsd is about 0.5 V lower than the diode's,
 which left dump 5 mV above vring with equal widths.
@@ -126,19 +149,19 @@ jitter only). Most of it is the 0.16 ps period step of one LSB.
 ## 5. Limits and open items
 
 - A step of vring moves the base source's drain, and its gate-drain
-  capacitance (about 0.3 pF) kicks vbb, which recovers through MBD in about
-  3 ns. The current error integrates to about 0.75 ns of delay on each code
-  step. vgs carries about 100 pF of gate and moves by well under 0.1 %.
-- The base and the span now reach vbp's current through an NMOS mirror and a
-  second PMOS diode, whose noise the bias filter does not see. The noise
-  budget of the loop model should take the DAC's current noise from this
-  cell again.
+  capacitance (about 0.3 pF) passes about 0.2 % of the step onto vbase, where
+  it stays for the filter's time constant of about 1.4 ms. Above 110 Hz the
+  base current therefore falls with vring by about 0.7 % of the ring's own
+  conductance, which lowers the DCO gain by the same share.
+- The DAC's own current noise and that of the bias, at the loop's operating
+  points, are in the note on DCO current noise.
 - In the 30 mismatch samples the code-0 current has a sigma of 73 uA (6 %),
   against 45 uA for the old cell, whose base sat on vbp. The copy MCOPY
   (8 units) and the diode MBD (16 units) add about 2.5 % between them. The
   range at ss, 125 C is 2 % in frequency above 840 MHz, so the range rows
   should be checked under mismatch, and larger copies considered.
-- The sources take about 15000 um2 and CY about 4900 um2.
+- The sources take about 15000 um2, CY about 4900 um2 and CB 25000 um2 of
+  gate.
 - At ss, 125 C and ff, 125 C, 1.71 V the sources are at the edge of
   saturation at code 1023, and the local gain there is a few percent below
   the mean. The DCO-level figures above include it.
