@@ -451,12 +451,15 @@ covers it. These changes stay within the blocks and ports of the plan.
        Hz^2/Hz at 10 kHz). A higher tracking gain could not meet the
        random-jitter and bandwidth rows together.
      - serious
-     - Filters near 400 Hz on the bias output vbp (about 20 MOhm with a MOS
-       capacitor) and on the base source's gate line, with a bypass that
-       shorts the bias filter while the bias starts.
+     - Filters on the bias output vbp (about 20 MOhm with a 20 pF MOS
+       capacitor, near 400 Hz), on the base source's gate line (about
+       10 MOhm with 135 pF, near 120 Hz) and on the span cells' gate line,
+       each with a bypass that shorts it while the bias starts.
      - ``model`` bench at every corner, rows ``rj_integrated``,
        ``jtf_bandwidth``, ``jtf_peaking`` and ``lock_time``; the fault
-       ``bias_filter``. ``doc/notes/loop-tracking-noise.md`` and
+       ``base_bypass`` (738 ps at typical). The fault ``bias_filter`` (CF
+       left out) is not caught, because the kit's xhigh_po model has no
+       noise in ``.noise``. ``doc/notes/loop-tracking-noise.md`` and
        ``doc/notes/dco-current-noise.md``.
    * - RING-1
      - The worst of 30 mismatch samples at typical put the four phases

@@ -193,13 +193,19 @@ contain. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
 SIGNOFF OPEN means that every failing item is on the pending list
 `signoff/pending`.
 
-The main job, the closed loop on transistors at the typical corner, sets up
-the Python environment, netlists the cells from xschem and compiles the logic
-before it runs (about 45 minutes of one core). It prints its figures and
-writes the lock transient to
-`build/signoff/mikstrobeclock.sim.loop/spec/loop/typical/lock_transient.png`:
+The main job, the closed loop on transistors at the typical corner in the
+two-run form, sets up the Python environment, netlists the cells from xschem
+and compiles the logic before it runs (about 20 minutes, up to three cores):
 
     make lock
+
+The full transistor lock run at the typical corner (about 50 minutes of one
+core) writes its figures and lock transient under `runs/lock-full/`, and the
+block benches at the crossings of the supply and temperature ranges (about
+an hour on two cores) write theirs under `runs/crossings/`:
+
+    make lock-full
+    make crossings
 
 The tests (measurement code, the model against the RTL, lint, synthesis and
 a d_cosim smoke run) run with
@@ -217,7 +223,8 @@ and continuous integration runs `.ci/run`, which calls `make test` and then
 | spice | Hand-written levels above the cells, with wire-load estimates |
 | rtl | Synthesisable SystemVerilog of the logic |
 | benches | Sign-off benches, cell testbenches, the logic bench (cocotb cases, unit and reset tests), d_cosim wrapper and behavioural models |
-| mikstrobeclock | Python measurement code (waveforms, jitter, DCO tables, logic trace, plots) and the sampled loop model |
+| mikstrobeclock | Python measurement code (waveforms, jitter, DCO tables, quadrature, noise sources, logic trace, plots) and the sampled loop model |
 | tests | Unit tests, test cases with their generators, and planted faults |
 | signoff | Sign-off configuration, locked limits and the pending list |
-| doc | Design review table, datasheet notes and design notes |
+| doc | Design review table, datasheet notes, design notes and plots |
+| runs | Recorded results of the longer make targets, with their configuration |
