@@ -62,7 +62,7 @@ section. A row whose bench is not built is open and is listed in
 | Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.97, 1.00, 0.98 MHz | 0.85, 0.85, 0.89 MHz | 1.28, 1.30, 1.30 MHz | model bench |
 | Jitter-transfer peaking, worst rate | at most 2 dB | 0.57 dB | 0.42 dB | 0.64 dB | model bench |
 | Lock time from a 90 degree error, worst of 120 runs | at most 15 us | 12.42 us | 12.42 us | 12.42 us | model bench |
-| Quadrature spacing error, worst of 30 samples | at most 4 degrees | 2.46 degrees | | | ring bench, schematic |
+| Quadrature spacing error, worst of 30 samples | at most 4 degrees | 2.83 degrees | | | ring bench, schematic |
 | Model against transistors | within 20 % | 9.02 % | 21.69 % (open) | 16.60 % | loop bench, step run |
 | Logic bench | no failed case, at least 6 cases | 0 of 17 failed | | | logic bench, RTL in Icarus around the model (no corners) |
 | Logic reset test | no unknown output bit | 0 | | | logic bench, Icarus |
@@ -107,7 +107,7 @@ detector's static phase offset. At slow it misses the 20 % limit
 (`doc/notes/model-agreement.md`).
 
 The output buffers' level restorers were resized for matching, which brought
-the worst quadrature error of 30 mismatch samples from 5.31 to 2.46 degrees;
+the worst quadrature error of 30 mismatch samples from 5.31 to 2.46 degrees (2.83 with the quiet bias and DAC);
 without mismatch it is under 0.05 degrees at every corner. The bias output
 and the DAC base source's gate line got filters near a few hundred hertz,
 because the bias and DAC current noise had been about 100 times the ring's

@@ -112,3 +112,22 @@ of 12 reached tracking at cycle 97 but missed the first window (8 of 32
 decisions early after a run of 13 late ones, the integrator still behind), so
 the flag could not rise before cycle 161, later than the 157 of a dwell of 16.
 The run was stopped there and the dwell stays at 16.
+
+## CI time with the model and ring benches
+
+The clean-clone run of `.ci/run` on commit 04f6f32 (started 10:33 UTC on
+2026-12-21, with two other simulations of a design run on the machine for its
+first half hour) did not finish within the 60 minutes. signoff dispatches the
+runs in the order of the rows, the locked rows first, so the DCO, model and
+ring runs (30 mismatch samples) took the eight workers first. The model
+benches took 13.6 to 15.8 minutes each beside them, because each one runs
+up to four ngspice processes and five model processes of its own. The loop
+benches started at 16 minutes and the startup bench's runs at 16.5, 18 and
+later than 28 minutes, and the startup run at fast alone took 48 minutes in
+the previous CI run. A count of the CPU time of the spec phase (DCO 45,
+model about 50, ring 14, loop about 120, startup about 90, the DCO dither
+and cell benches about 90, logic 5 minutes) gives at least 58 minutes on
+eight cores even with perfect packing, and the three planted faults that run
+the model bench add about 100 CPU minutes. Bringing the CI run back under
+60 minutes needs less CPU in the loop, startup and model benches, not a
+different order.
