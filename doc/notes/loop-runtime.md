@@ -127,7 +127,7 @@ later than 28 minutes, and the startup run at fast alone took 48 minutes in
 the previous CI run. A count of the CPU time of the spec phase (DCO 45,
 model about 50, ring 14, loop about 120, startup about 90, the DCO dither
 and cell benches about 90, logic 5 minutes) gives at least 58 minutes on
-eight cores even with perfect packing, and the three planted faults that run
-the model bench add about 100 CPU minutes. Bringing the CI run back under
+eight cores even with perfect packing, and each planted fault that runs the
+model bench adds about 50 CPU minutes. Bringing the CI run back under
 60 minutes needs less CPU in the loop, startup and model benches, not a
 different order.
