@@ -41,13 +41,13 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 ## 2. Results
 
 The table gives every binding row of the specification with its figure, on
-the schematic netlists (no layout yet). The loop and model figures come from
-`signoff sim signoff/mikstrobeclock.toml loop` and `model` runs at each
-corner on the commit that took the quiet bias and DAC (2026-12-21), the ring
-figures from the ring bench's runs with the final output buffer
-(`doc/notes/ring-quadrature.md`), and the DCO range from the dco bench with
-that buffer. The last clean-clone CI run is named in the closing line of this
-section. A row whose bench is not built is open and is listed in
+the schematic netlists (no layout yet). The figures come from the clean-clone run of `.ci/run` with
+an empty HOME on commit 04f6f32 (2026-12-21), which had given these benches'
+figures when this table was written but had not finished. The fast corner's
+loop figures and the model error at fast (16.60 %) come from `signoff sim
+signoff/mikstrobeclock.toml loop --corner fast` on the same circuits, and
+the figures without mismatch from the ring bench's own runs
+(`doc/notes/ring-quadrature.md`). A row whose bench is not built is open and is listed in
 `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
@@ -56,8 +56,8 @@ section. A row whose bench is not built is open and is listed in
 | Highest frequency, band 0 at code 1023 | at least 800 MHz | 989.6 MHz | 831.2 MHz | 1227.0 MHz | dco bench, schematic |
 | Least overlap of adjacent bands | at least 1.5 % | 5.47 % | 5.26 % | 5.40 % | dco bench, schematic |
 | Loop reaches and holds lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, schematic, two-run form |
-| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.76 ps | | | loop bench, schematic, deterministic only |
-| Power at 800 MHz | at most 35 mW at typical | 8.74 mW | | | loop bench, schematic |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.61 ps | 0.56 ps | | loop bench, schematic, deterministic only |
+| Power at 800 MHz | at most 35 mW at typical | 8.74 mW | 7.62 mW | | loop bench, schematic |
 | Integrated random jitter at 800 MHz | at most 12 ps rms | 4.14 ps | 4.58 ps | 3.54 ps | model bench, estimate |
 | Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.97, 1.00, 0.98 MHz | 0.85, 0.85, 0.89 MHz | 1.28, 1.30, 1.30 MHz | model bench |
 | Jitter-transfer peaking, worst rate | at most 2 dB | 0.57 dB | 0.42 dB | 0.64 dB | model bench |
