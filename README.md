@@ -56,8 +56,8 @@ the figures without mismatch from the ring bench's own runs
 | Highest frequency, band 0 at code 1023 | at least 800 MHz | 989.6 MHz | 831.2 MHz | 1227.0 MHz | dco bench, schematic |
 | Least overlap of adjacent bands | at least 1.5 % | 5.47 % | 5.26 % | 5.40 % | dco bench, schematic |
 | Loop reaches and holds lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, schematic, two-run form |
-| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.61 ps | 0.56 ps | | loop bench, schematic, deterministic only |
-| Power at 800 MHz | at most 35 mW at typical | 8.74 mW | 7.62 mW | | loop bench, schematic |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.61 ps | 0.56 ps | 1.05 ps | loop bench, schematic, deterministic only |
+| Power at 800 MHz | at most 35 mW at typical | 8.74 mW | 7.62 mW | 10.52 mW | loop bench, schematic |
 | Integrated random jitter at 800 MHz | at most 12 ps rms | 4.14 ps | 4.58 ps | 3.54 ps | model bench, estimate |
 | Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.97, 1.00, 0.98 MHz | 0.85, 0.85, 0.89 MHz | 1.28, 1.30, 1.30 MHz | model bench |
 | Jitter-transfer peaking, worst rate | at most 2 dB | 0.57 dB | 0.42 dB | 0.64 dB | model bench |
