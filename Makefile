@@ -15,7 +15,7 @@ CELLS     := refbuf bbpd div2 div678 dco_core dac bias outbuf decap
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL       := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlists rtl test lock lock-full signoff crossings clean
+.PHONY: all setup netlists rtl test lock lock-full recorded signoff crossings clean
 
 all: netlists rtl
 
@@ -75,6 +75,27 @@ lock-full: setup netlists rtl
 
 signoff: setup netlists rtl
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Project rows recorded outside CI
+# ------------------------------------------------------------------------------
+# The zero-gain startup run (about half an hour of one core a corner) and the
+# DCO dither run at the typical corner. The values are kept and summarised
+# even when a row misses, and the target then fails with the status of the run.
+RECORDED     := runs/recorded.toml
+RECORDED_OUT := $(BUILD)/recorded
+RECORDED_RUN := signoff sim $(RECORDED) startup dcodither -j 3 --out $(RECORDED_OUT)
+
+recorded: setup netlists rtl
+	@commit=$$(git describe --always --dirty); start=$$(date +%s); \
+	$(RECORDED_RUN); status=$$?; \
+	mkdir -p runs/recorded; \
+	cp $(RECORDED_OUT)/spec/values.csv $(RECORDED_OUT)/spec/table.md runs/recorded/ || exit 1; \
+	$(PYTHON) -m mikstrobeclock.specsummary $(RECORDED) runs/recorded/values.csv runs/recorded/summary.md \
+	  --command "make recorded ($(RECORDED_RUN))" --commit "$$commit" \
+	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --minutes $$(( ($$(date +%s) - start + 30) / 60 )) \
+	  --title "Project rows recorded outside CI" --where Corner --cores 3 || exit 1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Block benches at the range crossings (outside CI)

@@ -156,3 +156,23 @@ def test_missing_files_fail(tmp_path):
     corners, rows = read_config(write(tmp_path, "run.toml", CONFIG))
     with pytest.raises(SummaryError):
         read_values(tmp_path / "absent.csv", corners, rows)
+
+
+def test_title_column_and_cores(tmp_path):
+    output = tmp_path / "out" / "summary.md"
+    main([str(write(tmp_path, "run.toml", CONFIG)), str(write(tmp_path, "values.csv", VALUES)),
+          str(output), "--command", "make startup-drift", "--commit", "abc1234",
+          "--date", "2026-12-21 07:00 UTC", "--minutes", "45", "--title", "Recorded project rows",
+          "--where", "Corner", "--cores", "3"])
+    text = output.read_text()
+    assert "# Recorded project rows\n" in text
+    assert "45 minutes on 3 cores" in text
+    assert "| Bench | Figure | Corner | Value | Limit | Result |" in text
+    assert "each row and corner," in text
+
+
+def test_no_cores_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        main([str(write(tmp_path, "run.toml", CONFIG)), str(write(tmp_path, "values.csv", VALUES)),
+              str(tmp_path / "summary.md"), "--command", "x", "--commit", "abc1234",
+              "--date", "2026-12-21 07:00 UTC", "--minutes", "1", "--cores", "0"])
