@@ -2,11 +2,14 @@
 # simulation.py  Corner environment, netlist assembly and ngspice runs
 # ==============================================================================
 
+import atexit
 import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = ROOT / "benches" / "models"
@@ -21,6 +24,21 @@ set ngbehavior=hsa
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this process and the children it has waited for, in seconds."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def cpu_line(seconds):
+    return "cpu time: %.1f s, this bench and its ngspice and model processes" % seconds
+
+
+def _log_cpu_at_exit():
+    print(cpu_line(cpu_seconds()), file=sys.stderr)
 
 
 # ------------------------------------------------------------------------------
@@ -44,6 +62,10 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError("missing %s" % path)
+
+        # The CI time table reads each command bench's CPU from its log.
+        atexit.unregister(_log_cpu_at_exit)
+        atexit.register(_log_cpu_at_exit)
 
 
 # ------------------------------------------------------------------------------
