@@ -19,34 +19,51 @@ from mikstrobeclock.loopnoise import (CURRENT_CELLS, EDGE_CELLS, measure_current
 from mikstrobeclock.model.figures import (RATES, LoopNotLocked, jitter_transfer, lock_time, phase_noise_curves,
                                           random_jitter)
 from mikstrobeclock.modeltable import band_table, shaped_line
+from mikstrobeclock.resistornoise import describe
 from mikstrobeclock.ringnoise import measure_ring_noise
 from mikstrobeclock.simulation import Corner, cell_library, in_parallel
 
 SEED = 1
 RJ_DIVIDE = 16
 NSEL = {12: 0, 14: 1, 16: 2}
-ESTIMATE = "estimate from simulated sensitivities and device noise"
+ESTIMATE = ("estimate from simulated sensitivities and device noise, the kit resistors' thermal noise from "
+            "linear stand-ins of their value at the corner and operating point")
+
+# The gain sweeps read two cycles of clk0 from 7 ns on, which ends by 15 ns
+# at the slowest of their settings (550 MHz at typical), so their transients
+# stop at 17 ns in place of the sweep's 25 ns. The frequencies come out the
+# same, and the vring mean over 7 to 17 ns is within 20 uV of 7 to 25 ns.
+GAIN_STOP_NS = 17.0
 
 
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
 def block_runs(corner, folder):
-    """The corner's operating points for the three rates, DAC transfer and noise sources."""
+    """The corner's operating points for the three rates, DAC transfer, noise sources and resistor stand-ins."""
     dco_library = cell_library(corner, DCO_CELLS)
     current_library = cell_library(corner, CURRENT_CELLS)
     targets = {divide: divide * REFERENCE_HZ for divide in RATES}
-    points = find_operating_points(corner, dco_library, list(targets.values()), folder / "dco")
+    points = find_operating_points(corner, dco_library, list(targets.values()), folder / "dco",
+                                   gain_stop_ns=GAIN_STOP_NS)
     band, code, gain, vring, _ = points[targets[RJ_DIVIDE]]
     setting = int(round(code))
 
-    transfer, ring, current, edges = in_parallel([
-        lambda: measure_dac_transfer(corner, current_library, folder / "transfer", vring),
-        lambda: measure_ring_noise(corner, dco_library, folder / "ring", band, setting),
-        lambda: measure_current_noise(corner, current_library, folder / "current", setting, vring, gain,
-                                      targets[RJ_DIVIDE]),
+    # The current noise takes its DAC step from the transfer, so the two run in turn
+    stand_ins = {"ring": [], "current": [], "edges": []}
+
+    def transfer_and_current():
+        transfer = measure_dac_transfer(corner, current_library, folder / "transfer", vring)
+        current = measure_current_noise(corner, current_library, folder / "current", setting, vring, gain,
+                                        targets[RJ_DIVIDE], transfer, stand_ins["current"])
+        return transfer, current
+
+    (transfer, current), ring, edges = in_parallel([
+        transfer_and_current,
+        lambda: measure_ring_noise(corner, dco_library, folder / "ring", band, setting,
+                                   stand_ins=stand_ins["ring"]),
         lambda: measure_edge_noise(corner, cell_library(corner, EDGE_CELLS), folder / "edges", band, vring,
-                                   NSEL[RJ_DIVIDE])])
+                                   NSEL[RJ_DIVIDE], stand_ins["edges"])])
 
     tables = {}
     for divide, target in targets.items():
@@ -54,7 +71,7 @@ def block_runs(corner, folder):
         low, high = GAIN_CODES
         line = shaped_line(table[(rate_band, low)], table[(rate_band, high)], transfer, low, high)
         tables[divide] = band_table(line)
-    return points, targets, tables, list(ring) + list(current), list(edges)
+    return points, targets, tables, list(ring) + list(current), list(edges), stand_ins
 
 
 # ------------------------------------------------------------------------------
@@ -86,7 +103,7 @@ def model_runs(tables, sources, edges):
 def main():
     corner = Corner()
     folder = corner.folder / "model"
-    points, targets, tables, sources, edges = block_runs(corner, folder)
+    points, targets, tables, sources, edges, stand_ins = block_runs(corner, folder)
 
     print("DCO at each rate from the sweeps (band, code, gain), schematic", file=sys.stderr)
     for divide in RATES:
@@ -101,6 +118,8 @@ def main():
         print("pn_1mhz_dbc_%s = %.2f" % (source.name, 10 * math.log10(density / 2)))
     for edge in edges:
         print("edge_jitter_fs_%s = %.2f" % (edge.name, edge.sigma_s * 1e15))
+    for deck, values in stand_ins.items():
+        print("kit resistors in the %s noise deck: %s" % (deck, describe(values)), file=sys.stderr)
 
     noise, transfer, lock = model_runs(tables, sources, edges)
     failed = False
@@ -117,6 +136,9 @@ def main():
         print("rj_sigma_ps = %.3f" % (noise["sigma"] * 1e12))
         for name, value in noise["contributions"].items():
             print("rj_part_ps_%s = %.3f" % (name, value * 1e12))
+        print("remainder that no linear part explains (bang-bang quantisation and the rest), signed, so that "
+              "the parts and it add in quadrature to rj_ps: rj_part_ps_remainder", file=sys.stderr)
+        print("rj_part_ps_remainder = %.3f" % (noise["remainder_rj"] * 1e12))
         curves = phase_noise_curves(noise)
         plots.plot_phase_noise(corner.folder / "phase_noise.png", curves["offset_hz"], curves["total_dbc"],
                                curves["sources_dbc"], remainder=curves["remainder_dbc"],

@@ -80,13 +80,15 @@ def find_operating_point(corner, library, target, folder):
     return find_operating_points(corner, library, [target], folder)[target]
 
 
-def find_operating_points(corner, library, targets, folder):
+def find_operating_points(corner, library, targets, folder, gain_stop_ns=None):
     """For each target, band, code, gain, vring and the sweep table, from two rounds of sweeps.
 
     Each round runs its sweeps side by side: the scan as two band groups,
     then one process for each target's band and its neighbours at the gain
-    codes.
+    codes. gain_stop_ns, when given, ends each gain sweep's transients there
+    in place of the sweep's default.
     """
+    gain_stop = {} if gain_stop_ns is None else {"stop_ns": gain_stop_ns}
     groups = [SCAN_BANDS[:len(SCAN_BANDS) // 2], SCAN_BANDS[len(SCAN_BANDS) // 2:]]
     logs = in_parallel([
         lambda index=index, group=group: run_ngspice(folder, "scan%d" % index,
@@ -109,7 +111,8 @@ def find_operating_points(corner, library, targets, folder):
         settings = [(b, code) for b in bands for code in GAIN_CODES]
         plans.append((target, bands, settings, scanned[(nearest, SCAN_CODE)], "gain%d" % index))
     logs = in_parallel([
-        lambda plan=plan: run_ngspice(folder, plan[4], sweep_deck(corner, library, plan[2], vring_guess=plan[3]))
+        lambda plan=plan: run_ngspice(folder, plan[4], sweep_deck(corner, library, plan[2], vring_guess=plan[3],
+                                                                  **gain_stop))
         for plan in plans])
     points = {}
     for (target, bands, settings, _, _), log in zip(plans, logs):

@@ -11,7 +11,8 @@ import numpy as np
 from .dcosweep import CODE_TOP, port_list, ring_preset, switch_levels
 from .jitter import zero_crossings
 from .model.noise import EdgeNoise, FrequencyNoise
-from .simulation import ROOT, SimulationError, run_ngspice, split_subcircuits
+from .resistornoise import resistor_noise
+from .simulation import ROOT, SimulationError, logical_lines, read_printed, run_ngspice, split_subcircuits
 from .waveform import read_wrdata
 
 CURRENT_CELLS = ("bias", "dac")
@@ -99,24 +100,6 @@ def quadrature(values):
 # ------------------------------------------------------------------------------
 # Log and wrdata readers
 # ------------------------------------------------------------------------------
-def read_printed(log, names):
-    """Values that the deck printed as name = value, the last print of each winning."""
-    values = {}
-    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
-        values[match.group(1).lower()] = match.group(2)
-    result = {}
-    for name in names:
-        if name.lower() not in values:
-            raise SimulationError("the deck printed no %s" % name)
-        try:
-            result[name] = float(values[name.lower()])
-        except ValueError:
-            raise SimulationError("garbled value %s = %s" % (name, values[name.lower()]))
-        if not math.isfinite(result[name]):
-            raise SimulationError("non-finite value %s = %s" % (name, values[name.lower()]))
-    return result
-
-
 def read_table(path, names):
     """Scale and the named vectors of a single-scale wrdata file."""
     try:
@@ -262,31 +245,36 @@ def transfer_from_table(codes, columns, vdd):
     return current
 
 
-def measure_current_noise(corner, library, folder, code, vring, gain_hz_per_lsb, carrier_hz):
+def measure_current_noise(corner, library, folder, code, vring, gain_hz_per_lsb, carrier_hz, transfer,
+                          stand_ins=None):
     """DCO frequency noise from the bias cell and from the DAC, one FrequencyNoise each.
 
     .noise gives the current noise into vring, held at vring volts, at the
     code with the bias cell running, and the per-device contributions are
     summed into "bias" (the bias cell's transistors and resistors, reaching
     the DAC through vbp and the output filter) and "dac" (the DAC's own
-    transistors). dI/dcode is the slope of a DC sweep over 16 codes either
+    transistors). dI/dcode is the least-squares slope of transfer (the
+    DAC's measure_dac_transfer at the same vring) over 16 codes either
     side, and df/dI is gain_hz_per_lsb over it. The densities are one-sided
     and tabulated from 1 kHz to 100 MHz for a DCO at carrier_hz. They are
     estimates from simulated device noise, and the ring's own noise and the
-    supply are left out.
+    supply are left out. The kit resistors' thermal noise, which .noise
+    leaves out of res_xhigh_po, comes from linear stand-ins of their value
+    at the corner and operating point (resistornoise), listed in stand_ins
+    when a list is given.
     """
     if not 0 <= code <= CODE_TOP or int(code) != code:
         raise ValueError("code %r outside 0..%d" % (code, CODE_TOP))
     folder = pathlib.Path(folder)
     low, high = max(0, code - SLOPE_SPAN), min(CODE_TOP, code + SLOPE_SPAN)
+    library, values = resistor_noise(corner, folder, library, "\n".join(dac_bench(corner, library, vring, code)))
+    if stand_ins is not None:
+        stand_ins.extend(values)
     lines = dac_bench(corner, library, vring, code)
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "set numdgt=12",
-              "dc vcode %d %d 1" % (low, high),
-              "wrdata slope.txt v(current)",
-              "alter vcode dc = %d" % code,
               "noise v(current) vring dec %d %g %g 1" % (OFFSETS_PER_DECADE, OFFSET_LOW, OFFSET_HIGH),
               "setplot previous",
               "wrdata noise.txt all",
@@ -294,8 +282,10 @@ def measure_current_noise(corner, library, folder, code, vring, gain_hz_per_lsb,
               ".end"]
     run_ngspice(folder, "dac_noise", "\n".join(lines) + "\n")
 
-    codes, columns = read_table(folder / "slope.txt", ["current"])
-    amps_per_lsb = step_from_sweep(codes, columns["current"], low, high)
+    transfer = np.asarray(transfer, dtype=float)
+    if transfer.shape != (CODE_TOP + 1,):
+        raise SimulationError("the DAC transfer holds %d codes, not %d" % (transfer.size, CODE_TOP + 1))
+    amps_per_lsb = step_from_sweep(np.arange(low, high + 1), transfer[low:high + 1], low, high)
     offsets, spectra = read_noise_table(folder / "noise.txt")
     groups = group_contributions(spectra, {"xbias": "bias", "xdac": "dac"})
     return [frequency_noise(name, carrier_hz, offsets, groups[name], gain_hz_per_lsb, amps_per_lsb)
@@ -335,17 +325,6 @@ def read_noise_table(path):
 # ------------------------------------------------------------------------------
 # Netlist pieces for the edge benches
 # ------------------------------------------------------------------------------
-def logical_lines(text):
-    """Netlist lines with their + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def cell_ports(library, cell):
     blocks = split_subcircuits(library)
     if cell not in blocks:
@@ -991,6 +970,8 @@ def edge_noise_terms(corner, library, folder, band, vring, nsel):
     labels = [stage[0] for stage in held_stages]
     latch_levels = [{node: detector["level%d_%s" % (sample, node)] for node in nodes}
                     for sample in range(LATCH_SAMPLES)]
+    library, values = resistor_noise(corner, folder, library,
+                                     "\n".join(hold_deck(corner, library, held_stages, latch_levels)))
     deck = hold_deck(corner, library, held_stages, latch_levels) + hold_control(corner, labels)
     log = run_ngspice(folder, "holds", "\n".join(deck) + "\n")
     printed = read_printed(log, ["reference_noise"] + ["current_%s" % label for label in labels])
@@ -1021,11 +1002,11 @@ def edge_noise_terms(corner, library, folder, band, vring, nsel):
     terms["divider"] = quadrature([terms[stage_label(instance, node)] for instance, node, _ in PATH]
                                   + [abs(lag_weight) * terms[stage_label(*COMPLEMENT[:2])]])
     terms.update(window=window, balance_shift=printed["balance_shift"], lag_weight=lag_weight,
-                 coulombs_per_second=coulombs_per_second, noise_charge=noise_charge)
+                 coulombs_per_second=coulombs_per_second, noise_charge=noise_charge, stand_ins=values)
     return terms
 
 
-def measure_edge_noise(corner, library, folder, band, vring, nsel):
+def measure_edge_noise(corner, library, folder, band, vring, nsel, stand_ins=None):
     """White jitter at the detector in rms s per reference edge: reference, detector and divider.
 
     library holds the cells in EDGE_CELLS. The ring runs at the band with
@@ -1069,7 +1050,11 @@ def measure_edge_noise(corner, library, folder, band, vring, nsel):
     substrate noise, noise of the latch after the onset of regeneration,
     and flicker noise below 10 kHz. Flicker noise above 10 kHz counts as
     white. The bias points are quasi-static, and an edge's noise is taken
-    as a rigid shift of the whole edge.
+    as a rigid shift of the whole edge. A kit resistor in the held copies
+    would get a linear stand-in for its thermal noise (resistornoise),
+    listed in stand_ins when a list is given.
     """
     terms = edge_noise_terms(corner, library, folder, band, vring, nsel)
+    if stand_ins is not None:
+        stand_ins.extend(terms["stand_ins"])
     return [EdgeNoise(name, terms[name]) for name in ("reference", "detector", "divider")]

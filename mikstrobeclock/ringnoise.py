@@ -44,6 +44,7 @@ import numpy as np
 from .dcosweep import DCO_CELLS, OPTIONS, VRING_GUESS, band_levels, dco_level, port_list, switch_levels
 from .jitter import zero_crossings
 from .model.noise import FrequencyNoise
+from .resistornoise import resistor_noise
 from .simulation import ROOT, Corner, SimulationError, cell_library, run_ngspice
 from .waveform import read_wrdata
 
@@ -480,7 +481,11 @@ def measure(corner, library, folder, band, code, charge=KICK_CHARGE, carrier_hz=
         bias_points = [{name: float(np.interp(instant, time, plus[name])) for name in HELD_NODES}
                        for instant in instants]
         devices = node_devices(library)
-        run_ngspice(noise_folder, "noise", noise_deck(corner, library, band, bias_points, carrier, devices))
+        deck = noise_deck(corner, library, band, bias_points, carrier, devices)
+        held_library, stand_ins = resistor_noise(corner, noise_folder, library, deck)
+        if stand_ins:
+            deck = noise_deck(corner, held_library, band, bias_points, carrier, devices)
+        run_ngspice(noise_folder, "noise", deck)
         white, flicker = node_noise(noise_folder, BIAS_POINTS, devices, carrier)
 
         minus_job.result()
@@ -510,12 +515,15 @@ def measure(corner, library, folder, band, code, charge=KICK_CHARGE, carrier_hz=
     return SimpleNamespace(sources=sources, carrier_hz=carrier, charge=charge, theta=theta,
                            sensitivity=sensitivity, ring_isf=ring, supply_isf=supply, isf=isf,
                            tail_ratio=ratio, fit_residual=residual, white=white, flicker=flicker,
-                           devices=devices, bias_points=bias_points)
+                           devices=devices, bias_points=bias_points, stand_ins=stand_ins)
 
 
-def measure_ring_noise(corner, library, folder, band, code, carrier_hz=NOMINAL_CARRIER):
+def measure_ring_noise(corner, library, folder, band, code, carrier_hz=NOMINAL_CARRIER, stand_ins=None):
     """ring_white and ring_flicker frequency noise of the free-running DCO at a setting near carrier_hz."""
-    return measure(corner, library, folder, band, code, carrier_hz=carrier_hz).sources
+    result = measure(corner, library, folder, band, code, carrier_hz=carrier_hz)
+    if stand_ins is not None:
+        stand_ins.extend(result.stand_ins)
+    return result.sources
 
 
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -75,6 +76,17 @@ def split_subcircuits(text):
     return blocks
 
 
+def logical_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
 def cell_library(corner, cells, behavioural=()):
     """Text of the cells, taking behavioural models for the names given."""
     transistor = split_subcircuits(corner.netlist.read_text())
@@ -113,6 +125,24 @@ def run_ngspice(folder, name, deck, timeout=None):
     if fatal:
         raise SimulationError("ngspice on %s: %s" % (deck_path, fatal.group(0).strip()))
     return text
+
+
+def read_printed(log, names):
+    """Values that the deck printed as name = value, the last print of each winning."""
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        values[match.group(1).lower()] = match.group(2)
+    result = {}
+    for name in names:
+        if name.lower() not in values:
+            raise SimulationError("the deck printed no %s" % name)
+        try:
+            result[name] = float(values[name.lower()])
+        except ValueError:
+            raise SimulationError("garbled value %s = %s" % (name, values[name.lower()]))
+        if not math.isfinite(result[name]):
+            raise SimulationError("non-finite value %s = %s" % (name, values[name.lower()]))
+    return result
 
 
 def in_parallel(calls):

@@ -208,8 +208,24 @@ def random_jitter(table, sources, edges, divide=16, seed=1, cycles=RJ_CYCLES, se
     contributions = {name: integrated_jitter(grid, part, BAND_LOW, BAND_HIGH, method="linear")
                      for name, part in parts.items()}
     return {"rj": rj, "sigma": run["sigma"], "frequency": grid, "density": power[1:], "parts": parts,
-            "remainder": remainder, "contributions": contributions, "carrier": carrier,
+            "remainder": remainder, "contributions": contributions,
+            "remainder_rj": quadrature_remainder(rj, contributions.values()), "carrier": carrier,
             "folded": folded_jitter(sources, carrier), "locked": run["locked"]}
+
+
+def quadrature_remainder(total, parts):
+    """The jitter that the parts leave unexplained, so that the parts and it add in quadrature to total.
+
+    It is negative, with the same rule sign(r) r^2 + sum(parts^2) = total^2,
+    when the parts add up to more than the total.
+    """
+    parts = np.asarray(list(parts), dtype=float)
+    if not (math.isfinite(total) and total >= 0):
+        raise ValueError("total jitter must be finite and not negative, got %r" % total)
+    if not np.all(np.isfinite(parts)) or np.any(parts < 0):
+        raise ValueError("parts must be finite and not negative, got %r" % (parts,))
+    left = total ** 2 - float(np.sum(parts ** 2))
+    return math.copysign(math.sqrt(abs(left)), left)
 
 
 def folded_jitter(sources, carrier, period=REFERENCE_PERIOD):
