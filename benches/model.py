@@ -29,11 +29,12 @@ NSEL = {12: 0, 14: 1, 16: 2}
 ESTIMATE = ("estimate from simulated sensitivities and device noise, the kit resistors' thermal noise from "
             "linear stand-ins of their value at the corner and operating point")
 
-# The gain sweeps read two cycles of clk0 from 7 ns on, which ends by 15 ns
-# at the slowest of their settings (550 MHz at typical), so their transients
-# stop at 17 ns in place of the sweep's 25 ns. The frequencies come out the
-# same, and the vring mean over 7 to 17 ns is within 20 uV of 7 to 25 ns.
-GAIN_STOP_NS = 17.0
+# A sweep reads two cycles of clk0 from 7 ns on, which ends by 17 ns down to
+# 400 MHz. The gain sweeps (550 MHz and up at typical) and the scan of bands
+# 0, 6 and 12 (510 MHz and up at slow) therefore stop at 17 ns in place of
+# the sweep's 25 ns. The frequencies come out the same, and the vring mean
+# over 7 to 17 ns is within 20 uV of 7 to 25 ns.
+SHORT_STOP_NS = 17.0
 
 
 # ------------------------------------------------------------------------------
@@ -45,7 +46,7 @@ def block_runs(corner, folder):
     current_library = cell_library(corner, CURRENT_CELLS)
     targets = {divide: divide * REFERENCE_HZ for divide in RATES}
     points = find_operating_points(corner, dco_library, list(targets.values()), folder / "dco",
-                                   gain_stop_ns=GAIN_STOP_NS)
+                                   short_stop_ns=SHORT_STOP_NS)
     band, code, gain, vring, _ = points[targets[RJ_DIVIDE]]
     setting = int(round(code))
 

@@ -80,19 +80,21 @@ def find_operating_point(corner, library, target, folder):
     return find_operating_points(corner, library, [target], folder)[target]
 
 
-def find_operating_points(corner, library, targets, folder, gain_stop_ns=None):
+def find_operating_points(corner, library, targets, folder, short_stop_ns=None):
     """For each target, band, code, gain, vring and the sweep table, from two rounds of sweeps.
 
     Each round runs its sweeps side by side: the scan as two band groups,
     then one process for each target's band and its neighbours at the gain
-    codes. gain_stop_ns, when given, ends each gain sweep's transients there
-    in place of the sweep's default.
+    codes. short_stop_ns, when given, ends the transients of the gain sweeps
+    and of the faster scan group there in place of the sweep's default.
     """
-    gain_stop = {} if gain_stop_ns is None else {"stop_ns": gain_stop_ns}
+    short_stop = {} if short_stop_ns is None else {"stop_ns": short_stop_ns}
     groups = [SCAN_BANDS[:len(SCAN_BANDS) // 2], SCAN_BANDS[len(SCAN_BANDS) // 2:]]
+    stops = [short_stop, {}]
     logs = in_parallel([
         lambda index=index, group=group: run_ngspice(folder, "scan%d" % index,
-                                                     sweep_deck(corner, library, [(b, SCAN_CODE) for b in group]))
+                                                     sweep_deck(corner, library, [(b, SCAN_CODE) for b in group],
+                                                                **stops[index]))
         for index, group in enumerate(groups)])
     frequency, scanned = {}, {}
     for group, log in zip(groups, logs):
@@ -112,7 +114,7 @@ def find_operating_points(corner, library, targets, folder, gain_stop_ns=None):
         plans.append((target, bands, settings, scanned[(nearest, SCAN_CODE)], "gain%d" % index))
     logs = in_parallel([
         lambda plan=plan: run_ngspice(folder, plan[4], sweep_deck(corner, library, plan[2], vring_guess=plan[3],
-                                                                  **gain_stop))
+                                                                  **short_stop))
         for plan in plans])
     points = {}
     for (target, bands, settings, _, _), log in zip(plans, logs):
