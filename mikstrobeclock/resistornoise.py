@@ -27,6 +27,7 @@ transfer. A kit resistor that ngspice already gives 4kT/R within 1 %
 
 import math
 import pathlib
+import re
 from collections import namedtuple
 
 from .simulation import SimulationError, logical_lines, read_printed, run_ngspice, split_subcircuits
@@ -244,12 +245,28 @@ def resistor_noise(corner, folder, library, deck):
     log = run_ngspice(folder, "resistor_op", operating_deck(deck, resistors))
     voltages = node_voltages(log, resistors)
     log = run_ngspice(folder, "resistor_probe", probe_deck(corner.header, resistors, voltages))
-    values = probe_values(log, resistors, corner.temp)
+    values = probe_values(log, resistors)
     return with_stand_ins(library, resistors, values), values
 
 
-def probe_values(log, resistors, temp_c):
-    """Resistance, kit share of 4kT/R and stand-in of each resistor from the probe run's log."""
+def analysis_temperature(log):
+    """The one temperature in C at which ngspice ran every analysis of a log."""
+    found = set(re.findall(r"^Doing analysis at TEMP = (\S+)", log, re.MULTILINE))
+    if len(found) != 1:
+        raise SimulationError("the log gives %d analysis temperatures" % len(found))
+    try:
+        return float(found.pop())
+    except ValueError:
+        raise SimulationError("garbled analysis temperature in the log")
+
+
+def probe_values(log, resistors):
+    """Resistance, kit share of 4kT/R and stand-in of each resistor from the probe run's log.
+
+    kT is taken at the temperature that ngspice reports for the run, so it
+    is the kit's own and the corner's.
+    """
+    temp_c = analysis_temperature(log)
     values = []
     for index, resistor in enumerate(resistors):
         names = ["conductance_%d" % index, "reactive_%d" % index, "kit_noise_%d" % index]

@@ -146,7 +146,7 @@ def two_resistors():
 
 
 def test_probe_values_read_every_resistor():
-    values = resistornoise.probe_values((CASES / "resistor_probe.log").read_text(), two_resistors(), 27)
+    values = resistornoise.probe_values((CASES / "resistor_probe.log").read_text(), two_resistors())
     assert [value.path for value in values] == ["xo.xin.xra", "xo.xin.xrb"]
     assert values[0].resistance == pytest.approx(1e6, rel=1e-9)
     assert values[0].stand_in_ohms == pytest.approx(1e6, rel=1e-9)
@@ -154,11 +154,24 @@ def test_probe_values_read_every_resistor():
     assert values[1].stand_in_ohms is None
 
 
+def test_probe_values_take_kt_at_the_temperature_ngspice_ran():
+    log = (CASES / "resistor_probe.log").read_text()
+    hot = resistornoise.probe_values(log.replace("TEMP = 27.000000", "TEMP = 125.000000"), two_resistors())
+    assert hot[1].kit_share == pytest.approx(0.9998 * 300.15 / 398.15, rel=1e-3)
+    assert hot[1].stand_in_ohms is not None
+
+
 @pytest.mark.parametrize("case", ["resistor_probe_missing.log", "resistor_probe_garbled.log",
-                                  "resistor_probe_nan.log"])
+                                  "resistor_probe_nan.log", "resistor_probe_temperatures.log"])
 def test_probe_values_fail_on_a_missing_or_garbled_value(case):
     with pytest.raises(SimulationError):
-        resistornoise.probe_values((CASES / case).read_text(), two_resistors(), 27)
+        resistornoise.probe_values((CASES / case).read_text(), two_resistors())
+
+
+def test_probe_values_fail_without_a_temperature():
+    log = (CASES / "resistor_probe.log").read_text()
+    with pytest.raises(SimulationError):
+        resistornoise.probe_values(log.replace("Doing analysis at TEMP", "Analysis at"), two_resistors())
 
 
 def test_node_voltages_fail_on_a_missing_value():
