@@ -31,9 +31,9 @@ ESTIMATE = ("estimate from simulated sensitivities and device noise, the kit res
 
 # A sweep reads two cycles of clk0 from 7 ns on, which ends by 17 ns down to
 # 400 MHz. The gain sweeps (550 MHz and up at typical) and the scan of bands
-# 0, 6 and 12 (510 MHz and up at slow) therefore stop at 17 ns in place of
-# the sweep's 25 ns. The frequencies come out the same, and the vring mean
-# over 7 to 17 ns is within 20 uV of 7 to 25 ns.
+# 0, 6 and 12 (467 MHz and up at slow) therefore stop at 17 ns in place of
+# the sweep's 25 ns. A sweep's frequencies come out the same, and its vring
+# mean over 7 to 17 ns is within 20 uV of 7 to 25 ns.
 SHORT_STOP_NS = 17.0
 
 

@@ -132,12 +132,19 @@ change the noise.
 ## 4. Results
 
 The table gives the densities of the final cells from `measure_current_noise`
-at the three operating points (typical band 4, code 564, vring 1.231 V,
-91.70 kHz/LSB; slow band 1, code 665, 1.282 V, 78.51 kHz/LSB; fast band 9,
-code 495, 1.186 V, 95.65 kHz/LSB). The first line of each corner is the kit
-netlist as the model bench sees it. The second has every xhigh_po (RF, RB,
-RS and the core's R1) replaced by a linear resistor of its value at the
-corner, which adds their thermal noise.
+at the operating points of that time (typical band 4, code 564, vring
+1.231 V, 91.70 kHz/LSB; slow band 1, code 665, 1.282 V, 78.51 kHz/LSB; fast
+band 9, code 495, 1.186 V, 95.65 kHz/LSB). The first line of each corner is
+the kit netlist as the model bench then saw it. The second has every
+xhigh_po (RF, RB, RS and the core's R1) replaced by a linear resistor of
+its value at the corner, which adds their thermal noise.
+
+The operating points at 800 MHz are now typical band 3, code 389.65, vring
+1.220 V, 92.185 kHz/LSB; slow band 0, code 555.91, 1.279 V, 76.123 kHz/LSB;
+and fast band 8, code 404.70, 1.180 V, 95.733 kHz/LSB (model bench, commit
+b4400d4). The model bench now adds the resistors' thermal noise itself. Its
+densities at these points are in the note on loop noise sources, section 4,
+and at typical they match the linear-resistor line below within 1 %.
 
 | Corner | Netlist | Bias, 10 kHz | Bias, 100 kHz | Bias, 1 MHz | DAC, 10 kHz | DAC, 100 kHz | DAC, 1 MHz |
 |---|---|--------:|--------:|------:|------:|------:|-----:|
@@ -172,14 +179,17 @@ raises the span current by 0.09 %. vbp and vbase move by less than 1 nV.
 ## 5. Limits
 
 - ngspice gives the xhigh_po body no noise, because the kit models it as a
-  resistance that depends on its own voltage. `.noise` therefore leaves out
-  RF, RB, RS and the core's R1, and the model bench sees the kit figures of
-  section 4. The linear-resistor figures include them.
+  resistance that depends on its own voltage. `.noise` on the kit netlist
+  therefore leaves out RF, RB, RS and the core's R1, as in the kit figures of
+  section 4. The model bench now adds their thermal noise with stand-ins of
+  their value at the corner and operating point, as described in the note
+  on resistor noise, so its sources match the linear-resistor lines.
 - With CF left out (the bias_filter fault), the kit netlist gives a jitter of
   7.14 ps on the sources of attempt 2, because the DAC's filters still hold
   back the core's noise. The effect of that fault is RF's own noise, which
-  the linear-resistor netlist puts at 197 ps. The model bench sees it only
-  once xhigh_po bodies carry noise in the noise deck.
+  the linear-resistor netlist puts at 197 ps. With the stand-ins the model
+  bench gives 33.07 ps at typical for that fault (resistor noise note,
+  section 5).
 - Gate tunnelling is not in the models. On 25000 um2 of thin oxide a
   leakage of tens of pA would offset vbase by a few hundred uV through RB.
 - The filtered lines recover from a disturbance with their own time

@@ -24,7 +24,7 @@ text of the named cells from `cell_library`.
 | Function | Cells | Returns | Runs |
 |---|---|---|---|
 | `measure_dac_transfer(corner, library, folder, vring)` | bias, dac | 1024 DAC currents in A, codes 0 to 1023 | one DC sweep |
-| `measure_current_noise(corner, library, folder, code, vring, gain_hz_per_lsb, carrier_hz)` | bias, dac | `FrequencyNoise` "bias" and "dac", 1 kHz to 100 MHz | one DC sweep over 33 codes and one `.noise` |
+| `measure_current_noise(corner, library, folder, code, vring, gain_hz_per_lsb, carrier_hz, transfer)` | bias, dac | `FrequencyNoise` "bias" and "dac", 1 kHz to 100 MHz | an operating point and a probe of the kit resistors, and one `.noise` |
 | `measure_edge_noise(corner, library, folder, band, vring, nsel)` | refbuf, bbpd, div2, div678, dco_core, outbuf | `EdgeNoise` "reference", "detector" and "divider" | four runs |
 
 ## 2. DAC transfer and current noise
@@ -42,9 +42,15 @@ current at the code. ngspice reports each device's contribution, and these
 are summed into "bias" (the bias cell's transistors and resistors) and
 "dac" (the DAC's own transistors). The run fails if any device falls outside
 the two cells, if either group is empty, or if the groups do not add up to
-the total. dI/dcode is the least-squares slope over 16 codes either side of
-the working code, df/dI is the measured DCO gain over it, and the frequency
-noise is (df/dI)^2 S_I.
+the total. The kit resistors R1, RF, RB and RS are res_xhigh_po, whose body
+`.noise` leaves silent, so the deck carries a stand-in for the thermal noise
+of each at its value at the corner and operating point, as the note on
+resistor noise describes. R3 (res_high_po) is noisy in the kit's models and
+needs none. dI/dcode is the least-squares slope of the DAC transfer over 16
+codes either side of the working code, df/dI is the measured DCO gain over
+it, and the frequency noise is (df/dI)^2 S_I. The transfer is the one that
+`measure_dac_transfer` gives at the same vring, so the code range is swept
+once.
 
 ## 3. Edge noise at the detector
 
@@ -106,64 +112,68 @@ shares of div_p and div_n, and the three add in quadrature.
 
 ## 4. Results
 
-The figures come from the three functions on the schematic netlists, called
-at each corner with that corner's SIGNOFF settings and the operating point
-that the loop bench found for 800 MHz at that corner, with nsel = 2
-(N = 16). The table gives the operating points. The ring ran at 802.2, 802.4
-and 802.3 MHz in the divider runs.
+The figures come from the model bench runs of commit b4400d4 at each
+corner (schematic netlists, `signoff sim signoff/mikstrobeclock.toml model
+--corner CORNER`), which call the three functions at the operating point
+that the bench finds for 800 MHz, with nsel = 2 (N = 16). The sources and
+the DAC transfer were read from those runs' folders. The table gives the
+operating points.
 
 | Corner | Band | Code | Gain (kHz/LSB) | vring (V) |
 |---|---:|---:|---:|---:|
-| typical | 4 | 564 | 91.70 | 1.231 |
-| slow | 1 | 665 | 78.51 | 1.282 |
-| fast | 9 | 495 | 95.65 | 1.186 |
+| typical | 3 | 389.65 | 92.185 | 1.220 |
+| slow | 0 | 555.91 | 76.123 | 1.279 |
+| fast | 8 | 404.70 | 95.733 | 1.180 |
 
 The DAC transfer at that vring is given below. The DNL is against the mean
 step from code 0 to code 1023.
 
 | Corner | Code 0 (uA) | Code 1023 (uA) | Mean step (uA) | DNL (LSB) |
 |---|---:|---:|---:|---|
-| typical | 1203.5 | 1460.7 | 0.2514 | -0.0023 / +0.0003 |
-| slow | 1141.0 | 1389.9 | 0.2433 | -0.0129 / +0.0027 |
-| fast | 1365.4 | 1650.4 | 0.2786 | -0.0015 / +0.0002 |
+| typical | 1205.5 | 1462.7 | 0.2514 | -0.0048 / +0.0040 |
+| slow | 1141.7 | 1390.8 | 0.2435 | -0.0148 / +0.0052 |
+| fast | 1366.5 | 1651.5 | 0.2786 | -0.0015 / +0.0002 |
 
-The next table gives the DCO frequency noise of each source at 800 MHz. The
-bias source falls above its output filter's corner, and the DAC's own
-devices take over above 724 kHz at typical (586 kHz at slow, 922 kHz at
-fast).
+The next table gives the DCO frequency noise of each source at 800 MHz,
+with the bias and DAC gate-line filters and the resistor stand-ins. RF's
+own noise gives 84 to 90 % of the bias source at 10 kHz, and RB gives 38 to
+39 % of the DAC source there.
 
-| Corner | Bias at 10 kHz (Hz^2/Hz) | Bias at 1 MHz (Hz^2/Hz) | DAC at 10 kHz (Hz^2/Hz) | DAC at 1 MHz (Hz^2/Hz) |
-|---|---:|---:|---:|---:|
-| typical | 8.64e5 | 1.91e3 | 8.04e4 | 3.54e3 |
-| slow | 5.72e5 | 898 | 4.47e4 | 2.57e3 |
-| fast | 9.52e5 | 3.20e3 | 1.04e5 | 3.71e3 |
+| Corner | Bias, 10 kHz | Bias, 100 kHz | Bias, 1 MHz | DAC, 10 kHz | DAC, 100 kHz | DAC, 1 MHz |
+|---|---:|---:|---:|---:|---:|---:|
+| typical | 35.4 | 0.303 | 3.31e-3 | 943 | 110 | 43.3 |
+| slow | 20.4 | 0.180 | 2.04e-3 | 531 | 68.8 | 33.1 |
+| fast | 42.5 | 0.346 | 3.67e-3 | 1.12e3 | 120 | 39.7 |
 
-The edge figures are listed below in fs rms per reference edge.
+The densities are in Hz^2/Hz. The edge figures are listed below in fs rms
+per reference edge, as the bench prints them.
 
 | Corner | Reference | Detector | Divider |
 |---|---:|---:|---:|
-| typical | 120.5 | 709 | 467 |
-| slow | 166.8 | 211 | 595 |
-| fast | 98.1 | 445 | 432 |
+| typical | 120.46 | 709.36 | 311.63 |
+| slow | 166.84 | 211.10 | 413.04 |
+| fast | 98.07 | 446.31 | 335.34 |
 
-The divider's terms follow, in fs. The level restorer's slow edge from the
-ring (6.6 V/ns at typical) makes it the largest.
+The divider's terms follow, in fs. They were taken again with
+`edge_noise_terms` at the same operating points and netlists as the bench
+runs. The level restorer is still the largest term at typical and slow,
+but it fell from 384 to 172 fs at typical once the output buffer's mirror
+took L = 0.45 um, which sharpened its edge.
 
 | Corner | Restorer | Buffer inverter | divclk | div2 q | div2_p | n2 | div_p | div_n (weight) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| typical | 384 | 67 | 24 | 53 | 166 | 150 | 93 | 103 (0.56) |
-| slow | 472 | 105 | 35 | 100 | 183 | 245 | 118 | 194 (0.15) |
-| fast | 305 | 45 | 19 | 31 | 256 | 105 | 116 | 64 (0.38) |
+| typical | 172 | 48 | 20 | 53 | 166 | 150 | 93 | 103 (0.56) |
+| slow | 214 | 77 | 30 | 99 | 183 | 245 | 118 | 194 (0.15) |
+| fast | 141 | 33 | 16 | 31 | 256 | 105 | 116 | 64 (0.38) |
 
-The detector's figures are given below. The lead is the time by which the
-div_p crossing precedes the reference edge at balance, and the charge per
+The detector's figures from the same runs are given below. The charge per
 second of shift is given as a current.
 
-| Corner | Lead (ps) | Window (ps) | Noise charge (aC) | Charge per shift (uA) | Latch (fs) | Inverters, reset / set (fs) |
-|---|---:|---:|---:|---:|---:|---:|
-| typical | 44.5 | 117 | 20.3 | 28.8 | 706 | 77 / 115 |
-| slow | 30.2 | 185 | 27.9 | 156 | 178 | 130 / 171 |
-| fast | 52.5 | 77 | 18.8 | 42.5 | 443 | 52 / 77 |
+| Corner | Window (ps) | Noise charge (aC) | Charge per shift (uA) | Latch (fs) | Inverters, reset / set (fs) |
+|---|---:|---:|---:|---:|---:|
+| typical | 117 | 20.3 | 28.8 | 706 | 77 / 115 |
+| slow | 185 | 27.9 | 156 | 178 | 130 / 171 |
+| fast | 77 | 18.8 | 42.4 | 444 | 52 / 77 |
 
 The inverter terms are given before weighting. The noise charge changes by
 less than 1.5 between corners, so the spread of the detector figure comes
@@ -186,8 +196,10 @@ CF is removed. The table compares it with the cell as drawn.
 
 The DAC source did not change. Without the filter the bias source lies
 above the DAC source from 1 MHz up, where the loop no longer suppresses DCO
-noise, so the model's integrated estimate should rise. The model has not
-been run on this copy here.
+noise. These figures leave out RF's own thermal noise, which is the larger
+effect of the fault. With the resistor stand-ins the model bench on a copy
+with CF left out gives 33.07 ps of random jitter at typical against 4.17 ps
+clean (note on resistor noise, section 5).
 
 ## 6. Run time
 
@@ -195,8 +207,10 @@ At typical the DAC transfer and current noise ran in one process (30.8 s)
 and the edge noise in a second (33.3 s), 35 s of wall time in all, with the
 eight cores shared with other work (load about 9). Run one at a time, the DAC
 part took 31 s, 32 s and 61 s and the edge part 35 s, 37 s and 47 s at
-typical, slow and fast. All limits are counts: 1024 DC points, 33 slope
-points, 11 coarse detector runs and four bisections of 12 runs each.
+typical, slow and fast. All limits are counts: 1024 DC points, 11 coarse
+detector runs and four bisections of 12 runs each. The current noise once
+swept 33 codes of its own for the slope and now reads them from the
+transfer. Its operating point and resistor probe add about a second.
 
 ## 7. Limits
 

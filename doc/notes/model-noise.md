@@ -49,7 +49,7 @@ The table gives how each figure is taken.
 |---|---|---|
 | `rj_ps` | N = 16, 65,536 cycles after 2,048 settling cycles | Welch density of the divider's timing at each reference edge (Hann, 16,384-cycle segments, 3.05 kHz resolution), integrated from 10 kHz to 25 MHz by `integrated_jitter` |
 | `rj_contributions_ps`, per-source density | the same run | Linear split: each DCO source through \|1 - H\|^2 and each edge source through \|H\|^2, with H the linearised sampled loop at the run's detector sigma |
-| remainder | the same run | The run's density less the sum of the split, which is the detector's and the sigma-delta's quantisation |
+| remainder, `rj_part_ps_remainder` | the same run | The run's density less the sum of the split, which is the detector's and the sigma-delta's quantisation. Integrated, it is printed signed, as sqrt(rj^2 - sum of the parts squared), so that the parts and it add in quadrature to `rj_ps` (`quadrature_remainder`) |
 | `bw_mhz`, `peaking_db` | N = 12, 14, 16, each a pilot of 8,192 cycles and ten runs of 65,536 cycles, all after 2,048 settling cycles | 15 reference phase tones from 50 kHz to 4 MHz on FFT bins, in five groups of three (see below). \|H\| is the ratio of Hann-windowed FFTs at each tone, the bandwidth is interpolated in log frequency at the first fall below -3 dB, and the peaking is the highest gain |
 | `lock_time_us` | N = 12, 14, 16, seeds 0 to 19, reference a quarter period (5 ns) late and early | Cycles from reset release to the lock flag, worst of 120 runs. A flag that does not rise within 2,000 cycles, or a slip in the 256 cycles after it, is a failure and makes the figure infinite |
 
@@ -129,7 +129,62 @@ the loop locks 236 or 237 cycles after release from either side. With the
 assumed noise a lock window sometimes misses the quarter-window balance, and
 each miss adds 64 cycles. The median was 301 cycles (6.0 us).
 
-## 4. Ring noise that the tracking gear cannot follow
+## 4. Results with the measured sources
+
+The model bench measures the sources at each corner on the schematic cells
+and runs the model on them. Every figure below is an estimate from
+simulated sensitivities and device noise, and includes the kit resistors'
+thermal noise (note on resistor noise). The runs were made on commit b4400d4
+with
+
+    signoff sim signoff/mikstrobeclock.toml model --corner CORNER -j 1 --out build/sim-final-CORNER
+
+for CORNER typical, slow and fast, one after another. The operating points
+at 800 MHz (N = 16) are given first.
+
+| Corner | Band | Code | Gain (kHz/LSB) | vring (V) |
+|---|---:|---:|---:|---:|
+| typical | 3 | 389.65 | 92.185 | 1.220 |
+| slow | 0 | 555.91 | 76.123 | 1.279 |
+| fast | 8 | 404.70 | 95.733 | 1.180 |
+
+The random jitter at 800 MHz from 10 kHz to 25 MHz is split below as the
+bench prints it. The remainder is the part that no linear part explains,
+the bang-bang quantisation and the rest, signed so that the parts and it add
+in quadrature to `rj_ps`.
+
+| Figure (ps rms) | Typical | Slow | Fast |
+|---|---:|---:|---:|
+| `rj_ps` | 4.196 | 4.584 | 3.615 |
+| ring_white | 1.223 | 1.492 | 0.922 |
+| ring_flicker | 2.680 | 3.207 | 2.203 |
+| bias | 0.065 | 0.055 | 0.060 |
+| dac | 2.130 | 1.905 | 1.903 |
+| reference | 0.031 | 0.041 | 0.027 |
+| detector | 0.180 | 0.051 | 0.124 |
+| divider | 0.079 | 0.100 | 0.093 |
+| remainder | 2.085 | 2.203 | 1.928 |
+| All linear parts in quadrature | 3.641 | 4.020 | 3.058 |
+| Detector sigma | 4.342 | 4.723 | 3.688 |
+
+The ring's flicker is the largest part at every corner, followed by the DAC
+and the quantisation remainder, which are about equal. The jitter transfer
+after gain calibration is given below for N = 12, 14 and 16.
+
+| Corner | Bandwidth (MHz) | Peaking (dB) | Detector sigma (ps) |
+|---|---|---|---|
+| typical | 0.944, 1.047, 1.004 | 0.579, 0.501, 0.705 | 4.68, 4.64, 4.63 |
+| slow | 0.839, 0.840, 0.906 | 0.528, 0.624, 0.627 | 5.15, 5.15, 5.06 |
+| fast | 1.194, 1.222, 1.323 | 0.583, 0.592, 0.563 | 3.88, 3.88, 3.90 |
+
+The lock time was 12.42 us at every corner. A small change of the inputs
+moves these figures by more than their printed digits. Between the run of
+commit ad2143d and this one at typical, vring moved by 18 uV and the code
+at N = 12 by 0.7 LSB, and `rj_ps` went from 4.167 to 4.196 ps and the
+bandwidths at N = 12 and 16 from 1.020 and 0.987 MHz to 0.944 and
+1.004 MHz.
+
+## 5. Ring noise that the tracking gear cannot follow
 
 With the ring at 1 ps of period jitter and the 1 MHz flicker corner
 (`tests/cases/assumed_noise.py` without options, 20.2 s of CPU), the
@@ -160,7 +215,7 @@ jitter with no flicker or a 100 kHz corner but not at 1 ps, and with a 1 MHz
 corner at 0.2 ps but not at 0.3 ps. The measured ring sources will decide
 which applies.
 
-## 5. Checks
+## 6. Checks
 
 The tests in `tests/test_model_noisy.py` and `tests/test_model_figures.py`
 hold the model to the known answers below. Slips planted in a scratch copy
@@ -182,10 +237,15 @@ of loop delay, and swapped start sides) each made at least one test fail.
 At 8 ps of forced jitter the bandwidth falls below 0.5 MHz in the run and in
 the linearised loop alike, as the plan expects for sigma above 7.6 ps.
 
-## 6. Run time
+## 7. Run time
 
 A loop cycle costs 0.04 ms of CPU. It cost 0.40 ms before `Plant` kept the
 DCO table lookups of the settings it had already met, which took four fifths
 of each step. The entry point took 73.3 s of CPU with the assumed noise at
 0.2 ps: 4 s for random jitter, 21 to 25 s for the jitter transfer of each
 rate and 10 s for the 120 lock runs.
+
+In the model bench at typical (commit 7d1bc59, load about 8) the model runs
+took 3 s for random jitter, 12 to 14 s for the jitter transfer of each rate
+and 8.5 s for the 120 lock runs, about 50 s of the bench's 8 to 10 CPU
+minutes. The note on the model bench's CPU gives the rest.

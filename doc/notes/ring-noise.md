@@ -87,7 +87,7 @@ table gives the checks and what they found.
 | Kicks 6 + 1.2/32 cycles apart | typical, slow, fast | L(1 MHz) 0.34 dB lower, 0.10 dB higher and 0.20 dB lower, ring_white within 2 %, ring_flicker at 1 MHz 9 % lower, 2 % higher and 6 % lower, h_p0 rms and mean within 2 % |
 | Kicks into p4 in place of p0 | typical | h_p4 half a cycle on matches h_p0 within 0.06 rad/pC rms (0.21 at most), rms 2.07 and mean 1.23 rad/pC for both |
 | Noise of p4 and p2 against p0 shifted by 16 and 8 bias points | typical | Equal within 0.1 % (white and flicker) |
-| h_vring / 2 pi against the DCO gain over the DAC's LSB current | typical, slow, fast | 370, 320 and 351 kHz/uA against 385, 342 and 365 kHz/uA |
+| h_vring / 2 pi against the DCO gain over the DAC's LSB current | typical, slow, fast | 370, 320 and 351 kHz/uA against 385, 342 and 365 kHz/uA at the earlier settings (band 4, 1 and 9), and 377, 316 and 355 kHz/uA against 367, 313 and 344 kHz/uA at the present ones |
 | Mean of h_p0 / 2 pi | typical | 197 kHz/uA, 0.53 of vring's, because a current into p0 reaches vring only while p0 is high |
 | Single kick of +-10 fC at one phase, runs of 25 ns | typical, fast | The settled shift, taken from the edges just before the kick, agrees within 1 % at 12 and 15 ps steps |
 
@@ -102,30 +102,35 @@ doubling figures in the table.
 
 ## 4. Results
 
-The table gives the figures at the 800 MHz setting of each corner (schematic
-netlists, 10 fC kicks).
+The table gives the figures at the 800 MHz setting of each corner that the
+model bench found on commit b4400d4 (schematic netlists, 10 fC kicks). They
+come from `python -m mikstrobeclock.ringnoise BAND CODE` run with the
+header and netlist of that bench run at each corner, and took 170 to 177 s
+of CPU each. The ring deck places no kit resistor, so the resistor
+stand-ins leave it unchanged. The model bench's own ring sources at these
+settings give the same L(1 MHz) to 0.01 dB.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Band, code | 4, 564 | 1, 665 | 9, 495 |
-| Carrier (MHz) | 801.90 | 801.70 | 801.47 |
-| h_p0 rms, mean, peak (rad/pC) | 2.07, 1.24, 4.23 | 1.98, 1.06, 3.95 | 1.89, 1.18, 3.66 |
-| h_vring (rad/pC) | 2.32 | 2.01 | 2.20 |
-| Tail ratio a cycle | 0.50 | 0.62 | 0.40 |
-| ring_white S_f (Hz^2/Hz) | 16.0 | 22.7 | 10.5 |
-| ring_flicker S_f at 1 MHz (Hz^2/Hz) | 44.9 | 57.5 | 40.9 |
-| Flicker corner (MHz) | 3.4 | 3.0 | 5.1 |
-| L(1 MHz), white (dBc/Hz) | -111.0 | -109.5 | -112.8 |
-| L(1 MHz), flicker (dBc/Hz) | -106.5 | -105.4 | -106.9 |
-| L(1 MHz), total (dBc/Hz) | -105.2 | -104.0 | -105.9 |
-| Period jitter, white part (fs rms) | 125 | 148 | 101 |
-| Period jitter from 10 kHz (fs rms) | 221 | 255 | 202 |
+| Band, code | 3, 390 | 0, 556 | 8, 405 |
+| Carrier (MHz) | 801.62 | 801.77 | 801.48 |
+| h_p0 rms, mean, peak (rad/pC) | 2.10, 1.25, 4.29 | 1.97, 1.04, 3.97 | 1.91, 1.19, 3.80 |
+| h_vring (rad/pC) | 2.37 | 1.99 | 2.23 |
+| Tail ratio a cycle | 0.50 | 0.61 | 0.40 |
+| ring_white S_f (Hz^2/Hz) | 16.8 | 23.3 | 10.9 |
+| ring_flicker S_f at 1 MHz (Hz^2/Hz) | 49.1 | 61.4 | 42.6 |
+| Flicker corner (MHz) | 3.6 | 3.2 | 5.1 |
+| L(1 MHz), white (dBc/Hz) | -110.8 | -109.3 | -112.6 |
+| L(1 MHz), flicker (dBc/Hz) | -106.1 | -105.1 | -106.7 |
+| L(1 MHz), total (dBc/Hz) | -104.8 | -103.7 | -105.7 |
+| Period jitter, white part (fs rms) | 128 | 150 | 103 |
+| Period jitter from 10 kHz (fs rms) | 230 | 261 | 206 |
 
 The flicker density falls as f^-0.84 at every corner. The main NMOS of the
-node gives 79 to 83 % of it and the cross-coupled NMOS 15 to 19 %, because
+node gives 80 to 84 % of it and the cross-coupled NMOS 15 to 18 %, because
 the PMOS devices sit on vring and their g is small where they are noisy. The white
 part is spread over all four devices, the cross-coupled NMOS giving the
-largest share (44 % at typical). The white period jitter is
+largest share (45 % at typical). The white period jitter is
 sqrt(S_f,white / (2 f0^3)). The other figure integrates Galton and Weltin-Wu,
 Section V, eq. 36 with N = 1 over the continuous phase from 10 kHz to
 100 f0, flicker included.
@@ -133,21 +138,23 @@ Section V, eq. 36 with N = 1 over the continuous phase from 10 kHz to
 Two hand estimates compare with the result. The stationary form of
 Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
 Oscillators", eight nodes times h_p0 rms squared times the cycle's mean
-white current over 2 (2 pi f)^2, gives -105.6, -105.4 and -106.7 dBc/Hz at 1 MHz. It is 4 to 6
-dB above the white figure because it ignores that the devices are noisy
+white current over 2 (2 pi f)^2, gives -105.5, -105.4 and -106.6 dBc/Hz at
+1 MHz at the present settings. It is 4 to 6 dB above the white figure because it ignores that the devices are noisy
 where h is small and that the PMOS charge leaves vring. The ring formula of
 Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators",
 (8 / 3 eta) (kT / P) (V_DD / V_char) (f0 / f)^2 with eta = 1,
 V_DD / V_char = 2 and P = vring times the ring current (1.65, 1.68 and
 1.76 mW, from the loop bench's vring and the DAC note's current at the
-code), gives -110.7, -109.5 and -112.0 dBc/Hz, within 0.8 dB of the white
-figure.
+code), gave -110.7, -109.5 and -112.0 dBc/Hz at the earlier settings,
+within 0.8 dB of the white figure of that time.
 
 ## 5. Run time
 
-The two kick runs take 95 to 140 s of CPU each and the noise run a few
-seconds, with two ngspice processes at most. The table gives the wall times
-of the runs above on this machine, which other jobs were loading to 5 to 9
+The two kick runs take 85 to 140 s of CPU each and the noise run a few
+seconds, with two ngspice processes at most. The runs of the results table
+took 94, 86 and 100 s of wall time at typical, slow and fast, with the
+machine loaded to 8 to 13. The table gives the wall times of the earlier
+runs at the settings of that time, which other jobs were loading to 5 to 9
 of its 8 cores.
 
 | Corner | 10 fC | 20 fC |
