@@ -31,6 +31,11 @@ ring nodes. The eight nodes see the same wiring, so node p0 stands for each
 and the sum is eight times its share. Phase follows Galton and Weltin-Wu,
 Section II (an earlier edge is a positive phase), and densities are
 one-sided as in their Section II-F.
+
+The noise deck holds dco_core alone, which places no kit resistor. A kit
+resistor in it would get a linear stand-in for its thermal noise at the
+corner and operating point (resistornoise), because .noise leaves the body
+of res_xhigh_po silent.
 """
 
 import argparse

@@ -9,8 +9,9 @@ frequency noise through the measured df/dI. The receiver, the detector and
 the divider path add white timing jitter to each reference edge at the
 detector, taken as noise over slew rate. Every figure here is an estimate
 from simulated device noise (`.noise` at bias points that short transients
-give). ngspice devices are silent in a transient, so none of these figures
-comes from a transient with noise.
+give), with the kit resistors' thermal noise from linear stand-ins of their
+value at the corner and operating point. ngspice devices are silent in a
+transient, so none of these figures comes from a transient with noise.
 
 The densities are one-sided, as Galton and Weltin-Wu define them in
 "Understanding Phase Error and Jitter" (Section II, eq. 17), so the DCO phase
@@ -224,4 +225,7 @@ transfer. Its operating point and resistor probe add about a second.
 - The current noise is the noise into vring held by a source, and the
   ring's response to that current enters through df/dI from the measured
   gain.
+- A kit resistor's stand-in takes its small-signal resistance at the
+  operating point, so a body with a voltage coefficient is taken as linear
+  about that point.
 - The figures are from the schematic, and layout will slow the edges.
