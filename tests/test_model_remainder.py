@@ -49,5 +49,5 @@ def test_random_jitter_prints_a_remainder_that_closes_the_split():
                            cycles=1 << 14, settle=2048)
     parts = sum(value ** 2 for value in result["contributions"].values())
     remainder = result["remainder_rj"]
-    assert math.copysign(remainder ** 2, remainder) + parts == pytest.approx(result["rj"] ** 2, rel=1e-9)
+    assert math.copysign(remainder ** 2, remainder) + parts == pytest.approx(result["rj"] ** 2, rel=1e-9, abs=0)
     assert remainder > 0.2 * result["rj"]

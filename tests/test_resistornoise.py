@@ -22,6 +22,11 @@ XR2 m b vss sky130_fd_pr__res_high_po W=1 L=100 mult=1 m=1
 .ends
 """
 
+SINGLE = """.subckt pair a b vss
+XR1 a b vss sky130_fd_pr__res_xhigh_po W=0.35 L=2700 mult=1 m=1
+.ends
+"""
+
 CELLS = """.subckt inner p q vss
 XRA p mid vss sky130_fd_pr__res_xhigh_po W=0.35 L=50 mult=1 m=1
 XRB mid q vss sky130_fd_pr__res_xhigh_po W=0.35 L=50 mult=1 m=1
@@ -33,6 +38,8 @@ XM1 node a vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf
 """
 
 
+# pytest.approx keeps an absolute tolerance of 1e-12 unless told otherwise,
+# which would pass these small densities, so relative checks set abs=0.
 def thermal(temp_c, ohms):
     return 4 * BOLTZMANN * (temp_c + 273.15) * ohms
 
@@ -83,11 +90,20 @@ def test_stand_in_gives_the_pair_4ktr_within_one_percent(tmp_path, temp):
 
     # The xhigh_po body is silent, and the high_po is noisy as the kit gives it
     assert kit["density"] < 0.1 * thermal(temp, kit["resistance"])
-    assert held["resistance"] == pytest.approx(kit["resistance"], rel=1e-6)
-    assert held["density"] == pytest.approx(thermal(temp, held["resistance"]), rel=0.01)
+    assert held["resistance"] == pytest.approx(kit["resistance"], rel=1e-6, abs=0)
+    assert held["density"] == pytest.approx(thermal(temp, held["resistance"]), rel=0.01, abs=0)
     assert [value.path for value in values] == ["xpair.xr1", "xpair.xr2"]
     assert values[0].stand_in_ohms is not None and values[1].stand_in_ohms is None
-    assert values[0].resistance + values[1].resistance == pytest.approx(kit["resistance"], rel=1e-3)
+    assert values[0].resistance + values[1].resistance == pytest.approx(kit["resistance"], rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("temp", [-40, 27])
+def test_one_filter_resistor_gives_4ktr_within_one_percent(tmp_path, temp):
+    corner = kit_corner(tmp_path, temp)
+    library, values = resistornoise.resistor_noise(corner, tmp_path / "standins", SINGLE, pair_deck(corner, SINGLE))
+    held = pair_figures(run_ngspice(tmp_path / "held", "held", pair_deck(corner, library)))
+    assert len(values) == 1 and values[0].resistance == pytest.approx(held["resistance"], rel=1e-3, abs=0)
+    assert held["density"] == pytest.approx(thermal(temp, held["resistance"]), rel=0.01, abs=0)
 
 
 def test_a_deck_without_kit_resistors_is_left_alone(tmp_path):
@@ -102,19 +118,21 @@ def test_a_deck_without_kit_resistors_is_left_alone(tmp_path):
 # ------------------------------------------------------------------------------
 def test_stand_in_value_supplies_what_the_kit_leaves_out():
     resistance, share, ohms = resistornoise.stand_in_value(1e-6, 0.0, 0.0, 27)
-    assert (resistance, share, ohms) == (pytest.approx(1e6, rel=1e-12), 0.0, pytest.approx(1e6, rel=1e-12))
+    assert resistance == pytest.approx(1e6, rel=1e-12, abs=0)
+    assert share == 0.0
+    assert ohms == pytest.approx(1e6, rel=1e-12, abs=0)
 
     # The kit gives a quarter of 4kT/R, so the stand-in gives the other three
     quarter = 0.25 * thermal(27, 1e-6)
     resistance, share, ohms = resistornoise.stand_in_value(1e-6, 0.0, quarter, 27)
-    assert share == pytest.approx(0.25, rel=1e-9)
-    assert ohms == pytest.approx(1e6 / 0.75, rel=1e-9)
-    assert thermal(27, 1 / ohms) + quarter == pytest.approx(thermal(27, 1e-6), rel=1e-9)
+    assert share == pytest.approx(0.25, rel=1e-9, abs=0)
+    assert ohms == pytest.approx(1e6 / 0.75, rel=1e-9, abs=0)
+    assert thermal(27, 1 / ohms) + quarter == pytest.approx(thermal(27, 1e-6), rel=1e-9, abs=0)
 
     # Temperature in kelvin from degrees: the same kit noise is a smaller share when hot
     _, hot_share, hot_ohms = resistornoise.stand_in_value(1e-6, 0.0, quarter, 125)
-    assert hot_share == pytest.approx(0.25 * 300.15 / 398.15, rel=1e-9)
-    assert thermal(125, 1 / hot_ohms) + quarter == pytest.approx(thermal(125, 1e-6), rel=1e-9)
+    assert hot_share == pytest.approx(0.25 * 300.15 / 398.15, rel=1e-9, abs=0)
+    assert thermal(125, 1 / hot_ohms) + quarter == pytest.approx(thermal(125, 1e-6), rel=1e-9, abs=0)
 
 
 def test_a_kit_resistor_with_its_thermal_noise_gets_no_stand_in():
@@ -148,16 +166,16 @@ def two_resistors():
 def test_probe_values_read_every_resistor():
     values = resistornoise.probe_values((CASES / "resistor_probe.log").read_text(), two_resistors())
     assert [value.path for value in values] == ["xo.xin.xra", "xo.xin.xrb"]
-    assert values[0].resistance == pytest.approx(1e6, rel=1e-9)
-    assert values[0].stand_in_ohms == pytest.approx(1e6, rel=1e-9)
-    assert values[1].resistance == pytest.approx(5e4, rel=1e-9)
+    assert values[0].resistance == pytest.approx(1e6, rel=1e-9, abs=0)
+    assert values[0].stand_in_ohms == pytest.approx(1e6, rel=1e-9, abs=0)
+    assert values[1].resistance == pytest.approx(5e4, rel=1e-9, abs=0)
     assert values[1].stand_in_ohms is None
 
 
 def test_probe_values_take_kt_at_the_temperature_ngspice_ran():
     log = (CASES / "resistor_probe.log").read_text()
     hot = resistornoise.probe_values(log.replace("TEMP = 27.000000", "TEMP = 125.000000"), two_resistors())
-    assert hot[1].kit_share == pytest.approx(0.9998 * 300.15 / 398.15, rel=1e-3)
+    assert hot[1].kit_share == pytest.approx(0.9998 * 300.15 / 398.15, rel=1e-3, abs=0)
     assert hot[1].stand_in_ohms is not None
 
 
