@@ -62,16 +62,23 @@ under `model/current`.
 
 ## 3. Checks
 
-`tests/test_resistornoise.py` runs ngspice on a cell of a res_xhigh_po
-(0.35 x 100 um) and a res_high_po (1 x 100 um) in series, fed by a current
-source, with the tt models from the kit. Without stand-ins the output noise
-is under 10 % of 4kTR, with R from the operating point. With the stand-in
-that `resistor_noise` places, it is 4kTR within 1 % at 27 C and at 125 C
-(0.01 % was seen), and only the res_xhigh_po gets a stand-in. Further tests
+`tests/test_resistornoise.py` runs ngspice with the tt models from the kit
+on a cell fed by a current source. In one case the cell holds a
+res_xhigh_po (0.35 x 100 um) and a res_high_po (1 x 100 um) in series, and
+in the other RF's device (0.35 x 2700 um) alone. Without stand-ins the
+output noise of the pair is under 10 % of 4kTR, with R from the operating
+point. With the stand-ins that `resistor_noise` places, it is 4kTR within
+1 % at -40, 27 and 125 C (0.01 % was seen), and only the res_xhigh_po gets
+a stand-in. Further tests
 hold the conversion to known answers (a kit share of a quarter leaves a
 stand-in of 4R/3, and the kelvin scale at 125 C), refuse a missing, garbled
 or non-finite value in either run's log, and check the walk through the
-cell hierarchy and the placement of the stand-in lines.
+cell hierarchy and the placement of the stand-in lines. Slips planted in a
+scratch copy each made tests fail: a stand-in of twice its value, kT taken
+at 27 C whatever the corner, and a gain of 2 in the controlled source. The
+first form of the ngspice checks passed with the doubled stand-in, because
+pytest.approx adds an absolute tolerance of 1e-12 that swallows densities
+near 1e-13 V^2/Hz, so every relative check now sets abs=0.
 
 The note on the DCO current noise (section 4) measured the same sources once
 by hand with every xhigh_po replaced by a linear resistor. The stand-ins give
