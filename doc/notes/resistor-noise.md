@@ -126,7 +126,22 @@ clean bench on the same commit. Both are schematic runs.
 The random-jitter run held lock. The detector sigma grew ninefold, so the
 bang-bang loop's bandwidth fell to an eighth and the ring's flicker, which
 the loop no longer tracks, grew as well. The fault is caught by
-rj_integrated, and also fails jtf_bandwidth and lock_time. The base_bypass
+rj_integrated, and also fails jtf_bandwidth and lock_time.
+
+The same check at slow and fast, on a patched copy of commit 3d21416 (the
+code of b4400d4), is given below. The clean figures are those of the
+model-noise note, section 4.
+
+| Figure | Slow, clean | Slow, CF left out | Fast, clean | Fast, CF left out |
+|---|---:|---:|---:|---:|
+| Bias source, L(1 MHz) (dBc/Hz) | -149.9 | -114.8 | -147.4 | -111.9 |
+| rj_ps (ps, limit 12) | 4.584 | 16.88 | 3.615 | 38.64 |
+| rj_part_ps_bias (ps) | 0.055 | 10.83 | 0.060 | 34.94 |
+| jtf_bw_mhz (MHz, 0.5 to 2) | 0.839 to 0.906 | 0.320 to 0.324 | 1.194 to 1.323 | 0.101 to 0.104 |
+| lock_time_us (us, limit 15) | 12.42 | 16.26 | 12.42 | none, 4 of 120 runs failed |
+
+The fault therefore fails rj_integrated at all three corners where signoff
+reruns it. The base_bypass
 fault, which was aimed at the same row while this one escaped, was removed,
 so the model's row has one fault.
 
