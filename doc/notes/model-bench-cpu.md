@@ -86,8 +86,8 @@ Counted, the changes remove 168 ns of DCO-level transient (about 55 s at
 0.33 s/ns) and 33 DC points of the DAC (about 1.4 s), and the stand-ins add
 about 2 s, so about a tenth of the bench. The spread of the load hides most
 of that in the table. The aim of 8 minutes a corner was met in four of
-the seven runs (6.2 to 7.9 minutes) but not at typical and fast on
-b4400d4, which ran at the highest load (9.5 and 9.9 minutes). The rest of the bench is counts that the task keeps: the
+the seven runs after the change (6.2 to 7.9 minutes) but not in the other
+three (8.1 to 9.9 minutes), two of which ran at the highest load. The rest of the bench is counts that the task keeps: the
 scan and gain sweeps (24 settings), the two kick runs of the ring noise, the
 1024-code DAC sweep and the model runs. A second pass of the timing script
 of section 2 at a lighter load gave 174 s for the operating points and

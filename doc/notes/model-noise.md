@@ -139,7 +139,10 @@ with
 
     signoff sim signoff/mikstrobeclock.toml model --corner CORNER -j 1 --out build/sim-final-CORNER
 
-for CORNER typical, slow and fast, one after another. The operating points
+for CORNER typical, slow and fast, one after another. The fast run already
+had the change of commit 8167c4a, which reads the temperature for kT from
+ngspice's log in place of SIGNOFF_TEMP. Both give -40 C there, so the
+figures are the same. The operating points
 at 800 MHz (N = 16) are given first.
 
 | Corner | Band | Code | Gain (kHz/LSB) | vring (V) |
