@@ -7,8 +7,8 @@ evaluates it as a behavioural element and `.noise` gives it no thermal noise.
 Only its two contact heads (about 110 ohm each at W = 0.35 um) are plain
 resistors and noisy. In the models that signoff loads, res_high_po is a
 plain resistor and carries its own 4kT/R. Every figure of the noise estimate
-is an estimate from simulated sensitivities and device noise, and since this
-change it includes the thermal noise of every kit resistor.
+is an estimate from simulated sensitivities and device noise, and it
+includes the thermal noise of every kit resistor.
 
 `mikstrobeclock/resistornoise.py` adds the missing noise to a noise deck.
 The kit device stays in the deck, so the operating point, the transfer and
@@ -41,7 +41,7 @@ copy transistors and the receiver, so these two decks are left unchanged and
 cost no further run. The transient decks keep the kit devices as they are.
 The bench prints on its log the resistors of each deck with their values.
 
-## 2. Values at typical
+## 2. Values at the three corners
 
 The table gives the kit resistors of the bias and DAC deck at the 800 MHz
 operating point of each corner. Every res_xhigh_po got a stand-in, and the
@@ -68,9 +68,8 @@ res_xhigh_po (0.35 x 100 um) and a res_high_po (1 x 100 um) in series, and
 in the other RF's device (0.35 x 2700 um) alone. Without stand-ins the
 output noise of the pair is under 10 % of 4kTR, with R from the operating
 point. With the stand-ins that `resistor_noise` places, it is 4kTR within
-1 % at -40, 27 and 125 C (0.01 % was seen), and only the res_xhigh_po gets
-a stand-in. Further tests
-hold the conversion to known answers (a kit share of a quarter leaves a
+1 % at -40, 27 and 125 C, and only the res_xhigh_po gets a stand-in.
+Further tests hold the conversion to known answers (a kit share of a quarter leaves a
 stand-in of 4R/3, and the kelvin scale at 125 C), refuse a missing, garbled
 or non-finite value in either run's log, and check the walk through the
 cell hierarchy and the placement of the stand-in lines. Slips planted in a
