@@ -74,20 +74,24 @@ shorter gain sweeps but not the shorter scan group.
 | typical | b4400d4 | 10 to 11 | 568.3 | 9.5 |
 | slow | b4400d4 | 9 to 10 | 474.6 | 7.9 |
 | fast | b4400d4 | 11 to 13 | 592.5 | 9.9 |
+| typical, again | 2b53f39 | 3.7 to 5.4 | 401.6 | 6.7 |
 | typical, CF left out | ad2143d | about 9 | 396.2 | 6.6 |
 | slow, CF left out | 3d21416 | not read | 372.4 | 6.2 |
 | fast, CF left out | 3d21416 | not read | 419.2 | 7.0 |
 
-The last three rows are the bias-filter fault's checks on a patched copy
+Commit 2b53f39 has the code of 8167c4a, and its typical run printed the
+same figures as that of b4400d4. The last three rows are the bias-filter
+fault's checks on a patched copy
 (note on resistor noise, section 5). They run the same simulations and
 model runs as the clean bench, and commit 3d21416 has the code of b4400d4.
 
 Counted, the changes remove 168 ns of DCO-level transient (about 55 s at
 0.33 s/ns) and 33 DC points of the DAC (about 1.4 s), and the stand-ins add
 about 2 s, so about a tenth of the bench. The spread of the load hides most
-of that in the table. The aim of 8 minutes a corner was met in four of
-the seven runs after the change (6.2 to 7.9 minutes) but not in the other
-three (8.1 to 9.9 minutes), two of which ran at the highest load. The rest of the bench is counts that the task keeps: the
+of that in the table. The aim of 8 minutes a corner was met in five of
+the eight runs after the change (6.2 to 7.9 minutes), among them the one at
+the lightest load (6.7 minutes at typical), but not in the other three
+(8.1 to 9.9 minutes), two of which ran at the highest load. The rest of the bench is counts that the task keeps: the
 scan and gain sweeps (24 settings), the two kick runs of the ring noise, the
 1024-code DAC sweep and the model runs. A second pass of the timing script
 of section 2 at a lighter load gave 174 s for the operating points and
