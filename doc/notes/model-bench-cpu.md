@@ -4,14 +4,13 @@
 
 A fault on the model's row reruns the model bench at all three corners, so
 the bench runs six times in CI, three corners for the rows and three for the
-fault. The aim is at most 8
-CPU minutes a corner, with every count, tolerance, cycle count and seed
-count as it was. CPU is measured with `/usr/bin/time -v` around
+fault. The aim is at most 8 CPU minutes a corner, with every count,
+tolerance, cycle count and seed count as it was. CPU is measured with `/usr/bin/time -v` around
 
     signoff sim signoff/mikstrobeclock.toml model --corner typical -j 1 --out build/sim-model
 
 which counts the bench's child processes. The machine was shared with other
-jobs at a load of 7 to 11 on its 8 cores throughout, and the same work was
+jobs at a load of 4 to 13 on its 8 cores throughout, and the same work was
 seen to take from 0.75 to 1.0 of its loaded CPU time from one run to the
 next, so a figure below carries about 15 % of spread.
 
@@ -79,11 +78,11 @@ shorter gain sweeps but not the shorter scan group.
 | slow, CF left out | 3d21416 | not read | 372.4 | 6.2 |
 | fast, CF left out | 3d21416 | not read | 419.2 | 7.0 |
 
-Commit 2b53f39 has the code of 8167c4a, and its typical run printed the
-same figures as that of b4400d4. The last three rows are the bias-filter
-fault's checks on a patched copy
-(note on resistor noise, section 5). They run the same simulations and
-model runs as the clean bench, and commit 3d21416 has the code of b4400d4.
+Commits 2b53f39 and 3d21416 have the code of 8167c4a, and the typical run
+of 2b53f39 printed the same figures as that of b4400d4. The last three rows
+are the bias-filter fault's checks on a patched copy (note on resistor
+noise, section 5), which run the same simulations and model runs as the
+clean bench.
 
 Counted, the changes remove 168 ns of DCO-level transient (about 55 s at
 0.33 s/ns) and 33 DC points of the DAC (about 1.4 s), and the stand-ins add
@@ -91,9 +90,10 @@ about 2 s, so about a tenth of the bench. The spread of the load hides most
 of that in the table. The aim of 8 minutes a corner was met in five of
 the eight runs after the change (6.2 to 7.9 minutes), among them the one at
 the lightest load (6.7 minutes at typical), but not in the other three
-(8.1 to 9.9 minutes), two of which ran at the highest load. The rest of the bench is counts that the task keeps: the
-scan and gain sweeps (24 settings), the two kick runs of the ring noise, the
-1024-code DAC sweep and the model runs. A second pass of the timing script
+(8.1 to 9.9 minutes), two of which ran at the highest load. The rest of
+the bench is counts that stay as they were: the scan and gain sweeps (24
+settings), the two kick runs of the ring noise, the 1024-code DAC sweep and
+the model runs. A second pass of the timing script
 of section 2 at a lighter load gave 174 s for the operating points and
 127 s for the ring noise, where the first gave 234 and 142 s.
 

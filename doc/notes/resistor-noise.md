@@ -127,8 +127,8 @@ bang-bang loop's bandwidth fell to an eighth and the ring's flicker, which
 the loop no longer tracks, grew as well. The fault is caught by
 rj_integrated, and also fails jtf_bandwidth and lock_time.
 
-The same check at slow and fast, on a patched copy of commit 3d21416 (the
-code of b4400d4), is given below. The clean figures are those of the
+The same check at slow and fast, on a patched copy of commit 3d21416, is
+given below. The clean figures are those of the
 model-noise note, section 4.
 
 | Figure | Slow, clean | Slow, CF left out | Fast, clean | Fast, CF left out |
