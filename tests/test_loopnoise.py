@@ -103,8 +103,8 @@ def test_noise_table_groups_bias_and_dac():
     assert frequency == pytest.approx([1e3, 1e4, 1e5, 1e6])
     groups = loopnoise.group_contributions(columns, {"xbias": "bias", "xdac": "dac"})
     shape = 1e4 / frequency + 1
-    assert groups["bias"] == pytest.approx(2.5e-23 * shape, rel=1e-9)
-    assert groups["dac"] == pytest.approx(np.full(4, 1e-22), rel=1e-9)
+    assert groups["bias"] == pytest.approx(2.5e-23 * shape, rel=1e-9, abs=0)
+    assert groups["dac"] == pytest.approx(np.full(4, 1e-22), rel=1e-9, abs=0)
 
 
 def test_device_totals_leave_out_components():
@@ -166,9 +166,9 @@ def test_read_printed_fails_on_missing_or_garbled(log):
 # Noise over slew and charged nodes
 # ------------------------------------------------------------------------------
 def test_noise_over_slew():
-    assert loopnoise.noise_over_slew(1e-3, 10e9) == pytest.approx(100e-15)
-    assert loopnoise.noise_over_slew(1e-3, -10e9) == pytest.approx(100e-15)
-    assert loopnoise.noise_over_slew(2e-3, 10e9) == pytest.approx(200e-15)
+    assert loopnoise.noise_over_slew(1e-3, 10e9) == pytest.approx(100e-15, abs=0)
+    assert loopnoise.noise_over_slew(1e-3, -10e9) == pytest.approx(100e-15, abs=0)
+    assert loopnoise.noise_over_slew(2e-3, 10e9) == pytest.approx(200e-15, abs=0)
     with pytest.raises(ValueError):
         loopnoise.noise_over_slew(1e-3, 0.0)
     with pytest.raises(ValueError):
@@ -189,11 +189,11 @@ def test_charge_jitter_of_white_current_noise():
     frequency = np.logspace(4, 11, 141)
     density = np.full(frequency.size, 4e-24)
     sigma = loopnoise.charge_jitter(frequency, density, 100e-6, 100e-12)
-    assert sigma == pytest.approx(math.sqrt(4e-24 * 100e-12 / 2) / 100e-6, rel=1e-5)
-    assert loopnoise.charge_jitter(frequency, density, -100e-6, 100e-12) == pytest.approx(sigma)
-    assert loopnoise.charge_jitter(frequency, density, 50e-6, 100e-12) == pytest.approx(2 * sigma)
+    assert sigma == pytest.approx(math.sqrt(4e-24 * 100e-12 / 2) / 100e-6, rel=1e-5, abs=0)
+    assert loopnoise.charge_jitter(frequency, density, -100e-6, 100e-12) == pytest.approx(sigma, abs=0)
+    assert loopnoise.charge_jitter(frequency, density, 50e-6, 100e-12) == pytest.approx(2 * sigma, abs=0)
     assert loopnoise.charge_jitter(frequency, density, 100e-6, 200e-12) == pytest.approx(math.sqrt(2) * sigma,
-                                                                                         rel=1e-5)
+                                                                                         rel=1e-5, abs=0)
     with pytest.raises(ValueError):
         loopnoise.charge_jitter(frequency, density, 0.0, 100e-12)
 
@@ -353,7 +353,7 @@ def test_latch_charge_adds_the_window_parts_in_power(tmp_path):
         rows = ["frequency           onoise_spectrum"]
         rows += ["%.12e %.12e" % (f, level) for f in frequency]
         (tmp_path / ("latch%d.txt" % sample)).write_text("\n".join(rows) + "\n")
-    assert loopnoise.latch_charge(tmp_path, 100e-12) == pytest.approx(math.sqrt(1.25e-34), rel=1e-5)
+    assert loopnoise.latch_charge(tmp_path, 100e-12) == pytest.approx(math.sqrt(1.25e-34), rel=1e-5, abs=0)
     (tmp_path / "latch3.txt").unlink()
     with pytest.raises(SimulationError):
         loopnoise.latch_charge(tmp_path, 100e-12)
