@@ -42,6 +42,11 @@ side in five processes and whose ngspice runs go two to four at a time.
   vring mean. The gain sweeps and the faster scan group (bands 0, 6 and 12)
   now stop at 17 ns. At typical the six settings of the first gain sweep gave
   the same frequencies to all ten digits, and vring means within 18 uV.
+- The scan's vring mean starts the gain sweeps, written to 0.1 mV. With the
+  shorter scan it moved at typical from 1.2249 to 1.2250 V, and that moved
+  band 10 at code 768 by 122 ppm and the code at N = 12 by 0.7 LSB. A
+  sweep's frequency therefore still depends on its start state at that
+  level, which bears on the DCO line that the model takes from the sweeps.
 - The current noise swept 33 codes of the DAC a second time for its slope.
   It now takes the slope from the transfer at the same vring.
 - The stand-ins for the kit resistors' noise (note on resistor noise) add an
