@@ -505,3 +505,26 @@ covers it. These changes stay within the blocks and ports of the plan.
        step run for the model comparison. The full run is the bench
        ``lockfull``, recorded by ``make lock-full``.
      - ``loop`` bench at every corner; ``doc/notes/loop-runtime.md``.
+
+8. Review of the model and the corners
+--------------------------------------
+
+A second review read the noise estimate, the changed cells (bias filter, DAC
+gate-line filters, current-steering DAC) and the model with its comparison,
+on the project at the state of the CI run that took 41.6 minutes. It ran
+short ngspice runs of the bias and DAC cells, a ``.noise`` run with linear
+resistors and the model in Python, one DCO-level run for the supply case,
+eight mismatch samples at slow, and read the ring's wire loads against its
+bank. The table gives each finding with its fix and the run that covers it.
+DR-20, DR-22 to DR-24 and the second part of DR-21 belong to the repair of
+the bias and the DAC, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
