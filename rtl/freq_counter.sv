@@ -13,6 +13,7 @@ module freq_counter #(
     input  logic [3:0]  log2_cycles,
     input  logic        repeat_window,
     output logic        done,
+    output logic [3:0]  cycle_edges,
     output logic [13:0] count,
     output logic [23:0] slope_sum
 );
@@ -62,8 +63,9 @@ module freq_counter #(
         end
     end
 
-    assign now_binary = gray_to_binary(gray_sync);
-    assign edges      = now_binary - last_binary;
+    assign now_binary  = gray_to_binary(gray_sync);
+    assign edges       = now_binary - last_binary;
+    assign cycle_edges = 4'(edges);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)

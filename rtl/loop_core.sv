@@ -11,6 +11,7 @@ module loop_core #(
     input  logic                  rst_n,
     input  logic                  load,
     input  logic                  early,
+    input  logic [3:0]            edges,
     input  logic                  capture,
     input  logic                  count_error,
     input  logic [23:0]           integrator_preset,
@@ -19,6 +20,8 @@ module loop_core #(
     input  logic [GAIN_WIDTH-1:0] ki_track,
     input  logic [7:0]            dwell,
     input  logic [8:0]            lock_window,
+    input  logic [8:0]            lock_run,
+    input  logic [7:0]            lock_changes,
     input  logic [12:0]           loss_run,
     output logic [9:0]            code,
     output logic [30:0]           unary,
@@ -80,17 +83,20 @@ module loop_core #(
     );
 
     lock_detect detector (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .clear       (load),
-        .early       (early),
-        .tracking    (tracking),
-        .count_error (count_error),
-        .lock_window (lock_window),
-        .loss_run    (loss_run),
-        .lock        (lock),
-        .loss        (loss),
-        .loss_event  (loss_event)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .clear        (load),
+        .early        (early),
+        .edges        (edges),
+        .tracking     (tracking),
+        .count_error  (count_error),
+        .lock_window  (lock_window),
+        .lock_run     (lock_run),
+        .lock_changes (lock_changes),
+        .loss_run     (loss_run),
+        .lock         (lock),
+        .loss         (loss),
+        .loss_event   (loss_event)
     );
 
 endmodule

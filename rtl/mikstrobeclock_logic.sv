@@ -17,7 +17,9 @@ module mikstrobeclock_logic #(
     parameter logic [23:0] TRACK_GAIN_RESET   = 24'd30065,
     parameter logic [23:0] ACQ_GAIN_RESET     = 24'd10737418,
     parameter logic [7:0]  DWELL_RESET        = 8'd16,
-    parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd64,
+    parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd128,
+    parameter logic [8:0]  LOCK_RUN_RESET     = 9'd96,
+    parameter logic [7:0]  LOCK_CHANGES_RESET = 8'd10,
     parameter logic [12:0] LOSS_RUN_RESET     = 13'd6000,
     parameter logic [15:0] SETTLE_RESET       = 16'd512
 ) (
@@ -63,6 +65,8 @@ module mikstrobeclock_logic #(
     logic [23:0]           acquisition_gain;
     logic [7:0]            dwell;
     logic [8:0]            lock_window;
+    logic [8:0]            lock_run;
+    logic [7:0]            lock_changes;
     logic [12:0]           loss_run;
     logic [15:0]           settle_cycles;
 
@@ -93,6 +97,7 @@ module mikstrobeclock_logic #(
     logic                  count_start;
     logic                  track_count_start;
     logic                  count_done;
+    logic [3:0]            cycle_edges;
     logic [13:0]           window_count;
     logic [23:0]           slope_sum;
 
@@ -118,6 +123,8 @@ module mikstrobeclock_logic #(
         .ACQ_GAIN_RESET     (ACQ_GAIN_RESET),
         .DWELL_RESET        (DWELL_RESET),
         .LOCK_WINDOW_RESET  (LOCK_WINDOW_RESET),
+        .LOCK_RUN_RESET     (LOCK_RUN_RESET),
+        .LOCK_CHANGES_RESET (LOCK_CHANGES_RESET),
         .LOSS_RUN_RESET     (LOSS_RUN_RESET),
         .SETTLE_RESET       (SETTLE_RESET)
     ) registers (
@@ -140,6 +147,8 @@ module mikstrobeclock_logic #(
         .acquisition_gain   (acquisition_gain),
         .dwell              (dwell),
         .lock_window        (lock_window),
+        .lock_run           (lock_run),
+        .lock_changes       (lock_changes),
         .loss_run           (loss_run),
         .settle_cycles      (settle_cycles),
         .lock               (lock),
@@ -225,6 +234,7 @@ module mikstrobeclock_logic #(
         .log2_cycles   (state == CAL ? 4'd11 : 4'd8),
         .repeat_window (state == RUN),
         .done          (count_done),
+        .cycle_edges   (cycle_edges),
         .count         (window_count),
         .slope_sum     (slope_sum)
     );
@@ -296,6 +306,7 @@ module mikstrobeclock_logic #(
         .rst_n             (rst_n),
         .load              (load),
         .early             (early),
+        .edges             (cycle_edges),
         .capture           (!skip_capture),
         .count_error       (count_error),
         .integrator_preset (integrator_preset),
@@ -304,6 +315,8 @@ module mikstrobeclock_logic #(
         .ki_track          (ki_track),
         .dwell             (dwell),
         .lock_window       (lock_window),
+        .lock_run          (lock_run),
+        .lock_changes      (lock_changes),
         .loss_run          (loss_run),
         .code              (code),
         .unary             (unary),

@@ -16,7 +16,9 @@ module regs #(
     parameter logic [23:0] TRACK_GAIN_RESET   = 24'd30065,
     parameter logic [23:0] ACQ_GAIN_RESET     = 24'd10737418,
     parameter logic [7:0]  DWELL_RESET        = 8'd16,
-    parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd64,
+    parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd128,
+    parameter logic [8:0]  LOCK_RUN_RESET     = 9'd96,
+    parameter logic [7:0]  LOCK_CHANGES_RESET = 8'd10,
     parameter logic [12:0] LOSS_RUN_RESET     = 13'd6000,
     parameter logic [15:0] SETTLE_RESET       = 16'd512
 ) (
@@ -41,6 +43,8 @@ module regs #(
     output logic [23:0]           acquisition_gain,
     output logic [7:0]            dwell,
     output logic [8:0]            lock_window,
+    output logic [8:0]            lock_run,
+    output logic [7:0]            lock_changes,
     output logic [12:0]           loss_run,
     output logic [15:0]           settle_cycles,
 
@@ -82,6 +86,8 @@ module regs #(
     localparam logic [4:0] CAL_PRESET   = 5'd17;
     localparam logic [4:0] LOSS_COUNT   = 5'd18;
     localparam logic [4:0] COUNT        = 5'd19;
+    localparam logic [4:0] LOCK_RUN     = 5'd20;
+    localparam logic [4:0] LOCK_CHANGES = 5'd21;
 
     logic [7:0] loss_count;
 
@@ -89,7 +95,8 @@ module regs #(
     // A write of CONTROL restarts the sequence when it asks for a restart or
     // changes N. N has three values, so nsel 3 is ignored. DWELL, LOCK_WINDOW
     // and LOSS_RUN keep a floor, because a zero would stall the gears or make
-    // every tracking cycle a loss.
+    // every tracking cycle a loss. LOCK_RUN keeps a floor of 1 as well,
+    // because at zero no lock window could pass.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             override          <= OVERRIDE_RESET;
@@ -105,6 +112,8 @@ module regs #(
             acquisition_gain  <= ACQ_GAIN_RESET;
             dwell             <= DWELL_RESET;
             lock_window       <= LOCK_WINDOW_RESET;
+            lock_run          <= LOCK_RUN_RESET;
+            lock_changes      <= LOCK_CHANGES_RESET;
             loss_run          <= LOSS_RUN_RESET;
             settle_cycles     <= SETTLE_RESET;
         end else begin
@@ -129,6 +138,8 @@ module regs #(
                     LOCK_WINDOW: lock_window       <= (write_data[8:0] < 9'd8) ? 9'd8 : write_data[8:0];
                     LOSS_RUN:    loss_run          <= (write_data[12:0] < 13'd16) ? 13'd16 : write_data[12:0];
                     SETTLE:      settle_cycles     <= write_data[15:0];
+                    LOCK_RUN:    lock_run          <= (write_data[8:0] < 9'd1) ? 9'd1 : write_data[8:0];
+                    LOCK_CHANGES: lock_changes      <= write_data[7:0];
                     default: ;
                 endcase
             end
@@ -172,6 +183,8 @@ module regs #(
             CAL_PRESET:   read_data = integrator_preset;
             LOSS_COUNT:   read_data = {16'd0, loss_count};
             COUNT:        read_data = {10'd0, window_count};
+            LOCK_RUN:     read_data = {15'd0, lock_run};
+            LOCK_CHANGES: read_data = {16'd0, lock_changes};
             default:      read_data = '0;
         endcase
     end

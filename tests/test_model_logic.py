@@ -198,17 +198,8 @@ def test_capture_holds_the_integrator_until_the_first_sign_change(first, held_co
 # Lock and loss
 # ------------------------------------------------------------------------------
 
-def window(logic, total):
-    """64 decisions summing to total (+1 late, -1 early)."""
-    for _ in range((64 - abs(total)) // 2):
-        logic.step(0)
-        logic.step(1)
-    for _ in range(abs(total)):
-        logic.step(1 if total < 0 else 0)
-
-
-def tracking_logic():
-    logic = released(dwell=8)
+def tracking_logic(**settings):
+    logic = released(dwell=8, **settings)
     end_capture(logic)
     alternate(logic, 71)
     assert not logic.tracking
@@ -217,31 +208,69 @@ def tracking_logic():
     return logic
 
 
-@pytest.mark.parametrize("first, second", [(18, -18), (-18, 18)])
-def test_lock_takes_a_quarter_window_of_imbalance(first, second):
-    logic = tracking_logic()
-    window(logic, first)
-    window(logic, second)
+def window(logic, changes, length=64, edges=None):
+    """length decisions with changes sign changes after the first, the last ones in one run."""
+    first = logic.detector.last_early
+    decisions = [first ^ (n % 2) for n in range(changes + 1)]
+    decisions += [decisions[-1]] * (length - len(decisions))
+    for n, decision in enumerate(decisions):
+        logic.step(decision, 1 if edges is None else edges[n % len(edges)])
+
+
+def test_lock_takes_lock_changes_sign_changes():
+    logic = tracking_logic(lock_changes=10)
+    window(logic, 9)
     assert not logic.lock
-    window(logic, 16 if first < 0 else -16)
+    window(logic, 10)
     assert logic.lock
 
 
 def test_lock_rises_on_the_last_decision_of_the_window():
-    logic = tracking_logic()
-    for _ in range(24):
-        logic.step(0)
-        logic.step(1)
-    for _ in range(15):
-        logic.step(1)
-    assert not logic.lock
-    logic.step(1)
+    logic = tracking_logic(lock_changes=0)
+    for _ in range(63):
+        logic.step(logic.detector.last_early ^ 1)
+    assert not logic.lock and logic.detector.window_count == 63
+    logic.step(logic.detector.last_early ^ 1)
     assert logic.lock
+
+
+@pytest.mark.parametrize("run, locked", [(40, True), (41, False)])
+def test_a_run_past_lock_run_starts_a_new_window(run, locked):
+    logic = tracking_logic(lock_run=40, lock_changes=4)
+    last = logic.detector.last_early
+    decisions = [last ^ (n % 2) for n in range(63 - run)]
+    decisions += [decisions[-1] ^ 1] * run + [decisions[-1]]
+    for decision in decisions:
+        logic.step(decision)
+    assert logic.lock == locked
+    assert logic.detector.window_count == (0 if locked else 1)
+
+
+@pytest.mark.parametrize("edges, locked", [
+    ([1], True), ([0, 2], True), ([2, 0], True), ([2, 0, 1, 1, 2, 0], True), ([2, 0, 1, 1, 0, 2], False),
+    ([1] * 30 + [2] + [1] * 30 + [0], True),
+    ([0, 2] * 10 + [2] + [0, 2] * 10, False), ([2, 0] * 10 + [0] + [2, 0] * 10, False),
+    ([1] * 20 + [2] + [1] * 20 + [2], False), ([1] * 20 + [0] + [1] * 20 + [0], False),
+    ([0], False), ([3], False), ([15], False),
+])
+def test_lock_needs_the_edge_sum_within_two_adjacent_values(edges, locked):
+    logic = tracking_logic(lock_changes=20)
+    window(logic, 30, edges=edges)
+    assert logic.lock == locked
+
+
+def test_a_slip_that_divides_the_window_does_not_lock():
+    # Slips every 16 cycles: runs of 8 and one divider edge gained each period
+    logic = tracking_logic(lock_changes=6)
+    for _ in range(40):
+        for n in range(16):
+            logic.step(n // 8, 2 if n == 15 else 1)
+    assert not logic.lock
 
 
 def test_loss_on_the_run_of_loss_run_equal_decisions():
     logic = tracking_logic()
-    window(logic, 0)
+    window(logic, 30)
     assert logic.lock
 
     alternate(logic, 4)
@@ -259,7 +288,7 @@ def test_loss_on_the_run_of_loss_run_equal_decisions():
     assert not logic.capturing and logic.ki == KP_ACQ >> 4
     alternate(logic, 72)
     assert logic.tracking and not logic.lock
-    window(logic, 0)
+    window(logic, 30)
     assert logic.lock and logic.loss
     logic.load()
     assert not logic.lock and not logic.loss
@@ -277,7 +306,8 @@ def test_no_loss_while_shifting_but_a_run_that_outlasts_it():
 
 def test_register_fields_are_checked():
     for settings in [dict(kp_acq=1 << 22), dict(dwell=256), dict(lock_window=-1), dict(loss_run=8192),
-                     dict(integrator_preset=1 << 24), dict(band_preset=32), dict(kp_track=1.5)]:
+                     dict(integrator_preset=1 << 24), dict(band_preset=32), dict(kp_track=1.5),
+                     dict(lock_run=512), dict(lock_changes=256)]:
         with pytest.raises(ValueError):
             released(**settings)
 
@@ -289,10 +319,12 @@ def test_register_fields_are_checked():
 COLUMNS = ("code", "unary", "binary", "integrator", "level", "kp", "ki", "gear", "tracking",
            "lock", "loss", "loss_event", "modulator.residue", "gears.dwell_count", "gears.capturing",
            "gears.decided", "gears.last_early", "detector.last_early", "detector.run_length",
-           "detector.window_count", "detector.balance")
+           "detector.window_count", "detector.changes", "detector.drift", "detector.drift_low",
+           "detector.drift_high")
 
 INTERNAL = {"modulator": ("residue",), "gears": ("dwell_count", "capturing", "decided", "last_early"),
-            "detector": ("last_early", "run_length", "window_count", "balance")}
+            "detector": ("last_early", "run_length", "window_count", "changes", "drift", "drift_low",
+                         "drift_high")}
 
 
 def registers(logic):
@@ -314,18 +346,33 @@ def runs(seed, count, longest):
     return decisions[:count]
 
 
-@pytest.mark.parametrize("settings, decisions", [
+def edge_counts(seed, count):
+    """Divider edges a cycle: mostly one, toggles of 0 and 2 as in lock, lone slips and stray counts."""
+    generator = random.Random(seed)
+    counts = []
+    while len(counts) < count:
+        counts += generator.choice([[1]] * 60 + [[0, 2]] * 8 + [[2, 0]] * 8 + [[2, 1, 0], [0], [2], [3], [15]])
+    return counts[:count]
+
+
+@pytest.mark.parametrize("settings, decisions, edges, locks", [
     (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=4, lock_window=16, loss_run=40,
-          integrator_preset=units(511.3), band_preset=7, nsel_preset=1), runs(1, 1500, 60)),
+          lock_run=30, lock_changes=4, integrator_preset=units(511.3), band_preset=7, nsel_preset=1),
+     runs(1, 1500, 60), edge_counts(1, 1500), True),
     (dict(kp_acq=(1 << 22) - 1, kp_track=1 << 18, ki_track=1 << 15, dwell=1, lock_window=8, loss_run=12,
-          integrator_preset=0xFFFFFF, band_preset=0, nsel_preset=0), runs(2, 1500, 30)),
+          lock_run=6, lock_changes=2, integrator_preset=0xFFFFFF, band_preset=0, nsel_preset=0),
+     runs(2, 1500, 30), edge_counts(2, 1500), True),
     (dict(kp_acq=5 * UNIT + 77, kp_track=UNIT, ki_track=UNIT // 128, dwell=0, lock_window=0, loss_run=511,
-          integrator_preset=units(3.9), band_preset=31, nsel_preset=3),
-     runs(3, 1000, 40) + [1] * 600 + runs(5, 400, 40)),
+          lock_run=511, lock_changes=255, integrator_preset=units(3.9), band_preset=31, nsel_preset=3),
+     runs(3, 1000, 40) + [1] * 600 + runs(5, 400, 40), edge_counts(3, 2000), False),
     (dict(kp_acq=3 * UNIT, kp_track=UNIT // 4, ki_track=UNIT // 512, dwell=3, lock_window=5, loss_run=7,
-          integrator_preset=units(700.01), band_preset=12, nsel_preset=2), runs(4, 1500, 9)),
+          lock_run=0, lock_changes=0, integrator_preset=units(700.01), band_preset=12, nsel_preset=2),
+     runs(4, 1500, 9), [1] * 1500, False),
+    (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=300, loss_run=400,
+          lock_run=200, lock_changes=255, integrator_preset=units(400), band_preset=3, nsel_preset=2),
+     [n % 2 for n in range(1500)] + [1] * 450 + [n % 2 for n in range(50)], [1] * 2000, True),
 ])
-def test_model_matches_rtl(tmp_path, settings, decisions):
+def test_model_matches_rtl(tmp_path, settings, decisions, edges, locks):
     assert shutil.which("iverilog") is not None, "iverilog is not installed, so the model cannot be held to the RTL"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     bench = tmp_path / "tb.vvp"
@@ -333,9 +380,11 @@ def test_model_matches_rtl(tmp_path, settings, decisions):
                     str(ROOT / "tests/rtl/tb_model_compare.sv")], check=True)
     memory = tmp_path / "decisions.mem"
     memory.write_text("".join("%d\n" % d for d in decisions))
+    edge_memory = tmp_path / "edges.mem"
+    edge_memory.write_text("".join("%x\n" % count for count in edges))
     arguments = ["+%s=%d" % item for item in settings.items() if not item[0].endswith("_preset")
                  or item[0] == "integrator_preset"]
-    arguments += ["+decisions=%s" % memory, "+count=%d" % len(decisions)]
+    arguments += ["+decisions=%s" % memory, "+edges=%s" % edge_memory, "+count=%d" % len(decisions)]
     output = subprocess.run(["vvp", "-n", str(bench), *arguments], check=True, capture_output=True,
                             text=True, timeout=60).stdout
     rtl = [[int(field) for field in line.split()] for line in output.splitlines() if line[:1].isdigit()]
@@ -347,7 +396,7 @@ def test_model_matches_rtl(tmp_path, settings, decisions):
         if edge < 2:
             logic.load()
         else:
-            logic.step(decisions[edge - 2])
+            logic.step(decisions[edge - 2], edges[edge - 2])
         state = registers(logic)
         model.append([state[name] for name in COLUMNS])
     for edge, (rtl_row, model_row) in enumerate(zip(rtl, model)):
@@ -358,6 +407,7 @@ def test_model_matches_rtl(tmp_path, settings, decisions):
     history = dict(zip(COLUMNS, columns))
     assert history["tracking"].any() and history["loss_event"].any()
     assert np.count_nonzero(np.diff(history["gears.capturing"]) < 0) >= 2
+    assert history["lock"].any() == locks
 
 
 # ------------------------------------------------------------------------------
@@ -440,3 +490,32 @@ def test_capture_skipped_runs_the_integrator_from_the_first_decision():
     assert logic.integrator == 513 * UNIT
     assert logic.step(1) == 496
     assert logic.integrator == 512 * UNIT
+
+
+@pytest.mark.parametrize("ratio, direction", [(1.02, 1), (0.98, -1)])
+def test_edge_counts_hold_a_pair_in_lock_and_move_on_slips(ratio, direction):
+    table = ladder(808e6)
+    kp_acq, kp_track, ki_track = plan_gains(table.secant_gain(16), 800e6)
+    logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 64, 96, units(table.code_for(16, 800e6)))
+    plant = Plant(table, 16, 20e-9, jitter=2e-12, seed=3)
+    loop = SampledLoop(logic, plant)
+    locked = loop.run(800)
+    held = np.cumsum(locked["edges"][300:].astype(int) - 1)
+    assert held.max() - held.min() <= 1 and logic.lock
+
+    # A 2 % step slips a divider period every 50 cycles, the faster DCO gaining edges
+    plant.step_frequency(ratio)
+    slipping = loop.run(500)
+    moved = np.cumsum(slipping["edges"].astype(int) - 1)
+    assert direction * moved[-1] == pytest.approx(10, abs=2)
+
+
+def test_turns_count_the_divider_edges():
+    plant = Plant(ladder(800e6), 16, 20e-9, phase=0.9, code=512)
+    frequency = plant.frequency
+    plant.advance(10 * 16 / frequency)
+    assert plant.turns == 10
+    plant.advance(0.05 * 16 / frequency)
+    assert plant.turns == 10
+    plant.advance(0.1 * 16 / frequency)
+    assert plant.turns == 11

@@ -3,20 +3,23 @@
 # ==============================================================================
 
 # Q10.14 code domain, register widths and limits as in the RTL
-GAIN_WIDTH       = 22
-FRACTION_BITS    = 14
-UNIT             = 1 << FRACTION_BITS
-RESIDUE_MASK     = UNIT - 1
-CODE_RESET       = 512
-INTEGRATOR_MAX   = 0xFFFFFF
-LEVEL_MAX        = 0xFFC000
-LAST_HALVING     = 14
-RUN_MAX          = 0x1FFF
-WINDOW_MAX       = 0x1FF
-CAPTURE_LAST     = 255
-BAND_RESET       = 16
-NSEL_RESET       = 2
-LOAD_EDGES       = 2
+GAIN_WIDTH         = 22
+FRACTION_BITS      = 14
+UNIT               = 1 << FRACTION_BITS
+RESIDUE_MASK       = UNIT - 1
+CODE_RESET         = 512
+INTEGRATOR_MAX     = 0xFFFFFF
+LEVEL_MAX          = 0xFFC000
+LAST_HALVING       = 14
+RUN_MAX            = 0x1FFF
+WINDOW_MAX         = 0x1FF
+CHANGES_MAX        = 0xFF
+LOCK_RUN_RESET     = 96
+LOCK_CHANGES_RESET = 10
+CAPTURE_LAST       = 255
+BAND_RESET         = 16
+NSEL_RESET         = 2
+LOAD_EDGES         = 2
 
 
 def units(lsb):
@@ -146,18 +149,26 @@ class SigmaDelta:
 
 
 class LockDetect:
-    def __init__(self, lock_window, loss_run):
+    def __init__(self, lock_window, loss_run, lock_run=LOCK_RUN_RESET, lock_changes=LOCK_CHANGES_RESET):
         self.lock_window = _field(lock_window, 9, "lock_window")
         self.loss_run = _field(loss_run, 13, "loss_run")
+        self.lock_run = _field(lock_run, 9, "lock_run")
+        self.lock_changes = _field(lock_changes, 8, "lock_changes")
         self.reset()
 
     def reset(self):
         self.last_early = False
         self.run_length = 0
-        self.window_count = 0
-        self.balance = 0
+        self._restart()
         self.lock = False
         self.loss = False
+
+    def _restart(self):
+        self.window_count = 0
+        self.changes = 0
+        self.drift = 0
+        self.drift_low = 0
+        self.drift_high = 0
 
     def run_next(self, early):
         if early != self.last_early:
@@ -167,36 +178,42 @@ class LockDetect:
     def loss_event(self, early, tracking):
         return bool(tracking and self.run_next(early) >= self.loss_run)
 
-    def clock(self, clear, early, tracking):
+    def clock(self, clear, early, tracking, edges=1):
         if clear:
             self.reset()
             return
+        edges = _field(edges, 4, "edges")
         loss_event = self.loss_event(early, tracking)
+        run_next = self.run_next(early)
 
-        # Balance over one window
-        balance_next = self.balance - 1 if early else self.balance + 1
-        imbalance = abs(balance_next) & 0x3FF
+        # Window of decisions with no long run of equal decisions, enough sign
+        # changes, and the divider edges less the reference cycles within two
+        # adjacent values
+        changed = early != self.last_early and self.window_count != 0
+        changes_next = min(self.changes + changed, CHANGES_MAX)
+        drift_next = self.drift + edges - 1
+        slipped = drift_next - self.drift_low >= 2 or self.drift_high - drift_next >= 2
+        broken = run_next > self.lock_run or slipped
         window_end = self.window_count == (self.lock_window - 1) & WINDOW_MAX
-        balanced = imbalance <= self.lock_window >> 2
 
-        self.run_length = self.run_next(early)
+        self.run_length = run_next
         self.last_early = early
 
         if loss_event:
             self.lock = False
             self.loss = True
 
-        if not tracking or self.lock or loss_event:
-            self.window_count = 0
-            self.balance = 0
+        if not tracking or self.lock or loss_event or broken:
+            self._restart()
         elif window_end:
-            self.window_count = 0
-            self.balance = 0
-            if balanced:
-                self.lock = True
+            self._restart()
+            self.lock = changes_next >= self.lock_changes
         else:
             self.window_count += 1
-            self.balance = balance_next
+            self.changes = changes_next
+            self.drift = drift_next
+            self.drift_low = min(self.drift_low, drift_next)
+            self.drift_high = max(self.drift_high, drift_next)
 
 
 # ------------------------------------------------------------------------------
@@ -212,13 +229,14 @@ class LoopLogic:
 
     def __init__(self, kp_acq, kp_track, ki_track, dwell, lock_window, loss_run,
                  integrator_preset, band_preset=BAND_RESET, nsel_preset=NSEL_RESET,
-                 code_reset=CODE_RESET, capture=True):
+                 code_reset=CODE_RESET, capture=True, lock_run=LOCK_RUN_RESET,
+                 lock_changes=LOCK_CHANGES_RESET):
         self.band_preset = _field(band_preset, 5, "band_preset")
         self.nsel_preset = _field(nsel_preset, 2, "nsel_preset")
         self.gears = GearShift(kp_acq, kp_track, ki_track, dwell, capture)
         self.filter = PiFilter(integrator_preset, code_reset)
         self.modulator = SigmaDelta(code_reset)
-        self.detector = LockDetect(lock_window, loss_run)
+        self.detector = LockDetect(lock_window, loss_run, lock_run, lock_changes)
         self.reset()
 
     def reset(self):
@@ -234,13 +252,13 @@ class LoopLogic:
 
     def load(self):
         """One preset load edge, as on each of the two edges after reset release."""
-        return self._clock(True, False)
+        return self._clock(True, False, 1)
 
-    def step(self, early):
-        """One decision edge; returns the new code."""
-        return self._clock(False, bool(early))
+    def step(self, early, edges=1):
+        """One decision edge, with the divider edges the counter saw in its cycle; returns the new code."""
+        return self._clock(False, bool(early), edges)
 
-    def _clock(self, load, early):
+    def _clock(self, load, early, edges):
         kp, ki, tracking = self.gears.kp, self.gears.ki, self.gears.tracking
 
         # Edge inputs
@@ -250,7 +268,7 @@ class LoopLogic:
         # Registers
         self.filter.clock(load, early, ki)
         self.modulator.clock(load, self.level)
-        self.detector.clock(load, early, tracking)
+        self.detector.clock(load, early, tracking, edges)
         self.gears.clock(load, self.loss_event, early)
         if load:
             self.band = self.band_preset

@@ -11,7 +11,8 @@ TRACKING_STEP    = 2.8e-5
 TRACKING_RATIO   = 128
 
 LOGIC_RECORDS = ("code", "integrator", "capturing", "gear", "tracking", "lock", "loss", "loss_event")
-RECORDS       = ("time", "phase_error", "early") + LOGIC_RECORDS
+RECORDS       = ("time", "phase_error", "early", "edges") + LOGIC_RECORDS
+SYNC_EDGES    = 3
 
 
 def plan_gains(gain, frequency):
@@ -28,7 +29,9 @@ class SampledLoop:
 
     At reference edge n the detector decides d(n) and the logic takes d(n-1),
     which the detector retimed on the falling edge between. The new code holds
-    for the next reference period. The loop starts from reset release unless
+    for the next reference period. The edge counter's synchroniser makes the
+    divider edges of one cycle reach the logic two edges after they are
+    sampled, as in the RTL. The loop starts from reset release unless
     release is false, in which case the logic goes on from its present state.
     """
 
@@ -37,6 +40,7 @@ class SampledLoop:
         self.plant = plant
         self.retimed = 0
         self.load_edges = 0
+        self.counts = [plant.turns] * SYNC_EDGES
         if release:
             self.release()
 
@@ -49,16 +53,18 @@ class SampledLoop:
     def step(self):
         early = self.plant.decide()
         error = self.plant.phase_error()
+        edges = (self.counts[1] - self.counts[0]) & 0xF
+        self.counts = self.counts[1:] + [self.plant.turns]
 
         if self.load_edges:
             self.logic.load()
             self.load_edges -= 1
         else:
-            self.logic.step(self.retimed)
+            self.logic.step(self.retimed, edges)
         self.retimed = early
 
         record = {name: getattr(self.logic, name) for name in LOGIC_RECORDS}
-        record.update(time=self.plant.now, phase_error=error, early=early)
+        record.update(time=self.plant.now, phase_error=error, early=early, edges=edges)
         self.plant.set_setting(self.logic.band, self.logic.code)
         self.plant.advance_cycle()
         return record

@@ -49,6 +49,7 @@ class Plant:
         self.offsets = _sequence(offsets, "offsets")
         self.cycles = 0
         self.decisions = 0
+        self.turns = 0
         self.set_setting(band, code)
         self._frequency = self.target
 
@@ -134,6 +135,7 @@ class Plant:
 
         if self.lag > 0:
             self._frequency = target + (start - target) * math.exp(-duration / self.lag)
+        self.turns += math.floor(end_phase)
         self.phase = end_phase - math.floor(end_phase)
         self.now += duration
         return edges
@@ -149,6 +151,7 @@ class Plant:
             if self.cycles >= self.drift.size:
                 raise ValueError("drift holds %d cycles, the run needs more" % self.drift.size)
             moved = self.phase + self.drift[self.cycles] / (2 * math.pi * self.divide)
+            self.turns += math.floor(moved)
             self.phase = moved - math.floor(moved)
         self.cycles += 1
         return edges

@@ -17,11 +17,16 @@ module tb_model_compare;
     int          ki_track          = 0;
     int          dwell             = 16;
     int          lock_window       = 64;
+    int          lock_run          = 96;
+    int          lock_changes      = 10;
     int          loss_run          = 96;
     int          count             = 0;
     string       decision_file;
+    string       edge_file;
 
     logic        decisions [DECISIONS_MAX];
+    logic [3:0]  edge_counts [DECISIONS_MAX];
+    logic [3:0]  edges = 4'd1;
 
     logic [9:0]  code;
     logic [30:0] unary;
@@ -45,6 +50,7 @@ module tb_model_compare;
         .rst_n             (rst_n),
         .load              (!release_sync[1]),
         .early             (early),
+        .edges             (edges),
         .capture           (1'b1),
         .count_error       (1'b0),
         .integrator_preset (24'(integrator_preset)),
@@ -53,6 +59,8 @@ module tb_model_compare;
         .ki_track          (22'(ki_track)),
         .dwell             (8'(dwell)),
         .lock_window       (9'(lock_window)),
+        .lock_run          (9'(lock_run)),
+        .lock_changes      (8'(lock_changes)),
         .loss_run          (13'(loss_run)),
         .code              (code),
         .unary             (unary),
@@ -71,20 +79,22 @@ module tb_model_compare;
     logic [23:0] edge_level;
     logic        edge_loss_event;
 
-    task automatic clock_edge(input logic decision);
+    task automatic clock_edge(input logic decision, input logic [3:0] edge_count);
         @(negedge ref_clk);
         early = decision;
+        edges = edge_count;
         #1;
         edge_level      = dut.filter.level;
         edge_loss_event = dut.loss_event;
         @(posedge ref_clk);
         #1;
-        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                  code, unary, binary, dut.filter.integrator, edge_level, dut.kp, dut.ki,
                  gear, tracking, lock, loss, edge_loss_event,
                  dut.modulator.residue, dut.gears.dwell_count, dut.gears.capturing, dut.gears.decided,
                  dut.gears.last_early, dut.detector.last_early, dut.detector.run_length,
-                 dut.detector.window_count, dut.detector.balance);
+                 dut.detector.window_count, dut.detector.changes, dut.detector.drift,
+                 dut.detector.drift_low, dut.detector.drift_high);
     endtask
 
     initial begin
@@ -94,21 +104,25 @@ module tb_model_compare;
         void'($value$plusargs("ki_track=%d", ki_track));
         void'($value$plusargs("dwell=%d", dwell));
         void'($value$plusargs("lock_window=%d", lock_window));
+        void'($value$plusargs("lock_run=%d", lock_run));
+        void'($value$plusargs("lock_changes=%d", lock_changes));
         void'($value$plusargs("loss_run=%d", loss_run));
         void'($value$plusargs("count=%d", count));
-        if (!$value$plusargs("decisions=%s", decision_file) || count > DECISIONS_MAX) begin
-            $display("tb_model_compare: needs +decisions=FILE and +count=N up to %0d", DECISIONS_MAX);
+        if (!$value$plusargs("decisions=%s", decision_file) || !$value$plusargs("edges=%s", edge_file)
+                || count > DECISIONS_MAX) begin
+            $display("tb_model_compare: needs +decisions=FILE, +edges=FILE and +count=N up to %0d", DECISIONS_MAX);
             $finish;
         end
         $readmemb(decision_file, decisions, 0, count - 1);
+        $readmemh(edge_file, edge_counts, 0, count - 1);
 
         // Reset release, then the two load edges
         repeat (2) @(posedge ref_clk);
         #5 rst_n = 1'b1;
-        repeat (2) clock_edge(1'b0);
+        repeat (2) clock_edge(1'b0, 4'd1);
 
         for (int n = 0; n < count; n++)
-            clock_edge(decisions[n]);
+            clock_edge(decisions[n], edge_counts[n]);
         $finish;
     end
 
