@@ -16,8 +16,9 @@ from mikstrobeclock.dcosweep import DCO_CELLS
 from mikstrobeclock.loopdeck import GAIN_CODES, REFERENCE_HZ, find_operating_points
 from mikstrobeclock.loopnoise import (CURRENT_CELLS, EDGE_CELLS, measure_current_noise, measure_dac_transfer,
                                       measure_edge_noise)
-from mikstrobeclock.model.figures import (RATES, LoopNotLocked, jitter_transfer, lock_time, phase_noise_curves,
-                                          random_jitter)
+from mikstrobeclock.model.figures import (LOCK_SEEDS, LOCK_WINDOW, RATES, LoopNotLocked, jitter_transfer, lock_time,
+                                          phase_noise_curves, random_jitter)
+from mikstrobeclock.model.lockrates import lock_rates
 from mikstrobeclock.modeltable import band_table, shaped_line
 from mikstrobeclock.ringnoise import measure_ring_noise
 from mikstrobeclock.simulation import Corner, cell_library, in_parallel
@@ -61,15 +62,17 @@ def block_runs(corner, folder):
 # Model runs
 # ------------------------------------------------------------------------------
 def model_runs(tables, sources, edges):
-    """Random jitter, jitter transfer at each rate and lock time, side by side.
+    """Random jitter, jitter transfer, lock time and the lock rule's rates, side by side.
 
     Each part that loses lock in tracking comes back as its LoopNotLocked.
+    The lock starts run one rate to a worker, and their runs are joined.
     """
     with concurrent.futures.ProcessPoolExecutor(max_workers=2 + len(RATES)) as pool:
         noise = pool.submit(random_jitter, tables, sources, edges, RJ_DIVIDE, SEED, strict=False)
         transfer = {divide: pool.submit(jitter_transfer, tables, sources, edges, divide, SEED)
                     for divide in RATES}
-        lock = pool.submit(lock_time, tables, sources, edges)
+        starts = {divide: pool.submit(lock_time, tables, sources, edges, LOCK_SEEDS, (divide,)) for divide in RATES}
+        rates = {divide: pool.submit(lock_rates, tables, sources, edges, divide, SEED) for divide in RATES}
 
         def outcome(future):
             try:
@@ -77,7 +80,16 @@ def model_runs(tables, sources, edges):
             except LoopNotLocked as error:
                 return error
 
-        return outcome(noise), {divide: outcome(part) for divide, part in transfer.items()}, outcome(lock)
+        parts = [outcome(part) for part in starts.values()]
+        failed = [part for part in parts if isinstance(part, LoopNotLocked)]
+        if failed:
+            lock = failed[0]
+        else:
+            lock = {"worst": max(part["worst"] for part in parts),
+                    "failures": [run for part in parts for run in part["failures"]],
+                    "runs": [run for part in parts for run in part["runs"]]}
+        return (outcome(noise), {divide: outcome(part) for divide, part in transfer.items()}, lock,
+                {divide: part.result() for divide, part in rates.items()})
 
 
 # ------------------------------------------------------------------------------
@@ -102,7 +114,7 @@ def main():
     for edge in edges:
         print("edge_jitter_fs_%s = %.2f" % (edge.name, edge.sigma_s * 1e15))
 
-    noise, transfer, lock = model_runs(tables, sources, edges)
+    noise, transfer, lock, rates = model_runs(tables, sources, edges)
     failed = False
 
     print("model, random jitter at 800 MHz, 10 kHz to 25 MHz, %s: rj_ps" % ESTIMATE, file=sys.stderr)
@@ -135,8 +147,21 @@ def main():
         print("jtf_peaking_db = %.3f" % result["peaking_db"])
         print("jtf_sigma_ps_n%d = %.3f" % (divide, result["sigma"] * 1e12))
 
+    print("model, lock rule of %d decisions with the corner's noise: missed-lock rate, the share of back-to-back "
+          "windows in %d steady tracking cycles that fail the rule; false-lock flags over loops that slip "
+          "(frequency steps at the start of tracking, the DAC held at an end, a target beyond the capture range)"
+          % (LOCK_WINDOW, rates[RATES[0]]["windows"] * LOCK_WINDOW), file=sys.stderr)
+    for divide in RATES:
+        result = rates[divide]
+        print("lock_missed_pct_n%d = %.2f" % (divide, 100 * result["missed_rate"]))
+        print("lock_false_flags_n%d = %d" % (divide, result["false_flags"]))
+        print("lock_false_windows_n%d = %.0f" % (divide, result["slip_windows"]))
+        for name in result["flagged"]:
+            print("false lock at N = %d on the slipping case %s" % (divide, name), file=sys.stderr)
+
     print("model, lock time from the preset band and calibrated code with a 90 degree reference error, "
-          "worst of %d runs: lock_time_us" % (len(lock["runs"]) if isinstance(lock, dict) else 0),
+          "worst of %d starts (three rates, %d seeds, both signs), which stands for one start in a "
+          "thousand: lock_time_us" % (len(lock["runs"]) if isinstance(lock, dict) else 0, LOCK_SEEDS),
           file=sys.stderr)
     if isinstance(lock, LoopNotLocked):
         print("lock runs failed: %s" % lock, file=sys.stderr)

@@ -17,7 +17,7 @@ REFERENCE_PERIOD = 20e-9
 RATES            = (12, 14, 16)
 NSEL             = {12: 0, 14: 1, 16: 2}
 DWELL            = 16
-LOCK_WINDOW      = 64
+LOCK_WINDOW      = 128
 LOSS_RUN         = 6000
 
 BAND_LOW         = 1e4
@@ -28,7 +28,7 @@ JTF_CYCLES       = 1 << 16
 SEGMENT          = 1 << 14
 LOCK_BOUND       = 2000
 LOCK_HOLD        = 256
-LOCK_SEEDS       = 20
+LOCK_SEEDS       = 168
 QUARTER          = 0.25
 
 TONES_HZ         = (50e3, 80e3, 120e3, 170e3, 250e3, 350e3, 500e3, 650e3, 800e3, 1.0e6, 1.25e6,
