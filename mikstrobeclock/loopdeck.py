@@ -8,6 +8,8 @@ import subprocess
 from .dcosweep import (OPTIONS, OUTPUT_LOAD, STEP_PS, parse_sweep, parse_vring, port_list, start_state,
                        sweep_deck, switch_levels)
 from .dcotable import CODE_TOP, code_for
+from .model.figures import LOCK_WINDOW as RULE_WINDOW
+from .model.logic import LOCK_CHANGES_RESET
 from .simulation import ROOT, SimulationError, in_parallel, run_ngspice
 
 REFERENCE_HZ = 50e6
@@ -167,12 +169,18 @@ def compile_logic(folder, presets):
 
 
 def logic_presets(band, nsel, integrator, kp_acq, kp_track, ki_track, dwell, lock_window, loss_run):
-    """Parameters of the wrapper, with the bridge inversion for the reset levels."""
+    """Parameters of the wrapper, with the bridge inversion for the reset levels.
+
+    LOCK_CHANGES takes the register default's share of sign changes for the
+    run's window, rounded up (3 in 32 for 10 in 128), so that a short window
+    does not hold back a lock that the default rule would take.
+    """
     code = min(CODE_TOP, int(math.floor(integrator / (1 << FRACTION_BITS))))
     high, low = invert_masks(reset_levels(band, nsel, code))
+    lock_changes = -(-lock_window * LOCK_CHANGES_RESET // RULE_WINDOW)
     return dict(BAND_PRESET=band, NSEL_PRESET=nsel, INTEGRATOR_PRESET=integrator, KP_ACQ=kp_acq,
                 KP_TRACK=kp_track, KI_TRACK=ki_track, DWELL=dwell, LOCK_WINDOW=lock_window,
-                LOSS_RUN=loss_run, INVERT_HIGH=high, INVERT_LOW=low)
+                LOCK_CHANGES=lock_changes, LOSS_RUN=loss_run, INVERT_HIGH=high, INVERT_LOW=low)
 
 
 def logic_lines(vdd, logic_path, presets):

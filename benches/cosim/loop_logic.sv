@@ -21,6 +21,7 @@ module loop_logic #(
     parameter int KI_TRACK          = 26,
     parameter int DWELL             = 8,
     parameter int LOCK_WINDOW       = 64,
+    parameter int LOCK_CHANGES      = 10,
     parameter int LOSS_RUN          = 96,
     // 1 for runs that start in lock, where the integrator runs from the
     // first decision
@@ -59,6 +60,7 @@ module loop_logic #(
         .KI_TRACK_RESET     (22'(KI_TRACK)),
         .DWELL_RESET        (8'(DWELL)),
         .LOCK_WINDOW_RESET  (9'(LOCK_WINDOW)),
+        .LOCK_CHANGES_RESET (8'(LOCK_CHANGES)),
         .LOSS_RUN_RESET     (13'(LOSS_RUN)),
         .SETTLE_RESET       (16'd0)
     ) core (

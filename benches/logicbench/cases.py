@@ -11,10 +11,11 @@ import numpy as np
 from cocotb.triggers import ClockCycles, Edge, First, RisingEdge, Timer
 
 from driver import (ACQ_GAIN, BAND, CAL_KI_TRACK, CAL_KP_ACQ, CAL_KP_TRACK, CAL_PRESET, CODE, CONTROL, COUNT,
-                    DWELL, KI_TRACK, KP_ACQ, KP_TRACK, LOCK_WINDOW, LOSS_COUNT, LOSS_RUN, MEASURED_K, SETTLE,
+                    DWELL, KI_TRACK, KP_ACQ, KP_TRACK, LOCK_CHANGES, LOCK_RUN, LOCK_WINDOW, LOSS_COUNT, LOSS_RUN,
+                    MEASURED_K, SETTLE,
                     STATE_FAILED, STATE_RUN, STATUS, TRACK_GAIN, LoopDriver, divide_ratio, read_register, reset,
                     status_fields, write_register)
-from mikstrobeclock.model import DcoTable, LoopLogic, Plant
+from mikstrobeclock.model import DcoTable, LoopLogic, Plant, plan_gains, units
 
 TABLE = DcoTable.from_csv(os.environ["LOGIC_TABLE"])
 REPORT = pathlib.Path(os.environ["LOGIC_REPORT"])
@@ -357,27 +358,128 @@ async def tracking_without_false_loss(dut):
 
 
 # ------------------------------------------------------------------------------
+# Lock rule
+# ------------------------------------------------------------------------------
+# These cases start the loop from override presets, so it runs at once from
+# the band, code and gains given. A slipping loop is made by a preset code
+# off the target with the integrator frozen in tracking (KI_TRACK 0, and
+# KP_ACQ equal to KP_TRACK so that the gears reach tracking on the first
+# dwell), or by a target beyond the band's code 1023 with the calibrated
+# gains, where the integrator stops at the DAC's end. In override a loss
+# goes back to PRESET, so the loop keeps slipping.
+LOCK_SCHEDULE_MARGIN = 2
+SLIP_CYCLES = 6000
+
+
+async def override_run(dut, band, code, gains, period_ps, seed, nsel=2):
+    """Loop from override presets; the driver and the cycle at which the sequencer enters RUN."""
+    plant, driver = await bring_up(dut, TABLE, nsel, period_ps, seed=seed)
+    kp_acq, kp_track, ki_track = gains
+    for address, value in ((BAND, band), (CODE, units(code)), (KP_ACQ, kp_acq), (KP_TRACK, kp_track),
+                           (KI_TRACK, ki_track), (SETTLE, 0)):
+        await write_register(dut, address, value)
+    await write_register(dut, CONTROL, 1 | (nsel << 1) | (1 << 3))
+    while int(dut.control.state.value) != STATE_RUN:
+        await RisingEdge(dut.ref_clk)
+    return driver, driver.cycle
+
+
+async def watch_lock(dut, cycles):
+    """Cycles until the lock flag, or None, and the tracking edge count over the same cycles."""
+    tracking_at = None
+    for cycle in range(cycles):
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, unit="ns")
+        if tracking_at is None and int(dut.tracking.value):
+            tracking_at = cycle
+        if int(dut.lock.value):
+            return cycle, tracking_at
+    return None, tracking_at
+
+
+@cocotb.test()
+async def lock_within_schedule_and_window(dut):
+    check = Check("lock_within_schedule_and_window")
+    target = 16 / (REFERENCE_PS * 1e-12)
+    band, _ = best_band(TABLE, target)
+    code = target_code(TABLE, band, target)
+    driver, start = await override_run(dut, band, code, plan_gains(TABLE.secant_gain(band), target), REFERENCE_PS,
+                                       seed=21)
+    lock_cycle, tracking_cycle = await watch_lock(dut, 1000)
+    window = await read_register(dut, LOCK_WINDOW)
+    check.record(band=band, code=code, lock_window=window, tracking_cycle=tracking_cycle, lock_cycle=lock_cycle)
+    check.expect(tracking_cycle is not None, "no tracking gear within 1000 cycles")
+    check.expect(lock_cycle is not None and tracking_cycle is not None
+                 and lock_cycle <= tracking_cycle + window + LOCK_SCHEDULE_MARGIN,
+                 "lock at cycle %s, tracking from %s, window %d" % (lock_cycle, tracking_cycle, window))
+    check.finish()
+
+
+async def slipping_loop(dut, check, name, band, code, gains, period_ps, seed):
+    driver, start = await override_run(dut, band, code, gains, period_ps, seed)
+    edges = []
+
+    async def count_edges():
+        while True:
+            await RisingEdge(dut.div_clk)
+            edges.append(driver.cycle)
+
+    counter = cocotb.start_soon(count_edges())
+    lock_cycle, tracking_cycle = await watch_lock(dut, SLIP_CYCLES)
+    counter.cancel()
+    slipped = len(edges) - (driver.cycle - start)
+    check.record(**{name + "_slips": slipped, name + "_lock_cycle": lock_cycle,
+                    name + "_tracking_cycle": tracking_cycle,
+                    name + "_loss_count": await read_register(dut, LOSS_COUNT)})
+    check.expect(abs(slipped) >= 4, "%s: only %d divider edges slipped in %d cycles" % (name, slipped, SLIP_CYCLES))
+    check.expect(lock_cycle is None, "%s: lock flag at cycle %s on a slipping loop" % (name, lock_cycle))
+
+
+@cocotb.test()
+async def slipping_loop_never_locks(dut):
+    check = Check("slipping_loop_never_locks")
+    target = 16 / (REFERENCE_PS * 1e-12)
+    band, _ = best_band(TABLE, target)
+    gain = TABLE.secant_gain(band)
+    _, kp_track, _ = plan_gains(gain, target)
+    frozen = (kp_track, kp_track, 0)
+
+    # Slips every 64 cycles, which divides the lock window, and every 200
+    for period in (64, 200):
+        code = target_code(TABLE, band, target * (1 + 1 / period))
+        check.record(**{"period_%d_code" % period: code})
+        await slipping_loop(dut, check, "period_%d" % period, band, code, frozen, REFERENCE_PS, seed=period)
+
+    # Target 0.1 % beyond the band's code 1023, so the DAC stops at its end
+    top = TABLE.frequency(band, 1023)
+    period_ps = int(round(16 / (top * 1.001) * 1e12))
+    check.record(dac_end_target_hz=16 / (period_ps * 1e-12), dac_end_top_hz=top)
+    await slipping_loop(dut, check, "dac_end", band, 1000, plan_gains(gain, target), period_ps, seed=23)
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
 # Registers
 # ------------------------------------------------------------------------------
 @cocotb.test()
 async def registers(dut):
     check = Check("registers")
     await bring_up(dut, TABLE)
-    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 6000,
-                SETTLE: 512, TRACK_GAIN: 30065, ACQ_GAIN: 10737418}
+    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 128, LOSS_RUN: 6000,
+                SETTLE: 512, TRACK_GAIN: 30065, ACQ_GAIN: 10737418, LOCK_RUN: 96, LOCK_CHANGES: 10}
     for address, value in defaults.items():
         got = await read_register(dut, address)
         check.expect(got == value, "register %d reads %d after reset, not %d" % (address, got, value))
 
     written = {BAND: 7, CODE: 300 * FRACTION + FRACTION // 2, KP_ACQ: 0, KP_TRACK: 0, KI_TRACK: 0,
                TRACK_GAIN: 0x5A5A5, ACQ_GAIN: 0xA5A5A5, DWELL: 0x5A, LOCK_WINDOW: 0x1A5, LOSS_RUN: 0x15A,
-               SETTLE: 0xA5A5}
+               SETTLE: 0xA5A5, LOCK_RUN: 0x15A, LOCK_CHANGES: 0xA5}
     for address, value in written.items():
         await write_register(dut, address, value)
     for address, value in written.items():
         got = await read_register(dut, address)
         check.expect(got == value, "register %d reads %d after writing %d" % (address, got, value))
-    floors = {DWELL: (0, 1), LOCK_WINDOW: (3, 8), LOSS_RUN: (5, 16)}
+    floors = {DWELL: (0, 1), LOCK_WINDOW: (3, 8), LOSS_RUN: (5, 16), LOCK_RUN: (0, 1)}
     for address, (value, floor) in floors.items():
         await write_register(dut, address, value)
         got = await read_register(dut, address)

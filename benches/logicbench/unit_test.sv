@@ -30,6 +30,8 @@ module unit_test;
     logic [21:0] ki_track;
     logic [7:0]  dwell;
     logic [8:0]  lock_window;
+    logic [8:0]  lock_run;
+    logic [7:0]  lock_changes;
     logic [8:0]  loss_run;
 
     logic [9:0]  code;
@@ -131,6 +133,8 @@ module unit_test;
         ki_track          = 22'(KI_TRACK);
         dwell             = 8'd16;
         lock_window       = 9'd64;
+        lock_run          = 9'd60;
+        lock_changes      = 8'd10;
         loss_run          = 9'd96;
     endtask
 
@@ -164,6 +168,8 @@ module unit_test;
         write_register(5'd5, 24'(ki_track));
         write_register(5'd8, 24'(dwell));
         write_register(5'd9, 24'(lock_window));
+        write_register(5'd20, 24'(lock_run));
+        write_register(5'd21, 24'(lock_changes));
         write_register(5'd10, 24'(loss_run));
         if (skip_capture)
             write_register(5'd0, 24'h15);
@@ -464,15 +470,12 @@ module unit_test;
               && ki === 22'(KI_TRACK), "tracking gear is held");
     endtask
 
-    // Window of 64 decisions whose d (+1 late, -1 early) sums to an even value
-    task automatic decide_window(input int sum);
-        int extra;
-        extra = sum < 0 ? -sum : sum;
-        for (int i = 0; i < (64 - extra) / 2; i++) begin
-            decide(1'b0);
-            decide(1'b1);
-        end
-        decide_run(sum < 0 ? 1'b1 : 1'b0, extra);
+    // Window of 64 decisions: the first repeats the last one, then changes
+    // sign changes, then one run to the end
+    task automatic decide_changes(input int changes);
+        decide(early);
+        decide_alternating(changes);
+        decide_run(early, 63 - changes);
     endtask
 
     task automatic wait_for_tracking(output int cycles);
@@ -487,7 +490,7 @@ module unit_test;
         int cycles;
         int tracking_cycle;
 
-        $display("\n-- lock and loss, dwell 8, window 64, loss run 96");
+        $display("\n-- lock and loss, dwell 8, window 64, lock run 60, 10 sign changes, loss run 96");
         use_defaults();
         dwell = 8'd8;
         apply_reset();
@@ -498,18 +501,16 @@ module unit_test;
         check(lock === 1'b0, "no lock at the last shift step");
 
         tracking_cycle = cycle_count;
-        decide_window(18);
-        check(lock === 1'b0, "window with sum +18 does not lock");
-        decide_window(-18);
-        check(lock === 1'b0, "window with sum -18 does not lock");
-        for (int i = 0; i < 24; i++) begin
-            decide(1'b0);
-            decide(1'b1);
-        end
-        decide_run(1'b1, 15);
-        check(lock === 1'b0, "no lock before the window ends");
-        decide(1'b1);
-        check(lock === 1'b1, "window with sum -16 locks on its last decision");
+        decide_changes(9);
+        check(lock === 1'b0, "window with 9 sign changes does not lock");
+        decide_alternating(2);
+        decide_run(!early, 61);
+        decide(!early);
+        decide_alternating(10);
+        decide_run(early, 52);
+        check(lock === 1'b0, "no lock before the window that starts after a run of 61 ends");
+        decide(early);
+        check(lock === 1'b1, "window with 10 sign changes and a run of 54 locks on its last decision");
         $display("   lock %0d cycles after the last shift step", cycle_count - tracking_cycle);
 
         decide_run(1'b1, 32);
@@ -528,7 +529,7 @@ module unit_test;
         wait_for_tracking(cycles);
         check(cycles == 75,
               $sformatf("relock takes a reload cycle, a two-cycle capture and the 72-cycle shift (got %0d)", cycles));
-        decide_window(0);
+        decide_alternating(64);
         check(lock === 1'b1 && loss === 1'b1, "relock asserts lock and keeps loss");
         decide_alternating(200);
         check(lock === 1'b1 && loss === 1'b1, "loss stays set until reset");

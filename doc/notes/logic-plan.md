@@ -123,8 +123,11 @@ it.
 
 ## 6. Lock and loss
 
-Lock is taken when, in tracking, a window of `LOCK_WINDOW` decisions (64)
-is balanced within a quarter.
+Lock is taken when, in tracking, a window of `LOCK_WINDOW` decisions (128)
+holds no run of equal decisions longer than `LOCK_RUN` (96), at least
+`LOCK_CHANGES` sign changes (10), and no slip of the divider, seen as the
+count of divider edges less the reference cycles leaving its two adjacent
+values (the note "Lock rule: plan").
 
 Loss is a slip of the divider against the reference. From the first
 tracking edge the counter runs back-to-back 256-cycle windows and adds up
@@ -144,6 +147,7 @@ set until STATUS is written, and LOSS_COUNT counts events.
 ## 7. Registers
 
 The register table is in the README (section 3). Data are 24 bits wide at a
-5-bit address. DWELL, LOCK_WINDOW and LOSS_RUN keep floors of 1, 8 and 16,
-because a zero would stall the gears or make every tracking cycle a loss,
-and a CONTROL write with nsel 3 leaves N unchanged.
+5-bit address. DWELL, LOCK_WINDOW, LOSS_RUN and LOCK_RUN keep floors of 1,
+8, 16 and 1, because a zero would stall the gears, make every tracking cycle
+a loss or let no lock window pass, and a CONTROL write with nsel 3 leaves N
+unchanged.

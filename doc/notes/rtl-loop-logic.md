@@ -29,11 +29,14 @@ top's ports and registers are in the README.
 | rst_n | in | 1 | Asynchronous reset, active low |
 | load | in | 1 | Load the preset and restart the gears on this edge |
 | early | in | 1 | 1 when the divider edge led the reference (code goes down) |
+| edges | in | 4 | Divider edges counted in the last reference cycle, from the frequency counter |
 | count_error | in | 1 | Slip of two divider edges, from the top |
 | integrator_preset | in | 24 | Integrator loaded on a load edge, Q10.14 |
 | kp_acq, kp_track, ki_track | in | 22 | Gains |
 | dwell | in | 8 | Reference cycles per gear |
 | lock_window | in | 9 | Lock window in cycles |
+| lock_run | in | 9 | Longest run of equal decisions that a lock window may hold |
+| lock_changes | in | 8 | Sign changes that a lock window needs |
 | loss_run | in | 13 | Equal decisions that signal loss |
 | code, unary, binary | out | 10, 31, 5 | DAC code and switch lines |
 | lock, loss, loss_event | out | 1 | Lock flag, loss flag (until the next load) and loss pulse |
@@ -92,15 +95,19 @@ lowers Kp by a factor of 0.61 instead of 0.5.
 ## 5. Lock and loss
 
 Lock is judged only in the tracking gear. From the cycle after the last gear
-step, decisions are summed as d over consecutive windows of `lock_window`
-cycles. A window is balanced when the magnitude of its sum is at most
-lock_window/4 (16 for 64, which is at least 24 decisions of each kind). `lock`
-is asserted on the edge that samples the last decision of the first balanced
-window and stays asserted until a loss event or a load. A limit of
-lock_window/8 was tried first. After the shift the integrator can sit up to
-about half a tracking Kp from the right code, so the first window often
-summed to 10 and lock waited for the next one (behavioural loop at the
-typical corner, dwell 16: first window -10, lock past cycle 250).
+step, windows of `lock_window` decisions are judged. A window passes when no
+run of equal decisions in it (counted from the run's start, which may lie
+before the window) is longer than `lock_run`, when at least `lock_changes`
+of its decisions after the first differ from the one before, and when the
+sum of `edges - 1` from the window's start takes at most two adjacent
+values. A run past `lock_run` or a third value of the sum starts a new
+window on that edge, and a window that ends with too few sign changes starts
+a new one after its last decision. `lock` is asserted on the edge that
+samples the last decision of the first window that passes and stays asserted
+until a loss event or a load. The reasons and the rates are in the note
+"Lock rule: plan". A balance rule (the sum of d within lock_window/4) was
+used before and failed about half its windows in steady lock with the
+corner's noise.
 
 A loss event occurs in the tracking gear on the edge that samples the
 `loss_run`-th equal decision, or on `count_error`, whether or not `lock` is
@@ -136,6 +143,7 @@ parameters and their defaults.
 | KI_TRACK | 26 | KP_TRACK/128 |
 | DWELL | 8 | cycles per gear |
 | LOCK_WINDOW | 64 | cycles |
+| LOCK_CHANGES | 10 | sign changes a lock window needs |
 | LOSS_RUN | 96 | equal decisions |
 
 The Icarus shim gives the first pin of a port to its most significant bit and
