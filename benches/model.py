@@ -71,7 +71,9 @@ def model_runs(tables, sources, edges):
         noise = pool.submit(random_jitter, tables, sources, edges, RJ_DIVIDE, SEED, strict=False)
         transfer = {divide: pool.submit(jitter_transfer, tables, sources, edges, divide, SEED)
                     for divide in RATES}
-        starts = {divide: pool.submit(lock_time, tables, sources, edges, LOCK_SEEDS, (divide,)) for divide in RATES}
+        starts = {divide: pool.submit(lock_time, tables, sources, edges, LOCK_SEEDS, (divide,),
+                                      first_seed=2 * LOCK_SEEDS * index)
+                  for index, divide in enumerate(RATES)}
         rates = {divide: pool.submit(lock_rates, tables, sources, edges, divide, SEED) for divide in RATES}
 
         def outcome(future):
@@ -160,8 +162,9 @@ def main():
             print("false lock at N = %d on the slipping case %s" % (divide, name), file=sys.stderr)
 
     print("model, lock time from the preset band and calibrated code with a 90 degree reference error, "
-          "worst of %d starts (three rates, %d seeds, both signs), which stands for one start in a "
-          "thousand: lock_time_us" % (len(lock["runs"]) if isinstance(lock, dict) else 0, LOCK_SEEDS),
+          "worst of %d starts (three rates, %d starts each way, every start with its own noise seed), which "
+          "stands for one start in a thousand: lock_time_us"
+          % (len(lock["runs"]) if isinstance(lock, dict) else 0, LOCK_SEEDS),
           file=sys.stderr)
     if isinstance(lock, LoopNotLocked):
         print("lock runs failed: %s" % lock, file=sys.stderr)

@@ -173,6 +173,15 @@ def test_lock_time_takes_the_worst_run(monkeypatch, values):
     assert not result["failures"]
 
 
+def test_every_start_takes_its_own_seed(monkeypatch):
+    seen = []
+    monkeypatch.setattr(figures, "lock_cycles", lambda table, sources, edges, divide, seed, late, *rest:
+                        seen.append((divide, seed, late)) or (300, True))
+    lock_time(None, [], [], seeds=2, rates=(12, 16), first_seed=10)
+    assert [seed for _, seed, _ in seen] == list(range(10, 18))
+    assert [(divide, late) for divide, _, late in seen] == [(12, False), (12, True)] * 2 + [(16, False), (16, True)] * 2
+
+
 def test_lock_that_does_not_hold_is_a_failure(monkeypatch):
     answers = iter([(300, True), (250, False)])
     monkeypatch.setattr(figures, "lock_cycles", lambda *arguments: next(answers))

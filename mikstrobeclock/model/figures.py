@@ -318,18 +318,22 @@ def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hol
     return None, False
 
 
-def lock_time(table, sources, edges, seeds=LOCK_SEEDS, rates=RATES, bound=LOCK_BOUND, hold=LOCK_HOLD):
+def lock_time(table, sources, edges, seeds=LOCK_SEEDS, rates=RATES, bound=LOCK_BOUND, hold=LOCK_HOLD, first_seed=0):
     """Worst lock time in seconds over rates, seeds and both signs of the start error, and every run.
 
-    A run whose flag does not rise within bound, or whose lock does not
-    hold, makes the worst infinite and is listed in failures.
+    Every start takes its own noise seed, counting up from first_seed, so
+    that the starts are independent. A run whose flag does not rise within
+    bound, or whose lock does not hold, makes the worst infinite and is
+    listed in failures.
     """
     runs = []
+    seed = first_seed
     for divide in rates:
-        for seed in range(seeds):
+        for _ in range(seeds):
             for late in (False, True):
                 cycles, held = lock_cycles(table, sources, edges, divide, seed, late, bound, hold)
                 runs.append({"divide": divide, "seed": seed, "late": late, "cycles": cycles, "held": held})
+                seed += 1
     if not runs:
         raise ValueError("no lock runs")
     failures = [run for run in runs if run["cycles"] is None or not run["held"]]
