@@ -156,10 +156,13 @@ def main():
     for divide in RATES:
         result = rates[divide]
         print("lock_missed_pct_n%d = %.2f" % (divide, 100 * result["missed_rate"]))
-        print("lock_false_flags_n%d = %d" % (divide, result["false_flags"]))
         print("lock_false_windows_n%d = %.0f" % (divide, result["slip_windows"]))
         for name in result["flagged"]:
             print("false lock at N = %d on the slipping case %s" % (divide, name), file=sys.stderr)
+    print("false-lock flags at N = %s, in that order: lock_false_flags"
+          % ", ".join(str(divide) for divide in RATES), file=sys.stderr)
+    for divide in RATES:
+        print("lock_false_flags = %d" % rates[divide]["false_flags"])
 
     print("model, lock time from the preset band and calibrated code with a 90 degree reference error, "
           "worst of %d starts (three rates, %d starts each way, every start with its own noise seed), which "
