@@ -39,3 +39,9 @@ lock_window/4 (16 of 64), and the lock run uses the register's default dwell
 of 16 and runs 250 cycles, which leaves the 32-cycle window after a lock at
 cycle 207. Note that a slip of more than the tracking Kp gives runs of one sign
 far longer than a window, so the wider limit still rejects it.
+
+The balance rule has since been replaced by a window with a run bound, a
+number of sign changes and a divider slip check, because a balance rule
+passes a loop that slips with a period that divides its window and fails
+about half its windows in steady lock with the ring's flicker noise (note
+"Lock rule: plan").
