@@ -172,7 +172,7 @@ def logic_presets(band, nsel, integrator, kp_acq, kp_track, ki_track, dwell, loc
     """Parameters of the wrapper, with the bridge inversion for the reset levels.
 
     LOCK_CHANGES takes the register default's share of sign changes for the
-    run's window, rounded up (3 in 32 for 10 in 128), so that a short window
+    run's window, rounded up (3 in 32 for 6 in 64), so that a short window
     does not hold back a lock that the default rule would take.
     """
     code = min(CODE_TOP, int(math.floor(integrator / (1 << FRACTION_BITS))))

@@ -17,9 +17,9 @@ module mikstrobeclock_logic #(
     parameter logic [23:0] TRACK_GAIN_RESET   = 24'd30065,
     parameter logic [23:0] ACQ_GAIN_RESET     = 24'd10737418,
     parameter logic [7:0]  DWELL_RESET        = 8'd16,
-    parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd128,
-    parameter logic [8:0]  LOCK_RUN_RESET     = 9'd96,
-    parameter logic [7:0]  LOCK_CHANGES_RESET = 8'd10,
+    parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd64,
+    parameter logic [8:0]  LOCK_RUN_RESET     = 9'd48,
+    parameter logic [7:0]  LOCK_CHANGES_RESET = 8'd6,
     parameter logic [12:0] LOSS_RUN_RESET     = 13'd6000,
     parameter logic [15:0] SETTLE_RESET       = 16'd512
 ) (

@@ -44,7 +44,7 @@ def test_presets_carry_the_masks_of_the_integer_code():
     assert presets["INTEGRATOR_PRESET"] == int(600.75 * 16384)
 
 
-@pytest.mark.parametrize("window, changes", [(32, 3), (64, 5), (128, 10), (13, 2), (256, 20)])
+@pytest.mark.parametrize("window, changes", [(32, 3), (64, 6), (128, 12), (13, 2), (256, 24)])
 def test_presets_scale_the_sign_changes_to_the_window(window, changes):
     assert logic_presets(3, 2, 512 * 16384, 1, 1, 1, 8, window, 96)["LOCK_CHANGES"] == changes
 

@@ -218,7 +218,7 @@ def window(logic, changes, length=64, edges=None):
 
 
 def test_lock_takes_lock_changes_sign_changes():
-    logic = tracking_logic(lock_changes=10)
+    logic = tracking_logic(lock_changes=10, lock_run=60)
     window(logic, 9)
     assert not logic.lock
     window(logic, 10)

@@ -21,7 +21,7 @@ module loop_logic #(
     parameter int KI_TRACK          = 26,
     parameter int DWELL             = 8,
     parameter int LOCK_WINDOW       = 64,
-    parameter int LOCK_CHANGES      = 10,
+    parameter int LOCK_CHANGES      = 6,
     parameter int LOSS_RUN          = 96,
     // 1 for runs that start in lock, where the integrator runs from the
     // first decision

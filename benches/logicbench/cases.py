@@ -465,8 +465,8 @@ async def slipping_loop_never_locks(dut):
 async def registers(dut):
     check = Check("registers")
     await bring_up(dut, TABLE)
-    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 128, LOSS_RUN: 6000,
-                SETTLE: 512, TRACK_GAIN: 30065, ACQ_GAIN: 10737418, LOCK_RUN: 96, LOCK_CHANGES: 10}
+    defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 6000,
+                SETTLE: 512, TRACK_GAIN: 30065, ACQ_GAIN: 10737418, LOCK_RUN: 48, LOCK_CHANGES: 6}
     for address, value in defaults.items():
         got = await read_register(dut, address)
         check.expect(got == value, "register %d reads %d after reset, not %d" % (address, got, value))

@@ -17,7 +17,7 @@ REFERENCE_PERIOD = 20e-9
 RATES            = (12, 14, 16)
 NSEL             = {12: 0, 14: 1, 16: 2}
 DWELL            = 16
-LOCK_WINDOW      = 128
+LOCK_WINDOW      = 64
 LOSS_RUN         = 6000
 
 BAND_LOW         = 1e4

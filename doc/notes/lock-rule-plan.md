@@ -106,10 +106,21 @@ and none of about 2,300 windows raised it, so it is below about 1.3e-3 with
 
 The time to the flag from starts spread every 61 cycles over the steady-lock
 record was 128 cycles at the median, 256 at the 1 % point and 300 at the 0.1 %
-point (313 worst of 1,070 starts). With the 236 cycles of phase capture and
-gear shift this puts the lock time near 540 cycles, 10.8 us, against the
-15 us limit. Independent windows at 3.5 % would give 236 + 3 x 128 = 620
+point (313 worst of 1,070 starts). The model reaches the tracking gear 172 or
+173 cycles after reset release (two load edges, the phase capture and ten
+gears of 16 cycles), so from a steady start the lock time would be near 475
+cycles, 9.5 us. Independent windows at 3.5 % would give 173 + 3 x 128 = 557
 cycles at 1e-3.
+
+Starts from the calibrated code do worse, because the integrator has not yet
+settled when tracking begins. Over 1,008 starts with independent noise
+(section 5) 94.3 % locked on the first window, and the worst took 680
+cycles: in the slowest starts a single run of 285 to 397 equal decisions
+follows the shift, while the phase error stays on one side at 20 to 37 ps
+and the tracking integrator catches up at 0.002 LSB a cycle. No choice of
+the run bound changes these starts (bounds of 96, 127 and 160 gave the same
+worst start of 701 cycles in a replay of the recorded decisions), because a
+window that holds such a run also has too few sign changes.
 
 The table compares the candidates that were tried on the same records.
 
@@ -140,11 +151,19 @@ still see its flag within its bounds.
 
 ## 5. Lock time in the model bench
 
-`lock_time_us` becomes the worst of 1,008 starts at each corner: the three
-rates, 168 seeds and both signs of the 90 degree start error, each from the
-preset band and the calibrated code with the corner's noise. A start whose
-flag does not rise within 2,000 cycles, or whose lock slips in the 256 cycles
-after it, is a failure. The worst of 1,008 starts stands for one start in a
-thousand. The bench also prints the missed-lock rate of every rate from a
-steady-lock run, and the false-lock rate over the slipping cases of section 4
-at every rate, both with the corner's noise.
+`lock_time_us` is the worst of 1,008 starts at each corner: the three rates,
+168 starts each with the reference a quarter period early and 168 with it a
+quarter period late, each from the preset band and the calibrated code with
+the corner's noise. Every start has its own noise seed, so the starts are
+independent and the worst of 1,008 stands for one start in a thousand. A
+start whose flag does not rise within 2,000 cycles, or whose lock slips in
+the 256 cycles after it, is a failure. The bench also prints the missed-lock
+rate of every rate from a steady-lock run of 65,536 cycles
+(`lock_missed_pct_nN`), and the flags raised over the slipping cases of
+section 4 at every rate (`lock_false_flags`, one value a rate, held to 0 by
+the project row `lock_false_lock`), both with the corner's noise. The
+slipping cases in the bench are frequency steps of 1/P at the start of
+tracking for P = 16, -24, 32, -48, 64, -96, 128, -192, 256 and 1,024, the
+DAC held at code 1023 with the target 1e-4, 1e-3 and 1e-2 beyond it and at
+code 0 with 1e-4 and 1e-3, and the target 6 % beyond the preset band's top,
+about 418 windows at each rate.

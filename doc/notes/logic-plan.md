@@ -123,9 +123,9 @@ it.
 
 ## 6. Lock and loss
 
-Lock is taken when, in tracking, a window of `LOCK_WINDOW` decisions (128)
-holds no run of equal decisions longer than `LOCK_RUN` (96), at least
-`LOCK_CHANGES` sign changes (10), and no slip of the divider, seen as the
+Lock is taken when, in tracking, a window of `LOCK_WINDOW` decisions (64)
+holds no run of equal decisions longer than `LOCK_RUN` (48), at least
+`LOCK_CHANGES` sign changes (6), and no slip of the divider, seen as the
 count of divider edges less the reference cycles leaving its two adjacent
 values (the note "Lock rule: plan").
 

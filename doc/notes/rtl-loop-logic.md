@@ -143,7 +143,7 @@ parameters and their defaults.
 | KI_TRACK | 26 | KP_TRACK/128 |
 | DWELL | 8 | cycles per gear |
 | LOCK_WINDOW | 64 | cycles |
-| LOCK_CHANGES | 10 | sign changes a lock window needs |
+| LOCK_CHANGES | 6 | sign changes a lock window needs |
 | LOSS_RUN | 96 | equal decisions |
 
 The Icarus shim gives the first pin of a port to its most significant bit and
