@@ -3,13 +3,16 @@
 // ==============================================================================
 `timescale 1ns/1ps
 
-module lock_detect (
+module lock_detect #(
+    parameter int RAIL_HOLD = 128
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        clear,
     input  logic        early,
     input  logic [3:0]  edges,
     input  logic        tracking,
+    input  logic        railed,
     input  logic        count_error,
     input  logic [8:0]  lock_window,
     input  logic [8:0]  lock_run,
@@ -20,20 +23,29 @@ module lock_detect (
     output logic        loss_event
 );
 
+    localparam logic [10:0] SPAN_LAST    = 11'd2047;
+    localparam logic [11:0] TIMEOUT_LAST = 12'd4095;
+
     logic              last_early;
     logic [12:0]       run_length;
     logic [12:0]       run_next;
-    logic [8:0]        window_count;
+    logic [10:0]       window_count;
     logic [7:0]        changes;
     logic [7:0]        changes_next;
+    logic              pending;
     logic signed [1:0] drift;
     logic signed [1:0] drift_low;
     logic signed [1:0] drift_high;
     logic signed [5:0] drift_next;
+    logic [9:0]        hold_count;
+    logic [11:0]       timeout_count;
     logic              changed;
     logic              slipped;
     logic              broken;
     logic              window_end;
+    logic              hold_done;
+    logic              timed_out;
+    logic              dropped;
 
     // Equal-decision run
     always_comb begin
@@ -45,68 +57,109 @@ module lock_detect (
             run_next = run_length + 13'd1;
     end
 
-    // Loss on a run of equal decisions, or on a frequency counter error
-    assign loss_event = tracking && (run_next >= loss_run || count_error);
+    // Edge sum against its two adjacent values
+    assign drift_next = 6'(drift) + 6'(signed'({1'b0, edges})) - 6'sd1;
+    assign slipped    = drift_next - 6'(drift_low) >= 6'sd2 || 6'(drift_high) - drift_next >= 6'sd2;
 
-    // Lock window: no run longer than lock_run, at least lock_changes sign
-    // changes, and the divider edges less the reference cycles within two
-    // adjacent values. The edge sum leaves its pair only on a slip, so drift
-    // and its bounds stay within -1 to 1.
-    assign changed      = early != last_early && window_count != '0;
-    assign changes_next = (changes == '1 || !changed) ? changes : changes + 8'd1;
-    assign drift_next   = 6'(drift) + 6'(signed'({1'b0, edges})) - 6'sd1;
-    assign slipped      = drift_next - 6'(drift_low) >= 6'sd2 || 6'(drift_high) - drift_next >= 6'sd2;
-    assign broken       = run_next > {4'd0, lock_run} || slipped;
-    assign window_end   = window_count == lock_window - 9'd1;
+    // Loss: a long run, a counter error, no flag within the timeout, or a
+    // slip or an integrator end while locked
+    assign timed_out  = !lock && timeout_count == TIMEOUT_LAST;
+    assign dropped    = lock && (slipped || railed);
+    assign loss_event = tracking && (run_next >= loss_run || count_error || timed_out || dropped);
+
+    // Lock window
+    assign changed      = early != last_early;
+    assign changes_next = (changes == '1 || !changed || window_count == '0) ? changes : changes + 8'd1;
+    assign broken       = run_next > {4'd0, lock_run} || slipped || railed;
+    assign window_end   = window_count == {2'd0, lock_window - 9'd1};
+    assign hold_done    = hold_count >= 10'(RAIL_HOLD);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            last_early   <= 1'b0;
-            run_length   <= '0;
-            window_count <= '0;
-            changes      <= '0;
-            drift        <= '0;
-            drift_low    <= '0;
-            drift_high   <= '0;
-            lock         <= 1'b0;
-            loss         <= 1'b0;
+            last_early    <= 1'b0;
+            run_length    <= '0;
+            hold_count    <= '0;
+            timeout_count <= '0;
+            window_count  <= '0;
+            changes       <= '0;
+            pending       <= 1'b0;
+            drift         <= '0;
+            drift_low     <= '0;
+            drift_high    <= '0;
+            lock          <= 1'b0;
+            loss          <= 1'b0;
         end else if (clear) begin
-            last_early   <= 1'b0;
-            run_length   <= '0;
-            window_count <= '0;
-            changes      <= '0;
-            drift        <= '0;
-            drift_low    <= '0;
-            drift_high   <= '0;
-            lock         <= 1'b0;
-            loss         <= 1'b0;
+            last_early    <= 1'b0;
+            run_length    <= '0;
+            hold_count    <= '0;
+            timeout_count <= '0;
+            window_count  <= '0;
+            changes       <= '0;
+            pending       <= 1'b0;
+            drift         <= '0;
+            drift_low     <= '0;
+            drift_high    <= '0;
+            lock          <= 1'b0;
+            loss          <= 1'b0;
         end else begin
             last_early <= early;
             run_length <= run_next;
+
+            if (railed)
+                hold_count <= '0;
+            else if (!hold_done)
+                hold_count <= hold_count + 10'd1;
+
+            if (tracking && !lock)
+                timeout_count <= timeout_count + 12'd1;
+            else
+                timeout_count <= '0;
 
             if (loss_event) begin
                 lock <= 1'b0;
                 loss <= 1'b1;
             end
 
-            if (!tracking || lock || loss_event || broken || window_end) begin
+            // Once locked, the edge sum is checked over spans of 2048 cycles.
+            // Before, a window that passes waits for the run in progress at
+            // its end to end within lock_run, and the integrator must have
+            // been off both ends for RAIL_HOLD cycles.
+            if (lock && !loss_event) begin
+                if (window_count == SPAN_LAST) begin
+                    window_count <= '0;
+                    drift        <= '0;
+                    drift_low    <= '0;
+                    drift_high   <= '0;
+                end else begin
+                    window_count <= window_count + 11'd1;
+                    drift        <= 2'(drift_next);
+                    if (drift_next < 6'(drift_low))
+                        drift_low <= 2'(drift_next);
+                    if (drift_next > 6'(drift_high))
+                        drift_high <= 2'(drift_next);
+                end
+            end else if (!tracking || lock || loss_event || broken
+                         || (pending && changed) || (!pending && window_end && changes_next < lock_changes)) begin
                 window_count <= '0;
                 changes      <= '0;
+                pending      <= 1'b0;
                 drift        <= '0;
                 drift_low    <= '0;
                 drift_high   <= '0;
+                if (tracking && !lock && !loss_event && !broken && pending && changed)
+                    lock <= hold_done;
             end else begin
-                window_count <= window_count + 9'd1;
-                changes      <= changes_next;
-                drift        <= 2'(drift_next);
+                if (!pending) begin
+                    pending      <= window_end;
+                    window_count <= window_end ? window_count : window_count + 11'd1;
+                    changes      <= changes_next;
+                end
+                drift <= 2'(drift_next);
                 if (drift_next < 6'(drift_low))
                     drift_low <= 2'(drift_next);
                 if (drift_next > 6'(drift_high))
                     drift_high <= 2'(drift_next);
             end
-
-            if (tracking && !lock && !loss_event && !broken && window_end && changes_next >= lock_changes)
-                lock <= 1'b1;
         end
     end
 

@@ -36,6 +36,7 @@ module loop_core #(
     logic [GAIN_WIDTH-1:0] kp;
     logic [GAIN_WIDTH-1:0] ki;
     logic [23:0]           level;
+    logic                  railed;
 
     gear_shift #(
         .GAIN_WIDTH (GAIN_WIDTH)
@@ -67,7 +68,8 @@ module loop_core #(
         .integrator_preset (integrator_preset),
         .kp                (kp),
         .ki                (ki),
-        .level             (level)
+        .level             (level),
+        .railed            (railed)
     );
 
     sigma_delta #(
@@ -89,6 +91,7 @@ module loop_core #(
         .early        (early),
         .edges        (edges),
         .tracking     (tracking),
+        .railed       (railed),
         .count_error  (count_error),
         .lock_window  (lock_window),
         .lock_run     (lock_run),

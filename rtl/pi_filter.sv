@@ -14,7 +14,8 @@ module pi_filter #(
     input  logic [23:0]           integrator_preset,
     input  logic [GAIN_WIDTH-1:0] kp,
     input  logic [GAIN_WIDTH-1:0] ki,
-    output logic [23:0]           level
+    output logic [23:0]           level,
+    output logic                  railed
 );
 
     // Q10.14 code domain
@@ -45,6 +46,9 @@ module pi_filter #(
     // the sigma-delta sum can never carry out of the 10-bit code.
     assign level = load ? ((integrator_preset > LEVEL_MAX) ? LEVEL_MAX : integrator_preset)
                         : step_clamped(integrator_next, kp, early, LEVEL_MAX);
+
+    // Integrator in code 0 or 1023
+    assign railed = &integrator[23:14] || ~|integrator[23:14];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

@@ -90,13 +90,18 @@ module regs #(
     localparam logic [4:0] LOCK_CHANGES = 5'd21;
 
     logic [7:0] loss_count;
+    logic [8:0] lock_window_written;
+    logic [8:0] lock_run_written;
+    logic [7:0] lock_changes_written;
+    logic [8:0] changes_ceiling;
+    logic [8:0] run_ceiling;
 
     // Writes
     // A write of CONTROL restarts the sequence when it asks for a restart or
     // changes N. N has three values, so nsel 3 is ignored. DWELL, LOCK_WINDOW
     // and LOSS_RUN keep a floor, because a zero would stall the gears or make
-    // every tracking cycle a loss. LOCK_RUN keeps a floor of 1 as well,
-    // because at zero no lock window could pass.
+    // every tracking cycle a loss. LOCK_CHANGES keeps a floor of 5, so that
+    // the sign changes alone reject a loop that slips twice in a window.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             override          <= OVERRIDE_RESET;
@@ -111,9 +116,9 @@ module regs #(
             track_gain        <= TRACK_GAIN_RESET;
             acquisition_gain  <= ACQ_GAIN_RESET;
             dwell             <= DWELL_RESET;
-            lock_window       <= LOCK_WINDOW_RESET;
-            lock_run          <= LOCK_RUN_RESET;
-            lock_changes      <= LOCK_CHANGES_RESET;
+            lock_window_written  <= LOCK_WINDOW_RESET;
+            lock_run_written     <= LOCK_RUN_RESET;
+            lock_changes_written <= LOCK_CHANGES_RESET;
             loss_run          <= LOSS_RUN_RESET;
             settle_cycles     <= SETTLE_RESET;
         end else begin
@@ -135,16 +140,29 @@ module regs #(
                     TRACK_GAIN:  track_gain        <= write_data;
                     ACQ_GAIN:    acquisition_gain  <= write_data;
                     DWELL:       dwell             <= (write_data[7:0] < 8'd1) ? 8'd1 : write_data[7:0];
-                    LOCK_WINDOW: lock_window       <= (write_data[8:0] < 9'd8) ? 9'd8 : write_data[8:0];
+                    LOCK_WINDOW: lock_window_written <= (write_data[8:0] < 9'd8) ? 9'd8 : write_data[8:0];
                     LOSS_RUN:    loss_run          <= (write_data[12:0] < 13'd16) ? 13'd16 : write_data[12:0];
                     SETTLE:      settle_cycles     <= write_data[15:0];
-                    LOCK_RUN:    lock_run          <= (write_data[8:0] < 9'd1) ? 9'd1 : write_data[8:0];
-                    LOCK_CHANGES: lock_changes      <= write_data[7:0];
+                    LOCK_RUN:    lock_run_written  <= write_data[8:0];
+                    LOCK_CHANGES: lock_changes_written <= (write_data[7:0] < 8'd5) ? 8'd5 : write_data[7:0];
                     default: ;
                 endcase
             end
         end
     end
+
+    // Lock rule in use
+    // LOCK_CHANGES is held below LOCK_WINDOW, and LOCK_RUN between 1 and
+    // LOCK_WINDOW less LOCK_CHANGES, which a window that passes can hold.
+    // The limits apply to the values in use and read back, so the three
+    // registers can be written in any order.
+    assign lock_window     = lock_window_written;
+    assign changes_ceiling = lock_window_written - 9'd1;
+    assign lock_changes    = ({1'b0, lock_changes_written} > changes_ceiling) ? 8'(changes_ceiling)
+                                                                              : lock_changes_written;
+    assign run_ceiling     = lock_window_written - {1'b0, lock_changes};
+    assign lock_run        = (lock_run_written < 9'd1) ? 9'd1
+                           : (lock_run_written > run_ceiling) ? run_ceiling : lock_run_written;
 
     // Loss history, cleared by a write of STATUS
     always_ff @(posedge clk or negedge rst_n) begin

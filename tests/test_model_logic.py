@@ -320,11 +320,11 @@ COLUMNS = ("code", "unary", "binary", "integrator", "level", "kp", "ki", "gear",
            "lock", "loss", "loss_event", "modulator.residue", "gears.dwell_count", "gears.capturing",
            "gears.decided", "gears.last_early", "detector.last_early", "detector.run_length",
            "detector.window_count", "detector.changes", "detector.drift", "detector.drift_low",
-           "detector.drift_high")
+           "detector.drift_high", "detector.pending", "detector.hold_count", "detector.timeout_count")
 
 INTERNAL = {"modulator": ("residue",), "gears": ("dwell_count", "capturing", "decided", "last_early"),
             "detector": ("last_early", "run_length", "window_count", "changes", "drift", "drift_low",
-                         "drift_high")}
+                         "drift_high", "pending", "hold_count", "timeout_count")}
 
 
 def registers(logic):
@@ -371,6 +371,19 @@ def edge_counts(seed, count):
     (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=300, loss_run=400,
           lock_run=200, lock_changes=255, integrator_preset=units(400), band_preset=3, nsel_preset=2),
      [n % 2 for n in range(1500)] + [1] * 450 + [n % 2 for n in range(50)], [1] * 2000, True),
+    # Lock held over two edge-sum spans, then a slip
+    (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=16, loss_run=8000,
+          lock_run=12, lock_changes=5, integrator_preset=units(600), band_preset=3, nsel_preset=2),
+     [n % 2 for n in range(5000)], [1] * 3000 + [0, 2] * 500 + [2] + [1] * 999, True),
+    # Runs past lock_run until the timeout
+    (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=16, loss_run=8000,
+          lock_run=10, lock_changes=5, integrator_preset=units(600), band_preset=3, nsel_preset=2),
+     [(n // 20) % 2 for n in range(5000)], [1] * 5000, False),
+    # Integrator at code 1023, off it, locked, and back on it
+    (dict(kp_acq=UNIT // 2, kp_track=UNIT // 8, ki_track=UNIT // 64, dwell=2, lock_window=16, loss_run=8000,
+          lock_run=12, lock_changes=5, integrator_preset=units(1023.9), band_preset=3, nsel_preset=2),
+     [n % 2 for n in range(600)] + [1] * 100 + [n % 2 for n in range(800)] + [0] * 200
+     + [n % 2 for n in range(1000)], [1] * 2700, True),
 ])
 def test_model_matches_rtl(tmp_path, settings, decisions, edges, locks):
     assert shutil.which("iverilog") is not None, "iverilog is not installed, so the model cannot be held to the RTL"

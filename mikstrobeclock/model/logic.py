@@ -16,6 +16,10 @@ WINDOW_MAX         = 0x1FF
 CHANGES_MAX        = 0xFF
 LOCK_RUN_RESET     = 48
 LOCK_CHANGES_RESET = 6
+RAIL_HOLD          = 128
+LOCK_TIMEOUT       = 4096
+LOCK_SPAN          = 2048
+RAIL_CODES         = (0, 1023)
 CAPTURE_LAST       = 255
 BAND_RESET         = 16
 NSEL_RESET         = 2
@@ -149,16 +153,20 @@ class SigmaDelta:
 
 
 class LockDetect:
-    def __init__(self, lock_window, loss_run, lock_run=LOCK_RUN_RESET, lock_changes=LOCK_CHANGES_RESET):
+    def __init__(self, lock_window, loss_run, lock_run=LOCK_RUN_RESET, lock_changes=LOCK_CHANGES_RESET,
+                 rail_hold=RAIL_HOLD):
         self.lock_window = _field(lock_window, 9, "lock_window")
         self.loss_run = _field(loss_run, 13, "loss_run")
         self.lock_run = _field(lock_run, 9, "lock_run")
         self.lock_changes = _field(lock_changes, 8, "lock_changes")
+        self.rail_hold = _field(rail_hold, 10, "rail_hold")
         self.reset()
 
     def reset(self):
         self.last_early = False
         self.run_length = 0
+        self.hold_count = 0
+        self.timeout_count = 0
         self._restart()
         self.lock = False
         self.loss = False
@@ -166,6 +174,7 @@ class LockDetect:
     def _restart(self):
         self.window_count = 0
         self.changes = 0
+        self.pending = False
         self.drift = 0
         self.drift_low = 0
         self.drift_high = 0
@@ -175,45 +184,73 @@ class LockDetect:
             return 1
         return min(self.run_length + 1, RUN_MAX)
 
-    def loss_event(self, early, tracking):
-        return bool(tracking and self.run_next(early) >= self.loss_run)
+    def _drift_next(self, edges):
+        drift_next = self.drift + edges - 1
+        slipped = drift_next - self.drift_low >= 2 or self.drift_high - drift_next >= 2
+        return drift_next, slipped
 
-    def clock(self, clear, early, tracking, edges=1):
+    def loss_event(self, early, tracking, edges=1, railed=False):
+        _, slipped = self._drift_next(_field(edges, 4, "edges"))
+        timed_out = not self.lock and self.timeout_count == LOCK_TIMEOUT - 1
+        dropped = self.lock and (slipped or railed)
+        return bool(tracking and (self.run_next(early) >= self.loss_run or timed_out or dropped))
+
+    def _track_drift(self, drift_next):
+        self.drift = drift_next
+        self.drift_low = min(self.drift_low, drift_next)
+        self.drift_high = max(self.drift_high, drift_next)
+
+    def clock(self, clear, early, tracking, edges=1, railed=False):
         if clear:
             self.reset()
             return
         edges = _field(edges, 4, "edges")
-        loss_event = self.loss_event(early, tracking)
+        loss_event = self.loss_event(early, tracking, edges, railed)
         run_next = self.run_next(early)
 
         # Window of decisions with no long run of equal decisions, enough sign
-        # changes, and the divider edges less the reference cycles within two
-        # adjacent values
-        changed = early != self.last_early and self.window_count != 0
-        changes_next = min(self.changes + changed, CHANGES_MAX)
-        drift_next = self.drift + edges - 1
-        slipped = drift_next - self.drift_low >= 2 or self.drift_high - drift_next >= 2
-        broken = run_next > self.lock_run or slipped
+        # changes, the divider edges less the reference cycles within two
+        # adjacent values and the integrator off both ends. A window that
+        # passes raises the flag when the run in progress at its end ends.
+        changed = early != self.last_early
+        changes_next = min(self.changes + (changed and self.window_count != 0), CHANGES_MAX)
+        drift_next, slipped = self._drift_next(edges)
+        broken = run_next > self.lock_run or slipped or railed
         window_end = self.window_count == (self.lock_window - 1) & WINDOW_MAX
+        hold_done = self.hold_count >= self.rail_hold
 
         self.run_length = run_next
         self.last_early = early
+        self.hold_count = 0 if railed else min(self.hold_count + 1, self.rail_hold)
+        self.timeout_count = (self.timeout_count + 1) & (LOCK_TIMEOUT - 1) if tracking and not self.lock else 0
 
         if loss_event:
             self.lock = False
             self.loss = True
 
-        if not tracking or self.lock or loss_event or broken:
+        # Once locked, the edge sum must stay within two adjacent values over
+        # each span of LOCK_SPAN cycles
+        if self.lock and not loss_event:
+            if self.window_count == LOCK_SPAN - 1:
+                self._restart()
+            else:
+                self.window_count += 1
+                self._track_drift(drift_next)
+        elif not tracking or self.lock or loss_event or broken:
             self._restart()
-        elif window_end:
+        elif self.pending:
+            if changed:
+                self._restart()
+                self.lock = hold_done
+            else:
+                self._track_drift(drift_next)
+        elif window_end and changes_next < self.lock_changes:
             self._restart()
-            self.lock = changes_next >= self.lock_changes
         else:
-            self.window_count += 1
+            self.pending = window_end
+            self.window_count += not window_end
             self.changes = changes_next
-            self.drift = drift_next
-            self.drift_low = min(self.drift_low, drift_next)
-            self.drift_high = max(self.drift_high, drift_next)
+            self._track_drift(drift_next)
 
 
 # ------------------------------------------------------------------------------
@@ -262,13 +299,14 @@ class LoopLogic:
         kp, ki, tracking = self.gears.kp, self.gears.ki, self.gears.tracking
 
         # Edge inputs
-        self.loss_event = self.detector.loss_event(early, tracking)
+        railed = self.filter.integrator >> FRACTION_BITS in RAIL_CODES
+        self.loss_event = self.detector.loss_event(early, tracking, edges, railed)
         self.level = self.filter.level(load, early, kp, ki)
 
         # Registers
         self.filter.clock(load, early, ki)
         self.modulator.clock(load, self.level)
-        self.detector.clock(load, early, tracking, edges)
+        self.detector.clock(load, early, tracking, edges, railed)
         self.gears.clock(load, self.loss_event, early)
         if load:
             self.band = self.band_preset

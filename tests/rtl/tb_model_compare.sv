@@ -5,7 +5,7 @@
 
 module tb_model_compare;
 
-    localparam int DECISIONS_MAX = 4096;
+    localparam int DECISIONS_MAX = 8192;
 
     logic        ref_clk = 1'b0;
     logic        rst_n   = 1'b0;
@@ -88,13 +88,14 @@ module tb_model_compare;
         edge_loss_event = dut.loss_event;
         @(posedge ref_clk);
         #1;
-        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                  code, unary, binary, dut.filter.integrator, edge_level, dut.kp, dut.ki,
                  gear, tracking, lock, loss, edge_loss_event,
                  dut.modulator.residue, dut.gears.dwell_count, dut.gears.capturing, dut.gears.decided,
                  dut.gears.last_early, dut.detector.last_early, dut.detector.run_length,
                  dut.detector.window_count, dut.detector.changes, dut.detector.drift,
-                 dut.detector.drift_low, dut.detector.drift_high);
+                 dut.detector.drift_low, dut.detector.drift_high, dut.detector.pending,
+                 dut.detector.hold_count, dut.detector.timeout_count);
     endtask
 
     initial begin
