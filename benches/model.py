@@ -6,6 +6,7 @@
 import concurrent.futures
 import math
 import pathlib
+import pickle
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -101,6 +102,9 @@ def main():
     corner = Corner()
     folder = corner.folder / "model"
     points, targets, tables, sources, edges = block_runs(corner, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "block_runs.pkl", "wb") as handle:
+        pickle.dump({"tables": tables, "sources": sources, "edges": edges}, handle)
 
     print("DCO at each rate from the sweeps (band, code, gain), schematic", file=sys.stderr)
     for divide in RATES:
@@ -150,13 +154,20 @@ def main():
         print("jtf_sigma_ps_n%d = %.3f" % (divide, result["sigma"] * 1e12))
 
     print("model, lock rule of %d decisions with the corner's noise: missed-lock rate, the share of back-to-back "
-          "windows in %d steady tracking cycles that fail the rule; false-lock flags over loops that slip "
+          "windows in %d steady tracking cycles that fail the rule, and the share of windows that fail right after "
+          "a failed one; false-lock flags over %d slipping loops a rate, each its own start and noise seed "
           "(frequency steps at the start of tracking, the DAC held at an end, a target beyond the capture range)"
-          % (LOCK_WINDOW, rates[RATES[0]]["windows"] * LOCK_WINDOW), file=sys.stderr)
+          % (LOCK_WINDOW, rates[RATES[0]]["windows"] * LOCK_WINDOW, rates[RATES[0]]["slip_starts"]), file=sys.stderr)
     for divide in RATES:
         result = rates[divide]
         print("lock_missed_pct_n%d = %.2f" % (divide, 100 * result["missed_rate"]))
-        print("lock_false_windows_n%d = %.0f" % (divide, result["slip_windows"]))
+        if result["repeat_rate"] is None:
+            print("no failed window at N = %d, so lock_repeat_pct_n%d is not defined" % (divide, divide),
+                  file=sys.stderr)
+        else:
+            print("lock_repeat_pct_n%d = %.2f" % (divide, 100 * result["repeat_rate"]))
+        print("lock_slip_starts_n%d = %d" % (divide, result["slip_starts"]))
+        print("lock_slips_n%d = %d" % (divide, result["slips"]))
         for name in result["flagged"]:
             print("false lock at N = %d on the slipping case %s" % (divide, name), file=sys.stderr)
     print("false-lock flags at N = %s, in that order: lock_false_flags"
@@ -164,11 +175,11 @@ def main():
     for divide in RATES:
         print("lock_false_flags = %d" % rates[divide]["false_flags"])
 
-    print("model, lock time from the preset band and calibrated code with a 90 degree reference error, "
-          "worst of %d starts (three rates, %d starts each way, every start with its own noise seed), which "
-          "stands for one start in a thousand: lock_time_us"
-          % (len(lock["runs"]) if isinstance(lock, dict) else 0, LOCK_SEEDS),
-          file=sys.stderr)
+    starts = len(lock["runs"]) if isinstance(lock, dict) else 0
+    print("model, lock time from the preset band and calibrated code with a 90 degree reference error, worst of "
+          "%d independent starts (three rates, %d starts each way, every start with its own noise seed); the worst "
+          "of N starts lies below the true 0.999 point with probability 0.999^N (%.3f here): lock_time_us"
+          % (starts, LOCK_SEEDS, 0.999 ** starts), file=sys.stderr)
     if isinstance(lock, LoopNotLocked):
         print("lock runs failed: %s" % lock, file=sys.stderr)
         failed = True

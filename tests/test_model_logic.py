@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from mikstrobeclock.model import UNIT, DcoTable, LoopLogic, Plant, SampledLoop, plan_gains, units
+from mikstrobeclock.model.logic import LOCK_SPAN, LOCK_TIMEOUT, RAIL_HOLD, LockDetect
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -208,30 +209,121 @@ def tracking_logic(**settings):
     return logic
 
 
-def window(logic, changes, length=64, edges=None):
-    """length decisions with changes sign changes after the first, the last ones in one run."""
+def window(logic, changes, length=64, edges=None, end_run=True):
+    """length decisions with changes sign changes after the first, the last ones in one run.
+
+    With end_run, one more decision ends that run, which raises the flag
+    when the window passed.
+    """
     first = logic.detector.last_early
     decisions = [first ^ (n % 2) for n in range(changes + 1)]
     decisions += [decisions[-1]] * (length - len(decisions))
+    decisions += [decisions[-1] ^ 1] if end_run else []
     for n, decision in enumerate(decisions):
         logic.step(decision, 1 if edges is None else edges[n % len(edges)])
 
 
 def test_lock_takes_lock_changes_sign_changes():
     logic = tracking_logic(lock_changes=10, lock_run=60)
-    window(logic, 9)
-    assert not logic.lock
+    window(logic, 9, end_run=False)
+    assert not logic.lock and not logic.detector.pending
     window(logic, 10)
     assert logic.lock
 
 
-def test_lock_rises_on_the_last_decision_of_the_window():
+def test_lock_rises_when_the_run_at_the_window_end_ends():
     logic = tracking_logic(lock_changes=0)
-    for _ in range(63):
+    for _ in range(64):
         logic.step(logic.detector.last_early ^ 1)
-    assert not logic.lock and logic.detector.window_count == 63
+    assert not logic.lock and logic.detector.pending and logic.detector.window_count == 63
+    for _ in range(5):
+        logic.step(logic.detector.last_early)
+    assert not logic.lock and logic.detector.pending
     logic.step(logic.detector.last_early ^ 1)
     assert logic.lock
+
+
+@pytest.mark.parametrize("trailing, locked", [(48, True), (49, False)])
+def test_the_run_at_the_window_end_must_end_within_lock_run(trailing, locked):
+    logic = tracking_logic(lock_run=48)
+    decisions = [logic.detector.last_early ^ 1 ^ (n % 2) for n in range(63)]
+    decisions += [decisions[-1] ^ 1] * trailing + [decisions[-1]]
+    for decision in decisions:
+        logic.step(decision)
+    assert logic.lock == locked
+
+
+def test_a_slip_while_the_run_at_the_window_end_goes_on_does_not_lock():
+    logic = tracking_logic()
+    window(logic, 30, end_run=False)
+    assert logic.detector.pending
+    logic.step(logic.detector.last_early, 2)
+    logic.step(logic.detector.last_early, 2)
+    logic.step(logic.detector.last_early ^ 1)
+    assert not logic.lock
+
+
+def test_no_lock_with_the_integrator_at_an_end():
+    logic = tracking_logic()
+    logic.filter.integrator = units(1023.5)
+    for _ in range(20):
+        window(logic, 30)
+    assert logic.integrator >> 14 == 1023 and not logic.lock and logic.detector.window_count == 0
+
+
+def test_lock_waits_rail_hold_cycles_off_the_ends():
+    detector = LockDetect(16, 8000, lock_run=12, lock_changes=5)
+    for _ in range(10):
+        detector.clock(False, True, True, 1, railed=True)
+    for cycle in range(1, 1000):
+        detector.clock(False, bool(cycle % 2), True, 1)
+        if detector.lock:
+            break
+    assert RAIL_HOLD < cycle <= RAIL_HOLD + 16 + 2
+
+
+def test_loss_when_the_integrator_reaches_an_end_in_lock():
+    detector = LockDetect(16, 8000, lock_run=12, lock_changes=5)
+    for n in range(RAIL_HOLD + 20):
+        detector.clock(False, bool(n % 2), True, 1)
+    assert detector.lock
+    assert not detector.loss_event(True, True, 1, railed=False)
+    assert detector.loss_event(True, True, 1, railed=True)
+    assert not detector.loss_event(True, False, 1, railed=True)
+
+
+@pytest.mark.parametrize("edges, lost", [([0, 2], False), ([2, 0], False), ([1], False), ([2], True), ([0], True)])
+def test_loss_on_a_slip_in_lock(edges, lost):
+    detector = LockDetect(16, 8000, lock_run=12, lock_changes=5, rail_hold=0)
+    for n in range(17):
+        detector.clock(False, bool(n % 2), True, 1)
+    assert detector.lock
+    events = 0
+    for n in range(3 * LOCK_SPAN):
+        events += detector.loss_event(bool(n % 2), True, edges[n % len(edges)])
+        detector.clock(False, bool(n % 2), True, edges[n % len(edges)])
+    assert (events > 0) == lost and detector.lock != lost
+
+
+def test_the_edge_sum_in_lock_starts_again_every_span():
+    detector = LockDetect(16, 8000, lock_run=12, lock_changes=5, rail_hold=0)
+    for n in range(17):
+        detector.clock(False, bool(n % 2), True, 1)
+    counts = [2] + [1] * (LOCK_SPAN - 1) + [2] + [1] * (LOCK_SPAN - 1) + [2]
+    for n, count in enumerate(counts):
+        assert not detector.loss_event(bool(n % 2), True, count)
+        detector.clock(False, bool(n % 2), True, count)
+    assert detector.lock
+
+
+@pytest.mark.parametrize("cycles, lost", [(LOCK_TIMEOUT - 1, False), (LOCK_TIMEOUT, True)])
+def test_loss_when_no_flag_rises_within_the_timeout(cycles, lost):
+    detector = LockDetect(16, 8000, lock_run=12, lock_changes=5)
+    events = []
+    for _ in range(cycles):
+        events.append(detector.loss_event(True, True))
+        detector.clock(False, True, True, 1)
+    assert any(events) == lost and events[-1] == lost
 
 
 @pytest.mark.parametrize("run, locked", [(40, True), (41, False)])
@@ -239,11 +331,12 @@ def test_a_run_past_lock_run_starts_a_new_window(run, locked):
     logic = tracking_logic(lock_run=40, lock_changes=4)
     last = logic.detector.last_early
     decisions = [last ^ (n % 2) for n in range(63 - run)]
-    decisions += [decisions[-1] ^ 1] * run + [decisions[-1]]
+    decisions += [decisions[-1] ^ 1] * run + [decisions[-1]] * 2
+    decisions[-1] ^= 1
     for decision in decisions:
         logic.step(decision)
     assert logic.lock == locked
-    assert logic.detector.window_count == (0 if locked else 1)
+    assert logic.detector.window_count == (0 if locked else 2)
 
 
 @pytest.mark.parametrize("edges, locked", [
@@ -521,6 +614,24 @@ def test_edge_counts_hold_a_pair_in_lock_and_move_on_slips(ratio, direction):
     slipping = loop.run(500)
     moved = np.cumsum(slipping["edges"].astype(int) - 1)
     assert direction * moved[-1] == pytest.approx(10, abs=2)
+
+
+@pytest.mark.parametrize("delay, toggles", [(0.0, True), (0.3e-9, False), (10e-9, False)])
+def test_a_late_counter_sample_holds_one_count_in_lock(delay, toggles):
+    table = ladder(808e6)
+    kp_acq, kp_track, ki_track = plan_gains(table.secant_gain(16), 800e6)
+    logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 64, 96, units(table.code_for(16, 800e6)))
+    loop = SampledLoop(logic, Plant(table, 16, 20e-9, jitter=2e-12, seed=3), count_delay=delay)
+    counts = loop.run(800)["edges"][300:]
+    assert logic.lock
+    assert set(counts) == ({0, 1, 2} if toggles else {1})
+
+
+@pytest.mark.parametrize("delay", [-1e-12, 20e-9, 1.0])
+def test_a_count_delay_outside_the_reference_period_is_refused(delay):
+    with pytest.raises(ValueError):
+        SampledLoop(LoopLogic(KP_ACQ, KP_TRACK, KI_TRACK, 16, 64, 96, units(512)),
+                    Plant(ladder(800e6), 16, 20e-9), count_delay=delay)
 
 
 def test_turns_count_the_divider_edges():

@@ -371,9 +371,9 @@ LOCK_SCHEDULE_MARGIN = 2
 SLIP_CYCLES = 6000
 
 
-async def override_run(dut, band, code, gains, period_ps, seed, nsel=2):
+async def override_run(dut, band, code, gains, period_ps, seed, nsel=2, table=TABLE):
     """Loop from override presets; the driver and the cycle at which the sequencer enters RUN."""
-    plant, driver = await bring_up(dut, TABLE, nsel, period_ps, seed=seed)
+    plant, driver = await bring_up(dut, table, nsel, period_ps, seed=seed)
     kp_acq, kp_track, ki_track = gains
     for address, value in ((BAND, band), (CODE, units(code)), (KP_ACQ, kp_acq), (KP_TRACK, kp_track),
                            (KI_TRACK, ki_track), (SETTLE, 0)):
@@ -407,11 +407,14 @@ async def lock_within_schedule_and_window(dut):
                                        seed=21)
     lock_cycle, tracking_cycle = await watch_lock(dut, 1000)
     window = await read_register(dut, LOCK_WINDOW)
-    check.record(band=band, code=code, lock_window=window, tracking_cycle=tracking_cycle, lock_cycle=lock_cycle)
+    run = await read_register(dut, LOCK_RUN)
+    check.record(band=band, code=code, lock_window=window, lock_run=run, tracking_cycle=tracking_cycle,
+                 lock_cycle=lock_cycle)
     check.expect(tracking_cycle is not None, "no tracking gear within 1000 cycles")
     check.expect(lock_cycle is not None and tracking_cycle is not None
-                 and lock_cycle <= tracking_cycle + window + LOCK_SCHEDULE_MARGIN,
-                 "lock at cycle %s, tracking from %s, window %d" % (lock_cycle, tracking_cycle, window))
+                 and lock_cycle <= tracking_cycle + window + run + LOCK_SCHEDULE_MARGIN,
+                 "lock at cycle %s, tracking from %s, window %d, run bound %d" % (lock_cycle, tracking_cycle,
+                                                                                  window, run))
     check.finish()
 
 
@@ -458,6 +461,36 @@ async def slipping_loop_never_locks(dut):
     check.finish()
 
 
+@cocotb.test()
+async def dac_end_never_locks(dut):
+    # The target lies 1e-5 of the frequency beyond code 1023 or code 0, below
+    # the tracking step, so the integrator sits at the end and the loop slips
+    # about once in 100,000 cycles. No flag may rise, and the lock timeout
+    # must end each tracking run with a loss.
+    check = Check("dac_end_never_locks")
+    target = 16 / (REFERENCE_PS * 1e-12)
+    band, _ = best_band(TABLE, target)
+    gains = plan_gains(TABLE.secant_gain(band), target)
+    for name, end, error in (("top", 1023, -1e-5), ("bottom", 0, 1e-5)):
+        table = TABLE.stepped(target * (1 + error) / TABLE.frequency(band, end))
+        driver, start = await override_run(dut, band, end, gains, REFERENCE_PS, seed=30 + end % 7, table=table)
+        codes = set()
+        lock_cycle = None
+        for cycle in range(SLIP_CYCLES):
+            await RisingEdge(dut.ref_clk)
+            await Timer(1, unit="ns")
+            codes.add(int(dut.code.value))
+            if int(dut.lock.value) and lock_cycle is None:
+                lock_cycle = cycle
+        losses = await read_register(dut, LOSS_COUNT)
+        check.record(**{name + "_lock_cycle": lock_cycle, name + "_loss_count": losses,
+                        name + "_codes": sorted(codes)[:4] + sorted(codes)[-4:]})
+        check.expect(lock_cycle is None, "%s: lock flag at cycle %s with the DAC at its end" % (name, lock_cycle))
+        check.expect(losses >= 1, "%s: no loss from the lock timeout in %d cycles" % (name, SLIP_CYCLES))
+        check.expect(end in codes, "%s: the DAC never reached code %d" % (name, end))
+    check.finish()
+
+
 # ------------------------------------------------------------------------------
 # Registers
 # ------------------------------------------------------------------------------
@@ -473,17 +506,31 @@ async def registers(dut):
 
     written = {BAND: 7, CODE: 300 * FRACTION + FRACTION // 2, KP_ACQ: 0, KP_TRACK: 0, KI_TRACK: 0,
                TRACK_GAIN: 0x5A5A5, ACQ_GAIN: 0xA5A5A5, DWELL: 0x5A, LOCK_WINDOW: 0x1A5, LOSS_RUN: 0x15A,
-               SETTLE: 0xA5A5, LOCK_RUN: 0x15A, LOCK_CHANGES: 0xA5}
+               SETTLE: 0xA5A5, LOCK_RUN: 0x0A5, LOCK_CHANGES: 0x5A}
     for address, value in written.items():
         await write_register(dut, address, value)
     for address, value in written.items():
         got = await read_register(dut, address)
         check.expect(got == value, "register %d reads %d after writing %d" % (address, got, value))
-    floors = {DWELL: (0, 1), LOCK_WINDOW: (3, 8), LOSS_RUN: (5, 16), LOCK_RUN: (0, 1)}
+    floors = {DWELL: (0, 1), LOCK_WINDOW: (3, 8), LOSS_RUN: (5, 16), LOCK_RUN: (0, 1), LOCK_CHANGES: (4, 5)}
     for address, (value, floor) in floors.items():
         await write_register(dut, address, value)
         got = await read_register(dut, address)
         check.expect(got == floor, "register %d reads %d after writing %d, not its floor %d" % (address, got, value, floor))
+        await write_register(dut, address, written[address])
+
+    # LOCK_CHANGES stays below LOCK_WINDOW, and LOCK_RUN within LOCK_WINDOW less LOCK_CHANGES, in either order
+    limits = [((LOCK_WINDOW, 16), (LOCK_CHANGES, 40), (LOCK_RUN, 30), {LOCK_CHANGES: 15, LOCK_RUN: 1}),
+              ((LOCK_CHANGES, 10), (LOCK_RUN, 30), (LOCK_WINDOW, 32), {LOCK_CHANGES: 10, LOCK_RUN: 22}),
+              ((LOCK_WINDOW, 64), (LOCK_CHANGES, 6), (LOCK_RUN, 48), {LOCK_CHANGES: 6, LOCK_RUN: 48}),
+              ((LOCK_RUN, 0x1FF), (LOCK_CHANGES, 0xFF), (LOCK_WINDOW, 0x1FF), {LOCK_CHANGES: 255, LOCK_RUN: 256})]
+    for *writes, expected in limits:
+        for address, value in writes:
+            await write_register(dut, address, value)
+        for address, value in expected.items():
+            got = await read_register(dut, address)
+            check.expect(got == value, "after writes %s register %d reads %d, not %d" % (writes, address, got, value))
+    for address in (LOCK_WINDOW, LOCK_CHANGES, LOCK_RUN):
         await write_register(dut, address, written[address])
     await write_register(dut, CONTROL, 3 << 1)
     check.expect(await read_register(dut, CONTROL) == 2 << 1, "nsel 3 taken")

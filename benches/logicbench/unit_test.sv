@@ -510,7 +510,9 @@ module unit_test;
         decide_run(early, 52);
         check(lock === 1'b0, "no lock before the window that starts after a run of 61 ends");
         decide(early);
-        check(lock === 1'b1, "window with 10 sign changes and a run of 54 locks on its last decision");
+        check(lock === 1'b0, "no lock while the run at the window's end goes on");
+        decide(!early);
+        check(lock === 1'b1, "window with 10 sign changes and a run of 54 locks when that run ends");
         $display("   lock %0d cycles after the last shift step", cycle_count - tracking_cycle);
 
         decide_run(1'b1, 32);
@@ -529,7 +531,7 @@ module unit_test;
         wait_for_tracking(cycles);
         check(cycles == 75,
               $sformatf("relock takes a reload cycle, a two-cycle capture and the 72-cycle shift (got %0d)", cycles));
-        decide_alternating(64);
+        decide_alternating(65);
         check(lock === 1'b1 && loss === 1'b1, "relock asserts lock and keeps loss");
         decide_alternating(200);
         check(lock === 1'b1 && loss === 1'b1, "loss stays set until reset");

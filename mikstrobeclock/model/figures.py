@@ -29,6 +29,7 @@ SEGMENT          = 1 << 14
 LOCK_BOUND       = 2000
 LOCK_HOLD        = 256
 LOCK_SEEDS       = 168
+COUNT_DELAYS     = (0.3e-9, 10e-9)
 QUARTER          = 0.25
 
 TONES_HZ         = (50e3, 80e3, 120e3, 170e3, 250e3, 350e3, 500e3, 650e3, 800e3, 1.0e6, 1.25e6,
@@ -287,6 +288,11 @@ def jitter_transfer(table, sources, edges, divide, seed=1, cycles=JTF_CYCLES, se
 # Lock time
 # ------------------------------------------------------------------------------
 
+def count_delay(seed):
+    """Edge counter's sampling delay after the reference edge for one run, drawn from its seed."""
+    return float(stream(seed, "count_delay").uniform(*COUNT_DELAYS))
+
+
 def start_phase(late):
     """Divider phase at the first edge, with the reference a quarter of its period late or early."""
     return QUARTER if late else 1 - QUARTER
@@ -309,7 +315,7 @@ def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hol
     drift, offsets = noise_inputs(sources, edges, divide / REFERENCE_PERIOD, REFERENCE_PERIOD, length, seed)
     plant = Plant(table, divide, REFERENCE_PERIOD, band=band, code=code, phase=start_phase(late),
                   drift=summed(drift, length), offsets=summed(offsets, length))
-    loop = SampledLoop(logic, plant)
+    loop = SampledLoop(logic, plant, count_delay=count_delay(seed))
     for cycle in range(int(bound)):
         record = loop.step()
         if record["lock"]:

@@ -5,8 +5,8 @@
 import numpy as np
 
 from .figures import (DWELL, LOCK_WINDOW, LOSS_RUN, REFERENCE_PERIOD, _next_power_of_two, calibrated_logic,
-                      rate_table, start_phase)
-from .logic import LOCK_CHANGES_RESET, LOCK_RUN_RESET, RUN_MAX, LockDetect, LoopLogic, units
+                      count_delay, rate_table, start_phase)
+from .logic import LOCK_CHANGES_RESET, LOCK_RUN_RESET, RAIL_CODES, RUN_MAX, LockDetect, LoopLogic, units
 from .loop import SampledLoop, plan_gains
 from .noisy import noise_inputs, summed
 from .plant import Plant
@@ -15,7 +15,9 @@ STEADY_SETTLE = 2048
 STEADY_CYCLES = 1 << 16
 SLIP_CYCLES   = 2500
 SLIP_PERIODS  = (16, -24, 32, -48, 64, -96, 128, -192, 256, 1024)
-END_ERRORS    = ((1023, 1e-4), (1023, 1e-3), (1023, 1e-2), (0, 1e-4), (0, 1e-3))
+END_ERRORS    = ((1023, 3e-6), (1023, 1e-5), (1023, 3e-5), (1023, 1e-4), (1023, 1e-3), (1023, 1e-2),
+                 (0, 3e-6), (0, 1e-5), (0, 3e-5), (0, 1e-4), (0, 1e-3))
+END_CYCLES    = 20000
 BEYOND        = 0.06
 
 
@@ -35,55 +37,81 @@ class RuleSettings:
 # Rule on recorded decisions
 # ------------------------------------------------------------------------------
 
-def _streams(early, edges):
+def _streams(early, edges, railed=None):
     early = np.asarray(early)
     edges = np.asarray(edges)
-    if early.ndim != 1 or early.shape != edges.shape or early.size == 0:
-        raise ValueError("need one edge count for each decision")
+    railed = np.zeros(early.shape, dtype=bool) if railed is None else np.asarray(railed)
+    if early.ndim != 1 or early.shape != edges.shape or early.shape != railed.shape or early.size == 0:
+        raise ValueError("need one edge count and one integrator state for each decision")
+    if not np.isin(railed, (0, 1)).all():
+        raise ValueError("integrator states must be 0 or 1")
     if not np.isin(early, (0, 1)).all():
         raise ValueError("decisions must be 0 or 1")
     if not ((edges >= 0) & (edges <= 15) & (edges == np.round(edges))).all():
         raise ValueError("edge counts must be whole numbers from 0 to 15")
-    return early.astype(int), edges.astype(int)
+    return early.astype(int), edges.astype(int), railed.astype(bool)
 
 
-def window_failures(early, edges, rule=None):
-    """Windows that fail the rule, and windows tried, over back-to-back windows of a tracking record.
+def window_verdicts(early, edges, rule=None):
+    """Whether each back-to-back window of a tracking record fails the rule.
 
     Each window starts a fresh detector with the decision and the run that
-    come into it, so a run that starts before the window counts.
+    come into it, so a run that starts before the window counts, and with the
+    integrator off the ends for long enough. A window that passes is followed
+    until the run in progress at its end ends, so the record must hold
+    lock_run decisions after the last window.
     """
     rule = rule or RuleSettings()
-    early, edges = _streams(early, edges)
+    early, edges, _ = _streams(early, edges)
     width = rule.lock_window
-    failures = windows = 0
-    for start in range(width, early.size - width + 1, width):
+    verdicts = []
+    for start in range(width, early.size - width - rule.lock_run, width):
         detector = rule.detector()
+        detector.hold_count = detector.rail_hold
         detector.last_early = bool(early[start - 1])
         run = 1
         while run < start and early[start - 1 - run] == early[start - 1]:
             run += 1
         detector.run_length = min(run, RUN_MAX)
-        for index in range(start, start + width):
+        index = start
+        while index < start + width or detector.pending:
             detector.clock(False, bool(early[index]), True, int(edges[index]))
-        windows += 1
-        failures += not detector.lock
-    if windows == 0:
+            index += 1
+        verdicts.append(not detector.lock)
+    if not verdicts:
         raise ValueError("record of %d decisions holds no whole window after the first" % early.size)
-    return failures, windows
+    return verdicts
 
 
-def false_flags(early, edges, rule=None):
-    """Lock flags that the rule raises along a record, starting again after each, and the windows it spans."""
+def window_failures(early, edges, rule=None):
+    """Windows that fail the rule, and windows tried, over back-to-back windows of a tracking record."""
+    verdicts = window_verdicts(early, edges, rule)
+    return sum(verdicts), len(verdicts)
+
+
+def repeat_failures(verdicts):
+    """Windows that fail right after a failed window, and failed windows that have a successor."""
+    pairs = list(zip(verdicts[:-1], verdicts[1:]))
+    return sum(first and second for first, second in pairs), sum(first for first, _ in pairs)
+
+
+def false_flags(early, edges, rule=None, railed=None):
+    """Lock flags that the rule raises along a record, starting again after each, and the windows it spans.
+
+    The detector starts with the integrator off the ends for the whole hold,
+    so that only the record's own integrator states hold the flag back.
+    """
     rule = rule or RuleSettings()
-    early, edges = _streams(early, edges)
+    early, edges, railed = _streams(early, edges, railed)
     detector = rule.detector()
+    detector.hold_count = detector.rail_hold
     flags = 0
-    for decision, count in zip(early, edges):
-        detector.clock(False, bool(decision), True, int(count))
+    for decision, count, end in zip(early, edges, railed):
+        detector.clock(False, bool(decision), True, int(count), bool(end))
         if detector.lock:
             flags += 1
             detector.lock = False
+            detector._restart()
     return flags, early.size / rule.lock_window
 
 
@@ -99,12 +127,13 @@ def _loop(table, sources, edges, divide, seed, cycles, logic=None, band=None, co
     plant = Plant(table, divide, REFERENCE_PERIOD, band=band, code=code,
                   phase=start_phase(True) if phase is None else phase,
                   drift=summed(drift, length), offsets=summed(offsets, length))
-    return SampledLoop(logic, plant)
+    return SampledLoop(logic, plant, count_delay=count_delay(seed))
 
 
 def _seen(result, start):
-    """Decisions as the logic takes them (one cycle late) and edge counts, from start on."""
-    return result["early"][start - 1:-1], result["edges"][start:]
+    """Decisions as the logic takes them (one cycle late), edge counts and integrator ends, from start on."""
+    railed = np.isin(np.floor(result["integrator"]).astype(int), RAIL_CODES)
+    return result["early"][start - 1:-1], result["edges"][start:], railed[start - 1:-1]
 
 
 def steady_record(tables, sources, edges, divide, seed, cycles=STEADY_CYCLES, settle=STEADY_SETTLE):
@@ -113,24 +142,28 @@ def steady_record(tables, sources, edges, divide, seed, cycles=STEADY_CYCLES, se
     result = _loop(table, sources, edges, divide, seed, settle + cycles).run(settle + cycles)
     if not result["tracking"][settle:].all():
         raise ValueError("N = %d: the loop left tracking after %d cycles" % (divide, settle))
-    return _seen(result, settle)
+    early, edges, railed = _seen(result, settle)
+    if railed.any():
+        raise ValueError("N = %d: the integrator reached an end in steady lock" % divide)
+    return early, edges
 
 
-def slip_records(tables, sources, edges, divide, seed, cycles=SLIP_CYCLES):
-    """Tracking records of loops that slip, by name.
+def slip_records(tables, sources, edges, divide, seed, cycles=SLIP_CYCLES, end_cycles=END_CYCLES):
+    """Tracking records of loops that slip, by name, each with its own noise seed from seed on.
 
     A frequency step of 1/P at the start of tracking slips every P cycles
     while the tracking integrator follows it. The DAC held at an end has the
     integrator preset there and the target beyond that end by the error
-    given. The last case has the target 6 % beyond the preset band's top,
-    outside the capture range.
+    given, for end_cycles. The last case has the target 6 % beyond the
+    preset band's top, outside the capture range.
     """
     table = rate_table(tables, divide)
     target = divide / REFERENCE_PERIOD
     records = {}
 
+    seeds = iter(range(seed, seed + len(SLIP_PERIODS) + len(END_ERRORS) + 1))
     for period in SLIP_PERIODS:
-        loop = _loop(table, sources, edges, divide, seed, 2 * cycles)
+        loop = _loop(table, sources, edges, divide, next(seeds), 2 * cycles)
         while not loop.logic.tracking:
             loop.step()
         loop.plant.table = loop.plant.table.stepped(1 + 1 / period)
@@ -141,15 +174,15 @@ def slip_records(tables, sources, edges, divide, seed, cycles=SLIP_CYCLES):
     for end, error in END_ERRORS:
         beyond = target * ((1 - error) if end else (1 + error)) / table.frequency(band, end)
         logic = LoopLogic(kp_acq, kp_track, ki_track, DWELL, LOCK_WINDOW, LOSS_RUN, units(end), band_preset=band)
-        loop = _loop(table.stepped(beyond), sources, edges, divide, seed, 2 * cycles, logic, band, end)
-        result = loop.run(2 * cycles)
+        loop = _loop(table.stepped(beyond), sources, edges, divide, next(seeds), end_cycles, logic, band, end)
+        result = loop.run(end_cycles)
         start = int(np.argmax(result["tracking"]))
         if not result["tracking"][start]:
             raise ValueError("N = %d: the loop held at code %d never reached tracking" % (divide, end))
         records["end%d_%g" % (end, error)] = _seen(result, max(start, 1))
 
     short = target / ((1 + BEYOND) * table.frequency(band, 1023))
-    loop = _loop(table, sources, edges, divide, seed, 2 * cycles)
+    loop = _loop(table, sources, edges, divide, next(seeds), 2 * cycles)
     loop.plant.table = table.stepped(short)
     result = loop.run(2 * cycles)
     start = int(np.argmax(result["tracking"]))
@@ -164,17 +197,27 @@ def slip_records(tables, sources, edges, divide, seed, cycles=SLIP_CYCLES):
 # ------------------------------------------------------------------------------
 
 def lock_rates(tables, sources, edges, divide, seed=1, rule=None, steady_cycles=STEADY_CYCLES,
-               slip_cycles=SLIP_CYCLES):
-    """Missed-lock rate in steady lock and false-lock rate over the slipping loops, at one rate."""
+               slip_cycles=SLIP_CYCLES, end_cycles=END_CYCLES):
+    """Missed-lock rate in steady lock and false flags over the slipping loops, at one rate.
+
+    The slipping loops take the seeds after seed, so that each record has
+    its own noise.
+    """
     rule = rule or RuleSettings()
-    missed, windows = window_failures(*steady_record(tables, sources, edges, divide, seed, steady_cycles), rule)
-    flags, slip_windows, flagged = 0, 0.0, []
-    for name, record in slip_records(tables, sources, edges, divide, seed, slip_cycles).items():
-        count, spanned = false_flags(*record, rule)
+    verdicts = window_verdicts(*steady_record(tables, sources, edges, divide, seed, steady_cycles), rule)
+    repeated, followed = repeat_failures(verdicts)
+    flags, slip_windows, flagged, slips = 0, 0.0, [], 0
+    records = slip_records(tables, sources, edges, divide, seed + 1, slip_cycles, end_cycles)
+    for name, (early, counts, railed) in records.items():
+        count, spanned = false_flags(early, counts, rule, railed)
+        total = np.cumsum(counts.astype(int) - 1)
+        slips += int(total.max() - total.min())
         flags += count
         slip_windows += spanned
         if count:
             flagged.append(name)
-    return {"missed": missed, "windows": windows, "missed_rate": missed / windows,
+    missed = sum(verdicts)
+    return {"missed": missed, "windows": len(verdicts), "missed_rate": missed / len(verdicts),
+            "repeat_rate": repeated / followed if followed else None, "repeated": repeated, "followed": followed,
             "false_flags": flags, "slip_windows": slip_windows, "false_rate": flags / slip_windows,
-            "flagged": flagged}
+            "flagged": flagged, "slip_starts": len(records), "slips": slips}

@@ -2,6 +2,8 @@
 # loop.py  Sampled loop closed around the plant
 # ==============================================================================
 
+import math
+
 import numpy as np
 
 from .logic import LOAD_EDGES, UNIT, units
@@ -33,16 +35,26 @@ class SampledLoop:
     divider edges of one cycle reach the logic two edges after they are
     sampled, as in the RTL. The loop starts from reset release unless
     release is false, in which case the logic goes on from its present state.
+    The counter samples count_delay seconds after the reference edge, for
+    the clock-to-q of its Gray count and the logic's clock tree.
     """
 
-    def __init__(self, logic, plant, release=True):
+    def __init__(self, logic, plant, release=True, count_delay=0.0):
+        if not 0 <= count_delay < plant.reference_period:
+            raise ValueError("count delay must lie within one reference period, got %r" % count_delay)
         self.logic = logic
         self.plant = plant
+        self.count_delay = count_delay
         self.retimed = 0
         self.load_edges = 0
-        self.counts = [plant.turns] * SYNC_EDGES
+        self.counts = [self._count()] * SYNC_EDGES
         if release:
             self.release()
+
+    def _count(self):
+        """Divider rising edges so far, as the counter samples them."""
+        return self.plant.turns + math.floor(self.plant.phase
+                                             + self.count_delay * self.plant.frequency / self.plant.divide)
 
     def release(self):
         """Reset the logic, so that the next two edges load the presets."""
@@ -54,7 +66,7 @@ class SampledLoop:
         early = self.plant.decide()
         error = self.plant.phase_error()
         edges = (self.counts[1] - self.counts[0]) & 0xF
-        self.counts = self.counts[1:] + [self.plant.turns]
+        self.counts = self.counts[1:] + [self._count()]
 
         if self.load_edges:
             self.logic.load()
