@@ -23,13 +23,12 @@ module lock_detect #(
     output logic        loss_event
 );
 
-    localparam logic [10:0] SPAN_LAST    = 11'd2047;
     localparam logic [11:0] TIMEOUT_LAST = 12'd4095;
 
     logic              last_early;
     logic [12:0]       run_length;
     logic [12:0]       run_next;
-    logic [10:0]       window_count;
+    logic [8:0]        window_count;
     logic [7:0]        changes;
     logic [7:0]        changes_next;
     logic              pending;
@@ -71,7 +70,7 @@ module lock_detect #(
     assign changed      = early != last_early;
     assign changes_next = (changes == '1 || !changed || window_count == '0) ? changes : changes + 8'd1;
     assign broken       = run_next > {4'd0, lock_run} || slipped || railed;
-    assign window_end   = window_count == {2'd0, lock_window - 9'd1};
+    assign window_end   = window_count == lock_window - 9'd1;
     assign hold_done    = hold_count >= 10'(RAIL_HOLD);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -120,24 +119,16 @@ module lock_detect #(
                 loss <= 1'b1;
             end
 
-            // Once locked, the edge sum is checked over spans of 2048 cycles.
+            // Once locked, the edge sum must stay within two adjacent values.
             // Before, a window that passes waits for the run in progress at
             // its end to end within lock_run, and the integrator must have
             // been off both ends for RAIL_HOLD cycles.
             if (lock && !loss_event) begin
-                if (window_count == SPAN_LAST) begin
-                    window_count <= '0;
-                    drift        <= '0;
-                    drift_low    <= '0;
-                    drift_high   <= '0;
-                end else begin
-                    window_count <= window_count + 11'd1;
-                    drift        <= 2'(drift_next);
-                    if (drift_next < 6'(drift_low))
-                        drift_low <= 2'(drift_next);
-                    if (drift_next > 6'(drift_high))
-                        drift_high <= 2'(drift_next);
-                end
+                drift <= 2'(drift_next);
+                if (drift_next < 6'(drift_low))
+                    drift_low <= 2'(drift_next);
+                if (drift_next > 6'(drift_high))
+                    drift_high <= 2'(drift_next);
             end else if (!tracking || lock || loss_event || broken
                          || (pending && changed) || (!pending && window_end && changes_next < lock_changes)) begin
                 window_count <= '0;
@@ -151,7 +142,7 @@ module lock_detect #(
             end else begin
                 if (!pending) begin
                     pending      <= window_end;
-                    window_count <= window_end ? window_count : window_count + 11'd1;
+                    window_count <= window_end ? window_count : window_count + 9'd1;
                     changes      <= changes_next;
                 end
                 drift <= 2'(drift_next);

@@ -109,7 +109,7 @@ def test_reset_test_sees_a_flop_left_out_of_reset(tmp_path):
     shutil.copytree(ROOT / "rtl", copy)
     source = copy / "lock_detect.sv"
     text = source.read_text()
-    reset_line = "            lock         <= 1'b0;\n"
+    reset_line = "            lock          <= 1'b0;\n"
     assert reset_line in text
     source.write_text(text.replace(reset_line, "", 1))
     assert run_reset_test(copy, tmp_path) >= 1

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from mikstrobeclock.model import UNIT, DcoTable, LoopLogic, Plant, SampledLoop, plan_gains, units
-from mikstrobeclock.model.logic import LOCK_SPAN, LOCK_TIMEOUT, RAIL_HOLD, LockDetect
+from mikstrobeclock.model.logic import LOCK_TIMEOUT, RAIL_HOLD, LockDetect
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -299,21 +299,26 @@ def test_loss_on_a_slip_in_lock(edges, lost):
         detector.clock(False, bool(n % 2), True, 1)
     assert detector.lock
     events = 0
-    for n in range(3 * LOCK_SPAN):
+    for n in range(6000):
         events += detector.loss_event(bool(n % 2), True, edges[n % len(edges)])
         detector.clock(False, bool(n % 2), True, edges[n % len(edges)])
     assert (events > 0) == lost and detector.lock != lost
 
 
-def test_the_edge_sum_in_lock_starts_again_every_span():
+@pytest.mark.parametrize("gap", [1, 100, 5000])
+def test_a_second_slip_in_lock_is_a_loss_however_late(gap):
+    # The counter samples after the edge, so the count is one in lock and a
+    # lone slip moves the edge sum by one, which the pair allows
     detector = LockDetect(16, 8000, lock_run=12, lock_changes=5, rail_hold=0)
     for n in range(17):
         detector.clock(False, bool(n % 2), True, 1)
-    counts = [2] + [1] * (LOCK_SPAN - 1) + [2] + [1] * (LOCK_SPAN - 1) + [2]
-    for n, count in enumerate(counts):
-        assert not detector.loss_event(bool(n % 2), True, count)
-        detector.clock(False, bool(n % 2), True, count)
     assert detector.lock
+    counts = [2] + [1] * gap + [2]
+    events = []
+    for n, count in enumerate(counts):
+        events.append(detector.loss_event(bool(n % 2), True, count))
+        detector.clock(False, bool(n % 2), True, count)
+    assert events[-1] and not any(events[:-1]) and not detector.lock
 
 
 @pytest.mark.parametrize("cycles, lost", [(LOCK_TIMEOUT - 1, False), (LOCK_TIMEOUT, True)])
@@ -464,7 +469,7 @@ def edge_counts(seed, count):
     (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=300, loss_run=400,
           lock_run=200, lock_changes=255, integrator_preset=units(400), band_preset=3, nsel_preset=2),
      [n % 2 for n in range(1500)] + [1] * 450 + [n % 2 for n in range(50)], [1] * 2000, True),
-    # Lock held over two edge-sum spans, then a slip
+    # Lock held for 3,800 cycles with the count toggling, then a slip
     (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=16, loss_run=8000,
           lock_run=12, lock_changes=5, integrator_preset=units(600), band_preset=3, nsel_preset=2),
      [n % 2 for n in range(5000)], [1] * 3000 + [0, 2] * 500 + [2] + [1] * 999, True),

@@ -18,7 +18,6 @@ LOCK_RUN_RESET     = 48
 LOCK_CHANGES_RESET = 6
 RAIL_HOLD          = 128
 LOCK_TIMEOUT       = 4096
-LOCK_SPAN          = 2048
 RAIL_CODES         = (0, 1023)
 CAPTURE_LAST       = 255
 BAND_RESET         = 16
@@ -228,14 +227,9 @@ class LockDetect:
             self.lock = False
             self.loss = True
 
-        # Once locked, the edge sum must stay within two adjacent values over
-        # each span of LOCK_SPAN cycles
+        # Once locked, the edge sum must stay within two adjacent values
         if self.lock and not loss_event:
-            if self.window_count == LOCK_SPAN - 1:
-                self._restart()
-            else:
-                self.window_count += 1
-                self._track_drift(drift_next)
+            self._track_drift(drift_next)
         elif not tracking or self.lock or loss_event or broken:
             self._restart()
         elif self.pending:

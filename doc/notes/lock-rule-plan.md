@@ -3,30 +3,88 @@
 ## 1. Design
 
 The lock flag rises when, in the tracking gear, `LOCK_WINDOW` consecutive
-decisions (64) pass three tests together. The table gives the tests and the
-registers that set them.
+decisions (64) pass four tests together and the run of equal decisions in
+progress at the window's end then ends within `LOCK_RUN`. The table gives
+the tests and the registers that set them.
 
 | Test | Register | Default | Rejects |
 |---|---|---|---|
-| no run of equal decisions longer than `LOCK_RUN` | LOCK_RUN (20) | 48 | slow slips, a DAC held at an end |
+| no run of equal decisions longer than `LOCK_RUN`, the run at the window's end included | LOCK_RUN (20) | 48 | slow slips, a DAC held at an end |
 | at least `LOCK_CHANGES` sign changes in the window | LOCK_CHANGES (21) | 6 | slips with a period above about 21 cycles |
 | the divider edges less the reference cycles, summed from the window's start, take at most two adjacent values | none | | slips with a period up to about 32 cycles |
+| the integrator is off code 0 and code 1023, and has been for `RAIL_HOLD` cycles | none (128) | | a DAC held at an end, however slowly it slips |
 
 A run longer than `LOCK_RUN` (counted from its start, which may lie before
-the window) or a third value of the edge sum starts a new window on that
-edge. A window that ends with too few sign changes starts a new one after its
-last decision. Once raised, the flag holds until a loss event. The loss rules
-are unchanged: a slip of two divider edges over back-to-back 256-cycle
-windows, or `LOSS_RUN` equal decisions (the design review, DR-3).
+the window), a third value of the edge sum or a cycle with the integrator in
+code 0 or 1023 starts a new window on that edge. A window that ends with too
+few sign changes starts a new one after its last decision. A window that
+passes waits for the next sign change, and the flag rises on it when the
+hold off the ends is complete. The hold counts from the preset load, so it
+costs nothing on a start, where the schedule and a window take at least 236
+cycles.
+
+Once raised, the flag holds until a loss event. The table gives the loss
+rules.
+
+| Loss rule | Set by | Catches |
+|---|---|---|
+| `LOSS_RUN` equal decisions (6,000) in tracking | LOSS_RUN (10) | a loop that has left lock (DR-3) |
+| two divider edges slipped over back-to-back 256-cycle counter windows | none | a fast frequency step |
+| a third value of the edge sum since the flag rose | none | a second slip under the flag (the first where the count toggles), a detector that does not follow the phase |
+| the integrator in code 0 or 1023 while locked | none | a target that drifts past an end |
+| no flag within 4,096 tracking cycles | none | a loop that never passes, for example at a DAC end |
+
+Every loss event restarts the sequence from the band search, as before, and
+counts in LOSS_COUNT.
 
 The edge sum uses the frequency counter's count of divider edges in each
 reference cycle, which the logic already has in ref_clk after the Gray
-synchroniser. In lock the divider's rising edge sits at the reference edge,
-so the count read at each reference edge toggles between two adjacent values
-and never reaches a third. One slip moves the pair by one, so a window that
-sees the toggle on both sides of a slip fails, and two slips in one window
-always fail. The test needs no knowledge of where the synchroniser samples,
-and a stopped divider fails it within two cycles.
+synchroniser. The counter samples the Gray count a clock-to-q and a clock
+tree after the reference edge (0.3 to 10 ns), while the divider's rising edge
+sits within a few picoseconds of the reference edge in lock, so in hardware
+the count read at each reference edge takes one value (one edge a cycle).
+Only a counter that samples at the edge itself would see the count toggle
+between two adjacent values. Either way the edge sum stays within two
+adjacent values in lock, one slip moves it by one, so a window that sees
+both sides of a slip fails and two slips in one window always fail, and a
+stopped divider fails the test within two cycles. The model's counter
+samples after a delay drawn from each run's seed between 0.3 and 10 ns, and
+the rule's outcome does not depend on it (section 9, LOCK-5).
+
+The table gives the lock registers. Writes below a floor take the floor.
+The ceilings depend on the other registers, so they apply to the values in
+use, which are the values read back, and the three registers can be written
+in any order.
+
+| Register | Address | Width | Reset | Legal range |
+|---|---:|---:|---:|---|
+| LOCK_WINDOW | 9 | 9 bits | 64 | 8 to 511 |
+| LOCK_CHANGES | 21 | 8 bits | 6 | 5 to LOCK_WINDOW - 1 |
+| LOCK_RUN | 20 | 9 bits | 48 | 1 to LOCK_WINDOW - LOCK_CHANGES |
+| LOSS_RUN | 10 | 13 bits | 6,000 | 16 to 8,191 |
+
+The floor of 5 sign changes rejects, by the sign changes alone, a loop that
+slips with a period of half the window, which gives four. A run bound above
+LOCK_WINDOW - LOCK_CHANGES could only act through a run that enters the
+window, because a window with LOCK_CHANGES sign changes cannot hold a longer
+one. The hold (128 cycles) and the lock timeout (4,096 tracking cycles) are
+fixed in `lock_detect`. The presets of
+the transistor loop bench's wrapper are reset values and bypass the write
+floors.
+
+The tracking gear is reached by a fixed schedule. After reset release the
+logic loads its presets on two edges, the capture holds the integrator until
+the first sign change (26 or 27 decisions with a quarter-period start), and
+the gears then step every `DWELL` decisions (16). Kp starts at 1 % of the
+frequency (Kp K / f) and halves eight times to 3.9e-5, and the ninth step
+sets the tracking gains (Kp K / f of 2.8e-5 by design, Kp / Ki of 128),
+because a further halving would fall below the tracking Kp.
+The gear list is therefore 1e-2, 5e-3, 2.5e-3, 1.25e-3, 6.25e-4, 3.125e-4,
+1.56e-4, 7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles,
+and tracking starts 2 + 26 + 144 = 172 or 173 cycles after reset release
+(the unit test of the logic bench and the model give both). A noiseless start
+then raises the flag after one window and the decision that ends its last
+run, 237 to 240 cycles from release.
 
 The balance rule is dropped. A balance test passes any loop that slips with
 a period that divides the window, because such a loop spends equal time on
