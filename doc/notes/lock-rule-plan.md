@@ -204,39 +204,61 @@ slips that pass.
 
 - A loop that slips every P cycles for P from 8 to 4,096, including P = 16,
   32 and 64, which divide the window and pass a balance rule.
-- A reference beyond the DAC's reach at either end, with the DAC held at code
-  0 or 1023, from 1e-4 to 1e-2 beyond.
+- A reference beyond the DAC's reach at either end, with the integrator at
+  code 0 or 1023, from 1e-6 to 1e-2 beyond, and a code path that is stuck
+  with the DCO a little off the target.
 - A frequency error beyond the capture range (6 %).
 - A divider that stops (no edges): the edge sum leaves its pair in two cycles.
+- A detector whose decisions do not follow the phase.
 
-A reference beyond a DAC end by less than about the tracking step (2.8e-5 of
-the frequency) is held in phase by the proportional path and is a lock. Just
-above that, the loop slips once in many thousand cycles and can look locked
-for longer than a window, and the loss rule then drops the flag after two
-slips.
+Within about 1e-4 of a DAC end the DCO's slow frequency wander in the model
+carries the target in and out of reach, so the loop is truly phase-locked
+for stretches of thousands of cycles with the integrator off its end, and
+slips when the wander carries the target out again. The rule may raise the
+flag in such a stretch, but the flag must fall (the integrator reaching its
+end, or a slip) before the loop slips under it. A target that lies beyond
+the end for good never raises the flag, because the integrator then sits at
+the end.
 
-A locked loop must flag within the schedule and one window when the noise is
-low (the logic bench's 4 ps white jitter), and the transistor loop bench must
-still see its flag within its bounds (section 7).
+A locked loop must flag within the schedule, one window and the run that
+ends it when the noise is low (the logic bench's 4 ps white jitter), and the
+transistor loop bench must still see its flag within its bounds (section 7).
 
 ## 5. Lock time in the model bench
 
-`lock_time_us` is the worst of 1,008 starts at each corner: the three rates,
-168 starts each with the reference a quarter period early and 168 with it a
-quarter period late, each from the preset band and the calibrated code with
-the corner's noise. Every start has its own noise seed, so the starts are
-independent and the worst of 1,008 stands for one start in a thousand. A
-start whose flag does not rise within 2,000 cycles, or whose lock slips in
-the 256 cycles after it, is a failure. The bench also prints the missed-lock
-rate of every rate from a steady-lock run of 65,536 cycles
-(`lock_missed_pct_nN`), and the flags raised over the slipping cases of
-section 4 at every rate (`lock_false_flags`, one value a rate, held to 0 by
-the project row `lock_false_lock`), both with the corner's noise. The
-slipping cases in the bench are frequency steps of 1/P at the start of
-tracking for P = 16, -24, 32, -48, 64, -96, 128, -192, 256 and 1,024, the
-DAC held at code 1023 with the target 1e-4, 1e-3 and 1e-2 beyond it and at
-code 0 with 1e-4 and 1e-3, and the target 6 % beyond the preset band's top,
-about 837 windows at each rate.
+`lock_time_us` is the worst of 1,008 independent starts at each corner: the
+three rates, 168 starts each with the reference a quarter period early and
+168 with it a quarter period late, each from the preset band and the
+calibrated code with the corner's noise and its own noise seed. The worst of
+N independent starts lies below the true 0.999 point of the lock time with
+probability 0.999^N, which is 0.365 for N = 1,008, so the figure is an
+estimate of about the 0.999 point (it is the 0.9993 point's median) and not
+a bound on it. A bound at 95 % confidence would need about 3,000 starts
+without a failure, three times the present lock part of the bench, and is
+left out to keep the bench near its CPU budget. A start whose flag does not
+rise within 2,000 cycles, or whose lock slips in the 256 cycles after it, is
+a failure.
+
+The bench also prints, at every rate and with the corner's noise:
+
+- the missed-lock rate (`lock_missed_pct_nN`), the share of back-to-back
+  windows of a steady-lock run of 65,536 cycles that fail the rule, each
+  followed to the end of its trailing run;
+- the share of windows that fail right after a failed one
+  (`lock_repeat_pct_nN`), because failures come in clusters and the missed
+  rate alone overstates how fast a start locks;
+- the flags raised over the slipping loops (`lock_false_flags`, held to 0 by
+  the project row `lock_false_lock`), the number of slipping loops, each its
+  own start and noise seed (`lock_slip_starts_nN`, 22), and the divider slips
+  they hold (`lock_slips_nN`).
+
+The slipping loops are frequency steps of 1/P at the start of tracking for
+P = 16, -24, 32, -48, 64, -96, 128, -192, 256 and 1,024 (2,500 cycles each),
+the integrator at code 1023 with the target 3e-6, 1e-5, 3e-5, 1e-4, 1e-3
+and 1e-2 beyond it and at code 0 with the target 3e-6 to 1e-3 beyond it
+(20,000 cycles each), and the target 6 % beyond the preset band's top. Every
+record has its own noise seed, and the edge counter samples after a delay
+drawn from that seed between 0.3 and 10 ns.
 
 ## 6. Results
 
@@ -244,34 +266,38 @@ The table gives the model bench's lock figures at each corner, model with
 noise sources from the schematic's block runs (an estimate from simulated
 sensitivities and device noise), from `signoff sim
 signoff/mikstrobeclock.toml model --corner CORNER --out
-build/sim-model-CORNER` on commit 912569e. The whole bench took 11.4, 8.8 and
-9.9 CPU minutes at typical, slow and fast while the machine was shared; the
-lock time and the rates alone took 1.3 CPU minutes at typical (58 s and
-19 s, run alone on the same noise).
+build/sim-model-CORNER` on commit 7732907. The CPU is the whole bench's,
+run two at a time.
 
 | Figure | Typical | Slow | Fast |
 |---|---:|---:|---:|
-| lock_time_us, worst of 1,008 starts | 12.32 | 14.08 | 12.10 |
-| lock_missed_pct, N = 12 | 13.59 | 19.16 | 10.56 |
-| lock_missed_pct, N = 14 | 13.69 | 19.26 | 10.65 |
-| lock_missed_pct, N = 16 | 14.17 | 18.87 | 9.87 |
-| lock_false_flags at each rate, of 837 windows | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| lock_time_us, worst of 1,008 starts | 13.50 | 14.50 | 12.22 |
+| lock_missed_pct, N = 12 | 17.71 | 24.76 | 13.80 |
+| lock_missed_pct, N = 14 | 18.20 | 24.07 | 14.38 |
+| lock_missed_pct, N = 16 | 18.49 | 24.07 | 13.50 |
+| lock_repeat_pct, N = 12, 14, 16 | 50.83, 49.46, 51.32 | 50.99, 49.19, 53.25 | 48.94, 48.98, 47.10 |
+| lock_false_flags at each rate, of 22 slipping records | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| lock_slips at N = 12, 14, 16 in those records | 1,965, 1,655, 1,863 | 2,013, 1,539, 1,676 | 1,902, 1,794, 1,969 |
 | failed starts (no flag within 2,000 cycles, or a slip after it) | 0 | 0 | 0 |
+| whole bench, CPU minutes | 9.9 | 9.0 | 9.9 |
 
-With no flag in 837 windows at each of three rates, the false-lock rate is
-below about 1.2e-3 a window at each corner with 95 % confidence. The slow
-corner has the most noise at the detector (about 5.1 ps) and the lowest
-tracking bandwidth (0.85 MHz), so it misses most windows and has the longest
-lock time, 0.92 us inside the limit.
+The first rule (commit 912569e) gave 12.32, 14.08 and 12.10 us and missed
+13.6 to 14.2 %, 18.9 to 19.3 % and 9.9 to 10.7 % of windows. The trailing
+run raises the missed-lock rate, because a window that passed before now
+fails when its last run outlasts the bound, and adds a few cycles to each
+lock. The lock time at slow rose by 0.42 us and stays inside the limit. The
+hold off the ends costs nothing on a start.
 
 The logic bench (`signoff sim signoff/mikstrobeclock.toml logic --corner
-typical`, commit 912569e) passed all 19 cases. From override presets at
-N = 16 the flag rose 64 cycles after the tracking gear began, and the loops
-that slip every 64 and every 200 cycles, and the one held at code 1023 with
-the target 0.1 % beyond it, raised no flag in 6,000 cycles while their
-divider slipped 94, 30 and -15 edges. Cold starts locked 6,948 to 6,989
-cycles from reset, and 9,006 where the gain was measured again at codes 128
-and 640.
+typical`, commit 7732907) passed all 20 cases and the 449 checks of its unit
+test. From override presets at N = 16 the flag rose at cycle 259, 65 cycles
+after the tracking gear began at cycle 194. The loops that slip every 64 and
+every 200 cycles, and the one with the target 0.1 % beyond code 1023, raised
+no flag in 6,000 cycles, and the new case with the integrator at code 1023
+or 0 and the target 1e-5 beyond raised none either and ended its tracking
+run with the lock timeout's loss. Cold starts locked 6,949 to 6,993 cycles
+from reset, and 9,007 where the gain was measured again at codes 128 and
+640.
 
 ## 7. Transistor loop bench
 
@@ -282,12 +308,15 @@ loop bench's start replayed in the model (typical DCO table of the tests,
 band 4, acquisition Kp K / f 2.5e-3, tracking 2.8e-5, dwell 16, no noise,
 starts of +0.5, -0.5 and +0.2 ns with the preset on the target code and 1 LSB
 either side) reached tracking at cycle 119 to 126 and raised the flag at
-cycle 151 to 158, inside the full run's 200 cycles less the 33 it needs
-after the flag and the settling run's 400. The unscaled 6 in 32 gave the
+cycle 152 to 160 with the rule of section 1 (151 to 158 before the trailing
+run and the hold), inside the full run's 200 cycles less the 33 it needs
+after the flag and the settling run's 400. The hold of 128 cycles from the
+preset load ends before the first window can pass. The unscaled 6 in 32 gave the
 same cycles, and 10 in 32 (the share of the first choice of 10 in 128,
 unscaled) left one start (-0.5 ns, +1 LSB) at cycle 222. The replay is the
 test `test_loop_bench_start_locks_within_the_full_run`, which fails with 10
-in 32. The loop bench's own constants need no change, but its comment on
+in 32. The wrapper's LOCK_CHANGES of 3 is a reset value and so bypasses the
+register's write floor of 5; the replay with 5 in 32 was not run. The loop bench's own constants need no change, but its comment on
 LOCK_WINDOW still describes the balance rule.
 
 ## 8. Attempts
@@ -301,3 +330,187 @@ The table lists the attempts that failed, with the figure that each gave.
 | Run bound alone, W = 64 or 128 with R = 32 to 48 | slips with P = 32 to 96 passed | a slip period below 2 R gives short runs | sign changes and the edge sum |
 | W = 128, R = 96, M = 10, first bench run (commit 4ba8fa6) | 12.96 us at typical, worst of 1,008 starts | the 1,008 starts shared 168 noise seeds across rates and signs, so the worst starts were one seed at every rate | a seed for every start (commit 9f37601) |
 | W = 128, R = 96, M = 10, independent starts (commit 1751037) | 13.60 us at typical, 15.36 us at slow | single long runs after the shift plus a 128-decision window | window of 64 (commit 912569e) |
+| W = 64, R = 48, M = 6, flag at the window's end (commit b90c72e) | with the integrator held at code 1023 or 0 and the target 1e-6 to 3e-5 beyond, 1 to 4 of 7 to 57 slips came with a flag raised since the slip before (typical noise, N = 16, section 9) | a window that ends inside the run after a slow edge crossing passes, and the integrator's end was not seen | trailing run, integrator ends (commit b96a3dd) |
+| Hold off the ends of 256 cycles | flag rises in the DAC-end records unchanged, and 256 cycles from the preset load would delay the transistor loop bench's flag past cycle 167 | the loop is truly locked for stretches of up to 170,000 cycles off the end, longer than any hold | hold of 128, loss on an end or a slip in lock |
+| Edge sum in lock checked over spans of 2,048 cycles | with random decisions and the DCO 5e-5 off, the flag stood 99 % of 200,000 cycles over 43 slips with 7 losses (slow noise, N = 16) | where the count takes one value, one slip moves the edge sum by one, which a span that starts again allows | the edge sum held within two values from the flag on (commit 7732907) |
+
+## 9. Review findings
+
+An independent review of this plan, made on the first choice of window (128
+decisions, run bound 96, 10 sign changes) with a simple model of its own,
+gave seven findings. Each was settled on the built rule with the project's
+bit-true model. The study runs are `python -m mikstrobeclock.model.lockstudy
+BLOCK_RUNS STUDY ...`, where BLOCK_RUNS is the `block_runs.pkl` that the
+model bench leaves in `build/sim-model-CORNER/spec/model/CORNER/model/`, at
+N = 16 unless stated. They are outside CI, model with noise from the
+schematic's block runs (an estimate from simulated sensitivities and device
+noise), and count slips as the edge sum reaching a third value.
+
+### 9.1 DAC end and slow open-loop crossings (LOCK-1, serious)
+
+The finding holds for the rule of commit b90c72e. Its rule was replayed on
+records of the loop with the integrator preset at code 1023 or 0, the
+target beyond that end, the loss rules off so that the code stays stuck at
+the end as in a code path that is stuck, typical noise (detector sigma
+4.3 ps) and 7.0 ps (5.5 ps of white detector jitter added). The table gives
+the slips that came with a flag raised since the slip before, of all slips.
+These replays were scripts that are not kept.
+
+| Beyond the end | Code 1023, 4.3 ps | Code 1023, 7.0 ps | Code 0, 4.3 ps | Code 0, 7.0 ps |
+|---|---|---|---|---|
+| 1e-6 (600,000 cycles) | 1 of 57 | 3 of 57 | 0 of 137 | 0 of 137 |
+| 3e-6 (500,000 cycles) | 1 of 24 | 4 of 24 | 2 of 29 | 2 of 29 |
+| 1e-5 (400,000 cycles) | 1 of 15 | 1 of 15 | 2 of 30 | 2 of 30 |
+| 3e-5 (300,000 cycles) | 1 of 7 | 3 of 7 | 1 of 32 | 1 of 32 |
+| 1e-4 (100,000 cycles) | 0 of 11 | 0 of 11 | 0 of 12 | 1 of 12 |
+
+The rule raised the flag 860 to 3,400 times in each record of 3e-6 to 3e-5,
+because the model's slow frequency wander brings the target within reach
+for stretches of up to about 170,000 cycles, in which the integrator
+leaves its end and the loop is truly locked. No hold off the end can tell
+such a stretch from the approach to a slip, so the fix is in three parts:
+the window restarts while the integrator is in code 0 or 1023 and the flag
+waits 128 cycles off the ends, the run in progress at a window's end must
+end within LOCK_RUN, and a locked loop loses lock when its integrator
+reaches an end or its edge sum leaves its pair (section 1). The lock
+timeout ends a tracking run that never flags.
+
+The table gives the rule of section 1 (commit 7732907) on the same cases
+with the whole logic, losses and restarts included, `lockstudy dac_end
+--end 1023|0 --cycles 400000 --errors 1e-6 3e-6 1e-5 3e-5 1e-4 --seeds 11|12
+[--jitter-ps 5.5]`: slips under a high flag of all slips, and the flag's
+rises.
+
+| Beyond the end | Code 1023, 4.3 ps | Code 1023, 7.0 ps | Code 0, 4.3 ps | Code 0, 7.0 ps |
+|---|---|---|---|---|
+| 1e-6 | 0 of 86 (14) | 0 of 78 (15) | 0 of 126 (6) | 0 of 184 (9) |
+| 3e-6 | 0 of 146 (13) | 0 of 93 (15) | 0 of 194 (7) | 0 of 97 (7) |
+| 1e-5 | 0 of 673 (12) | 0 of 81 (14) | 0 of 150 (9) | 0 of 134 (10) |
+| 3e-5 | 0 of 85 (13) | 0 of 554 (11) | 0 of 126 (9) | 0 of 87 (10) |
+| 1e-4 | 0 of 269 (2) | 0 of 423 (3) | 0 of 296 (0) | 0 of 244 (0) |
+
+At the slow corner's noise (detector sigma 5.1 ps, `--errors 3e-6 1e-5
+3e-5`, seeds 301 and 302) the counts were 0 of 229, 93 and 116 slips at code
+1023 and 0 of 16, 94 and 66 at code 0, with 3 to 19 rises a record. The
+slip counts include the reacquisitions after each loss, and the record at
+code 0 and 3e-6 at slow holds fewer than 20 slips. The runs took 6.8 CPU
+minutes together.
+
+No slip came under a high flag in any record. The flag rose in the locked
+stretches and fell before the next slip, on the integrator reaching its end
+or on a slip-free loss. The logic bench's new case `dac_end_never_locks`
+(integrator at code 1023 or 0, target 1e-5 beyond, 4 ps white jitter, no
+wander) raised no flag in 6,000 cycles and ended each tracking run with the
+lock timeout.
+
+### 9.2 Statistics of the lock time and the rates (LOCK-2, moderate)
+
+Every start already had its own noise seed (commit 9f37601), and each
+slipping record now has its own as well. The lock time is stated as the
+worst of 1,008 independent starts, with the probability 0.999^1008 = 0.365
+that this worst lies below the true 0.999 point (section 5), in the bench's
+printed description and here. N was not raised, because the bench already
+takes 9.0 to 9.9 CPU minutes a corner, of which the lock time takes 1.2 and
+the rates 0.7 (71 s and 43 s at slow, run alone on commit 7732907), and
+3,000 starts would add about 2.4.
+The bench prints the share of windows that fail right after a failed one
+next to the missed-lock rate: 49 to 53 % at typical and slow, against a
+missed-lock rate of 18 to 25 %, so failures cluster as the review found and
+independent windows give no bound on the lock time. False flags are counted
+per slipping record (22 a rate, 0 flags at every corner) with the slips each
+holds, not per window.
+
+### 9.3 LOSS_RUN (LOCK-3, moderate)
+
+Steady lock at the slow corner's noise, the corner with most detector noise,
+over 8 seeds of 500,000 tracking cycles after a settle of 2,048 (4,000,000
+cycles, 80 ms), `lockstudy BLOCK_RUNS_SLOW steady --cycles 500000 --seeds
+101 102 103 104 105 106 107 108` on commit c9f1405, 2.3 CPU minutes. The
+table gives how often runs of equal decisions reached each length.
+
+| Run of at least | Runs | Mean interval |
+|---:|---:|---:|
+| 48 (LOCK_RUN) | 6,690 | 598 cycles (12 us) |
+| 128 | 371 | 10,800 cycles (0.22 ms) |
+| 166 | 98 | 40,800 cycles (0.82 ms) |
+| 192 | 38 | 105,000 cycles (2.1 ms) |
+| 256 | 1 | 4,000,000 cycles (80 ms) |
+| 384 and 6,000 | 0 | beyond 80 ms |
+
+The longest run in each seed was 201 to 302 decisions. No loss event came in
+the 4,000,000 cycles and the flag never fell. Commit c9f1405 checked the
+edge sum in lock over 2,048-cycle spans, but with the model's counter
+sampling at the edge one slip trips that check and the one of section 1
+alike, so the figure holds for both. No run reached 384 in 80 ms, so the
+false-loss interval of the default LOSS_RUN of 6,000, 20 times the longest
+run seen, lies beyond what this run can resolve. The rule keeps LOCK_RUN
+(48) < longest run in lock (about 300) < LOSS_RUN (6,000). The run bound is
+meant to be exceeded in lock, which costs a window, while LOSS_RUN must
+never be.
+
+The same study at the typical and fast corners' noise (seeds 111 and 112,
+and 121 and 122, 500,000 cycles each, commit 7732907, 0.5 CPU minutes each)
+gave longest runs of 223 and 201, and 180 and 195, no run of 256, and no
+loss event with the flag never down. This also shows that the edge-sum and
+integrator-end checks in lock give no false loss in steady lock at any
+corner's noise.
+
+### 9.4 A detector that does not follow the phase (LOCK-4, minor)
+
+Random decisions with the loop closed from the calibrated code and the DCO
+5e-5 or 2.4e-4 off the target, slow noise, 200,000 cycles, `lockstudy
+BLOCK_RUNS_SLOW blind --cycles 200000 --errors 5e-5 2.4e-4 --seeds 201`.
+The table gives the rule of commit c9f1405, which checked the edge sum in
+lock over spans of 2,048 cycles, and the rule of section 1 (commit 7732907).
+The model's counter here samples at the reference edge, so a slip shows at
+once (section 9.5). A loss in the model restarts the gears only, where the
+logic restarts the whole sequence from the band search.
+
+| DCO off by | Rule | Slips | Flag rises | Losses | Time with the flag high |
+|---|---|---:|---:|---:|---:|
+| 5e-5 | spans of 2,048 cycles | 43 | 8 | 7 | 99.1 % |
+| 2.4e-4 | spans of 2,048 cycles | 60 | 18 | 17 | 98.1 % |
+| 5e-5 | section 1 | 321 | 208 | 208 | 77.7 % |
+| 2.4e-4 | section 1 | 1,738 | 166 | 184 | 42.4 % |
+
+The rule of commit b90c72e had no loss rule that one slip could trip, so its
+flag, once risen 214 cycles after the start, stood over every slip, as the
+review found. Random decisions have short runs and many sign changes, so the
+windows pass and the flag still rises after each restart. With the edge sum
+held within two values from the flag on, each episode ends at the next slip
+(mean 750 cycles at 5e-5), and in the logic the band search that follows
+every loss keeps the flag down for about 6,400 cycles more. Where the
+counter samples after the edge and the count takes one value, the episode
+ends at the second slip. The check raised no loss in steady lock (section
+9.3).
+
+### 9.5 The edge test's description (LOCK-5, minor)
+
+Section 1 is corrected: in hardware the counter samples 0.3 to 10 ns after
+the reference edge and the count in lock takes one value. The model's
+counter now samples after a delay drawn from each record's seed in that
+range (`SampledLoop(count_delay=...)`), and a test shows one count in lock
+with a delay and the toggle without. The rates do not depend on it:
+`lockstudy BLOCK_RUNS_TYPICAL count_delay --seeds 1` gave the same
+missed-lock rate (18.49 %), repeated-failure share (51.32 %), false flags
+(0 of 22 records) and slips (1,863) with the seeded delays and with none. The
+cocotb plant drives the divider edges into the RTL's own counter, which
+samples at the reference edge, so the logic bench keeps the toggling case.
+
+### 9.6 Register edge values (LOCK-6, minor)
+
+Section 1 gives the widths, reset values and legal ranges. `regs.sv` floors
+LOCK_CHANGES at 5 and LOCK_RUN at 1 on a write and holds LOCK_CHANGES below
+LOCK_WINDOW and LOCK_RUN within LOCK_WINDOW - LOCK_CHANGES in the values in
+use. The logic bench's register case checks the floors and the ceilings in
+both orders of writing. The lock timeout (no flag within 4,096 tracking
+cycles is a loss, which restarts the sequence and counts in LOSS_COUNT) sits
+in `lock_detect`, so the sequencer and the top are unchanged.
+
+### 9.7 Schedule count (LOCK-7, minor)
+
+Section 1 gives the gear list and where the cycle counts come from: 2 load
+edges, a capture of 26 or 27 decisions, nine steps of 16 (eight halvings
+and the final step, 144 cycles), so tracking from cycle 172 or 173, and one
+window and the decision that ends its last run, 237 to 240 cycles in a
+noiseless start. The plan's 236 was the tracking cycle plus the window.

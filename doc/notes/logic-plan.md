@@ -125,9 +125,13 @@ it.
 
 Lock is taken when, in tracking, a window of `LOCK_WINDOW` decisions (64)
 holds no run of equal decisions longer than `LOCK_RUN` (48), at least
-`LOCK_CHANGES` sign changes (6), and no slip of the divider, seen as the
-count of divider edges less the reference cycles leaving its two adjacent
-values (the note "Lock rule: plan").
+`LOCK_CHANGES` sign changes (6), no slip of the divider, seen as the count
+of divider edges less the reference cycles leaving its two adjacent values,
+and no cycle with the integrator in code 0 or 1023, and the run in progress
+at the window's end then ends within `LOCK_RUN`. The integrator must have
+been off both ends for 128 cycles. Once locked, a slip of the divider or the
+integrator reaching an end is a loss, and so is a tracking run of 4,096
+cycles without the flag (the note "Lock rule: plan").
 
 Loss is a slip of the divider against the reference. From the first
 tracking edge the counter runs back-to-back 256-cycle windows and adds up
@@ -149,5 +153,7 @@ set until STATUS is written, and LOSS_COUNT counts events.
 The register table is in the README (section 3). Data are 24 bits wide at a
 5-bit address. DWELL, LOCK_WINDOW, LOSS_RUN and LOCK_RUN keep floors of 1,
 8, 16 and 1, because a zero would stall the gears, make every tracking cycle
-a loss or let no lock window pass, and a CONTROL write with nsel 3 leaves N
-unchanged.
+a loss or let no lock window pass, and LOCK_CHANGES keeps a floor of 5.
+LOCK_CHANGES is held below LOCK_WINDOW and LOCK_RUN within LOCK_WINDOW less
+LOCK_CHANGES in the values in use and read back. A CONTROL write with nsel 3
+leaves N unchanged.
