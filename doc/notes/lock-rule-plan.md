@@ -68,9 +68,8 @@ slips with a period of half the window, which gives four. A run bound above
 LOCK_WINDOW - LOCK_CHANGES could only act through a run that enters the
 window, because a window with LOCK_CHANGES sign changes cannot hold a longer
 one. The hold (128 cycles) and the lock timeout (4,096 tracking cycles) are
-fixed in `lock_detect`. The presets of
-the transistor loop bench's wrapper are reset values and bypass the write
-floors.
+fixed in `lock_detect`. The presets of the transistor loop bench's wrapper
+are reset values and bypass the write floors.
 
 The tracking gear is reached by a fixed schedule. After reset release the
 logic loads its presets on two edges, the capture holds the integrator until
@@ -78,13 +77,13 @@ the first sign change (26 or 27 decisions with a quarter-period start), and
 the gears then step every `DWELL` decisions (16). Kp starts at 1 % of the
 frequency (Kp K / f) and halves eight times to 3.9e-5, and the ninth step
 sets the tracking gains (Kp K / f of 2.8e-5 by design, Kp / Ki of 128),
-because a further halving would fall below the tracking Kp.
-The gear list is therefore 1e-2, 5e-3, 2.5e-3, 1.25e-3, 6.25e-4, 3.125e-4,
-1.56e-4, 7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles,
-and tracking starts 2 + 26 + 144 = 172 or 173 cycles after reset release
-(the unit test of the logic bench and the model give both). A noiseless start
-then raises the flag after one window and the decision that ends its last
-run, 237 to 240 cycles from release.
+because a further halving would fall below the tracking Kp. The gear list
+is therefore 1e-2, 5e-3, 2.5e-3, 1.25e-3, 6.25e-4, 3.125e-4, 1.56e-4,
+7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles, and tracking
+starts 2 + 26 + 144 = 172 or 2 + 27 + 144 = 173 cycles after reset release
+(the unit test of the logic bench and the model give both). A noiseless
+start then raises the flag after one window and the decision that ends its
+last run, 237 to 240 cycles from release.
 
 The balance rule is dropped. A balance test passes any loop that slips with
 a period that divides the window, because such a loop spends equal time on
@@ -95,8 +94,10 @@ The rule sits in `lock_detect`, which takes the per-cycle edge count as a new
 input from `freq_counter`. The model's bit-true copy in
 `mikstrobeclock/model/logic.py` takes the same count from the plant, which
 counts the divider's rising edges and delays them by the synchroniser's two
-cycles. `tests/rtl/tb_model_compare.sv` holds the two together, decision by
-decision, with edge counts that include toggles, slips and stray values.
+cycles, and the integrator's ends from the filter. `tests/rtl/tb_model_compare.sv`
+holds the two together, decision by decision, with edge counts that include
+toggles, slips and stray values, and with cases that reach an integrator
+end, the timeout and a slip in lock.
 
 ## 2. Statistics behind the numbers
 
@@ -215,10 +216,10 @@ Within about 1e-4 of a DAC end the DCO's slow frequency wander in the model
 carries the target in and out of reach, so the loop is truly phase-locked
 for stretches of thousands of cycles with the integrator off its end, and
 slips when the wander carries the target out again. The rule may raise the
-flag in such a stretch, but the flag must fall (the integrator reaching its
-end, or a slip) before the loop slips under it. A target that lies beyond
-the end for good never raises the flag, because the integrator then sits at
-the end.
+flag in such a stretch, but the flag must fall before the loop slips under
+it. In the model it does, because the integrator reaches its end before
+each slip and that is a loss. A target that lies beyond the end for good
+never raises the flag, because the integrator then sits at the end.
 
 A locked loop must flag within the schedule, one window and the run that
 ends it when the noise is low (the logic bench's 4 ps white jitter), and the
@@ -354,7 +355,8 @@ target beyond that end, the loss rules off so that the code stays stuck at
 the end as in a code path that is stuck, typical noise (detector sigma
 4.3 ps) and 7.0 ps (5.5 ps of white detector jitter added). The table gives
 the slips that came with a flag raised since the slip before, of all slips.
-These replays were scripts that are not kept.
+These replays were scripts that are not kept, and the records of 1e-5 and
+above at code 1023 and of 1e-4 at code 0 hold fewer than 20 slips.
 
 | Beyond the end | Code 1023, 4.3 ps | Code 1023, 7.0 ps | Code 0, 4.3 ps | Code 0, 7.0 ps |
 |---|---|---|---|---|
@@ -397,8 +399,9 @@ code 0 and 3e-6 at slow holds fewer than 20 slips. The runs took 6.8 CPU
 minutes together.
 
 No slip came under a high flag in any record. The flag rose in the locked
-stretches and fell before the next slip, on the integrator reaching its end
-or on a slip-free loss. The logic bench's new case `dac_end_never_locks`
+stretches and fell before the next slip, on the integrator reaching its
+end, so the outcome does not rest on the edge-sum check in lock, which a
+counter that samples after the edge lets pass one slip. The logic bench's new case `dac_end_never_locks`
 (integrator at code 1023 or 0, target 1e-5 beyond, 4 ps white jitter, no
 wander) raised no flag in 6,000 cycles and ended each tracking run with the
 lock timeout.
