@@ -9,7 +9,7 @@ from .dcosweep import (OPTIONS, OUTPUT_LOAD, STEP_PS, parse_sweep, parse_vring, 
                        sweep_deck, switch_levels)
 from .dcotable import CODE_TOP, code_for
 from .model.figures import LOCK_WINDOW as RULE_WINDOW
-from .model.logic import LOCK_CHANGES_RESET
+from .model.logic import LOCK_CHANGES_FLOOR, LOCK_CHANGES_RESET
 from .simulation import ROOT, SimulationError, in_parallel, run_ngspice
 
 REFERENCE_HZ = 50e6
@@ -172,12 +172,14 @@ def logic_presets(band, nsel, integrator, kp_acq, kp_track, ki_track, dwell, loc
     """Parameters of the wrapper, with the bridge inversion for the reset levels.
 
     LOCK_CHANGES takes the register default's share of sign changes for the
-    run's window, rounded up (3 in 32 for 6 in 64), so that a short window
-    does not hold back a lock that the default rule would take.
+    run's window, rounded up, so that a short window does not hold back a
+    lock that the default rule would take, but no fewer than the register's
+    floor of 5 (5 in 32). LOCK_RUN stays at its reset value, and the logic
+    holds it within LOCK_WINDOW less LOCK_CHANGES.
     """
     code = min(CODE_TOP, int(math.floor(integrator / (1 << FRACTION_BITS))))
     high, low = invert_masks(reset_levels(band, nsel, code))
-    lock_changes = -(-lock_window * LOCK_CHANGES_RESET // RULE_WINDOW)
+    lock_changes = max(LOCK_CHANGES_FLOOR, -(-lock_window * LOCK_CHANGES_RESET // RULE_WINDOW))
     return dict(BAND_PRESET=band, NSEL_PRESET=nsel, INTEGRATOR_PRESET=integrator, KP_ACQ=kp_acq,
                 KP_TRACK=kp_track, KI_TRACK=ki_track, DWELL=dwell, LOCK_WINDOW=lock_window,
                 LOCK_CHANGES=lock_changes, LOSS_RUN=loss_run, INVERT_HIGH=high, INVERT_LOW=low)

@@ -10,6 +10,7 @@ import pytest
 from mikstrobeclock.loopdeck import (OUTPUT_PINS, gains, invert_masks, logic_presets, nearest_band, pick_setting,
                                      reset_levels, reset_levels_from_masks)
 from mikstrobeclock.model import DcoTable, LoopLogic, Plant, SampledLoop
+from mikstrobeclock.model.logic import LOCK_RUN_RESET
 from mikstrobeclock.loopfigures import correction_signs, divider_counts, window_frequencies
 from mikstrobeclock.simulation import SimulationError
 
@@ -44,7 +45,7 @@ def test_presets_carry_the_masks_of_the_integer_code():
     assert presets["INTEGRATOR_PRESET"] == int(600.75 * 16384)
 
 
-@pytest.mark.parametrize("window, changes", [(32, 3), (64, 6), (128, 12), (13, 2), (256, 24)])
+@pytest.mark.parametrize("window, changes", [(32, 5), (64, 6), (128, 12), (13, 5), (256, 24), (96, 9)])
 def test_presets_scale_the_sign_changes_to_the_window(window, changes):
     assert logic_presets(3, 2, 512 * 16384, 1, 1, 1, 8, window, 96)["LOCK_CHANGES"] == changes
 
@@ -62,7 +63,8 @@ def test_loop_bench_start_locks_within_the_full_run(start_ns, offset):
     kp_acq, kp_track, ki_track = gains(2.5e-3, 2.8e-5, 800e6, table.secant_gain(band))
     presets = logic_presets(band, 2, int(round(code * 16384)), kp_acq, kp_track, ki_track, 16, 32, 96)
     logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 32, 96, presets["INTEGRATOR_PRESET"], band_preset=band,
-                      lock_changes=presets["LOCK_CHANGES"])
+                      lock_changes=presets["LOCK_CHANGES"],
+                      lock_run=min(LOCK_RUN_RESET, 32 - presets["LOCK_CHANGES"]))
     plant = Plant(table, 16, 20e-9, band=band)
     loop = SampledLoop(logic, plant)
     plant.set_setting(band, int(code))

@@ -303,22 +303,24 @@ from reset, and 9,007 where the gain was measured again at codes 128 and
 ## 7. Transistor loop bench
 
 The loop bench starts from presets with a window of 32 decisions. The
-wrapper's presets (`logic_presets`) now ask for the default rule's share of
-sign changes in that window, 3 in 32, and leave the run bound at 48. The
-loop bench's start replayed in the model (typical DCO table of the tests,
-band 4, acquisition Kp K / f 2.5e-3, tracking 2.8e-5, dwell 16, no noise,
-starts of +0.5, -0.5 and +0.2 ns with the preset on the target code and 1 LSB
-either side) reached tracking at cycle 119 to 126 and raised the flag at
-cycle 152 to 160 with the rule of section 1 (151 to 158 before the trailing
-run and the hold), inside the full run's 200 cycles less the 33 it needs
-after the flag and the settling run's 400. The hold of 128 cycles from the
-preset load ends before the first window can pass. The unscaled 6 in 32 gave the
-same cycles, and 10 in 32 (the share of the first choice of 10 in 128,
-unscaled) left one start (-0.5 ns, +1 LSB) at cycle 222. The replay is the
-test `test_loop_bench_start_locks_within_the_full_run`, which fails with 10
-in 32. The wrapper's LOCK_CHANGES of 3 is a reset value and so bypasses the
-register's write floor of 5; the replay with 5 in 32 was not run. The loop bench's own constants need no change, but its comment on
-LOCK_WINDOW still describes the balance rule.
+wrapper's presets (`logic_presets`) ask for the default rule's share of sign
+changes in that window, rounded up and no fewer than the register's floor,
+so 5 in 32, and leave LOCK_RUN at its reset value of 48, which the logic
+holds at 32 - 5 = 27 in use. The loop bench's start replayed in the model
+with those values (typical DCO table of the tests, band 4, acquisition Kp
+K / f 2.5e-3, tracking 2.8e-5, dwell 16, no noise, starts of +0.5, -0.5 and
++0.2 ns with the preset on the target code and 1 LSB either side) reached
+tracking at cycle 119 to 126 and raised the flag at cycle 152 to 160 with
+the rule of section 1 (151 to 158 before the trailing run and the hold),
+inside the full run's 200 cycles less the 33 it needs after the flag and
+the settling run's 400. The hold of 128 cycles from the preset load ends
+before the first window can pass. The same replay gave the same cycles with
+3 in 32 and run bounds of 29 and 48, and 10 in 32 (the share of the first
+choice of 10 in 128, unscaled) left one start (-0.5 ns, +1 LSB) at cycle
+222. The replay is the test `test_loop_bench_start_locks_within_the_full_run`.
+The transistor loop bench was not run again with this rule. Its own
+constants need no change, but its comment on LOCK_WINDOW still describes
+the balance rule.
 
 ## 8. Attempts
 
