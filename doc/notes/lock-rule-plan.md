@@ -267,8 +267,9 @@ The table gives the model bench's lock figures at each corner, model with
 noise sources from the schematic's block runs (an estimate from simulated
 sensitivities and device noise), from `signoff sim
 signoff/mikstrobeclock.toml model --corner CORNER --out
-build/sim-model-CORNER` on commit 7732907. The CPU is the whole bench's,
-run two at a time.
+build/sim-model-CORNER` on commit 7732907 (later commits change no code
+that the model bench runs). The CPU is the whole bench's, run two at a
+time.
 
 | Figure | Typical | Slow | Fast |
 |---|---:|---:|---:|
@@ -315,9 +316,10 @@ the rule of section 1 (151 to 158 before the trailing run and the hold),
 inside the full run's 200 cycles less the 33 it needs after the flag and
 the settling run's 400. The hold of 128 cycles from the preset load ends
 before the first window can pass. The same replay gave the same cycles with
-3 in 32 and run bounds of 29 and 48, and 10 in 32 (the share of the first
-choice of 10 in 128, unscaled) left one start (-0.5 ns, +1 LSB) at cycle
-222. The replay is the test `test_loop_bench_start_locks_within_the_full_run`.
+3 in 32 and run bounds of 29 and 48. With the rule of commit 912569e, 10 in
+32 (the share of the first choice of 10 in 128, unscaled) left one start
+(-0.5 ns, +1 LSB) at cycle 222. The replay is the test
+`test_loop_bench_start_locks_within_the_full_run`.
 The transistor loop bench was not run again with this rule. Its own
 constants need no change, but its comment on LOCK_WINDOW still describes
 the balance rule.
