@@ -6,6 +6,7 @@
 import concurrent.futures
 import math
 import pathlib
+import pickle
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -16,8 +17,9 @@ from mikstrobeclock.dcosweep import DCO_CELLS
 from mikstrobeclock.loopdeck import GAIN_CODES, REFERENCE_HZ, find_operating_points
 from mikstrobeclock.loopnoise import (CURRENT_CELLS, EDGE_CELLS, measure_current_noise, measure_dac_transfer,
                                       measure_edge_noise)
-from mikstrobeclock.model.figures import (RATES, LoopNotLocked, jitter_transfer, lock_time, phase_noise_curves,
-                                          random_jitter)
+from mikstrobeclock.model.figures import (LOCK_SEEDS, LOCK_WINDOW, RATES, LoopNotLocked, jitter_transfer, lock_time,
+                                          phase_noise_curves, random_jitter)
+from mikstrobeclock.model.lockrates import lock_rates
 from mikstrobeclock.modeltable import band_table, shaped_line
 from mikstrobeclock.resistornoise import describe
 from mikstrobeclock.ringnoise import measure_ring_noise
@@ -79,15 +81,19 @@ def block_runs(corner, folder):
 # Model runs
 # ------------------------------------------------------------------------------
 def model_runs(tables, sources, edges):
-    """Random jitter, jitter transfer at each rate and lock time, side by side.
+    """Random jitter, jitter transfer, lock time and the lock rule's rates, side by side.
 
     Each part that loses lock in tracking comes back as its LoopNotLocked.
+    The lock starts run one rate to a worker, and their runs are joined.
     """
     with concurrent.futures.ProcessPoolExecutor(max_workers=2 + len(RATES)) as pool:
         noise = pool.submit(random_jitter, tables, sources, edges, RJ_DIVIDE, SEED, strict=False)
         transfer = {divide: pool.submit(jitter_transfer, tables, sources, edges, divide, SEED)
                     for divide in RATES}
-        lock = pool.submit(lock_time, tables, sources, edges)
+        starts = {divide: pool.submit(lock_time, tables, sources, edges, LOCK_SEEDS, (divide,),
+                                      first_seed=2 * LOCK_SEEDS * index)
+                  for index, divide in enumerate(RATES)}
+        rates = {divide: pool.submit(lock_rates, tables, sources, edges, divide, SEED) for divide in RATES}
 
         def outcome(future):
             try:
@@ -95,7 +101,16 @@ def model_runs(tables, sources, edges):
             except LoopNotLocked as error:
                 return error
 
-        return outcome(noise), {divide: outcome(part) for divide, part in transfer.items()}, outcome(lock)
+        parts = [outcome(part) for part in starts.values()]
+        failed = [part for part in parts if isinstance(part, LoopNotLocked)]
+        if failed:
+            lock = failed[0]
+        else:
+            lock = {"worst": max(part["worst"] for part in parts),
+                    "failures": [run for part in parts for run in part["failures"]],
+                    "runs": [run for part in parts for run in part["runs"]]}
+        return (outcome(noise), {divide: outcome(part) for divide, part in transfer.items()}, lock,
+                {divide: part.result() for divide, part in rates.items()})
 
 
 # ------------------------------------------------------------------------------
@@ -105,6 +120,9 @@ def main():
     corner = Corner()
     folder = corner.folder / "model"
     points, targets, tables, sources, edges, stand_ins = block_runs(corner, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "block_runs.pkl", "wb") as handle:
+        pickle.dump({"tables": tables, "sources": sources, "edges": edges}, handle)
 
     print("DCO at each rate from the sweeps (band, code, gain), schematic", file=sys.stderr)
     for divide in RATES:
@@ -122,7 +140,7 @@ def main():
     for deck, values in stand_ins.items():
         print("kit resistors in the %s noise deck: %s" % (deck, describe(values)), file=sys.stderr)
 
-    noise, transfer, lock = model_runs(tables, sources, edges)
+    noise, transfer, lock, rates = model_runs(tables, sources, edges)
     failed = False
 
     print("model, random jitter at 800 MHz, 10 kHz to 25 MHz, %s: rj_ps" % ESTIMATE, file=sys.stderr)
@@ -158,9 +176,33 @@ def main():
         print("jtf_peaking_db = %.3f" % result["peaking_db"])
         print("jtf_sigma_ps_n%d = %.3f" % (divide, result["sigma"] * 1e12))
 
-    print("model, lock time from the preset band and calibrated code with a 90 degree reference error, "
-          "worst of %d runs: lock_time_us" % (len(lock["runs"]) if isinstance(lock, dict) else 0),
-          file=sys.stderr)
+    print("model, lock rule of %d decisions with the corner's noise: missed-lock rate, the share of back-to-back "
+          "windows in %d steady tracking cycles that fail the rule, and the share of windows that fail right after "
+          "a failed one; false-lock flags over %d slipping loops a rate, each its own start and noise seed "
+          "(frequency steps at the start of tracking, the DAC held at an end, a target beyond the capture range)"
+          % (LOCK_WINDOW, rates[RATES[0]]["windows"] * LOCK_WINDOW, rates[RATES[0]]["slip_starts"]), file=sys.stderr)
+    for divide in RATES:
+        result = rates[divide]
+        print("lock_missed_pct_n%d = %.2f" % (divide, 100 * result["missed_rate"]))
+        if result["repeat_rate"] is None:
+            print("no failed window at N = %d, so lock_repeat_pct_n%d is not defined" % (divide, divide),
+                  file=sys.stderr)
+        else:
+            print("lock_repeat_pct_n%d = %.2f" % (divide, 100 * result["repeat_rate"]))
+        print("lock_slip_starts_n%d = %d" % (divide, result["slip_starts"]))
+        print("lock_slips_n%d = %d" % (divide, result["slips"]))
+        for name in result["flagged"]:
+            print("false lock at N = %d on the slipping case %s" % (divide, name), file=sys.stderr)
+    print("false-lock flags at N = %s, in that order: lock_false_flags"
+          % ", ".join(str(divide) for divide in RATES), file=sys.stderr)
+    for divide in RATES:
+        print("lock_false_flags = %d" % rates[divide]["false_flags"])
+
+    starts = len(lock["runs"]) if isinstance(lock, dict) else 0
+    print("model, lock time from the preset band and calibrated code with a 90 degree reference error, worst of "
+          "%d independent starts (three rates, %d starts each way, every start with its own noise seed); the worst "
+          "of N starts lies below the true 0.999 point with probability 0.999^N (%.3f here): lock_time_us"
+          % (starts, LOCK_SEEDS, 0.999 ** starts), file=sys.stderr)
     if isinstance(lock, LoopNotLocked):
         print("lock runs failed: %s" % lock, file=sys.stderr)
         failed = True
