@@ -32,8 +32,9 @@ covers it. Where that test belongs to a part not built yet, the table says so.
        Ki = Kp/128.
      - Unit test of the gear schedule and every cold start of the ``logic``
        bench, which fails on any loss event before the lock flag; loop bench
-       lock run. The ``model`` bench's lock time over three rates, 20 seeds
-       and both signs of a 90 degree start (row ``lock_time``).
+       lock run. The ``model`` bench's lock time over 1,008 independent
+       starts of three rates and both signs of a 90 degree start (row
+       ``lock_time``).
    * - DR-2
      - With 8 fractional bits the tracking Ki came to 0.55 to 0.83 LSB, so it
        rounded to 0 or 1.
@@ -457,10 +458,11 @@ covers it. These changes stay within the blocks and ports of the plan.
        each with a bypass that shorts it while the bias starts.
      - ``model`` bench at every corner, rows ``rj_integrated``,
        ``jtf_bandwidth``, ``jtf_peaking`` and ``lock_time``; the fault
-       ``base_bypass`` (738 ps at typical). The fault ``bias_filter`` (CF
-       left out) is not caught, because the kit's xhigh_po model has no
-       noise in ``.noise``. ``doc/notes/loop-tracking-noise.md`` and
-       ``doc/notes/dco-current-noise.md``.
+       ``bias_filter`` (CF left out), 33.07, 16.88 and 38.64 ps at typical,
+       slow and fast with the kit resistors' noise in the estimate (DR-16).
+       ``doc/notes/loop-tracking-noise.md``,
+       ``doc/notes/dco-current-noise.md`` and
+       ``doc/notes/resistor-noise.md``.
    * - RING-1
      - The worst of 30 mismatch samples at typical put the four phases
        5.31 degrees from quadrature against the 4 degree limit, with 7 of 30
@@ -528,3 +530,181 @@ the bias and the DAC, which is not built yet.
      - Severity
      - Fix
      - Covered by
+   * - DR-15
+     - A clean-clone CI run took 41.6 minutes on 8 cores before the
+       extracted ring and the OpenROAD flow were added. The startup bench
+       spanned about 55 minutes over its corners, and two planted faults on
+       the model's row reran the model bench three times each.
+     - serious (process)
+     - The startup and DCO dither rows moved to the recorded make target
+       ``make recorded`` (``runs/recorded/``), one planted fault on the
+       model's row in place of two, the model bench's repeated sweeps cut,
+       and the loop bench's DCO sweeps replaced by zero-gain runs of its own
+       deck. Every binding row stays in CI at every corner it names.
+     - CIBUDGET
+   * - DR-16
+     - The kit's poly resistor bodies carry no thermal noise in ``.noise``,
+       so with the bias filter capacitor left out the estimate gave 4.25 ps
+       where the filter resistor alone gives about 197 ps.
+     - serious
+     - Each noise deck adds the missing 4kT/R of every kit resistor from a
+       linear stand-in at that resistor's operating point, corner and
+       temperature, driven across the kit device by a noiseless controlled
+       source (``doc/notes/resistor-noise.md``).
+     - Known-answer tests against 4kTR within 1 % at -40, 27 and 125 C, and
+       failing cases for a missing or garbled value. The fault
+       ``bias_filter`` (CF left out) gives 33.07, 16.88 and 38.64 ps at
+       typical, slow and fast against the 12 ps of ``rj_integrated``.
+   * - DR-17
+     - At slow the model missed the transistor step run by 21.69 %. Its DCO
+       line came from the DCO-level sweep, 5.8 LSB from the whole loop's at
+       slow band 0, and it left out the detector's balance point in the
+       loop's frame and the vring lag.
+     - serious
+     - The model's DCO line comes from zero-gain runs of the loop's own deck
+       over ten or more divider periods, and the model carries the balance
+       point and the vring lag that zero-gain runs at that corner measure.
+     - DR17COVER
+   * - DR-18
+     - In steady lock 53 % of 64-decision windows failed the balance rule,
+       so the lock time was the schedule plus a geometric tail of failed
+       windows. A balance rule also passes a loop that slips with a period
+       that divides its window.
+     - serious
+     - A window of 64 decisions with no run longer than ``LOCK_RUN`` (48),
+       at least ``LOCK_CHANGES`` (6) sign changes, no divider slip, and the
+       integrator off both ends (section 9). The lock time is the worst of
+       1,008 independent model starts at each corner.
+     - ``model`` bench at every corner: ``lock_time`` (13.50, 14.50 and
+       12.22 us in the model runs of the lock-rule note), the missed-lock
+       and false-lock rates, and the project row ``lock_false_lock``;
+       ``logic`` bench cases for slipping loops, a DAC held at an end and
+       a lock within the schedule and one window; the RTL against the
+       model.
+   * - DR-19
+     - DR19CASE
+     - serious
+     - DR19FIX
+     - DR19COVER
+   * - DR-20
+     - A 10 mV step on vdda moved the ring by 85 ppm/mV within 100 ns, and
+       about 250 ppm/mV once settled, against a tracking step of 28 ppm.
+     - serious
+     - Not built yet: the repair of the bias and the DAC.
+     - Not built yet.
+   * - DR-21
+     - The results quoted the ring's flicker noise as 3.6 of 4.1 ps, which is
+       the sum of every linear part, and left the bang-bang remainder
+       unnamed. The ring's white figure sits at or past the thermal bound
+       of an ideal ring.
+     - moderate
+     - The model bench prints every part and the remainder, which add in
+       quadrature to ``rj_ps``, and the results quote them as printed. The
+       second estimate of the ring's white noise is not built yet.
+     - ``model`` bench figures ``rj_part_ps_*``; a test of the quadrature
+       sum.
+   * - DR-22
+     - The full transistor lock and the crossing runs were last recorded
+       before the bias and DAC filters and the output buffer change.
+     - moderate
+     - Not built yet: the runs are to be made again once the bias and DAC
+       repair stands.
+     - Not built yet.
+   * - DR-23
+     - At slow, band 0 at code 1023, eight mismatch samples gave a mean of
+       830.5 MHz with 19.9 MHz of sigma, so the mean less three sigma is
+       770.8 MHz.
+     - serious
+     - Not built yet: the repair of the bias and the DAC.
+     - Not built yet.
+   * - DR-24
+     - Every ring node carries 2.5 fF of estimated wire load, while the
+       drawn node will reach five bank switches and 31 MIM units, 5 to
+       10 fF more.
+     - moderate (risk)
+     - Not built yet: wire loads from a floorplan of the ring and its bank.
+     - Not built yet.
+
+9. Review of the lock rule
+--------------------------
+
+The plan of the lock rule (``doc/notes/lock-rule-plan.md``, then with a
+window of 128 decisions, a run bound of 96 and 10 sign changes) went to a
+reviewer who read only the specification, the architecture and the plan,
+and worked cases in a sampled loop model of its own. Each finding was then
+settled on the built rule with the project's bit-true model, and section 9
+of the plan gives the runs. The table gives each finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LOCK-1
+     - The integrator held at code 0 or 1023 with the target 1e-6 to 1e-4
+       beyond that end. The slip crosses the divider's falling edge slowly,
+       the edge sum does not move, noise gives enough sign changes, and the
+       flag rose over 1 to 4 of 7 to 57 slips in replays of the first rule.
+     - serious
+     - The window restarts while the integrator is at an end, the flag
+       waits 128 cycles off the ends from the preset load and for the run
+       at the window's end to end within ``LOCK_RUN``, and an end or a slip
+       while locked, or no flag within 4,096 tracking cycles, is a loss.
+     - ``logic`` bench case ``dac_end_never_locks``; the model's slipping
+       records at every corner (row ``lock_false_lock``); tests of the
+       end, hold and timeout against the RTL's bit-true copy.
+   * - LOCK-2
+     - The worst of 1,008 starts was read as the 1e-3 point, window failures
+       were taken as independent, and false locks were counted per window.
+     - moderate
+     - The lock time is printed as the worst of N independent starts with
+       the chance (0.999^N) that it lies below the 0.999 point. Every start
+       and slipping record has its own seed, the bench prints the share of
+       windows that fail after a failed one, and false flags are counted
+       per slipping record.
+     - ``model`` bench printout; ``tests/test_model_lockrates.py``.
+   * - LOCK-3
+     - ``LOSS_RUN`` was not held against the run lengths seen in lock.
+     - moderate
+     - A model study at the slow corner's noise over 4,000,000 cycles and
+       eight seeds gave a longest run of 302 and none of 384, and no loss.
+       The plan states ``LOCK_RUN`` (48) < longest run in lock (about 300)
+       < ``LOSS_RUN`` (6,000).
+     - Model study recorded in the plan, outside CI.
+   * - LOCK-4
+     - A detector whose decisions do not follow the phase raised the flag,
+       which never fell, because a slow slip never reached two edges in a
+       256-cycle window.
+     - minor
+     - From the flag on, the edge sum must stay within two adjacent values,
+       so a second slip under the flag is a loss.
+     - Model tests of a slip in lock however late; model study.
+   * - LOCK-5
+     - The plan said the count toggles in lock, which holds only for a
+       counter that samples at the edge itself.
+     - minor
+     - Text corrected. The model's counter samples after a delay drawn
+       from each run's seed between 0.3 and 10 ns, and the rates did not
+       change with it.
+     - Model test of a late counter sample in lock.
+   * - LOCK-6
+     - The lock registers' edge values were undefined, and a rule that never
+       passes would leave the sequence waiting with the flag low.
+     - minor
+     - Widths, reset values and ranges in the register block, with floors
+       and limits on the values in use, and a lock timeout of 4,096
+       tracking cycles.
+     - ``logic`` bench register case in both write orders; the timeout in
+       ``dac_end_never_locks``.
+   * - LOCK-7
+     - The schedule's 236 cycles were not derived, and nine halvings from
+       1 % undershoot the tracking gain.
+     - minor
+     - The plan lists the gears: tracking starts after the capture (26 or
+       27 decisions) and 144 shift cycles, at cycle 172 or 173, and a
+       noiseless start flags at 237 to 240.
+     - Unit test of the gear schedule.
