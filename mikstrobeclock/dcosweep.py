@@ -66,7 +66,7 @@ def dco_level(vring_guess):
     lines = ["xdco vdda vddd 0 en %s" % bands,
              "+ %s" % unary,
              "+ %s" % binary,
-             "+ clk0 clk90 clk180 clk270 divclk dco",
+             "+ clk0 clk90 clk180 clk270 divclk ready dco",
              "xdiv2 divclk div2_p div2_n vddd 0 div2",
              "* divider clock load: div678's clock input stands as 10 fF",
              "cw_div2_p div2_p 0 10f"]

@@ -208,7 +208,7 @@ def dac_bench(corner, library, vring, code):
              "ven en 0 %g" % vdd,
              "xbias en vbp vdd 0 bias",
              "xdac %s" % unary,
-             "+ %s vbp vring vdd 0 dac" % binary,
+             "+ %s vbp vring ready vdd 0 dac" % binary,
              "vring vring 0 dc %.6g ac 1" % vring,
              "hcurrent current 0 vring 1",
              "vcode code 0 %d" % code]

@@ -9,14 +9,14 @@
 .subckt dco vdda vddd vss en band4 band3 band2 band1 band0
 + unary30 unary29 unary28 unary27 unary26 unary25 unary24 unary23 unary22 unary21 unary20 unary19 unary18 unary17 unary16 unary15 unary14 unary13 unary12 unary11 unary10 unary9 unary8 unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0
 + binary4 binary3 binary2 binary1 binary0
-+ clk0 clk90 clk180 clk270 divclk
++ clk0 clk90 clk180 clk270 divclk ready
 
 * ------------------------------------------------------------------------------
 * Bias, DAC and ring
 * ------------------------------------------------------------------------------
 xbias en vbp vdda vss bias
 xdac unary30 unary29 unary28 unary27 unary26 unary25 unary24 unary23 unary22 unary21 unary20 unary19 unary18 unary17 unary16 unary15 unary14 unary13 unary12 unary11 unary10 unary9 unary8 unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0
-+ binary4 binary3 binary2 binary1 binary0 vbp vring vdda vss dac
++ binary4 binary3 binary2 binary1 binary0 vbp vring ready vdda vss dac
 xcore vring band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 vss dco_core
 
 * ------------------------------------------------------------------------------

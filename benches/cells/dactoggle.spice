@@ -94,7 +94,7 @@ rbinary4 binary4_source binary4 1k
 * DAC into a ring stand-in
 * ------------------------------------------------------------------------------
 xdac unary30 unary29 unary28 unary27 unary26 unary25 unary24 unary23 unary22 unary21 unary20 unary19 unary18 unary17 unary16 unary15 unary14 unary13
-+ unary12 unary11 unary10 unary9 unary8 unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0 binary4 binary3 binary2 binary1 binary0 vbp vring vdd vss dac
++ unary12 unary11 unary10 unary9 unary8 unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0 binary4 binary3 binary2 binary1 binary0 vbp vring ready vdd vss dac
 * ring stand-in: 0.87 V plus 280 ohm, the ring's vring against current at typical
 vmeas_ring vring ring 0
 rring ring ring_knee 280

@@ -67,7 +67,7 @@ vb0  b0  0 {vdd*(floor(code/1) - 2*floor(code/2))}
 xdco vdda vddd 0 en band4 band3 band2 band1 band0
 + u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0
 + b4 b3 b2 b1 b0
-+ clk0 clk90 clk180 clk270 divclk dco
++ clk0 clk90 clk180 clk270 divclk ready dco
 xdiv2 divclk div2_p div2_n vddd 0 div2
 
 * div678's clock input, estimate
