@@ -196,8 +196,8 @@ def logic_lines(vdd, logic_path, presets):
              % (vdd, vdd / 2),
              ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"%s\"]" % logic_path,
              "vrst rst 0 pwl(0 0 %gn 0 %gn %g)" % (RESET_RELEASE_NS, RESET_RELEASE_NS + 0.1, vdd),
-             "alogic_in [rst early ref_clk div_p] [rst_d early_d ref_clk_d div_d] to_digital",
-             "alogic [rst_d early_d ref_clk_d div_d] [%s] logic" % " ".join(p + "_d" for p in OUTPUT_PINS)]
+             "alogic_in [ready rst early ref_clk div_p] [ready_d rst_d early_d ref_clk_d div_d] to_digital",
+             "alogic [ready_d rst_d early_d ref_clk_d div_d] [%s] logic" % " ".join(p + "_d" for p in OUTPUT_PINS)]
     for name, pins in (("to_analog", plain), ("to_analog_inverted", flipped)):
         if pins:
             lines.append("a%s [%s] [%s] %s" % (name, " ".join(p + "_d" for p in pins), " ".join(pins), name))
@@ -271,7 +271,7 @@ def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, s
               "xpll ref_in vdda vddd 0 vddd nsel1 nsel0 %s" % bands,
               "+ %s" % unary,
               "+ %s" % binary,
-              "+ ref_clk early div_p div_n clk0 clk90 clk180 clk270 pll"]
+              "+ ref_clk early div_p div_n clk0 clk90 clk180 clk270 ready pll"]
     for clock in ("clk0", "clk90", "clk180", "clk270"):
         lines.append("cload_%s %s 0 %s" % (clock, clock, OUTPUT_LOAD))
     lines.append("")
@@ -335,6 +335,8 @@ def settling_deck(corner, library, logic_path, presets, reference_delay_ns, mode
               "cw_early early 0 15f",
               "* vdda is unused without the DCO",
               "rvdda vdda 0 1k",
+              "* the oscillator model stands for a running DCO, so its bias is ready",
+              "vready ready 0 %g" % vdd,
               ""]
     lines += model
     lines.append("")

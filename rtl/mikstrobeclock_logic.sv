@@ -19,12 +19,15 @@ module mikstrobeclock_logic #(
     parameter logic [7:0]  DWELL_RESET        = 8'd16,
     parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd64,
     parameter logic [12:0] LOSS_RUN_RESET     = 13'd6000,
-    parameter logic [15:0] SETTLE_RESET       = 16'd512
+    parameter logic [15:0] SETTLE_RESET       = 16'd512,
+    // Bias-ready synchroniser after reset (1 only where the bias is known to run)
+    parameter logic        READY_RESET        = 1'b0
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        early,
     input  logic        div_clk,
+    input  logic        bias_ready,
 
     input  logic [4:0]  reg_address,
     input  logic        reg_write,
@@ -160,10 +163,12 @@ module mikstrobeclock_logic #(
     );
 
     sequencer #(
-        .OVERRIDE_RESET  (OVERRIDE_RESET)
+        .OVERRIDE_RESET  (OVERRIDE_RESET),
+        .READY_RESET     (READY_RESET)
     ) control (
         .clk             (ref_clk),
         .rst_n           (rst_n),
+        .bias_ready      (bias_ready),
         .override        (override),
         .restart         (restart),
         .settle_cycles   (settle_cycles),

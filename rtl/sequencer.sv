@@ -4,10 +4,12 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter logic OVERRIDE_RESET = 1'b0
+    parameter logic OVERRIDE_RESET = 1'b0,
+    parameter logic READY_RESET    = 1'b0
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        bias_ready,
     input  logic        override,
     input  logic        restart,
     input  logic [15:0] settle_cycles,
@@ -31,6 +33,9 @@ module sequencer #(
     localparam logic [2:0] FAILED = 3'd5;
 
     logic [1:0]  release_sync;
+    logic [1:0]  ready_sync;
+    logic        ready;
+    logic        bias_lost;
     logic [15:0] settle_count;
     logic        relock;
     logic [2:0]  first_state;
@@ -45,10 +50,23 @@ module sequencer #(
             release_sync <= {release_sync[0], 1'b1};
     end
 
+    // Bias ready
+    // The line comes from the analog domain, so it passes two flops. Their
+    // reset value is a parameter: the transistor loop runs start with the
+    // bias already running and take 1, so that a zero settle starts at once.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            ready_sync <= {2{READY_RESET}};
+        else
+            ready_sync <= {ready_sync[0], bias_ready};
+    end
+
+    assign ready       = ready_sync[1];
+    assign bias_lost   = !ready && state != SETTLE;
     assign load        = !release_sync[1] || state != RUN;
     // A restart during the settle time waits for its end.
-    assign relock      = (restart && state != SETTLE) || (state == RUN && loss_event);
-    assign clear       = relock;
+    assign relock      = ready && ((restart && state != SETTLE) || (state == RUN && loss_event));
+    assign clear       = relock || bias_lost;
     assign first_state = override ? PRESET : SEARCH;
 
     // The override bit takes effect at a restart, or while the bias settles,
@@ -70,7 +88,12 @@ module sequencer #(
         end else begin
             search_start <= 1'b0;
             cal_start    <= 1'b0;
-            if (relock) begin
+            // A loss of the bias leaves any state for the settle, whose
+            // count starts again once the bias is ready.
+            if (!ready) begin
+                state        <= SETTLE;
+                settle_count <= '0;
+            end else if (relock) begin
                 state        <= first_state;
                 search_start <= !override;
             end else begin

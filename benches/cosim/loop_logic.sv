@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 // Pin order on the d_cosim instance (ivlng gives a port's MSB to its first pin)
-//   inputs   rst_n early ref_clk div
+//   inputs   bias_ready rst_n early ref_clk div
 //   outputs  lock loss gear3..gear0 nsel1 nsel0 band4..band0 binary4..binary0
 //            unary30..unary0 code9..code0
 //
@@ -31,7 +31,7 @@ module loop_logic #(
     parameter logic [31:0] INVERT_LOW   = '0,
     parameter     TRACE_FILE        = ""
 ) (
-    input  logic [3:0]  pins_in,
+    input  logic [4:0]  pins_in,
     output logic [26:0] pins_out_high,
     output logic [31:0] pins_out_low
 );
@@ -46,7 +46,9 @@ module loop_logic #(
     logic [3:0]  gear;
 
     // The registers come out of reset in override, so the loop starts from
-    // the bench's presets at once instead of searching and calibrating.
+    // the bench's presets at once instead of searching and calibrating. The
+    // analog blocks start in their running state, so the bias-ready
+    // synchroniser leaves reset high and the zero settle ends at once.
     mikstrobeclock_logic #(
         .GAIN_WIDTH         (22),
         .OVERRIDE_RESET     (1'b1),
@@ -60,12 +62,14 @@ module loop_logic #(
         .DWELL_RESET        (8'(DWELL)),
         .LOCK_WINDOW_RESET  (9'(LOCK_WINDOW)),
         .LOSS_RUN_RESET     (13'(LOSS_RUN)),
-        .SETTLE_RESET       (16'd0)
+        .SETTLE_RESET       (16'd0),
+        .READY_RESET        (1'b1)
     ) core (
         .ref_clk        (pins_in[1]),
         .rst_n          (pins_in[3]),
         .early          (pins_in[2]),
         .div_clk        (pins_in[0]),
+        .bias_ready     (pins_in[4]),
         .reg_address    (5'd0),
         .reg_write      (1'b0),
         .reg_write_data (24'd0),

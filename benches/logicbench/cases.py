@@ -12,7 +12,7 @@ from cocotb.triggers import ClockCycles, Edge, First, RisingEdge, Timer
 
 from driver import (ACQ_GAIN, BAND, CAL_KI_TRACK, CAL_KP_ACQ, CAL_KP_TRACK, CAL_PRESET, CODE, CONTROL, COUNT,
                     DWELL, KI_TRACK, KP_ACQ, KP_TRACK, LOCK_WINDOW, LOSS_COUNT, LOSS_RUN, MEASURED_K, SETTLE,
-                    STATE_FAILED, STATE_RUN, STATUS, TRACK_GAIN, LoopDriver, divide_ratio, read_register, reset,
+                    STATE_FAILED, STATE_RUN, STATE_SEARCH, STATE_SETTLE, STATUS, TRACK_GAIN, LoopDriver, divide_ratio, read_register, reset,
                     status_fields, write_register)
 from mikstrobeclock.model import DcoTable, LoopLogic, Plant
 
@@ -449,4 +449,70 @@ async def filter_bit_true(dut):
     check.record(compared=compared, mismatches=mismatches)
     check.expect(compared >= 500, "only %d cycles compared" % compared)
     check.expect(mismatches == 0, "%d of %d codes differ between the model and the RTL" % (mismatches, compared))
+    check.finish()
+
+
+# ------------------------------------------------------------------------------
+# Bias ready late, and lost in lock
+# ------------------------------------------------------------------------------
+BIAS_LATE_CYCLES = 3000
+BIAS_OFF_CYCLES = 200
+SETTLE_CYCLES = 512
+# two synchroniser flops and the edge that leaves the settle
+READY_LATENCY = 3
+
+
+async def cycles_in_settle(dut, bound):
+    """Reference cycles until the sequencer leaves its settle state, or None at the bound."""
+    for cycle in range(bound):
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, unit="ns")
+        if int(dut.control.state.value) != STATE_SETTLE:
+            return cycle + 1
+    return None
+
+
+@cocotb.test()
+async def bias_ready_late(dut):
+    check = Check("bias_ready_late")
+    plant, driver = await bring_up(dut, TABLE)
+    dut.bias_ready.value = 0
+
+    held = []
+    for _ in range(BIAS_LATE_CYCLES):
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, unit="ns")
+        held.append((int(dut.control.state.value), int(dut.code.value), int(dut.band.value)))
+    check.expect(all(entry == (STATE_SETTLE, 512, 16) for entry in held),
+                 "state, code or band moved before the bias was ready: %s" % sorted(set(held)))
+
+    dut.bias_ready.value = 1
+    waited = await cycles_in_settle(dut, 4 * SETTLE_CYCLES)
+    check.record(settle_after_ready=waited)
+    check.expect(waited is not None and SETTLE_CYCLES <= waited <= SETTLE_CYCLES + READY_LATENCY,
+                 "settle of %s cycles after a late bias-ready, not %d" % (waited, SETTLE_CYCLES))
+    check.expect(int(dut.control.state.value) == STATE_SEARCH, "no band search after the settle")
+    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
+    check.record(lock_cycles=cycles)
+    check.expect(cycles is not None and int(dut.lock.value) == 1, "no lock after a late bias-ready")
+
+    # bias lost in lock: back to the settle within the synchroniser's delay,
+    # and the lock flag cleared on the next edge
+    dut.bias_ready.value = 0
+    await ClockCycles(dut.ref_clk, READY_LATENCY + 1)
+    await Timer(1, unit="ns")
+    check.expect(int(dut.control.state.value) == STATE_SETTLE and int(dut.lock.value) == 0,
+                 "state %d, lock %d after the bias was lost" % (int(dut.control.state.value), int(dut.lock.value)))
+    await ClockCycles(dut.ref_clk, BIAS_OFF_CYCLES)
+    await Timer(1, unit="ns")
+    check.expect(int(dut.control.state.value) == STATE_SETTLE, "settle left while the bias was off")
+    dut.bias_ready.value = 1
+    waited = await cycles_in_settle(dut, 4 * SETTLE_CYCLES)
+    check.record(settle_after_loss=waited)
+    check.expect(waited is not None and SETTLE_CYCLES <= waited <= SETTLE_CYCLES + READY_LATENCY,
+                 "settle of %s cycles after the bias returned, not %d" % (waited, SETTLE_CYCLES))
+    check.expect(int(dut.control.state.value) == STATE_SEARCH, "no band search after the bias returned")
+    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
+    check.record(relock_cycles=cycles)
+    check.expect(cycles is not None and int(dut.lock.value) == 1, "no relock after the bias returned")
     check.finish()

@@ -31,6 +31,8 @@ LOSS_COUNT = 18
 COUNT = 19
 
 # Sequencer states in STATUS
+STATE_SETTLE = 0
+STATE_SEARCH = 1
 STATE_RUN = 4
 STATE_FAILED = 5
 
@@ -134,6 +136,7 @@ def status_fields(word):
 
 async def reset(dut, cycles=4):
     dut.rst_n.value = 0
+    dut.bias_ready.value = 1
     dut.reg_write.value = 0
     dut.reg_address.value = 0
     dut.reg_write_data.value = 0

@@ -9,6 +9,7 @@ module reset_test;
     logic        div_clk        = 1'b0;
     logic        rst_n          = 1'b1;
     logic        early          = 1'b0;
+    logic        bias_ready     = 1'b0;
     logic [4:0]  reg_address    = '0;
     logic        reg_write      = 1'b0;
     logic [23:0] reg_write_data = '0;
@@ -30,6 +31,7 @@ module reset_test;
         .rst_n          (rst_n),
         .early          (early),
         .div_clk        (div_clk),
+        .bias_ready     (bias_ready),
         .reg_address    (reg_address),
         .reg_write      (reg_write),
         .reg_write_data (reg_write_data),
@@ -90,6 +92,13 @@ module reset_test;
             sample_registers();
         end
         rst_n = 1'b1;
+        // the bias becomes ready after 40 cycles, so the 512-cycle settle
+        // ends and the band search starts inside the sampled span
+        repeat (40) begin
+            @(negedge ref_clk);
+            sample();
+        end
+        bias_ready = 1'b1;
         repeat (600) begin
             @(negedge ref_clk);
             sample();

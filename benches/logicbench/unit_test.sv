@@ -55,6 +55,7 @@ module unit_test;
         .rst_n          (rst_n),
         .early          (early),
         .div_clk        (ref_clk),
+        .bias_ready     (1'b1),
         .reg_address    (reg_address),
         .reg_write      (reg_write),
         .reg_write_data (reg_write_data),

@@ -33,9 +33,10 @@ aconst2 [high_src] [high] supply_in
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
-* Pin order: inputs MSB first (rst_n early ref_clk div), outputs MSB first
+* The bias is ready throughout, as in the transistor loop runs.
+* Pin order: inputs MSB first (bias_ready rst_n early ref_clk div), outputs MSB first
 * (lock loss gear3..0 nsel1..0 band4..0 binary4..0 unary30..0 code9..0).
-alogic [rst_n early ref_clk div]
+alogic [high rst_n early ref_clk div]
 + [lock loss gear3 gear2 gear1 gear0 nsel1 nsel0
 +  band4 band3 band2 band1 band0 binary4 binary3 binary2 binary1 binary0
 +  unary30 unary29 unary28 unary27 unary26 unary25 unary24 unary23 unary22
