@@ -265,8 +265,10 @@ def main():
         final = ((end - FINAL_US) * microsecond, (end - 1.0) * microsecond)
         error = coldstart.settling_error(waves["ring"], final[0], final[1], lsb, "DAC current")
         settle = coldstart.settle_time(error, SETTLE_LSB, begin, final[1], "DAC current")
-        print("coldstart_%ssettle_after_ready_us = %s"
-              % (label, "%.2f" % (settle / microsecond) if settle is not None else "nan"))
+        if settle is None:
+            print("the DAC current is not within %g LSB of its final value at the end" % SETTLE_LSB, file=sys.stderr)
+        else:
+            print("coldstart_%ssettle_after_ready_us = %.2f" % (label, settle / microsecond))
         after = begin + SETTLE_US * microsecond
         print("coldstart_%serror_after_settle_lsb = %.3f"
               % (label, coldstart.largest_error(error, after, final[1], "DAC current")))
