@@ -36,7 +36,12 @@ corners, so the noise of the bias and of the mirror chain reaches the ring
 only below them. At start-up MFASTB and MFASTS short RB and RS until the node
 release, charged with about 20 nA from the base line, opens them 11 to 34 us
 after the bias starts. MIDLE and MIDLEP pull release low whenever vbp carries
-no current, so the filters also follow the bias at shut-off and restart. The
+no current, so the filters also follow the bias at shut-off and restart.
+A minimum inverter after the bypass inverter drives ready, which is high once
+release has opened both bypasses and falls with it when the bias stops, and
+tells the logic that the DCO current has settled. MFASTS sits in its own
+p-well in deep n-well with its body on vgs, so its junction on vspan leaks
+nothing through RS. The
 clamps MCLAMP1 to MCLAMP4 are off in operation and keep the DC solution away
 from a false point at kilovolts. The note on DCO current noise gives the
 reasons and figures.
@@ -62,11 +67,12 @@ The port order below is the subcircuit order.
 | binary4..binary0  | in        | code[4:0], 16 to 1 LSB                       |
 | vbp               | in        | PMOS gate bias from the bias cell            |
 | vring             | inout     | Ring supply, current output                  |
+| ready             | out       | Bias ready for the logic, high once the filter bypasses have opened |
 | vdd, vss          | supply    | Analog supply (vdda) and ground              |
 
 ## 3. Devices
 
-The cell has 277 transistors, a MOS capacitor, two kit resistors and three
+The cell has 279 transistors, a MOS capacitor, two kit resistors and three
 MIM capacitors. The table lists them by group.
 
 | Device             | Type          | Size                               | Count |
@@ -87,11 +93,12 @@ MIM capacitors. The table lists them by group.
 | CB                 | pfet_01v8_lvt | W = 10, L = 10, mult = 250 (135 pF) | 1    |
 | RS                 | res_xhigh_po  | W = 0.35, L = 910 (6.7 MOhm)       | 1     |
 | MFASTB             | pfet_01v8_lvt | W = 8, L = 0.35, well on vbb       | 1     |
-| MFASTS             | nfet_01v8     | W = 1, L = 0.15                    | 1     |
+| MFASTS             | nfet_01v8     | W = 1, L = 0.15, p-well on vgs     | 1     |
 | MTIME              | pfet_01v8_lvt | W = 0.42, L = 20                   | 1     |
 | CTIME              | cap_mim_m3_1  | 16 x 16 um (0.5 pF)                | 1     |
 | MIDLE, MIDLEP      | nfet_01v8, pfet_01v8 | W = 4, L = 2 and W = 0.42, L = 8 | 2 |
 | MARM, MINVP, MINVN | nfet_01v8, pfet_01v8 | W = 0.42, L = 0.15, 1, 1    | 3     |
+| MRDYP, MRDYN       | pfet_01v8, nfet_01v8 | W = 0.84 and 0.42, L = 0.15 | 2     |
 | MCLAMP1 to MCLAMP4 | pfet_01v8     | W = 0.42, L = 4, wells on vbb and vgs | 4  |
 
 M1 is 2 um wider than MR. Its Vsd is about 0.5 V lower than the diode's,

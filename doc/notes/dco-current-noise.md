@@ -73,7 +73,9 @@ current, and release is charged from vbb in the same way. MFASTB shorts RB,
 and MFASTS, driven through an inverter, shorts RS. When en falls, both
 release nodes are pulled low and the filtered lines follow the bias off and
 back on. The switches and the clamps across RF and RB have their wells on the
-diode side, so their junctions on the filtered line sit at zero bias. The
+diode side, so their junctions on the filtered line sit at zero bias. MFASTS
+has its p-well on vgs for the same reason. An inverter on the DAC's bypass
+line gives the logic its bias_ready. The
 table gives the DAC current at 10 us against its value at 100 us, and the
 time at which each release node passes 0.65 V, from a supply ramp of 1 us
 with en following (bias and DAC with vring held, code of the loop's
@@ -166,8 +168,11 @@ is an estimate from simulated device noise.
 | fast | 6.75 ps | 6.83 ps |
 
 The static operating point moved by less than 0.03 % of the DAC current. At
-slow (125 C) the junction leakage of MFASTS offsets vspan by -106 uV, which
-raises the span current by 0.09 %. vbp and vbase move by less than 1 nV.
+slow (125 C) the junction leakage of MFASTS offset vspan by -106 uV, which
+raised the span current by 0.09 % and, after each release, settled with the
+span filter's time constant. MFASTS now sits in its own p-well with its body
+on vgs (`doc/notes/cold-start.md`), which leaves 0.6 uV. vbp and vbase move
+by less than 1 nV.
 
 ## 5. Limits
 

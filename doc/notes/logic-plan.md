@@ -11,7 +11,7 @@ corner's DCO table of the schematic.
 
 | State  | Code | What happens | Leaves when |
 |--------|------|--------------|-------------|
-| SETTLE | preset (512) | bias settles, `SETTLE` cycles (512, 10.2 us) | count reached |
+| SETTLE | preset (512) | waits for bias_ready, then `SETTLE` cycles (512, 10.2 us) | count reached with the bias ready |
 | SEARCH | 512 | band search | search done |
 | CAL    | 256, then 768 | gain calibration | done: PRESET, or FAILED |
 | PRESET | calibrated | one load edge with the calibrated preset and gains | next edge |
@@ -19,7 +19,14 @@ corner's DCO table of the schematic.
 | FAILED | 512 held | status bit `cal_failed` | restart or reset |
 
 The filter, sigma-delta and lock detector are held in load outside RUN, so
-the DAC code is exactly the one given. A write of CONTROL that changes N or
+the DAC code is exactly the one given. The input bias_ready comes from the
+DAC cell, which raises it once both filter bypasses have opened and drops it
+whenever vbp carries no current. It passes two flops, and the settle count
+starts only while it is high. A fall of bias_ready in any state sends the
+sequencer back to SETTLE, clears the search and calibration, and so restarts
+the whole sequence once the bias is back. The cold-start bench measures the
+DAC current within 0.25 LSB of its final value from bias_ready on at every
+corner (`doc/notes/cold-start.md`), so the 512 cycles are margin. A write of CONTROL that changes N or
 sets the restart bit restarts at SEARCH, and a loss event in RUN does the
 same. A restart during SETTLE takes effect at its end, which goes to SEARCH
 anyway. With the override bit the band, preset and gains come from the
@@ -27,9 +34,10 @@ registers, SEARCH and CAL are skipped, and both a restart and a loss go to
 PRESET. The override bit takes effect only at a restart or during SETTLE, so
 the band and gains never change under a running loop. The register reset
 values are parameters of the top: the transistor loop runs instantiate it
-with the override set, the bench's band, preset and gains, and a settle
-time of zero, so the presets load on the two edges after reset release and
-the first decision is taken on the third.
+with the override set, the bench's band, preset and gains, a settle time
+of zero and the bias-ready flops leaving reset high (`READY_RESET`), so the
+presets load on the two edges after reset release and the first decision is
+taken on the third.
 
 ## 2. Frequency counter
 

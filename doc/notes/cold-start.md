@@ -1,0 +1,171 @@
+# Cold start: DAC current after the bias starts
+
+The design review (DR-19) reported that the DAC current settled with a 150
+to 180 us time constant after the filter releases, reading +27 LSB when the
+gain windows start (48 us) and +15 LSB when they end (130 us). This note
+gives the bench that measures the start, the cause of that tail, the one
+physical tail found on the way and its fix, and the bias-ready signal that
+the logic now waits for.
+
+## 1. Bench
+
+The cold-start bench (`benches/coldstart.py`, bench `coldstart`) runs in two
+steps at each corner.
+
+1. Ring load. The DCO level without bias and DAC (`spice/dco.spice` with
+   vring as a port, dco_core, the eight output buffers, div2 and the clock
+   loads) runs at band 16 with vring forced to vdd - 0.70, - 0.60, - 0.50 and
+   - 0.40 V, 30 ns to settle and 20 ns averaged at each level. A straight
+   line I = (V - V0) / R through the four average currents is the ring's
+   load on vring in the second step. A 1 ms transient cannot carry the
+   oscillating ring, so this stand-in is a bench element only.
+2. Cold start. The bias and DAC at code 512 drive that load from a 1 us
+   supply ramp, with en following the supply through 1 kOhm. en falls at
+   1200 us and rises again at 1250 us, and the run ends at 1650 us. Every
+   current into vring is saved (the ring load, MBASE, the replica MR and the
+   sum of the 36 vring switches), with the lines vbp, vpg, both release
+   nodes, vbb, vbase, vgs, vspan, nd, ready, vring and dump.
+
+The final value is the mean over the 14 us before en falls, and for the
+restart over the 14 us before the end. One LSB is a 32nd of the static
+current step from code 512 to 544 into the same load. Tolerances are
+reltol = 1e-5, vntol = 1 nV and abstol = 0.1 pA (section 2).
+
+The table gives the figures of `make cold-start` on commit c94ce54
+(`runs/cold-start/figures.txt`, schematic netlists). The release times are
+where each release node passes 0.65 V, and ready is its crossing of vdd/2.
+
+| Figure | Typical | Slow | Fast |
+|---|---:|---:|---:|
+| Ring load V0 (V) | 0.882 | 0.828 | 0.912 |
+| Ring load R (Ohm) | 252.0 | 328.9 | 185.9 |
+| Largest misfit of the line (uA) | 25.5 | 21.1 | 28.1 |
+| LSB at code 512 (uA) | 0.2398 | 0.2259 | 0.2682 |
+| Bias release (us) | 16.22 | 21.29 | 12.35 |
+| DAC release (us) | 19.04 | 24.78 | 14.54 |
+| ready rises (us) | 20.02 | 25.82 | 15.47 |
+| Error at 48 us (LSB) | -0.151 | -0.105 | -0.207 |
+| Error at 130 us (LSB) | -0.151 | -0.119 | -0.204 |
+| Drift from 48 to 130 us (LSB) | 0.000 | -0.014 | +0.003 |
+| Settling to 0.25 LSB after ready (us) | 0 | 0 | 0 |
+| Largest error from 512 cycles after ready (LSB) | -0.153 | -0.120 | -0.208 |
+| ready falls after en falls (us) | 0.21 | 0.29 | 0.17 |
+| ready rises after en rises (us) | 18.96 | 24.92 | 14.37 |
+| Largest error from 512 cycles after ready, restart (LSB) | -0.027 | +0.038 | -0.042 |
+
+Each run takes 0.5 to 0.7 CPU minutes. The two project rows
+`coldstart_settled` and `coldstart_restart_settled` hold the largest error
+from 512 cycles after ready within 0.25 LSB, so sign-off runs the bench at
+the three corners for about 1.8 CPU minutes.
+
+The error left at 48 us is almost all in the base source (-0.18 LSB of the
+-0.15 at typical, -0.24 of -0.21 at fast). vbp sits 5.5 to 5.8 uV above its
+final value at 48 us at every corner and returns with the bias filter's
+time constant of about 0.4 ms. In the hand decks of section 2 at reltol
+1e-6, vbp - vpg grew from about 2 uV to 5 uV while MFAST turned off (16 to
+30 us), and the cause was not traced further. At 0.2 LSB and with at most
+0.014 LSB of drift across the gain windows it moves the measured gain by
+less than 0.003 %.
+
+## 2. Cause of the reported tail
+
+The tail was traced by elimination with hand decks of the bias and DAC on
+the cells of commit 7d1bc59, from the same 1 us ramp to 1.2 ms at typical
+and code 768, into the DAC bench's ring stand-in (0.87 V and 280 Ohm). Each
+run took about 6 CPU seconds. The table gives the DAC current error against
+its value at 1.19 ms.
+
+| Run | 48 us (LSB) | 130 us (LSB) | 300 us (LSB) |
+|---|---:|---:|---:|
+| ngspice default tolerances (reltol 1e-3) | -6.04 | -4.32 | -2.10 |
+| code 512 | -2.68 | -2.19 | -1.09 |
+| code 512, vring held at 1.2424 V | +1.82 | +1.78 | -0.89 |
+| RF shorted | -0.54 | +0.28 | +0.79 (200 us) |
+| RB shorted | -5.26 | -3.19 | -1.92 (200 us) |
+| RS shorted | +2.14 | +0.14 | -0.86 (200 us) |
+| RF, RB and RS shorted | -0.55 | +0.40 | +0.79 (200 us) |
+| reltol 2e-3, vntol 0.1 mV, abstol 0.1 nA (the DCO sweep's) | -2.51 | +0.24 | +3.31 |
+| reltol 1e-3, vntol 10 uV, abstol 10 pA (the noise decks') | +0.91 | +1.29 | +1.36 |
+| reltol 1e-4 | -0.085 | -0.147 | -0.159 |
+| reltol 1e-5, vntol 1 nV, abstol 0.1 pA | -0.165 | -0.165 | -0.149 |
+| reltol 1e-6, same | -0.167 | -0.166 | -0.149 |
+
+The sign and size of the tail change with the load, the code and the
+solver's tolerances, and a run with every filter shorted still wanders by a
+LSB. At the default reltol a node is accepted within about 1 mV, against
+the 21 uV on vbase that moves the current by an LSB, and nd, a diode node
+with a time constant of nanoseconds, sat 0.5 mV off at 48 us and 0.1 mV off
+at 200 us with the DCO sweep's tolerances. The filter capacitors hold each accepted error
+for their own time constants (0.4 to 1.4 ms), so the current drifts back
+over hundreds of microseconds. From reltol 1e-4 down the runs agree, and
+1e-5 and 1e-6 agree within 0.003 LSB. The tail of DR-19 is therefore the
+simulator's tolerance, not the circuit.
+
+The bench `coldstartloose` is the cold-start bench at ngspice's default
+tolerances. On commit c94ce54 at typical it gave +4.91 LSB at 48 us, +3.23
+LSB at 130 us and +5.26 LSB after the settle, a drift that would read K
+0.33 % low, against -0.151, -0.151 and -0.153 LSB at the bench's own
+tolerances. Any deck that measures the DCO current or frequency to an LSB
+after a start must use tolerances near reltol 1e-5.
+
+## 3. Leakage tail at slow and its fix
+
+At the bench's tolerances the slow corner still showed a tail: -0.413 LSB
+at 48 us and -0.381 at 130 us, 368 us from ready to 0.25 LSB, with vspan
+0.084 mV above its final value at 48 us (`signoff sim ... coldstart --corner
+slow` with the DAC of commit 5d66421 but MFASTS's body still on vss,
+schematic). The
+span bypass switch MFASTS was an NMOS on the substrate, so its drain
+junction on vspan leaked at 125 C. While the switch is on, vgs drives
+vspan. Once it opens, the leakage flows through RS and pulls vspan to
+-0.091 mV with the span filter's time constant. The table gives the runs
+of the same deck at slow with MFASTS changed.
+
+| MFASTS | 48 us (LSB) | 130 us (LSB) | 300 us (LSB) | vspan - vgs at the end (mV) |
+|---|---:|---:|---:|---:|
+| W = 1, body on vss (as it was) | -0.413 | -0.381 | -0.293 | -0.0907 |
+| junction areas and perimeters set to zero | -0.120 | -0.132 | -0.118 | -0.0035 |
+| W = 0.42, body on vss | -0.288 | -0.274 | -0.218 | -0.0497 |
+| W = 1, body on vgs | -0.105 | -0.119 | -0.109 | +0.0006 |
+
+MFASTS now sits in its own p-well in deep n-well with its body on vgs, as
+the PMOS switches and clamps have their wells on the diode side. Its
+junctions on the filtered line then sit at zero bias. The p-well to deep
+n-well junction hangs on vgs, which MG drives, and is not in the netlist.
+
+## 4. Bias ready
+
+The DAC's release node is charged only while vbp carries current and opens
+the base and span bypasses last, 2.2 to 3.5 us after the bias release. A
+minimum inverter on the existing bypass line drives the DAC's new output
+ready, which therefore rises once both filters run on their own and falls
+within 0.3 us of en falling. The logic takes it through two flops. Its
+settle state waits for ready and then counts `SETTLE` cycles, and a fall of
+ready in any state returns it to the settle state, so a relock after a loss
+of the bias settles again. Because the DAC current is within 0.25 LSB of its
+final value from ready on at every corner, the reset value of `SETTLE` stays
+512 cycles (10.24 us) as margin. The logic bench's case `bias_ready_late`
+holds ready low for 3000 cycles after reset, then checks the settle of 512
+to 515 cycles, the lock, the return to the settle within four cycles of
+ready falling in lock, and the relock (`signoff sim
+signoff/mikstrobeclock.toml logic`, 18 cases, none failed).
+
+The transistor loop runs start with the bias running. The d_cosim wrapper
+sets the flops' reset value high (`READY_RESET`), so with a settle of zero
+the presets load on the same edges as before. A settling deck built at
+typical with the same presets gave a logic trace identical to that of
+commit 7d1bc59 (200 ns), and the whole-loop deck one whose first edge is
+stamped 1 ps earlier and is otherwise the same (40 ns).
+
+## 5. Limits
+
+- The ring load is a straight line fitted over 0.3 V and misses the
+  measured points by up to 28 uA, about 2 % of the current. It sets only
+  how vring follows the current, so it does not bear on the settling.
+- The bench holds code 512. The gain windows at codes 256 and 768 step
+  vring by about 17 mV, which the base source's gate-drain capacitance
+  passes to vbase (the DAC design note gives 0.2 % of the step), so a
+  calibration run with the code sequence would show that kick as well.
+- The residual of about 0.2 LSB decays with the bias filter's 0.4 ms and
+  the base filter's 1.4 ms, so the final values at 1.2 ms and 1.65 ms are
+  within a few hundredths of an LSB of the true end.
