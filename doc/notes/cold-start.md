@@ -31,7 +31,7 @@ restart over the 14 us before the end. One LSB is a 32nd of the static
 current step from code 512 to 544 into the same load. Tolerances are
 reltol = 1e-5, vntol = 1 nV and abstol = 0.1 pA (section 2).
 
-The table gives the figures of `make cold-start` on commit c94ce54
+The table gives the figures of `make cold-start` on commit 1f57201
 (`runs/cold-start/figures.txt`, schematic netlists). The release times are
 where each release node passes 0.65 V, and ready is its crossing of vdd/2.
 
@@ -53,10 +53,10 @@ where each release node passes 0.65 V, and ready is its crossing of vdd/2.
 | ready rises after en rises (us) | 18.96 | 24.92 | 14.37 |
 | Largest error from 512 cycles after ready, restart (LSB) | -0.027 | +0.038 | -0.042 |
 
-Each run takes 0.5 to 0.7 CPU minutes. The two project rows
+Each run takes 0.4 to 0.7 CPU minutes. The two project rows
 `coldstart_settled` and `coldstart_restart_settled` hold the largest error
 from 512 cycles after ready within 0.25 LSB, so sign-off runs the bench at
-the three corners for about 1.8 CPU minutes.
+the three corners for about 1.7 CPU minutes.
 
 The error left at 48 us is almost all in the base source (-0.18 LSB of the
 -0.15 at typical, -0.24 of -0.21 at fast). vbp sits 5.5 to 5.8 uV above its
@@ -102,7 +102,7 @@ over hundreds of microseconds. From reltol 1e-4 down the runs agree, and
 simulator's tolerance, not the circuit.
 
 The bench `coldstartloose` is the cold-start bench at ngspice's default
-tolerances. On commit c94ce54 at typical it gave +4.91 LSB at 48 us, +3.23
+tolerances. On commit 1f57201 at typical it gave +4.91 LSB at 48 us, +3.23
 LSB at 130 us and +5.26 LSB after the settle, a drift that would read K
 0.33 % low, against -0.151, -0.151 and -0.153 LSB at the bench's own
 tolerances. Any deck that measures the DCO current or frequency to an LSB
