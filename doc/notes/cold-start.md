@@ -1,11 +1,13 @@
 # Cold start: DAC current after the bias starts
 
-The design review (DR-19) reported that the DAC current settled with a 150
-to 180 us time constant after the filter releases, reading +27 LSB when the
-gain windows start (48 us) and +15 LSB when they end (130 us). This note
-gives the bench that measures the start, the cause of that tail, the one
-physical tail found on the way and its fix, and the bias-ready signal that
-the logic now waits for.
+After a supply ramp the DAC current is within 0.25 LSB of its final value
+from the moment the DAC raises bias_ready, at every corner, and the logic
+waits for that signal before it searches the band. The tail that the design
+review reported (DR-19: a 150 to 180 us time constant after the filter
+releases, +27 LSB when the gain windows start at 48 us and +15 LSB when
+they end at 130 us) came from the simulator's tolerances. One physical tail,
+the leakage of the span bypass switch at 125 C, was found on the way and
+removed.
 
 ## 1. Bench
 
