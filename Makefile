@@ -105,7 +105,7 @@ cold-start: setup netlists
 # ------------------------------------------------------------------------------
 # Block benches at the range crossings (outside CI)
 # ------------------------------------------------------------------------------
-CROSSING_BENCHES := dco ringstart bias dac outbuf refbuf decap divider bbpd
+CROSSING_BENCHES := dco ringstart bias dac outbuf refbuf decap divider bbpd coldstart
 CROSSING_OUT     := $(BUILD)/signoff-crossings
 CROSSING_RUN     := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out $(CROSSING_OUT)
 
