@@ -39,10 +39,11 @@ FINAL_US = 15.0
 STEP_US = 1.0
 LEVEL_V = 0.65
 
-# The gain windows of the first calibration begin near 48 us and end near
-# 130 us after the supply ramp when the settle counts from reset.
-GAIN_START_US = 48.0
-GAIN_END_US = 130.0
+# The gain windows start after the settle and the band search (seven windows
+# of 272 cycles) and last two windows of 2064 cycles, counted from bias-ready.
+CYCLE_US = 0.02
+GAIN_START_CYCLES = 512 + 7 * 272
+GAIN_CYCLES = 2 * 2064
 
 # SETTLE reset value at 50 MHz, and the error that it must leave
 SETTLE_US = 512 * 0.02
@@ -273,18 +274,21 @@ def main():
         print("coldstart_%serror_after_settle_lsb = %.3f"
               % (label, coldstart.largest_error(error, after, final[1], "DAC current")))
         if not label:
-            at_start = coldstart.value_at(error, GAIN_START_US * microsecond)
-            at_end = coldstart.value_at(error, GAIN_END_US * microsecond)
-            print("coldstart_error_48us_lsb = %.3f" % at_start)
-            print("coldstart_error_130us_lsb = %.3f" % at_end)
+            gain_start = ready + GAIN_START_CYCLES * CYCLE_US * microsecond
+            gain_end = gain_start + GAIN_CYCLES * CYCLE_US * microsecond
+            at_start = coldstart.value_at(error, gain_start)
+            at_end = coldstart.value_at(error, gain_end)
+            print("coldstart_gain_start_us = %.2f" % (gain_start / microsecond))
+            print("coldstart_error_gain_start_lsb = %.3f" % at_start)
+            print("coldstart_error_gain_end_lsb = %.3f" % at_end)
             print("coldstart_drift_gain_windows_lsb = %.3f" % (at_end - at_start))
             for name in CURRENTS[1:] + ("span",):
                 part = coldstart.settling_error(waves[name], final[0], final[1], lsb, name)
-                print("%s current at 48 us: %+.3f LSB" % (name, coldstart.value_at(part, GAIN_START_US * microsecond)),
+                print("%s current at the gain start: %+.3f LSB" % (name, coldstart.value_at(part, gain_start)),
                       file=sys.stderr)
             for name in ("vbp", "vbase", "vspan"):
                 line = coldstart.settling_error(waves[name], final[0], final[1], 1e-3, name)
-                print("coldstart_%s_48us_mv = %.5f" % (name, coldstart.value_at(line, GAIN_START_US * microsecond)))
+                print("coldstart_%s_gain_start_mv = %.5f" % (name, coldstart.value_at(line, gain_start)))
 
 
 if __name__ == "__main__":

@@ -15,8 +15,11 @@ device's |Vt| of about 1 V leaves no headroom for M2 and M6 at 1.71 V and
 -40 C.
 
 At start-up MFAST shorts RF, so vbp follows the core. MTIME charges the node
-release with about 20 nA from the core into CTIME, and MFAST opens 10 to 28 us
-after en rises, once the core has settled. The clamps MCLAMP1 and MCLAMP2 are
+release with about 20 nA from the core into CTIME, and MFAST opens 17 to 53 us
+after en rises (at 0.65 V on release, over the corners and crossings), once the
+core has settled to a few microvolts. With half that capacitor the filter
+closed at ff, 125 C while vpg still moved, and vbp kept 11 uV for the
+filter's 0.4 ms (`doc/notes/cold-start.md`). The clamps MCLAMP1 and MCLAMP2 are
 off in operation and keep the DC solution away from a false point at
 kilovolts. MFAST and the clamps have their well on vpg, so no junction
 leakage flows through RF. The note on DCO current noise gives the reasons and
@@ -61,7 +64,7 @@ capacitors.
 | CF            | pfet_01v8_lvt | W = 10, L = 10, mult = 37 (20 pF) |
 | MFAST         | pfet_01v8_lvt | W = 1, L = 0.35, well on vpg |
 | MTIME         | pfet_01v8_lvt | W = 0.42, L = 20          |
-| CTIME         | cap_mim_m3_1  | 15 x 15 um (0.45 pF)      |
+| CTIME         | cap_mim_m3_1  | 21.2 x 21.2 um (0.9 pF)   |
 | MARM          | nfet_01v8     | W = 0.42, L = 0.15        |
 | MCLAMP1, MCLAMP2 | pfet_01v8  | W = 0.42, L = 4, well on vpg |
 

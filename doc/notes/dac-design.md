@@ -34,8 +34,8 @@ into the sources' own 79 pF of gate. With RF and CF in the bias cell, the
 three gate lines have first-order corners between 97 and 470 Hz at the three
 corners, so the noise of the bias and of the mirror chain reaches the ring
 only below them. At start-up MFASTB and MFASTS short RB and RS until the node
-release, charged with about 20 nA from the base line, opens them 11 to 34 us
-after the bias starts. MIDLE and MIDLEP pull release low whenever vbp carries
+release, charged with about 20 nA from the base line, opens them 19 to 61 us
+after the bias starts, after the bias cell's own release. MIDLE and MIDLEP pull release low whenever vbp carries
 no current, so the filters also follow the bias at shut-off and restart.
 A minimum inverter after the bypass inverter drives ready, which is high once
 release has opened both bypasses and falls with it when the bias stops, and
@@ -95,7 +95,7 @@ MIM capacitors. The table lists them by group.
 | MFASTB             | pfet_01v8_lvt | W = 8, L = 0.35, well on vbb       | 1     |
 | MFASTS             | nfet_01v8     | W = 1, L = 0.15, p-well on vgs     | 1     |
 | MTIME              | pfet_01v8_lvt | W = 0.42, L = 20                   | 1     |
-| CTIME              | cap_mim_m3_1  | 16 x 16 um (0.5 pF)                | 1     |
+| CTIME              | cap_mim_m3_1  | 22.6 x 22.6 um (1.0 pF)            | 1     |
 | MIDLE, MIDLEP      | nfet_01v8, pfet_01v8 | W = 4, L = 2 and W = 0.42, L = 8 | 2 |
 | MARM, MINVP, MINVN | nfet_01v8, pfet_01v8 | W = 0.42, L = 0.15, 1, 1    | 3     |
 | MRDYP, MRDYN       | pfet_01v8, nfet_01v8 | W = 0.84 and 0.42, L = 0.15 | 2     |

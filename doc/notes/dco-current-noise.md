@@ -67,7 +67,7 @@ row, which reads the mirror current at 10 us, would read 0. Each resistor is
 therefore shorted at start by a switch that a self-timed node opens.
 
 In the bias, MARM holds release low while en is low, and MTIME charges it
-with about 20 nA from the core into 0.45 pF. MFAST shorts RF until release
+with about 20 nA from the core into 0.9 pF. MFAST shorts RF until release
 passes about 0.65 V. In the DAC, MIDLE and MIDLEP detect that vbp carries
 current, and release is charged from vbb in the same way. MFASTB shorts RB,
 and MFASTS, driven through an inverter, shorts RS. When en falls, both
@@ -75,27 +75,27 @@ release nodes are pulled low and the filtered lines follow the bias off and
 back on. The switches and the clamps across RF and RB have their wells on the
 diode side, so their junctions on the filtered line sit at zero bias. MFASTS
 has its p-well on vgs for the same reason. An inverter on the DAC's bypass
-line gives the logic its bias_ready. The
-table gives the DAC current at 10 us against its value at 100 us, and the
-time at which each release node passes 0.65 V, from a supply ramp of 1 us
-with en following (bias and DAC with vring held, code of the loop's
-operating point).
+line gives the logic its bias_ready.
 
-| Condition | Current error at 10 us | Bias release | DAC release |
+The table gives the time at which each release node passes 0.65 V after a
+1 us supply ramp with en following, from the cold-start bench (bias and DAC
+at code 512 into the ring's measured load, `doc/notes/cold-start.md`) with
+the release capacitors of 0.9 and 1.0 pF. The first releases, with half
+those capacitors, came at 16 and 19 us at typical.
+
+| Condition | Bias release | DAC release | bias_ready |
 |---|---:|---:|---:|
-| typical | +0.002 % | 16 us | 19 us |
-| slow | -0.008 % | 21 us | 25 us |
-| fast | +0.002 % | 12 us | 14 us |
-| ss, -40 C, 1.71 V | -0.030 % | 28 us | 34 us |
-| ff, 125 C, 1.71 V | -0.001 % | 9.5 us | 11 us |
+| typical | 30.0 us | 33.8 us | 35.6 us |
+| slow | 39.6 us | 44.5 us | 46.5 us |
+| fast | 22.7 us | 25.4 us | 27.2 us |
+| ss, -40 C, 1.71 V | 53.0 us | 60.9 us | 60.6 us |
+| ff, 125 C, 1.71 V | 16.8 us | 19.0 us | 19.6 us |
 
-The releases left no step above 0.003 % of the current. At typical, with en
-low from 100 to 150 us, the DAC current fell to 9.1 uA within 5 us and to
-0.64 uA within 49 us, and 7 us after en rose again it was within 0.02 % of
-its running value. The logic's settle time (512 reference cycles, 10 us)
-therefore stays as it is. The band search starts with the bypasses still
-closed, and the gain windows, which begin near 48 us, see the filtered
-lines.
+From bias_ready on the DAC current stays within 0.25 LSB of its final value,
+and from 512 reference cycles after it within 0.15 LSB, at every corner and
+crossing, and with en low for 50 us the filters follow
+the bias off and back on in the same way. The logic waits for bias_ready
+and then its settle time of 512 reference cycles.
 
 ### 2.3 Clamps
 
