@@ -31,11 +31,14 @@ steps at each corner.
 The final value is the mean over the 14 us before en falls, and for the
 restart over the 14 us before the end. One LSB is a 32nd of the static
 current step from code 512 to 544 into the same load. Tolerances are
-reltol = 1e-5, vntol = 1 nV and abstol = 0.1 pA (section 2).
+reltol = 1e-5, vntol = 1 nV and abstol = 0.1 pA (section 2). The gain
+windows are read where the logic puts them, 2416 reference cycles after
+ready (the settle and seven band windows of 272 cycles), and they last two
+windows of 2064 cycles.
 
-The table gives the figures of `make cold-start` on commit 1f57201
-(`runs/cold-start/figures.txt`, schematic netlists). The release times are
-where each release node passes 0.65 V, and ready is its crossing of vdd/2.
+The table gives the figures of `make cold-start` (`runs/cold-start/figures.txt`,
+schematic netlists). The release times are where each release node passes
+0.65 V, and ready is its crossing of vdd/2.
 
 | Figure | Typical | Slow | Fast |
 |---|---:|---:|---:|
@@ -43,31 +46,44 @@ where each release node passes 0.65 V, and ready is its crossing of vdd/2.
 | Ring load R (Ohm) | 252.0 | 328.9 | 185.9 |
 | Largest misfit of the line (uA) | 25.5 | 21.1 | 28.1 |
 | LSB at code 512 (uA) | 0.2398 | 0.2259 | 0.2682 |
-| Bias release (us) | 16.22 | 21.29 | 12.35 |
-| DAC release (us) | 19.04 | 24.78 | 14.54 |
-| ready rises (us) | 20.02 | 25.82 | 15.47 |
-| Error at 48 us (LSB) | -0.151 | -0.105 | -0.207 |
-| Error at 130 us (LSB) | -0.151 | -0.119 | -0.204 |
-| Drift from 48 to 130 us (LSB) | 0.000 | -0.014 | +0.003 |
+| Bias release (us) | 30.00 | 39.63 | 22.65 |
+| DAC release (us) | 33.76 | 44.46 | 25.39 |
+| ready rises (us) | 35.62 | 46.45 | 27.18 |
+| Gain windows start (us) | 83.94 | 94.77 | 75.50 |
+| Error at the start of the gain windows (LSB) | -0.077 | -0.058 | -0.106 |
+| Error at their end (LSB) | -0.083 | -0.069 | -0.108 |
+| Drift across the gain windows (LSB) | -0.005 | -0.012 | -0.002 |
 | Settling to 0.25 LSB after ready (us) | 0 | 0 | 0 |
-| Largest error from 512 cycles after ready (LSB) | -0.153 | -0.120 | -0.208 |
-| ready falls after en falls (us) | 0.21 | 0.29 | 0.17 |
-| ready rises after en rises (us) | 18.96 | 24.92 | 14.37 |
-| Largest error from 512 cycles after ready, restart (LSB) | -0.027 | +0.038 | -0.042 |
+| Largest error from 512 cycles after ready (LSB) | -0.083 | -0.069 | -0.109 |
+| ready falls after en falls (us) | 0.22 | 0.30 | 0.17 |
+| ready rises after en rises (us) | 34.56 | 45.54 | 26.08 |
+| Largest error from 512 cycles after ready, restart (LSB) | +0.052 | +0.089 | +0.041 |
 
 Each run takes 0.4 to 0.7 CPU minutes. The two project rows
 `coldstart_settled` and `coldstart_restart_settled` hold the largest error
 from 512 cycles after ready within 0.25 LSB, so sign-off runs the bench at
-the three corners for about 1.7 CPU minutes.
+the three corners for about 1.7 CPU minutes. The crossings configuration
+holds the same rows, and `signoff sim runs/crossings.toml coldstart --corner
+NAME` gave the figures below on the same circuits.
 
-The error left at 48 us is almost all in the base source (-0.18 LSB of the
--0.15 at typical, -0.24 of -0.21 at fast). vbp sits 5.5 to 5.8 uV above its
-final value at 48 us at every corner and returns with the bias filter's
-time constant of about 0.4 ms. In the hand decks of section 2 at reltol
-1e-6, vbp - vpg grew from about 2 uV to 5 uV while MFAST turned off (16 to
-30 us), and the cause was not traced further. At 0.2 LSB and with at most
-0.014 LSB of drift across the gain windows it moves the measured gain by
-less than 0.003 %.
+| Figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | ss, 125 C, low R and C | ff, -40 C, 1.89 V, high R and C |
+|---|---:|---:|---:|---:|
+| Bias release (us) | 53.01 | 16.82 | 22.81 | 38.07 |
+| DAC release (us) | 60.90 | 19.00 | 26.37 | 41.34 |
+| ready rises (us) | 60.63 | 19.56 | 27.50 | 44.36 |
+| Drift across the gain windows (LSB) | -0.042 | +0.002 | +0.002 | -0.025 |
+| Largest error from 512 cycles after ready (LSB) | -0.071 | -0.140 | -0.113 | -0.065 |
+| The same after the restart (LSB) | +0.072 | +0.064 | -0.021 | +0.090 |
+
+At ss, -40 C ready crosses vdd/2 0.3 us before the DAC's release node
+reaches 0.65 V, because the bypass inverter switches lower at the cold
+corner. The error from ready on still stays within 0.25 LSB there.
+
+What is left is almost all in the base source (-0.11 of -0.08 LSB at
+typical at the gain start). vbp sits 3.4 to 3.6 uV above its final value
+then and returns with the bias filter's time constant of about 0.4 ms. With
+at most 0.042 LSB of drift across the gain windows the measured gain moves
+by less than 0.01 %.
 
 ## 2. Cause of the reported tail
 
@@ -104,13 +120,16 @@ over hundreds of microseconds. From reltol 1e-4 down the runs agree, and
 simulator's tolerance, not the circuit.
 
 The bench `coldstartloose` is the cold-start bench at ngspice's default
-tolerances. On commit 1f57201 at typical it gave +4.91 LSB at 48 us, +3.23
-LSB at 130 us and +5.26 LSB after the settle, a drift that would read K
-0.33 % low, against -0.151, -0.151 and -0.153 LSB at the bench's own
-tolerances. Any deck that measures the DCO current or frequency to an LSB
+tolerances. In the record of section 1 at typical it gave +1.60 LSB at the
+start of the gain windows, +0.94 LSB at their end and +2.35 LSB after the
+settle, a drift that would read K 0.13 % low, against -0.077, -0.083 and
+-0.083 LSB at the bench's own tolerances. On commit 1f57201, with the first
+release capacitors, it gave +4.91 LSB at 48 us and +3.23 LSB at 130 us. Any deck that measures the DCO current or frequency to an LSB
 after a start must use tolerances near reltol 1e-5.
 
-## 3. Leakage tail at slow and its fix
+## 3. Physical tails and their fixes
+
+### 3.1 Span switch leakage at slow
 
 At the bench's tolerances the slow corner still showed a tail: -0.413 LSB
 at 48 us and -0.381 at 130 us, 368 us from ready to 0.25 LSB, with vspan
@@ -134,14 +153,42 @@ MFASTS now sits in its own p-well in deep n-well with its body on vgs, as
 the PMOS switches and clamps have their wells on the diode side. Its
 junctions on the filtered line then sit at zero bias. The p-well to deep
 n-well junction hangs on vgs, which MG drives, and is not in the netlist.
+With it, `make cold-start` on commit 1f57201 gave a largest error from 512
+cycles after ready of -0.153, -0.120 and -0.208 LSB at typical, slow and
+fast.
+
+### 3.2 Bias filter closing early at ff, 125 C
+
+With the first release capacitors (0.45 pF in the bias, 0.5 pF in the DAC)
+the crossing at ff, 125 C, 1.71 V gave -0.252 LSB from 512 cycles after
+ready, past the row's 0.25 LSB, and 62 us from ready to 0.25 LSB (`signoff
+sim runs/crossings.toml coldstart --corner fast_hot` on commit 52169c1,
+schematic). The bias filter released at 9.5 us, while vpg was still 5 uV
+above its final value and moving, and MFAST's falling conductance let vbp
+lag it by 4 uV more. vbp then kept about 11 uV for the filter's 0.4 ms. The
+table gives runs of the same deck with the release changed.
+
+| Change | Bias release (us) | ready (us) | Largest error from 512 cycles after ready (LSB) |
+|---|---:|---:|---:|
+| none (MFAST W = 1, release capacitors 0.45 and 0.5 pF) | 9.5 | 11.5 | -0.252 |
+| MFAST W = 0.42 | 9.5 | 11.7 | -0.505 |
+| MFAST W = 4 | 9.4 | 11.4 | -0.403 |
+| both release capacitors doubled | 16.8 | 19.6 | -0.140 |
+| both doubled, MFAST W = 4 | 16.7 | 19.5 | -0.210 |
+
+Both release capacitors are now doubled (21.2 x 21.2 um, 0.9 pF, in the
+bias and 22.6 x 22.6 um, 1.0 pF, in the DAC), so the filters close once the
+core has settled to about a microvolt. ready comes 8 to 21 us later than
+before, and the error from 512 cycles after ready fell at every corner
+(section 1).
 
 ## 4. Bias ready
 
 The DAC's release node is charged only while vbp carries current and opens
-the base and span bypasses last, 2.2 to 3.5 us after the bias release. A
+the base and span bypasses last, 2.2 to 7.9 us after the bias release. A
 minimum inverter on the existing bypass line drives the DAC's new output
 ready, which therefore rises once both filters run on their own and falls
-within 0.3 us of en falling. The logic takes it through two flops. Its
+within 0.4 us of en falling. The logic takes it through two flops. Its
 settle state waits for ready and then counts `SETTLE` cycles, and a fall of
 ready in any state returns it to the settle state, so a relock after a loss
 of the bias settles again. Because the DAC current is within 0.25 LSB of its
@@ -168,6 +215,6 @@ stamped 1 ps earlier and is otherwise the same (40 ns).
   vring by about 17 mV, which the base source's gate-drain capacitance
   passes to vbase (the DAC design note gives 0.2 % of the step), so a
   calibration run with the code sequence would show that kick as well.
-- The residual of about 0.2 LSB decays with the bias filter's 0.4 ms and
+- The residual of about 0.1 LSB decays with the bias filter's 0.4 ms and
   the base filter's 1.4 ms, so the final values at 1.2 ms and 1.65 ms are
   within a few hundredths of an LSB of the true end.
