@@ -36,8 +36,8 @@ windows are read where the logic puts them, 2416 reference cycles after
 ready (the settle and seven band windows of 272 cycles), and they last two
 windows of 2064 cycles.
 
-The table gives the figures of `make cold-start` (`runs/cold-start/figures.txt`,
-schematic netlists). The release times are where each release node passes
+The table gives the figures of `make cold-start` on commit 27faa5a
+(`runs/cold-start/figures.txt`, schematic netlists). The release times are where each release node passes
 0.65 V, and ready is its crossing of vdd/2.
 
 | Figure | Typical | Slow | Fast |
@@ -64,7 +64,7 @@ Each run takes 0.4 to 0.7 CPU minutes. The two project rows
 from 512 cycles after ready within 0.25 LSB, so sign-off runs the bench at
 the three corners for about 1.7 CPU minutes. The crossings configuration
 holds the same rows, and `signoff sim runs/crossings.toml coldstart --corner
-NAME` gave the figures below on the same circuits.
+NAME` gave the figures below on the same circuits (commit e717aaa).
 
 | Figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | ss, 125 C, low R and C | ff, -40 C, 1.89 V, high R and C |
 |---|---:|---:|---:|---:|
