@@ -5,9 +5,10 @@ from the moment the DAC raises bias_ready, at every corner, and the logic
 waits for that signal before it searches the band. The tail that the design
 review reported (DR-19: a 150 to 180 us time constant after the filter
 releases, +27 LSB when the gain windows start at 48 us and +15 LSB when
-they end at 130 us) came from the simulator's tolerances. One physical tail,
-the leakage of the span bypass switch at 125 C, was found on the way and
-removed.
+they end at 130 us) came from the simulator's tolerances. Two small
+physical tails were found on the way and removed: the leakage of the span
+bypass switch at 125 C, and the bias filter closing before the core had
+settled at ff, 125 C.
 
 ## 1. Bench
 
@@ -37,7 +38,8 @@ ready (the settle and seven band windows of 272 cycles), and they last two
 windows of 2064 cycles.
 
 The table gives the figures of `make cold-start` on commit 27faa5a
-(`runs/cold-start/figures.txt`, schematic netlists). The release times are where each release node passes
+(`runs/cold-start/figures.txt`, schematic netlists). The release times are
+where each release node passes
 0.65 V, and ready is its crossing of vdd/2.
 
 | Figure | Typical | Slow | Fast |
