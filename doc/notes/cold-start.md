@@ -39,8 +39,7 @@ windows of 2064 cycles.
 
 The table gives the figures of `make cold-start` on commit 27faa5a
 (`runs/cold-start/figures.txt`, schematic netlists). The release times are
-where each release node passes
-0.65 V, and ready is its crossing of vdd/2.
+where each release node passes 0.65 V, and ready is its crossing of vdd/2.
 
 | Figure | Typical | Slow | Fast |
 |---|---:|---:|---:|
