@@ -219,3 +219,14 @@ stamped 1 ps earlier and is otherwise the same (40 ns).
 - The residual of about 0.1 LSB decays with the bias filter's 0.4 ms and
   the base filter's 1.4 ms, so the final values at 1.2 ms and 1.65 ms are
   within a few hundredths of an LSB of the true end.
+- The loop bench was not rerun on these circuits. Its deck still builds
+  and runs (section 4), and the d_cosim smoke run passes.
+- The model bench was not rerun. `measure_current_noise` at the typical
+  operating point (band 4, code 564, vring 1.231 V) gave the same bias and
+  DAC densities before and after the DAC's ready inverter and MFASTS's
+  p-well (DAC 563.6, 105.4 and 43.5 Hz^2/Hz at 10 kHz, 100 kHz and 1 MHz),
+  and the release capacitors sit at vdd in the operating point.
+- The DAC bench at typical on commit c0eb821 gives a worst DNL over its
+  30 mismatch samples of -0.363 LSB (sample 10), against the -0.265 LSB in
+  the DAC design note. The same sample on the cells of commit 7d1bc59 gives
+  -0.365 LSB, so the note's figure predates that commit.
