@@ -227,6 +227,7 @@ stamped 1 ps earlier and is otherwise the same (40 ns).
   p-well (DAC 563.6, 105.4 and 43.5 Hz^2/Hz at 10 kHz, 100 kHz and 1 MHz),
   and the release capacitors sit at vdd in the operating point.
 - The DAC bench at typical on commit c0eb821 gives a worst DNL over its
-  30 mismatch samples of -0.363 LSB (sample 10), against the -0.265 LSB in
-  the DAC design note. The same sample on the cells of commit 7d1bc59 gives
-  -0.365 LSB, so the note's figure predates that commit.
+  30 mismatch samples of -0.363 LSB (sample 10), where the DAC design note
+  had -0.265 LSB. The same sample on the cells of commit 7d1bc59 gives
+  -0.365 LSB, so the older figure predates that commit. The design note now
+  gives the new run.

@@ -118,8 +118,10 @@ bias cell drives vbp. The table gives the schematic's figures at each corner
 | fast    | 1352.3      | 1620.6         | 0.2623   | 19.85    | -0.004 / +0.002 | yes       | 566                      |
 
 In 30 mismatch samples at typical the worst DNL of each sample lies between
--0.265 and -0.070 LSB (sigma 0.061 LSB), and the largest between +0.031 and
-+0.283 LSB. Every sample is monotonic. The old cell gave -1.75 to -1.34 LSB
+-0.363 and -0.015 LSB (sigma 0.076 LSB), and the largest between +0.020 and
++0.285 LSB (`signoff sim ... dac --corner typical` on commit c0eb821,
+schematic; sample 10 gives -0.365 LSB on the cells of commit 7d1bc59 as
+well). Every sample is monotonic. The old cell gave -1.75 to -1.34 LSB
 on the same run.
 
 On the DCO level (bias, DAC, ring and buffers, schematic) the corners that
