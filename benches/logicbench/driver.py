@@ -33,6 +33,8 @@ LOCK_RUN = 20
 LOCK_CHANGES = 21
 
 # Sequencer states in STATUS
+STATE_SETTLE = 0
+STATE_SEARCH = 1
 STATE_RUN = 4
 STATE_FAILED = 5
 
@@ -136,6 +138,7 @@ def status_fields(word):
 
 async def reset(dut, cycles=4):
     dut.rst_n.value = 0
+    dut.bias_ready.value = 1
     dut.reg_write.value = 0
     dut.reg_address.value = 0
     dut.reg_write_data.value = 0
