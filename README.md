@@ -22,6 +22,7 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
                                      |                  | band[4:0]   | unary[30:0], binary[4:0]
                                div_p / div_n            v             v
                                      |             dco_core <-vring-- dac <-vbp-- bias
+                                     |                                 +--bias_ready--> logic
                               div678 <-- div2 <-- outbuf (p1,p5)  | p0..p7
                                 ^ nsel[1:0]         outbuf x4 --> clk0, clk90, clk180, clk270
 ```
@@ -33,7 +34,7 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 | div2 | TSPC divide-by-2 |
 | div678 | Synchronous 6/7/8 counter, retimed by its own clock |
 | dco_core | Four stages of two main and two cross-coupled inverters, 5-bit MIM bank on each node |
-| dac | Base current and a 10-bit current-steering DAC (31 unary and 5 binary elements) into vring |
+| dac | Base current and a 10-bit current-steering DAC (31 unary and 5 binary elements) into vring; raises bias_ready once its filters have closed |
 | bias | Beta multiplier with start-up, temperature-compensating term and output filter |
 | outbuf | Level-restoring differential stage and inverter chain |
 | decap | MOS and MIM decoupling |
@@ -130,27 +131,46 @@ tracking cycles with no loss. The reset test found no unknown output bit.
 
 ## 3. Logic
 
-The logic runs on ref_clk. After reset it waits `SETTLE` cycles for the
-bias, finds the band by successive approximation with the DAC at mid-code,
-counts the divider over 2048 reference cycles at codes 256 and 768 to
-measure the DCO gain, and sets the loop gains, so that Kp K / f is the
+The logic runs on ref_clk. After reset it waits for `bias_ready` from the
+DAC, which rises once the bias and DAC filters have closed, and then counts
+`SETTLE` cycles. A fall of `bias_ready` in any state returns it to the
+settle. It then finds the band by successive approximation with the DAC at
+mid-code, counts the divider over 2048 reference cycles at codes 256 and 768
+to measure the DCO gain, and sets the loop gains, so that Kp K / f is the
 register value at every corner and rate, and the integrator, to the code
 that the two counts put the target at. The loop then closes in the
 acquisition gear. The integrator is held until the decisions first change
-sign, the gears shift every `DWELL` cycles down to the tracking gains, and
-the lock flag rises on a balanced window of `LOCK_WINDOW` decisions. A slip
-of two divider edges against the reference in tracking, counted over
-back-to-back 256-cycle windows, or a run of `LOSS_RUN` equal decisions, is
-a loss and starts the band search again. A reference that no band reaches
-ends in the calibration-failed state with the DAC held at mid-code and
-`cal_failed` set. Writing a new N to CONTROL restarts the sequence. A cold
-start takes about 7,000 reference cycles (140 us), and the loop itself
-locks within about 400 cycles of the calibrated start. The reasons and
-numbers behind each part are in `doc/notes/logic-plan.md`.
+sign, and the gears shift every `DWELL` cycles down to the tracking gains.
+
+The lock flag rises in the tracking gear on a window of `LOCK_WINDOW`
+decisions with no run of equal decisions longer than `LOCK_RUN`, at least
+`LOCK_CHANGES` sign changes, no divider slip in the frequency counter's
+per-cycle edge count, and the integrator off both ends of the DAC for at
+least 128 cycles. It rises when the run in progress at the window's end
+ends within `LOCK_RUN`. A loss event starts the band search again. The
+table gives the loss rules.
+
+| Loss rule | Catches |
+|---|---|
+| `LOSS_RUN` equal decisions in tracking | a loop that has left lock |
+| a slip of two divider edges over back-to-back 256-cycle counter windows | a fast frequency step |
+| a second value of the edge sum after the flag rose, beyond the two adjacent values of lock | a slip under the flag, a detector that does not follow the phase |
+| the integrator at code 0 or 1023 while locked | a target that has drifted past an end |
+| no flag within 4,096 tracking cycles | a loop that never passes the rule |
+
+A reference that no band reaches ends in the calibration-failed state with
+the DAC held at mid-code and `cal_failed` set. Writing a new N to CONTROL
+restarts the sequence. A cold start takes about 7,000 reference cycles
+(140 us) after `bias_ready`, and the loop itself locks within about 250 to
+700 cycles of the calibrated start. The reasons and numbers behind each
+part are in `doc/notes/logic-plan.md`, `doc/notes/lock-rule-plan.md` and
+`doc/notes/cold-start.md`.
 
 The register port has a 5-bit address and 24-bit data. A write takes effect
 on the rising ref_clk edge with `reg_write` high, and reads are
-combinational. The table lists the registers.
+combinational. The three lock registers are limited against each other in
+the values in use, which are the values read back, so they can be written
+in any order. The table lists the registers.
 
 | Address | Name | Access | Reset | Content |
 |---|---|---|---|---|
@@ -163,9 +183,9 @@ combinational. The table lists the registers.
 | 6 | TRACK_GAIN | rw | 30,065 | tracking Kp K / f, units of 2^-30 (2.8e-5) |
 | 7 | ACQ_GAIN | rw | 10,737,418 | acquisition Kp K / f, units of 2^-30 (1 %) |
 | 8 | DWELL | rw | 16 | reference cycles per gear, at least 1 |
-| 9 | LOCK_WINDOW | rw | 64 | decisions per lock window, at least 8 |
+| 9 | LOCK_WINDOW | rw | 64 | decisions per lock window, 8 to 511 |
 | 10 | LOSS_RUN | rw | 6,000 | equal decisions that make a loss, at least 16 |
-| 11 | SETTLE | rw | 512 | bias settle cycles after reset |
+| 11 | SETTLE | rw | 512 | settle cycles counted from `bias_ready` |
 | 12 | STATUS | ro, a write clears the loss history | | [0] lock, [1] loss seen, [2] cal_failed, [3] tracking, [6:4] state, [7] gain measured at codes 128 and 640, [11:8] gear, [16:12] band, [18:17] nsel |
 | 13 | MEASURED_K | ro | | measured gain, 2^29 K / f |
 | 14 | CAL_KP_TRACK | ro | | calibrated tracking Kp |
@@ -174,6 +194,8 @@ combinational. The table lists the registers.
 | 17 | CAL_PRESET | ro | | calibrated integrator preset |
 | 18 | LOSS_COUNT | ro | | loss events since the last write of STATUS, up to 255 |
 | 19 | COUNT | ro | | divider edges in the last counter window |
+| 20 | LOCK_RUN | rw | 48 | longest run of equal decisions in a lock window, 1 to LOCK_WINDOW less LOCK_CHANGES |
+| 21 | LOCK_CHANGES | rw | 6 | sign changes a lock window needs, 5 to LOCK_WINDOW less 1; writes below 5 take 5 |
 
 The states in STATUS are 0 settle, 1 band search, 2 gain calibration,
 3 preset, 4 loop running and 5 calibration failed. With the override bit
