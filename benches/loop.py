@@ -6,6 +6,7 @@
 import argparse
 import pathlib
 import sys
+from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -15,11 +16,11 @@ import numpy as np
 from mikstrobeclock import jitter, plots, waveform
 from mikstrobeclock.dcosweep import DCO_CELLS
 from mikstrobeclock.logictrace import lock_outcome, read_trace
-from mikstrobeclock.loopdeck import (FRACTION_BITS, GAIN_CODES, LOOP_WAVES, REFERENCE_HZ, SETTLING_WAVES,
-                                     compile_logic, find_operating_point, gains, logic_presets, loop_deck,
-                                     oscillator_model, settling_deck)
-from mikstrobeclock.loopfigures import (correction_signs, divider_counts, mean_power, phase_errors,
-                                       step_response_error)
+from mikstrobeclock.loopdeck import (FRACTION_BITS, LOOP_WAVES, REFERENCE_HZ, SETTLING_WAVES, compile_logic,
+                                     find_operating_point, gains, logic_presets, loop_deck, oscillator_model,
+                                     settling_deck)
+from mikstrobeclock.loopfigures import (balance_point, correction_signs, divider_counts, mean_power,
+                                       phase_errors, steady_frequency, step_response_error, vring_lag)
 from mikstrobeclock.model import DcoTable, LoopLogic, Plant, SampledLoop
 from mikstrobeclock.simulation import Corner, SimulationError, cell_library, in_parallel, run_ngspice
 
@@ -40,11 +41,17 @@ LOSS_RUN = 96
 MEASURE_CYCLES = 32
 RUN_CYCLES = 200              # bound of the full run; it stops 33 cycles after the lock flag or a loss
 SETTLING_CYCLES = 400         # bound of the behavioural settling run
-SHORT_CYCLES = 10             # transistor cycles started in lock
-OFFSET_CYCLES = 6             # zero-gain run that finds the code for the target on transistors
-STEP_CYCLES = 24             # transistor step run of the two-run form, acquisition gear from the 0.5 ns start
+SHORT_EDGES = 11              # ten reference cycles on transistors, started in lock
+STEP_EDGES = 24               # transistor step run, acquisition gear from the 0.5 ns start
 SHORT_ERROR_PS = 150.0        # start error of the short runs, each sign, well past the detector's own skew
 VRING_LAG_NS = 6.0            # vring pole of the ring and its capacitance, for the behavioural oscillator
+ZERO_SPAN = 32                # zero-gain codes each side of the preset, past the step run's code swing
+ZERO_PERIODS = 10             # divider periods read in each zero-gain run
+ZERO_SKIP_NS = 15.0           # start transient left out of the zero-gain reading
+ZERO_DELAY_NS = 10.0          # reference delay of the zero-gain runs
+TRACKING_EDGES = 48           # tracking-gear run of the model comparison
+TRACKING_STEP_PS = 15.0       # its start past the balance point, inside the tracking gear's slew
+TRACKING_BALANCE_PS = 47.0    # balance point assumed for its start, from the typical step run
 PERIOD_NS = 1e9 / REFERENCE_HZ
 BANDS = 32
 
@@ -61,25 +68,6 @@ def read_waves(path, names):
     return waveform.read_wrdata(path, list(names))
 
 
-def aligned_delay(corner, folder, build_deck, presets, error_ns, names=LOOP_WAVES):
-    """Reference delay that puts the first counted reference edge error_ns after a divider edge.
-
-    A short zero-gain run of the same deck shows where the divider edges fall.
-    """
-    first_delay = 10.0
-    still = dict(presets, KP_ACQ=0, KP_TRACK=0, KI_TRACK=0)
-    logic = compile_logic(folder, still)
-    run_ngspice(folder, "open", build_deck(logic.name, still, first_delay, first_delay + 2 * PERIOD_NS + 8.0))
-    waves = read_waves(folder / "waves.txt", names)
-    reference = rising(waves, "ref_clk", corner.vdd / 2)
-    divider = rising(waves, "div_p", corner.vdd / 2)
-    if len(reference) < 3:
-        raise SimulationError("open-loop run gave %d reference edges" % len(reference))
-    error = phase_errors(reference[1:2], divider)[0]
-    delay = first_delay + (error_ns * 1e-9 - error) * 1e9
-    return 2.0 + (delay - 2.0) % PERIOD_NS
-
-
 def window_figures(waves, start, cycles, vdd):
     stop = start + cycles * PERIOD_NS * 1e-9
     edges = rising(waves, "clk0", vdd / 2)
@@ -87,121 +75,389 @@ def window_figures(waves, start, cycles, vdd):
     return (jitter.period_jitter_pp(edges), mean_power(waves, start, stop, vdd), jitter.frequency(edges))
 
 
-# ------------------------------------------------------------------------------
-# Full transistor run
-# ------------------------------------------------------------------------------
-def full_run(corner, folder, library, presets, vring):
-    def build(logic_name, deck_presets, delay, stop, after=None):
-        return loop_deck(corner, library, logic_name, deck_presets, delay, vring, stop, after)
-
-    delay = aligned_delay(corner, folder / "open", build, presets, PHASE_ERROR_NS)
-    closed = folder / "closed"
-    logic = compile_logic(closed, presets)
-    run_ngspice(closed, "closed", build(logic.name, presets, delay, delay + RUN_CYCLES * PERIOD_NS,
-                                        (MEASURE_CYCLES + 1) * PERIOD_NS))
-    trace = read_trace(closed / "logic_trace.txt")
-    waves = read_waves(closed / "waves.txt", LOOP_WAVES)
-    rise, held = lock_outcome(trace, MEASURE_CYCLES)
-    released = int(np.argmax(trace["rst_n"] > 0.5))
-
-    if held:
-        start = (trace["time_ns"][released + rise] - 1.0) * 1e-9
-    else:
-        start = (trace["time_ns"][-1] - 1.0) * 1e-9 - MEASURE_CYCLES * PERIOD_NS * 1e-9
-    period_pp, power, clock = window_figures(waves, start, MEASURE_CYCLES, corner.vdd)
-    return trace, waves, rise, held, released, period_pp, power, clock
+def released_index(trace):
+    return int(np.argmax(trace["rst_n"] > 0.5))
 
 
-# ------------------------------------------------------------------------------
-# Two-run form: behavioural settling run and short transistor runs in lock
-# ------------------------------------------------------------------------------
-def settling_run(corner, folder, presets, table, band):
-    library = cell_library(corner, SETTLING_CELLS)
-    low, high = GAIN_CODES
-    model = oscillator_model(corner.vdd, table[(band, low)], table[(band, high)], low, high, VRING_LAG_NS)
-
-    def build(logic_name, deck_presets, delay, stop, after=None):
-        return settling_deck(corner, library, logic_name, deck_presets, delay, model, stop, after)
-
-    delay = aligned_delay(corner, folder / "settle_open", build, presets, PHASE_ERROR_NS, SETTLING_WAVES)
-    settle = folder / "settle"
-    logic = compile_logic(settle, presets)
-    run_ngspice(settle, "settle", build(logic.name, presets, delay, delay + SETTLING_CYCLES * PERIOD_NS,
-                                        (MEASURE_CYCLES + 1) * PERIOD_NS))
-    trace = read_trace(settle / "logic_trace.txt")
-    rise, held = lock_outcome(trace, MEASURE_CYCLES)
-    return trace, rise, held
-
-
-def code_offset(corner, folder, library, band, integrator, vring, gain):
-    """LSB by which the whole transistor loop at this code runs above the target."""
-    presets = logic_presets(band, NSEL, integrator, 0, 0, 0, 8, LOCK_WINDOW, LOSS_RUN)
-    logic = compile_logic(folder, presets)
-    run_ngspice(folder, "offset", loop_deck(corner, library, logic.name, presets, 10.0, vring,
-                                            10.0 + OFFSET_CYCLES * PERIOD_NS))
-    waves = read_waves(folder / "waves.txt", LOOP_WAVES)
-    divider = rising(waves, "div_p", corner.vdd / 2)
-    divider = divider[divider > 10e-9 + PERIOD_NS * 1e-9]
-    if len(divider) < 3:
-        raise SimulationError("offset run gave %d divider edges" % len(divider))
-    return (DIVIDE * jitter.frequency(divider) - TARGET_HZ) / gain
-
-
-def short_run(corner, folder, library, presets, vring, error_ps, cycles=SHORT_CYCLES):
-    def build(logic_name, deck_presets, delay, stop, after=None):
-        return loop_deck(corner, library, logic_name, deck_presets, delay, vring, stop, after)
-
-    delay = aligned_delay(corner, folder / "open", build, presets, error_ps * 1e-3)
-    logic = compile_logic(folder, presets)
-    run_ngspice(folder, "short", build(logic.name, presets, delay, delay + (cycles + 3) * PERIOD_NS))
-    trace = read_trace(folder / "logic_trace.txt")
-    waves = read_waves(folder / "waves.txt", LOOP_WAVES)
-    return trace, waves
-
-
-# ------------------------------------------------------------------------------
-# Model from the same start
-# ------------------------------------------------------------------------------
 def edge_errors(trace, waves, vdd):
     """Phase error at each reference edge from reset release, reference minus divider."""
     reference = rising(waves, "ref_clk", vdd / 2)
     divider = rising(waves, "div_p", vdd / 2)
     errors = phase_errors(reference, divider)
-    released = int(np.argmax(trace["rst_n"] > 0.5))
-    times = trace["time_ns"][released:] * 1e-9
+    times = trace["time_ns"][released_index(trace):] * 1e-9
     nearest = np.abs(reference[None, :] - times[:, None]).argmin(axis=1)
     if np.any(np.abs(reference[nearest] - times) > 0.25 * PERIOD_NS * 1e-9):
         raise SimulationError("a logic cycle has no reference edge near it")
     return errors[nearest]
 
 
-def model_errors(table, band, presets, start_error, cycles):
+def decision_pairs(trace, waves, vdd):
+    """Phase error at each reference edge with the decision taken there.
+
+    The detector's retiming flop passes the decision of edge n on the falling
+    edge, so the logic reads it at edge n + 1.
+    """
+    errors = edge_errors(trace, waves, vdd)
+    decisions = trace["early"][released_index(trace):].astype(int)
+    return errors[:-1], decisions[1:]
+
+
+# ------------------------------------------------------------------------------
+# Zero-gain runs: the loop's own DCO line and divider timing
+# ------------------------------------------------------------------------------
+@dataclass
+class ZeroGain:
+    code: int
+    frequency: float          # DCO, Hz
+    vring: float              # mean over the reading, V
+    divider: np.ndarray       # div_p rising edges, s
+    latency: float            # reference source edge to ref_clk crossing, s
+    errors: np.ndarray
+    decisions: np.ndarray
+
+
+def zero_gain_run(corner, folder, library, band, code, vring):
+    presets = logic_presets(band, NSEL, code << FRACTION_BITS, 0, 0, 0, 8, LOCK_WINDOW, LOSS_RUN)
+    logic = compile_logic(folder, presets)
+    stop = ZERO_SKIP_NS + (ZERO_PERIODS + 1) * PERIOD_NS + 1.0
+    run_ngspice(folder, "zero", loop_deck(corner, library, logic.name, presets, ZERO_DELAY_NS, vring, stop))
+    trace = read_trace(folder / "logic_trace.txt")
+    waves = read_waves(folder / "waves.txt", LOOP_WAVES)
+    divider = rising(waves, "div_p", corner.vdd / 2)
+    reference = rising(waves, "ref_clk", corner.vdd / 2)
+    start = ZERO_SKIP_NS * 1e-9
+    frequency = DIVIDE * steady_frequency(divider, start, ZERO_PERIODS)
+    window = divider[divider >= start][[0, ZERO_PERIODS]]
+    inside = (waves["vring"].time >= window[0]) & (waves["vring"].time <= window[1])
+    vring_mean = float(np.trapezoid(waves["vring"].value[inside], waves["vring"].time[inside])
+                       / (waves["vring"].time[inside][-1] - waves["vring"].time[inside][0]))
+    if len(reference) < 2:
+        raise SimulationError("zero-gain run gave %d reference edges" % len(reference))
+    latency = reference[1] - (ZERO_DELAY_NS + PERIOD_NS) * 1e-9
+    errors, decisions = decision_pairs(trace, waves, corner.vdd)
+    return ZeroGain(code, frequency, vring_mean, divider, latency, errors, decisions)
+
+
+def zero_gain_runs(corner, folder, library, band, code, vring_of):
+    codes = (int(round(code)) - ZERO_SPAN, int(round(code)) + ZERO_SPAN)
+    return in_parallel([
+        lambda value=value: zero_gain_run(corner, folder / ("zero_%d" % value), library, band, value,
+                                          vring_of(value))
+        for value in codes])
+
+
+def line_of(runs):
+    """(f at code 0, Hz per LSB) of the DCO and (V at code 0, V per LSB) of vring."""
+    low, high = runs
+    gain = (high.frequency - low.frequency) / (high.code - low.code)
+    slope = (high.vring - low.vring) / (high.code - low.code)
+    return (low.frequency - gain * low.code, gain), (low.vring - slope * low.code, slope)
+
+
+def known_delay(runs, code, error_ns):
+    """Reference delay that puts the second reference edge error_ns after a divider edge at this code.
+
+    The divider edges at the code are taken between the zero-gain runs' edges,
+    edge by edge, and the receiver's latency from their reference edges.
+    """
+    low, high = runs
+    count = min(len(low.divider), len(high.divider))
+    if count < 3:
+        raise SimulationError("zero-gain runs gave too few divider edges")
+    if np.any(np.abs(low.divider[:3] - high.divider[:3]) > 0.25 * PERIOD_NS * 1e-9):
+        raise SimulationError("the zero-gain runs' first divider edges do not pair up")
+    share = (code - low.code) / (high.code - low.code)
+    divider = low.divider[:count] + share * (high.divider[:count] - low.divider[:count])
+    latency = 0.5 * (low.latency + high.latency)
+    for edge in divider:
+        delay = (edge + error_ns * 1e-9 - latency) * 1e9 - PERIOD_NS
+        if delay >= 2.0:
+            return delay
+    raise SimulationError("no divider edge late enough for the reference delay")
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def transistor_run(corner, folder, library, presets, vring, delay, edges, after=None, stop=None):
+    """Whole transistor loop, reference edges from delay; the run holds edges reference edges."""
+    logic = compile_logic(folder, presets)
+    stop = delay + (edges - 1) * PERIOD_NS + 3.0 if stop is None else stop
+    run_ngspice(folder, "loop", loop_deck(corner, library, logic.name, presets, delay, vring, stop, after))
+    trace = read_trace(folder / "logic_trace.txt")
+    waves = read_waves(folder / "waves.txt", LOOP_WAVES)
+    return trace, waves
+
+
+def settling_run(corner, folder, presets, line):
+    """Behavioural oscillator and dividers on the loop's own DCO line, receiver and detector on transistors."""
+    library = cell_library(corner, SETTLING_CELLS)
+    (intercept, gain), _ = line
+    low, high = 256, 768
+    model = oscillator_model(corner.vdd, intercept + gain * low, intercept + gain * high, low, high, VRING_LAG_NS)
+
+    # A short zero-gain run of the behavioural deck, seconds of CPU, shows
+    # where its divider edges fall.
+    still = dict(presets, KP_ACQ=0, KP_TRACK=0, KI_TRACK=0)
+    first_delay = 10.0
+    logic = compile_logic(folder / "open", still)
+    run_ngspice(folder / "open", "open", settling_deck(corner, library, logic.name, still, first_delay, model,
+                                                       first_delay + 2 * PERIOD_NS + 8.0, None))
+    waves = read_waves(folder / "open" / "waves.txt", SETTLING_WAVES)
+    reference = rising(waves, "ref_clk", corner.vdd / 2)
+    if len(reference) < 2:
+        raise SimulationError("behavioural open run gave %d reference edges" % len(reference))
+    error = phase_errors(reference[1:2], rising(waves, "div_p", corner.vdd / 2))[0]
+    delay = first_delay + (PHASE_ERROR_NS * 1e-9 - error) * 1e9
+    delay = 2.0 + (delay - 2.0) % PERIOD_NS
+
+    logic = compile_logic(folder, presets)
+    run_ngspice(folder, "settle", settling_deck(corner, library, logic.name, presets, delay, model,
+                                                delay + SETTLING_CYCLES * PERIOD_NS,
+                                                (MEASURE_CYCLES + 1) * PERIOD_NS))
+    trace = read_trace(folder / "logic_trace.txt")
+    rise, held = lock_outcome(trace, MEASURE_CYCLES)
+    return trace, rise, held
+
+
+# ------------------------------------------------------------------------------
+# Model from the same start
+# ------------------------------------------------------------------------------
+@dataclass
+class Physics:
+    line: tuple               # (f at code 0, Hz per LSB)
+    lag: float = 0.0          # s
+    balance: float = 0.0      # s, reference minus divider
+
+
+def model_errors(physics, band, presets, start_error, cycles):
     """Phase errors of the loop model run from the transistor run's start.
 
-    The model takes the band's line between the sweep's two gain codes and
-    the run's own presets, and starts with the transistor run's first phase
-    error. Every band of its table holds that line, because the logic shows
-    its reset band only until the presets load.
+    The model takes the loop's own DCO line, the measured lag and detector
+    balance, and the run's own presets, and starts with the transistor run's
+    first phase error. Every band of its table holds that line, because the
+    logic shows its reset band only until the presets load.
     """
-    points = [(code, table[(band, code)]) for code in GAIN_CODES]
+    intercept, gain = physics.line
+    points = [(code, intercept + gain * code) for code in (0, 1023)]
     dco = DcoTable({other: points for other in range(BANDS)})
     logic = LoopLogic(presets["KP_ACQ"], presets["KP_TRACK"], presets["KI_TRACK"], presets["DWELL"],
                       presets["LOCK_WINDOW"], presets["LOSS_RUN"], presets["INTEGRATOR_PRESET"],
                       band_preset=band, nsel_preset=NSEL, capture=not presets.get("SKIP_CAPTURE", 0))
-    plant = Plant(dco, DIVIDE, PERIOD_NS * 1e-9, band=band)
+    code = presets["INTEGRATOR_PRESET"] >> FRACTION_BITS
+    plant = Plant(dco, DIVIDE, PERIOD_NS * 1e-9, band=band, code=code, lag=physics.lag, balance=physics.balance)
     loop = SampledLoop(logic, plant)
 
     # The DAC lines sit at the preset code from the start, and the start's
     # time error turns into divider phase at that code's frequency.
-    plant.set_setting(band, presets["INTEGRATOR_PRESET"] >> FRACTION_BITS)
+    plant.set_setting(band, code)
     plant.phase = (start_error * plant.frequency / DIVIDE) % 1.0
     return -loop.run(cycles)["phase_error"]
 
 
-def model_agreement(trace, waves, vdd, table, band, presets, settled_cycles):
+def measured_lag(trace, waves, vring_line):
+    """vring's time constant from the step run's code steps, which land about one gate delay after each edge."""
+    first = released_index(trace)
+    step_times = (trace["time_ns"][first:] - 1.0) * 1e-9
+    return vring_lag(waves["vring"].time, waves["vring"].value, step_times, trace["code"][first:], vring_line,
+                     1 / TARGET_HZ)
+
+
+# ------------------------------------------------------------------------------
+# Forms
+# ------------------------------------------------------------------------------
+def prepare(corner, folder, behavioural):
+    """Operating point from the two sweep runs, then the zero-gain runs around its code."""
+    band, code, gain, vring, table, levels = find_operating_point(
+        corner, cell_library(corner, DCO_CELLS, behavioural), TARGET_HZ, folder / "dco", with_levels=True)
+    library = cell_library(corner, CELLS, behavioural)
+    slope = (levels[(band, 768)] - levels[(band, 256)]) / 512
+    runs = zero_gain_runs(corner, folder, library, band, code, lambda value: vring + slope * (value - code))
+    print("dco_band = %d" % band)
+    print("dco_code = %.2f" % code)
+    print("dco_gain_khz = %.3f" % (gain / 1e3))
+    print("vring_start_v = %.4f" % vring)
+    (intercept, loop_gain), _ = line_of(runs)
+    print("zero-gain runs of the whole transistor loop at codes %d and %d, %d divider periods each: "
+          "loop_dco_mhz (at the preset code), loop_gain_khz" % (runs[0].code, runs[1].code, ZERO_PERIODS),
+          file=sys.stderr)
+    print("loop_dco_mhz = %.3f" % ((intercept + loop_gain * code) / 1e6))
+    print("loop_gain_khz = %.3f" % (loop_gain / 1e3))
+    return band, code, gain, vring, library, runs
+
+
+def physics_of(runs, pairs, lag):
+    """Line, lag and detector balance for the model; pairs are (errors, decisions) of every run."""
+    line, _ = line_of(runs)
+    errors = np.concatenate([errors for errors, _ in pairs])
+    decisions = np.concatenate([decisions for _, decisions in pairs])
+    balance, low, high, wrong = balance_point(errors, decisions)
+    print("detector balance in the loop frame from %d decisions of the transistor runs (gap %.1f to %.1f ps, "
+          "%d on the wrong side); vring lag from the step run's code steps: detector_balance_ps, vring_lag_ns"
+          % (len(errors), low * 1e12, high * 1e12, wrong), file=sys.stderr)
+    print("detector_balance_ps = %.2f" % (balance * 1e12))
+    print("vring_lag_ns = %.3f" % (lag * 1e9))
+    return Physics(line, lag, balance)
+
+
+def two_run_form(corner, folder, library, band, code, gain, vring, runs, presets, kp_track, ki_track):
+    vdd = corner.vdd
+    line, vring_line = line_of(runs)
+
+    # settling run with the behavioural oscillator and dividers, and beside it
+    # the transistor step run that the model is held against
+    step_delay = known_delay(runs, code, PHASE_ERROR_NS)
+    (trace, rise, held), (step_trace, step_waves) = in_parallel([
+        lambda: settling_run(corner, folder / "settle", presets, (line, vring_line)),
+        lambda: transistor_run(corner, folder / "step", library, presets, vring, step_delay, STEP_EDGES)])
+    settled = trace["integrator"][-1]
+    print("settling run (behavioural oscillator and dividers on the loop's own DCO line, receiver and detector "
+          "on transistors): settle_locked, settle_lock_cycle", file=sys.stderr)
+    print("settle_locked = %d" % (1 if held else 0))
+    print("settle_lock_cycle = %d" % (-1 if rise is None else rise))
+    print("settle_final_code = %.3f" % settled)
+
+    # The settled code is put on the zero-gain line's code for the target,
+    # which it differs from by the detector's dynamics alone.
+    intercept, loop_gain = line
+    offset = (intercept + loop_gain * settled - TARGET_HZ) / loop_gain
+    short_code = settled - offset
+    print("short_code_offset_lsb = %.3f" % offset)
+
+    # short transistor runs in the tracking gear, one each side of lock
+    # The short runs stand for cycles in lock, where the integrator runs from
+    # the first decision, so the phase capture is skipped.
+    tracking = logic_presets(band, NSEL, int(round(short_code * (1 << FRACTION_BITS))), kp_track, kp_track,
+                             ki_track, 1, LOCK_WINDOW, LOSS_RUN)
+    tracking["SKIP_CAPTURE"] = 1
+    short_vring = vring_line[0] + vring_line[1] * short_code
+    errors = (SHORT_ERROR_PS, -SHORT_ERROR_PS)
+    shorts = in_parallel([
+        lambda error=error: transistor_run(corner, folder / ("short_%s" % ("late" if error > 0 else "early")),
+                                           library, tracking, short_vring,
+                                           known_delay(runs, short_code, error * 1e-3), SHORT_EDGES)
+        for error in errors])
+    counts_ok, signs_ok = True, True
+    worst_pp, powers = 0.0, []
+    for error, (short_trace, waves) in zip(errors, shorts):
+        reference = rising(waves, "ref_clk", vdd / 2)
+        divider = rising(waves, "div_p", vdd / 2)
+        clock_edges = rising(waves, "clk0", vdd / 2)
+        counts = divider_counts(divider[divider > reference[0]], clock_edges)
+        counts_ok &= bool(len(counts) >= SHORT_EDGES - 2 and np.all(counts == DIVIDE))
+        signs_ok &= correction_signs(short_trace, reference, divider, expected_early=error > 0)
+        period_pp, power, _ = window_figures(waves, reference[2], SHORT_EDGES - 3, vdd)
+        worst_pp = max(worst_pp, period_pp)
+        powers.append(power)
+    print("short transistor runs (%d cycles started in lock, %+.0f and %+.0f ps): divider_count_ok, "
+          "correction_sign_ok, period_jitter_pp_ps, power_mw" % (SHORT_EDGES - 1, SHORT_ERROR_PS,
+                                                                  -SHORT_ERROR_PS), file=sys.stderr)
+    print("two_run_form = 1")
+    print("divider_count_ok = %d" % counts_ok)
+    print("correction_sign_ok = %d" % signs_ok)
+    print("locked = %d" % (1 if held and counts_ok and signs_ok else 0))
+    print("period_jitter_pp_ps = %.3f" % (worst_pp * 1e12))
+    print("power_mw = %.3f" % (max(powers) * 1e3))
+
+    # model from the step run's start
+    pairs = [(run.errors, run.decisions) for run in runs]
+    pairs += [decision_pairs(step_trace, step_waves, vdd)]
+    pairs += [decision_pairs(short_trace, waves, vdd) for short_trace, waves in shorts]
+    physics = physics_of(runs, pairs, measured_lag(step_trace, step_waves, vring_line))
+    transistor = edge_errors(step_trace, step_waves, vdd)
+    model = model_errors(physics, band, presets, transistor[0], len(transistor))
+    plain = model_errors(Physics(line), band, presets, transistor[0], len(transistor))
+    print("model against the %d-edge transistor step run from the %.1f ns start in the acquisition gear, "
+          "with the loop's DCO line, lag and balance: model_error_pct; the same model without lag and "
+          "balance: model_error_plain_pct" % (len(transistor), PHASE_ERROR_NS), file=sys.stderr)
+    print("model_error_pct = %.2f" % step_response_error(transistor, model))
+    print("model_error_plain_pct = %.2f" % step_response_error(transistor, plain))
+
+    path = plots.plot_two_run(corner.folder / "lock_transient.png",
+                              settling=dict(cycles=np.arange(len(trace["time_ns"])) - released_index(trace),
+                                            code=trace["code"], integrator=trace["integrator"],
+                                            lock_cycle=rise),
+                              step=dict(transistor=transistor, model=model, balance=physics.balance),
+                              corner=corner.name)
+    print("lock transient PNG: %s" % path)
+
+
+def full_form(corner, folder, library, band, code, vring, runs, presets):
+    vdd = corner.vdd
+    line, vring_line = line_of(runs)
+    delay = known_delay(runs, code, PHASE_ERROR_NS)
+    trace, waves = transistor_run(corner, folder / "closed", library, presets, vring, delay, 0,
+                                  (MEASURE_CYCLES + 1) * PERIOD_NS, delay + RUN_CYCLES * PERIOD_NS)
+    rise, held = lock_outcome(trace, MEASURE_CYCLES)
+    released = released_index(trace)
+    if held:
+        start = (trace["time_ns"][released + rise] - 1.0) * 1e-9
+    else:
+        start = (trace["time_ns"][-1] - 1.0) * 1e-9 - MEASURE_CYCLES * PERIOD_NS * 1e-9
+    period_pp, power, clock = window_figures(waves, start, MEASURE_CYCLES, vdd)
+
+    print("full transistor run: locked, lock_cycle, period_jitter_pp_ps, power_mw", file=sys.stderr)
+    print("two_run_form = 0")
+    print("locked = %d" % (1 if held else 0))
+    print("lock_cycle = %d" % (-1 if rise is None else rise))
+    print("loss_seen = %d" % (1 if (trace["loss"][released:] > 0.5).any() else 0))
+    print("final_code = %.3f" % trace["integrator"][-1])
+    print("power_mw = %.3f" % (power * 1e3))
+    print("clock_mhz = %.3f" % (clock / 1e6))
+    if held:
+        print("period_jitter_pp_ps = %.3f" % (period_pp * 1e12))
+    else:
+        print("no lock: power taken over the run's last %d cycles" % MEASURE_CYCLES, file=sys.stderr)
+
+    pairs = [(run.errors, run.decisions) for run in runs] + [decision_pairs(trace, waves, vdd)]
+    physics = physics_of(runs, pairs, measured_lag(trace, waves, vring_line))
     transistor = edge_errors(trace, waves, vdd)
-    model = model_errors(table, band, presets, transistor[0], len(transistor))
-    return step_response_error(transistor, model, settled_cycles), transistor, model
+    model = model_errors(physics, band, presets, transistor[0], len(transistor))
+    print("model against the full run from the same start, each about its mean over the last %d cycles: "
+          "model_error_pct" % MEASURE_CYCLES, file=sys.stderr)
+    print("model_error_pct = %.2f" % step_response_error(transistor, model, MEASURE_CYCLES))
+    reference = rising(waves, "ref_clk", vdd / 2)
+    divider = rising(waves, "div_p", vdd / 2)
+    errors = phase_errors(reference, divider)
+    cycles = np.arange(len(trace["time_ns"])) - released
+    shifts = cycles[1:][np.diff(trace["gear"]) != 0]
+    phase = np.interp(trace["time_ns"] * 1e-9, reference, errors)
+    path = plots.plot_lock_transient(corner.folder / "lock_transient.png", cycles, trace["code"], unit="cycles",
+                                     integrator=trace["integrator"], decisions=trace["early"], phase_error=phase,
+                                     model_phase_error=np.concatenate([phase[:released], model]),
+                                     gear_shifts=shifts, lock_time=rise,
+                                     title="Full transistor run, %s corner" % corner.name)
+    print("lock transient PNG: %s" % path)
+
+
+def tracking_form(corner, folder, library, band, runs):
+    """Tracking gear at the product's gains from a small phase step, model from the same start."""
+    vdd = corner.vdd
+    line, vring_line = line_of(runs)
+    intercept, loop_gain = line
+    code = (TARGET_HZ - intercept) / loop_gain
+    _, kp_track, ki_track = gains(ACQUISITION_GAIN, TRACKING_GAIN, TARGET_HZ, loop_gain)
+    presets = logic_presets(band, NSEL, int(round(code * (1 << FRACTION_BITS))), kp_track, kp_track, ki_track,
+                            1, LOCK_WINDOW, LOSS_RUN)
+    presets["SKIP_CAPTURE"] = 1
+    start_ps = TRACKING_BALANCE_PS + TRACKING_STEP_PS
+    delay = known_delay(runs, code, start_ps * 1e-3)
+    trace, waves = transistor_run(corner, folder / "tracking", library, presets,
+                                  vring_line[0] + vring_line[1] * code, delay, TRACKING_EDGES)
+
+    pairs = [(run.errors, run.decisions) for run in runs] + [decision_pairs(trace, waves, vdd)]
+    physics = physics_of(runs, pairs, 0.0)
+    transistor = edge_errors(trace, waves, vdd)
+    model = model_errors(physics, band, presets, transistor[0], len(transistor))
+    print("tracking gear at Kp K / f = %.1e from a %.1f ps step past the balance point, %d edges: "
+          "tracking_step_ps, tracking_model_error_pct (rms difference about the balance point, percent of "
+          "the step)" % (TRACKING_GAIN, (transistor[0] - physics.balance) * 1e12, len(transistor)), file=sys.stderr)
+    print("tracking_step_ps = %.2f" % ((transistor[0] - physics.balance) * 1e12))
+    print("tracking_model_error_pct = %.2f" % step_response_error(transistor - physics.balance,
+                                                                   model - physics.balance))
+    for index, (measured, modelled) in enumerate(zip(transistor, model)):
+        print("edge %2d: transistors %8.2f ps, model %8.2f ps" % (index, measured * 1e12, modelled * 1e12),
+              file=sys.stderr)
 
 
 # ------------------------------------------------------------------------------
@@ -209,8 +465,9 @@ def model_agreement(trace, waves, vdd, table, band, presets, settled_cycles):
 # ------------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--form", choices=("full", "two-run"), default="two-run",
-                        help="the full transistor run (about 50 minutes) or the two-run form")
+    parser.add_argument("--form", choices=("full", "two-run", "tracking"), default="two-run",
+                        help="the full transistor run (about 50 minutes), the two-run form, or the "
+                             "tracking-gear comparison with the model")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells to replace by their models in benches/models, for diagnosis")
     args = parser.parse_args()
@@ -220,115 +477,19 @@ def main():
         raise SystemExit("unknown cells: %s" % ", ".join(sorted(unknown)))
 
     corner = Corner()
-    vdd = corner.vdd
     folder = corner.folder / "loop"
-    form = args.form
+    band, code, gain, vring, library, runs = prepare(corner, folder, behavioural)
+    if args.form == "tracking":
+        tracking_form(corner, folder, library, band, runs)
+        return
 
-    # DCO at this corner
-    band, code, gain, vring, table = find_operating_point(corner, cell_library(corner, DCO_CELLS, behavioural),
-                                                          TARGET_HZ, folder / "dco")
     kp_acq, kp_track, ki_track = gains(ACQUISITION_GAIN, TRACKING_GAIN, TARGET_HZ, gain)
     integrator = int(round(code * (1 << FRACTION_BITS)))
     presets = logic_presets(band, NSEL, integrator, kp_acq, kp_track, ki_track, DWELL, LOCK_WINDOW, LOSS_RUN)
-    library = cell_library(corner, CELLS, behavioural)
-    what = "behavioural " + ", ".join(sorted(behavioural)) if behavioural else "transistors"
-    print("dco_band = %d" % band)
-    print("dco_code = %.2f" % code)
-    print("dco_gain_khz = %.3f" % (gain / 1e3))
-    print("vring_start_v = %.4f" % vring)
-
-    if form == "full":
-        trace, waves, rise, held, released, period_pp, power, clock = full_run(corner, folder, library,
-                                                                              presets, vring)
-        print("full transistor run: locked, lock_cycle, period_jitter_pp_ps, power_mw", file=sys.stderr)
-        print("two_run_form = 0")
-        print("locked = %d" % (1 if held else 0))
-        print("lock_cycle = %d" % (-1 if rise is None else rise))
-        print("loss_seen = %d" % (1 if (trace["loss"][released:] > 0.5).any() else 0))
-        print("final_code = %.3f" % trace["integrator"][-1])
-        print("power_mw = %.3f" % (power * 1e3))
-        print("clock_mhz = %.3f" % (clock / 1e6))
-        if held:
-            print("period_jitter_pp_ps = %.3f" % (period_pp * 1e12))
-        else:
-            print("no lock: power taken over the run's last %d cycles" % MEASURE_CYCLES, file=sys.stderr)
-        error_pct, _, model = model_agreement(trace, waves, vdd, table, band, presets, MEASURE_CYCLES)
-        print("model against the full run from the same start, each about its mean over the last %d cycles: "
-              "model_error_pct" % MEASURE_CYCLES, file=sys.stderr)
-        print("model_error_pct = %.2f" % error_pct)
-        plot(corner, trace, waves, rise, released, what, model)
-        return
-
-    # settling run with the behavioural oscillator and dividers, and beside it
-    # the transistor step run that the model is held against
-    (trace, rise, held), (step_trace, step_waves) = in_parallel([
-        lambda: settling_run(corner, folder, presets, table, band),
-        lambda: short_run(corner, folder / "step", library, presets, vring, PHASE_ERROR_NS * 1e3, STEP_CYCLES)])
-    settled = int(round(trace["integrator"][-1] * (1 << FRACTION_BITS)))
-    print("settling run (behavioural oscillator and dividers, receiver and detector on transistors): "
-          "settle_locked, settle_lock_cycle", file=sys.stderr)
-    print("settle_locked = %d" % (1 if held else 0))
-    print("settle_lock_cycle = %d" % (-1 if rise is None else rise))
-    print("settle_final_code = %.3f" % trace["integrator"][-1])
-
-    error_pct, _, _ = model_agreement(step_trace, step_waves, vdd, table, band, presets, 0)
-    print("model against a %d-cycle transistor run from the %.1f ns start in the acquisition gear: "
-          "model_error_pct" % (STEP_CYCLES, PHASE_ERROR_NS), file=sys.stderr)
-    print("model_error_pct = %.2f" % error_pct)
-
-    # The whole transistor loop runs a few LSB away from the sweep that the
-    # behavioural oscillator was fitted to, so a zero-gain run at the settled
-    # code measures that offset and the short runs start at the corrected code.
-    offset = code_offset(corner, folder / "offset", library, band, settled, vring, gain)
-    settled = int(round(settled - offset * (1 << FRACTION_BITS)))
-    print("short_code_offset_lsb = %.3f" % offset)
-
-    # short transistor runs in the tracking gear, one each side of lock
-    # The short runs stand for cycles in lock, where the integrator runs from
-    # the first decision, so the phase capture is skipped.
-    tracking = logic_presets(band, NSEL, settled, kp_track, kp_track, ki_track, 1, LOCK_WINDOW, LOSS_RUN)
-    tracking["SKIP_CAPTURE"] = 1
-    counts_ok, signs_ok = True, True
-    worst_pp, powers = 0.0, []
-    errors = (SHORT_ERROR_PS, -SHORT_ERROR_PS)
-    runs = in_parallel([
-        lambda error=error: short_run(corner, folder / ("short_%s" % ("late" if error > 0 else "early")),
-                                      library, tracking, vring, error)
-        for error in errors])
-    for error, (short_trace, waves) in zip(errors, runs):
-        reference = rising(waves, "ref_clk", vdd / 2)
-        divider = rising(waves, "div_p", vdd / 2)
-        clock_edges = rising(waves, "clk0", vdd / 2)
-        counts = divider_counts(divider[divider > reference[0]], clock_edges)
-        counts_ok &= bool(len(counts) >= SHORT_CYCLES - 1 and np.all(counts == DIVIDE))
-        signs_ok &= correction_signs(short_trace, reference, divider, expected_early=error > 0)
-        start = reference[2]
-        period_pp, power, _ = window_figures(waves, start, SHORT_CYCLES - 2, vdd)
-        worst_pp = max(worst_pp, period_pp)
-        powers.append(power)
-    print("short transistor runs (%d cycles started in lock, %+.0f and %+.0f ps): divider_count_ok, "
-          "correction_sign_ok, period_jitter_pp_ps, power_mw" % (SHORT_CYCLES, SHORT_ERROR_PS, -SHORT_ERROR_PS),
-          file=sys.stderr)
-    print("two_run_form = 1")
-    print("divider_count_ok = %d" % counts_ok)
-    print("correction_sign_ok = %d" % signs_ok)
-    print("locked = %d" % (1 if held and counts_ok and signs_ok else 0))
-    print("period_jitter_pp_ps = %.3f" % (worst_pp * 1e12))
-    print("power_mw = %.3f" % (max(powers) * 1e3))
-
-
-def plot(corner, trace, waves, rise, released, what, model):
-    reference = rising(waves, "ref_clk", corner.vdd / 2)
-    divider = rising(waves, "div_p", corner.vdd / 2)
-    errors = phase_errors(reference, divider)
-    cycles = np.arange(len(trace["time_ns"])) - released
-    shifts = cycles[1:][np.diff(trace["gear"]) != 0]
-    phase = np.interp(trace["time_ns"] * 1e-9, reference, errors)
-    plots.plot_lock_transient(corner.folder / "lock_transient.png", cycles, trace["code"], unit="cycles",
-                              integrator=trace["integrator"], decisions=trace["early"], phase_error=phase,
-                              model_phase_error=np.concatenate([phase[:released], model]),
-                              gear_shifts=shifts, lock_time=rise,
-                              title="Lock transient, %s corner, %s" % (corner.name, what))
+    if args.form == "full":
+        full_form(corner, folder, library, band, code, vring, runs, presets)
+    else:
+        two_run_form(corner, folder, library, band, code, gain, vring, runs, presets, kp_track, ki_track)
 
 
 if __name__ == "__main__":

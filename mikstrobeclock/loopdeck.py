@@ -75,13 +75,15 @@ def pick_setting(table, levels, bands, target):
     return best[1]
 
 
-def find_operating_point(corner, library, target, folder):
+def find_operating_point(corner, library, target, folder, with_levels=False):
     """Band, code, gain in Hz/LSB and running vring for the target, from two rounds of sweeps."""
-    return find_operating_points(corner, library, [target], folder)[target]
+    return find_operating_points(corner, library, [target], folder, with_levels)[target]
 
 
-def find_operating_points(corner, library, targets, folder):
+def find_operating_points(corner, library, targets, folder, with_levels=False):
     """For each target, band, code, gain, vring and the sweep table, from two rounds of sweeps.
+
+    with_levels adds the mean vring of every setting of the second round.
 
     Each round runs its sweeps side by side: the scan as two band groups,
     then one process for each target's band and its neighbours at the gain
@@ -116,6 +118,8 @@ def find_operating_points(corner, library, targets, folder):
         table = parse_sweep(log, settings)[0]
         levels = parse_vring(log, settings)
         points[target] = pick_setting(table, levels, bands, target) + (table,)
+        if with_levels:
+            points[target] += (levels,)
     return points
 
 

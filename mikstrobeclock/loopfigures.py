@@ -139,3 +139,116 @@ def step_response_error(transistor, model, settled_cycles=0):
     if step == 0:
         raise ValueError("the transistor run starts with no phase error")
     return 100.0 * float(np.sqrt(np.mean((model - transistor) ** 2))) / step
+
+
+# ------------------------------------------------------------------------------
+# Loop physics for the model
+# ------------------------------------------------------------------------------
+def steady_frequency(edges, start, periods):
+    """Frequency of the first periods whole cycles after start, least-squares over the edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.isfinite(edges).all() or np.any(np.diff(edges) <= 0):
+        raise ValueError("need finite edges in order")
+    if periods < 1:
+        raise ValueError("need at least one period")
+    inside = edges[edges >= start][:periods + 1]
+    if inside.size < periods + 1:
+        raise ValueError("%d edges after %g s, %d periods need %d" % (inside.size, start, periods, periods + 1))
+    return 1.0 / np.polyfit(np.arange(inside.size), inside, 1)[0]
+
+
+def balance_point(errors, decisions):
+    """Phase error at which the detector's decision changes side, from pairs of error and decision.
+
+    errors are reference minus divider in seconds and decisions 1 for early
+    (divider first). The point is the middle of the widest gap between sorted
+    errors that leaves the fewest decisions on the wrong side. Returns the
+    point, the gap's two ends and the number of decisions on the wrong side.
+    """
+    errors = np.asarray(errors, dtype=float)
+    decisions = np.asarray(decisions)
+    if errors.ndim != 1 or errors.shape != decisions.shape or not np.isfinite(errors).all():
+        raise ValueError("need one finite error for each decision")
+    if not np.isin(decisions, (0, 1)).all():
+        raise ValueError("decisions must be 0 or 1")
+    if decisions.all() or not decisions.any():
+        raise ValueError("every decision is on one side, so no balance point is bracketed")
+    order = np.argsort(errors, kind="stable")
+    errors, decisions = errors[order], decisions[order]
+
+    # Wrong decisions for a threshold after the k first errors
+    early_below = np.concatenate([[0], np.cumsum(decisions)])
+    late_above = np.concatenate([[0], np.cumsum(decisions[::-1] == 0)])[::-1]
+    wrong = early_below + late_above
+    best = []
+    for count in range(1, errors.size):
+        if wrong[count] == wrong[1:-1].min() and errors[count] > errors[count - 1]:
+            best.append((errors[count] - errors[count - 1], count))
+    if not best:
+        raise ValueError("no gap between the errors separates the decisions")
+    _, count = max(best)
+    low, high = errors[count - 1], errors[count]
+    return 0.5 * (low + high), low, high, int(wrong[count])
+
+
+def first_order(times, start_value, step_times, targets, tau):
+    """Response of a first-order lag to targets that step at step_times, sampled at times."""
+    times = np.asarray(times, dtype=float)
+    result = np.empty_like(times)
+    value, moment = start_value, step_times[0]
+    bounds = list(step_times[1:]) + [np.inf]
+    for index, target in enumerate(targets):
+        inside = (times >= step_times[index]) & (times < bounds[index])
+        result[inside] = target + (value - target) * np.exp(-(times[inside] - moment) / tau)
+        end = min(bounds[index], times[-1])
+        value = target + (value - target) * np.exp(-(end - moment) / tau)
+        moment = end
+    return result
+
+
+def vring_lag(times, vring, step_times, codes, line, ripple_period, shortest=0.3e-9, longest=60e-9):
+    """Time constant with which vring follows the code, by least squares.
+
+    The code holds codes[k] from step_times[k]. line is (volts at code 0,
+    volts per LSB), the static vring of each code, and a constant shift of
+    that line is fitted with the time constant, because the line is read in
+    other runs. vring is first averaged over ripple_period (one ring period),
+    because the ring's own ripple is as large as a code step's.
+    """
+    from scipy.optimize import minimize_scalar
+
+    times = np.asarray(times, dtype=float)
+    vring = np.asarray(vring, dtype=float)
+    step_times = np.asarray(step_times, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if times.ndim != 1 or times.shape != vring.shape or times.size < 10:
+        raise ValueError("need matching time and vring samples")
+    if not (np.isfinite(times).all() and np.isfinite(vring).all() and np.isfinite(codes).all()):
+        raise ValueError("samples must be finite")
+    if step_times.shape != codes.shape or step_times.size < 2 or np.any(np.diff(step_times) <= 0):
+        raise ValueError("need code steps in time order")
+    if np.ptp(codes) == 0:
+        raise ValueError("the code never moves, so no lag can be read")
+    if np.any(np.diff(times) <= 0) or not ripple_period > 0:
+        raise ValueError("need samples in time order and a positive ripple period")
+    grid = np.arange(times[0], times[-1], ripple_period / 250)
+    smooth = np.convolve(np.interp(grid, times, vring), np.ones(250) / 250, mode="valid")
+    grid = grid[125:125 + smooth.size]
+    inside = grid >= step_times[0] + ripple_period
+    if inside.sum() < 10:
+        raise ValueError("too few samples after the first code step")
+    times, vring = grid[inside], smooth[inside]
+    targets = line[0] + line[1] * codes
+
+    def misfit(log_tau):
+        model = first_order(times, vring[0], step_times, targets, np.exp(log_tau))
+        shift = np.mean(vring - model)
+        return float(np.mean((vring - model - shift) ** 2))
+
+    grid = np.linspace(np.log(shortest), np.log(longest), 60)
+    start = grid[int(np.argmin([misfit(value) for value in grid]))]
+    found = minimize_scalar(misfit, bracket=(start - 0.1, start, start + 0.1))
+    tau = float(np.exp(found.x))
+    if not shortest <= tau <= longest:
+        raise ValueError("lag of %g s outside %g to %g s" % (tau, shortest, longest))
+    return tau

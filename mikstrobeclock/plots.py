@@ -122,6 +122,61 @@ def plot_lock_transient(path: str | Path, time, code, *, unit: str = "s", integr
     return path
 
 
+def plot_two_run(path: str | Path, *, settling: dict, step: dict, corner: str) -> Path:
+    """Draw the two-run form's settling run and transistor step run side by side as a PNG.
+
+    settling holds cycles, code and integrator (LSB) and lock_cycle (None
+    for no lock). step holds transistor and model, the phase errors in
+    seconds at each reference edge from the same start, and balance, the
+    detector's balance point in seconds.
+    """
+    cycles = _series(settling.get("cycles"), "settling cycles")
+    code = _series(settling.get("code"), "settling code", cycles.size)
+    integrator = _series(settling.get("integrator"), "settling integrator", cycles.size)
+    transistor = _series(step.get("transistor"), "step run phase error")
+    model = _series(step.get("model"), "model phase error", transistor.size)
+    balance = float(step.get("balance", 0.0))
+    lock_cycle = settling.get("lock_cycle")
+    if not np.isfinite(balance):
+        raise ValueError("balance point is not finite")
+
+    figure = Figure(figsize=(12, 4.5), dpi=100)
+    FigureCanvasAgg(figure)
+    left, right = figure.subplots(1, 2)
+
+    # Settling run
+    left.step(cycles, code, where="post", color="tab:blue", linewidth=0.8, label="DAC code")
+    left.plot(cycles, integrator, color="tab:orange", linewidth=1.0, label="integrator")
+    if lock_cycle is None:
+        left.text(0.99, 0.04, "no lock", transform=left.transAxes, ha="right", color="tab:red")
+    else:
+        left.axvline(lock_cycle, color="tab:red", linewidth=1.2, label="lock flag")
+    left.set_title(f"Behavioural settling run, {corner} corner", fontsize="medium")
+    left.set_xlabel("reference cycles from reset release")
+    left.set_ylabel("code (LSB)")
+    left.legend(loc="upper right", fontsize="small")
+    left.grid(True, linewidth=0.3)
+
+    # Transistor step run
+    edges = np.arange(transistor.size)
+    right.plot(edges, transistor * 1e12, color="tab:purple", marker="o", markersize=3, linewidth=1.0,
+               label="transistors")
+    right.plot(edges, model * 1e12, color="tab:cyan", marker="x", markersize=4, linewidth=1.0,
+               linestyle="--", label="model, same start")
+    right.axhline(balance * 1e12, color="0.4", linewidth=0.8, linestyle=":", label="detector balance")
+    right.axhline(0, color="black", linewidth=0.5)
+    right.set_title(f"Transistor step run, {corner} corner", fontsize="medium")
+    right.set_xlabel("reference edges from reset release")
+    right.set_ylabel("phase error, reference minus divider (ps)")
+    right.legend(loc="upper right", fontsize="small")
+    right.grid(True, linewidth=0.3)
+    figure.tight_layout()
+
+    path = Path(path)
+    figure.savefig(path, format="png", dpi=100)
+    return path
+
+
 def plot_tuning(path: str | Path, table: dict, *, title: str = "DCO tuning") -> Path:
     """Draw each band's frequency at codes 0 and 1023 as one line, 900 x 600 pixels.
 

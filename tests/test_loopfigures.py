@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from mikstrobeclock.dcosweep import band_levels, switch_levels
-from mikstrobeclock.loopfigures import mean_power, phase_errors, step_response_error
+from mikstrobeclock.loopfigures import (balance_point, first_order, mean_power, phase_errors, steady_frequency,
+                                       step_response_error, vring_lag)
 from mikstrobeclock.waveform import Trace
 
 
@@ -127,3 +128,82 @@ def test_step_error_sign_of_step_does_not_matter():
 def test_step_error_bad_input(transistor, model, settled):
     with pytest.raises(ValueError):
         step_response_error(transistor, model, settled)
+
+
+# ------------------------------------------------------------------------------
+# Loop physics for the model
+# ------------------------------------------------------------------------------
+def test_steady_frequency_reads_the_periods_after_the_start():
+    edges = np.concatenate([[1e-9, 3e-9], 10e-9 + np.arange(12) * 20e-9])
+    assert steady_frequency(edges, 5e-9, 10) == pytest.approx(50e6, rel=1e-12)
+    assert steady_frequency(edges * 2, 10e-9, 10) == pytest.approx(25e6, rel=1e-12)
+
+
+def test_steady_frequency_bad_input():
+    edges = 10e-9 + np.arange(12) * 20e-9
+    with pytest.raises(ValueError):
+        steady_frequency(edges, 5e-9, 12)
+    with pytest.raises(ValueError):
+        steady_frequency(edges[::-1], 5e-9, 10)
+    with pytest.raises(ValueError):
+        steady_frequency(np.append(edges, np.nan), 5e-9, 10)
+
+
+def test_balance_point_brackets_the_threshold():
+    errors = np.array([500, 450, 120, 60, 52, 40, -10, -80, 30, 55]) * 1e-12
+    decisions = (errors > 47e-12).astype(int)
+    point, low, high, wrong = balance_point(errors, decisions)
+    assert (low, high) == (pytest.approx(40e-12), pytest.approx(52e-12))
+    assert point == pytest.approx(46e-12)
+    assert wrong == 0
+
+    # Order of the pairs does not matter, and a swapped sense moves the point
+    assert balance_point(errors[::-1], decisions[::-1])[0] == pytest.approx(46e-12)
+    assert balance_point(-errors, decisions)[0] != pytest.approx(46e-12)
+
+
+def test_balance_point_counts_a_decision_on_the_wrong_side():
+    errors = np.array([-60, -20, 10, 20, 30, 80, 90]) * 1e-12
+    decisions = np.array([0, 0, 1, 0, 1, 1, 1])
+    point, low, high, wrong = balance_point(errors, decisions)
+    assert wrong == 1
+    assert -20e-12 <= low < high <= 30e-12
+
+
+def test_balance_point_bad_input():
+    with pytest.raises(ValueError):
+        balance_point([10e-12, 20e-12], [1, 1])
+    with pytest.raises(ValueError):
+        balance_point([10e-12, 20e-12], [0, 2])
+    with pytest.raises(ValueError):
+        balance_point([10e-12, np.nan], [0, 1])
+    with pytest.raises(ValueError):
+        balance_point([10e-12, 20e-12, 30e-12], [0, 1])
+
+
+def lagged_vring(tau, ripple=1e-3):
+    steps = np.arange(20) * 20e-9 + 1e-9
+    codes = np.where(np.arange(20) % 3 == 0, 410.0, 370.0)
+    line = (1.195, 64e-6)
+    times = np.arange(0, 400e-9, 10e-12)
+    clean = first_order(times, line[0] + line[1] * 390, steps, line[0] + line[1] * codes, tau)
+    clean[times < steps[0]] = line[0] + line[1] * 390
+    return times, clean + 0.4e-3 + ripple * np.sin(2 * np.pi * 800e6 * times), steps, codes, line
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6e-9])
+def test_vring_lag_recovers_the_time_constant_under_ripple(tau):
+    times, vring, steps, codes, line = lagged_vring(tau)
+    assert vring_lag(times, vring, steps, codes, line, 1.25e-9) == pytest.approx(tau, rel=0.05)
+
+
+def test_vring_lag_bad_input():
+    times, vring, steps, codes, line = lagged_vring(3e-9)
+    with pytest.raises(ValueError):
+        vring_lag(times, vring, steps, np.full(codes.size, 400.0), line, 1.25e-9)
+    with pytest.raises(ValueError):
+        vring_lag(times, vring[:-1], steps, codes, line, 1.25e-9)
+    with pytest.raises(ValueError):
+        vring_lag(times, np.where(times > 100e-9, np.nan, vring), steps, codes, line, 1.25e-9)
+    with pytest.raises(ValueError):
+        vring_lag(times, vring, steps[::-1], codes, line, 1.25e-9)

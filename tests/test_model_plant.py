@@ -164,3 +164,19 @@ def test_bad_settings_fail():
         Plant(flat(800e6), 16, PERIOD, code=2000)
     with pytest.raises(ValueError):
         Plant(flat(800e6), 16, PERIOD, jitter=-1e-12)
+
+
+@pytest.mark.parametrize("error, balance, early", [(30e-12, 0.0, 1), (30e-12, 47e-12, 0), (60e-12, 47e-12, 1),
+                                                   (-30e-12, -47e-12, 1), (-60e-12, -47e-12, 0)])
+def test_balance_moves_the_decision_point(error, balance, early):
+    # The divider rose error before the reference edge, and the decision
+    # changes side where the error crosses the balance point.
+    phase = (error * 800e6 / 16) % 1.0
+    plant = Plant(flat(800e6), 16, PERIOD, phase=phase, balance=balance)
+    assert plant.decide() == early
+    assert -plant.phase_error() == pytest.approx(error, rel=1e-9)
+
+
+def test_bad_balance_fails():
+    with pytest.raises(ValueError):
+        Plant(flat(800e6), 16, PERIOD, balance=float("nan"))

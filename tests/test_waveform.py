@@ -222,3 +222,34 @@ def test_tuning_plot_writes_png(tmp_path):
         plot_tuning(tmp_path / "bad.png", {(0, 0): 700e6})
     with pytest.raises(ValueError):
         plot_tuning(tmp_path / "empty.png", {})
+
+
+def two_run_data():
+    _, code, integrator, phase_error, _ = lock_run(200)
+    settling = dict(cycles=np.arange(200), code=code, integrator=integrator, lock_cycle=157)
+    step = dict(transistor=phase_error[:24], model=phase_error[:24] * 0.9, balance=47e-12)
+    return settling, step
+
+
+def test_two_run_plot_writes_png(tmp_path):
+    from mikstrobeclock.plots import plot_two_run
+
+    settling, step = two_run_data()
+    assert png_size(plot_two_run(tmp_path / "two.png", settling=settling, step=step, corner="typical")) == (1200, 450)
+    unlocked = dict(settling, lock_cycle=None)
+    assert png_size(plot_two_run(tmp_path / "open.png", settling=unlocked, step=step, corner="slow")) == (1200, 450)
+
+
+def test_two_run_plot_rejects_bad_input(tmp_path):
+    from mikstrobeclock.plots import plot_two_run
+
+    settling, step = two_run_data()
+    with pytest.raises(ValueError, match="model phase error"):
+        plot_two_run(tmp_path / "a.png", settling=settling, step=dict(step, model=step["model"][:-1]), corner="x")
+    with pytest.raises(ValueError, match="settling code"):
+        plot_two_run(tmp_path / "b.png", settling=dict(settling, code=settling["code"][:-1]), step=step, corner="x")
+    with pytest.raises(ValueError, match="settling cycles"):
+        plot_two_run(tmp_path / "c.png", settling=dict(settling, cycles=None), step=step, corner="x")
+    with pytest.raises(ValueError, match="balance"):
+        plot_two_run(tmp_path / "d.png", settling=settling, step=dict(step, balance=np.nan), corner="x")
+    assert not list(tmp_path.iterdir())

@@ -29,10 +29,15 @@ class Plant:
     cycle, taken in turn by advance_cycle(), and offsets is the timing noise
     in seconds at each decision, positive for a late reference edge. Both
     are optional, and running past the end of either raises.
+
+    balance is the phase error, reference minus divider in seconds, at which
+    the detector's decision changes side in the loop's frame (zero for an
+    ideal detector). lag is the time constant with which the DCO frequency
+    follows its setting (vring's pole).
     """
 
     def __init__(self, table, divide, reference_period, jitter=0.0, seed=0, phase=0.0,
-                 band=16, code=512.0, lag=0.0, drift=None, offsets=None):
+                 band=16, code=512.0, lag=0.0, drift=None, offsets=None, balance=0.0):
         if not divide > 0 or not reference_period > 0:
             raise ValueError("divide and reference period must be positive")
         if jitter < 0 or lag < 0:
@@ -42,6 +47,9 @@ class Plant:
         self.reference_period = reference_period
         self.jitter = jitter
         self.lag = lag
+        if not math.isfinite(balance):
+            raise ValueError("balance must be finite")
+        self.balance = balance
         self.random = np.random.default_rng(seed)
         self.phase = phase - math.floor(phase)
         self.now = 0.0
@@ -164,6 +172,7 @@ class Plant:
     def decide(self):
         """Early (1) when the divider output is high at the jittered sampling instant."""
         offset = self.jitter * self.random.standard_normal() if self.jitter > 0 else 0.0
+        offset -= self.balance
         if self.offsets is not None:
             if self.decisions >= self.offsets.size:
                 raise ValueError("offsets hold %d decisions, the run needs more" % self.offsets.size)
