@@ -291,6 +291,11 @@ def physics_of(runs, pairs, lag):
     line, _ = line_of(runs)
     errors = np.concatenate([errors for errors, _ in pairs])
     decisions = np.concatenate([decisions for _, decisions in pairs])
+
+    # Further from the edge than a quarter divider period the decision
+    # follows the divider's level, not its edge, so those pairs are left out.
+    near = np.abs(errors) < 0.25 * PERIOD_NS * 1e-9
+    errors, decisions = errors[near], decisions[near]
     balance, low, high, wrong = balance_point(errors, decisions)
     print("detector balance in the loop frame from %d decisions of the transistor runs (gap %.1f to %.1f ps, "
           "%d on the wrong side); vring lag from the step run's code steps: detector_balance_ps, vring_lag_ns"
