@@ -51,7 +51,8 @@ ZERO_SKIP_NS = 15.0           # start transient left out of the zero-gain readin
 ZERO_DELAY_NS = 10.0          # reference delay of the zero-gain runs
 TRACKING_EDGES = 48           # tracking-gear run of the model comparison
 TRACKING_STEP_PS = 15.0       # its start past the balance point, inside the tracking gear's slew
-TRACKING_BALANCE_PS = 47.0    # balance point assumed for its start, from the typical step run
+TRACKING_BALANCE_PS = 50.8    # balance point assumed for its start, from the typical step run
+TRACKING_LAG_NS = 3.47        # vring lag of the typical step run; the tracking run's code moves too little to show it
 PERIOD_NS = 1e9 / REFERENCE_HZ
 BANDS = 32
 
@@ -286,7 +287,7 @@ def prepare(corner, folder, behavioural):
     return band, code, gain, vring, library, runs
 
 
-def physics_of(runs, pairs, lag):
+def physics_of(runs, pairs, lag, lag_source="the step run's code steps"):
     """Line, lag and detector balance for the model; pairs are (errors, decisions) of every run."""
     line, _ = line_of(runs)
     errors = np.concatenate([errors for errors, _ in pairs])
@@ -298,8 +299,8 @@ def physics_of(runs, pairs, lag):
     errors, decisions = errors[near], decisions[near]
     balance, low, high, wrong = balance_point(errors, decisions)
     print("detector balance in the loop frame from %d decisions of the transistor runs (gap %.1f to %.1f ps, "
-          "%d on the wrong side); vring lag from the step run's code steps: detector_balance_ps, vring_lag_ns"
-          % (len(errors), low * 1e12, high * 1e12, wrong), file=sys.stderr)
+          "%d on the wrong side); vring lag from %s: detector_balance_ps, vring_lag_ns"
+          % (len(errors), low * 1e12, high * 1e12, wrong, lag_source), file=sys.stderr)
     print("detector_balance_ps = %.2f" % (balance * 1e12))
     print("vring_lag_ns = %.3f" % (lag * 1e9))
     return Physics(line, lag, balance)
@@ -415,7 +416,7 @@ def full_form(corner, folder, library, band, code, vring, runs, presets):
         print("no lock: power taken over the run's last %d cycles" % MEASURE_CYCLES, file=sys.stderr)
 
     pairs = [(run.errors, run.decisions) for run in runs] + [decision_pairs(trace, waves, vdd)]
-    physics = physics_of(runs, pairs, measured_lag(trace, waves, vring_line))
+    physics = physics_of(runs, pairs, measured_lag(trace, waves, vring_line), "the run's code steps")
     transistor = edge_errors(trace, waves, vdd)
     model = model_errors(physics, band, presets, transistor[0], len(transistor))
     print("model against the full run from the same start, each about its mean over the last %d cycles: "
@@ -451,7 +452,7 @@ def tracking_form(corner, folder, library, band, runs):
                                   vring_line[0] + vring_line[1] * code, delay, TRACKING_EDGES)
 
     pairs = [(run.errors, run.decisions) for run in runs] + [decision_pairs(trace, waves, vdd)]
-    physics = physics_of(runs, pairs, 0.0)
+    physics = physics_of(runs, pairs, TRACKING_LAG_NS * 1e-9, "the typical step run")
     transistor = edge_errors(trace, waves, vdd)
     model = model_errors(physics, band, presets, transistor[0], len(transistor))
     print("tracking gear at Kp K / f = %.1e from a %.1f ps step past the balance point, %d edges: "
