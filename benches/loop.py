@@ -49,9 +49,11 @@ ZERO_SPAN = 32                # zero-gain codes each side of the preset, past th
 ZERO_PERIODS = 10             # divider periods read in each zero-gain run
 ZERO_SKIP_NS = 15.0           # start transient left out of the zero-gain reading
 ZERO_DELAY_NS = 10.0          # reference delay of the zero-gain runs
+BALANCE_DRIFT_PS = 12.0       # divider gain a cycle in the balance run, the width of its bracket
+BALANCE_START_PS = -16.0      # its error at the second reference edge; the run sweeps -28 to +92 ps
+BALANCE_EDGES = 12
 TRACKING_EDGES = 48           # tracking-gear run of the model comparison
 TRACKING_STEP_PS = 15.0       # its start past the balance point, inside the tracking gear's slew
-TRACKING_BALANCE_PS = 50.8    # balance point assumed for its start, from the typical step run
 TRACKING_LAG_NS = 3.47        # vring lag of the typical step run; the tracking run's code moves too little to show it
 PERIOD_NS = 1e9 / REFERENCE_HZ
 BANDS = 32
@@ -180,6 +182,26 @@ def known_delay(runs, code, error_ns):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+def balance_code(runs):
+    """Integer code at which the divider gains about BALANCE_DRIFT_PS a cycle on the reference."""
+    (intercept, gain), _ = line_of(runs)
+    target = TARGET_HZ * (1 + BALANCE_DRIFT_PS / (PERIOD_NS * 1e3))
+    return int(round((target - intercept) / gain))
+
+
+def balance_run(corner, folder, library, band, runs):
+    """Zero-gain run whose phase error creeps through the detector's balance point.
+
+    Returns the pairs of phase error and decision.
+    """
+    code = balance_code(runs)
+    _, vring_line = line_of(runs)
+    presets = logic_presets(band, NSEL, code << FRACTION_BITS, 0, 0, 0, 8, LOCK_WINDOW, LOSS_RUN)
+    trace, waves = transistor_run(corner, folder, library, presets, vring_line[0] + vring_line[1] * code,
+                                  known_delay(runs, code, BALANCE_START_PS * 1e-3), BALANCE_EDGES)
+    return decision_pairs(trace, waves, corner.vdd)
+
+
 def transistor_run(corner, folder, library, presets, vring, delay, edges, after=None, stop=None):
     """Whole transistor loop, reference edges from delay; the run holds edges reference edges."""
     logic = compile_logic(folder, presets)
@@ -287,23 +309,45 @@ def prepare(corner, folder, behavioural):
     return band, code, gain, vring, library, runs
 
 
-def physics_of(runs, pairs, lag, lag_source="the step run's code steps"):
-    """Line, lag and detector balance for the model; pairs are (errors, decisions) of every run."""
-    line, _ = line_of(runs)
+def near_pairs(pairs):
+    """Errors and decisions of every run, without those further from the edge than a quarter period.
+
+    Further out the decision follows the divider's level, not its edge.
+    """
     errors = np.concatenate([errors for errors, _ in pairs])
     decisions = np.concatenate([decisions for _, decisions in pairs])
-
-    # Further from the edge than a quarter divider period the decision
-    # follows the divider's level, not its edge, so those pairs are left out.
     near = np.abs(errors) < 0.25 * PERIOD_NS * 1e-9
-    errors, decisions = errors[near], decisions[near]
+    return errors[near], decisions[near]
+
+
+def physics_of(runs, pairs, lag, lag_source, check=None, check_name=""):
+    """Line, lag and detector balance for the model.
+
+    pairs are (errors, decisions) of the runs that the balance is read from,
+    and check those of the compared run, whose own bracket is printed beside
+    it.
+    """
+    line, _ = line_of(runs)
+    errors, decisions = near_pairs(pairs)
     balance, low, high, wrong = balance_point(errors, decisions)
-    print("detector balance in the loop frame from %d decisions of the transistor runs (gap %.1f to %.1f ps, "
-          "%d on the wrong side); vring lag from %s: detector_balance_ps, vring_lag_ns"
+    print("detector balance in the loop frame from %d decisions of the zero-gain, balance and short runs "
+          "(gap %.1f to %.1f ps, %d on the wrong side); vring lag from %s: detector_balance_ps, vring_lag_ns"
           % (len(errors), low * 1e12, high * 1e12, wrong, lag_source), file=sys.stderr)
     print("detector_balance_ps = %.2f" % (balance * 1e12))
     print("vring_lag_ns = %.3f" % (lag * 1e9))
+    if check is not None:
+        print_bracket(check, check_name)
     return Physics(line, lag, balance)
+
+
+def print_bracket(pairs, name):
+    """The balance point that one run's own decisions bracket, for comparison."""
+    try:
+        _, low, high, wrong = balance_point(*near_pairs([pairs]))
+        print("the %s's own decisions put the balance between %.1f and %.1f ps (%d on the wrong side)"
+              % (name, low * 1e12, high * 1e12, wrong), file=sys.stderr)
+    except ValueError as error:
+        print("the %s's own decisions bracket no balance point: %s" % (name, error), file=sys.stderr)
 
 
 def two_run_form(corner, folder, library, band, code, gain, vring, runs, presets, kp_track, ki_track):
@@ -313,8 +357,9 @@ def two_run_form(corner, folder, library, band, code, gain, vring, runs, presets
     # settling run with the behavioural oscillator and dividers, and beside it
     # the transistor step run that the model is held against
     step_delay = known_delay(runs, code, PHASE_ERROR_NS)
-    (trace, rise, held), (step_trace, step_waves) = in_parallel([
-        lambda: settling_run(corner, folder / "settle", presets, (line, vring_line)),
+    (trace, rise, held, balance_pairs), (step_trace, step_waves) = in_parallel([
+        lambda: settling_run(corner, folder / "settle", presets, (line, vring_line))
+        + (balance_run(corner, folder / "balance", library, band, runs),),
         lambda: transistor_run(corner, folder / "step", library, presets, vring, step_delay, STEP_EDGES)])
     settled = trace["integrator"][-1]
     print("settling run (behavioural oscillator and dividers on the loop's own DCO line, receiver and detector "
@@ -366,10 +411,10 @@ def two_run_form(corner, folder, library, band, code, gain, vring, runs, presets
     print("power_mw = %.3f" % (max(powers) * 1e3))
 
     # model from the step run's start
-    pairs = [(run.errors, run.decisions) for run in runs]
-    pairs += [decision_pairs(step_trace, step_waves, vdd)]
+    pairs = [(run.errors, run.decisions) for run in runs] + [balance_pairs]
     pairs += [decision_pairs(short_trace, waves, vdd) for short_trace, waves in shorts]
-    physics = physics_of(runs, pairs, measured_lag(step_trace, step_waves, vring_line))
+    physics = physics_of(runs, pairs, measured_lag(step_trace, step_waves, vring_line), "the step run's code steps",
+                         decision_pairs(step_trace, step_waves, vdd), "step run")
     transistor = edge_errors(step_trace, step_waves, vdd)
     model = model_errors(physics, band, presets, transistor[0], len(transistor))
     plain = model_errors(Physics(line), band, presets, transistor[0], len(transistor))
@@ -392,8 +437,10 @@ def full_form(corner, folder, library, band, code, vring, runs, presets):
     vdd = corner.vdd
     line, vring_line = line_of(runs)
     delay = known_delay(runs, code, PHASE_ERROR_NS)
-    trace, waves = transistor_run(corner, folder / "closed", library, presets, vring, delay, 0,
-                                  (MEASURE_CYCLES + 1) * PERIOD_NS, delay + RUN_CYCLES * PERIOD_NS)
+    (trace, waves), balance_pairs = in_parallel([
+        lambda: transistor_run(corner, folder / "closed", library, presets, vring, delay, 0,
+                               (MEASURE_CYCLES + 1) * PERIOD_NS, delay + RUN_CYCLES * PERIOD_NS),
+        lambda: balance_run(corner, folder / "balance", library, band, runs)])
     rise, held = lock_outcome(trace, MEASURE_CYCLES)
     released = released_index(trace)
     if held:
@@ -415,8 +462,9 @@ def full_form(corner, folder, library, band, code, vring, runs, presets):
     else:
         print("no lock: power taken over the run's last %d cycles" % MEASURE_CYCLES, file=sys.stderr)
 
-    pairs = [(run.errors, run.decisions) for run in runs] + [decision_pairs(trace, waves, vdd)]
-    physics = physics_of(runs, pairs, measured_lag(trace, waves, vring_line), "the run's code steps")
+    pairs = [(run.errors, run.decisions) for run in runs] + [balance_pairs]
+    physics = physics_of(runs, pairs, measured_lag(trace, waves, vring_line), "the run's code steps",
+                         decision_pairs(trace, waves, vdd), "full run")
     transistor = edge_errors(trace, waves, vdd)
     model = model_errors(physics, band, presets, transistor[0], len(transistor))
     print("model against the full run from the same start, each about its mean over the last %d cycles: "
@@ -446,13 +494,13 @@ def tracking_form(corner, folder, library, band, runs):
     presets = logic_presets(band, NSEL, int(round(code * (1 << FRACTION_BITS))), kp_track, kp_track, ki_track,
                             1, LOCK_WINDOW, LOSS_RUN)
     presets["SKIP_CAPTURE"] = 1
-    start_ps = TRACKING_BALANCE_PS + TRACKING_STEP_PS
-    delay = known_delay(runs, code, start_ps * 1e-3)
+    pairs = [(run.errors, run.decisions) for run in runs] + [balance_run(corner, folder / "balance", library,
+                                                                         band, runs)]
+    physics = physics_of(runs, pairs, TRACKING_LAG_NS * 1e-9, "the typical step run")
+    delay = known_delay(runs, code, physics.balance * 1e9 + TRACKING_STEP_PS * 1e-3)
     trace, waves = transistor_run(corner, folder / "tracking", library, presets,
                                   vring_line[0] + vring_line[1] * code, delay, TRACKING_EDGES)
-
-    pairs = [(run.errors, run.decisions) for run in runs] + [decision_pairs(trace, waves, vdd)]
-    physics = physics_of(runs, pairs, TRACKING_LAG_NS * 1e-9, "the typical step run")
+    print_bracket(decision_pairs(trace, waves, vdd), "tracking run")
     transistor = edge_errors(trace, waves, vdd)
     model = model_errors(physics, band, presets, transistor[0], len(transistor))
     print("tracking gear at Kp K / f = %.1e from a %.1f ps step past the balance point, %d edges: "
