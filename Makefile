@@ -55,8 +55,11 @@ $(BUILD)/rtl/logic.vvp: $(RTL)
 test: setup netlists rtl
 	bash tests/run
 
+LOCK_PNG := $(BUILD)/lock/spec/loop/typical/lock_transient.png
+
 lock: setup netlists rtl
-	signoff sim $(CONFIG) loop --corner typical
+	signoff sim $(CONFIG) loop --corner typical --out $(BUILD)/lock
+	@test -f $(LOCK_PNG) && echo "lock transient (behavioural settling run and transistor step run): $(LOCK_PNG)"
 
 # ------------------------------------------------------------------------------
 # Recorded runs

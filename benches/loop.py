@@ -421,14 +421,16 @@ def two_run_form(corner, folder, library, band, code, gain, vring, runs, presets
     print("model against the %d-edge transistor step run from the %.1f ns start in the acquisition gear, "
           "with the loop's DCO line, lag and balance: model_error_pct; the same model without lag and "
           "balance: model_error_plain_pct" % (len(transistor), PHASE_ERROR_NS), file=sys.stderr)
-    print("model_error_pct = %.2f" % step_response_error(transistor, model))
+    error_pct = step_response_error(transistor, model)
+    print("model_error_pct = %.2f" % error_pct)
     print("model_error_plain_pct = %.2f" % step_response_error(transistor, plain))
 
     path = plots.plot_two_run(corner.folder / "lock_transient.png",
                               settling=dict(cycles=np.arange(len(trace["time_ns"])) - released_index(trace),
                                             code=trace["code"], integrator=trace["integrator"],
                                             lock_cycle=rise),
-                              step=dict(transistor=transistor, model=model, balance=physics.balance),
+                              step=dict(transistor=transistor, model=model, balance=physics.balance,
+                                        error_pct=error_pct),
                               corner=corner.name)
     print("lock transient PNG: %s" % path)
 

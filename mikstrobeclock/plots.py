@@ -127,8 +127,9 @@ def plot_two_run(path: str | Path, *, settling: dict, step: dict, corner: str) -
 
     settling holds cycles, code and integrator (LSB) and lock_cycle (None
     for no lock). step holds transistor and model, the phase errors in
-    seconds at each reference edge from the same start, and balance, the
-    detector's balance point in seconds.
+    seconds at each reference edge from the same start, balance, the
+    detector's balance point in seconds, and optionally error_pct, the
+    model's error on the run.
     """
     cycles = _series(settling.get("cycles"), "settling cycles")
     code = _series(settling.get("code"), "settling code", cycles.size)
@@ -165,7 +166,10 @@ def plot_two_run(path: str | Path, *, settling: dict, step: dict, corner: str) -
                linestyle="--", label="model, same start")
     right.axhline(balance * 1e12, color="0.4", linewidth=0.8, linestyle=":", label="detector balance")
     right.axhline(0, color="black", linewidth=0.5)
-    right.set_title(f"Transistor step run, {corner} corner", fontsize="medium")
+    title = f"Transistor step run, {corner} corner"
+    if step.get("error_pct") is not None:
+        title += f", model error {float(step['error_pct']):.2f} %"
+    right.set_title(title, fontsize="medium")
     right.set_xlabel("reference edges from reset release")
     right.set_ylabel("phase error, reference minus divider (ps)")
     right.legend(loc="upper right", fontsize="small")

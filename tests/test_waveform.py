@@ -227,7 +227,7 @@ def test_tuning_plot_writes_png(tmp_path):
 def two_run_data():
     _, code, integrator, phase_error, _ = lock_run(200)
     settling = dict(cycles=np.arange(200), code=code, integrator=integrator, lock_cycle=157)
-    step = dict(transistor=phase_error[:24], model=phase_error[:24] * 0.9, balance=47e-12)
+    step = dict(transistor=phase_error[:24], model=phase_error[:24] * 0.9, balance=47e-12, error_pct=3.1)
     return settling, step
 
 

@@ -2,31 +2,43 @@
 
 ## 1. Design
 
-A full lock run on transistors takes about 50 minutes, so at the slow and
-fast corners the loop bench uses the specification's two-run form in its
-place. Both runs start from the same operating point as the full run: the
-band and code that the corner's own DCO sweeps give for 800 MHz.
+A full lock run on transistors takes about 50 minutes, so at every corner
+the loop bench uses the specification's two-run form in its place. The runs
+start from the operating point of the full run: the band and code that the
+corner's own DCO sweeps give for 800 MHz. The runs are made in this order,
+two at a time.
+
+| Run | Deck | Length | Gives |
+|---|---|---|---|
+| Scan and gain sweep | DCO level | 6 and 6 settings of 25 ns | band, preset code, gain for the loop gains |
+| Two zero-gain runs at the preset code -32 and +32 LSB | whole transistor loop | 236 ns each | the loop's own DCO line and vring, the divider's edge times, the receiver's latency |
+| Settling run, then the balance run | behavioural oscillator; whole transistor loop | up to 400 cycles; 12 edges | lock flag and settled code; the detector's balance point |
+| Step run, beside them | whole transistor loop | 24 edges from the 0.5 ns start | `model_error_pct`, the vring lag |
+| Two short runs at +150 and -150 ps | whole transistor loop | ten reference cycles each | divider count, correction sign, period jitter, power |
 
 - The settling run keeps the receiver and the detector on transistors and
   the RTL in d_cosim, and replaces the bias, DAC, ring, buffers and dividers
   by a behavioural oscillator. The oscillator reads the code from the 36
-  switch lines, runs at the frequency of the straight line through the
-  sweep's two points of the preset band (codes 256 and 768), follows code
-  steps with a 6 ns lag, and integrates its phase over the divider ratio that
-  the nsel lines set. It starts in the acquisition gear with the reference
-  0.5 ns after the divider, as the full run does, and gives the lock flag and
-  the settled code.
-- A zero-gain run of the whole transistor loop at the settled code measures
-  how far the transistors sit from the sweep the oscillator was fitted to,
-  and the settled code is corrected by that amount.
-- Two runs of ten reference cycles on transistors alone start at that code in
-  the tracking gear, with the reference 150 ps after and before the divider.
+  switch lines, runs at the frequency of the zero-gain runs' line, follows
+  code steps with a 6 ns lag, and integrates its phase over the divider
+  ratio that the nsel lines set. It starts in the acquisition gear with the
+  reference 0.5 ns after the divider, as the full run does, and gives the
+  lock flag and the settled code. A zero-gain run of the behavioural deck,
+  a few seconds of CPU, places its reference.
+- The short runs start at the settled code, put on the zero-gain line's code
+  for 800 MHz (the correction is printed as `short_code_offset_lsb`), in the
+  tracking gear, with the reference 150 ps after and before the divider.
   Each must show 16 clock cycles in every divider period, decisions on the
   side of the measured phase error, and the integrator moving to reduce it.
   Their period jitter and power are the corner's figures.
+- The transistor runs take their reference delay from the zero-gain runs'
+  divider edges, taken between the two codes edge by edge, and from the
+  receiver's latency, in place of a zero-gain alignment run of their own.
+  The zero-gain runs also replace the earlier offset run, because their line
+  gives the code for 800 MHz on transistors directly.
 
-`locked` is 1 at such a corner only if the settling run locks and holds and
-both short runs pass.
+`locked` is 1 only if the settling run locks and holds and both short runs
+pass.
 
 ## 2. Failures met
 
@@ -36,6 +48,7 @@ both short runs pass.
 | Short runs at slow: the phase error grew by 31 ps a cycle and crossed zero, so the sign check failed | The sweep started vring at 1.2 V where it runs near 1.28 V at slow, and the step left a tail in the DAC's gate lines during the 7 to 30 ns window, so the sweep read the code for 800 MHz 15 LSB off (678 against 663) | The gain sweep starts vring at the scan's level near the chosen band, and a zero-gain run corrects the settled code (1.67 LSB at slow, -4.70 LSB at fast after the change) |
 | First divider period counted 10 clock cycles | The count included the divider's first edge, before the ring had run a whole divider period | Counting starts at the first reference edge |
 | Correction sign 0 at slow and fast once the logic had its phase capture (`signoff sim ... loop`, settling runs locked at cycles 158 and 157) | After a load the logic holds the integrator until the decisions change sign, and ten cycles 150 ps to one side never change sign, so the integrator did not move | The short runs stand for cycles in lock and set CONTROL bit 4 (skip the capture) through the wrapper's reset value; the next runs gave the right sign at both corners |
+| Balance point read from every transistor run: two decisions on the wrong side at typical | The zero-gain runs' reference edges fall 5 to 8 ns from the divider edge, where the decision follows the divider's level | Pairs further than a quarter divider period from the edge are left out |
 
 ## 3. Results
 

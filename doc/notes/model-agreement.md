@@ -3,48 +3,74 @@
 ## 1. Method
 
 The loop bench runs the sampled model (`mikstrobeclock/model`) from the same
-start as a transistor run at the same corner: the band and preset code from
-the corner's DCO sweep, the run's own gains, dwell and lock window, and the
-run's first measured phase error. The model's DCO is the band's line between
-the sweep's codes 256 and 768, its detector a sign with no noise and no
-offset, and its logic the bit-true copy of the RTL. The transistor run is the
-two-run form's step run: 24 reference cycles from a 0.5 ns start in the
-acquisition gear, the whole loop on transistors with the RTL in d_cosim. The
-full run (`make lock-full`) is compared the same way over all its cycles.
+start as a transistor run at the same corner. The model takes the run's own
+presets (band, code, gains, dwell and lock window), the bit-true copy of the
+RTL, and three measured parts of the loop at that corner:
 
-The figure `model_error_pct` is the rms difference between the two phase
-errors at each reference edge, as a percentage of the transistor run's
-starting error. Where the run reaches lock, each sequence is first taken
-about its own mean over the last 32 cycles, because the model leaves out the
-detector's static phase offset.
+| Part | Source | Model option |
+|---|---|---|
+| DCO line | two zero-gain runs of the whole loop deck at the preset code -32 and +32 LSB, each read over ten divider periods from 15 ns, by a least-squares fit of the div_p edges | the band's line in a `DcoTable` |
+| Detector balance point | the phase error (ref_clk minus div_p at half supply) at which the decisions change side, from the zero-gain runs, a balance run and the two short runs | `Plant(balance=...)` |
+| vring lag | least-squares time constant of vring against the step run's code steps, vring averaged over one ring period | `Plant(lag=...)` |
+
+The balance run is a third zero-gain run of the loop deck, at the code whose
+divider gains 12 ps a cycle on the reference, started so that its phase error
+sweeps from -28 to +92 ps over its twelve edges. The balance point is the
+middle of the widest gap between the sorted errors that leaves the fewest
+decisions on the wrong side. Decisions more than a quarter divider period
+from the edge are left out, because there the detector reads the divider's
+level rather than its edge. The step run's own decisions give a second
+bracket, which the bench prints beside the figure as a check but does not
+use.
+
+The figure `model_error_pct` is unchanged: the rms difference between the
+model's and the transistors' phase error at each reference edge, as a
+percentage of the transistor run's starting error. The transistor run is the
+two-run form's step run, 24 reference edges from a 0.5 ns start in the
+acquisition gear, the whole loop on transistors with the RTL in d_cosim. The
+bench also prints `model_error_plain_pct`, the same model on the loop's DCO
+line without the balance and the lag.
+
+Both options of `Plant` are zero by default, so the model bench and the
+logic bench are unchanged.
 
 ## 2. Results
 
-The table gives the figures of the loop bench on the schematic netlists.
+The table gives the loop bench's figures on the schematic netlists, from
+`signoff sim signoff/mikstrobeclock.toml loop --corner <corner>`.
 
-| Corner | Run | model_error_pct | Code offset of the whole loop (LSB) |
-|---|---|---:|---:|
-| typical | step run, `signoff sim ... loop --corner typical` | 8.68 | -0.43 |
-| slow | step run, the same at slow | 18.98, then 15.82 with the start fixed (see below) | +2.54 |
-| fast | step run, the same at fast | 12.88 | -2.43 |
-| typical | full run of the CI run on commit 1e289ad, replayed | 4.9 | |
-
-The full-run figure was computed afterwards from that run's trace and
-waveforms with the same function.
+RESULTS
 
 ## 3. Findings
 
-- The first version converted the start's time error into divider phase at
-  the frequency of the logic's reset code (512) rather than the preset code,
-  which moved the model's start by 1.5 % of the error. The slow step run gave
-  18.98 % with it and 15.82 % without it (the same run, replayed).
-- The largest remaining difference is the DCO frequency at the preset code:
-  the whole loop runs up to 2.5 LSB away from the DCO sweep, so the
-  transistor phase drifts up to 5 ps a cycle before the first decision acts,
-  where the model's does not. A sweep point at the preset code itself does
-  not help, since the sweep there differs from its own line in the other
-  direction (slow, band 1: 800.55 MHz at code 665 against 800.13 MHz on the
-  line).
-- In lock the transistor phase error settles about 47 ps from zero at
-  typical (reference minus divider at half supply), the detector's balance
-  point on the skewed divider edges. The model balances at zero.
+- The DCO line of the DCO-level sweep is not the loop's. At the preset code
+  the whole loop ran 0.03 MHz (0.3 LSB) above the sweep's line at typical
+  and 0.45 MHz (5.8 LSB, about 11 ps a cycle) above it at slow, band 0. The
+  sweep deck has ideal supplies, a 10 fF stand-in for div678, static DAC
+  lines and a reading of two periods after an `.ic` start (the design review,
+  DR-17).
+- The detector's balance point in the loop frame is tens of picoseconds from
+  zero (about 50 ps at typical), because the reference clock's threshold at
+  the StrongARM and the divider's crossing point differ from half supply. A
+  model without it decides differently on every edge whose error lies
+  between zero and the balance point, and one flipped decision moves the
+  figure by about 7 %.
+- vring follows a code step with a time constant of 3.5 ns at typical and
+  4.5 ns at slow, where the settling run's oscillator assumes 6 ns. The lag
+  alone changes the figure little, but with the balance point in place it
+  brings the model's trajectory onto the transistors' within a picosecond.
+- Within the balance bracket the figure does not depend on the point chosen
+  (typical: 0.33 % for any point from 46 to 56 ps, 9.16 % at 40 ps, 11.86 %
+  at 60 ps, replayed from the typical step run).
+- The first version of the comparison converted the start's time error into
+  divider phase at the frequency of the logic's reset code (512) rather than
+  the preset code, which moved the model's start by 1.5 % of the error. The
+  slow step run gave 18.98 % with it and 15.82 % without it.
+
+## 4. Earlier figures
+
+Before the loop's own line, the balance point and the lag were in the model,
+its DCO was the sweep's line between codes 256 and 768 and its detector an
+ideal sign. The step run then gave 9.02 % at typical (commit 7d1bc59,
+`signoff sim ... loop --corner typical`), 21.69 % at slow and 16.60 % at fast
+(README results table), and the full run of commit 1e289ad, replayed, 4.9 %.
