@@ -192,15 +192,15 @@ def balance_point(errors, decisions):
 
 
 def first_order(times, start_value, step_times, targets, tau):
-    """Response of a first-order lag to targets that step at step_times, sampled at times."""
+    """Response of a first-order lag to targets that step at step_times, sampled at times (in order)."""
     times = np.asarray(times, dtype=float)
-    result = np.empty_like(times)
+    result = np.full(times.shape, np.nan)
+    bounds = np.searchsorted(times, np.append(step_times, np.inf))
     value, moment = start_value, step_times[0]
-    bounds = list(step_times[1:]) + [np.inf]
     for index, target in enumerate(targets):
-        inside = (times >= step_times[index]) & (times < bounds[index])
+        inside = slice(bounds[index], bounds[index + 1])
         result[inside] = target + (value - target) * np.exp(-(times[inside] - moment) / tau)
-        end = min(bounds[index], times[-1])
+        end = min(step_times[index + 1], times[-1]) if index + 1 < len(step_times) else times[-1]
         value = target + (value - target) * np.exp(-(end - moment) / tau)
         moment = end
     return result

@@ -131,3 +131,47 @@ eight cores even with perfect packing, and each planted fault that runs the
 model bench adds about 50 CPU minutes. Bringing the CI run back under
 60 minutes needs less CPU in the loop, startup and model benches, not a
 different order.
+
+## Loop bench with the model's own runs
+
+The two-run form now takes the model's DCO line, the detector's balance
+point and the runs' timing from zero-gain runs of the whole loop deck
+(`doc/notes/loop-two-run.md`, `doc/notes/model-agreement.md`). Those runs
+replace the three zero-gain alignment runs (58 ns each) and the offset run
+(130 ns), because the divider's edge times and the loop's own code for
+800 MHz are read from them. The step run stops after its 24 edges (it ran
+27) and each short run after its ten cycles (it ran 13). The table gives the
+simulated time of the whole loop deck at the typical corner, read from the
+decks of the two runs below.
+
+| Run | Before (ns) | Now (ns) |
+|---|---:|---:|
+| Zero-gain runs at the preset code -32 and +32 LSB | | 472 |
+| Balance run | | 240 |
+| Alignment runs | 174 | |
+| Offset run | 130 | |
+| Step run | 558 | 481 |
+| Short runs | 555 | 441 |
+| Total | 1416 | 1634 |
+
+The CPU time of the bench, children included, was measured with
+`/usr/bin/time -v` around `signoff sim signoff/mikstrobeclock.toml loop
+--corner <corner> --out build/<folder>` in this worktree, with other
+simulations sharing the 8 cores. The load changes the CPU time of the same
+run, so the one-minute load average is given where it was read during the
+run.
+
+| Corner | Commit | Bench | CPU (min) | Wall (min) | Load average |
+|---|---|---|---:|---:|---|
+| typical | 7d1bc59 | before | 16.9 | 12.3 | 3.3 to 6.8 |
+| typical | f4daec8 | zero-gain runs, balance from every run | 14.8 | 9.4 | not read |
+| slow | dcb0fc6 | the same | 12.9 | 8.6 | not read |
+| typical | acebf81 | with the balance run | 21.9 | 14.3 | 8.1 |
+| slow | acebf81 | with the balance run | 14.8 | 9.0 | 8.5 |
+FASTROW
+
+The balance run adds about 240 ns of the whole loop (about 2 minutes of CPU
+at typical on a quiet machine) to the 14.8 minutes of the version without
+it. The bench therefore takes about 17 CPU minutes a corner on a quiet
+machine. The zero-gain runs could stop about 13 ns earlier, because their
+reading starts at the divider edge near 18 ns at every corner.

@@ -39,7 +39,27 @@ logic bench are unchanged.
 The table gives the loop bench's figures on the schematic netlists, from
 `signoff sim signoff/mikstrobeclock.toml loop --corner <corner>`.
 
-RESULTS
+| Corner | Commit | model_error_pct | model_error_plain_pct | Balance point (ps), bracket | Step run's own bracket (ps) | vring lag (ns) | Loop line at the preset code against the sweep (LSB) |
+|---|---|---:|---:|---|---|---:|---:|
+| typical | acebf81 | 0.35 | 10.24 | 55.1, 49.5 to 60.7 | 44.9 to 56.7 | 3.47 | +0.3 |
+| slow | acebf81 | 0.39 | 7.14 | 33.9, 26.9 to 40.9 | 16.1 to 52.0 | 4.48 | +5.8 |
+FASTROW
+
+The step runs of the two acebf81 runs above, replayed through the model with
+one part at a time, give the share of each part.
+
+| Model | Typical | Slow |
+|---|---:|---:|
+| sweep line, ideal detector, no lag (the earlier model) | 11.23 | 19.44 |
+| sweep line with balance and lag | 11.75 | 17.32 |
+| loop line alone | 10.21 | 7.17 |
+| loop line and balance | 12.97 | 2.32 |
+| loop line and lag | 10.04 | 7.27 |
+| loop line, balance and lag (the bench) | 0.33 | 0.39 |
+| the same with the settling run's 6 ns lag | 1.17 | 0.72 |
+
+The replays take the bench's printed figures, rounded, so they differ from
+the bench's own by a few hundredths.
 
 ## 3. Findings
 
