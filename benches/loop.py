@@ -49,9 +49,9 @@ ZERO_SPAN = 32                # zero-gain codes each side of the preset, past th
 ZERO_PERIODS = 10             # divider periods read in each zero-gain run
 ZERO_SKIP_NS = 15.0           # start transient left out of the zero-gain reading
 ZERO_DELAY_NS = 10.0          # reference delay of the zero-gain runs
-BALANCE_DRIFT_PS = 12.0       # divider gain a cycle in the balance run, the width of its bracket
-BALANCE_START_PS = -16.0      # its error at the second reference edge; the run sweeps -28 to +92 ps
-BALANCE_EDGES = 12
+BALANCE_DRIFT_PS = 6.0        # divider gain a cycle in the balance run, the width of its bracket
+BALANCE_START_PS = -4.0       # its error at the second reference edge; the run sweeps -10 to +80 ps
+BALANCE_EDGES = 17
 TRACKING_EDGES = 48           # tracking-gear run of the model comparison
 TRACKING_STEP_PS = 15.0       # its start past the balance point, inside the tracking gear's slew
 TRACKING_LAG_NS = 3.47        # vring lag of the typical step run; the tracking run's code moves too little to show it
@@ -183,10 +183,14 @@ def known_delay(runs, code, error_ns):
 # Runs
 # ------------------------------------------------------------------------------
 def balance_code(runs):
-    """Integer code at which the divider gains about BALANCE_DRIFT_PS a cycle on the reference."""
+    """Code, fractional, at which the divider gains BALANCE_DRIFT_PS a cycle on the reference.
+
+    The sigma-delta dithers the fraction, which moves the phase by about a
+    picosecond from cycle to cycle.
+    """
     (intercept, gain), _ = line_of(runs)
     target = TARGET_HZ * (1 + BALANCE_DRIFT_PS / (PERIOD_NS * 1e3))
-    return int(round((target - intercept) / gain))
+    return (target - intercept) / gain
 
 
 def balance_run(corner, folder, library, band, runs):
@@ -196,7 +200,7 @@ def balance_run(corner, folder, library, band, runs):
     """
     code = balance_code(runs)
     _, vring_line = line_of(runs)
-    presets = logic_presets(band, NSEL, code << FRACTION_BITS, 0, 0, 0, 8, LOCK_WINDOW, LOSS_RUN)
+    presets = logic_presets(band, NSEL, int(round(code * (1 << FRACTION_BITS))), 0, 0, 0, 8, LOCK_WINDOW, LOSS_RUN)
     trace, waves = transistor_run(corner, folder, library, presets, vring_line[0] + vring_line[1] * code,
                                   known_delay(runs, code, BALANCE_START_PS * 1e-3), BALANCE_EDGES)
     return decision_pairs(trace, waves, corner.vdd)
