@@ -324,7 +324,8 @@ def near_pairs(pairs):
     return errors[near], decisions[near]
 
 
-def physics_of(runs, pairs, lag, lag_source, check=None, check_name=""):
+def physics_of(runs, pairs, lag, lag_source, check=None, check_name="",
+               pair_source="zero-gain, balance and short runs"):
     """Line, lag and detector balance for the model.
 
     pairs are (errors, decisions) of the runs that the balance is read from,
@@ -334,9 +335,9 @@ def physics_of(runs, pairs, lag, lag_source, check=None, check_name=""):
     line, _ = line_of(runs)
     errors, decisions = near_pairs(pairs)
     balance, low, high, wrong = balance_point(errors, decisions)
-    print("detector balance in the loop frame from %d decisions of the zero-gain, balance and short runs "
-          "(gap %.1f to %.1f ps, %d on the wrong side); vring lag from %s: detector_balance_ps, vring_lag_ns"
-          % (len(errors), low * 1e12, high * 1e12, wrong, lag_source), file=sys.stderr)
+    print("detector balance in the loop frame from %d decisions of the %s (gap %.1f to %.1f ps, %d on the "
+          "wrong side); vring lag from %s: detector_balance_ps, vring_lag_ns"
+          % (len(errors), pair_source, low * 1e12, high * 1e12, wrong, lag_source), file=sys.stderr)
     print("detector_balance_ps = %.2f" % (balance * 1e12))
     print("vring_lag_ns = %.3f" % (lag * 1e9))
     if check is not None:
@@ -470,7 +471,7 @@ def full_form(corner, folder, library, band, code, vring, runs, presets):
 
     pairs = [(run.errors, run.decisions) for run in runs] + [balance_pairs]
     physics = physics_of(runs, pairs, measured_lag(trace, waves, vring_line), "the run's code steps",
-                         decision_pairs(trace, waves, vdd), "full run")
+                         decision_pairs(trace, waves, vdd), "full run", "zero-gain and balance runs")
     transistor = edge_errors(trace, waves, vdd)
     model = model_errors(physics, band, presets, transistor[0], len(transistor))
     print("model against the full run from the same start, each about its mean over the last %d cycles: "
@@ -502,7 +503,8 @@ def tracking_form(corner, folder, library, band, runs):
     presets["SKIP_CAPTURE"] = 1
     pairs = [(run.errors, run.decisions) for run in runs] + [balance_run(corner, folder / "balance", library,
                                                                          band, runs)]
-    physics = physics_of(runs, pairs, TRACKING_LAG_NS * 1e-9, "the typical step run")
+    physics = physics_of(runs, pairs, TRACKING_LAG_NS * 1e-9, "the typical step run",
+                         pair_source="zero-gain and balance runs")
     delay = known_delay(runs, code, physics.balance * 1e9 + TRACKING_STEP_PS * 1e-3)
     trace, waves = transistor_run(corner, folder / "tracking", library, presets,
                                   vring_line[0] + vring_line[1] * code, delay, TRACKING_EDGES)
