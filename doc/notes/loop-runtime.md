@@ -142,17 +142,17 @@ replace the three zero-gain alignment runs (58 ns each) and the offset run
 800 MHz are read from them. The step run stops after its 24 edges (it ran
 27) and each short run after its ten cycles (it ran 13). The table gives the
 simulated time of the whole loop deck at the typical corner, read from the
-decks of the two runs below.
+decks of the runs on commits 7d1bc59 and 4fba952 below.
 
 | Run | Before (ns) | Now (ns) |
 |---|---:|---:|
 | Zero-gain runs at the preset code -32 and +32 LSB | | 472 |
-| Balance run | | 240 |
+| Balance run | | 340 |
 | Alignment runs | 174 | |
 | Offset run | 130 | |
 | Step run | 558 | 481 |
 | Short runs | 555 | 441 |
-| Total | 1416 | 1634 |
+| Total | 1416 | 1734 |
 
 The CPU time of the bench, children included, was measured with
 `/usr/bin/time -v` around `signoff sim signoff/mikstrobeclock.toml loop
@@ -168,10 +168,12 @@ run.
 | slow | dcb0fc6 | the same | 12.9 | 8.6 | not read |
 | typical | acebf81 | with the balance run | 21.9 | 14.3 | 8.1 |
 | slow | acebf81 | with the balance run | 14.8 | 9.0 | 8.5 |
-FASTROW
+| fast | 36cd2e3 | the same | 17.8 | 10.0 | not read |
+| typical | 4fba952 | balance run of 17 edges (the bench as it stands) | 16.7 | 9.3 | 1.3 at its end |
+| slow | 6e3ac5f | the same | 12.0 | 6.5 | 2.2 at its end |
+| fast | 6e3ac5f | the same | 17.9 | 9.7 | 0.4 at its end |
 
-The balance run adds about 240 ns of the whole loop (about 2 minutes of CPU
-at typical on a quiet machine) to the 14.8 minutes of the version without
-it. The bench therefore takes about 17 CPU minutes a corner on a quiet
-machine. The zero-gain runs could stop about 13 ns earlier, because their
+The bench as it stands takes 15 to 18 CPU minutes a corner, against the
+earlier bench's 16.9 at typical, with the model's zero-gain and balance runs
+included. The zero-gain runs could stop about 13 ns earlier, because their
 reading starts at the divider edge near 18 ns at every corner.

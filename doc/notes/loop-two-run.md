@@ -12,7 +12,7 @@ two at a time.
 |---|---|---|---|
 | Scan and gain sweep | DCO level | 6 and 6 settings of 25 ns | band, preset code, gain for the loop gains |
 | Two zero-gain runs at the preset code -32 and +32 LSB | whole transistor loop | 236 ns each | the loop's own DCO line and vring, the divider's edge times, the receiver's latency |
-| Settling run, then the balance run | behavioural oscillator; whole transistor loop | up to 400 cycles; 12 edges | lock flag and settled code; the detector's balance point |
+| Settling run, then the balance run | behavioural oscillator; whole transistor loop | up to 400 cycles; 17 edges | lock flag and settled code; the detector's balance point |
 | Step run, beside them | whole transistor loop | 24 edges from the 0.5 ns start | `model_error_pct`, the vring lag |
 | Two short runs at +150 and -150 ps | whole transistor loop | ten reference cycles each | divider count, correction sign, period jitter, power |
 
@@ -76,3 +76,15 @@ before the clean-clone run) gave:
 |---|---|---|---|---|---|---|---|
 | slow | 1, 664.74 | 158 | 2.54 | 16 | right | 0.70 | 6.34 |
 | fast | 9, 494.55 | 157 | -2.43 | 16 | right | 1.38 | 8.34 |
+
+With the zero-gain runs and the balance run in the bench, the runs
+`signoff sim signoff/mikstrobeclock.toml loop --corner <corner>` (typical on
+commit 4fba952, slow and fast on 6e3ac5f, the same bench) gave the figures
+below. The offset is the settled code's distance from the zero-gain line's
+code for 800 MHz.
+
+| Corner | Band, code | Loop line at the code (MHz) | Settling lock cycle | Offset (LSB) | Divider count | Correction sign | Period jitter (ps pp) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 3, 389.64 | 800.030 | 158 | -0.014 | 16 | right | 0.58 | 8.74 |
+| slow | 0, 556.00 | 800.448 | 161 | 0.021 | 16 | right | 0.75 | 7.62 |
+| fast | 8, 404.70 | 799.719 | 156 | -0.007 | 16 | right | 1.33 | 10.52 |

@@ -13,10 +13,10 @@ RTL, and three measured parts of the loop at that corner:
 | Detector balance point | the phase error (ref_clk minus div_p at half supply) at which the decisions change side, from the zero-gain runs, a balance run and the two short runs | `Plant(balance=...)` |
 | vring lag | least-squares time constant of vring against the step run's code steps, vring averaged over one ring period | `Plant(lag=...)` |
 
-The balance run is a third zero-gain run of the loop deck, at the code whose
-divider gains 12 ps a cycle on the reference, started so that its phase error
-sweeps from -28 to +92 ps over its twelve edges. The balance point is the
-middle of the widest gap between the sorted errors that leaves the fewest
+The balance run is a third zero-gain run of the loop deck, at the code,
+dithered by the sigma-delta, whose divider gains 6 ps a cycle on the
+reference, started so that its phase error sweeps from about -10 to +80 ps
+over its 17 edges. The balance point is the middle of the widest gap between the sorted errors that leaves the fewest
 decisions on the wrong side. Decisions more than a quarter divider period
 from the edge are left out, because there the detector reads the divider's
 level rather than its edge. The step run's own decisions give a second
@@ -39,14 +39,25 @@ logic bench are unchanged.
 The table gives the loop bench's figures on the schematic netlists, from
 `signoff sim signoff/mikstrobeclock.toml loop --corner <corner>`.
 
-| Corner | Commit | model_error_pct | model_error_plain_pct | Balance point (ps), bracket | Step run's own bracket (ps) | vring lag (ns) | Loop line at the preset code against the sweep (LSB) |
+| Corner | Commit | model_error_pct | model_error_plain_pct | Balance point (ps), gap | Step run's own gap (ps) | vring lag (ns) | Loop line at the preset code against the sweep (LSB) |
 |---|---|---:|---:|---|---|---:|---:|
-| typical | acebf81 | 0.35 | 10.24 | 55.1, 49.5 to 60.7 | 44.9 to 56.7 | 3.47 | +0.3 |
-| slow | acebf81 | 0.39 | 7.14 | 33.9, 26.9 to 40.9 | 16.1 to 52.0 | 4.48 | +5.8 |
-FASTROW
+| typical | 4fba952 | 0.35 | 10.24 | 47.9, 44.3 to 51.4 | 44.9 to 56.7 | 3.47 | +0.3 |
+| slow | 6e3ac5f | 0.39 | 7.14 | 38.0, 33.7 to 42.3 | 16.1 to 52.0 | 4.48 | +5.8 |
+| fast | 6e3ac5f | 10.57 | 10.16 | 57.6, 53.2 to 61.9 | 39.5 to 57.9 | 2.89 | -2.9 |
 
-The step runs of the two acebf81 runs above, replayed through the model with
-one part at a time, give the share of each part.
+The row `model_agreement` (at most 20 %) is met at every corner. At fast the
+balance run's point (57.6 ps) lies 0.3 ps inside the step run's own gap, and
+the model's trajectory at the edge where the transistors' error was 57.9 ps
+fell just below the point, so one decision flipped and the figure is
+10.57 %. The same replay with any point from 40 to 55 ps gives 0.84 %. The
+balance run's gap of about 9 ps is the margin that a finer balance run
+(smaller drift over more edges) would tighten, at about 10 s of CPU for
+each added edge.
+
+The typical and slow step runs of commit acebf81 (the same step runs as
+above, with a coarser balance run whose points, 55.1 and 33.9 ps, lie inside
+the step runs' own gaps), replayed through the model with one part at a
+time, give the share of each part.
 
 | Model | Typical | Slow |
 |---|---:|---:|
@@ -79,6 +90,17 @@ the bench's own by a few hundredths.
   4.5 ns at slow, where the settling run's oscillator assumes 6 ns. The lag
   alone changes the figure little, but with the balance point in place it
   brings the model's trajectory onto the transistors' within a picosecond.
+- The balance point must come from runs other than the step run, because
+  within the step run's own bracket the figure does not depend on the point
+  chosen, so a point read from the step run would hold the model to that
+  run's decisions. The first version pooled every transistor run, and only
+  the step run crossed the balance point. The second took a balance run at
+  12 ps a cycle over 12 edges. At fast its undithered code drifted 10 to
+  20 ps a cycle and left a gap of 52.8 to 71.9 ps, against the step run's
+  39.5 to 57.9 ps, so the model's point (62.3 ps) flipped one decision and
+  gave 10.57 % (0.84 % for any point from 40 to 55 ps, replayed). The
+  balance run now drifts 6 ps a cycle at a dithered code, which narrowed the
+  gap at fast to 53.2 to 61.9 ps but left the same flipped decision.
 - Within the balance bracket the figure does not depend on the point chosen
   (typical: 0.33 % for any point from 46 to 56 ps, 9.16 % at 40 ps, 11.86 %
   at 60 ps, replayed from the typical step run).
