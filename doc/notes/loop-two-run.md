@@ -40,6 +40,10 @@ two at a time.
 `locked` is 1 only if the settling run locks and holds and both short runs
 pass.
 
+The full run (`make lock-full`) takes its reference delay, the model's line
+and the balance point the same way, with the balance run beside the closed
+run. It has not been run since this change.
+
 ## 2. Failures met
 
 | Case | Cause | Fix |
