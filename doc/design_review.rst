@@ -335,10 +335,11 @@ the built cell (``doc/notes/dac-steering-attempts.md``).
      - The source gate line holds about 113 pF and settles in about 3.7 us
        from a cold start, which the plan did not state.
      - minor
-     - The sequencer waits ``SETTLE`` cycles after reset, 512 (10.2 us) by
-       default. The loop decks start from the running state.
-     - Register reset value, checked by the ``logic`` bench's register
-       case. The model's cold start from the bias is not built.
+     - The sequencer waits for ``bias_ready`` from the DAC and then
+       ``SETTLE`` cycles, 512 (10.2 us) by default (DR-19). The loop decks
+       start from the running state.
+     - ``coldstart`` bench at every corner; ``logic`` bench case
+       ``bias_ready_late``.
    * - DAC-6
      - The plan's mismatch yield was 0.3 %; the worked figure is 0.09 % at
        typical and 1.4 % at -40 C.
@@ -564,7 +565,12 @@ the bias and the DAC, which is not built yet.
      - The model's DCO line comes from zero-gain runs of the loop's own deck
        over ten or more divider periods, and the model carries the balance
        point and the vring lag that zero-gain runs at that corner measure.
-     - DR17COVER
+     - ``loop`` bench row ``model_agreement`` at every corner (0.35, 0.39 and
+       10.57 % at typical, slow and fast in the loop bench's own runs; the
+       earlier model gave 11.2 and 19.4 % on the same typical and slow step
+       runs), and the recorded tracking-gear comparison ``make
+       model-tracking`` (16.28 % of a 15 ps step at typical).
+       ``doc/notes/model-agreement.md``, ``doc/notes/model-tracking.md``.
    * - DR-18
      - In steady lock 53 % of 64-decision windows failed the balance rule,
        so the lock time was the schedule plus a geometric tail of failed
@@ -582,10 +588,25 @@ the bias and the DAC, which is not built yet.
        a lock within the schedule and one window; the RTL against the
        model.
    * - DR-19
-     - DR19CASE
+     - From a 1 us supply ramp the DAC current seemed to settle with a 150
+       to 180 us time constant after the filters released, +27 LSB when the
+       gain windows start, and the logic had no signal that the bias had
+       started.
      - serious
-     - DR19FIX
-     - DR19COVER
+     - The tail is the simulator's tolerance: the same cold start reads
+       within 0.17 LSB and flat from reltol 1e-4 down, and 1e-5 and 1e-6
+       agree within 0.003 LSB. Two small physical tails were removed: the
+       span bypass switch now sits in its own p-well (0.41 LSB of leakage at
+       slow), and the release capacitors were doubled so the bias filter
+       closes after the core has settled. The DAC drives ``bias_ready``,
+       the settle counts from it, and a fall of ``bias_ready`` returns the
+       sequencer to the settle.
+     - ``coldstart`` bench at every corner, rows ``coldstart_settled`` and
+       ``coldstart_restart_settled`` (within 0.25 LSB from 512 cycles after
+       ``bias_ready``); ``make cold-start`` (``runs/cold-start/``) with the
+       bench at default tolerances beside it; ``logic`` bench case
+       ``bias_ready_late`` and the fault ``bias_ready_ignored``.
+       ``doc/notes/cold-start.md``.
    * - DR-20
      - A 10 mV step on vdda moved the ring by 85 ppm/mV within 100 ns, and
        about 250 ppm/mV once settled, against a tracking step of 28 ppm.
