@@ -217,17 +217,24 @@ SIGNOFF OPEN means that every failing item is on the pending list
 
 The main job, the closed loop on transistors at the typical corner in the
 two-run form, sets up the Python environment, netlists the cells from xschem
-and compiles the logic before it runs (about 20 minutes, up to three cores):
+and compiles the logic before it runs (about 10 minutes, up to three cores).
+It prints the loop figures and the path of its lock-transient picture, whose
+two panels show the behavioural settling run and the transistor step run
+with the model's phase error from the same start:
 
     make lock
 
-The full transistor lock run at the typical corner (about 50 minutes of one
-core) writes its figures and lock transient under `runs/lock-full/`, and the
-block benches at the crossings of the supply and temperature ranges (about
-an hour on two cores) write theirs under `runs/crossings/`:
+Longer runs are make targets whose results are committed under `runs/`,
+failures too, each with the command, commit and date that made it. The table
+lists them.
 
-    make lock-full
-    make crossings
+| Target | Run | Result |
+|---|---|---|
+| `make lock-full` | the full transistor lock run at the typical corner, about 50 minutes of one core | `runs/lock-full/` |
+| `make model-tracking` | the model against the transistor loop in the tracking gear from a 15 ps step, typical, about 16 CPU minutes | `runs/model-tracking/` |
+| `make recorded` | the zero-gain startup drift at every corner and the DCO dither jitter at typical, about 60 CPU minutes | `runs/recorded/` |
+| `make cold-start` | the bias and DAC from a supply ramp past 1 ms at every corner, and at ngspice's default tolerances at typical | `runs/cold-start/` |
+| `make crossings` | the block benches at the crossings of the supply and temperature ranges, about an hour on two cores | `runs/crossings/` |
 
 The tests (measurement code, the model against the RTL, lint, synthesis and
 a d_cosim smoke run) run with
