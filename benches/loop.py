@@ -36,10 +36,11 @@ PHASE_ERROR_NS = 0.5          # reference edge after the divider edge
 ACQUISITION_GAIN = 2.5e-3     # Kp K / f, 50 ps of phase a cycle against the 0.5 ns start
 TRACKING_GAIN = 2.8e-5        # Kp K / f
 DWELL = 16                    # gear length; 8 leaves the integrator behind after a 0.5 ns start
-LOCK_WINDOW = 32              # balanced-decision window of the lock flag, at most 8 of 32 one way
+LOCK_WINDOW = 64              # the register default; 32 with the floor of 5 sign changes held back the
+                              # fast corner's settling run, whose limit cycle has 4 changes in 32
 LOSS_RUN = 96
 MEASURE_CYCLES = 32
-RUN_CYCLES = 200              # bound of the full run; it stops 33 cycles after the lock flag or a loss
+RUN_CYCLES = 240              # bound of the full run; it stops 33 cycles after the lock flag or a loss
 SETTLING_CYCLES = 400         # bound of the behavioural settling run
 SHORT_EDGES = 11              # ten reference cycles on transistors, started in lock
 STEP_EDGES = 24               # transistor step run, acquisition gear from the 0.5 ns start

@@ -51,9 +51,9 @@ def test_presets_scale_the_sign_changes_to_the_window(window, changes):
 
 
 # The loop bench's start replayed in the model: acquisition Kp K / f 2.5e-3,
-# dwell 16, window 32, 0.5 ns or 0.2 ns start, no noise. The full transistor
-# run stops at 200 cycles and needs 33 cycles after the flag, so the flag
-# must rise by cycle 167.
+# dwell 16, window 64, 0.5 ns or 0.2 ns start, no noise. The full transistor
+# run stops at 240 cycles and needs 33 cycles after the flag, so the flag
+# must rise by cycle 207.
 @pytest.mark.parametrize("start_ns", [0.5, -0.5, 0.2])
 @pytest.mark.parametrize("offset", [0, 1, -1])
 def test_loop_bench_start_locks_within_the_full_run(start_ns, offset):
@@ -61,16 +61,16 @@ def test_loop_bench_start_locks_within_the_full_run(start_ns, offset):
     band = 4
     code = table.code_for(band, 800e6) + offset
     kp_acq, kp_track, ki_track = gains(2.5e-3, 2.8e-5, 800e6, table.secant_gain(band))
-    presets = logic_presets(band, 2, int(round(code * 16384)), kp_acq, kp_track, ki_track, 16, 32, 96)
-    logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 32, 96, presets["INTEGRATOR_PRESET"], band_preset=band,
+    presets = logic_presets(band, 2, int(round(code * 16384)), kp_acq, kp_track, ki_track, 16, 64, 96)
+    logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 64, 96, presets["INTEGRATOR_PRESET"], band_preset=band,
                       lock_changes=presets["LOCK_CHANGES"],
-                      lock_run=min(LOCK_RUN_RESET, 32 - presets["LOCK_CHANGES"]))
+                      lock_run=min(LOCK_RUN_RESET, 64 - presets["LOCK_CHANGES"]))
     plant = Plant(table, 16, 20e-9, band=band)
     loop = SampledLoop(logic, plant)
     plant.set_setting(band, int(code))
     plant.phase = (-start_ns * 1e-9 * plant.frequency / 16) % 1.0
     result = loop.run(400)
-    assert result["lock"].any() and np.argmax(result["lock"]) <= 167
+    assert result["lock"].any() and np.argmax(result["lock"]) <= 207
     assert result["lock"][np.argmax(result["lock"]):].all() and not result["loss"].any()
 
 
