@@ -273,6 +273,13 @@ LOOP_WAVES = ("clk0", "ref_clk", "div_p", "supply_a", "supply_d", "vring", "vbp"
 SETTLING_WAVES = ("ref_clk", "div_p", "supply_d")
 
 
+# At slow, code 588, the whole loop's operating point failed dynamic and true
+# gmin stepping and source stepping, and the transient op ran for over ten
+# minutes. A 1 TOhm shunt on every node lets dynamic gmin stepping converge,
+# and it carries about 1 pA a volt, far below a DAC LSB of 0.23 uA.
+OPERATING_POINT_AID = ".options rshunt=1e12"
+
+
 def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, stop_ns, after_event_ns=None,
               options=OPTIONS, step_ps=STEP_PS):
     """The whole transistor loop with the RTL, the ring and vring starting in their running state."""
@@ -284,6 +291,7 @@ def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, s
              ".include %s" % (ROOT / "spice" / "dco.spice"),
              ".include %s" % (ROOT / "spice" / "pll.spice"),
              options,
+             OPERATING_POINT_AID,
              ""]
     lines += supply_and_reference(vdd, reference_delay_ns)
     lines += ["",
