@@ -275,9 +275,11 @@ SETTLING_WAVES = ("ref_clk", "div_p", "supply_d")
 
 # At slow, code 588, the whole loop's operating point failed dynamic and true
 # gmin stepping and source stepping, and the transient op ran for over ten
-# minutes. A 1 TOhm shunt on every node lets dynamic gmin stepping converge,
-# and it carries about 1 pA a volt, far below a DAC LSB of 0.23 uA.
-OPERATING_POINT_AID = ".options rshunt=1e12"
+# minutes. A gmin of 1e-11 S across the junctions, ten times the default,
+# lets dynamic gmin stepping converge. It leaks about 10 pA a volt a
+# junction and puts nothing on the filtered gate lines, which reach only
+# gates, capacitors and the resistor bodies.
+OPERATING_POINT_AID = ".options gmin=1e-11"
 
 
 def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, stop_ns, after_event_ns=None,

@@ -25,9 +25,12 @@ converged by dynamic gmin stepping, as both runs had before the DAC change.
 ## Fix
 
 Every whole-loop deck (`loop_deck` in `mikstrobeclock/loopdeck.py`) carries
-`.options rshunt=1e12`, a 1 TOhm shunt from every node to ground. It carries
-about 1 pA a volt, five orders below a DAC LSB (0.23 uA at slow), and a
-tenth of what the bias filter's 20 MOhm would let through at 50 uV of
-error. That the 1e10 shunt failed where 1e12 converged shows that the
-stepping is near its edge on this circuit, so a later change to the DAC or
-bias should be checked at slow first.
+`.options gmin=1e-11`, ten times ngspice's default conductance across the
+junctions. It leaks about 10 pA a volt a junction, four orders below a DAC
+LSB (0.23 uA at slow), and adds nothing to the filtered gate lines of the
+bias and DAC, whose nodes reach only gates, capacitors and resistor bodies.
+A shunt from every node (`rshunt`) was not taken, because 1 pA drawn from a
+gate line behind 20 MOhm moves it by 20 uV, about an LSB of DAC current.
+That the 1e10 shunt failed where 1e12 converged shows that the stepping is
+near its edge on this circuit, so a later change to the DAC or bias should
+be checked at slow first.
