@@ -273,13 +273,15 @@ LOOP_WAVES = ("clk0", "ref_clk", "div_p", "supply_a", "supply_d", "vring", "vbp"
 SETTLING_WAVES = ("ref_clk", "div_p", "supply_d")
 
 
-# At slow, code 588, the whole loop's operating point failed dynamic and true
-# gmin stepping and source stepping, and the transient op ran for over ten
-# minutes. A gmin of 1e-11 S across the junctions, ten times the default,
-# lets dynamic gmin stepping converge. It leaks about 10 pA a volt a
-# junction and puts nothing on the filtered gate lines, which reach only
-# gates, capacitors and the resistor bodies.
-OPERATING_POINT_AID = ".options gmin=1e-11"
+# The whole loop's operating point sits near the edge of ngspice's stepping:
+# at slow one deck failed dynamic gmin, true gmin and source stepping and
+# then ran the transient op for over ten minutes, and a raised gmin mended it
+# but broke another deck. A 1 TOhm shunt on every node let all six decks
+# tried converge. It draws about 1 pA a volt, which offsets a gate line
+# behind the 20 MOhm filters by about 20 uV (near an LSB of DAC current);
+# every deck of the bench carries it, so the DCO line the bench measures
+# carries the same offset.
+OPERATING_POINT_AID = ".options rshunt=1e12"
 
 
 def loop_deck(corner, library, logic_path, presets, reference_delay_ns, vring, stop_ns, after_event_ns=None,

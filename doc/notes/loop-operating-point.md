@@ -11,26 +11,43 @@ source stepping all failed, and ngspice's transient op had used 13 CPU
 minutes when the run was stopped. The run at code 524 of the same bench
 converged by dynamic gmin stepping, as both runs had before the DAC change.
 
-## Attempts on a copy of the stalled deck
+## Attempts on copies of the stalled decks
 
-| Option added | Operating point |
-|---|---|
-| `itl1=400` | every stepping failed, transient op |
-| `gminsteps=40` | spice3 gmin and source stepping failed, transient op |
-| `itl1=400 gminsteps=40` | the same |
-| `rshunt=1e10` | every stepping failed, transient op |
-| `gmin=1e-11` | dynamic gmin stepping converged |
-| `rshunt=1e12` | dynamic gmin stepping converged |
+Each deck was run on its own with one option added, and the table gives how
+its operating point ended. The decks are the zero-gain run at code 588 and
+the step run at slow, and for the last option also the zero-gain run at
+code 524 at slow, the step runs at typical and fast and a zero-gain run at
+fast.
+
+| Option added | Zero-gain run, code 588, slow | Step run, slow | Other decks |
+|---|---|---|---|
+| none | transient op | dynamic gmin | |
+| `itl1=400` | transient op | | |
+| `gminsteps=40` | transient op | | |
+| `itl1=400 gminsteps=40` | transient op | | |
+| `gmin=1e-11` | dynamic gmin | transient op | |
+| `gmin=1e-10` | | transient op | |
+| `gmin=1e-11 itl1=300` | | transient op | |
+| no KLU | | transient op | |
+| `rshunt=1e10` | transient op | | |
+| `gmin=1e-11 rshunt=1e12` | | dynamic gmin | |
+| `rshunt=1e12` | dynamic gmin | dynamic gmin | all four converged (typical step by true gmin stepping) |
+
+Taking back, one at a time, each change of the DAC (the span switch's body,
+the ready inverter, the ready bridge into the logic, the release capacitor)
+left the zero-gain run at code 588 failing, while taking back all of them
+together let it converge, so no single part of the change is the cause. The
+stepping sits near its edge on this circuit, and a small change decides it.
 
 ## Fix
 
 Every whole-loop deck (`loop_deck` in `mikstrobeclock/loopdeck.py`) carries
-`.options gmin=1e-11`, ten times ngspice's default conductance across the
-junctions. It leaks about 10 pA a volt a junction, four orders below a DAC
-LSB (0.23 uA at slow), and adds nothing to the filtered gate lines of the
-bias and DAC, whose nodes reach only gates, capacitors and resistor bodies.
-A shunt from every node (`rshunt`) was not taken, because 1 pA drawn from a
-gate line behind 20 MOhm moves it by 20 uV, about an LSB of DAC current.
-That the 1e10 shunt failed where 1e12 converged shows that the stepping is
-near its edge on this circuit, so a later change to the DAC or bias should
-be checked at slow first.
+`.options rshunt=1e12`, a 1 TOhm shunt from every node to ground. It draws
+about 1 pA a volt. On a gate line of the bias and DAC behind its 20 MOhm
+filter resistor that is an offset of about 20 uV, near one LSB of DAC
+current, so the DCO line of the loop deck moves by about an LSB. Every deck
+of the loop bench carries the shunt, and the bench takes its DCO line from
+its own zero-gain runs, so the model and the transistor runs see the same
+line. A gmin of 1e-11 alone would have loaded no gate line, but it broke the
+step run. A later change to the DAC or the bias should be checked at slow
+first.
