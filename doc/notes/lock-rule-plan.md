@@ -521,3 +521,16 @@ edges, a capture of 26 or 27 decisions, nine steps of 16 (eight halvings
 and the final step, 144 cycles), so tracking from cycle 172 or 173, and one
 window and the decision that ends its last run, 237 to 240 cycles in a
 noiseless start. The plan's 236 was the tracking cycle plus the window.
+
+## 10. Lock time on the circuits with bias-ready
+
+The clean-clone CI run on commit 1070924, after the DAC's bias-ready change
+and the doubled release capacitors moved each corner's DCO tables and noise
+slightly, gave a lock time of 13.98, 15.28 and 12.60 us at typical, slow and
+fast (model bench, worst of 1,008 independent starts, schematic block runs).
+The slow corner misses the 15 us limit by 0.28 us and the row is pending.
+Its tail is the one described in section 8: a single run of several hundred
+equal decisions right after the last gear step while the tracking
+integrator catches up, so the next lever is the hand-over from the last
+gear (for example the integrator's gain in the last acquisition gears),
+not the lock window.
