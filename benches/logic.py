@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mikstrobeclock.logicresults import ResultError, case_names, read_results, reset_unknowns, unit_test_failures
+from mikstrobeclock.simulation import log_cpu_at_exit
 
 BENCH = ROOT / "benches" / "logicbench"
 TABLE = ROOT / "tests" / "cases" / "dco_table_typical.csv"
@@ -85,6 +86,7 @@ def cocotb_cases(folder):
 
 
 def main():
+    log_cpu_at_exit()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
 

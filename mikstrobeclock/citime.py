@@ -46,12 +46,14 @@ def read_cpu(log):
     return value
 
 
-def read_runs(root):
+def read_runs(root, span_where_missing=False):
     """Every run under a sign-off output folder.
 
     A run is a command file NAME.log.cmd, written when the run starts, and
     its log NAME.log, last written when it ends. A command bench's log holds
     its own CPU time; a deck runs one ngspice thread, so its span stands in.
+    A command bench that printed no CPU time fails, unless span_where_missing
+    is asked for, when its span stands in as for a deck.
     """
     root = Path(root)
     if not root.is_dir():
@@ -65,7 +67,7 @@ def read_runs(root):
         if end < start:
             raise TimeError("log %s is older than its command file" % log)
         cpu = read_cpu(log) if log.name == "command.log" else None
-        if log.name == "command.log" and cpu is None:
+        if log.name == "command.log" and cpu is None and not span_where_missing:
             raise TimeError("command bench %s printed no cpu time" % log)
         where = command.parent.name
         group = command.parent.parent.relative_to(root).as_posix()
@@ -109,8 +111,10 @@ def render(runs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU and span of each bench in a sign-off output folder")
     parser.add_argument("folder")
+    parser.add_argument("--span-where-missing", action="store_true",
+                        help="take the span of a command bench that printed no cpu time")
     arguments = parser.parse_args(argv)
-    sys.stdout.write(render(read_runs(arguments.folder)))
+    sys.stdout.write(render(read_runs(arguments.folder, arguments.span_where_missing)))
     return 0
 
 

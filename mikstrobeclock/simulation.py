@@ -42,6 +42,12 @@ def _log_cpu_at_exit():
     print(cpu_line(cpu_seconds()), file=sys.stderr)
 
 
+def log_cpu_at_exit():
+    """Print the bench's CPU time when it exits, once however often it is asked."""
+    atexit.unregister(_log_cpu_at_exit)
+    atexit.register(_log_cpu_at_exit)
+
+
 # ------------------------------------------------------------------------------
 # Corner
 # ------------------------------------------------------------------------------
@@ -65,8 +71,7 @@ class Corner:
                 raise SimulationError("missing %s" % path)
 
         # The CI time table reads each command bench's CPU from its log.
-        atexit.unregister(_log_cpu_at_exit)
-        atexit.register(_log_cpu_at_exit)
+        log_cpu_at_exit()
 
 
 # ------------------------------------------------------------------------------

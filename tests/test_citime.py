@@ -71,3 +71,11 @@ def test_empty_or_missing_folder_fails(tmp_path):
         read_runs(tmp_path)
     with pytest.raises(TimeError, match="no run folder"):
         read_runs(tmp_path / "absent")
+
+
+def test_span_stands_in_only_when_asked(tmp_path):
+    add_run(tmp_path, "spec/logic/typical", 0, 90, "command.log", "failures = 0\n")
+    with pytest.raises(TimeError, match="no cpu time"):
+        read_runs(tmp_path)
+    run = read_runs(tmp_path, span_where_missing=True)[0]
+    assert run.cpu == pytest.approx(90.0) and not run.measured
