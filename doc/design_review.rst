@@ -542,7 +542,9 @@ the bias and the DAC, which is not built yet.
        model's row in place of two, the model bench's repeated sweeps cut,
        and the loop bench's DCO sweeps replaced by zero-gain runs of its own
        deck. Every binding row stays in CI at every corner it names.
-     - CIBUDGET
+     - Not met yet: the clean-clone run of ``.ci/run`` on commit 1070924
+       took 33.8 minutes and 225 CPU minutes on 8 cores
+       (``doc/notes/ci-budget.md``), against 30 minutes and about 200.
    * - DR-16
      - The kit's poly resistor bodies carry no thermal noise in ``.noise``,
        so with the bias filter capacitor left out the estimate gave 4.25 ps
