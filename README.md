@@ -42,50 +42,40 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 ## 2. Results
 
 The table gives every binding row of the specification with its figure, on
-the schematic netlists (no layout yet). The figures come from the clean-clone run of `.ci/run` with
-an empty HOME on commit 04f6f32 (2026-12-21), which had given these benches'
-figures when this table was written but had not finished. The fast corner's
-loop figures and the model error at fast (16.60 %) come from `signoff sim
-signoff/mikstrobeclock.toml loop --corner fast` on the same circuits, and
-the figures without mismatch from the ring bench's own runs
-(`doc/notes/ring-quadrature.md`). A row whose bench is not built is open and is listed in
-`signoff/pending`.
+the schematic netlists (no layout yet). The figures come from the
+clean-clone run of `.ci/run` with an empty HOME on commit 1070924
+(2026-12-21, 33.8 minutes on 8 cores, `doc/notes/ci-budget.md`). That run
+ended in SIGNOFF FAIL because the lock time at slow missed its row before it
+stood on the pending list. A row whose bench is not built is open and is
+listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 31 at code 0 | at most 600 MHz | 295.3 MHz | 247.0 MHz | 390.1 MHz | dco bench, schematic |
-| Highest frequency, band 0 at code 1023 | at least 800 MHz | 989.6 MHz | 831.2 MHz | 1227.0 MHz | dco bench, schematic |
-| Least overlap of adjacent bands | at least 1.5 % | 5.47 % | 5.26 % | 5.40 % | dco bench, schematic |
+| Lowest frequency, band 31 at code 0 | at most 600 MHz | 295.33 MHz | 247.0 MHz | 390.1 MHz | dco bench, schematic |
+| Highest frequency, band 0 at code 1023 | at least 800 MHz | 989.65 MHz | 831.29 MHz | 1227.67 MHz | dco bench, schematic |
+| Least overlap of adjacent bands | at least 1.5 % | 5.46 % | 5.29 % | 5.36 % | dco bench, schematic |
 | Loop reaches and holds lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, schematic, two-run form |
-| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.61 ps | 0.56 ps | 1.05 ps | loop bench, schematic, deterministic only |
-| Power at 800 MHz | at most 35 mW at typical | 8.74 mW | 7.62 mW | 10.52 mW | loop bench, schematic |
-| Integrated random jitter at 800 MHz | at most 12 ps rms | 4.14 ps | 4.58 ps | 3.54 ps | model bench, estimate |
-| Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.97, 1.00, 0.98 MHz | 0.85, 0.85, 0.89 MHz | 1.28, 1.30, 1.30 MHz | model bench |
-| Jitter-transfer peaking, worst rate | at most 2 dB | 0.57 dB | 0.42 dB | 0.64 dB | model bench |
-| Lock time from a 90 degree error, worst of 120 runs | at most 15 us | 12.42 us | 12.42 us | 12.42 us | model bench |
-| Quadrature spacing error, worst of 30 samples | at most 4 degrees | 2.83 degrees | | | ring bench, schematic |
-| Model against transistors | within 20 % | 9.02 % | 21.69 % (open) | 16.60 % | loop bench, step run |
-| Logic bench | no failed case, at least 6 cases | 0 of 17 failed | | | logic bench, RTL in Icarus around the model (no corners) |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.639 ps | 0.969 ps | 1.350 ps | loop bench, schematic, deterministic only |
+| Power at 800 MHz | at most 35 mW at typical | 8.742 mW | 7.630 mW | 10.526 mW | loop bench, schematic |
+| Integrated random jitter at 800 MHz | at most 12 ps rms | 4.316 ps | 4.536 ps | 3.552 ps | model bench, estimate |
+| Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.943, 0.952, 0.944 MHz | 0.844, 0.888, 0.921 MHz | 1.244, 1.353, 1.283 MHz | model bench |
+| Jitter-transfer peaking, worst rate | at most 2 dB | 0.638 dB | 0.658 dB | 0.633 dB | model bench |
+| Lock time from a 90 degree error, worst of 1,008 starts | at most 15 us | 13.98 us | 15.28 us (open) | 12.60 us | model bench |
+| Quadrature spacing error, worst of 30 samples | at most 4 degrees | 3.02 degrees | | | ring bench, schematic |
+| Model against transistors | within 20 % | 8.59 % | 0.38 % | 0.56 % | loop bench, step run |
+| Logic bench | no failed case, at least 6 cases | 0 of 21 failed | | | logic bench, RTL in Icarus around the model (no corners) |
 | Logic reset test | no unknown output bit | 0 | | | logic bench, Icarus |
 | Flow | no violation, no negative slack | open | | | flow bench not built |
 
-The loop bench takes the specification's two-run form at every corner,
-because a full transistor run takes about 50 minutes. A settling run with the
-oscillator and dividers behavioural, fitted to that corner's own DCO sweep,
-starts in the acquisition gear from the band and code that two DCO sweeps
-give for 800 MHz, with the reference 0.5 ns after the divider, holds the
-integrator until the decisions first change sign, shifts gears every 16
-cycles and takes lock when at most 8 of 32 decisions lean one way. Two runs
-of ten reference cycles on transistors alone, started at the settled code
-with the reference 150 ps to either side, show 16 clock cycles in every
-divider period and a correction of the right sign, and give the period
-jitter and power. A third transistor run of 24 cycles from the 0.5 ns start
-in the acquisition gear is compared with the model. The full transistor run
-is the bench `lockfull`, which `make lock-full` records under
-`runs/lock-full/`. Its last run was made before the output buffer, bias and
-DAC changes of this section (clean-clone CI on commit 1e289ad: lock flag at
-cycle 157, 0.86 ps pp, 7.10 mW), and it has not yet been made on the present
-circuits. Period jitter is the deterministic jitter of a noiseless run.
+The lock time at slow misses the limit by 0.28 us and is pending with its
+attempts (`doc/notes/lock-rule-plan.md`). The lock rule now holds in steady
+lock: a window fails with a rate of 19 to 20 % at typical, 23 to 26 % at
+slow and 14 to 15 % at fast (`lock_missed_pct`), and no slipping loop of the
+model raised the flag at any corner (project row `lock_false_lock`). The
+lock time is the worst of 1,008 independent starts, which lies below the
+0.999 point of the lock time with a probability of 0.999^1008 = 0.37. The
+stretch rows were printed: random jitter met the 10 ps at every corner, and
+the quadrature error missed the 2 degrees in 3 of 30 samples.
 
 The model bench measures its own inputs at each corner: the DCO sweeps for
 the three rates, the DAC's transfer at every code, the ring's impulse
@@ -93,41 +83,88 @@ sensitivity function from 32 charge kicks and its device noise from `.noise`
 at 32 bias points of the cycle (`doc/notes/ring-noise.md`), the bias and DAC
 current noise through the measured df/dI, and the receiver, detector and
 divider noise as noise voltage over slew (`doc/notes/loop-noise-sources.md`).
+The kit's poly resistors carry no thermal noise in ngspice's `.noise`, so
+each noise deck adds every kit resistor's 4kT/R from a linear stand-in at
+its operating point, corner and temperature (`doc/notes/resistor-noise.md`).
 The sampled model then runs with seeded noise sequences after gain
 calibration. Every random-jitter figure is an estimate from simulated
-sensitivities and device noise. The ring's own flicker noise is the largest
-share (3.6 of 4.1 ps at typical), followed by the DAC's devices. The phase
-noise by source is drawn in `doc/plots/phase_noise_typical.png`.
+sensitivities and device noise. The table gives the parts of the random
+jitter as the bench printed them in the run above, in ps. The remainder is
+what no linear part explains (mostly the bang-bang quantisation), and the
+parts and the remainder add in quadrature to the total. The phase noise by
+source is drawn in `doc/plots/phase_noise_typical.png`.
+
+| Part | Typical | Slow | Fast |
+|---|---:|---:|---:|
+| Ring, flicker | 2.785 | 3.159 | 2.182 |
+| DAC | 2.161 | 1.891 | 1.888 |
+| Ring, white | 1.238 | 1.477 | 0.916 |
+| Detector | 0.178 | 0.052 | 0.125 |
+| Divider | 0.078 | 0.101 | 0.094 |
+| Bias | 0.067 | 0.054 | 0.059 |
+| Reference | 0.030 | 0.041 | 0.028 |
+| Remainder | 2.151 | 2.195 | 1.851 |
+| Total (rj_ps) | 4.316 | 4.536 | 3.552 |
+
+The loop bench takes the specification's two-run form at every corner,
+because a full transistor run takes about 50 minutes. Two zero-gain runs of
+the whole transistor loop, 32 LSB either side of the code that two DCO
+sweeps give for 800 MHz, each read over ten divider periods, give the loop's
+own DCO line, and a third zero-gain run whose phase error creeps through the
+detector's decision point gives the detector's balance point in the loop's
+frame. A settling run with the oscillator and dividers behavioural, fitted to
+that line, starts in the acquisition gear with the reference 0.5 ns after
+the divider, shifts gears every 16 cycles and takes lock by the lock rule
+with a window of 64 decisions (flag at cycles 197, 205 and 194 at typical,
+slow and fast). Two runs of ten reference cycles on transistors alone,
+started in lock at the settled code with the reference 150 ps to either
+side, show 16 clock cycles in every divider period and a correction of the
+right sign, and give the period jitter and power. A third transistor run of
+24 cycles from the 0.5 ns start in the acquisition gear is compared with the
+model. Period jitter is the deterministic jitter of a noiseless run. Every
+whole-loop deck carries a 1 TOhm node shunt so that its operating point
+converges at every corner (`doc/notes/loop-operating-point.md`).
 
 The model error on the step response (`model_error_pct`) is the rms
 difference between the model's and the transistors' phase error at each
 reference edge from the same start, as a percentage of the transistor run's
 starting error. Where a run reaches lock, each sequence is first taken about
-its own mean over the last 32 cycles, because the model leaves out the
-detector's static phase offset. At slow it misses the 20 % limit
-(`doc/notes/model-agreement.md`).
+its own mean over the last 32 cycles. The model takes the loop's own DCO
+line, the detector's balance point and the vring lag that the bench
+measures at that corner (`doc/notes/model-agreement.md`). Once, in the
+tracking gear at the product's gains from a 15 ps step at typical, the model
+differed from the transistors by 16.28 % (`make model-tracking` on commit
+1da5dec, `runs/model-tracking/`).
 
-The output buffers' level restorers were resized for matching, which brought
-the worst quadrature error of 30 mismatch samples from 5.31 to 2.46 degrees (2.83 with the quiet bias and DAC);
-without mismatch it is under 0.05 degrees at every corner. The bias output
-and the DAC base source's gate line got filters near a few hundred hertz,
-because the bias and DAC current noise had been about 100 times the ring's
-and the model lost lock (`doc/notes/loop-tracking-noise.md`,
-`doc/notes/dco-current-noise.md`). The tracking Kp K / f is 2.8e-5.
+The DAC raises `bias_ready` once the bias and DAC filters have closed, and
+from 512 cycles after it the DAC current is within 0.11 LSB of its final
+value at every corner, also after the enable falls and rises again
+(project rows `coldstart_settled` and `coldstart_restart_settled`:
+-0.083, -0.069 and -0.109 LSB, and 0.052, 0.089 and 0.041 LSB). The
+settling tail that the design review reported (DR-19) is the simulator's
+tolerance, not the circuit (`doc/notes/cold-start.md`, `runs/cold-start/`).
 
-The project rows that the runs missed are on the pending list with their
-figures: the zero-gain startup run's frequency spread, the detector's offset
-and polarity at slow and fast and at the crossings (`make crossings`,
-`runs/crossings/summary.md`), and the bias-filter fault, which the random
-jitter row no longer catches.
+Two project rows are recorded outside CI by `make recorded` on commit
+80279b7 (`runs/recorded/summary.md`): the DCO dither jitter at typical,
+0.24 ps against 1 ps, and the zero-gain startup drift, 0.4544, 0.3397 and
+0.248 LSB against 0.2, which stays on the pending list. The detector's
+offset and polarity at slow and fast and at the crossings are pending too
+(`runs/crossings/summary.md`). The full transistor lock run
+(`make lock-full`) was last recorded on commit 1e289ad, before the output
+buffer, bias and DAC changes.
 
 The logic bench closes the RTL around the sampled loop model with the
-typical corner's DCO table and 4 ps rms of detector jitter. Its 17 cases
-passed (`signoff sim ... logic` with the tracking gain of 2.8e-5): cold
-starts at N = 12, 14 and 16, gain tables of 0.6 and 1.5 times typical,
-references beyond both ends of the range ending in calibration-failed, a
-0.3 % frequency step flagged and relocked, a change of N, and 20,000
-tracking cycles with no loss. The reset test found no unknown output bit.
+typical corner's DCO table and 4 ps rms of detector jitter. Its 21 cases
+passed: cold starts at N = 12, 14 and 16, gain tables of 0.6 and 1.5 times
+typical, references beyond both ends of the range ending in
+calibration-failed, a 0.3 % frequency step flagged and relocked, a change of
+N, 20,000 tracking cycles with no loss, loops that slip and a DAC held at an
+end that never flag lock, a lock within the schedule and one window, the
+lock registers' limits, and a bias-ready that comes late. The reset test
+found no unknown output bit. Four planted faults were caught in that run:
+the integrator's sign (logic bench), the sequencer ignoring `bias_ready`
+(logic bench), the ring's cross-coupled inverters cut (`ring_start_low`),
+and the bias filter capacitor left out (`rj_integrated`).
 
 ## 3. Logic
 

@@ -43,11 +43,18 @@ stepping sits near its edge on this circuit, and a small change decides it.
 
 Every whole-loop deck (`loop_deck` in `mikstrobeclock/loopdeck.py`) carries
 `.options rshunt=1e12`, a 1 TOhm shunt from every node to ground. It draws
-about 1 pA a volt. On a gate line of the bias and DAC behind its 20 MOhm
-filter resistor that is an offset of about 20 uV, near one LSB of DAC
-current, so the DCO line of the loop deck moves by about an LSB. Every deck
-of the loop bench carries the shunt, and the bench takes its DCO line from
-its own zero-gain runs, so the model and the transistor runs see the same
-line. A gmin of 1e-11 alone would have loaded no gate line, but it broke the
+about 1 pA a volt, and on the bias and DAC gate lines behind their 10 to
+20 MOhm filter resistors it moves the DCO more than a first estimate of one
+LSB: in the clean-clone CI run on commit 1070924 the settling run's code
+ended 8 LSB below the DCO sweep's code for 800 MHz at typical (381.5 against
+389.7) and 13 LSB below at slow (543.1 against 556.3), where the runs
+without the shunt ended within 1 LSB of it. Every deck of the loop bench
+carries the shunt, and the bench takes its DCO line from its own zero-gain
+runs, so the model and the transistor runs see the same line, but the step
+run now starts with the loop's own frequency error of a few LSB (the right
+panel of the lock picture rises for two cycles before it falls). The shunt
+is a simulator aid, not part of the IP, and it should give way to a start
+state that converges without it, for example node sets from a converged
+zero-gain run of the same deck. A gmin of 1e-11 alone would have loaded no gate line, but it broke the
 step run. A later change to the DAC or the bias should be checked at slow
 first.
