@@ -567,10 +567,10 @@ the bias and the DAC, which is not built yet.
      - The model's DCO line comes from zero-gain runs of the loop's own deck
        over ten or more divider periods, and the model carries the balance
        point and the vring lag that zero-gain runs at that corner measure.
-     - ``loop`` bench row ``model_agreement`` at every corner (0.35, 0.39 and
-       10.57 % at typical, slow and fast in the loop bench's own runs; the
-       earlier model gave 11.2 and 19.4 % on the same typical and slow step
-       runs), and the recorded tracking-gear comparison ``make
+     - ``loop`` bench row ``model_agreement`` at every corner (8.59, 0.38 and
+       0.56 % at typical, slow and fast in the clean-clone CI run on commit
+       1070924; the earlier model gave 11.2 and 19.4 % on the typical and
+       slow step runs of the bench's first version), and the recorded tracking-gear comparison ``make
        model-tracking`` (16.28 % of a 15 ps step at typical).
        ``doc/notes/model-agreement.md``, ``doc/notes/model-tracking.md``.
    * - DR-18

@@ -123,7 +123,10 @@ right sign, and give the period jitter and power. A third transistor run of
 24 cycles from the 0.5 ns start in the acquisition gear is compared with the
 model. Period jitter is the deterministic jitter of a noiseless run. Every
 whole-loop deck carries a 1 TOhm node shunt so that its operating point
-converges at every corner (`doc/notes/loop-operating-point.md`).
+converges at every corner. The shunt loads the filtered gate lines of the
+bias and DAC and moves the loop's DCO by 8 LSB at typical and 13 at slow,
+which the bench's own zero-gain runs measure
+(`doc/notes/loop-operating-point.md`).
 
 The model error on the step response (`model_error_pct`) is the rms
 difference between the model's and the transistors' phase error at each
