@@ -583,8 +583,9 @@ the bias and the DAC, which is not built yet.
        at least ``LOCK_CHANGES`` (6) sign changes, no divider slip, and the
        integrator off both ends (section 9). The lock time is the worst of
        1,008 independent model starts at each corner.
-     - ``model`` bench at every corner: ``lock_time`` (13.50, 14.50 and
-       12.22 us in the model runs of the lock-rule note), the missed-lock
+     - ``model`` bench at every corner: ``lock_time`` (13.98, 15.28 and
+       12.60 us in the clean-clone CI run on commit 1070924; slow is
+       pending with its attempts), the missed-lock
        and false-lock rates, and the project row ``lock_false_lock``;
        ``logic`` bench cases for slipping loops, a DAC held at an end and
        a lock within the schedule and one window; the RTL against the
