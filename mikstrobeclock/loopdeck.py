@@ -277,10 +277,10 @@ SETTLING_WAVES = ("ref_clk", "div_p", "supply_d")
 # at slow one deck failed dynamic gmin, true gmin and source stepping and
 # then ran the transient op for over ten minutes, and a raised gmin mended it
 # but broke another deck. A 1 TOhm shunt on every node let all six decks
-# tried converge. It draws about 1 pA a volt, which offsets a gate line
-# behind the 20 MOhm filters by about 20 uV (near an LSB of DAC current);
-# every deck of the bench carries it, so the DCO line the bench measures
-# carries the same offset.
+# tried converge. It draws about 1 pA a volt from the gate lines behind the
+# 10 to 20 MOhm filters, which moved the loop's code for 800 MHz by 8 LSB at
+# typical and 13 at slow; every deck of the bench carries it, so the DCO line
+# the bench measures carries the same offset.
 OPERATING_POINT_AID = ".options rshunt=1e12"
 
 
