@@ -36,6 +36,8 @@ module lock_detect #(
     logic signed [1:0] drift_low;
     logic signed [1:0] drift_high;
     logic signed [5:0] drift_next;
+    logic signed [1:0] drift_low_next;
+    logic signed [1:0] drift_high_next;
     logic [9:0]        hold_count;
     logic [11:0]       timeout_count;
     logic              changed;
@@ -59,6 +61,8 @@ module lock_detect #(
     // Edge sum against its two adjacent values
     assign drift_next = 6'(drift) + 6'(signed'({1'b0, edges})) - 6'sd1;
     assign slipped    = drift_next - 6'(drift_low) >= 6'sd2 || 6'(drift_high) - drift_next >= 6'sd2;
+    assign drift_low_next  = drift_next < 6'(drift_low) ? 2'(drift_next) : drift_low;
+    assign drift_high_next = drift_next > 6'(drift_high) ? 2'(drift_next) : drift_high;
 
     // Loss: a long run, a counter error, no flag within the timeout, or a
     // slip or an integrator end while locked
@@ -124,11 +128,9 @@ module lock_detect #(
             // its end to end within lock_run, and the integrator must have
             // been off both ends for RAIL_HOLD cycles.
             if (lock && !loss_event) begin
-                drift <= 2'(drift_next);
-                if (drift_next < 6'(drift_low))
-                    drift_low <= 2'(drift_next);
-                if (drift_next > 6'(drift_high))
-                    drift_high <= 2'(drift_next);
+                drift      <= 2'(drift_next);
+                drift_low  <= drift_low_next;
+                drift_high <= drift_high_next;
             end else if (!tracking || lock || loss_event || broken
                          || (pending && changed) || (!pending && window_end && changes_next < lock_changes)) begin
                 window_count <= '0;
@@ -145,11 +147,9 @@ module lock_detect #(
                     window_count <= window_end ? window_count : window_count + 9'd1;
                     changes      <= changes_next;
                 end
-                drift <= 2'(drift_next);
-                if (drift_next < 6'(drift_low))
-                    drift_low <= 2'(drift_next);
-                if (drift_next > 6'(drift_high))
-                    drift_high <= 2'(drift_next);
+                drift      <= 2'(drift_next);
+                drift_low  <= drift_low_next;
+                drift_high <= drift_high_next;
             end
         end
     end
