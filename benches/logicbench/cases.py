@@ -621,6 +621,19 @@ async def cycles_in_settle(dut, bound):
     return None
 
 
+async def settle_and_lock(dut, driver, check, event, settle_name, lock_name):
+    """Raise bias_ready, then expect SETTLE cycles, the band search and a lock."""
+    dut.bias_ready.value = 1
+    waited = await cycles_in_settle(dut, 4 * SETTLE_CYCLES)
+    check.record(**{settle_name: waited})
+    check.expect(waited is not None and SETTLE_CYCLES <= waited <= SETTLE_CYCLES + READY_LATENCY,
+                 "settle of %s cycles after %s, not %d" % (waited, event, SETTLE_CYCLES))
+    check.expect(int(dut.control.state.value) == STATE_SEARCH, "no band search after %s" % event)
+    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
+    check.record(**{lock_name: cycles})
+    check.expect(cycles is not None and int(dut.lock.value) == 1, "no lock after %s" % event)
+
+
 @cocotb.test()
 async def bias_ready_late(dut):
     check = Check("bias_ready_late")
@@ -635,15 +648,7 @@ async def bias_ready_late(dut):
     check.expect(all(entry == (STATE_SETTLE, 512, 16) for entry in held),
                  "state, code or band moved before the bias was ready: %s" % sorted(set(held)))
 
-    dut.bias_ready.value = 1
-    waited = await cycles_in_settle(dut, 4 * SETTLE_CYCLES)
-    check.record(settle_after_ready=waited)
-    check.expect(waited is not None and SETTLE_CYCLES <= waited <= SETTLE_CYCLES + READY_LATENCY,
-                 "settle of %s cycles after a late bias-ready, not %d" % (waited, SETTLE_CYCLES))
-    check.expect(int(dut.control.state.value) == STATE_SEARCH, "no band search after the settle")
-    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
-    check.record(lock_cycles=cycles)
-    check.expect(cycles is not None and int(dut.lock.value) == 1, "no lock after a late bias-ready")
+    await settle_and_lock(dut, driver, check, "a late bias-ready", "settle_after_ready", "lock_cycles")
 
     # bias lost in lock: back to the settle within the synchroniser's delay,
     # and the lock flag cleared on the next edge
@@ -655,13 +660,5 @@ async def bias_ready_late(dut):
     await ClockCycles(dut.ref_clk, BIAS_OFF_CYCLES)
     await Timer(1, unit="ns")
     check.expect(int(dut.control.state.value) == STATE_SETTLE, "settle left while the bias was off")
-    dut.bias_ready.value = 1
-    waited = await cycles_in_settle(dut, 4 * SETTLE_CYCLES)
-    check.record(settle_after_loss=waited)
-    check.expect(waited is not None and SETTLE_CYCLES <= waited <= SETTLE_CYCLES + READY_LATENCY,
-                 "settle of %s cycles after the bias returned, not %d" % (waited, SETTLE_CYCLES))
-    check.expect(int(dut.control.state.value) == STATE_SEARCH, "no band search after the bias returned")
-    cycles = await wait_lock_or_failure(dut, driver, START_CYCLES)
-    check.record(relock_cycles=cycles)
-    check.expect(cycles is not None and int(dut.lock.value) == 1, "no relock after the bias returned")
+    await settle_and_lock(dut, driver, check, "the bias returned", "settle_after_loss", "relock_cycles")
     check.finish()
