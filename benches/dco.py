@@ -9,7 +9,7 @@ import pathlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from mikstrobeclock.dcosweep import BANDS, CODE_TOP, DCO_CELLS, parse_sweep, sweep_deck
+from mikstrobeclock.dcosweep import BANDS, CODE_TOP, DCO_CELLS, parse_read_ends, parse_sweep, sweep_deck
 from mikstrobeclock.dcotable import range_figures
 from mikstrobeclock.plots import plot_tuning
 from mikstrobeclock.simulation import Corner, cell_library, run_ngspice
@@ -21,9 +21,13 @@ def main():
     corner = Corner()
     library = cell_library(corner, DCO_CELLS)
     settings = [(band, code) for band in range(BANDS) for code in (0, CODE_TOP)]
-    deck = sweep_deck(corner, library, settings, duty_settings=EDGES)
+    deck = sweep_deck(corner, library, settings, duty_settings=EDGES, early_stop=True)
     log = run_ngspice(corner.folder, "dco", deck)
     frequency, duty, swing = parse_sweep(log, settings, EDGES)
+    ends, reruns = parse_read_ends(log, settings)
+    print("sweep transients: %.1f ns in all for %d settings, %d run again to the full stop (%s)"
+          % (sum(ends.values()) * 1e9, len(settings), len(reruns),
+             ", ".join("band %d code %d" % setting for setting in reruns) or "none"), file=sys.stderr)
 
     # table for the datasheet plot
     with open(corner.folder / "dco_table.csv", "w", newline="") as handle:

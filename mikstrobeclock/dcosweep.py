@@ -21,6 +21,12 @@ VRING_GUESS = 1.2
 OPTIONS = ".options klu method=trap xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-10"
 STEP_PS = 25.0
 
+# Early stop of a sweep setting: the period bound grows by PERIOD_MARGIN for
+# each band between a setting and the faster one it is bounded from (a band
+# step is about 6 %), and READ_SLACK_NS (20 steps) is kept after the read.
+PERIOD_MARGIN = 1.25
+READ_SLACK_NS = 0.5
+
 
 def switch_levels(code):
     """Levels of the DAC's switch lines for a code: unary30..unary0, binary4..binary0."""
@@ -76,13 +82,91 @@ def dco_level(vring_guess):
     return lines
 
 
+def read_neighbour(settings, index):
+    """(earlier setting, band steps) whose period bounds the read of settings[index], or None.
+
+    The slowest setting already run is taken. Band steps is 0 where it is
+    known to be slower (a higher or equal band at a lower or equal code),
+    else the bands between them, at least 1.
+    """
+    band, code = settings[index]
+    earlier = settings[:index]
+    if not earlier:
+        return None
+    neighbour = max(earlier, key=lambda setting: (setting[0], -setting[1]))
+    if neighbour[0] >= band and neighbour[1] <= code:
+        return neighbour, 0
+    return neighbour, max(1, band - neighbour[0])
+
+
+def period_bound(settings, index):
+    """nutmeg expression of a bound on the period of settings[index] in s, or None for the first."""
+    found = read_neighbour(settings, index)
+    if found is None:
+        return None
+    (band, code), steps = found
+    return "$period_%d_%d * %g" % (band, code, PERIOD_MARGIN ** steps)
+
+
+def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None):
+    """Transient and frequency read of one setting; stops early when a period bound is given.
+
+    The early stop leaves READ_SLACK_NS after the last rise that the read may
+    use, because ngspice shortens its last steps before the stop time. A run
+    that holds fewer than cycles + 3 rises between start_ns and that point is
+    run again to stop_ns, so a short bound costs time and never a value.
+    """
+    threshold = vdd / 2
+    full = "tran 10p %gn 0 %gp" % (stop_ns, step_ps)
+    if bound is None:
+        lines = [full]
+    else:
+        needed = cycles + 3
+        lines = ["let stop_read = %ge-9 + %d * %s + %ge-9" % (start_ns, needed, bound, READ_SLACK_NS),
+                 "if stop_read > %ge-9" % stop_ns,
+                 "  let stop_read = %ge-9" % stop_ns,
+                 "end",
+                 "set stop_read = $&stop_read",
+                 "tran 10p $stop_read 0 %gp" % step_ps,
+                 "let points = length(time)",
+                 "let last = time[points - 1]",
+                 "let high = v(clk0) gt %g" % threshold,
+                 "let inside = (time gt %ge-9) * (time lt (last - %ge-9))" % (start_ns, READ_SLACK_NS),
+                 "let rises = (high[1, points - 1] gt high[0, points - 2]) * inside[1, points - 1]",
+                 "let counted = mean(rises) * (points - 1)",
+                 "if counted < %g" % (needed - 0.5),
+                 "  if last < %ge-9" % (stop_ns - 0.001),
+                 "    echo rerun_%s = 1" % tag,
+                 "    destroy all",
+                 "    " + full,
+                 "  end",
+                 "end"]
+
+    # Counting starts at the second crossing after td: ngspice's meas can
+    # misplace a crossing that falls between td and the next time point.
+    lines += ["meas tran ta_%s when v(clk0)=%g rise=2 td=%gn" % (tag, threshold, start_ns),
+              "meas tran tb_%s when v(clk0)=%g rise=%d td=%gn" % (tag, threshold, cycles + 2, start_ns),
+              "let f_%s = %d/(tb_%s - ta_%s)" % (tag, cycles, tag, tag),
+              "let end_%s = time[length(time) - 1]" % tag,
+              "let period_read = (tb_%s - ta_%s)/%d" % (tag, tag, cycles),
+              "set period_%s = $&period_read" % tag,
+              "print f_%s" % tag,
+              "print end_%s" % tag]
+    return lines
+
+
 def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=STEP_PS,
-               cycles=2, duty_settings=(), vring_guess=VRING_GUESS):
+               cycles=2, duty_settings=(), vring_guess=VRING_GUESS, early_stop=False):
     """One deck stepping (band, code) settings; prints f_<band>_<code> in Hz and vr_<band>_<code> in V.
 
     vring and the ring nodes start near their running state (vring_guess),
     because a ring held still in the operating point sits about 0.17 V low
     and its start would step vring.
+
+    early_stop ends each setting's transient soon after the rises it reads,
+    from a bound on its period taken from a setting already run. The vring
+    mean would then follow each setting's own stop, so it is left out. The
+    first setting and those in duty_settings still run to stop_ns.
     """
     vdd = corner.vdd
     bands, unary, binary = port_list()
@@ -101,13 +185,13 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
     control = [".control", "save v(clk0) v(divclk) v(xdco.vring)"]
     state = {}
     level_of = lambda bit: vdd if bit else 0.0
-    for band, code in settings:
+    for index, (band, code) in enumerate(settings):
         wanted = {}
         for bit, value in enumerate(band_levels(band)):
             wanted["vband%d" % bit] = level_of(value)
         unary_bits, binary_bits = switch_levels(code)
-        for index, value in enumerate(unary_bits):
-            wanted["vu%d" % index] = level_of(value)
+        for bit, value in enumerate(unary_bits):
+            wanted["vu%d" % bit] = level_of(value)
         for bit, value in enumerate(binary_bits):
             wanted["vb%d" % bit] = level_of(value)
         for source, value in wanted.items():
@@ -115,14 +199,13 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
                 control.append("alter %s dc=%g" % (source, value))
         state = wanted
         tag = "%d_%d" % (band, code)
-        # Counting starts at the second crossing after td: ngspice's meas can
-        # misplace a crossing that falls between td and the next time point.
-        control += ["tran 10p %gn 0 %gp" % (stop_ns, step_ps),
-                    "meas tran ta_%s when v(clk0)=%g rise=2 td=%gn" % (tag, vdd / 2, start_ns),
-                    "meas tran tb_%s when v(clk0)=%g rise=%d td=%gn" % (tag, vdd / 2, cycles + 2, start_ns),
-                    "meas tran vr_%s avg v(xdco.vring) from=%gn to=%gn" % (tag, start_ns, stop_ns),
-                    "let f_%s = %d/(tb_%s - ta_%s)" % (tag, cycles, tag, tag),
-                    "print f_%s" % tag]
+
+        bound = None
+        if early_stop and (band, code) not in duty_settings:
+            bound = period_bound(settings, index)
+        control += read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound)
+        if not early_stop:
+            control.append("meas tran vr_%s avg v(xdco.vring) from=%gn to=%gn" % (tag, start_ns, stop_ns))
         if (band, code) in duty_settings:
             control += [
                 "meas tran dr_%s when v(divclk)=%g rise=2 td=%gn" % (tag, vdd / 2, start_ns),
@@ -153,6 +236,21 @@ def parse_sweep(log, settings, duty_settings=()):
         duty[(band, code)] = _number(values, "duty_%d_%d" % (band, code))
         swing[(band, code)] = _number(values, "swing_%d_%d" % (band, code))
     return frequency, duty, swing
+
+
+def parse_read_ends(log, settings):
+    """End of each setting's transient in s, and the settings whose early stop came too soon."""
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        values[match.group(1)] = match.group(2)
+    ends, reruns = {}, []
+    for band, code in settings:
+        ends[(band, code)] = _number(values, "end_%d_%d" % (band, code))
+        if not ends[(band, code)] > 0:
+            raise SimulationError("transient of band %d code %d ended at %g s" % (band, code, ends[(band, code)]))
+        if "rerun_%d_%d" % (band, code) in values:
+            reruns.append((band, code))
+    return ends, reruns
 
 
 def parse_vring(log, settings):
