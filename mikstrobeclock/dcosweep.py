@@ -111,18 +111,21 @@ def period_bound(settings, index):
 def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None):
     """Transient and frequency read of one setting; stops early when a period bound is given.
 
-    The early stop leaves READ_SLACK_NS after the last rise that the read may
-    use, because ngspice shortens its last steps before the stop time. A run
-    that holds fewer than cycles + 3 rises between start_ns and that point is
-    run again to stop_ns, so a short bound costs time and never a value.
+    The early stop leaves READ_SLACK_NS after the last rise that the read
+    uses, because ngspice shortens its last steps before the stop time. The
+    rises are counted as meas counts them, between two time points at or
+    after start_ns. A run that holds fewer than cycles + 2 of them before the
+    slack is run again to stop_ns, so a short bound costs time and never a
+    value.
     """
     threshold = vdd / 2
     full = "tran 10p %gn 0 %gp" % (stop_ns, step_ps)
     if bound is None:
         lines = [full]
     else:
-        needed = cycles + 3
-        lines = ["let stop_read = %ge-9 + %d * %s + %ge-9" % (start_ns, needed, bound, READ_SLACK_NS),
+        needed = cycles + 2
+        lines = ["let stop_read = %ge-9 + %d * %s + %ge-12" % (start_ns, needed, bound,
+                                                             1e3 * READ_SLACK_NS + 2 * step_ps),
                  "if stop_read > %ge-9" % stop_ns,
                  "  let stop_read = %ge-9" % stop_ns,
                  "end",
@@ -131,8 +134,10 @@ def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None):
                  "let points = length(time)",
                  "let last = time[points - 1]",
                  "let high = v(clk0) gt %g" % threshold,
-                 "let inside = (time gt %ge-9) * (time lt (last - %ge-9))" % (start_ns, READ_SLACK_NS),
-                 "let rises = (high[1, points - 1] gt high[0, points - 2]) * inside[1, points - 1]",
+                 "let after = time ge %ge-9" % start_ns,
+                 "let before = time lt (last - %ge-9)" % READ_SLACK_NS,
+                 "let rises = (high[1, points - 1] gt high[0, points - 2]) * after[0, points - 2]"
+                 " * before[1, points - 1]",
                  "let counted = mean(rises) * (points - 1)",
                  "if counted < %g" % (needed - 0.5),
                  "  if last < %ge-9" % (stop_ns - 0.001),

@@ -1,11 +1,12 @@
 # ==============================================================================
-# test_dcosweep.py  Reading the DCO sweep's log
+# test_dcosweep.py  DCO sweep log and early stop
 # ==============================================================================
 
 import pytest
 
-from mikstrobeclock.dcosweep import parse_sweep, parse_vring
-from mikstrobeclock.simulation import SimulationError
+from mikstrobeclock.dcosweep import (PERIOD_MARGIN, parse_read_ends, parse_sweep, parse_vring, period_bound,
+                                     read_lines, read_neighbour)
+from mikstrobeclock.simulation import SimulationError, run_ngspice
 
 LOG = """Circuit: * DCO sweep at typical
 f_0_1023 = 8.412345e+08
@@ -46,3 +47,85 @@ def test_vring_levels_by_setting():
         parse_vring(log.replace("1.26800e+00", "-1.2"), [(0, 1023)])
     with pytest.raises(SimulationError):
         parse_vring(log.replace("1.26800e+00", "1.2x"), [(0, 1023)])
+
+
+# ------------------------------------------------------------------------------
+# Early stop of a setting's transient
+# ------------------------------------------------------------------------------
+def test_neighbour_is_the_slowest_setting_already_run():
+    settings = [(0, 0), (0, 1023), (1, 0), (1, 1023), (3, 0)]
+    assert read_neighbour(settings, 0) is None
+    assert read_neighbour(settings, 1) == ((0, 0), 0)
+    assert read_neighbour(settings, 2) == ((0, 0), 1)
+    assert read_neighbour(settings, 3) == ((1, 0), 0)
+    assert read_neighbour(settings, 4) == ((1, 0), 2)
+
+
+def test_neighbour_in_either_order():
+    assert read_neighbour([(1, 1023), (1, 0), (0, 0)], 2) == ((1, 0), 0)
+    assert read_neighbour([(1, 0), (1, 1023), (0, 0)], 2) == ((1, 0), 0)
+    assert read_neighbour([(5, 768), (5, 256), (6, 256)], 2) == ((5, 256), 1)
+    assert read_neighbour([(5, 256), (5, 768), (6, 256)], 2) == ((5, 256), 1)
+
+
+def test_bound_grows_with_each_band_between():
+    settings = [(0, 0), (0, 1023), (2, 0)]
+    assert period_bound(settings, 0) is None
+    assert period_bound(settings, 1) == "$period_0_0 * 1"
+    assert period_bound(settings, 2) == "$period_0_0 * %g" % (PERIOD_MARGIN ** 2)
+
+
+def clock_deck(period_ns, bound):
+    """A 1.8 V clock of the given period, read as band 1 code 0 after a neighbour's period."""
+    lines = ["* clock read",
+             "vclk clk0 0 pulse(0 1.8 0.3n 50p 50p %gn %gn)" % (period_ns / 2 - 0.05, period_ns),
+             "rload clk0 0 1k",
+             ".control",
+             "save v(clk0)",
+             "set period_0_0 = %g" % (period_ns * 1e-9)]
+    lines += read_lines("1_0", 1.8, 7.0, 25.0, 25.0, 2, bound)
+    lines += ["destroy all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_clock(folder, period_ns, bound):
+    log = run_ngspice(folder, "clock", clock_deck(period_ns, bound))
+    frequency = parse_sweep(log, [(1, 0)])[0][(1, 0)]
+    ends, reruns = parse_read_ends(log, [(1, 0)])
+    return frequency, ends[(1, 0)], reruns
+
+
+def test_early_stop_reads_a_known_clock(tmp_path):
+    frequency, end, reruns = read_clock(tmp_path / "early", 1.6, "$period_0_0 * 1.25")
+    assert frequency == pytest.approx(625e6, rel=1e-6)
+    assert end == pytest.approx(7e-9 + 4 * 2.0e-9 + 0.5e-9 + 50e-12, rel=1e-4)
+    assert reruns == []
+
+    full, end, reruns = read_clock(tmp_path / "full", 1.6, None)
+    assert full == frequency
+    assert end == pytest.approx(25e-9)
+
+
+def test_short_bound_runs_the_setting_again(tmp_path):
+    frequency, end, reruns = read_clock(tmp_path / "short", 1.6, "$period_0_0 * 0.5")
+    assert frequency == pytest.approx(625e6, rel=1e-6)
+    assert end == pytest.approx(25e-9)
+    assert reruns == [(1, 0)]
+
+
+def test_clock_too_slow_for_the_read_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_clock(tmp_path / "slow", 8.0, "$period_0_0 * 1.25")
+
+
+def test_read_ends_missing_or_garbled_fail():
+    log = LOG + "end_0_1023 = 1.325000e-08\nrerun_31_0 = 1\nend_31_0 = 2.5e-08\n"
+    ends, reruns = parse_read_ends(log, [(0, 1023), (31, 0)])
+    assert ends == {(0, 1023): 1.325e-8, (31, 0): 2.5e-8}
+    assert reruns == [(31, 0)]
+    with pytest.raises(SimulationError):
+        parse_read_ends(log, [(15, 0)])
+    with pytest.raises(SimulationError):
+        parse_read_ends(log.replace("1.325000e-08", "1.3x"), [(0, 1023)])
+    with pytest.raises(SimulationError):
+        parse_read_ends(log.replace("1.325000e-08", "0"), [(0, 1023)])
