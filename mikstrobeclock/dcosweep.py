@@ -170,8 +170,9 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
 
     early_stop ends each setting's transient soon after the rises it reads,
     from a bound on its period taken from a setting already run. The vring
-    mean would then follow each setting's own stop, so it is left out. The
-    first setting and those in duty_settings still run to stop_ns.
+    mean is then taken over the cycles read, where it would otherwise follow
+    each setting's own stop. The first setting and those in duty_settings
+    still run to stop_ns.
     """
     vdd = corner.vdd
     bands, unary, binary = port_list()
@@ -209,7 +210,9 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
         if early_stop and (band, code) not in duty_settings:
             bound = period_bound(settings, index)
         control += read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound)
-        if not early_stop:
+        if early_stop:
+            control.append("meas tran vr_%s avg v(xdco.vring) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag))
+        else:
             control.append("meas tran vr_%s avg v(xdco.vring) from=%gn to=%gn" % (tag, start_ns, stop_ns))
         if (band, code) in duty_settings:
             control += [
