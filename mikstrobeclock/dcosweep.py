@@ -108,7 +108,7 @@ def period_bound(settings, index):
     return "$period_%d_%d * %g" % (band, code, PERIOD_MARGIN ** steps)
 
 
-def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None):
+def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None, vring_cycles=False):
     """Transient and frequency read of one setting; stops early when a period bound is given.
 
     The early stop leaves READ_SLACK_NS after the last rise that the read
@@ -116,7 +116,8 @@ def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None):
     rises are counted as meas counts them, between two time points at or
     after start_ns. A run that holds fewer than cycles + 2 of them before the
     slack is run again to stop_ns, so a short bound costs time and never a
-    value.
+    value. The vring mean vr_<tag> is taken from start_ns to stop_ns, or over
+    the cycles read where vring_cycles is set.
     """
     threshold = vdd / 2
     full = "tran 10p %gn 0 %gp" % (stop_ns, step_ps)
@@ -157,6 +158,10 @@ def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None):
               "set period_%s = $&period_read" % tag,
               "print f_%s" % tag,
               "print end_%s" % tag]
+    if vring_cycles:
+        lines.append("meas tran vr_%s avg v(xdco.vring) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag))
+    else:
+        lines.append("meas tran vr_%s avg v(xdco.vring) from=%gn to=%gn" % (tag, start_ns, stop_ns))
     return lines
 
 
@@ -209,11 +214,7 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
         bound = None
         if early_stop and (band, code) not in duty_settings:
             bound = period_bound(settings, index)
-        control += read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound)
-        if early_stop:
-            control.append("meas tran vr_%s avg v(xdco.vring) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag))
-        else:
-            control.append("meas tran vr_%s avg v(xdco.vring) from=%gn to=%gn" % (tag, start_ns, stop_ns))
+        control += read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound, vring_cycles=early_stop)
         if (band, code) in duty_settings:
             control += [
                 "meas tran dr_%s when v(divclk)=%g rise=2 td=%gn" % (tag, vdd / 2, start_ns),

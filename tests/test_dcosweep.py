@@ -75,15 +75,25 @@ def test_bound_grows_with_each_band_between():
     assert period_bound(settings, 2) == "$period_0_0 * %g" % (PERIOD_MARGIN ** 2)
 
 
-def clock_deck(period_ns, bound):
-    """A 1.8 V clock of the given period, read as band 1 code 0 after a neighbour's period."""
+def clock_deck(period_ns, bound, vring_cycles=False):
+    """A 1.8 V clock of the given period, read as band 1 code 0 after a neighbour's period.
+
+    vring is 1.2 V while clk0 is high and 1.0 V while it is low, with equal
+    edges, so its mean over whole cycles is 1.1 V and over 7 to 25 ns it is
+    not.
+    """
+    half = period_ns / 2 - 0.05
     lines = ["* clock read",
-             "vclk clk0 0 pulse(0 1.8 0.3n 50p 50p %gn %gn)" % (period_ns / 2 - 0.05, period_ns),
+             ".subckt ring clk0",
+             "vclk clk0 0 pulse(0 1.8 0.3n 50p 50p %gn %gn)" % (half, period_ns),
+             "vring vring 0 pulse(1.0 1.2 0.3n 50p 50p %gn %gn)" % (half, period_ns),
+             ".ends",
+             "xdco clk0 ring",
              "rload clk0 0 1k",
              ".control",
-             "save v(clk0)",
+             "save v(clk0) v(xdco.vring)",
              "set period_0_0 = %g" % (period_ns * 1e-9)]
-    lines += read_lines("1_0", 1.8, 7.0, 25.0, 25.0, 2, bound)
+    lines += read_lines("1_0", 1.8, 7.0, 25.0, 25.0, 2, bound, vring_cycles)
     lines += ["destroy all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -129,3 +139,10 @@ def test_read_ends_missing_or_garbled_fail():
         parse_read_ends(log.replace("1.325000e-08", "1.3x"), [(0, 1023)])
     with pytest.raises(SimulationError):
         parse_read_ends(log.replace("1.325000e-08", "0"), [(0, 1023)])
+
+
+def test_vring_mean_over_the_cycles_read(tmp_path):
+    log = run_ngspice(tmp_path / "cycles", "clock", clock_deck(1.6, "$period_0_0 * 1.25", vring_cycles=True))
+    assert parse_vring(log, [(1, 0)])[(1, 0)] == pytest.approx(1.1, abs=2e-4)
+    log = run_ngspice(tmp_path / "window", "clock", clock_deck(1.6, None))
+    assert parse_vring(log, [(1, 0)])[(1, 0)] != pytest.approx(1.1, abs=1e-3)
