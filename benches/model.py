@@ -35,10 +35,7 @@ ESTIMATE = ("estimate from simulated sensitivities and device noise, the kit res
 # 400 MHz. The gain sweeps (550 MHz and up at typical) and the scan of bands
 # 0, 6 and 12 (467 MHz and up at slow) therefore stop at 17 ns in place of
 # the sweep's 25 ns. A sweep's frequencies come out the same, and its vring
-# mean over 7 to 17 ns is within 20 uV of 7 to 25 ns. Each gain setting
-# after the first stops soon after its read, and its vring mean is taken
-# over the cycles read. The scan keeps its 7 to 17 ns and 7 to 25 ns means,
-# because they start the gain sweeps' vring to 0.1 mV.
+# mean over 7 to 17 ns is within 20 uV of 7 to 25 ns.
 SHORT_STOP_NS = 17.0
 
 
@@ -51,7 +48,7 @@ def block_runs(corner, folder):
     current_library = cell_library(corner, CURRENT_CELLS)
     targets = {divide: divide * REFERENCE_HZ for divide in RATES}
     points = find_operating_points(corner, dco_library, list(targets.values()), folder / "dco",
-                                   short_stop_ns=SHORT_STOP_NS, early_gain_stop=True)
+                                   short_stop_ns=SHORT_STOP_NS)
     band, code, gain, vring, _ = points[targets[RJ_DIVIDE]]
     setting = int(round(code))
 

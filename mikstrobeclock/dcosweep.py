@@ -108,7 +108,7 @@ def period_bound(settings, index):
     return "$period_%d_%d * %g" % (band, code, PERIOD_MARGIN ** steps)
 
 
-def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None, vring_cycles=False):
+def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None):
     """Transient and frequency read of one setting; stops early when a period bound is given.
 
     The early stop leaves READ_SLACK_NS after the last rise that the read
@@ -116,8 +116,8 @@ def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None, vring_c
     rises are counted as meas counts them, between two time points at or
     after start_ns. A run that holds fewer than cycles + 2 of them before the
     slack is run again to stop_ns, so a short bound costs time and never a
-    value. The vring mean vr_<tag> is taken from start_ns to stop_ns, or over
-    the cycles read where vring_cycles is set.
+    value. The vring mean vr_<tag> from start_ns to stop_ns is left out of an
+    early stop, which ends before stop_ns.
     """
     threshold = vdd / 2
     full = "tran 10p %gn 0 %gp" % (stop_ns, step_ps)
@@ -158,9 +158,7 @@ def read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound=None, vring_c
               "set period_%s = $&period_read" % tag,
               "print f_%s" % tag,
               "print end_%s" % tag]
-    if vring_cycles:
-        lines.append("meas tran vr_%s avg v(xdco.vring) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag))
-    else:
+    if bound is None:
         lines.append("meas tran vr_%s avg v(xdco.vring) from=%gn to=%gn" % (tag, start_ns, stop_ns))
     return lines
 
@@ -174,10 +172,9 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
     and its start would step vring.
 
     early_stop ends each setting's transient soon after the rises it reads,
-    from a bound on its period taken from a setting already run. The vring
-    mean is then taken over the cycles read, where it would otherwise follow
-    each setting's own stop. The first setting and those in duty_settings
-    still run to stop_ns.
+    from a bound on its period taken from a setting already run, and leaves
+    out the vring mean of those settings. The first setting and those in
+    duty_settings still run to stop_ns.
     """
     vdd = corner.vdd
     bands, unary, binary = port_list()
@@ -214,7 +211,7 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
         bound = None
         if early_stop and (band, code) not in duty_settings:
             bound = period_bound(settings, index)
-        control += read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound, vring_cycles=early_stop)
+        control += read_lines(tag, vdd, start_ns, stop_ns, step_ps, cycles, bound)
         if (band, code) in duty_settings:
             control += [
                 "meas tran dr_%s when v(divclk)=%g rise=2 td=%gn" % (tag, vdd / 2, start_ns),

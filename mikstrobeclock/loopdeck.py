@@ -82,8 +82,7 @@ def find_operating_point(corner, library, target, folder, with_levels=False):
     return find_operating_points(corner, library, [target], folder, with_levels=with_levels)[target]
 
 
-def find_operating_points(corner, library, targets, folder, short_stop_ns=None, with_levels=False,
-                          early_gain_stop=False):
+def find_operating_points(corner, library, targets, folder, short_stop_ns=None, with_levels=False):
     """For each target, band, code, gain, vring and the sweep table, from two rounds of sweeps.
 
     with_levels adds the mean vring of every setting of the second round.
@@ -92,8 +91,6 @@ def find_operating_points(corner, library, targets, folder, short_stop_ns=None, 
     then one process for each target's band and its neighbours at the gain
     codes. short_stop_ns, when given, ends the transients of the gain sweeps
     and of the faster scan group there in place of the sweep's default.
-    early_gain_stop ends each gain setting after its read, and its vring mean
-    is then taken over the cycles read.
     """
     short_stop = {} if short_stop_ns is None else {"stop_ns": short_stop_ns}
     groups = [SCAN_BANDS[:len(SCAN_BANDS) // 2], SCAN_BANDS[len(SCAN_BANDS) // 2:]]
@@ -121,7 +118,7 @@ def find_operating_points(corner, library, targets, folder, short_stop_ns=None, 
         plans.append((target, bands, settings, scanned[(nearest, SCAN_CODE)], "gain%d" % index))
     logs = in_parallel([
         lambda plan=plan: run_ngspice(folder, plan[4], sweep_deck(corner, library, plan[2], vring_guess=plan[3],
-                                                                  early_stop=early_gain_stop, **short_stop))
+                                                                  **short_stop))
         for plan in plans])
     points = {}
     for (target, bands, settings, _, _), log in zip(plans, logs):

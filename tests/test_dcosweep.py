@@ -2,6 +2,7 @@
 # test_dcosweep.py  DCO sweep log and early stop
 # ==============================================================================
 
+import numpy
 import pytest
 
 from mikstrobeclock.dcosweep import (PERIOD_MARGIN, parse_read_ends, parse_sweep, parse_vring, period_bound,
@@ -75,12 +76,10 @@ def test_bound_grows_with_each_band_between():
     assert period_bound(settings, 2) == "$period_0_0 * %g" % (PERIOD_MARGIN ** 2)
 
 
-def clock_deck(period_ns, bound, vring_cycles=False):
+def clock_deck(period_ns, bound):
     """A 1.8 V clock of the given period, read as band 1 code 0 after a neighbour's period.
 
-    vring is 1.2 V while clk0 is high and 1.0 V while it is low, with equal
-    edges, so its mean over whole cycles is 1.1 V and over 7 to 25 ns it is
-    not.
+    vring follows clk0 from 1.0 to 1.2 V.
     """
     half = period_ns / 2 - 0.05
     lines = ["* clock read",
@@ -93,7 +92,7 @@ def clock_deck(period_ns, bound, vring_cycles=False):
              ".control",
              "save v(clk0) v(xdco.vring)",
              "set period_0_0 = %g" % (period_ns * 1e-9)]
-    lines += read_lines("1_0", 1.8, 7.0, 25.0, 25.0, 2, bound, vring_cycles)
+    lines += read_lines("1_0", 1.8, 7.0, 25.0, 25.0, 2, bound)
     lines += ["destroy all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -141,8 +140,20 @@ def test_read_ends_missing_or_garbled_fail():
         parse_read_ends(log.replace("1.325000e-08", "0"), [(0, 1023)])
 
 
-def test_vring_mean_over_the_cycles_read(tmp_path):
-    log = run_ngspice(tmp_path / "cycles", "clock", clock_deck(1.6, "$period_0_0 * 1.25", vring_cycles=True))
-    assert parse_vring(log, [(1, 0)])[(1, 0)] == pytest.approx(1.1, abs=2e-4)
-    log = run_ngspice(tmp_path / "window", "clock", clock_deck(1.6, None))
-    assert parse_vring(log, [(1, 0)])[(1, 0)] != pytest.approx(1.1, abs=1e-3)
+def pulse_mean(low, high, delay, edge, width, period, start, stop, points=200001):
+    """Mean of an ngspice pulse source from start to stop, all in s."""
+    time = numpy.linspace(start, stop, points)
+    phase = numpy.mod(time - delay, period)
+    level = numpy.interp(phase, [0, edge, edge + width, 2 * edge + width, period], [0, 1, 1, 0, 0])
+    return low + (high - low) * numpy.trapezoid(level, time) / (stop - start)
+
+
+def test_vring_mean_over_the_window_only_in_a_full_read(tmp_path):
+    expected = pulse_mean(1.0, 1.2, 0.3e-9, 50e-12, 0.75e-9, 1.6e-9, 7e-9, 25e-9)
+    assert abs(expected - 1.1) > 1e-3
+    log = run_ngspice(tmp_path / "full", "clock", clock_deck(1.6, None))
+    assert parse_vring(log, [(1, 0)])[(1, 0)] == pytest.approx(expected, abs=2e-4)
+
+    log = run_ngspice(tmp_path / "early", "clock", clock_deck(1.6, "$period_0_0 * 1.25"))
+    with pytest.raises(SimulationError):
+        parse_vring(log, [(1, 0)])
