@@ -25,8 +25,8 @@ def main():
     log = run_ngspice(corner.folder, "dco", deck)
     frequency, duty, swing = parse_sweep(log, settings, EDGES)
     ends, reruns = parse_read_ends(log, settings)
-    print("sweep transients: %.1f ns in all for %d settings, %d run again to the full stop (%s)"
-          % (sum(ends.values()) * 1e9, len(settings), len(reruns),
+    print("the %d sweep transients ended after %.1f ns in all, and %d settings ran again to the full stop (%s)"
+          % (len(settings), sum(ends.values()) * 1e9, len(reruns),
              ", ".join("band %d code %d" % setting for setting in reruns) or "none"), file=sys.stderr)
 
     # table for the datasheet plot

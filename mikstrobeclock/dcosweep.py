@@ -21,9 +21,9 @@ VRING_GUESS = 1.2
 OPTIONS = ".options klu method=trap xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-10"
 STEP_PS = 25.0
 
-# Early stop of a sweep setting: the period bound grows by PERIOD_MARGIN for
-# each band between a setting and the faster one it is bounded from (a band
-# step is about 6 %), and READ_SLACK_NS (20 steps) is kept after the read.
+# Early stop of a sweep setting. The period bound grows by PERIOD_MARGIN for
+# each band between a setting and the faster one it is bounded from, where a
+# band step is 2 to 6 %, and READ_SLACK_NS (20 steps) is kept after the read.
 PERIOD_MARGIN = 1.25
 READ_SLACK_NS = 0.5
 
