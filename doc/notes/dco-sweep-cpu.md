@@ -42,7 +42,7 @@ CPU was measured with `/usr/bin/time -v` (user and system time) around
     signoff sim signoff/mikstrobeclock.toml dco --corner CORNER --out build/sim-dco
 
 on the schematic netlists, one run after another or two side by side, with
-the machine shared by other jobs at a load of 3 to 11. The runs before the
+the machine shared by other jobs at a load of 2 to 11. The runs before the
 change at slow and fast were made from an export of commit 65872f5.
 
 | Corner | Commit | Stops (ns, sum) | Reruns | CPU (s) | CPU (min) |
@@ -55,7 +55,7 @@ change at slow and fast were made from an export of commit 65872f5.
 | fast, before | 65872f5 | 1600 | | 618.1 | 10.3 |
 | fast, after | 6590de6 | 1009.8 | 0 | 441.5 | 7.4 |
 
-Commit a6b6def lacks the vring mean of the five settings that still run to
+Commit a6b6def lacks the vring mean of the four settings that still run to
 25 ns, which costs no simulation, and 6590de6 differs from 146a175 in
 comments, this note and the bench's summary line only. The two typical
 runs of the same simulations differ by 7 %, which is the spread of the
@@ -100,12 +100,11 @@ table gives the model bench's CPU at typical, measured as in section 2 with
 | as kept | 146a175 | 543.3 | 9.1 |
 
 The model bench of ad8960d and 146a175 runs the same simulations as that
-of 65872f5, whose figures at typical in the sign-off run of the results
-table it printed, and the run of 146a175 printed the same figures and sweep
-values as that of ad8960d. The
-two runs of the same work differ by 22 %, because the bench's five model
-processes and its ngspice runs share the loaded machine, so the 16 s that
-the early stop saved lie well within the spread.
+of 65872f5. The run of ad8960d printed the typical figures of the results
+table, and the run of 146a175 printed the same figures and sweep values as
+that of ad8960d. The two runs of the same work differ by 22 %, because
+the bench's five model processes and its ngspice runs share the loaded
+machine, so the 16 s that the early stop saved lie well within the spread.
 
 The scan of bands 18, 24 and 31 would save about 7 ns of transient (2 s), and
 its vring means would then be missing if a rate's band came nearest one of
