@@ -76,15 +76,17 @@ def test_bound_grows_with_each_band_between():
     assert period_bound(settings, 2) == "$period_0_0 * %g" % (PERIOD_MARGIN ** 2)
 
 
-def clock_deck(period_ns, bound):
+def clock_deck(period_ns, bound, inverted=False):
     """A 1.8 V clock of the given period, read as band 1 code 0 after a neighbour's period.
 
-    vring follows clk0 from 1.0 to 1.2 V.
+    vring follows clk0 from 1.0 to 1.2 V. The clock first rises at 0.3 ns,
+    or first falls there when inverted.
     """
     half = period_ns / 2 - 0.05
+    levels = "1.8 0" if inverted else "0 1.8"
     lines = ["* clock read",
              ".subckt ring clk0",
-             "vclk clk0 0 pulse(0 1.8 0.3n 50p 50p %gn %gn)" % (half, period_ns),
+             "vclk clk0 0 pulse(%s 0.3n 50p 50p %gn %gn)" % (levels, half, period_ns),
              "vring vring 0 pulse(1.0 1.2 0.3n 50p 50p %gn %gn)" % (half, period_ns),
              ".ends",
              "xdco clk0 ring",
@@ -97,8 +99,8 @@ def clock_deck(period_ns, bound):
     return "\n".join(lines) + "\n"
 
 
-def read_clock(folder, period_ns, bound):
-    log = run_ngspice(folder, "clock", clock_deck(period_ns, bound))
+def read_clock(folder, period_ns, bound, inverted=False):
+    log = run_ngspice(folder, "clock", clock_deck(period_ns, bound, inverted))
     frequency = parse_sweep(log, [(1, 0)])[0][(1, 0)]
     ends, reruns = parse_read_ends(log, [(1, 0)])
     return frequency, ends[(1, 0)], reruns
@@ -117,6 +119,21 @@ def test_early_stop_reads_a_known_clock(tmp_path):
 
 def test_short_bound_runs_the_setting_again(tmp_path):
     frequency, end, reruns = read_clock(tmp_path / "short", 1.6, "$period_0_0 * 0.5")
+    assert frequency == pytest.approx(625e6, rel=1e-6)
+    assert end == pytest.approx(25e-9)
+    assert reruns == [(1, 0)]
+
+
+def test_early_stop_counts_rises_only(tmp_path):
+    # A 1.4 ns bound keeps the count open to 12.65 ns. The inverted clock
+    # rises for the fourth time after 7 ns at 12.325 ns, the plain one at
+    # 13.125 ns, where it falls for the fourth time at 12.325 ns.
+    frequency, end, reruns = read_clock(tmp_path / "rises", 1.6, "$period_0_0 * 0.875", inverted=True)
+    assert frequency == pytest.approx(625e6, rel=1e-6)
+    assert end == pytest.approx(7e-9 + 4 * 1.4e-9 + 0.5e-9 + 50e-12, rel=1e-4)
+    assert reruns == []
+
+    frequency, end, reruns = read_clock(tmp_path / "falls", 1.6, "$period_0_0 * 0.875")
     assert frequency == pytest.approx(625e6, rel=1e-6)
     assert end == pytest.approx(25e-9)
     assert reruns == [(1, 0)]
