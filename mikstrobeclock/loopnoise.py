@@ -212,15 +212,20 @@ def check_lines(codes, columns, vdd):
                 raise SimulationError("%s is %g V at code %d" % (name, level, code))
 
 
-def measure_dac_transfer(corner, library, folder, vring):
-    """DAC output current in A at codes 0 to 1023, vring held at vring volts.
+def logic_input(vdd):
+    """ready into the logic through a bridge, as in the loop deck.
 
-    The bias cell feeds vbp as in the DCO. The code is swept as a DC
-    voltage that behavioural sources decode into the 36 switch lines, and
-    the lines are checked against switch_levels at every code.
+    Keep it in every DC sweep. Under the HSPICE compatibility mode ngspice
+    solves each point of a purely analog sweep as a new operating point, from
+    the devices' initial voltages, and an event-driven instance makes it
+    start from the previous point instead (2.5 times fewer iterations here).
     """
-    folder = pathlib.Path(folder)
-    lines = dac_bench(corner, library, vring, 0)
+    return ["aready [ready] [ready_logic] to_digital",
+            ".model to_digital adc_bridge(in_low=%g in_high=%g rise_delay=1p fall_delay=1p)" % (vdd / 2, vdd / 2)]
+
+
+def transfer_deck(corner, library, vring):
+    lines = dac_bench(corner, library, vring, 0) + logic_input(corner.vdd)
     lines += [".control",
               "dc vcode 0 %d 1" % CODE_TOP,
               "set wr_singlescale",
@@ -229,7 +234,18 @@ def measure_dac_transfer(corner, library, folder, vring):
               "wrdata transfer.txt v(current) " + " ".join(line_vectors()),
               ".endc",
               ".end"]
-    run_ngspice(folder, "dac_transfer", "\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def measure_dac_transfer(corner, library, folder, vring):
+    """DAC output current in A at codes 0 to 1023, vring held at vring volts.
+
+    The bias cell feeds vbp as in the DCO. The code is swept as a DC
+    voltage that behavioural sources decode into the 36 switch lines, and
+    the lines are checked against switch_levels at every code.
+    """
+    folder = pathlib.Path(folder)
+    run_ngspice(folder, "dac_transfer", transfer_deck(corner, library, vring))
     names = ["current"] + line_vectors()
     codes, columns = read_table(folder / "transfer.txt", names)
     return transfer_from_table(codes, columns, corner.vdd)

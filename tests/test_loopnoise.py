@@ -95,6 +95,22 @@ def test_transfer_fails_on_a_wrong_line_a_missing_code_or_no_current():
         loopnoise.transfer_from_table(codes, columns, VDD)
 
 
+class FakeCorner:
+    name = "typical"
+    header = Path("/nowhere/header.spice")
+    vdd = VDD
+
+
+def test_transfer_deck_sweeps_every_code_with_ready_bridged_to_logic():
+    deck = loopnoise.transfer_deck(FakeCorner(), "* cells", 1.22).splitlines()
+    assert "dc vcode 0 1023 1" in deck
+    bridges = [line for line in deck if line.startswith("a")]
+    assert bridges == ["aready [ready] [ready_logic] to_digital"]
+    model = [line for line in deck if line.startswith(".model to_digital")]
+    assert len(model) == 1 and "in_low=0.9 in_high=0.9" in model[0]
+    assert deck.index(bridges[0]) < deck.index(".control")
+
+
 # ------------------------------------------------------------------------------
 # Noise tables and device groups
 # ------------------------------------------------------------------------------
