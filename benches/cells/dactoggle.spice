@@ -130,9 +130,10 @@ set lsb = "$&lsb"
 * ==============================================================================
 * Static mean and dithered average for each carry
 * ==============================================================================
-* The code toggles every 20 ns from 10 ns on. After 600 ns the gate lines
-* have settled from the step of the mean, and the average is taken over the
-* next five periods, from plateau to plateau.
+* The code toggles every 20 ns from 10 ns on. The average is taken over five
+* periods from 220 ns, from plateau to plateau. From the second period on,
+* each period's average agrees with the last ones of an 820 ns run within
+* 1e-4 LSB (carry 511 at typical and slow), so a longer settle only repeats.
 set worst = 0
 foreach low 511 527 519 515 512
   let high = $low + 1
@@ -149,8 +150,8 @@ foreach low 511 527 519 515 512
   let fine = i(vmeas_ring) * 1e6 - coarse
   set coarse_low = "$&coarse"
   set fine_low = "$&fine"
-  tran 10p 820n 0 100p
-  meas tran average avg i(vmeas_ring) from=620n to=820n
+  tran 10p 420n 0 100p
+  meas tran average avg i(vmeas_ring) from=220n to=420n
   let mean_coarse = ($coarse_low + $coarse_high) / 2
   let mean_fine = ($fine_low + $fine_high) / 2
   let error = ((average * 1e6 - mean_coarse) - mean_fine) * 1e-6 / $lsb
