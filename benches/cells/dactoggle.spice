@@ -133,7 +133,8 @@ set lsb = "$&lsb"
 * The code toggles every 20 ns from 10 ns on. The average is taken over five
 * periods from 220 ns, from plateau to plateau. From the second period on,
 * each period's average agrees with the last ones of an 820 ns run within
-* 1e-4 LSB (carry 511 at typical and slow), so a longer settle only repeats.
+* 1e-4 LSB (carry 511 at typical and slow, 527 at slow), so a longer settle
+* only repeats.
 set worst = 0
 foreach low 511 527 519 515 512
   let high = $low + 1
