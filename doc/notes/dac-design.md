@@ -109,12 +109,14 @@ which left dump 5 mV above vring with equal widths.
 The cell bench drives vring into a stand-in for the ring, 0.87 V in series
 with 280 ohm, which follows the ring's vring against current at typical. The
 bias cell drives vbp. The table gives the schematic's figures at each corner
-(bench dac).
+from `signoff sim signoff/mikstrobeclock.toml dac --corner CORNER` on commit
+07a88a0 (bench dac). A noiseless DNL figure carries about 0.003 LSB of
+numerical error (note on the DAC sweep's convergence).
 
 | Corner  | Code 0 (uA) | Code 1023 (uA) | LSB (uA) | Span (%) | DNL (LSB)       | Monotonic | vdd - vring at 1023 (mV) |
 |---------|------------:|---------------:|---------:|---------:|-----------------|-----------|-------------------------:|
 | typical | 1207.8      | 1451.5         | 0.2382   | 20.18    | -0.006 / +0.003 | yes       | 524                      |
-| slow    | 1160.8      | 1395.5         | 0.2294   | 20.22    | -0.018 / +0.009 | yes       | 449                      |
+| slow    | 1160.8      | 1395.5         | 0.2294   | 20.22    | -0.018 / +0.008 | yes       | 449                      |
 | fast    | 1352.3      | 1620.6         | 0.2623   | 19.85    | -0.004 / +0.002 | yes       | 566                      |
 
 In 30 mismatch samples at typical the worst DNL of each sample lies between

@@ -76,9 +76,10 @@ which runs the nominal deck and the 30 samples (31 runs).
 | dac, 31 runs | 1,500 s (25.0 min) | 434 s (7.2 min) | 07a88a0 |
 | dactoggle | 219 s (3.6 min) | 105 s (1.7 min) | 40f8b95 |
 | model | 467 s (7.8 min) | 468 s (7.8 min) | 07a88a0 |
+| model, slow | 498 s (8.3 min) | 448 s (7.5 min) | 07a88a0 |
 
-The model bench's DAC transfer saves about 19 s of CPU, which is below the
-spread of a loaded run of the whole bench (about 15 %).
+The model bench's DAC transfer saves about 19 s of CPU at typical, which is
+below the spread of a loaded run of the whole bench (about 15 %).
 
 ## 4. The code-0 point and the printed DNL
 
@@ -121,6 +122,16 @@ repeatable and the change is the spread of the estimate. The model bench at
 typical now prints rj_ps = 4.319 (4.316 before), jtf_bw_mhz 0.9464, 0.9424
 and 0.9376 (0.9427, 0.9523 and 0.9443) and jtf_peaking_db 0.665, 0.552 and
 0.584 (0.638, 0.583 and 0.613). The lock time stays 13.980 us.
+
+At slow the same change moves the figures further (`signoff sim
+signoff/mikstrobeclock.toml model --corner slow`, commit 65872f5 against
+07a88a0). The lock time goes from 15.280 to 15.100 us, still above its
+15 us, rj_ps from 4.536 to 4.574, jtf_bw_mhz from 0.8442, 0.8880 and 0.9206
+to 0.8412, 0.8731 and 0.8670, and jtf_peaking_db from 0.526, 0.658 and
+0.602 to 0.569, 0.634 and 0.429. Every row that was met is still met. This
+one perturbation moved a jitter-transfer figure by up to 6 % in bandwidth
+and 0.17 dB in peaking, and the lock time by 0.18 us, so the model's figures
+of one fixed seed carry at least that much spread.
 
 ## 7. Attempts
 
