@@ -144,13 +144,15 @@ deck.
 The dithering bench (dactoggle) toggles the code every 20 ns across carries
 of 32, 16, 8, 4 and 1 cells and compares the average current with the static
 mean of the two codes. Toggling between two equal codes reads 0.002 LSB
-(signoff sim, schematic).
+(signoff sim, schematic). The table is from `signoff sim
+signoff/mikstrobeclock.toml dactoggle --corner CORNER` on commit 40f8b95
+(schematic).
 
 | Corner  | 511/512 | 527/528 | 519/520 | 515/516 | 512/513 | Worst (LSB) |
 |---------|--------:|--------:|--------:|--------:|--------:|------------:|
-| typical | -0.005  | +0.009  | +0.016  | +0.020  | +0.011  | 0.020       |
-| slow    | -0.064  | -0.018  | +0.002  | +0.011  | +0.006  | 0.064       |
-| fast    | +0.026  | +0.027  | +0.030  | +0.028  | +0.014  | 0.030       |
+| typical | -0.005  | +0.009  | +0.016  | +0.020  | +0.007  | 0.020       |
+| slow    | -0.064  | -0.023  | -0.003  | +0.006  | +0.006  | 0.064       |
+| fast    | +0.027  | +0.030  | +0.033  | +0.031  | +0.017  | 0.033       |
 
 With the code toggled between 511 and 512 every 20 ns at band 4 (797.8 MHz,
 typical), clk0's period jitter is 0.239 ps peak to peak, against 0.031 ps

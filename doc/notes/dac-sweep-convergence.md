@@ -108,8 +108,11 @@ run (carry 511 at typical and slow, carry 527 at slow) agreed with the last five
 1e-4 LSB from the second period on, so 400 ns of each run repeated the same
 period. The average is now taken over five periods from 220 ns, at the same
 phase of the toggle, in a 420 ns run. The step is left at 100 ps, because it
-sets the figure's resolution of 0.002 LSB. At typical the five carry errors
-are unchanged to their printed digits (worst 0.0204286 LSB at 515/516).
+sets the figure's resolution of 0.002 LSB. At typical and at slow the five
+carry errors are unchanged to their printed digits (worst 0.0204286 LSB at
+515/516 at typical, -0.0637746 LSB at 511/512 at slow). The table of the
+DAC design note held older figures at slow and fast and at 512/513, and now
+gives the runs of commit 40f8b95.
 
 ## 6. Model bench
 
