@@ -59,6 +59,7 @@ the first table, and gives the DNL figures that the deck prints.
 | typical | 5.8e-7 of the current, code 0 | -0.00599911 / +0.00598306 | -0.00599621 / +0.00302949 |
 | slow | 4.5e-7, code 381 | -0.0179923 / +0.00791942 | -0.0179924 / +0.00791946 |
 | fast | 5.4e-7, code 1 | -0.0044677 / +0.0049868 | -0.00417462 / +0.00227987 |
+| typical, sample 10 | 6.1e-7, code 14 | -0.363143 / +0.0295183 | -0.363143 / +0.0265957 |
 | model, typical | 3.2e-11, code 1009 | | |
 
 No code differs by more than 1e-6. The DNL figures at typical and fast are
@@ -92,8 +93,9 @@ most 13 nV on the bias lines, and each path gives the same value again with
 reltol = 1e-6, vntol = 1e-9 and abstol = 1e-14. Both meet the tolerances,
 since 0.2 uV is below reltol times vring even at reltol = 1e-6, so the
 solution at code 0 is only defined to about that. The 0.70 nA is 0.003 LSB,
-which is the whole change of the largest DNL from +0.00598 to +0.00303. At fast, the old sweep's
-76 gmin-stepped codes move single codes by up to 5e-7 in the same way.
+which is the whole change of the largest DNL from +0.00598 to +0.00303. At
+fast, the old sweep's 76 gmin steppings move single codes by up to 5e-7 in
+the same way.
 
 The DNL figures of a noiseless run therefore carry about 0.003 LSB of
 numerical error. The results table of the DAC design note (typical
@@ -104,9 +106,9 @@ decimals. At slow both decks read +0.008, against +0.009 in that table.
 
 The dactoggle bench ran five 820 ns transients at a step of at most 100 ps
 and averaged the last five 40 ns periods. A per-period average over one such
-run (carry 511 at typical and slow, carry 527 at slow) agreed with the last five periods within
-1e-4 LSB from the second period on, so 400 ns of each run repeated the same
-period. The average is now taken over five periods from 220 ns, at the same
+run (carry 511 at typical and slow, carry 527 at slow) agreed with the last
+five periods within 1e-4 LSB from the second period on, so 400 ns of each
+run repeated the same period. The average is now taken over five periods from 220 ns, at the same
 phase of the toggle, in a 420 ns run. The step is left at 100 ps, because it
 sets the figure's resolution of 0.002 LSB. At typical and at slow the five
 carry errors are unchanged to their printed digits (worst 0.0204286 LSB at
@@ -138,11 +140,10 @@ of one fixed seed carry at least that much spread.
 
 ## 7. Attempts
 
-- Nodesets on 15 nodes that do not depend on the code (the bias cell's
-  nodes, nd, vbb, vgs, vspan, vbase, the release nodes and ready), at their
-  typical values: 44 gmin steppings and 65 s, worse than none. Under the
-  compatibility mode every point starts from the initial junction voltages
-  whatever the nodes are held at.
+- Nodesets on 15 nodes that do not depend on the code (seven nodes of the
+  bias cell, and nd, vbb, vgs, vspan, vbase, release, bypass and ready of
+  the DAC), at their typical values: 44 gmin steppings and 65 s, worse than
+  none. It was not pursued, since every point stays a new operating point.
 - The code lines were not reordered or paced, since no point starts from the
   previous one under the mode.
 
