@@ -102,8 +102,9 @@ vring_knee ring_knee vss 0.87
 * ready enters the logic through a bridge, as in the loop deck. Keep it, because
 * an event-driven instance makes ngspice start each sweep point from the last
 * one. Under the HSPICE compatibility mode a purely analog sweep solves every
-* point as a new operating point, from the devices' initial voltages, and the
-* sweep then takes 3.6 times the Newton iterations and 28 gmin steppings.
+* point as a new operating point, from the devices' initial voltages. The
+* sweep then took 3.6 times the Newton iterations and 28 gmin steppings at
+* typical.
 aready [ready] [ready_logic] to_digital
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 
