@@ -78,6 +78,7 @@ which runs the nominal deck and the 30 samples (31 runs).
 | dactoggle | 219 s (3.6 min) | 105 s (1.7 min) | 40f8b95 |
 | model | 467 s (7.8 min) | 468 s (7.8 min) | 07a88a0 |
 | model, slow | 498 s (8.3 min) | 448 s (7.5 min) | 07a88a0 |
+| model, fast | | 504 s (8.4 min) | 07a88a0 |
 
 The model bench's DAC transfer saves about 19 s of CPU at typical, which is
 below the spread of a loaded run of the whole bench (about 15 %).
@@ -137,6 +138,12 @@ to 0.8412, 0.8731 and 0.8670, and jtf_peaking_db from 0.526, 0.658 and
 one perturbation moved a jitter-transfer figure by up to 6 % in bandwidth
 and 0.17 dB in peaking, and the lock time by 0.18 us, so the model's figures
 of one fixed seed carry at least that much spread.
+
+At fast only the new transfer was run (commit 07a88a0): rj_ps 3.568,
+jtf_bw_mhz 1.2760, 1.3453 and 1.3248, jtf_peaking_db 0.573, 0.447 and 0.583,
+lock time 12.600 us. The last CI run, whose typical and slow figures the old
+transfer above reproduces to all digits, gave 3.552 ps, 1.244, 1.353 and
+1.283 MHz, 0.633 dB at worst and 12.60 us.
 
 ## 7. Attempts
 
