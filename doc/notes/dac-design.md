@@ -109,12 +109,14 @@ which left dump 5 mV above vring with equal widths.
 The cell bench drives vring into a stand-in for the ring, 0.87 V in series
 with 280 ohm, which follows the ring's vring against current at typical. The
 bias cell drives vbp. The table gives the schematic's figures at each corner
-(bench dac).
+from `signoff sim signoff/mikstrobeclock.toml dac --corner CORNER` on commit
+07a88a0 (bench dac). A noiseless DNL figure carries about 0.003 LSB of
+numerical error (note on the DAC sweep's convergence).
 
 | Corner  | Code 0 (uA) | Code 1023 (uA) | LSB (uA) | Span (%) | DNL (LSB)       | Monotonic | vdd - vring at 1023 (mV) |
 |---------|------------:|---------------:|---------:|---------:|-----------------|-----------|-------------------------:|
 | typical | 1207.8      | 1451.5         | 0.2382   | 20.18    | -0.006 / +0.003 | yes       | 524                      |
-| slow    | 1160.8      | 1395.5         | 0.2294   | 20.22    | -0.018 / +0.009 | yes       | 449                      |
+| slow    | 1160.8      | 1395.5         | 0.2294   | 20.22    | -0.018 / +0.008 | yes       | 449                      |
 | fast    | 1352.3      | 1620.6         | 0.2623   | 19.85    | -0.004 / +0.002 | yes       | 566                      |
 
 In 30 mismatch samples at typical the worst DNL of each sample lies between
@@ -142,13 +144,15 @@ deck.
 The dithering bench (dactoggle) toggles the code every 20 ns across carries
 of 32, 16, 8, 4 and 1 cells and compares the average current with the static
 mean of the two codes. Toggling between two equal codes reads 0.002 LSB
-(signoff sim, schematic).
+(signoff sim, schematic). The table is from `signoff sim
+signoff/mikstrobeclock.toml dactoggle --corner CORNER` on commit 40f8b95
+(schematic).
 
 | Corner  | 511/512 | 527/528 | 519/520 | 515/516 | 512/513 | Worst (LSB) |
 |---------|--------:|--------:|--------:|--------:|--------:|------------:|
-| typical | -0.005  | +0.009  | +0.016  | +0.020  | +0.011  | 0.020       |
-| slow    | -0.064  | -0.018  | +0.002  | +0.011  | +0.006  | 0.064       |
-| fast    | +0.026  | +0.027  | +0.030  | +0.028  | +0.014  | 0.030       |
+| typical | -0.005  | +0.009  | +0.016  | +0.020  | +0.007  | 0.020       |
+| slow    | -0.064  | -0.023  | -0.003  | +0.006  | +0.006  | 0.064       |
+| fast    | +0.027  | +0.030  | +0.033  | +0.031  | +0.017  | 0.033       |
 
 With the code toggled between 511 and 512 every 20 ns at band 4 (797.8 MHz,
 typical), clk0's period jitter is 0.239 ps peak to peak, against 0.031 ps
