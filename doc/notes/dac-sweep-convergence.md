@@ -159,6 +159,14 @@ transfer above reproduces to all digits, gave 3.552 ps, 1.244, 1.353 and
 - The bbpd, refbuf and bias decks and the detector trip sweeps in
   `loopnoise` also run DC sweeps (2,400, 3,600, 34 and about 100 points)
   and pay the same per-point operating point. They were not changed.
+- In the bbpd deck the same bridge on the static comparator's output cut
+  the trip sweep at typical from 68,105 to 4,866 iterations (20.2 to 1.6 s)
+  with the same trip level to seven digits. The bridge stays in the deck's
+  transients too, though, where an event-driven instance changes ngspice's
+  step control, and the aligned resolve time moved from 640.47 to 549.38 ps
+  and the path skew from 43.356 to 43.363 ps (`signoff sim ... bbpd --corner
+  typical`). The change was dropped, because the deck's sweep is about a
+  minute of CPU in CI and its transient figures are the bbpd rows.
 - One of four runs of the old circuit at typical (the same netlist with a
   different control section) gave currents up to 6e-7 apart from the other
   three. It was not reproduced, and its cause is not known.
