@@ -16,6 +16,7 @@ module gear_shift #(
     input  logic [GAIN_WIDTH-1:0] kp_track,
     input  logic [GAIN_WIDTH-1:0] ki_track,
     input  logic [7:0]            dwell,
+    input  logic [2:0]            ki_taper,
     output logic [GAIN_WIDTH-1:0] kp,
     output logic [GAIN_WIDTH-1:0] ki,
     output logic [3:0]            gear,
@@ -33,10 +34,21 @@ module gear_shift #(
     logic [GAIN_WIDTH-1:0] kp_halved;
     logic                  dwell_end;
     logic                  halve;
+    logic                  taper;
+    logic [GAIN_WIDTH-1:0] ki_quartered;
 
-    assign kp_halved = kp >> 1;
-    assign dwell_end = dwell_count == dwell - 8'd1;
-    assign halve     = kp_halved > kp_track && gear < LAST_HALVING;
+    assign kp_halved    = kp >> 1;
+    assign dwell_end    = dwell_count == dwell - 8'd1;
+    assign halve        = kp_halved > kp_track && gear < LAST_HALVING;
+    assign ki_quartered = (ki >> 2) < ki_track ? ki_track : ki >> 2;
+
+    // Integrator taper
+    // On the halvings that bring Kp within 2^ki_taper of the tracking Kp, Ki
+    // quarters instead of following Kp / 16. The last gears then add little
+    // integrator noise, and the tracking gear starts with its integrator near
+    // the target, where a gear with Kp / Ki of 16 leaves it up to twice the
+    // tracking Kp away.
+    assign taper = {7'd0, kp_halved} <= ({7'd0, kp_track} << ki_taper);
 
     // Phase capture
     // After a load the integrator is held until the decisions first change
@@ -80,7 +92,7 @@ module gear_shift #(
                 gear        <= gear + 4'd1;
                 if (halve) begin
                     kp <= kp_halved;
-                    ki <= kp_halved >> 4;
+                    ki <= taper ? ki_quartered : kp_halved >> 4;
                 end else begin
                     kp       <= kp_track;
                     ki       <= ki_track;

@@ -17,6 +17,7 @@ module mikstrobeclock_logic #(
     parameter logic [23:0] TRACK_GAIN_RESET   = 24'd30065,
     parameter logic [23:0] ACQ_GAIN_RESET     = 24'd10737418,
     parameter logic [7:0]  DWELL_RESET        = 8'd16,
+    parameter logic [2:0]  KI_TAPER_RESET     = 3'd3,
     parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd64,
     parameter logic [8:0]  LOCK_RUN_RESET     = 9'd48,
     parameter logic [7:0]  LOCK_CHANGES_RESET = 8'd6,
@@ -67,6 +68,7 @@ module mikstrobeclock_logic #(
     logic [23:0]           track_gain;
     logic [23:0]           acquisition_gain;
     logic [7:0]            dwell;
+    logic [2:0]            ki_taper;
     logic [8:0]            lock_window;
     logic [8:0]            lock_run;
     logic [7:0]            lock_changes;
@@ -125,6 +127,7 @@ module mikstrobeclock_logic #(
         .TRACK_GAIN_RESET   (TRACK_GAIN_RESET),
         .ACQ_GAIN_RESET     (ACQ_GAIN_RESET),
         .DWELL_RESET        (DWELL_RESET),
+        .KI_TAPER_RESET     (KI_TAPER_RESET),
         .LOCK_WINDOW_RESET  (LOCK_WINDOW_RESET),
         .LOCK_RUN_RESET     (LOCK_RUN_RESET),
         .LOCK_CHANGES_RESET (LOCK_CHANGES_RESET),
@@ -149,6 +152,7 @@ module mikstrobeclock_logic #(
         .track_gain         (track_gain),
         .acquisition_gain   (acquisition_gain),
         .dwell              (dwell),
+        .ki_taper           (ki_taper),
         .lock_window        (lock_window),
         .lock_run           (lock_run),
         .lock_changes       (lock_changes),
@@ -319,6 +323,7 @@ module mikstrobeclock_logic #(
         .kp_track          (kp_track),
         .ki_track          (ki_track),
         .dwell             (dwell),
+        .ki_taper          (ki_taper),
         .lock_window       (lock_window),
         .lock_run          (lock_run),
         .lock_changes      (lock_changes),

@@ -16,6 +16,7 @@ module regs #(
     parameter logic [23:0] TRACK_GAIN_RESET   = 24'd30065,
     parameter logic [23:0] ACQ_GAIN_RESET     = 24'd10737418,
     parameter logic [7:0]  DWELL_RESET        = 8'd16,
+    parameter logic [2:0]  KI_TAPER_RESET     = 3'd3,
     parameter logic [8:0]  LOCK_WINDOW_RESET  = 9'd64,
     parameter logic [8:0]  LOCK_RUN_RESET     = 9'd48,
     parameter logic [7:0]  LOCK_CHANGES_RESET = 8'd6,
@@ -42,6 +43,7 @@ module regs #(
     output logic [23:0]           track_gain,
     output logic [23:0]           acquisition_gain,
     output logic [7:0]            dwell,
+    output logic [2:0]            ki_taper,
     output logic [8:0]            lock_window,
     output logic [8:0]            lock_run,
     output logic [7:0]            lock_changes,
@@ -88,6 +90,7 @@ module regs #(
     localparam logic [4:0] COUNT        = 5'd19;
     localparam logic [4:0] LOCK_RUN     = 5'd20;
     localparam logic [4:0] LOCK_CHANGES = 5'd21;
+    localparam logic [4:0] KI_TAPER     = 5'd22;
 
     logic [7:0] loss_count;
     logic [8:0] lock_window_written;
@@ -116,6 +119,7 @@ module regs #(
             track_gain        <= TRACK_GAIN_RESET;
             acquisition_gain  <= ACQ_GAIN_RESET;
             dwell             <= DWELL_RESET;
+            ki_taper          <= KI_TAPER_RESET;
             lock_window_written  <= LOCK_WINDOW_RESET;
             lock_run_written     <= LOCK_RUN_RESET;
             lock_changes_written <= LOCK_CHANGES_RESET;
@@ -143,6 +147,7 @@ module regs #(
                     LOCK_WINDOW: lock_window_written <= (write_data[8:0] < 9'd8) ? 9'd8 : write_data[8:0];
                     LOSS_RUN:    loss_run          <= (write_data[12:0] < 13'd16) ? 13'd16 : write_data[12:0];
                     SETTLE:      settle_cycles     <= write_data[15:0];
+                    KI_TAPER:    ki_taper          <= write_data[2:0];
                     LOCK_RUN:    lock_run_written  <= write_data[8:0];
                     LOCK_CHANGES: lock_changes_written <= (write_data[7:0] < 8'd5) ? 8'd5 : write_data[7:0];
                     default: ;
@@ -203,6 +208,7 @@ module regs #(
             COUNT:        read_data = {10'd0, window_count};
             LOCK_RUN:     read_data = {15'd0, lock_run};
             LOCK_CHANGES: read_data = {16'd0, lock_changes};
+            KI_TAPER:     read_data = {21'd0, ki_taper};
             default:      read_data = '0;
         endcase
     end

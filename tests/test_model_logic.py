@@ -131,7 +131,7 @@ def test_thermometer_and_binary_lines():
 
 @pytest.mark.parametrize("kp_track, halvings", [(1 << 16, 3), ((1 << 16) - 1, 4)])
 def test_gear_sequence_with_dwell_2(kp_track, halvings):
-    logic = released(kp_acq=1 << 20, kp_track=kp_track, ki_track=5, dwell=2)
+    logic = released(kp_acq=1 << 20, kp_track=kp_track, ki_track=5, dwell=2, ki_taper=0)
     seen = [(logic.gear, logic.kp, logic.ki, logic.tracking)]
     for early in [0, 1] + [0] * (2 * (halvings + 1)):
         logic.step(early)
@@ -142,6 +142,36 @@ def test_gear_sequence_with_dwell_2(kp_track, halvings):
         expected += [expected[-1], (gear, 1 << (20 - gear), 1 << (16 - gear), False)]
     expected += [expected[-1], (halvings + 1, kp_track, 5, True)]
     assert seen == expected
+
+
+@pytest.mark.parametrize("ki_taper, ki_track, kis", [
+    (0, 5, [1 << 15, 1 << 14, 1 << 13]),
+    (1, 5, [1 << 15, 1 << 14, 1 << 12]),
+    (2, 5, [1 << 15, 1 << 13, 1 << 11]),
+    (3, 5, [1 << 14, 1 << 12, 1 << 10]),
+    (7, 5, [1 << 14, 1 << 12, 1 << 10]),
+    (3, 1 << 13, [1 << 14, 1 << 13, 1 << 13]),
+])
+def test_ki_quarters_within_the_taper(ki_taper, ki_track, kis):
+    logic = released(kp_acq=1 << 20, kp_track=1 << 16, ki_track=ki_track, dwell=1, ki_taper=ki_taper)
+    end_capture(logic)
+    seen = []
+    for _ in range(4):
+        logic.step(0)
+        seen.append((logic.kp, logic.ki, logic.tracking))
+    assert seen == [(1 << 19, kis[0], False), (1 << 18, kis[1], False), (1 << 17, kis[2], False),
+                    (1 << 16, ki_track, True)]
+
+
+def test_plan_gains_taper_the_last_three_gears():
+    logic = released(dwell=1)
+    end_capture(logic)
+    ratios = []
+    while not logic.tracking:
+        logic.step(0)
+        ratios.append(logic.kp / logic.ki)
+    assert [round(ratio) for ratio in ratios] == [16, 16, 16, 16, 16, 32, 64, 130, 131]
+    assert KP_TRACK >> 3 < KP_ACQ >> 6 <= KP_TRACK << 3 < KP_ACQ >> 5
 
 
 def test_halving_stops_at_gear_14():
@@ -405,7 +435,7 @@ def test_no_loss_while_shifting_but_a_run_that_outlasts_it():
 def test_register_fields_are_checked():
     for settings in [dict(kp_acq=1 << 22), dict(dwell=256), dict(lock_window=-1), dict(loss_run=8192),
                      dict(integrator_preset=1 << 24), dict(band_preset=32), dict(kp_track=1.5),
-                     dict(lock_run=512), dict(lock_changes=256)]:
+                     dict(lock_run=512), dict(lock_changes=256), dict(ki_taper=8), dict(ki_taper=-1)]:
         with pytest.raises(ValueError):
             released(**settings)
 
@@ -458,13 +488,13 @@ def edge_counts(seed, count):
           lock_run=30, lock_changes=4, integrator_preset=units(511.3), band_preset=7, nsel_preset=1),
      runs(1, 1500, 60), edge_counts(1, 1500), True),
     (dict(kp_acq=(1 << 22) - 1, kp_track=1 << 18, ki_track=1 << 15, dwell=1, lock_window=8, loss_run=12,
-          lock_run=6, lock_changes=2, integrator_preset=0xFFFFFF, band_preset=0, nsel_preset=0),
+          lock_run=6, lock_changes=2, integrator_preset=0xFFFFFF, band_preset=0, nsel_preset=0, ki_taper=7),
      runs(2, 1500, 30), edge_counts(2, 1500), True),
     (dict(kp_acq=5 * UNIT + 77, kp_track=UNIT, ki_track=UNIT // 128, dwell=0, lock_window=0, loss_run=511,
           lock_run=511, lock_changes=255, integrator_preset=units(3.9), band_preset=31, nsel_preset=3),
      runs(3, 1000, 40) + [1] * 600 + runs(5, 400, 40), edge_counts(3, 2000), False),
     (dict(kp_acq=3 * UNIT, kp_track=UNIT // 4, ki_track=UNIT // 512, dwell=3, lock_window=5, loss_run=7,
-          lock_run=0, lock_changes=0, integrator_preset=units(700.01), band_preset=12, nsel_preset=2),
+          lock_run=0, lock_changes=0, integrator_preset=units(700.01), band_preset=12, nsel_preset=2, ki_taper=0),
      runs(4, 1500, 9), [1] * 1500, False),
     (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=300, loss_run=400,
           lock_run=200, lock_changes=255, integrator_preset=units(400), band_preset=3, nsel_preset=2),

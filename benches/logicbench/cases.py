@@ -11,7 +11,7 @@ import numpy as np
 from cocotb.triggers import ClockCycles, Edge, First, RisingEdge, Timer
 
 from driver import (ACQ_GAIN, BAND, CAL_KI_TRACK, CAL_KP_ACQ, CAL_KP_TRACK, CAL_PRESET, CODE, CONTROL, COUNT,
-                    DWELL, KI_TRACK, KP_ACQ, KP_TRACK, LOCK_CHANGES, LOCK_RUN, LOCK_WINDOW, LOSS_COUNT, LOSS_RUN,
+                    DWELL, KI_TAPER, KI_TRACK, KP_ACQ, KP_TRACK, LOCK_CHANGES, LOCK_RUN, LOCK_WINDOW, LOSS_COUNT, LOSS_RUN,
                     MEASURED_K, SETTLE, STATE_FAILED, STATE_RUN, STATE_SEARCH, STATE_SETTLE, STATUS, TRACK_GAIN,
                     LoopDriver, divide_ratio, read_register, reset,
                     status_fields, write_register)
@@ -499,14 +499,14 @@ async def registers(dut):
     check = Check("registers")
     await bring_up(dut, TABLE)
     defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 6000,
-                SETTLE: 512, TRACK_GAIN: 30065, ACQ_GAIN: 10737418, LOCK_RUN: 48, LOCK_CHANGES: 6}
+                SETTLE: 512, TRACK_GAIN: 30065, ACQ_GAIN: 10737418, LOCK_RUN: 48, LOCK_CHANGES: 6, KI_TAPER: 3}
     for address, value in defaults.items():
         got = await read_register(dut, address)
         check.expect(got == value, "register %d reads %d after reset, not %d" % (address, got, value))
 
     written = {BAND: 7, CODE: 300 * FRACTION + FRACTION // 2, KP_ACQ: 0, KP_TRACK: 0, KI_TRACK: 0,
                TRACK_GAIN: 0x5A5A5, ACQ_GAIN: 0xA5A5A5, DWELL: 0x5A, LOCK_WINDOW: 0x1A5, LOSS_RUN: 0x15A,
-               SETTLE: 0xA5A5, LOCK_RUN: 0x0A5, LOCK_CHANGES: 0x5A}
+               SETTLE: 0xA5A5, LOCK_RUN: 0x0A5, LOCK_CHANGES: 0x5A, KI_TAPER: 5}
     for address, value in written.items():
         await write_register(dut, address, value)
     for address, value in written.items():
@@ -532,6 +532,8 @@ async def registers(dut):
             check.expect(got == value, "after writes %s register %d reads %d, not %d" % (writes, address, got, value))
     for address in (LOCK_WINDOW, LOCK_CHANGES, LOCK_RUN):
         await write_register(dut, address, written[address])
+    await write_register(dut, KI_TAPER, 0xFFFFFA)
+    check.expect(await read_register(dut, KI_TAPER) == 2, "KI_TAPER keeps more than its 3 bits")
     await write_register(dut, CONTROL, 3 << 1)
     check.expect(await read_register(dut, CONTROL) == 2 << 1, "nsel 3 taken")
     for address in (STATUS, MEASURED_K, CAL_KP_TRACK, CAL_KP_ACQ, CAL_KI_TRACK, CAL_PRESET, LOSS_COUNT, COUNT):

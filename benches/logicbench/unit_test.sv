@@ -29,6 +29,7 @@ module unit_test;
     logic [21:0] kp_track;
     logic [21:0] ki_track;
     logic [7:0]  dwell;
+    logic [2:0]  ki_taper;
     logic [8:0]  lock_window;
     logic [8:0]  lock_run;
     logic [7:0]  lock_changes;
@@ -133,6 +134,7 @@ module unit_test;
         kp_track          = 22'(KP_TRACK);
         ki_track          = 22'(KI_TRACK);
         dwell             = 8'd16;
+        ki_taper          = 3'd3;
         lock_window       = 9'd64;
         lock_run          = 9'd60;
         lock_changes      = 8'd10;
@@ -168,6 +170,7 @@ module unit_test;
         write_register(5'd4, 24'(kp_track));
         write_register(5'd5, 24'(ki_track));
         write_register(5'd8, 24'(dwell));
+        write_register(5'd22, 24'(ki_taper));
         write_register(5'd9, 24'(lock_window));
         write_register(5'd20, 24'(lock_run));
         write_register(5'd21, 24'(lock_changes));
@@ -405,7 +408,7 @@ module unit_test;
               $sformatf("first early decision from the top gives code 955 or 956 (got %0d)", code));
     endtask
 
-    task automatic case_gear_schedule(input int dwell_cycles, input bit print_table);
+    task automatic case_gear_schedule(input int dwell_cycles, input int taper, input bit print_table);
         longint expected_kp;
         longint expected_ki;
         int     steps;
@@ -413,9 +416,10 @@ module unit_test;
         int     halvings;
         logic [3:0] last_gear;
 
-        $display("\n-- gear schedule, dwell %0d", dwell_cycles);
+        $display("\n-- gear schedule, dwell %0d, Ki taper %0d", dwell_cycles, taper);
         use_defaults();
-        dwell = 8'(dwell_cycles);
+        dwell    = 8'(dwell_cycles);
+        ki_taper = 3'(taper);
         apply_reset();
         check(kp === 22'(KP_ACQ) && ki === '0, "acquisition Kp with Ki held for the capture");
         decide_alternating(2);
@@ -444,7 +448,10 @@ module unit_test;
                 steps++;
                 if ((expected_kp >> 1) > KP_TRACK && steps < 15) begin
                     expected_kp = expected_kp >> 1;
-                    expected_ki = expected_kp >> 4;
+                    if (expected_kp <= (longint'(KP_TRACK) << taper))
+                        expected_ki = (expected_ki >> 2) < KI_TRACK ? KI_TRACK : expected_ki >> 2;
+                    else
+                        expected_ki = expected_kp >> 4;
                     halvings++;
                 end else begin
                     expected_kp = KP_TRACK;
@@ -584,8 +591,9 @@ module unit_test;
         case_sigma_delta_average(1023 * UNIT + UNIT / 2);
 
         case_saturation();
-        case_gear_schedule(16, 1);
-        case_gear_schedule(8, 0);
+        case_gear_schedule(16, 3, 1);
+        case_gear_schedule(8, 0, 0);
+        case_gear_schedule(4, 7, 1);
         case_lock_and_loss();
         case_loss_before_lock();
 

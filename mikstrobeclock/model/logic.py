@@ -11,6 +11,8 @@ CODE_RESET         = 512
 INTEGRATOR_MAX     = 0xFFFFFF
 LEVEL_MAX          = 0xFFC000
 LAST_HALVING       = 14
+KI_TAPER_RESET     = 3
+KI_TAPER_MAX       = 7
 RUN_MAX            = 0x1FFF
 WINDOW_MAX         = 0x1FF
 CHANGES_MAX        = 0xFF
@@ -47,12 +49,13 @@ def step_clamped(value, gain, down, ceiling):
 # ------------------------------------------------------------------------------
 
 class GearShift:
-    def __init__(self, kp_acq, kp_track, ki_track, dwell, capture=True):
+    def __init__(self, kp_acq, kp_track, ki_track, dwell, capture=True, ki_taper=KI_TAPER_RESET):
         self.capture = bool(capture)
         self.kp_acq = _field(kp_acq, GAIN_WIDTH, "kp_acq")
         self.kp_track = _field(kp_track, GAIN_WIDTH, "kp_track")
         self.ki_track = _field(ki_track, GAIN_WIDTH, "ki_track")
         self.dwell = _field(dwell, 8, "dwell")
+        self.ki_taper = _field(ki_taper, 3, "ki_taper")
         self.reset()
 
     def reset(self):
@@ -95,13 +98,16 @@ class GearShift:
             self.dwell_count = (self.dwell_count + 1) & 0xFF
             return
 
+        # Ki quarters on the halvings that bring Kp within 2^ki_taper of the
+        # tracking Kp, and never falls below the tracking Ki
         halved = self.kp >> 1
         halve = halved > self.kp_track and self.gear < LAST_HALVING
+        taper = halved <= self.kp_track << self.ki_taper
         self.dwell_count = 0
         self.gear = (self.gear + 1) & 0xF
         if halve:
             self.kp = halved
-            self.ki = halved >> 4
+            self.ki = max(self.ki >> 2, self.ki_track) if taper else halved >> 4
         else:
             self.kp = self.kp_track
             self.ki = self.ki_track
@@ -262,10 +268,10 @@ class LoopLogic:
     def __init__(self, kp_acq, kp_track, ki_track, dwell, lock_window, loss_run,
                  integrator_preset, band_preset=BAND_RESET, nsel_preset=NSEL_RESET,
                  code_reset=CODE_RESET, capture=True, lock_run=LOCK_RUN_RESET,
-                 lock_changes=LOCK_CHANGES_RESET):
+                 lock_changes=LOCK_CHANGES_RESET, ki_taper=KI_TAPER_RESET):
         self.band_preset = _field(band_preset, 5, "band_preset")
         self.nsel_preset = _field(nsel_preset, 2, "nsel_preset")
-        self.gears = GearShift(kp_acq, kp_track, ki_track, dwell, capture)
+        self.gears = GearShift(kp_acq, kp_track, ki_track, dwell, capture, ki_taper)
         self.filter = PiFilter(integrator_preset, code_reset)
         self.modulator = SigmaDelta(code_reset)
         self.detector = LockDetect(lock_window, loss_run, lock_run, lock_changes)

@@ -16,6 +16,7 @@ module tb_model_compare;
     int          kp_track          = 0;
     int          ki_track          = 0;
     int          dwell             = 16;
+    int          ki_taper          = 3;
     int          lock_window       = 64;
     int          lock_run          = 48;
     int          lock_changes      = 6;
@@ -58,6 +59,7 @@ module tb_model_compare;
         .kp_track          (22'(kp_track)),
         .ki_track          (22'(ki_track)),
         .dwell             (8'(dwell)),
+        .ki_taper          (3'(ki_taper)),
         .lock_window       (9'(lock_window)),
         .lock_run          (9'(lock_run)),
         .lock_changes      (8'(lock_changes)),
@@ -104,6 +106,7 @@ module tb_model_compare;
         void'($value$plusargs("kp_track=%d", kp_track));
         void'($value$plusargs("ki_track=%d", ki_track));
         void'($value$plusargs("dwell=%d", dwell));
+        void'($value$plusargs("ki_taper=%d", ki_taper));
         void'($value$plusargs("lock_window=%d", lock_window));
         void'($value$plusargs("lock_run=%d", lock_run));
         void'($value$plusargs("lock_changes=%d", lock_changes));
