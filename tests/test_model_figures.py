@@ -158,6 +158,17 @@ def test_lock_cycles_match_a_direct_run(table, late):
     assert not result["lock"][:cycles].any() and result["lock"][cycles]
 
 
+@pytest.mark.parametrize("ki_taper", [0, 3])
+def test_noiseless_start_locks_with_either_taper(table, ki_taper):
+    assert calibrated_logic(table, 16, ki_taper)[0].gears.ki_taper == ki_taper
+    cycles, held = lock_cycles(table, [], [], 16, seed=0, late=True, ki_taper=ki_taper)
+    assert held and 230 <= cycles <= 260
+
+
+def test_the_taper_is_on_by_default(table):
+    assert calibrated_logic(table, 16)[0].gears.ki_taper == 3
+
+
 def test_lock_outside_the_bound_is_a_failure(table):
     result = lock_time(table, [], [], seeds=1, rates=(16,), bound=100)
     assert result["worst"] == math.inf

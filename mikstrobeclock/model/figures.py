@@ -8,7 +8,7 @@ import numpy as np
 
 from ..jitter import integrated_jitter, jitter_density
 from .dco import CODE_MIDDLE
-from .logic import UNIT, LoopLogic, units
+from .logic import KI_TAPER_RESET, UNIT, LoopLogic, units
 from .loop import SampledLoop, plan_gains
 from .noisy import density, edge_density, free_timing_density, log_bins, noise_inputs, stream, summed
 from .plant import Plant
@@ -80,7 +80,7 @@ def rate_table(table, divide):
     return table
 
 
-def calibrated_logic(table, divide):
+def calibrated_logic(table, divide, ki_taper=KI_TAPER_RESET):
     """Loop logic with the calibrated gains and presets for one rate, and the DCO gain K."""
     if divide not in NSEL:
         raise ValueError("divide must be one of %s, got %r" % (RATES, divide))
@@ -89,7 +89,7 @@ def calibrated_logic(table, divide):
     gain = table.secant_gain(band)
     kp_acq, kp_track, ki_track = plan_gains(gain, frequency)
     logic = LoopLogic(kp_acq, kp_track, ki_track, DWELL, LOCK_WINDOW, LOSS_RUN, units(code),
-                      band_preset=band, nsel_preset=NSEL[divide])
+                      band_preset=band, nsel_preset=NSEL[divide], ki_taper=ki_taper)
     return logic, band, code, gain
 
 
@@ -314,7 +314,8 @@ def start_phase(late):
     return QUARTER if late else 1 - QUARTER
 
 
-def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hold=LOCK_HOLD):
+def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hold=LOCK_HOLD,
+                ki_taper=KI_TAPER_RESET):
     """Reference cycles from reset release to the lock flag, and whether the lock then holds.
 
     The start has the calibrated band and code and the reference a quarter
@@ -326,7 +327,7 @@ def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hol
         if isinstance(count, bool) or count != int(count) or count < 1:
             raise ValueError("%s must be a positive count, got %r" % (what, count))
     table = rate_table(table, divide)
-    logic, band, code, _ = calibrated_logic(table, divide)
+    logic, band, code, _ = calibrated_logic(table, divide, ki_taper)
     length = _next_power_of_two(bound + hold)
     drift, offsets = noise_inputs(sources, edges, divide / REFERENCE_PERIOD, REFERENCE_PERIOD, length, seed)
     plant = Plant(table, divide, REFERENCE_PERIOD, band=band, code=code, phase=start_phase(late),
@@ -340,7 +341,8 @@ def lock_cycles(table, sources, edges, divide, seed, late, bound=LOCK_BOUND, hol
     return None, False
 
 
-def lock_time(table, sources, edges, seeds=LOCK_SEEDS, rates=RATES, bound=LOCK_BOUND, hold=LOCK_HOLD, first_seed=0):
+def lock_time(table, sources, edges, seeds=LOCK_SEEDS, rates=RATES, bound=LOCK_BOUND, hold=LOCK_HOLD, first_seed=0,
+              ki_taper=KI_TAPER_RESET):
     """Worst lock time in seconds over rates, seeds and both signs of the start error, and every run.
 
     Every start takes its own noise seed, counting up from first_seed, so
@@ -353,7 +355,7 @@ def lock_time(table, sources, edges, seeds=LOCK_SEEDS, rates=RATES, bound=LOCK_B
     for divide in rates:
         for _ in range(seeds):
             for late in (False, True):
-                cycles, held = lock_cycles(table, sources, edges, divide, seed, late, bound, hold)
+                cycles, held = lock_cycles(table, sources, edges, divide, seed, late, bound, hold, ki_taper)
                 runs.append({"divide": divide, "seed": seed, "late": late, "cycles": cycles, "held": held})
                 seed += 1
     if not runs:

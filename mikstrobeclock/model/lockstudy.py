@@ -10,9 +10,10 @@ import time
 
 import numpy as np
 
-from .figures import DWELL, LOCK_WINDOW, LOSS_RUN, REFERENCE_PERIOD, _next_power_of_two, calibrated_logic, rate_table
+from .figures import (DWELL, LOCK_SEEDS, LOCK_WINDOW, LOSS_RUN, RATES, REFERENCE_PERIOD, _next_power_of_two,
+                      calibrated_logic, lock_time, rate_table)
 from . import lockrates
-from .logic import LoopLogic, units
+from .logic import KI_TAPER_RESET, LoopLogic, units
 from .loop import SampledLoop, plan_gains
 from .noisy import noise_inputs, summed
 from .plant import Plant
@@ -131,6 +132,24 @@ def blind_detector(noise, divide, residual, cycles, seed):
             "locked": locked / cycles}
 
 
+def start_times(noise, ki_taper=KI_TAPER_RESET, first_seed=0, seeds=LOCK_SEEDS, rates=RATES):
+    """The model bench's lock starts with one KI_TAPER, from first_seed on: worst, points and failures.
+
+    Cycles count from reset release. The worst is None when a start fails.
+    """
+    result = lock_time(noise["tables"], noise["sources"], noise["edges"], seeds, rates, first_seed=first_seed,
+                       ki_taper=ki_taper)
+    failed = len(result["failures"])
+    cycles = np.array([run["cycles"] for run in result["runs"] if run["cycles"] is not None])
+    if cycles.size == 0:
+        raise ValueError("no start raised the flag")
+    points = np.percentile(cycles, (50, 99, 99.9))
+    worst = None if failed else int(cycles.max())
+    return {"worst": worst, "worst_us": None if failed else worst * REFERENCE_PERIOD * 1e6,
+            "median": float(points[0]), "point_99": float(points[1]), "point_999": float(points[2]),
+            "starts": len(result["runs"]), "failures": failed}
+
+
 def _rates(noise, divide, seed, delayed):
     """The model bench's lock rates, with each record's counter delay drawn from its seed or zero."""
     drawn = lockrates.count_delay
@@ -150,13 +169,14 @@ def _rates(noise, divide, seed, delayed):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Long model runs of the lock rule on a corner's block runs")
     parser.add_argument("noise", help="block_runs.pkl that the model bench leaves in its run folder")
-    parser.add_argument("study", choices=("dac_end", "steady", "blind", "count_delay"))
+    parser.add_argument("study", choices=("dac_end", "steady", "blind", "count_delay", "start"))
     parser.add_argument("--divide", type=int, default=16)
     parser.add_argument("--cycles", type=int, default=100000)
     parser.add_argument("--seeds", type=int, nargs="+", default=[1])
     parser.add_argument("--end", type=int, choices=(0, 1023), default=1023)
     parser.add_argument("--errors", type=float, nargs="+", default=[1e-5])
     parser.add_argument("--jitter-ps", type=float, default=0.0, help="white detector jitter added, rms")
+    parser.add_argument("--ki-taper", type=int, default=KI_TAPER_RESET, help="KI_TAPER of the start study")
     options = parser.parse_args(arguments)
     with open(options.noise, "rb") as handle:
         noise = pickle.load(handle)
@@ -171,11 +191,14 @@ def main(arguments=None):
                 result = steady(noise, options.divide, options.cycles, seed)
             elif options.study == "blind":
                 result = blind_detector(noise, options.divide, error, options.cycles, seed)
+            elif options.study == "start":
+                result = start_times(noise, options.ki_taper, seed)
             else:
                 result = {name: _rates(noise, options.divide, seed, delayed) for name, delayed in
                           (("seeded_delay", True), ("no_delay", False))}
             result.update(divide=options.divide, seed=seed, error=error, end=options.end, cycles=options.cycles,
-                          jitter_ps=options.jitter_ps, cpu_s=round(time.process_time() - start, 1))
+                          jitter_ps=options.jitter_ps, ki_taper=options.ki_taper,
+                          cpu_s=round(time.process_time() - start, 1))
             print(json.dumps(result, default=str), flush=True)
 
 
