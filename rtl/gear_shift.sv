@@ -43,11 +43,10 @@ module gear_shift #(
     assign ki_quartered = (ki >> 2) < ki_track ? ki_track : ki >> 2;
 
     // Integrator taper
-    // On the halvings that bring Kp within 2^ki_taper of the tracking Kp, Ki
-    // quarters instead of following Kp / 16. The last gears then add little
-    // integrator noise, and the tracking gear starts with its integrator near
-    // the target, where a gear with Kp / Ki of 16 leaves it up to twice the
-    // tracking Kp away.
+    // Ki quarters, in place of Kp / 16, on the halvings that bring Kp within
+    // 2^ki_taper of the tracking Kp, and never drops below the tracking Ki.
+    // Gears with Kp / Ki of 16 hand the tracking gear an integrator up to
+    // twice its Kp off, which it then takes hundreds of cycles to slew back.
     assign taper = {7'd0, kp_halved} <= ({7'd0, kp_track} << ki_taper);
 
     // Phase capture

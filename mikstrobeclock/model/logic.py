@@ -12,7 +12,6 @@ INTEGRATOR_MAX     = 0xFFFFFF
 LEVEL_MAX          = 0xFFC000
 LAST_HALVING       = 14
 KI_TAPER_RESET     = 3
-KI_TAPER_MAX       = 7
 RUN_MAX            = 0x1FFF
 WINDOW_MAX         = 0x1FF
 CHANGES_MAX        = 0xFF

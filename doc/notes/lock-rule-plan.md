@@ -79,7 +79,9 @@ frequency (Kp K / f) and halves eight times to 3.9e-5, and the ninth step
 sets the tracking gains (Kp K / f of 2.8e-5 by design, Kp / Ki of 128),
 because a further halving would fall below the tracking Kp. The gear list
 is therefore 1e-2, 5e-3, 2.5e-3, 1.25e-3, 6.25e-4, 3.125e-4, 1.56e-4,
-7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles, and tracking
+7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles. Ki is Kp / 16
+down to gear 5 and quarters on each of the last three halvings, so Kp / Ki is
+32, 64 and 130 in gears 6 to 8 (`KI_TAPER`, section 11). Tracking
 starts 2 + 26 + 144 = 172 or 2 + 27 + 144 = 173 cycles after reset release
 (the unit test of the logic bench and the model give both). A noiseless
 start then raises the flag after one window and the decision that ends its
