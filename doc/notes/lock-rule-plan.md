@@ -536,3 +536,146 @@ equal decisions right after the last gear step while the tracking
 integrator catches up, so the next lever is the hand-over from the last
 gear (for example the integrator's gain in the last acquisition gears),
 not the lock window.
+
+## 11. Hand-over to the tracking gear
+
+### 11.1 Cause of the slow tail
+
+The figures in this section are model runs on the block runs of the model
+bench (`signoff sim signoff/mikstrobeclock.toml model --corner CORNER --out
+build/sim-model-CORNER` on commit 65872f5, which reproduced the CI figures
+of section 10 exactly), schematic, with noise that is an estimate from
+simulated sensitivities and device noise.
+
+Traces of the worst slow starts show the tracking gear beginning with its
+integrator well off the value it later holds. Over 180 slow starts the
+integrator at the tracking step was off the mean of the integrator 800 to
+1,200 cycles later by -1.9 to +2.1 tracking Kp at the 1 % and 99 % points,
+and by 2.7 at most. The last acquisition gear has a Kp of 1.39 tracking Kp
+and Kp / Ki of 16, so each gear lasts one integrator time constant (16
+cycles) and hands on a part of its own limit cycle's spread. A tracking
+gear that starts with the integrator more than its Kp off holds the phase on
+one side, here at 20 to 25 ps, until the integrator has slewed back at
+Kp / 128 a cycle. In the worst start (N = 16, seed 948, reference early,
+764 cycles) the integrator began 1.27 tracking Kp off, the first run lasted
+about 190 cycles, and the integrator then overshot into runs of 80 and 120
+decisions before a window passed.
+
+Part of the tail is the tracking loop itself. Starts taken every 61 cycles
+over steady lock at slow (six records of 65,536 cycles, N = 12, 14 and 16,
+6,114 starts, each with its incoming run) raised the flag within 415
+cycles at the 99.9 % point and 537 at most, so even a perfect hand-over
+leaves a lock time near 172 + 415 = 587 cycles (11.7 us) at the 0.999
+point. Within it the DCO's frequency wander at slow moves the needed
+integrator by up to two tracking Kp within a few hundred cycles, which the
+tracking gear follows through long runs of its own. The traces and the
+steady-lock starts were scratch scripts around the model's `SampledLoop`
+and `LockDetect` and are not kept.
+
+### 11.2 Design
+
+Ki now quarters, in place of following Kp / 16, on each halving that brings
+Kp within 2^`KI_TAPER` of the tracking Kp, and never falls below the
+tracking Ki. The table gives the new register. The tracking gains, the
+schedule and its cycle counts are unchanged.
+
+| Register | Address | Width | Reset | Legal range |
+|---|---:|---:|---:|---|
+| KI_TAPER | 22 | 3 bits | 3 | 0 (no taper) to 7 |
+
+The calibrated acquisition and tracking Kp differ by 357 at every corner
+and rate (the registers ACQ_GAIN and TRACK_GAIN), so with the reset value
+the taper applies to gears 6, 7 and 8 at every corner, whose Kp / Ki become
+32, 64 and 130. The last acquisition gear then has Kp and Ki of 1.39 and
+1.40 times the tracking gains, and the step to tracking scales both alike.
+The first six gears keep Kp / 16, which pulls in the calibrated preset's
+error of a few LSB, as before (DR-1, where Ki quartered in every gear, is
+not repeated). The loop bench's presets (Kp K / f of 2.5e-3) reach the
+taper at their last three halvings as well.
+
+`gear_shift` holds the rule and the model's `GearShift` its bit-true copy.
+`tests/test_model_logic.py` checks the Ki sequence for tapers of 0, 1, 2, 3
+and 7 and at the tracking Ki's floor, the plan gains' Kp / Ki through the
+gears, and the RTL against the model with tapers of 0, 3 and 7. The logic
+bench's unit test prints and checks the schedule with tapers of 3, 0 and 7,
+and its register case checks KI_TAPER's reset value, read-back and width.
+
+### 11.3 Results
+
+The table gives the model bench's figures before (commit 65872f5) and with
+the taper (commit ac3ac7e; later commits change no code that the model
+bench runs), `signoff sim signoff/mikstrobeclock.toml model --corner CORNER
+--out build/sim-model-CORNER-taper`, model with schematic block runs. Random
+jitter is an estimate from simulated sensitivities and device noise. The
+typical and slow runs went side by side, and the CPU is the whole bench's.
+
+| Figure | Typical before | Typical | Slow before | Slow | Fast before | Fast |
+|---|---:|---:|---:|---:|---:|---:|
+| lock_time_us, worst of 1,008 starts | 13.98 | 13.24 | 15.28 | 13.46 | 12.60 | 10.08 |
+| lock_missed_pct, N = 12, 14, 16 | 18.69, 19.57, 19.57 | 19.47, 19.96, 20.45 | 23.39, 23.97, 25.83 | 23.09, 23.97, 25.05 | 13.60, 15.07, 15.26 | 14.29, 14.58, 14.97 |
+| lock_repeat_pct, N = 12, 14, 16 | 51.31, 51.50, 50.50 | 52.26, 52.94, 51.20 | 52.30, 53.47, 50.00 | 52.54, 54.29, 51.95 | 48.92, 46.10, 46.79 | 48.63, 46.98, 46.41 |
+| lock_false_flags, each rate | 0 | 0 | 0 | 0 | 0 | 0 |
+| lock_slips, N = 12, 14, 16 | 1,868, 1,685, 1,793 | 1,627, 1,826, 1,832 | 1,922, 1,569, 1,574 | 1,873, 1,681, 1,591 | 1,806, 1,784, 1,740 | 1,811, 1,898, 1,770 |
+| failed starts | 0 | 0 | 0 | 0 | 0 | 0 |
+| rj_ps at 800 MHz | 4.316 | 4.323 | 4.536 | 4.528 | 3.552 | 3.588 |
+| jtf_bw_mhz, N = 12, 14, 16 | 0.943, 0.952, 0.944 | 0.932, 0.956, 0.955 | 0.844, 0.888, 0.921 | 0.878, 0.885, 0.930 | 1.244, 1.353, 1.283 | 1.243, 1.353, 1.305 |
+| jtf_peaking_db, N = 12, 14, 16 | 0.638, 0.583, 0.613 | 0.731, 0.559, 0.554 | 0.526, 0.658, 0.602 | 0.650, 0.773, 0.542 | 0.633, 0.513, 0.535 | 0.613, 0.381, 0.624 |
+| whole bench, CPU minutes | 7.7 | 8.3 | 7.7 | 7.7 | 9.8 | 9.9 |
+
+The tracking gains are the same, so the jitter, jitter-transfer and rate
+figures move only because their runs pass through the new acquisition
+before the settle of 2,048 cycles and so see the same noise from another
+loop state. The jitter transfer at slow and N = 14 with seeds 1 and 2
+(`jitter_transfer` of `mikstrobeclock/model/figures.py` with the start's
+KI_TAPER set by a scratch script, 14 to 18 CPU seconds a run) gave 0.888
+and 0.916 MHz with peaking of 0.658 and 0.638 dB without the taper, and
+0.885 and 0.928 MHz with 0.773 and 0.560 dB with it, so the peaking moves
+either way by about 0.1 dB with the seed and has no trend.
+
+### 11.4 Attempts
+
+The worst of 1,008 starts scatters from one seed set to the next by about
+1 us, so the candidates were compared on three sets of the model bench's
+slow starts, first seeds 0 (the bench's own), 10,000 and 20,000, with the
+99.9 % point of the 3,024 starts together. The kept runs are `python -m
+mikstrobeclock.model.lockstudy BLOCK_RUNS_SLOW start --ki-taper T --seeds 0
+10000 20000` (about 87 CPU seconds a seed set). The other candidates were
+scratch scripts that replaced the model's gear rule and are not kept, and
+some of them were run on the bench's seed set only. The scratch runs give
+the 99.9 % point of the 3,024 starts together, and the kept study gives
+each set's own (631, 613 and 696 cycles with KI_TAPER 3, and 699, 719 and
+745 without). Cycles count from reset release, and 750 cycles is the 15 us
+limit.
+
+| Attempt | Worst start, cycles | 99.9 % point | Outcome |
+|---|---|---:|---|
+| no taper (`--ki-taper 0`, the rule before) | 764, 763, 806 | 744 | the tail of section 10 |
+| three Ki gears after the Kp halvings, Kp at tracking and Ki of Kp / 16, / 32 and / 64, 16 cycles each | 706 (bench seeds) | | 49 cycles on the median start, 99 % point 585 against 539 |
+| the same with 32-cycle Ki gears | 741 (bench seeds) | | slower still |
+| the same from Ki of Kp / 8 | 757 (bench seeds) | | no better |
+| Kp / Ki of 8 in every acquisition gear | 1,350 (bench seeds, N = 14) | | worse, cause not studied |
+| DWELL doubled on gears 7 and 8, or tripled on gear 8 | 985 (bench seeds) | | worse, cause not studied |
+| taper from gear 5 (KI_TAPER 4), floored at the tracking Ki | 761, 607, 812 | 678 | worse than 2 and 3 |
+| KI_TAPER 2 | 673, 616, 703 | 615 | as good as 3 within the scatter |
+| KI_TAPER 3 | 673, 620, 717 | 636 | chosen |
+| KI_TAPER 2 with Ki down by 16 on each step | 672, 657, 718 | 675 | no better |
+| KI_TAPER 3 with a dwell of 8 on gears 0 to 4 | 706, 599, 586 | 585 | 40 cycles off every start, but a per-gear dwell is new logic |
+| KI_TAPER 2 with DWELL 12 | 569, 596, 622 | 562 | best tail, 36 cycles off every start |
+| KI_TAPER 3 with DWELL 12 | 638, 624, 895 | 618 | one start of 895 cycles; 640 at typical and fast (bench seeds) |
+
+KI_TAPER 3 was chosen over 2 because the two are alike within the scatter
+and 3 makes the last step to tracking a plain scaling of both gains. A
+shorter DWELL takes 36 cycles off every start, but with KI_TAPER 3 it gave
+one start of 895 cycles (17.9 us) in 3,024, and the transistor loop bench
+already found that a dwell of 8 leaves the integrator behind after a 0.5 ns
+start. The DWELL reset value therefore stays at 16.
+
+### 11.5 Open
+
+With the taper the slow lock time is 13.46 us on the bench's starts and
+12.40 to 14.34 us over the other seed sets, against a floor of about 11.7 us
+for a perfect hand-over (section 11.1). More margin has to come from a
+shorter schedule. DWELL 12 with KI_TAPER 2 gave 11.4 to 12.4 us at slow, but
+the 895-cycle start of DWELL 12 with KI_TAPER 3 is not explained yet, and a
+shorter dwell must also pass the logic bench's cold starts and the
+transistor loop bench before it is taken.
