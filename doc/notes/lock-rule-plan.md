@@ -632,6 +632,17 @@ and 0.916 MHz with peaking of 0.658 and 0.638 dB without the taper, and
 0.885 and 0.928 MHz with 0.773 and 0.560 dB with it, so the peaking moves
 either way by about 0.1 dB with the seed and has no trend.
 
+The logic bench (`signoff sim signoff/mikstrobeclock.toml logic --corner
+typical --out build/sim-logic`, commit 750c429, 0.9 CPU minutes) passed all
+21 cases and the 530 checks of its unit test. From override presets at
+N = 16 the tracking gear began at cycle 194 and the flag rose at cycle 260
+(259 before), and the cold starts locked 6,939 to 6,987 cycles from reset.
+The transistor loop bench at slow (`signoff sim signoff/mikstrobeclock.toml
+loop --corner slow --out build/sim-loop-slow`, commit 750c429, 8.2 minutes
+and 14.8 CPU minutes) raised the flag of its settling run at cycle 205, as
+before, with a model agreement of 0.38 % and 0.969 ps of peak-to-peak
+period jitter, deterministic only, in its short transistor runs.
+
 ### 11.4 Attempts
 
 The worst of 1,008 starts scatters from one seed set to the next by about
