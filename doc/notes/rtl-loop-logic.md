@@ -34,6 +34,7 @@ top's ports and registers are in the README.
 | integrator_preset | in | 24 | Integrator loaded on a load edge, Q10.14 |
 | kp_acq, kp_track, ki_track | in | 22 | Gains |
 | dwell | in | 8 | Reference cycles per gear |
+| ki_taper | in | 3 | Ki quarters on the halvings that bring Kp within 2^ki_taper of kp_track |
 | lock_window | in | 9 | Lock window in cycles |
 | lock_run | in | 9 | Longest run of equal decisions that a lock window may hold |
 | lock_changes | in | 8 | Sign changes that a lock window needs |
@@ -63,17 +64,19 @@ After a load the filter is in gear 0 with Kp = kp_acq and Ki = 0, and the
 dwell counter stands still, until the decisions first change sign or 256
 decisions have passed (phase capture, `logic-plan.md` section 5). Ki then
 becomes Kp/16. At the end of every dwell, if half the present Kp is still
-above kp_track, Kp is halved and Ki is set to the new Kp/16. Otherwise Kp
-becomes kp_track, Ki becomes ki_track and `tracking` is set. The integrator
-is kept across every step. Halving stops at gear 14 so that the tracking
-gear index fits in 4 bits. Shifts use a right shift, so each halving
-truncates.
+above kp_track, Kp is halved and Ki is set to the new Kp/16, or, when the
+halved Kp is at most kp_track times 2^ki_taper, Ki is quartered with
+ki_track as its floor. Otherwise Kp becomes kp_track, Ki becomes ki_track
+and `tracking` is set. The reasons for the taper are in the note "Lock
+rule: plan", section 11. The integrator is kept across every step. Halving
+stops at gear 14 so that the tracking gear index fits in 4 bits. Shifts use
+a right shift, so each halving truncates.
 
 The plan's gains at K/f = 1.17e-4 (Kp K/f of 1 % and 2.4e-5) are kp_acq =
 1400342, kp_track = 3361 and ki_track = 3361/128 = 26. Their ratio is 417, so
 the rule gives 8 halvings and one final step, 9 steps in all. The shift takes
 144 cycles from the end of the capture at a dwell of 16 and 72 at a dwell of
-8. The unit testbench prints the schedule below (dwell 16, cycles counted
+8. The unit testbench prints the schedule below (dwell 16, ki_taper 3, cycles counted
 from the end of the capture, Ki in gear 0 once the capture has ended).
 
 | Gear | Cycle | Kp units | Kp LSB | Kp K/f | Ki units | Ki LSB | Kp/Ki |
@@ -84,9 +87,9 @@ from the end of the capture, Ki in gear 0 once the capture has ended).
 | 3 | 48 | 175042 | 10.6837 | 1.250e-3 | 10940 | 0.66772 | 16.0 |
 | 4 | 64 | 87521 | 5.3419 | 6.250e-4 | 5470 | 0.33386 | 16.0 |
 | 5 | 80 | 43760 | 2.6709 | 3.125e-4 | 2735 | 0.16693 | 16.0 |
-| 6 | 96 | 21880 | 1.3354 | 1.562e-4 | 1367 | 0.08344 | 16.0 |
-| 7 | 112 | 10940 | 0.6677 | 7.812e-5 | 683 | 0.04169 | 16.0 |
-| 8 | 128 | 5470 | 0.3339 | 3.906e-5 | 341 | 0.02081 | 16.0 |
+| 6 | 96 | 21880 | 1.3354 | 1.562e-4 | 683 | 0.04169 | 32.0 |
+| 7 | 112 | 10940 | 0.6677 | 7.812e-5 | 170 | 0.01038 | 64.4 |
+| 8 | 128 | 5470 | 0.3339 | 3.906e-5 | 42 | 0.00256 | 130.2 |
 | 9 | 144 | 3361 | 0.2051 | 2.400e-5 | 26 | 0.00159 | 129.3 |
 
 A ninth halving would give 2735 units, below kp_track, so the final step
