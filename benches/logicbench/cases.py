@@ -11,10 +11,9 @@ import numpy as np
 from cocotb.triggers import ClockCycles, Edge, First, RisingEdge, Timer
 
 from driver import (ACQ_GAIN, BAND, CAL_KI_TRACK, CAL_KP_ACQ, CAL_KP_TRACK, CAL_PRESET, CODE, CONTROL, COUNT,
-                    DWELL, KI_TAPER, KI_TRACK, KP_ACQ, KP_TRACK, LOCK_CHANGES, LOCK_RUN, LOCK_WINDOW, LOSS_COUNT, LOSS_RUN,
-                    MEASURED_K, SETTLE, STATE_FAILED, STATE_RUN, STATE_SEARCH, STATE_SETTLE, STATUS, TRACK_GAIN,
-                    LoopDriver, divide_ratio, read_register, reset,
-                    status_fields, write_register)
+                    DWELL, KI_TAPER, KI_TRACK, KP_ACQ, KP_TRACK, LOCK_CHANGES, LOCK_RUN, LOCK_WINDOW, LOSS_COUNT,
+                    LOSS_RUN, MEASURED_K, SETTLE, STATE_FAILED, STATE_RUN, STATE_SEARCH, STATE_SETTLE, STATUS,
+                    TRACK_GAIN, LoopDriver, divide_ratio, read_register, reset, status_fields, write_register)
 from mikstrobeclock.model import DcoTable, LoopLogic, Plant, plan_gains, units
 
 TABLE = DcoTable.from_csv(os.environ["LOGIC_TABLE"])
