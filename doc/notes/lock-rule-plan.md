@@ -633,7 +633,7 @@ and 0.916 MHz with peaking of 0.658 and 0.638 dB without the taper, and
 either way by about 0.1 dB with the seed and has no trend.
 
 The logic bench (`signoff sim signoff/mikstrobeclock.toml logic --corner
-typical --out build/sim-logic`, commit 750c429, 0.9 CPU minutes) passed all
+typical --out build/sim-logic`, commit 10a789b, 0.7 CPU minutes) passed all
 21 cases and the 530 checks of its unit test. From override presets at
 N = 16 the tracking gear began at cycle 194 and the flag rose at cycle 260
 (259 before), and the cold starts locked 6,939 to 6,987 cycles from reset.
@@ -681,12 +681,35 @@ one start of 895 cycles (17.9 us) in 3,024, and the transistor loop bench
 already found that a dwell of 8 leaves the integrator behind after a 0.5 ns
 start. The DWELL reset value therefore stays at 16.
 
+The model bench starts from the code that the DCO table gives for the
+target, while the logic's calibration leaves an error of a few LSB. The
+same slow starts with the integrator preset 3 LSB above or below that code
+(scratch script, seed sets 0, 10,000 and 20,000) gave the worst starts in
+the table below, in cycles.
+
+| Preset | No taper | KI_TAPER 3 |
+|---|---|---|
+| 3 LSB low | 754, 722, 740 | 835, 667, 717 |
+| 3 LSB high | 727, 719, 755 | 632, 642, 788 |
+
+The taper lowered the 99.9 % point of each seed set by 40 to 150 cycles
+here as well (727 to 575 and 721 to 666 with the preset low, 692 to 555 and
+706 to 662 with it high, the second figure of each pair over the sets
+10,000 and 20,000 together), but the single worst start stayed near 750
+cycles. The worst of them (835 cycles, N = 14, seed 354, reference early,
+preset low) began tracking 1.5 tracking Kp off and then followed the DCO's
+frequency wander through runs of 50 to 250 decisions, while the same start
+without the taper locked at cycle 243.
+
 ### 11.5 Open
 
 With the taper the slow lock time is 13.46 us on the bench's starts and
 12.40 to 14.34 us over the other seed sets, against a floor of about 11.7 us
-for a perfect hand-over (section 11.1). More margin has to come from a
-shorter schedule. DWELL 12 with KI_TAPER 2 gave 11.4 to 12.4 us at slow, but
+for a perfect hand-over (section 11.1). The margin is therefore about 0.7 us
+over the scatter of the seed sets, and with a preset 3 LSB off a single
+start still reached 16.7 us in 1,008. More margin has to come from a
+shorter schedule or from the tracking gear's response to the DCO's wander,
+which the tracking gains fix. DWELL 12 with KI_TAPER 2 gave 11.4 to 12.4 us at slow, but
 the 895-cycle start of DWELL 12 with KI_TAPER 3 is not explained yet, and a
 shorter dwell must also pass the logic bench's cold starts and the
 transistor loop bench before it is taken.
