@@ -698,7 +698,7 @@ here as well (727 to 575 and 721 to 666 with the preset low, 692 to 555 and
 10,000 and 20,000 together), but the single worst start stayed near 750
 cycles. The worst of them (835 cycles, N = 14, seed 354, reference early,
 preset low) began tracking 1.5 tracking Kp off and then followed the DCO's
-frequency wander through runs of 50 to 250 decisions, while the same start
+frequency wander through runs of 80 to 170 decisions, while the same start
 without the taper locked at cycle 243.
 
 ### 11.5 Open
