@@ -676,10 +676,23 @@ limit.
 
 KI_TAPER 3 was chosen over 2 because the two are alike within the scatter
 and 3 makes the last step to tracking a plain scaling of both gains. A
-shorter DWELL takes 36 cycles off every start, but with KI_TAPER 3 it gave
-one start of 895 cycles (17.9 us) in 3,024, and the transistor loop bench
-already found that a dwell of 8 leaves the integrator behind after a 0.5 ns
-start. The DWELL reset value therefore stays at 16.
+shorter DWELL takes 36 cycles off every start. With KI_TAPER 3 it gave one
+start of 895 cycles (17.9 us) in 3,024, whose trace shows a clean hand-over
+followed by a DCO frequency excursion of about two tracking Kp that held
+one run of about 560 decisions. The transistor loop bench already found
+that a dwell of 8 leaves the integrator behind after a 0.5 ns start, and a
+new DWELL reset value would need the cold starts and the loop bench again,
+so DWELL stays at 16.
+
+Two more seed sets (first seeds 30,000 and 40,000) gave worst starts of
+668 and 890 cycles with KI_TAPER 3, 661 and 749 without the taper, 687 and
+604 with KI_TAPER 3 and DWELL 12, and 612 and 769 with KI_TAPER 2 and DWELL
+12. Over the five sets (5,040 starts) one start passed 750 cycles with the
+taper and three without. The 890-cycle start (N = 16, seed 40986,
+reference early) also handed over cleanly and then followed a DCO
+frequency excursion of about two tracking Kp through a run of about 350
+decisions, with the phase out to 85 ps. Without the taper the same start
+locked at cycle 567.
 
 The model bench starts from the code that the DCO table gives for the
 target, while the logic's calibration leaves an error of a few LSB. The
@@ -703,13 +716,15 @@ without the taper locked at cycle 243.
 
 ### 11.5 Open
 
-With the taper the slow lock time is 13.46 us on the bench's starts and
-12.40 to 14.34 us over the other seed sets, against a floor of about 11.7 us
-for a perfect hand-over (section 11.1). The margin is therefore about 0.7 us
-over the scatter of the seed sets, and with a preset 3 LSB off a single
-start still reached 16.7 us in 1,008. More margin has to come from a
-shorter schedule or from the tracking gear's response to the DCO's wander,
-which the tracking gains fix. DWELL 12 with KI_TAPER 2 gave 11.4 to 12.4 us at slow, but
-the 895-cycle start of DWELL 12 with KI_TAPER 3 is not explained yet, and a
+With the taper the slow lock time is 13.46 us on the bench's starts. Four
+other seed sets gave 12.40, 14.34, 13.36 and 17.80 us, against a floor of
+about 11.7 us for a perfect hand-over (section 11.1), and with a preset 3
+LSB off one start in 1,008 reached 16.7 us. The starts past 15 us (one in
+5,040 with the taper, three without) met a DCO frequency excursion in the
+tracking gear that held them whatever the hand-over, so the figure of a
+set of 1,008 starts can land above the limit when the block runs change.
+More margin has to come from a shorter schedule or from the tracking
+gear's response to the DCO's wander, which the tracking gains fix. DWELL 12
+with KI_TAPER 2 gave 11.4 to 15.4 us at slow over five seed sets, and a
 shorter dwell must also pass the logic bench's cold starts and the
 transistor loop bench before it is taken.
