@@ -719,10 +719,10 @@ without the taper locked at cycle 243.
 With the taper the slow lock time is 13.46 us on the bench's starts. Four
 other seed sets gave 12.40, 14.34, 13.36 and 17.80 us, against a floor of
 about 11.7 us for a perfect hand-over (section 11.1), and with a preset 3
-LSB off one start in 1,008 reached 16.7 us. The starts past 15 us (one in
-5,040 with the taper, three without) met a DCO frequency excursion in the
-tracking gear that held them whatever the hand-over, so the figure of a
-set of 1,008 starts can land above the limit when the block runs change.
+LSB off one start in 1,008 reached 16.7 us. The start past 15 us with the
+taper (one in 5,040, against three without) met a DCO frequency excursion
+in the tracking gear after a clean hand-over, so the figure of a set of
+1,008 starts can still land above the limit when the block runs change.
 More margin has to come from a shorter schedule or from the tracking
 gear's response to the DCO's wander, which the tracking gains fix. DWELL 12
 with KI_TAPER 2 gave 11.4 to 15.4 us at slow over five seed sets, and a
