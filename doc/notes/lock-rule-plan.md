@@ -81,7 +81,7 @@ because a further halving would fall below the tracking Kp. The gear list
 is therefore 1e-2, 5e-3, 2.5e-3, 1.25e-3, 6.25e-4, 3.125e-4, 1.56e-4,
 7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles. Ki is Kp / 16
 down to gear 5 and quarters on each of the last three halvings, so Kp / Ki is
-32, 64 and 130 in gears 6 to 8 (`KI_TAPER`, section 11). Tracking
+about 32, 64 and 128 in gears 6 to 8 (`KI_TAPER`, section 11). Tracking
 starts 2 + 26 + 144 = 172 or 2 + 27 + 144 = 173 cycles after reset release
 (the unit test of the logic bench and the model give both). A noiseless
 start then raises the flag after one window and the decision that ends its
@@ -583,11 +583,12 @@ schedule and its cycle counts are unchanged.
 |---|---:|---:|---:|---|
 | KI_TAPER | 22 | 3 bits | 3 | 0 (no taper) to 7 |
 
-The calibrated acquisition and tracking Kp differ by 357 at every corner
-and rate (the registers ACQ_GAIN and TRACK_GAIN), so with the reset value
-the taper applies to gears 6, 7 and 8 at every corner, whose Kp / Ki become
-32, 64 and 130. The last acquisition gear then has Kp and Ki of 1.39 and
-1.40 times the tracking gains, and the step to tracking scales both alike.
+The calibrated acquisition and tracking Kp differ by a factor of 357 at
+every corner and rate (the registers ACQ_GAIN and TRACK_GAIN), so with the
+reset value the taper applies to gears 6, 7 and 8 at every corner, whose
+Kp / Ki become about 32, 64 and 128. The last acquisition gear then has Kp
+and Ki of about 1.4 times the tracking gains, and the step to tracking
+scales both alike.
 The first six gears keep Kp / 16, which pulls in the calibrated preset's
 error of a few LSB, as before (DR-1, where Ki quartered in every gear, is
 not repeated). The loop bench's presets (Kp K / f of 2.5e-3) reach the
