@@ -604,8 +604,8 @@ and its register case checks KI_TAPER's reset value, read-back and width.
 ### 11.3 Results
 
 The table gives the model bench's figures before (commit 65872f5) and with
-the taper (commit ac3ac7e; later commits change no code that the model
-bench runs), `signoff sim signoff/mikstrobeclock.toml model --corner CORNER
+the taper (commit ac3ac7e; later commits change nothing in what the model
+bench computes), `signoff sim signoff/mikstrobeclock.toml model --corner CORNER
 --out build/sim-model-CORNER-taper`, model with schematic block runs. Random
 jitter is an estimate from simulated sensitivities and device noise. The
 typical and slow runs went side by side, and the CPU is the whole bench's.
