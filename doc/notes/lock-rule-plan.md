@@ -79,7 +79,9 @@ frequency (Kp K / f) and halves eight times to 3.9e-5, and the ninth step
 sets the tracking gains (Kp K / f of 2.8e-5 by design, Kp / Ki of 128),
 because a further halving would fall below the tracking Kp. The gear list
 is therefore 1e-2, 5e-3, 2.5e-3, 1.25e-3, 6.25e-4, 3.125e-4, 1.56e-4,
-7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles, and tracking
+7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles. Ki is Kp / 16
+down to gear 5 and quarters on each of the last three halvings, so Kp / Ki is
+about 32, 64 and 128 in gears 6 to 8 (`KI_TAPER`, section 11). Tracking
 starts 2 + 26 + 144 = 172 or 2 + 27 + 144 = 173 cycles after reset release
 (the unit test of the logic bench and the model give both). A noiseless
 start then raises the flag after one window and the decision that ends its
@@ -534,3 +536,196 @@ equal decisions right after the last gear step while the tracking
 integrator catches up, so the next lever is the hand-over from the last
 gear (for example the integrator's gain in the last acquisition gears),
 not the lock window.
+
+## 11. Hand-over to the tracking gear
+
+### 11.1 Cause of the slow tail
+
+The figures in this section are model runs on the block runs of the model
+bench (`signoff sim signoff/mikstrobeclock.toml model --corner CORNER --out
+build/sim-model-CORNER` on commit 65872f5, which reproduced the CI figures
+of section 10 exactly), schematic, with noise that is an estimate from
+simulated sensitivities and device noise.
+
+Traces of the worst slow starts show the tracking gear beginning with its
+integrator well off the value it later holds. Over 180 slow starts the
+integrator at the tracking step was off the mean of the integrator 800 to
+1,200 cycles later by -1.9 to +2.1 tracking Kp at the 1 % and 99 % points,
+and by 2.7 at most. The last acquisition gear has a Kp of 1.39 tracking Kp
+and Kp / Ki of 16, so each gear lasts one integrator time constant (16
+cycles) and hands on a part of its own limit cycle's spread. A tracking
+gear that starts with the integrator more than its Kp off holds the phase on
+one side, here at 20 to 25 ps, until the integrator has slewed back at
+Kp / 128 a cycle. In the worst start (N = 16, seed 948, reference early,
+764 cycles) the integrator began 1.27 tracking Kp off, the first run lasted
+about 190 cycles, and the integrator then overshot into runs of 80 and 120
+decisions before a window passed.
+
+Part of the tail is the tracking loop itself. Starts taken every 61 cycles
+over steady lock at slow (six records of 65,536 cycles, N = 12, 14 and 16,
+6,114 starts, each with its incoming run) raised the flag within 415
+cycles at the 99.9 % point and 537 at most, so even a perfect hand-over
+leaves a lock time near 172 + 415 = 587 cycles (11.7 us) at the 0.999
+point. Within it the DCO's frequency wander at slow moves the needed
+integrator by up to two tracking Kp within a few hundred cycles, which the
+tracking gear follows through long runs of its own. The traces and the
+steady-lock starts were scratch scripts around the model's `SampledLoop`
+and `LockDetect` and are not kept.
+
+### 11.2 Design
+
+Ki now quarters, in place of following Kp / 16, on each halving that brings
+Kp within 2^`KI_TAPER` of the tracking Kp, and never falls below the
+tracking Ki. The table gives the new register. The tracking gains, the
+schedule and its cycle counts are unchanged.
+
+| Register | Address | Width | Reset | Legal range |
+|---|---:|---:|---:|---|
+| KI_TAPER | 22 | 3 bits | 3 | 0 (no taper) to 7 |
+
+The calibrated acquisition and tracking Kp differ by a factor of 357 at
+every corner and rate (the registers ACQ_GAIN and TRACK_GAIN), so with the
+reset value the taper applies to gears 6, 7 and 8 at every corner, whose
+Kp / Ki become about 32, 64 and 128. The last acquisition gear then has Kp
+and Ki of about 1.4 times the tracking gains, and the step to tracking
+scales both alike.
+The first six gears keep Kp / 16, which pulls in the calibrated preset's
+error of a few LSB, as before (DR-1, where Ki quartered in every gear, is
+not repeated). The loop bench's presets (Kp K / f of 2.5e-3) reach the
+taper at their last three halvings as well.
+
+`gear_shift` holds the rule and the model's `GearShift` its bit-true copy.
+`tests/test_model_logic.py` checks the Ki sequence for tapers of 0, 1, 2, 3
+and 7 and at the tracking Ki's floor, the plan gains' Kp / Ki through the
+gears, and the RTL against the model with tapers of 0, 3 and 7. The logic
+bench's unit test prints and checks the schedule with tapers of 3, 0 and 7,
+and its register case checks KI_TAPER's reset value, read-back and width.
+
+### 11.3 Results
+
+The table gives the model bench's figures before (commit 65872f5) and with
+the taper (commit ac3ac7e; later commits change nothing in what the model
+bench computes), `signoff sim signoff/mikstrobeclock.toml model --corner CORNER
+--out build/sim-model-CORNER-taper`, model with schematic block runs. Random
+jitter is an estimate from simulated sensitivities and device noise. The
+typical and slow runs went side by side, and the CPU is the whole bench's.
+
+| Figure | Typical before | Typical | Slow before | Slow | Fast before | Fast |
+|---|---:|---:|---:|---:|---:|---:|
+| lock_time_us, worst of 1,008 starts | 13.98 | 13.24 | 15.28 | 13.46 | 12.60 | 10.08 |
+| lock_missed_pct, N = 12, 14, 16 | 18.69, 19.57, 19.57 | 19.47, 19.96, 20.45 | 23.39, 23.97, 25.83 | 23.09, 23.97, 25.05 | 13.60, 15.07, 15.26 | 14.29, 14.58, 14.97 |
+| lock_repeat_pct, N = 12, 14, 16 | 51.31, 51.50, 50.50 | 52.26, 52.94, 51.20 | 52.30, 53.47, 50.00 | 52.54, 54.29, 51.95 | 48.92, 46.10, 46.79 | 48.63, 46.98, 46.41 |
+| lock_false_flags, each rate | 0 | 0 | 0 | 0 | 0 | 0 |
+| lock_slips, N = 12, 14, 16 | 1,868, 1,685, 1,793 | 1,627, 1,826, 1,832 | 1,922, 1,569, 1,574 | 1,873, 1,681, 1,591 | 1,806, 1,784, 1,740 | 1,811, 1,898, 1,770 |
+| failed starts | 0 | 0 | 0 | 0 | 0 | 0 |
+| rj_ps at 800 MHz | 4.316 | 4.323 | 4.536 | 4.528 | 3.552 | 3.588 |
+| jtf_bw_mhz, N = 12, 14, 16 | 0.943, 0.952, 0.944 | 0.932, 0.956, 0.955 | 0.844, 0.888, 0.921 | 0.878, 0.885, 0.930 | 1.244, 1.353, 1.283 | 1.243, 1.353, 1.305 |
+| jtf_peaking_db, N = 12, 14, 16 | 0.638, 0.583, 0.613 | 0.731, 0.559, 0.554 | 0.526, 0.658, 0.602 | 0.650, 0.773, 0.542 | 0.633, 0.513, 0.535 | 0.613, 0.381, 0.624 |
+| whole bench, CPU minutes | 7.7 | 8.3 | 7.7 | 7.7 | 9.8 | 9.9 |
+
+The tracking gains are the same, so the jitter, jitter-transfer and rate
+figures move only because their runs pass through the new acquisition
+before the settle of 2,048 cycles and so see the same noise from another
+loop state. The jitter transfer at slow and N = 14 with seeds 1 and 2
+(`jitter_transfer` of `mikstrobeclock/model/figures.py` with the start's
+KI_TAPER set by a scratch script, 14 to 18 CPU seconds a run) gave 0.888
+and 0.916 MHz with peaking of 0.658 and 0.638 dB without the taper, and
+0.885 and 0.928 MHz with 0.773 and 0.560 dB with it, so the peaking moves
+either way by about 0.1 dB with the seed and has no trend.
+
+The logic bench (`signoff sim signoff/mikstrobeclock.toml logic --corner
+typical --out build/sim-logic`, commit 10a789b, 0.7 CPU minutes) passed all
+21 cases and the 530 checks of its unit test. From override presets at
+N = 16 the tracking gear began at cycle 194 and the flag rose at cycle 260
+(259 before), and the cold starts locked 6,939 to 6,987 cycles from reset.
+The transistor loop bench at slow (`signoff sim signoff/mikstrobeclock.toml
+loop --corner slow --out build/sim-loop-slow`, commit 750c429, 8.2 minutes
+and 14.8 CPU minutes) raised the flag of its settling run at cycle 205, as
+before, with a model agreement of 0.38 % and 0.969 ps of peak-to-peak
+period jitter, deterministic only, in its short transistor runs.
+
+### 11.4 Attempts
+
+The worst of 1,008 starts scatters from one seed set to the next by about
+1 us, so the candidates were compared on three sets of the model bench's
+slow starts, first seeds 0 (the bench's own), 10,000 and 20,000, with the
+99.9 % point of the 3,024 starts together. The kept runs are `python -m
+mikstrobeclock.model.lockstudy BLOCK_RUNS_SLOW start --ki-taper T --seeds 0
+10000 20000` (about 87 CPU seconds a seed set). The other candidates were
+scratch scripts that replaced the model's gear rule and are not kept, and
+some of them were run on the bench's seed set only. The scratch runs give
+the 99.9 % point of the 3,024 starts together, and the kept study gives
+each set's own (631, 613 and 696 cycles with KI_TAPER 3, and 699, 719 and
+745 without). Cycles count from reset release, and 750 cycles is the 15 us
+limit.
+
+| Attempt | Worst start, cycles | 99.9 % point | Outcome |
+|---|---|---:|---|
+| no taper (`--ki-taper 0`, the rule before) | 764, 763, 806 | 744 | the tail of section 10 |
+| three Ki gears after the Kp halvings, Kp at tracking and Ki of Kp / 16, / 32 and / 64, 16 cycles each | 706 (bench seeds) | | 49 cycles on the median start, 99 % point 585 against 539 |
+| the same with 32-cycle Ki gears | 741 (bench seeds) | | slower still |
+| the same from Ki of Kp / 8 | 757 (bench seeds) | | no better |
+| Kp / Ki of 8 in every acquisition gear | 1,350 (bench seeds, N = 14) | | worse, cause not studied |
+| DWELL doubled on gears 7 and 8, or tripled on gear 8 | 985 (bench seeds) | | worse, cause not studied |
+| taper from gear 5 (KI_TAPER 4), floored at the tracking Ki | 761, 607, 812 | 678 | worse than 2 and 3 |
+| KI_TAPER 2 | 673, 616, 703 | 615 | as good as 3 within the scatter |
+| KI_TAPER 3 | 673, 620, 717 | 636 | chosen |
+| KI_TAPER 2 with Ki down by 16 on each step | 672, 657, 718 | 675 | no better |
+| KI_TAPER 3 with a dwell of 8 on gears 0 to 4 | 706, 599, 586 | 585 | 40 cycles off every start, but a per-gear dwell is new logic |
+| KI_TAPER 2 with DWELL 12 | 569, 596, 622 | 562 | best tail, 36 cycles off every start |
+| KI_TAPER 3 with DWELL 12 | 638, 624, 895 | 618 | one start of 895 cycles; 640 at typical and fast (bench seeds) |
+
+KI_TAPER 3 was chosen over 2 because the two are alike within the scatter
+and 3 makes the last step to tracking a plain scaling of both gains. A
+shorter DWELL takes 36 cycles off every start. With KI_TAPER 3 it gave one
+start of 895 cycles (17.9 us) in 3,024, whose trace shows a clean hand-over
+followed by a DCO frequency excursion of about two tracking Kp that held
+one run of about 560 decisions. The transistor loop bench already found
+that a dwell of 8 leaves the integrator behind after a 0.5 ns start, and a
+new DWELL reset value would need the cold starts and the loop bench again,
+so DWELL stays at 16.
+
+Two more seed sets (first seeds 30,000 and 40,000) gave worst starts of
+668 and 890 cycles with KI_TAPER 3, 661 and 749 without the taper, 687 and
+604 with KI_TAPER 3 and DWELL 12, and 612 and 769 with KI_TAPER 2 and DWELL
+12. Over the five sets (5,040 starts) one start passed 750 cycles with the
+taper and three without. The 890-cycle start (N = 16, seed 40986,
+reference early) also handed over cleanly and then followed a DCO
+frequency excursion of about two tracking Kp through a run of about 350
+decisions, with the phase out to 85 ps. Without the taper the same start
+locked at cycle 567.
+
+The model bench starts from the code that the DCO table gives for the
+target, while the logic's calibration leaves an error of a few LSB. The
+same slow starts with the integrator preset 3 LSB above or below that code
+(scratch script, seed sets 0, 10,000 and 20,000) gave the worst starts in
+the table below, in cycles.
+
+| Preset | No taper | KI_TAPER 3 |
+|---|---|---|
+| 3 LSB low | 754, 722, 740 | 835, 667, 717 |
+| 3 LSB high | 727, 719, 755 | 632, 642, 788 |
+
+The taper lowered the 99.9 % point of each seed set by 40 to 150 cycles
+here as well (727 to 575 and 721 to 666 with the preset low, 692 to 555 and
+706 to 662 with it high, the second figure of each pair over the sets
+10,000 and 20,000 together), but the single worst start stayed near 750
+cycles. The worst of them (835 cycles, N = 14, seed 354, reference early,
+preset low) began tracking 1.5 tracking Kp off and then followed the DCO's
+frequency wander through runs of 80 to 170 decisions, while the same start
+without the taper locked at cycle 243.
+
+### 11.5 Open
+
+With the taper the slow lock time is 13.46 us on the bench's starts. Four
+other seed sets gave 12.40, 14.34, 13.36 and 17.80 us, against a floor of
+about 11.7 us for a perfect hand-over (section 11.1), and with a preset 3
+LSB off one start in 1,008 reached 16.7 us. The start past 15 us with the
+taper (one in 5,040, against three without) met a DCO frequency excursion
+in the tracking gear after a clean hand-over, so the figure of a set of
+1,008 starts can still land above the limit when the block runs change.
+More margin has to come from a shorter schedule or from the tracking
+gear's response to the DCO's wander, which the tracking gains fix. DWELL 12
+with KI_TAPER 2 gave 11.4 to 15.4 us at slow over five seed sets, and a
+shorter dwell must also pass the logic bench's cold starts and the
+transistor loop bench before it is taken.
