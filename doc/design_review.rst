@@ -28,8 +28,9 @@ covers it. Where that test belongs to a part not built yet, the table says so.
        Kp halved, so the integrator lagged, tracking began up to 370 kHz off
        and lock took 20 to 30 us.
      - serious
-     - Kp and Ki halve together (Ki = Kp/16), and the last step sets
-       Ki = Kp/128.
+     - Kp and Ki halve together (Ki = Kp/16) in the early gears, Ki
+       quarters on the last three halvings (section 9, hand-over), and the
+       last step sets Ki = Kp/128.
      - Unit test of the gear schedule and every cold start of the ``logic``
        bench, which fails on any loss event before the lock flag; loop bench
        lock run. The ``model`` bench's lock time over 1,008 independent
@@ -584,8 +585,8 @@ the bias and the DAC, which is not built yet.
        integrator off both ends (section 9). The lock time is the worst of
        1,008 independent model starts at each corner.
      - ``model`` bench at every corner: ``lock_time`` (13.98, 15.28 and
-       12.60 us in the clean-clone CI run on commit 1070924; slow is
-       pending with its attempts), the missed-lock
+       12.60 us in the clean-clone CI run on commit 1070924; 13.24, 13.44
+       and 10.08 us with the hand-over of section 9), the missed-lock
        and false-lock rates, and the project row ``lock_false_lock``;
        ``logic`` bench cases for slipping loops, a DAC held at an end and
        a lock within the schedule and one window; the RTL against the
@@ -732,3 +733,24 @@ of the plan gives the runs. The table gives each finding with its fix.
        27 decisions) and 144 shift cycles, at cycle 172 or 173, and a
        noiseless start flags at 237 to 240.
      - Unit test of the gear schedule.
+
+The built rule gave a lock time of 15.28 us at slow in the clean-clone CI
+run on commit 1070924, against 15 us. The slow tail was one run of 285 to
+397 equal decisions just after the step to the tracking gear. Each
+acquisition gear had Kp / Ki of 16 and lasted 16 cycles, so it handed its
+own limit cycle's spread on to the next, and the tracking gear began with
+its integrator up to 2.7 tracking Kp off the value that it later held. Ki
+now quarters on each halving that brings Kp within 2^``KI_TAPER`` (reset 3)
+of the tracking Kp, never below the tracking Ki, which at every corner and
+rate applies to gears 6, 7 and 8. The tracking gains and the schedule are
+unchanged. The model bench then gave 13.24, 13.44 and 10.08 us at typical,
+slow and fast (``signoff sim ... model`` on commit d7dd9bb, model with
+schematic block runs). The worst of 1,008 starts scatters by about 1 us
+from one seed set to the next. Over five seed sets at slow (5,040 starts)
+one start passed 15 us with the taper (17.8 us, a DCO frequency excursion
+in the tracking gear after a clean hand-over) and three without it, so the
+0.999 point stands below the limit, with less margin than the bench's own
+seed set shows. Section 11 of ``doc/notes/lock-rule-plan.md`` gives the
+study and every schedule that was tried. The taper is covered by the
+unit test of the gear schedule with tapers of 0, 3 and 7, the RTL against
+the model with the same tapers, and the ``logic`` bench's register case.

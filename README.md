@@ -181,6 +181,10 @@ register value at every corner and rate, and the integrator, to the code
 that the two counts put the target at. The loop then closes in the
 acquisition gear. The integrator is held until the decisions first change
 sign, and the gears shift every `DWELL` cycles down to the tracking gains.
+Each gear halves Kp. Ki is Kp / 16 in the early gears and quarters on the
+halvings that bring Kp within 2^`KI_TAPER` of the tracking Kp, never below
+the tracking Ki, so the tracking gear starts with its integrator near the
+value that it will hold.
 
 The lock flag rises in the tracking gear on a window of `LOCK_WINDOW`
 decisions with no run of equal decisions longer than `LOCK_RUN`, at least
@@ -202,7 +206,7 @@ A reference that no band reaches ends in the calibration-failed state with
 the DAC held at mid-code and `cal_failed` set. Writing a new N to CONTROL
 restarts the sequence. A cold start takes about 7,000 reference cycles
 (140 us) after `bias_ready`, and the loop itself locks within about 250 to
-700 cycles of the calibrated start. The reasons and numbers behind each
+680 cycles of the calibrated start. The reasons and numbers behind each
 part are in `doc/notes/logic-plan.md`, `doc/notes/lock-rule-plan.md` and
 `doc/notes/cold-start.md`.
 
@@ -236,6 +240,7 @@ in any order. The table lists the registers.
 | 19 | COUNT | ro | | divider edges in the last counter window |
 | 20 | LOCK_RUN | rw | 48 | longest run of equal decisions in a lock window, 1 to LOCK_WINDOW less LOCK_CHANGES |
 | 21 | LOCK_CHANGES | rw | 6 | sign changes a lock window needs, 5 to LOCK_WINDOW less 1; writes below 5 take 5 |
+| 22 | KI_TAPER | rw | 3 | Ki quarters on the halvings that bring Kp within 2^KI_TAPER of the tracking Kp; 0 keeps Kp / 16 in every acquisition gear |
 
 The states in STATUS are 0 settle, 1 band search, 2 gain calibration,
 3 preset, 4 loop running and 5 calibration failed. With the override bit
