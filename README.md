@@ -115,7 +115,7 @@ detector's decision point gives the detector's balance point in the loop's
 frame. A settling run with the oscillator and dividers behavioural, fitted to
 that line, starts in the acquisition gear with the reference 0.5 ns after
 the divider, shifts gears every 16 cycles and takes lock by the lock rule
-with a window of 64 decisions (flag at cycles 197, 205 and 194 at typical,
+with a window of 64 decisions (flag at cycles 200, 205 and 196 at typical,
 slow and fast). Two runs of ten reference cycles on transistors alone,
 started in lock at the settled code with the reference 150 ps to either
 side, show 16 clock cycles in every divider period and a correction of the
