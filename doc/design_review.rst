@@ -542,10 +542,15 @@ the bias and the DAC, which is not built yet.
        ``make recorded`` (``runs/recorded/``), one planted fault on the
        model's row in place of two, the model bench's repeated sweeps cut,
        and the loop bench's DCO sweeps replaced by zero-gain runs of its own
-       deck. Every binding row stays in CI at every corner it names.
-     - Not met yet: the clean-clone run of ``.ci/run`` on commit 1070924
-       took 33.8 minutes and 225 CPU minutes on 8 cores
-       (``doc/notes/ci-budget.md``), against 30 minutes and about 200.
+       deck. Then the DAC's DC sweeps warm-start from point to point (a
+       logic bridge on ``ready``, because the HSPICE compatibility mode
+       solved every point as a new operating point), the DAC dithering
+       runs end after the five periods that they average, and each DCO
+       sweep setting stops after its read. Every binding row stays in CI at every corner it
+       names, with its samples.
+     - The clean-clone run of ``.ci/run`` on commit bb39f30 took 19.5
+       minutes and 132 CPU minutes on 8 cores (``doc/notes/ci-budget.md``);
+       the run on commit 1070924 had taken 33.8 minutes and 225.
    * - DR-16
      - The kit's poly resistor bodies carry no thermal noise in ``.noise``,
        so with the bias filter capacitor left out the estimate gave 4.25 ps
@@ -586,7 +591,8 @@ the bias and the DAC, which is not built yet.
        1,008 independent model starts at each corner.
      - ``model`` bench at every corner: ``lock_time`` (13.98, 15.28 and
        12.60 us in the clean-clone CI run on commit 1070924; 13.24, 13.44
-       and 10.08 us with the hand-over of section 9), the missed-lock
+       and 10.08 us with the hand-over of section 9, in the run on commit
+       bb39f30), the missed-lock
        and false-lock rates, and the project row ``lock_false_lock``;
        ``logic`` bench cases for slipping loops, a DAC held at an end and
        a lock within the schedule and one window; the RTL against the
@@ -744,8 +750,9 @@ now quarters on each halving that brings Kp within 2^``KI_TAPER`` (reset 3)
 of the tracking Kp, never below the tracking Ki, which at every corner and
 rate applies to gears 6, 7 and 8. The tracking gains and the schedule are
 unchanged. The model bench then gave 13.24, 13.44 and 10.08 us at typical,
-slow and fast (``signoff sim ... model`` on commit d7dd9bb, model with
-schematic block runs). The worst of 1,008 starts scatters by about 1 us
+slow and fast (model with schematic block runs, the same in ``signoff sim
+... model`` on commit d7dd9bb and in the clean-clone CI run on commit
+bb39f30). The worst of 1,008 starts scatters by about 1 us
 from one seed set to the next. Over five seed sets at slow (5,040 starts)
 one start passed 15 us with the taper (17.8 us, a DCO frequency excursion
 in the tracking gear after a clean hand-over) and three without it, so the
