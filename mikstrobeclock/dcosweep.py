@@ -230,9 +230,7 @@ def sweep_deck(corner, library, settings, stop_ns=25.0, start_ns=7.0, step_ps=ST
 
 def parse_sweep(log, settings, duty_settings=()):
     """Frequencies in Hz keyed by (band, code), and duty and swing in % where asked."""
-    values = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
-        values[match.group(1)] = match.group(2)
+    values = _printed(log)
     frequency, duty, swing = {}, {}, {}
     for band, code in settings:
         frequency[(band, code)] = _number(values, "f_%d_%d" % (band, code))
@@ -246,9 +244,7 @@ def parse_sweep(log, settings, duty_settings=()):
 
 def parse_read_ends(log, settings):
     """End of each setting's transient in s, and the settings whose early stop came too soon."""
-    values = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
-        values[match.group(1)] = match.group(2)
+    values = _printed(log)
     ends, reruns = {}, []
     for band, code in settings:
         ends[(band, code)] = _number(values, "end_%d_%d" % (band, code))
@@ -270,6 +266,12 @@ def parse_vring(log, settings):
         if not 0 < levels[(band, code)] < 2.5:
             raise SimulationError("vring of %g V at band %d code %d" % (levels[(band, code)], band, code))
     return levels
+
+
+def _printed(log):
+    """Every "name = value" line of the log, the value as printed."""
+    return {match.group(1): match.group(2)
+            for match in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE)}
 
 
 def _number(values, name):
