@@ -215,7 +215,7 @@ def check_lines(codes, columns, vdd):
 def logic_input(vdd):
     """ready into the logic through a bridge, as in the loop deck.
 
-    Keep it in every DC sweep. Under the HSPICE compatibility mode ngspice
+    Keep it in the DAC's DC sweeps. Under the HSPICE compatibility mode ngspice
     solves each point of a purely analog sweep as a new operating point, from
     the devices' initial voltages, and an event-driven instance makes it
     start from the previous point instead (2.5 times fewer iterations here).
