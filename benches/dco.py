@@ -13,8 +13,10 @@ from mikstrobeclock.dcosweep import BANDS, CODE_TOP, DCO_CELLS, parse_read_ends,
 from mikstrobeclock.dcotable import range_figures
 from mikstrobeclock.plots import plot_tuning
 from mikstrobeclock.simulation import Corner, cell_library, run_ngspice
+from mikstrobeclock.supply import measure, setting_for
 
 EDGES = [(0, 0), (0, CODE_TOP), (BANDS - 1, 0), (BANDS - 1, CODE_TOP)]
+SUPPLY_TARGET_HZ = 800e6
 
 
 def main():
@@ -46,6 +48,16 @@ def main():
     for setting in EDGES:
         print("divclk_duty_pct = %.2f" % duty[setting])
         print("divclk_swing_pct = %.2f" % swing[setting])
+
+    # supply sensitivity at the 800 MHz setting
+    band, code = setting_for(frequency, SUPPLY_TARGET_HZ)
+    supply = measure(corner, library, band, code, corner.folder)
+    print("supply_band = %d" % band)
+    print("supply_code = %d" % code)
+    print("supply_frequency_mhz = %.3f" % (supply.frequency_hz / 1e6))
+    print("supply_fast_ppm_per_mv = %.2f" % supply.fast_ppm_per_mv)
+    print("supply_settled_ppm_per_mv = %.2f" % supply.settled_ppm_per_mv)
+    print("vddd_delay_ps_per_mv = %.4f" % supply.vddd_delay_ps_per_mv)
 
 
 if __name__ == "__main__":
