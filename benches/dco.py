@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from mikstrobeclock.dcosweep import BANDS, CODE_TOP, DCO_CELLS, parse_read_ends, parse_sweep, sweep_deck
 from mikstrobeclock.dcotable import range_figures
 from mikstrobeclock.plots import plot_tuning
-from mikstrobeclock.simulation import Corner, cell_library, run_ngspice
+from mikstrobeclock.simulation import Corner, cell_library, cpu_seconds, run_ngspice
 from mikstrobeclock.supply import measure, setting_for
 
 EDGES = [(0, 0), (0, CODE_TOP), (BANDS - 1, 0), (BANDS - 1, CODE_TOP)]
@@ -51,7 +51,9 @@ def main():
 
     # supply sensitivity at the 800 MHz setting
     band, code = setting_for(frequency, SUPPLY_TARGET_HZ)
+    started = cpu_seconds()
     supply = measure(corner, library, band, code, corner.folder)
+    print("the supply runs took %.1f s of CPU" % (cpu_seconds() - started), file=sys.stderr)
     print("supply_band = %d" % band)
     print("supply_code = %d" % code)
     print("supply_frequency_mhz = %.3f" % (supply.frequency_hz / 1e6))
