@@ -91,11 +91,15 @@ def window_lines(window, start_ns, stop_ns, clock_threshold):
         "  echo Error: %s window holds too few clk0 rises" % name,
         "end",
 
-        # first rise skipped because meas can misplace one just after td, last
-        # index one short because the count convention may differ by one
+        # First rise skipped because meas can misplace one just after td, last
+        # index one short because the count convention may differ by one. meas
+        # keeps seven digits, 0.1 ps at 140 ns, so the span and each delay are
+        # read as trig-targ differences, which keep 0.01 ps and 0.1 fs.
         "let last_index = rise_count - 1",
         "meas tran %s_first when v(clk0)=%.6g rise=2 td=%ge-9" % (name, clock_threshold, start_ns),
-        "meas tran %s_last when v(clk0)=%.6g rise=$&last_index td=%ge-9" % (name, clock_threshold, start_ns),
+        "meas tran window_span trig v(clk0) val=%.6g rise=2 td=%ge-9 targ v(clk0) val=%.6g rise=$&last_index td=%ge-9"
+        % (clock_threshold, start_ns, clock_threshold, start_ns),
+        "let %s_last = %s_first + window_span" % (name, name),
         "let %s_cycles = last_index - 2" % name,
         "let half_period = (%s_last - %s_first) / %s_cycles / 2" % (name, name, name),
 
@@ -109,8 +113,9 @@ def window_lines(window, start_ns, stop_ns, clock_threshold):
         "  let edge = edge + 1",
         "  meas tran clock_edge when v(clk0)=%.6g rise=$&edge td=%ge-9" % (clock_threshold, start_ns),
         "  let ring_from = clock_edge - half_period",
-        "  meas tran ring_edge when v(xdco.p0)=$&p0_mid rise=1 td=$&ring_from",
-        "  let delay_sum = delay_sum + clock_edge - ring_edge",
+        "  meas tran edge_delay trig v(xdco.p0) val=$&p0_mid rise=1 td=$&ring_from"
+        " targ v(clk0) val=%.6g rise=$&edge td=%ge-9" % (clock_threshold, start_ns),
+        "  let delay_sum = delay_sum + edge_delay",
         "end",
         "let %s_delay = delay_sum / (last_index - 1)" % name,
     ]

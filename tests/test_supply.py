@@ -139,14 +139,14 @@ def test_window_reads_of_a_known_clock(tmp_path):
     # p0 crosses 0.6 V 20 ps after its pulse starts and clk0 crosses 0.9 V
     # 30 ps after its own, which starts 10 ps later, so 20 ps add to the delay.
     result = parse_run(run_ngspice(tmp_path / "a", "clock", clock_deck(1.25, 150)))
-    assert window_frequency(result, "pre") == pytest.approx(800e6, rel=1e-6)
-    assert window_frequency(result, "post") == pytest.approx(800e6, rel=1e-6)
-    assert result[("post", "delay")] == pytest.approx(170e-12, abs=0.02e-12)
+    assert window_frequency(result, "pre") == pytest.approx(800e6, rel=1e-8)
+    assert window_frequency(result, "post") == pytest.approx(800e6, rel=1e-8)
+    assert result[("post", "delay")] == pytest.approx(170e-12, abs=0.002e-12)
 
     other = parse_run(run_ngspice(tmp_path / "b", "clock", clock_deck(1.24, 250)))
-    assert window_frequency(other, "post") == pytest.approx(1 / 1.24e-9, rel=1e-6)
-    assert other[("post", "delay")] == pytest.approx(270e-12, abs=0.02e-12)
-    assert ppm_per_mv(other, result, "post") == pytest.approx(1e5 * (1.25 / 1.24 - 1), abs=0.01)
+    assert window_frequency(other, "post") == pytest.approx(1 / 1.24e-9, rel=1e-8)
+    assert other[("post", "delay")] == pytest.approx(270e-12, abs=0.002e-12)
+    assert ppm_per_mv(other, result, "post") == pytest.approx(1e5 * (1.25 / 1.24 - 1), abs=0.001)
 
 
 def test_window_without_rises_fails(tmp_path):
