@@ -26,11 +26,11 @@ rising crossing of vddd/2 after its start, that of the last but one before
 its end, the whole cycles between them and the mean delay of clk0's rises
 from the rise of p0 before each of them. p0's reference level is the middle
 of its swing over the window. ngspice 45 keeps a `meas` result to seven
-significant digits, which is 0.1 ps at 140 ns, so the window's span and
-each delay are read as trig-targ differences, which keep 0.01 ps and
-0.1 fs. After the vddd step, clk0's threshold is (vdd + 10 mV)/2. The figures are taken against the flat run in the same
-window, so the frequency error of the time grid, which is the same in both
-runs, drops out.
+significant digits, which is 0.1 ps at 140 ns, so the window's span and each
+delay are read as trig-targ differences, which keep 0.01 ps and 0.1 fs.
+After the vddd step, clk0's threshold is (vdd + 10 mV)/2. The figures are
+taken against the flat run in the same window, so the frequency error of the
+time grid, which is the same in both runs, drops out.
 
 | Figure | From | Unit |
 |---|---|---|
@@ -46,19 +46,19 @@ buffers' input load on the ring.
 
 ## 2. Resolution
 
-A figure of 1 ppm/mV is 10 ppm of frequency over the 10 mV step, that is
-0.8 ps over the 80 ns window. The resolution was shown with runs whose
-steps keep their PWL breakpoints but have no height, so that the time grid
-parts from the flat run's at the step exactly as it does under a real step.
-The figures are then scaled per mV of 10 mV as before.
+A figure of 1 ppm/mV is 10 ppm of frequency over the 10 mV step, that is 0.8
+ps over the 80 ns window. The resolution was shown with runs whose steps
+keep their PWL breakpoints but have no height, so that the time grid parts
+from the flat run's at the step exactly as it does under a real step. The
+figures are then scaled per mV of 10 mV as before.
 
 The next table gives the fast figure of such a run at typical for three
-settings of the transient and two forms of the reads. The first three rows are runs of the supply
-decks written by `supply_deck` at band 3 code 390 (typical, schematic, the
-code of commit da7cd4a with OPTIONS and MAX_STEP_PS replaced as listed),
-which still read times rounded to seven digits. The last two rows are runs
-of the committed setting at band 3 code 402, before and after the
-trig-targ reads.
+settings of the transient and two forms of the reads. The first three rows
+are runs of the supply decks written by `supply_deck` at band 3 code 390
+(typical, schematic, the code of commit da7cd4a with OPTIONS and MAX_STEP_PS
+replaced as listed), which still read times rounded to seven digits. The
+last two rows are runs of the committed setting at band 3 code 402, before
+and after the trig-targ reads.
 
 | reltol, vntol, abstol | Maximum step | Reads | Fast figure, zero step | CPU a run |
 |---|---|---|---|---|
@@ -73,12 +73,11 @@ The last two rows come from
     signoff sim signoff/mikstrobeclock.toml supplyzero --corner typical --out build/sim-supplyzero-typical
 
 on the schematic. The run of 1a58a3b read 0.00010 ps/mV of delay for the
-vddd run and took 176.9 s of CPU for its three runs. The sweep's own
-setting sits at the bound with no margin, so the committed setting is the
-middle one. All options keep `klu method=trap xtrtol=7`. The old reads
-rounded each end of a window by up to 0.05 ps, which could move a figure by
-up to 0.26 ppm/mV, and the two runs of the committed setting differ by
-0.1 ppm/mV.
+vddd run and took 176.9 s of CPU for its three runs. The sweep's own setting
+sits at the bound with no margin, so the committed setting is the middle
+one. All options keep `klu method=trap xtrtol=7`. The old reads rounded each
+end of a window by up to 0.05 ps, which could move a figure by up to 0.26
+ppm/mV, and the two runs of the committed setting differ by 0.1 ppm/mV.
 
 With a 10 mV step the middle setting read 83.96 ppm/mV fast, 265.95 ppm/mV
 settled and -0.19997 ps/mV of delay at band 3 code 390, and the tightest
@@ -101,14 +100,14 @@ under the vddd step, from the bench's log.
 | slow | band 0, code 596 | 805.217 MHz | 110.05 ppm/mV | 241.59 ppm/mV | -0.2462 ps/mV | -26.79 ppm/mV |
 | fast | band 8, code 409 | 802.340 MHz | 83.14 ppm/mV | 286.07 ppm/mV | -0.1454 ps/mV | -18.24 ppm/mV |
 
-The typical figures confirm the design review's DR-20 (85 ppm/mV within
-100 ns and about 250 ppm/mV settled). Every figure is far above the repair
+The typical figures confirm the design review's DR-20 (85 ppm/mV within 100
+ns and about 250 ppm/mV settled). Every figure is far above the repair
 plan's targets of 3 and 30 ppm/mV, and the fast part is largest at slow,
-where the setting is band 0. The settled run read 265.87, 241.17 and
-285.73 ppm/mV in the window before the step, within 0.5 ppm/mV of the
-figures, so the runs from their own operating points start settled. The
-vddd step moves the ring as well as the buffer delay, because the buffers'
-input capacitance loads the ring nodes. That part is not a printed figure.
+where the setting is band 0. The settled run read 265.87, 241.17 and 285.73
+ppm/mV in the window before the step, within 0.5 ppm/mV of the figures, so
+the runs from their own operating points start settled. The vddd step moves
+the ring as well as the buffer delay, because the buffers' input capacitance
+loads the ring nodes. That part is not a printed figure.
 
 The first runs, with times rounded to seven digits (commit da7cd4a at
 typical, 56e27f9 at slow and fast), read 84.02, 110.12 and 83.21 ppm/mV
@@ -124,11 +123,11 @@ reads the DCO about 0.24 % below the tightest setting.
 ## 4. Range under mismatch
 
 The dcorange bench runs band 31 at code 0 and then band 0 at code 1023 in
-one deck with the sweep's reads and options. The bottom's period bounds
-the top's early stop. Without mismatch at slow it reads 831.29 and
-247.00 MHz, the dco bench's f_high_mhz and f_low_mhz (`--samples 0`,
-commit 1372a28, 0.15 CPU minutes). The next table gives the 10 fixed-seed
-samples (seeds 1 to 10) of
+one deck with the sweep's reads and options. The bottom's period bounds the
+top's early stop. Without mismatch at slow it reads 831.29 and 247.00 MHz,
+the dco bench's f_high_mhz and f_low_mhz (`--samples 0`, commit 1372a28,
+0.15 CPU minutes). The next table gives the 10 fixed-seed samples (seeds 1
+to 10) of
 
     signoff sim -j 1 signoff/mikstrobeclock.toml dcorange --corner CORNER --samples 10 --out build/sim-dcorange-CORNER
 
@@ -146,17 +145,17 @@ The samples at slow read, in seed order, 802.19, 816.51, 811.12, 836.86,
 866.02, 834.86, 825.70, 823.36, 818.92 and 819.15 MHz at the top. Seeds 1 to
 8 lie 0.9 to 6.0 MHz below the eight samples of the design review, DR-23,
 and the bench reads 831.29 MHz without mismatch where DR-23 has 835.1 MHz
-from its own deck, so the offset comes from the sweep's read. The sigma
-(2.1 %) is close to DR-23's 2.4 % from eight samples, and the finding
-stands. The top and the bottom of each sample move together (seed 5 is
-highest at both corners and both ends, seed 1 lowest), so the error is
-common to the currents at both codes.
+from its own deck, so the offset comes from the sweep's read. The sigma (2.1
+%) is close to DR-23's 2.4 % from eight samples, and the finding stands. The
+top and the bottom of each sample move together (seed 5 is highest at both
+corners and both ends, seed 1 lowest), so the error is common to the
+currents at both codes.
 
 ## 5. CPU
 
 The table gives the CPU time of each run on this machine while other jobs
-shared it, from `/usr/bin/time` and, for the supply runs, from the line
-that the dco bench prints on its log (runs of section 3).
+shared it, from `/usr/bin/time` and, for the supply runs, from the line that
+the dco bench prints on its log (runs of section 3).
 
 | Run | typical | slow | fast |
 |---|---|---|---|
@@ -185,3 +184,4 @@ corner, and run two ngspice processes at once.
 - The range_top_mismatch row misses at slow (772.76 MHz against 800) until
   the bias and DAC are repaired as the plan for the DCO current path sets
   out.
+
