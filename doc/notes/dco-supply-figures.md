@@ -184,4 +184,3 @@ corner, and run two ngspice processes at once.
 - The range_top_mismatch row misses at slow (772.76 MHz against 800) until
   the bias and DAC are repaired as the plan for the DCO current path sets
   out.
-
