@@ -46,21 +46,24 @@ xdummy7_n vss  dummy7 vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.4
 * ------------------------------------------------------------------------------
 * Wire loads (estimates)
 * ------------------------------------------------------------------------------
-* ring node: 25 um of met1/met2 between stages and to the buffer, about 0.1 fF/um
-cw_p0 p0 vss 2.5f
-cw_p1 p1 vss 2.5f
-cw_p2 p2 vss 2.5f
-cw_p3 p3 vss 2.5f
-cw_p4 p4 vss 2.5f
-cw_p5 p5 vss 2.5f
-cw_p6 p6 vss 2.5f
-cw_p7 p7 vss 2.5f
-* vring: 60 um of met2 strap from the DAC along the ring
-cw_vring vring vss 6f
-* divider clock: 40 um of met2 from the buffer to div2
-cw_divclk divclk vss 4f
+* Taken from the ring's floorplan at the kit's Magic extraction values. Per
+* node the parts add up to 19.8 fF (drain straps 5.5, link to the next stage
+* 4.6, gate straps 1.6, bank route 2.3, switch drain strap 1.3, buffer routes
+* 3.6, vias 0.9), rounded up to 21 fF.
+cw_p0 p0 vss 21f
+cw_p1 p1 vss 21f
+cw_p2 p2 vss 21f
+cw_p3 p3 vss 21f
+cw_p4 p4 vss 21f
+cw_p5 p5 vss 21f
+cw_p6 p6 vss 21f
+cw_p7 p7 vss 21f
+* vring: 2 um met3 strap around the ring and from the DAC, 140 um over met1
+cw_vring vring vss 30f
+* divider clock: 40 um of met2 over met1 from the buffer to div2
+cw_divclk divclk vss 9f
 * dummy branches: the same route as the divider clock
-cw_dummy3 dummy3 vss 4f
-cw_dummy5 dummy5 vss 4f
-cw_dummy7 dummy7 vss 4f
+cw_dummy3 dummy3 vss 9f
+cw_dummy5 dummy5 vss 9f
+cw_dummy7 dummy7 vss 9f
 .ends dco

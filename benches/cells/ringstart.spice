@@ -32,15 +32,15 @@ Xbuf5 p5 p1 out5 vddd 0 outbuf
 Xbuf6 p6 p2 out6 vddd 0 outbuf
 Xbuf7 p7 p3 out7 vddd 0 outbuf
 
-* wire load estimate, 4 fF per ring node
-Cwire0 p0 0 4f
-Cwire1 p1 0 4f
-Cwire2 p2 0 4f
-Cwire3 p3 0 4f
-Cwire4 p4 0 4f
-Cwire5 p5 0 4f
-Cwire6 p6 0 4f
-Cwire7 p7 0 4f
+* wire load from the ring's floorplan, as in the DCO level
+Cwire0 p0 0 21f
+Cwire1 p1 0 21f
+Cwire2 p2 0 21f
+Cwire3 p3 0 21f
+Cwire4 p4 0 21f
+Cwire5 p5 0 21f
+Cwire6 p6 0 21f
+Cwire7 p7 0 21f
 
 * clock and divider load on each buffer
 Cout0 out0 0 100f
