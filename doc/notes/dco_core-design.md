@@ -36,29 +36,42 @@ The port order below is the subcircuit order.
 
 ## 3. Devices
 
-The cell holds 72 transistors and 40 MIM capacitors and no resistor.
+The cell holds 72 transistors and 40 MIM capacitors and no resistor. Every
+transistor is folded as it will be drawn (`doc/notes/dco_core-floorplan.md`),
+with the drain inside, so the netlist's drain junctions are those of the
+drawing. The table gives the devices.
 
-| Device             | Type          | W (um)        | L (um) | Count |
-|--------------------|---------------|---------------|-------:|------:|
-| Main PMOS          | pfet_01v8_lvt | 16            | 0.35   | 8     |
-| Main NMOS          | nfet_01v8     | 6             | 0.15   | 8     |
-| Cross-coupled PMOS | pfet_01v8_lvt | 9.6           | 0.35   | 8     |
-| Cross-coupled NMOS | nfet_01v8     | 3.6           | 0.15   | 8     |
-| Bank switch, bit i | nfet_01v8_lvt | 0.42 x 2^i    | 0.15   | 40    |
-| Bank unit, bit i   | cap_mim_m3_1  | 1.8 x 1.8, MF = 2^i (7.6 fF a unit) | | 40 |
+| Device             | Type          | W (um)        | L (um) | Fingers | Count |
+|--------------------|---------------|---------------|-------:|--------:|------:|
+| Main PMOS          | pfet_01v8_lvt | 16            | 0.35   | 4       | 8     |
+| Main NMOS          | nfet_01v8_lvt | 6             | 0.15   | 2       | 8     |
+| Cross-coupled PMOS | pfet_01v8_lvt | 7.2           | 0.35   | 2       | 8     |
+| Cross-coupled NMOS | nfet_01v8_lvt | 3.6           | 0.15   | 2       | 8     |
+| Bank switch, bit 0 | nfet_01v8_lvt | 0.42          | 0.15   | 1       | 8     |
+| Bank switch, bit i > 0 | nfet_01v8_lvt | 0.21 x 2^i | 0.15   | 1 for bit 1, else 2 | 32 |
+| Bank unit, bit i   | cap_mim_m3_1  | 1.8 x 1.8, MF = 2^i (7.6 fF a unit) | | | 40 |
 
 The PMOS devices are lvt because the regular device has a threshold near
-1 V, while vring must stay at or below vdd - 0.35 V. The lengths are the
-minimum of each device, because twice the minimum costs too much speed at
-the slow corner. The cross-coupled devices are 0.6 of the main ones so that
-the ring leaves the latched state at every corner. The 31 units give about
-twice the fixed node capacitance.
+1 V, while vring must stay at or below vdd - 0.35 V. Both NMOS devices are
+lvt, because the lower threshold lowers vring at a given current and so
+raises the frequency in band 0 (section 5). The cross-coupled NMOS must be
+lvt as well: with an lvt main NMOS and a regular cross-coupled one, the ring
+stays in the latched state at typical. The lengths are the minimum of each
+device, because twice the minimum costs too much speed at the slow corner.
+The cross-coupled PMOS is 0.45 of the main PMOS and the cross-coupled NMOS
+0.6 of the main NMOS, which is the weakest pair that still leaves the
+latched state within 30 ns at every corner. The bank switches are half their
+first width (0.21 um a unit) to halve the off drain on the node in band 0,
+while bit 0 keeps the minimum width. The 31 units give about twice the
+fixed node capacitance.
 
 ## 4. Frequency against ring current
 
 The table gives the frequency in bands 0 and 31 and the mean vring with an
-ideal current into vring (ring_dev.spice). Each node carries a 10 fF
-estimate for the output buffer gate and its wire. The slow corner runs at
+ideal current into vring (ring_dev.spice) for the first ring (regular NMOS,
+cross-coupled inverters at 0.6, unfolded devices, full-width switches), with
+a 10 fF estimate a node for the output buffer gate and its wire. Section 5
+gives the present ring with the floorplan's loads. The slow corner runs at
 1.71 V and the fast corner at 1.89 V, though the ring sees vring only.
 
 | Corner  | Temp (C) | I (mA) | Band 0 (MHz) | Band 31 (MHz) | Ratio | vring, band 0 (V) |
@@ -82,50 +95,170 @@ frequency span at band 0 needs a current span of about 23 %. At a fixed
 current the ring slows by 1.22 to 1.33 from -40 C to 125 C. vring is set
 mainly by the current (about 0.28 V per mA) and hardly by the band.
 
-## 5. Operating currents
+## 5. Top of the range with the floorplan's loads
 
-The binding case is band 0 at the highest code in the slow corner at
-125 C. It needs at least 1.37 mA for 840 MHz, and vring reaches the
-1.36 V limit at 1.53 mA. The DAC is therefore aimed at 1.40 mA at code 0
-and 1.72 mA at code 1023 in the typical corner, which leaves about 5 % on
-each side of that window when the DAC current falls to 0.84 of typical in
-the slow corner. The fastest case, band 31 at code 0 in the fast corner at
--40 C, then runs near 470 MHz against the 570 MHz limit. A middle band gives
-800 MHz at typical near 1.55 mA, about 2.8 mW from the 1.8 V supply.
+Every ring node carries 21 fF of wire from the ring's floorplan
+(`doc/notes/dco_core-floorplan.md`), in place of the former 2.5 fF, and the
+divider clock and the dummy branches 9 fF. The binding case is band 0 at
+code 1023 at the slow corner. The target there is at least 835 MHz on the
+schematic with these loads, with vring at most 1.32 V, which leaves three
+sigma of a repaired full-scale current (a frequency sigma of about 0.4 %)
+and 3 % for the difference between floorplan and extraction. Band 31 at
+code 0 at the fast corner must stay at most 560 MHz, and the least band
+overlap at least 3 % at every corner.
+
+### 5.1 Levers on the ring's side
+
+The loads alone cost the former ring about 10 % at band 0. Each lever was
+first measured with an ideal current of 1.36 mA into vring at the slow
+corner in band 0, which is the DAC's full-scale current there (the former
+ring ran at 830.0 MHz at 1.36 mA with 2.5 fF in this deck, against
+831.3 MHz in the dco bench). The deck is `benches/cells/ring_load.spice`
+(eight outbuf copies, 100 fF on each output, 21 fF a node) with the
+schematic netlist of commit 05d8f2c edited for each variant. The start
+columns give the escape from the latched state in the ringstart form
+(1.0 mA, band 31, 60 ns) with 21 fF a node, and "latched" means no start
+within 60 ns. The table gives every variant in the order tried.
+
+| Variant, from the former ring | f (MHz) | vring (V) | Start, typical (ns) | Start, slow (ns) |
+|---|---|---|---|---|
+| former ring, 2.5 fF | 830.0 | 1.306 | | |
+| former ring, 21 fF | 722.7 | 1.306 | 14.1 | 22.0 |
+| devices folded (nf 2 or 4) | 745.6 | 1.332 | 15.3 | 20.4 |
+| folded, main NMOS lvt | 796.2 | 1.279 | latched | 57.4 |
+| folded, main NMOS lvt, main PMOS 14 um | 789.9 | 1.308 | | |
+| folded, main NMOS lvt, main PMOS 12 um | 777.2 | 1.342 | | |
+| folded, main NMOS lvt 5 um | 769.9 | 1.316 | | |
+| folded, main NMOS lvt, main PMOS 20 um | 796.3 | 1.233 | | |
+| folded, main NMOS lvt 8 um | 827.3 | 1.227 | latched | latched |
+| folded, main NMOS lvt 10 um | 840.6 | 1.192 | latched | latched |
+| folded, main NMOS lvt 12 um | 839.2 | 1.171 | | |
+| folded, main NMOS lvt 14 um | 838.2 | 1.150 | | |
+| folded, main NMOS lvt 10 um, cross NMOS 6 um | 773.0 | 1.183 | | |
+| folded, main NMOS lvt 10 um, cross PMOS 8 um | 869.2 | 1.201 | latched | latched |
+| folded, main NMOS lvt 10 um, cross NMOS 3 um | 859.0 | 1.194 | latched | latched |
+| folded, switches at half width | 763.9 | 1.332 | 13.5 | |
+| folded, both NMOS lvt | 781.7 | 1.272 | 12.2 | |
+| folded, both NMOS lvt, 8 and 4.8 um | 773.4 | 1.216 | 11.4 | |
+| folded, both NMOS lvt, switches at half width | 801.2 | 1.273 | 12.4 | 17.7 |
+| as above, cross PMOS 8 um | 835.2 | 1.281 | 12.9 | 24.4 |
+| as above, cross PMOS 8 um, cross NMOS 3.3 um | 847.0 | 1.283 | | 27.9 |
+| as above, cross PMOS 8 um, cross NMOS 3 um | 859.1 | 1.286 | 18.5 | 37.3 |
+| as above, cross PMOS 7.2 um (chosen) | 852.9 | 1.285 | 14.4 | 28.1 |
+
+Folding halves the drain junction on the node and is taken because the
+drawing will be folded in any case. An lvt main NMOS gives the most speed,
+because it lowers vring at a given current, but against the regular
+cross-coupled NMOS it holds the latched state, and a wider one makes that
+worse. With both NMOS devices lvt the ratio is restored and the ring starts
+as before. A wider or narrower PMOS changes vring but hardly the frequency.
+Half-width bank switches take about 2.5 % from the fixed load. The last step
+is the cross-coupled PMOS. At 0.45 of the main PMOS the ring still leaves
+the latched state within 30 ns at slow, while 8 um with a 3 um NMOS pushed
+that to 37 ns, too close to the bench's 45 ns.
+
+### 5.2 The present ring
+
+The table gives the present ring with an ideal current (runs `signoff sim
+signoff/mikstrobeclock.toml ringload --corner C`, commit 5394da6 with the
+deck of this note's commit, schematic, about 0.35 CPU minutes each).
+
+| Corner | 1.2 mA (MHz, V) | 1.36 mA (MHz, V) | 1.5 mA (MHz, V) |
+|---|---|---|---|
+| slow | 796.4, 1.231 | 852.9, 1.285 | 898.8, 1.330 |
+| typical | 912.4, 1.158 | 979.5, 1.205 | 1034.2, 1.244 |
+| fast | 1020.5, 1.083 | 1097.1, 1.124 | 1159.9, 1.158 |
+
+At the slow corner the ring reaches 835 MHz at about 1.31 mA, so the DAC's
+full-scale current there leaves about 4 % of current beyond the target. The
+former ring with the same loads ran at 722.7 MHz at 1.36 mA, 789.2 MHz at
+1.6 mA and 839.4 MHz at 1.8 mA (vring 1.306, 1.380 and 1.439 V). It would
+have needed about 1.78 mA for 835 MHz, 31 % more full-scale current, at a
+vring of about 1.43 V, which is past the DAC's compliance of 1.34 V at slow.
+The ring's side therefore carries the whole repair, and the full-scale
+current stays as it is.
+
+The table gives the dco bench with the bias and DAC (runs `signoff sim
+signoff/mikstrobeclock.toml dco --corner C --out build/sim-dco-C`, commit
+5394da6, schematic).
+
+| Corner | range_low (MHz) | range_high (MHz) | vring, band 0, code 1023 (V) | band_overlap (%) | divider_clock_duty (%) | divider_clock_swing (%) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| typical | 328.81 | 1015.31 | 1.233 | 5.44 | 48.80 to 50.24 | 105.35 to 106.45 | 4.0 |
+| slow | 278.19 | 856.17 | 1.292 | 5.21 | 48.16 to 49.92 | 104.44 to 105.07 | 3.7 |
+| fast | 418.08 | 1217.49 | 1.193 | 5.44 | 49.14 to 50.06 | 105.32 to 107.09 | 4.4 |
+
+Band 0 at code 1023 at slow runs at 856.2 MHz with vring at 1.292 V, 2.5 %
+above the 835 MHz target. Band 31 at code 0 at fast runs at 418.1 MHz
+against 560 MHz, and the least overlap is 5.21 %.
+
+### 5.3 Ring bench and power
+
+The table gives the ring bench (runs `signoff sim
+signoff/mikstrobeclock.toml ring --corner C --out build/sim-ring-C`, commit
+5394da6, schematic), which also ran its 30 mismatch samples at each corner.
+
+| Corner | Band, code | f (MHz) | quadrature_systematic (deg) | Worst of 30 samples (deg) | Samples above 2 deg | vdda power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| typical | 4, 341 | 800.2 | 0.0054 | 3.07 | 11 | 3.55 | 4.9 |
+| slow | 1, 644 | 793.0 | 0.0155 | 3.61 | 12 | 3.21 | 4.5 |
+| fast | 10, 576 | 793.0 | 0.0122 | 2.97 | 6 | 4.19 | 7.3 |
+
+The locked quadrature row (typical) is met with 0.93 degrees to spare,
+against 3.02 degrees in the clean-clone run on commit bb39f30, but the
+stretch row is now missed by 11 of 30 samples against 3. The spread has
+grown with the resized ring, and it has not yet been split between the
+ring and the buffers.
+
+At typical the ring runs at 800.2 MHz in band 4 at code 341. In band 4 the
+ring_load deck gives 760.7 MHz at 1.2 mA and 825.1 MHz at 1.36 mA (`signoff
+sim signoff/mikstrobeclock.toml ringload --corner typical --at band=4`,
+0.3 CPU minutes), so the ring draws about 1.30 mA at 800 MHz, 2.3 mW from
+the 1.8 V supply, with vring near 1.17 V. The vdda power of bias, DAC and
+ring is 3.55 mW, against 3.53 mW with the former ring.
 
 ## 6. Start-up
 
 ringstart.spice starts the ring from the latched state (p0 = p2 = p4 = p6 at
 vring, the others at 0) with no differential kick, once at 1.0 mA in band 31
-and once at 2.0 mA in band 0, with eight outbuf copies and a 4 fF wire
-estimate per node. A run counts as started when p0 - p4 swings by more than
+and once at 2.0 mA in band 0, with eight outbuf copies and the floorplan's
+21 fF a node. A run counts as started when p0 - p4 swings by more than
 0.8 V over 50 to 60 ns. The escape time is when p0 - p4 first crosses 0.5 V.
-The table gives the results.
+The table gives the results (runs `signoff sim signoff/mikstrobeclock.toml
+ringstart --corner C`, commit 5394da6, schematic, about 0.45 CPU minutes
+each).
 
 | Corner          | Low start | Low f (MHz) | Escape (ns) | High start | High f (MHz) | Escape (ns) |
 |-----------------|----------:|------------:|------------:|-----------:|-------------:|------------:|
-| typical         | 1         | 255         | 12.5        | 1          | 1207         | 3.3         |
-| slow            | 1         | 209         | 22.2        | 1          | 1036         | 4.8         |
-| fast            | 1         | 319         | 9.2         | 1          | 1412         | 2.7         |
-| slow at -40 C   | 1         | 245         | 13.3        | 1          | 1277         | 2.9         |
-| fast, 125 C, 1.71 V | 1     | 269         | 14.7        | 1          | 1050         | 4.3         |
+| typical         | 1         | 279.2       | 14.4        | 1          | 1205.5       | 4.9         |
+| slow            | 1         | 231.7       | 27.5        | 1          | 1041.0       | 7.9         |
+| fast            | 1         | 337.5       | 8.2         | 1          | 1358.5       | 3.0         |
 
 The escape grows from numerical noise alone, so the times are upper bounds.
-A real ring leaves sooner.
+A real ring leaves sooner. The corners at 1.71 V and -40 C or 125 C were not
+run with the present ring.
 
 ## 7. Open points
 
-The characterisation uses an ideal current source and a load estimate. The
-figures must be repeated with the DAC and bias cells and, after layout,
-with the extracted ring, which runs at 0.45 to 0.8 of the schematic. The
-band-0 margin at the slow corner (about 5 % in frequency at the vring
-limit) is the first figure that extraction will eat, and the ring or the
-vring limit will need another look then. Ring noise has not been simulated.
+The wire loads are estimates from a floorplan, and the figures must be
+repeated on the extracted ring, which is known to run well below its bare
+schematic. At the slow top the ring runs 7.0 % above 800 MHz, which holds
+the 3 % for the difference between floorplan and extraction and three
+sigma (1.2 %) of a repaired full-scale current, with 2.5 % to spare. The
+mismatch of the present bias and DAC (a frequency sigma of 2.4 %, the
+design review, DR-23) is larger than that, and the margin holds only once
+they are repaired.
 
-The output buffers were later resized for quadrature matching, and each
-node now carries about 9.7 fF of buffer input in place of the 10 fF
-estimate's 6 fF. The dco bench with the DAC and bias then put band 0 at
-code 1023 at 831 MHz at the slow corner, 3.9 % above 800 MHz. The ring's
-own share of the quadrature error under mismatch is small (about 0.5
+The ring's devices changed (lvt NMOS, weaker cross-coupled PMOS, folding,
+half-width switches), so every figure that the ring sets must be made
+again: the model bench (DCO sweeps, impulse sensitivity and `.noise` of the
+ring, and with them the random jitter, whose ring flicker part depends on
+the NMOS type), the loop bench (lock, period jitter and power) and the ring
+bench under mismatch. The bank's own nets per bit (1.4 to 8.0 fF, floorplan
+note, section 3) are not in the netlist.
+
+The output buffers were resized for quadrature matching, and each node
+carries about 9.7 fF of buffer input. The ring's own share of the
+quadrature error under mismatch was small with the former ring (about 0.5
 degrees of spacing deviation against 0.9 from the buffers), as the ring
 quadrature note records.
