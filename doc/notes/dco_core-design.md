@@ -115,7 +115,10 @@ corner in band 0, which is the DAC's full-scale current there (the former
 ring ran at 830.0 MHz at 1.36 mA with 2.5 fF in this deck, against
 831.3 MHz in the dco bench). The deck is `benches/cells/ring_load.spice`
 (eight outbuf copies, 100 fF on each output, 21 fF a node) with the
-schematic netlist of commit 05d8f2c edited for each variant. The start
+schematic netlist of commit 05d8f2c edited for each variant. The variants
+from the lvt main NMOS to the wider NMOS with a 6 um cross-coupled NMOS ran
+with 40 fF on each buffer output, which moves the frequency by less than
+0.01 % (830.034 against 830.036 MHz for the former ring). The start
 columns give the escape from the latched state in the ringstart form
 (1.0 mA, band 31, 60 ns) with 21 fF a node, and "latched" means no start
 within 60 ns. The table gives every variant in the order tried.
@@ -160,8 +163,8 @@ that to 37 ns, too close to the bench's 45 ns.
 ### 5.2 The present ring
 
 The table gives the present ring with an ideal current (runs `signoff sim
-signoff/mikstrobeclock.toml ringload --corner C`, commit 5394da6 with the
-deck of this note's commit, schematic, about 0.35 CPU minutes each).
+signoff/mikstrobeclock.toml ringload --corner C`, commit 6d0f580,
+schematic, about 0.35 CPU minutes each).
 
 | Corner | 1.2 mA (MHz, V) | 1.36 mA (MHz, V) | 1.5 mA (MHz, V) |
 |---|---|---|---|
@@ -213,7 +216,7 @@ ring and the buffers.
 At typical the ring runs at 800.2 MHz in band 4 at code 341. In band 4 the
 ring_load deck gives 760.7 MHz at 1.2 mA and 825.1 MHz at 1.36 mA (`signoff
 sim signoff/mikstrobeclock.toml ringload --corner typical --at band=4`,
-0.3 CPU minutes), so the ring draws about 1.30 mA at 800 MHz, 2.3 mW from
+0.3 CPU minutes, commit 6d0f580), so the ring draws about 1.30 mA at 800 MHz, 2.3 mW from
 the 1.8 V supply, with vring near 1.17 V. The vdda power of bias, DAC and
 ring is 3.55 mW, against 3.53 mW with the former ring.
 
