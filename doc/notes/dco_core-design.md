@@ -115,10 +115,10 @@ corner in band 0, which is the DAC's full-scale current there (the former
 ring ran at 830.0 MHz at 1.36 mA with 2.5 fF in this deck, against
 831.3 MHz in the dco bench). The deck is `benches/cells/ring_load.spice`
 (eight outbuf copies, 100 fF on each output, 21 fF a node) with the
-schematic netlist of commit 05d8f2c edited for each variant. The variants
-from the lvt main NMOS to the wider NMOS with a 6 um cross-coupled NMOS ran
-with 40 fF on each buffer output, which moves the frequency by less than
-0.01 % (830.034 against 830.036 MHz for the former ring). The start
+schematic netlist of commit 05d8f2c edited for each variant. The first row
+and the rows from the lvt main NMOS to the regular 3 um cross-coupled NMOS
+ran with 40 fF on each buffer output, which moves the frequency by less
+than 0.01 % (830.034 against 830.036 MHz for the former ring). The start
 columns give the escape from the latched state in the ringstart form
 (1.0 mA, band 31, 60 ns) with 21 fF a node, and "latched" means no start
 within 60 ns. The table gives every variant in the order tried.
