@@ -28,3 +28,17 @@ The cross-coupled inverters are 0.6 of the main inverters. This costs about
 8 % of frequency at a given current against 0.5 (850 against 921 MHz in band 0
 at 1.4 mA, ss). A ratio near 0.75 must be avoided because the stages then
 latch differentially at low vring.
+
+## 4. Ratio with the lvt NMOS
+
+With the floorplan's wire loads the NMOS devices became lvt and the
+cross-coupled PMOS was narrowed to 0.45 of the main PMOS, while the
+cross-coupled NMOS stays at 0.6 of the main NMOS (the dco_core design note,
+section 5.1). An lvt main NMOS against a regular cross-coupled NMOS held the
+latched state at typical in band 31, and a wider lvt main NMOS (8 to 10 um)
+held it at typical and slow. With both NMOS devices lvt the ring left the
+latched state after 11 to 14 ns at typical. The cross-coupled PMOS was then
+narrowed as far as the slow escape allowed: 24.4 ns at 8 um, 28.1 ns at
+7.2 um (chosen) and 37.3 ns at 8 um with a 3 um NMOS. The ringstart bench
+with the chosen sizes gives escapes of 4.9 to 14.4 ns at typical, 7.9 to
+27.5 ns at slow and 3.0 to 8.2 ns at fast (commit 5394da6, schematic).

@@ -244,3 +244,22 @@ both runs), but the eight buffers and div2 draw 5.16 mW on vddd against 3.49
 mW with the first buffer. Each node now carries about 9.7 fF of buffer input
 against 4.8 fF, so the ring runs slower, and at typical the search moved from
 band 4 at code 583 to band 3 at code 446.
+
+## 8. Resized ring
+
+The ring was resized for the floorplan's wire loads (lvt NMOS, cross-coupled
+PMOS at 0.45 of the main, folded devices, half-width bank switches, 21 fF a
+node, the dco_core design note, section 5). The ring bench then gave the
+figures below (`signoff sim signoff/mikstrobeclock.toml ring --corner C`,
+commit 5394da6, schematic, 30 mismatch samples at each corner).
+
+| Corner | quad_error_deg, no mismatch | Worst of 30 samples (deg) | Samples above 2 deg |
+|---|---|---|---|
+| typical | 0.0054 | 3.07 (sample 24) | 11 |
+| slow | 0.0155 | 3.61 (sample 19) | 12 |
+| fast | 0.0122 | 2.97 (sample 24) | 6 |
+
+The locked row (typical) is met, but the spread is wider than with the
+former ring (3.02 degrees and 3 samples above 2 degrees in the clean-clone
+run on commit bb39f30). The split between the ring and the buffers, as in
+section 5, has not been made for the resized ring.
