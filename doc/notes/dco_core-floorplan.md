@@ -109,11 +109,15 @@ device model holds both.
 
 The bank's own net of each bit carries the switch's source stack (about
 1.0 fF) and 2.64 um of met4 over the met3 plate for each unit (0.44 fF a
-unit), that is 1.4, 1.9, 2.8, 4.5 and 8.0 fF for bits 0 to 4. This adds
-about 6 % to a switched unit. It is not in the netlist, because these nets
-lie inside dco_core. It does not touch band 0, and it slows every other band
-a little, so the lowest frequency falls and the band overlap shrinks by an
-estimated 0.4 points.
+unit), that is 1.4, 1.9, 2.8, 4.5 and 8.0 fF for bits 0 to 4. It is not in
+the netlist, because these nets lie inside dco_core and the drawn block will
+bring its own. Its effect was measured with these capacitors added inside a
+copy of the netlist, in the ring_load deck at the slow corner and 1.36 mA
+(commit 6d0f580). Band 0 does not move. Band 1 falls from 811.4 to
+807.1 MHz, so the step from band 0 to band 1, where the least overlap lies
+at every corner, grows by 0.55 points, and the least overlap at slow would
+fall from 5.21 % to about 4.7 %. Bands 15, 16 and 31 fall by 2.9 %, 2.2 %
+and 3.8 %, which lowers the bottom of the range.
 
 ## 4. Other nets
 
