@@ -238,8 +238,10 @@ each).
 | fast            | 1         | 337.5       | 8.2         | 1          | 1358.5       | 3.0         |
 
 The escape grows from numerical noise alone, so the times are upper bounds.
-A real ring leaves sooner. The corners at 1.71 V and -40 C or 125 C were not
-run with the present ring.
+A real ring leaves sooner. The same start, run with plain ngspice on the
+netlist of commit 5394da6 and the kit's models at the two crossings, gave
+escapes of 12.9 ns (band 31) and 3.7 ns (band 0) at ss, 1.71 V, -40 C, and
+15.4 and 5.7 ns at ff, 1.71 V, 125 C, and the ring started in all four.
 
 ## 7. Open points
 
