@@ -37,7 +37,7 @@ The port order below is the subcircuit order.
 ## 3. Devices
 
 The cell holds 72 transistors and 40 MIM capacitors and no resistor. Every
-transistor is folded as it will be drawn (`doc/notes/dco_core-floorplan.md`),
+transistor is folded as it will be drawn (the ring floorplan note, section 1),
 with the drain inside, so the netlist's drain junctions are those of the
 drawing. The table gives the devices.
 
@@ -98,7 +98,7 @@ mainly by the current (about 0.28 V per mA) and hardly by the band.
 ## 5. Top of the range with the floorplan's loads
 
 Every ring node carries 21 fF of wire from the ring's floorplan
-(`doc/notes/dco_core-floorplan.md`), in place of the former 2.5 fF, and the
+(the ring floorplan note, section 3), in place of the former 2.5 fF, and the
 divider clock and the dummy branches 9 fF. The binding case is band 0 at
 code 1023 at the slow corner. The target there is at least 835 MHz on the
 schematic with these loads, with vring at most 1.32 V, which leaves three
@@ -109,19 +109,24 @@ overlap at least 3 % at every corner.
 
 ### 5.1 Levers on the ring's side
 
-The loads alone cost the former ring about 10 % at band 0. Each lever was
+The loads alone cost the former ring about 13 % at band 0. Each lever was
 first measured with an ideal current of 1.36 mA into vring at the slow
 corner in band 0, which is the DAC's full-scale current there (the former
 ring ran at 830.0 MHz at 1.36 mA with 2.5 fF in this deck, against
-831.3 MHz in the dco bench). The deck is `benches/cells/ring_load.spice`
-(eight outbuf copies, 100 fF on each output, 21 fF a node) with the
-schematic netlist of commit 05d8f2c edited for each variant. The first row
+831.3 MHz in the dco bench). The runs took the form of
+`benches/cells/ring_load.spice` (eight outbuf copies, 100 fF on each
+output, 21 fF a node), in plain ngspice on the schematic netlist of commit
+05d8f2c edited for each variant. The chosen variant gave 852.922 MHz there
+and in the ringload bench alike. The first row
 and the rows from the lvt main NMOS to the regular 3 um cross-coupled NMOS
 ran with 40 fF on each buffer output, which moves the frequency by less
 than 0.01 % (830.034 against 830.036 MHz for the former ring). The start
 columns give the escape from the latched state in the ringstart form
 (1.0 mA, band 31, 60 ns) with 21 fF a node, and "latched" means no start
-within 60 ns. The table gives every variant in the order tried.
+within 60 ns. The table gives every variant at 21 fF. A first pass with a
+provisional 17 fF a node at 1.4 mA gave the same ranking (former ring
+755.4 MHz, folded 780.4 MHz, folded with an lvt main NMOS 833.1 MHz, with
+both NMOS devices lvt 818.1 MHz).
 
 | Variant, from the former ring | f (MHz) | vring (V) | Start, typical (ns) | Start, slow (ns) |
 |---|---|---|---|---|
