@@ -159,8 +159,9 @@ drawing will be folded in any case. An lvt main NMOS gives the most speed,
 because it lowers vring at a given current, but against the regular
 cross-coupled NMOS it holds the latched state, and a wider one makes that
 worse. With both NMOS devices lvt the ratio is restored and the ring starts
-as before. A wider or narrower PMOS changes vring but hardly the frequency.
-Half-width bank switches take about 2.5 % from the fixed load. The last step
+as before. A wider main PMOS lowers vring at the same frequency, and a
+narrower one costs frequency and raises vring. Half-width bank switches gain
+about 2.5 % in frequency from the smaller fixed load. The last step
 is the cross-coupled PMOS. At 0.45 of the main PMOS the ring still leaves
 the latched state within 30 ns at slow, while 8 um with a 3 um NMOS pushed
 that to 37 ns, too close to the bench's 45 ns.
