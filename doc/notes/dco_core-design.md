@@ -226,6 +226,35 @@ sim signoff/mikstrobeclock.toml ringload --corner typical --at band=4`,
 the 1.8 V supply, with vring near 1.17 V. The vdda power of bias, DAC and
 ring is 3.55 mW, against 3.53 mW with the former ring.
 
+### 5.4 Noise and the loop
+
+The lvt NMOS changes the ring's noise, so the model bench was run on the
+resized ring (`signoff sim signoff/mikstrobeclock.toml model --corner
+typical --out build/sim-model-typical`, commit 6c51036, schematic, 6.3 CPU
+minutes). Every random-jitter figure below is an estimate from simulated
+sensitivities and device noise. The table compares it with the
+clean-clone run on commit bb39f30.
+
+| Figure, typical | Former ring (bb39f30) | Resized ring |
+|---|---|---|
+| Ring flicker, L(1 MHz) | -106.1 dBc/Hz | -116.9 dBc/Hz |
+| Ring white, L(1 MHz) | -110.8 dBc/Hz | -110.3 dBc/Hz |
+| rj_ps | 4.319 | 2.313 |
+| Ring flicker part | 2.786 ps | 0.585 ps |
+| DCO gain at N = 16 | 92.2 kHz/LSB | 93.6 kHz/LSB |
+| jtf_bw_mhz, N = 12, 14, 16 | 0.928, 0.959, 0.956 | 2.020, 2.100, 2.185 |
+| jtf_peaking_db, worst rate | 0.694 | 0.627 |
+| lock_time | 13.24 us | 9.8 us |
+
+The ring's flicker noise falls by about 11 dB with the lvt NMOS, and the
+random jitter nearly halves. The jitter-transfer bandwidth then rises above
+the 2 MHz limit of its locked row at every rate. The DCO gain is nearly the
+same, so the rise comes from the bang-bang detector, whose gain goes as the
+inverse of the jitter at its input. The loop's tracking gains must come down
+by about a factor of 2.2 to bring the bandwidth back near 1 MHz, which the
+loop and the model own. The ring's noise is not made worse to hold the
+bandwidth.
+
 ## 6. Start-up
 
 ringstart.spice starts the ring from the latched state (p0 = p2 = p4 = p6 at
