@@ -232,10 +232,13 @@ The lvt NMOS changes the ring's noise, so the model bench was run on the
 resized ring (`signoff sim signoff/mikstrobeclock.toml model --corner
 typical --out build/sim-model-typical`, commit 6c51036, schematic, 6.3 CPU
 minutes). Every random-jitter figure below is an estimate from simulated
-sensitivities and device noise. The table compares it with the
-clean-clone run on commit bb39f30.
+sensitivities and device noise. The table compares it with the former
+ring, whose random jitter, bandwidth, peaking and lock time come from the
+clean-clone run on commit bb39f30, and whose phase noise and DCO gain come
+from the model bench on commit b4400d4 (the ring noise note and the note on
+the DCO current noise).
 
-| Figure, typical | Former ring (bb39f30) | Resized ring |
+| Figure, typical | Former ring | Resized ring |
 |---|---|---|
 | Ring flicker, L(1 MHz) | -106.1 dBc/Hz | -116.9 dBc/Hz |
 | Ring white, L(1 MHz) | -110.8 dBc/Hz | -110.3 dBc/Hz |
