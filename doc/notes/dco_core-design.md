@@ -249,13 +249,26 @@ the DCO current noise).
 | jtf_peaking_db, worst rate | 0.694 | 0.627 |
 | lock_time | 13.24 us | 9.8 us |
 
+The same bench at slow and fast (`--corner slow` and `--corner fast`, same
+commit, 6.0 and 6.6 CPU minutes) gave the figures below.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Ring flicker, L(1 MHz) | -114.7 dBc/Hz | -118.3 dBc/Hz |
+| Ring white, L(1 MHz) | -109.4 dBc/Hz | -112.1 dBc/Hz |
+| rj_ps | 2.206 | 2.065 |
+| Ring flicker part | 0.712 ps | 0.440 ps |
+| jtf_bw_mhz, N = 12, 14, 16 | 2.213, 2.218, 2.393 | 2.697, 2.551, 2.706 |
+| jtf_peaking_db, worst rate | 0.367 | 0.613 |
+| lock_time | 8.28 us | 7.56 us |
+
 The ring's flicker noise falls by about 11 dB with the lvt NMOS, and the
 random jitter nearly halves. The jitter-transfer bandwidth then rises above
-the 2 MHz limit of its locked row at every rate. The DCO gain is nearly the
+the 2 MHz limit of its locked row at every rate and every corner. The DCO gain is nearly the
 same, so the rise comes from the bang-bang detector, whose gain goes as the
 inverse of the jitter at its input. The loop's tracking gains must come down
-by about a factor of 2.2 to bring the bandwidth back near 1 MHz, which the
-loop and the model own. The ring's noise is not made worse to hold the
+by about a factor of 2.2 to 2.7 to bring the bandwidth back near 1 MHz,
+which the loop and the model own, and until then the row is missed. The ring's noise is not made worse to hold the
 bandwidth.
 
 ## 6. Start-up
