@@ -306,12 +306,16 @@ design review, DR-23) is larger than that, and the margin holds only once
 they are repaired.
 
 The ring's devices changed (lvt NMOS, weaker cross-coupled PMOS, folding,
-half-width switches), so every figure that the ring sets must be made
-again: the model bench (DCO sweeps, impulse sensitivity and `.noise` of the
-ring, and with them the random jitter, whose ring flicker part depends on
-the NMOS type), the loop bench (lock, period jitter and power) and the ring
-bench under mismatch. The bank's own nets per bit (1.4 to 8.0 fF, floorplan
-note, section 3) are not in the netlist.
+half-width switches). The model bench has been run again (section 5.4), and
+its jitter-transfer bandwidth row is now missed at every corner until the
+loop's tracking gains come down. The loop bench (lock, period jitter, power
+and the model's agreement) has not been run on the resized ring, and the
+split of the wider quadrature spread between ring and buffers has not been
+made. The cold-start rows still hold (`signoff sim
+signoff/mikstrobeclock.toml coldstart --corner C`, commit 6c51036: -0.084,
+-0.070 and -0.109 LSB settled, 0.052, 0.090 and 0.041 LSB after a restart,
+at typical, slow and fast). The bank's own nets per bit (1.4 to 8.0 fF, the
+ring floorplan note, section 3) are not in the netlist.
 
 The output buffers were resized for quadrature matching, and each node
 carries about 9.7 fF of buffer input. The ring's own share of the
