@@ -33,7 +33,8 @@ class Plant:
     balance is the phase error, reference minus divider in seconds, at which
     the detector's decision changes side in the loop's frame (zero for an
     ideal detector). lag is the time constant with which the DCO frequency
-    follows its setting (vring's pole).
+    follows its setting (vring's pole). supply is the relative change of the
+    DCO frequency that a supply step adds at every setting.
     """
 
     def __init__(self, table, divide, reference_period, jitter=0.0, seed=0, phase=0.0,
@@ -58,6 +59,7 @@ class Plant:
         self.cycles = 0
         self.decisions = 0
         self.turns = 0
+        self.supply = 0.0
         self.set_setting(band, code)
         self._frequency = self.target
 
@@ -91,7 +93,7 @@ class Plant:
     @property
     def target(self):
         """Frequency that the present setting settles to."""
-        return self._lookup(self.band, self.code)
+        return self._lookup(self.band, self.code) * (1 + self.supply)
 
     @property
     def frequency(self):
