@@ -57,9 +57,11 @@ The design's estimate for a frequency step of S is a peak phase error of
 is 28 ppm and the integrator moves Ki K / f = 0.22 ppm a cycle. With the
 calibrated gains of the test table (`tests/cases/dco_table_typical.csv`,
 Ki K / f = 0.2155 ppm after rounding) a fast step of 50 ppm gives 22.5 ps.
-The model gives the figures in the table below, from
-`tests/test_model_supplystep.py` on commit 83a9eb6 (model, test table,
-assumed noise sources with 0.2 ps of ring period jitter).
+The table gives the model's figures for the arguments of
+`tests/test_model_supplystep.py`, which holds them within its bounds, from a
+short script around `supply_step` on commit 83a9eb6 (model, test table,
+assumed noise sources of `tests/cases/assumed_noise.py` with 0.2 ps of ring
+period jitter).
 
 | Step | Error | Peak | Loss |
 |---|---:|---:|---:|
