@@ -20,10 +20,12 @@ from mikstrobeclock.loopnoise import (CURRENT_CELLS, EDGE_CELLS, measure_current
 from mikstrobeclock.model.figures import (LOCK_SEEDS, LOCK_WINDOW, RATES, LoopNotLocked, jitter_transfer, lock_time,
                                           phase_noise_curves, random_jitter)
 from mikstrobeclock.model.lockrates import lock_rates
+from mikstrobeclock.model.supplystep import LIMIT_CYCLE, STEP_MV, supply_step
 from mikstrobeclock.modeltable import band_table, shaped_line
 from mikstrobeclock.resistornoise import describe
 from mikstrobeclock.ringnoise import measure_ring_noise
 from mikstrobeclock.simulation import Corner, cell_library, in_parallel
+from mikstrobeclock.supply import measure
 
 SEED = 1
 RJ_DIVIDE = 16
@@ -43,7 +45,8 @@ SHORT_STOP_NS = 17.0
 # Block runs
 # ------------------------------------------------------------------------------
 def block_runs(corner, folder):
-    """The corner's operating points for the three rates, DAC transfer, noise sources and resistor stand-ins."""
+    """The corner's operating points for the three rates, DAC transfer, noise sources, resistor stand-ins and
+    the DCO's supply sensitivity at 800 MHz."""
     dco_library = cell_library(corner, DCO_CELLS)
     current_library = cell_library(corner, CURRENT_CELLS)
     targets = {divide: divide * REFERENCE_HZ for divide in RATES}
@@ -61,12 +64,13 @@ def block_runs(corner, folder):
                                         targets[RJ_DIVIDE], transfer, stand_ins["current"])
         return transfer, current
 
-    (transfer, current), ring, edges = in_parallel([
+    (transfer, current), ring, edges, supply = in_parallel([
         transfer_and_current,
         lambda: measure_ring_noise(corner, dco_library, folder / "ring", band, setting,
                                    stand_ins=stand_ins["ring"]),
         lambda: measure_edge_noise(corner, cell_library(corner, EDGE_CELLS), folder / "edges", band, vring,
-                                   NSEL[RJ_DIVIDE], stand_ins["edges"])])
+                                   NSEL[RJ_DIVIDE], stand_ins["edges"]),
+        lambda: measure(corner, dco_library, band, setting, folder / "supply")])
 
     tables = {}
     for divide, target in targets.items():
@@ -74,14 +78,14 @@ def block_runs(corner, folder):
         low, high = GAIN_CODES
         line = shaped_line(table[(rate_band, low)], table[(rate_band, high)], transfer, low, high)
         tables[divide] = band_table(line)
-    return points, targets, tables, list(ring) + list(current), list(edges), stand_ins
+    return points, targets, tables, list(ring) + list(current), list(edges), stand_ins, supply
 
 
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
-def model_runs(tables, sources, edges):
-    """Random jitter, jitter transfer, lock time and the lock rule's rates, side by side.
+def model_runs(tables, sources, edges, supply):
+    """Random jitter, jitter transfer, lock time, the lock rule's rates and the supply steps, side by side.
 
     Each part that loses lock in tracking comes back as its LoopNotLocked.
     The lock starts run one rate to a worker, and their runs are joined.
@@ -94,6 +98,9 @@ def model_runs(tables, sources, edges):
                                       first_seed=2 * LOCK_SEEDS * index)
                   for index, divide in enumerate(RATES)}
         rates = {divide: pool.submit(lock_rates, tables, sources, edges, divide, SEED) for divide in RATES}
+        steps = [pool.submit(supply_step, tables, sources, edges, RJ_DIVIDE, supply.fast_ppm_per_mv,
+                             supply.settled_ppm_per_mv, step_mv, seed=SEED)
+                 for step_mv in (STEP_MV, -STEP_MV)]
 
         def outcome(future):
             try:
@@ -110,7 +117,7 @@ def model_runs(tables, sources, edges):
                     "failures": [run for part in parts for run in part["failures"]],
                     "runs": [run for part in parts for run in part["runs"]]}
         return (outcome(noise), {divide: outcome(part) for divide, part in transfer.items()}, lock,
-                {divide: part.result() for divide, part in rates.items()})
+                {divide: part.result() for divide, part in rates.items()}, [outcome(step) for step in steps])
 
 
 # ------------------------------------------------------------------------------
@@ -119,7 +126,7 @@ def model_runs(tables, sources, edges):
 def main():
     corner = Corner()
     folder = corner.folder / "model"
-    points, targets, tables, sources, edges, stand_ins = block_runs(corner, folder)
+    points, targets, tables, sources, edges, stand_ins, supply = block_runs(corner, folder)
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "block_runs.pkl", "wb") as handle:
         pickle.dump({"tables": tables, "sources": sources, "edges": edges}, handle)
@@ -140,7 +147,12 @@ def main():
     for deck, values in stand_ins.items():
         print("kit resistors in the %s noise deck: %s" % (deck, describe(values)), file=sys.stderr)
 
-    noise, transfer, lock, rates = model_runs(tables, sources, edges)
+    print("DCO supply sensitivity at the 800 MHz setting, schematic, signed: supply_fast_ppm_per_mv within "
+          "100 ns of a vdda step, supply_settled_ppm_per_mv with the filters settled", file=sys.stderr)
+    print("supply_fast_ppm_per_mv = %.3f" % supply.fast_ppm_per_mv)
+    print("supply_settled_ppm_per_mv = %.3f" % supply.settled_ppm_per_mv)
+
+    noise, transfer, lock, rates, steps = model_runs(tables, sources, edges, supply)
     failed = False
 
     print("model, random jitter at 800 MHz, 10 kHz to 25 MHz, %s: rj_ps" % ESTIMATE, file=sys.stderr)
@@ -214,6 +226,25 @@ def main():
             print("lock_time_us = %.3f" % (lock["worst"] * 1e6))
         else:
             failed = True
+
+    print("model, %g mV vdda step up, then down, at 800 MHz in the tracking gear at the sensitivities above: the "
+          "largest phase error without noise, supply_step_error_ps, and with its sign, late positive, "
+          "supply_step_peak_ps, and a lock loss or cycle slip with the corner's noise at seed %d, supply_step_loss"
+          % (STEP_MV, SEED), file=sys.stderr)
+    for step_mv, result in zip((STEP_MV, -STEP_MV), steps):
+        if isinstance(result, LoopNotLocked):
+            print("supply step of %+g mV: %s" % (step_mv, result), file=sys.stderr)
+            failed = True
+            continue
+        print("supply_step_error_ps = %.3f" % result.error_ps)
+        print("supply_step_peak_ps = %.3f" % result.peak_ps)
+        print("supply_step_loss = %d" % result.loss)
+        print("supply_step_slips = %d" % result.slips)
+    if not isinstance(steps[0], LoopNotLocked):
+        print("limit cycle before the steps, largest phase error over its last %d cycles without noise: "
+              "supply_step_limit_cycle_ps" % LIMIT_CYCLE, file=sys.stderr)
+        print("supply_step_limit_cycle_ps = %.3f" % steps[0].limit_cycle_ps)
+
     if failed:
         print("figures above that a model run could not give are left out, so their rows fail", file=sys.stderr)
 
