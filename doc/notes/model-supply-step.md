@@ -103,4 +103,41 @@ The repair's targets (3 and 30 ppm/mV) give 4.3 ps.
 
 ## 5. Results
 
-To be filled from the model bench's run at the typical corner.
+The table gives the model bench's supply figures at the typical corner,
+model with the sensitivities and noise sources from the corner's schematic
+runs, from `signoff sim signoff/mikstrobeclock.toml model --corner typical
+--out build/sim-model-typical` on commit 8871896. The bench's 800 MHz
+setting was band 3, code 390 (389.68).
+
+| Figure | +10 mV | -10 mV |
+|---|---:|---:|
+| supply_fast_ppm_per_mv | 84.05 | |
+| supply_settled_ppm_per_mv | 266.03 | |
+| supply_step_error_ps | 9,988 | 10,004 |
+| supply_step_peak_ps | -9,988 | +10,004 |
+| supply_step_loss | 1 | 1 |
+| supply_step_slips, run with noise | 1 | 1 |
+| supply_step_limit_cycle_ps | 2.35 | |
+
+Both rows miss. A fast shift of 840 ppm is 30 times the proportional step,
+so the divider slips within the first cycles after the step, the loss
+event sends the logic back to the acquisition gear and the loop locks
+again. The settled part alone (182 ppm/mV above the fast part) would also
+outrun the integrator with tau = 0.1 ms (section 4). The rows hold once the
+DCO current path is repaired to the plan's targets.
+
+The whole bench took 8.84 CPU minutes (530 s by `/usr/bin/time -v`, at a
+load of about 7 on the 8 cores). The four supply transients ran as two
+pairs of 75 s and 47 s of wall time beside the other block runs, so they
+cost up to about 4 CPU minutes. The two model runs of each step take about
+a second of CPU.
+
+## 6. Open items
+
+- The slow and fast corners were not run on this commit. The dco bench's
+  figures there (110.05 and 83.14 ppm/mV fast, 241.59 and 286.07 ppm/mV
+  settled) lie as far beyond the loop's reach as typical.
+- The step lands at one point of the limit cycle (2,048 cycles after
+  release), and the two signs show that the point moves the error by a few
+  picoseconds. A sweep of the step's cycle over one limit-cycle period would
+  give the worst point, at about a second of CPU a point.
