@@ -120,9 +120,12 @@ setting was band 3, code 390 (389.68).
 | supply_step_limit_cycle_ps | 2.35 | |
 
 Both rows miss. A fast shift of 840 ppm is 30 times the proportional step,
-so the divider slips within the first cycles after the step, the loss
-event sends the logic back to the acquisition gear and the loop locks
-again. The settled part alone (182 ppm/mV above the fast part) would also
+so the phase error reaches half a reference period long before the
+integrator catches up. A run on the test table with the same sensitivities
+(model, no noise, commit 8898951) slipped 585 cycles after the step. The
+lock flag stayed up through that slip, as the lock rule allows for a first
+slip, and loss events followed 1,056 and 5,299 cycles after the step, the
+second from the settled part. The settled part alone (182 ppm/mV above the fast part) would also
 outrun the integrator with tau = 0.1 ms (section 4). The rows hold once the
 DCO current path is repaired to the plan's targets.
 
