@@ -254,3 +254,32 @@ def plot_phase_noise(path: str | Path, offset, total, sources: dict, *, remainde
     path = Path(path)
     figure.savefig(path, format="png", dpi=100)
     return path
+
+
+def plot_variance_growth(path: str | Path, delay, noisy, quiet, *, intercept: float, slope: float,
+                         title: str = "Timing-error variance against delay") -> Path:
+    """Draw the timing-error variance of the noisy and quiet runs against delay, with the fit, 900 x 600 pixels.
+
+    delay is in seconds, the variances in s^2, and the fit is intercept +
+    slope delay on the noisy variance less the quiet one.
+    """
+    delay = _series(delay, "delay")
+    noisy = _series(noisy, "noisy variance", delay.size)
+    quiet = _series(quiet, "quiet variance", delay.size)
+    figure = Figure(figsize=(9, 6))
+    FigureCanvasAgg(figure)
+    axis = figure.add_subplot(1, 1, 1)
+    axis.plot(delay * 1e9, noisy * 1e24, "o", markersize=3, color="C0", label="noise sources on")
+    axis.plot(delay * 1e9, quiet * 1e24, "s", markersize=3, color="C1", label="noise sources at zero")
+    axis.plot(delay * 1e9, (noisy - quiet) * 1e24, ".", markersize=4, color="C2", label="difference")
+    axis.plot(delay * 1e9, (intercept + slope * delay) * 1e24, "-", color="C3", linewidth=1.0,
+              label="fit to the difference")
+    axis.set_xlabel("delay (ns)")
+    axis.set_ylabel("variance of the timing-error change (ps^2)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper left", fontsize="small")
+    axis.set_title(title)
+    figure.tight_layout()
+    path = Path(path)
+    figure.savefig(path, format="png", dpi=100)
+    return path
