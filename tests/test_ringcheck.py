@@ -2,6 +2,7 @@
 # test_ringcheck.py  Tests of the ring transient-noise measurement
 # ==============================================================================
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -218,3 +219,32 @@ def test_rising_edges_of_a_known_clock():
 def test_rising_edges_refuse_missing_short_or_garbled_runs(name, stop):
     with pytest.raises((SimulationError, ValueError, FileNotFoundError)):
         ringcheck.rising_edges(CASES / name, 0.9, stop)
+
+
+# ------------------------------------------------------------------------------
+# ngspice's held source
+# ------------------------------------------------------------------------------
+
+def run_rc_case(folder, seed=7):
+    folder.mkdir(exist_ok=True)
+    deck = folder / "trrandom_rc.spice"
+    deck.write_text((CASES / "trrandom_rc.spice").read_text().replace("seed=7", "seed=%d" % seed))
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, check=True, capture_output=True, timeout=120)
+    data = np.loadtxt(folder / "rc.txt", skiprows=1)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def test_trrandom_current_gives_the_density_asked_for(tmp_path):
+    time, node, held = run_rc_case(tmp_path)
+    assert time[-1] == pytest.approx(2e-6)
+    assert np.std(held) == pytest.approx(np.sqrt(1e-22 / 2e-11), rel=0.02)
+    # 2 us is 1000 RC pairs, so the variance is known to about 3 %
+    assert np.var(node[time > 20e-9]) == pytest.approx(1e-22 * 1e3 / (4 * 1e-12), rel=0.1)
+
+
+def test_trrandom_repeats_with_its_seed_and_changes_with_another(tmp_path):
+    _, _, held = run_rc_case(tmp_path / "first")
+    _, _, again = run_rc_case(tmp_path / "again")
+    _, _, other = run_rc_case(tmp_path / "other", seed=8)
+    assert np.array_equal(held, again)
+    assert not np.allclose(held, other)
