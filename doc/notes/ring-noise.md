@@ -162,3 +162,105 @@ of its 8 cores.
 | typical | 1 min 48 s | 2 min 11 s |
 | slow | 1 min 38 s | 2 min 5 s |
 | fast | 2 min 15 s | 2 min 20 s |
+
+## 6. Check by a seeded transient
+
+A second estimate of ring_white comes from a transient of the same DCO
+level as the kick runs (bias, DAC, dco_core, the eight outbuf copies and the
+div2 load, reltol 1e-3), with no kicks and with a noise current source across
+the drain and source of every ring transistor. `make ring-noise-check` runs
+the bench `ringcheck` (`benches/ringcheck.py`, `mikstrobeclock/ringcheck.py`)
+at the typical corner and records its output under `runs/ring-noise-check/`.
+No row reads the bench, so sign-off leaves it out. Like every other figure
+in this note, it is an estimate from simulated sensitivities and device
+noise.
+
+The bench first runs the ISF measurement of section 1 at the setting and
+takes its white density for each device at the 32 bias points, and then runs
+the noise deck of section 1 for each of the other seven nodes at the same
+bias points. Each source is cyclostationary. It is the product of a
+`trrandom` Gaussian sequence of unit rms held for 10 ps, drawn from the
+deck's seed, and a periodic PWL amplitude sqrt(S_w / (2 dt)) that steps
+through the device's densities at the cycle's 32 bias points, so the
+sequence's one-sided density near DC equals the device's density at each
+phase of the cycle. The bank switches take the density that reaches their
+node through the MIM unit, placed from the node to vss, and switches that
+are off (under 1e-4 of the strongest device) get no source, which leaves 48
+of 72 sources. The PWL repeats at the period of a first run with every
+amplitude at zero (the quiet run), aligned to its rising clk0 edges, and
+the noisy runs keep that alignment within a few ps because the noise moves
+the phase by only a few ps over the run.
+
+The timing error of clk0 is the deviation of each rising edge from the
+least-squares ideal clock at the mean period. For white frequency noise of
+one-sided density S_f, the variance of its change over a delay tau grows as
+
+```
+sigma^2(tau) = kappa^2 tau,   kappa^2 = S_f / (2 f0^2),   S_f = 2 f0^2 kappa^2
+```
+
+which gives the period jitter sqrt(S_f / (2 f0^3)) of section 4 at tau =
+1 / f0. The fit is a line in tau over lags of 4 to 12 cycles, past the
+memory of the vring pole (a tail ratio of 0.5 a cycle). Its intercept takes
+up any timing noise that does not grow with delay, such as the numerical
+edge noise, and the quiet run's variance at each lag is subtracted before
+the fit, which takes off the numerical wander. Over 300 synthetic records of
+1000 edges of white frequency noise these lags gave the least spread of
+kappa^2, 17 %. The error quoted is the spread of the fits over four blocks
+of each noisy run, over the root of their number. A source held for dt
+carries the noise at harmonic k of the carrier with sinc^2(k f0 dt), so the
+bench also prints the estimate weighted that way (`held_fraction`).
+
+The scaling sigma^2 = S / (2 dt) is checked on a known case by
+`tests/test_ringcheck.py` with the deck `tests/cases/trrandom_rc.spice`: a
+`trrandom` current of S = 1e-22 A^2/Hz held for 10 ps into 1 kohm parallel
+to 1 pF gives a node variance 0.984 times S R / (4 C) over 2 us in
+ngspice-45, where a factor of 2 in the scaling would give 2 or 0.5. The same
+test shows that `trrandom` repeats with one `.options seed` and changes with
+another. ngspice takes the first seed option it reads, so a seed other than
+the header's goes ahead of the header in the deck.
+
+The table gives the recorded run, `make ring-noise-check` on commit 73fc79a
+(schematic netlists, typical corner, band 3 and code 390, the 800 MHz
+setting that the model bench found on bb39f30), which took 78.5 CPU
+minutes: 1.5 for the ISF estimate, 0.2 for the noise runs, 15.2 for the
+quiet run of 400 cycles and 30.6 and 31.0 for the two noisy runs of 800
+cycles with seeds 1 and 2. Its output is `runs/ring-noise-check/figures.txt`,
+and `runs/ring-noise-check/variance_growth.png` draws the variance against
+delay.
+
+| Figure | Value |
+|---|---|
+| Carrier, ISF kick run (15 ps steps) | 801.62 MHz |
+| Carrier, quiet transient (10 ps steps) | 802.37 MHz |
+| Variance, noisy runs, lags 4 and 12 | 0.0861 and 0.2371 ps^2 |
+| Variance, quiet run, lags 4 to 12 | 0.0029 to 0.0067 ps^2 |
+| kappa^2, fit to the difference | 1.493e-17 s^2/s, block error 0.216e-17 (14 %) |
+| Intercept of the fit | 9836 fs^2 |
+| kappa^2 of the quiet run alone | 3.2e-19 s^2/s, 2 % of the noisy one |
+| S_f, transient | 19.22 Hz^2/Hz |
+| S_f, ring_white of the ISF estimate | 16.83 Hz^2/Hz |
+| S_f, ISF estimate weighted by the 10 ps hold | 16.80 Hz^2/Hz (held_fraction 0.998) |
+| Transient over estimate | +0.58 dB, block error 0.59 dB |
+| Period jitter, white part, transient and estimate | 136 and 128 fs rms |
+
+The two methods agree within 0.6 dB, well inside 3 dB and about the size of
+the transient's own statistical error, so ringnoise.py is left as it was. The
+transient confirms the parts of the estimate that the ISF route assumes: the
+normalisation of h, the factor of eight nodes, the PMOS noise taken through
+vring with h_p0 less h_vring, the bank switches, and the mean of g^2 S_w
+over the cycle for cyclostationary sources. The stationary form of section
+4, which ignores where in the cycle the devices are noisy, lies 4 to 6 dB
+above both. With the transient's figure the ring's white L(1 MHz) is
+-110.2 dBc/Hz and the figure of merit with 1.59 mW in the ring is
+-166.2 dBc/Hz, against -166.8 dBc/Hz from the estimate (the design review,
+DR-21).
+
+Both methods take each device's white density from `.noise` at the same 32
+bias points, so neither checks the kit's thermal noise model or the bias
+points themselves. A transient with sources driven from each device's own
+instantaneous gm, or a periodic noise analysis in another simulator, would
+be needed for that. The quiet run's variance does not grow as a random walk.
+It rises to 0.0067 ps^2 by lag 9 and then falls, a deterministic wander of
+about 80 fs that is subtracted lag by lag, and which moves the result by
+about 0.1 dB.
