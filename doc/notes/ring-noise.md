@@ -264,3 +264,17 @@ be needed for that. The quiet run's variance does not grow as a random walk.
 It rises to 0.0067 ps^2 by lag 9 and then falls, a deterministic wander of
 about 80 fs that is subtracted lag by lag, and which moves the result by
 about 0.1 dB.
+
+The setting is written in the bench's command in the sign-off
+configuration, and must follow the model bench's `dco_band_n16` and
+`dco_code_n16` when the bias or the DAC changes. The ISF run refuses a
+setting that does not run within -0.25 to +2 % of 800 MHz.
+
+The run's length and step were chosen from short runs of the noisy deck
+with the header of the model bench run on bb39f30. 30 ns took 94 s of CPU
+with the sources held for 5 ps and 56 s with 10 ps, so a 10 ps hold was
+taken, whose sinc^2 weighting lowers the estimate by 0.2 % at this setting.
+A fit over lags up to a tenth of the record, as first written, gave kappa^2
+a spread of 35 % and a bias of -15 % over 300 synthetic records of 1000
+edges, against 17 % and -3 % for lags 4 to 12, so the fit takes lags 4 to 12
+and two noisy runs.
