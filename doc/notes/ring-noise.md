@@ -275,6 +275,6 @@ with the header of the model bench run on bb39f30. 30 ns took 94 s of CPU
 with the sources held for 5 ps and 56 s with 10 ps, so a 10 ps hold was
 taken, whose sinc^2 weighting lowers the estimate by 0.2 % at this setting.
 A fit over lags up to a tenth of the record, as first written, gave kappa^2
-a spread of 35 % and a bias of -15 % over 300 synthetic records of 1000
-edges, against 17 % and -3 % for lags 4 to 12, so the fit takes lags 4 to 12
-and two noisy runs.
+a spread of 35 % and a bias of -15 % over 200 synthetic records of 800
+edges, against 17 % and -3 % for lags 4 to 12 over 300 records of 1000
+edges, so the fit takes lags 4 to 12 and two noisy runs.
