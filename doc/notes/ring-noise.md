@@ -180,8 +180,8 @@ takes its white density for each device at the 32 bias points, and then runs
 the noise deck of section 1 for each of the other seven nodes at the same
 bias points. Each source is cyclostationary. It is the product of a
 `trrandom` Gaussian sequence of unit rms held for 10 ps, drawn from the
-deck's seed, and a periodic PWL amplitude sqrt(S_w / (2 dt)) that steps
-through the device's densities at the cycle's 32 bias points, so the
+deck's seed, and a periodic PWL amplitude sqrt(S_w / (2 dt)) that runs
+linearly between the device's densities at the cycle's 32 bias points, so the
 sequence's one-sided density near DC equals the device's density at each
 phase of the cycle. The bank switches take the density that reaches their
 node through the MIM unit, placed from the node to vss, and switches that
