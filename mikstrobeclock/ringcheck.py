@@ -13,7 +13,6 @@ frequency noise of one-sided density S_f
     sigma^2(tau) = S_f tau / (2 f0^2),   so   S_f = 2 f0^2 kappa^2.
 """
 
-import argparse
 import math
 import resource
 from types import SimpleNamespace
@@ -21,9 +20,9 @@ from types import SimpleNamespace
 import numpy as np
 
 from . import ringnoise
-from .dcosweep import DCO_CELLS, OPTIONS, VRING_GUESS, dco_level, port_list
+from .dcosweep import OPTIONS, VRING_GUESS, dco_level, port_list
 from .jitter import zero_crossings
-from .simulation import ROOT, Corner, SimulationError, cell_library, run_ngspice
+from .simulation import ROOT, SimulationError, run_ngspice
 from .waveform import read_wrdata
 
 # ------------------------------------------------------------------------------
