@@ -12,14 +12,15 @@ sys.path.insert(0, str(ROOT))
 
 from mikstrobeclock import plots
 from mikstrobeclock.dcosweep import DCO_CELLS
+from mikstrobeclock.loopdeck import REFERENCE_HZ, find_operating_points
 from mikstrobeclock.ringcheck import NOISE_STEP, check, decibels
 from mikstrobeclock.simulation import Corner, cell_library
 
 
 def main():
     parser = argparse.ArgumentParser(description="Ring white noise from a seeded transient")
-    parser.add_argument("band", type=int)
-    parser.add_argument("code", type=int)
+    parser.add_argument("band", type=int, nargs="?")
+    parser.add_argument("code", type=int, nargs="?")
     parser.add_argument("--noisy-cycles", type=int, default=800)
     parser.add_argument("--quiet-cycles", type=int, default=400)
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2])
@@ -28,6 +29,15 @@ def main():
     corner = Corner()
     library = cell_library(corner, DCO_CELLS)
     folder = corner.folder / "ringcheck"
+
+    # The 800 MHz setting as the model bench finds it, unless one is given
+    if (arguments.band is None) != (arguments.code is None):
+        parser.error("give both band and code, or neither")
+    if arguments.band is None:
+        target = 16 * REFERENCE_HZ
+        band, code, _, _, _ = find_operating_points(corner, library, [target], folder / "setting",
+                                                         short_stop_ns=17.0)[target]
+        arguments.band, arguments.code = band, int(round(code))
     result = check(corner, library, folder, arguments.band, arguments.code, arguments.noisy_cycles,
                    arguments.quiet_cycles, arguments.seeds)
     growth = result.growth

@@ -265,10 +265,11 @@ It rises to 0.0067 ps^2 by lag 9 and then falls, a deterministic wander of
 about 80 fs that is subtracted lag by lag, and which moves the result by
 about 0.1 dB.
 
-The setting is written in the bench's command in the sign-off
-configuration, and must follow the model bench's `dco_band_n16` and
-`dco_code_n16` when the bias or the DAC changes. The ISF run refuses a
-setting that does not run within -0.25 to +2 % of 800 MHz.
+The bench finds its setting as the model bench does, from the two rounds
+of sweeps that `find_operating_points` makes for 800 MHz, so it follows the
+ring, the bias and the DAC. A band and code given on its command line take
+the place of that search. The ISF run refuses a setting that does not run
+within -0.25 to +2 % of 800 MHz.
 
 The run's length and step were chosen from short runs of the noisy deck
 with the header of the model bench run on bb39f30. 30 ns took 94 s of CPU
