@@ -17,15 +17,15 @@ from mikstrobeclock.dcosweep import DCO_CELLS
 from mikstrobeclock.loopdeck import GAIN_CODES, REFERENCE_HZ, find_operating_points
 from mikstrobeclock.loopnoise import (CURRENT_CELLS, EDGE_CELLS, measure_current_noise, measure_dac_transfer,
                                       measure_edge_noise)
-from mikstrobeclock.model.figures import (LOCK_SEEDS, LOCK_WINDOW, RATES, LoopNotLocked, jitter_transfer, lock_time,
-                                          phase_noise_curves, random_jitter)
+from mikstrobeclock.model.figures import (LOCK_SEEDS, LOCK_WINDOW, LOSS_RUN, RATES, LoopNotLocked, jitter_transfer,
+                                          lock_time, phase_noise_curves, random_jitter)
 from mikstrobeclock.model.lockrates import lock_rates
-from mikstrobeclock.model.supplystep import LIMIT_CYCLE, STEP_MV, supply_step
-from mikstrobeclock.modeltable import band_table, shaped_line
+from mikstrobeclock.model.supplystep import LIMIT_CYCLE, SEEDS, STEP_MV, SupplyResponse, supply_step
+from mikstrobeclock.modeltable import band_table, current_exponent, shaped_line
 from mikstrobeclock.resistornoise import describe
 from mikstrobeclock.ringnoise import measure_ring_noise
 from mikstrobeclock.simulation import Corner, cell_library, in_parallel
-from mikstrobeclock.supply import measure
+from mikstrobeclock.supply import measure, measure_current_response
 
 SEED = 1
 RJ_DIVIDE = 16
@@ -45,8 +45,8 @@ SHORT_STOP_NS = 17.0
 # Block runs
 # ------------------------------------------------------------------------------
 def block_runs(corner, folder):
-    """The corner's operating points for the three rates, DAC transfer, noise sources, resistor stand-ins and
-    the DCO's supply sensitivity at 800 MHz."""
+    """The corner's operating points for the three rates, DAC transfer, noise sources, resistor stand-ins, the
+    DCO's supply sensitivity at 800 MHz and the current path's step response at that setting."""
     dco_library = cell_library(corner, DCO_CELLS)
     current_library = cell_library(corner, CURRENT_CELLS)
     targets = {divide: divide * REFERENCE_HZ for divide in RATES}
@@ -64,27 +64,33 @@ def block_runs(corner, folder):
                                         targets[RJ_DIVIDE], transfer, stand_ins["current"])
         return transfer, current
 
-    (transfer, current), ring, edges, supply = in_parallel([
+    (transfer, current), ring, edges, supply, response = in_parallel([
         transfer_and_current,
         lambda: measure_ring_noise(corner, dco_library, folder / "ring", band, setting,
                                    stand_ins=stand_ins["ring"]),
         lambda: measure_edge_noise(corner, cell_library(corner, EDGE_CELLS), folder / "edges", band, vring,
                                    NSEL[RJ_DIVIDE], stand_ins["edges"]),
-        lambda: measure(corner, dco_library, band, setting, folder / "supply")])
+        lambda: measure(corner, dco_library, band, setting, folder / "supply"),
+        lambda: measure_current_response(corner, current_library, vring, setting, folder / "response")])
 
     tables = {}
+    low, high = GAIN_CODES
     for divide, target in targets.items():
         rate_band, _, _, _, table = points[target]
-        low, high = GAIN_CODES
         line = shaped_line(table[(rate_band, low)], table[(rate_band, high)], transfer, low, high)
         tables[divide] = band_table(line)
-    return points, targets, tables, list(ring) + list(current), list(edges), stand_ins, supply
+
+    # The DCO's d ln f / d ln I at the 800 MHz setting, from the model's own line
+    table = points[targets[RJ_DIVIDE]][4]
+    exponent = current_exponent(table[(band, low)], table[(band, high)], transfer, code, low, high)
+    return (points, targets, tables, list(ring) + list(current), list(edges), stand_ins, supply,
+            (response, exponent))
 
 
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
-def model_runs(tables, sources, edges, supply):
+def model_runs(tables, sources, edges, response, exponent):
     """Random jitter, jitter transfer, lock time, the lock rule's rates and the supply steps, side by side.
 
     Each part that loses lock in tracking comes back as its LoopNotLocked.
@@ -98,8 +104,8 @@ def model_runs(tables, sources, edges, supply):
                                       first_seed=2 * LOCK_SEEDS * index)
                   for index, divide in enumerate(RATES)}
         rates = {divide: pool.submit(lock_rates, tables, sources, edges, divide, SEED) for divide in RATES}
-        steps = [pool.submit(supply_step, tables, sources, edges, RJ_DIVIDE, supply.fast_ppm_per_mv,
-                             supply.settled_ppm_per_mv, step_mv, seed=SEED)
+        shape = SupplyResponse(response.time_s, response.ppm_per_mv, response.settled_ppm_per_mv)
+        steps = [pool.submit(supply_step, tables, sources, edges, RJ_DIVIDE, shape, exponent, step_mv)
                  for step_mv in (STEP_MV, -STEP_MV)]
 
         def outcome(future):
@@ -126,7 +132,7 @@ def model_runs(tables, sources, edges, supply):
 def main():
     corner = Corner()
     folder = corner.folder / "model"
-    points, targets, tables, sources, edges, stand_ins, supply = block_runs(corner, folder)
+    points, targets, tables, sources, edges, stand_ins, supply, (response, exponent) = block_runs(corner, folder)
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "block_runs.pkl", "wb") as handle:
         pickle.dump({"tables": tables, "sources": sources, "edges": edges}, handle)
@@ -152,7 +158,25 @@ def main():
     print("supply_fast_ppm_per_mv = %.3f" % supply.fast_ppm_per_mv)
     print("supply_settled_ppm_per_mv = %.3f" % supply.settled_ppm_per_mv)
 
-    noise, transfer, lock, rates, steps = model_runs(tables, sources, edges, supply)
+    print("DAC current after a %g mV vdda step into the 800 MHz setting's vring, schematic, signed, in ppm/mV: "
+          "supply_current_fast_ppm_per_mv averaged 20 to 100 ns after the step, supply_current_settled_ppm_per_mv "
+          "between operating points at both supplies; the transient's last point, %.3g ms after the step, against "
+          "the settled change: supply_current_end_pct; the flat run's largest move against it: "
+          "supply_current_floor_pct" % (STEP_MV, response.time_s[-1] * 1e3), file=sys.stderr)
+    print("supply_current_fast_ppm_per_mv = %.3f" % response.fast_ppm_per_mv)
+    print("supply_current_settled_ppm_per_mv = %.3f" % response.settled_ppm_per_mv)
+    print("supply_current_end_pct = %.3f" % (100 * response.end_share))
+    print("supply_current_floor_pct = %.4f" % (100 * response.floor_share))
+    for time, value in zip(response.time_s, response.ppm_per_mv):
+        print("  current response at %.4g s: %.3f ppm/mV" % (time, value), file=sys.stderr)
+    print("the model's DCO d ln f / d ln I at the 800 MHz setting, dco_current_exponent, and the DCO sensitivities "
+          "that it and the current response give, supply_model_fast_ppm_per_mv and supply_model_settled_ppm_per_mv, "
+          "beside the DCO level's supply_fast_ppm_per_mv and supply_settled_ppm_per_mv above", file=sys.stderr)
+    print("dco_current_exponent = %.4f" % exponent)
+    print("supply_model_fast_ppm_per_mv = %.3f" % (exponent * response.fast_ppm_per_mv))
+    print("supply_model_settled_ppm_per_mv = %.3f" % (exponent * response.settled_ppm_per_mv))
+
+    noise, transfer, lock, rates, steps = model_runs(tables, sources, edges, response, exponent)
     failed = False
 
     print("model, random jitter at 800 MHz, 10 kHz to 25 MHz, %s: rj_ps" % ESTIMATE, file=sys.stderr)
@@ -227,19 +251,26 @@ def main():
         else:
             failed = True
 
-    print("model, %g mV vdda step up, then down, at 800 MHz in the tracking gear at the sensitivities above: the "
-          "largest phase error without noise, supply_step_error_ps, and with its sign, late positive, "
-          "supply_step_peak_ps, and a lock loss or cycle slip with the corner's noise at seed %d, supply_step_loss"
-          % (STEP_MV, SEED), file=sys.stderr)
+    print("model, %g mV vdda step up, then down, at 800 MHz in the tracking gear, the DCO moved by "
+          "dco_current_exponent times the current response: supply_step_error_ps, the largest phase error of the "
+          "ensemble mean of %d runs with the corner's noise over the cycles in which the response moves faster than "
+          "the integrator can follow, and of the run without noise after them, with its sign, late positive, "
+          "supply_step_peak_ps; the run without noise over the whole response, supply_step_noiseless_ps; a lock "
+          "loss or cycle slip in any run, supply_step_loss; the longest run of equal decisions after the step, "
+          "supply_step_equal_run, against the loss rule's %d" % (STEP_MV, SEEDS, LOSS_RUN), file=sys.stderr)
     for step_mv, result in zip((STEP_MV, -STEP_MV), steps):
         if isinstance(result, LoopNotLocked):
             print("supply step of %+g mV: %s" % (step_mv, result), file=sys.stderr)
             failed = True
             continue
+        print("supply step of %+g mV: %d cycles without noise, %d cycles with noise in each run"
+              % (step_mv, result.cycles, result.noisy_cycles), file=sys.stderr)
         print("supply_step_error_ps = %.3f" % result.error_ps)
         print("supply_step_peak_ps = %.3f" % result.peak_ps)
+        print("supply_step_noiseless_ps = %.3f" % result.noiseless_ps)
         print("supply_step_loss = %d" % result.loss)
         print("supply_step_slips = %d" % result.slips)
+        print("supply_step_equal_run = %d" % result.equal_run)
     if not isinstance(steps[0], LoopNotLocked):
         print("limit cycle before the steps, largest phase error over its last %d cycles without noise: "
               "supply_step_limit_cycle_ps" % LIMIT_CYCLE, file=sys.stderr)

@@ -40,3 +40,16 @@ def band_table(line, bands=BANDS):
     holds the preset band's line and none is ever read for another band.
     """
     return DcoTable({band: line for band in range(bands)})
+
+
+def current_exponent(f_low, f_high, transfer, code, low=256, high=768):
+    """d ln f / d ln I of the shaped line at a code, the current interpolated between whole codes."""
+    line = shaped_line(f_low, f_high, transfer, low, high)
+    if not 0 <= code <= CODE_TOP:
+        raise ValueError("code %r outside 0..%d" % (code, CODE_TOP))
+    transfer = np.asarray(transfer, dtype=float)
+    codes = np.arange(CODE_TOP + 1)
+    current = float(np.interp(code, codes, transfer))
+    frequency = float(np.interp(code, codes, [f for _, f in line]))
+    slope = (f_high - f_low) / (transfer[high] - transfer[low])
+    return slope * current / frequency

@@ -6,6 +6,8 @@ import dataclasses
 import math
 import sys
 
+import numpy as np
+
 from .dcosweep import BANDS, CODE_TOP, VRING_GUESS, band_levels, dco_level, port_list, switch_levels
 from .simulation import ROOT, SimulationError, in_parallel, read_printed, run_ngspice
 
@@ -267,3 +269,186 @@ def side_reads(runs):
             "step window, vddd step %.3f ppm of ring frequency after it and %.4f ps of delay before it"
             % (STEP_MV, ppm_per_mv(runs["vdda_step"], flat, "pre"), ppm_per_mv(runs["vdda_high"], flat, "pre"),
                ppm_per_mv(runs["vddd_step"], flat, "post"), delay_ps_per_mv(runs["vddd_step"], flat, "pre")))
+
+
+# ==============================================================================
+# Current path step response
+# ==============================================================================
+# The bias and DAC with vring held at the operating point, a vdda step and
+# the same run without it. The response is read on a log grid after the
+# step, from 10 ns to past five of the slowest filter's 1.6 ms.
+
+RESPONSE_START_S      = 10e-9
+RESPONSE_STOP_S       = 8e-3
+RESPONSE_PER_DECADE   = 10
+FAST_WINDOW_S         = (20e-9, 100e-9)
+FAST_POINTS           = 17
+
+# The current moves by about 1e-3 of itself for 10 mV, and the response is
+# wanted to 1 % of that, so the tolerances sit near 1e-6 of the current. The
+# maximum step grows with the time constants the run must show, from the
+# 1 ns edge through the breakpoints to 20 us late in the run.
+RESPONSE_OPTIONS      = ".options method=trap reltol=1e-6 vntol=1e-9 abstol=1e-14 chgtol=1e-18"
+RESPONSE_MAX_STEP_S   = 20e-6
+
+# The flat run must hold its current within this share of the settled change
+# at every grid point, or the grid's own error is too large to read.
+RESPONSE_FLOOR        = 0.01
+
+# The run ends within this share of the DC settled change, or the end is
+# reported as still moving.
+RESPONSE_END_SHARE    = 0.01
+
+
+@dataclasses.dataclass(frozen=True)
+class CurrentResponse:
+    """Relative DAC current change after a vdda step, ppm/mV, signed, times after the step in s."""
+    time_s: tuple
+    ppm_per_mv: tuple
+    fast_ppm_per_mv: float
+    settled_ppm_per_mv: float
+    end_share: float
+    floor_share: float
+    current_a: float
+
+
+def response_grid(start=RESPONSE_START_S, stop=RESPONSE_STOP_S, per_decade=RESPONSE_PER_DECADE):
+    """Log-spaced times after the step, both ends included."""
+    if not 0 < start < stop:
+        raise ValueError("grid from %r to %r s" % (start, stop))
+    decades = math.log10(stop / start)
+    count = int(math.ceil(decades * per_decade - 1e-9)) + 1
+    return [start * (stop / start) ** (index / (count - 1)) for index in range(count)]
+
+
+def fast_grid():
+    """Evenly spaced times over the fast window, for its time average."""
+    low, high = FAST_WINDOW_S
+    return [low + (high - low) * index / (FAST_POINTS - 1) for index in range(FAST_POINTS)]
+
+
+def response_deck(corner, library, vring, code, stepped, grid=None):
+    """Bias and DAC at code with vring held; a vdda step at STEP_AT_NS, or its breakpoints alone."""
+    from .loopnoise import dac_bench
+
+    grid = response_grid() if grid is None else grid
+    vdd = corner.vdd
+    lines = dac_bench(corner, library, vring, code)
+    supply = "vdd vdd 0 %g" % vdd
+    if supply not in lines:
+        raise SimulationError("the DAC bench has no supply line %r" % supply)
+    lines[lines.index(supply)] = step_source("vdd", "vdd", vdd, STEP_MV * 1e-3, not stepped)
+    lines[0] = "* DAC current after a vdda step at %s, code %d, vring %.6g V, %s" % (
+        corner.name, code, vring, "stepped" if stepped else "flat")
+
+    start = STEP_AT_NS * 1e-9
+    stop = start + grid[-1]
+    control = [RESPONSE_OPTIONS,
+               ".control",
+               "save v(current)",
+               "tran 1n %.6g 0 %.6g" % (stop, RESPONSE_MAX_STEP_S),
+               "meas tran response_before avg v(current) from=%.6g to=%.6g" % (0.5 * start, start)]
+    for name, times in (("fast", fast_grid()), ("response", grid)):
+        for index, time in enumerate(times):
+            control.append("meas tran %s_%02d find v(current) at=%.6g" % (name, index, start + time))
+    control += ["print response_before"]
+    control += ["print fast_%02d" % index for index in range(len(fast_grid()))]
+    control += ["print response_%02d" % index for index in range(len(grid))]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def settled_deck(corner, library, vring, code):
+    """Operating points of the bias and DAC at vdda and at vdda plus the step."""
+    from .loopnoise import dac_bench
+
+    vdd = corner.vdd
+    lines = dac_bench(corner, library, vring, code)
+    lines[0] = "* DAC current at two supplies at %s, code %d, vring %.6g V" % (corner.name, code, vring)
+    control = [RESPONSE_OPTIONS,
+               ".control",
+               "op",
+               "let settled_low = v(current)",
+               "print settled_low",
+               "alter vdd dc = %.6g" % (vdd + STEP_MV * 1e-3),
+               "op",
+               "let settled_high = v(current)",
+               "print settled_high",
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def parse_response(log, count):
+    """Current in A before the step, averaged over the fast window and at each of count grid points."""
+    names = (["response_before"] + ["fast_%02d" % index for index in range(FAST_POINTS)]
+             + ["response_%02d" % index for index in range(count)])
+    values = read_printed(log, names)
+    for name in names:
+        if not values[name] > 0:
+            raise SimulationError("%s reads %g A, where the DAC sources current" % (name, values[name]))
+    fast = np.array([values["fast_%02d" % index] for index in range(FAST_POINTS)])
+    mean = float(np.sum(0.5 * (fast[1:] + fast[:-1])) / (FAST_POINTS - 1))
+    return values["response_before"], mean, [values["response_%02d" % index] for index in range(count)]
+
+
+def parse_settled(log):
+    values = read_printed(log, ["settled_low", "settled_high"])
+    if not (values["settled_low"] > 0 and values["settled_high"] > 0):
+        raise SimulationError("settled currents %g and %g A" % (values["settled_low"], values["settled_high"]))
+    return values["settled_low"], values["settled_high"]
+
+
+def response_from_reads(grid, stepped, flat, settled):
+    """CurrentResponse from the parsed reads of the stepped and flat runs and the two operating points.
+
+    Each figure is the stepped run against the flat run at the same time,
+    relative to the current before the step, per mV of STEP_MV.
+    """
+    before, fast, points = stepped
+    flat_before, flat_fast, flat_points = flat
+    low, high = settled
+    if not (len(points) == len(flat_points) == len(grid)):
+        raise SimulationError("%d and %d reads for a grid of %d" % (len(points), len(flat_points), len(grid)))
+    scale = 1e6 / STEP_MV
+
+    def relative(value, reference):
+        return scale * (value - reference) / flat_before
+
+    settled_ppm = scale * (high / low - 1)
+    if not abs(settled_ppm) > 0:
+        raise SimulationError("the supply does not move the settled current")
+    if abs(before - flat_before) > RESPONSE_FLOOR * abs(settled_ppm) / scale * flat_before:
+        raise SimulationError("the runs differ before the step: %.6g and %.6g A" % (before, flat_before))
+    if abs(flat_before - low) > RESPONSE_FLOOR * abs(high - low):
+        raise SimulationError("the transient starts at %.6g A, the operating point is %.6g A" % (flat_before, low))
+
+    floor = max(abs(relative(value, flat_before)) for value in flat_points + [flat_fast]) / abs(settled_ppm)
+    if floor > RESPONSE_FLOOR:
+        raise SimulationError("the flat run moves by %.2f %% of the settled change" % (100 * floor))
+
+    response = [relative(value, reference) for value, reference in zip(points, flat_points)]
+    return CurrentResponse(time_s=tuple(grid), ppm_per_mv=tuple(response),
+                           fast_ppm_per_mv=relative(fast, flat_fast), settled_ppm_per_mv=settled_ppm,
+                           end_share=response[-1] / settled_ppm - 1, floor_share=floor, current_a=low)
+
+
+def measure_current_response(corner, library, vring, code, folder):
+    """CurrentResponse of the bias and DAC at code into vring held at vring volts.
+
+    The stepped and flat transients run side by side, then the two
+    operating points.
+    """
+    if not 0 <= code <= CODE_TOP or int(code) != code:
+        raise SimulationError("code %r out of range" % code)
+    grid = response_grid()
+
+    def run(name, deck):
+        return run_ngspice(folder, name, deck)
+
+    stepped, flat = in_parallel([
+        lambda: parse_response(run("response_step", response_deck(corner, library, vring, code, True, grid)),
+                               len(grid)),
+        lambda: parse_response(run("response_flat", response_deck(corner, library, vring, code, False, grid)),
+                               len(grid))])
+    settled = parse_settled(run("response_settled", settled_deck(corner, library, vring, code)))
+    return response_from_reads(grid, stepped, flat, settled)

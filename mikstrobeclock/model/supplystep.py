@@ -9,21 +9,52 @@ from dataclasses import dataclass
 import numpy as np
 
 from .dco import CODE_TOP
-from .figures import REFERENCE_PERIOD, SETTLE, LoopNotLocked, calibrated_logic, rate_table, slips
+from .figures import LOSS_RUN, REFERENCE_PERIOD, SETTLE, LoopNotLocked, calibrated_logic, rate_table, slips
 from .logic import UNIT
 from .loop import SampledLoop
-from .noisy import noise_inputs, summed
+from .noisy import noise_inputs, stream, summed
 from .plant import Plant
 
 STEP_MV      = 10.0
-
-# A third of the shortest bias and DAC filter time constant (0.34 ms), so
-# that the settled part arrives faster in the model than in the circuit
-SUPPLY_TAU   = 0.1e-3
-
-SETTLED_TAUS = 5
 LIMIT_CYCLE  = 512
-SEED         = 1
+SEEDS        = 32
+FIRST_SEED   = 1
+
+# The step lands this many cycles or fewer after SETTLE, drawn from the
+# seed, which spans many periods of the limit cycle
+LANDING_SPAN = 256
+
+# The noisy runs end where the shift moves by less than the integrator's
+# step over this many cycles, after the catch-up of what has arrived by then
+# and a further LOSS_RUN cycles in which the loss rule could still fire
+RATE_MARGIN  = 4
+
+
+@dataclass(frozen=True)
+class SupplyResponse:
+    """DAC current change after a vdda step in ppm/mV, signed, at rising times in s after the step.
+
+    settled_ppm_per_mv holds from the last time on.
+    """
+    time_s: tuple
+    ppm_per_mv: tuple
+    settled_ppm_per_mv: float
+
+    def __post_init__(self):
+        time = np.asarray(self.time_s, dtype=float)
+        values = np.asarray(self.ppm_per_mv, dtype=float)
+        if time.ndim != 1 or time.size < 2 or time.shape != values.shape:
+            raise ValueError("a response needs two or more times, each with one value")
+        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or time[0] < 0:
+            raise ValueError("response times and values must be finite, times not negative")
+        if np.any(np.diff(time) <= 0):
+            raise ValueError("response times must rise")
+        _number(self.settled_ppm_per_mv, "settled sensitivity")
+
+    def at(self, time):
+        """Values at the times given: the first value before the first time, linear between, settled after."""
+        return np.interp(np.asarray(time, dtype=float), self.time_s, self.ppm_per_mv,
+                         right=self.settled_ppm_per_mv)
 
 
 @dataclass(frozen=True)
@@ -31,10 +62,15 @@ class SupplyStep:
     """Response of the tracking loop to a supply step, times in ps and late positive."""
     error_ps: float
     peak_ps: float
+    noiseless_ps: float
+    noiseless_peak_ps: float
     limit_cycle_ps: float
     loss: bool
     slips: int
+    equal_run: int
+    runs: int
     cycles: int
+    noisy_cycles: int
 
 
 def _number(value, what):
@@ -43,41 +79,88 @@ def _number(value, what):
     return float(value)
 
 
+def _count(value, what, least=1):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
+        raise ValueError("%s must be a count of %d or more, got %r" % (what, least, value))
+    return int(value)
+
+
 # ------------------------------------------------------------------------------
 # Frequency change
 # ------------------------------------------------------------------------------
 
-def supply_shift(cycles, step_mv, fast_ppm_per_mv, settled_ppm_per_mv, tau=SUPPLY_TAU, period=REFERENCE_PERIOD):
-    """Relative DCO frequency change in each cycle from the step on.
-
-    shift(t) = step x [fast + (settled - fast)(1 - exp(-t / tau))] x 1e-6,
-    taken at the start of each reference cycle and held through it.
-    """
-    step_mv = _number(step_mv, "step")
+def first_order(fast_ppm_per_mv, settled_ppm_per_mv, tau, times):
+    """A response that jumps to the fast part and moves to the settled part with one pole of tau."""
     fast = _number(fast_ppm_per_mv, "fast sensitivity")
     settled = _number(settled_ppm_per_mv, "settled sensitivity")
     if not _number(tau, "tau") > 0:
         raise ValueError("tau must be positive, got %r" % tau)
-    if isinstance(cycles, bool) or cycles != int(cycles) or cycles < 1:
-        raise ValueError("cycles must be a positive count, got %r" % cycles)
+    times = np.asarray(times, dtype=float)
+    values = fast + (settled - fast) * -np.expm1(-times / tau)
+    return SupplyResponse(tuple(times.tolist()), tuple(values.tolist()), settled)
 
-    time = np.arange(int(cycles)) * period
-    shift = step_mv * (fast + (settled - fast) * -np.expm1(-time / tau)) * 1e-6
+
+def supply_shift(cycles, step_mv, response, exponent, period=REFERENCE_PERIOD):
+    """Relative DCO frequency change in each cycle from the step on.
+
+    shift(n) = exponent x step x response(n x period) x 1e-6, the response
+    read at the start of each reference cycle and held through it, and
+    exponent the DCO's d ln f / d ln I.
+    """
+    step_mv = _number(step_mv, "step")
+    exponent = _number(exponent, "exponent")
+    if not exponent > 0:
+        raise ValueError("the DCO frequency must rise with its current, got an exponent of %r" % exponent)
+    if not isinstance(response, SupplyResponse):
+        raise ValueError("response must be a SupplyResponse, got %r" % (response,))
+    cycles = _count(cycles, "cycles")
+
+    shift = exponent * step_mv * response.at(np.arange(cycles) * period) * 1e-6
     if np.any(shift <= -1):
         raise ValueError("a shift of %.3g stops the DCO" % shift.min())
     return shift
 
 
-def step_cycles(step_mv, settled_ppm_per_mv, tau, gain_i, reach, period=REFERENCE_PERIOD):
-    """Cycles to run after the step: SETTLED_TAUS time constants, then the integrator's catch-up.
+def step_cycles(shift_settled, last_time, gain_i, reach, period=REFERENCE_PERIOD):
+    """Cycles of the run without noise: the whole response, then the integrator's catch-up.
 
-    gain_i is the relative frequency step of one integrator decision and
-    reach the relative span of the whole code range, beyond which the
-    integrator cannot follow.
+    shift_settled is the settled relative frequency change, gain_i the
+    relative frequency step of one integrator decision and reach the
+    relative span of the whole code range, beyond which the integrator
+    cannot follow.
     """
-    settled = abs(_number(step_mv, "step") * _number(settled_ppm_per_mv, "settled sensitivity")) * 1e-6
-    catch_up = min(settled, reach) / gain_i
-    return math.ceil(SETTLED_TAUS * tau / period + catch_up)
+    catch_up = min(abs(shift_settled), reach) / gain_i
+    return math.ceil(last_time / period + catch_up) + 1
+
+
+def fast_cycles(shift, gain_i, reach, total):
+    """Cycles that the noisy runs cover.
+
+    They run to the last cycle in which the shift moves by more than
+    gain_i / RATE_MARGIN, then through the catch-up of the largest shift
+    seen by then and LOSS_RUN cycles more, and never past total.
+    """
+    shift = np.asarray(shift, dtype=float)
+    moves = np.abs(np.diff(np.concatenate(([0.0], shift))))
+    fast = np.flatnonzero(moves > gain_i / RATE_MARGIN)
+    end = int(fast[-1]) + 1 if fast.size else 1
+    catch_up = math.ceil(min(float(np.max(np.abs(shift[:end]))), reach) / gain_i)
+    return min(total, end + catch_up + LOSS_RUN)
+
+
+def longest_equal_run(decisions):
+    """Longest run of equal detector decisions."""
+    decisions = np.asarray(decisions)
+    if decisions.size == 0:
+        return 0
+    changes = np.flatnonzero(np.diff(decisions) != 0)
+    bounds = np.concatenate(([-1], changes, [decisions.size - 1]))
+    return int(np.max(np.diff(bounds)))
+
+
+def landing(seed):
+    """Cycles after SETTLE at which the step lands in the run of a seed."""
+    return int(stream(seed, "supply step").integers(0, LANDING_SPAN))
 
 
 # ------------------------------------------------------------------------------
@@ -101,39 +184,71 @@ def _run(table, divide, settle, shifts, drift=None, offsets=None):
     return before, after
 
 
-def supply_step(table, sources, edges, divide, fast_ppm_per_mv, settled_ppm_per_mv, step_mv=STEP_MV,
-                tau=SUPPLY_TAU, seed=SEED, settle=SETTLE):
-    """Largest phase error after a supply step from a run without noise, and loss in a run with noise.
+def _outcome(before, after):
+    """Phase errors after the step, whether lock was lost, slips and the longest equal-decision run."""
+    errors = np.array([record["phase_error"] for record in after])
+    slipped = slips([before[-1]["phase_error"]] + errors.tolist())
+    dropped = any(not record["lock"] or record["loss_event"] for record in after)
+    return errors, bool(dropped or slipped), slipped, longest_equal_run([record["early"] for record in after])
 
-    Both runs start from reset release with the calibrated band, code and
-    gains at the rate of divide, and the step comes settle cycles later in
-    the tracking gear. sources and edges are the corner's DCO and edge
-    noise for the second run, at the fixed seed. A loss is a lock flag
-    that falls, a loss event or a cycle slip after the step.
+
+def supply_step(table, sources, edges, divide, response, exponent, step_mv=STEP_MV, seeds=SEEDS,
+                first_seed=FIRST_SEED, settle=SETTLE):
+    """Phase error after a supply step, from the ensemble mean of noisy runs and a run without noise.
+
+    Every run starts from reset release with the calibrated band, code and
+    gains at the rate of divide, and the step comes in the tracking gear.
+    The run without noise steps settle cycles after release and covers the
+    whole response and the integrator's catch-up. Each of the seeds runs
+    with the corner's DCO and edge noise (sources and edges), steps at a
+    point drawn from the seed within LANDING_SPAN cycles after settle, and
+    covers the cycles of fast_cycles. The error is the largest of the
+    ensemble mean over the noisy cycles and of the run without noise after
+    them. A loss is a lock flag that falls, a loss event or a cycle slip
+    after the step in any run.
     """
     if isinstance(settle, bool) or settle != int(settle) or settle <= LIMIT_CYCLE:
         raise ValueError("settle must be a count above %d, got %r" % (LIMIT_CYCLE, settle))
     settle = int(settle)
+    seeds = _count(seeds, "seeds")
+    first_seed = _count(first_seed, "first seed", 0)
     table = rate_table(table, divide)
     logic, band, _, gain = calibrated_logic(table, divide)
     frequency = divide / REFERENCE_PERIOD
     gain_i = logic.gears.ki_track / UNIT * gain / frequency
     reach = CODE_TOP * gain / frequency
-    shifts = supply_shift(step_cycles(step_mv, settled_ppm_per_mv, tau, gain_i, reach), step_mv,
-                          fast_ppm_per_mv, settled_ppm_per_mv, tau)
 
-    # Deterministic response
+    settled = _number(exponent, "exponent") * _number(step_mv, "step") * response.settled_ppm_per_mv * 1e-6
+    total = step_cycles(settled, response.time_s[-1], gain_i, reach)
+    shifts = supply_shift(total, step_mv, response, exponent)
+    covered = fast_cycles(shifts, gain_i, reach, total)
+
+    # Whole response without noise
     before, after = _run(table, divide, settle, shifts)
     limit_cycle = max(abs(record["phase_error"]) for record in before[-LIMIT_CYCLE:])
-    errors = np.array([record["phase_error"] for record in after])
-    peak = float(errors[np.argmax(np.abs(errors))])
+    quiet, loss, slipped, equal_run = _outcome(before, after)
+    quiet_peak = float(quiet[np.argmax(np.abs(quiet))])
 
-    # Loss with noise
-    length = 1 << math.ceil(math.log2(settle + len(shifts)))
-    drift, offsets = noise_inputs(sources, edges, frequency, REFERENCE_PERIOD, length, seed)
-    before, after = _run(table, divide, settle, shifts, summed(drift, length), summed(offsets, length))
-    slipped = slips([before[-1]["phase_error"]] + [record["phase_error"] for record in after])
-    dropped = any(not record["lock"] or record["loss_event"] for record in after)
+    # Ensemble with noise over the fast part
+    total_errors = np.zeros(covered)
+    for seed in range(first_seed, first_seed + seeds):
+        start = settle + landing(seed)
+        length = 1 << math.ceil(math.log2(start + covered))
+        drift, offsets = noise_inputs(sources, edges, frequency, REFERENCE_PERIOD, length, seed)
+        before, after = _run(table, divide, start, shifts[:covered], summed(drift, length), summed(offsets, length))
+        errors, lost, count, run = _outcome(before, after)
+        total_errors += errors
+        loss = loss or lost
+        slipped += count
+        equal_run = max(equal_run, run)
+    mean = total_errors / seeds
 
-    return SupplyStep(error_ps=abs(peak) * 1e12, peak_ps=peak * 1e12, limit_cycle_ps=limit_cycle * 1e12,
-                      loss=bool(dropped or slipped), slips=slipped, cycles=len(shifts))
+    candidates = [float(mean[np.argmax(np.abs(mean))])]
+    if covered < total:
+        tail = quiet[covered:]
+        candidates.append(float(tail[np.argmax(np.abs(tail))]))
+    peak = max(candidates, key=abs)
+
+    return SupplyStep(error_ps=abs(peak) * 1e12, peak_ps=peak * 1e12, noiseless_ps=abs(quiet_peak) * 1e12,
+                      noiseless_peak_ps=quiet_peak * 1e12, limit_cycle_ps=limit_cycle * 1e12, loss=loss,
+                      slips=slipped, equal_run=equal_run, runs=seeds, cycles=total, noisy_cycles=covered)
