@@ -10,9 +10,10 @@ import numpy as np
 import pytest
 
 from mikstrobeclock.model import DcoTable
-from mikstrobeclock.model.figures import REFERENCE_PERIOD, LoopNotLocked, calibrated_logic
+from mikstrobeclock.model.figures import LOSS_RUN, REFERENCE_PERIOD, LoopNotLocked, calibrated_logic
 from mikstrobeclock.model.logic import UNIT
-from mikstrobeclock.model.supplystep import SUPPLY_TAU, step_cycles, supply_shift, supply_step
+from mikstrobeclock.model.supplystep import (LANDING_SPAN, RATE_MARGIN, SupplyResponse, fast_cycles, first_order,
+                                             landing, longest_equal_run, step_cycles, supply_shift, supply_step)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -21,6 +22,8 @@ import assumed_noise  # noqa: E402
 
 # Ring noise low enough for the assumed sources to lock, about 4 ps at the detector
 PERIOD_JITTER = 0.2e-12
+GRID = tuple(10e-9 * 10 ** (index / 10) for index in range(60))
+SEEDS = 32
 
 
 @pytest.fixture(scope="module")
@@ -33,120 +36,192 @@ def noise():
     return assumed_noise.sources(PERIOD_JITTER), assumed_noise.edges()
 
 
+def flat(ppm_per_mv):
+    return SupplyResponse((0.0, 1e-3), (ppm_per_mv, ppm_per_mv), ppm_per_mv)
+
+
 @pytest.fixture(scope="module")
 def steps(table, noise):
-    """Responses at 800 MHz to a fast-only step of 50 ppm up and down, and to none."""
+    """Responses at 800 MHz to a pure step of 50 ppm up and down, and to none."""
     sources, edges = noise
-    return {mv: supply_step(table, sources, edges, 16, 5.0, 5.0, step_mv=mv) for mv in (10.0, -10.0, 0.0)}
+    return {mv: supply_step(table, sources, edges, 16, flat(5.0), 1.0, step_mv=mv, seeds=SEEDS)
+            for mv in (10.0, -10.0, 0.0)}
 
 
-def plan_estimate(table, shift):
-    """(S - Kp)^2 / (2 Ki) of a reference cycle, from the loop's calibrated gains."""
+@pytest.fixture(scope="module")
+def poles(table, noise):
+    """Responses to 300 ppm that arrive with a pole of 1 us and of 30 us."""
+    sources, edges = noise
+    return {tau: supply_step(table, sources, edges, 16, first_order(0.0, 30.0, tau, GRID), 1.0, seeds=SEEDS)
+            for tau in (1e-6, 30e-6)}
+
+
+def loop_gains(table):
     logic, _, _, gain = calibrated_logic(table, 16)
-    gain_p = logic.gears.kp_track / UNIT * gain / 800e6
-    gain_i = logic.gears.ki_track / UNIT * gain / 800e6
-    return (shift - gain_p) ** 2 / (2 * gain_i) * REFERENCE_PERIOD
+    return logic.gears.kp_track / UNIT * gain / 800e6, logic.gears.ki_track / UNIT * gain / 800e6
 
 
 # ------------------------------------------------------------------------------
-# Frequency change
+# Response and frequency change
 # ------------------------------------------------------------------------------
 
-def test_shift_starts_at_the_fast_part_and_ends_at_the_settled_part():
-    tau_cycles = round(SUPPLY_TAU / REFERENCE_PERIOD)
-    shift = supply_shift(20 * tau_cycles, 10.0, 85.0, 250.0)
-    assert shift[0] == pytest.approx(850e-6, rel=1e-12)
-    assert shift[tau_cycles] == pytest.approx((85 + 165 * (1 - math.exp(-1))) * 10e-6, rel=1e-9)
-    assert shift[-1] == pytest.approx(2500e-6, rel=1e-6)
-    assert np.all(np.diff(shift) > 0)
+def test_response_holds_its_ends_and_interpolates_between():
+    response = SupplyResponse((1e-8, 1e-6, 1e-3), (100.0, 200.0, 390.0), 400.0)
+    assert response.at(0.0) == 100.0
+    assert response.at(1e-8) == 100.0
+    assert response.at(0.505e-6) == pytest.approx(150.0)
+    assert response.at(1e-3) == 390.0
+    assert response.at(2e-3) == 400.0
 
 
-def test_shift_follows_the_sign_of_the_step_and_of_each_part():
-    assert supply_shift(10, -10.0, 85.0, 250.0)[0] == pytest.approx(-850e-6, rel=1e-12)
-    falling = supply_shift(50000, 10.0, 85.0, -20.0)
-    assert falling[0] == pytest.approx(850e-6, rel=1e-12)
-    assert falling[-1] == pytest.approx(-200e-6, rel=1e-3)
+def test_first_order_response():
+    response = first_order(85.0, 250.0, 1e-6, GRID)
+    assert response.ppm_per_mv[0] == pytest.approx(85 + 165 * -math.expm1(-0.01), rel=1e-12)
+    assert response.at(1e-6) == pytest.approx(85 + 165 * (1 - math.exp(-1)), rel=2e-3)
+    assert response.settled_ppm_per_mv == 250.0
 
 
-def test_run_covers_five_time_constants_and_the_catch_up():
-    tau_cycles = SUPPLY_TAU / REFERENCE_PERIOD
-    assert step_cycles(10.0, 5.0, SUPPLY_TAU, 2e-7, 0.1) == math.ceil(5 * tau_cycles + 50e-6 / 2e-7)
-    assert step_cycles(-10.0, 5.0, SUPPLY_TAU, 2e-7, 0.1) == step_cycles(10.0, 5.0, SUPPLY_TAU, 2e-7, 0.1)
-    assert step_cycles(10.0, 1e6, SUPPLY_TAU, 2e-7, 0.1) == math.ceil(5 * tau_cycles + 0.1 / 2e-7)
+def test_shift_is_exponent_times_step_times_response():
+    response = SupplyResponse((0.0, 100e-9, 1e-3), (100.0, 200.0, 200.0), 300.0)
+    shift = supply_shift(8, 10.0, response, 0.5)
+    assert shift[0] == pytest.approx(0.5 * 10 * 100e-6, rel=1e-12)
+    assert shift[1] == pytest.approx(0.5 * 10 * 120e-6, rel=1e-12)
+    assert shift[5] == pytest.approx(0.5 * 10 * 200e-6, rel=1e-12)
+    assert np.allclose(supply_shift(8, 10.0, response, 1.0), 2 * shift, rtol=1e-12)
+    assert np.allclose(supply_shift(8, -10.0, response, 0.5), -shift, rtol=1e-12)
+    late = supply_shift(int(1.1e-3 / REFERENCE_PERIOD), 10.0, response, 0.5)
+    assert late[-1] == pytest.approx(0.5 * 10 * 300e-6, rel=1e-12)
+
+
+def test_run_covers_the_response_and_the_catch_up():
+    assert step_cycles(2e-4, 8e-3, 2e-7, 0.1) == math.ceil(8e-3 / REFERENCE_PERIOD + 1000) + 1
+    assert step_cycles(-2e-4, 8e-3, 2e-7, 0.1) == step_cycles(2e-4, 8e-3, 2e-7, 0.1)
+    assert step_cycles(1.0, 8e-3, 2e-7, 0.1) == math.ceil(8e-3 / REFERENCE_PERIOD + 0.1 / 2e-7) + 1
+
+
+def test_noisy_runs_cover_the_fast_part_its_catch_up_and_the_loss_rule():
+    # Powers of two keep the catch-up counts exact
+    gain_i = 2.0 ** -22
+    step = np.full(100000, 256 * gain_i)
+    assert fast_cycles(step, gain_i, 0.1, 10 ** 6) == 1 + 256 + LOSS_RUN
+    assert fast_cycles(-step, gain_i, 0.1, 10 ** 6) == 1 + 256 + LOSS_RUN
+    ramp = np.minimum(np.arange(100000) * 2 * gain_i / RATE_MARGIN, 1024 * gain_i)
+    end = int(np.argmax(ramp >= 1024 * gain_i)) + 1
+    assert end == 2049
+    assert fast_cycles(ramp, gain_i, 0.1, 10 ** 6) == end + 1024 + LOSS_RUN
+    assert fast_cycles(ramp, gain_i, 512 * gain_i, 10 ** 6) == end + 512 + LOSS_RUN
+    slow = np.arange(100000) * 0.5 * gain_i / RATE_MARGIN
+    assert fast_cycles(slow, gain_i, 0.1, 10 ** 6) == 1 + LOSS_RUN
+    assert fast_cycles(step, gain_i, 0.1, 3000) == 3000
+
+
+def test_longest_equal_run_in_both_orders():
+    assert longest_equal_run([1, 1, 0, 0, 0, 1]) == 3
+    assert longest_equal_run([0, 0, 0, 1, 1, 0][::-1]) == 3
+    assert longest_equal_run([0, 1, 1, 1, 1]) == 4
+    assert longest_equal_run([1, 1, 1, 1, 0]) == 4
+    assert longest_equal_run([1]) == 1
+    assert longest_equal_run([]) == 0
+
+
+def test_landing_is_fixed_by_the_seed_and_spread():
+    points = [landing(seed) for seed in range(1, 33)]
+    assert points == [landing(seed) for seed in range(1, 33)]
+    assert all(0 <= point < LANDING_SPAN for point in points)
+    assert len(set(points)) > 16
 
 
 @pytest.mark.parametrize("arguments", [
-    (10, 10.0, 85.0, 250.0, -1e-4),
-    (10, 10.0, 85.0, 250.0, 0.0),
-    (10, 10.0, "85", 250.0, SUPPLY_TAU),
-    (10, 10.0, 85.0, math.nan, SUPPLY_TAU),
-    (10, math.inf, 85.0, 250.0, SUPPLY_TAU),
-    (10, True, 85.0, 250.0, SUPPLY_TAU),
-    (0, 10.0, 85.0, 250.0, SUPPLY_TAU),
-    (10, 10.0, -1e5, -1e5, SUPPLY_TAU),
+    (10, 10.0, flat(5.0), 0.0),
+    (10, 10.0, flat(5.0), -0.5),
+    (10, 10.0, flat(5.0), math.nan),
+    (10, 10.0, (5.0, 5.0), 0.5),
+    (10, "10", flat(5.0), 0.5),
+    (10, True, flat(5.0), 0.5),
+    (0, 10.0, flat(5.0), 0.5),
+    (10.5, 10.0, flat(5.0), 0.5),
+    (10, 10.0, flat(-2e5), 1.0),
 ])
 def test_garbled_shift_raises(arguments):
     with pytest.raises(ValueError):
         supply_shift(*arguments)
 
 
+@pytest.mark.parametrize("times, values, settled", [
+    ((0.0,), (1.0,), 1.0),
+    ((0.0, 1e-6), (1.0,), 1.0),
+    ((1e-6, 0.0), (1.0, 1.0), 1.0),
+    ((0.0, 1e-6), (1.0, math.nan), 1.0),
+    ((-1e-9, 1e-6), (1.0, 1.0), 1.0),
+    ((0.0, 1e-6), (1.0, 1.0), math.inf),
+])
+def test_garbled_response_raises(times, values, settled):
+    with pytest.raises(ValueError):
+        SupplyResponse(times, values, settled)
+
+
 # ------------------------------------------------------------------------------
 # Loop response
 # ------------------------------------------------------------------------------
 
-def test_fast_step_of_50_ppm_gives_the_plan_estimate(table, steps):
-    estimate = plan_estimate(table, 50e-6) * 1e12
-    assert estimate == pytest.approx(22.5, abs=0.3)
-    for mv in (10.0, -10.0):
-        assert 0.9 * estimate <= steps[mv].error_ps <= 1.4 * estimate
-        assert steps[mv].error_ps == abs(steps[mv].peak_ps)
-        assert not steps[mv].loss
-        assert steps[mv].slips == 0
+def test_pure_step_reproduces_the_step_model_without_noise(steps):
+    # The former model's figures for a fast step of 50 ppm (supply-step note, section 3)
+    assert steps[10.0].noiseless_peak_ps == pytest.approx(-26.05, abs=0.01)
+    assert steps[-10.0].noiseless_peak_ps == pytest.approx(29.98, abs=0.01)
+    assert steps[0.0].noiseless_ps == pytest.approx(2.37, abs=0.01)
 
 
-def test_step_up_leaves_the_divider_early_and_step_down_late(table, steps):
-    estimate = plan_estimate(table, 50e-6) * 1e12
+def test_pure_step_ensemble_keeps_the_sign_and_the_size(table, steps):
+    gain_p, gain_i = loop_gains(table)
+    estimate = (50e-6 - gain_p) ** 2 / (2 * gain_i) * REFERENCE_PERIOD * 1e12
     assert steps[10.0].peak_ps < -0.9 * estimate
     assert steps[-10.0].peak_ps > 0.9 * estimate
-    assert abs(steps[10.0].error_ps - steps[-10.0].error_ps) < 0.25 * estimate
+    for mv in (10.0, -10.0):
+        assert steps[mv].error_ps == abs(steps[mv].peak_ps)
+        assert steps[mv].error_ps < 2 * estimate
+        assert not steps[mv].loss
+        assert steps[mv].slips == 0
+        assert steps[mv].runs == SEEDS
+        assert steps[mv].equal_run < LOSS_RUN
 
 
-def test_no_step_stays_within_the_limit_cycle(steps):
-    # The limit cycle is quasi-periodic, so the long run after the step
-    # reaches a little past the window that measures it
+def test_no_step_stays_near_the_limit_cycle(steps):
     still = steps[0.0]
     assert 0.5 < still.limit_cycle_ps < 5
-    assert still.error_ps <= 1.02 * still.limit_cycle_ps
+    assert still.noiseless_ps <= 1.02 * still.limit_cycle_ps
+    assert still.error_ps < 5
     assert not still.loss
 
 
-def test_settled_part_adds_to_the_error(table, noise, steps):
-    sources, edges = noise
-    slow = supply_step(table, sources, edges, 16, 5.0, 30.0)
-    assert slow.error_ps > steps[10.0].error_ps + 3
-    assert slow.cycles > steps[10.0].cycles
+def test_fast_pole_gives_far_more_error_than_a_slow_one(poles):
+    fast, slow = poles[1e-6], poles[30e-6]
+    assert fast.noiseless_ps > 1000
+    assert slow.noiseless_ps < 10
+    assert fast.error_ps > 30 * slow.error_ps
+    assert fast.cycles == slow.cycles
+    assert fast.noisy_cycles < fast.cycles
 
 
 @pytest.mark.parametrize("mv", [10.0, -10.0])
 def test_step_far_beyond_the_integrator_is_a_loss(table, noise, mv):
     sources, edges = noise
-    result = supply_step(table, sources, edges, 16, 200.0, 200.0, step_mv=mv)
+    result = supply_step(table, sources, edges, 16, flat(200.0), 1.0, step_mv=mv, seeds=2)
     assert result.loss
     assert result.slips >= 1
-    assert result.error_ps > 5000
+    assert result.noiseless_ps > 5000
 
 
 def test_loop_unlocked_before_the_step_raises(table):
     # Ring noise of 1 ps period jitter keeps the assumed loop from locking
     with pytest.raises(LoopNotLocked):
-        supply_step(table, assumed_noise.sources(1e-12), assumed_noise.edges(), 16, 5.0, 5.0)
+        supply_step(table, assumed_noise.sources(1e-12), assumed_noise.edges(), 16, flat(5.0), 1.0, seeds=2)
 
 
-@pytest.mark.parametrize("change", [{"tau": -1e-4}, {"fast_ppm_per_mv": "5"}, {"settled_ppm_per_mv": None},
-                                    {"step_mv": math.nan}, {"settle": 100}, {"divide": 15}])
+@pytest.mark.parametrize("change", [{"exponent": -0.5}, {"exponent": "0.5"}, {"step_mv": math.nan},
+                                    {"settle": 100}, {"divide": 15}, {"seeds": 0}, {"first_seed": -1}])
 def test_garbled_input_raises(table, noise, change):
     sources, edges = noise
-    arguments = {"divide": 16, "fast_ppm_per_mv": 5.0, "settled_ppm_per_mv": 5.0}
+    arguments = {"divide": 16, "response": flat(5.0), "exponent": 1.0, "seeds": 2}
     arguments.update(change)
     with pytest.raises(ValueError):
         supply_step(table, sources, edges, **arguments)

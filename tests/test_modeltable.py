@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from mikstrobeclock.modeltable import band_table, shaped_line
+from mikstrobeclock.modeltable import band_table, current_exponent, shaped_line
 
 STRAIGHT = 100e-6 + 1e-7 * np.arange(1024)
 
@@ -44,3 +44,25 @@ def test_table_holds_the_line_in_every_band():
 def test_bad_input_fails(f_low, f_high, transfer):
     with pytest.raises(ValueError):
         shaped_line(f_low, f_high, transfer)
+
+
+def test_exponent_of_a_line_through_zero_is_one():
+    transfer = 1e-6 * np.arange(1, 1025)
+    assert current_exponent(257e6, 769e6, transfer, 400) == pytest.approx(1.0, rel=1e-9)
+    assert current_exponent(257e6, 769e6, transfer, 400.5) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_exponent_of_an_offset_line():
+    # f = 400 MHz + 1e12 Hz/A x I, at 400 uA: k = 400 / 800
+    transfer = 2e-7 * np.arange(1024) + 200e-6
+    f_low, f_high = 400e6 + 1e12 * transfer[256], 400e6 + 1e12 * transfer[768]
+    code = (400e-6 - 200e-6) / 2e-7
+    assert current_exponent(f_low, f_high, transfer, code) == pytest.approx(0.5, rel=1e-9)
+    assert current_exponent(f_low, f_high, transfer, 0) == pytest.approx(200 / 600, rel=1e-9)
+
+
+def test_exponent_outside_the_codes_raises():
+    with pytest.raises(ValueError):
+        current_exponent(770e6, 820e6, STRAIGHT, 1024)
+    with pytest.raises(ValueError):
+        current_exponent(770e6, 820e6, STRAIGHT, -1)
