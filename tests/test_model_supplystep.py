@@ -225,3 +225,12 @@ def test_garbled_input_raises(table, noise, change):
     arguments.update(change)
     with pytest.raises(ValueError):
         supply_step(table, sources, edges, **arguments)
+
+
+def test_settled_end_does_not_lengthen_the_noisy_runs(table, noise):
+    # The transient ends 1 % short of the DC change, a step the noisy runs must not chase
+    sources, edges = noise
+    response = SupplyResponse((0.0, 10e-6, 1e-3), (5.0, 5.0, 5.0), 5.05)
+    result = supply_step(table, sources, edges, 16, response, 1.0, seeds=2)
+    assert result.noisy_cycles < 10000
+    assert result.cycles > 1e-3 / REFERENCE_PERIOD

@@ -221,7 +221,12 @@ def supply_step(table, sources, edges, divide, response, exponent, step_mv=STEP_
     settled = _number(exponent, "exponent") * _number(step_mv, "step") * response.settled_ppm_per_mv * 1e-6
     total = step_cycles(settled, response.time_s[-1], gain_i, reach)
     shifts = supply_shift(total, step_mv, response, exponent)
-    covered = fast_cycles(shifts, gain_i, reach, total)
+
+    # The step from the transient's last point to the DC settled change is
+    # the end of the measurement, not a move of the circuit, so the noisy
+    # runs' length is read from the measured span alone.
+    span = min(total, int(response.time_s[-1] / REFERENCE_PERIOD) + 1)
+    covered = min(total, fast_cycles(shifts[:span], gain_i, reach, total))
 
     # Whole response without noise
     before, after = _run(table, divide, settle, shifts)
