@@ -106,11 +106,14 @@ capacitance at band 0, and check the fast bottom and the band overlap.
 
 ## 4. Proof
 
-The model applies a 10 mV step at the measured fast and settled
-sensitivities (a step, then a first-order move to the settled value with
-the shortest filter time constant) to the loop in the tracking gear and
-prints the largest phase error from a run without noise and whether a run
-with its fixed-seed noise lost lock. Project rows hold supply_step_error_ps
+The model drives the loop in the tracking gear with the measured response
+of the DAC current to a 10 mV vdda step, from 10 ns to 8 ms, and prints
+the largest phase error of the mean of 32 runs with the corner's noise
+over the fast part and of a run without noise over the tail, and whether
+any run lost lock (the note on the loop model under a supply step). A step
+plus one pole at the shortest filter time constant would hide a path of
+microseconds, and a run without noise alone reads low near the
+integrator's rate. Project rows hold supply_step_error_ps
 at 25 ps with no loss at every corner, and the range's ends under mismatch
 (statistic 3sigma). The transistor loop, the crossings and the full lock are
 run again on the repaired circuits.
