@@ -160,3 +160,41 @@ def test_deck_reads_every_grid_point_after_the_step():
     assert len(reads) == len(GRID)
     assert float(reads[0].split("at=")[1]) == pytest.approx(50e-9, rel=1e-5)
     assert float(reads[-1].split("at=")[1]) == pytest.approx(40e-9 + RESPONSE_STOP_S, rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Known circuit
+# ------------------------------------------------------------------------------
+def stand_in_library():
+    """Bias and DAC stand-ins: a resistor from vdd into vring and a current that follows vdd through 1 ms."""
+    from mikstrobeclock.dcosweep import port_list
+
+    _, unary, binary = port_list()
+    return "\n".join([".subckt bias en vbp vdd vss",
+                      "rbias vbp vss 1meg",
+                      ".ends",
+                      ".subckt dac %s %s vbp vring ready vdd vss" % (unary, binary),
+                      "rfast vdd vring 1k",
+                      "rfilter vdd filtered 1meg",
+                      "cfilter filtered vss 1n",
+                      "gslow vss vring filtered vss 1m",
+                      "rready ready vss 1meg",
+                      ".ends"])
+
+
+def test_known_circuit_gives_its_response(tmp_path):
+    from mikstrobeclock.supply import measure_current_response
+
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    corner = SimpleNamespace(name="typical", vdd=1.8, header=header)
+    result = measure_current_response(corner, stand_in_library(), 1.25, 390, tmp_path / "run")
+
+    # 0.55 mA through 1 kohm and 1.8 mA that follows vdda with a pole of 1 ms
+    fast = 1e5 * 0.01e-3 / 2.35e-3
+    assert result.current_a == pytest.approx(2.35e-3, rel=1e-6)
+    assert result.settled_ppm_per_mv == pytest.approx(2 * fast, rel=1e-4)
+    assert result.fast_ppm_per_mv == pytest.approx(fast, rel=2e-3)
+    for time, value in zip(result.time_s, result.ppm_per_mv):
+        assert value == pytest.approx(fast * (2 - math.exp(-time / 1e-3)), rel=5e-3)
+    assert abs(result.end_share) < 1e-3
