@@ -1,5 +1,5 @@
 # ==============================================================================
-# supply.py  DCO supply sensitivity at one setting
+# supply.py  DCO supply sensitivity and current path step response
 # ==============================================================================
 
 import dataclasses
@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from .dcosweep import BANDS, CODE_TOP, VRING_GUESS, band_levels, dco_level, port_list, switch_levels
+from .loopnoise import dac_bench
 from .simulation import ROOT, SimulationError, in_parallel, read_printed, run_ngspice
 
 STEP_MV = 10.0
@@ -286,18 +287,16 @@ FAST_POINTS           = 17
 
 # The current moves by about 1e-3 of itself for 10 mV, and the response is
 # wanted to 1 % of that, so the tolerances sit near 1e-6 of the current. The
-# maximum step grows with the time constants the run must show, from the
-# 1 ns edge through the breakpoints to 20 us late in the run.
+# step control lengthens the time step after the 1 ns edge up to the 20 us
+# cap, which keeps the 8 ms run to a few CPU seconds. At typical a run at
+# reltol = 1e-7 with a 2 us cap moved no read by more than 0.11 % of the
+# change.
 RESPONSE_OPTIONS      = ".options method=trap reltol=1e-6 vntol=1e-9 abstol=1e-14 chgtol=1e-18"
 RESPONSE_MAX_STEP_S   = 20e-6
 
 # The flat run must hold its current within this share of the settled change
 # at every grid point, or the grid's own error is too large to read.
 RESPONSE_FLOOR        = 0.01
-
-# The run ends within this share of the DC settled change, or the end is
-# reported as still moving.
-RESPONSE_END_SHARE    = 0.01
 
 
 @dataclasses.dataclass(frozen=True)
@@ -329,8 +328,6 @@ def fast_grid():
 
 def response_deck(corner, library, vring, code, stepped, grid=None):
     """Bias and DAC at code with vring held; a vdda step at STEP_AT_NS, or its breakpoints alone."""
-    from .loopnoise import dac_bench
-
     grid = response_grid() if grid is None else grid
     vdd = corner.vdd
     lines = dac_bench(corner, library, vring, code)
@@ -360,8 +357,6 @@ def response_deck(corner, library, vring, code, stepped, grid=None):
 
 def settled_deck(corner, library, vring, code):
     """Operating points of the bias and DAC at vdda and at vdda plus the step."""
-    from .loopnoise import dac_bench
-
     vdd = corner.vdd
     lines = dac_bench(corner, library, vring, code)
     lines[0] = "* DAC current at two supplies at %s, code %d, vring %.6g V" % (corner.name, code, vring)
