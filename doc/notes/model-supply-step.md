@@ -2,145 +2,213 @@
 
 ## 1. Model
 
-The DCO follows vdda in two parts (the design review, DR-20): a fast part
-within 100 ns of a step, from the output conductance of the DAC's sources,
-and a settled part once the bias and DAC filters have settled. The model
-adds to the DCO frequency, at every band and code, the relative change
+The DCO follows vdda through the current that the DAC feeds into vring
+(the design review, DR-20). The model drives the DCO with the measured
+response of that current to a vdda step, over every time scale from 10 ns
+to past the slowest filter's settling, so that a path with a time constant
+of microseconds (a cascode's gate line, a replica, a booster loop or the
+bias core) is seen at its own speed. From the cycle of the step on, the
+model adds to the DCO frequency, at every band and code, the relative
+change
 
-    shift(t) = V x [a_fast + (a_settled - a_fast) (1 - exp(-t / tau))] x 1e-6
+    shift(n) = k x V x r(n T) x 1e-6
 
-from the cycle of the step on, with V the step in mV and a_fast and
-a_settled the measured sensitivities in ppm/mV, signed. The shift is taken
-at the start of each reference cycle and held through it
+with V the step in mV, T the 20 ns reference period, r(t) the current's
+relative change in ppm/mV at a time t after the step, and k = d ln f / d ln I
+of the model's own DCO line at the 800 MHz setting. The shift is taken at
+the start of each reference cycle and held through it
 (`mikstrobeclock/model/supplystep.py`, through the plant's `supply`
-attribute).
+attribute). r holds its first value before 10 ns, is interpolated linearly
+between the points of its grid, and takes the DC settled change after the
+last one.
 
-The filters' time constants are 0.34 to 1.6 ms. The model takes tau =
-0.1 ms, a third of the shortest, so that the settled part arrives faster
-than in the circuit and the integrator's ramp is tested with margin. The
-fast part is applied in one reference cycle where the circuit takes up to
-five.
+The DCO line is straight in the DAC current between the two swept codes
+(`shaped_line`), so k is its slope df/dI times I/f at the setting's code
+(`current_exponent` in `mikstrobeclock/modeltable.py`). The bench prints
+the DCO sensitivities that k and the response imply beside the DCO level's
+own figures, from the four supply transients of the whole DCO, so that the
+two methods can be compared.
 
-## 2. Runs
+| Figure | Meaning |
+|---|---|
+| `supply_current_fast_ppm_per_mv` | current change averaged 20 to 100 ns after the step |
+| `supply_current_settled_ppm_per_mv` | current change between operating points at vdda and vdda + 10 mV |
+| `dco_current_exponent` | k |
+| `supply_model_fast_ppm_per_mv`, `supply_model_settled_ppm_per_mv` | k times the two current figures |
+| `supply_fast_ppm_per_mv`, `supply_settled_ppm_per_mv` | the DCO level's own figures, as the dco bench prints them |
 
-Both runs start from reset release with the calibrated band, code and gains
-of the rate, at the reset registers, as the other figures of the model
-bench do. The step comes 2,048 cycles after release (`SETTLE`), in the
-tracking gear with the lock flag up. Each run then goes on for five time
-constants (25,000 cycles) plus the cycles that the tracking integrator needs
-to move through the whole settled change at its rate Ki K / f, and no
-further than the code range allows. At 2,500 ppm that adds about 11,600
-cycles. The run must be locked in the tracking gear at the step, or the
-model raises and the bench prints no figure.
+## 2. Current response
 
-The table gives the two runs and what each reports.
+`measure_current_response` in `mikstrobeclock/supply.py` runs the bias and
+DAC cells as the DAC transfer deck instantiates them, with vring held by a
+voltage source at the operating point's vring and the code at the
+operating point's code. The table gives the runs.
 
-| Run | Noise | Figure |
-|---|---|---|
-| deterministic | none | `supply_step_error_ps`, the largest phase error at the detector after the step, and `supply_step_peak_ps`, the same with its sign (divider late positive) |
-| loss | the corner's DCO and edge noise, seed 1 | `supply_step_loss`, 1 when the lock flag falls, a loss event is raised or a cycle slips after the step |
+| Run | Content |
+|---|---|
+| stepped | vdda steps by 10 mV with a 1 ns edge at 40 ns, transient to 8 ms after the step |
+| flat | the same deck and breakpoints with no change of level |
+| settled | operating points at vdda and at vdda + 10 mV |
 
-The model bench runs a step of +10 mV and one of -10 mV at 800 MHz (N = 16)
-and prints each figure once for each, so the rows judge both. The response
-depends on where in the loop's limit cycle the step lands, which makes the
-two differ by a few picoseconds. `supply_step_limit_cycle_ps` is the
-largest phase error over the 512 cycles before the step in the
-deterministic run. The sensitivities come from the DCO level of the
-corner's schematic at the bench's own 800 MHz setting, from the same
-measurement that the dco bench prints (`supply_fast_ppm_per_mv`,
-`supply_settled_ppm_per_mv`).
+The response is the stepped run's current less the flat run's at the same
+time, relative to the current before the step, read at 61 points
+log-spaced from 10 ns to 8 ms after the step (10 a decade). The fast figure
+is the mean of 17 evenly spaced reads from 20 to 100 ns. The run ends at
+8 ms, five of the slowest filter's 1.6 ms, and the bench prints how far its
+last point lies from the DC settled change (`supply_current_end_pct`).
 
-## 3. Check on a known case
+The current moves by about 1e-3 of itself for 10 mV, so the runs use
+reltol = 1e-6 with a maximum step of 20 us, which the step control reaches
+only late in the run. The measurement fails when the flat run moves by more
+than 1 % of the settled change at any read, when the two transients differ
+before the step by more than that, or when the transient does not start at
+the operating point.
+
+## 3. Runs
+
+Every run starts from reset release with the calibrated band, code and
+gains of the rate, as the other figures of the model bench do, and the step
+comes in the tracking gear with the lock flag up, or the model raises and
+the bench prints no figure. The table gives the runs for each sign of the
+step.
+
+| Run | Noise | Length after the step | Figures |
+|---|---|---|---|
+| without noise | none | the whole response (8 ms, 400,000 cycles), then the integrator's catch-up of the settled change | `supply_step_noiseless_ps` over the whole run |
+| ensemble | the corner's DCO and edge noise, seeds 1 to 32 | up to the last cycle in which the shift moves by more than a quarter of the integrator's step, then the catch-up of the largest shift seen by then and LOSS_RUN (6,000) cycles more | mean phase error of the 32 runs at each cycle |
+
+Each run of the ensemble steps 2,048 cycles after release plus a point
+drawn from its seed within the next 256 cycles, so the steps land at spread
+points of the limit cycle and the limit cycle averages out of the mean.
+`supply_step_error_ps` is the largest absolute value of the ensemble mean
+over the cycles that the noisy runs cover and of the run without noise
+after them, and `supply_step_peak_ps` is the same with its sign (divider
+late positive). `supply_step_loss` is 1 when the lock flag falls, a loss
+event is raised or a cycle slips after the step in any of the 33 runs.
+`supply_step_equal_run` is the longest run of equal decisions after the
+step over all of them, to be read against the loss rule's LOSS_RUN of
+6,000. The bench prints every figure once for +10 mV and once for -10 mV,
+so the rows judge both.
+
+## 4. Known cases
 
 The design's estimate for a frequency step of S is a peak phase error of
-(S - Kp)^2 / (2 Ki) of a reference cycle, where the proportional step Kp K / f
-is 28 ppm and the integrator moves Ki K / f = 0.22 ppm a cycle. With the
-calibrated gains of the test table (`tests/cases/dco_table_typical.csv`,
-Ki K / f = 0.2155 ppm after rounding) a fast step of 50 ppm gives 22.5 ps.
-The table gives the model's figures for the arguments of
-`tests/test_model_supplystep.py`, which holds them within its bounds, from a
-short script around `supply_step` on commit 83a9eb6 (model, test table,
-assumed noise sources of `tests/cases/assumed_noise.py` with 0.2 ps of ring
-period jitter).
+(S - Kp)^2 / (2 Ki) of a reference cycle, where the proportional step
+Kp K / f is 28 ppm and the integrator moves Ki K / f = 0.22 ppm a cycle.
+With the calibrated gains of the test table (`tests/cases/dco_table_typical.csv`)
+a step of 50 ppm gives 22.5 ps. The table gives the model's figures for
+the cases of `tests/test_model_supplystep.py`, which holds them within its
+bounds, from a short script around `supply_step` on commit 10b23e9 (model,
+test table, k = 1, assumed noise sources of `tests/cases/assumed_noise.py`
+with 0.2 ps of ring period jitter, 32 seeds).
 
-| Step | Error | Peak | Loss |
-|---|---:|---:|---:|
-| +50 ppm, fast only | 26.05 ps | -26.05 ps | 0 |
-| -50 ppm, fast only | 29.98 ps | +29.98 ps | 0 |
-| none | 2.37 ps | -2.37 ps | 0 |
-| +2,000 ppm and -2,000 ppm, fast only | near 10 ns | | 1 |
+| Response | Step | Without noise | Ensemble mean | Loss |
+|---|---|---:|---:|---:|
+| pure step, 5 ppm/mV | +10 mV | -26.05 ps | -27.84 ps | 0 |
+| pure step, 5 ppm/mV | -10 mV | +29.98 ps | +37.44 ps | 0 |
+| none | | 2.37 ps | 2.70 ps | 0 |
+| 30 ppm/mV through a 1 us pole | +10 mV | -3,258 ps | -3,264 ps | 0 |
+| 30 ppm/mV through a 30 us pole | +10 mV | -3.28 ps | -27.37 ps | 0 |
 
-The limit cycle before the step reaches 2.37 ps. The model runs above the
-estimate for three reasons. The local gain of the test table at the
-calibrated code is 2 % below its secant, so Kp K / f is 27.4 ppm there. The
-detector's decision acts two cycles late. The step lands at a point of the
-limit cycle where the detector had read early for two cycles, so the step
-down first runs four cycles against the proportional path, at 78 ppm.
-
-## 4. Sensitivities that hold the row
-
-A short script around `supply_step` on the same table and commit, not
-kept, swept the two sensitivities with a 10 mV step up and down. The table
-gives the larger error of the two signs (model, test table).
-
-| Fast (ppm/mV) | Settled 30 | Settled 50 | Settled 100 | Settled 250 |
-|---:|---:|---:|---:|---:|
-| 0 | 3.0 ps | 3.3 ps | 3.7 ps | slip |
-| 3 | 4.3 ps | 4.5 ps | 9.9 ps | slip |
-| 4 | 15.1 ps | 18.9 ps | 75.8 ps | slip |
-| 5 | 37.8 ps | 48.8 ps | 188 ps | slip |
-| 6 | 69.6 ps | 90.7 ps | 326 ps | slip |
-| 85 | slip | slip | slip | slip |
-
-A fast part alone of 4, 4.5 and 5 ppm/mV gave 12.3, 20.0 and 30.0 ps, so
-the fast part must stay below about 4.8 ppm/mV, a little under the design's
-5, and the settled part adds to it. With tau = 0.1 ms the settled part's
-first rate is V (a_settled - a_fast) / tau, which the integrator can follow
-only below its 10.8 ppm/us, that is a settled part less than about
-108 ppm/mV above the fast part for 10 mV. With no fast part, a settled part
-of 110 ppm/mV gave 3.9 ps, 130 ppm/mV gave 334 ps and 160 ppm/mV slipped.
-The repair's targets (3 and 30 ppm/mV) give 4.3 ps.
+The pure step gives exactly the former model's figures without noise, a
+step of the fast part followed by one pole, whose settled part was equal to
+it. A settled part that arrives in 1 us outruns the integrator by far,
+while one that arrives in 30 us stays within the limit cycle without noise.
+With the detector's noise the second reaches 27 ps, because the integrator
+follows a ramp at its full rate only while every decision falls one way,
+and noise flips some of them. The former figure without noise was therefore
+optimistic by about ten times for a response near the integrator's rate.
 
 ## 5. Results
 
 The table gives the model bench's supply figures at the typical corner,
-model with the sensitivities and noise sources from the corner's schematic
-runs, from `signoff sim signoff/mikstrobeclock.toml model --corner typical
---out build/sim-model-typical` on commit 8871896. The bench's 800 MHz
-setting was band 3, code 390 (389.68).
+model with the current response, DCO line, DAC transfer and noise sources
+from the corner's schematic runs, from `signoff sim
+signoff/mikstrobeclock.toml model --corner typical --out
+build/sim-model-typical` on commit 37c3b78. The bench's 800 MHz setting
+was band 4, code 342 (341.80), with vring held at 1.1727 V for the current
+response.
+
+The current response rises from 132 ppm/mV within 100 ns to 434 ppm/mV, and
+the slow part arrives over about a millisecond. The table gives it at
+every fifth point of the grid.
+
+| Time after the step | Current change |
+|---:|---:|
+| 10 ns | 134.1 ppm/mV |
+| 31 ns | 132.2 ppm/mV |
+| 96 ns | 132.3 ppm/mV |
+| 0.30 us | 132.4 ppm/mV |
+| 0.93 us | 132.5 ppm/mV |
+| 2.9 us | 132.7 ppm/mV |
+| 8.9 us | 133.5 ppm/mV |
+| 28 us | 136.0 ppm/mV |
+| 86 us | 143.9 ppm/mV |
+| 0.27 ms | 170.1 ppm/mV |
+| 0.83 ms | 248.9 ppm/mV |
+| 2.6 ms | 380.2 ppm/mV |
+| 8 ms | 432.8 ppm/mV |
+| DC | 433.9 ppm/mV |
+
+The transient's last point lies 0.25 % below the DC settled change, and
+the flat run did not move at the reads' resolution. The two methods agree
+within 2 %, as the next table shows.
+
+| Figure | Current response times k | DCO level |
+|---|---:|---:|
+| fast, ppm/mV | 79.96 | 81.37 |
+| settled, ppm/mV | 262.35 | 266.73 |
+
+k (`dco_current_exponent`) was 0.6047. The table gives the step figures.
 
 | Figure | +10 mV | -10 mV |
 |---|---:|---:|
-| supply_fast_ppm_per_mv | 84.05 | |
-| supply_settled_ppm_per_mv | 266.03 | |
-| supply_step_error_ps | 9,988 | 10,004 |
-| supply_step_peak_ps | -9,988 | +10,004 |
+| supply_step_error_ps | 9,663.8 | 9,740.1 |
+| supply_step_peak_ps | +9,663.8 | +9,740.1 |
+| supply_step_noiseless_ps | 9,990.6 | 10,006.2 |
 | supply_step_loss | 1 | 1 |
-| supply_step_slips, run with noise | 1 | 1 |
-| supply_step_limit_cycle_ps | 2.35 | |
+| supply_step_slips, all 33 runs | 33 | 33 |
+| supply_step_equal_run | 738 | 747 |
+| cycles without noise | 412,252 | 412,252 |
+| cycles with noise, each run | 9,817 | 9,817 |
+| supply_step_limit_cycle_ps | 1.40 | |
 
-Both rows miss. A fast shift of 840 ppm is 30 times the proportional step,
-so the phase error reaches half a reference period long before the
-integrator catches up. A run on the test table with the same sensitivities
-(model, no noise, commit 8898951) slipped 585 cycles after the step. The
-lock flag stayed up through that slip, as the lock rule allows for a first
-slip, and loss events followed 1,056 and 5,299 cycles after the step, the
-second from the settled part. The settled part alone (182 ppm/mV above the fast part) would also
-outrun the integrator with tau = 0.1 ms (section 4). The rows hold once the
-DCO current path is repaired to the plan's targets.
+Both rows miss, as they did with the former model. A fast shift of about
+800 ppm is nearly 30 times the proportional step, so every run slips within
+the fast part, long before the slow part arrives, and the ensemble mean is
+that of slipped runs. The longest run of equal decisions (747) stays far
+below the loss rule's 6,000, so the loss is seen as slips and loss events
+and not as a run of one decision.
 
-The whole bench took 8.84 CPU minutes (530 s by `/usr/bin/time -v`, at a
-load of about 7 on the 8 cores). The four supply transients ran as two
-pairs of 75 s and 47 s of wall time beside the other block runs, so they
-cost up to about 4 CPU minutes. The two model runs of each step take about
-a second of CPU.
+## 6. Cost
 
-## 6. Open items
+The whole model bench took 10.0 CPU minutes (592 s user and 9 s system by
+`/usr/bin/time -v`, 5 min 48 s of wall time at a load of about 15 on the 8
+cores). The former bench took 8.84 CPU minutes on commit 8871896 at a
+lower load. The parts that this method adds were timed alone. The three
+current-response decks took 3.8 CPU seconds at typical (1.7 s stepped,
+1.3 s flat and 0.8 s for the two operating points), and the model's supply
+step took 14.4 CPU seconds for each sign on the same block runs, most of it
+in the run without noise over 412,000 cycles. The DCO level's `measure`
+(four supply transients of the whole DCO, up to about 4 CPU minutes) stays
+in the bench as the comparison above, because the growth is well within
+3 CPU minutes.
 
-- The slow and fast corners were not run on this commit. The dco bench's
-  figures there (110.05 and 83.14 ppm/mV fast, 241.59 and 286.07 ppm/mV
-  settled) lie as far beyond the loop's reach as typical.
-- The step lands at one point of the limit cycle (2,048 cycles after
-  release), and the two signs show that the point moves the error by a few
-  picoseconds. A sweep of the step's cycle over one limit-cycle period would
-  give the worst point, at about a second of CPU a point.
+A run at reltol = 1e-7 with a 2 us cap on the step moved no read of the
+stepped transient by more than 0.11 % of the change (7.5 CPU seconds
+against 1.7).
+
+## 7. Open items
+
+- The slow and fast corners were not run on this commit.
+- The first bench run on commit 10b23e9 ran every noisy run over the whole
+  response (412,252 cycles) and took 18.3 CPU minutes. The step from the
+  transient's last point to the DC settled change (0.25 % of 2,600 ppm, in
+  one cycle) passed the rate test of the noisy runs' length. Commit 8138136
+  reads that length from the measured span alone, and the run above gave
+  9,817 cycles with the same figures within 0.1 %.
+- Today's bias and DAC miss the row by far. The rows hold once the current
+  path is repaired to the targets of the repair plan for the DCO current
+  path (3 and 30 ppm/mV at the DCO), and only if the settled part then
+  arrives slowly enough for the integrator with the detector's noise
+  (section 4).
