@@ -75,7 +75,7 @@ step.
 | Run | Noise | Length after the step | Figures |
 |---|---|---|---|
 | without noise | none | the whole response (8 ms, 400,000 cycles), then the integrator's catch-up of the settled change | `supply_step_noiseless_ps` over the whole run |
-| ensemble | the corner's DCO and edge noise, seeds 1 to 32 | up to the last cycle in which the shift moves by more than a quarter of the integrator's step, then the catch-up of the largest shift seen by then and LOSS_RUN (6,000) cycles more | mean phase error of the 32 runs at each cycle |
+| ensemble | the corner's DCO and edge noise, seeds 1 to 32 | up to the last cycle of the measured span in which the shift moves by more than a quarter of the integrator's step, then the catch-up of the largest shift seen by then and LOSS_RUN (6,000) cycles more | mean phase error of the 32 runs at each cycle |
 
 Each run of the ensemble steps 2,048 cycles after release plus a point
 drawn from its seed within the next 256 cycles, so the steps land at spread
