@@ -165,7 +165,7 @@ def test_garbled_response_raises(times, values, settled):
 # ------------------------------------------------------------------------------
 
 def test_pure_step_reproduces_the_step_model_without_noise(steps):
-    # The former model's figures for a fast step of 50 ppm (supply-step note, section 3)
+    # The former step-and-pole model's figures for a fast step of 50 ppm
     assert steps[10.0].noiseless_peak_ps == pytest.approx(-26.05, abs=0.01)
     assert steps[-10.0].noiseless_peak_ps == pytest.approx(29.98, abs=0.01)
     assert steps[0.0].noiseless_ps == pytest.approx(2.37, abs=0.01)

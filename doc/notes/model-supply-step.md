@@ -27,7 +27,7 @@ The DCO line is straight in the DAC current between the two swept codes
 (`current_exponent` in `mikstrobeclock/modeltable.py`). The bench prints
 the DCO sensitivities that k and the response imply beside the DCO level's
 own figures, from the four supply transients of the whole DCO, so that the
-two methods can be compared.
+two methods can be compared. The table lists these figures.
 
 | Figure | Meaning |
 |---|---|
