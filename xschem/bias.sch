@@ -12,18 +12,18 @@ C {opin.sym} -900 -340 0 0 {name=p2 lab=vbp}
 C {iopin.sym} -900 -280 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -900 -220 0 0 {name=p4 lab=vss}
 T {Beta multiplier core} -400 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=M3 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=M3 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -270 0 1 {name=l1 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} -380 -330 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {LVT PMOS: regular |Vt| near 1 V leaves M2 no headroom at ss 1.71 V -40 C} -340 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M4 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M4 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l5 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 20 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {Unit device, the DAC mirrors copy W=8 L=1} 60 -320 0 0 0.2 0.2 {}
+T {Unit device, W = 16, L = 2, which MCOPY copies. Four times the area of W = 8, L = 1 halves its share of the full-scale current sigma, and L = 2 halves its drain conductance} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 1 {name=l9 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} -420 -100 0 0 {name=l10 sig_type=std_logic lab=vgn}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 100 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {About 10.6 kOhm, sets the PTAT share. Wide and long rather than W=1 L=5: the short body's voltage coefficient let the operating point land on a false solution} 80 80 0 0 0.2 0.2 {}
 T {CTAT term (Vgs/R3 summed into M4)} 500 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP5 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP5 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l20 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 480 -300 0 0 {name=l21 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 520 -330 0 1 {name=l22 sig_type=std_logic lab=vdd}

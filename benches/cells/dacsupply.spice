@@ -136,16 +136,13 @@ let level = v(vring) - v(xdac.vx)
 alter vhold_vx dc = level
 let level = v(vdd) - v(xdac.vgs)
 alter vhold_vgs dc = level
-let base_gds = @m.xdac.xmbase.msky130_fd_pr__pfet_01v8_lvt[gds]
-let base_id = @m.xdac.xmbase.msky130_fd_pr__pfet_01v8_lvt[id]
-let base_ppm_mv = 1e3 * base_gds / current_op
-let base_vsd = v(vdd) - v(vring)
+let base_vsd = v(vdd) - v(xdac.nbase)
+let cascode_vsd = v(xdac.nbase) - v(vring)
 let current_ua = current_op * 1e6
 echo "dacsupply_current_ua = $&current_ua"
 echo "dacsupply_supply_ua = $&supply_ua"
-echo "dacsupply_base_gds_ppm_mv = $&base_ppm_mv"
-echo "dacsupply_base_id_ua = $&base_id"
 echo "dacsupply_base_vsd_v = $&base_vsd"
+echo "dacsupply_cascode_vsd_v = $&cascode_vsd"
 let unit_ua = -1e6 * @m.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 let copy_ua = -1e6 * @m.xdac.xmcopy.msky130_fd_pr__pfet_01v8_lvt[id]
 let nb_ua = 1e6 * @m.xdac.xmnb.msky130_fd_pr__nfet_01v8[id]
@@ -161,8 +158,11 @@ echo "dacsupply_base_ua = $&base_ua"
 * Settled and fast sensitivity, with the holds closed one by one
 * ==============================================================================
 * Settled: operating points at vdd and vdd + 10 mV. Fast: the current 100 ns
-* after the step less the same interval of a run without the step, so the
-* transient's own drift cancels.
+* after the step against the current at the step. A run without the step
+* drifts by about 1e-6 ppm/mV over the same interval, so no reference run is
+* subtracted. A reference run taken after the other analyses of a loop pass
+* started from a slightly different state and gave figures off by up to
+* 40 ppm/mV.
 let high_level = v(vdd) + step
 set vhigh = "$&high_level"
 foreach index 0 1 2 3 4 5
@@ -193,12 +193,9 @@ foreach index 0 1 2 3 4 5
 
   alter @vsupply[pwl] = [ 0 $vnom 10n $vnom 11n $vhigh ]
   tran 0.05n 110n 0 0.5n
-  let change = i(vmeas_ring)[length(i(vmeas_ring)) - 1] - i(vmeas_ring)[0]
-  set plot_step = $curplot
-  alter @vsupply[pwl] = [ 0 $vnom 1 $vnom ]
-  tran 0.05n 110n 0 0.5n
-  let drift = i(vmeas_ring)[length(i(vmeas_ring)) - 1] - i(vmeas_ring)[0]
-  let fast = 1e6 * ({$plot_step}.change - drift) / {$plot_low}.low / 10
+  meas tran before find i(vmeas_ring) at=10n
+  meas tran after find i(vmeas_ring) at=110n
+  let fast = 1e6 * (after - before) / before / 10
   echo "dacsupply_fast_$index = $&fast"
 end
 
