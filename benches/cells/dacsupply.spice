@@ -1,7 +1,7 @@
 * ==============================================================================
 * dacsupply.spice  DAC current against the analog supply, by path
 * ==============================================================================
-.options reltol=1e-6 abstol=1e-13 vntol=1e-9 method=trap
+.options reltol=1e-6 abstol=1e-13 vntol=1e-9 method=gear
 
 * ------------------------------------------------------------------------------
 * Supply, bias and code
@@ -158,11 +158,10 @@ echo "dacsupply_base_ua = $&base_ua"
 * Settled and fast sensitivity, with the holds closed one by one
 * ==============================================================================
 * Settled: operating points at vdd and vdd + 10 mV. Fast: the current 100 ns
-* after the step against the current at the step. A run without the step
-* drifts by about 1e-6 ppm/mV over the same interval, so no reference run is
-* subtracted. A reference run taken after the other analyses of a loop pass
-* started from a slightly different state and gave figures off by up to
-* 40 ppm/mV.
+* after the step less the same interval of a run without the step. Each
+* transient starts from a fresh operating point at the nominal supply,
+* because a transient started after the operating point at vdd + 10 mV began
+* from a slightly different state and read up to 40 ppm/mV off.
 let high_level = v(vdd) + step
 set vhigh = "$&high_level"
 foreach index 0 1 2 3 4 5
@@ -191,11 +190,19 @@ foreach index 0 1 2 3 4 5
   let settled = 1e6 * (i(vmeas_ring) - {$plot_low}.low) / {$plot_low}.low / 10
   echo "dacsupply_settled_$index = $&settled"
 
+  alter @vsupply[pwl] = [ 0 $vnom 1 $vnom ]
+  op
+  tran 0.05n 110n 0 0.5n
+  meas tran flat_before find i(vmeas_ring) at=10n
+  meas tran flat_after find i(vmeas_ring) at=110n
+  let drift = flat_after - flat_before
+  set plot_flat = $curplot
+  op
   alter @vsupply[pwl] = [ 0 $vnom 10n $vnom 11n $vhigh ]
   tran 0.05n 110n 0 0.5n
   meas tran before find i(vmeas_ring) at=10n
   meas tran after find i(vmeas_ring) at=110n
-  let fast = 1e6 * (after - before) / before / 10
+  let fast = 1e6 * ((after - before) - {$plot_flat}.drift) / before / 10
   echo "dacsupply_fast_$index = $&fast"
 end
 
