@@ -4,8 +4,19 @@
 
 The bias is a beta multiplier (M1 to M4, K = 4, R1 of res_xhigh_po) whose
 current rises with temperature, summed with a Vgs/R current that falls with
-temperature. The core carries the larger share, so the sum rises by 36 % from
--40 to 125 C and holds the ring frequency at fixed codes. The follower M6 holds Vgs(M5) across R3 (res_high_po) and its
+temperature. The core carries the larger share, so the DAC current rises by
+37 % from -40 to 125 C at typical and holds the ring frequency at fixed codes.
+
+M3 and M2 sit behind cascodes, so the core's current no longer follows the
+supply. MC3 holds M3 at the Vsd of the diode M4: its gate line vpc is made by
+a replica of M4 (MPC1) and a replica of MC3 (MPC2) in series, fed with the
+core current by MNP, a copy of M1. MC2 holds M2 near Vgs(M1): its gate line
+vnc is made by a replica of M1 (MNC1) and of MC2 (MNC2), fed by MPN, a copy
+of M4. Without the cascodes the unit current moved by 99 ppm/mV of the
+supply at typical, with ideal cascodes on both by 2 ppm/mV, and with one on
+M2 or on M3 alone by 44 or 60 ppm/mV. The unit M3, M4 is W = 16, L = 2, four
+times the area of the W = 8, L = 1 unit used before, for matching and a
+lower drain conductance. The follower M6 holds Vgs(M5) across R3 (res_high_po) and its
 drain current goes straight into the core diode M4, so vbp carries the sum.
 MP5 biases M5 with a quarter of the core current. The output vbp is taken from
 M4 through RF (res_xhigh_po, about 20 MOhm) with CF (a 20 pF LVT PMOS gate) to
@@ -37,24 +48,28 @@ The port order below is the subcircuit order.
 | Port     | Direction | Function                                    |
 |----------|-----------|---------------------------------------------|
 | en       | in        | High to run, low to shut off (vbp to vdd)   |
-| vbp      | out       | Gate bias for the DAC mirrors, 10.6 uA per unit at typical |
+| vbp      | out       | Gate bias for the DAC's copy MCOPY, about 9.9 uA per unit (W = 16, L = 2) at typical |
 | vdd, vss | supply    | Analog supply (vdda) and ground             |
 
 ## 3. Devices
 
-The cell has 20 transistors, a MOS capacitor, three kit resistors and two MIM
+The cell has 28 transistors, a MOS capacitor, three kit resistors and two MIM
 capacitors.
 
 | Device        | Type          | Size                      |
 |---------------|---------------|---------------------------|
-| M3, M4        | pfet_01v8_lvt | W = 8, L = 1 (the unit)   |
+| M3, M4        | pfet_01v8_lvt | W = 16, L = 2 (the unit)  |
 | M1            | nfet_01v8     | W = 4, L = 1              |
 | M2            | nfet_01v8     | W = 4, L = 1, mult = 4    |
-| R1            | res_xhigh_po  | W = 2.85, L = 14.7 (10.6 kOhm) |
-| MP5           | pfet_01v8_lvt | W = 2, L = 1              |
+| MC3, MPC2     | pfet_01v8_lvt | W = 16, L = 2, mult = 4, well on source |
+| MPC1, MPN     | pfet_01v8_lvt | W = 16, L = 2             |
+| MNP, MNC1     | nfet_01v8     | W = 4, L = 1              |
+| MC2, MNC2     | nfet_01v8     | W = 4, L = 1, mult = 4    |
+| R1            | res_xhigh_po  | W = 2.85, L = 12 (8.7 kOhm) |
+| MP5           | pfet_01v8_lvt | W = 4, L = 2              |
 | M5            | nfet_01v8     | W = 16, L = 1             |
 | M6            | nfet_01v8     | W = 2, L = 1              |
-| R3            | res_high_po   | W = 1, L = 1300 (420 kOhm)|
+| R3            | res_high_po   | W = 1, L = 1800 (580 kOhm)|
 | CC            | cap_mim_m3_1  | 40 x 25 um (2 pF)         |
 | MS1           | pfet_01v8     | W = 0.42, L = 20          |
 | MS2           | nfet_01v8     | W = 0.42, L = 1           |

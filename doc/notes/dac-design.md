@@ -11,7 +11,7 @@ is steered.
 
 The span sources are built from one LSB cell, pfet_01v8 W = 1.5, L = 10:
 32 cells for each of the 31 unary elements and 16, 8, 4, 2 and 1 cells for
-the binary bits. Their gates share the line vgs, set by the diode MG (300
+the binary bits. Their gates share the line vgs, set by the diode MG (320
 cells), which an NMOS mirror feeds from the bias current. The long cells put
 gm/I near 9 /V, so one cell has a current sigma of about 1.3 %.
 
@@ -22,19 +22,31 @@ the element's current to vring. Both switch gates get sharp edges whatever
 the line's edge, and the vring switch leads the dump switch by one inverter
 on both edges.
 
-The base source MBASE is 133 bias units (pfet_01v8_lvt, W = 8, L = 1) on its
-own gate line vbase, which RB and CB filter from the line vbb of the diode
-MBD (16 units). The base therefore keeps the temperature slope of the bias.
-vbp drives only MCOPY (8 units), whose drain is the NMOS diode MND, and MND's
-copies feed vbb, vgs and the dump follower. No device with its gate on vbp
-has its drain on a moving node.
+The base source MBASE is 132 base units (pfet_01v8_lvt, W = 64, L = 2) on
+its own gate line vbase, which RB and CB filter from the line vbb of the
+diode MBD (16 units). The base therefore keeps the temperature slope of the
+bias. vbp drives only MCOPY (8 bias units, W = 16, L = 2), whose drain is the
+NMOS diode MND, and MND's copies feed vbb, vgs and the dump follower. No
+device with its gate on vbp has its drain on a moving node.
+
+Three cascodes keep the supply out of the current. MCC holds MCOPY at the
+Vsd of the bias unit M4, from the gate line vcasc that MCD1 (a bias unit) and
+MCD2 (a replica of one MCC unit) make two unit Vsg below vdd. MNBC holds MNB
+at the Vds of the diode MND, from the line vcn that MNCD1 and MNCD2 make from
+one bias unit's current (MPCN, on ncd). MBASE sits behind the wide weak-inversion
+cascode MBC, and the diode MBD behind the same cascode MBDC, so both share
+one Vsd and the base ratio stays at 132 / 16 wherever that Vsd lies. Their
+gate line vcasb is the narrow LVT diode MCB, referred to vdd and held to it
+by CCB (20 pF). It puts 0.19 to 0.25 V on MBASE and leaves 0.18 V to the
+cascode at ss, 125 C with vring at 1.28 V. The note on DCO supply rejection
+gives the split by path and the figures.
 
 The span sources' gates sit on vspan, which RS filters from MG's line vgs
 into the sources' own 79 pF of gate. With RF and CF in the bias cell, the
 three gate lines have first-order corners between 97 and 470 Hz at the three
 corners, so the noise of the bias and of the mirror chain reaches the ring
 only below them. At start-up MFASTB and MFASTS short RB and RS until the node
-release, charged with about 20 nA from the base line, opens them 19 to 61 us
+release, charged with about 20 nA by MTIME from ncd (one bias unit below vdd, as the base line stood before the base units grew), opens them 19 to 61 us
 after the bias starts, after the bias cell's own release. MIDLE and MIDLEP pull release low whenever vbp carries
 no current, so the filters also follow the bias at shut-off and restart.
 A minimum inverter after the bypass inverter drives ready, which is high once
@@ -72,8 +84,8 @@ The port order below is the subcircuit order.
 
 ## 3. Devices
 
-The cell has 279 transistors, a MOS capacitor, two kit resistors and three
-MIM capacitors. The table lists them by group.
+The cell has 293 transistors, three MOS capacitors, two kit resistors and
+three MIM capacitors. The table lists them by group.
 
 | Device             | Type          | Size                               | Count |
 |--------------------|---------------|------------------------------------|------:|
@@ -81,9 +93,16 @@ MIM capacitors. The table lists them by group.
 | MW*, MD* switches  | pfet_01v8_lvt | W = 1.4 (unary), 0.7 (binary4), 0.42, L = 0.35 | 72 |
 | MIP*, MJP*         | pfet_01v8     | W = 0.84, L = 0.15                 | 72    |
 | MIN*, MJN*         | nfet_01v8     | W = 0.42, L = 0.15                 | 72    |
-| MG                 | pfet_01v8     | W = 1.5, L = 10, mult = 300        | 1     |
-| MCOPY              | pfet_01v8_lvt | W = 8, L = 1, mult = 8             | 1     |
-| MBD, MBASE, MKA    | pfet_01v8_lvt | W = 8, L = 1, mult = 16, 133, 10   | 3     |
+| MG                 | pfet_01v8     | W = 1.5, L = 10, mult = 320        | 1     |
+| MCOPY              | pfet_01v8_lvt | W = 16, L = 2, mult = 8            | 1     |
+| MBD, MBASE, MKA   | pfet_01v8_lvt | W = 64, L = 2, mult = 16, 132, 10  | 3     |
+| MCC, MCD2          | pfet_01v8_lvt | W = 8, L = 1, mult = 8 and 1, wells on source | 2 |
+| MCD1, MPCN         | pfet_01v8_lvt | W = 16, L = 2                      | 2     |
+| MBC, MBDC          | pfet_01v8_lvt | W = 8, L = 2, mult = 528 and 64, wells on source | 2 |
+| MCB                | pfet_01v8_lvt | W = 5, L = 1                       | 1     |
+| MNC, MNCB, MNCD1   | nfet_01v8     | W = 4, L = 2, mult = 1, 2, 1       | 3     |
+| MNBC, MNCD2        | nfet_01v8     | W = 4, L = 1, mult = 16 and 1      | 2     |
+| CCC, CCB           | pfet_01v8_lvt | W = 10, L = 10, mult = 4 and 40 (2 and 20 pF) | 2 |
 | MND, MNB, MNS, MNR, MNY | nfet_01v8 | W = 4, L = 2, mult = 8, 16, 8, 8, 8 | 5   |
 | MR, M1             | pfet_01v8_lvt | W = 64 and 66, L = 2               | 2     |
 | M2                 | nfet_01v8     | W = 40, L = 0.5                    | 1     |
