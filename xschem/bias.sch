@@ -12,36 +12,36 @@ C {opin.sym} -900 -340 0 0 {name=p2 lab=vbp}
 C {iopin.sym} -900 -280 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -900 -220 0 0 {name=p4 lab=vss}
 T {Beta multiplier core} -400 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=M3 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=M3 L=4 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -270 0 1 {name=l1 sig_type=std_logic lab=n3}
 C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} -380 -330 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {LVT PMOS: regular |Vt| near 1 V leaves M2 no headroom at ss 1.71 V -40 C} -340 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M4 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M4 L=4 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l5 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 20 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {Unit device, W = 16, L = 2, which MCOPY copies. Four times the area of W = 8, L = 1 halves its share of the full-scale current sigma, and L = 2 halves its drain conductance} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Unit device, W = 32, L = 4, which MCOPY copies. 16 times the area of W = 8, L = 1: with M1 and M2 enlarged as well, the full-scale sigma at slow fell from 3.2 to 1.7 % in 12 samples} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=M1 L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 1 {name=l9 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} -420 -100 0 0 {name=l10 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} -380 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=1 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=4 W=16 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l13 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 -70 0 1 {name=l15 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 20 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {K = 4, drain behind the cascode MC2} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 20 100 0 0 {name=R1 W=2.85 L=12 model=res_xhigh_po spiceprefix=X mult=1}
+T {K = 4, drain behind the cascode MC2. M1 and M2 at L = 4 for matching: 16 times the area took the unit sigma from 2.7 to 2.2 % alone} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 20 100 0 0 {name=R1 W=2.85 L=14 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 70 0 1 {name=l17 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 100 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {About 8.7 kOhm, sets the PTAT share. Shorter than the 10.6 kOhm used before the core cascodes, which took the drain conductance out of the slope. Wide and long rather than W=1 L=5: the short body's voltage coefficient let the operating point land on a false solution} 80 80 0 0 0.2 0.2 {}
+T {About 10.1 kOhm, sets the PTAT share. Sized with R3 so the DAC current rises 37 % from -40 to 125 C at typical, as before the core cascodes and the larger core devices. Wide and long rather than W=1 L=5: the short body's voltage coefficient let the operating point land on a false solution} 80 80 0 0 0.2 0.2 {}
 T {CTAT term (Vgs/R3 summed into M4)} 500 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP5 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP5 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l20 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 480 -300 0 0 {name=l21 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 520 -330 0 1 {name=l22 sig_type=std_logic lab=vdd}
@@ -59,11 +59,11 @@ C {lab_pin.sym} 880 -100 0 0 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 920 -70 0 1 {name=l30 sig_type=std_logic lab=na}
 C {lab_pin.sym} 920 -100 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {Follower holds Vgs(M5) across R3} 960 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 920 100 0 0 {name=R3 W=1 L=1800 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 920 100 0 0 {name=R3 W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 920 70 0 1 {name=l32 sig_type=std_logic lab=na}
 C {lab_pin.sym} 920 130 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 100 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {About 580 kOhm, positive TC makes Vgs/R3 fall with temperature. Sized with R1 for +37 % DAC current from -40 to 125 C at typical} 980 80 0 0 0.2 0.2 {}
+T {About 485 kOhm, positive TC makes Vgs/R3 fall with temperature. Sized with R1 for +37 % DAC current from -40 to 125 C at typical} 980 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -340 0 0 {name=CC model=cap_mim_m3_1 W=40 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -370 0 1 {name=l35 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1100 -310 0 1 {name=l36 sig_type=std_logic lab=vss}
@@ -75,12 +75,12 @@ C {lab_pin.sym} 1380 -300 0 0 {name=l38 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1420 -330 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -300 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {Weak pull-up} 1460 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MS2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 1 {name=l41 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 1380 -100 0 0 {name=l42 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 -70 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -100 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {Weak, so MS3 lets go only once M1 carries real current} 1460 -120 0 0 0.2 0.2 {}
+T {Weak, so MS3 lets go only once M1 carries real current. W = 1 rather than 0.42: with M1 at L = 4 the narrower device left nx partly up, and MS3 fed a supply-dependent current into vgn (94 ppm/mV at typical, 990 at fast)} 1460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l45 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 1780 -100 0 0 {name=l46 sig_type=std_logic lab=nx}
@@ -169,7 +169,7 @@ C {lab_pin.sym} -420 -900 0 0 {name=lk2 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} -380 -930 0 1 {name=lk3 sig_type=std_logic lab=n3}
 C {lab_pin.sym} -380 -900 0 1 {name=lk4 sig_type=std_logic lab=n3}
 T {Cascode of M3, well on its source. Holds M3 at the Vsd of M4, so the mirror ratio no longer follows vdd. Four units wide for a low Vsg at ss, -40 C} -340 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -900 0 0 {name=MPC1 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -900 0 0 {name=MPC1 L=4 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -870 0 1 {name=lk5 sig_type=std_logic lab=nc1}
 C {lab_pin.sym} 80 -900 0 0 {name=lk6 sig_type=std_logic lab=nc1}
 C {lab_pin.sym} 120 -930 0 1 {name=lk7 sig_type=std_logic lab=vdd}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 80 -700 0 0 {name=lk10 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 120 -730 0 1 {name=lk11 sig_type=std_logic lab=nc1}
 C {lab_pin.sym} 120 -700 0 1 {name=lk12 sig_type=std_logic lab=nc1}
 T {Replica of MC3 at the same current, well on its source, so vpc = vdd - Vsg(M4) - Vsg(MC3)} 160 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -500 0 0 {name=MNP L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -500 0 0 {name=MNP L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -530 0 1 {name=lk13 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 80 -500 0 0 {name=lk14 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 120 -470 0 1 {name=lk15 sig_type=std_logic lab=vss}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 580 -700 0 0 {name=lk18 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 620 -670 0 1 {name=lk19 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 620 -700 0 1 {name=lk20 sig_type=std_logic lab=vss}
 T {Cascode of M2, as wide as M2. Holds M2 near Vgs(M1), so vpg no longer sets its current} 660 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=MNC1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=MNC1 L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -530 0 1 {name=lk21 sig_type=std_logic lab=nn1}
 C {lab_pin.sym} 1080 -500 0 0 {name=lk22 sig_type=std_logic lab=nn1}
 C {lab_pin.sym} 1120 -470 0 1 {name=lk23 sig_type=std_logic lab=vss}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1080 -700 0 0 {name=lk26 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1120 -670 0 1 {name=lk27 sig_type=std_logic lab=nn1}
 C {lab_pin.sym} 1120 -700 0 1 {name=lk28 sig_type=std_logic lab=vss}
 T {Replica of MC2 at the same current, so vnc = Vgs(M1) + Vgs(MC2)} 1160 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -900 0 0 {name=MPN L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -900 0 0 {name=MPN L=4 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -870 0 1 {name=lk29 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1080 -900 0 0 {name=lk30 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 1120 -930 0 1 {name=lk31 sig_type=std_logic lab=vdd}

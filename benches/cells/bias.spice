@@ -19,12 +19,12 @@ renable enable_source en 100
 xbias en vbp vdd vss bias
 
 * unit mirror, as in the DAC, into a bench load
-xmirror out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 mult=1 m=1
+xmirror out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=1 mult=1 m=1
 vmeas_out out out_load 0
 rload out_load vss 20k
 
 * gate load of the DAC (MCOPY, 8 units) into a ring stand-in
-xdac ring vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 mult=8 m=8
+xdac ring vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=1 mult=8 m=8
 rring ring vss 1k
 
 .control
