@@ -211,9 +211,9 @@ C {lab_pin.sym} 1080 -900 0 0 {name=lk30 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 1120 -930 0 1 {name=lk31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -900 0 1 {name=lk32 sig_type=std_logic lab=vdd}
 T {Copy of M4, the core current for MNC1 and MNC2} 1160 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 -100 0 0 {name=MCLAMP3 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -100 0 0 {name=MCLAMP3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820 -130 0 1 {name=lk41 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 5780 -100 0 0 {name=lk42 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 5820 -70 0 1 {name=lk43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5820 -100 0 1 {name=lk44 sig_type=std_logic lab=vss}
-T {Clamp on ns, off in operation (ns is 0.06 to 0.1 V). With M2 behind its cascode a mismatch sample at fast solved to ns at 2.5e9 V, the same false point of the xhigh_po body} 5860 -120 0 0 0.2 0.2 {}
+T {Clamp on ns, off in operation (ns is 0.06 to 0.1 V). With M2 behind its cascode, mismatch samples of the dac bench solved to ns near 2e9 V, the false point of the xhigh_po body. W = 0.42, L = 4 still let one typical sample land there} 5860 -120 0 0 0.2 0.2 {}
