@@ -186,13 +186,17 @@ of 32, 16, 8, 4 and 1 cells and compares the average current with the static
 mean of the two codes. Toggling between two equal codes reads 0.002 LSB
 (signoff sim, schematic). The table is from `signoff sim
 signoff/mikstrobeclock.toml dactoggle --corner typical,slow,fast` on commit
-1fb3070 (schematic, 3.8 CPU minutes for the three corners).
+ca60c0b (schematic, 3.6 CPU minutes for the three corners). The row's limit
+is 0.1 LSB.
 
 | Corner  | 511/512 | 527/528 | 519/520 | 515/516 | 512/513 | Worst (LSB) |
 |---------|--------:|--------:|--------:|--------:|--------:|------------:|
-| typical | -0.000  | +0.014  | +0.024  | +0.027  | +0.017  | 0.027       |
-| slow    | -0.073  | -0.024  | -0.002  | +0.008  | +0.009  | 0.073       |
-| fast    | +0.033  | +0.033  | +0.035  | +0.034  | +0.020  | 0.035       |
+| typical | +0.003  | +0.017  | +0.023  | +0.026  | +0.016  | 0.026       |
+| slow    | -0.084  | -0.034  | -0.012  | -0.002  | -0.001  | 0.084       |
+| fast    | +0.037  | +0.036  | +0.038  | +0.038  | +0.020  | 0.038       |
+
+Before the cascodes the worst figures were 0.020, 0.064 and 0.033 LSB
+(commit 40f8b95).
 
 With the code toggled between 511 and 512 every 20 ns at band 4 (797.8 MHz,
 typical), clk0's period jitter is 0.239 ps peak to peak, against 0.031 ps
