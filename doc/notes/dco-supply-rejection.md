@@ -121,7 +121,24 @@ from -40 to 125 C by 37.3 % (ratio 0.7283, against 0.7286 before), with
 R1 and R3 resized after the core cascodes and the L = 4 core had flattened
 it to 30 to 42 %.
 
-## 6. Attempts
+## 6. Noise, start-up and loop
+
+The model bench (`signoff sim signoff/mikstrobeclock.toml model --corner
+typical`, commit 70c8fb8, 5.3 CPU minutes) gives a random-jitter estimate of
+3.217 ps from simulated sensitivities and device noise (4.319 ps before),
+with a DAC part of 1.902 ps (2.162 ps before), a lock time of 9.64 us and no
+false-lock flag. At fast (commit ca60c0b, `--corner fast`, 6.2 CPU minutes)
+the estimate is 3.461 ps and the lock time 10.8 us, but the false-lock row
+shows 3 flags against 0. The loop's bandwidth rose with the lower noise
+(1.35 to 1.39 MHz at typical, against 0.93 to 0.96 MHz before), as a
+bang-bang detector's gain rises when the jitter falls. The flags have not
+been traced to a cause, and the row is open.
+
+The cold-start bench holds every row at typical, slow and fast (commit
+955d56b): the DAC current is within 0.089 to 0.162 LSB of its final value
+512 cycles after ready, and within 0.053 to 0.147 LSB after a restart.
+
+## 7. Attempts
 
 | Attempt | Figure | Cause | Fix |
 |---------|--------|-------|-----|
@@ -138,9 +155,10 @@ it to 30 to 42 %.
 | Fast figure with trap, 0.5 ns step limit | -13 to +28 ppm/mV between passes | trap ringing in the stepped run | gear |
 | Fast figure from a reference run taken after the operating point at vdd + 10 mV | 2.7 ppm/mV where a fresh run of the same cells gave 43 (both trap) | the reference started from another state | both runs after a fresh operating point at vdd |
 | Clamp on ns W = 0.42, L = 4 | one typical sample of 30 solved to ns near 2e9 V, DNL -0.84 LSB | the xhigh_po body's false point, reachable with M2 behind its cascode | W = 4, L = 1 |
+| MFASTC at W = 8 and MSTB on vcasb | slow cold start 0.283 LSB off its final value, against 0.25 | MSTB's leakage at 125 C through RCB, and MFASTC's turn-off charge, moved vcasb over RCB's millisecond | MSTB on ncb, MFASTC at W = 1: 0.089 LSB |
 | vcasb straight from the diode MCB | model random-jitter estimate 5.90 ps (was 4.32), DAC part 4.06 ps, lock time 17.0 us against the row's 15 us, at typical | the noise of MCB and MNCB reached MBASE's drain through its drain conductance, unfiltered | RCB into CCB, with MFASTC and clamps as on RB: 3.22 ps, DAC part 1.90 ps, lock time 9.6 us |
 
-## 7. Open
+## 8. Open
 
 - Fast sensitivity: 15 to 17 ppm/mV at typical and fast, 104 at slow,
   against 5. At typical about half is the cascode's finite gain and half
@@ -155,3 +173,4 @@ it to 30 to 42 %.
 - Compliance at slow: -0.95 % against 0.5 %.
 - Levels at slow and fast move by up to 6 % against the old table (section
   5), as the supply term goes.
+- The model's false-lock row at fast (section 6).
