@@ -124,18 +124,24 @@ it to 30 to 42 %.
 ## 6. Noise, start-up and loop
 
 The model bench (`signoff sim signoff/mikstrobeclock.toml model --corner
-typical`, commit 70c8fb8, 5.3 CPU minutes) gives a random-jitter estimate of
-3.217 ps from simulated sensitivities and device noise (4.319 ps before),
-with a DAC part of 1.902 ps (2.162 ps before), a lock time of 9.64 us and no
-false-lock flag. At fast (commit ca60c0b, `--corner fast`, 6.2 CPU minutes)
-the estimate is 3.461 ps and the lock time 10.8 us, but the false-lock row
-shows 3 flags against 0. The loop's bandwidth rose with the lower noise
-(1.35 to 1.39 MHz at typical, against 0.93 to 0.96 MHz before), as a
-bang-bang detector's gain rises when the jitter falls. The flags have not
-been traced to a cause, and the row is open.
+typical,slow,fast`, commit 955d56b, 19.7 CPU minutes) gives these figures.
+The random jitter is an estimate from simulated sensitivities and device
+noise.
+
+| Corner  | Random jitter (ps) | DAC part (ps) | Lock time (us) | False-lock flags | Bandwidth (MHz) |
+|---------|-------------------:|--------------:|---------------:|-----------------:|----------------:|
+| typical | 3.712 (was 4.319)  | 2.305 (was 2.162) | 11.02 (was 13.24) | 0          | 1.08 to 1.25    |
+| slow    | 5.008 (was 4.601)  | 2.113 (was 1.905) | 17.06 (was 13.44) | 0          | 0.78 to 0.83    |
+| fast    | 3.423 (was 3.586)  | 2.141 (was 1.898) | 9.56 (was 10.08)  | 0          | 1.32 to 1.35    |
+
+The lock-time row (15 us) is missed at slow. With vcasb unfiltered (commit
+1fb3070) the estimate at typical was 5.90 ps with a DAC part of 4.06 ps and
+a lock time of 17.0 us, and RCB brought it to 3.22 ps (commit 70c8fb8). The
+DAC part is still 10 to 12 % above the old cell's at every corner, and the
+slow lock time has not been traced further.
 
 The cold-start bench holds every row at typical, slow and fast (commit
-955d56b): the DAC current is within 0.089 to 0.162 LSB of its final value
+955d56b, 1.1 CPU minutes): the DAC current is within 0.089 to 0.162 LSB of its final value
 512 cycles after ready, and within 0.053 to 0.147 LSB after a restart.
 
 ## 7. Attempts
@@ -173,4 +179,4 @@ The cold-start bench holds every row at typical, slow and fast (commit
 - Compliance at slow: -0.95 % against 0.5 %.
 - Levels at slow and fast move by up to 6 % against the old table (section
   5), as the supply term goes.
-- The model's false-lock row at fast (section 6).
+- The model's lock-time row at slow: 17.06 us against 15 us (section 6).
