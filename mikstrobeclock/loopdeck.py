@@ -10,6 +10,7 @@ from .dcosweep import (OPTIONS, OUTPUT_LOAD, STEP_PS, parse_sweep, parse_vring, 
 from .dcotable import CODE_TOP, code_for
 from .model.figures import LOCK_WINDOW as RULE_WINDOW
 from .model.logic import LOCK_CHANGES_FLOOR, LOCK_CHANGES_RESET
+from .model.loop import TRACKING_RATIO
 from .simulation import ROOT, SimulationError, in_parallel, run_ngspice
 
 REFERENCE_HZ = 50e6
@@ -160,7 +161,7 @@ def gains(acquisition, tracking, frequency, gain_hz):
     kp_acq = acquisition * frequency / gain_hz
     kp_track = tracking * frequency / gain_hz
     return (int(round(kp_acq * scale)), int(round(kp_track * scale)),
-            max(1, int(round(kp_track * scale / 128))))
+            max(1, int(round(kp_track * scale / TRACKING_RATIO))))
 
 
 def compile_logic(folder, presets):
