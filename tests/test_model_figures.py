@@ -50,7 +50,7 @@ def test_preset_fails_out_of_range(table):
 
 def test_calibrated_gains_hold_the_fractional_step(table):
     logic, band, code, gain = calibrated_logic(table, 16)
-    assert logic.gears.kp_track / 16384 * gain / 800e6 == pytest.approx(2.1e-5, rel=1e-3, abs=0)
+    assert logic.gears.kp_track / 16384 * gain / 800e6 == pytest.approx(2.05e-5, rel=1e-3, abs=0)
     assert logic.gears.kp_acq / 16384 * gain / 800e6 == pytest.approx(0.01, rel=1e-6, abs=0)
     assert logic.gears.ki_track == logic.gears.kp_track // 256
 

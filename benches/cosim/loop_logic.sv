@@ -17,7 +17,7 @@ module loop_logic #(
     parameter int NSEL_PRESET       = 2,
     parameter int INTEGRATOR_PRESET = 512 * 16384,
     parameter int KP_ACQ            = 1400342,
-    parameter int KP_TRACK          = 2941,
+    parameter int KP_TRACK          = 2871,
     parameter int KI_TRACK          = 11,
     parameter int DWELL             = 8,
     parameter int LOCK_WINDOW       = 64,

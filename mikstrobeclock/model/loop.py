@@ -9,7 +9,7 @@ import numpy as np
 from .logic import LOAD_EDGES, UNIT, units
 
 ACQUISITION_STEP = 0.01
-TRACKING_STEP    = 2.1e-5
+TRACKING_STEP    = 2.05e-5
 TRACKING_RATIO   = 256
 
 LOGIC_RECORDS = ("code", "integrator", "capturing", "gear", "tracking", "lock", "loss", "loss_event")
