@@ -34,7 +34,7 @@ NSEL = 2                      # divide by 8 after div2
 DIVIDE = 16
 PHASE_ERROR_NS = 0.5          # reference edge after the divider edge
 ACQUISITION_GAIN = 2.5e-3     # Kp K / f, 50 ps of phase a cycle against the 0.5 ns start
-TRACKING_GAIN = 2.05e-5       # Kp K / f
+TRACKING_GAIN = 2.0e-5        # Kp K / f
 DWELL = 16                    # gear length; 8 leaves the integrator behind after a 0.5 ns start
 LOCK_WINDOW = 64              # the register default; 32 with the floor of 5 sign changes held back the
                               # fast corner's settling run, whose limit cycle has 4 changes in 32

@@ -167,7 +167,7 @@ module gain_cal #(
                         step   <= FINISH;
                     end else begin
                         kp_track     <= quotient[GAIN_WIDTH-1:0];
-                        ki_track     <= quotient[GAIN_WIDTH-1:0] >> 8;
+                        ki_track     <= quotient[GAIN_WIDTH-1:0] >> 7;
                         divide_start <= 1'b1;
                         step         <= DIVIDE_ACQUISITION;
                     end

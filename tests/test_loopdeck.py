@@ -60,7 +60,7 @@ def test_loop_bench_start_locks_within_the_full_run(start_ns, offset):
     table = DcoTable.from_csv(pathlib.Path(__file__).resolve().parent / "cases" / "dco_table_typical.csv")
     band = 4
     code = table.code_for(band, 800e6) + offset
-    kp_acq, kp_track, ki_track = gains(2.5e-3, 2.05e-5, 800e6, table.secant_gain(band))
+    kp_acq, kp_track, ki_track = gains(2.5e-3, 2.0e-5, 800e6, table.secant_gain(band))
     presets = logic_presets(band, 2, int(round(code * 16384)), kp_acq, kp_track, ki_track, 16, 64, 96)
     logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 64, 96, presets["INTEGRATOR_PRESET"], band_preset=band,
                       lock_changes=presets["LOCK_CHANGES"],

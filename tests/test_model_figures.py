@@ -50,9 +50,9 @@ def test_preset_fails_out_of_range(table):
 
 def test_calibrated_gains_hold_the_fractional_step(table):
     logic, band, code, gain = calibrated_logic(table, 16)
-    assert logic.gears.kp_track / 16384 * gain / 800e6 == pytest.approx(2.05e-5, rel=1e-3, abs=0)
+    assert logic.gears.kp_track / 16384 * gain / 800e6 == pytest.approx(2.0e-5, rel=1e-3, abs=0)
     assert logic.gears.kp_acq / 16384 * gain / 800e6 == pytest.approx(0.01, rel=1e-6, abs=0)
-    assert logic.gears.ki_track == logic.gears.kp_track // 256
+    assert logic.gears.ki_track == logic.gears.kp_track // 128
 
 
 def test_linear_loop_at_4_ps_has_the_planned_bandwidth():
@@ -109,10 +109,10 @@ def test_noise_that_the_loop_cannot_follow_raises(table):
         tracking_run(table, 16, 4096, 1024, summed(drift, 1 << 13), summed(offsets, 1 << 13))
 
 
-# Listed miss: at 8 ps the tracking Kp K / f of 2.05e-5 gives 0.38 MHz, below
+# Listed miss: at 8 ps the tracking Kp K / f of 2.0e-5 gives 0.39 MHz, below
 # the 0.4 MHz that this case asks for.
 @pytest.mark.parametrize("sigma", [2.5e-12, pytest.param(8e-12, marks=pytest.mark.xfail(
-    strict=True, reason="tracking Kp K / f of 2.05e-5 gives 0.38 MHz at 8 ps"))])
+    strict=True, reason="tracking Kp K / f of 2.0e-5 gives 0.39 MHz at 8 ps"))])
 def test_jitter_transfer_with_forced_sigma(table, sigma):
     # Gaussian detector jitter alone, where the linearised loop is the known answer
     result = jitter_transfer(table, [], [], 16, seed=2, cycles=1 << 14, settle=1024, groups=2, jitter=sigma,
@@ -124,9 +124,6 @@ def test_jitter_transfer_with_forced_sigma(table, sigma):
     assert result["peaking_db"] < 2
 
 
-# Listed miss: the assumed sources carry the first ring's noise, and the
-# tracking Kp K / f of 2.05e-5 leaves 13.3 ps of it against the 12 ps bound.
-@pytest.mark.xfail(strict=True, reason="13.3 ps at tracking Kp K / f of 2.05e-5 with the assumed sources")
 def test_random_jitter_split_and_remainder(table):
     result = random_jitter(table, assumed_noise.sources(0.2e-12), assumed_noise.edges(), 16, seed=3,
                            cycles=1 << 14, settle=1024, segment=1 << 13)
@@ -210,10 +207,6 @@ def test_lock_that_does_not_hold_is_a_failure(monkeypatch):
 # Entry point and plot
 # ------------------------------------------------------------------------------
 
-# Listed miss: with the assumed sources and the tracking Kp K / f of 2.05e-5
-# the short run gives 23.1 ps of random jitter against the 12 ps bound, and
-# tone bandwidths of 0.26 to 0.27 MHz against 0.12 to 0.13 MHz linearised.
-@pytest.mark.xfail(strict=True, reason="23.1 ps at tracking Kp K / f of 2.05e-5 with the assumed sources")
 def test_model_figures_short_run(table, tmp_path):
     result = model_figures(table, assumed_noise.sources(0.2e-12), assumed_noise.edges(), seed=1, lock_seeds=1,
                            rj_cycles=1 << 13, jtf_cycles=1 << 13, settle=1024, tone_groups=1)

@@ -17,8 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Gains of the plan at K/f = 1.17e-4 per LSB
 KP_ACQ   = 1400342
-KP_TRACK = 2871
-KI_TRACK = 11
+KP_TRACK = 2801
+KI_TRACK = 21
 
 
 def released(**settings):
@@ -170,7 +170,7 @@ def test_plan_gains_taper_the_last_three_gears():
     while not logic.tracking:
         logic.step(0)
         ratios.append(logic.kp / logic.ki)
-    assert [round(ratio) for ratio in ratios] == [16, 16, 16, 16, 16, 32, 64, 130, 261]
+    assert [round(ratio) for ratio in ratios] == [16, 16, 16, 16, 16, 32, 64, 130, 133]
     assert KP_TRACK >> 3 < KP_ACQ >> 6 <= KP_TRACK << 3 < KP_ACQ >> 5
 
 

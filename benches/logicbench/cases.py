@@ -20,7 +20,7 @@ TABLE = DcoTable.from_csv(os.environ["LOGIC_TABLE"])
 REPORT = pathlib.Path(os.environ["LOGIC_REPORT"])
 
 REFERENCE_PS = 20000
-TRACK_GAIN_TARGET = 2.05e-5
+TRACK_GAIN_TARGET = 2.0e-5
 GAIN_TOLERANCE = 0.02
 K_TOLERANCE = 0.01
 FRACTION = 2 ** 14
@@ -498,7 +498,7 @@ async def registers(dut):
     check = Check("registers")
     await bring_up(dut, TABLE)
     defaults = {CONTROL: 2 << 1, BAND: 16, CODE: 512 * FRACTION, DWELL: 16, LOCK_WINDOW: 64, LOSS_RUN: 6000,
-                SETTLE: 512, TRACK_GAIN: 22012, ACQ_GAIN: 10737418, LOCK_RUN: 48, LOCK_CHANGES: 6, KI_TAPER: 3}
+                SETTLE: 512, TRACK_GAIN: 21475, ACQ_GAIN: 10737418, LOCK_RUN: 48, LOCK_CHANGES: 6, KI_TAPER: 3}
     for address, value in defaults.items():
         got = await read_register(dut, address)
         check.expect(got == value, "register %d reads %d after reset, not %d" % (address, got, value))
@@ -570,7 +570,7 @@ async def filter_bit_true(dut):
     decisions = generator.integers(0, 2, 4000)
     decisions[1200:1300] = 1
     preset = 512 * FRACTION + 4321
-    gains = dict(kp_acq=1400342, kp_track=2871, ki_track=11, dwell=8, lock_window=64, loss_run=256)
+    gains = dict(kp_acq=1400342, kp_track=2801, ki_track=21, dwell=8, lock_window=64, loss_run=256)
     plant, driver = await bring_up(dut, TABLE, decisions=decisions)
     await write_register(dut, CODE, preset)
     await write_register(dut, DWELL, gains["dwell"])

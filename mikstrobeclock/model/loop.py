@@ -9,8 +9,8 @@ import numpy as np
 from .logic import LOAD_EDGES, UNIT, units
 
 ACQUISITION_STEP = 0.01
-TRACKING_STEP    = 2.05e-5
-TRACKING_RATIO   = 256
+TRACKING_STEP    = 2.0e-5
+TRACKING_RATIO   = 128
 
 LOGIC_RECORDS = ("code", "integrator", "capturing", "gear", "tracking", "lock", "loss", "loss_event")
 RECORDS       = ("time", "phase_error", "early", "edges") + LOGIC_RECORDS
