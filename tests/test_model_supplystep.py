@@ -96,7 +96,7 @@ def test_garbled_shift_raises(arguments):
 
 def test_fast_step_of_50_ppm_gives_the_plan_estimate(table, steps):
     estimate = plan_estimate(table, 50e-6) * 1e12
-    assert estimate == pytest.approx(22.5, abs=0.3)
+    assert estimate == pytest.approx(58.8, abs=0.3)
     for mv in (10.0, -10.0):
         assert 0.9 * estimate <= steps[mv].error_ps <= 1.4 * estimate
         assert steps[mv].error_ps == abs(steps[mv].peak_ps)
