@@ -76,7 +76,8 @@ logic loads its presets on two edges, the capture holds the integrator until
 the first sign change (26 or 27 decisions with a quarter-period start), and
 the gears then step every `DWELL` decisions (16). Kp starts at 1 % of the
 frequency (Kp K / f) and halves eight times to 3.9e-5, and the ninth step
-sets the tracking gains (Kp K / f of 2.8e-5 by design, Kp / Ki of 128),
+sets the tracking gains (Kp K / f of 2.0e-5 by design, 2.8e-5 before the ring
+was resized, Kp / Ki of 128),
 because a further halving would fall below the tracking Kp. The gear list
 is therefore 1e-2, 5e-3, 2.5e-3, 1.25e-3, 6.25e-4, 3.125e-4, 1.56e-4,
 7.8e-5, 3.9e-5 and the tracking gain, nine steps in 144 cycles. Ki is Kp / 16

@@ -83,3 +83,11 @@ phase fails before one is balanced, so the shorter window helps little and
 the larger gain much. The bandwidth is steep in the gain, because a larger
 gain also lowers the detector's sigma. The register `TRACK_GAIN` now resets
 to 2.8e-5 (30,065), which puts the bandwidth near 1 MHz at typical.
+
+## 5. Resized ring
+
+The resized ring lowered the jitter at the detector to about 2.4 ps, and the
+bandwidth at 2.8e-5 rose to 2.0 to 2.7 MHz. `TRACK_GAIN` now resets to
+2.0e-5 (21,475) with Ki = Kp / 128, which gives 0.88 to 1.13 MHz over the
+corners and rates. The rule, the runs and the supply-step trade-off are in
+the tracking-gain note.
