@@ -7,7 +7,7 @@ proportional step Kp K / f and the integral step Ki K / f are the same
 fractions of the output frequency at every corner and rate. The resized ring
 (lvt NMOS, lighter cross-coupled PMOS) has about 11 dB less flicker noise
 than the former ring, the jitter at the detector fell from about 4.3 ps to
-2.4 ps, and the bang-bang detector's gain rose with it. At the former
+2.5 ps, and the bang-bang detector's gain rose with it. At the former
 tracking step of 2.8e-5 the jitter-transfer bandwidth then rose to 2.0 to
 2.7 MHz against the specification's 0.5 to 2 MHz.
 
@@ -44,21 +44,23 @@ bandwidth back to that range, so the damping is that of the former loop:
 zeta is about 1.8 with 3.3 ps at the detector and Kp K / f of 2.0e-5, and
 was about 1.8 with the former ring's 4.3 ps and 2.8e-5. The loop with the
 resized ring at the former gains had a larger G and so a higher damping
-(about 2.4 with 2.4 ps), which a smaller Kp with the same ratio cannot
+(about 2.4 with 2.5 ps), which a smaller Kp with the same ratio cannot
 keep.
 
 The tracking step must stay above 1/512 of the acquisition step (1.95e-5),
 or the gear schedule gains a tenth step, and 2^KI_TAPER times the step
 must lie between the Kp of gears 6 and 5 (a step of 1.95e-5 to 3.9e-5 with
 KI_TAPER 3), so that the Ki taper still acts on gears 6, 7 and 8 and the
-last step to tracking scales Kp and Ki alike. 2.0e-5 lies 2.4 % above the first bound.
+last step to tracking scales Kp and Ki alike. 2.0e-5 lies 2.4 % above the
+first bound.
 
 ## 3. Choice of the step
 
 The figures in this section come from scratch scripts around
 `jitter_transfer`, `lock_time` and `supply_step` of the model on the block
-runs that the model bench left in `block_runs.pkl` (commit 6fb7d95 for the
-typical and fast corners, the block runs alone at slow), with the tracking
+runs that the model bench left in `block_runs.pkl` (commit 6fb7d95 at
+typical and fast, and at slow a run of the same blocks whose model part was
+stopped once its block runs were written), with the tracking
 step and the ratio set in `mikstrobeclock/model/loop.py` for each run, seed
 1. They are model figures with noise that is an estimate from simulated
 sensitivities and device noise. The scripts are not kept.
@@ -69,7 +71,7 @@ the typical corner at N = 16 unless stated.
 
 | Kp K / f | Kp / Ki | Bandwidth (MHz) | Peaking (dB) | Detector sigma (ps) |
 |---:|---:|---:|---:|---:|
-| 2.8e-5 | 128 | 2.185 (model bench) | 0.627 | 2.44 |
+| 2.8e-5 | 128 | 2.185 (model bench) | 0.580 | 2.49 |
 | 2.4e-5 | 128 | 1.393 | 0.720 | 2.76 |
 | 2.0e-5 | 128 | 0.928 | 0.954 | 3.30 |
 | 2.0e-5 | 128, N = 12 | 0.923 | 0.758 | 3.34 |
@@ -77,7 +79,7 @@ the typical corner at N = 16 unless stated.
 | 2.0e-5 | 256 | 0.773 | 0.609 | 3.74 |
 
 A Kp / Ki of 256 was tried first, to hold the damping of the resized ring's
-loop at the former gains (section 6). It lowered the peaking but slowed the
+loop at the former gains (section 2). It lowered the peaking but slowed the
 tracking integrator by a factor of 2.7 against the former gains, and the
 lock time passed the 15 us limit.
 
@@ -191,7 +193,7 @@ unknown output bit. The calibrated Kp K / f came out at 1.999e-5 to
 cycles from reset (9,034 where the gain was measured again at codes 128 and
 640). The RTL checks (`bash tests/rtl/run.sh`: lint, synthesis and the
 d_cosim smoke run) passed, and pytest passed 651 tests with one listed miss
-(section 7).
+(section 8).
 
 LOOP_RESULTS
 
@@ -209,7 +211,22 @@ The table lists what was tried, with the figure each gave.
 
 ## 8. Open
 
-The transistor loop bench and the logic bench are run on the new gains in
-section 6. The peaking of a single run scatters by about 0.2 dB with the
-seed. The supply rows wait for the DAC repair, whose fast sensitivity must
-now stay below about 3.7 ppm/mV.
+- With the jitter at the detector at two thirds of today's, the fast
+  corner's bandwidth reaches 2.03 MHz at N = 14 (section 4). A lower step
+  needs the acquisition step lowered with it or a tenth gear, which changes
+  the schedule, the lock time and the logic bench's cold starts, and was not
+  tried.
+- The peaking of a single run scatters by about 0.2 dB with the seed, and
+  the typical corner's 0.954 dB at N = 16 lies close to the 1 dB aimed at,
+  with 2 dB the limit.
+- The supply rows wait for the DAC repair, whose fast sensitivity must now
+  stay below about 3.7 ppm/mV (section 5).
+- The case of `test_jitter_transfer_with_forced_sigma` at 8 ps stays in as a
+  listed miss, because the new step gives 0.39 MHz there against the 0.4 MHz
+  that it asks for.
+- Twice in this work a model bench ended early because ngspice stopped one
+  DCO sweep deck on a BSIM4 parameter check (a negative Pclm, on a
+  different device each time: the bias cell's XMS1 at slow in `gain0.sp`,
+  a core NMOS at typical in `scan0.sp`). The slow deck run again by hand
+  with plain ngspice passed, and both benches run again gave their figures.
+  The cause was not found.
