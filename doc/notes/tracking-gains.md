@@ -224,9 +224,11 @@ The table lists what was tried, with the figure each gave.
 - The case of `test_jitter_transfer_with_forced_sigma` at 8 ps stays in as a
   listed miss, because the new step gives 0.39 MHz there against the 0.4 MHz
   that it asks for.
-- Twice in this work a model bench ended early because ngspice stopped one
-  DCO sweep deck on a BSIM4 parameter check (a negative Pclm, on a
-  different device each time: the bias cell's XMS1 at slow in `gain0.sp`,
-  a core NMOS at typical in `scan0.sp`). The slow deck run again by hand
-  with plain ngspice passed, and both benches run again gave their figures.
-  The cause was not found.
+- Three times in this work a model bench ended early because ngspice
+  stopped one deck on a BSIM4 parameter check, a negative Pclm with a value
+  that changed from run to run: the bias cell's XMS1 (pfet_01v8, bin 41) at
+  slow in the DCO sweep `gain0.sp`, and the core's lvt NMOS XM72 (bin 24)
+  at typical in `scan0.sp` (-0.033) and at fast in the supply deck
+  `supply_vdda_high.sp` (-0.207). The slow deck run again by hand with
+  plain ngspice passed, and every bench run again gave its figures. The
+  cause was not found.
