@@ -105,7 +105,7 @@ and its ratio to the unscaled run.
 | fast | 14 | 0.983 | 2.82 | 0.727 | 1.44 | 0.74 | 0.704 | 2.041 | 0.66 | 2.031 |
 | fast | 16 | 1.069 | 2.83 | 0.738 | 1.44 | 0.88 | 0.707 | 2.005 | 0.66 | 1.996 |
 
-The unscaled runs at typical are the model bench's own. The bandwidth at
+The unscaled runs are the model bench's own (section 6). The bandwidth at
 exactly 1.5 times and two thirds of the unscaled sigma is taken log-log
 between the unscaled and the scaled run of each rate. With the jitter at
 1.5 times, the bandwidth falls to 0.58 to 0.71 MHz and holds the window
@@ -148,7 +148,7 @@ hold the 25 ps of the project row `supply_step_error` up to a
 fast sensitivity of about 3.7 ppm/mV of frequency (fast part alone), against
 about 4.9 ppm/mV at the former gains. The DAC repair's targets (3 ppm/mV
 fast, 30 ppm/mV settled) give 14.4 ps. The measured sensitivities of today's
-DAC (81 to 110 ppm/mV fast) lie far beyond either, so the supply rows stay
+DAC (81 to 104 ppm/mV fast in these runs) lie far beyond either, so the supply rows stay
 missed until the repair lands.
 
 ## 6. Results
@@ -159,31 +159,31 @@ build/sim-model-CORNER`, model with schematic block runs. Random jitter is
 an estimate from simulated sensitivities and device noise. The former gains
 at typical and fast are the runs on commit 6fb7d95, and at slow the resized
 ring's run on commit 6c51036 (the dco_core design note, section 5). The new
-gains ran on commit 61c8f38 at typical and slow and on commit eba4918, which
-changes only a test, at fast.
+gains ran on commit 61c8f38 at typical and slow and on commit 2b1ef41, which
+changes only tests and notes since, at fast.
 
 | Figure | Typical former | Typical | Slow former | Slow | Fast former | Fast |
 |---|---:|---:|---:|---:|---:|---:|
-| jtf_bw_mhz, N = 12, 14, 16 | 2.020, 2.100, 2.185 | 0.923, 0.882, 0.928 | 2.213, 2.218, 2.393 | 0.903, 0.934, 1.017 | 2.697, 2.551, 2.706 | FAST_BW |
-| jtf_peaking_db, N = 12, 14, 16 | 0.565, 0.627, 0.580 | 0.758, 0.947, 0.954 | worst 0.367 | 0.646, 0.698, 0.661 | 0.449, 0.480, 0.613 | FAST_PK |
-| jtf_sigma_ps, N = 12, 14, 16 | | 3.335, 3.353, 3.302 | | 3.294, 3.258, 3.211 | | FAST_SG |
-| rj_ps at 800 MHz | 2.313 | 3.076 | 2.206 | 2.970 | 2.065 | FAST_RJ |
-| lock_time_us, worst of 1,008 starts | 9.80 | 12.20 | 8.28 | 10.98 | 7.56 | FAST_LT |
-| lock_missed_pct, N = 12, 14, 16 | 1.27, 1.47, 1.86 | 12.23, 13.01, 12.33 | | 14.38, 15.17, 15.26 | 0.98, 0.88, 1.47 | FAST_MS |
-| lock_false_flags, each rate | 0 | 0 | | 0 | 0 | FAST_FF |
-| failed starts | 0 | 0 | | 0 | 0 | FAST_FS |
-| supply_step_error_ps, +10 and -10 mV | 9,984, 10,007 | 9,997, 10,005 | | 9,980, 10,006 | 9,989, 10,003 | FAST_SE |
-| supply_step_loss | 1 | 1 | | 1 | 1 | FAST_SL |
-| supply_step_limit_cycle_ps | 1.398 | 1.339 | | 1.787 | 2.018 | FAST_LC |
-| whole bench, CPU minutes | 9.3 | 9.7 | | 8.9 | 9.5 | FAST_CPU |
+| jtf_bw_mhz, N = 12, 14, 16 | 2.020, 2.100, 2.185 | 0.923, 0.882, 0.928 | 2.213, 2.218, 2.393 | 0.903, 0.934, 1.017 | 2.697, 2.551, 2.706 | 1.126, 0.983, 1.069 |
+| jtf_peaking_db, N = 12, 14, 16 | 0.565, 0.627, 0.580 | 0.758, 0.947, 0.954 | worst 0.367 | 0.646, 0.698, 0.661 | 0.449, 0.480, 0.613 | 0.665, 0.830, 0.834 |
+| jtf_sigma_ps, N = 12, 14, 16 | | 3.335, 3.353, 3.302 | | 3.294, 3.258, 3.211 | | 2.817, 2.816, 2.830 |
+| rj_ps at 800 MHz | 2.313 | 3.076 | 2.206 | 2.970 | 2.065 | 2.708 |
+| lock_time_us, worst of 1,008 starts | 9.80 | 12.20 | 8.28 | 10.98 | 7.56 | 11.24 |
+| lock_missed_pct, N = 12, 14, 16 | 1.27, 1.47, 1.86 | 12.23, 13.01, 12.33 | | 14.38, 15.17, 15.26 | 0.98, 0.88, 1.47 | 10.08, 10.27, 10.47 |
+| lock_false_flags, each rate | 0 | 0 | | 0 | 0 | 0 |
+| failed starts | 0 | 0 | | 0 | 0 | 0 |
+| supply_step_error_ps, +10 and -10 mV | 9,984, 10,007 | 9,997, 10,005 | | 9,980, 10,006 | 9,989, 10,003 | 9,996, 10,006 |
+| supply_step_loss | 1 | 1 | | 1 | 1 | 1 |
+| supply_step_limit_cycle_ps | 1.398 | 1.339 | | 1.787 | 2.018 | 1.293 |
+| whole bench, CPU minutes | 9.3 | 9.7 | | 8.9 | 9.5 | 9.3 |
 
 The bandwidth is back near 1 MHz at every corner and rate, with the peaking
 below 1 dB. The lower gain lets more of the DCO's noise through, so the
 random jitter rises by about 0.7 to 0.8 ps, and the longer runs of equal
-decisions raise the missed-lock rate from 1 to 2 % to 12 to 15 %. The lock
-time rises by 2.4 us at typical and 2.7 us at slow and stays inside 15 us.
-The supply rows miss as before, because today's DAC shifts the frequency by
-81 to 104 ppm/mV within 100 ns of the step.
+decisions raise the missed-lock rate from 1 to 2 % to 10 to 15 %. The lock
+time rises by 2.4 to 3.7 us and stays inside 15 us at every corner. The
+supply rows miss as before, because today's DAC shifts the frequency by 81
+to 104 ppm/mV within 100 ns of the step.
 
 The logic bench (`signoff sim signoff/mikstrobeclock.toml logic --corner
 typical --out build/sim-logic`, commit 61c8f38, 0.7 CPU minutes) passed all
@@ -195,7 +195,8 @@ cycles from reset (9,034 where the gain was measured again at codes 128 and
 d_cosim smoke run) passed, and pytest passed 651 tests with one listed miss
 (section 8).
 
-LOOP_RESULTS
+The transistor loop bench at typical was not finished when this note was
+written.
 
 ## 7. Attempts
 
@@ -211,6 +212,8 @@ The table lists what was tried, with the figure each gave.
 
 ## 8. Open
 
+- The transistor loop bench (lock on transistors, model agreement, period
+  jitter and power) has not been run on the new gains.
 - With the jitter at the detector at two thirds of today's, the fast
   corner's bandwidth reaches 2.03 MHz at N = 14 (section 4). A lower step
   needs the acquisition step lowered with it or a tenth gear, which changes
@@ -224,11 +227,13 @@ The table lists what was tried, with the figure each gave.
 - The case of `test_jitter_transfer_with_forced_sigma` at 8 ps stays in as a
   listed miss, because the new step gives 0.39 MHz there against the 0.4 MHz
   that it asks for.
-- Three times in this work a model bench ended early because ngspice
+- Four times in this work a model bench ended early because ngspice
   stopped one deck on a BSIM4 parameter check, a negative Pclm with a value
   that changed from run to run: the bias cell's XMS1 (pfet_01v8, bin 41) at
   slow in the DCO sweep `gain0.sp`, and the core's lvt NMOS XM72 (bin 24)
   at typical in `scan0.sp` (-0.033) and at fast in the supply deck
-  `supply_vdda_high.sp` (-0.207). The slow deck run again by hand with
-  plain ngspice passed, and every bench run again gave its figures. The
-  cause was not found.
+  `supply_vdda_high.sp` (-0.207), and in the next fast run at bin 24 again
+  in `gain0.sp`. The slow deck run again by hand with plain ngspice passed,
+  while the fast `gain0.sp`, and the same deck of the earlier fast run that
+  had passed, both failed by hand. Every bench run again gave its figures.
+  The cause was not found.
