@@ -195,8 +195,20 @@ cycles from reset (9,034 where the gain was measured again at codes 128 and
 d_cosim smoke run) passed, and pytest passed 651 tests with one listed miss
 (section 8).
 
-The transistor loop bench at typical was not finished when this note was
-written.
+The transistor loop bench (`signoff sim signoff/mikstrobeclock.toml loop
+--corner typical --out build/sim-loop-typical`, commit 0908828, schematic,
+8.8 CPU minutes) took its presets from the new step. The table gives its
+figures. The period jitter is the deterministic jitter of a noiseless run.
+
+| Figure | Value |
+|---|---|
+| Settling run, lock flag (behavioural oscillator and dividers) | locked at cycle 196 |
+| Short transistor runs, divider count and correction sign | both right |
+| Locked on transistors (two-run form) | 1 |
+| Period jitter, peak to peak, deterministic only | 0.630 ps |
+| Power at 800 MHz | 8.858 mW |
+| Model against the transistor step run (model_error_pct) | 0.90 % |
+| Loop's own DCO gain and balance point | 94.866 kHz/LSB, 53.24 ps |
 
 ## 7. Attempts
 
@@ -212,8 +224,9 @@ The table lists what was tried, with the figure each gave.
 
 ## 8. Open
 
-- The transistor loop bench (lock on transistors, model agreement, period
-  jitter and power) has not been run on the new gains.
+- The transistor loop bench ran at typical only, and `make model-tracking`
+  (the model against the transistors in the tracking gear) was not run
+  again on the new gains.
 - With the jitter at the detector at two thirds of today's, the fast
   corner's bandwidth reaches 2.03 MHz at N = 14 (section 4). A lower step
   needs the acquisition step lowered with it or a tenth gear, which changes
