@@ -119,6 +119,21 @@ follows a ramp at its full rate only while every decision falls one way,
 and noise flips some of them. The former figure without noise was therefore
 optimistic by about ten times for a response near the integrator's rate.
 
+The tracking step was then lowered to 2.0e-5 with Ki at Kp / 128 (0.156 ppm
+a cycle), for the resized ring's jitter-transfer bandwidth. The same cases,
+from the same script on the merge of that change (model, test table), give
+the table below. A settled part that arrives in 30 us now outruns the
+integrator with noise, so the test's slow case arrives in 100 us.
+
+| Response | Step | Without noise | Ensemble mean | Loss |
+|---|---|---:|---:|---:|
+| pure step, 5 ppm/mV | +10 mV | -65.65 ps | -67.54 ps | 0 |
+| pure step, 5 ppm/mV | -10 mV | +65.35 ps | +79.02 ps | 0 |
+| none | | -1.82 ps | 5.60 ps | 0 |
+| 30 ppm/mV through a 1 us pole | +10 mV | -4,989 ps | -5,001 ps | 0 |
+| 30 ppm/mV through a 30 us pole | +10 mV | -17.40 ps | -195.1 ps | 0 |
+| 30 ppm/mV through a 100 us pole | +10 mV | -2.77 ps | -12.30 ps | 0 |
+
 ## 5. Results
 
 The table gives the model bench's supply figures at the typical corner,
