@@ -15,7 +15,7 @@ CELLS     := refbuf bbpd div2 div678 dco_core dac bias outbuf decap
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL       := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlists rtl test lock lock-full model-tracking recorded cold-start signoff crossings clean
+.PHONY: basesource all setup netlists rtl test lock lock-full model-tracking recorded cold-start signoff crossings clean
 
 all: netlists rtl
 
@@ -164,3 +164,42 @@ crossings: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Base source with gain-boosted cascode, in a copy of the DAC
+# ------------------------------------------------------------------------------
+# The copy replaces MBASE by the basesource subcircuit, draws MBD and MKA at
+# L = 2 with the units that keep their currents, and renames the cell dacbase.
+# The schematic is not touched. make basesource CORNER=slow
+BASEDIR := $(BUILD)/basesource
+CORNER  ?= typical
+
+basesource: $(BASEDIR)/dacbase.spice $(BASEDIR)/basesource_open.spice
+	@mkdir -p $(BASEDIR)/$(CORNER)
+	bash benches/cells/basesource_header.sh $(CORNER) > $(BASEDIR)/$(CORNER)/corner.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $(BASEDIR)/$(CORNER)/.spiceinit
+	cd $(BASEDIR)/$(CORNER) && ngspice -b ../../../benches/cells/basesource.spice > basesource.log 2>&1
+	cd $(BASEDIR)/$(CORNER) && ngspice -b ../../../benches/cells/basesource_loop.spice > basesource_loop.log 2>&1
+	@grep -h ' = ' $(BASEDIR)/$(CORNER)/basesource.log $(BASEDIR)/$(CORNER)/basesource_loop.log
+
+# The open copy breaks the booster loop at the amplifier input (vm to vmg)
+# and stands linear resistors, of the values the deck measures, for the kit
+# resistors, whose bodies are noiseless in ngspice.
+$(BASEDIR)/basesource_open.spice: spice/basesource.spice
+	@mkdir -p $(BASEDIR)
+	sed -e 's/^\.subckt basesource vdd vring vbase nd vss$$/.subckt basesource_open vdd vring vbase nd vss vm vmg/' \
+	    -e 's/^XMINP vcas vm tail /XMINP vcas vmg tail /' \
+	    -e 's/^XRREF vdd vref vdd .*/RREF vdd vref {rref}/' \
+	    -e 's/^XRND nd ndf vss .*/RND nd ndf {rnd}/' $< > $@
+	@grep -q '^XMINP vcas vmg tail ' $@ && grep -q '^RREF ' $@ && grep -q '^RND ' $@ && grep -q 'basesource_open vdd vring vbase nd vss vm vmg' $@ \
+	  || { echo "open copy of basesource incomplete"; exit 1; }
+
+$(BASEDIR)/dacbase.spice: $(BUILD)/xschem/dac.spice
+	@mkdir -p $(BASEDIR)
+	sed -e 's/^\.subckt dac /.subckt dacbase /' \
+	    -e '/^XMBASE /{N;s/.*/vbasemeas vring vbaseout 0\nvboostsup vdd vddbase 0\nXBASE vddbase vbaseout vbase nd vss basesource/}' \
+	    -e '/^XMBD /{N;s/ L=1 / L=2 /;s/mult=16 m=16/mult=72 m=72/}' \
+	    -e '/^XMKA /{N;s/ L=1 / L=2 /;s/mult=10 m=10/mult=45 m=45/}' $< > $@
+	@grep -q '^XBASE ' $@ || { echo "MBASE not replaced"; exit 1; }
+	@grep -A1 '^XMBD ' $@ | tr -d '\n' | grep -q 'L=2 .*mult=72' || { echo "MBD not resized"; exit 1; }
+	@grep -A1 '^XMKA ' $@ | tr -d '\n' | grep -q 'L=2 .*mult=45' || { echo "MKA not resized"; exit 1; }
