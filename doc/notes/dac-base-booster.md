@@ -1,0 +1,194 @@
+# DAC base source with gain-boosted cascode
+
+## 1. Design
+
+The subcircuit `basesource` (spice/basesource.spice) is a drop-in for the
+DAC's base source MBASE. MBASE is lengthened to L = 2 and feeds vring through
+a wide LVT cascode MCAS. An amplifier holds MBASE's drain vm at vref, which
+sits 0.21 to 0.24 V below vdd, so MBASE sees the same drain-source voltage
+whatever vring does and its drain follows the supply. The cascode sits in
+its own n-well tied to vm, which removes its body effect and lets it work
+with 0.16 V across it at slow.
+
+The amplifier is an NMOS pair (MINP on vm, MINN on vref) with an LVT PMOS
+mirror load and a tail copied from the DAC's mirror line nd. Its output vcas
+drives the cascode gate, and the gate capacitance of MCAS with CC sets the
+dominant pole. When vm falls, MINP draws less current, vcas rises, the
+cascode draws less from vm and vm returns.
+
+The reference is vdd less the drop of a sink current across RREF
+(res_high_po over an n-well on vdd). The sink MSINK is cascoded by MSCAS.
+Its gate sits on ndf, a copy of nd filtered by RND and CND, because nd
+itself follows vdd by about 15 mV/V through MCOPY and an unfiltered sink
+moved vref with the supply (section 6). CREF ties vref to vdd for fast
+edges. The booster draws 60 to 71 uA over the corners.
+
+## 2. Ports
+
+The port order below is the subcircuit order.
+
+| Port  | Direction | Function                                        |
+|-------|-----------|-------------------------------------------------|
+| vdd   | supply    | Analog supply (vdda)                            |
+| vring | out       | Ring supply, base current output                |
+| vbase | in        | Filtered base gate line (RB and CB in the DAC)  |
+| nd    | in        | The DAC's NMOS mirror line (diode MND)          |
+| vss   | supply    | Ground                                          |
+
+## 3. Devices
+
+The subcircuit holds the devices below. The reason for each size stands
+beside it in the netlist.
+
+| Device        | Type          | Size                               | Nets (d g s b or ends)       |
+|---------------|---------------|------------------------------------|------------------------------|
+| MBASE         | pfet_01v8_lvt | W = 8, L = 2, mult = 600           | vm vbase vdd vdd             |
+| MCAS          | pfet_01v8_lvt | W = 8, L = 1, mult = 600           | vring vcas vm vm (own well)  |
+| RND           | res_xhigh_po  | W = 0.35, L = 136 (1 MOhm)         | nd ndf, body vss             |
+| CND           | pfet_01v8     | W = 10, L = 10, mult = 20          | vss ndf vss vss              |
+| RREF          | res_high_po   | W = 1, L = 26 (7.4 to 10.5 kOhm)   | vdd vref, body vdd           |
+| MSCAS         | nfet_01v8_lvt | W = 20, L = 1, mult = 16           | vref nd ns vss               |
+| MSINK         | nfet_01v8     | W = 16, L = 8, mult = 2            | ns ndf vss vss               |
+| CREF          | cap_mim_m3_1  | 30 x 30 um                         | vdd vref                     |
+| MTAIL         | nfet_01v8     | W = 4, L = 2, mult = 4             | tail nd vss vss              |
+| MINP, MINN    | nfet_01v8     | W = 20, L = 2, mult = 2            | vcas vm tail, vdiode vref tail |
+| MLOADP, MLOADN| pfet_01v8_lvt | W = 16, L = 2, mult = 4            | vcas vdiode vdd, vdiode vdiode vdd |
+| CC            | pfet_01v8_lvt | W = 10, L = 10, mult = 2           | vdd vcas vdd vdd             |
+
+MBASE's reference MBD must be drawn at the same length and current density,
+that is W = 8, L = 2, mult = 72, and MKA (the dump feed on vbb) at
+W = 8, L = 2, mult = 45 to keep its 96 uA. The test copy of the DAC makes
+both changes.
+
+## 4. Results
+
+The figures come from `make basesource CORNER=<corner>` on commit 60c75a9
+(schematic, DAC netlist with MBASE replaced and MBD and MKA resized in a
+copy under build/basesource, bias cell driving vbp). The deck
+benches/cells/basesource.spice holds vring with a voltage source at 1.20 V
+(typical), 1.31 V (slow) and 1.17 V (fast) and reads the base current apart
+from the DAC's. Every supply figure is in ppm of the whole DAC current per
+mV of vdda. A step figure is the change between a run with a 10 mV vdda step
+(1 ns edge at 20 ns) and the same run without it, read 100 ns and 1 us after
+the step. Both decks together took 37, 34 and 33 s of CPU at typical, slow
+and fast.
+
+The table gives the operating point and the fast supply figures at code 1023
+and code 400.
+
+| Figure                                   | Typical | Slow   | Fast   | Target |
+|------------------------------------------|--------:|-------:|-------:|-------:|
+| DAC current, code 1023 (uA)              | 1404.1  | 1367.7 | 1557.3 |        |
+| Base current (uA)                        | 1221.6  | 1192.6 | 1354.4 |        |
+| Booster current (uA)                     | 62.9    | 59.6   | 70.8   | 100    |
+| MBASE Vsd (mV)                           | 214     | 236    | 207    |        |
+| MCAS Vsd (mV)                            | 386     | 164    | 513    |        |
+| Base step, code 1023, 100 ns (ppm/mV)    | 2.56    | 4.46   | 2.31   | 3      |
+| Base step, code 1023, 1 us (ppm/mV)      | 3.06    | 4.31   | 3.21   | 3      |
+| Base step, code 400, 100 ns (ppm/mV)     | 2.89    | 5.01   | 2.60   | 3      |
+| Base step, code 400, 1 us (ppm/mV)       | 3.45    | 4.85   | 3.61   | 3      |
+| DAC step, code 1023, 100 ns (ppm/mV)     | 3.63    | 46.13  | 0.64   |        |
+| DAC step, code 400, 100 ns (ppm/mV)      | -1.36   | 18.33  | -3.18  |        |
+| Base current drop, vring 1.0 to 1.34 V (%) | 0.006 | 0.017  | 0.005  | 0.5    |
+
+The rest of the DAC adds about 40 ppm/mV at slow and code 1023, where the
+span sources are at the edge of saturation (the DAC design note, section 5),
+so the base source is no longer the DAC's largest supply path there.
+
+The small-signal sensitivity of the base current to vdda is given below
+(.ac with vdd as the source and the gate line held by CB, code 1023). Code
+400 reads 10 to 13 % higher, because the figure is taken against the smaller
+DAC current.
+
+| Frequency       | Typical | Slow  | Fast  | Target |
+|-----------------|--------:|------:|------:|-------:|
+| 10 kHz          | 12.0    | 11.3  | 12.9  | 5      |
+| 100 kHz         | 2.5     | 5.4   | 2.3   | 5      |
+| 1 MHz           | 12.4    | 49.5  | 9.5   | 5      |
+| Largest, 10 Hz to 100 MHz | 287 | 665 | 294 | 5   |
+
+Below about 10 kHz the figure follows the mirror line through the RND and
+CND filter (17 us). The whole DAC reads 298 to 342 ppm/mV at 10 Hz at every
+corner, which is the bias and the mirror chain and not the base source. Above
+1 MHz the booster runs out of loop gain, and near 100 MHz the current is the
+charge of MCAS's drain junction and overlap.
+
+The deck benches/cells/basesource_loop.spice runs the subcircuit alone on
+the same mirror line and base filter as the DAC. It breaks the loop at the
+amplifier input with 1 MH and 1 F for the loop gain, stands linear resistors
+of the corner's kit values in for RREF and RND in the noise run, and starts
+a copy whose gate line sits on vbb, as the DAC's bypass holds it, from a
+1 us supply ramp.
+
+| Figure                                   | Typical | Slow  | Fast  | Target   |
+|------------------------------------------|--------:|------:|------:|---------:|
+| Loop gain at 10 Hz (dB)                  | 36.5    | 34.5  | 37.5  |          |
+| Unity-gain frequency (MHz)               | 18.4    | 8.8   | 21.8  |          |
+| Phase margin (degrees)                   | 68.7    | 78.9  | 68.2  | 60       |
+| Booster noise, 1 kHz (pA/rtHz)           | 243     | 239   | 272   | MBASE    |
+| MBASE noise, 1 kHz (pA/rtHz)             | 37.6    | 38.2  | 36.5  |          |
+| Booster noise, 1 MHz (pA/rtHz)           | 26.8    | 29.4  | 27.3  | MBASE    |
+| MBASE noise, 1 MHz (pA/rtHz)             | 13.6    | 15.2  | 12.6  |          |
+| Start-up, current 20 us after the ramp (%) | -80.8 | -67.9 | -82.9 |          |
+| Start-up, 100 us (%)                     | -0.23   | -0.30 | -0.15 |          |
+| Start-up, 2 ms (%)                       | -0.001  | +0.04 | -0.005 |         |
+
+The noise is an estimate from `.noise` with the kit's device noise and linear
+stand-ins for the two resistors. At 1 kHz the booster's share is led by RND's
+thermal noise on the sink gate, then the pair's and MSINK's flicker noise.
+At 1 MHz MSINK, the pair and RREF share it.
+
+The drain of MCAS puts a junction of 0.92 pF (typical, 1.11 pF at slow) on
+vring, from the operating point, against about 0.2 pF for MBASE today by
+width. Its overlap capacitance to vcas adds to it. MBASE's gate is 35 pF on
+vbase at typical, so the vbase filter's time constant grows by about a
+quarter unless CB is cut by as much.
+
+## 5. Mismatch
+
+With the review's coefficient of 16 mV um for pfet_01v8_lvt and gm/Id of
+MBASE at 11.0 (typical), 9.8 (slow) and 12.1 (fast), from the operating point
+of the DAC deck, the current ratio of MBASE (9600 um2) to MBD (1152 um2) has
+a sigma of 0.49 to 0.60 %, taking the coefficient for each device alone. MBD
+sets most of it. For 0.3 % at gm/Id 11, MBD needs about 5400 um2 at MBASE's
+density, which is 4.6 times its current, or MBASE and MBD must both be drawn
+longer. No mismatch run of the subcircuit has been made.
+
+## 6. Open items and attempts
+
+- **Slow corner.** The base step is 4.3 to 5.0 ppm/mV at slow against a target
+  of 3. About 30 uV of MBASE's Vsd for a 10 mV step comes from the loop's
+  finite gain with MCAS at 0.16 V, and about 12 uV from vref, where MSCAS's
+  gate follows nd. A second gain stage or a cascode gate bias above nd is the
+  next step.
+- **Noise.** The booster is 6 to 7 times MBASE's noise at 1 kHz and twice it
+  at 1 MHz. MBASE's gds (0.6 /V of its current) turns the reference and
+  amplifier noise straight into current. A quieter reference (a larger, more
+  strongly inverted sink with its own filter, or more current in RREF) and a
+  larger pair are needed, within the 100 uA budget.
+- **Start-up.** The base current is 68 to 83 % low 20 us after the ramp and
+  within 0.3 % by 100 us, because ndf charges through RND. The DAC's bypass
+  releases at 19 to 61 us, so RND needs a bypass on the same release line, or
+  the cold-start bench must show that the settle still fits.
+- **Current level.** The DAC current at code 1023 is 2 to 4 % below the cell
+  today (1451.5, 1395.5 and 1620.6 uA), because MBASE runs at 0.21 to 0.24 V.
+  About 620 units of MBASE, or a smaller MBD, restore it.
+- **Range and capacitance.** MCAS adds about 0.7 pF of junction on vring. At
+  L = 0.5 and mult = 300 it halves, and the slow step 1 us after the edge
+  rose from 4.4 to 4.8 ppm/mV in one such run of an earlier version.
+
+The design went through the attempts below. Their figures come from short
+runs of earlier versions of the same decks (schematic), which were not kept.
+
+| Attempt | Figure | Cause | Fix |
+|---------|--------|-------|-----|
+| NMOS pair with regular PMOS loads | vcas at 0.57 V at slow, loop saturated | regular PMOS Vsg of 1.14 V at slow | LVT loads |
+| Cascode W = 320 um, L = 0.5 | cascode Vsg 0.74 V, out of headroom | strong inversion | W = 1280 um, then 2400 um with own n-well |
+| Sink gates on nd, unfiltered | 24.5 ppm/mV step at typical in the DAC | nd follows vdd by 15 mV/V through MCOPY | sink gate on a filtered copy ndf |
+| MSINK, MSCAS and MTAIL gates on ndf | ndf followed vdd by 3.3 mV/V at 10 kHz at slow, also with CND turned from an NMOS into a PMOS gate | MSCAS's gate-drain capacitance onto ndf | MSCAS and MTAIL gates on nd |
+| PMOS gate as CREF | vref lagged the step by 2 mV | PMOS at 0.22 V Vsg sits in depletion | MIM capacitor |
+| Pair at L = 4, W = 40, CREF 7 pF | base step 13 ppm/mV 100 ns after the step at slow | the pair's gate charge kicks vref, which recovers through RREF and CREF in about 80 ns | pair at L = 2, W = 20 and CREF 1.8 pF |
+| Loads at L = 4 | phase margin 43 degrees at slow | mirror pole near 10 MHz | loads at L = 2 |
+| CC of 6.8 pF | base step 15 ppm/mV 100 ns after the step at slow | loop unity gain at 5.5 MHz | CC of 1.7 pF |
+| RND of 10 MOhm | booster noise 11 to 14 times MBASE at 1 kHz, start-up 5.7 % low at 500 us | RND's thermal noise and its 170 us time constant | RND of 1 MOhm |
+| Kit decks without the kit's spinit | slow run stopped in a BSIM parameter check | ngbehavior=hsa not set | the make target writes .spiceinit |
