@@ -174,7 +174,7 @@ clean:
 BASEDIR := $(BUILD)/basesource
 CORNER  ?= typical
 
-basesource: $(BASEDIR)/dacbase.spice $(BASEDIR)/basesource_open.spice
+basesource: $(BASEDIR)/dacbase.spice $(BASEDIR)/basesource_open.spice $(BUILD)/xschem/bias.spice
 	@mkdir -p $(BASEDIR)/$(CORNER)
 	bash benches/cells/basesource_header.sh $(CORNER) > $(BASEDIR)/$(CORNER)/corner.spice
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $(BASEDIR)/$(CORNER)/.spiceinit

@@ -125,6 +125,58 @@ echo "bsl_noise_mbase_pa_1meg = $&base_1meg"
 echo "bsl_noise_cascode_pa_1meg = $&cascode_1meg"
 echo "bsl_noise_ratio_1meg = $&ratio_1meg"
 
+* share of each device
+let part = onoise.m.xlin.xmbase.msky130_fd_pr__pfet_01v8_lvt * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_mbase_pa_1k = $&part_1k"
+echo "bsl_noise_mbase_pa_1meg = $&part_1meg"
+let part = onoise.m.xlin.xminp.msky130_fd_pr__nfet_01v8 * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_minp_pa_1k = $&part_1k"
+echo "bsl_noise_minp_pa_1meg = $&part_1meg"
+let part = onoise.m.xlin.xminn.msky130_fd_pr__nfet_01v8 * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_minn_pa_1k = $&part_1k"
+echo "bsl_noise_minn_pa_1meg = $&part_1meg"
+let part = onoise.m.xlin.xmloadp.msky130_fd_pr__pfet_01v8_lvt * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_mloadp_pa_1k = $&part_1k"
+echo "bsl_noise_mloadp_pa_1meg = $&part_1meg"
+let part = onoise.m.xlin.xmloadn.msky130_fd_pr__pfet_01v8_lvt * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_mloadn_pa_1k = $&part_1k"
+echo "bsl_noise_mloadn_pa_1meg = $&part_1meg"
+let part = onoise.m.xlin.xmtail.msky130_fd_pr__nfet_01v8 * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_mtail_pa_1k = $&part_1k"
+echo "bsl_noise_mtail_pa_1meg = $&part_1meg"
+let part = onoise.m.xlin.xmsink.msky130_fd_pr__nfet_01v8 * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_msink_pa_1k = $&part_1k"
+echo "bsl_noise_msink_pa_1meg = $&part_1meg"
+let part = onoise.m.xlin.xmscas.msky130_fd_pr__nfet_01v8_lvt * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_mscas_pa_1k = $&part_1k"
+echo "bsl_noise_mscas_pa_1meg = $&part_1meg"
+let part = onoise_r.xlin.rref * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_rref_pa_1k = $&part_1k"
+echo "bsl_noise_rref_pa_1meg = $&part_1meg"
+let part = onoise_r.xlin.rnd * 1e12
+let part_1k = part[0]
+let part_1meg = part[last]
+echo "bsl_noise_rnd_pa_1k = $&part_1k"
+echo "bsl_noise_rnd_pa_1meg = $&part_1meg"
+
 * ==============================================================================
 * Start-up from a 1 us supply ramp
 * ==============================================================================

@@ -134,9 +134,21 @@ a copy whose gate line sits on vbb, as the DAC's bypass holds it, from a
 | Start-up, 2 ms (%)                       | -0.001  | +0.04 | -0.005 |         |
 
 The noise is an estimate from `.noise` with the kit's device noise and linear
-stand-ins for the two resistors. At 1 kHz the booster's share is led by RND's
-thermal noise on the sink gate, then the pair's and MSINK's flicker noise.
-At 1 MHz MSINK, the pair and RREF share it.
+stand-ins for the two resistors. The deck also prints each device's share of
+the output noise current, given below in pA/rtHz at 1 kHz and 1 MHz.
+
+| Device         | Typical 1 kHz | Slow 1 kHz | Fast 1 kHz | Typical 1 MHz | Slow 1 MHz | Fast 1 MHz |
+|----------------|-----:|-----:|-----:|-----:|-----:|-----:|
+| MBASE          | 37.6 | 38.2 | 36.5 | 13.6 | 15.2 | 12.6 |
+| RND            | 193  | 197  | 204  | 1.8  | 1.6  | 2.2  |
+| MSINK          | 89.8 | 79.0 | 109.7 | 19.9 | 21.7 | 20.3 |
+| MINP           | 81.0 | 75.7 | 98.1 | 9.2  | 10.2 | 9.6  |
+| MINN           | 82.6 | 77.5 | 99.5 | 9.4  | 10.4 | 9.7  |
+| MLOADP, MLOADN | 14.7, 14.2 | 15.5, 14.9 | 15.8, 15.4 | 4.5, 4.4 | 5.3, 5.2 | 4.5, 4.4 |
+| RREF           | 10.1 | 11.1 | 10.2 | 10.1 | 11.0 | 10.2 |
+
+RND's thermal noise reaches the output through MSINK's gate, below the
+filter's corner of about 9 kHz.
 
 The drain of MCAS puts a junction of 0.92 pF (typical, 1.11 pF at slow) on
 vring, from the operating point, against about 0.2 pF for MBASE today by
@@ -163,9 +175,13 @@ longer. No mismatch run of the subcircuit has been made.
   next step.
 - **Noise.** The booster is 6 to 7 times MBASE's noise at 1 kHz and twice it
   at 1 MHz. MBASE's gds (0.6 /V of its current) turns the reference and
-  amplifier noise straight into current. A quieter reference (a larger, more
-  strongly inverted sink with its own filter, or more current in RREF) and a
-  larger pair are needed, within the 100 uA budget.
+  amplifier noise straight into current. RND and CND exist only because nd
+  follows vdd through the uncascoded MCOPY. Once the mirror chain is
+  cascoded, as the repair plan for the DCO current path intends, MSINK's
+  gate can go back on nd, which removes the largest share at 1 kHz and the
+  start-up delay below. MSINK and the pair then need about four times their
+  gate area, and a reference sink derived from the quiet base line was
+  considered but not tried, because it has a stuck state with vref at vdd.
 - **Start-up.** The base current is 68 to 83 % low 20 us after the ramp and
   within 0.3 % by 100 us, because ndf charges through RND. The DAC's bypass
   releases at 19 to 61 us, so RND needs a bypass on the same release line, or
