@@ -62,9 +62,11 @@ both changes.
 
 ## 4. Results
 
-The figures come from `make basesource CORNER=<corner>` on commit 60c75a9
-(schematic, DAC netlist with MBASE replaced and MBD and MKA resized in a
-copy under build/basesource, bias cell driving vbp). The deck
+The figures come from `make basesource CORNER=<corner>` on commit 60c75a9,
+and the noise shares from the same target on commit 9efc6e6, whose circuit
+is the same. They are schematic figures. The target builds a copy of the DAC
+netlist under build/basesource with MBASE replaced and MBD and MKA resized,
+and the bias cell drives vbp. The deck
 benches/cells/basesource.spice holds vring with a voltage source at 1.20 V
 (typical), 1.31 V (slow) and 1.17 V (fast) and reads the base current apart
 from the DAC's. Every supply figure is in ppm of the whole DAC current per
