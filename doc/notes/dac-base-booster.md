@@ -20,7 +20,7 @@ The reference is vdd less the drop of a sink current across RREF
 (res_high_po over an n-well on vdd). The sink MSINK is cascoded by MSCAS.
 Its gate sits on ndf, a copy of nd filtered by RND and CND, because nd
 itself follows vdd by about 15 mV/V through MCOPY and an unfiltered sink
-moved vref with the supply (section 6). CREF ties vref to vdd for fast
+moved vref with the supply (section 7). CREF ties vref to vdd for fast
 edges. The booster draws 60 to 71 uA over the corners.
 
 ## 2. Ports
@@ -56,8 +56,8 @@ beside it in the netlist.
 | CC            | pfet_01v8_lvt | W = 10, L = 10, mult = 2           | vdd vcas vdd vdd             |
 
 MBASE's reference MBD must be drawn at the same length and current density,
-that is W = 8, L = 2, mult = 72, and MKA (the dump feed on vbb) at
-W = 8, L = 2, mult = 45 to keep its 96 uA. The test copy of the DAC makes
+that is W = 8, L = 2, mult = 72, and MKA (the dump feed on vbb) is scaled
+by the same ratio to W = 8, L = 2, mult = 45. The test copy of the DAC makes
 both changes.
 
 ## 4. Results
@@ -72,8 +72,7 @@ benches/cells/basesource.spice holds vring with a voltage source at 1.20 V
 from the DAC's. Every supply figure is in ppm of the whole DAC current per
 mV of vdda. A step figure is the change between a run with a 10 mV vdda step
 (1 ns edge at 20 ns) and the same run without it, read 100 ns and 1 us after
-the step. Both decks together took 37, 34 and 33 s of CPU at typical, slow
-and fast.
+the step. Both decks together take 33 to 41 s of CPU a corner.
 
 The table gives the operating point and the fast supply figures at code 1023
 and code 400.
@@ -158,7 +157,26 @@ width. Its overlap capacitance to vcas adds to it. MBASE's gate is 35 pF on
 vbase at typical, so the vbase filter's time constant grows by about a
 quarter unless CB is cut by as much.
 
-## 5. Mismatch
+## 5. Taking it into the DAC
+
+The DAC schematic takes the devices of section 3 flat, with their own net
+names (vm, vcas, vref, ns, ndf, tail, vdiode), none of which the DAC uses
+today. That keeps the DAC a leaf cell, so the sign-off library does not
+change. The changes to the schematic's own devices are listed below.
+
+| Device | Today                                  | Change                                   |
+|--------|----------------------------------------|------------------------------------------|
+| MBASE  | W = 8, L = 1, mult = 133, drain vring  | W = 8, L = 2, mult = 600, drain vm       |
+| MBD    | W = 8, L = 1, mult = 16                | W = 8, L = 2, mult = 72                  |
+| MKA    | W = 8, L = 1, mult = 10                | W = 8, L = 2, mult = 45                  |
+| CB     | W = 10, L = 10, mult = 250             | may lose about 35 pF (65 units) to MBASE's gate |
+
+MCAS needs its own n-well on vm, RREF sits over an n-well on vdd, and CND's
+n-well is on vss. The DAC's cell bench, the dithering bench and the DCO
+sweep must be run again, and the cold-start bench shows whether RND's
+17 us delays the settle.
+
+## 6. Mismatch
 
 With the review's coefficient of 16 mV um for pfet_01v8_lvt and gm/Id of
 MBASE at 11.0 (typical), 9.8 (slow) and 12.1 (fast), from the operating point
@@ -168,7 +186,7 @@ sets most of it. For 0.3 % at gm/Id 11, MBD needs about 5400 um2 at MBASE's
 density, which is 4.6 times its current, or MBASE and MBD must both be drawn
 longer. No mismatch run of the subcircuit has been made.
 
-## 6. Open items and attempts
+## 7. Open items and attempts
 
 - **Slow corner.** The base step is 4.3 to 5.0 ppm/mV at slow against a target
   of 3. About 30 uV of MBASE's Vsd for a 10 mV step comes from the loop's
@@ -190,7 +208,7 @@ longer. No mismatch run of the subcircuit has been made.
   the cold-start bench must show that the settle still fits.
 - **Current level.** The DAC current at code 1023 is 2 to 4 % below the cell
   today (1451.5, 1395.5 and 1620.6 uA), because MBASE runs at 0.21 to 0.24 V.
-  About 620 units of MBASE, or a smaller MBD, restore it.
+  By ratio, about 625 units of MBASE, or a smaller MBD, restore it.
 - **Range and capacitance.** MCAS adds about 0.7 pF of junction on vring. At
   L = 0.5 and mult = 300 it halves, and the slow step 1 us after the edge
   rose from 4.4 to 4.8 ppm/mV in one such run of an earlier version.
