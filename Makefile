@@ -180,7 +180,10 @@ basesource: $(BASEDIR)/dacbase.spice $(BASEDIR)/basesource_open.spice $(BUILD)/x
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $(BASEDIR)/$(CORNER)/.spiceinit
 	cd $(BASEDIR)/$(CORNER) && ngspice -b ../../../benches/cells/basesource.spice > basesource.log 2>&1
 	cd $(BASEDIR)/$(CORNER) && ngspice -b ../../../benches/cells/basesource_loop.spice > basesource_loop.log 2>&1
-	@grep -h ' = ' $(BASEDIR)/$(CORNER)/basesource.log $(BASEDIR)/$(CORNER)/basesource_loop.log
+	@grep -h '^bsl\?_.* = ' $(BASEDIR)/$(CORNER)/basesource.log $(BASEDIR)/$(CORNER)/basesource_loop.log
+	@! grep -i 'error' $(BASEDIR)/$(CORNER)/basesource.log $(BASEDIR)/$(CORNER)/basesource_loop.log || { echo "ngspice reported an error"; exit 1; }
+	@test $$(grep -c '^bs_.* = [-0-9]' $(BASEDIR)/$(CORNER)/basesource.log) -eq 31 || { echo "figures missing from basesource.log"; exit 1; }
+	@test $$(grep -c '^bsl_.* = [-0-9]' $(BASEDIR)/$(CORNER)/basesource_loop.log) -eq 41 || { echo "figures missing from basesource_loop.log"; exit 1; }
 
 # The open copy breaks the booster loop at the amplifier input (vm to vmg)
 # and stands linear resistors, of the values the deck measures, for the kit
