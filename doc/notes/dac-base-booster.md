@@ -111,8 +111,10 @@ DAC current.
 Below about 10 kHz the figure follows the mirror line through the RND and
 CND filter (17 us). The whole DAC reads 298 to 342 ppm/mV at 10 Hz at every
 corner, which is the bias and the mirror chain and not the base source. Above
-1 MHz the booster runs out of loop gain, and near 100 MHz the current is the
-charge of MCAS's drain junction and overlap.
+1 MHz the booster runs out of loop gain. Near 100 MHz the current is mostly
+capacitive, since 1 pF between vdd and vring alone carries about 450 ppm/mV
+of the DAC current there, and MCAS's drain junction and overlap are of that
+order.
 
 The deck benches/cells/basesource_loop.spice runs the subcircuit alone on
 the same mirror line and base filter as the DAC. It breaks the loop at the
@@ -219,12 +221,12 @@ runs of earlier versions of the same decks (schematic), which were not kept.
 | Attempt | Figure | Cause | Fix |
 |---------|--------|-------|-----|
 | NMOS pair with regular PMOS loads | vcas at 0.57 V at slow, loop saturated | regular PMOS Vsg of 1.14 V at slow | LVT loads |
-| Cascode W = 320 um, L = 0.5 | cascode Vsg 0.74 V, out of headroom | strong inversion | W = 1280 um, then 2400 um with own n-well |
+| Cascode W = 320 um, L = 0.5 | cascode Vsg 0.74 V, out of headroom | strong inversion | wider, with its own n-well, finally 4800 um at L = 1 |
 | Sink gates on nd, unfiltered | 24.5 ppm/mV step at typical in the DAC | nd follows vdd by 15 mV/V through MCOPY | sink gate on a filtered copy ndf |
 | MSINK, MSCAS and MTAIL gates on ndf | ndf followed vdd by 3.3 mV/V at 10 kHz at slow, also with CND turned from an NMOS into a PMOS gate | MSCAS's gate-drain capacitance onto ndf | MSCAS and MTAIL gates on nd |
-| PMOS gate as CREF | vref lagged the step by 2 mV | PMOS at 0.22 V Vsg sits in depletion | MIM capacitor |
-| Pair at L = 4, W = 40, CREF 7 pF | base step 13 ppm/mV 100 ns after the step at slow | the pair's gate charge kicks vref, which recovers through RREF and CREF in about 80 ns | pair at L = 2, W = 20 and CREF 1.8 pF |
-| Loads at L = 4 | phase margin 43 degrees at slow | mirror pole near 10 MHz | loads at L = 2 |
+| Pair at L = 4, W = 40, CREF a PMOS gate, then a 1.8 pF MIM | vref 2 mV behind vdd 5 ns after the step at slow, with either | the pair's gate charge kicks vref (the PMOS gate also sat in depletion at 0.22 V) | MIM capacitor and a smaller pair, below |
+| Same pair, CREF 7 pF MIM | kick cut to 0.7 mV, but base step 13 ppm/mV 100 ns after the step at slow | vref recovers through RREF and CREF in about 80 ns | pair at L = 2, W = 20 and CREF 1.8 pF |
+| Loads at L = 4, W = 32 | phase margin 43 degrees at slow | mirror pole near 10 MHz, estimated from the loads' gate area | loads at L = 2 |
 | CC of 6.8 pF | base step 15 ppm/mV 100 ns after the step at slow | loop unity gain at 5.5 MHz | CC of 1.7 pF |
 | RND of 10 MOhm | booster noise 11 to 14 times MBASE at 1 kHz, start-up 5.7 % low at 500 us | RND's thermal noise and its 170 us time constant | RND of 1 MOhm |
 | Kit decks without the kit's spinit | slow run stopped in a BSIM parameter check | ngbehavior=hsa not set | the make target writes .spiceinit |
