@@ -183,7 +183,7 @@ basesource: $(BASEDIR)/dacbase.spice $(BASEDIR)/basesource_open.spice $(BUILD)/x
 	@grep -h '^bsl\?_.* = ' $(BASEDIR)/$(CORNER)/basesource.log $(BASEDIR)/$(CORNER)/basesource_loop.log
 	@! grep -i 'error' $(BASEDIR)/$(CORNER)/basesource.log $(BASEDIR)/$(CORNER)/basesource_loop.log || { echo "ngspice reported an error"; exit 1; }
 	@test $$(grep -c '^bs_.* = [-0-9]' $(BASEDIR)/$(CORNER)/basesource.log) -eq 31 || { echo "figures missing from basesource.log"; exit 1; }
-	@test $$(grep -c '^bsl_.* = [-0-9]' $(BASEDIR)/$(CORNER)/basesource_loop.log) -eq 41 || { echo "figures missing from basesource_loop.log"; exit 1; }
+	@test $$(grep -c '^bsl_.* = [-0-9]' $(BASEDIR)/$(CORNER)/basesource_loop.log) -eq 45 || { echo "figures missing from basesource_loop.log"; exit 1; }
 
 # The open copy breaks the booster loop at the amplifier input (vm to vmg)
 # and stands linear resistors, of the values the deck measures, for the kit

@@ -4,9 +4,9 @@
 * ==============================================================================
 * Run from build/basesource/CORNER by make basesource. Four copies share the
 * supply and the mirror line: xkit with the kit resistors, xloop broken at the
-* amplifier input, xlin closed with linear resistors for the noise run, all
-* three on the filtered base line, and xstart on vbb, as the DAC's bypass
-* holds it while the filters start.
+* amplifier input, xlin closed with linear resistors for the noise run, each
+* on a filtered base line as in the DAC, and xstart on vbb, as the DAC's
+* bypass holds it while the filters start.
 .include corner.spice
 .include ../basesource_open.spice
 .include ../../../spice/basesource.spice
@@ -17,7 +17,7 @@
 * ------------------------------------------------------------------------------
 vsupply vdd 0 dc {vdd} ac 0 pwl(0 0 1u {vdd})
 vground vss 0 0
-bnref vdd nd i = 72u * min(1, max(0, v(vdd) / {vdd}))
+inref vdd nd dc 72u pwl(0 0 1u 72u)
 XMND nd nd vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 mult=8 m=8
 XMNB vbb nd vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 mult=16 m=16
 XMBD vbb vbb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 mult=72 m=72
@@ -31,7 +31,10 @@ vringkit vring_kit 0 {vring}
 xkit vdd vring_kit vbase nd vss basesource
 
 vringloop vring_loop 0 {vring}
-xloop vdd vring_loop vbase nd vss vm_loop vmg_loop basesource_open
+* The open copy has its own gate line, so its free vm cannot reach the others
+XRBLOOP vbase_loop vbb vss sky130_fd_pr__res_xhigh_po W=0.35 L=1360 mult=1 m=1
+XCBLOOP vdd vbase_loop vdd vdd sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 mult=250 m=250
+xloop vdd vring_loop vbase_loop nd vss vm_loop vmg_loop basesource_open
 lbreak vm_loop vmg_loop 1meg
 cbreak vmg_loop inject 1
 vinject inject 0 dc 0 ac 0
@@ -74,6 +77,7 @@ let ua_loop = i(vringloop) * 1e6
 echo "bsl_ua_kit = $&ua_kit"
 echo "bsl_ua_lin = $&ua_lin"
 echo "bsl_ua_loop = $&ua_loop"
+set ua_kit_value = "$&ua_kit"
 let ua_start = i(vringstart) * 1e6
 set ua_final = "$&ua_start"
 
@@ -94,6 +98,22 @@ echo "bsl_loop_gain_db = $&loop_dc_db"
 echo "bsl_loop_unity_mhz = $&unity_mhz"
 echo "bsl_phase_margin_deg = $&margin"
 alter vinject ac = 0
+
+* ==============================================================================
+* Supply sensitivity with the mirror line held, in ppm of the current per mV
+* ==============================================================================
+alter vsupply ac = 1
+ac dec 10 10 100meg
+let held = 1e3 * mag(i(vringkit)) / ($ua_kit_value * 1e-6)
+meas ac held_10 find held at=10
+meas ac held_10k find held at=10k
+meas ac held_100k find held at=100k
+meas ac held_1meg find held at=1meg
+echo "bsl_held_ppm_mv_10 = $&held_10"
+echo "bsl_held_ppm_mv_10k = $&held_10k"
+echo "bsl_held_ppm_mv_100k = $&held_100k"
+echo "bsl_held_ppm_mv_1meg = $&held_1meg"
+alter vsupply ac = 0
 
 * ==============================================================================
 * Output current noise at 1 kHz and 1 MHz, booster against MBASE
