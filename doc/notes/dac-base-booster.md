@@ -62,9 +62,8 @@ both changes.
 
 ## 4. Results
 
-The figures come from `make basesource CORNER=<corner>` on commit 60c75a9,
-and the noise shares from the same target on commit 9efc6e6, whose circuit
-is the same. They are schematic figures. The target builds a copy of the DAC
+The figures come from `make basesource CORNER=<corner>` on commit ef14d1a
+(the circuit of commit 60c75a9). They are schematic figures. The target builds a copy of the DAC
 netlist under build/basesource with MBASE replaced and MBD and MKA resized,
 and the bias cell drives vbp. The deck
 benches/cells/basesource.spice holds vring with a voltage source at 1.20 V
@@ -117,7 +116,8 @@ of the DAC current there, and MCAS's drain junction and overlap are of that
 order.
 
 The deck benches/cells/basesource_loop.spice runs the subcircuit alone on
-the same mirror line and base filter as the DAC. It breaks the loop at the
+a mirror line fed by an ideal 72 uA source and the same base filter as
+the DAC. It breaks the loop at the
 amplifier input with 1 MH and 1 F for the loop gain, stands linear resistors
 of the corner's kit values in for RREF and RND in the noise run, and starts
 a copy whose gate line sits on vbb, as the DAC's bypass holds it, from a
@@ -126,15 +126,26 @@ a copy whose gate line sits on vbb, as the DAC's bypass holds it, from a
 | Figure                                   | Typical | Slow  | Fast  | Target   |
 |------------------------------------------|--------:|------:|------:|---------:|
 | Loop gain at 10 Hz (dB)                  | 36.5    | 34.5  | 37.5  |          |
-| Unity-gain frequency (MHz)               | 18.4    | 8.8   | 21.8  |          |
-| Phase margin (degrees)                   | 68.7    | 78.9  | 68.2  | 60       |
-| Booster noise, 1 kHz (pA/rtHz)           | 243     | 239   | 272   | MBASE    |
+| Unity-gain frequency (MHz)               | 18.3    | 8.8   | 21.7  |          |
+| Phase margin (degrees)                   | 68.8    | 78.9  | 68.3  | 60       |
+| Supply, mirror line held, 10 Hz (ppm/mV) | 48.9    | 41.5  | 57.8  | 5        |
+| Supply, mirror line held, 10 kHz (ppm/mV) | 2.2    | 3.5   | 2.0   | 5        |
+| Supply, mirror line held, 100 kHz (ppm/mV) | 2.7   | 6.6   | 2.5   | 5        |
+| Supply, mirror line held, 1 MHz (ppm/mV) | 16.4    | 55.8  | 15.9  | 5        |
+| Booster noise, 1 kHz (pA/rtHz)           | 244     | 240   | 272   | MBASE    |
 | MBASE noise, 1 kHz (pA/rtHz)             | 37.6    | 38.2  | 36.5  |          |
-| Booster noise, 1 MHz (pA/rtHz)           | 26.8    | 29.4  | 27.3  | MBASE    |
+| Booster noise, 1 MHz (pA/rtHz)           | 26.9    | 29.5  | 27.4  | MBASE    |
 | MBASE noise, 1 MHz (pA/rtHz)             | 13.6    | 15.2  | 12.6  |          |
-| Start-up, current 20 us after the ramp (%) | -80.8 | -67.9 | -82.9 |          |
-| Start-up, 100 us (%)                     | -0.23   | -0.30 | -0.15 |          |
-| Start-up, 2 ms (%)                       | -0.001  | +0.04 | -0.005 |         |
+| Start-up, current 20 us after the ramp (%) | -80.7 | -67.9 | -82.9 |          |
+| Start-up, 100 us (%)                     | -0.25   | -0.27 | -0.19 |          |
+| Start-up, 2 ms (%)                       | -0.005  | +0.03 | -0.007 |         |
+
+The supply rows of this deck take the mirror line from an ideal current
+source, so they show the base source without MCOPY's supply dependence. In
+ppm of the source's own current, they read 2 to 3.5 ppm/mV at 10 kHz. At
+10 Hz the base line follows vbb, below the RB and CB corner, so that figure
+also holds the supply dependence of MNB and MBD, which belongs to the mirror
+chain.
 
 The noise is an estimate from `.noise` with the kit's device noise and linear
 stand-ins for the two resistors. The deck also prints each device's share of
@@ -143,12 +154,12 @@ the output noise current, given below in pA/rtHz at 1 kHz and 1 MHz.
 | Device         | Typical 1 kHz | Slow 1 kHz | Fast 1 kHz | Typical 1 MHz | Slow 1 MHz | Fast 1 MHz |
 |----------------|-----:|-----:|-----:|-----:|-----:|-----:|
 | MBASE          | 37.6 | 38.2 | 36.5 | 13.6 | 15.2 | 12.6 |
-| RND            | 193  | 197  | 204  | 1.8  | 1.6  | 2.2  |
-| MSINK          | 89.8 | 79.0 | 109.7 | 19.9 | 21.7 | 20.3 |
-| MINP           | 81.0 | 75.7 | 98.1 | 9.2  | 10.2 | 9.6  |
-| MINN           | 82.6 | 77.5 | 99.5 | 9.4  | 10.4 | 9.7  |
-| MLOADP, MLOADN | 14.7, 14.2 | 15.5, 14.9 | 15.8, 15.4 | 4.5, 4.4 | 5.3, 5.2 | 4.5, 4.4 |
-| RREF           | 10.1 | 11.1 | 10.2 | 10.1 | 11.0 | 10.2 |
+| RND            | 194  | 198  | 205  | 1.8  | 1.6  | 2.2  |
+| MSINK          | 90.2 | 79.3 | 110.0 | 20.0 | 21.8 | 20.4 |
+| MINP           | 81.3 | 76.0 | 98.5 | 9.3  | 10.3 | 9.6  |
+| MINN           | 82.9 | 77.8 | 99.8 | 9.4  | 10.5 | 9.7  |
+| MLOADP, MLOADN | 14.8, 14.3 | 15.6, 15.0 | 15.9, 15.4 | 4.5, 4.4 | 5.3, 5.2 | 4.5, 4.4 |
+| RREF           | 10.2 | 11.1 | 10.3 | 10.1 | 11.0 | 10.2 |
 
 RND's thermal noise reaches the output through MSINK's gate, below the
 filter's corner of about 9 kHz.
