@@ -6,8 +6,8 @@
 * ------------------------------------------------------------------------------
 * Source and cascode
 * ------------------------------------------------------------------------------
-* MBASE: 600 units at L = 2, gm/Id 9.8 to 12 and 9600 um2 of gate for matching
-XMBASE vm vbase vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 mult=600 m=600
+* MBASE: 625 units at L = 2, gm/Id 9.8 to 12 and 10000 um2 of gate for matching, and the DAC current of the L = 1 cell
+XMBASE vm vbase vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 mult=625 m=625
 * MCAS: 4800 um at L = 1 near weak inversion, own n-well on its source, so 0.16 V of Vsd suffices at slow
 XMCAS vring vcas vm vm sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 mult=600 m=600
 
