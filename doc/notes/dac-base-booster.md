@@ -42,7 +42,7 @@ beside it in the netlist.
 
 | Device        | Type          | Size                               | Nets (d g s b or ends)       |
 |---------------|---------------|------------------------------------|------------------------------|
-| MBASE         | pfet_01v8_lvt | W = 8, L = 2, mult = 600           | vm vbase vdd vdd             |
+| MBASE         | pfet_01v8_lvt | W = 8, L = 2, mult = 625           | vm vbase vdd vdd             |
 | MCAS          | pfet_01v8_lvt | W = 8, L = 1, mult = 600           | vring vcas vm vm (own well)  |
 | RND           | res_xhigh_po  | W = 0.35, L = 136 (1 MOhm)         | nd ndf, body vss             |
 | CND           | pfet_01v8     | W = 10, L = 10, mult = 20          | vss ndf vss vss              |
@@ -62,8 +62,8 @@ both changes.
 
 ## 4. Results
 
-The figures come from `make basesource CORNER=<corner>` on commit ef14d1a
-(the circuit of commit 60c75a9). They are schematic figures. The target builds a copy of the DAC
+The figures come from `make basesource CORNER=<corner>` on commit 45ba9f7.
+They are schematic figures. The target builds a copy of the DAC
 netlist under build/basesource with MBASE replaced and MBD and MKA resized,
 and the bias cell drives vbp. The deck
 benches/cells/basesource.spice holds vring with a voltage source at 1.20 V
@@ -78,18 +78,21 @@ and code 400.
 
 | Figure                                   | Typical | Slow   | Fast   | Target |
 |------------------------------------------|--------:|-------:|-------:|-------:|
-| DAC current, code 1023 (uA)              | 1404.1  | 1367.7 | 1557.3 |        |
-| Base current (uA)                        | 1221.6  | 1192.6 | 1354.4 |        |
+| DAC current, code 1023 (uA)              | 1455.0  | 1417.4 | 1613.7 |        |
+| Base current (uA)                        | 1272.4  | 1242.3 | 1410.8 |        |
 | Booster current (uA)                     | 62.9    | 59.6   | 70.8   | 100    |
 | MBASE Vsd (mV)                           | 214     | 236    | 207    |        |
 | MCAS Vsd (mV)                            | 386     | 164    | 513    |        |
-| Base step, code 1023, 100 ns (ppm/mV)    | 2.56    | 4.46   | 2.31   | 3      |
-| Base step, code 1023, 1 us (ppm/mV)      | 3.06    | 4.31   | 3.21   | 3      |
-| Base step, code 400, 100 ns (ppm/mV)     | 2.89    | 5.01   | 2.60   | 3      |
-| Base step, code 400, 1 us (ppm/mV)       | 3.45    | 4.85   | 3.61   | 3      |
-| DAC step, code 1023, 100 ns (ppm/mV)     | 3.63    | 46.13  | 0.64   |        |
-| DAC step, code 400, 100 ns (ppm/mV)      | -1.36   | 18.33  | -3.18  |        |
+| Base step, code 1023, 100 ns (ppm/mV)    | 2.89    | 4.59   | 2.42   | 3      |
+| Base step, code 1023, 1 us (ppm/mV)      | 3.37    | 4.37   | 3.35   | 3      |
+| Base step, code 400, 100 ns (ppm/mV)     | 3.24    | 5.13   | 2.71   | 3      |
+| Base step, code 400, 1 us (ppm/mV)       | 3.77    | 4.90   | 3.75   | 3      |
+| DAC step, code 1023, 100 ns (ppm/mV)     | 3.85    | 44.73  | 0.25   |        |
+| DAC step, code 400, 100 ns (ppm/mV)      | -0.92   | 17.93  | -2.78  |        |
 | Base current drop, vring 1.0 to 1.34 V (%) | 0.006 | 0.017  | 0.005  | 0.5    |
+
+The DAC current at code 1023 is within 1.6 % of the cell today (1451.5,
+1395.5 and 1620.6 uA in the DAC design note).
 
 The rest of the DAC adds about 40 ppm/mV at slow and code 1023, where the
 span sources are at the edge of saturation (the DAC design note, section 5),
@@ -102,10 +105,10 @@ DAC current.
 
 | Frequency       | Typical | Slow  | Fast  | Target |
 |-----------------|--------:|------:|------:|-------:|
-| 10 kHz          | 12.0    | 11.3  | 12.9  | 5      |
-| 100 kHz         | 2.5     | 5.4   | 2.3   | 5      |
-| 1 MHz           | 12.4    | 49.5  | 9.5   | 5      |
-| Largest, 10 Hz to 100 MHz | 287 | 665 | 294 | 5   |
+| 10 kHz          | 12.1    | 11.4  | 13.0  | 5      |
+| 100 kHz         | 2.5     | 5.6   | 2.3   | 5      |
+| 1 MHz           | 12.5    | 50.9  | 9.6   | 5      |
+| Largest, 10 Hz to 100 MHz | 280 | 668 | 295 | 5   |
 
 Below about 10 kHz the figure follows the mirror line through the RND and
 CND filter (17 us). The whole DAC reads 298 to 342 ppm/mV at 10 Hz at every
@@ -125,24 +128,24 @@ a copy whose gate line sits on vbb, as the DAC's bypass holds it, from a
 
 | Figure                                   | Typical | Slow  | Fast  | Target   |
 |------------------------------------------|--------:|------:|------:|---------:|
-| Loop gain at 10 Hz (dB)                  | 36.5    | 34.5  | 37.5  |          |
-| Unity-gain frequency (MHz)               | 18.3    | 8.8   | 21.7  |          |
-| Phase margin (degrees)                   | 68.8    | 78.9  | 68.3  | 60       |
-| Supply, mirror line held, 10 Hz (ppm/mV) | 48.9    | 41.5  | 57.8  | 5        |
-| Supply, mirror line held, 10 kHz (ppm/mV) | 2.2    | 3.5   | 2.0   | 5        |
-| Supply, mirror line held, 100 kHz (ppm/mV) | 2.7   | 6.6   | 2.5   | 5        |
-| Supply, mirror line held, 1 MHz (ppm/mV) | 16.4    | 55.8  | 15.9  | 5        |
-| Booster noise, 1 kHz (pA/rtHz)           | 244     | 240   | 272   | MBASE    |
-| MBASE noise, 1 kHz (pA/rtHz)             | 37.6    | 38.2  | 36.5  |          |
-| Booster noise, 1 MHz (pA/rtHz)           | 26.9    | 29.5  | 27.4  | MBASE    |
-| MBASE noise, 1 MHz (pA/rtHz)             | 13.6    | 15.2  | 12.6  |          |
-| Start-up, current 20 us after the ramp (%) | -80.7 | -67.9 | -82.9 |          |
-| Start-up, 100 us (%)                     | -0.25   | -0.27 | -0.19 |          |
-| Start-up, 2 ms (%)                       | -0.005  | +0.03 | -0.007 |         |
+| Loop gain at 10 Hz (dB)                  | 36.4    | 34.3  | 37.4  |          |
+| Unity-gain frequency (MHz)               | 18.2    | 8.6   | 21.5  |          |
+| Phase margin (degrees)                   | 68.9    | 79.1  | 68.4  | 60       |
+| Supply, mirror line held, 10 Hz (ppm/mV) | 48.9    | 41.6  | 57.8  | 5        |
+| Supply, mirror line held, 10 kHz (ppm/mV) | 2.2    | 3.6   | 2.0   | 5        |
+| Supply, mirror line held, 100 kHz (ppm/mV) | 2.7   | 6.7   | 2.5   | 5        |
+| Supply, mirror line held, 1 MHz (ppm/mV) | 16.4    | 57.0  | 15.9  | 5        |
+| Booster noise, 1 kHz (pA/rtHz)           | 255     | 251   | 284   | MBASE    |
+| MBASE noise, 1 kHz (pA/rtHz)             | 38.4    | 39.0  | 37.2  |          |
+| Booster noise, 1 MHz (pA/rtHz)           | 28.0    | 30.8  | 28.6  | MBASE    |
+| MBASE noise, 1 MHz (pA/rtHz)             | 13.9    | 15.5  | 12.9  |          |
+| Start-up, current 20 us after the ramp (%) | -80.8 | -67.9 | -82.9 |          |
+| Start-up, 100 us (%)                     | -0.25   | -0.28 | -0.19 |          |
+| Start-up, 2 ms (%)                       | -0.004  | -0.015 | -0.007 |         |
 
 The supply rows of this deck take the mirror line from an ideal current
 source, so they show the base source without MCOPY's supply dependence. In
-ppm of the source's own current, they read 2 to 3.5 ppm/mV at 10 kHz. At
+ppm of the source's own current, they read 2.0 to 3.6 ppm/mV at 10 kHz. At
 10 Hz the base line follows vbb, below the RB and CB corner, so that figure
 also holds the supply dependence of MNB and MBD, which belongs to the mirror
 chain.
@@ -153,20 +156,20 @@ the output noise current, given below in pA/rtHz at 1 kHz and 1 MHz.
 
 | Device         | Typical 1 kHz | Slow 1 kHz | Fast 1 kHz | Typical 1 MHz | Slow 1 MHz | Fast 1 MHz |
 |----------------|-----:|-----:|-----:|-----:|-----:|-----:|
-| MBASE          | 37.6 | 38.2 | 36.5 | 13.6 | 15.2 | 12.6 |
-| RND            | 194  | 198  | 205  | 1.8  | 1.6  | 2.2  |
-| MSINK          | 90.2 | 79.3 | 110.0 | 20.0 | 21.8 | 20.4 |
-| MINP           | 81.3 | 76.0 | 98.5 | 9.3  | 10.3 | 9.6  |
-| MINN           | 82.9 | 77.8 | 99.8 | 9.4  | 10.5 | 9.7  |
-| MLOADP, MLOADN | 14.8, 14.3 | 15.6, 15.0 | 15.9, 15.4 | 4.5, 4.4 | 5.3, 5.2 | 4.5, 4.4 |
-| RREF           | 10.2 | 11.1 | 10.3 | 10.1 | 11.0 | 10.2 |
+| MBASE          | 38.4 | 39.0 | 37.2 | 13.9 | 15.5 | 12.9 |
+| RND            | 202  | 206  | 213  | 1.9  | 1.7  | 2.3  |
+| MSINK          | 94.0 | 82.7 | 114.7 | 20.9 | 22.7 | 21.3 |
+| MINP           | 84.8 | 79.2 | 102.6 | 9.7  | 10.7 | 10.0 |
+| MINN           | 86.5 | 81.2 | 104.1 | 9.8  | 10.9 | 10.1 |
+| MLOADP, MLOADN | 15.4, 14.9 | 16.2, 15.6 | 16.6, 16.1 | 4.7, 4.6 | 5.6, 5.5 | 4.7, 4.6 |
+| RREF           | 10.6 | 11.6 | 10.7 | 10.5 | 11.5 | 10.7 |
 
 RND's thermal noise reaches the output through MSINK's gate, below the
 filter's corner of about 9 kHz.
 
 The drain of MCAS puts a junction of 0.92 pF (typical, 1.11 pF at slow) on
 vring, from the operating point, against about 0.2 pF for MBASE today by
-width. Its overlap capacitance to vcas adds to it. MBASE's gate is 35 pF on
+width. Its overlap capacitance to vcas adds to it. MBASE's gate is 36 pF on
 vbase at typical, so the vbase filter's time constant grows by about a
 quarter unless CB is cut by as much.
 
@@ -179,10 +182,10 @@ change. The changes to the schematic's own devices are listed below.
 
 | Device | Today                                  | Change                                   |
 |--------|----------------------------------------|------------------------------------------|
-| MBASE  | W = 8, L = 1, mult = 133, drain vring  | W = 8, L = 2, mult = 600, drain vm       |
+| MBASE  | W = 8, L = 1, mult = 133, drain vring  | W = 8, L = 2, mult = 625, drain vm       |
 | MBD    | W = 8, L = 1, mult = 16                | W = 8, L = 2, mult = 72                  |
 | MKA    | W = 8, L = 1, mult = 10                | W = 8, L = 2, mult = 45                  |
-| CB     | W = 10, L = 10, mult = 250             | may lose about 35 pF (65 units) to MBASE's gate |
+| CB     | W = 10, L = 10, mult = 250             | may lose about 36 pF (65 units) to MBASE's gate |
 
 MCAS needs its own n-well on vm, RREF sits over an n-well on vdd, and CND's
 n-well is on vss. The DAC's cell bench, the dithering bench and the DCO
@@ -193,21 +196,23 @@ sweep must be run again, and the cold-start bench shows whether RND's
 
 With the review's coefficient of 16 mV um for pfet_01v8_lvt and gm/Id of
 MBASE at 11.0 (typical), 9.8 (slow) and 12.1 (fast), from the operating point
-of the DAC deck, the current ratio of MBASE (9600 um2) to MBD (1152 um2) has
+of the DAC deck, the current ratio of MBASE (10000 um2) to MBD (1152 um2) has
 a sigma of 0.49 to 0.60 %, taking the coefficient for each device alone. MBD
-sets most of it. For 0.3 % at gm/Id 11, MBD needs about 5400 um2 at MBASE's
-density, which is 4.6 times its current, or MBASE and MBD must both be drawn
+sets most of it. For 0.3 % at gm/Id 11, MBD needs about 5200 um2 at MBASE's
+density, which is 4.5 times its current, or MBASE and MBD must both be drawn
 longer. No mismatch run of the subcircuit has been made.
 
 ## 7. Open items and attempts
 
-- **Slow corner.** The base step is 4.3 to 5.0 ppm/mV at slow against a target
-  of 3. About 30 uV of MBASE's Vsd for a 10 mV step comes from the loop's
-  finite gain with MCAS at 0.16 V, and about 12 uV from vref, where MSCAS's
-  gate follows nd. A second gain stage or a cascode gate bias above nd is the
-  next step.
-- **Noise.** The booster is 6 to 7 times MBASE's noise at 1 kHz and twice it
-  at 1 MHz. MBASE's gds (0.6 /V of its current) turns the reference and
+- **Supply step.** The base step is 4.4 to 5.1 ppm/mV at slow and 3.4 to
+  3.8 ppm/mV 1 us after the step at typical and fast, against a target of 3.
+  In a diagnostic run of the slow step (earlier version, same booster), about
+  30 uV of MBASE's Vsd for a 10 mV step came from the loop's finite gain with
+  MCAS at 0.16 V, and about 12 uV from vref, where MSCAS's gate follows nd.
+  A second gain stage or a cascode gate bias above nd is the next step, and
+  a cascoded MCOPY removes most of the vref part.
+- **Noise.** The booster is 6.4 to 7.6 times MBASE's noise at 1 kHz and twice
+  it at 1 MHz. MBASE's gds (0.6 /V of its current) turns the reference and
   amplifier noise straight into current. RND and CND exist only because nd
   follows vdd through the uncascoded MCOPY. Once the mirror chain is
   cascoded, as the repair plan for the DCO current path intends, MSINK's
@@ -219,9 +224,9 @@ longer. No mismatch run of the subcircuit has been made.
   within 0.3 % by 100 us, because ndf charges through RND. The DAC's bypass
   releases at 19 to 61 us, so RND needs a bypass on the same release line, or
   the cold-start bench must show that the settle still fits.
-- **Current level.** The DAC current at code 1023 is 2 to 4 % below the cell
-  today (1451.5, 1395.5 and 1620.6 uA), because MBASE runs at 0.21 to 0.24 V.
-  By ratio, about 625 units of MBASE, or a smaller MBD, restore it.
+- **Current level.** With 600 units of MBASE the DAC current at code 1023
+  was 2 to 4 % below the cell today, because MBASE runs at 0.21 to 0.24 V.
+  625 units restore it (commit 45ba9f7).
 - **Range and capacitance.** MCAS adds about 0.7 pF of junction on vring. At
   L = 0.5 and mult = 300 it halves, and the slow step 1 us after the edge
   rose from 4.4 to 4.8 ppm/mV in one such run of an earlier version.
