@@ -219,7 +219,8 @@ longer. No mismatch run of the subcircuit has been made.
   gate can go back on nd, which removes the largest share at 1 kHz and the
   start-up delay below. MSINK and the pair then need about four times their
   gate area, and a reference sink derived from the quiet base line was
-  considered but not tried, because it has a stuck state with vref at vdd.
+  considered but not tried, because it would have a stuck state with vref
+  at vdd.
 - **Start-up.** The base current is 68 to 83 % low 20 us after the ramp and
   within 0.3 % by 100 us, because ndf charges through RND. The DAC's bypass
   releases at 19 to 61 us, so RND needs a bypass on the same release line, or
