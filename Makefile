@@ -15,7 +15,7 @@ CELLS     := refbuf bbpd div2 div678 dco_core dac bias outbuf decap
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL       := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlists rtl test lock lock-full model-tracking recorded cold-start signoff crossings clean
+.PHONY: booster all setup netlists rtl test lock lock-full model-tracking recorded cold-start signoff crossings clean
 
 all: netlists rtl
 
@@ -164,3 +164,25 @@ crossings: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# DAC base booster: loop gain and noise
+# ------------------------------------------------------------------------------
+# The open copy of the DAC moves the booster's sense input MINP from nbase to
+# nsense, where the deck breaks the loop. make booster CORNER=slow
+BOOSTDIR := $(BUILD)/booster
+CORNER   ?= typical
+
+booster: $(BOOSTDIR)/dac_open.spice $(BUILD)/xschem/bias.spice $(BUILD)/xschem/dac.spice
+	@mkdir -p $(BOOSTDIR)/$(CORNER)
+	bash benches/cells/booster_header.sh $(CORNER) > $(BOOSTDIR)/$(CORNER)/corner.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $(BOOSTDIR)/$(CORNER)/.spiceinit
+	cd $(BOOSTDIR)/$(CORNER) && ngspice -b ../../../benches/cells/booster_loop.spice > booster_loop.log 2>&1
+	@grep -h '^booster_.* = ' $(BOOSTDIR)/$(CORNER)/booster_loop.log
+	@! grep -i 'error\|fatal' $(BOOSTDIR)/$(CORNER)/booster_loop.log || { echo "ngspice reported an error"; exit 1; }
+	@test $$(grep -c '^booster_.* = [-0-9]' $(BOOSTDIR)/$(CORNER)/booster_loop.log) -eq 24 || { echo "figures missing from booster_loop.log"; exit 1; }
+
+$(BOOSTDIR)/dac_open.spice: $(BUILD)/xschem/dac.spice
+	@mkdir -p $(BOOSTDIR)
+	sed -e 's/^\.subckt dac /.subckt dac_open /' -e 's/^XMINP vboost nbase btail /XMINP vboost nsense btail /' $< > $@
+	@grep -q '^XMINP vboost nsense btail ' $@ && grep -q '^\.subckt dac_open ' $@ || { echo "open copy of the DAC incomplete"; exit 1; }

@@ -6,9 +6,10 @@
 * ------------------------------------------------------------------------------
 * Supply, bias and code
 * ------------------------------------------------------------------------------
-* vring is held at the ring's level at the 800 MHz setting of each corner.
-* The supply steps by 10 mV with a 1 ns edge at 10 ns.
+* vring and the code are those of the 800 MHz setting of each corner, from
+* the dco bench. The supply steps by 10 mV with a 1 ns edge at 10 ns.
 .param vring_fixed = {vdd > 1.85 ? 1.17 : (vdd > 1.75 ? 1.20 : 1.28)}
+.param code_fixed = 400
 vsupply vdd 0 pwl(0 {vdd} 10n {vdd} 11n {vdd + 0.01})
 vground vss 0 0
 renable vdd en 1k
@@ -16,7 +17,7 @@ xbias en vbp vdd vss bias
 
 * The code lines are driven at the nominal supply, as the logic's own supply
 * does not step.
-vcode code 0 400
+vcode code 0 {code_fixed}
 bunary0  unary0_source vss v = {vdd} * u(floor((v(code) + 0.5) / 32) - 0.5)
 bunary1  unary1_source vss v = {vdd} * u(floor((v(code) + 0.5) / 32) - 1.5)
 bunary2  unary2_source vss v = {vdd} * u(floor((v(code) + 0.5) / 32) - 2.5)
@@ -114,6 +115,8 @@ rhold_vgs   xdac.vgs   hold_vgs 1e12
 vhold_vgs   vdd        hold_vgs 0
 rhold_vx    xdac.vx    hold_vx  1e12
 vhold_vx    ring       hold_vx  0
+rhold_span  xdac.vspan hold_span 1e12
+vhold_span  vdd        hold_span 0
 
 .control
 set num_threads=1
@@ -136,6 +139,8 @@ let level = v(vring) - v(xdac.vx)
 alter vhold_vx dc = level
 let level = v(vdd) - v(xdac.vgs)
 alter vhold_vgs dc = level
+let level = v(vdd) - v(xdac.vspan)
+alter vhold_span dc = level
 let base_vsd = v(vdd) - v(xdac.nbase)
 let cascode_vsd = v(xdac.nbase) - v(vring)
 let current_ua = current_op * 1e6
@@ -148,6 +153,12 @@ let copy_ua = -1e6 * @m.xdac.xmcopy.msky130_fd_pr__pfet_01v8_lvt[id]
 let nb_ua = 1e6 * @m.xdac.xmnb.msky130_fd_pr__nfet_01v8[id]
 let ns_ua = 1e6 * @m.xdac.xmns.msky130_fd_pr__nfet_01v8[id]
 let base_ua = -1e6 * @m.xdac.xmbase.msky130_fd_pr__pfet_01v8_lvt[id]
+let booster_ua = 1e6 * @m.xdac.xmtail.msky130_fd_pr__nfet_01v8[id]
+let diode_vsd = v(vdd) - v(xdac.nbd)
+let booster_v = v(xdac.vboost)
+echo "dacsupply_booster_ua = $&booster_ua"
+echo "dacsupply_diode_vsd_v = $&diode_vsd"
+echo "dacsupply_booster_v = $&booster_v"
 echo "dacsupply_unit_ua = $&unit_ua"
 echo "dacsupply_copy_ua = $&copy_ua"
 echo "dacsupply_nb_ua = $&nb_ua"
@@ -164,7 +175,7 @@ echo "dacsupply_base_ua = $&base_ua"
 * from a slightly different state and read up to 40 ppm/mV off.
 let high_level = v(vdd) + step
 set vhigh = "$&high_level"
-foreach index 0 1 2 3 4 5
+foreach index 0 1 2 3 4 5 6
   if $index = 1
     alter rhold_vbp = 1e-3
   end
@@ -180,22 +191,36 @@ foreach index 0 1 2 3 4 5
   if $index = 5
     alter rhold_vgs = 1e-3
   end
+  if $index = 6
+    alter rhold_span = 1e-3
+  end
 
   alter @vsupply[pwl] = [ 0 $vnom 1 $vnom ]
   op
   let low = i(vmeas_ring)
+  let base_low = @m.xdac.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]
   set plot_low = $curplot
   alter @vsupply[pwl] = [ 0 $vhigh 1 $vhigh ]
   op
   let settled = 1e6 * (i(vmeas_ring) - {$plot_low}.low) / {$plot_low}.low / 10
   echo "dacsupply_settled_$index = $&settled"
+  if $index = 0
+    let base_high = @m.xdac.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]
+    let settled_base = 1e6 * (base_high - {$plot_low}.base_low) / {$plot_low}.low / 10
+    echo "dacsupply_settled_base = $&settled_base"
+  end
 
   alter @vsupply[pwl] = [ 0 $vnom 1 $vnom ]
   op
+  save all @m.xdac.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]
   tran 0.05n 110n 0 0.5n
   meas tran flat_before find i(vmeas_ring) at=10n
   meas tran flat_after find i(vmeas_ring) at=110n
   let drift = flat_after - flat_before
+  let base_path = @m.xdac.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]
+  meas tran flat_base_before find base_path at=10n
+  meas tran flat_base_after find base_path at=110n
+  let base_drift = flat_base_after - flat_base_before
   set plot_flat = $curplot
   op
   alter @vsupply[pwl] = [ 0 $vnom 10n $vnom 11n $vhigh ]
@@ -204,6 +229,13 @@ foreach index 0 1 2 3 4 5
   meas tran after find i(vmeas_ring) at=110n
   let fast = 1e6 * ((after - before) - {$plot_flat}.drift) / before / 10
   echo "dacsupply_fast_$index = $&fast"
+  if $index = 0
+    let base_path = @m.xdac.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]
+    meas tran base_before find base_path at=10n
+    meas tran base_after find base_path at=110n
+    let fast_base = 1e6 * ((base_after - base_before) - {$plot_flat}.base_drift) / before / 10
+    echo "dacsupply_fast_base = $&fast_base"
+  end
 end
 
 * ==============================================================================
@@ -214,6 +246,7 @@ alter rhold_vx = 1e12
 alter rhold_nd = 1e12
 alter rhold_vbb = 1e12
 alter rhold_vgs = 1e12
+alter rhold_span = 1e12
 alter @vsupply[pwl] = [ 0 $vnom 1 $vnom ]
 alter vcode dc = 1023
 op
