@@ -5,9 +5,9 @@
 set -euo pipefail
 lib="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined"
 case "${1:-}" in
-  typical) fet=tt; rescap=res_typical__cap_typical; temp=27;  vdd=1.80; vring=1.186 ;;
-  slow)    fet=ss; rescap=res_high__cap_high;       temp=125; vdd=1.71; vring=1.273 ;;
-  fast)    fet=ff; rescap=res_low__cap_low;         temp=-40; vdd=1.89; vring=1.17 ;;
+  typical) fet=tt; rescap=res_typical__cap_typical; temp=27;  vdd=1.80; vring=1.186; code=365 ;;
+  slow)    fet=ss; rescap=res_high__cap_high;       temp=125; vdd=1.71; vring=1.273; code=460 ;;
+  fast)    fet=ff; rescap=res_low__cap_low;         temp=-40; vdd=1.89; vring=1.132; code=411 ;;
   *) echo "unknown corner '${1:-}'" >&2; exit 1 ;;
 esac
 case $rescap in
@@ -39,4 +39,5 @@ cat <<END
 .temp $temp
 .param vdd=$vdd
 .param vring=$vring
+.param code=$code
 END

@@ -9,7 +9,6 @@
 .include ../../xschem/bias.spice
 .include ../../xschem/dac.spice
 .include ../dac_open.spice
-.param code=400
 
 * ------------------------------------------------------------------------------
 * Supply, bias, ring level and code

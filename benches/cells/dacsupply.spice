@@ -6,10 +6,12 @@
 * ------------------------------------------------------------------------------
 * Supply, bias and code
 * ------------------------------------------------------------------------------
-* vring and the code are those of the 800 MHz setting of each corner, from
-* the dco bench. The supply steps by 10 mV with a 1 ns edge at 10 ns.
-.param vring_fixed = {vdd > 1.85 ? 1.17 : (vdd > 1.75 ? 1.20 : 1.28)}
-.param code_fixed = 400
+* vring and the code are those of the 800 MHz setting of each corner in the
+* dco bench (band 4, 8 and 1 at typical, fast and slow), with vring taken
+* between the sweep's reads at the band ends. The supply steps by 10 mV with
+* a 1 ns edge at 10 ns.
+.param vring_fixed = {vdd > 1.85 ? 1.132 : (vdd > 1.75 ? 1.186 : 1.273)}
+.param code_fixed = {vdd > 1.85 ? 411 : (vdd > 1.75 ? 365 : 460)}
 vsupply vdd 0 pwl(0 {vdd} 10n {vdd} 11n {vdd + 0.01})
 vground vss 0 0
 renable vdd en 1k
