@@ -194,7 +194,7 @@ foreach index 0 1 2 3 4 5 6
     alter rhold_vgs = 1e-3
   end
   if $index = 6
-    alter rhold_span = 1e-3
+    alter rhold_span = 1
   end
 
   alter @vsupply[pwl] = [ 0 $vnom 1 $vnom ]
