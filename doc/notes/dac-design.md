@@ -36,14 +36,20 @@ Vsd of the bias unit M4, from the gate line vcasc that MCD1 (a bias unit) and
 MCD2 (a replica of one MCC unit) make two unit Vsg below vdd. MNBC holds MNB
 at the Vds of the diode MND, from the line vcn that MNCD1 and MNCD2 make from
 one bias unit's current (MPCN, on ncd). MBASE sits behind the wide weak-inversion
-cascode MBC, and the diode MBD behind the same cascode MBDC, so both share
-one Vsd and the base ratio stays at 158 / 16 wherever that Vsd lies. Their
-gate line vcasb comes from the narrow LVT diode MCB, referred to vdd,
-through RCB (10 MOhm) into CCB (20 pF) to vdd, so the noise of MCB and its
-current source reaches MBASE's drain only below about 200 Hz. MFASTC shorts
-RCB at start-up, as MFASTB shorts RB. The line puts 0.18 to 0.23 V on MBASE
-and leaves 0.20 V to the cascode at ss, 125 C with vring at 1.28 V. The note on DCO supply rejection
-gives the split by path and the figures.
+cascode MBC, and the diode MBD behind the cascode MBDC. MBDC's gate line
+vcasb comes from the narrow LVT diode MCB, referred to vdd, through RCB
+(10 MOhm) into CCB (20 pF) to vdd, so the noise of MCB and its current
+source is filtered below about 200 Hz. MFASTC shorts RCB at start-up, as
+MFASTB shorts RB. The line puts 0.18 to 0.24 V on MBD.
+
+MBC's gate is driven by a booster, which holds MBASE's drain nbase at MBD's
+drain nbd, so MBASE and MBD share one Vsd and the base ratio stays at
+158 / 16. The booster is an NMOS pair (MINP on nbase, MINN on nbd) with an
+LVT PMOS mirror load, a tail MTAIL of eight MND units on nd, and CBOOST on
+its output vboost. It has 30 to 35 dB of loop gain and 69 to 83 degrees of
+margin, and draws 65 to 70 uA. MBC gets 0.20 V at ss, 125 C with vring at
+1.27 V. The note on DCO supply rejection gives the split by path and the
+figures.
 
 The span sources' gates sit on vspan, which RS filters from MG's line vgs
 into the sources' own 79 pF of gate. With RF and CF in the bias cell, the
@@ -88,7 +94,7 @@ The port order below is the subcircuit order.
 
 ## 3. Devices
 
-The cell has 296 transistors, four MOS capacitors, four kit resistors and
+The cell has 301 transistors, five MOS capacitors, four kit resistors and
 three MIM capacitors. The table lists them by group.
 
 | Device             | Type          | Size                               | Count |
@@ -103,6 +109,10 @@ three MIM capacitors. The table lists them by group.
 | MCC, MCD2          | pfet_01v8_lvt | W = 8, L = 1, mult = 8 and 1, wells on source | 2 |
 | MCD1, MPCN         | pfet_01v8_lvt | W = 32, L = 4                      | 2     |
 | MBC, MBDC          | pfet_01v8_lvt | W = 8, L = 2, mult = 632 and 64, wells on source | 2 |
+| MINP, MINN         | nfet_01v8     | W = 20, L = 2, mult = 2            | 2     |
+| MLOADP, MLOADN     | pfet_01v8_lvt | W = 16, L = 2, mult = 4            | 2     |
+| MTAIL              | nfet_01v8     | W = 4, L = 2, mult = 8             | 1     |
+| CBOOST             | pfet_01v8_lvt | W = 10, L = 10, mult = 5 (2.5 pF)  | 1     |
 | MCB                | pfet_01v8_lvt | W = 5, L = 1                       | 1     |
 | MNC, MNCB, MNCD1   | nfet_01v8     | W = 4, L = 2, mult = 1, 2, 1       | 3     |
 | MNBC, MNCD2        | nfet_01v8     | W = 4, L = 1, mult = 16 and 1      | 2     |
