@@ -155,3 +155,185 @@ it to 30 to 42 %.
 - Compliance at slow: -0.95 % against 0.5 %.
 - Levels at slow and fast move by up to 6 % against the old table (section
   5), as the supply term goes.
+
+## 8. Base cascode booster
+
+### 8.1 Design
+
+The plain cascode MBC left MBASE's drain to follow vring through a gain of
+about 10, and at ss, 125 C it had only 0.20 V. An amplifier now drives MBC's
+gate (the line vboost) so that MBASE's drain nbase sits at the drain nbd of
+its diode MBD. MBASE and MBD therefore share one Vsd by feedback, and the
+base ratio 158 / 16 holds without a reference of its own. MBDC and its gate
+line vcasb (MCB, RCB and CCB) are kept and set that Vsd.
+
+The amplifier is an NMOS pair (MINP on nbase, MINN on nbd, W = 20, L = 2,
+two each) with an LVT PMOS mirror load (MLOADN, MLOADP, W = 16, L = 2, four
+each) and a tail MTAIL of eight MND units on nd. The output vboost carries
+MBC's gate and CBOOST (2.5 pF MOS capacitor to vdd), which set the dominant
+pole. The booster draws 65 to 70 uA. Because its tail sits on nd, it starts
+with the mirror chain and needs no start-up of its own. While nd carries no
+current, vboost floats up with vdd and MBC is off. When nbase is high,
+MINP takes the whole tail, vboost falls and MBC turns on, so there is no
+stuck state.
+
+The sizes of the pair, the loads and the loop came from the standalone
+design on commit 8706ddf (subcircuit `basesource`, its decks and the note
+on the DAC base booster, all on that commit). That design took its
+reference from vdd less the drop of a sink current across RREF, with the
+sink's gate on a copy of nd filtered by RND and CND, because nd still
+followed vdd through the uncascoded MCOPY. There it gave 2.4 to 5.1 ppm/mV
+of the DAC current on the base path and 68 to 79 degrees of margin, but its
+noise was 6 to 8 times MBASE's at 1 kHz and twice at 1 MHz (mostly RND's
+thermal noise and the sink's flicker), and the base current started about
+100 us late, behind RND and CND. With MCOPY cascoded, nd no longer follows
+vdd, and in the DAC the reference is nbd itself, so RREF, the sink, its
+cascode, RND, CND and CREF are all left out. The attempts of the standalone
+design in section 8.6 still apply to the amplifier.
+
+### 8.2 Benches
+
+The dacsupply bench now holds vring and the code at the 800 MHz setting of
+each corner, taken from the dco bench on commit b30435d with the ring of
+main and the DAC of commit 1fb3070 (`signoff sim signoff/mikstrobeclock.toml
+dco --corner C --out build/sim-dco-C`, schematic, 8.0, 4.8 and about 9 CPU
+minutes). The sweep reads vring only at the ends of each band, so vring at
+the setting is interpolated linearly in code, and in band between bands 0
+and 31.
+
+| Corner  | Setting (band, code) | Frequency (MHz) | vring (V) |
+|---------|----------------------|----------------:|----------:|
+| typical | 4, 365               | 803.95          | 1.186     |
+| slow    | 1, 460               | about 800       | 1.273     |
+| fast    | 8, 411               | 804.44          | 1.132     |
+
+The bench also reads MBC's drain current, so that the base path is given
+apart from the rest (`dacsupply_settled_base`, `dacsupply_fast_base`), and
+a seventh pass closes a hold on vspan, the span sources' gate line, against
+vdd.
+
+The loop gain and the noise come from `make booster CORNER=C`, which breaks
+the loop in a copy of the DAC netlist (MINP's gate moved to nsense, 1 MH
+from nbase and 1 F to the AC source) and runs
+`benches/cells/booster_loop.spice` with the bias cell at the same setting.
+Its noise is an estimate from `.noise` with the kit's device noise (the kit
+resistors carry none in `.noise`, and the booster has none).
+
+### 8.3 Supply figures
+
+The table gives the DAC current's sensitivity to vdda at the 800 MHz setting,
+in ppm/mV of the whole DAC current, from `signoff sim
+signoff/mikstrobeclock.toml dacsupply --corner typical,slow,fast -j 1 --out
+build/sim-dacsupply` on commit 6a1262c (schematic, 1.3 CPU minutes for the
+three corners), with the holds as in section 2. The before column is the
+same deck on the DAC of commit ca60c0b, the same cells without the booster.
+
+| Figure                              | typical before | typical after | slow before | slow after | fast before | fast after |
+|-------------------------------------|---------------:|--------------:|------------:|-----------:|------------:|-----------:|
+| Fast, total                         | 16.09          | 2.38          | 94.57       | 15.35      | 14.68       | 1.86       |
+| Fast, base path                     | 14.86          | 1.23          | 81.98       | 2.38       | 13.82       | 1.00       |
+| Fast, vspan (hold on vspan)         |                | 2.2           |             | 10.7       |             | 1.8        |
+| Settled, total                      | 18.96          | 15.30         | 59.21       | 26.83      | 16.36       | 12.95      |
+| Settled, base path                  | 13.84          | 10.18         | 50.64       | 18.25      | 10.26       | 6.84       |
+| Compliance, 1.0 to 1.34 V (%)       | -0.37          | -0.21         | -0.95       | -0.31      | -0.34       | -0.21      |
+| MBASE Vsd (V)                       | 0.202          | 0.199         | 0.234       | 0.233      | 0.180       | 0.177      |
+| MBC Vsd (V)                         | 0.412          | 0.415         | 0.203       | 0.204      | 0.578       | 0.581      |
+
+The settled base path still carries the mirror chain's own share (MNB into
+MBD and the bias cell), which reaches the base through vbb below the RB and
+CB corner. The vspan row is the difference between the pass with every
+line held and the pass that also holds vspan, taken on the after cells.
+
+MBASE sits 2.0, 2.8 and 1.6 mV below MBD's Vsd at typical, slow and fast,
+the systematic offset of the pair with its loads at different drain levels.
+With MBASE's drain conductance of about 0.6 /V of its current near 0.2 V,
+that lowers the base ratio by about 0.1 to 0.2 %, within the levels'
+spread.
+
+The table gives the loop and the noise from `make booster CORNER=C` on
+commit 8ccfe1a (about 0.3 CPU minutes a corner).
+
+| Figure                                   | typical | slow  | fast  |
+|------------------------------------------|--------:|------:|------:|
+| Booster current (uA)                     | 65.1    | 65.7  | 69.6  |
+| Loop gain at 10 Hz (dB)                  | 32.6    | 30.3  | 34.6  |
+| Unity-gain frequency (MHz)               | 12.6    | 6.3   | 15.0  |
+| Phase margin (degrees)                   | 69.2    | 82.5  | 70.7  |
+| DAC noise, 100 kHz (pA/rtHz)             | 55.7    | 52.7  | 61.8  |
+| Booster's part, 100 kHz (pA/rtHz)        | 17.3    | 15.3  | 21.5  |
+| DAC noise, 1 MHz (pA/rtHz)               | 29.6    | 28.7  | 32.1  |
+| Booster's part, 1 MHz (pA/rtHz)          | 10.9    | 10.6  | 12.2  |
+| DAC noise, 10 MHz (pA/rtHz)              | 21.5    | 18.5  | 21.3  |
+| Booster's part, 10 MHz (pA/rtHz)         | 10.3    | 6.6   | 10.3  |
+
+Without the booster's part the DAC's noise would be lower by a factor of
+1.05 to 1.07 at 100 kHz, 1.08 at 1 MHz and 1.07 to 1.14 at 10 MHz. These
+noise figures are estimates from `.noise` with the kit's device noise, and
+the kit resistors are noiseless in this deck.
+MBC's own noise, which the plain cascode kept out by MBASE's output
+resistance, reaches 5 to 6 pA/rtHz at 10 MHz, where the booster's loop gain
+has run out.
+
+### 8.4 Span sources
+
+At slow the span sources now carry most of the fast figure. At the 800 MHz
+setting (code 460, vring 1.273 V) the fast total is 15.35 ppm/mV, of which
+the base path is 2.38, vspan 10.7 and the rest about 2.3. At band 0 and code
+1023 with vring at 1.292 V, the ring's level on main, the same bench
+(`--at code_fixed=1023 --at vring_fixed=1.292`, commit 8ccfe1a) gives a
+fast total of 39.82 ppm/mV, of which the base path is 4.46 and vspan 26.6,
+and 36.57 ppm/mV settled. At that point MBC has 0.185 V. With vring at
+1.315 V, where this branch's dco bench at slow puts band 0 at code 1023,
+MBC has 0.162 V and the base path alone reads 16.1 ppm/mV fast (commit
+f65f780, before the merge of ca60c0b).
+
+vspan is the sources' gate line behind RS (6.7 MOhm) and their own 79 pF.
+Within 100 ns it follows vdd only capacitively, and at ss, 125 C, where the
+sources run near the edge of saturation, their gate-drain capacitance to
+the element nodes holds back about 1.5 % of a step. That is about 0.15 mV
+of Vsg for a 10 mV step, which at gm/I of 9 /V moves the span current by
+about 140 ppm/mV, or 10.7 ppm/mV of the DAC current at code 460. The
+settled span share at slow is about 8.6 ppm/mV at code 460 and 19.6 ppm/mV
+at code 1023.
+
+The span share at slow is above the 3 ppm/mV aimed at and is not mended
+here. Two trials, both on diagnostic copies of the deck, not on the
+schematic, are in the attempts table. The remedy that removes both the gate
+lag and the drain conductance is to bias the switch pair as a cascode: the
+inverters that drive MW and MD would pull the on gate to a line about one
+switch Vsg and one source Vdsat below vdd, referred to vdd as vcasb is, so
+that the source's drain follows vdd. At slow with vring at 1.292 V that
+leaves 0.42 V for a source Vdsat near 0.2 V and a switch near 0.1 V.
+
+### 8.5 Rows of the bias and DAC
+
+The figures below are from the benches on commit 3943cbf (schematic).
+
+RESULTS_PLACEHOLDER
+
+### 8.6 Attempts
+
+| Attempt | Figure | Cause | Fix |
+|---------|--------|-------|-----|
+| Tail of four MND units (33 uA), CBOOST 1 pF | margin 62.6 and 65.4 degrees at typical and fast | non-dominant pole of the mirror against a 11 to 14 MHz unity gain | CBOOST 1.5 pF, 68 and 70 degrees |
+| Tail of four units, CBOOST 1.5 pF | base path 5.9 ppm/mV fast at slow (code 460, vring 1.273 V), MBASE's Vsd 0.15 mV off 100 ns after a 10 mV step | the loop (unity gain 4.5 MHz at slow) still settling MBC's 80 pF of gate | tail of eight units and CBOOST 2.5 pF: 2.4 to 3.1 ppm/mV, margin 69 to 83 degrees |
+| Hold on nbase and vboost for the split | settled 5420 ppm/mV | a held nbase drives the booster to its rail | base path read from MBC's drain current |
+| Span sources W = 3, L = 10 (MS* and MG, diagnostic copy) | slow, code 460: span share from about 15 to 10 ppm/mV fast | less drain conductance and gate-drain capacitance deeper in saturation, at twice the area | not taken |
+| 80 pF from vspan to vdd (ideal capacitor, diagnostic deck only) | vspan share at slow from 10.7 to 5.2 ppm/mV | capacitive division of vspan | not taken: 3 ppm/mV would need about 300 pF of gate |
+| `save` of MBC's drain current added to the transient | slow fast total from 18.93 to 21.01 ppm/mV on the same cells | the stepped run's time points; the slow figure carries about 2 ppm/mV of numerical spread, typical about 0.15 | none, recorded as the figure's uncertainty |
+| dco bench at slow, supply runs (commit b30435d) | ngspice stopped: Pclm of MS1 (pfet_01v8, W = 0.42, L = 20, bin 41) is negative | BSIM4 parameter check at ss in the 141 ns supply transient; the sweep's 25 ns transients and a 1 ns copy of the supply deck pass | open, see 8.7 |
+
+The standalone design recorded these attempts on the amplifier, which still
+hold for the devices taken over: NMOS pair with regular PMOS loads (vcas at
+0.57 V at slow, loop saturated, so LVT loads), loads at L = 4, W = 32 (43
+degrees at slow, so L = 2), and 6.8 pF on the amplifier output (15 ppm/mV
+at slow 100 ns after the step, so a smaller capacitor).
+
+### 8.7 Open
+
+- Span sources at slow: 13 ppm/mV fast at the 800 MHz setting and 35 at
+  band 0, code 1023, against 3 (section 8.4).
+- Settled at slow: 26.8 ppm/mV at the 800 MHz setting, within the 50.
+- The dco bench's supply runs at slow stop in the kit's parameter check for
+  MS1 in the bias cell (section 8.6), so the DCO-level supply figures at
+  slow are missing.
