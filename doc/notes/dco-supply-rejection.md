@@ -251,7 +251,7 @@ that lowers the base ratio by about 0.1 to 0.2 %, within the levels'
 spread.
 
 The table gives the loop and the noise from `make booster CORNER=C` on
-commit 8ccfe1a (about 0.3 CPU minutes a corner).
+commit 8ccfe1a (about 0.3 CPU minutes a corner, schematic).
 
 | Figure                                   | typical | slow  | fast  |
 |------------------------------------------|--------:|------:|------:|
@@ -273,6 +273,20 @@ the kit resistors are noiseless in this deck.
 MBC's own noise, which the plain cascode kept out by MBASE's output
 resistance, reaches 5 to 6 pA/rtHz at 10 MHz, where the booster's loop gain
 has run out.
+
+The booster also opens a path that its own devices do not show. MBD carries
+MNB's current, so MBDC's Vsg and with it nbd carry the noise of nd (MND, RG
+and the bias cell), and the booster copies nbd onto MBASE's drain, where
+MBASE's drain conductance turns it into current. The plain cascode held
+nbase at vcasb plus MBC's Vsg at MBASE's quiet current, so that path did not
+exist before. In the model bench's own DAC noise deck (kit resistors with
+their linear stand-ins) the DAC's output noise at typical is 122.9, 54.9,
+29.6 and 21.5 pA/rtHz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. With the
+booster's reference taken from nbd through an ideal noiseless 10 MOhm into
+100 pF to vdd (a diagnostic copy of that deck, not a design) it is 97.2,
+35.0, 22.3 and 19.9 pA/rtHz, with MND's share at 100 kHz falling from 26.9
+to 12.5 and RG's from 37.1 to 17.3 pA/rtHz. Section 8.5 gives the model's
+random-jitter part of the DAC before and after.
 
 ### 8.4 Span sources
 
@@ -321,6 +335,8 @@ RESULTS_PLACEHOLDER
 | Span sources W = 3, L = 10 (MS* and MG, diagnostic copy) | slow, code 460: span share from about 15 to 10 ppm/mV fast | less drain conductance and gate-drain capacitance deeper in saturation, at twice the area | not taken |
 | 80 pF from vspan to vdd (ideal capacitor, diagnostic deck only) | vspan share at slow from 10.7 to 5.2 ppm/mV | capacitive division of vspan | not taken: 3 ppm/mV would need about 300 pF of gate |
 | `save` of MBC's drain current added to the transient | slow fast total from 18.93 to 21.01 ppm/mV on the same cells | the stepped run's time points; the slow figure carries about 2 ppm/mV of numerical spread, typical about 0.15 | none, recorded as the figure's uncertainty |
+| Reference from nbd through RREF (xhigh_po, 10 MOhm) into a 20 pF PMOS gate to vdd, then a 10 pF MIM, then with RREF's body on vdd | base path 10.7, 9.4 and 8.1 ppm/mV fast at typical | nref lagged a 10 mV step by about 0.1 mV: the pair's tail moved 1.6 mV less than vdd during the step and kicked nref through MINN's 0.66 pF of gate | not taken, reference back on nbd |
+| Reference from a replica of one MBASE unit on vbase behind four MBDC cells on vcasb, drain to vss | base path 5.6 ppm/mV fast at typical, MBASE 6 mV above MBD's Vsd | nref's 4 kOhm against the same kick, and the replica's level | not taken, reference back on nbd |
 | dco bench at slow, supply runs (commit b30435d) | ngspice stopped: Pclm of MS1 (pfet_01v8, W = 0.42, L = 20, bin 41) is negative | BSIM4 parameter check at ss in the 141 ns supply transient; the sweep's 25 ns transients and a 1 ns copy of the supply deck pass | open, see 8.7 |
 
 The standalone design recorded these attempts on the amplifier, which still
