@@ -321,9 +321,39 @@ leaves 0.42 V for a source Vdsat near 0.2 V and a switch near 0.1 V.
 
 ### 8.5 Rows of the bias and DAC
 
-The figures below are from the benches on commit 3943cbf (schematic).
+The benches below ran on the schematic. Commits 8ccfe1a and 6b3ccbb hold
+the same circuit (6b3ccbb changed the schematic's notes only).
 
-RESULTS_PLACEHOLDER
+The cold-start bench (`signoff sim signoff/mikstrobeclock.toml coldstart
+--corner typical,slow,fast -j 1`, commit 8ccfe1a, 1.2 CPU minutes) meets
+both rows at every corner, so the booster starts with the mirror and the
+base current is not late. The bias bench (`signoff sim ... bias --corner
+typical,slow,fast -j 1`, commit 8ccfe1a) meets bias_start at every corner.
+
+| Corner  | DAC release (us) | ready (us) | Error after settle (LSB) | After restart (LSB) |
+|---------|-----------------:|-----------:|-------------------------:|--------------------:|
+| typical | 35.56            | 37.48      | -0.124                   | 0.089               |
+| slow    | 48.40            | 50.53      | -0.100                   | 0.152               |
+| fast    | 25.36            | 27.12      | -0.173                   | 0.054               |
+
+The dco bench (`signoff sim signoff/mikstrobeclock.toml dco --corner C --out
+build/sim-dco-new-C`, commit 8ccfe1a, 8.2 CPU minutes at typical and 7.3 at
+slow) meets its rows at both corners. Its supply figures are of the DCO
+frequency at its own 800 MHz setting.
+
+| Figure                         | typical before | typical after | slow before | slow after |
+|--------------------------------|---------------:|--------------:|------------:|-----------:|
+| range_low (MHz)                | 328.17         | 327.51        | 292.46      | 291.99     |
+| range_high (MHz)               | 1017.02        | 1015.47       | 875.19      | 872.75     |
+| band_overlap (%)               | 5.63           | 5.43          | 4.27        | 4.24       |
+| Setting (band, code)           | 4, 365         | 4, 367        | 1, 460      | 1, 492     |
+| supply_fast_ppm_per_mv         | 10.16          | 0.09          | no figure   | 30.16      |
+| supply_settled_ppm_per_mv      | 11.65          | 9.65          | no figure   | 21.77      |
+
+The before columns are the runs of section 8.2 on commit b30435d (the DAC
+of commit 1fb3070). At slow their supply runs stopped (section 8.6).
+
+DAC_ROWS_PLACEHOLDER
 
 ### 8.6 Attempts
 
@@ -337,7 +367,7 @@ RESULTS_PLACEHOLDER
 | `save` of MBC's drain current added to the transient | slow fast total from 18.93 to 21.01 ppm/mV on the same cells | the stepped run's time points; the slow figure carries about 2 ppm/mV of numerical spread, typical about 0.15 | none, recorded as the figure's uncertainty |
 | Reference from nbd through RREF (xhigh_po, 10 MOhm) into a 20 pF PMOS gate to vdd, then a 10 pF MIM, then with RREF's body on vdd | base path 10.7, 9.4 and 8.1 ppm/mV fast at typical | nref lagged a 10 mV step by about 0.1 mV: the pair's tail moved 1.6 mV less than vdd during the step and kicked nref through MINN's 0.66 pF of gate | not taken, reference back on nbd |
 | Reference from a replica of one MBASE unit on vbase behind four MBDC cells on vcasb, drain to vss | base path 5.6 ppm/mV fast at typical, MBASE 6 mV above MBD's Vsd | nref's 4 kOhm against the same kick, and the replica's level | not taken, reference back on nbd |
-| dco bench at slow, supply runs (commit b30435d) | ngspice stopped: Pclm of MS1 (pfet_01v8, W = 0.42, L = 20, bin 41) is negative | BSIM4 parameter check at ss in the 141 ns supply transient; the sweep's 25 ns transients and a 1 ns copy of the supply deck pass | open, see 8.7 |
+| dco bench at slow, supply runs (commit b30435d, DAC of 1fb3070) | ngspice stopped: Pclm of MS1 in the bias cell (pfet_01v8, W = 0.42, L = 20, bin 41) is negative | the kit's BSIM4 parameter check, reached in the 141 ns supply transient only; the sweep's 25 ns transients and a 1 ns copy of the supply deck passed | not found; the same runs completed on commit 8ccfe1a |
 
 The standalone design recorded these attempts on the amplifier, which still
 hold for the devices taken over: NMOS pair with regular PMOS loads (vcas at
@@ -350,6 +380,6 @@ at slow 100 ns after the step, so a smaller capacitor).
 - Span sources at slow: 13 ppm/mV fast at the 800 MHz setting and 35 at
   band 0, code 1023, against 3 (section 8.4).
 - Settled at slow: 26.8 ppm/mV at the 800 MHz setting, within the 50.
-- The dco bench's supply runs at slow stop in the kit's parameter check for
-  MS1 in the bias cell (section 8.6), so the DCO-level supply figures at
-  slow are missing.
+- The dco bench's supply runs at slow stopped once in the kit's parameter
+  check for MS1 in the bias cell (section 8.6) and completed on the next
+  commit. The cause was not found, so the check may return.
