@@ -121,7 +121,30 @@ from -40 to 125 C by 37.3 % (ratio 0.7283, against 0.7286 before), with
 R1 and R3 resized after the core cascodes and the L = 4 core had flattened
 it to 30 to 42 %.
 
-## 6. Attempts
+## 6. Noise, start-up and loop
+
+The model bench (`signoff sim signoff/mikstrobeclock.toml model --corner
+typical,slow,fast`, commit 955d56b, 19.7 CPU minutes) gives these figures.
+The random jitter is an estimate from simulated sensitivities and device
+noise.
+
+| Corner  | Random jitter (ps) | DAC part (ps) | Lock time (us) | False-lock flags | Bandwidth (MHz) |
+|---------|-------------------:|--------------:|---------------:|-----------------:|----------------:|
+| typical | 3.712 (was 4.319)  | 2.305 (was 2.162) | 11.02 (was 13.24) | 0          | 1.08 to 1.25    |
+| slow    | 5.008 (was 4.601)  | 2.113 (was 1.905) | 17.06 (was 13.44) | 0          | 0.78 to 0.83    |
+| fast    | 3.423 (was 3.586)  | 2.141 (was 1.898) | 9.56 (was 10.08)  | 0          | 1.32 to 1.35    |
+
+The lock-time row (15 us) is missed at slow. With vcasb unfiltered (commit
+1fb3070) the estimate at typical was 5.90 ps with a DAC part of 4.06 ps and
+a lock time of 17.0 us, and RCB brought it to 3.22 ps (commit 70c8fb8). The
+DAC part is still 10 to 12 % above the old cell's at every corner, and the
+slow lock time has not been traced further.
+
+The cold-start bench holds every row at typical, slow and fast (commit
+955d56b, 1.1 CPU minutes): the DAC current is within 0.089 to 0.162 LSB of its final value
+512 cycles after ready, and within 0.053 to 0.147 LSB after a restart.
+
+## 7. Attempts
 
 | Attempt | Figure | Cause | Fix |
 |---------|--------|-------|-----|
@@ -138,9 +161,10 @@ it to 30 to 42 %.
 | Fast figure with trap, 0.5 ns step limit | -13 to +28 ppm/mV between passes | trap ringing in the stepped run | gear |
 | Fast figure from a reference run taken after the operating point at vdd + 10 mV | 2.7 ppm/mV where a fresh run of the same cells gave 43 (both trap) | the reference started from another state | both runs after a fresh operating point at vdd |
 | Clamp on ns W = 0.42, L = 4 | one typical sample of 30 solved to ns near 2e9 V, DNL -0.84 LSB | the xhigh_po body's false point, reachable with M2 behind its cascode | W = 4, L = 1 |
+| MFASTC at W = 8 and MSTB on vcasb | slow cold start 0.283 LSB off its final value, against 0.25 | MSTB's leakage at 125 C through RCB, and MFASTC's turn-off charge, moved vcasb over RCB's millisecond | MSTB on ncb, MFASTC at W = 1: 0.089 LSB |
 | vcasb straight from the diode MCB | model random-jitter estimate 5.90 ps (was 4.32), DAC part 4.06 ps, lock time 17.0 us against the row's 15 us, at typical | the noise of MCB and MNCB reached MBASE's drain through its drain conductance, unfiltered | RCB into CCB, with MFASTC and clamps as on RB: 3.22 ps, DAC part 1.90 ps, lock time 9.6 us |
 
-## 7. Open
+## 8. Open
 
 - Fast sensitivity: 15 to 17 ppm/mV at typical and fast, 104 at slow,
   against 5. At typical about half is the cascode's finite gain and half
@@ -155,10 +179,11 @@ it to 30 to 42 %.
 - Compliance at slow: -0.95 % against 0.5 %.
 - Levels at slow and fast move by up to 6 % against the old table (section
   5), as the supply term goes.
+- The model's lock-time row at slow: 17.06 us against 15 us (section 6).
 
-## 8. Base cascode booster
+## 9. Base cascode booster
 
-### 8.1 Design
+### 9.1 Design
 
 The plain cascode MBC left MBASE's drain to follow vring through a gain of
 about 10, and at ss, 125 C it had only 0.20 V. An amplifier now drives MBC's
@@ -189,9 +214,9 @@ thermal noise and the sink's flicker), and the base current started about
 100 us late, behind RND and CND. With MCOPY cascoded, nd no longer follows
 vdd, and in the DAC the reference is nbd itself, so RREF, the sink, its
 cascode, RND, CND and CREF are all left out. The attempts of the standalone
-design in section 8.6 still apply to the amplifier.
+design in section 9.6 still apply to the amplifier.
 
-### 8.2 Benches
+### 9.2 Benches
 
 The dacsupply bench now holds vring and the code at the 800 MHz setting of
 each corner, taken from the dco bench on commit b30435d with the ring of
@@ -219,7 +244,7 @@ from nbase and 1 F to the AC source) and runs
 Its noise is an estimate from `.noise` with the kit's device noise (the kit
 resistors carry none in `.noise`, and the booster has none).
 
-### 8.3 Supply figures
+### 9.3 Supply figures
 
 The table gives the DAC current's sensitivity to vdda at the 800 MHz setting,
 in ppm/mV of the whole DAC current, from `signoff sim
@@ -288,7 +313,7 @@ booster's reference taken from nbd through an ideal noiseless 10 MOhm into
 to 12.5 and RG's from 37.1 to 17.3 pA/rtHz. Section 8.5 gives the model's
 random-jitter part of the DAC before and after.
 
-### 8.4 Span sources
+### 9.4 Span sources
 
 At slow the span sources now carry most of the fast figure. At the 800 MHz
 setting (code 460, vring 1.273 V) the fast total is 15.35 ppm/mV, of which
@@ -319,7 +344,7 @@ switch Vsg and one source Vdsat below vdd, referred to vdd as vcasb is, so
 that the source's drain follows vdd. At slow with vring at 1.292 V that
 leaves 0.42 V for a source Vdsat near 0.2 V and a switch near 0.1 V.
 
-### 8.5 Rows of the bias and DAC
+### 9.5 Rows of the bias and DAC
 
 The benches below ran on the schematic. Commits 8ccfe1a and 6b3ccbb hold
 the same circuit (6b3ccbb changed the schematic's notes only).
@@ -350,12 +375,12 @@ frequency at its own 800 MHz setting.
 | supply_fast_ppm_per_mv         | 10.16          | 0.09          | no figure   | 30.16      |
 | supply_settled_ppm_per_mv      | 11.65          | 9.65          | no figure   | 21.77      |
 
-The before columns are the runs of section 8.2 on commit b30435d (the DAC
-of commit 1fb3070). At slow their supply runs stopped (section 8.6).
+The before columns are the runs of section 9.2 on commit b30435d (the DAC
+of commit 1fb3070). At slow their supply runs stopped (section 9.6).
 
 DAC_ROWS_PLACEHOLDER
 
-### 8.6 Attempts
+### 9.6 Attempts
 
 | Attempt | Figure | Cause | Fix |
 |---------|--------|-------|-----|
@@ -375,11 +400,11 @@ hold for the devices taken over: NMOS pair with regular PMOS loads (vcas at
 degrees at slow, so L = 2), and 6.8 pF on the amplifier output (15 ppm/mV
 at slow 100 ns after the step, so a smaller capacitor).
 
-### 8.7 Open
+### 9.7 Open
 
 - Span sources at slow: 13 ppm/mV fast at the 800 MHz setting and 35 at
-  band 0, code 1023, against 3 (section 8.4).
+  band 0, code 1023, against 3 (section 9.4).
 - Settled at slow: 26.8 ppm/mV at the 800 MHz setting, within the 50.
 - The dco bench's supply runs at slow stopped once in the kit's parameter
-  check for MS1 in the bias cell (section 8.6) and completed on the next
+  check for MS1 in the bias cell (section 9.6) and completed on the next
   commit. The cause was not found, so the check may return.
