@@ -249,8 +249,8 @@ resistors carry none in `.noise`, and the booster has none).
 The table gives the DAC current's sensitivity to vdda at the 800 MHz setting,
 in ppm/mV of the whole DAC current, from `signoff sim
 signoff/mikstrobeclock.toml dacsupply --corner typical,slow,fast -j 1 --out
-build/sim-dacsupply` on commit 6a1262c (schematic, 1.3 CPU minutes for the
-three corners), with the holds as in section 2. The before column is the
+build/sim-dacsupply` on commit f71932d (schematic, 1.0 CPU minutes for the
+three corners; commit 6a1262c gave the same figures), with the holds as in section 2. The before column is the
 same deck on the DAC of commit ca60c0b, the same cells without the booster.
 
 | Figure                              | typical before | typical after | slow before | slow after | fast before | fast after |
@@ -378,7 +378,52 @@ frequency at its own 800 MHz setting.
 The before columns are the runs of section 9.2 on commit b30435d (the DAC
 of commit 1fb3070). At slow their supply runs stopped (section 9.6).
 
-DAC_ROWS_PLACEHOLDER
+The dac bench (`signoff sim signoff/mikstrobeclock.toml dac --corner
+typical,slow,fast -j 1 --out build/sim-dac`, commit 6b3ccbb, 12.3 CPU
+minutes with 30 samples a corner) meets dac_monotonic at every corner and
+dac_dnl_mismatch in all 90 samples, and every sample is monotonic.
+
+| Corner  | Code 0 (uA) | Code 1023 (uA) | LSB (uA) | DNL (LSB)       | Worst DNL of 30 samples (LSB) | Full-scale sigma (uA) |
+|---------|------------:|---------------:|---------:|-----------------|------------------------------:|----------------------:|
+| typical | 1215.6      | 1460.8         | 0.2397   | -0.003 / +0.001 | -0.336 to -0.023              | 29.7 (2.03 %)         |
+| slow    | 1230.8      | 1479.4         | 0.2430   | -0.015 / +0.003 | -0.280 to -0.037              | 27.8 (1.88 %)         |
+| fast    | 1295.2      | 1556.0         | 0.2550   | -0.002 / +0.001 | -0.387 to -0.025              | 33.3 (2.14 %)         |
+
+The levels moved by -0.1 % (code 0) and -0.1 % (code 1023) at typical
+against the cells without the booster (section 4 and the DAC design note),
+because MBASE is held at MBD's Vsd less the pair's offset.
+
+DACTOGGLE_PLACEHOLDER
+
+The model bench at typical (`signoff sim signoff/mikstrobeclock.toml model
+--corner typical`, schematic) gives the table below. The before column ran
+on the DAC of commit 955d56b with the ring of main (a netlist of that
+commit's schematic, 8.5 CPU minutes), the after column on commit 3943cbf,
+which differs from the final cell only in MSTB's drain (10.8 CPU minutes).
+Random jitter and its parts are estimates from simulated sensitivities and
+device noise.
+
+| Figure                                   | Before  | After   |
+|------------------------------------------|--------:|--------:|
+| Random jitter, rj_ps (ps)                | 2.607   | 5.700   |
+| DAC part, rj_part_ps_dac (ps)            | 1.932   | 4.731   |
+| DAC phase noise at 1 MHz (dBc/Hz)        | -105.41 | -101.77 |
+| DAC output noise, 100 kHz (pA/rtHz)      | 31.7    | 54.9    |
+| DAC output noise, 1 MHz (pA/rtHz)        | 19.1    | 29.6    |
+| DAC output noise, 10 MHz (pA/rtHz)       | 15.6    | 21.5    |
+| DCO supply, fast (ppm/mV)                | 9.902   | -0.026  |
+| DCO supply, settled (ppm/mV)             | 11.178  | 9.452   |
+| supply_step_error (ps, row at most 25)   | 238.4   | 3.01    |
+| lock_time (us, row at most 15)           | 9.10    | 15.28   |
+| lock_false_lock (flags, row at most 0)   | 1       | 0       |
+| Jitter-transfer bandwidth (MHz)          | 1.74 to 1.83 | 0.67 to 0.70 |
+
+The DAC's output noise from 100 kHz to 10 MHz rises 1.38 to 1.73 times,
+against the 1.3 aimed at, and the DAC part of the random jitter 2.45
+times. Most of the rise is the nd path through the booster's reference
+(section 9.3), not the booster's own devices. The higher noise lowers the
+calibrated bandwidth and lengthens the lock time past its row at
+typical.
 
 ### 9.6 Attempts
 
@@ -405,6 +450,13 @@ at slow 100 ns after the step, so a smaller capacitor).
 - Span sources at slow: 13 ppm/mV fast at the 800 MHz setting and 35 at
   band 0, code 1023, against 3 (section 9.4).
 - Settled at slow: 26.8 ppm/mV at the 800 MHz setting, within the 50.
+- Noise: the booster's reference nbd carries the noise of nd, and the DAC's
+  output noise rose 1.38 to 1.73 times from 100 kHz to 10 MHz, against 1.3.
+  The model's lock time at typical is 15.28 us against the row's 15 us. A
+  filtered reference cut the noise in a diagnostic deck (section 9.3) but
+  lagged a supply step (section 9.6). A filter with a larger capacitor
+  (about 40 pF to vdd), a quieter tail node, or a reference derived without
+  MNB's current are the next trials.
 - The dco bench's supply runs at slow stopped once in the kit's parameter
   check for MS1 in the bias cell (section 9.6) and completed on the next
   commit. The cause was not found, so the check may return.
