@@ -216,15 +216,23 @@ jitter only). Most of it is the 0.16 ps period step of one LSB.
 ## 5. Limits and open items
 
 - A step of vring now reaches the cascode MBC's drain, whose gate-drain
-  capacitance (about 1.4 pF) couples it onto vcasb. The effect on the DCO
-  gain above the filter corners was about 0.7 % of the ring's own
-  conductance through MBASE before, and has not been measured again.
+  capacitance (about 1.4 pF) couples it onto vboost, which the booster
+  holds. The effect on the DCO gain above the filter corners has not been
+  measured again.
+- The booster's reference nbd carries the noise of nd through MBDC's Vsg,
+  which raised the DAC's output noise 1.38 to 1.73 times from 100 kHz to
+  10 MHz and the model's lock time at typical to 15.28 us (note on DCO
+  supply rejection, section 9).
+- At slow the span sources give 13 ppm/mV of the fast supply figure at the
+  800 MHz setting, mostly through vspan's lag behind a step (note on DCO
+  supply rejection, section 9.4).
 - The DAC's own current noise and that of the bias, at the loop's operating
   points, are in the note on DCO current noise.
 - The full-scale sigma of 1.91 % at slow is above the 0.6 % target. The
   bias unit current gives 1.2 % of it (note on DCO supply rejection).
 - The sources take about 15000 um2, CY about 4900 um2, CB 25000 um2, MBASE
-  20200 um2, MBC 10100 um2 and CCB 4000 um2 of gate.
+  20200 um2, MBC 10100 um2, CCB 4000 um2 and the booster about 1200 um2 of
+  gate.
 - At ss, 125 C and ff, 125 C, 1.71 V the sources are at the edge of
   saturation at code 1023, and the local gain there is a few percent below
   the mean. The DCO-level figures above include it.
