@@ -231,7 +231,7 @@ jitter only). Most of it is the 0.16 ps period step of one LSB.
 - The full-scale sigma of 1.91 % at slow is above the 0.6 % target. The
   bias unit current gives 1.2 % of it (note on DCO supply rejection).
 - The sources take about 15000 um2, CY about 4900 um2, CB 25000 um2, MBASE
-  20200 um2, MBC 10100 um2, CCB 4000 um2 and the booster about 1200 um2 of
+  20200 um2, MBC 10100 um2, CCB 4000 um2 and the booster about 1000 um2 of
   gate.
 - At ss, 125 C and ff, 125 C, 1.71 V the sources are at the edge of
   saturation at code 1023, and the local gain there is a few percent below
