@@ -393,7 +393,10 @@ The levels moved by -0.1 % (code 0) and -0.1 % (code 1023) at typical
 against the cells without the booster (section 4 and the DAC design note),
 because MBASE is held at MBD's Vsd less the pair's offset.
 
-DACTOGGLE_PLACEHOLDER
+The dithering bench (`signoff sim signoff/mikstrobeclock.toml dactoggle
+--corner typical,slow,fast -j 1`, commit 6b3ccbb, 3.7 CPU minutes) meets
+dac_dither_error at every corner, with a worst error of 0.030, 0.070 and
+0.039 LSB at typical, slow and fast against 0.1.
 
 The model bench at typical (`signoff sim signoff/mikstrobeclock.toml model
 --corner typical`, schematic) gives the table below. The before column ran
