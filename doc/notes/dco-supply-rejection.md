@@ -439,6 +439,7 @@ typical.
 | 80 pF from vspan to vdd (ideal capacitor, diagnostic deck only) | vspan share at slow from 10.7 to 5.2 ppm/mV | capacitive division of vspan | not taken: 3 ppm/mV would need about 300 pF of gate |
 | `save` of MBC's drain current added to the transient | slow fast total from 18.93 to 21.01 ppm/mV on the same cells | the stepped run's time points; the slow figure carries about 2 ppm/mV of numerical spread, typical about 0.15 | none, recorded as the figure's uncertainty |
 | Reference from nbd through RREF (xhigh_po, 10 MOhm) into a 20 pF PMOS gate to vdd, then a 10 pF MIM, then with RREF's body on vdd | base path 10.7, 9.4 and 8.1 ppm/mV fast at typical | nref lagged a 10 mV step by about 0.1 mV: the pair's tail moved 1.6 mV less than vdd during the step and kicked nref through MINN's 0.66 pF of gate | not taken, reference back on nbd |
+| Reference from nbd through RREF (xhigh_po, 10 MOhm, body on vdd) into 40 pF of MIM (four 70 x 70 um) to vdd, diagnostic copies of the decks only | base path 4.14, 4.92 and 4.28 ppm/mV fast (totals 5.37, 17.80 and 5.21) at typical, slow and fast; DAC output noise at typical 35.0, 22.3 and 19.9 pA/rtHz at 100 kHz, 1 MHz and 10 MHz with a linear 10 MOhm for RREF, 1.10 to 1.28 times the cell without the booster | the same kick against four times the capacitor | not taken for want of time to rerun the rows; with 80 pF the lag should halve again |
 | Reference from a replica of one MBASE unit on vbase behind four MBDC cells on vcasb, drain to vss | base path 5.6 ppm/mV fast at typical, MBASE 6 mV above MBD's Vsd | nref's 4 kOhm against the same kick, and the replica's level | not taken, reference back on nbd |
 | dco bench at slow, supply runs (commit b30435d, DAC of 1fb3070) | ngspice stopped: Pclm of MS1 in the bias cell (pfet_01v8, W = 0.42, L = 20, bin 41) is negative | the kit's BSIM4 parameter check, reached in the 141 ns supply transient only; the sweep's 25 ns transients and a 1 ns copy of the supply deck passed | not found; the same runs completed on commit 8ccfe1a |
 
@@ -457,9 +458,11 @@ at slow 100 ns after the step, so a smaller capacitor).
   output noise rose 1.38 to 1.73 times from 100 kHz to 10 MHz, against 1.3.
   The model's lock time at typical is 15.28 us against the row's 15 us. A
   filtered reference cut the noise in a diagnostic deck (section 9.3) but
-  lagged a supply step (section 9.6). A filter with a larger capacitor
-  (about 40 pF to vdd), a quieter tail node, or a reference derived without
-  MNB's current are the next trials.
+  lagged a supply step (section 9.6). With 40 pF of MIM behind 10 MOhm the
+  noise met 1.3 and the fast figure read 5.2 to 5.4 ppm/mV at typical and
+  fast (diagnostic decks, section 9.6), so 80 pF, or a quieter tail node
+  that kicks the reference less, is the next trial. Every row would then
+  have to be run again.
 - The dco bench's supply runs at slow stopped once in the kit's parameter
   check for MS1 in the bias cell (section 9.6) and completed on the next
   commit. The cause was not found, so the check may return.
