@@ -221,7 +221,7 @@ design in section 9.6 still apply to the amplifier.
 The dacsupply bench now holds vring and the code at the 800 MHz setting of
 each corner, taken from the dco bench on commit b30435d with the ring of
 main and the DAC of commit 1fb3070 (`signoff sim signoff/mikstrobeclock.toml
-dco --corner C --out build/sim-dco-C`, schematic, 8.0, 4.8 and about 9 CPU
+dco --corner C --out build/sim-dco-C`, schematic, 8.0, 4.8 and 9.6 CPU
 minutes). The sweep reads vring only at the ends of each band, so vring at
 the setting is interpolated linearly in code, and in band between bands 0
 and 31.
@@ -310,7 +310,7 @@ their linear stand-ins) the DAC's output noise at typical is 122.9, 54.9,
 booster's reference taken from nbd through an ideal noiseless 10 MOhm into
 100 pF to vdd (a diagnostic copy of that deck, not a design) it is 97.2,
 35.0, 22.3 and 19.9 pA/rtHz, with MND's share at 100 kHz falling from 26.9
-to 12.5 and RG's from 37.1 to 17.3 pA/rtHz. Section 8.5 gives the model's
+to 12.5 and RG's from 37.1 to 17.3 pA/rtHz. Section 9.5 gives the model's
 random-jitter part of the DAC before and after.
 
 ### 9.4 Span sources
@@ -327,13 +327,14 @@ MBC has 0.162 V and the base path alone reads 16.1 ppm/mV fast (commit
 f65f780, before the merge of ca60c0b).
 
 vspan is the sources' gate line behind RS (6.7 MOhm) and their own 79 pF.
-Within 100 ns it follows vdd only capacitively, and at ss, 125 C, where the
-sources run near the edge of saturation, their gate-drain capacitance to
-the element nodes holds back about 1.5 % of a step. That is about 0.15 mV
-of Vsg for a 10 mV step, which at gm/I of 9 /V moves the span current by
-about 140 ppm/mV, or 10.7 ppm/mV of the DAC current at code 460. The
-settled span share at slow is about 8.6 ppm/mV at code 460 and 19.6 ppm/mV
-at code 1023.
+Within 100 ns it follows vdd only capacitively. The 10.7 ppm/mV at code 460
+are about 130 ppm/mV of the span current, which at gm/I of 9 /V is a lag of
+about 0.15 mV behind a 10 mV step. An added 80 pF to vdd halved it (section
+9.6), so the capacitance that holds vspan back is of the order of 1 % of
+its capacitance to vdd. The sources' gate-drain capacitance to the element
+nodes near the edge of saturation at ss, 125 C is the likely part, since the
+share is five times smaller at typical. The settled span share at slow is
+about 8.6 ppm/mV at code 460 and 19.6 ppm/mV at code 1023.
 
 The span share at slow is above the 3 ppm/mV aimed at and is not mended
 here. Two trials, both on diagnostic copies of the deck, not on the
