@@ -435,7 +435,7 @@ typical.
 |---------|--------|-------|-----|
 | Tail of four MND units (33 uA), CBOOST 1 pF | margin 62.6 and 65.4 degrees at typical and fast | non-dominant pole of the mirror against a 11 to 14 MHz unity gain | CBOOST 1.5 pF, 68 and 70 degrees |
 | Tail of four units, CBOOST 1.5 pF | base path 5.9 ppm/mV fast at slow (code 460, vring 1.273 V), MBASE's Vsd 0.15 mV off 100 ns after a 10 mV step | the loop (unity gain 4.5 MHz at slow) still settling MBC's 80 pF of gate | tail of eight units and CBOOST 2.5 pF: 2.4 to 3.1 ppm/mV, margin 69 to 83 degrees |
-| Hold on nbase and vboost for the split | settled 5420 ppm/mV | a held nbase drives the booster to its rail | base path read from MBC's drain current |
+| Hold on nbase for the split, then on nbase and vboost | settled 5420, then 902 ppm/mV at slow | a held nbase drives the booster to its rail, and with vboost held too MBC's own drain conductance at 0.2 V remains | base path read from MBC's drain current |
 | Span sources W = 3, L = 10 (MS* and MG, diagnostic copy) | slow, code 460: span share from about 15 to 10 ppm/mV fast | less drain conductance and gate-drain capacitance deeper in saturation, at twice the area | not taken |
 | 80 pF from vspan to vdd (ideal capacitor, diagnostic deck only) | vspan share at slow from 10.7 to 5.2 ppm/mV | capacitive division of vspan | not taken: 3 ppm/mV would need about 300 pF of gate |
 | `save` of MBC's drain current added to the transient | slow fast total from 18.93 to 21.01 ppm/mV on the same cells | the stepped run's time points; the slow figure carries about 2 ppm/mV of numerical spread, typical about 0.15 | none, recorded as the figure's uncertainty |
