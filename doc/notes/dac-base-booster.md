@@ -1,5 +1,13 @@
 # DAC base source with gain-boosted cascode
 
+This was a standalone design of a boosted base source, made on the DAC as
+it stood before the supply repair. Its subcircuit, decks and make target
+(`spice/basesource.spice`, `benches/cells/basesource*.spice`, `make
+basesource`) are in the history at commit 8706ddf and not in the tree,
+because they replace MBASE in a copy of the old DAC netlist. The booster
+that was then built into the repaired DAC, and why it was left out, are in
+section 9 of the note on the DCO's supply rejection.
+
 ## 1. Design
 
 The subcircuit `basesource` (spice/basesource.spice) is a drop-in for the
