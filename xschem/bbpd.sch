@@ -39,19 +39,19 @@ C {lab_pin.sym} 920 470 0 1 {name=l13 sig_type=std_logic lab=sense_set}
 C {lab_pin.sym} 880 500 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 530 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mtail L=0.15 W=2.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mtail L=0.15 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 630 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {2 um tail and pair resolve 1 mV in 0.6 ns} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=Minset L=0.15 W=2.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=Minset L=0.15 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 370 0 1 {name=l21 sig_type=std_logic lab=drain_set}
 C {lab_pin.sym} -220 400 0 0 {name=l22 sig_type=std_logic lab=sense_set}
 C {lab_pin.sym} -180 430 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 400 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {pair gates swapped after the inverters} -140 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=Minreset L=0.15 W=2.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=Minreset L=0.15 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l25 sig_type=std_logic lab=drain_reset}
 C {lab_pin.sym} 180 400 0 0 {name=l26 sig_type=std_logic lab=sense_reset}
 C {lab_pin.sym} 220 430 0 1 {name=l27 sig_type=std_logic lab=tail}

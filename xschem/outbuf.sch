@@ -64,13 +64,13 @@ C {lab_pin.sym} 880 250 0 0 {name=l30 sig_type=std_logic lab=restore}
 C {lab_pin.sym} 920 280 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 250 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {nmos 2.3 um trims the duty} 950 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 L=0.15 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 L=0.15 W=5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1220 30 0 0 {name=l35 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1220 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {100 fF in under 80 ps at ss} 1250 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M10 L=0.15 W=7.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M10 L=0.15 W=2.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 0 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1180 250 0 0 {name=l38 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1220 280 0 0 {name=l39 sig_type=std_logic lab=vss}
