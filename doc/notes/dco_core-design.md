@@ -37,9 +37,13 @@ The port order below is the subcircuit order.
 ## 3. Devices
 
 The cell holds 72 transistors and 40 MIM capacitors and no resistor. Every
-transistor is folded as it will be drawn (the ring floorplan note, section 1),
-with the drain inside, so the netlist's drain junctions are those of the
-drawing. The table gives the devices.
+transistor is drawn in the fingers of the table (the ring floorplan note,
+section 1). The schematic gives each finger as a device of its own width
+(mult = fingers, nf = 1), because ngspice picks the kit's bin by the total
+width when nf is set and then evaluates the device per finger, which put
+the lvt band switch in a bin whose Pclm goes negative (the note on device
+binning). Each finger therefore carries its own drain junction, more than
+the folded drawing. The table gives the devices.
 
 | Device             | Type          | W (um)        | L (um) | Fingers | Count |
 |--------------------|---------------|---------------|-------:|--------:|------:|
@@ -106,6 +110,12 @@ sigma of a repaired full-scale current (a frequency sigma of about 0.4 %)
 and 3 % for the difference between floorplan and extraction. Band 31 at
 code 0 at the fast corner must stay at most 560 MHz, and the least band
 overlap at least 3 % at every corner.
+
+The figures of this section were made with folded devices (nf = 2 or 4)
+that ngspice evaluated with the bins of the total width. With each finger
+its own device, band 0 at slow with an ideal 1.36 mA runs at 803.3 MHz in
+place of 852.9 MHz (the note on device binning), and the CI run on the
+commit of that change gives the ring's figures with the DAC.
 
 ### 5.1 Levers on the ring's side
 
