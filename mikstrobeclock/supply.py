@@ -70,15 +70,16 @@ def setting_for(frequency, target_hz):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def step_source(name, node, level, step, zero_step):
-    """A supply source, with a step of the given height at STEP_AT_NS when step is set."""
-    if step is None:
-        return "%s %s 0 %.6g" % (name, node, level)
+def step_source(name, node, level, height):
+    """A supply source that steps by height (V, 0 for none) at STEP_AT_NS.
 
-    # A zero step keeps the PWL's breakpoints, so the run shows the time grid's own error.
-    high = level if zero_step else level + step
+    Every run writes both supplies in this form, a flat one with a step of
+    no height, so that the decks differ in numbers only. A DC source in the
+    flat run let the operating point take another path, and at fast the
+    runs then parted by 13 ppm/mV before the step.
+    """
     return "%s %s 0 pwl(0 %.6g %gn %.6g %gn %.6g)" % (name, node, level, STEP_AT_NS, level,
-                                                       STEP_AT_NS + EDGE_NS, high)
+                                                       STEP_AT_NS + EDGE_NS, level + height)
 
 
 def window_lines(window, start_ns, stop_ns, clock_threshold):
@@ -133,8 +134,9 @@ def supply_deck(corner, library, band, code, run, applied_mv=STEP_MV):
     vdd = corner.vdd
     step = applied_mv * 1e-3
     zero_step = applied_mv == 0
-    vdda_step = step if run == "vdda_step" else None
-    vddd_step = step if run == "vddd_step" else None
+    height = 0.0 if zero_step else step
+    vdda_height = height if run == "vdda_step" else 0.0
+    vddd_height = height if run == "vddd_step" else 0.0
     vdda_level = vdd + step if run == "vdda_high" else vdd
 
     lines = ["* DCO supply run %s at %s, band %d code %d, %g mV" % (run, corner.name, band, code, applied_mv),
@@ -142,8 +144,8 @@ def supply_deck(corner, library, band, code, run, applied_mv=STEP_MV):
              library,
              ".include %s" % (ROOT / "spice" / "dco.spice"),
              OPTIONS,
-             step_source("vdda", "vdda", vdda_level, vdda_step, zero_step),
-             step_source("vddd", "vddd", vdd, vddd_step, zero_step),
+             step_source("vdda", "vdda", vdda_level, vdda_height),
+             step_source("vddd", "vddd", vdd, vddd_height),
              "ven en 0 %g" % vdd]
 
     bands, unary, binary = port_list()
@@ -334,7 +336,7 @@ def response_deck(corner, library, vring, code, stepped, grid=None):
     supply = "vdd vdd 0 %g" % vdd
     if supply not in lines:
         raise SimulationError("the DAC bench has no supply line %r" % supply)
-    lines[lines.index(supply)] = step_source("vdd", "vdd", vdd, STEP_MV * 1e-3, not stepped)
+    lines[lines.index(supply)] = step_source("vdd", "vdd", vdd, STEP_MV * 1e-3 if stepped else 0.0)
     lines[0] = "* DAC current after a vdda step at %s, code %d, vring %.6g V, %s" % (
         corner.name, code, vring, "stepped" if stepped else "flat")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from mikstrobeclock.simulation import SimulationError, run_ngspice
-from mikstrobeclock.supply import (RUNS, figures, parse_run, ppm_per_mv, setting_for, step_source,
+from mikstrobeclock.supply import (RUNS, supply_deck, figures, parse_run, ppm_per_mv, setting_for, step_source,
                                    window_frequency, window_lines)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -110,9 +110,17 @@ def test_empty_log_fails():
 # Deck parts
 # ------------------------------------------------------------------------------
 def test_step_source_levels():
-    assert step_source("vdda", "vdda", 1.8, None, False) == "vdda vdda 0 1.8"
-    assert step_source("vdda", "vdda", 1.8, 0.01, False) == "vdda vdda 0 pwl(0 1.8 40n 1.8 41n 1.81)"
-    assert step_source("vdda", "vdda", 1.8, 0.01, True) == "vdda vdda 0 pwl(0 1.8 40n 1.8 41n 1.8)"
+    assert step_source("vdda", "vdda", 1.8, 0.0) == "vdda vdda 0 pwl(0 1.8 40n 1.8 41n 1.8)"
+    assert step_source("vdda", "vdda", 1.8, 0.01) == "vdda vdda 0 pwl(0 1.8 40n 1.8 41n 1.81)"
+    assert step_source("vdda", "vdda", 1.8, -0.01) == "vdda vdda 0 pwl(0 1.8 40n 1.8 41n 1.79)"
+
+
+def test_every_run_writes_both_supplies_alike():
+    corner = type("Corner", (), {"vdd": 1.8, "name": "typical", "header": "header.spice"})()
+    for run in RUNS:
+        deck = supply_deck(corner, "* cells", 3, 402, run)
+        sources = [line for line in deck.splitlines() if line.startswith(("vdda ", "vddd "))]
+        assert len(sources) == 2 and all(" pwl(0 " in line for line in sources)
 
 
 def clock_deck(period_ns, delay_ps):
