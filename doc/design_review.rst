@@ -95,7 +95,8 @@ covers it. Where that test belongs to a part not built yet, the table says so.
        the bandwidth and peaking at N = 12, 14 and 16 at every corner after
        gain calibration with that corner's noise (rows ``jtf_bandwidth`` and
        ``jtf_peaking``). The tracking value was later raised to 2.8e-5
-       (section 7, MODEL-3).
+       (section 7, MODEL-3), and lowered to 2.0e-5 for the resized ring
+       (section 10, SUP-11).
    * - DR-8
      - A 125-cycle lock run ended before the 64-cycle lock window could close.
      - serious
@@ -496,7 +497,8 @@ covers it. These changes stay within the blocks and ports of the plan.
      - serious
      - Tracking Kp K / f of 2.8e-5 (register ``TRACK_GAIN`` reset 30,065).
        Model runs with each corner's measured sources gave 0.86 to 1.35 MHz,
-       at most 0.6 dB of peaking and 12.4 us.
+       at most 0.6 dB of peaking and 12.4 us. With the resized ring's lower
+       noise it became 2.0e-5 (reset 21,475, section 10, SUP-11).
      - ``model`` bench rows ``jtf_bandwidth``, ``jtf_peaking`` and
        ``lock_time`` at every corner and rate.
        ``doc/notes/loop-tracking-noise.md``.
@@ -520,8 +522,8 @@ short ngspice runs of the bias and DAC cells, a ``.noise`` run with linear
 resistors and the model in Python, one DCO-level run for the supply case,
 eight mismatch samples at slow, and read the ring's wire loads against its
 bank. The table gives each finding with its fix and the run that covers it.
-DR-20, DR-22 to DR-24 and the second part of DR-21 belong to the repair of
-the bias and the DAC, which is not built yet.
+DR-20, DR-22 to DR-24 and the second part of DR-21 were taken up in the
+repair of the bias and the DAC, whose own review is section 10.
 
 .. list-table::
    :header-rows: 1
@@ -621,8 +623,17 @@ the bias and the DAC, which is not built yet.
      - A 10 mV step on vdda moved the ring by 85 ppm/mV within 100 ns, and
        about 250 ppm/mV once settled, against a tracking step of 28 ppm.
      - serious
-     - Not built yet: the repair of the bias and the DAC.
-     - Not built yet.
+     - Measured at every corner, then repaired in part (section 10): the
+       bias core and the DAC's mirror chain are cascoded and the base source
+       sits behind a wide cascode. The DAC current's settled sensitivity
+       fell from 437 to 19.6 ppm/mV at typical and its fast one from 136 to
+       16.8, but the fast part still slips the loop. Open, on the pending
+       list with three recorded attempts.
+     - ``dco`` bench figures ``supply_fast_ppm_per_mv``,
+       ``supply_settled_ppm_per_mv`` and ``vddd_delay_ps_per_mv``; project
+       rows ``supply_step_error`` and ``supply_step_loss`` (``model``
+       bench); ``doc/notes/dco-supply-rejection.md``,
+       ``doc/notes/model-supply-step.md``.
    * - DR-21
      - The results quoted the ring's flicker noise as 3.6 of 4.1 ps, which is
        the sum of every linear part, and left the bang-bang remainder
@@ -633,28 +644,42 @@ the bias and the DAC, which is not built yet.
        quadrature to ``rj_ps``, and the results quote them as printed. The
        second estimate of the ring's white noise is not built yet.
      - ``model`` bench figures ``rj_part_ps_*``; a test of the quadrature
-       sum.
+       sum. ``make ring-noise-check`` (``runs/ring-noise-check/``): a seeded
+       transient with every ring device's white noise as a cyclostationary
+       source agreed with the estimate's white part within 0.6 dB at typical.
+       Both methods take the devices' densities from the same ``.noise``
+       runs, so the closeness to the thermal bound is not settled by it.
    * - DR-22
      - The full transistor lock and the crossing runs were last recorded
        before the bias and DAC filters and the output buffer change.
      - moderate
-     - Not built yet: the runs are to be made again once the bias and DAC
-       repair stands.
-     - Not built yet.
+     - Both made again on the repaired bias and DAC, the resized ring and
+       the per-finger devices.
+     - ``runs/lock-full/`` and ``runs/crossings/`` (``make lock-full``,
+       ``make crossings``).
    * - DR-23
      - At slow, band 0 at code 1023, eight mismatch samples gave a mean of
        830.5 MHz with 19.9 MHz of sigma, so the mean less three sigma is
        770.8 MHz.
      - serious
-     - Not built yet: the repair of the bias and the DAC.
-     - Not built yet.
+     - The full-scale current's sigma fell from about 4 to 1.9 % at slow
+       (larger bias core and mirror units, cascoded chain), and the top of
+       the range gained its margin on the ring's side (section 10).
+     - Project rows ``range_top_mismatch`` and ``range_bottom_mismatch``
+       (``dcorange`` bench, 30 fixed-seed samples, mean less or plus three
+       sigma).
    * - DR-24
      - Every ring node carries 2.5 fF of estimated wire load, while the
        drawn node will reach five bank switches and 31 MIM units, 5 to
        10 fF more.
      - moderate (risk)
-     - Not built yet: wire loads from a floorplan of the ring and its bank.
-     - Not built yet.
+     - Wire loads from a floorplan of the ring and its bank at the kit's
+       wire capacitance, 21 fF a ring node with coupling and vias counted
+       (``doc/notes/dco_core-floorplan.md``). The ring was made faster to
+       carry them: lvt NMOS, a lighter cross-coupled PMOS and half-width
+       bank switches.
+     - The range rows with those loads in ``spice/dco.spice``; the range
+       rows on the extracted ring once it is drawn.
 
 9. Review of the lock rule
 --------------------------
@@ -761,3 +786,152 @@ seed set shows. Section 11 of ``doc/notes/lock-rule-plan.md`` gives the
 study and every schedule that was tried. The taper is covered by the
 unit test of the gear schedule with tapers of 0, 3 and 7, the RTL against
 the model with the same tapers, and the ``logic`` bench's register case.
+
+10. Review of the supply and range repair
+-----------------------------------------
+
+The plan of the repair (``doc/notes/supply-range-plan.md``) went to a
+reviewer who read only the specification, the architecture and the plan,
+and who ran small ngspice decks of the kit's devices and a sampled loop
+model of its own. Each finding was then settled on the built circuits, and
+three more came up while they were built (SUP-11 to SUP-13). The table gives
+each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SUP-1
+     - A plain cascode on the base source cannot reach 5 ppm/mV within the
+       0.40 V left at slow: the reviewer's best stack gave 22 ppm/mV of
+       current.
+     - serious
+     - Built as planned, the plain cascode gave 16.8, 103 and 15.2 ppm/mV of
+       the DAC current at typical, slow and fast. A gain-boosted cascode
+       then held the base path at 1.0 to 2.4 ppm/mV, but its reference
+       carried the mirror chain's noise, the DAC's noise rose 1.4 to 1.7
+       times and the model's lock time at typical passed its row, so it
+       was left out. A filtered reference met the noise in a diagnostic
+       deck at 5.2 to 5.4 ppm/mV. Open, with these three attempts; the span
+       sources' gate line adds about 11 ppm/mV at slow.
+     - ``doc/notes/dco-supply-rejection.md`` sections 4 and 9,
+       ``doc/notes/dac-base-booster.md``; rows ``supply_step_error`` and
+       ``supply_step_loss``, pending.
+   * - SUP-2
+     - Nothing between 100 ns and the filters was measured or modelled; a
+       settled part of 300 ppm arriving in 1 us gives about 3 ns of phase
+       error.
+     - serious
+     - The model bench measures the DAC current's response to the step
+       from 10 ns to 8 ms on the bias and DAC with vring held, and the
+       model's DCO follows it through d ln f / d ln I from its own tables.
+     - Tests with known first-order and two-pole responses; a 300 ppm part
+       through 1 us and 100 us poles in ``tests/test_model_supplystep.py``;
+       ``doc/notes/model-supply-step.md``.
+   * - SUP-3
+     - The tolerance estimate was optimistic with noise: 50 ppm gave an
+       ensemble peak of 26 to 32 ps against 25 ps without noise.
+     - moderate
+     - The figure is the largest value of the mean of 32 noisy runs with
+       seed-drawn landing points, both step signs, and a loss in any run
+       counts; the longest run of equal decisions is printed against the
+       loss rule.
+     - ``model`` bench figures ``supply_step_error_ps``,
+       ``supply_step_noiseless_ps`` and ``supply_step_equal_run``.
+   * - SUP-4
+     - Other supply paths were left out: vddd reaches the ring through the
+       level restorers' input load, and the settled part was not split by
+       device.
+     - moderate
+     - The dco bench prints the output delay's shift with vddd
+       (``vddd_delay_ps_per_mv``, -0.15 to -0.25 ps/mV) and its log the
+       ring's own frequency change under the vddd step (-18 to -27 ppm/mV
+       before the repair). The DAC's supply bench splits the settled and
+       fast parts by path. The ring's vddd sensitivity is open: it needs
+       the buffers' input stage off the logic supply.
+     - ``dco`` bench; ``dacsupply`` bench (no row);
+       ``doc/notes/dco-supply-figures.md``.
+   * - SUP-5
+     - The matching repair was undersized: a single LVT unit gave a 6.3 %
+       current sigma, so each device of the chain needs thousands of
+       square microns for 0.6 %.
+     - moderate
+     - Bias core at L = 4 and cascoded, MCOPY 16 times its former area,
+       base units four times their W/L: the full-scale sigma fell to 1.9 %
+       at slow, with the bias core's own offset the largest part. The range
+       rows hold with it, so the 0.6 % aim is not pursued further.
+     - ``dac`` bench samples; rows ``range_top_mismatch`` and
+       ``range_bottom_mismatch``.
+   * - SUP-6
+     - Ten samples leave the three-sigma point loose: a design on the limit
+       would pass 55 % of the time.
+     - moderate
+     - 30 fixed-seed samples for each range row, and a margin well beyond
+       the limit.
+     - ``dcorange`` bench.
+   * - SUP-7
+     - Restoring the top with more current raises the bottom of the range.
+     - moderate
+     - The top was restored on the ring's side (lvt NMOS, lighter
+       cross-coupled PMOS, half-width switches), with the DAC's currents
+       kept.
+     - Rows ``range_low`` and ``range_bottom_mismatch`` at fast.
+   * - SUP-8
+     - The wire-load method left out coupling between nodes, routes over
+       other layers and vias.
+     - moderate
+     - The floorplan's estimate counts the area and fringe of the layer
+       beneath, the sidewall coupling to each neighbour as ground
+       capacitance, and six via stacks, rounded up to 21 fF a node.
+     - ``doc/notes/dco_core-floorplan.md``; the comparison with the
+       extracted ring comes with the layout.
+   * - SUP-9
+     - Start-up, the cold start and the temperature slope were not checked
+       for the new lines.
+     - moderate
+     - Start-up pull-downs on the cascode gate lines while nd is idle, a
+       bypass of the base cascode's filter during start-up, and R1 and R3
+       resized so that the DAC current still rises 37.3 % from -40 to
+       125 C at typical.
+     - Rows ``bias_start``, ``coldstart_settled`` and
+       ``coldstart_restart_settled``; ``doc/notes/bias-design.md``.
+   * - SUP-10
+     - The cascode adds capacitance on vring, and the span sources near
+       triode at the top codes threaten DNL and dithering.
+     - minor
+     - Checked on the built cells.
+     - Rows ``dac_dnl_mismatch``, ``dac_dither_error`` and
+       ``model_agreement``.
+   * - SUP-11
+     - The resized ring's flicker noise fell by about 11 dB, the detector's
+       gain rose with the smaller jitter at its input, and the
+       jitter-transfer bandwidth reached 2.0 to 2.7 MHz against 2 MHz.
+     - serious
+     - Tracking step Kp K / f of 2.0e-5 in place of 2.8e-5, with Ki at
+       Kp / 128 (registers ``TRACK_GAIN``, ``KP_TRACK`` and ``KI_TRACK``).
+       The smaller step tolerates less of a supply step (about 3.7 ppm/mV of
+       fast sensitivity in place of 4.9).
+     - Rows ``jtf_bandwidth``, ``jtf_peaking`` and ``lock_time`` at every
+       corner; ``doc/notes/tracking-gains.md``.
+   * - SUP-12
+     - ngspice picks the kit's model bin by the total width when nf is set
+       and evaluates the device per finger. The folded lvt band switch got
+       a negative Pclm, and the model bench stopped at typical in a CI run.
+     - serious
+     - Every folded device is a device of the finger's width with mult
+       equal to its fingers, in dco_core, bbpd, outbuf, refbuf and decap.
+     - ``doc/notes/device-binning.md``; every bench of those cells.
+   * - SUP-13
+     - At fast the flat supply run, written with DC sources, took another
+       operating point than the step runs, and the bench stopped because
+       the two parted by 13 ppm/mV before the step.
+     - moderate
+     - Every supply run writes both supplies as steps, the flat ones with
+       no height.
+     - A test that every run writes both supplies alike; the check before
+       the step in every run.

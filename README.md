@@ -226,9 +226,9 @@ in any order. The table lists the registers.
 | 1 | BAND | rw | 16 | band in override |
 | 2 | CODE | rw | 512.0 | integrator preset in override, 10 integer and 14 fraction bits |
 | 3 | KP_ACQ | rw | 1,400,342 | acquisition Kp in override, units of 2^-14 LSB |
-| 4 | KP_TRACK | rw | 3,921 | tracking Kp in override |
-| 5 | KI_TRACK | rw | 30 | tracking Ki in override |
-| 6 | TRACK_GAIN | rw | 30,065 | tracking Kp K / f, units of 2^-30 (2.8e-5) |
+| 4 | KP_TRACK | rw | 2,801 | tracking Kp in override |
+| 5 | KI_TRACK | rw | 21 | tracking Ki in override |
+| 6 | TRACK_GAIN | rw | 21,475 | tracking Kp K / f, units of 2^-30 (2.0e-5) |
 | 7 | ACQ_GAIN | rw | 10,737,418 | acquisition Kp K / f, units of 2^-30 (1 %) |
 | 8 | DWELL | rw | 16 | reference cycles per gear, at least 1 |
 | 9 | LOCK_WINDOW | rw | 64 | decisions per lock window, 8 to 511 |
