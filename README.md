@@ -284,6 +284,7 @@ lists them.
 | `make recorded` | the zero-gain startup drift at every corner and the DCO dither jitter at typical, about 60 CPU minutes | `runs/recorded/` |
 | `make cold-start` | the bias and DAC from a supply ramp past 1 ms at every corner, and at ngspice's default tolerances at typical | `runs/cold-start/` |
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, about an hour on two cores | `runs/crossings/` |
+| `make ring-noise-check` | the ring's white noise by a seeded transient of the DCO level at typical, against the ISF estimate, about 80 minutes of one core | `runs/ring-noise-check/` |
 
 The tests (measurement code, the model against the RTL, lint, synthesis and
 a d_cosim smoke run) run with

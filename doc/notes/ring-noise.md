@@ -220,14 +220,12 @@ test shows that `trrandom` repeats with one `.options seed` and changes with
 another. ngspice takes the first seed option it reads, so a seed other than
 the header's goes ahead of the header in the deck.
 
-The table gives the recorded run, `make ring-noise-check` on commit 73fc79a
-(schematic netlists, typical corner, band 3 and code 390, the 800 MHz
-setting that the model bench found on bb39f30), which took 78.5 CPU
-minutes: 1.5 for the ISF estimate, 0.2 for the noise runs, 15.2 for the
-quiet run of 400 cycles and 30.6 and 31.0 for the two noisy runs of 800
-cycles with seeds 1 and 2. Its output is `runs/ring-noise-check/figures.txt`,
-and `runs/ring-noise-check/variance_growth.png` draws the variance against
-delay.
+The first run, `make ring-noise-check` on commit 73fc79a (schematic
+netlists, typical corner, band 3 and code 390, the 800 MHz setting that the
+model bench found on bb39f30), took 78.5 CPU minutes: 1.5 for the ISF
+estimate, 0.2 for the noise runs, 15.2 for the quiet run of 400 cycles and
+30.6 and 31.0 for the two noisy runs of 800 cycles with seeds 1 and 2. The
+table gives its figures.
 
 | Figure | Value |
 |---|---|
@@ -244,8 +242,19 @@ delay.
 | Transient over estimate | +0.58 dB, block error 0.59 dB |
 | Period jitter, white part, transient and estimate | 136 and 128 fs rms |
 
-The two methods agree within 0.6 dB, well inside 3 dB and about the size of
-the transient's own statistical error, so ringnoise.py is left as it was. The
+The run was made again on the resized ring (lvt NMOS, 21 fF of wire a
+node) with the bias and DAC before their supply repair, on commit 1fea91a,
+whose bench finds its own 800 MHz setting (band 4, code 342). Its folded
+devices were still binned by their total width (the note on device
+binning). It took 79.6 CPU minutes and gave 16.68 Hz^2/Hz from the
+transient against 18.53 Hz^2/Hz from the estimate, -0.46 dB with a block
+error of 0.52 dB (kappa^2 1.296e-17 s^2/s, period jitter 127 fs from the
+transient). `runs/ring-noise-check/figures.txt` and `variance_growth.png`
+hold this run. It was not repeated on the per-finger devices.
+
+The two methods agree within 0.6 dB on both rings, well inside 3 dB and
+about the size of the transient's own statistical error, so ringnoise.py is
+left as it was. The
 transient confirms the parts of the estimate that the ISF route assumes: the
 normalisation of h, the factor of eight nodes, the PMOS noise taken through
 vring with h_p0 less h_vring, the bank switches, and the mean of g^2 S_w
