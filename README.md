@@ -43,28 +43,60 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 
 The table gives every binding row of the specification with its figure, on
 the schematic netlists (no layout yet). The figures come from the
-clean-clone run of `.ci/run` with an empty HOME on commit bb39f30
-(2026-12-21, 19.5 minutes and 132 CPU minutes on 8 cores,
-`doc/notes/ci-budget.md`), which ended in SIGNOFF OPEN. A row whose bench is
-not built, or that is missed, is open and is listed in `signoff/pending`.
+clean-clone run of `.ci/run` with an empty HOME on commit 43d9cda
+(2026-12-22), which ended in SIGNOFF FAIL on the two lock rows and the
+bias-filter fault, and from the loop bench's run on the commit that lengthened
+its settling run (below). A row whose bench is not built, or that is missed,
+is open and is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 31 at code 0 | at most 600 MHz | 295.33 MHz | 247.0 MHz | 390.1 MHz | dco bench, schematic |
-| Highest frequency, band 0 at code 1023 | at least 800 MHz | 989.65 MHz | 831.29 MHz | 1227.67 MHz | dco bench, schematic |
-| Least overlap of adjacent bands | at least 1.5 % | 5.46 % | 5.29 % | 5.36 % | dco bench, schematic |
+| Lowest frequency, band 31 at code 0 | at most 600 MHz | 321.33 MHz | 287.12 MHz | 392.72 MHz | dco bench, schematic |
+| Highest frequency, band 0 at code 1023 | at least 800 MHz | 962.24 MHz | 825.56 MHz | 1122.72 MHz | dco bench, schematic |
+| Least overlap of adjacent bands | at least 1.5 % | 5.97 % | 4.61 % | 6.12 % | dco bench, schematic |
 | Loop reaches and holds lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, schematic, two-run form |
-| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.639 ps | 0.969 ps | 1.350 ps | loop bench, schematic, deterministic only |
-| Power at 800 MHz | at most 35 mW at typical | 8.742 mW | 7.630 mW | 10.526 mW | loop bench, schematic |
-| Integrated random jitter at 800 MHz | at most 12 ps rms | 4.319 ps | 4.601 ps | 3.586 ps | model bench, estimate |
-| Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.928, 0.959, 0.956 MHz | 0.878, 0.882, 0.885 MHz | 1.266, 1.321, 1.341 MHz | model bench |
-| Jitter-transfer peaking, worst rate | at most 2 dB | 0.694 dB | 0.595 dB | 0.526 dB | model bench |
-| Lock time from a 90 degree error, worst of 1,008 starts | at most 15 us | 13.24 us | 13.44 us | 10.08 us | model bench |
-| Quadrature spacing error, worst of 30 samples | at most 4 degrees | 3.02 degrees | | | ring bench, schematic |
-| Model against transistors | within 20 % | 8.59 % | 0.38 % | 0.56 % | loop bench, step run |
+| Period jitter in lock at 800 MHz | at most 6 ps pp | 0.830 ps | 0.710 ps | 1.070 ps | loop bench, schematic, deterministic only |
+| Power at 800 MHz | at most 35 mW at typical | 8.889 mW | 7.932 mW | 10.479 mW | loop bench, schematic |
+| Integrated random jitter at 800 MHz | at most 12 ps rms | 3.522 ps | 3.138 ps | 3.169 ps | model bench, estimate |
+| Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.753, 0.771, 0.783 MHz | 0.909, 0.883, 0.931 MHz | 0.900, 0.844, 0.914 MHz | model bench |
+| Jitter-transfer peaking, worst rate | at most 2 dB | 1.027 dB | 0.747 dB | 0.803 dB | model bench |
+| Lock time from a 90 degree error, worst of 1,008 starts | at most 15 us | 13.26 us | 11.52 us | 12.40 us | model bench |
+| Quadrature spacing error, worst of 30 samples | at most 4 degrees | 2.81 degrees | | | ring bench, schematic |
+| Model against transistors | within 20 % | 0.98 % | 3.11 % | 0.71 % | loop bench, step run |
 | Logic bench | no failed case, at least 6 cases | 0 of 21 failed | | | logic bench, RTL in Icarus around the model (no corners) |
 | Logic reset test | no unknown output bit | 0 | | | logic bench, Icarus |
 | Flow | no violation, no negative slack | open | | | flow bench not built |
+
+The DCO's current path was repaired for supply rejection and matching
+(`doc/notes/dco-supply-rejection.md`), and the ring was resized to carry the
+wire loads of its floorplan, 21 fF a node (`doc/notes/dco_core-floorplan.md`,
+`doc/notes/dco_core-design.md`). Every folded transistor is now simulated as
+one device a finger, because ngspice picks the kit's model bin by the total
+width when nf is set (`doc/notes/device-binning.md`). The table gives the
+supply and mismatch figures of the same CI run (schematic; the phase error is
+the model driven by the current path's measured response).
+
+| Figure | Typical | Slow | Fast | Source |
+|---|---|---|---|---|
+| 800 MHz setting (band, code) | 3, 489 | 0, 635 | 7, 470 | dco bench |
+| Frequency change within 100 ns of a 10 mV vdda step | 10.50 ppm/mV | 65.36 ppm/mV | 9.38 ppm/mV | dco bench (`supply_fast_ppm_per_mv`) |
+| Frequency change once settled | 12.31 ppm/mV | 60.63 ppm/mV | 10.52 ppm/mV | dco bench (`supply_settled_ppm_per_mv`) |
+| clk0 delay after a 10 mV vddd step | -0.196 ps/mV | -0.246 ps/mV | -0.132 ps/mV | dco bench (`vddd_delay_ps_per_mv`) |
+| DAC current within 100 ns of the step | 16.6 ppm/mV | 114.7 ppm/mV | 14.6 ppm/mV | model bench |
+| Phase error after a 10 mV vdda step, +10 / -10 mV (at most 25 ps) | 494.6 / 520.0 ps | 9,262 / 9,466 ps, slips | 410.1 / 434.2 ps | model bench, pending |
+| Top of the range under mismatch, mean less 3 sigma of 30 (at least 800 MHz) | | 804.86 MHz | | dcorange bench |
+| Bottom of the range under mismatch, mean plus 3 sigma of 30 (at most 600 MHz) | | | 409.69 MHz | dcorange bench |
+
+Before the repair the same step moved the ring by 84.1, 110.1 and
+83.1 ppm/mV within 100 ns and by 265.9, 241.6 and 286.1 ppm/mV settled
+(dco bench on commit f2c2633), and the top of the range under mismatch at
+slow was 772.76 MHz (10 samples). The settled part now stays within what the
+tracking integrator follows, but the fast part still slips the loop at slow
+and leaves hundreds of picoseconds at typical and fast, so the two
+supply-step rows stay on the pending list with their three attempts. A
+vddd step also moves the ring itself, by -18 to -27 ppm/mV before the
+repair, through the output buffers' input load (the dco bench's log); no
+row holds it yet.
 
 The lock rule holds in steady lock: a window fails with a rate of 19 to
 20 % at typical, 23 to 24 % at slow and 15 % at fast (`lock_missed_pct`),
