@@ -64,7 +64,8 @@ lock: setup netlists rtl
 # ------------------------------------------------------------------------------
 # Recorded runs
 # ------------------------------------------------------------------------------
-# The full transistor lock run takes about 50 minutes, so sign-off takes the
+# The full transistor lock run takes 50 minutes to over two hours (a start that
+# parks the phase capture runs 640 cycles), so sign-off takes the
 # two-run form and this target records the full run at the typical corner.
 LOCK_FULL := $(BUILD)/lock-full/spec/lockfull/typical
 

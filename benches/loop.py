@@ -40,7 +40,7 @@ LOCK_WINDOW = 64              # the register default; 32 with the floor of 5 sig
                               # fast corner's settling run, whose limit cycle has 4 changes in 32
 LOSS_RUN = 96
 MEASURE_CYCLES = 32
-RUN_CYCLES = 240              # bound of the full run; it stops 33 cycles after the lock flag or a loss
+RUN_CYCLES = 640              # bound of the full run, past a parked capture; it stops 33 cycles after the lock flag or a loss
 SETTLING_CYCLES = 640         # bound of the behavioural settling run, past a parked capture (256) and the gears
 SHORT_EDGES = 11              # ten reference cycles on transistors, started in lock
 STEP_EDGES = 24               # transistor step run, acquisition gear from the 0.5 ns start

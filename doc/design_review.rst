@@ -653,10 +653,12 @@ repair of the bias and the DAC, whose own review is section 10.
      - The full transistor lock and the crossing runs were last recorded
        before the bias and DAC filters and the output buffer change.
      - moderate
-     - Both made again on the repaired bias and DAC, the resized ring and
-       the per-finger devices.
-     - ``runs/lock-full/`` and ``runs/crossings/`` (``make lock-full``,
-       ``make crossings``).
+     - Open. Runs of both were started on the repaired bias and DAC and
+       stopped when the ring's devices changed again (section 10,
+       SUP-12). The full run's bound of 240 cycles also falls short of a
+       start that parks the phase capture (SUP-14), so it is now 640.
+     - To be recorded in ``runs/lock-full/`` and ``runs/crossings/``
+       (``make lock-full``, ``make crossings``).
    * - DR-23
      - At slow, band 0 at code 1023, eight mismatch samples gave a mean of
        830.5 MHz with 19.9 MHz of sigma, so the mean less three sigma is
@@ -935,3 +937,23 @@ each finding with its fix and the run that covers it.
        no height.
      - A test that every run writes both supplies alike; the check before
        the step in every run.
+   * - SUP-14
+     - With the resized ring and the repaired DAC the loop's preset at
+       typical and slow lay one acquisition Kp above the target, so the
+       proportional path alone held the frequency, the phase stayed 0.5 ns
+       off and the capture waited its 256 decisions. The settling run's
+       bound of 400 cycles ended in the gears, before lock.
+     - moderate
+     - The settling run's bound is 640 cycles and the full run's 640, past
+       a parked capture and the gears. The capture's bound of 256 was
+       already in the logic for this case.
+     - Rows ``lock_typical`` and ``lock_every_corner``.
+   * - SUP-15
+     - With CF left out of the bias cell, rj_integrated reads 2.86 ps at
+       typical: the DAC's new filter on MCOPY's gate keeps the bias core's
+       noise out by itself, so the planted fault on the bias filter is no
+       longer caught.
+     - moderate
+     - Listed as a miss on the pending list; a slip in the DAC's own
+       gate-line filters is to take its place.
+     - ``faults`` check, pending.

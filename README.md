@@ -98,20 +98,20 @@ vddd step also moves the ring itself, by -18 to -27 ppm/mV before the
 repair, through the output buffers' input load (the dco bench's log); no
 row holds it yet.
 
-The lock rule holds in steady lock: a window fails with a rate of 19 to
-20 % at typical, 23 to 24 % at slow and 15 % at fast (`lock_missed_pct`),
-and no slipping loop of the model raised the flag at any corner (project
-row `lock_false_lock`). The lock time is the worst of 1,008 independent
-starts, which lies below the 0.999 point of the lock time with a
-probability of 0.999^1008 = 0.37. It scatters by about 1 us from one seed
-set to the next: over five seed sets at slow (5,040 starts), one start took
-longer than 15 us (`doc/notes/lock-rule-plan.md`, section 11). The model's
-figures of one seed set also move with small changes of their inputs. A
-change of 2e-11 in the DAC's transfer table moved a jitter-transfer
-bandwidth by up to 6 %, a peaking by 0.17 dB and the slow lock time by
-0.18 us (`doc/notes/dac-sweep-convergence.md`). The stretch rows were
+The lock rule holds in steady lock: a window fails with a rate of 16 to
+17 % at typical, 19 to 20 % at slow and 16 to 18 % at fast
+(`lock_missed_pct`). One slipping record of the model raised the flag at
+fast, at N = 12 and at N = 16: with the DAC held at code 1023 and the target
+1e-5 beyond it, the tracking step of 2.0e-5 (20 ppm) now holds that offset
+with the proportional path alone, so the record no longer slips as it did at
+2.8e-5, and the project row `lock_false_lock` is pending. The lock time is
+the worst of 1,008 independent starts, which lies below the 0.999 point of
+the lock time with a probability of 0.999^1008 = 0.37. It scatters by about
+1 us from one seed set to the next (`doc/notes/lock-rule-plan.md`, section
+11). The model's figures of one seed set also move with small changes of
+their inputs (`doc/notes/dac-sweep-convergence.md`). The stretch rows were
 printed: random jitter met the 10 ps at every corner, and the quadrature
-error missed the 2 degrees in 3 of 30 samples.
+error missed the 2 degrees in 6 of 30 samples.
 
 The model bench measures its own inputs at each corner: the DCO sweeps for
 the three rates, the DAC's transfer at every code, the ring's impulse
@@ -132,15 +132,15 @@ source is drawn in `doc/plots/phase_noise_typical.png`.
 
 | Part | Typical | Slow | Fast |
 |---|---:|---:|---:|
-| Ring, flicker | 2.786 | 3.194 | 2.198 |
-| DAC | 2.162 | 1.905 | 1.898 |
-| Ring, white | 1.239 | 1.486 | 0.920 |
-| Detector | 0.178 | 0.051 | 0.125 |
-| Divider | 0.078 | 0.100 | 0.094 |
-| Bias | 0.067 | 0.055 | 0.060 |
-| Reference | 0.030 | 0.040 | 0.027 |
-| Remainder | 2.154 | 2.262 | 1.885 |
-| Total (rj_ps) | 4.319 | 4.601 | 3.586 |
+| Ring, flicker | 0.945 | 1.432 | 0.730 |
+| DAC | 2.702 | 1.917 | 2.465 |
+| Ring, white | 1.315 | 1.430 | 1.085 |
+| Detector | 0.209 | 0.047 | 0.113 |
+| Divider | 0.073 | 0.103 | 0.084 |
+| Bias | 0.057 | 0.033 | 0.054 |
+| Reference | 0.028 | 0.042 | 0.024 |
+| Remainder | 1.558 | 1.435 | 1.495 |
+| Total (rj_ps) | 3.522 | 3.138 | 3.169 |
 
 The loop bench takes the specification's two-run form at every corner,
 because a full transistor run takes about 50 minutes. Two zero-gain runs of
@@ -151,8 +151,10 @@ detector's decision point gives the detector's balance point in the loop's
 frame. A settling run with the oscillator and dividers behavioural, fitted to
 that line, starts in the acquisition gear with the reference 0.5 ns after
 the divider, shifts gears every 16 cycles and takes lock by the lock rule
-with a window of 64 decisions (flag at cycles 200, 205 and 196 at typical,
-slow and fast). Two runs of ten reference cycles on transistors alone,
+with a window of 64 decisions (flag at cycles FLAGS at typical, slow and
+fast). A start whose preset lies one acquisition Kp from the target parks the
+phase until the capture's bound of 256 decisions, so the run is bounded at
+640 cycles. Two runs of ten reference cycles on transistors alone,
 started in lock at the settled code with the reference 150 ps to either
 side, show 16 clock cycles in every divider period and a correction of the
 right sign, and give the period jitter and power. A third transistor run of
@@ -178,8 +180,8 @@ differed from the transistors by 16.28 % (`make model-tracking` on commit
 The DAC raises `bias_ready` once the bias and DAC filters have closed, and
 from 512 cycles after it the DAC current is within 0.11 LSB of its final
 value at every corner, also after the enable falls and rises again
-(project rows `coldstart_settled` and `coldstart_restart_settled`:
--0.083, -0.069 and -0.109 LSB, and 0.052, 0.089 and 0.041 LSB). The
+(project rows `coldstart_settled` and `coldstart_restart_settled`: -0.09
+to -0.162 LSB, and 0.052 to 0.148 LSB over the three corners). The
 settling tail that the design review reported (DR-19) is the simulator's
 tolerance, not the circuit (`doc/notes/cold-start.md`, `runs/cold-start/`).
 
@@ -187,10 +189,15 @@ Two project rows are recorded outside CI by `make recorded` on commit
 80279b7 (`runs/recorded/summary.md`): the DCO dither jitter at typical,
 0.24 ps against 1 ps, and the zero-gain startup drift, 0.4544, 0.3397 and
 0.248 LSB against 0.2, which stays on the pending list. The detector's
-offset and polarity at slow and fast and at the crossings are pending too
-(`runs/crossings/summary.md`). The full transistor lock run
-(`make lock-full`) was last recorded on commit 1e289ad, before the output
-buffer, bias and DAC changes.
+offset and polarity and its crossings are pending too. The crossings
+(`runs/crossings/summary.md`, commit fb6ce08) and the full transistor lock
+(`make lock-full`, commit 1e289ad) were last recorded before the bias and
+DAC repair, the resized ring and the per-finger devices; runs of both were
+started on this work's commits and stopped when the circuits changed again,
+so neither is recorded on today's circuits. The ring's white noise was
+checked by a seeded transient on the resized ring (`make ring-noise-check`
+on commit 1fea91a, `runs/ring-noise-check/`): 16.68 Hz^2/Hz against the
+estimate's 18.53, -0.46 dB (`doc/notes/ring-noise.md`, section 6).
 
 The logic bench closes the RTL around the sampled loop model with the
 typical corner's DCO table and 4 ps rms of detector jitter. Its 21 cases
@@ -200,10 +207,14 @@ calibration-failed, a 0.3 % frequency step flagged and relocked, a change of
 N, 20,000 tracking cycles with no loss, loops that slip and a DAC held at an
 end that never flag lock, a lock within the schedule and one window, the
 lock registers' limits, and a bias-ready that comes late. The reset test
-found no unknown output bit. Four planted faults were caught in that run:
+found no unknown output bit. Three of the four planted faults were caught:
 the integrator's sign (logic bench), the sequencer ignoring `bias_ready`
-(logic bench), the ring's cross-coupled inverters cut (`ring_start_low`),
-and the bias filter capacitor left out (`rj_integrated`).
+(logic bench) and the ring's cross-coupled inverters cut
+(`ring_start_low`). The bias filter capacitor left out is no longer caught:
+the DAC's new filter on MCOPY's gate keeps the bias core's noise out by
+itself, and `rj_integrated` reads 2.86, 2.73 and 2.61 ps with it left out.
+The fault stays in as a listed miss on the pending list until a slip in the
+DAC's own gate-line filters takes its place.
 
 ## 3. Logic
 
@@ -311,7 +322,7 @@ lists them.
 
 | Target | Run | Result |
 |---|---|---|
-| `make lock-full` | the full transistor lock run at the typical corner, about 50 minutes of one core | `runs/lock-full/` |
+| `make lock-full` | the full transistor lock run at the typical corner, 50 minutes to over two hours of one core | `runs/lock-full/` |
 | `make model-tracking` | the model against the transistor loop in the tracking gear from a 15 ps step, typical, about 16 CPU minutes | `runs/model-tracking/` |
 | `make recorded` | the zero-gain startup drift at every corner and the DCO dither jitter at typical, about 60 CPU minutes | `runs/recorded/` |
 | `make cold-start` | the bias and DAC from a supply ramp past 1 ms at every corner, and at ngspice's default tolerances at typical | `runs/cold-start/` |
