@@ -946,8 +946,14 @@ each finding with its fix and the run that covers it.
      - moderate
      - The settling run's bound is 640 cycles and the full run's 640, past
        a parked capture and the gears. The capture's bound of 256 was
-       already in the logic for this case.
-     - Rows ``lock_typical`` and ``lock_every_corner``.
+       already in the logic for this case. At typical the flag then rose at
+       cycle 440. At slow the gears handed over with the integrator 10 LSB
+       low after the parked capture, the tracking Ki could not pull it in
+       before the bench's loss run of 96, and the schedule restarted, so
+       ``lock_every_corner`` is pending until the hand-over after a parked
+       capture is mended in the logic.
+     - Rows ``lock_typical`` (met) and ``lock_every_corner`` (pending at
+       slow), CI run on commit ef7112e.
    * - SUP-15
      - With CF left out of the bias cell, rj_integrated reads 2.86 ps at
        typical: the DAC's new filter on MCOPY's gate keeps the bias core's

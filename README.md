@@ -43,18 +43,19 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 
 The table gives every binding row of the specification with its figure, on
 the schematic netlists (no layout yet). The figures come from the
-clean-clone run of `.ci/run` with an empty HOME on commit 43d9cda
-(2026-12-22), which ended in SIGNOFF FAIL on the two lock rows and the
-bias-filter fault, and from the loop bench's run on the commit that lengthened
-its settling run (below). A row whose bench is not built, or that is missed,
-is open and is listed in `signoff/pending`.
+clean-clone runs of `.ci/run` with an empty HOME on commits 43d9cda and
+ef7112e (2026-12-22). The second differs from the first in the settling
+run's bound, which is where the loop rows come from. Both ended in SIGNOFF
+FAIL on rows that are now on the pending list (the loop's lock at slow in the
+second run). A row whose bench is not built, or that is missed, is open and
+is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 31 at code 0 | at most 600 MHz | 321.33 MHz | 287.12 MHz | 392.72 MHz | dco bench, schematic |
 | Highest frequency, band 0 at code 1023 | at least 800 MHz | 962.24 MHz | 825.56 MHz | 1122.72 MHz | dco bench, schematic |
 | Least overlap of adjacent bands | at least 1.5 % | 5.97 % | 4.61 % | 6.12 % | dco bench, schematic |
-| Loop reaches and holds lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, schematic, two-run form |
+| Loop reaches and holds lock on transistors | locked = 1 | 1 | 0, pending | 1 | loop bench, schematic, two-run form |
 | Period jitter in lock at 800 MHz | at most 6 ps pp | 0.830 ps | 0.710 ps | 1.070 ps | loop bench, schematic, deterministic only |
 | Power at 800 MHz | at most 35 mW at typical | 8.889 mW | 7.932 mW | 10.479 mW | loop bench, schematic |
 | Integrated random jitter at 800 MHz | at most 12 ps rms | 3.522 ps | 3.138 ps | 3.169 ps | model bench, estimate |
@@ -151,8 +152,9 @@ detector's decision point gives the detector's balance point in the loop's
 frame. A settling run with the oscillator and dividers behavioural, fitted to
 that line, starts in the acquisition gear with the reference 0.5 ns after
 the divider, shifts gears every 16 cycles and takes lock by the lock rule
-with a window of 64 decisions (flag at cycles FLAGS at typical, slow and
-fast). A start whose preset lies one acquisition Kp from the target parks the
+with a window of 64 decisions (flag at cycles 440 and 211 at typical and
+fast; at slow a loss at cycle 400 restarted the schedule, see the pending
+list). A start whose preset lies one acquisition Kp from the target parks the
 phase until the capture's bound of 256 decisions, so the run is bounded at
 640 cycles. Two runs of ten reference cycles on transistors alone,
 started in lock at the settled code with the reference 150 ps to either
