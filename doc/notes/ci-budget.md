@@ -1,5 +1,49 @@
 # CI time and CPU
 
+The clean-clone run of `.ci/run` with an empty HOME on commit ef7112e
+(2026-12-22, 8 cores, no other work on the machine after its first two minutes)
+took 23 minutes 39 seconds and 153 CPU minutes (9,046 s user and 131 s
+system, from `/usr/bin/time -v` around the whole run). The spec phase took
+938 s (15.6 minutes) and the faults 382 s. It ended in SIGNOFF FAIL on the
+loop's lock at slow and on the ring-latch fault's patch, whose context the
+per-finger devices had moved; the first is now on the pending list and the
+second is mended. The aim is 30 minutes and about 200 CPU minutes.
+
+Against the run on bb39f30 below, the new bench `dcorange` (30 mismatch
+samples at slow and at fast) adds 10 CPU minutes, the dco bench's supply
+runs about 7, and the model bench's supply step and current response about
+9, and the fault on the bias filter reruns the model bench three times.
+
+The table gives each bench's runs in that run, from
+`build/venv/bin/python -m mikstrobeclock.citime --span-where-missing
+build/signoff/mikstrobeclock` in the clone, read as the earlier table below.
+
+| Bench | Runs | CPU minutes | From | Started | Ended |
+|---|---:|---:|---|---:|---:|
+| spec/loop | 3 | 31.2 | bench's own count | 4.5 | 14.3 |
+| spec/model | 3 | 29.9 | bench's own count | 0.0 | 6.7 |
+| faults/bias_filter/run/spec/model | 3 | 27.7 | bench's own count | 15.7 | 22.0 |
+| spec/dco | 3 | 24.2 | bench's own count | 0.0 | 11.2 |
+| spec/dcorange | 60 | 10.0 | bench's own count | 12.1 | 14.6 |
+| spec/ring | 66 | 9.4 | span of one ngspice thread | 0.0 | 14.7 |
+| faults | 8 | 6.9 | span of one ngspice thread | 15.7 | 22.0 |
+| spec/dactoggle | 3 | 6.7 | span of one ngspice thread | 6.0 | 10.4 |
+| spec/bbpd | 3 | 5.9 | span of one ngspice thread | 10.8 | 13.7 |
+| spec/divider | 3 | 5.7 | span of one ngspice thread | 8.9 | 12.1 |
+| spec/dac | 33 | 4.1 | span of one ngspice thread | 14.6 | 15.3 |
+| spec/ringstart | 3 | 1.2 | span of one ngspice thread | 14.4 | 14.9 |
+| spec/coldstart | 3 | 1.1 | bench's own count | 11.2 | 12.5 |
+| faults/integrator_sign/run/spec/logic | 1 | 0.7 | bench's own count | 15.7 | 16.0 |
+| spec/logic | 1 | 0.7 | bench's own count | 5.4 | 6.0 |
+| faults/bias_ready_ignored/run/spec/logic | 1 | 0.6 | bench's own count | 15.7 | 16.0 |
+| spec/refbuf | 3 | 0.5 | span of one ngspice thread | 15.2 | 15.6 |
+| spec/outbuf | 3 | 0.1 | span of one ngspice thread | 15.2 | 15.2 |
+| spec/bias | 3 | 0.0 | span of one ngspice thread | 14.5 | 14.6 |
+| spec/decap | 3 | 0.0 | span of one ngspice thread | 15.2 | 15.2 |
+| all runs | 209 | 166.6 | | 0.0 | 22.0 |
+
+## Earlier run
+
 The clean-clone run of `.ci/run` with an empty HOME on commit bb39f30
 (2026-12-21, 8 cores, no other work on the machine) took 19 minutes 33
 seconds and 132 CPU minutes (7,801 s user and 112 s system, from
