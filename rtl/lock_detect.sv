@@ -13,6 +13,7 @@ module lock_detect #(
     input  logic [3:0]  edges,
     input  logic        tracking,
     input  logic        railed,
+    input  logic        near_end,
     input  logic        count_error,
     input  logic [8:0]  lock_window,
     input  logic [8:0]  lock_run,
@@ -73,7 +74,7 @@ module lock_detect #(
     // Lock window
     assign changed      = early != last_early;
     assign changes_next = (changes == '1 || !changed || window_count == '0) ? changes : changes + 8'd1;
-    assign broken       = run_next > {4'd0, lock_run} || slipped || railed;
+    assign broken       = run_next > {4'd0, lock_run} || slipped || near_end;
     assign window_end   = window_count == lock_window - 9'd1;
     assign hold_done    = hold_count >= 10'(RAIL_HOLD);
 
@@ -108,7 +109,7 @@ module lock_detect #(
             last_early <= early;
             run_length <= run_next;
 
-            if (railed)
+            if (near_end)
                 hold_count <= '0;
             else if (!hold_done)
                 hold_count <= hold_count + 10'd1;
@@ -126,7 +127,10 @@ module lock_detect #(
             // Once locked, the edge sum must stay within two adjacent values.
             // Before, a window that passes waits for the run in progress at
             // its end to end within lock_run, and the integrator must have
-            // been off both ends for RAIL_HOLD cycles.
+            // stayed 16 codes or more off both ends for RAIL_HOLD cycles: a
+            // loop held near an end by drift tracks for a while and then
+            // runs out of range, so its flag would be false. Once locked,
+            // only the ends themselves drop the flag.
             if (lock && !loss_event) begin
                 drift      <= 2'(drift_next);
                 drift_low  <= drift_low_next;

@@ -38,6 +38,7 @@ module loop_core #(
     logic [GAIN_WIDTH-1:0] ki;
     logic [23:0]           level;
     logic                  railed;
+    logic                  near_end;
 
     gear_shift #(
         .GAIN_WIDTH (GAIN_WIDTH)
@@ -71,7 +72,8 @@ module loop_core #(
         .kp                (kp),
         .ki                (ki),
         .level             (level),
-        .railed            (railed)
+        .railed            (railed),
+        .near_end          (near_end)
     );
 
     sigma_delta #(
@@ -94,6 +96,7 @@ module loop_core #(
         .edges        (edges),
         .tracking     (tracking),
         .railed       (railed),
+        .near_end     (near_end),
         .count_error  (count_error),
         .lock_window  (lock_window),
         .lock_run     (lock_run),

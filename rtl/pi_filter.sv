@@ -15,7 +15,8 @@ module pi_filter #(
     input  logic [GAIN_WIDTH-1:0] kp,
     input  logic [GAIN_WIDTH-1:0] ki,
     output logic [23:0]           level,
-    output logic                  railed
+    output logic                  railed,
+    output logic                  near_end
 );
 
     // Q10.14 code domain
@@ -49,6 +50,11 @@ module pi_filter #(
 
     // Integrator in code 0 or 1023
     assign railed = &integrator[23:14] || ~|integrator[23:14];
+
+    // Integrator within 16 codes of an end (0 to 15 or 1008 to 1023). The
+    // band search puts the calibrated code hundreds of codes from either end,
+    // so a loop in there is one that is running out of range.
+    assign near_end = &integrator[23:18] || ~|integrator[23:18];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

@@ -161,7 +161,7 @@ def test_slip_records_slip_at_their_rates(table):
 
 def test_rates_of_a_quiet_loop(table):
     # Edge jitter alone, so the locked loop dithers about the edge
-    result = lock_rates(table, [], assumed_noise.edges(), 16, 1, steady_cycles=2048, slip_cycles=600,
-                        end_cycles=1000)
+    result = lock_rates(table, [], assumed_noise.edges(), 16, 1, steady_cycles=2048, slip_cycles=800,
+                        end_cycles=1500)
     assert (result["windows"], result["missed"]) == (30, 0)
     assert result["false_flags"] == 0 and not result["flagged"] and result["slip_windows"] > 40

@@ -225,6 +225,33 @@ def test_capture_holds_the_integrator_until_the_first_sign_change(first, held_co
     assert (logic.integrator, logic.kp, logic.ki) == (integrator * UNIT, 8 * UNIT, UNIT // 2)
 
 
+@pytest.mark.parametrize("decision, sign", [(0, 1), (1, -1)])
+def test_parked_capture_steps_the_integrator_by_kp(decision, sign):
+    logic = released(kp_acq=16 * UNIT, dwell=4)
+    integrators, codes = [], []
+    for _ in range(1024):
+        codes.append(logic.step(decision))
+        integrators.append(logic.integrator // UNIT)
+        if len(integrators) < 1024:
+            assert logic.capturing and logic.ki == 0
+
+    # One Kp step in the decisions' direction at the 256th, 512th and 768th
+    # equal decision, the proportional step on top, and none at the 1024th
+    for decisions, integrator in ((255, 512), (256, 528), (511, 528), (512, 544), (768, 560), (1024, 560)):
+        assert integrators[decisions - 1] == 512 + sign * (integrator - 512), decisions
+    assert codes[255] == 512 + sign * 32 and codes[767] == 512 + sign * 64
+    assert (logic.capturing, logic.ki, logic.gear) == (False, UNIT, 0)
+
+
+def test_parked_capture_ends_on_a_sign_change_after_a_step():
+    logic = released(kp_acq=16 * UNIT, dwell=4)
+    for _ in range(300):
+        logic.step(1)
+    assert logic.capturing and logic.integrator == 496 * UNIT
+    logic.step(0)
+    assert (logic.capturing, logic.integrator, logic.ki) == (False, 496 * UNIT, UNIT)
+
+
 # ------------------------------------------------------------------------------
 # Lock and loss
 # ------------------------------------------------------------------------------
@@ -299,6 +326,29 @@ def test_no_lock_with_the_integrator_at_an_end():
     for _ in range(20):
         window(logic, 30)
     assert logic.integrator >> 14 == 1023 and not logic.lock and logic.detector.window_count == 0
+
+
+@pytest.mark.parametrize("code, locks", [(1008.0, False), (1007.9, True), (15.9, False), (16.0, True)])
+def test_lock_guard_of_16_codes_at_each_end(code, locks):
+    logic = tracking_logic(ki_track=0)
+    logic.filter.integrator = units(code)
+    for _ in range(8):
+        window(logic, 30)
+    assert logic.lock == locks and logic.integrator == units(code)
+
+
+def test_lock_held_in_the_guard_until_the_end():
+    logic = tracking_logic(ki_track=0)
+    logic.filter.integrator = units(1000)
+    for _ in range(4):
+        window(logic, 30)
+    assert logic.lock
+    logic.filter.integrator = units(1020)
+    window(logic, 30)
+    assert logic.lock and not logic.loss
+    logic.filter.integrator = units(1023)
+    logic.step(0)
+    assert logic.loss and not logic.lock
 
 
 def test_lock_waits_rail_hold_cycles_off_the_ends():
@@ -446,11 +496,13 @@ def test_register_fields_are_checked():
 
 COLUMNS = ("code", "unary", "binary", "integrator", "level", "kp", "ki", "gear", "tracking",
            "lock", "loss", "loss_event", "modulator.residue", "gears.dwell_count", "gears.capturing",
-           "gears.decided", "gears.last_early", "detector.last_early", "detector.run_length",
-           "detector.window_count", "detector.changes", "detector.drift", "detector.drift_low",
-           "detector.drift_high", "detector.pending", "detector.hold_count", "detector.timeout_count")
+           "gears.capture_steps", "gears.decided", "gears.last_early", "detector.last_early",
+           "detector.run_length", "detector.window_count", "detector.changes", "detector.drift",
+           "detector.drift_low", "detector.drift_high", "detector.pending", "detector.hold_count",
+           "detector.timeout_count")
 
-INTERNAL = {"modulator": ("residue",), "gears": ("dwell_count", "capturing", "decided", "last_early"),
+INTERNAL = {"modulator": ("residue",),
+            "gears": ("dwell_count", "capturing", "capture_steps", "decided", "last_early"),
             "detector": ("last_early", "run_length", "window_count", "changes", "drift", "drift_low",
                          "drift_high", "pending", "hold_count", "timeout_count")}
 
@@ -507,11 +559,16 @@ def edge_counts(seed, count):
     (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=16, loss_run=8000,
           lock_run=10, lock_changes=5, integrator_preset=units(600), band_preset=3, nsel_preset=2),
      [(n // 20) % 2 for n in range(5000)], [1] * 5000, False),
-    # Integrator at code 1023, off it, locked, and back on it
+    # Captures parked for two steps and for all three, each ended by a sign change or the bound
+    (dict(kp_acq=KP_ACQ, kp_track=KP_TRACK, ki_track=KI_TRACK, dwell=2, lock_window=16, loss_run=60,
+          lock_run=12, lock_changes=5, integrator_preset=units(500), band_preset=3, nsel_preset=2),
+     [1] * 600 + [n % 2 for n in range(400)] + [0] * 1100 + [n % 2 for n in range(300)], [1] * 2400, True),
+    # Integrator in the lock rule's guard at code 1010, out of it, locked, back through the guard to
+    # code 1023 and the loss
     (dict(kp_acq=UNIT // 2, kp_track=UNIT // 8, ki_track=UNIT // 64, dwell=2, lock_window=16, loss_run=8000,
-          lock_run=12, lock_changes=5, integrator_preset=units(1023.9), band_preset=3, nsel_preset=2),
-     [n % 2 for n in range(600)] + [1] * 100 + [n % 2 for n in range(800)] + [0] * 200
-     + [n % 2 for n in range(1000)], [1] * 2700, True),
+          lock_run=12, lock_changes=5, integrator_preset=units(1010.5), band_preset=3, nsel_preset=2),
+     [n % 2 for n in range(600)] + [1] * 300 + [n % 2 for n in range(800)] + [0] * 1200
+     + [n % 2 for n in range(1000)], [1] * 3900, True),
 ])
 def test_model_matches_rtl(tmp_path, settings, decisions, edges, locks):
     assert shutil.which("iverilog") is not None, "iverilog is not installed, so the model cannot be held to the RTL"

@@ -6,7 +6,7 @@ import numpy as np
 
 from .figures import (DWELL, LOCK_WINDOW, LOSS_RUN, REFERENCE_PERIOD, _next_power_of_two, calibrated_logic,
                       count_delay, rate_table, start_phase)
-from .logic import LOCK_CHANGES_RESET, LOCK_RUN_RESET, RAIL_CODES, RUN_MAX, LockDetect, LoopLogic, units
+from .logic import LOCK_CHANGES_RESET, LOCK_RUN_RESET, RUN_MAX, LockDetect, LoopLogic, near_end, units
 from .loop import SampledLoop, plan_gains
 from .noisy import noise_inputs, summed
 from .plant import Plant
@@ -37,19 +37,19 @@ class RuleSettings:
 # Rule on recorded decisions
 # ------------------------------------------------------------------------------
 
-def _streams(early, edges, railed=None):
+def _streams(early, edges, near=None):
     early = np.asarray(early)
     edges = np.asarray(edges)
-    railed = np.zeros(early.shape, dtype=bool) if railed is None else np.asarray(railed)
-    if early.ndim != 1 or early.shape != edges.shape or early.shape != railed.shape or early.size == 0:
+    near = np.zeros(early.shape, dtype=bool) if near is None else np.asarray(near)
+    if early.ndim != 1 or early.shape != edges.shape or early.shape != near.shape or early.size == 0:
         raise ValueError("need one edge count and one integrator state for each decision")
-    if not np.isin(railed, (0, 1)).all():
+    if not np.isin(near, (0, 1)).all():
         raise ValueError("integrator states must be 0 or 1")
     if not np.isin(early, (0, 1)).all():
         raise ValueError("decisions must be 0 or 1")
     if not ((edges >= 0) & (edges <= 15) & (edges == np.round(edges))).all():
         raise ValueError("edge counts must be whole numbers from 0 to 15")
-    return early.astype(int), edges.astype(int), railed.astype(bool)
+    return early.astype(int), edges.astype(int), near.astype(bool)
 
 
 def window_verdicts(early, edges, rule=None):
@@ -95,19 +95,22 @@ def repeat_failures(verdicts):
     return sum(first and second for first, second in pairs), sum(first for first, _ in pairs)
 
 
-def false_flags(early, edges, rule=None, railed=None):
+def false_flags(early, edges, rule=None, near=None):
     """Lock flags that the rule raises along a record, starting again after each, and the windows it spans.
 
-    The detector starts with the integrator off the ends for the whole hold,
-    so that only the record's own integrator states hold the flag back.
+    near tells at each decision whether the integrator lies within the lock
+    rule's guard of an end. The detector starts with the integrator off the
+    ends for the whole hold, so that only the record's own integrator states
+    hold the flag back. Each flag restarts the detector at once, so the loss
+    that an end gives a locked loop never acts here.
     """
     rule = rule or RuleSettings()
-    early, edges, railed = _streams(early, edges, railed)
+    early, edges, near = _streams(early, edges, near)
     detector = rule.detector()
     detector.hold_count = detector.rail_hold
     flags = 0
-    for decision, count, end in zip(early, edges, railed):
-        detector.clock(False, bool(decision), True, int(count), bool(end))
+    for decision, count, close in zip(early, edges, near):
+        detector.clock(False, bool(decision), True, int(count), railed=False, close=bool(close))
         if detector.lock:
             flags += 1
             detector.lock = False
@@ -131,9 +134,9 @@ def _loop(table, sources, edges, divide, seed, cycles, logic=None, band=None, co
 
 
 def _seen(result, start):
-    """Decisions as the logic takes them (one cycle late), edge counts and integrator ends, from start on."""
-    railed = np.isin(np.floor(result["integrator"]).astype(int), RAIL_CODES)
-    return result["early"][start - 1:-1], result["edges"][start:], railed[start - 1:-1]
+    """Decisions as the logic takes them (one cycle late), edge counts and the integrator near an end, from start on."""
+    near = np.vectorize(near_end)(np.floor(result["integrator"]).astype(int))
+    return result["early"][start - 1:-1], result["edges"][start:], near[start - 1:-1]
 
 
 def steady_record(tables, sources, edges, divide, seed, cycles=STEADY_CYCLES, settle=STEADY_SETTLE):
@@ -142,9 +145,9 @@ def steady_record(tables, sources, edges, divide, seed, cycles=STEADY_CYCLES, se
     result = _loop(table, sources, edges, divide, seed, settle + cycles).run(settle + cycles)
     if not result["tracking"][settle:].all():
         raise ValueError("N = %d: the loop left tracking after %d cycles" % (divide, settle))
-    early, edges, railed = _seen(result, settle)
-    if railed.any():
-        raise ValueError("N = %d: the integrator reached an end in steady lock" % divide)
+    early, edges, near = _seen(result, settle)
+    if near.any():
+        raise ValueError("N = %d: the integrator came within the lock rule's guard of an end in steady lock" % divide)
     return early, edges
 
 
@@ -208,8 +211,8 @@ def lock_rates(tables, sources, edges, divide, seed=1, rule=None, steady_cycles=
     repeated, followed = repeat_failures(verdicts)
     flags, slip_windows, flagged, slips = 0, 0.0, [], 0
     records = slip_records(tables, sources, edges, divide, seed + 1, slip_cycles, end_cycles)
-    for name, (early, counts, railed) in records.items():
-        count, spanned = false_flags(early, counts, rule, railed)
+    for name, (early, counts, near) in records.items():
+        count, spanned = false_flags(early, counts, rule, near)
         total = np.cumsum(counts.astype(int) - 1)
         slips += int(total.max() - total.min())
         flags += count

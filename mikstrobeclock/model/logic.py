@@ -21,7 +21,9 @@ LOCK_CHANGES_FLOOR = 5
 RAIL_HOLD          = 128
 LOCK_TIMEOUT       = 4096
 RAIL_CODES         = (0, 1023)
+END_GUARD          = 16
 CAPTURE_LAST       = 255
+CAPTURE_STEPS      = 3
 BAND_RESET         = 16
 NSEL_RESET         = 2
 LOAD_EDGES         = 2
@@ -36,6 +38,11 @@ def _field(value, bits, name):
     if value != int(value) or not 0 <= value < 1 << bits:
         raise ValueError("%s = %r does not fit in %d bits" % (name, value, bits))
     return int(value)
+
+
+def near_end(code):
+    """Whether an integrator code lies within END_GUARD codes of an end, as the lock rule sees it."""
+    return code < END_GUARD or code >= 1024 - END_GUARD
 
 
 def step_clamped(value, gain, down, ceiling):
@@ -65,8 +72,18 @@ class GearShift:
         self.dwell_count = 0
         self.capturing = False
         self.capture_count = 0
+        self.capture_steps = 0
         self.decided = False
         self.last_early = False
+
+    def parked(self, early):
+        """Whether this decision is a capture's 256th equal one while integrator steps remain."""
+        return (self.capturing and self.decided and early == self.last_early
+                and self.capture_count == CAPTURE_LAST and self.capture_steps != CAPTURE_STEPS)
+
+    def ki_for(self, early):
+        """The Ki that the integrator takes at this decision: Kp once on a parked capture."""
+        return self.kp if self.parked(early) else self.ki
 
     def clock(self, load, restart, early):
         if load or restart:
@@ -77,13 +94,18 @@ class GearShift:
             self.dwell_count = 0
             self.capturing = self.capture
             self.capture_count = 0
+            self.capture_steps = 0
             self.decided = False
             self.last_early = False
             return
 
-        # Phase capture, integrator held until the first sign change or 256 decisions
+        # Phase capture, integrator held until the first sign change; every
+        # 256 equal decisions it takes one Kp step, and after CAPTURE_STEPS
+        # steps the gears start
         if self.capturing:
-            if (self.decided and early != self.last_early) or self.capture_count == CAPTURE_LAST:
+            if self.parked(early):
+                self.capture_steps += 1
+            elif (self.decided and early != self.last_early) or self.capture_count == CAPTURE_LAST:
                 self.capturing = False
                 self.ki = self.kp >> 4
             self.decided = True
@@ -205,28 +227,31 @@ class LockDetect:
         self.drift_low = min(self.drift_low, drift_next)
         self.drift_high = max(self.drift_high, drift_next)
 
-    def clock(self, clear, early, tracking, edges=1, railed=False):
+    def clock(self, clear, early, tracking, edges=1, railed=False, close=None):
+        """One edge; railed is the integrator at an end, close within END_GUARD codes of one (railed if None)."""
         if clear:
             self.reset()
             return
+        close = railed if close is None else close
         edges = _field(edges, 4, "edges")
         loss_event = self.loss_event(early, tracking, edges, railed)
         run_next = self.run_next(early)
 
         # Window of decisions with no long run of equal decisions, enough sign
         # changes, the divider edges less the reference cycles within two
-        # adjacent values and the integrator off both ends. A window that
-        # passes raises the flag when the run in progress at its end ends.
+        # adjacent values and the integrator END_GUARD codes or more off both
+        # ends. A window that passes raises the flag when the run in progress
+        # at its end ends. Once locked, only the ends drop the flag.
         changed = early != self.last_early
         changes_next = min(self.changes + (changed and self.window_count != 0), CHANGES_MAX)
         drift_next, slipped = self._drift_next(edges)
-        broken = run_next > self.lock_run or slipped or railed
+        broken = run_next > self.lock_run or slipped or close
         window_end = self.window_count == (self.lock_window - 1) & WINDOW_MAX
         hold_done = self.hold_count >= self.rail_hold
 
         self.run_length = run_next
         self.last_early = early
-        self.hold_count = 0 if railed else min(self.hold_count + 1, self.rail_hold)
+        self.hold_count = 0 if close else min(self.hold_count + 1, self.rail_hold)
         self.timeout_count = (self.timeout_count + 1) & (LOCK_TIMEOUT - 1) if tracking and not self.lock else 0
 
         if loss_event:
@@ -296,17 +321,18 @@ class LoopLogic:
         return self._clock(False, bool(early), edges)
 
     def _clock(self, load, early, edges):
-        kp, ki, tracking = self.gears.kp, self.gears.ki, self.gears.tracking
+        kp, ki, tracking = self.gears.kp, self.gears.ki_for(early), self.gears.tracking
 
         # Edge inputs
-        railed = self.filter.integrator >> FRACTION_BITS in RAIL_CODES
+        code = self.filter.integrator >> FRACTION_BITS
+        railed, close = code in RAIL_CODES, near_end(code)
         self.loss_event = self.detector.loss_event(early, tracking, edges, railed)
         self.level = self.filter.level(load, early, kp, ki)
 
         # Registers
         self.filter.clock(load, early, ki)
         self.modulator.clock(load, self.level)
-        self.detector.clock(load, early, tracking, edges, railed)
+        self.detector.clock(load, early, tracking, edges, railed, close)
         self.gears.clock(load, self.loss_event, early)
         if load:
             self.band = self.band_preset

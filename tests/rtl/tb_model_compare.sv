@@ -90,10 +90,11 @@ module tb_model_compare;
         edge_loss_event = dut.loss_event;
         @(posedge ref_clk);
         #1;
-        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                 code, unary, binary, dut.filter.integrator, edge_level, dut.kp, dut.ki,
+        $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d  %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                 code, unary, binary, dut.filter.integrator, edge_level, dut.kp, dut.gears.ki_held,
                  gear, tracking, lock, loss, edge_loss_event,
-                 dut.modulator.residue, dut.gears.dwell_count, dut.gears.capturing, dut.gears.decided,
+                 dut.modulator.residue, dut.gears.dwell_count, dut.gears.capturing, dut.gears.capture_steps,
+                 dut.gears.decided,
                  dut.gears.last_early, dut.detector.last_early, dut.detector.run_length,
                  dut.detector.window_count, dut.detector.changes, dut.detector.drift,
                  dut.detector.drift_low, dut.detector.drift_high, dut.detector.pending,
