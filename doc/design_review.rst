@@ -396,8 +396,9 @@ RTL. The table gives each finding, its fix, and the case that covers it.
        capture never ends (17 of 40 starts in the reviewer's runs, and
        every start at exactly 1 % in the model's).
      - moderate
-     - The capture ends after 256 decisions at most. Both loss rules act in
-       the tracking gear only.
+     - The capture ends after 256 decisions at most (since SUP-14, each 256
+       equal decisions step the integrator by Kp, and the capture ends
+       after 1,024 at most). Both loss rules act in the tracking gear only.
      - Model against RTL comparison with a run of 600 equal decisions.
    * - LOGIC-3
      - The plan did not say how the transistor runs set the override before
@@ -945,15 +946,18 @@ each finding with its fix and the run that covers it.
        bound of 400 cycles ended in the gears, before lock.
      - moderate
      - The settling run's bound is 640 cycles and the full run's 640, past
-       a parked capture and the gears. The capture's bound of 256 was
-       already in the logic for this case. At typical the flag then rose at
-       cycle 440. At slow the gears handed over with the integrator 10 LSB
-       low after the parked capture, the tracking Ki could not pull it in
-       before the bench's loss run of 96, and the schedule restarted, so
-       ``lock_every_corner`` is pending until the hand-over after a parked
-       capture is mended in the logic.
-     - Rows ``lock_typical`` (met) and ``lock_every_corner`` (pending at
-       slow), CI run on commit ef7112e.
+       a parked capture and the gears. At slow the capture first ended on
+       its bound of 256 with the integrator running from there, the gears
+       handed over with it 10 LSB low, and the tracking Ki could not pull
+       it in before the bench's loss run of 96 (CI run on ef7112e). Kp
+       alone pulls in half a reference cycle within 50 decisions, so 256
+       equal decisions mean a parked phase. The integrator now takes one
+       Kp step in their direction at that point and the capture goes on,
+       up to three such steps, before the gears start in any case.
+     - Model tests of the step in both directions and of its bound, the
+       model against the RTL with captures of 600 and 1,100 equal
+       decisions, and ``lock_every_corner`` at slow: flag at cycle 469
+       (loop bench, schematic, commit f3eef38).
    * - SUP-15
      - With CF left out of the bias cell, rj_integrated reads 2.86 ps at
        typical: the DAC's new filter on MCOPY's gate keeps the bias core's
@@ -963,3 +967,18 @@ each finding with its fix and the run that covers it.
      - Listed as a miss on the pending list; a slip in the DAC's own
        gate-line filters is to take its place.
      - ``faults`` check, pending.
+   * - SUP-16
+     - With the tracking step at 2.0e-5 the model's slipping case with the
+       DAC held at code 1023 and the target 1e-5 beyond it raised one lock
+       flag at fast, at N = 12 and 16. The ring's drift carried the loop
+       above the target for about 1,500 cycles, so it tracked with the
+       integrator between codes 1022.7 and 1024, and then ran out of range.
+     - moderate
+     - The lock flag waits for the integrator to stay 16 codes or more off
+       both ends for the hold of 128 cycles. Once locked, only the ends
+       themselves drop the flag. The band search leaves the calibrated code
+       hundreds of codes from either end, so the guard costs no real lock.
+     - Model tests of the guard at codes 15.9, 16.0, 1007.9 and 1008.0,
+       the model against the RTL through the guard to the end, and
+       ``lock_false_lock`` 0 at N = 12, 14 and 16 on the model tables of
+       the fast corner.

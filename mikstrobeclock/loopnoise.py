@@ -225,8 +225,10 @@ def logic_input(vdd):
 
 
 def transfer_deck(corner, library, vring):
+    # The LSB is 2e-4 of the full current, below the default reltol
     lines = dac_bench(corner, library, vring, 0) + logic_input(corner.vdd)
-    lines += [".control",
+    lines += [".options reltol=1e-6 abstol=1e-13 vntol=1e-7",
+              ".control",
               "dc vcode 0 %d 1" % CODE_TOP,
               "set wr_singlescale",
               "set wr_vecnames",

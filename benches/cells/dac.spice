@@ -108,6 +108,12 @@ vring_knee ring_knee vss 0.87
 aready [ready] [ready_logic] to_digital
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 
+* The LSB is 2e-4 of the full current, so the default reltol of 1e-3 let a
+* point solved afresh land up to 5 LSB off. At ff, 1.89 V and -40 C with high
+* passives codes 1 to 3 read a DNL of -1.68 LSB that way, and 0.0013 LSB with
+* these tolerances.
+.options reltol=1e-6 abstol=1e-13 vntol=1e-7
+
 .control
 set num_threads=1
 

@@ -39,3 +39,24 @@ back-to-back windows (LOGIC-1), which sees a slipping loop within a few
 hundred cycles. With both, every cold start of the `logic` bench locks at
 6,950 to 6,990 cycles from reset, of which about 6,700 are settle time,
 search and calibration.
+
+## Parked capture at slow
+
+With the resized ring and the repaired DAC the transistor loop's preset at
+slow lay 31 LSB above its own DCO line, about one acquisition Kp. The
+proportional step then held the frequency on one side, the phase stayed
+0.5 ns off and the capture ended on its bound of 256 decisions. From there
+the phase was pulled in with the integrator running, the gears handed over
+with it 10 LSB low, and the tracking Ki could not recover before the
+bench's loss run of 96 (loop bench, slow, CI run on ef7112e: loss at cycle
+400, no lock).
+
+Kp alone pulls in half a reference cycle within 1 / (2 Kp) decisions, 50
+at the acquisition gain, so 256 equal decisions mean a parked phase, whose
+frequency error is about Kp in the decisions' direction. The integrator
+now takes that step itself at the 256th equal decision (Ki = Kp for that
+one decision) and the capture goes on with the frequency on target. Up to
+three steps are taken, so a capture ends after 1,024 decisions at most. The
+loop bench at slow then locked at cycle 469 (schematic, commit f3eef38). A
+loop held beyond its range now reaches the tracking gear and its loss rules
+about 770 cycles later than before.
