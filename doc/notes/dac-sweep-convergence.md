@@ -170,3 +170,18 @@ transfer above reproduces to all digits, gave 3.552 ps, 1.244, 1.353 and
 - One of four runs of the old circuit at typical (the same netlist with a
   different control section) gave currents up to 6e-7 apart from the other
   three. It was not reproduced, and its cause is not known.
+
+## 9. Tolerance of the sweep
+
+The crossing run on commit f3eef38 read a DNL of -1.68 LSB with the DAC not
+monotonic at ff, 1.89 V, -40 C with high passives, and -0.61 LSB at ss,
+1.71 V, 125 C with low passives. Code 2 read 1.8 LSB above its neighbours.
+Under the mixed-mode sweep that point was solved again as an operating
+point, and the default reltol of 1e-3 allows 0.9 uA on 923 uA, five LSB of
+0.18 uA. The same deck without the compatibility mode read -0.02 LSB, and
+with `reltol=1e-6 abstol=1e-13 vntol=1e-7` -0.0013 LSB in the same 9 s of
+CPU. Both DAC sweeps (the cell bench and the model bench's transfer deck)
+now carry those tolerances. At fast the mismatch samples then read -0.386
+to -0.025 LSB (`signoff sim ... dac --corner fast`, commit de47945). The
+note of section 8 on the unexplained spread of 6e-7 between runs is likely
+the same effect.
