@@ -230,6 +230,11 @@ register value at every corner and rate, and the integrator, to the code
 that the two counts put the target at. The loop then closes in the
 acquisition gear. The integrator is held until the decisions first change
 sign, and the gears shift every `DWELL` cycles down to the tracking gains.
+A preset about one Kp off parks the phase, since the proportional step then
+cancels the frequency error on one side. Kp alone pulls in half a reference
+cycle within 50 decisions, so at every 256th equal decision the integrator
+takes one Kp step in their direction, up to three times, and the gears start
+after 1,024 decisions at most.
 Each gear halves Kp. Ki is Kp / 16 in the early gears and quarters on the
 halvings that bring Kp within 2^`KI_TAPER` of the tracking Kp, never below
 the tracking Ki, so the tracking gear starts with its integrator near the
@@ -238,9 +243,11 @@ value that it will hold.
 The lock flag rises in the tracking gear on a window of `LOCK_WINDOW`
 decisions with no run of equal decisions longer than `LOCK_RUN`, at least
 `LOCK_CHANGES` sign changes, no divider slip in the frequency counter's
-per-cycle edge count, and the integrator off both ends of the DAC for at
-least 128 cycles. It rises when the run in progress at the window's end
-ends within `LOCK_RUN`. A loss event starts the band search again. The
+per-cycle edge count, and the integrator 16 codes or more off both ends of
+the DAC for at least 128 cycles. It rises when the run in progress at the
+window's end ends within `LOCK_RUN`. The guard keeps the flag from a loop
+that drift holds near an end for a while before it runs out of range. The
+band search leaves the calibrated code hundreds of codes from either end. A loss event starts the band search again. The
 table gives the loss rules.
 
 | Loss rule | Catches |
