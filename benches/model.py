@@ -123,7 +123,7 @@ def model_runs(tables, sources, edges, response, exponent):
                     "failures": [run for part in parts for run in part["failures"]],
                     "runs": [run for part in parts for run in part["runs"]]}
         return (outcome(noise), {divide: outcome(part) for divide, part in transfer.items()}, lock,
-                {divide: part.result() for divide, part in rates.items()}, [outcome(step) for step in steps])
+                {divide: outcome(part) for divide, part in rates.items()}, [outcome(step) for step in steps])
 
 
 # ------------------------------------------------------------------------------
@@ -212,12 +212,22 @@ def main():
         print("jtf_peaking_db = %.3f" % result["peaking_db"])
         print("jtf_sigma_ps_n%d = %.3f" % (divide, result["sigma"] * 1e12))
 
-    print("model, lock rule of %d decisions with the corner's noise: missed-lock rate, the share of back-to-back "
-          "windows in %d steady tracking cycles that fail the rule, and the share of windows that fail right after "
-          "a failed one; false-lock flags over %d slipping loops a rate, each its own start and noise seed "
-          "(frequency steps at the start of tracking, the DAC held at an end, a target beyond the capture range)"
-          % (LOCK_WINDOW, rates[RATES[0]]["windows"] * LOCK_WINDOW, rates[RATES[0]]["slip_starts"]), file=sys.stderr)
-    for divide in RATES:
+    # A rate whose steady loop left tracking has no rates, and then no
+    # lock_false_flags is printed at all, so that the row cannot pass on the
+    # other rates alone
+    lost = {divide: result for divide, result in rates.items() if isinstance(result, LoopNotLocked)}
+    for divide, error in lost.items():
+        print("lock-rule run at N = %d lost lock: %s" % (divide, error), file=sys.stderr)
+        failed = True
+    measured = [divide for divide in RATES if divide not in lost]
+    if measured:
+        first = rates[measured[0]]
+        print("model, lock rule of %d decisions with the corner's noise: missed-lock rate, the share of back-to-back "
+              "windows in %d steady tracking cycles that fail the rule, and the share of windows that fail right "
+              "after a failed one; false-lock flags over %d slipping loops a rate, each its own start and noise seed "
+              "(frequency steps at the start of tracking, the DAC held at an end, a target beyond the capture range)"
+              % (LOCK_WINDOW, first["windows"] * LOCK_WINDOW, first["slip_starts"]), file=sys.stderr)
+    for divide in measured:
         result = rates[divide]
         print("lock_missed_pct_n%d = %.2f" % (divide, 100 * result["missed_rate"]))
         if result["repeat_rate"] is None:
@@ -229,10 +239,11 @@ def main():
         print("lock_slips_n%d = %d" % (divide, result["slips"]))
         for name in result["flagged"]:
             print("false lock at N = %d on the slipping case %s" % (divide, name), file=sys.stderr)
-    print("false-lock flags at N = %s, in that order: lock_false_flags"
-          % ", ".join(str(divide) for divide in RATES), file=sys.stderr)
-    for divide in RATES:
-        print("lock_false_flags = %d" % rates[divide]["false_flags"])
+    if not lost:
+        print("false-lock flags at N = %s, in that order: lock_false_flags"
+              % ", ".join(str(divide) for divide in RATES), file=sys.stderr)
+        for divide in RATES:
+            print("lock_false_flags = %d" % rates[divide]["false_flags"])
 
     starts = len(lock["runs"]) if isinstance(lock, dict) else 0
     print("model, lock time from the preset band and calibrated code with a 90 degree reference error, worst of "

@@ -9,8 +9,10 @@ import numpy as np
 import pytest
 
 from mikstrobeclock.model import DcoTable
+from mikstrobeclock.model.figures import LoopNotLocked
 from mikstrobeclock.model.lockrates import (RuleSettings, false_flags, lock_rates, repeat_failures, slip_records,
                                             steady_record, window_failures)
+from mikstrobeclock.model.noise import FrequencyNoise
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -143,6 +145,26 @@ def test_steady_record_holds_two_edge_sums(table):
     total = np.cumsum(edges.astype(int) - 1)
     assert total.max() - total.min() <= 1
     assert 0.3 < early.mean() < 0.7
+
+
+def base_line_noise(scale):
+    # DAC frequency noise with the base line's filter resistor a hundredth of
+    # its value, typical corner, times scale
+    offsets = (1e3, 1e4, 3e4, 1e5, 1e6, 1e8)
+    density = (6.69e5, 8.29e4, 1.03e4, 1.05e3, 61.4, 37.5)
+    dac = FrequencyNoise("dac", assumed_noise.CARRIER, offsets, tuple(scale * value for value in density))
+    return [dac] + [source for source in assumed_noise.sources(0.5e-12) if source.name != "dac"]
+
+
+@pytest.mark.parametrize("divide", [12, 16])
+def test_steady_record_of_a_loop_that_leaves_tracking_is_a_lost_lock(table, divide):
+    # Three times that noise throws the loop out of tracking, which the bench
+    # reports as a lost lock rather than a failed run
+    with pytest.raises(LoopNotLocked):
+        steady_record(table, base_line_noise(3.0), assumed_noise.edges(), divide, 1, cycles=4096, settle=1024)
+    early, _ = steady_record(table, base_line_noise(0.03), assumed_noise.edges(), divide, 1, cycles=4096,
+                             settle=1024)
+    assert early.size == 4096
 
 
 def test_slip_records_slip_at_their_rates(table):

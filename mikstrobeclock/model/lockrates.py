@@ -4,8 +4,8 @@
 
 import numpy as np
 
-from .figures import (DWELL, LOCK_WINDOW, LOSS_RUN, REFERENCE_PERIOD, _next_power_of_two, calibrated_logic,
-                      count_delay, rate_table, start_phase)
+from .figures import (DWELL, LOCK_WINDOW, LOSS_RUN, REFERENCE_PERIOD, LoopNotLocked, _next_power_of_two,
+                      calibrated_logic, count_delay, rate_table, start_phase)
 from .logic import LOCK_CHANGES_RESET, LOCK_RUN_RESET, RUN_MAX, LockDetect, LoopLogic, near_end, units
 from .loop import SampledLoop, plan_gains
 from .noisy import noise_inputs, summed
@@ -144,7 +144,7 @@ def steady_record(tables, sources, edges, divide, seed, cycles=STEADY_CYCLES, se
     table = rate_table(tables, divide)
     result = _loop(table, sources, edges, divide, seed, settle + cycles).run(settle + cycles)
     if not result["tracking"][settle:].all():
-        raise ValueError("N = %d: the loop left tracking after %d cycles" % (divide, settle))
+        raise LoopNotLocked("N = %d: the loop left tracking after %d cycles" % (divide, settle))
     early, edges, near = _seen(result, settle)
     if near.any():
         raise ValueError("N = %d: the integrator came within the lock rule's guard of an end in steady lock" % divide)
