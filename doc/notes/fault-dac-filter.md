@@ -81,7 +81,8 @@ jitter-transfer and lock-time runs already did (section 4). The shorted
 bypass was not measured again, because the short resistor is the plainer
 slip and gives the same result.
 
-The patched copies were made with:
+The committed patch, applied to a copy of commit 780bf4b, gave the same
+30.752 ps at slow (8.1 CPU minutes). The patched copies were made with:
 
     rsync -a --exclude build --exclude .git ./ build/fc-NAME/
     cd build/fc-NAME && patch -p1 < PATCH
