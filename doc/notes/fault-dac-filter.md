@@ -60,15 +60,14 @@ whose change does not touch a run that holds lock. CPU minutes, from
 | the same | fast | 69.04 | 11 lock runs failed | 9.4 | caught |
 | MFASTB's gate on bypass in place of release, RB shorted in operation | typical | none | bench stopped | 8.4 | see below |
 | RB drawn a hundred times too short (L = 13.6) | typical | none | bench stopped | 8.3 | see below |
-| the same, bench of commit 4ea48bc | typical | 517.7 | every loop run lost lock | 8.2 | caught |
+| the same, bench of commit 4ea48bc | typical | 517.7 | jitter-transfer and two lock-rule runs lost lock, 77 lock runs failed | 8.2 | caught |
 | the same | slow | 30.75 | jtf_bw 0.1213, 3 lock runs failed | 8.7 | caught |
-| the same, bench of commit 4ea48bc | fast | 812.3 | every loop run lost lock | 8.8 | caught |
+| the same, bench of commit 4ea48bc | fast | 812.3 | every model run lost lock, 141 lock runs failed | 8.8 | caught |
 
 CB on vbb moved little, because MBASE's own gates (158 units of W = 64,
 L = 2, about 20000 um2) hold vbase with a capacitance of the same order as
-CB.
-The ten-times-short resistor still kept the mirror chain's flicker below the
-loop's reach. The plain poly resistor crossed the row at typical and fast,
+CB. With RB at a tenth of its value the estimate rose by 0.85 ps only. The
+plain poly resistor crossed the row at typical and fast,
 but at slow its higher sheet resistance and the lower DAC noise left the
 estimate at 5.4 ps.
 
