@@ -62,7 +62,7 @@ whose change does not touch a run that holds lock. CPU minutes, from
 | RB drawn a hundred times too short (L = 13.6) | typical | none | bench stopped | 8.3 | see below |
 | the same, bench of commit 4ea48bc | typical | 517.7 | jitter-transfer and two lock-rule runs lost lock, 77 lock runs failed | 8.2 | caught |
 | the same | slow | 30.75 | jtf_bw 0.1213, 3 lock runs failed | 8.7 | caught |
-| the same, bench of commit 4ea48bc | fast | 812.3 | every model run lost lock, 141 lock runs failed | 8.8 | caught |
+| the same, bench of commit 4ea48bc | fast | 812.3 | the random-jitter, jitter-transfer and lock-rule runs lost lock, 141 lock runs failed | 8.8 | caught |
 
 CB on vbb moved little, because MBASE's own gates (158 units of W = 64,
 L = 2, about 20000 um2) hold vbase with a capacitance of the same order as
