@@ -463,7 +463,9 @@ covers it. These changes stay within the blocks and ports of the plan.
      - ``model`` bench at every corner, rows ``rj_integrated``,
        ``jtf_bandwidth``, ``jtf_peaking`` and ``lock_time``; the fault
        ``bias_filter`` (CF left out), 33.07, 16.88 and 38.64 ps at typical,
-       slow and fast with the kit resistors' noise in the estimate (DR-16).
+       slow and fast with the kit resistors' noise in the estimate (DR-16),
+       before the DAC's gate-line filters (section 10, SUP-15); the fault
+       ``base_filter_short`` now moves the row to 517.7, 30.75 and 812.3 ps.
        ``doc/notes/loop-tracking-noise.md``,
        ``doc/notes/dco-current-noise.md`` and
        ``doc/notes/resistor-noise.md``.
@@ -565,8 +567,9 @@ repair of the bias and the DAC, whose own review is section 10.
        source (``doc/notes/resistor-noise.md``).
      - Known-answer tests against 4kTR within 1 % at -40, 27 and 125 C, and
        failing cases for a missing or garbled value. The fault
-       ``bias_filter`` (CF left out) gives 33.07, 16.88 and 38.64 ps at
-       typical, slow and fast against the 12 ps of ``rj_integrated``.
+       ``bias_filter`` (CF left out) gave 33.07, 16.88 and 38.64 ps at
+       typical, slow and fast against the 12 ps of ``rj_integrated``
+       before the DAC's gate-line filters (SUP-15).
    * - DR-17
      - At slow the model missed the transistor step run by 21.69 %. Its DCO
        line came from the DCO-level sweep, 5.8 LSB from the whole loop's at
@@ -964,9 +967,12 @@ each finding with its fix and the run that covers it.
        noise out by itself, so the planted fault on the bias filter is no
        longer caught.
      - moderate
-     - Listed as a miss on the pending list; a slip in the DAC's own
-       gate-line filters is to take its place.
-     - ``faults`` check, pending.
+     - Listed as a miss on the pending list. The fault
+       ``base_filter_short`` (the base line's RB a hundred times too short)
+       moves ``rj_integrated`` to 517.7, 30.75 and 812.3 ps at typical,
+       slow and fast, so a circuit fault again moves a row of the model.
+     - ``faults`` check: ``base_filter_short`` caught, ``bias_filter`` a
+       listed miss.
    * - SUP-16
      - With the tracking step at 2.0e-5 the model's slipping case with the
        DAC held at code 1023 and the target 1e-5 beyond it raised one lock

@@ -209,14 +209,16 @@ calibration-failed, a 0.3 % frequency step flagged and relocked, a change of
 N, 20,000 tracking cycles with no loss, loops that slip and a DAC held at an
 end that never flag lock, a lock within the schedule and one window, the
 lock registers' limits, and a bias-ready that comes late. The reset test
-found no unknown output bit. Three of the four planted faults were caught:
+found no unknown output bit. Four of the five planted faults were caught:
 the integrator's sign (logic bench), the sequencer ignoring `bias_ready`
-(logic bench) and the ring's cross-coupled inverters cut
-(`ring_start_low`). The bias filter capacitor left out is no longer caught:
-the DAC's new filter on MCOPY's gate keeps the bias core's noise out by
-itself, and `rj_integrated` reads 2.86, 2.73 and 2.61 ps with it left out.
-The fault stays in as a listed miss on the pending list until a slip in the
-DAC's own gate-line filters takes its place.
+(logic bench), the ring's cross-coupled inverters cut (`ring_start_low`)
+and the DAC's base-line filter resistor RB drawn a hundred times too short
+(`base_filter_short`, `rj_integrated` 517.7, 30.75 and 812.3 ps at typical,
+slow and fast, model estimate; `doc/notes/fault-dac-filter.md`). The bias
+filter capacitor left out is no longer caught: the DAC's own gate-line
+filters keep the bias core's noise out, and `rj_integrated` reads 2.86,
+2.73 and 2.61 ps with it left out. That fault stays in as a listed miss on
+the pending list.
 
 ## 3. Logic
 
