@@ -134,11 +134,24 @@ def cell_library(corner, cells, behavioural=()):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+def write_spiceinit(folder, name):
+    """The start-up file of a run folder, replaced whole.
+
+    Runs in parallel share a folder, and ngspice reads .spiceinit as it
+    starts. A file rewritten in place is empty for a moment, and a run that
+    starts then goes without the compatibility mode and num_threads, so the
+    file is written beside it and renamed over it.
+    """
+    staged = folder / (".spiceinit.%s" % name)
+    staged.write_text(SPICEINIT)
+    os.replace(staged, folder / ".spiceinit")
+
+
 def run_ngspice(folder, name, deck, timeout=None):
     """Run one deck in batch mode in its own folder and return the log text."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder, name)
     deck_path = folder / ("%s.sp" % name)
     log_path = folder / ("%s.log" % name)
     deck_path.write_text(deck)

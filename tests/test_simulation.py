@@ -6,7 +6,7 @@ import threading
 
 import pytest
 
-from mikstrobeclock.simulation import in_parallel
+from mikstrobeclock.simulation import SPICEINIT, in_parallel, write_spiceinit
 
 
 def test_results_keep_the_order_given():
@@ -35,3 +35,25 @@ def test_failure_is_raised_after_every_call_ends():
 
 def test_no_calls():
     assert in_parallel([]) == []
+
+
+def test_spiceinit_is_never_seen_part_written(tmp_path):
+    # Runs in parallel rewrite the start-up file of their shared folder while
+    # another ngspice reads it
+    write_spiceinit(tmp_path, "first")
+    seen = set()
+    stop = threading.Event()
+
+    def read():
+        while not stop.is_set():
+            seen.add((tmp_path / ".spiceinit").read_text())
+
+    reader = threading.Thread(target=read)
+    reader.start()
+    try:
+        in_parallel([lambda n=n: [write_spiceinit(tmp_path, "run%d" % n) for _ in range(300)] for n in range(4)])
+    finally:
+        stop.set()
+        reader.join()
+    assert seen == {SPICEINIT}
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
