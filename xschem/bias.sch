@@ -140,11 +140,11 @@ C {lab_pin.sym} 4620 -270 0 1 {name=l80 sig_type=std_logic lab=release}
 C {lab_pin.sym} 4580 -300 0 0 {name=l81 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 4620 -330 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4620 -300 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {About 20 nA from the core, so MFAST opens 17 to 53 us after en, once the core has settled to a few microvolts} 4660 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -60 0 0 {name=CTIME model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+T {About 20 nA from the core, so MFAST opens 30 to 102 us after en over the corners and crossings, once the core has settled to a few microvolts} 4660 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -60 0 0 {name=CTIME model=cap_mim_m3_1 W=21.2 L=21.2 MF=2 spiceprefix=X}
 C {lab_pin.sym} 4600 -90 0 1 {name=l84 sig_type=std_logic lab=release}
 C {lab_pin.sym} 4600 -30 0 1 {name=l85 sig_type=std_logic lab=vss}
-T {0.9 pF, sets the release time with MTIME. At 0.45 pF the filter closed at ff, 125 C while vpg still moved, and vbp kept 11 uV for its 0.4 ms} 4660 -80 0 0 0.2 0.2 {}
+T {1.8 pF, sets the release time with MTIME. At 0.45 pF the filter closed at ff, 125 C while vpg still moved, and vbp kept 11 uV for its 0.4 ms. Doubled with the DAC's CTIME for ss, 125 C with low R and C, so the DAC's release stays after this one} 4660 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 -100 0 0 {name=MARM L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5020 -130 0 1 {name=l86 sig_type=std_logic lab=release}
 C {lab_pin.sym} 4980 -100 0 0 {name=l87 sig_type=std_logic lab=enb}

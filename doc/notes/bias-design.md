@@ -29,11 +29,13 @@ device's |Vt| of about 1 V leaves no headroom for M2 and M6 at 1.71 V and
 -40 C.
 
 At start-up MFAST shorts RF, so vbp follows the core. MTIME charges the node
-release with about 20 nA from the core into CTIME, and MFAST opens 17 to 53 us
-after en rises (at 0.65 V on release, over the corners and crossings), once the
-core has settled to a few microvolts. With half that capacitor the filter
-closed at ff, 125 C while vpg still moved, and vbp kept 11 uV for the
-filter's 0.4 ms (`doc/notes/cold-start.md`). The clamps MCLAMP1 and MCLAMP2 are
+release with about 20 nA from the core into CTIME (1.8 pF), and MFAST opens
+30 to 102 us after en rises (at 0.65 V on release, over the corners and
+crossings), once the core has settled to a few microvolts. With a quarter of
+that capacitor the filter closed at ff, 125 C while vpg still moved, and vbp
+kept 11 uV for the filter's 0.4 ms (`doc/notes/cold-start.md`). It was
+doubled from 0.9 pF with the DAC's own release capacitor for ss, 125 C with
+low passives (`doc/notes/bias-release-crossing.md`). The clamps MCLAMP1 and MCLAMP2 are
 off in operation and keep the DC solution away from a false point at
 kilovolts. MFAST and the clamps have their well on vpg, so no junction
 leakage flows through RF. The note on DCO current noise gives the reasons and

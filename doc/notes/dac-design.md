@@ -50,8 +50,8 @@ into the sources' own 79 pF of gate. With RF and CF in the bias cell, the
 three gate lines have first-order corners between 97 and 470 Hz at the three
 corners, so the noise of the bias and of the mirror chain reaches the ring
 only below them. At start-up MFASTB and MFASTS short RB and RS until the node
-release, charged with about 20 nA by MTIME from ncd (one bias unit below vdd, as the base line stood before the base units grew), opens them and MFASTC 19 to 61 us
-after the bias starts, after the bias cell's own release. MIDLE and MIDLEP pull release low whenever vbp carries
+release, charged with about 20 nA by MTIME from ncd (one bias unit below vdd, as the base line stood before the base units grew), opens them and MFASTC 35 to 136 us
+after en over the corners and crossings (CTIME 2.0 pF), after the bias cell's own release. MIDLE and MIDLEP pull release low whenever vbp carries
 no current, so the filters also follow the bias at shut-off and restart.
 A minimum inverter after the bypass inverter drives ready, which is high once
 release has opened both bypasses and falls with it when the bias stops, and
