@@ -249,12 +249,20 @@ devices were still binned by their total width (the note on device
 binning). It took 79.6 CPU minutes and gave 16.68 Hz^2/Hz from the
 transient against 18.53 Hz^2/Hz from the estimate, -0.46 dB with a block
 error of 0.52 dB (kappa^2 1.296e-17 s^2/s, period jitter 127 fs from the
-transient). `runs/ring-noise-check/figures.txt` and `variance_growth.png`
-hold this run. It was not repeated on the per-finger devices.
+transient).
 
-The two methods agree within 0.6 dB on both rings, well inside 3 dB and
-about the size of the transient's own statistical error, so ringnoise.py is
-left as it was. The
+The third run is on the ring as it stands, with every folded device one
+device a finger and the repaired bias and DAC, on commit f3eef38 (band 3,
+code 475). It took 79.6 CPU minutes and gave 14.27 Hz^2/Hz from the
+transient against 16.94 Hz^2/Hz from the estimate, -0.75 dB with a block
+error of 0.53 dB (kappa^2 1.107e-17 s^2/s, period jitter 117 fs from the
+transient). `runs/ring-noise-check/figures.txt` and `variance_growth.png`
+hold this run. The later change of the release capacitors acts only at
+start-up.
+
+The two methods agree within 0.75 dB on all three rings, well inside 3 dB
+and about the size of the transient's own statistical error, so
+ringnoise.py is left as it was. The
 transient confirms the parts of the estimate that the ISF route assumes: the
 normalisation of h, the factor of eight nodes, the PMOS noise taken through
 vring with h_p0 less h_vring, the bank switches, and the mean of g^2 S_w
