@@ -105,3 +105,28 @@ the locked corners.
 - The bias settles to 95 % in 8.5 us at slow_cold, against 4.8 to 6.1 us at
   the other crossings. The logic waits 512 reference cycles (10.24 us)
   before the band search.
+
+## 6. Run on the repaired circuits
+
+`make crossings` on commit d55db52 (the repaired bias and DAC, the resized
+ring with each finger its own device, the doubled release capacitors, and
+the cold-start bench added to the run) took 20 minutes on two cores. Of 92
+lines, 8 missed. The detector's seven are those of section 3 with the
+per-finger devices: offsets of -10.06, 7.82 and 11.73 ps at slow_cold,
+fast_hot and slow_passives_low (-3.88 ps at fast_passives_high), and one or
+two polarity errors at each crossing. They stay on the pending list with
+the detector's own rows.
+
+The eighth is the DAC's plain DNL at slow_passives_low, -0.613 LSB against
+-0.5, with the DAC still monotonic. The binary part's half-segment steps
+there fall from 0.45 LSB at code 879 to 0.39 at 1007, while its lowest steps
+read 1.20 LSB, as vring rises to 1.444 V and leaves the DAC 266 mV at code
+1023. fast_hot, with the same low resistor corner at 125 C, reads -0.482
+LSB. It is listed, not mended.
+
+An earlier run on commit f3eef38 read -1.68 LSB and a DAC that was not
+monotonic at fast_passives_high, and -0.43 LSB of cold-start error at
+slow_passives_low. The first was the sweep's tolerance
+(`doc/notes/dac-sweep-convergence.md`, section 9) and the second a cascode
+line released unsettled (`doc/notes/bias-release-crossing.md`). Both are
+mended and now read -0.0013 LSB and -0.088 LSB.
