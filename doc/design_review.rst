@@ -657,12 +657,15 @@ repair of the bias and the DAC, whose own review is section 10.
      - The full transistor lock and the crossing runs were last recorded
        before the bias and DAC filters and the output buffer change.
      - moderate
-     - Open. Runs of both were started on the repaired bias and DAC and
-       stopped when the ring's devices changed again (section 10,
-       SUP-12). The full run's bound of 240 cycles also falls short of a
-       start that parks the phase capture (SUP-14), so it is now 640.
-     - To be recorded in ``runs/lock-full/`` and ``runs/crossings/``
-       (``make lock-full``, ``make crossings``).
+     - Both made again once the repair stood. The full run's bound of 240
+       cycles fell short of a start that parks the phase capture (SUP-14),
+       so it is now 640. At the crossings the DAC's sweep tolerance and a
+       cascode line released unsettled were mended, and the detector's
+       misses and the DAC's DNL at ss, 125 C with low passives are listed.
+     - ``make lock-full`` on f3eef38: lock at cycle 441, 0.847 ps of
+       period jitter, 8.891 mW, model within 3.73 %
+       (``runs/lock-full/``). ``make crossings`` on d55db52: 8 of 92
+       lines missed, all listed (``runs/crossings/summary.md``).
    * - DR-23
      - At slow, band 0 at code 1023, eight mismatch samples gave a mean of
        830.5 MHz with 19.9 MHz of sigma, so the mean less three sigma is

@@ -191,15 +191,20 @@ Two project rows are recorded outside CI by `make recorded` on commit
 80279b7 (`runs/recorded/summary.md`): the DCO dither jitter at typical,
 0.24 ps against 1 ps, and the zero-gain startup drift, 0.4544, 0.3397 and
 0.248 LSB against 0.2, which stays on the pending list. The detector's
-offset and polarity and its crossings are pending too. The crossings
-(`runs/crossings/summary.md`, commit fb6ce08) and the full transistor lock
-(`make lock-full`, commit 1e289ad) were last recorded before the bias and
-DAC repair, the resized ring and the per-finger devices; runs of both were
-started on this work's commits and stopped when the circuits changed again,
-so neither is recorded on today's circuits. The ring's white noise was
-checked by a seeded transient on the resized ring (`make ring-noise-check`
-on commit 1fea91a, `runs/ring-noise-check/`): 16.68 Hz^2/Hz against the
-estimate's 18.53, -0.46 dB (`doc/notes/ring-noise.md`, section 6).
+offset and polarity and its crossings are pending too. The full transistor
+lock at typical (`make lock-full` on commit f3eef38, `runs/lock-full/`,
+schematic) locked at cycle 441 after a parked capture's integrator step,
+with 0.847 ps of period jitter (deterministic only), 8.891 mW and the model
+within 3.73 % of the run. The block benches at the crossings (`make
+crossings` on commit d55db52, `runs/crossings/summary.md`, schematic)
+missed 8 of 92 lines: the detector's offset and polarity at every
+crossing, and the DAC's DNL at ss, 125 C with low passives, -0.613 LSB
+with the DAC monotonic. All are on the pending list. The later change of
+the release capacitors acts only at start-up, so the full lock stands for
+the circuits as they are. The ring's white noise was checked by a seeded
+transient on the ring as it stands (`make ring-noise-check` on commit
+f3eef38, `runs/ring-noise-check/`): 14.27 Hz^2/Hz against the estimate's
+16.94, -0.75 dB (`doc/notes/ring-noise.md`, section 6).
 
 The logic bench closes the RTL around the sampled loop model with the
 typical corner's DCO table and 4 ps rms of detector jitter. Its 21 cases
