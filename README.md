@@ -43,27 +43,24 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 
 The table gives every binding row of the specification with its figure, on
 the schematic netlists (no layout yet). The figures come from the
-clean-clone runs of `.ci/run` with an empty HOME on commits 43d9cda and
-ef7112e (2026-12-22). The second differs from the first in the settling
-run's bound, which is where the loop rows come from. Both ended in SIGNOFF
-FAIL on rows that are now on the pending list (the loop's lock at slow in the
-second run). A row whose bench is not built, or that is missed, is open and
-is listed in `signoff/pending`.
+clean-clone run of `.ci/run` with an empty HOME on commit a1e9ae1
+(2026-12-22), which ended SIGNOFF OPEN. A row whose bench is not built, or
+that is missed, is open and is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 31 at code 0 | at most 600 MHz | 321.33 MHz | 287.12 MHz | 392.72 MHz | dco bench, schematic |
 | Highest frequency, band 0 at code 1023 | at least 800 MHz | 962.24 MHz | 825.56 MHz | 1122.72 MHz | dco bench, schematic |
 | Least overlap of adjacent bands | at least 1.5 % | 5.97 % | 4.61 % | 6.12 % | dco bench, schematic |
-| Loop reaches and holds lock on transistors | locked = 1 | 1 | 0, pending | 1 | loop bench, schematic, two-run form |
+| Loop reaches and holds lock on transistors | locked = 1 | 1 | 1 | 1 | loop bench, schematic, two-run form |
 | Period jitter in lock at 800 MHz | at most 6 ps pp | 0.830 ps | 0.710 ps | 1.070 ps | loop bench, schematic, deterministic only |
-| Power at 800 MHz | at most 35 mW at typical | 8.889 mW | 7.932 mW | 10.479 mW | loop bench, schematic |
-| Integrated random jitter at 800 MHz | at most 12 ps rms | 3.522 ps | 3.138 ps | 3.169 ps | model bench, estimate |
-| Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.753, 0.771, 0.783 MHz | 0.909, 0.883, 0.931 MHz | 0.900, 0.844, 0.914 MHz | model bench |
-| Jitter-transfer peaking, worst rate | at most 2 dB | 1.027 dB | 0.747 dB | 0.803 dB | model bench |
+| Power at 800 MHz | at most 35 mW at typical | 8.889 mW | 7.932 mW | 10.480 mW | loop bench, schematic |
+| Integrated random jitter at 800 MHz | at most 12 ps rms | 3.522 ps | 3.138 ps | 3.178 ps | model bench, estimate |
+| Jitter-transfer bandwidth, N = 12, 14, 16 | 0.5 to 2 MHz | 0.757, 0.774, 0.787 MHz | 0.903, 0.887, 0.927 MHz | 0.902, 0.848, 0.909 MHz | model bench |
+| Jitter-transfer peaking, worst rate | at most 2 dB | 0.972 dB | 0.756 dB | 0.742 dB | model bench |
 | Lock time from a 90 degree error, worst of 1,008 starts | at most 15 us | 13.26 us | 11.52 us | 12.40 us | model bench |
 | Quadrature spacing error, worst of 30 samples | at most 4 degrees | 2.81 degrees | | | ring bench, schematic |
-| Model against transistors | within 20 % | 0.98 % | 3.11 % | 0.71 % | loop bench, step run |
+| Model against transistors | within 20 % | 0.98 % | 3.11 % | 0.76 % | loop bench, step run |
 | Logic bench | no failed case, at least 6 cases | 0 of 21 failed | | | logic bench, RTL in Icarus around the model (no corners) |
 | Logic reset test | no unknown output bit | 0 | | | logic bench, Icarus |
 | Flow | no violation, no negative slack | open | | | flow bench not built |
@@ -83,8 +80,8 @@ the model driven by the current path's measured response).
 | Frequency change within 100 ns of a 10 mV vdda step | 10.50 ppm/mV | 65.36 ppm/mV | 9.38 ppm/mV | dco bench (`supply_fast_ppm_per_mv`) |
 | Frequency change once settled | 12.31 ppm/mV | 60.63 ppm/mV | 10.52 ppm/mV | dco bench (`supply_settled_ppm_per_mv`) |
 | clk0 delay after a 10 mV vddd step | -0.196 ps/mV | -0.246 ps/mV | -0.132 ps/mV | dco bench (`vddd_delay_ps_per_mv`) |
-| DAC current within 100 ns of the step | 16.6 ppm/mV | 114.7 ppm/mV | 14.6 ppm/mV | model bench |
-| Phase error after a 10 mV vdda step, +10 / -10 mV (at most 25 ps) | 494.6 / 520.0 ps | 9,262 / 9,466 ps, slips | 410.1 / 434.2 ps | model bench, pending |
+| DAC current within 100 ns of the step | 16.6 ppm/mV | 114.6 ppm/mV | 14.6 ppm/mV | model bench |
+| Phase error after a 10 mV vdda step, +10 / -10 mV (at most 25 ps) | 494.6 / 520.2 ps | 9,261 / 9,465 ps, slips | 410.1 / 434.1 ps | model bench, pending |
 | Top of the range under mismatch, mean less 3 sigma of 30 (at least 800 MHz) | | 804.86 MHz | | dcorange bench |
 | Bottom of the range under mismatch, mean plus 3 sigma of 30 (at most 600 MHz) | | | 409.69 MHz | dcorange bench |
 
@@ -101,11 +98,12 @@ row holds it yet.
 
 The lock rule holds in steady lock: a window fails with a rate of 16 to
 17 % at typical, 19 to 20 % at slow and 16 to 18 % at fast
-(`lock_missed_pct`). One slipping record of the model raised the flag at
-fast, at N = 12 and at N = 16: with the DAC held at code 1023 and the target
-1e-5 beyond it, the tracking step of 2.0e-5 (20 ppm) now holds that offset
-with the proportional path alone, so the record no longer slips as it did at
-2.8e-5, and the project row `lock_false_lock` is pending. The lock time is
+(`lock_missed_pct`). No slipping record of the model raised the flag at any
+corner or rate (`lock_false_lock`). Before the lock rule's end guard, the
+record with the DAC held at code 1023 and the target 1e-5 beyond it raised
+one flag at fast at N = 12 and 16, because the ring's drift let the loop
+track for about 1,500 cycles with the integrator within two codes of its
+end (`doc/notes/lock-end-guard.md`). The lock time is
 the worst of 1,008 independent starts, which lies below the 0.999 point of
 the lock time with a probability of 0.999^1008 = 0.37. It scatters by about
 1 us from one seed set to the next (`doc/notes/lock-rule-plan.md`, section
@@ -134,14 +132,14 @@ source is drawn in `doc/plots/phase_noise_typical.png`.
 | Part | Typical | Slow | Fast |
 |---|---:|---:|---:|
 | Ring, flicker | 0.945 | 1.432 | 0.730 |
-| DAC | 2.702 | 1.917 | 2.465 |
-| Ring, white | 1.315 | 1.430 | 1.085 |
+| DAC | 2.701 | 1.917 | 2.466 |
+| Ring, white | 1.315 | 1.430 | 1.086 |
 | Detector | 0.209 | 0.047 | 0.113 |
 | Divider | 0.073 | 0.103 | 0.084 |
 | Bias | 0.057 | 0.033 | 0.054 |
 | Reference | 0.028 | 0.042 | 0.024 |
-| Remainder | 1.558 | 1.435 | 1.495 |
-| Total (rj_ps) | 3.522 | 3.138 | 3.169 |
+| Remainder | 1.559 | 1.435 | 1.510 |
+| Total (rj_ps) | 3.522 | 3.138 | 3.178 |
 
 The loop bench takes the specification's two-run form at every corner,
 because a full transistor run takes about 50 minutes. Two zero-gain runs of
@@ -152,11 +150,10 @@ detector's decision point gives the detector's balance point in the loop's
 frame. A settling run with the oscillator and dividers behavioural, fitted to
 that line, starts in the acquisition gear with the reference 0.5 ns after
 the divider, shifts gears every 16 cycles and takes lock by the lock rule
-with a window of 64 decisions (flag at cycles 440 and 211 at typical and
-fast; at slow a loss at cycle 400 restarted the schedule, see the pending
-list). A start whose preset lies one acquisition Kp from the target parks the
-phase until the capture's bound of 256 decisions, so the run is bounded at
-640 cycles. Two runs of ten reference cycles on transistors alone,
+with a window of 64 decisions (flag at cycles 438, 469 and 211 at typical,
+slow and fast). A start whose preset lies one acquisition Kp from the target
+parks the phase, and the integrator's step after 256 equal decisions takes
+it back to the target, so the run is bounded at 640 cycles. Two runs of ten reference cycles on transistors alone,
 started in lock at the settled code with the reference 150 ps to either
 side, show 16 clock cycles in every divider period and a correction of the
 right sign, and give the period jitter and power. A third transistor run of
@@ -179,11 +176,15 @@ tracking gear at the product's gains from a 15 ps step at typical, the model
 differed from the transistors by 16.28 % (`make model-tracking` on commit
 1da5dec, `runs/model-tracking/`).
 
-The DAC raises `bias_ready` once the bias and DAC filters have closed, and
-from 512 cycles after it the DAC current is within 0.11 LSB of its final
-value at every corner, also after the enable falls and rises again
-(project rows `coldstart_settled` and `coldstart_restart_settled`: -0.09
-to -0.162 LSB, and 0.052 to 0.148 LSB over the three corners). The
+The DAC raises `bias_ready` once the bias and DAC filters have closed,
+69.7, 95.0 and 50.1 us after the enable at typical, slow and fast (36 to
+135 us at the crossings), and from 512 cycles after it the DAC current is
+within 0.16 LSB of its final value at every corner, also after the enable
+falls and rises again (project rows `coldstart_settled` and
+`coldstart_restart_settled`: -0.067, 0.100 and -0.091 LSB, and 0.116, 0.151
+and 0.101 LSB at typical, slow and fast). The release capacitors were
+doubled so that the DAC's cascode line settles before its bypass opens at
+ss, 125 C with low passives (`doc/notes/bias-release-crossing.md`). The
 settling tail that the design review reported (DR-19) is the simulator's
 tolerance, not the circuit (`doc/notes/cold-start.md`, `runs/cold-start/`).
 
