@@ -1,5 +1,52 @@
 # CI time and CPU
 
+The clean-clone run of `.ci/run` with an empty HOME on commit a1e9ae1
+(2026-12-22, 8 cores, no other work on the machine) took 26 minutes 59
+seconds and 180 CPU minutes (10,656 s user and 155 s system, from
+`/usr/bin/time -v` around the whole run). The spec phase took 952 s (15.9
+minutes) and the faults 565 s. It ended in SIGNOFF OPEN, with every open
+item on the pending list. The aim is 30 minutes and about 200 CPU minutes.
+
+Against the run on ef7112e below, the new fault `base_filter_short` reruns
+the model bench three times (24.9 CPU minutes), beside the listed miss
+`bias_filter`, which also reruns it. The faults phase now ends at 25.3
+minutes of the sign-off, and the two model reruns are its longest part. The
+whole run is 3.3 minutes longer.
+
+The table gives each bench's runs in that run, from
+`build/venv/bin/python -m mikstrobeclock.citime --span-where-missing
+build/signoff/mikstrobeclock` in the clone, read as the earlier tables
+below. Its sum exceeds the 180 CPU minutes, because a deck's time is the
+span of its thread.
+
+| Bench | Runs | CPU minutes | From | Started | Ended |
+|---|---:|---:|---|---:|---:|
+| spec/loop | 3 | 31.7 | bench's own count | 4.6 | 14.2 |
+| spec/model | 3 | 30.5 | bench's own count | 0.0 | 6.4 |
+| faults/bias_filter/run/spec/model | 3 | 26.9 | bench's own count | 16.0 | 25.3 |
+| spec/dco | 3 | 25.2 | bench's own count | 0.0 | 11.5 |
+| faults/base_filter_short/run/spec/model | 3 | 24.9 | bench's own count | 16.0 | 24.7 |
+| faults | 13 | 19.9 | span of one ngspice thread | 15.9 | 25.3 |
+| spec/dcorange | 60 | 9.8 | bench's own count | 12.5 | 14.8 |
+| spec/ring | 66 | 9.7 | span of one ngspice thread | 0.0 | 14.9 |
+| spec/dactoggle | 3 | 6.2 | span of one ngspice thread | 6.4 | 10.7 |
+| spec/bbpd | 3 | 6.1 | span of one ngspice thread | 10.8 | 14.1 |
+| spec/divider | 3 | 5.6 | span of one ngspice thread | 8.4 | 12.2 |
+| spec/dac | 33 | 4.3 | span of one ngspice thread | 14.8 | 15.5 |
+| faults/ring_latch/run/spec/ringstart | 3 | 1.8 | span of one ngspice thread | 16.0 | 17.1 |
+| spec/ringstart | 3 | 1.2 | span of one ngspice thread | 14.7 | 15.1 |
+| spec/coldstart | 3 | 1.1 | bench's own count | 11.6 | 12.7 |
+| faults/integrator_sign/run/spec/logic | 1 | 0.7 | bench's own count | 16.0 | 16.3 |
+| spec/logic | 1 | 0.7 | bench's own count | 6.1 | 6.5 |
+| faults/bias_ready_ignored/run/spec/logic | 1 | 0.6 | bench's own count | 16.0 | 16.3 |
+| spec/refbuf | 3 | 0.5 | span of one ngspice thread | 15.5 | 15.9 |
+| spec/outbuf | 3 | 0.1 | span of one ngspice thread | 15.4 | 15.5 |
+| spec/bias | 3 | 0.0 | span of one ngspice thread | 14.7 | 14.8 |
+| spec/decap | 3 | 0.0 | span of one ngspice thread | 15.5 | 15.5 |
+| all runs | 220 | 207.5 | | 0.0 | 25.3 |
+
+## Run on commit ef7112e
+
 The clean-clone run of `.ci/run` with an empty HOME on commit ef7112e
 (2026-12-22, 8 cores, no other work on the machine after its first two minutes)
 took 23 minutes 39 seconds and 153 CPU minutes (9,046 s user and 131 s

@@ -29,7 +29,6 @@ hundreds of codes from either end, so the guard costs no real lock. In the
 RTL the guard is the integrator's top six integer bits all set or all
 clear.
 
-With the guard the lock rule's rates on the model tables of the fast
-corner gave no false flag at N = 12, 14 and 16 over 22 slipping records
-each (model tables of the fast corner from the model bench's block runs,
-commit f3eef38).
+With the guard the clean-clone CI run on commit a1e9ae1 gave no false flag
+at N = 12, 14 and 16 at any corner over 22 slipping records each (model
+bench, `lock_false_flags`), and the missed-lock rates stayed at 16 to 20 %.
