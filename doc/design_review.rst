@@ -962,8 +962,9 @@ each finding with its fix and the run that covers it.
        up to three such steps, before the gears start in any case.
      - Model tests of the step in both directions and of its bound, the
        model against the RTL with captures of 600 and 1,100 equal
-       decisions, and ``lock_every_corner`` at slow: flag at cycle 469
-       (loop bench, schematic, commit f3eef38).
+       decisions, and ``lock_every_corner`` met at every corner: flags at
+       cycles 438, 469 and 211 at typical, slow and fast (CI run on
+       a1e9ae1, schematic).
    * - SUP-15
      - With CF left out of the bias cell, rj_integrated reads 2.86 ps at
        typical: the DAC's new filter on MCOPY's gate keeps the bias core's
@@ -989,5 +990,5 @@ each finding with its fix and the run that covers it.
        hundreds of codes from either end, so the guard costs no real lock.
      - Model tests of the guard at codes 15.9, 16.0, 1007.9 and 1008.0,
        the model against the RTL through the guard to the end, and
-       ``lock_false_lock`` 0 at N = 12, 14 and 16 on the model tables of
-       the fast corner.
+       ``lock_false_lock`` 0 at N = 12, 14 and 16 at every corner (CI run
+       on a1e9ae1).
