@@ -135,7 +135,7 @@ def _loop(table, sources, edges, divide, seed, cycles, logic=None, band=None, co
 
 def _seen(result, start):
     """Decisions as the logic takes them (one cycle late), edge counts and the integrator near an end, from start on."""
-    near = np.vectorize(near_end)(np.floor(result["integrator"]).astype(int))
+    near = near_end(np.floor(result["integrator"]).astype(int))
     return result["early"][start - 1:-1], result["edges"][start:], near[start - 1:-1]
 
 

@@ -41,8 +41,8 @@ def _field(value, bits, name):
 
 
 def near_end(code):
-    """Whether an integrator code lies within END_GUARD codes of an end, as the lock rule sees it."""
-    return code < END_GUARD or code >= 1024 - END_GUARD
+    """Whether an integrator code (or each of an array of them) lies within END_GUARD codes of an end."""
+    return (code < END_GUARD) | (code >= 1024 - END_GUARD)
 
 
 def step_clamped(value, gain, down, ceiling):
