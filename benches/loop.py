@@ -5,6 +5,7 @@
 
 import argparse
 import pathlib
+import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -19,8 +20,8 @@ from mikstrobeclock.logictrace import lock_outcome, read_trace
 from mikstrobeclock.loopdeck import (FRACTION_BITS, LOOP_WAVES, REFERENCE_HZ, SETTLING_WAVES, compile_logic,
                                      find_operating_point, gains, logic_presets, loop_deck, oscillator_model,
                                      settling_deck)
-from mikstrobeclock.loopfigures import (balance_point, correction_signs, divider_counts, mean_power,
-                                       phase_errors, steady_frequency, step_response_error, vring_lag)
+from mikstrobeclock.loopfigures import (balance_point, capture_figures, correction_signs, divider_counts,
+                                       mean_power, phase_errors, steady_frequency, step_response_error, vring_lag)
 from mikstrobeclock.model import DcoTable, LoopLogic, Plant, SampledLoop
 from mikstrobeclock.simulation import Corner, SimulationError, cell_library, in_parallel, run_ngspice
 
@@ -40,13 +41,15 @@ LOCK_WINDOW = 64              # the register default; 32 with the floor of 5 sig
                               # fast corner's settling run, whose limit cycle has 4 changes in 32
 LOSS_RUN = 96
 MEASURE_CYCLES = 32
-RUN_CYCLES = 640              # bound of the full run, past a parked capture; it stops 33 cycles after the lock flag or a loss
-SETTLING_CYCLES = 640         # bound of the behavioural settling run, past a parked capture (256) and the gears
+RUN_CYCLES = 640              # bound of the full run; it stops 33 cycles after the lock flag or a loss
+SETTLING_CYCLES = 640         # bound of the behavioural settling run, room for failed lock windows
 SHORT_EDGES = 11              # ten reference cycles on transistors, started in lock
 STEP_EDGES = 24               # transistor step run, acquisition gear from the 0.5 ns start
+SETTLING_EDGES = 8            # bang-bang cycles the step run must show after the first change of decision
+BANG_BANG_RUN = 6             # longest run of equal decisions in bang-bang settling, twice the limit cycle's
 SHORT_ERROR_PS = 150.0        # start error of the short runs, each sign, well past the detector's own skew
 VRING_LAG_NS = 6.0            # vring pole of the ring and its capacitance, for the behavioural oscillator
-ZERO_SPAN = 32                # zero-gain codes each side of the preset, past the step run's code swing
+ZERO_SPAN = 32                # zero-gain codes each side of the dco bench's code, past the preset and its swing
 ZERO_PERIODS = 10             # divider periods read in each zero-gain run
 ZERO_SKIP_NS = 15.0           # start transient left out of the zero-gain reading
 ZERO_DELAY_NS = 10.0          # reference delay of the zero-gain runs
@@ -81,6 +84,26 @@ def window_figures(waves, start, cycles, vdd):
 
 def released_index(trace):
     return int(np.argmax(trace["rst_n"] > 0.5))
+
+
+def release_edge(trace):
+    """Edge from reset release at which the integrator first runs (Ki above zero), or None."""
+    running = trace["ki"][released_index(trace):] > 0
+    return int(np.argmax(running)) if running.any() else None
+
+
+def run_label(form, corner):
+    """Commit and command of this run, for the pictures it draws."""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown commit"
+    try:
+        folder = corner.folder.resolve().relative_to(ROOT)
+    except ValueError:
+        folder = corner.folder
+    return "%s: benches/loop.py --form %s at %s, in %s" % (commit, form, corner.name, folder)
 
 
 def edge_errors(trace, waves, vdd):
@@ -259,7 +282,11 @@ class Physics:
 
 
 def model_errors(physics, band, presets, start_error, cycles):
-    """Phase errors of the loop model run from the transistor run's start.
+    return model_run(physics, band, presets, start_error, cycles)[0]
+
+
+def model_run(physics, band, presets, start_error, cycles):
+    """Phase errors and decisions of the loop model run from the transistor run's start.
 
     The model takes the loop's own DCO line, the measured lag and detector
     balance, and the run's own presets, and starts with the transistor run's
@@ -280,7 +307,8 @@ def model_errors(physics, band, presets, start_error, cycles):
     # time error turns into divider phase at that code's frequency.
     plant.set_setting(band, code)
     plant.phase = (start_error * plant.frequency / DIVIDE) % 1.0
-    return -loop.run(cycles)["phase_error"]
+    result = loop.run(cycles)
+    return -result["phase_error"], result["early"]
 
 
 def measured_lag(trace, waves, vring_line):
@@ -306,12 +334,31 @@ def prepare(corner, folder, behavioural):
     print("dco_gain_khz = %.3f" % (gain / 1e3))
     print("vring_start_v = %.4f" % vring)
     (intercept, loop_gain), _ = line_of(runs)
+    preset = preset_code(runs)
     print("zero-gain runs of the whole transistor loop at codes %d and %d, %d divider periods each: "
-          "loop_dco_mhz (at the preset code), loop_gain_khz" % (runs[0].code, runs[1].code, ZERO_PERIODS),
+          "loop_dco_mhz (at dco_code), loop_gain_khz; every loop run is preset to the line's code for "
+          "800 MHz, preset_code, as the calibration would preset it" % (runs[0].code, runs[1].code, ZERO_PERIODS),
           file=sys.stderr)
     print("loop_dco_mhz = %.3f" % ((intercept + loop_gain * code) / 1e6))
     print("loop_gain_khz = %.3f" % (loop_gain / 1e3))
-    return band, code, gain, vring, library, runs
+    print("preset_code = %.2f" % preset)
+    print("preset_below_dco_lsb = %.2f" % (code - preset))
+    return band, preset, gain, library, runs
+
+
+def preset_code(runs):
+    """The code that the zero-gain runs' line gives for the target.
+
+    The line is read between the runs' codes, so a code far outside them is
+    refused rather than extrapolated.
+    """
+    (intercept, loop_gain), _ = line_of(runs)
+    code = (TARGET_HZ - intercept) / loop_gain
+    low, high = runs[0].code, runs[1].code
+    if not low - ZERO_SPAN / 2 <= code <= high + ZERO_SPAN / 2:
+        raise SimulationError("the loop's line puts the target at code %.1f, far outside its runs at %d and %d"
+                              % (code, low, high))
+    return code
 
 
 def near_pairs(pairs):
@@ -356,9 +403,10 @@ def print_bracket(pairs, name):
         print("the %s's own decisions bracket no balance point: %s" % (name, error), file=sys.stderr)
 
 
-def two_run_form(corner, folder, library, band, code, gain, vring, runs, presets, kp_track, ki_track):
+def two_run_form(corner, folder, library, band, code, runs, presets, kp_track, ki_track, label):
     vdd = corner.vdd
     line, vring_line = line_of(runs)
+    vring = vring_line[0] + vring_line[1] * code
 
     # settling run with the behavioural oscillator and dividers, and beside it
     # the transistor step run that the model is held against
@@ -422,8 +470,8 @@ def two_run_form(corner, folder, library, band, code, gain, vring, runs, presets
     physics = physics_of(runs, pairs, measured_lag(step_trace, step_waves, vring_line), "the step run's code steps",
                          decision_pairs(step_trace, step_waves, vdd), "step run")
     transistor = edge_errors(step_trace, step_waves, vdd)
-    model = model_errors(physics, band, presets, transistor[0], len(transistor))
-    plain = model_errors(Physics(line), band, presets, transistor[0], len(transistor))
+    model, model_decisions = model_run(physics, band, presets, transistor[0], len(transistor))
+    plain, _ = model_run(Physics(line), band, presets, transistor[0], len(transistor))
     print("model against the %d-edge transistor step run from the %.1f ns start in the acquisition gear, "
           "with the loop's DCO line, lag and balance: model_error_pct; the same model without lag and "
           "balance: model_error_plain_pct" % (len(transistor), PHASE_ERROR_NS), file=sys.stderr)
@@ -431,19 +479,44 @@ def two_run_form(corner, folder, library, band, code, gain, vring, runs, presets
     print("model_error_pct = %.2f" % error_pct)
     print("model_error_plain_pct = %.2f" % step_response_error(transistor, plain))
 
+    # capture and bang-bang settling of the step run
+    _, decisions = decision_pairs(step_trace, step_waves, vdd)
+    first, settling = capture_figures(decisions, BANG_BANG_RUN)
+    model_first, model_settling = capture_figures(model_decisions[:len(decisions)], BANG_BANG_RUN)
+    release = release_edge(step_trace)
+    print("step run: the edge whose decision first differs from the one before (first_change_edge, edges "
+          "from reset release, -1 for none), the integrator's release (integrator_release_edge) and the "
+          "decided edges after the first change with no run of more than %d equal decisions "
+          "(bang_bang_cycles, at least %d); the model from the same start: edge %s, %d cycles"
+          % (BANG_BANG_RUN, SETTLING_EDGES, model_first, model_settling), file=sys.stderr)
+    print("first_change_edge = %d" % (-1 if first is None else first))
+    print("integrator_release_edge = %d" % (-1 if release is None else release))
+    print("bang_bang_cycles = %d" % settling)
+    for index, (measured, modelled) in enumerate(zip(transistor, model)):
+        print("edge %2d: transistors %8.2f ps, model %8.2f ps, decision %s" % (
+            index, measured * 1e12, modelled * 1e12, decisions[index] if index < len(decisions) else "-"),
+              file=sys.stderr)
+
+    released = released_index(trace)
     path = plots.plot_two_run(corner.folder / "lock_transient.png",
-                              settling=dict(cycles=np.arange(len(trace["time_ns"])) - released_index(trace),
+                              settling=dict(cycles=np.arange(len(trace["time_ns"])) - released,
                                             code=trace["code"], integrator=trace["integrator"],
-                                            lock_cycle=rise),
+                                            lock_cycle=rise, release_cycle=release_edge(trace)),
                               step=dict(transistor=transistor, model=model, balance=physics.balance,
-                                        error_pct=error_pct),
-                              corner=corner.name)
+                                        error_pct=error_pct, first_change=first, bang_bang=settling,
+                                        release=release),
+                              corner=corner.name, title=label)
     print("lock transient PNG: %s" % path)
+    if first is None or settling < SETTLING_EDGES:
+        raise SimulationError("the step run shows %s and %d bang-bang cycles after it, not the capture and %d"
+                              % ("no change of decision" if first is None else "its first change of decision "
+                                 "at edge %d" % first, settling, SETTLING_EDGES))
 
 
-def full_form(corner, folder, library, band, code, vring, runs, presets):
+def full_form(corner, folder, library, band, code, runs, presets, label):
     vdd = corner.vdd
     line, vring_line = line_of(runs)
+    vring = vring_line[0] + vring_line[1] * code
     delay = known_delay(runs, code, PHASE_ERROR_NS)
     (trace, waves), balance_pairs = in_parallel([
         lambda: transistor_run(corner, folder / "closed", library, presets, vring, delay, 0,
@@ -478,6 +551,11 @@ def full_form(corner, folder, library, band, code, vring, runs, presets):
     print("model against the full run from the same start, each about its mean over the last %d cycles: "
           "model_error_pct" % MEASURE_CYCLES, file=sys.stderr)
     print("model_error_pct = %.2f" % step_response_error(transistor, model, MEASURE_CYCLES))
+    first, settling = capture_figures(decision_pairs(trace, waves, vdd)[1], BANG_BANG_RUN)
+    release = release_edge(trace)
+    print("first_change_edge = %d" % (-1 if first is None else first))
+    print("integrator_release_edge = %d" % (-1 if release is None else release))
+    print("bang_bang_cycles = %d" % settling)
     reference = rising(waves, "ref_clk", vdd / 2)
     divider = rising(waves, "div_p", vdd / 2)
     errors = phase_errors(reference, divider)
@@ -488,7 +566,7 @@ def full_form(corner, folder, library, band, code, vring, runs, presets):
                                      integrator=trace["integrator"], decisions=trace["early"], phase_error=phase,
                                      model_phase_error=np.concatenate([phase[:released], model]),
                                      gear_shifts=shifts, lock_time=rise,
-                                     title="Full transistor run, %s corner" % corner.name)
+                                     title="Full transistor run, %s corner\n%s" % (corner.name, label))
     print("lock transient PNG: %s" % path)
 
 
@@ -496,8 +574,8 @@ def tracking_form(corner, folder, library, band, runs):
     """Tracking gear at the product's gains from a small phase step, model from the same start."""
     vdd = corner.vdd
     line, vring_line = line_of(runs)
-    intercept, loop_gain = line
-    code = (TARGET_HZ - intercept) / loop_gain
+    _, loop_gain = line
+    code = preset_code(runs)
     _, kp_track, ki_track = gains(ACQUISITION_GAIN, TRACKING_GAIN, TARGET_HZ, loop_gain)
     presets = logic_presets(band, NSEL, int(round(code * (1 << FRACTION_BITS))), kp_track, kp_track, ki_track,
                             1, LOCK_WINDOW, LOSS_RUN)
@@ -541,19 +619,24 @@ def main():
 
     corner = Corner()
     folder = corner.folder / "loop"
-    band, code, gain, vring, library, runs = prepare(corner, folder, behavioural)
+    band, code, gain, library, runs = prepare(corner, folder, behavioural)
     if args.form == "tracking":
         tracking_form(corner, folder, library, band, runs)
         return
 
     kp_acq, kp_track, ki_track = gains(ACQUISITION_GAIN, TRACKING_GAIN, TARGET_HZ, gain)
+    print("kp_acq_lsb = %.2f" % (kp_acq / (1 << FRACTION_BITS)))
     integrator = int(round(code * (1 << FRACTION_BITS)))
     presets = logic_presets(band, NSEL, integrator, kp_acq, kp_track, ki_track, DWELL, LOCK_WINDOW, LOSS_RUN)
+    label = run_label(args.form, corner)
     if args.form == "full":
-        full_form(corner, folder, library, band, code, vring, runs, presets)
+        full_form(corner, folder, library, band, code, runs, presets, label)
     else:
-        two_run_form(corner, folder, library, band, code, gain, vring, runs, presets, kp_track, ki_track)
+        two_run_form(corner, folder, library, band, code, runs, presets, kp_track, ki_track, label)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit("loop bench: %s" % error)

@@ -141,6 +141,35 @@ def step_response_error(transistor, model, settled_cycles=0):
     return 100.0 * float(np.sqrt(np.mean((model - transistor) ** 2))) / step
 
 
+def capture_figures(decisions, longest_run):
+    """First change of decision and the bang-bang settling after it.
+
+    decisions holds the detector's decision at each reference edge in order,
+    1 for early. Returns the index of the first edge whose decision differs
+    from the one before (None if none does) and the number of edges after it
+    that settle. The count ends before the first run of more than longest_run
+    equal decisions from that edge on, because such a run is a slew, not
+    bang-bang settling.
+    """
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size < 2:
+        raise ValueError("need at least two decisions in edge order")
+    if not np.isin(decisions, (0, 1)).all():
+        raise ValueError("decisions must be 0 or 1")
+    if longest_run < 1:
+        raise ValueError("the longest run must be at least one decision")
+    changes = np.flatnonzero(np.diff(decisions)) + 1
+    if changes.size == 0:
+        return None, 0
+    first = int(changes[0])
+    run = 0
+    for index in range(first, decisions.size):
+        run = run + 1 if index > first and decisions[index] == decisions[index - 1] else 1
+        if run > longest_run:
+            return first, max(0, index - run - first)
+    return first, decisions.size - first - 1
+
+
 # ------------------------------------------------------------------------------
 # Loop physics for the model
 # ------------------------------------------------------------------------------

@@ -122,14 +122,25 @@ def plot_lock_transient(path: str | Path, time, code, *, unit: str = "s", integr
     return path
 
 
-def plot_two_run(path: str | Path, *, settling: dict, step: dict, corner: str) -> Path:
+def _edge(value, what: str, last: int):
+    if value is None:
+        return None
+    if value != int(value) or not 0 <= value <= last:
+        raise ValueError(f"{what} must be a whole edge from 0 to {last}, got {value!r}")
+    return int(value)
+
+
+def plot_two_run(path: str | Path, *, settling: dict, step: dict, corner: str, title: str | None = None) -> Path:
     """Draw the two-run form's settling run and transistor step run side by side as a PNG.
 
-    settling holds cycles, code and integrator (LSB) and lock_cycle (None
-    for no lock). step holds transistor and model, the phase errors in
-    seconds at each reference edge from the same start, balance, the
-    detector's balance point in seconds, and optionally error_pct, the
-    model's error on the run.
+    settling holds cycles, code and integrator (LSB), lock_cycle (None for
+    no lock) and optionally release_cycle, where the integrator starts to
+    run. step holds transistor and model, the phase errors in seconds at
+    each reference edge from the same start, balance, the detector's
+    balance point in seconds, and optionally error_pct, the model's error
+    on the run, first_change, the edge of the first change of decision,
+    bang_bang, the bang-bang cycles after it, and release, the edge where
+    the integrator starts to run. title names the run above both panels.
     """
     cycles = _series(settling.get("cycles"), "settling cycles")
     code = _series(settling.get("code"), "settling code", cycles.size)
@@ -140,18 +151,28 @@ def plot_two_run(path: str | Path, *, settling: dict, step: dict, corner: str) -
     lock_cycle = settling.get("lock_cycle")
     if not np.isfinite(balance):
         raise ValueError("balance point is not finite")
+    last = transistor.size - 1
+    first_change = _edge(step.get("first_change"), "first change of decision", last)
+    release = _edge(step.get("release"), "integrator release", last)
+    bang_bang = int(step.get("bang_bang") or 0)
+    if bang_bang < 0 or (first_change is not None and first_change + bang_bang > last):
+        raise ValueError(f"{bang_bang} bang-bang cycles do not fit in the run's {transistor.size} edges")
+    settling_release = settling.get("release_cycle")
 
-    figure = Figure(figsize=(12, 4.5), dpi=100)
+    figure = Figure(figsize=(12, 5), dpi=100)
     FigureCanvasAgg(figure)
     left, right = figure.subplots(1, 2)
 
     # Settling run
     left.step(cycles, code, where="post", color="tab:blue", linewidth=0.8, label="DAC code")
     left.plot(cycles, integrator, color="tab:orange", linewidth=1.0, label="integrator")
+    if settling_release is not None:
+        left.axvline(settling_release, color="tab:green", linewidth=1.0, linestyle="--",
+                     label=f"integrator released, cycle {int(settling_release)}")
     if lock_cycle is None:
         left.text(0.99, 0.04, "no lock", transform=left.transAxes, ha="right", color="tab:red")
     else:
-        left.axvline(lock_cycle, color="tab:red", linewidth=1.2, label="lock flag")
+        left.axvline(lock_cycle, color="tab:red", linewidth=1.2, label=f"lock flag, cycle {int(lock_cycle)}")
     left.set_title(f"Behavioural settling run, {corner} corner", fontsize="medium")
     left.set_xlabel("reference cycles from reset release")
     left.set_ylabel("code (LSB)")
@@ -160,20 +181,33 @@ def plot_two_run(path: str | Path, *, settling: dict, step: dict, corner: str) -
 
     # Transistor step run
     edges = np.arange(transistor.size)
+    if first_change is not None and bang_bang:
+        right.axvspan(first_change, first_change + bang_bang, color="0.92",
+                      label=f"bang-bang settling, {bang_bang} cycles")
+    if first_change is not None:
+        right.axvline(first_change, color="tab:red", linewidth=1.0,
+                      label=f"first change of decision, edge {first_change}")
+    else:
+        right.text(0.99, 0.04, "no change of decision", transform=right.transAxes, ha="right", color="tab:red")
+    if release is not None:
+        right.axvline(release, color="tab:green", linewidth=1.0, linestyle="--",
+                      label=f"integrator released, edge {release}")
     right.plot(edges, transistor * 1e12, color="tab:purple", marker="o", markersize=3, linewidth=1.0,
                label="transistors")
     right.plot(edges, model * 1e12, color="tab:cyan", marker="x", markersize=4, linewidth=1.0,
                linestyle="--", label="model, same start")
     right.axhline(balance * 1e12, color="0.4", linewidth=0.8, linestyle=":", label="detector balance")
     right.axhline(0, color="black", linewidth=0.5)
-    title = f"Transistor step run, {corner} corner"
+    step_title = f"Transistor step run, {corner} corner"
     if step.get("error_pct") is not None:
-        title += f", model error {float(step['error_pct']):.2f} %"
-    right.set_title(title, fontsize="medium")
+        step_title += f", model error {float(step['error_pct']):.2f} %"
+    right.set_title(step_title, fontsize="medium")
     right.set_xlabel("reference edges from reset release")
     right.set_ylabel("phase error, reference minus divider (ps)")
     right.legend(loc="upper right", fontsize="small")
     right.grid(True, linewidth=0.3)
+    if title:
+        figure.suptitle(title, fontsize="medium")
     figure.tight_layout()
 
     path = Path(path)

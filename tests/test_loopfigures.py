@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from mikstrobeclock.dcosweep import band_levels, switch_levels
-from mikstrobeclock.loopfigures import (balance_point, first_order, mean_power, phase_errors, steady_frequency,
-                                       step_response_error, vring_lag)
+from mikstrobeclock.loopfigures import (balance_point, capture_figures, first_order, mean_power, phase_errors,
+                                       steady_frequency, step_response_error, vring_lag)
 from mikstrobeclock.waveform import Trace
 
 
@@ -133,6 +133,35 @@ def test_step_error_bad_input(transistor, model, settled):
 # ------------------------------------------------------------------------------
 # Loop physics for the model
 # ------------------------------------------------------------------------------
+# A capture after twelve early decisions, then the limit cycle of three and three
+CAPTURED = [1] * 12 + [0, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1]
+
+
+def test_capture_figures_known_answer():
+    assert capture_figures(CAPTURED, 6) == (12, 10)
+    assert capture_figures(1 - np.array(CAPTURED), 6) == (12, 10)
+    assert capture_figures(CAPTURED[6:], 6) == (6, 10)
+
+
+def test_capture_figures_stop_at_a_slew():
+    # One swing back and a run of nine late decisions, so the loop slews away
+    decisions = [1] * 5 + [0, 1] + [0] * 9
+    assert capture_figures(decisions, 6) == (5, 1)
+    assert capture_figures(decisions, 9) == (5, 10)
+    assert capture_figures([1] * 5 + [0] * 8, 6) == (5, 0)
+
+
+def test_capture_figures_without_a_change():
+    assert capture_figures([1] * 24, 6) == (None, 0)
+
+
+@pytest.mark.parametrize("decisions, longest", [([], 6), ([1], 6), ([[1, 0], [0, 1]], 6), ([1, 0, 2, 1], 6),
+                                                ([1.0, np.nan, 0.0], 6), ([1, 0, 1], 0)])
+def test_capture_figures_bad_input(decisions, longest):
+    with pytest.raises(ValueError):
+        capture_figures(decisions, longest)
+
+
 def test_steady_frequency_reads_the_periods_after_the_start():
     edges = np.concatenate([[1e-9, 3e-9], 10e-9 + np.arange(12) * 20e-9])
     assert steady_frequency(edges, 5e-9, 10) == pytest.approx(50e6, rel=1e-12)

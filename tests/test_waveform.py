@@ -235,9 +235,13 @@ def test_two_run_plot_writes_png(tmp_path):
     from mikstrobeclock.plots import plot_two_run
 
     settling, step = two_run_data()
-    assert png_size(plot_two_run(tmp_path / "two.png", settling=settling, step=step, corner="typical")) == (1200, 450)
+    assert png_size(plot_two_run(tmp_path / "two.png", settling=settling, step=step, corner="typical")) == (1200, 500)
     unlocked = dict(settling, lock_cycle=None)
-    assert png_size(plot_two_run(tmp_path / "open.png", settling=unlocked, step=step, corner="slow")) == (1200, 450)
+    assert png_size(plot_two_run(tmp_path / "open.png", settling=unlocked, step=step, corner="slow")) == (1200, 500)
+    captured = dict(step, first_change=12, bang_bang=10, release=13)
+    path = plot_two_run(tmp_path / "capture.png", settling=dict(settling, release_cycle=14), step=captured,
+                        corner="typical", title="abc1234: benches/loop.py --form two-run at typical")
+    assert png_size(path) == (1200, 500)
 
 
 def test_two_run_plot_rejects_bad_input(tmp_path):
@@ -252,4 +256,9 @@ def test_two_run_plot_rejects_bad_input(tmp_path):
         plot_two_run(tmp_path / "c.png", settling=dict(settling, cycles=None), step=step, corner="x")
     with pytest.raises(ValueError, match="balance"):
         plot_two_run(tmp_path / "d.png", settling=settling, step=dict(step, balance=np.nan), corner="x")
+    with pytest.raises(ValueError, match="first change"):
+        plot_two_run(tmp_path / "e.png", settling=settling, step=dict(step, first_change=24), corner="x")
+    with pytest.raises(ValueError, match="bang-bang"):
+        plot_two_run(tmp_path / "f.png", settling=settling, step=dict(step, first_change=12, bang_bang=12),
+                     corner="x")
     assert not list(tmp_path.iterdir())
