@@ -653,6 +653,35 @@ def test_loop_settles_on_the_target_code(offset, phase):
     assert result["gear"][-1] == 9 and result["lock"][-1] and not result["loss"].any()
 
 
+# A preset one whole acquisition Kp off the target: the proportional step
+# cancels the frequency error, so the phase parks and the decisions do not
+# change until the integrator's Kp step at the 256th equal decision.
+@pytest.mark.parametrize("offset, phase", [(0.01, 0.0), (-0.01, 0.0), (0.01, 0.3), (-0.01, 0.7)])
+def test_preset_one_kp_off_parks_until_the_integrator_step(offset, phase):
+    table = ladder(800e6 * (1 + offset))
+    kp_acq, kp_track, ki_track = plan_gains(table.secant_gain(16), 800e6)
+    target = table.code_for(16, 800e6)
+    assert 512 - target == pytest.approx(np.sign(offset) * kp_acq / UNIT, abs=0.01)
+    logic = LoopLogic(kp_acq, kp_track, ki_track, 16, 64, 96, units(512))
+    result = SampledLoop(logic, Plant(table, 16, 20e-9, phase=phase)).run(1000)
+
+    # Parked: one decision throughout and the phase still within a few ps
+    early = 1 if offset > 0 else 0
+    assert (result["early"][1:257] == early).all()
+    assert np.ptp(result["phase_error"][3:257]) < 5e-12
+    assert result["capturing"][:257].all()
+
+    # The 256th decision steps the integrator by Kp onto the target, and the
+    # capture ends within a few cycles
+    assert (result["integrator"][:257] == 512).all()
+    assert result["integrator"][257] == pytest.approx(512 - np.sign(offset) * kp_acq / UNIT, abs=1e-9)
+    captured = 257 + int(np.argmin(result["capturing"][257:]))
+    assert captured < 300
+
+    assert result["lock"][-200:].all() and not result["loss"].any()
+    assert np.mean(result["integrator"][-200:]) == pytest.approx(target, abs=0.05)
+
+
 @pytest.mark.parametrize("offset, phase", [(0.005, 0.25), (-0.005, 0.75), (0.005, 0.75), (-0.005, 0.25)])
 def test_loop_locks_from_a_quarter_cycle(offset, phase):
     table = ladder(800e6 * (1 + offset))

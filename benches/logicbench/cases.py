@@ -417,6 +417,74 @@ async def lock_within_schedule_and_window(dut):
     check.finish()
 
 
+# A preset one acquisition Kp above the target with the divider first: the
+# proportional step cancels the frequency error, so the phase parks with every
+# decision early until the integrator's own Kp step at the 256th equal
+# decision takes it back to the target.
+PARK_DECISIONS = 256
+PARK_RETURN = 60              # a quarter divider cycle at Kp K / f of 1 % is 25 cycles
+PARK_CYCLES = 1500
+
+
+@cocotb.test()
+async def preset_one_kp_off_steps_back(dut):
+    check = Check("preset_one_kp_off_steps_back")
+    target = 16 / (REFERENCE_PS * 1e-12)
+    band, _ = best_band(TABLE, target)
+    code = target_code(TABLE, band, target)
+    gains = plan_gains(TABLE.secant_gain(band), target)
+    kp_acq = gains[0]
+
+    # The register writes run the DCO at the reset setting and leave the
+    # phase anywhere, so the loop is first held at the target with no gain
+    # and the divider placed a quarter cycle first. That is the side on which
+    # the proportional step cancels a fast preset.
+    driver, _ = await override_run(dut, band, code, (0, 0, 0), REFERENCE_PS, seed=41)
+    driver.plant.phase = 0.25
+    await ClockCycles(dut.ref_clk, 4)
+    check.expect(int(dut.early.value) == 1, "the divider placed first does not read early")
+    for address, value in ((CODE, units(code) + kp_acq), (KP_ACQ, kp_acq), (KP_TRACK, gains[1]),
+                           (KI_TRACK, gains[2])):
+        await write_register(dut, address, value)
+    await write_register(dut, CONTROL, 1 | (2 << 1) | (1 << 3))
+    while int(dut.control.state.value) != STATE_RUN:
+        await RisingEdge(dut.ref_clk)
+
+    preset = units(code) + kp_acq
+    while int(dut.loop.filter.integrator.value) != preset:
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, unit="ns")
+
+    held, steps, step_cycle, lock_cycle, codes = 0, [], None, None, []
+    integrator = preset
+    for cycle in range(PARK_CYCLES):
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, unit="ns")
+        capturing = int(dut.loop.gears.capturing.value)
+        value = int(dut.loop.filter.integrator.value)
+        if capturing:
+            held = cycle + 1
+            if value != integrator:
+                steps.append(value - integrator)
+                step_cycle = cycle
+        integrator = value
+        codes.append(int(dut.code.value))
+        if lock_cycle is None and int(dut.lock.value):
+            lock_cycle = cycle
+    final = float(np.mean(codes[-200:]))
+    check.record(band=band, target_code=code, kp_acq_lsb=kp_acq / FRACTION, step_cycle=step_cycle,
+                 capture_cycles=held, capture_steps=[step / FRACTION for step in steps], lock_cycle=lock_cycle,
+                 final_code=final, loss_count=await read_register(dut, LOSS_COUNT))
+    check.expect(steps == [-kp_acq], "integrator steps in the capture %s, not one of -%d" % (steps, kp_acq))
+    check.expect(step_cycle is not None and PARK_DECISIONS - 1 <= step_cycle <= PARK_DECISIONS + 2,
+                 "integrator step at cycle %s, not at decision %d" % (step_cycle, PARK_DECISIONS))
+    check.expect(step_cycle is not None and held <= step_cycle + PARK_RETURN,
+                 "capture held %d cycles, %d past the step" % (held, PARK_RETURN))
+    check.expect(lock_cycle is not None and int(dut.lock.value) == 1, "no lock within %d cycles" % PARK_CYCLES)
+    check.expect(abs(final - code) < 1.0, "settled at code %.2f against the target %.2f" % (final, code))
+    check.finish()
+
+
 async def slipping_loop(dut, check, name, band, code, gains, period_ps, seed):
     driver, start = await override_run(dut, band, code, gains, period_ps, seed)
     edges = []
