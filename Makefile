@@ -15,7 +15,7 @@ CELLS     := refbuf bbpd div2 div678 dco_core dac bias outbuf decap
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL       := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlists rtl test lock lock-full model-tracking ring-noise-check recorded cold-start signoff crossings clean
+.PHONY: all setup netlists rtl layout test lock lock-full model-tracking ring-noise-check recorded cold-start signoff crossings clean
 
 all: netlists rtl
 
@@ -39,6 +39,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/xschem $< > $(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/dco_core.gds
+
+$(BUILD)/gds/dco_core.gds: layout/dco_core.tcl
+	@mkdir -p $(BUILD)/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/gds/dco_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS, see $(BUILD)/gds/dco_core.log"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic
