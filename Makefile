@@ -15,7 +15,7 @@ CELLS     := refbuf bbpd div2 div678 dco_core dac bias outbuf decap
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL       := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlists rtl layout test lock lock-full model-tracking ring-noise-check recorded cold-start signoff crossings clean
+.PHONY: all setup netlists rtl layout layout-plot test lock lock-full model-tracking ring-noise-check recorded cold-start signoff crossings clean
 
 all: netlists rtl
 
@@ -52,6 +52,11 @@ $(BUILD)/gds/dco_core.gds: layout/dco_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/gds/dco_core.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see $(BUILD)/gds/dco_core.log"; exit 1; }
 
+# Picture of the drawn block for the notes, titled with its commit
+layout-plot: layout
+	klayout -zz -rd gds=$(BUILD)/gds/dco_core.gds -rd png=doc/plots/dco_core_layout.png \
+	  -rd title="dco_core, make layout-plot on $$(git describe --always --dirty)" -r layout/plot_layout.py
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
@@ -64,7 +69,7 @@ $(BUILD)/rtl/logic.vvp: $(RTL)
 # ------------------------------------------------------------------------------
 # Tests, main job and sign-off
 # ------------------------------------------------------------------------------
-test: setup netlists rtl
+test: setup netlists rtl layout
 	bash tests/run
 
 LOCK_PNG := $(BUILD)/lock/spec/loop/typical/lock_transient.png

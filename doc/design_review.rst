@@ -992,3 +992,64 @@ each finding with its fix and the run that covers it.
        the model against the RTL through the guard to the end, and
        ``lock_false_lock`` 0 at N = 12, 14 and 16 at every corner (CI run
        on a1e9ae1).
+
+11. Review of the repaired bias and DAC
+---------------------------------------
+
+A review read a clean clone of commit fc85b84: the loop bench's three
+corners with their lock pictures, the dco bench's supply runs, the pending
+list, the sign-off configuration and the CI script, and ran the whole CI
+once. The table gives each finding with its fix and the run that covers it.
+DR-27 and DR-28 concern the project's own supply rows and are taken up once
+the specification stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - The loop bench preset the integrator to the dco bench's code for
+       800 MHz, which lay 21.0, 31.4 and 13.3 LSB above the code at which
+       the loop settles on the line of its own zero-gain runs, about one
+       acquisition Kp. The proportional step then cancelled the frequency
+       error, so the 24-edge transistor run parked and never reached the
+       first change of decision, and ``model_error_pct`` (0.98, 3.11 and
+       0.76 %) compared only the DCO line and the vring lag.
+     - serious
+     - Every loop run (settling run, transistor runs and the full run) is
+       preset to the code that the loop's own zero-gain line gives for
+       800 MHz. The step run starts 0.5 ns off, and the bench fails unless
+       it shows the first change of decision and at least eight bang-bang
+       cycles after it. The parked start stays as a case of the model's
+       tests and of the logic bench.
+     - ``loop`` bench figures ``first_change_edge``,
+       ``integrator_release_edge`` and ``bang_bang_cycles``; row
+       ``model_agreement``; ``doc/notes/loop-step-capture.md``.
+   * - DR-26
+     - The committed lock picture read "model error 8.59 %" (CI run on
+       bb39f30) beside a README figure of 0.98 % (a1e9ae1).
+     - minor
+     - The loop bench writes the commit and the command of its run into the
+       picture's title, and a committed plot is copied from the run whose
+       figures stand beside it.
+     - The lock picture in ``doc/plots/``, named by its title.
+   * - DR-27
+     - At slow the DCO moves 65.4 ppm/mV within 100 ns of a 10 mV vdda step,
+       because 800 MHz needs vring near 1.28 V and leaves 0.43 V across the
+       base source and its cascode.
+     - serious
+     - Open: a faster ring at a lower vring, then the cascodes that the
+       freed headroom allows.
+     - Rows ``supply_step_error`` and ``supply_step_loss``, pending.
+   * - DR-28
+     - A 10 mV vddd step moves the ring by -26.2, -26.8 and -17.0 ppm/mV
+       through the supply-dependent input load of the output buffers.
+     - serious
+     - Open: a first buffer stage on the ring's own supply, and a vddd step
+       held in the model as the vdda step is.
+     - A project row on the phase error after a vddd step, not yet written.
