@@ -3,17 +3,18 @@
 ## 1. Design
 
 A full lock run on transistors takes about 50 minutes, so at every corner
-the loop bench uses the specification's two-run form in its place. The runs
-start from the operating point of the full run: the band and code that the
-corner's own DCO sweeps give for 800 MHz. The runs are made in this order,
-two at a time.
+the loop bench uses the specification's two-run form in its place. The DCO
+sweeps give the band and a first code for 800 MHz, and every loop run is
+preset to the code that the zero-gain runs' line gives for 800 MHz, as the
+calibration would preset it. The runs are made in this order, two at a
+time.
 
 | Run | Deck | Length | Gives |
 |---|---|---|---|
 | Scan and gain sweep | DCO level | 6 and 6 settings of 25 ns | band, preset code, gain for the loop gains |
 | Two zero-gain runs at the preset code -32 and +32 LSB | whole transistor loop | 236 ns each | the loop's own DCO line and vring, the divider's edge times, the receiver's latency |
 | Settling run, then the balance run | behavioural oscillator; whole transistor loop | up to 400 cycles; 17 edges | lock flag and settled code; the detector's balance point |
-| Step run, beside them | whole transistor loop | 24 edges from the 0.5 ns start | `model_error_pct`, the vring lag |
+| Step run, beside them | whole transistor loop | 24 edges from the 0.5 ns start | `model_error_pct`, the vring lag, the first change of decision and the bang-bang cycles after it |
 | Two short runs at +150 and -150 ps | whole transistor loop | ten reference cycles each | divider count, correction sign, period jitter, power |
 
 - The settling run keeps the receiver and the detector on transistors and

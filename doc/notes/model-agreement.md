@@ -27,7 +27,10 @@ The figure `model_error_pct` is unchanged: the rms difference between the
 model's and the transistors' phase error at each reference edge, as a
 percentage of the transistor run's starting error. The transistor run is the
 two-run form's step run, 24 reference edges from a 0.5 ns start in the
-acquisition gear, the whole loop on transistors with the RTL in d_cosim. The
+acquisition gear, the whole loop on transistors with the RTL in d_cosim. It
+starts with the integrator at the loop line's code for 800 MHz, and must
+show the first change of decision and at least eight bang-bang cycles after
+it (Loop bench: calibrated preset and the captured step run, section 1). The
 bench also prints `model_error_plain_pct`, the same model on the loop's DCO
 line without the balance and the lag.
 
@@ -44,6 +47,24 @@ The table gives the loop bench's figures on the schematic netlists, from
 | typical | 4fba952 | 0.35 | 10.24 | 47.9, 44.3 to 51.4 | 44.9 to 56.7 | 3.47 | +0.3 |
 | slow | 6e3ac5f | 0.39 | 7.14 | 38.0, 33.7 to 42.3 | 16.1 to 52.0 | 4.48 | +5.8 |
 | fast | 6e3ac5f | 10.57 | 10.16 | 57.6, 53.2 to 61.9 | 39.5 to 57.9 | 2.89 | -2.9 |
+
+These step runs were preset to the dco bench's code, about one acquisition
+Kp above the loop line's code, so their phase parked and none reached a
+change of decision. Their figures (and 0.98, 3.11 and 0.76 % in the CI run
+on commit a1e9ae1) compare the DCO line and the vring lag only. The runs
+from the calibrated preset (commits c515b79 and c8a778a) captured at edge
+12 at every corner, with ten bang-bang cycles after it, and gave the
+figures below.
+
+| Corner | model_error_pct | model_error_plain_pct | Balance point (ps) | vring lag (ns) |
+|---|---:|---:|---:|---:|
+| typical | 0.30 | 9.35 | 45.96 | 3.855 |
+| slow | 12.57 | 12.16 | 25.57 | 5.994 |
+| fast | 8.65 | 10.33 | 51.50 | 3.153 |
+
+At fast one decision at edge 15 fell on the other side of the balance
+point in the model (48.9 ps against 51.5) than on transistors (56.3 ps),
+which gives most of the 8.65 %.
 
 The row `model_agreement` (at most 20 %) is met at every corner. At fast the
 balance run's point (57.6 ps) lies 0.3 ps inside the step run's own gap, and
