@@ -42,7 +42,9 @@ ref_in --50R--> refbuf --ref_clk--> bbpd --early--> logic: PI filter, gears, sig
 ## 2. Results
 
 The table gives every binding row of the specification with its figure, on
-the schematic netlists (no layout yet). The figures come from the
+the schematic netlists. dco_core is drawn and passes DRC and LVS as a
+block, but these rows still run the schematic ring; the extracted ring in
+these benches is on the pending list. The figures come from the
 clean-clone run of `.ci/run` with an empty HOME on commit a1e9ae1
 (2026-12-22), which ended SIGNOFF OPEN. A row whose bench is not built, or
 that is missed, is open and is listed in `signoff/pending`.
