@@ -4,6 +4,8 @@
 
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
+# magic's kit start-up file reads the kit's place from the environment
+export PDK_ROOT
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD     := build
 VENV      := $(BUILD)/venv
