@@ -1,5 +1,50 @@
 # CI time and CPU
 
+The clean-clone run of `.ci/run` with an empty HOME on commit b11ec71
+(2026-12-22, 8 cores, no other work on the machine) took 39 minutes 55
+seconds and 275 CPU minutes (16,386 s user and 127 s system, from
+`/usr/bin/time -v` around the whole run). The spec phase took 1,531 s and
+the faults 742 s. dco_core ended in SIGNOFF PASS and mikstrobeclock in
+SIGNOFF OPEN, with every open item on the pending list. The aim is 30
+minutes and about 200 CPU minutes, and this run is above it.
+
+The benches that did not change since the run on a1e9ae1 below took 1.4 to
+2.0 times their CPU of that run (dco 47.1 against 25.2 minutes, model 45.9
+against 30.5, ring 14.1 against 9.7, dactoggle 12.3 against 6.2), and the
+whole run's CPU is 1.5 times that run's, so this machine is slower a core
+than the one that ran a1e9ae1. The loop bench, whose preset and step runs
+changed on c515b79, took 56.8 against 31.7 minutes, 1.8 times, within that
+spread. The table is read as the ones below.
+
+| Bench | Runs | CPU minutes | From | Started | Ended |
+|---|---:|---:|---|---:|---:|
+| spec/loop | 3 | 56.8 | bench's own count | 6.8 | 25.2 |
+| spec/dco | 3 | 47.1 | bench's own count | 0.0 | 20.1 |
+| spec/model | 3 | 45.9 | bench's own count | 0.0 | 9.8 |
+| faults/bias_filter/run/spec/model | 3 | 35.4 | bench's own count | 25.6 | 37.9 |
+| faults/base_filter_short/run/spec/model | 3 | 32.9 | bench's own count | 25.6 | 37.2 |
+| faults | 16 | 25.9 | span of one ngspice thread | 25.5 | 37.9 |
+| spec/dcorange | 60 | 15.3 | bench's own count | 20.9 | 24.2 |
+| spec/ring | 66 | 14.1 | span of one ngspice thread | 0.0 | 24.5 |
+| spec/dactoggle | 3 | 12.3 | span of one ngspice thread | 9.8 | 18.3 |
+| spec/divider | 3 | 9.5 | span of one ngspice thread | 13.8 | 20.9 |
+| spec/bbpd | 3 | 6.9 | span of one ngspice thread | 18.3 | 22.8 |
+| spec/dac | 33 | 5.1 | span of one ngspice thread | 24.3 | 25.2 |
+| faults/ring_latch/run/spec/ringstart | 3 | 1.7 | span of one ngspice thread | 25.6 | 26.6 |
+| spec/coldstart | 3 | 1.6 | bench's own count | 20.1 | 21.6 |
+| spec/ringstart | 3 | 1.3 | span of one ngspice thread | 24.0 | 24.5 |
+| spec/logic | 1 | 0.8 | bench's own count | 9.4 | 9.9 |
+| faults/integrator_sign/run/spec/logic | 1 | 0.7 | bench's own count | 25.6 | 25.9 |
+| faults/bias_ready_ignored/run/spec/logic | 1 | 0.7 | bench's own count | 25.6 | 25.9 |
+| spec/refbuf | 3 | 0.5 | span of one ngspice thread | 25.1 | 25.5 |
+| faults/keeper_on_restore/run/spec/outbuf | 3 | 0.2 | span of one ngspice thread | 25.6 | 25.7 |
+| spec/outbuf | 3 | 0.1 | span of one ngspice thread | 25.1 | 25.1 |
+| spec/bias | 3 | 0.0 | span of one ngspice thread | 24.2 | 24.3 |
+| spec/decap | 3 | 0.0 | span of one ngspice thread | 25.1 | 25.1 |
+| all runs | 226 | 314.9 | | 0.0 | 37.9 |
+
+## Run on commit a1e9ae1
+
 The clean-clone run of `.ci/run` with an empty HOME on commit a1e9ae1
 (2026-12-22, 8 cores, no other work on the machine) took 26 minutes 59
 seconds and 180 CPU minutes (10,656 s user and 155 s system, from
