@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from mikstrobeclock.dcosweep import BANDS, CODE_TOP, DCO_CELLS, parse_read_ends, parse_sweep, sweep_deck
 from mikstrobeclock.dcotable import range_figures
 from mikstrobeclock.plots import plot_tuning
-from mikstrobeclock.simulation import Corner, cell_library, cpu_seconds, run_ngspice
+from mikstrobeclock.simulation import Corner, cell_library, cpu_seconds, run_label, run_ngspice
 from mikstrobeclock.supply import measure, setting_for
 
 EDGES = [(0, 0), (0, CODE_TOP), (BANDS - 1, 0), (BANDS - 1, CODE_TOP)]
@@ -39,7 +39,7 @@ def main():
             writer.writerow([band, code, "%.3f" % (value / 1e6)])
 
     plot_tuning(corner.folder / "dco_tuning.png", frequency,
-                title="DCO tuning, %s corner, schematic" % corner.name)
+                title="DCO tuning, %s corner, schematic\n%s" % (corner.name, run_label("benches/dco.py", corner)))
 
     f_low, f_high, overlap = range_figures(frequency, BANDS)
     print("f_low_mhz = %.2f" % (f_low / 1e6))

@@ -5,7 +5,6 @@
 
 import argparse
 import pathlib
-import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -23,7 +22,7 @@ from mikstrobeclock.loopdeck import (FRACTION_BITS, LOOP_WAVES, REFERENCE_HZ, SE
 from mikstrobeclock.loopfigures import (balance_point, capture_figures, correction_signs, divider_counts,
                                        mean_power, phase_errors, steady_frequency, step_response_error, vring_lag)
 from mikstrobeclock.model import DcoTable, LoopLogic, Plant, SampledLoop
-from mikstrobeclock.simulation import Corner, SimulationError, cell_library, in_parallel, run_ngspice
+from mikstrobeclock.simulation import Corner, SimulationError, cell_library, in_parallel, run_label, run_ngspice
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -90,20 +89,6 @@ def release_edge(trace):
     """Edge from reset release at which the integrator first runs (Ki above zero), or None."""
     running = trace["ki"][released_index(trace):] > 0
     return int(np.argmax(running)) if running.any() else None
-
-
-def run_label(form, corner):
-    """Commit and command of this run, for the pictures it draws."""
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "unknown commit"
-    try:
-        folder = corner.folder.resolve().relative_to(ROOT)
-    except ValueError:
-        folder = corner.folder
-    return "%s: benches/loop.py --form %s at %s, in %s" % (commit, form, corner.name, folder)
 
 
 def edge_errors(trace, waves, vdd):
@@ -628,7 +613,7 @@ def main():
     print("kp_acq_lsb = %.2f" % (kp_acq / (1 << FRACTION_BITS)))
     integrator = int(round(code * (1 << FRACTION_BITS)))
     presets = logic_presets(band, NSEL, integrator, kp_acq, kp_track, ki_track, DWELL, LOCK_WINDOW, LOSS_RUN)
-    label = run_label(args.form, corner)
+    label = run_label("benches/loop.py --form %s" % args.form, corner)
     if args.form == "full":
         full_form(corner, folder, library, band, code, runs, presets, label)
     else:

@@ -24,7 +24,7 @@ from mikstrobeclock.model.supplystep import LIMIT_CYCLE, SEEDS, STEP_MV, SupplyR
 from mikstrobeclock.modeltable import band_table, current_exponent, shaped_line
 from mikstrobeclock.resistornoise import describe
 from mikstrobeclock.ringnoise import measure_ring_noise
-from mikstrobeclock.simulation import Corner, cell_library, in_parallel
+from mikstrobeclock.simulation import Corner, cell_library, in_parallel, run_label
 from mikstrobeclock.supply import measure, measure_current_response
 
 SEED = 1
@@ -197,8 +197,8 @@ def main():
         curves = phase_noise_curves(noise)
         plots.plot_phase_noise(corner.folder / "phase_noise.png", curves["offset_hz"], curves["total_dbc"],
                                curves["sources_dbc"], remainder=curves["remainder_dbc"],
-                               title="Phase noise at 800 MHz by source, %s corner, model (estimate)"
-                               % corner.name)
+                               title="Phase noise at 800 MHz by source, %s corner, model (estimate)\n%s"
+                               % (corner.name, run_label("benches/model.py", corner)))
 
     print("model, jitter transfer after gain calibration with the corner's noise, N = %s: jtf_bw_mhz, "
           "jtf_peaking_db" % ", ".join(str(divide) for divide in RATES), file=sys.stderr)

@@ -74,6 +74,20 @@ class Corner:
         log_cpu_at_exit()
 
 
+def run_label(command, corner):
+    """Commit, command, corner and run folder of a bench run, for the pictures it draws."""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown commit"
+    try:
+        folder = corner.folder.resolve().relative_to(ROOT)
+    except ValueError:
+        folder = corner.folder
+    return "%s: %s at %s, in %s" % (commit, command, corner.name, folder)
+
+
 # ------------------------------------------------------------------------------
 # Netlist assembly
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import threading
 
 import pytest
 
-from mikstrobeclock.simulation import SPICEINIT, in_parallel, write_spiceinit
+from mikstrobeclock.simulation import ROOT, SPICEINIT, in_parallel, run_label, write_spiceinit
 
 
 def test_results_keep_the_order_given():
@@ -57,3 +57,21 @@ def test_spiceinit_is_never_seen_part_written(tmp_path):
         reader.join()
     assert seen == {SPICEINIT}
     assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+class _Run:
+    def __init__(self, folder, name="typical"):
+        self.folder = folder
+        self.name = name
+
+
+def test_run_label_names_command_corner_and_folder_within_the_project():
+    label = run_label("benches/dco.py", _Run(ROOT / "build" / "signoff" / "x" / "typical", "slow"))
+    commit, rest = label.split(": ", 1)
+    assert commit
+    assert rest == "benches/dco.py at slow, in build/signoff/x/typical"
+
+
+def test_run_label_keeps_a_folder_outside_the_project_whole(tmp_path):
+    label = run_label("benches/model.py", _Run(tmp_path))
+    assert label.endswith("benches/model.py at typical, in %s" % tmp_path)
