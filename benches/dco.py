@@ -39,7 +39,7 @@ def main():
             writer.writerow([band, code, "%.3f" % (value / 1e6)])
 
     plot_tuning(corner.folder / "dco_tuning.png", frequency,
-                title="DCO tuning, %s corner, schematic\n%s" % (corner.name, run_label("benches/dco.py", corner)))
+                title="DCO tuning, %s corner, schematic" % corner.name, run=run_label("benches/dco.py", corner))
 
     f_low, f_high, overlap = range_figures(frequency, BANDS)
     print("f_low_mhz = %.2f" % (f_low / 1e6))

@@ -197,8 +197,8 @@ def main():
         curves = phase_noise_curves(noise)
         plots.plot_phase_noise(corner.folder / "phase_noise.png", curves["offset_hz"], curves["total_dbc"],
                                curves["sources_dbc"], remainder=curves["remainder_dbc"],
-                               title="Phase noise at 800 MHz by source, %s corner, model (estimate)\n%s"
-                               % (corner.name, run_label("benches/model.py", corner)))
+                               title="Phase noise at 800 MHz by source, %s corner, model (estimate)"
+                               % corner.name, run=run_label("benches/model.py", corner))
 
     print("model, jitter transfer after gain calibration with the corner's noise, N = %s: jtf_bw_mhz, "
           "jtf_peaking_db" % ", ".join(str(divide) for divide in RATES), file=sys.stderr)

@@ -215,10 +215,10 @@ def plot_two_run(path: str | Path, *, settling: dict, step: dict, corner: str, t
     return path
 
 
-def plot_tuning(path: str | Path, table: dict, *, title: str = "DCO tuning") -> Path:
+def plot_tuning(path: str | Path, table: dict, *, title: str = "DCO tuning", run: str | None = None) -> Path:
     """Draw each band's frequency at codes 0 and 1023 as one line, 900 x 600 pixels.
 
-    table maps (band, code) to frequency in Hz.
+    table maps (band, code) to frequency in Hz. run names the run above the title.
     """
     if not table:
         raise ValueError("empty DCO table")
@@ -242,6 +242,8 @@ def plot_tuning(path: str | Path, table: dict, *, title: str = "DCO tuning") -> 
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper left", fontsize="small")
     axis.set_title(title)
+    if run:
+        figure.suptitle(run, fontsize="small")
     figure.tight_layout()
     path = Path(path)
     figure.savefig(path, format="png", dpi=100)
@@ -249,11 +251,12 @@ def plot_tuning(path: str | Path, table: dict, *, title: str = "DCO tuning") -> 
 
 
 def plot_phase_noise(path: str | Path, offset, total, sources: dict, *, remainder=None,
-                     title: str = "Phase noise at 800 MHz") -> Path:
+                     title: str = "Phase noise at 800 MHz", run: str | None = None) -> Path:
     """Draw the output phase noise and each source's share as a 640 x 420 pixel PNG.
 
     offset is in Hz and every curve in dBc/Hz on the same offsets. NaN
-    points, such as a remainder that falls below zero, are left out.
+    points, such as a remainder that falls below zero, are left out. run
+    names the run above the title.
     """
     offset = _series(offset, "offset")
     if np.any(offset <= 0) or np.any(np.diff(offset) <= 0):
@@ -284,6 +287,8 @@ def plot_phase_noise(path: str | Path, offset, total, sources: dict, *, remainde
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(loc="lower left", fontsize="x-small", ncol=2)
     axis.set_title(title)
+    if run:
+        figure.suptitle(run, fontsize="x-small")
     figure.tight_layout()
     path = Path(path)
     figure.savefig(path, format="png", dpi=100)
